@@ -11,7 +11,7 @@ class MeasureError(RuntimeError):
 
 # WAVEFORM FILES
 
-def read_wrdata(path, required=()):
+def read_wrdata(path, required=(), scale="time"):
     """Columns of an ngspice wrdata file written with wr_vecnames and wr_singlescale."""
     path = Path(path)
     if not path.is_file():
@@ -33,11 +33,11 @@ def read_wrdata(path, required=()):
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: a value is not finite")
     columns = {name.lower(): data[:, index] for index, name in enumerate(names)}
-    time = columns.get("time")
-    if time is None:
-        raise MeasureError(f"{path}: no time column")
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError(f"{path}: time does not increase")
+    axis = columns.get(scale)
+    if axis is None:
+        raise MeasureError(f"{path}: no {scale} column")
+    if np.any(np.diff(axis) <= 0):
+        raise MeasureError(f"{path}: {scale} does not increase")
     missing = [name for name in required if name.lower() not in columns]
     if missing:
         raise MeasureError(f"{path}: missing {', '.join(missing)}")

@@ -1,0 +1,31 @@
+PYTHON ?= python3
+CONFIG := signoff/dq.toml
+BUILD := build
+
+.PHONY: all channel test lane signoff plots clean
+
+all: channel
+
+# BENCH MODELS
+channel: $(BUILD)/bench/channel_10db.sp
+
+$(BUILD)/bench/channel_10db.sp: bench/channel.py
+	$(PYTHON) bench/channel.py --out-dir $(BUILD)/bench
+
+# TESTS
+test: all
+	$(PYTHON) -m pytest -q tests
+
+# SIMULATION
+lane: all
+	signoff sim $(CONFIG) lane --corner tt
+
+signoff: all
+	signoff run $(CONFIG)
+
+# PLOTS (committed PNGs, remade by hand)
+plots: all
+	$(PYTHON) bench/plot_channel.py --out doc/plots/channel_loss.png
+
+clean:
+	rm -rf $(BUILD)
