@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/dq.toml
 BUILD := build
 
-.PHONY: all channel test lane signoff plots clean
+.PHONY: all channel generated test lane signoff plots clean
 
 all: channel
 
@@ -11,6 +11,10 @@ channel: $(BUILD)/bench/channel_10db.sp
 
 $(BUILD)/bench/channel_10db.sp: bench/channel.py
 	$(PYTHON) bench/channel.py --out-dir $(BUILD)/bench
+
+# GENERATED CIRCUITS (committed; remade by hand)
+generated:
+	$(PYTHON) circuits/vref_dac.py > circuits/vref_dac.sp
 
 # TESTS
 test: all

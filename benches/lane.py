@@ -129,35 +129,26 @@ def supply(name, node, volts):
 # LEG SWEEP
 
 def leg_sweep(corner):
-    """Impedance of one txleg against each pull-up and pull-down code, pad held at vddq/2."""
-    def code_bits(prefix, sweep):
-        return "\n".join(
-            f"B{prefix}{bit} {prefix}{bit} 0 V = {corner.vdd:.6g} * (floor(v({sweep})/{1 << bit}) - "
-            f"2*floor(v({sweep})/{2 << bit}))" for bit in range(6))
-
-    body = "\n".join([
-        supply("dd", "vdd", corner.vdd),
-        supply("ddq", "vddq", corner.vddq),
-        supply("tie", "vtie", corner.vdd),
-        "Vcode code 0 0",
-        code_bits("pu", "code"),
-        code_bits("pd", "code"),
-        f"Vpadu padu 0 {corner.vddq / 2:.6g}",
-        f"Vpadd padd 0 {corner.vddq / 2:.6g}",
-        "Xup vtie 0 pu5 pu4 pu3 pu2 pu1 pu0 0 0 0 0 0 0 vtie padu vdd vddq 0 txleg",
-        "Xdown 0 vtie 0 0 0 0 0 0 pd5 pd4 pd3 pd2 pd1 pd0 vtie padd vdd vddq 0 txleg",
-    ])
+    """Impedance of one txleg at each pull-up and pull-down code, pad held at vddq/2: one leg a code, one solve."""
+    legs = []
+    for code in range(64):
+        legs += [
+            f"Vpadu{code} padu{code} 0 {corner.vddq / 2:.6g}",
+            f"Vpadd{code} padd{code} 0 {corner.vddq / 2:.6g}",
+            f"Xup{code} vtie 0 {tie(code, 6)} {tie(0, 6)} vtie padu{code} vdd vddq 0 txleg",
+            f"Xdown{code} 0 vtie {tie(0, 6)} {tie(code, 6)} vtie padd{code} vdd vddq 0 txleg",
+        ]
+    currents = [f"i(vpadu{code})" for code in range(64)] + [f"i(vpadd{code})" for code in range(64)]
     text = "\n".join([
-        "legs sweep", f".include {corner.header}", f".include {corner.netlist}", body,
-        ".dc Vcode 0 63 1",
+        "legs sweep", f".include {corner.header}", f".include {corner.netlist}",
+        supply("dd", "vdd", corner.vdd), supply("ddq", "vddq", corner.vddq), supply("tie", "vtie", corner.vdd),
+        "Vsweep sweep 0 0", *legs,
+        ".dc Vsweep 0 0 1",
         ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=9", "run",
-        "wrdata legs.dat i(vpadu) i(vpadd)", ".endc", ".end", ""])
-    data = measure.read_wrdata(run(corner, "legs", text), ["i(vpadu)", "i(vpadd)"], scale="v-sweep")
-    codes = np.rint(data["v-sweep"]).astype(int)
-    if list(codes) != list(range(64)):
-        raise LaneError(f"legs: {len(codes)} codes swept, not 64")
-    pull_up = (corner.vddq / 2) / np.abs(data["i(vpadu)"])
-    pull_down = (corner.vddq / 2) / np.abs(data["i(vpadd)"])
+        f"wrdata legs.dat {' '.join(currents)}", ".endc", ".end", ""])
+    data = measure.read_wrdata(run(corner, "legs", text), currents, scale="v-sweep")
+    pull_up = np.array([(corner.vddq / 2) / abs(data[f"i(vpadu{code})"][0]) for code in range(64)])
+    pull_down = np.array([(corner.vddq / 2) / abs(data[f"i(vpadd{code})"][0]) for code in range(64)])
     return pull_up, pull_down
 
 

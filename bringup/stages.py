@@ -41,9 +41,12 @@ def prepare(folder, corner, real):
         elif standin(block):
             parts.append(standin(block))
     (folder / "cells.spice").write_text("\n\n".join(parts) + "\n")
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n"
+                                      "osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi\n")
     os.environ.update({"SIGNOFF_CORNER": corner, "SIGNOFF_HEADER": str(header),
                        "SIGNOFF_NETLIST": str(folder / "cells.spice"), "SIGNOFF_DIR": str(folder),
-                       "SIGNOFF_VDD": str(vdd), "SIGNOFF_VDDQ": str(vddq)})
+                       "SIGNOFF_VDD": str(vdd), "SIGNOFF_VDDQ": str(vddq),
+                       "SPICE_USERINIT_DIR": str(folder)})
 
 
 def main():
