@@ -89,7 +89,7 @@ def deck(corner, name, title, body, stop, vectors, channel=None, step="1p"):
     return "\n".join([
         title,
         *includes,
-        ".option interp",
+        ".option interp rshunt=1e9",
         body,
         f".tran {step} {stop:.4g}",
         ".control",
@@ -128,46 +128,82 @@ def supply(name, node, volts):
 
 # LEG SWEEP
 
-def leg_sweep(corner):
-    """Impedance of one txleg at each pull-up and pull-down code, pad held at vddq/2: one leg a code, one solve."""
-    legs = []
+def leg_side(corner, side):
+    """Impedance of one txleg side ('up' or 'down') at each code, pad held at vddq/2, one operating point a code."""
+    steps = []
     for code in range(64):
-        legs += [
-            f"Vpadu{code} padu{code} 0 {corner.vddq / 2:.6g}",
-            f"Vpadd{code} padd{code} 0 {corner.vddq / 2:.6g}",
-            f"Xup{code} vtie 0 {tie(code, 6)} {tie(0, 6)} vtie padu{code} vdd vddq 0 txleg",
-            f"Xdown{code} 0 vtie {tie(0, 6)} {tie(code, 6)} vtie padd{code} vdd vddq 0 txleg",
-        ]
-    currents = [f"i(vpadu{code})" for code in range(64)] + [f"i(vpadd{code})" for code in range(64)]
+        for bit in range(6):
+            steps.append(f"alter vcode{bit} dc = {corner.vdd * ((code >> bit) & 1):.6g}")
+        steps += ["op", "let current = i(vpad)", f"echo LEG {code} $&current"]
+    codes = " ".join(f"code{bit}" for bit in reversed(range(6)))
+    leg = (f"Xleg vtie 0 {codes} {tie(0, 6)} vtie pad vdd vddq 0 txleg" if side == "up" else
+           f"Xleg 0 vtie {tie(0, 6)} {codes} vtie pad vdd vddq 0 txleg")
+    name = f"legs_{side}"
     text = "\n".join([
-        "legs sweep", f".include {corner.header}", f".include {corner.netlist}",
+        f"legs sweep {side}", f".include {corner.header}", f".include {corner.netlist}", ".option rshunt=1e9",
         supply("dd", "vdd", corner.vdd), supply("ddq", "vddq", corner.vddq), supply("tie", "vtie", corner.vdd),
-        "Vsweep sweep 0 0", *legs,
-        ".dc Vsweep 0 0 1",
-        ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=9", "run",
-        f"wrdata legs.dat {' '.join(currents)}", ".endc", ".end", ""])
-    data = measure.read_wrdata(run(corner, "legs", text), currents, scale="v-sweep")
-    pull_up = np.array([(corner.vddq / 2) / abs(data[f"i(vpadu{code})"][0]) for code in range(64)])
-    pull_down = np.array([(corner.vddq / 2) / abs(data[f"i(vpadd{code})"][0]) for code in range(64)])
-    return pull_up, pull_down
+        *[f"Vcode{bit} code{bit} 0 0" for bit in range(6)],
+        f"Vpad pad 0 {corner.vddq / 2:.6g}", leg,
+        ".control", "set num_threads=1", "option numdgt=9", *steps, ".endc", ".end", ""])
+    run(corner, name, text)
+    rows = {}
+    for line in (corner.folder / f"{name}.log").read_text().splitlines():
+        fields = line.split()
+        if fields[:1] == ["LEG"]:
+            try:
+                rows[int(fields[1])] = float(fields[2])
+            except (IndexError, ValueError):
+                raise LaneError(f"{name}: unreadable line {line!r}") from None
+    if sorted(rows) != list(range(64)):
+        raise LaneError(f"{name}: {len(rows)} of 64 codes solved")
+    return np.array([(corner.vddq / 2) / abs(rows[code]) for code in range(64)])
+
+
+def leg_sweep(corner):
+    with ThreadPoolExecutor(2) as pool:
+        up, down = pool.map(lambda side: leg_side(corner, side), ("up", "down"))
+    return up, down
 
 
 def nearest_code(ohms, target=LEG_TARGET_OHM):
     return int(np.argmin(np.abs(ohms - target)))
 
 
+# IDLE DRIVER
+
+def idle_driver_farads(corner, codes):
+    """Pad capacitance of txdrv with oe low, from its transistors at 3.2 GHz with the pad at a quarter of vddq."""
+    text = "\n".join([
+        "idle driver", f".include {corner.header}", f".include {corner.netlist}", ".option rshunt=1e9",
+        supply("dd", "vdd", corner.vdd), supply("ddq", "vddq", corner.vddq), supply("tie", "vtie", corner.vdd),
+        f"Vpad pad 0 dc {corner.vddq / 4:.6g} ac 1",
+        f"Xtx 0 {tie(codes['pu'], 6)} {tie(codes['pd'], 6)} {tie(63, 6)} 0 pad vdd vddq 0 txdrv",
+        ".ac lin 1 3.2G 3.2G",
+        ".control", "set num_threads=1", "option numdgt=9", "run",
+        "let farads = abs(imag(i(vpad))) / (2 * pi * 3.2e9)", "echo IDLE $&farads", ".endc", ".end", ""])
+    run(corner, "idle", text)
+    for line in (corner.folder / "idle.log").read_text().splitlines():
+        fields = line.split()
+        if fields[:1] == ["IDLE"] and len(fields) == 2:
+            farads = float(fields[1])
+            if not 1e-15 < farads < 1e-12:
+                raise LaneError(f"idle: implausible driver capacitance {farads:.3g} F")
+            return farads
+    raise LaneError("idle: no capacitance printed")
+
+
 # READ FRONT END
 
 def dq_front(corner, codes, pad, prefix, victim):
-    """Pad, ODT and, on the victim, the idle driver and the four slicers' inputs."""
-    lines = [
+    """Victim: pad, ODT and the idle write driver's measured capacitance. Aggressor lanes: the bench's 40 ohm and
+    150 fF, because only the victim's receiver is simulated."""
+    if not victim:
+        return [f"R{prefix}_term {pad} 0 {dram.ODT_OHM:g}", f"C{prefix}_term {pad} 0 {dram.PAD_F:.4g}"]
+    return [
         f"X{prefix}pad {pad} vddq_io 0 pad",
         f"X{prefix}odt {pad} vtie {tie(codes['pd'], 6)} vdd_odt 0 odt",
+        f"C{prefix}tx {pad} 0 {codes['tx_farads']:.4g}",
     ]
-    if victim:
-        lines.append(
-            f"X{prefix}tx 0 {tie(codes['pu'], 6)} {tie(codes['pd'], 6)} {tie(63, 6)} 0 {pad} vdd_tx vddq_tx 0 txdrv")
-    return lines
 
 
 def slicers(inp, ck, ckb, cal="0"):
@@ -205,7 +241,7 @@ def pulse_response(corner, codes, channel):
         sources.append(dram.driver_text(f"dram_{line}", points, f"far_{line}"))
         sources.append(f"Cdram_{line} far_{line} 0 {dram.PAD_F:.4g}")
     body = "\n".join([
-        *supplies(corner, ["tie", "odt", "tx", "lane"], ["io", "tx"]),
+        *supplies(corner, ["tie", "odt", "lane"], ["io"]),
         *sources,
         "Xchan near_a1 near_v near_a2 far_a1 far_v far_a2 chan10_3",
         *dq_front(corner, codes, "near_v", "v", True),
@@ -521,10 +557,9 @@ def read_lane(corner, codes, read, channel, flight, latency):
                     f"Cdram_{name} far_{name} 0 {dram.PAD_F:.4g}"]
     sources.append(dram.driver_text("dram_t", dram.strobe_pwl(strobe_windows, corner.vddq), "far_t"))
     sources.append(dram.driver_text("dram_c", dram.strobe_pwl(strobe_windows, corner.vddq, invert=True), "far_c"))
-    other = [line.replace("vdd_odt", "vdd_other") for prefix in ("a1", "a2")
-             for line in dq_front(corner, codes, f"near_{prefix}", prefix, False)]
+    other = [line for prefix in ("a1", "a2") for line in dq_front(corner, codes, f"near_{prefix}", prefix, False)]
     body = "\n".join([
-        *supplies(corner, ["tie", "odt", "tx", "lane", "ref", "strobe", "other"], ["io", "tx", "ref"]),
+        *supplies(corner, ["tie", "odt", "lane", "ref", "strobe"], ["io", "ref"]),
         *sources,
         *phase_clocks(corner, origin),
         *word_sources(corner, "g", slots, origin),
@@ -547,8 +582,7 @@ def read_lane(corner, codes, read, channel, flight, latency):
                "g3", "ck0", "ck90", "ck180", "ck270"]),
     ])
     vectors = ["v(near_v)", "v(ck)", "v(ckb)", "v(ref_hi)", "v(ref_lo)", "v(gate)", "v(rck)", "v(q0)", "v(q1)",
-               "v(q2)", "v(q3)", "i(vlane)", "i(vref)", "i(vqref)", "i(vodt)", "i(vtx)", "i(vqtx)", "i(vstrobe)",
-               "i(vdram_v)"]
+               "v(q2)", "v(q3)", "i(vlane)", "i(vref)", "i(vqref)", "i(vodt)", "i(vstrobe)", "i(vdram_v)"]
     return deck(corner, "read", "read lane", body, stop + 1e-9, vectors, channel), starts
 
 
@@ -612,8 +646,7 @@ def read_results(corner, path, starts, read, slip, pulse):
         return share * sum(measure.energy(t, volts, -data[f"i({source})"], a, b) for a, b in spans)
 
     own = (joules("vlane", corner.vdd) + joules("vref", corner.vdd) + joules("vqref", corner.vddq)
-           + joules("vodt", corner.vdd) + joules("vtx", corner.vdd) + joules("vqtx", corner.vddq)
-           + joules("vstrobe", corner.vdd, 1.0 / LANES_PER_BYTE))
+           + joules("vodt", corner.vdd) + joules("vstrobe", corner.vdd, 1.0 / LANES_PER_BYTE))
     dram_joules = joules("vdram_v", corner.vddq)
     return {"errors": errors, "bits": compared, "height": height, "width": width, "model": model,
             "read_pj": own / compared * 1e12,
@@ -723,6 +756,7 @@ def main():
     # block decks for the codes
     pull_up, pull_down = leg_sweep(corner)
     codes = {"pu": nearest_code(pull_up), "pd": nearest_code(pull_down)}
+    codes["tx_farads"] = idle_driver_farads(corner, codes)
     with ThreadPoolExecutor(4) as pool:
         latency_job = pool.submit(serialiser_latency, corner)
         pulse_job = pool.submit(pulse_response, corner, codes, channel)
@@ -753,6 +787,7 @@ def main():
     figures = {
         "pu_code": codes["pu"], "pd_code": codes["pd"],
         "leg_pu_ohm": pull_up[codes["pu"]], "leg_pd_ohm": pull_down[codes["pd"]],
+        "idle_driver_ff": codes["tx_farads"] * 1e15,
         "vref_code": read["vref"], "tap_k": read["k"], "tap": read["tap"],
         "tap_low": read["tap_low"], "tap_high": read["tap_high"],
         "hi_code": read["hi"], "lo_code": read["lo"], "dly_code": codes["dly"], "bit_slip": slip,

@@ -1,0 +1,61 @@
+Design notes
+============
+
+Each note is a failure met while designing, with its cause and the fix that the design now carries.
+
+Channel
+-------
+
+- Scaling the inductive coupling alone found no crosstalk solution, because far-end crosstalk is not monotonic
+  in kl (it passes a minimum near kl = kc). We scale kl - kc and hold kc.
+- The ladder evaluated with zero loss gave 0/0 in its R-L cells. Zero-valued cells are skipped in the Python model
+  and in the netlist writer.
+- The ABCD cascade loses precision far past the ladder's cut-off (above about 40 GHz), so the inverse FFT zeroes
+  S21 above 60 GHz, where the input pulse has no energy left.
+
+Slicer
+------
+
+- A switched-capacitor trim was too coarse. The sense nodes are about 0.4 fF, and every net also carries its
+  0.15 fF wire load, so even a bare one-fin switch moved the offset by 8.7 mV. The trim is an auxiliary input pair
+  driven by two R-2R ladders instead.
+- A single-sided trim ladder gave an asymmetric range of -26 to +119 mV. Both auxiliary gates are now driven in
+  opposite directions about vdd/4, giving -66 to +93 mV at tt.
+- A NOR SR latch took 66 ps at ss. Set and clear devices driven straight from the sense nodes, with weak keepers,
+  bring clock to q to 51 ps.
+
+Serialiser and references
+-------------------------
+
+- ser4's first mux drove a shared node through three-high clocked inverters. Their floating stack nodes carried
+  the previous cycle's bit onto the node, for 6.2 ps of window error at ss. Each bit now passes two series pass
+  gates, the first on the phase that closes the window, and the window error is under 1 ps.
+- ser4's output rose up to 7 ps earlier than it fell at ss. The driver is now 6 PMOS fins against 3 NMOS fins with
+  a 4-fin output NMOS, within 1.3 ps.
+- Latching d2 and d3 from ck180 flops raced the latch closing on ck180. Their flops take ck270.
+- A one-signed 0.5 fC kick train at 3.2 GHz is a 1.6 uA DC current, which shifted the reference by 11 mV in the
+  vref_dac bench. A slicer input cannot draw a DC current, so the bench couples the kick through a capacitor.
+
+Driver, legs and termination
+----------------------------
+
+- Stacked-fin LSB fingers left floating off-stack nodes, and the operating point stalled. Each finger is one
+  device behind a series resistor.
+- An rvt pull-up spreads 2.27 times from ss to ff, more than a 6-bit trim in 2 % steps covers. The pull-up is slvt
+  (1.9 times) and the pull-down lvt (1.79 times).
+- The predriver's transmission gate had its gate and source pins swapped, so din_pd stayed on and the pad only
+  reached 0.17 V. The pin order is fixed.
+- Decks holding these cells need ``.option rshunt=1e9``, because the kit's devices add no gmin of their own and the
+  operating point otherwise fails at ff.
+
+Lane bench
+----------
+
+- A DC sweep of the leg code through behavioural code bits did not converge as the gating logic flipped, and one
+  operating point of 128 legs took over 11 CPU minutes. The lane sweeps each side with ``alter`` on the code
+  sources, one small operating point a code, in two processes (37 s at tt).
+- Transients of these blocks need an internal step of 1 ps. At 2 or 3 ps, trapezoidal and Gear integration both
+  went unstable (volts of spurious swing on the pad). KLU cut the pulse deck only from 8.5 to 7.5 minutes.
+- The idle write driver (1070 devices) took about three quarters of the read-side run time while only loading
+  the pad. The read decks now carry it as its pad capacitance, measured from its transistors at the corner by the
+  lane script (17.4 fF at tt). The write deck runs it in transistors.
