@@ -26,12 +26,14 @@ VREF_CODES = 64
 PREAMBLE_CYCLES = 4
 GATED_PREAMBLE_CYCLES = 2
 POSTAMBLE_CYCLES = 2
-BURST_BITS = 128
+BURST_BITS = 64
 BURSTS = 2
+READ_DECKS = 2
 BURST_GAP_UI = 48
 LEAD_IN_UI = 20
 WRITE_MARKER = [0] * 8 + [1] * 4 + [0] * 4
-WRITE_BITS = 256
+WRITE_BITS = 128
+WRITE_DECKS = 2
 LANES_PER_BYTE = 8
 TAP_SETTINGS = range(8)
 TAP_ZERO = 2
@@ -274,8 +276,9 @@ def cursor_wave(grid, response, bits, phase):
 
 
 def pattern_bits():
-    victim = dram.prbs(7, BURSTS * BURST_BITS, seed=0x5A)
-    aggressors = [dram.prbs(15, BURSTS * BURST_BITS, seed=seed) for seed in (0x1D2B, 0x3A41)]
+    count = READ_DECKS * BURSTS * BURST_BITS
+    victim = dram.prbs(7, count, seed=0x5A)
+    aggressors = [dram.prbs(15, count, seed=seed) for seed in (0x1D2B, 0x3A41)]
     return victim, aggressors
 
 
@@ -357,7 +360,7 @@ def choose_read_codes(corner, grid, responses, high, base):
 
 # STROBE PATH
 
-STROBE_CODES = list(range(0, 256, 8)) + [255]
+STROBE_CODES = list(range(0, 256, 16)) + [255]
 STROBE_HOLD_CYCLES = 5
 STROBE_START = 1e-9
 
@@ -535,7 +538,12 @@ def gate_slots(starts, flight, latency):
     return origin, slots
 
 
-def read_lane(corner, codes, read, channel, flight, latency):
+def burst_bits(bits, part, burst):
+    first = (part * BURSTS + burst) * BURST_BITS
+    return bits[first:first + BURST_BITS]
+
+
+def read_lane(corner, codes, read, channel, flight, latency, part):
     starts, stop = read_timeline()
     origin, slots = gate_slots(starts, flight, latency)
     victim, aggressors = read["victim"], read["aggressors"]
@@ -543,10 +551,9 @@ def read_lane(corner, codes, read, channel, flight, latency):
     strobe_windows = []
     for burst, start in enumerate(starts):
         data_start = start + 2 * PREAMBLE_CYCLES * UI
-        chunk = slice(burst * BURST_BITS, (burst + 1) * BURST_BITS)
-        lines["v"].append((data_start, victim[chunk]))
-        lines["a1"].append((data_start, aggressors[0][chunk]))
-        lines["a2"].append((data_start, aggressors[1][chunk]))
+        lines["v"].append((data_start, burst_bits(victim, part, burst)))
+        lines["a1"].append((data_start, burst_bits(aggressors[0], part, burst)))
+        lines["a2"].append((data_start, burst_bits(aggressors[1], part, burst)))
         strobe_windows.append((start, PREAMBLE_CYCLES + BURST_BITS // 2 + POSTAMBLE_CYCLES))
     sources = []
     for name, bursts in lines.items():
@@ -583,61 +590,57 @@ def read_lane(corner, codes, read, channel, flight, latency):
     ])
     vectors = ["v(near_v)", "v(ck)", "v(ckb)", "v(ref_hi)", "v(ref_lo)", "v(gate)", "v(rck)", "v(q0)", "v(q1)",
                "v(q2)", "v(q3)", "i(vlane)", "i(vref)", "i(vqref)", "i(vodt)", "i(vstrobe)", "i(vdram_v)"]
-    return deck(corner, "read", "read lane", body, stop + 1e-9, vectors, channel), starts
+    return deck(corner, f"read{part}", "read lane", body, stop + 1e-9, vectors, channel), starts
 
 
-def read_results(corner, path, starts, read, slip, pulse):
+def read_results(corner, path, starts, read, slip, pulse, part):
+    """Bits, eye samples, model samples and energy of one read deck."""
     data = measure.read_wrdata(path, ["v(near_v)", "v(ck)", "v(rck)", "v(q0)", "v(gate)"])
     t = data["time"]
-    victim = read["victim"]
     offset = 2 * (PREAMBLE_CYCLES - GATED_PREAMBLE_CYCLES) - slip
     gate_rise = measure.crossings(t, data["v(gate)"], corner.vdd / 2, "rise")
     gate_fall = measure.crossings(t, data["v(gate)"], corner.vdd / 2, "fall")
     if len(gate_rise) != BURSTS or len(gate_fall) != BURSTS:
-        raise LaneError("read: the gate did not open and close once a burst")
-    errors = compared = 0
-    bits, previous, groups = [], [], []
-    sample_times, modelled = [], []
+        raise LaneError(f"read{part}: the gate did not open and close once a burst")
     grid, responses, _, base = pulse
+    result = {"errors": 0, "bits": 0, "bit": [], "previous": [], "group": [], "times": [], "model": []}
     for burst in range(BURSTS):
         window = (gate_rise[burst], gate_fall[burst] + 3e-9)
         received = measure.decode_nibbles(t, data["v(rck)"], [data[f"v(q{n})"] for n in range(4)], corner.vdd,
                                           window)
-        sent = victim[burst * BURST_BITS:(burst + 1) * BURST_BITS]
+        sent = burst_bits(read["victim"], part, burst)
         wrong, count = measure.compare_bits(sent, received, offset) if len(received) > offset else (0, 0)
-        errors += wrong + (len(sent) - count)
-        compared += len(sent)
+        result["errors"] += wrong + (len(sent) - count)
+        result["bits"] += len(sent)
 
         # strobe edges at the slicers while the gate was open, in decision order
         edges = measure.crossings(t, data["v(ck)"], corner.vdd / 2, "both")
         edges = edges[(edges > gate_rise[burst]) & (edges < gate_fall[burst] + 2e-9)]
-        first = edges[0]
-        if measure.sample(t, data["v(ck)"], [first + 20e-12])[0] < corner.vdd / 2:
-            raise LaneError("read: the first gated strobe edge at the slicers is not a rising one")
+        if edges.size == 0 or measure.sample(t, data["v(ck)"], [edges[0] + 20e-12])[0] < corner.vdd / 2:
+            raise LaneError(f"read{part}: the first gated strobe edge at the slicers is not a rising one")
         chosen = []
-        for index, sent_bit in enumerate(sent):
+        for index in range(1, len(sent)):
             decision = index + offset
-            if index == 0 or decision >= len(edges):
-                continue
+            if decision >= len(edges):
+                break
             chosen.append(edges[decision])
-            bits.append(sent_bit)
-            previous.append(sent[index - 1])
-            groups.append(decision % 2)
+            result["bit"].append(sent[index])
+            result["previous"].append(sent[index - 1])
+            result["group"].append(decision % 2)
 
         # the model's pad voltage at the same instants, from the same pattern
         launch = starts[burst] + 2 * PREAMBLE_CYCLES * UI
         chosen = np.array(chosen)
-        lines = [sent] + [bits_[burst * BURST_BITS:(burst + 1) * BURST_BITS] for bits_ in read["aggressors"]]
-        modelled.append(base + sum(superpose_at(grid, response, line, launch, chosen)
-                                   for response, line in zip(responses, lines)))
-        sample_times.append(chosen)
-    sample_times = np.concatenate(sample_times)
-    ref_low = float(np.median(data["v(ref_lo)"]))
-    ref_high = float(np.median(data["v(ref_hi)"]))
-    values = measure.sample(t, data["v(near_v)"], sample_times)
-    height = measure.conditioned_height(values, bits, previous, (ref_low, ref_high), groups)
-    model = measure.conditioned_height(np.concatenate(modelled), bits, previous, (ref_low, ref_high), groups)
-    width = measure.eye_width(t, data["v(near_v)"], sample_times, bits, previous, (ref_low, ref_high), groups, UI)
+        lines = [sent] + [burst_bits(bits, part, burst) for bits in read["aggressors"]]
+        result["model"].append(base + sum(superpose_at(grid, response, line, launch, chosen)
+                                          for response, line in zip(responses, lines)))
+        result["times"].append(chosen)
+    times = np.concatenate(result["times"])
+    result["thresholds"] = (float(np.median(data["v(ref_lo)"])), float(np.median(data["v(ref_hi)"])))
+    result["value"] = measure.sample(t, data["v(near_v)"], times)
+    result["model"] = np.concatenate(result["model"])
+    result["width"] = measure.eye_width(t, data["v(near_v)"], times, result["bit"], result["previous"],
+                                        result["thresholds"], result["group"], UI)
 
     # energy over the bursts, with one eighth of the strobe path
     spans = [(gate_rise[n], min(gate_fall[n] + 2e-9, t[-1])) for n in range(BURSTS)]
@@ -645,26 +648,44 @@ def read_results(corner, path, starts, read, slip, pulse):
     def joules(source, volts, share=1.0):
         return share * sum(measure.energy(t, volts, -data[f"i({source})"], a, b) for a, b in spans)
 
-    own = (joules("vlane", corner.vdd) + joules("vref", corner.vdd) + joules("vqref", corner.vddq)
-           + joules("vodt", corner.vdd) + joules("vstrobe", corner.vdd, 1.0 / LANES_PER_BYTE))
-    dram_joules = joules("vdram_v", corner.vddq)
-    return {"errors": errors, "bits": compared, "height": height, "width": width, "model": model,
-            "read_pj": own / compared * 1e12,
-            "dram_pj": dram_joules / compared * 1e12}
+    result["own_j"] = (joules("vlane", corner.vdd) + joules("vref", corner.vdd) + joules("vqref", corner.vddq)
+                       + joules("vodt", corner.vdd) + joules("vstrobe", corner.vdd, 1.0 / LANES_PER_BYTE))
+    result["dram_j"] = joules("vdram_v", corner.vddq)
+    return result
+
+
+def combine_reads(parts):
+    """One eye over every deck's samples; the width is the narrowest deck's."""
+    joined = {key: np.concatenate([np.asarray(part[key]) for part in parts])
+              for key in ("bit", "previous", "group", "value", "model")}
+    thresholds = parts[0]["thresholds"]
+    if any(abs(a - b) > 1e-3 for part in parts for a, b in zip(part["thresholds"], thresholds)):
+        raise LaneError("read decks disagree on the thresholds")
+    groups = joined["group"]
+    bits = sum(part["bits"] for part in parts)
+    return {
+        "errors": sum(part["errors"] for part in parts), "bits": bits,
+        "height": measure.conditioned_height(joined["value"], joined["bit"], joined["previous"], thresholds, groups),
+        "model": measure.conditioned_height(joined["model"], joined["bit"], joined["previous"], thresholds, groups),
+        "width": min(part["width"] for part in parts),
+        "read_pj": sum(part["own_j"] for part in parts) / bits * 1e12,
+        "dram_pj": sum(part["dram_j"] for part in parts) / bits * 1e12,
+    }
 
 
 # WRITE LANE
 
-def write_lane(corner, codes, channel):
-    bits = np.concatenate((WRITE_MARKER, dram.prbs(7, WRITE_BITS, seed=0x2B))).astype(int)
+def write_lane(corner, codes, channel, part):
+    payload = dram.prbs(7, WRITE_DECKS * WRITE_BITS, seed=0x2B)[part * WRITE_BITS:(part + 1) * WRITE_BITS]
+    bits = np.concatenate((WRITE_MARKER, payload)).astype(int)
     cycles = len(bits) // 4
     first_edge = 1e-9
     stop = first_edge + (cycles + 6) * 4 * UI
     phase_sources = phase_clocks(corner, first_edge)
     data_sources = word_sources(corner, "d", list(bits), first_edge)
-    wck = [f"Vwck wck_src 0 pulse(0 {corner.vdd:.6g} {first_edge:.6g} 20p 20p {UI - 20e-12:.6g} {2 * UI:.6g})",
-           f"Vwckb wckb_src 0 pulse({corner.vdd:.6g} 0 {first_edge:.6g} 20p 20p {UI - 20e-12:.6g} {2 * UI:.6g})",
-           "Rwck wck_src wck 200", "Rwckb wckb_src wckb 200"]
+    wck = [f"Vwck_t wck_src 0 pulse(0 {corner.vdd:.6g} {first_edge:.6g} 20p 20p {UI - 20e-12:.6g} {2 * UI:.6g})",
+           f"Vwck_c wckb_src 0 pulse({corner.vdd:.6g} 0 {first_edge:.6g} 20p 20p {UI - 20e-12:.6g} {2 * UI:.6g})",
+           "Rwck_t wck_src wck 200", "Rwck_c wckb_src wckb 200"]
     body = "\n".join([
         *supplies(corner, ["tie", "ser", "tx", "wck", "odt"], ["io", "tx", "wck"]),
         *phase_sources, *data_sources, *wck,
@@ -686,8 +707,8 @@ def write_lane(corner, codes, channel):
     ])
     vectors = ["v(far_v)", "v(far_wt)", "v(far_wc)", "i(vser)", "i(vtx)", "i(vqtx)", "i(vwck)", "i(vqwck)",
                "i(vck0)", "i(vck90)", "i(vck180)", "i(vck270)"]
-    timing = {"first_edge": first_edge, "bits": bits}
-    return deck(corner, "write", "write lane", body, stop, vectors, channel), timing
+    timing = {"first_edge": first_edge, "bits": bits, "part": part}
+    return deck(corner, f"write{part}", "write lane", body, stop, vectors, channel), timing
 
 
 def write_results(corner, path, timing):
@@ -699,12 +720,14 @@ def write_results(corner, path, timing):
     threshold = (low + high) / 2
 
     # the marker's first rise locates bit 0 at the DRAM pad; training then centres the phase within one UI
-    marker_rise = measure.crossings(t, v, threshold, "rise")
-    marker_rise = marker_rise[marker_rise > timing["first_edge"]]
-    if marker_rise.size == 0:
-        raise LaneError("write: no marker at the DRAM pad")
     rise_bit = WRITE_MARKER.index(1)
-    origin = marker_rise[0] - rise_bit * UI
+    ones = WRITE_MARKER[rise_bit:].index(0)
+    marker = [rise for rise in measure.crossings(t, v, threshold, "rise")
+              if rise > timing["first_edge"] and rise + ones * UI < t[-1]
+              and np.all(measure.sample(t, v, rise + (np.arange(ones) + 0.5) * UI) > threshold)]
+    if not marker:
+        raise LaneError(f"write{timing['part']}: no marker at the DRAM pad")
+    origin = marker[0] - rise_bit * UI
     payload = np.arange(len(WRITE_MARKER), len(bits))
     best = None
     for offset in np.arange(0.05, 0.95, 0.01) * UI:
@@ -716,7 +739,7 @@ def write_results(corner, path, timing):
         if best is None or height > best[0]:
             best = (height, offset)
     if best is None:
-        raise LaneError("write: the record ends before the last bit")
+        raise LaneError(f"write{timing['part']}: the record ends before the last bit")
     times = origin + payload * UI + best[1]
     received = (measure.sample(t, v, times) > threshold).astype(np.int8)
     errors, count = measure.compare_bits(bits[payload], received, 0)
@@ -728,8 +751,7 @@ def write_results(corner, path, timing):
     clocks = sum(joules(f"v{name}", corner.vdd) for name in ("ck0", "ck90", "ck180", "ck270"))
     own = (joules("vser", corner.vdd) + joules("vtx", corner.vdd) + joules("vqtx", corner.vddq) + clocks
            + joules("vwck", corner.vdd, 1 / LANES_PER_BYTE) + joules("vqwck", corner.vddq, 1 / LANES_PER_BYTE))
-    return {"errors": errors + (len(payload) - count), "bits": len(payload), "write_pj": own / len(payload) * 1e12,
-            "height": best[0]}
+    return {"errors": errors + (len(payload) - count), "bits": len(payload), "own_j": own, "height": best[0]}
 
 
 # MAIN
@@ -774,14 +796,17 @@ def main():
     flight = channel_flight(pulse[0], pulse[1][0])
 
     # read and write lanes side by side
-    read_text, starts = read_lane(corner, codes, read, channel, flight, latency)
-    write_text, timing = write_lane(corner, codes, channel)
-    with ThreadPoolExecutor(2) as pool:
-        read_job = pool.submit(run, corner, "read", read_text)
-        write_job = pool.submit(run, corner, "write", write_text)
-        read_path, write_path = read_job.result(), write_job.result()
-    result = read_results(corner, read_path, starts, read, slip, pulse)
-    written = write_results(corner, write_path, timing)
+    reads = [read_lane(corner, codes, read, channel, flight, latency, part) for part in range(READ_DECKS)]
+    writes = [write_lane(corner, codes, channel, part) for part in range(WRITE_DECKS)]
+    with ThreadPoolExecutor(READ_DECKS + WRITE_DECKS) as pool:
+        read_jobs = [pool.submit(run, corner, f"read{part}", text) for part, (text, _) in enumerate(reads)]
+        write_jobs = [pool.submit(run, corner, f"write{part}", text) for part, (text, _) in enumerate(writes)]
+        read_paths = [job.result() for job in read_jobs]
+        write_paths = [job.result() for job in write_jobs]
+    result = combine_reads([read_results(corner, path, starts, read, slip, pulse, part)
+                            for part, (path, (_, starts)) in enumerate(zip(read_paths, reads))])
+    written = [write_results(corner, path, timing) for path, (_, timing) in zip(write_paths, writes)]
+    write_bits = sum(part["bits"] for part in written)
     agreement = abs(result["model"] - result["height"]) / abs(result["height"]) * 100
 
     figures = {
@@ -797,8 +822,9 @@ def main():
         "eye_mv": result["height"] * 1e3, "eye_ui": result["width"],
         "model_eye_mv": result["model"] * 1e3, "agreement_pct": agreement,
         "read_pj": result["read_pj"], "dram_odt_pj": result["dram_pj"],
-        "write_pj": written["write_pj"], "write_errors": written["errors"], "write_bits": written["bits"],
-        "write_eye_mv": written["height"] * 1e3,
+        "write_pj": sum(part["own_j"] for part in written) / write_bits * 1e12,
+        "write_errors": sum(part["errors"] for part in written), "write_bits": write_bits,
+        "write_eye_mv": min(part["height"] for part in written) * 1e3,
         "cpu_s": cpu_seconds(),
     }
     for name, value in figures.items():

@@ -51,7 +51,7 @@ def prepare(folder, corner, real):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("stage", choices=["legs", "pulse", "strobe", "all"])
+    parser.add_argument("stage", choices=["legs", "pulse", "strobe", "write", "all"])
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--real", nargs="*", default=[])
     parser.add_argument("--folder", default="build/bringup")
@@ -75,6 +75,10 @@ def main():
         print("flight ps", lane.channel_flight(grid, responses[0]) * 1e12, "high mV", high * 1e3, "base", base)
         read = lane.choose_read_codes(corner, *pulse)
         print({k: v for k, v in read.items() if k not in ("victim", "aggressors")})
+    if args.stage == "write":
+        text, timing = lane.write_lane(corner, codes, channel, 0)
+        result = lane.write_results(corner, lane.run(corner, "write0", text), timing)
+        print(result)
     if args.stage == "strobe":
         rising, falling = lane.strobe_table(corner, codes, channel, lane.STROBE_CODES[::4], "strobe_test")
         print("rising ps", (rising * 1e12).round(1))
