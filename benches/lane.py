@@ -29,8 +29,9 @@ POSTAMBLE_CYCLES = 2
 BURST_BITS = 64
 BURSTS = 2
 READ_DECKS = 2
-BURST_GAP_UI = 48
-LEAD_IN_UI = 20
+BURST_GAP_UI = 28
+LEAD_IN_UI = 12
+TAIL = 2.5e-9
 WRITE_MARKER = [0] * 8 + [1] * 4 + [0] * 4
 WRITE_BITS = 128
 WRITE_DECKS = 2
@@ -171,40 +172,17 @@ def nearest_code(ohms, target=LEG_TARGET_OHM):
     return int(np.argmin(np.abs(ohms - target)))
 
 
-# IDLE DRIVER
-
-def idle_driver_farads(corner, codes):
-    """Pad capacitance of txdrv with oe low, from its transistors at 3.2 GHz with the pad at a quarter of vddq."""
-    text = "\n".join([
-        "idle driver", f".include {corner.header}", f".include {corner.netlist}", ".option rshunt=1e9",
-        supply("dd", "vdd", corner.vdd), supply("ddq", "vddq", corner.vddq), supply("tie", "vtie", corner.vdd),
-        f"Vpad pad 0 dc {corner.vddq / 4:.6g} ac 1",
-        f"Xtx 0 {tie(codes['pu'], 6)} {tie(codes['pd'], 6)} {tie(63, 6)} 0 pad vdd vddq 0 txdrv",
-        ".ac lin 1 3.2G 3.2G",
-        ".control", "set num_threads=1", "option numdgt=9", "run",
-        "let farads = abs(imag(i(vpad))) / (2 * pi * 3.2e9)", "echo IDLE $&farads", ".endc", ".end", ""])
-    run(corner, "idle", text)
-    for line in (corner.folder / "idle.log").read_text().splitlines():
-        fields = line.split()
-        if fields[:1] == ["IDLE"] and len(fields) == 2:
-            farads = float(fields[1])
-            if not 1e-15 < farads < 1e-12:
-                raise LaneError(f"idle: implausible driver capacitance {farads:.3g} F")
-            return farads
-    raise LaneError("idle: no capacitance printed")
-
-
 # READ FRONT END
 
 def dq_front(corner, codes, pad, prefix, victim):
-    """Victim: pad, ODT and the idle write driver's measured capacitance. Aggressor lanes: the bench's 40 ohm and
-    150 fF, because only the victim's receiver is simulated."""
+    """Victim: pad, ODT and the idle write driver. Aggressor lanes: the bench's 40 ohm and 150 fF, because only the
+    victim's receiver is simulated."""
     if not victim:
         return [f"R{prefix}_term {pad} 0 {dram.ODT_OHM:g}", f"C{prefix}_term {pad} 0 {dram.PAD_F:.4g}"]
     return [
         f"X{prefix}pad {pad} vddq_io 0 pad",
         f"X{prefix}odt {pad} vtie {tie(codes['pd'], 6)} vdd_odt 0 odt",
-        f"C{prefix}tx {pad} 0 {codes['tx_farads']:.4g}",
+        f"X{prefix}tx 0 {tie(codes['pu'], 6)} {tie(codes['pd'], 6)} {tie(63, 6)} 0 {pad} vdd_tx vddq_tx 0 txdrv",
     ]
 
 
@@ -243,7 +221,7 @@ def pulse_response(corner, codes, channel):
         sources.append(dram.driver_text(f"dram_{line}", points, f"far_{line}"))
         sources.append(f"Cdram_{line} far_{line} 0 {dram.PAD_F:.4g}")
     body = "\n".join([
-        *supplies(corner, ["tie", "odt", "lane"], ["io"]),
+        *supplies(corner, ["tie", "odt", "tx", "lane"], ["io", "tx"]),
         *sources,
         "Xchan near_a1 near_v near_a2 far_a1 far_v far_a2 chan10_3",
         *dq_front(corner, codes, "near_v", "v", True),
@@ -511,13 +489,14 @@ def serialiser_latency(corner):
 # READ LANE
 
 def read_timeline():
-    """Start of each burst's preamble, on the UI grid."""
+    """Start of each burst's preamble, on the UI grid, and the end of the deck."""
     starts = []
     slot = LEAD_IN_UI
+    burst = 2 * (PREAMBLE_CYCLES + POSTAMBLE_CYCLES) + BURST_BITS
     for _ in range(BURSTS):
         starts.append(slot * UI)
-        slot += 2 * (PREAMBLE_CYCLES + POSTAMBLE_CYCLES) + BURST_BITS + BURST_GAP_UI
-    return starts, slot * UI
+        slot += burst + BURST_GAP_UI
+    return starts, (slot - BURST_GAP_UI) * UI + TAIL
 
 
 def gate_slots(starts, flight, latency):
@@ -566,7 +545,7 @@ def read_lane(corner, codes, read, channel, flight, latency, part):
     sources.append(dram.driver_text("dram_c", dram.strobe_pwl(strobe_windows, corner.vddq, invert=True), "far_c"))
     other = [line for prefix in ("a1", "a2") for line in dq_front(corner, codes, f"near_{prefix}", prefix, False)]
     body = "\n".join([
-        *supplies(corner, ["tie", "odt", "lane", "ref", "strobe"], ["io", "ref"]),
+        *supplies(corner, ["tie", "odt", "tx", "lane", "ref", "strobe"], ["io", "tx", "ref"]),
         *sources,
         *phase_clocks(corner, origin),
         *word_sources(corner, "g", slots, origin),
@@ -589,8 +568,9 @@ def read_lane(corner, codes, read, channel, flight, latency, part):
                "g3", "ck0", "ck90", "ck180", "ck270"]),
     ])
     vectors = ["v(near_v)", "v(ck)", "v(ckb)", "v(ref_hi)", "v(ref_lo)", "v(gate)", "v(rck)", "v(q0)", "v(q1)",
-               "v(q2)", "v(q3)", "i(vlane)", "i(vref)", "i(vqref)", "i(vodt)", "i(vstrobe)", "i(vdram_v)"]
-    return deck(corner, f"read{part}", "read lane", body, stop + 1e-9, vectors, channel), starts
+               "v(q2)", "v(q3)", "i(vlane)", "i(vref)", "i(vqref)", "i(vodt)", "i(vtx)", "i(vqtx)", "i(vstrobe)",
+               "i(vdram_v)"]
+    return deck(corner, f"read{part}", "read lane", body, stop, vectors, channel), starts
 
 
 def read_results(corner, path, starts, read, slip, pulse, part):
@@ -605,7 +585,7 @@ def read_results(corner, path, starts, read, slip, pulse, part):
     grid, responses, _, base = pulse
     result = {"errors": 0, "bits": 0, "bit": [], "previous": [], "group": [], "times": [], "model": []}
     for burst in range(BURSTS):
-        window = (gate_rise[burst], gate_fall[burst] + 3e-9)
+        window = (gate_rise[burst], min(gate_fall[burst] + TAIL, t[-1]))
         received = measure.decode_nibbles(t, data["v(rck)"], [data[f"v(q{n})"] for n in range(4)], corner.vdd,
                                           window)
         sent = burst_bits(read["victim"], part, burst)
@@ -615,7 +595,7 @@ def read_results(corner, path, starts, read, slip, pulse, part):
 
         # strobe edges at the slicers while the gate was open, in decision order
         edges = measure.crossings(t, data["v(ck)"], corner.vdd / 2, "both")
-        edges = edges[(edges > gate_rise[burst]) & (edges < gate_fall[burst] + 2e-9)]
+        edges = edges[(edges > gate_rise[burst]) & (edges < gate_fall[burst] + TAIL)]
         if edges.size == 0 or measure.sample(t, data["v(ck)"], [edges[0] + 20e-12])[0] < corner.vdd / 2:
             raise LaneError(f"read{part}: the first gated strobe edge at the slicers is not a rising one")
         chosen = []
@@ -643,13 +623,14 @@ def read_results(corner, path, starts, read, slip, pulse, part):
                                         result["thresholds"], result["group"], UI)
 
     # energy over the bursts, with one eighth of the strobe path
-    spans = [(gate_rise[n], min(gate_fall[n] + 2e-9, t[-1])) for n in range(BURSTS)]
+    spans = [(gate_rise[n], min(gate_fall[n] + TAIL, t[-1])) for n in range(BURSTS)]
 
     def joules(source, volts, share=1.0):
         return share * sum(measure.energy(t, volts, -data[f"i({source})"], a, b) for a, b in spans)
 
     result["own_j"] = (joules("vlane", corner.vdd) + joules("vref", corner.vdd) + joules("vqref", corner.vddq)
-                       + joules("vodt", corner.vdd) + joules("vstrobe", corner.vdd, 1.0 / LANES_PER_BYTE))
+                       + joules("vodt", corner.vdd) + joules("vtx", corner.vdd) + joules("vqtx", corner.vddq)
+                       + joules("vstrobe", corner.vdd, 1.0 / LANES_PER_BYTE))
     result["dram_j"] = joules("vdram_v", corner.vddq)
     return result
 
@@ -679,8 +660,8 @@ def write_lane(corner, codes, channel, part):
     payload = dram.prbs(7, WRITE_DECKS * WRITE_BITS, seed=0x2B)[part * WRITE_BITS:(part + 1) * WRITE_BITS]
     bits = np.concatenate((WRITE_MARKER, payload)).astype(int)
     cycles = len(bits) // 4
-    first_edge = 1e-9
-    stop = first_edge + (cycles + 6) * 4 * UI
+    first_edge = 0.3e-9
+    stop = first_edge + (cycles + 3) * 4 * UI
     phase_sources = phase_clocks(corner, first_edge)
     data_sources = word_sources(corner, "d", list(bits), first_edge)
     wck = [f"Vwck_t wck_src 0 pulse(0 {corner.vdd:.6g} {first_edge:.6g} 20p 20p {UI - 20e-12:.6g} {2 * UI:.6g})",
@@ -778,7 +759,6 @@ def main():
     # block decks for the codes
     pull_up, pull_down = leg_sweep(corner)
     codes = {"pu": nearest_code(pull_up), "pd": nearest_code(pull_down)}
-    codes["tx_farads"] = idle_driver_farads(corner, codes)
     with ThreadPoolExecutor(4) as pool:
         latency_job = pool.submit(serialiser_latency, corner)
         pulse_job = pool.submit(pulse_response, corner, codes, channel)
@@ -812,7 +792,6 @@ def main():
     figures = {
         "pu_code": codes["pu"], "pd_code": codes["pd"],
         "leg_pu_ohm": pull_up[codes["pu"]], "leg_pd_ohm": pull_down[codes["pd"]],
-        "idle_driver_ff": codes["tx_farads"] * 1e15,
         "vref_code": read["vref"], "tap_k": read["k"], "tap": read["tap"],
         "tap_low": read["tap_low"], "tap_high": read["tap_high"],
         "hi_code": read["hi"], "lo_code": read["lo"], "dly_code": codes["dly"], "bit_slip": slip,

@@ -67,7 +67,6 @@ def main():
     channel = folder / "channel_10db.sp"
     up, down = lane.leg_sweep(corner)
     codes = {"pu": lane.nearest_code(up), "pd": lane.nearest_code(down)}
-    codes["tx_farads"] = lane.idle_driver_farads(corner, codes)
     print("legs", codes, up[codes["pu"]], down[codes["pd"]])
     if args.stage == "pulse":
         pulse = lane.pulse_response(corner, codes, channel)

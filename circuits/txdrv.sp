@@ -12,15 +12,15 @@ Ninvert_n din_n din vss vss nmos_rvt nfin=3 l=20n $ keeps din to a few fins for 
 Npass_n din vdd din_pass vss nmos_rvt nfin=2 l=20n $ matches the delay of the inverter beside it
 Npass_p din vss din_pass vdd pmos_rvt nfin=2 l=20n $ matches the delay of the inverter beside it
 
-Npu_nor_pa pu_nor_stack din_n vdd vdd pmos_rvt nfin=16 l=20n $ series pair doubled, 42 nand inputs in six legs
-Npu_nor_pb din_pu oe_n pu_nor_stack vdd pmos_rvt nfin=16 l=20n $ series pair doubled, 42 nand inputs in six legs
-Npu_nor_na din_pu din_n vss vss nmos_rvt nfin=8 l=20n $ 42 nand inputs in six legs
-Npu_nor_nb din_pu oe_n vss vss nmos_rvt nfin=8 l=20n $ 42 nand inputs in six legs
+Npu_nor_pa pu_nor_stack din_n vdd vdd pmos_rvt nfin=16 l=20n $ series pair doubled, for 10 ps pad edges at tt
+Npu_nor_pb din_pu oe_n pu_nor_stack vdd pmos_rvt nfin=16 l=20n $ series pair doubled, for 10 ps pad edges at tt
+Npu_nor_na din_pu din_n vss vss nmos_rvt nfin=8 l=20n $ for 10 ps pad edges at tt
+Npu_nor_nb din_pu oe_n vss vss nmos_rvt nfin=8 l=20n $ for 10 ps pad edges at tt
 
-Npd_nor_pa pd_nor_stack din_pass vdd vdd pmos_rvt nfin=16 l=20n $ series pair doubled, 42 nand inputs in six legs
-Npd_nor_pb din_pd oe_n pd_nor_stack vdd pmos_rvt nfin=16 l=20n $ series pair doubled, 42 nand inputs in six legs
-Npd_nor_na din_pd din_pass vss vss nmos_rvt nfin=8 l=20n $ 42 nand inputs in six legs
-Npd_nor_nb din_pd oe_n vss vss nmos_rvt nfin=8 l=20n $ 42 nand inputs in six legs
+Npd_nor_pa pd_nor_stack din_pass vdd vdd pmos_rvt nfin=16 l=20n $ series pair doubled, for 10 ps pad edges at tt
+Npd_nor_pb din_pd oe_n pd_nor_stack vdd pmos_rvt nfin=16 l=20n $ series pair doubled, for 10 ps pad edges at tt
+Npd_nor_na din_pd din_pass vss vss nmos_rvt nfin=8 l=20n $ for 10 ps pad edges at tt
+Npd_nor_nb din_pd oe_n vss vss nmos_rvt nfin=8 l=20n $ for 10 ps pad edges at tt
 
 * LEGS
 Xleg5 din_pu din_pd pu5 pu4 pu3 pu2 pu1 pu0 pd5 pd4 pd3 pd2 pd1 pd0 seg_en5 pad vdd vddq vss txleg

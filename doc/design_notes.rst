@@ -56,6 +56,14 @@ Lane bench
   sources, one small operating point a code, in two processes (37 s at tt).
 - Transients of these blocks need an internal step of 1 ps. At 2 or 3 ps, trapezoidal and Gear integration both
   went unstable (volts of spurious swing on the pad). KLU cut the pulse deck only from 8.5 to 7.5 minutes.
-- The idle write driver (1070 devices) took about three quarters of the read-side run time while only loading
-  the pad. The read decks now carry it as its pad capacitance, measured from its transistors at the corner by the
-  lane script (17.4 fF at tt). The write deck runs it in transistors.
+- Run time scales with the number of kit devices: about 10 us per device per Newton iteration, with 1537
+  timepoints and 3461 iterations for 1.5 ns of the write deck at tt (54 of its 67 s in device evaluation). The
+  first driver leg spent 156 of its 176 devices on static AND gates, one a finger, and the six-leg driver took
+  three quarters of the read-side run time while idle. The leg is now a fixed trim network (a 270 ohm base
+  resistor and six statically switched fingers) in series with one data switch of four parallel devices, 32
+  devices a leg, and blk_txdrv runs in about a quarter of the time.
+- The first lean leg put the pull-down switch on the vss side. The fingers that the static code keeps on then hung
+  on the pad through their resistors, and the idle driver showed 51 fF at the pad. With the switch on the pad side
+  it shows 19.5 fF.
+- An lvt pull-up switch spread 2.1 times from ss to ff and ran out of code at ss (245 ohm at code 63). The switch
+  is slvt, which costs 5.7 uA of pad leakage at ss with oe low and the pad at 0.

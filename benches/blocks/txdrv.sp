@@ -16,8 +16,8 @@ Vvss_drive vss_drive 0 0
 * CODES
 * Pull-up and pull-down codes that blk_txleg finds at tt, ss and ff, picked here by vddq. They must be
 * updated whenever the leg changes, because a full sweep of six legs would take minutes a corner.
-.param pu_code = {vddq < 0.49 ? 56 : (vddq > 0.51 ? 10 : 30)}
-.param pd_code = {vddq < 0.49 ? 49 : (vddq > 0.51 ? 11 : 27)}
+.param pu_code = {vddq < 0.49 ? 53 : (vddq > 0.51 ? 7 : 24)}
+.param pd_code = {vddq < 0.49 ? 52 : (vddq > 0.51 ? 8 : 25)}
 Vpu_code pu_code_level 0 {pu_code} $ carries the codes into .control
 Vpd_code pd_code_level 0 {pd_code}
 Vpu5 pu5 0 {vdd*(floor(pu_code/32) - 2*floor(pu_code/64))}

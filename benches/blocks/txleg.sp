@@ -9,9 +9,7 @@ Vvdd vdd 0 {vdd}
 Vvddq vddq 0 {vddq}
 
 * CODE COUNTER
-* The code counts up every 200 ps, so one transient visits all 64 codes. The static code gating needs up to
-* 100 ps to settle at ss. A DC sweep of the bits does not converge, because each flip of the gating logic
-* sends the operating point into gmin stepping.
+* The code counts up every 200 ps, so one transient visits all 64 codes.
 Vbit5 bit5_source 0 pulse(0 {vdd} 6400p 10p 10p 6390p 12800p)
 Vbit4 bit4_source 0 pulse(0 {vdd} 3200p 10p 10p 3190p 6400p)
 Vbit3 bit3_source 0 pulse(0 {vdd} 1600p 10p 10p 1590p 3200p)
