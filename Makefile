@@ -15,6 +15,8 @@ $(BUILD)/bench/channel_10db.sp: bench/channel.py
 # GENERATED CIRCUITS (committed; remade by hand)
 generated:
 	$(PYTHON) circuits/vref_dac.py > circuits/vref_dac.sp
+	$(PYTHON) circuits/dly_line.py > circuits/dly_line.sp
+	$(PYTHON) benches/blocks/dly_line.py > benches/blocks/dly_line.sp
 
 # TESTS
 test: all

@@ -24,7 +24,7 @@ SLICER_TRIM_ZERO = 32
 RX_TRIM_ZERO = 16
 VREF_CODES = 64
 PREAMBLE_CYCLES = 4
-GATED_PREAMBLE_CYCLES = 2
+GATED_PREAMBLE_CYCLES = 4
 POSTAMBLE_CYCLES = 2
 BURST_BITS = 64
 BURSTS = 2
@@ -338,7 +338,7 @@ def choose_read_codes(corner, grid, responses, high, base):
 
 # STROBE PATH
 
-STROBE_CODES = list(range(0, 256, 16)) + [255]
+STROBE_CODES = list(range(0, 256, 32)) + [255]
 STROBE_HOLD_CYCLES = 5
 STROBE_START = 1e-9
 
@@ -425,7 +425,7 @@ def choose_strobe_code(rising, falling, phase):
     if np.any(np.diff(delay) < 0):
         raise LaneError("strobe delay table is not monotonic")
     axis = np.array(STROBE_CODES)
-    for slip in range(0, 2 * (PREAMBLE_CYCLES - GATED_PREAMBLE_CYCLES) + 1):
+    for slip in range(0, 2 * GATED_PREAMBLE_CYCLES + 1):
         target = phase + slip * UI
         if delay[1] <= target <= delay[-2]:
             return int(np.rint(np.interp(target, delay, axis))), slip
@@ -577,7 +577,7 @@ def read_results(corner, path, starts, read, slip, pulse, part):
     """Bits, eye samples, model samples and energy of one read deck."""
     data = measure.read_wrdata(path, ["v(near_v)", "v(ck)", "v(rck)", "v(q0)", "v(gate)"])
     t = data["time"]
-    offset = 2 * (PREAMBLE_CYCLES - GATED_PREAMBLE_CYCLES) - slip
+    offset = 2 * GATED_PREAMBLE_CYCLES - slip
     gate_rise = measure.crossings(t, data["v(gate)"], corner.vdd / 2, "rise")
     gate_fall = measure.crossings(t, data["v(gate)"], corner.vdd / 2, "fall")
     if len(gate_rise) != BURSTS or len(gate_fall) != BURSTS:
@@ -759,18 +759,13 @@ def main():
     # block decks for the codes
     pull_up, pull_down = leg_sweep(corner)
     codes = {"pu": nearest_code(pull_up), "pd": nearest_code(pull_down)}
-    with ThreadPoolExecutor(4) as pool:
+    with ThreadPoolExecutor(3) as pool:
         latency_job = pool.submit(serialiser_latency, corner)
         pulse_job = pool.submit(pulse_response, corner, codes, channel)
-        halves = [pool.submit(strobe_table, corner, codes, channel, STROBE_CODES[part::2], f"strobe{part}")
-                  for part in (0, 1)]
+        strobe_job = pool.submit(strobe_table, corner, codes, channel, STROBE_CODES, "strobe")
         pulse = pulse_job.result()
-        tables = [job.result() for job in halves]
+        rising, falling = strobe_job.result()
         latency = latency_job.result()
-    rising = np.empty(len(STROBE_CODES))
-    falling = np.empty(len(STROBE_CODES))
-    for part, (rise, fall) in enumerate(tables):
-        rising[part::2], falling[part::2] = rise, fall
     read = choose_read_codes(corner, *pulse)
     codes["dly"], slip = choose_strobe_code(rising, falling, read["phase"])
     flight = channel_flight(pulse[0], pulse[1][0])

@@ -2,10 +2,16 @@ import subprocess
 import sys
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def test_vref_dac_netlist_is_its_generator_output():
-    made = subprocess.run([sys.executable, str(ROOT / "circuits" / "vref_dac.py")], capture_output=True, text=True,
-                          check=True).stdout
-    assert made == (ROOT / "circuits" / "vref_dac.sp").read_text()
+@pytest.mark.parametrize("generator, netlist", [
+    ("circuits/vref_dac.py", "circuits/vref_dac.sp"),
+    ("circuits/dly_line.py", "circuits/dly_line.sp"),
+    ("benches/blocks/dly_line.py", "benches/blocks/dly_line.sp"),
+])
+def test_committed_netlist_is_its_generator_output(generator, netlist):
+    made = subprocess.run([sys.executable, str(ROOT / generator)], capture_output=True, text=True, check=True).stdout
+    assert made == (ROOT / netlist).read_text()
