@@ -561,6 +561,9 @@ def read_lane(corner, codes, read, channel, flight, latency, part):
         *slicers("near_v", "ck", "ckb"),
         "Xmux e_hi e_lo o_hi o_lo 0 0 de do vdd_lane 0 dfe_mux",
         "Xret de do ck ckb gate q3 q2 q1 q0 rck vdd_lane 0 retimer",
+        # The retimer's operating point can fail to converge with the gate low, so its late-reset node is
+        # started at its DC value.
+        f".ic v(xret.hold)={corner.vdd:.6g}",
         *[f"Cq{n} q{n} 0 {{2f*cspread}}" for n in range(4)],
         "Crck rck 0 {5f*cspread}",
         wires(["near_v", "near_a1", "near_a2", "near_t", "near_c", "rx_clk", "ck", "ckb", "ref_hi", "ref_lo",

@@ -48,6 +48,22 @@ Driver, legs and termination
 - Decks holding these cells need ``.option rshunt=1e9``, because the kit's devices add no gmin of their own and the
   operating point otherwise fails at ff.
 
+Strobe receiver and delay line
+------------------------------
+
+- The first receiver trim sourced current from vdd into the loads. That raised the common mode by 0.13 V and cut
+  the stage gain to about 1. The trim now switches load legs to ground, so the balance point does not move.
+- The receiver's DC solution failed or went to NaN with the trim switches at the ground end of their legs. The
+  switches sit on the signal side, and the block bench drives every control pin through 1 kohm and starts with
+  ``uic``.
+- The delay line showed 20 ps steps at 127 to 128, because the inputs of off tristate inverters, toggling at other
+  taps, coupled into the shared interpolator node. The enable devices now sit next to the output.
+- Rising and falling delays first differed by 21 ps at tt, from a weak PMOS after the slow blend node. One more
+  PMOS fin fixed it at tt and ff.
+- Open: at ss the delay line still has negative steps across coarse boundaries (down to -6.2 ps), 24 ps between
+  rising and falling delay and 8 ps of ck/ckb skew. Slowing the interpolator ramps further made the rise-fall
+  difference worse (45 ps). The cause is not found yet.
+
 Lane bench
 ----------
 

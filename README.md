@@ -17,6 +17,34 @@ clocked on both edges of the delayed RDQS. Every block is a hand-written SPICE s
 
 RESULTS_TABLE
 
+## How the lane is judged
+
+`signoff run signoff/dq.toml` runs every bench at the typical, slow and fast corners of the locked limits
+(tt 0.7 V 25 C, ss 0.665 V 100 C, ff 0.735 V 0 C, VDDQ 0.5, 0.475 and 0.525 V). The `lane` bench is one script,
+benches/lane.py, that works at the corner which signoff gives it:
+
+1. Block decks on the corner's transistors: a leg sweep of txleg (both sides, all 64 codes, pad at VDDQ/2), the
+   victim and aggressor pulse responses through DRAM driver, channel, pad, ODT, idle driver and slicer inputs, a
+   strobe delay table through the RDQS channel pair, pads, ODT, rdqs_rx and dly_line, and the latency of the gate
+   serialiser.
+2. Codes from those runs: the leg codes nearest 240 ohm, VREF at the middle of the settled swing, the sampling
+   phase and tap scale k from the pulse responses, the tap sweep's passing range (a setting passes only if it is
+   also clean at VREF moved two codes either way) and its centre, and the delay code that puts the strobe at the
+   sampling phase plus a whole number of UI. These codes come from the script's own search, because the RTL
+   sequencer and the model are not built yet.
+3. Two read decks and two write decks side by side, each a plain ngspice deck on the corner's header and netlist.
+   Each read deck sends two gated 64-bit PRBS-7 bursts (with two PRBS-15 aggressors) and compares every bit of both
+   bursts in order from the retimer's nibbles. Each write deck sends 128 bits through ser4, txdrv and the channel
+   to the DRAM's 40 ohm ODT, with WCK running.
+
+The eye at the slicer input is taken at the strobe edges that reach the slicers, each bit against the threshold
+of the slicer that its previous bit selects. Energy is counted from our own supplies over the bursts, with one
+eighth of the strobe path (read) or of the WCK driver (write). Every deck's clocks and data enter through a source
+resistance with real edges, and no ideal source, switch, delay or amplifier stands between the blocks. The
+aggressor lanes end in the bench's 40 ohm and 150 fF at our side, and the seven other lanes of the byte hang on
+ck and ckb as capacitance. A short transient proves no low error rate: the bit count is printed with every error
+figure.
+
 ## Set-up and use
 
 The project needs these tools on PATH: ngspice 45 (with the ASAP7 BSIM-CMG model through OSDI), GNU make,
