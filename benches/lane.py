@@ -30,7 +30,7 @@ BURST_BITS = 64
 BURSTS = 2
 READ_DECKS = 2
 BURST_GAP_UI = 28
-LEAD_IN_UI = 12
+LEAD_IN_UI = 26
 TAIL = 2.5e-9
 WRITE_MARKER = [0] * 8 + [1] * 4 + [0] * 4
 WRITE_BITS = 128
@@ -581,8 +581,10 @@ def read_results(corner, path, starts, read, slip, pulse, part):
     data = measure.read_wrdata(path, ["v(near_v)", "v(ck)", "v(rck)", "v(q0)", "v(gate)"])
     t = data["time"]
     offset = 2 * GATED_PREAMBLE_CYCLES - slip
+    # the gate serialiser may power up high for its first cycles, so only edges after the first opening count
     gate_rise = measure.crossings(t, data["v(gate)"], corner.vdd / 2, "rise")
     gate_fall = measure.crossings(t, data["v(gate)"], corner.vdd / 2, "fall")
+    gate_fall = gate_fall[gate_fall > gate_rise[0]] if gate_rise.size else gate_fall
     if len(gate_rise) != BURSTS or len(gate_fall) != BURSTS:
         raise LaneError(f"read{part}: the gate did not open and close once a burst")
     grid, responses, _, base = pulse

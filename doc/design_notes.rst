@@ -83,3 +83,8 @@ Lane bench
   it shows 19.5 fF.
 - An lvt pull-up switch spread 2.1 times from ss to ff and ran out of code at ss (245 ohm at code 63). The switch
   is slvt, which costs 5.7 uA of pad leakage at ss with oe low and the pad at 0.
+- The gate serialiser powers up with its output high for its first cycles, so the gate was low only 1.6 ns before
+  the first burst, less than the retimer's late reset needs (2.0 ns at tt, 2.7 ns at ss). The divider kept its
+  power-up phase and the first burst came out one strobe cycle late, while the second burst was aligned. This is
+  the hazard of review finding R3. The read decks now lead in for 26 UI, so the gate is low for about 3.8 ns before
+  the first burst.
