@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/dq.toml
 BUILD := build
 
-.PHONY: all channel generated test lane signoff plots clean
+.PHONY: all channel generated test lane signoff plots eye clean
 
 all: channel
 
@@ -32,6 +32,11 @@ signoff: all
 # PLOTS (committed PNGs, remade by hand)
 plots: all
 	$(PYTHON) bench/plot_channel.py --out doc/plots/channel_loss.png
+
+# the tt read eye from a lane run folder: make eye RUN=build/signoff/dq/spec/lane/tt SLIP=<bit_slip it printed>
+eye:
+	$(PYTHON) benches/plot_eye.py $(RUN) --slip $(SLIP) --out doc/plots/read_eye_tt.png \
+	  --title "Read eye at the slicer input, tt, lane bench of signoff run (schematic)"
 
 clean:
 	rm -rf $(BUILD)
