@@ -33,8 +33,24 @@ Serialiser and references
 - ser4's output rose up to 7 ps earlier than it fell at ss. The driver is now 6 PMOS fins against 3 NMOS fins with
   a 4-fin output NMOS, within 1.3 ps.
 - Latching d2 and d3 from ck180 flops raced the latch closing on ck180. Their flops take ck270.
+- blk_vref_dac stopped with "timestep too small" at a code change at ff. Changing gmin, rshunt or the model's
+  gate-current switches made no difference, so the bench sets ``chgtol=1e-17`` and Gear integration. The lane
+  holds its codes static and does not need them.
 - A one-signed 0.5 fC kick train at 3.2 GHz is a 1.6 uA DC current, which shifted the reference by 11 mV in the
   vref_dac bench. A slicer input cannot draw a DC current, so the bench couples the kick through a capacitor.
+
+Retimer and DFE mux
+-------------------
+
+- The first retimer did not converge at DC. Floating stack nodes in clocked-inverter keepers and the exponential
+  gate current made Newton diverge. The keepers are an inverter behind a pass gate, and the benches start the
+  late-reset node at its DC value.
+- NOR gates in both latches of the reset flip-flop left the master holding a 1 during reset with the clock high,
+  so rck would have come out of reset high. The master is a NAND on rst_n and the slave a NOR on rst.
+- The late reset first asserted after 3.07 ns at ss and released in 63 ps. 300 kohm, 8 fF and a 16-fin discharge
+  device give 1.43 ns at ff, 2.70 ns at ss and a 35 ps release.
+- In r2_capture the references were still charging at the first starred bit, which then decided wrong. The bench
+  starts both references at their DC values.
 
 Driver, legs and termination
 ----------------------------
