@@ -2,6 +2,7 @@
 """The lane bench: block decks for the codes, then the read and write lanes on transistors, side by side."""
 
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -109,14 +110,19 @@ def deck(corner, name, title, body, stop, vectors, channel=None, step="1p"):
 
 
 def run(corner, name, text):
-    """Run one deck in the corner's folder; any ngspice error or a missing output fails the bench."""
+    """Run one deck in the corner's folder; any ngspice error or a missing output fails the bench.
+
+    ngspice's messages go to stderr and the deck's own echo lines to stdout, so the two are kept in separate files
+    to stop a message landing in the middle of an echoed line.
+    """
     path = corner.folder / f"{name}.sp"
     log = corner.folder / f"{name}.log"
+    messages = corner.folder / f"{name}.err"
     path.write_text(text)
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=corner.folder, stdout=handle,
-                                stderr=subprocess.STDOUT, timeout=3600)
-    content = log.read_text(errors="replace")
+    with open(log, "w") as out, open(messages, "w") as err:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=corner.folder, stdout=out, stderr=err,
+                                timeout=3600)
+    content = log.read_text(errors="replace") + "\n" + messages.read_text(errors="replace")
     bad = [line for line in content.splitlines()
            if any(key in line.lower() for key in ("error", "aborted", "timestep too small", "singular"))
            and "warning" not in line.lower()]
@@ -130,6 +136,9 @@ def supply(name, node, volts):
 
 
 # LEG SWEEP
+
+LEG_LINE = re.compile(r"LEG (\d+) ([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)")
+
 
 def leg_side(corner, side):
     """Impedance of one txleg side ('up' or 'down') at each code, pad held at vddq/2, one operating point a code."""
@@ -151,12 +160,11 @@ def leg_side(corner, side):
     run(corner, name, text)
     rows = {}
     for line in (corner.folder / f"{name}.log").read_text().splitlines():
-        fields = line.split()
-        if fields[:1] == ["LEG"]:
-            try:
-                rows[int(fields[1])] = float(fields[2])
-            except (IndexError, ValueError):
-                raise LaneError(f"{name}: unreadable line {line!r}") from None
+        if line.startswith("LEG"):
+            match = LEG_LINE.fullmatch(line.strip())
+            if not match:
+                raise LaneError(f"{name}: unreadable line {line!r}")
+            rows[int(match[1])] = float(match[2])
     if sorted(rows) != list(range(64)):
         raise LaneError(f"{name}: {len(rows)} of 64 codes solved")
     return np.array([(corner.vddq / 2) / abs(rows[code]) for code in range(64)])
