@@ -41,7 +41,8 @@ TAP_SETTINGS = range(8)
 TAP_ZERO = 2
 VREF_GUARD_CODES = 2
 
-# Clock-pin capacitance of one lane, for the seven lanes that are not simulated
+# Clock-pin load of one lane, for the seven lanes that are not simulated. These were set before the pins were
+# measured (about 0.4 fF a slicer and 1 fF a retimer), so they err high and slow the strobe edges.
 SLICER_CK_F = 2.0e-15
 RETIMER_CK_F = 3.0e-15
 

@@ -81,4 +81,165 @@ Blocks
 
 Supplies are ``vdd`` (core), ``vddq`` (I/O) and ``vss``. Buses are MSB first.
 
-RESULTS_SECTION
+Block results
+-------------
+
+All figures in this section are *schematic*: signoff sim of the named block bench at tt, ss and ff on
+2026-12-19 and 2026-12-20, on the block files as committed. Rows marked with a limit are also judged by
+``signoff run`` as the project's own rows.
+
+.. list-table:: Slicer (blk_slicer)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Budget
+   * - clock to q with 10 mV, ps
+     - 37.2
+     - 50.9
+     - 28.1
+     - at most 60
+   * - trip point at trim code 32, mV
+     - 0.21
+     - 0.02
+     - 0.37
+     -
+   * - trim range (codes 0 and 63), mV
+     - -66.0 / +93.4
+     - -65.1 / +89.3
+     - -69.7 / +97.6
+     - +-60
+   * - trim step near code 32, mV
+     - 2.19
+     - 2.03
+     - 2.42
+     - about 2
+   * - energy per decision, fJ
+     - 3.25
+     - 2.82
+     - 3.97
+     -
+
+.. list-table:: Driver leg, driver and ODT (blk_txleg, blk_txdrv, blk_odt)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Budget
+   * - pull-up code / ohm a leg
+     - 24 / 239.9
+     - 53 / 240.4
+     - 7 / 240.5
+     - 240, two codes inside the range
+   * - pull-down code / ohm a leg
+     - 25 / 240.2
+     - 52 / 239.3
+     - 8 / 240.1
+     - 240, two codes inside the range
+   * - largest step near the code, pull-up / pull-down, %
+     - 0.98 / 0.99
+     - 0.57 / 0.64
+     - 1.39 / 1.35
+     - at most 2
+   * - driver pull-up / pull-down, ohm
+     - 39.99 / 40.04
+     - 40.05 / 39.88
+     - 40.08 / 40.02
+     - 40
+   * - 20-80 % edge rise / fall, ps
+     - 10.0 / 11.8
+     - 13.1 / 13.0
+     - 8.3 / 11.1
+     - at most 35
+   * - ODT at the pull-down code, ohm
+     - 40.04
+     - 39.88
+     - 40.02
+     - 40 +-10 %
+
+.. list-table:: Serialiser, WCK driver and references (blk_ser4, blk_wckdrv, blk_vref_dac)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Budget
+   * - ser4 window error, ps
+     - 0.85
+     - 0.61
+     - 0.85
+     - at most 5
+   * - ser4 latency from ck0, ps
+     - 500.9
+     - 513.8
+     - 492.9
+     -
+   * - WCK duty cycle at the DRAM (differential), %
+     - 50.0
+     - 50.0
+     - 50.0
+     - 50 +-2
+   * - VREF step, mV
+     - 3.18
+     - 3.02
+     - 3.33
+     - about 3.1
+   * - VREF settling after 32 codes, ns
+     - 7.6
+     - 11.2
+     - 5.2
+     - at most 20
+
+.. list-table:: Strobe path and retimer (blk_rdqs_rx, blk_dly_line, blk_retimer, r2_capture)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Budget
+   * - receiver delay rise / fall, ps
+     - 76.3 / 73.9
+     - 111.3 / 113.8
+     - 54.4 / 53.5
+     -
+   * - receiver duty-cycle error, ps
+     - 2.37
+     - 2.51
+     - 1.00
+     - 3 with the delay line
+   * - delay line range, ps
+     - 605
+     - 867
+     - 456
+     - at least 380 at ff
+   * - delay line largest / smallest step, ps
+     - 2.62 / 1.64
+     - 12.2 / -6.2
+     - 2.08 / 0.95
+     - at most 4, monotonic
+   * - delay line rise minus fall, ps
+     - 2.6
+     - 24.4
+     - 5.0
+     -
+   * - late reset asserted after the gate falls, ns
+     - 2.00
+     - 2.70
+     - 1.43
+     - 1.2 to 3
+   * - R2 first-rank setup / hold margin, ps
+     - 84.4 / 87.2
+     - 56.3 / 123.8
+     - 101.3 / 64.7
+     - at least 20
+
+The delay line misses its step and duty-cycle budgets at ss, and the strobe path misses its duty-cycle budget at
+every corner. Both stand in signoff/pending.
+
+LANE_RESULTS

@@ -15,7 +15,58 @@ clocked on both edges of the delayed RDQS. Every block is a hand-written SPICE s
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is *schematic*: transistor runs of the blocks named, pre-layout. Lane figures come from the
+`lane` bench: at tt from `signoff sim signoff/dq.toml lane --corner tt` and at ss from the lane of the `signoff run`
+started by `.ci/run` on a fresh clone, both on 2026-12-20. The ff lane was not completed in this session (see
+Status). Limits are the specification's.
+
+| Figure | tt | ss | Limit | Row |
+|---|---|---|---|---|
+| read errors / bits compared | TT_ERR / TT_BITS | SS_ERR / SS_BITS | 0 errors, at least 254 bits | read_prbs_tt, read_prbs_bits_tt, read_prbs, read_prbs_bits |
+| eye height at the slicer input, mV | TT_EYE | SS_EYE | at least 40 at ss | eye_height |
+| eye width at the slicer input, UI | TT_EYEW | SS_EYEW | at least 0.40 at ss | eye_width |
+| model eye height (pulse-response superposition), mV | TT_MODEL | SS_MODEL | | |
+| model against lane, % | TT_AGREE | SS_AGREE | at most 20 | model_agreement |
+| read energy with the strobe share, pJ/bit | TT_RPJ | SS_RPJ | at most 1.5 at tt | read_energy |
+| DRAM driver energy in our ODT (not counted), pJ/bit | TT_DRAM | SS_DRAM | | |
+| write errors / bits compared | TT_WERR / TT_WBITS | SS_WERR / SS_WBITS | 0 errors, at least 254 bits | write_prbs, write_prbs_bits |
+| write eye at the DRAM pad, mV | TT_WEYE | SS_WEYE | | |
+| write energy with the WCK share, pJ/bit | TT_WPJ | SS_WPJ | at most 1.5 at tt | write_energy |
+| tap scale k / passing taps / tap kept | TT_TAP | SS_TAP | range strictly inside 0 to 7 | |
+| VREF code / delay code / bit slip | TT_CODES | SS_CODES | | |
+| lane CPU, s | TT_CPU | SS_CPU | | |
+
+Block figures are in doc/datasheet.rst, and the project's own rows on the block benches (slicer clock to q and
+cal, leg trim steps, burst nibbles, R2 capture margins) passed at tt, ss and ff in
+`signoff run signoff/dq.toml --only spec --items ROWS` on 2026-12-20.
+
+### Run time
+
+| Run | Wall time |
+|---|---|
+| lane at tt (`signoff sim`, alone with the ss lane on 8 cores) | TT_WALL |
+| lane at ss (inside `signoff run`) | SS_WALL |
+| blk_retimer at tt, ss and ff side by side | 356 s |
+| blk_slicer at tt, ss and ff side by side | 38 s |
+| blk_txleg at tt, ss and ff side by side | 4 s |
+
+The lane's read decks dominate: about 2000 kit devices each, evaluated at a 1 ps step for 35 ns, at roughly 0.6 ns
+of simulated time a minute on one core. A whole `signoff run` therefore takes over an hour on 8 cores, against the
+30-minute aim.
+
+### Status
+
+- Built: the twelve data-path blocks on transistors, the channel and DRAM bench models, the lane bench and its
+  measurement code, block benches, the review table and the datasheet.
+- Not built yet: zq_cal, the SystemVerilog logic and its cocotb and Icarus benches, the statistical-eye model and
+  the model bench, the delay and mismatch benches, the ORFS flow script, the four planted faults and the
+  doubled-wire run. Each stands in signoff/pending with its reason, as do the block budgets still missed (the delay
+  line at ss, the strobe duty-cycle error).
+- The lane's codes come from its own search on the corner's transistor runs, not from the RTL training on the
+  model, because neither is built yet.
+- In this session the lane ran at tt and ss. A whole green `.ci/run` on the final commit, and the lane at ff, were
+  not completed in this session, because each lane takes about an hour.
+
 
 ## How the lane is judged
 
