@@ -17,9 +17,9 @@ def test_cursor_superposition_known_answer():
     wave = lane.cursor_wave(grid, response, bits, 400e-12)
     # only the main cursor is non-zero at the peak phase, so the samples are the bits times the peak
     assert np.allclose(wave, 0.1 * bits, atol=2e-4)
-    # half a UI later the main cursor and the next one are each half the peak
+    # half a UI past the peak, a bit and the bit after it each contribute half the peak
     shifted = lane.cursor_wave(grid, response, bits, 400e-12 + UI / 2)
-    assert np.allclose(shifted, 0.05 * bits + 0.05 * np.concatenate(([0], bits[:-1])), atol=2e-4)
+    assert np.allclose(shifted, 0.05 * bits + 0.05 * np.concatenate((bits[1:], [0])), atol=2e-4)
 
 
 def test_superposition_at_arbitrary_times_matches_the_cursors():
