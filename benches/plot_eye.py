@@ -22,10 +22,12 @@ def main():
     parser.add_argument("--slip", type=int, required=True, help="bit_slip printed by that run")
     parser.add_argument("--vdd", type=float, default=0.7)
     parser.add_argument("--title", required=True)
+    parser.add_argument("--deck", type=int, default=0, help="which read deck")
+    parser.add_argument("--bursts", type=int, nargs="*", default=list(range(lane.BURSTS)))
     parser.add_argument("--out", required=True)
     args = parser.parse_args()
 
-    data = measure.read_wrdata(Path(args.run) / "read0.dat", ["v(near_v)", "v(ck)", "v(gate)", "v(ref_lo)", "v(ref_hi)"])
+    data = measure.read_wrdata(Path(args.run) / f"read{args.deck}.dat", ["v(near_v)", "v(ck)", "v(gate)", "v(ref_lo)", "v(ref_hi)"])
     t, pad = data["time"], data["v(near_v)"]
     victim, _ = lane.pattern_bits()
     offset = 2 * lane.GATED_PREAMBLE_CYCLES - args.slip
@@ -36,8 +38,8 @@ def main():
 
     figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
     span = np.linspace(-lane.UI, lane.UI, 201)
-    for burst in range(lane.BURSTS):
-        sent = lane.burst_bits(victim, 0, burst)
+    for burst in args.bursts:
+        sent = lane.burst_bits(victim, args.deck, burst)
         edges = measure.crossings(t, data["v(ck)"], args.vdd / 2, "both")
         edges = edges[(edges > rises[burst]) & (edges < falls[burst] + lane.TAIL)]
         for index in range(1, len(sent)):

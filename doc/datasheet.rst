@@ -242,4 +242,14 @@ All figures in this section are *schematic*: signoff sim of the named block benc
 The delay line misses its step and duty-cycle budgets at ss, and the strobe path misses its duty-cycle budget at
 every corner. Both stand in signoff/pending.
 
-LANE_RESULTS
+Lane results
+------------
+
+The lane's figures are *schematic* and are listed, with the runs that made them, in the results table of the
+README. The eye below is the slicer input folded on the strobe edges that reach the slicers, each trace coloured by
+the previous bit, which selects the threshold drawn in the same colour.
+
+.. image:: plots/read_eye_tt.png
+
+EYE_CAPTION
+

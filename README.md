@@ -51,8 +51,8 @@ cal, leg trim steps, burst nibbles, R2 capture margins) passed at tt, ss and ff 
 | blk_txleg at tt, ss and ff side by side | 4 s |
 
 The lane's read decks dominate: about 2000 kit devices each, evaluated at a 1 ps step for 35 ns, at roughly 0.6 ns
-of simulated time a minute on one core. A whole `signoff run` therefore takes over an hour on 8 cores, against the
-30-minute aim.
+of simulated time a minute on one core. A whole `signoff run` (three lanes side by side, with the block benches that
+the project's rows need) is expected to take about an hour and a half on 8 cores, against the 30-minute aim.
 
 ### Status
 
