@@ -121,8 +121,7 @@ def run(corner, name, text):
     messages = corner.folder / f"{name}.err"
     path.write_text(text)
     with open(log, "w") as out, open(messages, "w") as err:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=corner.folder, stdout=out, stderr=err,
-                                timeout=3600)
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=corner.folder, stdout=out, stderr=err)
     content = log.read_text(errors="replace") + "\n" + messages.read_text(errors="replace")
     bad = [line for line in content.splitlines()
            if any(key in line.lower() for key in ("error", "aborted", "timestep too small", "singular"))

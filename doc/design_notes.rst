@@ -104,3 +104,7 @@ Lane bench
   power-up phase and the first burst came out one strobe cycle late, while the second burst was aligned. This is
   the hazard of review finding R3. The read decks now lead in for 26 UI, so the gate is low for about 3.8 ns before
   the first burst.
+- The lane script first gave each ngspice run a one-hour wall-clock time-out. With three corners sharing 8 cores,
+  the ss read decks took longer than that, and the lane failed on its own time-out. A wall-clock limit is the
+  wrong kind of limit here: the script now sets none, and the lane bench's own time-out in the signoff
+  configuration (115 minutes) bounds the run.
