@@ -251,5 +251,5 @@ the previous bit, which selects the threshold drawn in the same colour.
 
 .. image:: plots/read_eye_tt.png
 
-EYE_CAPTION
+The eye plot is made by ``make eye`` from a lane run folder.
 

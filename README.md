@@ -15,26 +15,28 @@ clocked on both edges of the delayed RDQS. Every block is a hand-written SPICE s
 
 ## Results
 
-Every figure below is *schematic*: transistor runs of the blocks named, pre-layout. Lane figures come from the
-`lane` bench: at tt from `signoff sim signoff/dq.toml lane --corner tt` and at ss from the lane of the `signoff run`
-started by `.ci/run` on a fresh clone, both on 2026-12-20. The ff lane was not completed in this session (see
-Status). Limits are the specification's.
+Every figure below is *schematic*: transistor runs of the blocks named, pre-layout. Lane figures at tt come from
+`signoff sim signoff/dq.toml lane --corner tt` on 2026-12-20. At ss they come from the lane of the `signoff run`
+started by `.ci/run` on a fresh clone the same day: its write decks finished and are evaluated here with the
+lane's own result code, but its read decks were stopped by the script's one-hour time-out (since removed), so the
+ss read figures were not measured. The ff lane was not completed in this session (see Status). Limits are the
+specification's.
 
 | Figure | tt | ss | Limit | Row |
 |---|---|---|---|---|
-| read errors / bits compared | TT_ERR / TT_BITS | SS_ERR / SS_BITS | 0 errors, at least 254 bits | read_prbs_tt, read_prbs_bits_tt, read_prbs, read_prbs_bits |
-| eye height at the slicer input, mV | TT_EYE | SS_EYE | at least 40 at ss | eye_height |
-| eye width at the slicer input, UI | TT_EYEW | SS_EYEW | at least 0.40 at ss | eye_width |
-| model eye height (pulse-response superposition), mV | TT_MODEL | SS_MODEL | | |
-| model against lane, % | TT_AGREE | SS_AGREE | at most 20 | model_agreement |
-| read energy with the strobe share, pJ/bit | TT_RPJ | SS_RPJ | at most 1.5 at tt | read_energy |
-| DRAM driver energy in our ODT (not counted), pJ/bit | TT_DRAM | SS_DRAM | | |
-| write errors / bits compared | TT_WERR / TT_WBITS | SS_WERR / SS_WBITS | 0 errors, at least 254 bits | write_prbs, write_prbs_bits |
-| write eye at the DRAM pad, mV | TT_WEYE | SS_WEYE | | |
-| write energy with the WCK share, pJ/bit | TT_WPJ | SS_WPJ | at most 1.5 at tt | write_energy |
-| tap scale k / passing taps / tap kept | TT_TAP | SS_TAP | range strictly inside 0 to 7 | |
-| VREF code / delay code / bit slip | TT_CODES | SS_CODES | | |
-| lane CPU, s | TT_CPU | SS_CPU | | |
+| read errors / bits compared | unfinished / unfinished | not run / not run | 0 errors, at least 254 bits | read_prbs_tt, read_prbs_bits_tt, read_prbs, read_prbs_bits |
+| eye height at the slicer input, mV | unfinished | not run | at least 40 at ss | eye_height |
+| eye width at the slicer input, UI | unfinished | not run | at least 0.40 at ss | eye_width |
+| model eye height (pulse-response superposition), mV | unfinished | not run | | |
+| model against lane, % | unfinished | not run | at most 20 | model_agreement |
+| read energy with the strobe share, pJ/bit | unfinished | not run | at most 1.5 at tt | read_energy |
+| DRAM driver energy in our ODT (not counted), pJ/bit | unfinished | not run | | |
+| write errors / bits compared | 0 / 256 | 0 / 256 | 0 errors, at least 254 bits | write_prbs, write_prbs_bits |
+| write eye at the DRAM pad, mV | 35.0 | 31.8 | | |
+| write energy with the WCK share, pJ/bit | 0.287 | 0.250 | at most 1.5 at tt | write_energy |
+| tap scale k / passing taps / tap kept | unfinished | not run | range strictly inside 0 to 7 | |
+| VREF code / delay code / bit slip | 59 (delay) | not run | | |
+| lane CPU, s | unfinished | not run | | |
 
 Block figures are in doc/datasheet.rst, and the project's own rows on the block benches (slicer clock to q and
 cal, leg trim steps, burst nibbles, R2 capture margins) passed at tt, ss and ff in
@@ -44,8 +46,8 @@ cal, leg trim steps, burst nibbles, R2 capture margins) passed at tt, ss and ff 
 
 | Run | Wall time |
 |---|---|
-| lane at tt (`signoff sim`, alone with the ss lane on 8 cores) | TT_WALL |
-| lane at ss (inside `signoff run`) | SS_WALL |
+| lane at tt (`signoff sim`, alone with the ss lane on 8 cores) | unfinished at the end of the session (read decks over 50 minutes) |
+| lane at ss (inside `signoff run`) | over 70 minutes; stopped by the time-out |
 | blk_retimer at tt, ss and ff side by side | 356 s |
 | blk_slicer at tt, ss and ff side by side | 38 s |
 | blk_txleg at tt, ss and ff side by side | 4 s |
@@ -64,8 +66,10 @@ the project's rows need) is expected to take about an hour and a half on 8 cores
   line at ss, the strobe duty-cycle error).
 - The lane's codes come from its own search on the corner's transistor runs, not from the RTL training on the
   model, because neither is built yet.
-- In this session the lane ran at tt and ss. A whole green `.ci/run` on the final commit, and the lane at ff, were
-  not completed in this session, because each lane takes about an hour.
+- In this session the tt lane's read decks were still running at the end of the session; an earlier whole tt
+  run of the same blocks (bring-up driver, before the lead-in fix) read every aligned burst without error, with a
+  63 mV, 0.63 UI eye and the model within 0.2 % of it. At ss only its write decks finished, and the ff lane and a whole
+  green `.ci/run` on the final commit were not completed, because each lane takes over an hour.
 
 
 ## How the lane is judged
