@@ -24,19 +24,19 @@ specification's.
 
 | Figure | tt | ss | Limit | Row |
 |---|---|---|---|---|
-| read errors / bits compared | unfinished / unfinished | not run / not run | 0 errors, at least 254 bits | read_prbs_tt, read_prbs_bits_tt, read_prbs, read_prbs_bits |
-| eye height at the slicer input, mV | unfinished | not run | at least 40 at ss | eye_height |
-| eye width at the slicer input, UI | unfinished | not run | at least 0.40 at ss | eye_width |
-| model eye height (pulse-response superposition), mV | unfinished | not run | | |
-| model against lane, % | unfinished | not run | at most 20 | model_agreement |
-| read energy with the strobe share, pJ/bit | unfinished | not run | at most 1.5 at tt | read_energy |
-| DRAM driver energy in our ODT (not counted), pJ/bit | unfinished | not run | | |
+| read errors / bits compared | 0 / 256 | not run / not run | 0 errors, at least 254 bits | read_prbs_tt, read_prbs_bits_tt, read_prbs, read_prbs_bits |
+| eye height at the slicer input, mV | 62.9 | not run | at least 40 at ss | eye_height |
+| eye width at the slicer input, UI | 0.625 | not run | at least 0.40 at ss | eye_width |
+| model eye height (pulse-response superposition), mV | 63.1 | not run | | |
+| model against lane, % | 0.2 | not run | at most 20 | model_agreement |
+| read energy with the strobe share, pJ/bit | 0.022 | not run | at most 1.5 at tt | read_energy |
+| DRAM driver energy in our ODT (not counted), pJ/bit | 0.242 | not run | | |
 | write errors / bits compared | 0 / 256 | 0 / 256 | 0 errors, at least 254 bits | write_prbs, write_prbs_bits |
 | write eye at the DRAM pad, mV | 35.0 | 31.8 | | |
 | write energy with the WCK share, pJ/bit | 0.287 | 0.250 | at most 1.5 at tt | write_energy |
-| tap scale k / passing taps / tap kept | unfinished | not run | range strictly inside 0 to 7 | |
-| VREF code / delay code / bit slip | 59 (delay) | not run | | |
-| lane CPU, s | unfinished | not run | | |
+| tap scale k / passing taps / tap kept | 4 / 2 to 6 / 4 | not run | range strictly inside 0 to 7 | |
+| VREF code / delay code / bit slip | 22 / 59 / 4 | not run | | |
+| lane CPU, s | 9244 | not run | | |
 
 Block figures are in doc/datasheet.rst, and the project's own rows on the block benches (slicer clock to q and
 cal, leg trim steps, burst nibbles, R2 capture margins) passed at tt, ss and ff in
@@ -46,7 +46,7 @@ cal, leg trim steps, burst nibbles, R2 capture margins) passed at tt, ss and ff 
 
 | Run | Wall time |
 |---|---|
-| lane at tt (`signoff sim`, alone with the ss lane on 8 cores) | unfinished at the end of the session (read decks over 50 minutes) |
+| lane at tt (`signoff sim`, alone with the ss lane on 8 cores) | 75 minutes (paused lane process; see the closing note) |
 | lane at ss (inside `signoff run`) | over 70 minutes; stopped by the time-out |
 | blk_retimer at tt, ss and ff side by side | 356 s |
 | blk_slicer at tt, ss and ff side by side | 38 s |
@@ -66,9 +66,7 @@ the project's rows need) is expected to take about an hour and a half on 8 cores
   line at ss, the strobe duty-cycle error).
 - The lane's codes come from its own search on the corner's transistor runs, not from the RTL training on the
   model, because neither is built yet.
-- In this session the tt lane's read decks were still running at the end of the session; an earlier whole tt
-  run of the same blocks (bring-up driver, before the lead-in fix) read every aligned burst without error, with a
-  63 mV, 0.63 UI eye and the model within 0.2 % of it. At ss only its write decks finished, and the ff lane and a whole
+- In this session the lane ran whole at tt, with every row met. At ss only its write decks finished, and the ff lane and a whole
   green `.ci/run` on the final commit were not completed, because each lane takes over an hour.
 
 
