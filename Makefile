@@ -7,16 +7,16 @@ BUILD := build
 all: channel
 
 # BENCH MODELS
-channel: $(BUILD)/bench/channel_10db.sp
+channel: $(BUILD)/tb/channel_10db.sp
 
-$(BUILD)/bench/channel_10db.sp: bench/channel.py
-	$(PYTHON) bench/channel.py --out-dir $(BUILD)/bench
+$(BUILD)/tb/channel_10db.sp: tb/channel.py
+	$(PYTHON) tb/channel.py --out-dir $(BUILD)/tb
 
 # GENERATED CIRCUITS (committed; remade by hand)
 generated:
 	$(PYTHON) circuits/vref_dac.py > circuits/vref_dac.sp
 	$(PYTHON) circuits/dly_line.py > circuits/dly_line.sp
-	$(PYTHON) benches/blocks/dly_line.py > benches/blocks/dly_line.sp
+	$(PYTHON) tb/blocks/dly_line.py > tb/blocks/dly_line.sp
 
 # TESTS
 test: all
@@ -31,11 +31,11 @@ signoff: all
 
 # PLOTS (committed PNGs, remade by hand)
 plots: all
-	$(PYTHON) bench/plot_channel.py --out doc/plots/channel_loss.png
+	$(PYTHON) tb/plot_channel.py --out doc/plots/channel_loss.png
 
 # the tt read eye from a lane run folder: make eye RUN=build/signoff/dq/spec/lane/tt SLIP=<bit_slip it printed>
 eye:
-	$(PYTHON) benches/plot_eye.py $(RUN) --slip $(SLIP) --out doc/plots/read_eye_tt.png \
+	$(PYTHON) tb/plot_eye.py $(RUN) --slip $(SLIP) --out doc/plots/read_eye_tt.png \
 	  --title "Read eye at the slicer input, tt, lane bench of signoff run (schematic)"
 
 clean:

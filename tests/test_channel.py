@@ -13,7 +13,7 @@ import numpy as np  # noqa: E402
 import pytest  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
-GENERATOR = ROOT / "bench" / "channel.py"
+GENERATOR = ROOT / "tb" / "channel.py"
 
 sys.path.insert(0, str(GENERATOR.parent))
 import channel  # noqa: E402

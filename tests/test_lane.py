@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from benches import lane
+from tb import lane
 
 UI = lane.UI
 

@@ -1,9 +1,9 @@
 import numpy as np
 import pytest
 
-from bench import dram
-from benches import measure
-from benches.measure import MeasureError
+from tb import dram
+from tb import measure
+from tb.measure import MeasureError
 
 UI = 156.25e-12
 

@@ -13,7 +13,7 @@ from PIL import Image  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches import lane, measure  # noqa: E402
+from tb import lane, measure  # noqa: E402
 
 
 def main():

@@ -6,7 +6,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 BLOCKS = ["ser4", "txleg", "txdrv", "wckdrv", "pad", "odt", "vref_dac", "slicer", "dfe_mux", "retimer", "rdqs_rx",
@@ -19,7 +19,7 @@ CORNERS = {
 
 
 def standin(block):
-    text = (ROOT / "bringup" / "standins.sp").read_text()
+    text = (ROOT / "tb" / "bringup" / "standins.sp").read_text()
     start = text.find(f".subckt {block} ")
     if start < 0:
         return None
@@ -58,11 +58,11 @@ def main():
     args = parser.parse_args()
     folder = ROOT / args.folder / args.corner
     prepare(folder, args.corner, args.real)
-    from benches import lane
+    from tb import lane
     if args.stage == "all":
-        sys.exit(subprocess.call([sys.executable, str(ROOT / "benches" / "lane.py")]))
+        sys.exit(subprocess.call([sys.executable, str(ROOT / "tb" / "lane.py")]))
     corner = lane.Corner()
-    subprocess.run([sys.executable, str(ROOT / "bench" / "channel.py"), "--out-dir", str(folder)], check=True,
+    subprocess.run([sys.executable, str(ROOT / "tb" / "channel.py"), "--out-dir", str(folder)], check=True,
                    stdout=subprocess.DEVNULL)
     channel = folder / "channel_10db.sp"
     up, down = lane.leg_sweep(corner)

@@ -14,9 +14,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from bench import dram  # noqa: E402
-from benches import measure  # noqa: E402
-from benches.measure import MeasureError  # noqa: E402
+from tb import dram  # noqa: E402
+from tb import measure  # noqa: E402
+from tb.measure import MeasureError  # noqa: E402
 
 UI = dram.UI
 PERIOD = 2 * UI
@@ -763,7 +763,7 @@ def cpu_seconds():
 
 def main():
     corner = Corner()
-    subprocess.run([sys.executable, str(ROOT / "bench" / "channel.py"), "--out-dir", str(corner.folder)],
+    subprocess.run([sys.executable, str(ROOT / "tb" / "channel.py"), "--out-dir", str(corner.folder)],
                    check=True, stdout=subprocess.DEVNULL)
     channel = corner.folder / "channel_10db.sp"
     if not channel.is_file():

@@ -74,7 +74,7 @@ the project's rows need) is expected to take about an hour and a half on 8 cores
 
 `signoff run signoff/dq.toml` runs every bench at the typical, slow and fast corners of the locked limits
 (tt 0.7 V 25 C, ss 0.665 V 100 C, ff 0.735 V 0 C, VDDQ 0.5, 0.475 and 0.525 V). The `lane` bench is one script,
-benches/lane.py, that works at the corner which signoff gives it:
+tb/lane.py, that works at the corner which signoff gives it:
 
 1. Block decks on the corner's transistors: a leg sweep of txleg (both sides, all 64 codes, pad at VDDQ/2), the
    victim and aggressor pulse responses through DRAM driver, channel, pad, ODT, idle driver and slicer inputs, a
@@ -120,9 +120,7 @@ make lane
 | Folder | Contents |
 |---|---|
 | circuits/ | one block a file, hand-written SPICE on ASAP7 |
-| bench/ | the channel generator and the DRAM bench model |
-| benches/ | block benches (benches/blocks), the lane bench script and its measurement code |
+| tb/ | the channel generator and DRAM bench model, block benches (tb/blocks), the lane bench script and its measurement code, and bring-up stand-ins (tb/bringup) |
 | signoff/ | the sign-off configuration, the locked limits copy and the pending list |
 | tests/ | pytest tests of the measurement code and the channel |
-| bringup/ | behavioural stand-ins and a stage driver for bringing up the lane script, outside sign-off |
 | doc/ | datasheet, design review, design notes and plots |
