@@ -1,0 +1,104 @@
+"""The model bench's own steps: driver and ODT at the trained codes, the RTL's training, and the model's figures."""
+
+import json
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+IMPEDANCE_LINE = re.compile(r"(PU|PD|ODT) ([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)")
+
+
+class ModelBenchError(RuntimeError):
+    pass
+
+
+def tie(code, high="vtie"):
+    if not 0 <= code < 64:
+        raise ModelBenchError(f"code {code} does not fit in 6 bits")
+    return " ".join(high if (code >> bit) & 1 else "0" for bit in reversed(range(6)))
+
+
+# DRIVER AND ODT AT THE TRAINED CODES
+
+def impedance_deck(corner, pu, pd):
+    """Six-leg driver and ODT at the given codes, pad held at VDDQ/2, one operating point each way."""
+    half = corner.vddq / 2
+    return "\n".join([
+        "driver and odt at the trained codes",
+        f".include {corner.header}",
+        f".include {corner.netlist}",
+        ".option rshunt=1e9",
+        f"Vdd vdd 0 {corner.vdd:.6g}",
+        f"Vddq vddq 0 {corner.vddq:.6g}",
+        f"Vtie vtie 0 {corner.vdd:.6g}",
+        # din through 1 kohm, as a predriver would hold it at DC
+        f"Vdin din_src 0 {corner.vdd:.6g}",
+        "Rdin din_src din 1k",
+        f"Xtx din {tie(pu)} {tie(pd)} {tie(63)} vtie tx_pad vdd vddq 0 txdrv",
+        f"Vtx_pad tx_pad 0 {half:.6g}",
+        f"Xodt odt_pad vtie {tie(pd)} vdd 0 odt",
+        f"Vodt_pad odt_pad 0 {half:.6g}",
+        ".control",
+        "set num_threads=1",
+        "option numdgt=9",
+        "op",
+        "let current = i(vtx_pad)",
+        "echo PU $&current",
+        "let current = i(vodt_pad)",
+        "echo ODT $&current",
+        "alter vdin dc = 0",
+        "op",
+        "let current = i(vtx_pad)",
+        "echo PD $&current",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def parse_impedances(text, vddq):
+    """Ohms from the deck's echoed currents. The pull-up drives current into the held pad, the others draw it."""
+    currents = {}
+    for line in text.splitlines():
+        if not line.startswith(("PU", "PD", "ODT")):
+            continue
+        match = IMPEDANCE_LINE.fullmatch(line.strip())
+        if not match:
+            raise ModelBenchError(f"unreadable line {line!r}")
+        if match[1] in currents:
+            raise ModelBenchError(f"{match[1]} printed twice")
+        currents[match[1]] = float(match[2])
+    missing = {"PU", "PD", "ODT"} - set(currents)
+    if missing:
+        raise ModelBenchError(f"no {', '.join(sorted(missing))} current")
+    # a holding source's current is positive where the circuit pushes current into it, so only the pull-up's is
+    if currents["PU"] <= 0 or currents["PD"] >= 0 or currents["ODT"] >= 0:
+        raise ModelBenchError(f"currents of the wrong sign: {currents}")
+    half = vddq / 2
+    return {"pu_ohm": half / currents["PU"], "pd_ohm": half / -currents["PD"], "odt_ohm": half / -currents["ODT"]}
+
+
+def impedances(corner, run, pu, pd):
+    run(corner, "impedance", impedance_deck(corner, pu, pd))
+    return parse_impedances((corner.folder / "impedance.log").read_text(errors="replace"), corner.vddq)
+
+
+# TRAINING BY THE RTL
+
+def train(corner, tables_path, name, *options):
+    """One run of the RTL's training in Icarus through cocotb on this corner's tables."""
+    out = corner.folder / f"{name}.json"
+    log = corner.folder / f"{name}.log"
+    command = [sys.executable, str(ROOT / "tb" / "logic" / "train.py"), "--tables", str(tables_path),
+               "--out", str(out), *options]
+    with open(log, "w") as stream:
+        result = subprocess.run(command, cwd=ROOT, stdout=stream, stderr=subprocess.STDOUT)
+    if result.returncode != 0 or not out.is_file():
+        raise ModelBenchError(f"{name}: training did not run ({result.returncode}); see {log}")
+    try:
+        return json.loads(out.read_text())
+    except json.JSONDecodeError as error:
+        raise ModelBenchError(f"{name}: {out} is not JSON: {error}") from None
