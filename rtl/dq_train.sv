@@ -1,0 +1,987 @@
+// Training sequencer: ZQ, offset trim, read gate, RX delay and VREF scan, DFE sweep.
+`timescale 1ps/1ps
+
+module dq_train #(
+    parameter int VREF_SETTLE_CYCLES = 8,      // 20 ns after a threshold code change
+    parameter int RX_SETTLE_CYCLES   = 4,      // receiver output valid after a trim change
+    parameter int TOGGLE_WAIT_CYCLES = 12,     // TOGGLE_ON until the strobe reaches the receiver
+    parameter int ZQ_TIMEOUT         = 1200,   // 3 us
+    parameter int TRIM_TIMEOUT       = 3200,   // 8 us
+    parameter int GATE_TIMEOUT       = 1600,   // 4 us
+    parameter int SCAN_TIMEOUT       = 24000,  // 60 us
+    parameter int DFE_TIMEOUT        = 8000,   // 20 us
+    parameter int DFE_BURSTS         = 4,      // reads at each tap and VREF trial
+    parameter int READ_GATE_UI       = 82,     // gate open time of a trained read
+    parameter int GATE_EARLY_UI      = 2,      // gate opens this far before the first edge
+    parameter int GATE_SPAN_UI       = 112,    // gate sweep range above its start
+    parameter int GATE_CLOSE_UI      = 192,    // sweep close above the sweep start
+    parameter int TRIM_OPEN_UI       = 4,      // calibration window
+    parameter int TRIM_CLOSE_UI      = 72
+) (
+    input  logic          clk,
+    input  logic          rst_n,
+    input  logic          start,
+    input  logic [9:0]    gate_min,
+    input  logic [7:0]    delay_min,
+
+    // ZQ
+    output logic          zq_start,
+    output logic          zq_abort,
+    input  logic          zq_busy,
+    input  logic          zq_fail,
+
+    // burst engine
+    output logic          burst_start,
+    output logic [1:0]    burst_kind,
+    output logic          burst_pattern,
+    output logic [9:0]    burst_open0,
+    output logic [9:0]    burst_close0,
+    output logic [9:0]    burst_open1,
+    output logic [9:0]    burst_close1,
+    output logic [4:0]    burst_expect,
+    output logic          burst_order15,
+    output logic          burst_seeded,
+    output logic [6:0]    burst_start0,
+    output logic [6:0]    burst_start1,
+    output logic [6:0]    burst_length,
+    input  logic          burst_busy,
+    input  logic          burst_done,
+    input  logic [9:0]    nibbles,
+    input  logic [13:0]   checked,
+    input  logic [127:0]  errors,
+    input  logic [111:0]  ones_even,
+    input  logic [111:0]  ones_odd,
+
+    // receiver
+    input  logic [1:0]    rx_static,
+
+    // codes
+    output logic [383:0]  slc_trim,
+    output logic [15:0]   slc_cal,
+    output logic [3:0]    cal_sel,
+    output logic [11:0]   vref_base,      // byte b in [6b +: 6]
+    output logic [1:0]    vref_trial,     // 0: VREF - step, 1: VREF, 2: VREF + step
+    output logic [47:0]   taps,           // lane l in [3l +: 3]
+    output logic [15:0]   dly_code,
+    output logic [9:0]    rx_trim,
+    output logic [1:0]    rx_cal,
+    output logic [19:0]   gate_offset,    // byte b in [10b +: 10]
+    output logic [7:0]    slip,           // byte b in [4b +: 4]
+    output logic [1023:0] dfe_errors,     // lane l tap t in [64l + 8t +: 8]
+    output logic [15:0]   status,
+    output logic [15:0]   train_cycles,
+    output logic          busy,
+    output logic          done
+);
+
+  localparam logic [5:0] VREF_RESET   = 6'd24;
+  localparam logic [9:0] GATE_RESET   = 10'd128;
+  localparam logic [3:0] SLIP_RESET   = 4'd8;
+  localparam logic [3:0] SLIP_LAST    = 4'd12;
+  localparam logic [4:0] FULL_READ    = 5'd19;  // 76 strobe edges of a READ
+  localparam logic [4:0] TRIM_NIBBLES = 5'd16;  // 32 decisions of each slicer
+  localparam logic [6:0] TRIM_HALF    = 7'd16;
+  localparam logic [6:0] SCAN_START   = 7'd8;   // first decision after the preamble
+  localparam logic [6:0] SCAN_LENGTH  = 7'd56;  // stays inside the burst for a slip of up to 8
+  localparam logic [6:0] SCAN_CHECKED = 7'd41;  // 56 less the 15 seed bits
+  localparam logic [6:0] DFE_CHECKED  = 7'd49;
+
+  localparam int ZQ = 0, TRIM = 1, GATE = 2, SCAN = 3, DFE = 4;
+
+  typedef enum logic [4:0] {
+    S_IDLE, S_ZQ, S_ENTER_TRIM, S_RX, S_TOGGLE_ON, S_TOGGLE_WAIT, S_SLICER, S_TOGGLE_OFF,
+    S_ENTER_GATE, S_GATE, S_GATE_END, S_ENTER_SCAN, S_COARSE, S_COARSE_END, S_FINE_DELAY,
+    S_FINE_DELAY_END, S_FINE_VREF, S_FINE_VREF_END, S_SLIP, S_ENTER_DFE, S_DFE, S_DFE_PICK,
+    S_ABORT, S_DONE
+  } step_t;
+
+  typedef enum logic [1:0] {SETUP, SETTLE, LAUNCH, WAIT} sub_t;
+  typedef enum logic [1:0] {SEEK, SKIP, INSIDE, FOUND} region_t;
+
+  step_t       step;
+  sub_t        sub;
+  logic [2:0]  group;
+  logic [14:0] timer;
+  logic [14:0] budget;
+  logic [4:0]  fail_flags;
+  logic [4:0]  timeout_flags;
+  logic        dfe_edge;
+  logic        slip_missing;
+  logic [3:0]  wait_count;
+  logic [1:0]  abort_phase;
+  logic        toggle_on;
+  logic        settle_needed;
+
+  // sweep state
+  logic [2:0]  bit_index;
+  logic        low_pass;
+  logic [1:0]  trim_blind;
+  logic [1:0]  byte_done;
+  logic [1:0]  byte_fine;
+  logic [1:0]  byte_good;
+  logic [1:0]  gate_seen;
+  logic [9:0]  gate_try [2];
+  logic [9:0]  gate_full [2];
+  logic [9:0]  gate_stop [2];
+  logic [4:0]  column;
+  logic [3:0]  row;
+  logic [15:0] column_mask [2];
+  logic [15:0] last_mask [2];
+  region_t     region [2];
+  logic [4:0]  region_low [2];
+  logic [4:0]  region_high [2];
+  logic [3:0]  row_low [2];
+  logic [3:0]  row_high [2];
+  logic [7:0]  centre_delay [2];
+  logic [5:0]  centre_vref [2];
+  logic [8:0]  fine_index;
+  logic [7:0]  fine_first [2];
+  logic [7:0]  fine_last [2];
+  logic [7:0]  run_start [2];
+  logic [7:0]  run_length [2];
+  logic [7:0]  best_start [2];
+  logic [7:0]  best_length [2];
+  logic [3:0]  candidate;
+  logic [2:0]  tap_trial;
+  logic [2:0]  burst_index;
+
+  // column outcome of the coarse scan
+  logic [1:0]  scan_pass;
+  logic [1:0]  slip_pass;
+  logic [15:0] full_mask [2];
+  region_t     region_next [2];
+  logic        last_column;
+  logic [8:0]  low_code [2];
+  logic [8:0]  high_code [2];
+  logic [7:0]  coarse_centre [2];
+  logic [5:0]  coarse_vref [2];
+  logic [1:0]  slip_found;
+  logic [1:0]  fine_active;
+  logic [4:0]  tap_choice [16];
+
+  // HELPERS
+  function automatic logic [3:0] lowest(input logic [15:0] mask);
+    logic [3:0] index;
+    index = '0;
+    for (int i = 15; i >= 0; i--)
+      if (mask[i]) index = 4'(i);
+    return index;
+  endfunction
+
+  function automatic logic [3:0] highest(input logic [15:0] mask);
+    logic [3:0] index;
+    index = '0;
+    for (int i = 0; i < 16; i++)
+      if (mask[i]) index = 4'(i);
+    return index;
+  endfunction
+
+  // Longest run of clean taps: {found, touches 0 or 7, centre}.
+  function automatic logic [4:0] pick_tap(input logic [63:0] lane_errors);
+    logic [2:0] start_at, best_at, centre;
+    logic [3:0] run_len, best_run;
+    logic       at_end;
+    run_len  = '0;
+    best_run = '0;
+    start_at = '0;
+    best_at  = '0;
+    for (int t = 0; t < 8; t++) begin
+      if (lane_errors[8*t +: 8] == 8'd0) begin
+        if (run_len == 4'd0) start_at = 3'(t);
+        run_len = run_len + 4'd1;
+        if (run_len > best_run) begin
+          best_run = run_len;
+          best_at  = start_at;
+        end
+      end else begin
+        run_len = '0;
+      end
+    end
+    centre = 3'(({1'b0, best_at} + {1'b0, best_at} + best_run - 4'd1) >> 1);
+    at_end = (best_at == 3'd0) || ({1'b0, best_at} + best_run == 4'd8);
+    if (best_run == 4'd0)
+      return {2'b00, 3'd2};
+    return {1'b1, at_end, centre};
+  endfunction
+
+  function automatic logic [7:0] saturate_add(input logic [7:0] total, input logic [7:0] more);
+    logic [8:0] sum;
+    sum = {1'b0, total} + {1'b0, more};
+    return sum[8] ? 8'hff : sum[7:0];
+  endfunction
+
+  always_comb begin
+    case (group)
+      3'(ZQ):   budget = 15'(ZQ_TIMEOUT);
+      3'(TRIM): budget = 15'(TRIM_TIMEOUT);
+      3'(GATE): budget = 15'(GATE_TIMEOUT);
+      3'(SCAN): budget = 15'(SCAN_TIMEOUT);
+      default:  budget = 15'(DFE_TIMEOUT);
+    endcase
+  end
+
+  // A byte passes when every lane is clean and every expected bit was seen.
+  always_comb begin
+    for (int b = 0; b < 2; b++) begin
+      scan_pass[b] = (nibbles[5*b +: 5] == FULL_READ) && (checked[7*b +: 7] == SCAN_CHECKED);
+      slip_pass[b] = (nibbles[5*b +: 5] == FULL_READ) && (checked[7*b +: 7] == 7'd64);
+      for (int l = 0; l < 8; l++)
+        if (errors[(8*b + l)*8 +: 8] != 8'd0) begin
+          scan_pass[b] = 1'b0;
+          slip_pass[b] = 1'b0;
+        end
+    end
+  end
+
+  // REGION OF THE COARSE SCAN
+  // A region starting in the lowest column is incomplete and skipped. A region ends at a column
+  // with no passing point that touches its last column.
+  always_comb begin
+    last_column = (column == 5'd31) || ({1'b0, delay_min} + {1'b0, column, 3'b000} + 9'd8 > 9'd255);
+    for (int b = 0; b < 2; b++) begin
+      full_mask[b] = column_mask[b];
+      full_mask[b][row] = scan_pass[b];
+      region_next[b] = region[b];
+      case (region[b])
+        SEEK:    if (full_mask[b] != 16'd0) begin
+                   if (column == 5'd0) region_next[b] = SKIP;
+                   else                region_next[b] = INSIDE;
+                 end
+        SKIP:    if (full_mask[b] == 16'd0) region_next[b] = SEEK;
+        INSIDE:  if ((full_mask[b] & last_mask[b]) == 16'd0) region_next[b] = FOUND;
+        default: ;
+      endcase
+    end
+  end
+
+  // CENTRES AND CHOICES
+  always_comb begin
+    for (int b = 0; b < 2; b++) begin
+      low_code[b]      = {1'b0, delay_min} + {1'b0, region_low[b], 3'b000};
+      high_code[b]     = {1'b0, delay_min} + {1'b0, region_high[b], 3'b000};
+      coarse_centre[b] = 8'((low_code[b] + high_code[b]) >> 1);
+      coarse_vref[b]   = 6'(({2'b00, row_low[b]} + {2'b00, row_high[b]}) << 1);
+    end
+    slip_found = byte_done | slip_pass;
+    for (int b = 0; b < 2; b++)
+      fine_active[b] = byte_good[b] && ({1'b0, fine_first[b]} + fine_index <= {1'b0, fine_last[b]});
+    for (int l = 0; l < 16; l++)
+      tap_choice[l] = pick_tap(dfe_errors[64*l +: 64]);
+  end
+
+  assign status = {done, busy, 2'd0, slip_missing, dfe_edge, timeout_flags, fail_flags};
+
+  // SEQUENCER
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      step          <= S_IDLE;
+      sub           <= SETUP;
+      group         <= '0;
+      timer         <= '0;
+      fail_flags    <= '0;
+      timeout_flags <= '0;
+      dfe_edge      <= 1'b0;
+      slip_missing  <= 1'b0;
+      wait_count    <= '0;
+      abort_phase   <= '0;
+      toggle_on     <= 1'b0;
+      settle_needed <= 1'b0;
+      busy          <= 1'b0;
+      done          <= 1'b0;
+      train_cycles  <= '0;
+      zq_start      <= 1'b0;
+      zq_abort      <= 1'b0;
+      burst_start   <= 1'b0;
+      burst_kind    <= '0;
+      burst_pattern <= 1'b0;
+      burst_open0   <= '0;
+      burst_close0  <= '0;
+      burst_open1   <= '0;
+      burst_close1  <= '0;
+      burst_expect  <= '0;
+      burst_order15 <= 1'b0;
+      burst_seeded  <= 1'b0;
+      burst_start0  <= '0;
+      burst_start1  <= '0;
+      burst_length  <= '0;
+      slc_trim      <= {64{6'd32}};
+      slc_cal       <= '0;
+      cal_sel       <= '0;
+      vref_base     <= {2{VREF_RESET}};
+      vref_trial    <= 2'd1;
+      taps          <= {16{3'd2}};
+      dly_code      <= '0;
+      rx_trim       <= {2{5'd16}};
+      rx_cal        <= '0;
+      gate_offset   <= {2{GATE_RESET}};
+      slip          <= {2{SLIP_RESET}};
+      dfe_errors    <= '0;
+      bit_index     <= '0;
+      low_pass      <= 1'b0;
+      trim_blind    <= '0;
+      byte_done     <= '0;
+      byte_fine     <= '0;
+      byte_good     <= '0;
+      gate_seen     <= '0;
+      column        <= '0;
+      row           <= '0;
+      fine_index    <= '0;
+      candidate     <= '0;
+      tap_trial     <= '0;
+      burst_index   <= '0;
+      for (int b = 0; b < 2; b++) begin
+        gate_try[b]     <= '0;
+        gate_full[b]    <= '0;
+        gate_stop[b]    <= '0;
+        column_mask[b]  <= '0;
+        last_mask[b]    <= '0;
+        region[b]       <= SEEK;
+        region_low[b]   <= '0;
+        region_high[b]  <= '0;
+        row_low[b]      <= '0;
+        row_high[b]     <= '0;
+        centre_delay[b] <= '0;
+        centre_vref[b]  <= '0;
+        fine_first[b]   <= '0;
+        fine_last[b]    <= '0;
+        run_start[b]    <= '0;
+        run_length[b]   <= '0;
+        best_start[b]   <= '0;
+        best_length[b]  <= '0;
+      end
+    end else begin
+      zq_start    <= 1'b0;
+      zq_abort    <= 1'b0;
+      burst_start <= 1'b0;
+      if (timer != 15'h7fff)
+        timer <= timer + 15'd1;
+      if (busy && train_cycles != 16'hffff)
+        train_cycles <= train_cycles + 16'd1;
+
+      // STEP TIME-OUT
+      if (busy && step != S_ABORT && step != S_DONE && timer >= budget) begin
+        timeout_flags[group] <= 1'b1;
+        zq_abort    <= (group == 3'(ZQ));
+        abort_phase <= '0;
+        wait_count  <= '0;
+        step        <= S_ABORT;
+      end else begin
+        case (step)
+          S_IDLE: if (start) begin
+            busy          <= 1'b1;
+            done          <= 1'b0;
+            train_cycles  <= '0;
+            fail_flags    <= '0;
+            timeout_flags <= '0;
+            dfe_edge      <= 1'b0;
+            slip_missing  <= 1'b0;
+            slc_trim      <= {64{6'd32}};
+            vref_base     <= {2{VREF_RESET}};
+            vref_trial    <= 2'd1;
+            taps          <= {16{3'd2}};
+            dly_code      <= '0;
+            rx_trim       <= {2{5'd16}};
+            gate_offset   <= {2{GATE_RESET}};
+            slip          <= {2{SLIP_RESET}};
+            dfe_errors    <= '0;
+            group         <= 3'(ZQ);
+            timer         <= '0;
+            zq_start      <= 1'b1;
+            wait_count    <= '0;
+            step          <= S_ZQ;
+          end
+
+          // ZQ CALIBRATION
+          S_ZQ: begin
+            if (wait_count != 4'd2) begin
+              wait_count <= wait_count + 4'd1;
+            end else if (!zq_busy) begin
+              fail_flags[ZQ] <= zq_fail;
+              step <= S_ENTER_TRIM;
+            end
+          end
+
+          // RECEIVER TRIM
+          S_ENTER_TRIM: begin
+            group      <= 3'(TRIM);
+            timer      <= '0;
+            rx_cal     <= 2'b11;
+            rx_trim    <= {2{5'b10000}};
+            bit_index  <= 3'd4;
+            wait_count <= '0;
+            step       <= S_RX;
+          end
+
+          // A higher receiver code moves its net offset up, so a positive output clears the bit.
+          S_RX: begin
+            wait_count <= wait_count + 4'd1;
+            if (wait_count == 4'(RX_SETTLE_CYCLES)) begin
+              wait_count <= '0;
+              for (int b = 0; b < 2; b++) begin
+                if (rx_static[b])
+                  rx_trim[5*b + bit_index] <= 1'b0;
+                if (bit_index != 3'd0)
+                  rx_trim[5*b + bit_index - 1] <= 1'b1;
+              end
+              if (bit_index != 3'd0) begin
+                bit_index <= bit_index - 3'd1;
+              end else begin
+                sub  <= SETUP;
+                step <= S_TOGGLE_ON;
+              end
+            end
+          end
+
+          S_TOGGLE_ON: begin
+            if (sub == SETUP) begin
+              rx_cal <= 2'b00;
+              for (int b = 0; b < 2; b++)
+                if (rx_trim[5*b +: 5] == 5'd0 || rx_trim[5*b +: 5] == 5'd31) begin
+                  rx_trim[5*b +: 5] <= 5'd16;
+                  fail_flags[TRIM]  <= 1'b1;
+                end
+              burst_kind  <= 2'd2;
+              burst_start <= 1'b1;
+              toggle_on   <= 1'b1;
+              sub         <= WAIT;
+            end else if (burst_done) begin
+              wait_count <= '0;
+              step       <= S_TOGGLE_WAIT;
+            end
+          end
+
+          S_TOGGLE_WAIT: begin
+            wait_count <= wait_count + 4'd1;
+            if (wait_count == 4'(TOGGLE_WAIT_CYCLES - 1)) begin
+              slc_cal    <= 16'hffff;
+              cal_sel    <= 4'b1111;
+              low_pass   <= 1'b0;
+              bit_index  <= 3'd5;
+              trim_blind <= '0;
+              for (int l = 0; l < 16; l++) begin
+                slc_trim[24*l +: 6]      <= 6'b100000;
+                slc_trim[24*l + 12 +: 6] <= 6'b100000;
+              end
+              sub  <= SETUP;
+              step <= S_SLICER;
+            end
+          end
+
+          // SLICER TRIM
+          // A higher code raises the threshold, so more ones than half keeps the bit. The even
+          // slicer of a pass sits at bit 0 (high) or 6 (low) of the lane, the odd one at 12 or 18.
+          S_SLICER: begin
+            if (sub == SETUP) begin
+              burst_kind   <= 2'd1;
+              burst_open0  <= 10'(TRIM_OPEN_UI);
+              burst_close0 <= 10'(TRIM_CLOSE_UI);
+              burst_open1  <= 10'(TRIM_OPEN_UI);
+              burst_close1 <= 10'(TRIM_CLOSE_UI);
+              burst_expect <= TRIM_NIBBLES;
+              burst_length <= '0;
+              burst_start  <= 1'b1;
+              sub          <= WAIT;
+            end else if (burst_done) begin
+              for (int b = 0; b < 2; b++)
+                if (nibbles[5*b +: 5] < TRIM_NIBBLES) trim_blind[b] <= 1'b1;
+              for (int l = 0; l < 16; l++) begin
+                if (ones_even[7*l +: 7] <= TRIM_HALF)
+                  slc_trim[24*l + (low_pass ? 6 : 0) + bit_index] <= 1'b0;
+                if (ones_odd[7*l +: 7] <= TRIM_HALF)
+                  slc_trim[24*l + (low_pass ? 18 : 12) + bit_index] <= 1'b0;
+                if (bit_index != 3'd0) begin
+                  slc_trim[24*l + (low_pass ? 6 : 0) + bit_index - 1]   <= 1'b1;
+                  slc_trim[24*l + (low_pass ? 18 : 12) + bit_index - 1] <= 1'b1;
+                end else if (!low_pass) begin
+                  slc_trim[24*l + 6 +: 6]  <= 6'b100000;
+                  slc_trim[24*l + 18 +: 6] <= 6'b100000;
+                end
+              end
+              sub <= SETUP;
+              if (bit_index != 3'd0) begin
+                bit_index <= bit_index - 3'd1;
+              end else if (!low_pass) begin
+                low_pass  <= 1'b1;
+                cal_sel   <= 4'b1010;
+                bit_index <= 3'd5;
+              end else begin
+                step <= S_TOGGLE_OFF;
+              end
+            end
+          end
+
+          // A slicer at either end of its range, or a byte that saw no strobe, keeps code 32.
+          S_TOGGLE_OFF: begin
+            if (sub == SETUP) begin
+              slc_cal <= '0;
+              cal_sel <= '0;
+              for (int l = 0; l < 16; l++)
+                for (int s = 0; s < 4; s++)
+                  if (trim_blind[l / 8] || slc_trim[24*l + 6*s +: 6] == 6'd0 ||
+                      slc_trim[24*l + 6*s +: 6] == 6'd63) begin
+                    slc_trim[24*l + 6*s +: 6] <= 6'd32;
+                    fail_flags[TRIM] <= 1'b1;
+                  end
+              burst_kind  <= 2'd3;
+              burst_start <= 1'b1;
+              sub         <= WAIT;
+            end else if (burst_done) begin
+              toggle_on <= 1'b0;
+              step      <= S_ENTER_GATE;
+            end
+          end
+
+          // READ GATE
+          S_ENTER_GATE: begin
+            group        <= 3'(GATE);
+            timer        <= '0;
+            gate_try[0]  <= gate_min;
+            gate_try[1]  <= gate_min;
+            gate_seen    <= '0;
+            byte_done    <= '0;
+            byte_fine    <= '0;
+            sub          <= SETUP;
+            step         <= S_GATE;
+          end
+
+          // Steps of 4 UI until a READ loses strobe edges, then 1 UI steps after the last full one.
+          S_GATE: begin
+            if (sub == SETUP) begin
+              if (byte_done == 2'b11) begin
+                step <= S_GATE_END;
+              end else begin
+                burst_kind    <= 2'd0;
+                burst_pattern <= 1'b0;
+                burst_open0   <= gate_try[0];
+                burst_open1   <= gate_try[1];
+                burst_close0  <= gate_min + 10'(GATE_CLOSE_UI);
+                burst_close1  <= gate_min + 10'(GATE_CLOSE_UI);
+                burst_expect  <= FULL_READ;
+                burst_length  <= '0;
+                burst_start   <= 1'b1;
+                sub           <= WAIT;
+              end
+            end else if (burst_done) begin
+              sub <= SETUP;
+              for (int b = 0; b < 2; b++) begin
+                if (!byte_done[b]) begin
+                  if (nibbles[5*b +: 5] == FULL_READ) begin
+                    gate_seen[b] <= 1'b1;
+                    gate_full[b] <= gate_try[b];
+                    if (!byte_fine[b]) begin
+                      if (gate_try[b] + 10'd4 > gate_min + 10'(GATE_SPAN_UI))
+                        byte_done[b] <= 1'b1;
+                      else
+                        gate_try[b] <= gate_try[b] + 10'd4;
+                    end else if (gate_try[b] + 10'd1 == gate_stop[b]) begin
+                      byte_done[b] <= 1'b1;
+                    end else begin
+                      gate_try[b] <= gate_try[b] + 10'd1;
+                    end
+                  end else if (gate_seen[b] && !byte_fine[b]) begin
+                    byte_fine[b] <= 1'b1;
+                    gate_stop[b] <= gate_try[b];
+                    gate_try[b]  <= gate_full[b] + 10'd1;
+                    if (gate_full[b] + 10'd1 == gate_try[b])
+                      byte_done[b] <= 1'b1;
+                  end else begin
+                    byte_done[b] <= 1'b1;
+                  end
+                end
+              end
+            end
+          end
+
+          // A byte that never lost an edge, or never had them all, keeps the reset offset.
+          S_GATE_END: begin
+            for (int b = 0; b < 2; b++) begin
+              if (byte_fine[b]) begin
+                gate_offset[10*b +: 10] <= gate_full[b] - 10'(GATE_EARLY_UI);
+              end else begin
+                gate_offset[10*b +: 10] <= GATE_RESET;
+                fail_flags[GATE] <= 1'b1;
+              end
+            end
+            step <= S_ENTER_SCAN;
+          end
+
+          // RX DELAY AND VREF SCAN
+          S_ENTER_SCAN: begin
+            group      <= 3'(SCAN);
+            timer      <= '0;
+            column     <= '0;
+            row        <= '0;
+            for (int b = 0; b < 2; b++) begin
+              region[b]      <= SEEK;
+              column_mask[b] <= '0;
+              last_mask[b]   <= '0;
+            end
+            sub        <= SETUP;
+            step       <= S_COARSE;
+          end
+
+          // Reads every 8th delay code and every 4th VREF code, column by column, and stops once
+          // both bytes have closed a region.
+          S_COARSE: begin
+            case (sub)
+              SETUP: begin
+                dly_code      <= {2{delay_min + {column, 3'b000}}};
+                vref_base     <= {2{row, 2'b00}};
+                settle_needed <= (vref_base != {2{row, 2'b00}});
+                wait_count    <= '0;
+                sub           <= SETTLE;
+              end
+              SETTLE: begin
+                wait_count <= wait_count + 4'd1;
+                if (!settle_needed || wait_count == 4'(VREF_SETTLE_CYCLES - 1)) sub <= LAUNCH;
+              end
+              LAUNCH: begin
+                burst_kind    <= 2'd0;
+                burst_pattern <= 1'b1;
+                burst_open0   <= gate_offset[9:0];
+                burst_close0  <= gate_offset[9:0] + 10'(READ_GATE_UI);
+                burst_open1   <= gate_offset[19:10];
+                burst_close1  <= gate_offset[19:10] + 10'(READ_GATE_UI);
+                burst_expect  <= FULL_READ;
+                burst_order15 <= 1'b1;
+                burst_seeded  <= 1'b0;
+                burst_start0  <= SCAN_START;
+                burst_start1  <= SCAN_START;
+                burst_length  <= SCAN_LENGTH;
+                burst_start   <= 1'b1;
+                sub           <= WAIT;
+              end
+              default: if (burst_done) begin
+                sub <= SETUP;
+                row <= row + 4'd1;
+                for (int b = 0; b < 2; b++) begin
+                  column_mask[b] <= (row == 4'd15) ? 16'd0 : full_mask[b];
+                  if (row == 4'd15) begin
+                    region[b] <= region_next[b];
+                    if (region[b] == SEEK && region_next[b] == INSIDE) begin
+                      region_low[b]  <= column;
+                      region_high[b] <= column;
+                      row_low[b]     <= lowest(full_mask[b]);
+                      row_high[b]    <= highest(full_mask[b]);
+                      last_mask[b]   <= full_mask[b];
+                    end else if (region[b] == INSIDE && region_next[b] == INSIDE) begin
+                      region_high[b] <= column;
+                      if (lowest(full_mask[b]) < row_low[b]) row_low[b] <= lowest(full_mask[b]);
+                      if (highest(full_mask[b]) > row_high[b]) row_high[b] <= highest(full_mask[b]);
+                      last_mask[b] <= full_mask[b];
+                    end
+                  end
+                end
+                if (row == 4'd15) begin
+                  column <= column + 5'd1;
+                  if (last_column || (region_next[0] == FOUND && region_next[1] == FOUND))
+                    step <= S_COARSE_END;
+                end
+              end
+            endcase
+          end
+
+          // Centre of each byte's region, and the fine delay range around it.
+          S_COARSE_END: begin
+            for (int b = 0; b < 2; b++) begin
+              byte_good[b] <= (region[b] == FOUND);
+              if (region[b] == FOUND) begin
+                centre_delay[b]     <= coarse_centre[b];
+                centre_vref[b]      <= coarse_vref[b];
+                dly_code[8*b +: 8]  <= coarse_centre[b];
+                vref_base[6*b +: 6] <= coarse_vref[b];
+                fine_first[b]       <= (low_code[b] > 9'd7) ? 8'(low_code[b] - 9'd7) : 8'd0;
+                fine_last[b]        <= (high_code[b] + 9'd7 > 9'd255) ? 8'd255 : 8'(high_code[b] + 9'd7);
+              end else begin
+                fail_flags[SCAN]    <= 1'b1;
+                dly_code[8*b +: 8]  <= '0;
+                vref_base[6*b +: 6] <= VREF_RESET;
+              end
+              run_length[b]  <= '0;
+              best_length[b] <= '0;
+            end
+            fine_index <= '0;
+            sub        <= SETUP;
+            step       <= S_FINE_DELAY;
+          end
+
+          // FINE DELAY ALONG THE CENTRE ROW
+          S_FINE_DELAY, S_FINE_VREF: begin
+            case (sub)
+              SETUP: begin
+                if (byte_good == 2'b00 ||
+                    ((!byte_good[0] || !fine_active[0]) &&
+                     (!byte_good[1] || !fine_active[1]))) begin
+                  if (step == S_FINE_DELAY) step <= S_FINE_DELAY_END;
+                  else                      step <= S_FINE_VREF_END;
+                end else begin
+                  settle_needed <= 1'b0;
+                  for (int b = 0; b < 2; b++)
+                    if (fine_active[b]) begin
+                      if (step == S_FINE_DELAY) begin
+                        dly_code[8*b +: 8] <= fine_first[b] + fine_index[7:0];
+                      end else begin
+                        vref_base[6*b +: 6] <= 6'(fine_first[b] + fine_index[7:0]);
+                        settle_needed       <= 1'b1;
+                      end
+                    end
+                  wait_count <= '0;
+                  sub        <= SETTLE;
+                end
+              end
+              SETTLE: begin
+                wait_count <= wait_count + 4'd1;
+                if (!settle_needed || wait_count == 4'(VREF_SETTLE_CYCLES - 1)) sub <= LAUNCH;
+              end
+              LAUNCH: begin
+                burst_start <= 1'b1;
+                sub         <= WAIT;
+              end
+              default: if (burst_done) begin
+                for (int b = 0; b < 2; b++)
+                  if (fine_active[b]) begin
+                    if (scan_pass[b]) begin
+                      run_length[b] <= run_length[b] + 8'd1;
+                      if (run_length[b] == 8'd0)
+                        run_start[b] <= fine_first[b] + fine_index[7:0];
+                      if (run_length[b] + 8'd1 > best_length[b]) begin
+                        best_length[b] <= run_length[b] + 8'd1;
+                        best_start[b]  <= (run_length[b] == 8'd0) ? fine_first[b] + fine_index[7:0]
+                                                                  : run_start[b];
+                      end
+                    end else begin
+                      run_length[b] <= '0;
+                    end
+                  end
+                fine_index <= fine_index + 9'd1;
+                sub        <= SETUP;
+              end
+            endcase
+          end
+
+          // Centre of the longest clean delay run, then the VREF range at that delay.
+          S_FINE_DELAY_END: begin
+            for (int b = 0; b < 2; b++) begin
+              if (byte_good[b]) begin
+                if (best_length[b] != 8'd0)
+                  dly_code[8*b +: 8] <= best_start[b] + ((best_length[b] - 8'd1) >> 1);
+                else
+                  dly_code[8*b +: 8] <= centre_delay[b];
+                vref_base[6*b +: 6] <= centre_vref[b];
+                fine_first[b] <= ({row_low[b], 2'b00} > 6'd3) ? {2'b00, {row_low[b], 2'b00} - 6'd3} : 8'd0;
+                fine_last[b]  <= ({row_high[b], 2'b00} > 6'd60) ? 8'd63 : {2'b00, {row_high[b], 2'b00} + 6'd3};
+              end
+              run_length[b]  <= '0;
+              best_length[b] <= '0;
+            end
+            fine_index <= '0;
+            sub        <= SETUP;
+            step       <= S_FINE_VREF;
+          end
+
+          S_FINE_VREF_END: begin
+            for (int b = 0; b < 2; b++)
+              if (byte_good[b])
+                vref_base[6*b +: 6] <= (best_length[b] != 8'd0)
+                                       ? 6'(best_start[b] + ((best_length[b] - 8'd1) >> 1))
+                                       : centre_vref[b];
+            candidate <= '0;
+            byte_done <= '0;
+            sub       <= SETUP;
+            step      <= S_SLIP;
+          end
+
+          // BIT SLIP
+          // PRBS-7 from each lane's seed, tried at every start decision until all lanes match.
+          S_SLIP: begin
+            case (sub)
+              SETUP: begin
+                wait_count <= '0;
+                sub        <= SETTLE;
+              end
+              SETTLE: begin
+                wait_count <= wait_count + 4'd1;
+                if (wait_count == 4'(VREF_SETTLE_CYCLES - 1)) sub <= LAUNCH;
+              end
+              LAUNCH: begin
+                burst_kind    <= 2'd0;
+                burst_open0   <= gate_offset[9:0];
+                burst_close0  <= gate_offset[9:0] + 10'(READ_GATE_UI);
+                burst_open1   <= gate_offset[19:10];
+                burst_close1  <= gate_offset[19:10] + 10'(READ_GATE_UI);
+                burst_expect  <= FULL_READ;
+                burst_pattern <= 1'b0;
+                burst_order15 <= 1'b0;
+                burst_seeded  <= 1'b1;
+                burst_start0  <= {3'd0, candidate};
+                burst_start1  <= {3'd0, candidate};
+                burst_length  <= 7'd64;
+                burst_start   <= 1'b1;
+                sub           <= WAIT;
+              end
+              default: if (burst_done) begin
+                for (int b = 0; b < 2; b++)
+                  if (!byte_done[b] && slip_pass[b])
+                    slip[4*b +: 4] <= candidate;
+                byte_done <= slip_found;
+                candidate <= candidate + 4'd1;
+                sub       <= LAUNCH;
+                if (slip_found == 2'b11 || candidate == SLIP_LAST) begin
+                  for (int b = 0; b < 2; b++)
+                    if (!slip_found[b]) begin
+                      slip[4*b +: 4]   <= SLIP_RESET;
+                      slip_missing     <= 1'b1;
+                      fail_flags[SCAN] <= 1'b1;
+                    end
+                  step <= S_ENTER_DFE;
+                end
+              end
+            endcase
+          end
+
+          // DFE SWEEP
+          S_ENTER_DFE: begin
+            group       <= 3'(DFE);
+            timer       <= '0;
+            tap_trial   <= '0;
+            vref_trial  <= '0;
+            burst_index <= '0;
+            sub         <= SETUP;
+            step        <= S_DFE;
+          end
+
+          // Every tap at VREF - 2, VREF and VREF + 2, with errors summed per lane and tap.
+          S_DFE: begin
+            case (sub)
+              SETUP: begin
+                taps       <= {16{tap_trial}};
+                wait_count <= '0;
+                if (burst_index == 3'd0) sub <= SETTLE;
+                else                     sub <= LAUNCH;
+              end
+              SETTLE: begin
+                wait_count <= wait_count + 4'd1;
+                if (wait_count == 4'(VREF_SETTLE_CYCLES - 1)) sub <= LAUNCH;
+              end
+              LAUNCH: begin
+                burst_kind    <= 2'd0;
+                burst_open0   <= gate_offset[9:0];
+                burst_close0  <= gate_offset[9:0] + 10'(READ_GATE_UI);
+                burst_open1   <= gate_offset[19:10];
+                burst_close1  <= gate_offset[19:10] + 10'(READ_GATE_UI);
+                burst_expect  <= FULL_READ;
+                burst_pattern <= 1'b1;
+                burst_order15 <= 1'b1;
+                burst_seeded  <= 1'b0;
+                burst_start0  <= {3'd0, slip[3:0]};
+                burst_start1  <= {3'd0, slip[7:4]};
+                burst_length  <= 7'd64;
+                burst_start   <= 1'b1;
+                sub           <= WAIT;
+              end
+              default: if (burst_done) begin
+                for (int l = 0; l < 16; l++)
+                  dfe_errors[64*l + 8*tap_trial +: 8] <= saturate_add(
+                      dfe_errors[64*l + 8*tap_trial +: 8],
+                      (nibbles[5*(l/8) +: 5] == FULL_READ && checked[7*(l/8) +: 7] == DFE_CHECKED)
+                          ? errors[8*l +: 8] : 8'hff);
+                sub <= SETUP;
+                if (burst_index != 3'(DFE_BURSTS - 1)) begin
+                  burst_index <= burst_index + 3'd1;
+                end else begin
+                  burst_index <= '0;
+                  if (vref_trial != 2'd2) begin
+                    vref_trial <= vref_trial + 2'd1;
+                  end else begin
+                    vref_trial <= '0;
+                    tap_trial  <= tap_trial + 3'd1;
+                    if (tap_trial == 3'd7) begin
+                      vref_trial <= 2'd1;
+                      step       <= S_DFE_PICK;
+                    end
+                  end
+                end
+              end
+            endcase
+          end
+
+          S_DFE_PICK: begin
+            for (int l = 0; l < 16; l++) begin
+              taps[3*l +: 3] <= tap_choice[l][2:0];
+              if (!tap_choice[l][4]) fail_flags[DFE] <= 1'b1;
+              if (tap_choice[l][3])  dfe_edge <= 1'b1;
+            end
+            step <= S_DONE;
+          end
+
+          S_DONE: begin
+            busy <= 1'b0;
+            done <= 1'b1;
+            step <= S_IDLE;
+          end
+
+          // TIME-OUT: let the current read end, stop the strobe, restore the step's reset codes.
+          S_ABORT: begin
+            case (abort_phase)
+              2'd0: begin
+                wait_count <= wait_count + 4'd1;
+                if (wait_count == 4'd2) abort_phase <= 2'd1;
+              end
+              2'd1: if (!burst_busy && !zq_busy) begin
+                if (toggle_on) begin
+                  burst_kind  <= 2'd3;
+                  burst_start <= 1'b1;
+                  wait_count  <= '0;
+                  abort_phase <= 2'd2;
+                end else begin
+                  abort_phase <= 2'd3;
+                end
+              end
+              2'd2: begin
+                if (wait_count != 4'd2)
+                  wait_count <= wait_count + 4'd1;
+                else if (!burst_busy) begin
+                  toggle_on   <= 1'b0;
+                  abort_phase <= 2'd3;
+                end
+              end
+              default: begin
+                sub   <= SETUP;
+                timer <= '0;
+                case (group)
+                  3'(ZQ): step <= S_ENTER_TRIM;
+                  3'(TRIM): begin
+                    slc_trim <= {64{6'd32}};
+                    slc_cal  <= '0;
+                    cal_sel  <= '0;
+                    rx_trim  <= {2{5'd16}};
+                    rx_cal   <= '0;
+                    step     <= S_ENTER_GATE;
+                  end
+                  3'(GATE): begin
+                    gate_offset <= {2{GATE_RESET}};
+                    step        <= S_ENTER_SCAN;
+                  end
+                  3'(SCAN): begin
+                    dly_code  <= '0;
+                    vref_base <= {2{VREF_RESET}};
+                    slip      <= {2{SLIP_RESET}};
+                    step      <= S_ENTER_DFE;
+                  end
+                  default: begin
+                    taps       <= {16{3'd2}};
+                    vref_trial <= 2'd1;
+                    step       <= S_DONE;
+                  end
+                endcase
+              end
+            endcase
+          end
+
+          default: step <= S_IDLE;
+        endcase
+      end
+    end
+  end
+
+endmodule
