@@ -412,13 +412,13 @@ module dq_train #(
             step       <= S_RX;
           end
 
-          // A higher receiver code moves its net offset up, so a positive output clears the bit.
+          // A higher receiver code moves its net offset down, so a negative output clears the bit.
           S_RX: begin
             wait_count <= wait_count + 4'd1;
             if (wait_count == 4'(RX_SETTLE_CYCLES)) begin
               wait_count <= '0;
               for (int b = 0; b < 2; b++) begin
-                if (rx_static[b])
+                if (!rx_static[b])
                   rx_trim[5*b + bit_index] <= 1'b0;
                 if (bit_index != 3'd0)
                   rx_trim[5*b + bit_index - 1] <= 1'b1;

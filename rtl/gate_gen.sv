@@ -15,6 +15,7 @@ module gate_gen (
 
   logic [7:0] cycle;
   logic       active;
+  logic [9:0] open0_q, close0_q, open1_q, close1_q;  // held for the whole window
 
   function automatic logic [3:0] window(input logic [7:0] cycle_index, input logic [9:0] open_ui,
                                         input logic [9:0] close_ui);
@@ -29,17 +30,25 @@ module gate_gen (
 
   always_ff @(posedge clk_tx or negedge rst_n) begin
     if (!rst_n) begin
-      cycle  <= '0;
-      active <= 1'b0;
-      gate   <= '0;
+      cycle    <= '0;
+      active   <= 1'b0;
+      gate     <= '0;
+      open0_q  <= '0;
+      close0_q <= '0;
+      open1_q  <= '0;
+      close1_q <= '0;
     end else if (phase == 2'd0 && go) begin
-      cycle  <= 8'd1;
-      active <= 1'b1;
-      gate   <= {window(8'd0, open1, close1), window(8'd0, open0, close0)};
+      cycle    <= 8'd1;
+      active   <= 1'b1;
+      gate     <= {window(8'd0, open1, close1), window(8'd0, open0, close0)};
+      open0_q  <= open0;
+      close0_q <= close0;
+      open1_q  <= open1;
+      close1_q <= close1;
     end else if (active) begin
       cycle  <= cycle + 8'd1;
       active <= (cycle != 8'hff);
-      gate   <= {window(cycle, open1, close1), window(cycle, open0, close0)};
+      gate   <= {window(cycle, open1_q, close1_q), window(cycle, open0_q, close0_q)};
     end else begin
       gate   <= '0;
     end

@@ -44,7 +44,8 @@ module prbs_check (
       if (take[i]) begin
         value = {value[13:0], bits[i]};
       end else if (compare[i]) begin
-        if (bits[i] != expected)
+        // an all-zero state is no PRBS state, so a stuck-low stream counts as errors
+        if (bits[i] != expected || (prbs15 ? value == 15'd0 : value[6:0] == 7'd0))
           count = count + 5'd1;
         value = {value[13:0], expected};
       end

@@ -25,7 +25,7 @@ module zq_sar #(
 );
 
   typedef enum logic [2:0] {IDLE, SETTLE, PULSE, DECIDE, FINISH} state_t;
-  typedef enum logic [1:0] {SEARCH, BRACKET_LOW, BRACKET_HIGH} task_t;
+  typedef enum logic [1:0] {SEARCH, BRACKET_START, BRACKET_BELOW, BRACKET_ABOVE} task_t;
 
   state_t     state;
   task_t      step;
@@ -123,29 +123,36 @@ module zq_sar #(
                 if (!up)
                   code[bit_index] <= 1'b0;
                 if (bit_index == 3'd0) begin
-                  step <= BRACKET_LOW;
+                  step <= BRACKET_START;
                 end else begin
                   bit_index <= bit_index - 3'd1;
                   code[bit_index - 3'd1] <= 1'b1;
                 end
               end
 
-              // Found code and the next one must fall on either side of VDDQ/2.
-              BRACKET_LOW: begin
-                low_up <= up;
-                if (code == 6'd63) begin
-                  found[zq_swap] <= code;
+              // The code below the found one and the code two above it must fall on either side of VDDQ/2.
+              // Where the target lies within the comparator's noise of a code, the search can stop one code
+              // either side of the true step, and that code's own compare is random. Those two compares are
+              // always clear of it.
+              BRACKET_START: begin
+                found[zq_swap] <= code;
+                if (code == 6'd0 || code >= 6'd62) begin
                   fail  <= 1'b1;
                   state <= FINISH;
                 end else begin
-                  code <= code + 6'd1;
-                  step <= BRACKET_HIGH;
+                  code <= code - 6'd1;
+                  step <= BRACKET_BELOW;
                 end
               end
 
+              BRACKET_BELOW: begin
+                low_up <= up;
+                code   <= code + 6'd3;
+                step   <= BRACKET_ABOVE;
+              end
+
               default: begin
-                found[zq_swap] <= code - 6'd1;
-                if (!low_up || up || code == 6'd1)
+                if (!low_up || up)
                   fail <= 1'b1;
                 state <= FINISH;
               end

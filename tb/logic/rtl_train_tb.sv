@@ -75,7 +75,7 @@ module rtl_train_tb;
   real rx_offset [2];
   always @(posedge clk_core)
     for (int b = 0; b < 2; b++)
-      rx_static[b] <= rx_cal[b] && (rx_offset[b] + 2.0 * (real'(rx_trim[5*b +: 5]) - 16.0) > 0.0);
+      rx_static[b] <= rx_cal[b] && (rx_offset[b] - 2.0 * (real'(rx_trim[5*b +: 5]) - 16.0) > 0.0);
 
   // SLICER OFFSETS, mV, 2 mV a trim code
   function automatic real slicer_offset(input int lane, input int slicer);
@@ -332,8 +332,8 @@ module rtl_train_tb;
     if (trial == "normal") begin
       expect_range("drv_pd", drv_pd, 42, 42);
       expect_range("drv_pu", drv_pu, 29, 29);
-      expect_range("rx_trim 0", rx_trim[4:0], 19, 20);
-      expect_range("rx_trim 1", rx_trim[9:5], 10, 11);
+      expect_range("rx_trim 0", rx_trim[4:0], 12, 13);
+      expect_range("rx_trim 1", rx_trim[9:5], 21, 22);
       for (int l = 0; l < 16; l += 5)
         for (int s = 0; s < 4; s++)
           expect_range($sformatf("slc_trim lane %0d slicer %0d", l, s), slc_trim[24*l + 6*s +: 6],

@@ -1,0 +1,178 @@
+import time
+
+import cocotb
+
+from tb.logic import phy_adapter as pa
+from tb.logic.bench import (SHARED, TRAIN_LIMIT_US, Bench, adapter_failures, check_reads, closed_eye, corner_tables,
+                            flagged, largest_zq_offset, leg_codes, one_ui_late, report, training_failures, typical,
+                            zq_only)
+
+
+async def whole_training(dut, tables, **bench_args):
+    bench = Bench(dut, tables, **bench_args)
+    await bench.reset()
+    started = time.process_time()
+    finished = await bench.train()
+    result = await bench.results()
+    failures = [] if finished else [f"train_done not seen within {TRAIN_LIMIT_US} us"]
+    return bench, result, failures, round(time.process_time() - started, 1)
+
+
+def read_check(bench, result, failures):
+    errors, bits = check_reads(bench, result)
+    if any(errors):
+        failures.append(f"PRBS-15 errors per lane at the trained codes {errors}")
+    return sum(bits)
+
+
+# CASES
+
+@cocotb.test()
+async def training_tt(dut):
+    """Whole training from reset on the typical tables."""
+    tables = typical(corner_tables())
+    bench, result, failures, cpu_s = await whole_training(dut, tables)
+    SHARED["training"] = (bench, result)
+    failures += training_failures(bench, result, tables)
+    bits = read_check(bench, result, failures)
+    report(dut, "training_tt", failures, {
+        "train_us": bench.train_us(), "status": f"0x{result['status']:04x}", "drv_pu": result["drv_pu"],
+        "drv_pd": result["drv_pd"], "taps": result["taps"], "slip": result["slip"], "dly_code": result["dly_code"],
+        "bits_checked": bits, "reads": bench.adapter.commands[pa.CMD_READ], "cpu_s": cpu_s})
+
+
+@cocotb.test()
+async def read_gap(dut):
+    """Every gate opens at least 4 ns after the previous close, over the whole typical training."""
+    if "training" not in SHARED:
+        report(dut, "read_gap", ["the whole training did not run"], {})
+    adapter = SHARED["training"][0].adapter
+    failures = []
+    if adapter.sequence_faults:
+        failures.append(f"{adapter.sequence_faults} gate opens under 4 ns after a close")
+    if adapter.late_reset_faults:
+        failures.append(f"{adapter.late_reset_faults} gate opens within the retimer's late reset")
+    closed = [[(window.open_ps, window.close_ps) for window in windows if window.close_ps is not None]
+              for windows in adapter.windows]
+    if not all(closed):
+        failures.append("a byte had no closed gate window in the training")
+    smallest = min(pa.smallest_gap(windows) for windows in closed)
+    if smallest < pa.SEQUENCE_GAP_PS:
+        failures.append(f"smallest gap {smallest:.0f} ps")
+    report(dut, "read_gap", failures, {"windows": sum(len(windows) for windows in closed),
+                                       "smallest_gap_ns": round(smallest / 1000, 2)})
+
+
+@cocotb.test()
+async def zq_missing_reference(dut):
+    """No 240 ohm: ZQ is flagged, the drivers keep 32/32 and the trim step follows."""
+    tables = typical(corner_tables())
+    finished, result, failures = await zq_only(dut, tables, zq_reference_ohm=None)
+    if not finished:
+        failures.append("the sequence did not leave the ZQ step")
+    if not flagged(result["status"], "zq"):
+        failures.append(f"ZQ not flagged (status 0x{result['status']:04x})")
+    if (result["drv_pu"], result["drv_pd"]) != (32, 32):
+        failures.append(f"drv_pu/pd {result['drv_pu']}/{result['drv_pd']}, reset codes 32/32 expected")
+    report(dut, "zq_missing_reference", failures, {"status": f"0x{result['status']:04x}",
+                                                   "drv_pu": result["drv_pu"], "drv_pd": result["drv_pd"]})
+
+
+async def zq_offset_case(dut, corner):
+    """The largest comparator offset the design allows, both signs, against the result at zero offset."""
+    name = f"zq_largest_offset_{corner}"
+    tables = corner_tables()
+    if corner not in tables:
+        report(dut, name, [f"no {corner} tables"], {})
+    tables = tables[corner]
+    figures = {}
+    failures = []
+    runs = {}
+    largest = largest_zq_offset(tables)
+    for sign, offset in (("zero", None), ("plus", largest), ("minus", -largest)):
+        extra = 0.0 if offset is None else offset - tables.zq.offset
+        finished, result, health = await zq_only(dut, tables, zq_extra_offset=extra)
+        runs[sign] = result
+        figures[sign] = f"{result['drv_pu']}/{result['drv_pd']}"
+        failures += [f"{sign}: {line}" for line in health]
+        if not finished:
+            failures.append(f"{sign}: the sequence did not leave the ZQ step")
+        if flagged(result["status"], "zq"):
+            failures.append(f"{sign}: ZQ flagged (status 0x{result['status']:04x})")
+    for sign in ("plus", "minus"):
+        for code in ("drv_pu", "drv_pd"):
+            if abs(runs[sign][code] - runs["zero"][code]) > 1:
+                failures.append(f"{sign}: {code} {runs[sign][code]} against {runs['zero'][code]} at zero offset")
+    figures["nearest"] = "{}/{}".format(*leg_codes(tables))
+    figures["offset_mv"] = round(largest * 1e3, 2)
+    report(dut, name, failures, figures)
+
+
+@cocotb.test()
+async def zq_largest_offset_tt(dut):
+    await zq_offset_case(dut, "tt")
+
+
+@cocotb.test()
+async def zq_largest_offset_ss(dut):
+    await zq_offset_case(dut, "ss")
+
+
+@cocotb.test()
+async def zq_largest_offset_ff(dut):
+    await zq_offset_case(dut, "ff")
+
+
+@cocotb.test()
+async def dead_strobe(dut):
+    """No strobe edge ever passes: the gate step is flagged and the scan follows."""
+    tables = typical(corner_tables())
+    bench = Bench(dut, tables, strobe_dead=True)
+    await bench.reset()
+    went_on = await bench.until(lambda: bench.adapter.commands_read15 > 0, 40)
+    result = await bench.results()
+    failures = adapter_failures(bench.adapter)
+    if not went_on:
+        failures.append("no PRBS-15 read after the gate step")
+    if not flagged(result["status"], "gate"):
+        failures.append(f"gate step not flagged (status 0x{result['status']:04x})")
+    if sum(bench.adapter.rck_cycles):
+        failures.append(f"{sum(bench.adapter.rck_cycles)} rck cycles with a dead strobe")
+    report(dut, "dead_strobe", failures, {"status": f"0x{result['status']:04x}",
+                                          "gate_offset": result["gate_offset"]})
+
+
+@cocotb.test()
+async def no_tap_passes(dut):
+    """A second post-cursor as large as the main cursor: no tap setting passes and the DFE step is flagged."""
+    bench, result, failures, cpu_s = await whole_training(dut, closed_eye(typical(corner_tables())))
+    failures += adapter_failures(bench.adapter)
+    if not flagged(result["status"], "dfe"):
+        failures.append(f"DFE step not flagged (status 0x{result['status']:04x})")
+    for step in ("trim", "gate"):
+        if flagged(result["status"], step):
+            failures.append(f"{step} step flagged, which the channel does not touch")
+    blocked = sum(1 for errors in result["dfe_errors"] if min(errors) > 0)
+    report(dut, "no_tap_passes", failures, {"status": f"0x{result['status']:04x}", "lanes_without_a_tap": blocked,
+                                            "train_us": bench.train_us(), "cpu_s": cpu_s})
+
+
+@cocotb.test()
+async def bit_slip_one_ui(dut):
+    """Byte 1 a whole UI late: its bit slip moves by one from the known-start burst and reads stay clean."""
+    tables = typical(corner_tables())
+    bench, result, failures, cpu_s = await whole_training(dut, tables, skew=one_ui_late())
+    failures += training_failures(bench, result, tables)
+    if "training" in SHARED:
+        reference = SHARED["training"][1]["slip"]
+        expected = reference[1] - reference[0] + 1
+    else:
+        failures.append("no whole training on the same tables to compare slips with")
+        expected = None
+    moved = result["slip"][1] - result["slip"][0]
+    if expected is not None and moved != expected:
+        failures.append(f"slip of byte 1 less byte 0 is {moved}, {expected} expected")
+    bits = read_check(bench, result, failures)
+    report(dut, "bit_slip_one_ui", failures, {"slip": result["slip"], "dly_code": result["dly_code"],
+                                              "bits_checked": bits, "status": f"0x{result['status']:04x}",
+                                              "cpu_s": cpu_s})
