@@ -1,0 +1,171 @@
+"""ZQ comparator figures for the model's tables, measured on zq_cal at one corner."""
+
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from tb.lane import Corner, LaneError, run  # noqa: E402,F401
+
+BENCH = ROOT / "tb" / "blocks" / "zq_cal.sp"
+
+# Raw offset sigma of the comparator from its sizing (worst corner, ss), and the largest offset the design allows.
+SIGMA = 1.25e-3
+LARGEST = 4 * SIGMA
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+LINE = re.compile(rf"ZQ (offset|resolution) ({NUMBER})")
+FIELDS = ("offset", "resolution")
+
+# The table deck keeps the block bench's circuit and runs only the offset search in swap 0 and the resolution
+# steps, with the bench's windows and step sizes. The resolution steps down from 1 mV and stops at the first dv
+# that is decided wrong, which saves a 20 ns run against the bench's order.
+CONTROL = r"""
+.control
+set num_threads=1
+option klu
+
+* NOMINAL PULL-DOWN CODE
+dc Vpd_code 0 63 1
+let difference = v(zq) - v(xzq.ref)
+set sweep = $curplot
+setplot const
+let pd_sweep = {$sweep}.difference
+destroy all
+let pd_nominal = -1
+let index = 0
+while index lt 64
+  if pd_sweep[index] gt 0
+    let pd_nominal = index
+  end
+  let index = index + 1
+end
+set pd_nominal = "$&pd_nominal"
+let start_level = pd_sweep[pd_nominal]
+set start_level = "$&start_level"
+
+* OFFSET IN SWAP 0
+alterparam pd_trial = $pd_nominal
+alterparam swap_on = 0
+let low_shift = -2*$start_level - 0.012
+let high_shift = -2*$start_level + 0.012
+set low = "$&low_shift"
+set high = "$&high_shift"
+foreach step 1 2 3 4 5 6 7 8
+  let middle = ($low + $high)/2
+  set middle = "$&middle"
+  alterparam shift = $middle
+  reset
+  tran 2p 450p
+  let last = length(v(cmp)) - 1
+  let cmp_high = v(cmp)[last] gt v(vdd)[0]/2
+  set cmp_high = "$&cmp_high"
+  if $cmp_high = 1
+    set high = "$middle"
+  else
+    set low = "$middle"
+  end
+  destroy all
+end
+let middle = ($low + $high)/2
+set middle = "$&middle"
+alterparam shift = $middle
+reset
+op
+let trip = v(zq) - v(xzq.ref)
+set trip = "$&trip"
+let probe = $middle + 0.01
+alterparam shift = $&probe
+reset
+op
+let gain = (v(zq) - v(xzq.ref) - $trip)/0.01
+set gain = "$&gain"
+destroy all
+echo ZQ offset $trip
+
+* RESOLUTION
+alterparam shift = 0
+set resolution = 0
+set going = 1
+foreach dv 0.001 0.0002 0.00005
+  if $going = 1
+    let shift_dv = $dv/$gain
+    let rise_level = $middle + shift_dv
+    let fall_level = $middle - shift_dv
+    set rise_level = "$&rise_level"
+    set fall_level = "$&fall_level"
+    alterparam step1 = $rise_level
+    alterparam step2 = $fall_level
+    alterparam step3 = $rise_level
+    reset
+    tran 2p 20.6n 0 5p
+    let half = v(vdd)[0]/2
+    meas tran first find v(cmp) at=2.5n
+    meas tran second find v(cmp) at=12.5n
+    meas tran third find v(cmp) at=20.55n
+    let right = (first gt half)*(second lt half)*(third gt half)
+    set right = "$&right"
+    destroy all
+    if $right = 1
+      set resolution = $dv
+    else
+      set going = 0
+    end
+  end
+end
+if $resolution gt 0
+  echo ZQ resolution $resolution
+else
+  echo ZQ resolution none
+end
+.endc
+.end
+"""
+
+
+class ZqError(RuntimeError):
+    pass
+
+
+def table_deck(corner, bench_text):
+    lines = bench_text.splitlines()
+    if ".control" not in lines:
+        raise ZqError(f"{BENCH}: no .control section")
+    circuit = "\n".join(lines[1:lines.index(".control")])
+    return "\n".join(["zq table", f".include {corner.header}", f".include {corner.netlist}", circuit, CONTROL])
+
+
+def parse_zq(text):
+    """Offset and resolution in volts from the deck's ZQ lines; any other ZQ line, a repeat or a gap raises."""
+    values = {}
+    for line in text.splitlines():
+        if not line.startswith("ZQ"):
+            continue
+        match = LINE.fullmatch(line.strip())
+        if not match:
+            raise ZqError(f"unreadable line {line!r}")
+        if match[1] in values:
+            raise ZqError(f"{match[1]} printed twice")
+        values[match[1]] = float(match[2])
+    missing = [field for field in FIELDS if field not in values]
+    if missing:
+        raise ZqError(f"missing {', '.join(missing)}")
+    if values["resolution"] <= 0:
+        raise ZqError(f"resolution {values['resolution']} is not positive")
+    return values
+
+
+def zq_table(corner):
+    """Comparator raw offset and resolution at the corner, with the sigma and the largest offset of the design."""
+    try:
+        run(corner, "zq_table", table_deck(corner, BENCH.read_text()))
+    except LaneError as failure:
+        raise ZqError(str(failure)) from None
+    values = parse_zq((corner.folder / "zq_table.log").read_text(errors="replace"))
+    return {"offset": values["offset"], "resolution": values["resolution"], "sigma": SIGMA, "largest": LARGEST}
+
+
+if __name__ == "__main__":
+    print(zq_table(Corner()))

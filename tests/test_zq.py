@@ -1,0 +1,54 @@
+import pytest
+
+from tb import zq
+
+LOG = """Circuit: zq table
+Doing analysis at TEMP = 25.000000 and TNOM = 27.000000
+ZQ offset -3.125e-04
+No. of Data Rows : 310
+ZQ resolution 5e-05
+"""
+
+
+def test_parse_known_answer():
+    values = zq.parse_zq(LOG)
+    assert values["offset"] == pytest.approx(-312.5e-6, rel=1e-9)
+    assert values["resolution"] == pytest.approx(50e-6, rel=1e-9)
+
+
+def test_parse_keeps_the_offset_sign_and_order_free():
+    swapped = "ZQ resolution 0.0002\nZQ offset 0.0021\n"
+    assert zq.parse_zq(swapped) == {"offset": 2.1e-3, "resolution": 2e-4}
+
+
+@pytest.mark.parametrize("text", [
+    LOG.replace("ZQ resolution 5e-05\n", ""),
+    LOG.replace("ZQ offset -3.125e-04\n", ""),
+    LOG.replace("5e-05", "none"),
+    LOG.replace("-3.125e-04", "-3.1.25e-04"),
+    LOG.replace("ZQ offset", "ZQ ofset"),
+    LOG + "ZQ offset 1e-3\n",
+    LOG.replace("5e-05", "0"),
+    "",
+])
+def test_parse_refuses_missing_or_garbled_lines(text):
+    with pytest.raises(zq.ZqError):
+        zq.parse_zq(text)
+
+
+def test_largest_offset_is_four_sigma():
+    assert zq.LARGEST == pytest.approx(4 * zq.SIGMA)
+    assert 1e-3 < zq.SIGMA < 1.5e-3
+
+
+def test_table_deck_keeps_the_bench_circuit_and_replaces_its_control(tmp_path):
+    class Corner:
+        header = tmp_path / "header.spice"
+        netlist = tmp_path / "cells.spice"
+    bench = "title\nVvdd vdd 0 {vdd}\n.control\nprint bench_only\n.endc\n.end\n"
+    deck = zq.table_deck(Corner, bench)
+    assert deck.splitlines()[:3] == ["zq table", f".include {Corner.header}", f".include {Corner.netlist}"]
+    assert "Vvdd vdd 0 {vdd}" in deck
+    assert "bench_only" not in deck and "echo ZQ offset $trip" in deck
+    with pytest.raises(zq.ZqError):
+        zq.table_deck(Corner, "title\nVvdd vdd 0 {vdd}\n.end\n")
