@@ -25,6 +25,8 @@ GENERATED_BY = ("model.nominal: analytic tables from the channel's S21 model and
 # Nominal block figures by corner, typed from the datasheet's block tables. The slicer aperture, the delay line's
 # insertion delay, the comparator's offset and resolution, the late-reset spread and the duty-cycle error left
 # after trim are assumed values, and the gate latency is the ser4 latency.
+ZQ_SIGMA = 1.25e-3  # the comparator's stated raw-offset sigma at ss
+
 CORNERS = {
     "tt": dict(vdd=0.7, vddq=0.5,
                pu_code=24, pu_step=0.0098, pd_code=25, pd_step=0.0099,
@@ -121,7 +123,8 @@ def build(corner="tt"):
         "pulse13": pulse_responses(lines["chan13"], vddq),
         "legs": {"pu_ohm": leg_ohms(figures["pu_code"], figures["pu_step"]),
                  "pd_ohm": leg_ohms(figures["pd_code"], figures["pd_step"])},
-        "zq": {"offset": figures["zq_offset"], "resolution": figures["zq_resolution"]},
+        "zq": {"offset": figures["zq_offset"], "resolution": figures["zq_resolution"], "sigma": ZQ_SIGMA,
+               "largest": 4 * ZQ_SIGMA},
         "vref": {"volts": vddq * (0.1 + 0.4 * np.arange(tables.VREF_CODES) / (tables.VREF_CODES - 1))},
         "delay": {"codes": codes, "rising": rising, "falling": falling},
         "slicer": {"trim_shift": trim_curve(tables.SLICER_TRIM_CODES, figures["slicer_zero"], figures["slicer_step"],

@@ -53,6 +53,8 @@ class Legs(Record):
 class Zq(Record):
     offset: float
     resolution: float
+    sigma: float        # raw offset sigma from the comparator's sizing
+    largest: float      # largest offset the design allows, four sigma
 
 
 @dataclasses.dataclass(frozen=True, eq=False)
@@ -199,7 +201,8 @@ def from_dict(data):
         pulse13=parse_pulse(data["pulse13"], "pulse13"),
         legs=Legs(array(legs["pu_ohm"], "legs.pu_ohm", LEG_CODES, low=0.0, low_open=True),
                   array(legs["pd_ohm"], "legs.pd_ohm", LEG_CODES, low=0.0, low_open=True)),
-        zq=Zq(number(zq["offset"], "zq.offset"), number(zq["resolution"], "zq.resolution", 0.0)),
+        zq=Zq(number(zq["offset"], "zq.offset"), number(zq["resolution"], "zq.resolution", 0.0),
+              number(zq["sigma"], "zq.sigma", 0.0), number(zq["largest"], "zq.largest", 0.0)),
         vref=Vref(array(vref["volts"], "vref.volts", VREF_CODES, low=0.0, high=vddq)),
         delay=parse_delay(data["delay"], "delay"),
         slicer=Slicer(array(slicer["trim_shift"], "slicer.trim_shift", SLICER_TRIM_CODES),
