@@ -33,9 +33,9 @@ signoff: all
 plots: all
 	$(PYTHON) tb/plot_channel.py --out doc/plots/channel_loss.png
 
-# the tt read eye from a lane run folder: make eye RUN=build/signoff/dq/spec/lane/tt SLIP=<bit_slip it printed>
+# the tt read eye from a lane run folder: make eye RUN=build/signoff/dq/spec/lane/tt FIRST=<first_data it printed>
 eye:
-	$(PYTHON) tb/plot_eye.py $(RUN) --slip $(SLIP) --out doc/plots/read_eye_tt.png \
+	$(PYTHON) tb/plot_eye.py $(RUN) --first-data $(FIRST) --out doc/plots/read_eye_tt.png \
 	  --title "Read eye at the slicer input, tt, lane bench of signoff run (schematic)"
 
 clean:

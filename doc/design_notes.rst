@@ -108,3 +108,103 @@ Lane bench
   the ss read decks took longer than that, and the lane failed on its own time-out. A wall-clock limit is the
   wrong kind of limit here: the script now sets none, and the lane bench's own time-out in the signoff
   configuration (115 minutes) bounds the run.
+
+Lane bench cost and time step
+-----------------------------
+
+The first lane took 9244 CPU s at tt because every deck ran ``.tran 1p``, which caps the internal step at 1 ps.
+Each kind of deck now has its own cap. The read, write and pulse decks take the largest that gave the same bits
+and an eye within 1 mV of a 1 ps run of the same deck, and the strobe table the one that kept its delays within
+1.5 ps. The study ran at tt on the first lane's decks (the read and write decks cut short after their first
+burst) and on the strobe table deck with two periods a code, each deck by hand at several caps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck (run)
+     - Cap
+     - CPU s
+     - Against the 1 ps run
+   * - pulse, 16.5 ns
+     - 3 ps
+     - 27 (74 at 1 ps)
+     - pad waveform within 0.55 mV
+   * - pulse
+     - 5 ps
+     - 18
+     - 1.54 mV
+   * - strobe table, 9 codes, 8.2 ns
+     - 2 ps
+     - 68 (108 at 1 ps)
+     - delays within 1.5 ps
+   * - strobe table
+     - 3 ps
+     - 51
+     - 3.6 ps at code 255
+   * - read0, first burst, 19 ns
+     - 3 ps
+     - 374 (about 800 at 1 ps)
+     - 0 of 64 errors in both, eye 69.34 mV against 68.35 mV, width 0.726 UI against 0.724 UI
+   * - read0
+     - 4 ps
+     - 262
+     - 0 errors, eye 70.11 mV (1.75 mV off)
+   * - write0, first 13 ns
+     - 3 ps
+     - 34 (91 at 1 ps)
+     - 0 of 54 errors in both, eye 34.28 mV against 34.92 mV
+   * - write0
+     - 4 ps
+     - 27
+     - 0 errors, eye 33.84 mV (1.07 mV off)
+   * - write0
+     - 6 ps
+     - none
+     - stopped with "timestep too small" at ck0
+   * - serialiser latency
+     - 5 ps
+     - 1.3
+     - edge within 0.3 ps
+
+The whole lane now takes 1481 CPU s and 707 s of wall time at tt, with 0 errors in 256 read and 256 write bits,
+a 64.0 mV and 0.631 UI read eye and the model within 0.18 %. At ss it takes 1950 CPU s and 937 s, with 0 errors,
+a 58.1 mV and 0.575 UI eye and the model within 0.30 %. The ff corner was not run.
+
+- The delay line sets the read deck's cap. Its error grows along the chain of stages, so the strobe table's
+  delay at code 255 was 3.6 ps off at 3 ps, and ck in the read deck 1.5 ps off at 3 ps and 2.9 ps at 4 ps. The
+  read eye moved about 0.9 mV a picosecond of sampling time, and the superposition model, sampled at the same
+  instants, moved with it. Only the step closes this, so the read decks keep 3 ps.
+- With the default ``chgtol`` (1e-14 C) the truncation-error control barely acts on these nodes, because their
+  charge is far smaller. With ``chgtol=1e-17`` the strobe table's error stayed at 1.7 ps for caps of 10 ps and
+  20 ps, but the read deck cost 515 CPU s, so the decks keep the default and a fixed cap.
+- No deck showed the spurious swing of the earlier driver at 2 to 3 ps. The write deck stopped at 6 ps instead.
+- Every PWL corner is a breakpoint, and ngspice shortens the steps after each one. The serialiser's word sources
+  now add corners only where a bit changes.
+- KLU cut the pulse deck by 7 % with the same waveform. Each deck asks for it, and the lane fails when a log does
+  not say that ngspice took it.
+- With ``interp`` and an output step finer than the cap, ngspice 45 wrote a record that stopped early or jumped
+  to the end. The decks write ngspice's own timepoints, and the lane refuses a record that ends before the run.
+- The singular matrix that both write runs reported at ``n_ckb2p`` was on N_ckb2p's self-heating node, which
+  the kit leaves inactive (SHMOD = 0). It came from Newton's first try at the operating point from all nodes at
+  zero, before gmin stepping found the solution, and the same message names nodes in the legs, the delay line
+  and the retimer in the other decks. wckdrv has no fault there. The write deck and blk_wckdrv start the
+  predriver at its DC state, which clears the message in blk_wckdrv, and in the write deck Newton's first try
+  now stops in the driver's legs instead, with the same operating point.
+- The lead-in and the burst gap are unchanged. The gate is low for 4.22 ns between gated reads, more than the
+  sequencer's 4 ns minimum and the 2.7 ns late reset at ss.
+
+The model's tables come from short decks at each corner (``tb/lane.py --model``):
+
+- The strobe delay table steps the code every three strobe periods and takes each code's edge from the period
+  that ends a fifth of a period after the next change. The line's delay from its tap selection to ck is longer
+  than that, so the edge was selected under the code. Two periods were too few at ss, where a 32-code step
+  stretched one period by about 110 ps and the delay still settled over the next edges, so a window caught no
+  edge. The model's 40 codes are every eighth code, code 255 and the code below seven coarse boundaries, where
+  the tt table shows steps of -1.5 ps to -3.5 ps. That deck runs at a 3 ps cap for its cost, so its delays
+  carry the few picoseconds of error above at the longest codes. The flight is the delay to the receiver's
+  output.
+- The slicer's threshold is found at 12 trim codes by bisection on the pad level, all slicers at once, to
+  0.3 mV. The receiver's threshold is taken at 11 trim codes from a slow ramp up and back down, as the mean of the
+  two crossings, which cancels its delay. Both tables interpolate between their codes.
+- vref_dac is solved at all 64 codes, one operating point a code, and the late reset is measured on the retimer
+  alone with the strobe running.

@@ -24,7 +24,9 @@ First review
      - high
      - ``dfe_mux`` takes ``cal_sel``, which forces both pairs to their high or both to their low slicers and
        breaks the loop; each slicer has ``cal``; the trim runs with the gate forced open on a toggling strobe.
-     - Partly. Each slicer has ``cal`` (blk_slicer prints ``cal_ok`` at every corner) and ``dfe_mux`` has ``cal_sel``. The trim step itself is not yet covered, because the logic is not built.
+     - blk_slicer prints ``cal_ok`` at every corner. logic: the trim step runs through ``cal``, ``cal_sel`` and
+       ``de``/``do`` only, with the gate forced open on a toggling strobe, and case ``training_tt`` checks every
+       trim within one code of the best on slicers drawn with 15 mV of raw offset.
    * - R2
      - A mux output is right for one UI only; a retimer sampling each stream on one polarity of a divided clock
        misses the window of one stream.
@@ -42,13 +44,19 @@ First review
      - The 2D scan centres across two UI-shifted eyes and lands on a crossing.
      - high
      - Keep one connected passing region, the first complete one above a minimum code.
-     - Not yet covered: the training sequencer is not built.
+     - logic: ``training_tt`` (the trained point reads PRBS-15 clean on every lane); the Icarus unit check
+       ``train_normal`` puts a first, incomplete eye below a complete one and checks that the scan keeps the
+       complete one.
    * - R5
      - A 5-bit trim cannot span the 2.1x on-current spread in 2 % steps; a missing 240 ohm reads as code 0.
      - high
      - 6-bit trims with the target two codes inside the range at every corner, four parallel base devices, a
        half-step check and a bracket check that flags a failed calibration.
-     - Partly. blk_txleg prints the codes nearest 240 ohm, the largest step near them and both ends of the range at every corner. The leg's four parallel devices are now its data switch, in series with a trim network whose base is a resistor. The SAR, half-step and bracket checks are not yet covered, because zq_cal and the logic are not built.
+     - Partly. blk_txleg prints the codes nearest 240 ohm, the largest step near them and both ends of the range
+       at every corner. logic: ``zq_missing_reference`` (flagged, reset codes kept, the sequence goes on) and
+       ``training_tt`` (codes nearest 40 ohm); model: ``pu_ohm`` and ``pd_ohm`` on transistors at the trained codes.
+       The half-step comparison is not built, because zq_cal has no half-weight finger (listed in
+       signoff/pending).
    * - R6
      - Taps starting at 0 in 9.6 mV steps pass at most settings, and the centre rule keeps a threshold 7 to 12 mV
        off.
@@ -99,15 +107,18 @@ Second review
      - high
      - A per-byte bit slip after the FIFO, set in training from a burst with a known start; checkers compare
        whole words without realignment.
-     - Partly. lane: each burst is compared in order at a bit slip fixed before the run from the strobe delay table (printed as bit_slip), never by searching for the alignment with the fewest errors. The per-byte bit slip of the logic is not built.
+     - logic: ``bit_slip_one_ui`` moves one byte's eye a whole UI and checks that the slip, set from a burst with
+       a known start, realigns it. lane: every burst is compared in order at the first-data index that the logic
+       trained on the model (printed as ``first_data``), never at the alignment with the fewest errors.
    * - S2
      - A 14 mV comparator offset moves the ZQ SAR by about 6 codes per swap state, so the bracket check at the
        averaged code rejects a good 240 ohm.
      - high
      - Half-step and bracket checks in each swap state at its own code before averaging, a trim range widened by
        the comparator's worst offset, and zq_cal in the mismatch run.
-     - Not yet covered: zq_cal and the ZQ step of the logic are not built; the rule stands with their pending
-       rows.
+     - Partly. The logic's bracket check runs in each swap state at that state's own code before the codes are
+       averaged. logic: ``zq_largest_offset_tt``, ``_ss`` and ``_ff``; model: ``zq_offset_ok`` at every corner.
+       The half-step check is not built (signoff/pending), and zq_cal is not yet in a mismatch run.
    * - S3
      - Closing the gate resets the divider while the last strobe edges are still in the delay line, so the last
        nibble of a burst is never written.
@@ -120,4 +131,100 @@ Second review
      - medium
      - The RTL issues the gate as four bits per 1.6 GHz cycle, serialised by one ``ser4`` per byte on the four
        phases.
-     - Partly. lane: the read gate reaches rdqs_rx and the retimer through a ser4 on the four 1.6 GHz phases, so it moves in quarter-cycle steps. The RTL that issues the four gate bits is not built.
+     - The logic issues each byte's gate as four bits a 1.6 GHz cycle and trains its offset in UI steps; the
+       logic bench rebuilds the gate from those bits. lane: the gate reaches rdqs_rx and the retimer through a
+       ser4 on the four phases.
+
+Review of the first lane
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The lane took 9244 CPU s at tt (36 CPU s a bit) with every deck capped at a 1 ps step, and CI took
+       82 minutes with most benches still to come.
+     - high
+     - Each deck runs at the largest step that gives the same bits and an eye within 1 mV of a 1 ps run of the
+       same deck (3 ps for the read, write and pulse decks), with KLU. The delay line's timing error along its
+       chain is what keeps the read decks from 4 ps.
+     - lane and model print ``cpu_s`` at every corner; the study is in the design notes; the README records the
+       CI wall time.
+   * - L2
+     - blk_dly_line at ss steps by up to 12.2 ps and by -6.2 ps at coarse boundaries, with 24.4 ps between rising
+       and falling delay.
+     - high
+     - Not fixed yet: the stage where rising and falling delay part is still to be found.
+     - Not yet covered. The model's delay table shows it at every corner (``dcd_ps`` and the step figures of the
+       model bench); the delay bench is not built. Listed in signoff/pending.
+   * - L3
+     - The ss and ff lane figures were not recorded.
+     - medium
+     - The README's results table takes every corner's lane figures from a named run.
+     - README results table.
+   * - L4
+     - The model had no place of its own, and two folders were both called bench.
+     - medium
+     - The model is the ``model`` package; the channel, DRAM, decks, lane and cocotb bench are under ``tb/``.
+     - tests/test_model_*.py; the lane imports its superposition from the model.
+   * - L5
+     - Two gated reads less than the retimer's late reset apart leave the divider running into the second burst.
+     - medium
+     - The sequencer keeps at least 5 ns from a gate close to the next read command, so the gate stays low for
+       more than the slowest late reset (2.7 ns at ss).
+     - logic: case ``read_gap`` counts every gate opening within 4 ns of the previous close over a whole training
+       (none allowed); the lane's decks keep the gate low for 4.22 ns between bursts.
+   * - L6
+     - The delay-line generator reads like a sizing sweep, and the eye plot overlays both conditioned eyes.
+     - low
+     - Not fixed yet.
+     - Not yet covered; listed in signoff/pending.
+
+Review of the plan for the next work
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - The full delay table in three benches would cost about 7250 CPU s a corner.
+     - high
+     - Only the delay bench is to run all 256 codes. The model and lane take 40 codes (every eighth, code 255 and
+       the code below seven coarse boundaries) and interpolate. The model takes the slicers' residual offsets
+       from a stated spread (3 mV sigma, 64 slicers drawn with a fixed seed, worst sample within 12 mV).
+     - model and lane print ``delay_codes`` and ``offset_worst_mv``; the delay bench is not built.
+   * - N2
+     - With 24.4 ps between rising and falling delay at ss, the timing margin at ss had no owner.
+     - high
+     - The model judges ``timing_margin`` at every corner with its duty-cycle term printed; the delay-line repair
+       is still to come.
+     - model: ``margin_ui`` and ``dcd_ui`` at tt, ss and ff.
+   * - N3
+     - A 14 mV comparator offset moves each swap state's ZQ code past the end of the range.
+     - medium
+     - zq_cal's input pair has 384 single-fin units a side, for a stated 1.25 mV sigma (5 mV at 4 sigma) at ss.
+     - blk_zq_cal prints the codes at +-5 mV at every corner; model prints ``zq_offset_ok`` (both signs accepted
+       on the corner's transistor tables, a project row); logic runs the same case on the model's analytic
+       tables of tt, ss and ff.
+   * - N4
+     - 40 slicers, 40 receivers and zq_cal samples need more than 10 CPU minutes.
+     - medium
+     - The mismatch bench gets 25 CPU minutes a corner.
+     - Not yet covered: the mismatch bench is not built.
+   * - N5
+     - One whole training in Icarus takes at least 30 s, so six whole-sequence cases cannot fit in 2 minutes.
+     - low
+     - The logic bench runs one whole training and short sequences for the other cases, in 10 CPU minutes.
+     - logic prints ``cpu_s`` (about 70 s for ten cases).

@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
-"""The lane bench: block decks for the codes, then the read and write lanes on transistors, side by side."""
+"""The model and lane benches: the model's tables and the RTL's training at the corner, then the lanes on transistors."""
 
+import argparse
+import json
 import os
 import re
 import resource
@@ -14,8 +16,13 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from model import phy, superposition  # noqa: E402
+from model.margin import MarginError  # noqa: E402
+from model.superposition import ModelError  # noqa: E402
+from model.tables import TableError  # noqa: E402
 from tb import dram  # noqa: E402
 from tb import measure  # noqa: E402
+from tb import model_bench  # noqa: E402
 from tb.measure import MeasureError  # noqa: E402
 
 UI = dram.UI
@@ -40,6 +47,15 @@ LANES_PER_BYTE = 8
 TAP_SETTINGS = range(8)
 TAP_ZERO = 2
 VREF_GUARD_CODES = 2
+
+# TIME STEP
+# Each kind of deck has its own maximum internal step (design notes, lane bench). The read, write and pulse decks
+# take the largest that kept their bits and eye within 1 mV of a 1 ps run. The lane's strobe table keeps its
+# delays within 1.5 ps, and the model's 40-code delay table runs at 3 ps for its cost. The decks write ngspice's
+# own timepoints, because with "interp" and an output step finer than the internal one ngspice 45 wrote a
+# truncated record.
+MAX_STEP = {"pulse": 3e-12, "strobe": 2e-12, "delay": 3e-12, "serialiser": 5e-12, "read": 3e-12, "write": 3e-12,
+            "slow": 5e-12}
 
 # Clock-pin load of one lane, for the seven lanes that are not simulated. These were set before the pins were
 # measured (about 0.4 fF a slicer and 1 fF a retimer), so they err high and slow the strobe edges.
@@ -87,16 +103,17 @@ def wires(nets):
 
 # DECKS
 
-def deck(corner, name, title, body, stop, vectors, channel=None, step="1p"):
+def deck(corner, name, title, body, stop, vectors, channel=None, kind=None, uic=False):
     includes = [f".include {corner.header}", f".include {corner.netlist}"]
     if channel:
         includes.append(f".include {channel}")
+    step = f"{MAX_STEP[kind or name] * 1e12:g}"
     return "\n".join([
         title,
         *includes,
-        ".option interp rshunt=1e9",
+        ".option rshunt=1e9 klu",
         body,
-        f".tran {step} {stop:.4g}",
+        f".tran {step}p {stop:.4g} 0 {step}p" + (" uic" if uic else ""),
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
@@ -128,7 +145,25 @@ def run(corner, name, text):
            and "warning" not in line.lower()]
     if result.returncode != 0 or bad:
         raise LaneError(f"{name}: ngspice failed ({result.returncode}): {'; '.join(bad[:3])}")
-    return corner.folder / f"{name}.dat"
+    # a deck that asks for KLU and runs without it would take the slower solver unnoticed
+    if re.search(r"^\.option .*\bklu\b", text, re.M) and "Using KLU" not in content:
+        raise LaneError(f"{name}: ngspice did not take the KLU solver")
+    record = corner.folder / f"{name}.dat"
+    transient = re.search(r"^\.tran \S+ (\S+)", text, re.M)
+    if transient:
+        ends_at(record, float(transient[1]))
+    return record
+
+
+def ends_at(record, stop):
+    """Refuse a waveform record that stops short of the transient's end."""
+    try:
+        last = record.read_text().rstrip().splitlines()[-1].split()[0]
+        reached = float(last)
+    except (OSError, IndexError, ValueError):
+        raise LaneError(f"{record.name}: no readable record") from None
+    if reached < stop * (1 - 1e-6):
+        raise LaneError(f"{record.name}: the record ends at {reached:.4g} s of {stop:.4g} s")
 
 
 def supply(name, node, volts):
@@ -194,14 +229,16 @@ def dq_front(corner, codes, pad, prefix, victim):
     ]
 
 
-def slicers(inp, ck, ckb, cal="0"):
-    trim = tie(SLICER_TRIM_ZERO, 6, "vdd_lane")
-    return [
-        f"Xeh {inp} ref_hi {ck} {trim} {cal} e_hi e_hib vdd_lane 0 slicer",
-        f"Xel {inp} ref_lo {ck} {trim} {cal} e_lo e_lob vdd_lane 0 slicer",
-        f"Xoh {inp} ref_hi {ckb} {trim} {cal} o_hi o_hib vdd_lane 0 slicer",
-        f"Xol {inp} ref_lo {ckb} {trim} {cal} o_lo o_lob vdd_lane 0 slicer",
-    ]
+SLICERS = ("e_hi", "e_lo", "o_hi", "o_lo")
+
+
+def slicers(inp, ck, ckb, cal="0", trims=None):
+    """The four slicers in the order e_hi, e_lo, o_hi, o_lo, each at its own trim code (the reset code if none)."""
+    trims = trims or {name: SLICER_TRIM_ZERO for name in SLICERS}
+    pins = {"e_hi": ("Xeh", "ref_hi", ck), "e_lo": ("Xel", "ref_lo", ck), "o_hi": ("Xoh", "ref_hi", ckb),
+            "o_lo": ("Xol", "ref_lo", ckb)}
+    return [f"{pins[name][0]} {inp} {pins[name][1]} {pins[name][2]} {tie(trims[name], 6, 'vdd_lane')} {cal} "
+            f"{name} {name}b vdd_lane 0 slicer" for name in SLICERS]
 
 
 def supplies(corner, names_core, names_io):
@@ -214,7 +251,7 @@ def supplies(corner, names_core, names_io):
 PULSE_WINDOW = 4e-9
 
 
-def pulse_response(corner, codes, channel):
+def pulse_response(corner, codes, channel, subckt="chan10_3", name="pulse"):
     """Victim pad response to a one-UI pulse on the victim and on each aggressor, and the settled high level."""
     starts = [0.5e-9 + n * PULSE_WINDOW for n in range(3)]
     step_start = 0.5e-9 + 3 * PULSE_WINDOW
@@ -231,7 +268,7 @@ def pulse_response(corner, codes, channel):
     body = "\n".join([
         *supplies(corner, ["tie", "odt", "tx", "lane"], ["io", "tx"]),
         *sources,
-        "Xchan near_a1 near_v near_a2 far_a1 far_v far_a2 chan10_3",
+        f"Xchan near_a1 near_v near_a2 far_a1 far_v far_a2 {subckt}",
         *dq_front(corner, codes, "near_v", "v", True),
         *dq_front(corner, codes, "near_a1", "a1", False),
         *dq_front(corner, codes, "near_a2", "a2", False),
@@ -241,7 +278,7 @@ def pulse_response(corner, codes, channel):
         wires(["near_v", "near_a1", "near_a2"]),
     ])
     data = measure.read_wrdata(
-        run(corner, "pulse", deck(corner, "pulse", "pulse response", body, stop, ["v(near_v)"], channel)),
+        run(corner, name, deck(corner, name, "pulse response", body, stop, ["v(near_v)"], channel, "pulse")),
         ["v(near_v)"])
     t, v = data["time"], data["v(near_v)"]
     grid = np.arange(0, PULSE_WINDOW, 0.5e-12)
@@ -251,108 +288,20 @@ def pulse_response(corner, codes, channel):
     return grid, responses, high, base
 
 
-# SUPERPOSITION EYE
-
-def cursor_wave(grid, response, bits, phase):
-    """Pad voltage sampled phase after each bit's launch, by superposing the pulse response's cursors."""
-    before = int(phase // UI)
-    index = np.arange(-before, int((grid[-1] - phase) // UI) + 1)
-    cursors = np.interp(phase + index * UI, grid, response)
-    return np.convolve(bits, cursors)[before:before + len(bits)]
-
-
-def pattern_bits():
-    count = READ_DECKS * BURSTS * BURST_BITS
-    victim = dram.prbs(7, count, seed=0x5A)
-    aggressors = [dram.prbs(15, count, seed=seed) for seed in (0x1D2B, 0x3A41)]
-    return victim, aggressors
-
-
-WARM_UP_BITS = 12
-
-
-def model_height(grid, responses, base, victim, aggressors, phase, thresholds):
-    """Conditioned eye height of the victim by superposition, sampled at phase after each bit's launch."""
-    v = base + cursor_wave(grid, responses[0], victim, phase)
-    for response, bits in zip(responses[1:], aggressors):
-        v += cursor_wave(grid, response, bits, phase)
-    keep = slice(WARM_UP_BITS, None)
-    return measure.conditioned_height(v[keep], victim[keep], np.roll(victim, 1)[keep], thresholds,
-                                      np.arange(len(victim))[keep] % 2)
-
-
-def superpose_at(grid, response, bits, launch, times):
-    """Pad voltage at arbitrary times for bits launched every UI from launch."""
-    delay = np.asarray(times)[:, None] - (launch + np.arange(len(bits)) * UI)[None, :]
-    inside = (delay >= 0) & (delay <= grid[-1])
-    shifted = np.where(inside, np.interp(np.clip(delay, 0, grid[-1]), grid, response), 0.0)
-    return shifted @ np.asarray(bits, dtype=float)
-
-
-def vref_volts(corner, code):
-    return corner.vddq * (0.1 + 0.4 * code / (VREF_CODES - 1))
-
-
-def vref_code(corner, volts):
-    return int(np.clip(np.rint((volts / corner.vddq - 0.1) / 0.4 * (VREF_CODES - 1)), 0, VREF_CODES - 1))
-
-
-def choose_read_codes(corner, grid, responses, high, base):
-    victim, aggressors = pattern_bits()
-    centre = vref_code(corner, base + high / 2)
-    step = vref_volts(corner, 1) - vref_volts(corner, 0)
-
-    # sampling phase: best height with the ideal one-tap thresholds
-    phases = np.arange(0, PULSE_WINDOW - 2 * UI, 1e-12)
-    peak = phases[np.argmax(np.interp(phases, grid, responses[0]))]
-    candidates = phases[(phases > peak - UI) & (phases < peak + UI)]
-    heights = []
-    for phase in candidates:
-        h1 = np.interp(phase + UI, grid, responses[0])
-        level = base + high / 2
-        heights.append(model_height(grid, responses, base, victim, aggressors, phase,
-                                    (level - h1 / 2, level + h1 / 2)))
-    heights = np.array(heights)
-    open_phases = candidates[heights > 0.5 * heights.max()]
-    phase = float(open_phases.mean()) if heights.max() > 0 else float(candidates[np.argmax(heights)])
-    h1 = np.interp(phase + UI, grid, responses[0])
-
-    # tap scale and sweep
-    def passes(k, tap):
-        for shift in (-VREF_GUARD_CODES, 0, VREF_GUARD_CODES):
-            low = vref_volts(corner, centre + shift - k * (tap - TAP_ZERO))
-            top = vref_volts(corner, centre + shift + k * (tap - TAP_ZERO))
-            if model_height(grid, responses, base, victim, aggressors, phase, (low, top)) <= 0:
-                return False
-        return True
-
-    chosen = None
-    for k in range(1, 7):
-        passing = [tap for tap in TAP_SETTINGS if passes(k, tap)]
-        if passing and passing[0] > 0 and passing[-1] < 7 and passing == list(range(passing[0], passing[-1] + 1)):
-            chosen = (k, passing)
-            break
-    if chosen is None:
-        k = max(1, int(round(h1 / 2 / step / 2.5)))
-        chosen = (k, [tap for tap in TAP_SETTINGS if passes(k, tap)])
-    k, passing = chosen
-    if not passing:
-        raise LaneError("no tap setting passes on the pulse response")
-    tap = int(round((passing[0] + passing[-1]) / 2))
-    return {"vref": centre, "k": k, "tap": tap, "tap_low": passing[0], "tap_high": passing[-1],
-            "hi": centre + k * (tap - TAP_ZERO), "lo": centre - k * (tap - TAP_ZERO), "phase": phase, "h1": h1,
-            "victim": victim, "aggressors": aggressors}
-
-
 # STROBE PATH
 
-STROBE_CODES = list(range(0, 256, 32)) + [255]
-STROBE_HOLD_CYCLES = 5
+STROBE_LEAD_CYCLES = 4
+STROBE_HOLD_CYCLES = 3
+STROBE_WINDOW_LAG = 0.2
 STROBE_START = 1e-9
+
+# The model's table: every eighth code, the last code, and the code below seven coarse boundaries, where the
+# interpolator hands over to the next tap.
+DELAY_TABLE_CODES = sorted(set(range(0, 256, 8)) | {255} | {8 * step - 1 for step in range(4, 32, 4)})
 
 
 def strobe_front(corner, codes):
-    """DRAM RDQS pair through two single lines into our pads, ODT and receiver."""
+    """DRAM RDQS pair through two single lines into our pads, ODT and receiver (at the reset trim if codes has none)."""
     return [
         "Xrt_pad near_t vddq_io 0 pad",
         "Xrc_pad near_c vddq_io 0 pad",
@@ -362,7 +311,7 @@ def strobe_front(corner, codes):
         "Xchan_c near_c far_c chan10_1",
         f"Cdram_t far_t 0 {dram.PAD_F:.4g}",
         f"Cdram_c far_c 0 {dram.PAD_F:.4g}",
-        f"Xrx near_t near_c 0 {tie(RX_TRIM_ZERO, 5, 'vdd_strobe')} gate rx_clk vdd_strobe 0 rdqs_rx",
+        f"Xrx near_t near_c 0 {tie(codes.get('rx', RX_TRIM_ZERO), 5, 'vdd_strobe')} gate rx_clk vdd_strobe 0 rdqs_rx",
     ]
 
 
@@ -375,17 +324,22 @@ def other_lanes_load():
     return [f"Clanes_ck ck 0 {{{farads:.4g}*cspread}}", f"Clanes_ckb ckb 0 {{{farads:.4g}*cspread}}"]
 
 
-def strobe_table(corner, codes, channel, table_codes, name):
-    """Delay from the DRAM's strobe edges to ck at the slicers, for the given delay codes."""
-    hold = STROBE_HOLD_CYCLES * PERIOD
-    cycles = STROBE_HOLD_CYCLES * len(table_codes) + 1
+def code_change(index, hold):
+    """Time at which the strobe table deck sets its index-th code (the first is set from the start)."""
+    return STROBE_START + (STROBE_LEAD_CYCLES + index * hold + 0.25) * PERIOD
+
+
+def strobe_table(corner, codes, channel, table_codes, name, kind="strobe", hold=STROBE_HOLD_CYCLES):
+    """Delay from the DRAM's strobe edges to ck at the slicers for the given delay codes, and to the receiver's
+    output (the flight), in one deck that steps the code every hold strobe periods."""
+    cycles = STROBE_LEAD_CYCLES + hold * len(table_codes) + 1
     stop = STROBE_START + cycles * PERIOD
     code_sources = []
     for bit in range(8):
         points = [(0.0, corner.vdd * ((table_codes[0] >> bit) & 1))]
         for index, code in enumerate(table_codes[1:], start=1):
             level = corner.vdd * ((code >> bit) & 1)
-            t = STROBE_START + index * hold + 0.25 * PERIOD
+            t = code_change(index, hold)
             points += [(t, points[-1][1]), (t + 20e-12, level)]
         code_sources.append(dram.pwl_text(points, f"Vcode{bit}", f"code{bit}_src"))
         code_sources.append(f"Rcode{bit} code{bit}_src code{bit} 1k")
@@ -402,42 +356,52 @@ def strobe_table(corner, codes, channel, table_codes, name):
         *other_lanes_load(),
         wires(["near_t", "near_c", "rx_clk", "ck", "ckb"]),
     ])
+    vectors = ["v(ck)", "v(ckb)", "v(rx_clk)"]
     data = measure.read_wrdata(
-        run(corner, name, deck(corner, name, "strobe delay table", body, stop, ["v(ck)", "v(ckb)"], channel)),
-        ["v(ck)"])
-    t, ck = data["time"], data["v(ck)"]
-    rises = measure.crossings(t, ck, corner.vdd / 2, "rise")
-    falls = measure.crossings(t, ck, corner.vdd / 2, "fall")
-    rising, falling = [], []
-    for index in range(len(table_codes)):
-        # the last whole cycle of each hold, so that the line has flushed the previous code
-        launch = STROBE_START + ((index + 1) * STROBE_HOLD_CYCLES - 1) * PERIOD
-        for edges, launch_edge, table in ((rises, launch, rising), (falls, launch + UI, falling)):
-            later = edges[edges > launch_edge]
-            if later.size == 0:
-                raise LaneError(f"{name}: ck stopped")
-            table.append((later[0] - launch_edge) % PERIOD)
-    rising = np.unwrap(np.array(rising) * 2 * np.pi / PERIOD) * PERIOD / (2 * np.pi)
-    falling = np.unwrap(np.array(falling) * 2 * np.pi / PERIOD) * PERIOD / (2 * np.pi)
+        run(corner, name, deck(corner, name, "strobe delay table", body, stop, vectors, channel, kind)), vectors)
+    t, level = data["time"], corner.vdd / 2
+    rising, falling = strobe_delays(measure.crossings(t, data["v(ck)"], level, "rise"),
+                                    measure.crossings(t, data["v(ck)"], level, "fall"), len(table_codes), hold)
+    flight = strobe_flight(measure.crossings(t, data["v(rx_clk)"], level, "rise"))
+    return rising, falling, flight
+
+
+def strobe_delays(rises, falls, count, hold):
+    """Rising and falling delay of each code from the ck edges of the table deck.
+
+    Each code's edge is the last in the strobe period that ends STROBE_WINDOW_LAG periods after the next code
+    change. The line takes longer than that from its tap selection to ck, so the edge was selected under the code.
+    A change stretches one period by the step in delay, and at ss the delay still settles over the next edges, so
+    the window may hold two edges a little less than a period apart. The delay is known there only modulo a
+    period, so it is unwrapped over the codes and placed by the first edge after the start.
+    """
+    rises, falls = np.asarray(rises), np.asarray(falls)
+    phases = {"rise": [], "fall": []}
+    for index in range(count):
+        window = code_change(index + 1, hold) - (1 - STROBE_WINDOW_LAG) * PERIOD
+        for kind, edges, launch in (("rise", rises, 0.0), ("fall", falls, UI)):
+            inside = edges[(edges >= window) & (edges < window + PERIOD)]
+            if inside.size not in (1, 2) or np.any(np.diff(inside) < 0.8 * PERIOD):
+                raise LaneError(f"code {index} of the delay table: {inside.size} ck {kind} edges in its window")
+            phases[kind].append((inside[-1] - STROBE_START - launch) % PERIOD)
+    rising = np.unwrap(np.array(phases["rise"]) * 2 * np.pi / PERIOD) * PERIOD / (2 * np.pi)
+    falling = np.unwrap(np.array(phases["fall"]) * 2 * np.pi / PERIOD) * PERIOD / (2 * np.pi)
     started = rises[rises > STROBE_START]
     if started.size == 0:
-        raise LaneError(f"{name}: no strobe edge reached the slicers")
+        raise LaneError("no strobe edge reached the slicers")
     rising += np.rint((started[0] - STROBE_START - rising[0]) / PERIOD) * PERIOD
     falling += np.rint((rising - falling)[0] / PERIOD) * PERIOD
     return rising, falling
 
 
-def choose_strobe_code(rising, falling, phase):
-    """Delay code that puts the strobe at the sampling phase plus a whole number of UI (the bit slip)."""
-    delay = (rising + falling) / 2
-    if np.any(np.diff(delay) < 0):
-        raise LaneError("strobe delay table is not monotonic")
-    axis = np.array(STROBE_CODES)
-    for slip in range(0, 2 * GATED_PREAMBLE_CYCLES + 1):
-        target = phase + slip * UI
-        if delay[1] <= target <= delay[-2]:
-            return int(np.rint(np.interp(target, delay, axis))), slip
-    raise LaneError(f"no delay code reaches the sampling phase {phase * 1e12:.1f} ps plus a whole UI")
+def strobe_flight(rises):
+    """Delay from a DRAM rising strobe edge to the receiver's output, from the settled edges of the table deck."""
+    rises = np.asarray(rises)
+    rises = rises[rises > STROBE_START]
+    if rises.size < STROBE_LEAD_CYCLES:
+        raise LaneError("the strobe receiver's output does not toggle")
+    phase = float(np.median((rises[2:] - STROBE_START) % PERIOD))
+    return phase + np.rint((rises[0] - STROBE_START - phase) / PERIOD) * PERIOD
 
 
 # FOUR PHASES AND THE GATE SERIALISER
@@ -454,7 +418,10 @@ def phase_clocks(corner, first_edge):
 
 
 def word_sources(corner, prefix, slots, first_edge):
-    """Four PWL bits of a serialiser, cycle c carrying slots 4c..4c+3, changing 30 ps after ck0 rises."""
+    """Four PWL bits of a serialiser, cycle c carrying slots 4c..4c+3, changing 30 ps after ck0 rises.
+
+    A bit that keeps its level adds no corner, because every corner is a breakpoint that shortens the steps.
+    """
     lines = []
     cycles = (len(slots) + 3) // 4
     for bit in range(4):
@@ -463,7 +430,10 @@ def word_sources(corner, prefix, slots, first_edge):
             index = 4 * cycle + bit
             level = corner.vdd * (slots[index] if index < len(slots) else 0)
             t = first_edge + cycle * 4 * UI + 30e-12
-            points += [(t, points[-1][1]), (t + 20e-12, level)]
+            if level != points[-1][1]:
+                points += [(t, points[-1][1]), (t + 20e-12, level)]
+        if len(points) == 1:
+            points.append((first_edge, 0.0))
         lines += [dram.pwl_text(points, f"V{prefix}{bit}", f"{prefix}{bit}_src"),
                   f"R{prefix}{bit} {prefix}{bit}_src {prefix}{bit} 200"]
     return lines
@@ -538,7 +508,7 @@ def read_lane(corner, codes, read, channel, flight, latency, part):
     strobe_windows = []
     for burst, start in enumerate(starts):
         data_start = start + 2 * PREAMBLE_CYCLES * UI
-        lines["v"].append((data_start, burst_bits(victim, part, burst)))
+        lines["v"].append((data_start + read["skew"], burst_bits(victim, part, burst)))
         lines["a1"].append((data_start, burst_bits(aggressors[0], part, burst)))
         lines["a2"].append((data_start, burst_bits(aggressors[1], part, burst)))
         strobe_windows.append((start, PREAMBLE_CYCLES + BURST_BITS // 2 + POSTAMBLE_CYCLES))
@@ -566,7 +536,7 @@ def read_lane(corner, codes, read, channel, flight, latency, part):
         *other_lanes_load(),
         f"Xref {tie(read['hi'], 6, 'vdd_ref')} {tie(read['lo'], 6, 'vdd_ref')} ref_hi ref_lo vdd_ref vddq_ref 0 "
         "vref_dac",
-        *slicers("near_v", "ck", "ckb"),
+        *slicers("near_v", "ck", "ckb", trims=read["trims"]),
         "Xmux e_hi e_lo o_hi o_lo 0 0 de do vdd_lane 0 dfe_mux",
         "Xret de do ck ckb gate q3 q2 q1 q0 rck vdd_lane 0 retimer",
         # The retimer's operating point can fail to converge with the gate low, so its late-reset node is
@@ -581,14 +551,14 @@ def read_lane(corner, codes, read, channel, flight, latency, part):
     vectors = ["v(near_v)", "v(ck)", "v(ckb)", "v(ref_hi)", "v(ref_lo)", "v(gate)", "v(rck)", "v(q0)", "v(q1)",
                "v(q2)", "v(q3)", "i(vlane)", "i(vref)", "i(vqref)", "i(vodt)", "i(vtx)", "i(vqtx)", "i(vstrobe)",
                "i(vdram_v)"]
-    return deck(corner, f"read{part}", "read lane", body, stop, vectors, channel), starts
+    return deck(corner, f"read{part}", "read lane", body, stop, vectors, channel, "read"), starts
 
 
-def read_results(corner, path, starts, read, slip, pulse, part):
+def read_results(corner, path, starts, read, first_data, pulse, part):
     """Bits, eye samples, model samples and energy of one read deck."""
     data = measure.read_wrdata(path, ["v(near_v)", "v(ck)", "v(rck)", "v(q0)", "v(gate)"])
     t = data["time"]
-    offset = 2 * GATED_PREAMBLE_CYCLES - slip
+    offset = first_data
     # the gate serialiser may power up high for its first cycles, so only edges after the first opening count
     gate_rise = measure.crossings(t, data["v(gate)"], corner.vdd / 2, "rise")
     gate_fall = measure.crossings(t, data["v(gate)"], corner.vdd / 2, "fall")
@@ -625,8 +595,9 @@ def read_results(corner, path, starts, read, slip, pulse, part):
         launch = starts[burst] + 2 * PREAMBLE_CYCLES * UI
         chosen = np.array(chosen)
         lines = [sent] + [burst_bits(bits, part, burst) for bits in read["aggressors"]]
-        result["model"].append(base + sum(superpose_at(grid, response, line, launch, chosen)
-                                          for response, line in zip(responses, lines)))
+        launches = [launch + read["skew"], launch, launch]
+        result["model"].append(base + sum(superposition.superpose_at(grid, response, line, start, chosen)
+                                          for response, line, start in zip(responses, lines, launches)))
         result["times"].append(chosen)
     times = np.concatenate(result["times"])
     result["thresholds"] = (float(np.median(data["v(ref_lo)"])), float(np.median(data["v(ref_hi)"])))
@@ -693,6 +664,11 @@ def write_lane(corner, codes, channel, part):
         dram.receiver_text("dram_v", "far_v"), dram.receiver_text("dram_a1", "far_a1"),
         dram.receiver_text("dram_a2", "far_a2"),
         "Xwck wck wckb wck_t wck_c vdd_wck vddq_wck 0 wckdrv",
+        # The predriver starts at its DC state for wck low. From all nodes at zero, Newton's first try at the
+        # operating point stopped on a singular matrix at N_ckb2p's inactive self-heating node, and gmin
+        # stepping then found the same solution.
+        f".nodeset v(xwck.ck_n)={corner.vdd:.6g} v(xwck.ck_gate)=0 v(xwck.ckb_n)=0 "
+        f"v(xwck.ckb_gate)={corner.vdd:.6g}",
         "Xwck_tpad wck_t vddq_io 0 pad", "Xwck_cpad wck_c vddq_io 0 pad",
         "Xchan_wt wck_t far_wt chan10_1", "Xchan_wc wck_c far_wc chan10_1",
         dram.receiver_text("dram_wt", "far_wt"), dram.receiver_text("dram_wc", "far_wc"),
@@ -702,15 +678,16 @@ def write_lane(corner, codes, channel, part):
     vectors = ["v(far_v)", "v(far_wt)", "v(far_wc)", "i(vser)", "i(vtx)", "i(vqtx)", "i(vwck)", "i(vqwck)",
                "i(vck0)", "i(vck90)", "i(vck180)", "i(vck270)"]
     timing = {"first_edge": first_edge, "bits": bits, "part": part}
-    return deck(corner, f"write{part}", "write lane", body, stop, vectors, channel), timing
+    return deck(corner, f"write{part}", "write lane", body, stop, vectors, channel, "write"), timing
 
 
 def write_results(corner, path, timing):
     data = measure.read_wrdata(path, ["v(far_v)"])
     t, v = data["time"], data["v(far_v)"]
     bits = timing["bits"]
-    settled = t > timing["first_edge"] + 2e-9
-    low, high = np.percentile(v[settled], [2, 98])
+    # levels from an even grid, because ngspice's own timepoints crowd at the edges
+    even = np.arange(timing["first_edge"] + 2e-9, t[-1], 1e-12)
+    low, high = np.percentile(measure.sample(t, v, even), [2, 98])
     threshold = (low + high) / 2
 
     # the marker's first rise locates bit 0 at the DRAM pad; training then centres the phase within one UI
@@ -748,6 +725,282 @@ def write_results(corner, path, timing):
     return {"errors": errors + (len(payload) - count), "bits": len(payload), "own_j": own, "height": best[0]}
 
 
+# TABLES FOR THE MODEL
+
+TABLE_DT = 1e-12
+# No deck measures the slicer's aperture yet. These are stated estimates from its clock edge at each corner, and
+# the model's margin takes them as they are.
+SLICER_APERTURE = {"tt": 8e-12, "ss": 10e-12, "ff": 6e-12}
+NAMED_LANE = 0
+SLICER_TABLE_CODES = sorted(set(range(0, 64, 8)) | {15, 31, 47, 63})
+SLICER_SEARCH_VOLTS = 0.16
+SLICER_SEARCH_STEPS = 10
+RX_TRIM_CODES = 32
+RX_TABLE_CODES = [0, 4, 8, 12, 15, 16, 17, 20, 24, 28, 31]
+RX_RAMP_VOLTS = 0.06
+RX_RAMP_START = 1e-9
+RX_RAMP_TIME = 2.4e-9
+RX_RAMP_TAIL = 0.2e-9
+LATE_RESET_GATE_FALL = 1.4e-9
+LATE_RESET_STOP = 5e-9
+NUMBER = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
+
+
+def echoed_rows(corner, name, key, fields, codes):
+    """Rows 'KEY code value...' that a deck's control section echoed, by code; every code must be there once."""
+    pattern = re.compile(rf"{key} (\d+)" + rf" ({NUMBER})" * fields)
+    rows = {}
+    for line in (corner.folder / f"{name}.log").read_text(errors="replace").splitlines():
+        if line.startswith(f"{key} "):
+            match = pattern.fullmatch(line.strip())
+            if not match or int(match[1]) in rows:
+                raise LaneError(f"{name}: unreadable line {line!r}")
+            rows[int(match[1])] = [float(value) for value in match.groups()[1:]]
+    if sorted(rows) != sorted(codes):
+        raise LaneError(f"{name}: {len(rows)} of {len(codes)} codes solved")
+    return rows
+
+
+def control_deck(corner, title, body, steps):
+    return "\n".join([title, f".include {corner.header}", f".include {corner.netlist}", ".option rshunt=1e9",
+                      body, ".control", "set num_threads=1", "option numdgt=9", *steps, ".endc", ".end", ""])
+
+
+def vref_sweep(corner):
+    """Both vref_dac outputs at every code, one operating point a code; the table takes their mean."""
+    steps = []
+    for code in range(VREF_CODES):
+        for bit in range(6):
+            level = corner.vdd * ((code >> bit) & 1)
+            steps += [f"alter vhi{bit} dc = {level:.6g}", f"alter vlo{bit} dc = {level:.6g}"]
+        steps += ["op", "let high = v(ref_hi)", "let low = v(ref_lo)", f"echo VREF {code} $&high $&low"]
+    body = "\n".join([
+        supply("ref", "vdd_ref", corner.vdd), supply("qref", "vddq_ref", corner.vddq),
+        *[f"Vhi{bit} hi{bit} 0 0" for bit in range(6)], *[f"Vlo{bit} lo{bit} 0 0" for bit in range(6)],
+        "Xref " + " ".join(f"hi{bit}" for bit in reversed(range(6))) + " "
+        + " ".join(f"lo{bit}" for bit in reversed(range(6))) + " ref_hi ref_lo vdd_ref vddq_ref 0 vref_dac",
+    ])
+    run(corner, "vref_table", control_deck(corner, "vref sweep", body, steps))
+    rows = echoed_rows(corner, "vref_table", "VREF", 2, range(VREF_CODES))
+    return np.array([(rows[code][0] + rows[code][1]) / 2 for code in range(VREF_CODES)])
+
+
+def slicer_trim(corner):
+    """Input-referred threshold of the slicer at SLICER_TABLE_CODES, one slicer a code, found together by
+    bisection on the pad level with one decision a step (as the slicer block bench does for its trip points)."""
+    reference = corner.vddq / 4
+    body = [supply("lane", "vdd_lane", corner.vdd),
+            f"Vck ck_src 0 pulse(0 {corner.vdd:.6g} 100p 17p 17p 139p {PERIOD:.6g})"]
+    steps = [f"set low{index} = {-SLICER_SEARCH_VOLTS}" for index in range(len(SLICER_TABLE_CODES))]
+    steps += [f"set high{index} = {SLICER_SEARCH_VOLTS}" for index in range(len(SLICER_TABLE_CODES))]
+    nets = []
+    for index, code in enumerate(SLICER_TABLE_CODES):
+        body += [
+            f".param dv{index}=0",
+            f"Vpad{index} pad{index}_src 0 {{{reference:.6g}+dv{index}}}",
+            f"Rpad{index} pad{index}_src inp{index} 20",
+            f"Cpad{index} inp{index} 0 {{150f*cspread}}",
+            f"Vref{index} ref{index}_src 0 {reference:.6g}",
+            f"Rref{index} ref{index}_src inn{index} {{20k*rspread}}",
+            f"Cref{index} inn{index} 0 {{300f*cspread}}",
+            f"Rck{index} ck_src ck{index} 100",
+            f"Xslicer{index} inp{index} inn{index} ck{index} {tie(code, 6, 'vdd_lane')} 0 q{index} qb{index} "
+            "vdd_lane 0 slicer",
+            # each output sees the 4 fins of a dfe_mux input
+            f"Nload{index}qn load_q{index} q{index} 0 0 nmos_rvt nfin=2 l=20n",
+            f"Nload{index}qp load_q{index} q{index} vdd_lane vdd_lane pmos_rvt nfin=2 l=20n",
+            f"Nload{index}qbn load_qb{index} qb{index} 0 0 nmos_rvt nfin=2 l=20n",
+            f"Nload{index}qbp load_qb{index} qb{index} vdd_lane vdd_lane pmos_rvt nfin=2 l=20n",
+        ]
+        nets += [f"inp{index}", f"inn{index}", f"ck{index}", f"q{index}", f"qb{index}"]
+    body.append(wires(nets))
+
+    # one decision on the edge at 100 ps, read at 240 ps
+    for _ in range(SLICER_SEARCH_STEPS):
+        for index in range(len(SLICER_TABLE_CODES)):
+            steps += [f"let mid{index} = ($low{index} + $high{index})/2", f"alterparam dv{index} = $&mid{index}"]
+        steps += ["reset", "tran 1p 240p"]
+        for index in range(len(SLICER_TABLE_CODES)):
+            steps += [f"let decision = v(q{index})[length(v(q{index}))-1] - v(qb{index})[length(v(qb{index}))-1]",
+                      "if decision gt 0", f"set high{index} = \"$&mid{index}\"", "else",
+                      f"set low{index} = \"$&mid{index}\"", "end"]
+        steps.append("destroy all")
+    steps += [f"echo TRIP {code} $low{index} $high{index}" for index, code in enumerate(SLICER_TABLE_CODES)]
+    run(corner, "slicer_table", control_deck(corner, "slicer trim", "\n".join(body), steps))
+    rows = echoed_rows(corner, "slicer_table", "TRIP", 2, SLICER_TABLE_CODES)
+    trips = [bisected(rows[code], SLICER_SEARCH_VOLTS, f"slicer_table code {code}") for code in SLICER_TABLE_CODES]
+    return np.interp(np.arange(64), SLICER_TABLE_CODES, trips)
+
+
+def rx_trim(corner):
+    """Input-referred threshold of the strobe receiver (rdqs_t - rdqs_c where its received clock crosses vdd/2)
+    against trim code, one receiver a code of RX_TABLE_CODES, the codes between them interpolated (the trim
+    switches unit legs).
+
+    rdqs_t ramps up and back down through the common mode of rdqs_c, and the threshold is the mean of the levels
+    at the two crossings, which cancels the receiver's delay. The receiver's operating point does not converge
+    reliably (its gate latch), so the deck starts from zero with uic and settles before the ramp.
+    """
+    common = corner.vddq / 4
+    low, high = common - RX_RAMP_VOLTS, common + RX_RAMP_VOLTS
+    start, stop = RX_RAMP_START, RX_RAMP_START + 2 * RX_RAMP_TIME
+    ramp = dram.pwl_text([(0.0, low), (start, low), (start + RX_RAMP_TIME, high), (stop, low)], "Vt", "t_src")
+    body = [supply("strobe", "vdd_strobe", corner.vdd), ramp, f"Vc c_src 0 {common:.6g}",
+            f"Vgate gate_src 0 {corner.vdd:.6g}"]
+    nets = []
+    for code in RX_TABLE_CODES:
+        trim = [f"trim{bit}_{code}" for bit in reversed(range(5))]
+        body += [f"Rt{code} t_src rdqs_t{code} 40", f"Rc{code} c_src rdqs_c{code} 40",
+                 f"Rgate{code} gate_src gate{code} 1k",
+                 *[f"Rtrim{bit}_{code} {'vdd_strobe' if (code >> bit) & 1 else '0'} trim{bit}_{code} 1k"
+                   for bit in range(5)],
+                 f"Xrx{code} rdqs_t{code} rdqs_c{code} 0 {' '.join(trim)} gate{code} clk{code} vdd_strobe 0 rdqs_rx",
+                 f"Cclk{code} clk{code} 0 {{1f*cspread}}"]
+        nets += [f"rdqs_t{code}", f"rdqs_c{code}", f"clk{code}"]
+    body.append(wires(nets))
+    vectors = [f"v(xrx{code}.rx)" for code in RX_TABLE_CODES]
+    text = deck(corner, "rx_table", "receiver trim", "\n".join(body), stop + RX_RAMP_TAIL, vectors, kind="slow",
+                uic=True)
+    data = measure.read_wrdata(run(corner, "rx_table", text), vectors)
+    trips = [ramp_threshold(data["time"], data[vector], corner.vdd / 2) for vector in vectors]
+    return np.interp(np.arange(RX_TRIM_CODES), RX_TABLE_CODES, trips)
+
+
+def ramp_threshold(t, v, level):
+    """Mean input of the receiver trim ramp at the output's crossing on the way up and on the way down, relative to
+    the common mode."""
+    crossings = measure.crossings(t, v, level, "both")
+    up = crossings[(crossings > RX_RAMP_START) & (crossings < RX_RAMP_START + RX_RAMP_TIME)]
+    down = crossings[(crossings > RX_RAMP_START + RX_RAMP_TIME) & (crossings < RX_RAMP_START + 2 * RX_RAMP_TIME)]
+    if up.size != 1 or down.size != 1:
+        raise LaneError(f"rx_table: {up.size} crossings on the rising ramp and {down.size} on the falling one")
+    rising = -RX_RAMP_VOLTS + 2 * RX_RAMP_VOLTS * (up[0] - RX_RAMP_START) / RX_RAMP_TIME
+    falling = RX_RAMP_VOLTS - 2 * RX_RAMP_VOLTS * (down[0] - RX_RAMP_START - RX_RAMP_TIME) / RX_RAMP_TIME
+    return (rising + falling) / 2
+
+
+def bisected(bounds, search, where):
+    """Mid-point of a bisection's final bounds; a search that never left an end of its range has no answer."""
+    low, high = bounds
+    if not -search < low < high < search:
+        raise LaneError(f"{where}: the threshold lies outside +-{search * 1e3:g} mV")
+    return (low + high) / 2
+
+
+def late_reset(corner):
+    """Time from the gate's fall to the retimer's divider reset, with the strobe still toggling."""
+    gate = dram.pwl_text([(0.0, 0.0), (0.3e-9, 0.0), (0.32e-9, corner.vdd), (LATE_RESET_GATE_FALL, corner.vdd),
+                          (LATE_RESET_GATE_FALL + 20e-12, 0.0)], "Vgate", "gate_src")
+    body = "\n".join([
+        supply("lane", "vdd_lane", corner.vdd),
+        f"Vck ck_src 0 pulse(0 {corner.vdd:.6g} 0.5n 18p 18p {UI - 18e-12:.6g} {PERIOD:.6g})",
+        f"Vckb ckb_src 0 pulse({corner.vdd:.6g} 0 0.5n 18p 18p {UI - 18e-12:.6g} {PERIOD:.6g})",
+        "Rck ck_src ck 300", "Rckb ckb_src ckb 300",
+        gate, "Rgate gate_src gate 1k",
+        "Xret 0 0 ck ckb gate q3 q2 q1 q0 rck vdd_lane 0 retimer",
+        *[f"Cq{n} q{n} 0 {{2f*cspread}}" for n in range(4)],
+        "Crck rck 0 {5f*cspread}",
+        # the retimer's operating point can fail to converge with the gate low, so its late-reset node is
+        # started at its DC value
+        f".ic v(xret.hold)={corner.vdd:.6g}",
+        wires(["ck", "ckb", "gate", "q0", "q1", "q2", "q3", "rck"]),
+    ])
+    vectors = ["v(gate)", "v(xret.rst)"]
+    data = measure.read_wrdata(run(corner, "late_reset", deck(corner, "late_reset", "retimer late reset", body,
+                                                              LATE_RESET_STOP, vectors, kind="slow")), vectors)
+    t, level = data["time"], corner.vdd / 2
+    falls = measure.crossings(t, data["v(gate)"], level, "fall")
+    rises = measure.crossings(t, data["v(xret.rst)"], level, "rise")
+    if falls.size != 1:
+        raise LaneError(f"late_reset: the gate fell {falls.size} times")
+    later = rises[rises > falls[0]]
+    if later.size == 0:
+        raise LaneError("late_reset: the divider reset never asserted after the gate fell")
+    return float(later[0] - falls[0])
+
+
+def pulse_table(pulse):
+    grid, responses, high, base = pulse
+    every = int(round(TABLE_DT / (grid[1] - grid[0])))
+    victim, aggressor1, aggressor2 = (response[::every].tolist() for response in responses)
+    return {"dt": TABLE_DT, "victim": victim, "aggressor1": aggressor1, "aggressor2": aggressor2,
+            "base": float(base), "high": float(high)}
+
+
+def zq_entry(corner):
+    """The ZQ comparator's offset and resolution from its own deck, with its stated sigma and largest offset."""
+    from tb import zq
+    try:
+        figures = zq.zq_table(corner)
+    except zq.ZqError as error:
+        raise LaneError(f"zq: {error}") from None
+    return {name: float(figures[name]) for name in ("offset", "resolution", "sigma", "largest")}
+
+
+def measure_tables(corner, channel):
+    """The model's tables at this corner (the contract's Tables fields), written as tables.json in its folder."""
+    channel = Path(channel)
+    channel13 = channel.with_name("channel_13db.sp")
+    if not channel13.is_file():
+        raise LaneError(f"{channel13}: missing")
+    pull_up, pull_down = leg_sweep(corner)
+    codes = {"pu": nearest_code(pull_up), "pd": nearest_code(pull_down)}
+    with ThreadPoolExecutor(4) as pool:
+        # longest first
+        delay_job = pool.submit(strobe_table, corner, codes, channel, DELAY_TABLE_CODES, "delay_table", "delay")
+        zq_job = pool.submit(zq_entry, corner)
+        pulse_job = pool.submit(pulse_response, corner, codes, channel)
+        pulse13_job = pool.submit(pulse_response, corner, codes, channel13, "chan13_3", "pulse13")
+        slicer_job = pool.submit(slicer_trim, corner)
+        rx_job = pool.submit(rx_trim, corner)
+        vref_job = pool.submit(vref_sweep, corner)
+        latency_job = pool.submit(serialiser_latency, corner)
+        reset_job = pool.submit(late_reset, corner)
+        rising, falling, flight = delay_job.result()
+        late = reset_job.result()
+        tables = {
+            "corner": corner.name, "vdd": corner.vdd, "vddq": corner.vddq, "ui": UI,
+            "pulse": pulse_table(pulse_job.result()),
+            "pulse13": pulse_table(pulse13_job.result()),
+            "legs": {"pu_ohm": pull_up.tolist(), "pd_ohm": pull_down.tolist()},
+            "zq": zq_job.result(),
+            "vref": {"volts": vref_job.result().tolist()},
+            "delay": {"codes": list(DELAY_TABLE_CODES), "rising": rising.tolist(), "falling": falling.tolist()},
+            "slicer": {"trim_shift": slicer_job.result().tolist(), "aperture": SLICER_APERTURE[corner.name]},
+            # the delay table holds the strobe path's own duty-cycle error, so none is added on top of it
+            "rx": {"trim_shift": rx_job.result().tolist(), "dcd": 0.0},
+            "timing": {"late_reset_min": late, "late_reset_max": late, "gate_latency": latency_job.result(),
+                       "flight": float(flight)},
+            "generated_by": f"tb/lane.py --model at {corner.name}, on transistors",
+        }
+    (corner.folder / "tables.json").write_text(json.dumps(tables, allow_nan=False))
+    extras = {"pulse": pulse_job.result(), "latency": tables["timing"]["gate_latency"]}
+    return tables, extras
+
+
+def table_figures(tables):
+    delay, slicer, rx = tables["delay"], tables["slicer"]["trim_shift"], tables["rx"]["trim_shift"]
+    middle = (np.array(delay["rising"]) + np.array(delay["falling"])) / 2
+    steps = np.diff(middle) / np.diff(delay["codes"])
+    return {
+        "pulse_peak_mv": max(tables["pulse"]["victim"]) * 1e3,
+        "pulse13_peak_mv": max(tables["pulse13"]["victim"]) * 1e3,
+        "pulse_high_mv": tables["pulse"]["high"] * 1e3, "pulse_base_mv": tables["pulse"]["base"] * 1e3,
+        "leg_pu_min_ohm": min(tables["legs"]["pu_ohm"]), "leg_pu_max_ohm": max(tables["legs"]["pu_ohm"]),
+        "leg_pd_min_ohm": min(tables["legs"]["pd_ohm"]), "leg_pd_max_ohm": max(tables["legs"]["pd_ohm"]),
+        "vref_min_mv": tables["vref"]["volts"][0] * 1e3, "vref_max_mv": tables["vref"]["volts"][-1] * 1e3,
+        "delay_codes": len(delay["codes"]), "delay_min_ps": middle[0] * 1e12, "delay_max_ps": middle[-1] * 1e12,
+        "delay_least_step_ps": steps.min() * 1e12, "delay_largest_step_ps": steps.max() * 1e12,
+        "dcd_ps": float(np.median(np.array(delay["rising"]) - np.array(delay["falling"]))) * 1e12,
+        "slicer_trim_low_mv": slicer[0] * 1e3, "slicer_trim_reset_mv": slicer[SLICER_TRIM_ZERO] * 1e3,
+        "slicer_trim_high_mv": slicer[-1] * 1e3,
+        "rx_trim_low_mv": rx[0] * 1e3, "rx_trim_reset_mv": rx[RX_TRIM_ZERO] * 1e3, "rx_trim_high_mv": rx[-1] * 1e3,
+        "late_reset_ns": tables["timing"]["late_reset_max"] * 1e9,
+        "gate_latency_ps": tables["timing"]["gate_latency"] * 1e12, "flight_ps": tables["timing"]["flight"] * 1e12,
+        "zq_offset_mv": tables["zq"]["offset"] * 1e3, "zq_resolution_mv": tables["zq"]["resolution"] * 1e3,
+    }
+
+
 # MAIN
 
 def channel_flight(grid, response):
@@ -761,7 +1014,26 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
-def main():
+def show(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+def trained_read(trained, lane):
+    """The victim's codes from the training: its thresholds and trims, its byte's delay, and the lane's pattern."""
+    byte = lane // LANES_PER_BYTE
+    victim, aggressors = superposition.pattern_bits(READ_DECKS * BURSTS * BURST_BITS)
+    trims = trained["slc_trim"][lane]
+    return {"hi": trained["vref_hi"][lane], "lo": trained["vref_lo"][lane],
+            "trims": dict(zip(SLICERS, trims)), "rx": trained["rx_trim"][byte], "dly": trained["dly_code"][byte],
+            "first_data": trained["bit_slip"][byte], "skew": float(phy.default_skews()[lane]),
+            "victim": victim, "aggressors": aggressors}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="The model or lane bench at the corner that signoff sets.")
+    parser.add_argument("--model", action="store_true", help="stop after the tables, the training and the model")
+    options = parser.parse_args(argv)
     corner = Corner()
     subprocess.run([sys.executable, str(ROOT / "tb" / "channel.py"), "--out-dir", str(corner.folder)],
                    check=True, stdout=subprocess.DEVNULL)
@@ -769,42 +1041,37 @@ def main():
     if not channel.is_file():
         raise LaneError("the channel generator wrote no netlist")
 
-    # block decks for the codes
-    pull_up, pull_down = leg_sweep(corner)
-    codes = {"pu": nearest_code(pull_up), "pd": nearest_code(pull_down)}
-    with ThreadPoolExecutor(3) as pool:
-        latency_job = pool.submit(serialiser_latency, corner)
-        pulse_job = pool.submit(pulse_response, corner, codes, channel)
-        strobe_job = pool.submit(strobe_table, corner, codes, channel, STROBE_CODES, "strobe")
-        pulse = pulse_job.result()
-        rising, falling = strobe_job.result()
-        latency = latency_job.result()
-    read = choose_read_codes(corner, *pulse)
-    codes["dly"], slip = choose_strobe_code(rising, falling, read["phase"])
-    flight = channel_flight(pulse[0], pulse[1][0])
+    # tables, training by the RTL, and the model
+    tables, extras = measure_tables(corner, channel)
+    figures = table_figures(tables)
+    model, trained = model_bench.model_figures(corner, run, corner.folder / "tables.json")
+    figures.update(model)
+    if options.model:
+        show({**figures, "cpu_s": cpu_seconds()})
+        return
 
-    # read and write lanes side by side
-    reads = [read_lane(corner, codes, read, channel, flight, latency, part) for part in range(READ_DECKS)]
+    # read and write lanes side by side, on the named lane's trained codes
+    read = trained_read(trained, NAMED_LANE)
+    codes = {"pu": trained["drv_pu"], "pd": trained["drv_pd"], "dly": read["dly"], "rx": read["rx"]}
+    pulse = extras["pulse"]
+    flight = channel_flight(pulse[0], pulse[1][0])
+    reads = [read_lane(corner, codes, read, channel, flight, extras["latency"], part) for part in range(READ_DECKS)]
     writes = [write_lane(corner, codes, channel, part) for part in range(WRITE_DECKS)]
     with ThreadPoolExecutor(READ_DECKS + WRITE_DECKS) as pool:
         read_jobs = [pool.submit(run, corner, f"read{part}", text) for part, (text, _) in enumerate(reads)]
         write_jobs = [pool.submit(run, corner, f"write{part}", text) for part, (text, _) in enumerate(writes)]
         read_paths = [job.result() for job in read_jobs]
         write_paths = [job.result() for job in write_jobs]
-    result = combine_reads([read_results(corner, path, starts, read, slip, pulse, part)
+    result = combine_reads([read_results(corner, path, starts, read, read["first_data"], pulse, part)
                             for part, (path, (_, starts)) in enumerate(zip(read_paths, reads))])
     written = [write_results(corner, path, timing) for path, (_, timing) in zip(write_paths, writes)]
     write_bits = sum(part["bits"] for part in written)
     agreement = abs(result["model"] - result["height"]) / abs(result["height"]) * 100
 
-    figures = {
-        "pu_code": codes["pu"], "pd_code": codes["pd"],
-        "leg_pu_ohm": pull_up[codes["pu"]], "leg_pd_ohm": pull_down[codes["pd"]],
-        "vref_code": read["vref"], "tap_k": read["k"], "tap": read["tap"],
-        "tap_low": read["tap_low"], "tap_high": read["tap_high"],
-        "hi_code": read["hi"], "lo_code": read["lo"], "dly_code": codes["dly"], "bit_slip": slip,
-        "h1_mv": read["h1"] * 1e3, "phase_ps": read["phase"] * 1e12,
-        "gate_latency_ps": latency * 1e12, "strobe_min_ps": rising[0] * 1e12, "strobe_max_ps": rising[-1] * 1e12,
+    figures.update({
+        "lane": NAMED_LANE, "hi_code": read["hi"], "lo_code": read["lo"], "dly_code": read["dly"],
+        "rx_code": read["rx"], "first_data": read["first_data"], "skew_ps": read["skew"] * 1e12,
+        **{f"trim_{name}": code for name, code in read["trims"].items()},
         "errors": result["errors"], "bits": result["bits"],
         "eye_mv": result["height"] * 1e3, "eye_ui": result["width"],
         "model_eye_mv": result["model"] * 1e3, "agreement_pct": agreement,
@@ -813,14 +1080,14 @@ def main():
         "write_errors": sum(part["errors"] for part in written), "write_bits": write_bits,
         "write_eye_mv": min(part["height"] for part in written) * 1e3,
         "cpu_s": cpu_seconds(),
-    }
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    })
+    show(figures)
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (LaneError, MeasureError, subprocess.SubprocessError, OSError) as error:
+    except (LaneError, MeasureError, ModelError, MarginError, TableError, model_bench.ModelBenchError,
+            subprocess.SubprocessError, OSError) as error:
         print(f"lane: {error}", file=sys.stderr)
         sys.exit(1)

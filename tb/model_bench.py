@@ -102,3 +102,58 @@ def train(corner, tables_path, name, *options):
         return json.loads(out.read_text())
     except json.JSONDecodeError as error:
         raise ModelBenchError(f"{name}: {out} is not JSON: {error}") from None
+
+
+# THE MODEL AT THE CORNER
+
+MARGIN_TERMS = ("one_bit_ui", "skew_ui", "aperture_ui", "threshold_offset_ui", "dcd_ui", "centring_ui")
+STEPS = ("zq", "trim", "gate", "scan", "dfe")
+
+
+def flagged_steps(trained):
+    flags = trained["status_flags"]
+    return sum(bool(flags["fail"][step]) or bool(flags["timeout"][step]) for step in STEPS)
+
+
+def model_figures(corner, run, tables_path):
+    """Training by the RTL on this corner's tables, the driver at its codes on transistors, and the model's margin.
+
+    Returns the printed figures and the trained codes.
+    """
+    from model import margin as model_margin
+    from model import tables as model_tables
+
+    tables = model_tables.load(tables_path)
+    trained = train(corner, tables_path, "train")
+    if not trained.get("finished"):
+        raise ModelBenchError("the training did not finish")
+    figures = {"train_us": trained["train_us"], "train_status": trained["status"],
+               "train_flags": flagged_steps(trained), "drv_pu_code": trained["drv_pu"],
+               "drv_pd_code": trained["drv_pd"]}
+    figures.update(impedances(corner, run, trained["drv_pu"], trained["drv_pd"]))
+
+    # ZQ again with the comparator's largest allowed offset of either sign
+    accepted = []
+    for sign, label in ((1, "plus"), (-1, "minus")):
+        extra = sign * tables.zq.largest - tables.zq.offset
+        result = train(corner, tables_path, f"zq_{label}", "--zq-only", "--zq-extra-offset", f"{extra:.6g}")
+        accepted.append(bool(result["zq_accepted"]))
+        figures[f"zq_{label}_codes"] = f"{result['drv_pu']}/{result['drv_pd']}"
+    figures["zq_largest_mv"] = tables.zq.largest * 1e3
+    figures["zq_offset_ok"] = int(all(accepted))
+
+    margin = model_margin.margin(tables, trained)
+    figures["margin_ui"] = margin["margin_ui"]
+    figures.update({name: margin[name] for name in MARGIN_TERMS})
+    figures["offset_worst_mv"] = margin["offset_worst_mv"]
+
+    # the stretch case: training and reads over the 13 dB channel
+    stretch_path = corner.folder / "tables_13db.json"
+    model_tables.save(model_margin.on_13db(tables), stretch_path)
+    trained_13db = train(corner, stretch_path, "train_13db")
+    if not trained_13db.get("finished"):
+        raise ModelBenchError("the training over 13 dB did not finish")
+    stretch = model_margin.errors_13db(model_margin.on_13db(tables), trained_13db)
+    figures["errors_13db"] = stretch["errors_13db"]
+    figures["bits_13db"] = stretch["bits"]
+    return figures, trained

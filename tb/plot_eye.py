@@ -13,13 +13,14 @@ from PIL import Image  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from model import superposition  # noqa: E402
 from tb import lane, measure  # noqa: E402
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("run", help="the lane's run folder, holding read0.dat")
-    parser.add_argument("--slip", type=int, required=True, help="bit_slip printed by that run")
+    parser.add_argument("--first-data", type=int, required=True, help="first_data printed by that run")
     parser.add_argument("--vdd", type=float, default=0.7)
     parser.add_argument("--title", required=True)
     parser.add_argument("--deck", type=int, default=0, help="which read deck")
@@ -29,8 +30,8 @@ def main():
 
     data = measure.read_wrdata(Path(args.run) / f"read{args.deck}.dat", ["v(near_v)", "v(ck)", "v(gate)", "v(ref_lo)", "v(ref_hi)"])
     t, pad = data["time"], data["v(near_v)"]
-    victim, _ = lane.pattern_bits()
-    offset = 2 * lane.GATED_PREAMBLE_CYCLES - args.slip
+    victim, _ = superposition.pattern_bits(lane.READ_DECKS * lane.BURSTS * lane.BURST_BITS)
+    offset = args.first_data
     rises = measure.crossings(t, data["v(gate)"], args.vdd / 2, "rise")
     falls = measure.crossings(t, data["v(gate)"], args.vdd / 2, "fall")
     falls = falls[falls > rises[0]]

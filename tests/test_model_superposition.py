@@ -107,18 +107,3 @@ def test_vref_codes_round_trip():
     for code in (0, 17, 63):
         assert sp.vref_code(Supply, sp.vref_volts(Supply, code)) == code
     assert sp.vref_code(Supply, 0.0) == 0 and sp.vref_code(Supply, 1.0) == 63
-
-
-def test_model_height_matches_the_lane_bench():
-    from tb import lane
-
-    grid = np.arange(0, 3e-9, 0.5e-12)
-    responses = [triangle(grid, 400e-12, 1.3 * UI, 0.12), triangle(grid, 420e-12, UI, 0.006),
-                 triangle(grid, 380e-12, UI, -0.005)]
-    victim, aggressors = sp.pattern_bits()
-    lane_victim, lane_aggressors = lane.pattern_bits()
-    assert np.array_equal(victim, lane_victim)
-    for phase, thresholds in ((400e-12, (0.05, 0.07)), (430e-12, (0.055, 0.065))):
-        ours = sp.model_height(grid, responses, 0.01, victim, aggressors, phase, thresholds)
-        theirs = lane.model_height(grid, responses, 0.01, lane_victim, lane_aggressors, phase, thresholds)
-        assert ours == pytest.approx(theirs, abs=1e-12)

@@ -18,7 +18,10 @@ Nsrc2p ckb ckb_src vdd_bench vdd_bench pmos_rvt nfin=6 l=20n
 Nsrc2n ckb ckb_src 0 0 nmos_rvt nfin=4 l=20n
 
 * DEVICE UNDER TEST
+* The predriver starts at its DC state for ck high. From all nodes at zero, Newton's first try at the operating
+* point hit a singular matrix in the driver before gmin stepping found the same solution.
 Xdrv ck ckb pad_t pad_c vdd vddq vss wckdrv
+.nodeset v(xdrv.ck_n)=0 v(xdrv.ck_gate)={vdd} v(xdrv.ckb_n)={vdd} v(xdrv.ckb_gate)=0
 
 * LOAD
 * Each pad block, then 1 ohm and 150 fF for the line, and the DRAM's 40 ohm to vss
