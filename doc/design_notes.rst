@@ -208,3 +208,50 @@ The model's tables come from short decks at each corner (``tb/lane.py --model``)
   two crossings, which cancels its delay. Both tables interpolate between their codes.
 - vref_dac is solved at all 64 codes, one operating point a code, and the late reset is measured on the retimer
   alone with the strobe running.
+
+ZQ comparator
+-------------
+
+zq_sar holds each trial code for 8 core cycles, pulses the comparator clock for one cycle (2.5 ns) and reads
+cmp two cycles later, so decisions are 25 ns apart and a new code has 17.5 ns to settle before the next edge.
+blk_zq_cal and the model's ZQ table clock the comparator the same way. The resolution runs apply trip + dv,
+trip - dv and trip + dv from rest, one decision a clock, with the trip found by bisection from rest in swap 0.
+The smallest dv decided right in all three is the resolution. The steps are 0.05, 0.1, 0.2 and 0.5 mV after a
+1 mV run that also gives the delay. A decision's memory acts as an offset that the next, opposite decision must
+overcome, so the steps run upwards and stop at the first dv decided right.
+
+At a 10 ns spacing the comparator had a resolution of 1 mV because each decision saw the one before it. We
+probed the input and the StrongARM's internal nodes at the instant of the next clock edge at tt:
+
+- The gate difference tracked zq - ref to within 0.04 mV at 10 ns and 2 uV at 25 ns, so the hold capacitors,
+  the switches and the output latch were not the cause.
+- The sense and out nodes were cleared to within a few microvolts.
+- The tail was not cleared. It floats in reset and drains only through the input units in weak inversion, and
+  it was still at 177 mV after 10 ns and 49 mV after 25 ns. As it fell it pulled ref below its rest value
+  through the input gates, by 0.33 mV at 10 ns and 55 uV at 25 ns. A low ref favours a '1', so the decision
+  after a '1' failed first.
+
+Nreset_tail (2 fins, on ckb) now clears the tail with the other reset devices. It sits in the common path, and
+the input pair and the cross-coupled groups are unchanged, so the stated 1.25 mV sigma stands. At the 25 ns
+spacing the tail is at 0.6 uV and ref within 1 uV of rest at the next edge. At a 10 ns spacing ref still sits
+0.18 mV low after 7.5 ns, which is the divider's 500 fF recovering through 2.5 kohm from the decision's kick,
+and the logic never clocks that fast.
+
+blk_zq_cal at the SAR's spacing gave:
+
+======  ===============  ==================  ===========================
+Corner  Resolution (mV)  Delay at 1 mV (ps)  Raw offset, swap 0 / 1 (mV)
+======  ===============  ==================  ===========================
+tt      0.05             91.2                0.015 / 0.015
+ss      0.1              120.6               0.080 / -0.076
+ff      not measured     68.3                -0.028 / -0.028
+======  ===============  ==================  ===========================
+
+At ss the decision after a '1' came out wrong at 0.05 mV. The bisection places the trip within 0.024 mV at zq,
+so that step is at the limit of what the bench can separate. At ff the 1 mV run is decided right, and the 0.05 mV run
+stops with a time step too small at the third clock edge, with ngspice naming the replica's pu5 input. ff
+has no resolution yet. The ss row was measured with a 5 ps step cap, tt and ff with 4 ps.
+
+The resolution runs are 52.6 ns long at a 4 ps maximum step, because 5 ps stalled them at ff, and each costs
+about 130 CPU seconds at tt with a 5 ps cap. With that cap the ZQ table deck, which needs one of them when
+0.05 mV is decided right, took 189 CPU seconds at tt and 282 at ss.

@@ -19,9 +19,13 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 LINE = re.compile(rf"ZQ (offset|resolution) ({NUMBER})")
 FIELDS = ("offset", "resolution")
 
-# The table deck keeps the block bench's circuit and runs only the offset search in swap 0 and the resolution
-# steps, with the bench's windows and step sizes. The resolution steps down from 1 mV and stops at the first dv
-# that is decided wrong, which saves a 20 ns run against the bench's order.
+# The resolution runs read cmp at fixed times, so the bench's clock must keep the SAR's spacing of 10 core cycles.
+CLOCK = re.compile(r"^Vck\s+\S+\s+\S+\s+pulse\(([^)]*)\)", re.M | re.I)
+SPACING = 25e-9
+
+# The table deck keeps the block bench's circuit, with its clock at the SAR's spacing, and runs only the offset
+# search in swap 0 and the resolution steps, with the bench's windows and step sizes. The steps run upwards from
+# 0.05 mV and stop at the first dv decided right, so a comparator without memory costs one 52.6 ns run.
 CONTROL = r"""
 .control
 set num_threads=1
@@ -88,9 +92,8 @@ echo ZQ offset $trip
 * RESOLUTION
 alterparam shift = 0
 set resolution = 0
-set going = 1
-foreach dv 0.001 0.0002 0.00005
-  if $going = 1
+foreach dv 0.00005 0.0001 0.0002 0.0005 0.001
+  if $resolution = 0
     let shift_dv = $dv/$gain
     let rise_level = $middle + shift_dv
     let fall_level = $middle - shift_dv
@@ -100,18 +103,16 @@ foreach dv 0.001 0.0002 0.00005
     alterparam step2 = $fall_level
     alterparam step3 = $rise_level
     reset
-    tran 2p 20.6n 0 5p
+    tran 2p 52.6n 0 4p
     let half = v(vdd)[0]/2
     meas tran first find v(cmp) at=2.5n
-    meas tran second find v(cmp) at=12.5n
-    meas tran third find v(cmp) at=20.55n
+    meas tran second find v(cmp) at=27.5n
+    meas tran third find v(cmp) at=52.55n
     let right = (first gt half)*(second lt half)*(third gt half)
     set right = "$&right"
     destroy all
     if $right = 1
       set resolution = $dv
-    else
-      set going = 0
     end
   end
 end
@@ -129,10 +130,31 @@ class ZqError(RuntimeError):
     pass
 
 
+def seconds(text):
+    match = re.fullmatch(rf"({NUMBER})(p|n|u)?s?", text.strip().lower())
+    if not match:
+        raise ZqError(f"unreadable time {text!r}")
+    return float(match[1]) * {"p": 1e-12, "n": 1e-9, "u": 1e-6, None: 1.0}[match[2]]
+
+
+def clock_period(bench_text):
+    """Period of the comparator clock in the bench, in seconds; a missing or odd clock line raises."""
+    clocks = CLOCK.findall(bench_text)
+    if len(clocks) != 1:
+        raise ZqError(f"{len(clocks)} comparator clock lines in the bench")
+    fields = clocks[0].split()
+    if len(fields) != 7:
+        raise ZqError(f"clock pulse {clocks[0]!r} does not have 7 fields")
+    return seconds(fields[6])
+
+
 def table_deck(corner, bench_text):
     lines = bench_text.splitlines()
     if ".control" not in lines:
         raise ZqError(f"{BENCH}: no .control section")
+    period = clock_period(bench_text)
+    if abs(period - SPACING) > 1e-12:
+        raise ZqError(f"comparator clock every {period * 1e9:g} ns, the resolution runs expect {SPACING * 1e9:g} ns")
     circuit = "\n".join(lines[1:lines.index(".control")])
     return "\n".join(["zq table", f".include {corner.header}", f".include {corner.netlist}", circuit, CONTROL])
 

@@ -2,6 +2,8 @@ import pytest
 
 from tb import zq
 
+CLOCK = "Vck ck_source 0 pulse(0 {vdd} 100p 20p 20p 2480p 25n)"
+
 LOG = """Circuit: zq table
 Doing analysis at TEMP = 25.000000 and TNOM = 27.000000
 ZQ offset -3.125e-04
@@ -45,10 +47,36 @@ def test_table_deck_keeps_the_bench_circuit_and_replaces_its_control(tmp_path):
     class Corner:
         header = tmp_path / "header.spice"
         netlist = tmp_path / "cells.spice"
-    bench = "title\nVvdd vdd 0 {vdd}\n.control\nprint bench_only\n.endc\n.end\n"
+    bench = f"title\nVvdd vdd 0 {{vdd}}\n{CLOCK}\n.control\nprint bench_only\n.endc\n.end\n"
     deck = zq.table_deck(Corner, bench)
     assert deck.splitlines()[:3] == ["zq table", f".include {Corner.header}", f".include {Corner.netlist}"]
     assert "Vvdd vdd 0 {vdd}" in deck
     assert "bench_only" not in deck and "echo ZQ offset $trip" in deck
     with pytest.raises(zq.ZqError):
-        zq.table_deck(Corner, "title\nVvdd vdd 0 {vdd}\n.end\n")
+        zq.table_deck(Corner, f"title\nVvdd vdd 0 {{vdd}}\n{CLOCK}\n.end\n")
+
+
+def test_clock_period_reads_the_pulse_period():
+    assert zq.clock_period(f"x\n{CLOCK}\n") == pytest.approx(25e-9, rel=1e-9)
+    assert zq.clock_period("Vck a 0 pulse(0 1 0 1p 1p 1n 10000p)\n") == pytest.approx(10e-9, rel=1e-9)
+    assert zq.clock_period("Vck a 0 pulse(0 1 0 1p 1p 1n 2.5e-8)\n") == pytest.approx(25e-9, rel=1e-9)
+
+
+@pytest.mark.parametrize("bench", [
+    "title\nVvdd vdd 0 {vdd}\n.control\n.endc\n",
+    f"title\n{CLOCK}\n{CLOCK}\n.control\n.endc\n",
+    "title\nVck ck_source 0 pulse(0 {vdd} 100p 20p 20p 2480p)\n.control\n.endc\n",
+    "title\nVck ck_source 0 pulse(0 {vdd} 100p 20p 20p 2480p 25q)\n.control\n.endc\n",
+    "title\nVck ck_source 0 pulse(0 {vdd} 100p 20p 20p 2480p 10n)\n.control\n.endc\n",
+    "title\nVck ck_source 0 pulse(0 {vdd} 100p 20p 20p 2480p 50n)\n.control\n.endc\n",
+])
+def test_table_deck_refuses_a_clock_off_the_logic_spacing(tmp_path, bench):
+    class Corner:
+        header = tmp_path / "header.spice"
+        netlist = tmp_path / "cells.spice"
+    with pytest.raises(zq.ZqError):
+        zq.table_deck(Corner, bench)
+
+
+def test_bench_clock_keeps_the_logic_spacing():
+    assert zq.clock_period(zq.BENCH.read_text()) == pytest.approx(zq.SPACING, rel=1e-9)

@@ -43,18 +43,33 @@ Vphase phase_source 0 {vdd*phase_on}
 Vswap swap_source 0 {vdd*swap_on}
 Rphase phase_source phase 1k
 Rswap swap_source swap 1k
+Cw_pu5 pu5 0 {0.15f*wire*cspread}
+Cw_pu4 pu4 0 {0.15f*wire*cspread}
+Cw_pu3 pu3 0 {0.15f*wire*cspread}
+Cw_pu2 pu2 0 {0.15f*wire*cspread}
+Cw_pu1 pu1 0 {0.15f*wire*cspread}
+Cw_pu0 pu0 0 {0.15f*wire*cspread}
+Cw_pd5 pd5 0 {0.15f*wire*cspread}
+Cw_pd4 pd4 0 {0.15f*wire*cspread}
+Cw_pd3 pd3 0 {0.15f*wire*cspread}
+Cw_pd2 pd2 0 {0.15f*wire*cspread}
+Cw_pd1 pd1 0 {0.15f*wire*cspread}
+Cw_pd0 pd0 0 {0.15f*wire*cspread}
+Cw_phase phase 0 {0.15f*wire*cspread}
+Cw_swap swap 0 {0.15f*wire*cspread}
 
 * CLOCK
-* One core-cycle pulse (2.5 ns high) from a register every 10 ns, under half the logic's spacing of 10 core
-* cycles, so that any memory of the previous decision shows. Rising edges at 100 ps, 10.1 ns and 20.1 ns.
-Vck ck_source 0 pulse(0 {vdd} 100p 20p 20p 2480p 10n)
+* One core-cycle pulse (2.5 ns high) from a register every 10 core cycles (25 ns), as the SAR sends it. Rising
+* edges at 100 ps, 25.1 ns and 50.1 ns.
+Vck ck_source 0 pulse(0 {vdd} 100p 20p 20p 2480p 25n)
 Rck ck_source ck 200
 
 * ZQ RESISTOR AND PAD
 * The off-chip 240 ohm does not spread. It returns to its own copy of VDDQ, so that the offset search can move
-* its far end (shift) and the resolution runs can step it (step, from 1 ns after each decision).
+* its far end (shift) and the resolution runs can step it (step). A step lands 7.5 ns after each clock edge,
+* where the SAR loads its next trial code, and leaves the 17.5 ns that the code has to settle.
 .param shift=0 step1=0 step2=0 step3=0
-Vzq_top zq_top 0 pwl(0 {vddq+shift+step1} 1.1n {vddq+shift+step1} 1.2n {vddq+shift+step2} 11.1n {vddq+shift+step2} 11.2n {vddq+shift+step3})
+Vzq_top zq_top 0 pwl(0 {vddq+shift+step1} 7.6n {vddq+shift+step1} 7.7n {vddq+shift+step2} 32.6n {vddq+shift+step2} 32.7n {vddq+shift+step3})
 Rzq zq_top zq 240
 Xpad zq vddq 0 pad
 
@@ -286,18 +301,20 @@ let bracket_ok = $misses eq 0
 print bracket_ok
 
 * RESOLUTION AND DELAY
-* Three decisions in swap 0 at the nominal pull-down code: trip + dv, trip - dv, trip + dv, so that cmp must
-* rise from rest, fall and rise again. The run at 1 mV gives the delay from the 50 % point of ck to that of cmp
-* at the second and third decisions, because cmp starts from an arbitrary state.
-* Then dv = 0.05 mV and 0.2 mV are tried, and the smallest dv decided right every time is the resolution. A
-* maximum step of 10 ps or more stalled these runs at the second decision, so it is held at 5 ps.
+* Three decisions in swap 0 at the nominal pull-down code, 25 ns apart: trip + dv, trip - dv, trip + dv, so that
+* cmp must rise from rest, fall and rise again. The run at 1 mV gives the delay from the 50 % point of ck to that
+* of cmp at the second and third decisions, because cmp starts from an arbitrary state.
+* The finer steps then run upwards from 0.05 mV, and the first dv decided right every time is the resolution.
+* A decision's memory acts as an offset that the next opposite decision must overcome, so every larger step is
+* decided right as well. A maximum step of 5 ps or more stalled these runs at one corner or another, so it is
+* held at 4 ps.
 alterparam phase_on = 0
 alterparam swap_on = 0
 alterparam shift = 0
 alterparam pd_trial = $pd_nominal
 set resolution = 0
 set going = 1
-foreach dv 0.001 0.00005 0.0002
+foreach dv 0.001 0.00005 0.0001 0.0002 0.0005
   if $going = 1
     let shift_dv = $dv/$gain
     let rise_level = $shift0 + shift_dv
@@ -308,16 +325,16 @@ foreach dv 0.001 0.00005 0.0002
     alterparam step2 = $fall_level
     alterparam step3 = $rise_level
     reset
-    tran 2p 20.6n 0 5p
+    tran 2p 52.6n 0 4p
     let half = v(vdd)[0]/2
     meas tran first find v(cmp) at=2.5n
-    meas tran second find v(cmp) at=12.5n
-    meas tran third find v(cmp) at=20.55n
+    meas tran second find v(cmp) at=27.5n
+    meas tran third find v(cmp) at=52.55n
     let right = (first gt half)*(second lt half)*(third gt half)
     set right = "$&right"
     if $dv = 0.001
-      meas tran fall_delay trig v(ck) val=$&half rise=2 targ v(cmp) val=$&half fall=1 td=10n
-      meas tran rise_delay trig v(ck) val=$&half rise=3 targ v(cmp) val=$&half rise=1 td=20n
+      meas tran fall_delay trig v(ck) val=$&half rise=2 targ v(cmp) val=$&half fall=1 td=25n
+      meas tran rise_delay trig v(ck) val=$&half rise=3 targ v(cmp) val=$&half rise=1 td=50n
       let delay_ps = 1e12*(fall_delay + rise_delay + abs(fall_delay - rise_delay))/2
       set delay_ps = "$&delay_ps"
       if $right = 1
