@@ -242,6 +242,166 @@ All figures in this section are *schematic*: signoff sim of the named block benc
 The delay line misses its step and duty-cycle budgets at ss, and the strobe path misses its duty-cycle budget at
 every corner. Both stand in signoff/pending.
 
+ZQ calibration
+--------------
+
+``zq_cal`` holds two ``txleg`` replicas, a 5 kohm divider for VDDQ/2 and a clocked PMOS-input StrongARM whose
+inputs can be swapped. In phase 0 the pull-down replica at code ``pd`` pulls the ZQ pad against the off-chip
+240 ohm to VDDQ. In phase 1 the second replica drives an internal node from its pull-up at code ``pu`` against
+its own pull-down at the pull-down code found in phase 0. The logic runs a 6-bit SAR in each phase and each swap
+state, checks in each state at its own code that the code below and the code two above the found one fall on
+either side of VDDQ/2, and averages the two states' codes. A failed check, or a code at either end of the range,
+flags ZQ as failed and keeps the reset codes (32). The ODT takes the pull-down code.
+
+The comparator's input pair has 384 single-fin devices a side, because every device carries its own 10 mV
+threshold sigma whatever its fin count. The stated raw offset sigma is 1.25 mV at ss (0.72 mV from the pair, the
+rest from the latch), so the largest offset the design allows is 5 mV (four sigma).
+
+.. list-table:: zq_cal (blk_zq_cal, schematic, signoff sim at tt, ss and ff on 2026-12-20)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Budget
+   * - offset swap 0 / swap 1, mV
+     - 0.015 / 0.015
+     - 0.080 / -0.076
+     - -0.028 / -0.028
+     - about 5 at four sigma
+   * - pull-down code, distance to the nearer end
+     - 25, 25
+     - 51, 12
+     - 8, 8
+     - at least 2
+   * - pull-up code, distance to the nearer end
+     - 23, 23
+     - 52, 11
+     - 7, 7
+     - at least 2
+   * - pull-down codes at +5 / -5 mV
+     - 21 / 29
+     - 45 / 57
+     - 5 / 10
+     - inside 0 to 63
+   * - pull-up codes at +5 / -5 mV
+     - 28 / 19
+     - 60 / 45
+     - 10 / 4
+     - inside 0 to 63
+   * - clock to cmp at 1 mV, ps
+     - 87
+     - 120
+     - 63
+     -
+
+Logic
+-----
+
+The logic trains and runs 16 lanes in two bytes (lanes 0 to 7 are byte 0). It runs on the 400 MHz core clock, with
+the 16:4 write stage and the read gate on the 1.6 GHz transmit clock and each byte's read FIFO written on the
+falling edge of that byte's ``rck``. The sequencer runs from reset, or from a write of 1 to bit 0 of register
+0x00, through these steps, each with its own time-out:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Method
+     - Time-out
+   * - ZQ
+     - SAR in both phases and swap states, bracket check in each state, codes averaged
+     - 3 us
+   * - Offset trim
+     - receiver trim by SAR on its static output with its inputs shorted, then with a toggling strobe, the gate
+       forced open and ``cal`` set, a 6-bit SAR on the 32 high slicers and then the 32 low slicers, counting ones
+       over 32 decisions of each through ``de`` and ``do``
+     - 8 us
+   * - Read gate
+     - gate opening swept in UI steps against the nibble count of a read; the latest opening that still gives
+       every nibble, less 2 UI
+     - 4 us
+   * - RX delay and VREF
+     - coarse grid of every 8th delay and 4th VREF code, one connected passing region kept, fine cross inside
+       it, then the bit slip from a PRBS-7 read with a known start
+     - 60 us
+   * - DFE
+     - all eight tap settings, each also at VREF moved 2 codes either way, errors recorded per setting, centre of
+       the passing range kept, a range touching 0 or 7 flagged
+     - 20 us
+
+A step that fails or times out sets its flag in the status register and leaves that step's reset codes, and the
+sequence goes on.
+
+Read timing rules:
+
+- The gate opens a trained number of UI after the read command and stays open 82 UI, for 19 nibbles.
+- The logic leaves at least 5 ns (two core cycles) between a gate closing and the next read command, so the gate
+  is low for longer than the retimer's slowest late reset (2.7 ns at ss) before it opens again. A read issued
+  sooner would leave the divider running into the next burst.
+- After a VREF or tap change the logic waits 20 ns before the next read, the reference's settling time.
+
+.. list-table:: Registers (8-bit address, 16-bit data, read data one core cycle after the address)
+   :header-rows: 1
+
+   * - Address
+     - Access
+     - Content
+   * - 0x00
+     - rw
+     - [0] start training, [1] write PRBS on the transmit nibbles, [2] PRBS-15 (else PRBS-7), [3] restart the write
+       PRBS at the lane seeds
+   * - 0x01
+     - rw
+     - [3:0] tap scale k, reset 4
+   * - 0x02
+     - rw
+     - [9:0] first gate opening of the gate sweep, in UI after the read command, reset 96
+   * - 0x03
+     - rw
+     - [7:0] lowest delay code of the scan, reset 0
+   * - 0x04
+     - ro
+     - status: [4:0] step failed (ZQ, trim, gate, scan, DFE), [9:5] step timed out (same order), [10] a DFE range
+       touches tap 0 or 7, [11] no bit slip found, [14] busy, [15] done
+   * - 0x05
+     - ro
+     - core cycles from start to done
+   * - 0x06
+     - ro
+     - [5:0] driver and ODT pull-down code, [11:6] pull-up code
+   * - 0x07, 0x08
+     - ro
+     - pull-down, pull-up code of each swap state: [5:0] swap 0, [11:6] swap 1
+   * - 0x09
+     - ro
+     - receiver trim: [4:0] byte 0, [9:5] byte 1
+   * - 0x0A, 0x0B
+     - ro
+     - trained gate opening in UI, byte 0, byte 1
+   * - 0x0C
+     - ro
+     - delay code: [7:0] byte 0, [15:8] byte 1
+   * - 0x0D
+     - ro
+     - VREF code: [5:0] byte 0, [11:6] byte 1
+   * - 0x0E
+     - ro
+     - index of the first data decision after the gate opens (8 when none was found): [3:0] byte 0, [7:4] byte 1
+   * - 0x10 + l
+     - ro
+     - [2:0] tap of lane l
+   * - 0x20 + 2l, 0x21 + 2l
+     - ro
+     - slicer trims of lane l: [5:0] e_hi, [11:6] e_lo; [5:0] o_hi, [11:6] o_lo
+   * - 0x40 + 4l + m
+     - ro
+     - DFE errors of lane l: [7:0] tap 2m, [15:8] tap 2m+1 (saturating, three VREF trials of four reads each)
+
+Yosys (read_slang) reads every file of ``rtl/`` with no warning (``tb/logic/lint.sh``: 10661 cells after proc and
+opt).
+
 Lane results
 ------------
 

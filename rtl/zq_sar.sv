@@ -133,10 +133,10 @@ module zq_sar #(
               // The code below the found one and the code two above it must fall on either side of VDDQ/2.
               // Where the target lies within the comparator's noise of a code, the search can stop one code
               // either side of the true step, and that code's own compare is random. Those two compares are
-              // always clear of it.
+              // clear of it. At the top of the range the upper compare is made at code 63.
               BRACKET_START: begin
                 found[zq_swap] <= code;
-                if (code == 6'd0 || code >= 6'd62) begin
+                if (code == 6'd0 || code == 6'd63) begin
                   fail  <= 1'b1;
                   state <= FINISH;
                 end else begin
@@ -147,7 +147,7 @@ module zq_sar #(
 
               BRACKET_BELOW: begin
                 low_up <= up;
-                code   <= code + 6'd3;
+                code   <= (code >= 6'd60) ? 6'd63 : code + 6'd3;
                 step   <= BRACKET_ABOVE;
               end
 

@@ -293,6 +293,7 @@ def pulse_response(corner, codes, channel, subckt="chan10_3", name="pulse"):
 STROBE_LEAD_CYCLES = 4
 STROBE_HOLD_CYCLES = 3
 STROBE_WINDOW_LAG = 0.2
+STROBE_WINDOW_EARLY = 0.1
 STROBE_START = 1e-9
 
 # The model's table: every eighth code, the last code, and the code below seven coarse boundaries, where the
@@ -378,9 +379,12 @@ def strobe_delays(rises, falls, count, hold):
     rises, falls = np.asarray(rises), np.asarray(falls)
     phases = {"rise": [], "fall": []}
     for index in range(count):
-        window = code_change(index + 1, hold) - (1 - STROBE_WINDOW_LAG) * PERIOD
+        # The window reaches a tenth of a period further back than one period, because at ff an edge can sit
+        # within a picosecond of either end of an exact period and fall outside both. The last edge is kept,
+        # so a window that held one edge before holds the same last edge now.
+        end = code_change(index + 1, hold) + STROBE_WINDOW_LAG * PERIOD
         for kind, edges, launch in (("rise", rises, 0.0), ("fall", falls, UI)):
-            inside = edges[(edges >= window) & (edges < window + PERIOD)]
+            inside = edges[(edges >= end - (1 + STROBE_WINDOW_EARLY) * PERIOD) & (edges < end)]
             if inside.size not in (1, 2) or np.any(np.diff(inside) < 0.8 * PERIOD):
                 raise LaneError(f"code {index} of the delay table: {inside.size} ck {kind} edges in its window")
             phases[kind].append((inside[-1] - STROBE_START - launch) % PERIOD)
