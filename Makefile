@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/dq.toml
 BUILD := build
 
-.PHONY: all channel generated test lane signoff plots eye clean
+.PHONY: all channel generated test model lane logic lint signoff plots eye clean
 
 all: channel
 
@@ -23,8 +23,17 @@ test: all
 	$(PYTHON) -m pytest -q tests
 
 # SIMULATION
+model: all
+	signoff sim $(CONFIG) model --corner tt
+
 lane: all
 	signoff sim $(CONFIG) lane --corner tt
+
+logic:
+	signoff sim $(CONFIG) logic
+
+lint:
+	TMPDIR=/tmp bash tb/logic/lint.sh
 
 signoff: all
 	signoff run $(CONFIG)

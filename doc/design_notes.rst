@@ -255,3 +255,32 @@ has no resolution yet. The ss row was measured with a 5 ps step cap, tt and ff w
 The resolution runs are 52.6 ns long at a 4 ps maximum step, because 5 ps stalled them at ff, and each costs
 about 130 CPU seconds at tt with a 5 ps cap. With that cap the ZQ table deck, which needs one of them when
 0.05 mV is decided right, took 189 CPU seconds at tt and 282 at ss.
+
+Logic and training
+------------------
+
+- The gate pattern generator read its open and close offsets live while the previous window's counter was still
+  running, so loading the first gate-step offsets right after the trim windows made a 12 UI gate pulse before the
+  read command, and the nibble count never matched. The offsets are now held for the whole window.
+- The receiver-trim SAR first assumed that a higher code raises the receiver's output. On the transistors a higher
+  code raises the input at which the output flips, so the SAR ran to code 0 or 31. The SAR now keeps a bit when the
+  output stays high.
+- A self-seeded PRBS check accepted an all-zero stream, so a scan point whose thresholds sat above the signal
+  passed. An all-zero checker state now counts every compared bit as an error.
+- The ZQ bracket check compared the found code and the next one. Where the target lies within the comparator's
+  noise of a code, the search stops one code either side of the true step and that code's compare is random, so
+  a good 240 ohm was rejected. The check now compares the code below the found one and the code two above it (at
+  the top of the range, code 63), which are clear of the noisy code.
+- The model bench's first ZQ table at tt gave a resolution of 1 mV, because the comparator's tail was never reset
+  (see ZQ comparator above). With a 1 mV band of random decisions the SAR rejected a good 240 ohm at tt and the
+  driver stayed at the reset codes (37.3 ohm), and the lane's eye then sat 15 % below the model's, which had
+  taken its pulse response at the codes nearest 240 ohm.
+
+Model and lane tables
+---------------------
+
+- At ff the delay table's window of exactly one strobe period caught no edge at code 159, because the edges sat
+  1.3 ps before its start and 1.6 ps after its end. The window now reaches a tenth of a period further back and
+  keeps its last edge, which leaves every window that held one edge with the same edge.
+- At ff with every wire load doubled the gate serialiser's latency deck stopped with "timestep too small" at ck0
+  at a 5 ps step. It runs at 3 ps, as the read and write decks do.

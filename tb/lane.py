@@ -54,7 +54,7 @@ VREF_GUARD_CODES = 2
 # delays within 1.5 ps, and the model's 40-code delay table runs at 3 ps for its cost. The decks write ngspice's
 # own timepoints, because with "interp" and an output step finer than the internal one ngspice 45 wrote a
 # truncated record.
-MAX_STEP = {"pulse": 3e-12, "strobe": 2e-12, "delay": 3e-12, "serialiser": 5e-12, "read": 3e-12, "write": 3e-12,
+MAX_STEP = {"pulse": 3e-12, "strobe": 2e-12, "delay": 3e-12, "serialiser": 3e-12, "read": 3e-12, "write": 3e-12,
             "slow": 5e-12}
 
 # Clock-pin load of one lane, for the seven lanes that are not simulated. These were set before the pins were

@@ -25,7 +25,9 @@ SPACING = 25e-9
 
 # The table deck keeps the block bench's circuit, with its clock at the SAR's spacing, and runs only the offset
 # search in swap 0 and the resolution steps, with the bench's windows and step sizes. The steps run upwards from
-# 0.05 mV and stop at the first dv decided right, so a comparator without memory costs one 52.6 ns run.
+# 0.1 mV and stop at the first dv decided right, so a comparator without memory costs one 52.6 ns run. The
+# bench's 0.05 mV step is left out: the offset search places the trip only to about 0.024 mV, and at ff that run
+# stopped with a time step too small at the third clock edge.
 CONTROL = r"""
 .control
 set num_threads=1
@@ -92,7 +94,7 @@ echo ZQ offset $trip
 * RESOLUTION
 alterparam shift = 0
 set resolution = 0
-foreach dv 0.00005 0.0001 0.0002 0.0005 0.001
+foreach dv 0.0001 0.0002 0.0005 0.001
   if $resolution = 0
     let shift_dv = $dv/$gain
     let rise_level = $middle + shift_dv
