@@ -304,7 +304,8 @@ print bracket_ok
 * Three decisions in swap 0 at the nominal pull-down code, 25 ns apart: trip + dv, trip - dv, trip + dv, so that
 * cmp must rise from rest, fall and rise again. The run at 1 mV gives the delay from the 50 % point of ck to that
 * of cmp at the second and third decisions, because cmp starts from an arbitrary state.
-* The finer steps then run upwards from 0.05 mV, and the first dv decided right every time is the resolution.
+* The finer steps then run upwards from 0.1 mV, and the first dv decided right every time is the resolution.
+* The offset search places the trip only to about 0.024 mV, so no finer step is tried.
 * A decision's memory acts as an offset that the next opposite decision must overcome, so every larger step is
 * decided right as well. A maximum step of 5 ps or more stalled these runs at one corner or another, so it is
 * held at 4 ps.
@@ -314,7 +315,7 @@ alterparam shift = 0
 alterparam pd_trial = $pd_nominal
 set resolution = 0
 set going = 1
-foreach dv 0.001 0.00005 0.0001 0.0002 0.0005
+foreach dv 0.001 0.0001 0.0002 0.0005
   if $going = 1
     let shift_dv = $dv/$gain
     let rise_level = $shift0 + shift_dv
