@@ -257,7 +257,7 @@ The comparator's input pair has 384 single-fin devices a side, because every dev
 threshold sigma whatever its fin count. The stated raw offset sigma is 1.25 mV at ss (0.72 mV from the pair, the
 rest from the latch), so the largest offset the design allows is 5 mV (four sigma).
 
-.. list-table:: zq_cal (blk_zq_cal, schematic, signoff sim at tt, ss and ff on 2026-12-20)
+.. list-table:: zq_cal (blk_zq_cal, schematic, signoff sim at tt, ss and ff on 2026-12-20; delay and resolution from the runs after the tail reset)
    :header-rows: 1
 
    * - Figure
@@ -291,10 +291,15 @@ rest from the latch), so the largest offset the design allows is 5 mV (four sigm
      - 10 / 4
      - inside 0 to 63
    * - clock to cmp at 1 mV, ps
-     - 87
-     - 120
-     - 63
+     - 91.2
+     - 120.6
+     - 68.3
      -
+   * - resolution at the logic's 25 ns spacing, mV
+     - 0.05
+     - 0.1
+     - not measured (its 0.05 mV run stopped with a time step too small)
+     - a fraction of a code step
 
 Logic
 -----
