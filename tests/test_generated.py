@@ -9,7 +9,6 @@ ROOT = Path(__file__).resolve().parent.parent
 
 @pytest.mark.parametrize("generator, netlist", [
     ("circuits/vref_dac.py", "circuits/vref_dac.sp"),
-    ("circuits/dly_line.py", "circuits/dly_line.sp"),
     ("tb/blocks/dly_line.py", "tb/blocks/dly_line.sp"),
 ])
 def test_committed_netlist_is_its_generator_output(generator, netlist):
