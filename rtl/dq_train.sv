@@ -1,4 +1,4 @@
-// Training sequencer: ZQ, offset trim, read gate, RX delay and VREF scan, DFE sweep.
+// Training sequencer: ZQ, offset trim, read gate, RX delay and VREF scan, DFE sweep, delay re-centring.
 `timescale 1ps/1ps
 
 module dq_train #(
@@ -11,6 +11,9 @@ module dq_train #(
     parameter int SCAN_TIMEOUT       = 24000,  // 60 us
     parameter int DFE_TIMEOUT        = 8000,   // 20 us
     parameter int DFE_BURSTS         = 4,      // reads at each tap and VREF trial
+    parameter int RECENTRE_TIMEOUT   = 16000,  // 40 us
+    parameter int RECENTRE_VREF      = 3,      // VREF codes either side while re-centring
+    parameter int RECENTRE_MIN_RUN   = 4,      // shortest clean run accepted after a hop
     parameter int READ_GATE_UI       = 82,     // gate open time of a trained read
     parameter int GATE_EARLY_UI      = 2,      // gate opens this far before the first edge
     parameter int GATE_SPAN_UI       = 112,    // gate sweep range above its start
@@ -86,17 +89,19 @@ module dq_train #(
   localparam logic [6:0] SCAN_CHECKED = 7'd41;  // 56 less the 15 seed bits
   localparam logic [6:0] DFE_CHECKED  = 7'd49;
 
-  localparam int ZQ = 0, TRIM = 1, GATE = 2, SCAN = 3, DFE = 4;
+  localparam int ZQ = 0, TRIM = 1, GATE = 2, SCAN = 3, DFE = 4, RECENTRE = 5;
+  localparam logic [7:0] LAST_CODE = 8'd255;
 
   typedef enum logic [4:0] {
     S_IDLE, S_ZQ, S_ENTER_TRIM, S_RX, S_TOGGLE_ON, S_TOGGLE_WAIT, S_SLICER, S_TOGGLE_OFF,
     S_ENTER_GATE, S_GATE, S_GATE_END, S_ENTER_SCAN, S_COARSE, S_COARSE_END, S_FINE_DELAY,
     S_FINE_DELAY_END, S_FINE_VREF, S_FINE_VREF_END, S_SLIP, S_ENTER_DFE, S_DFE, S_DFE_PICK,
-    S_ABORT, S_DONE
+    S_ENTER_RECENTRE, S_RECENTRE, S_RECENTRE_END, S_ABORT, S_DONE
   } step_t;
 
   typedef enum logic [1:0] {SETUP, SETTLE, LAUNCH, WAIT} sub_t;
   typedef enum logic [1:0] {SEEK, SKIP, INSIDE, FOUND} region_t;
+  typedef enum logic [2:0] {W_START, W_DOWN, W_UP, W_SEEK, W_END} walk_t;
 
   step_t       step;
   sub_t        sub;
@@ -159,6 +164,26 @@ module dq_train #(
   logic [1:0]  fine_active;
   logic [4:0]  tap_choice [16];
 
+  // re-centring walk
+  walk_t       walk [2];
+  logic [7:0]  walk_code [2];
+  logic [7:0]  walk_low [2];
+  logic [7:0]  walk_high [2];
+  logic [1:0]  walk_hopped;
+  logic [1:0]  walk_keep;
+  logic [1:0]  walk_clean;
+  logic        walk_side;      // 0: VREF - RECENTRE_VREF, 1: VREF + RECENTRE_VREF
+  logic        recentring;
+  logic [7:0]  kept_delay [2];
+  logic [5:0]  kept_vref [2];
+  logic [7:0]  kept_slip;
+  logic [1:0]  walk_pass;
+  logic [1:0]  walk_active;
+  logic [5:0]  walk_vref [2];
+  logic [8:0]  walk_sum;
+  logic [7:0]  walk_result [2];
+  logic [2:0]  flag_index;
+
   // HELPERS
   function automatic logic [3:0] lowest(input logic [15:0] mask);
     logic [3:0] index;
@@ -216,8 +241,10 @@ module dq_train #(
       3'(TRIM): budget = 15'(TRIM_TIMEOUT);
       3'(GATE): budget = 15'(GATE_TIMEOUT);
       3'(SCAN): budget = 15'(SCAN_TIMEOUT);
+      3'(RECENTRE): budget = 15'(RECENTRE_TIMEOUT);
       default:  budget = 15'(DFE_TIMEOUT);
     endcase
+    flag_index = (group == 3'(RECENTRE)) ? 3'(DFE) : group;
   end
 
   // A byte passes when every lane is clean and every expected bit was seen.
@@ -267,6 +294,19 @@ module dq_train #(
       fine_active[b] = byte_good[b] && ({1'b0, fine_first[b]} + fine_index <= {1'b0, fine_last[b]});
     for (int l = 0; l < 16; l++)
       tap_choice[l] = pick_tap(dfe_errors[64*l +: 64]);
+    for (int b = 0; b < 2; b++) begin
+      walk_pass[b]   = scan_pass[b] && (walk_clean[b] || !walk_side);
+      walk_active[b] = (walk[b] != W_END);
+      walk_sum = {1'b0, walk_low[b]} + {1'b0, walk_high[b]};
+      if (walk_keep[b] || walk_low[b] <= delay_min || walk_high[b] == LAST_CODE)
+        walk_result[b] = kept_delay[b];
+      else
+        walk_result[b] = walk_sum[8:1];
+      if (!walk_side)
+        walk_vref[b] = (kept_vref[b] > 6'(RECENTRE_VREF)) ? kept_vref[b] - 6'(RECENTRE_VREF) : 6'd0;
+      else
+        walk_vref[b] = (kept_vref[b] < 6'(63 - RECENTRE_VREF)) ? kept_vref[b] + 6'(RECENTRE_VREF) : 6'd63;
+    end
   end
 
   assign status = {done, busy, 2'd0, slip_missing, dfe_edge, timeout_flags, fail_flags};
@@ -329,7 +369,19 @@ module dq_train #(
       candidate     <= '0;
       tap_trial     <= '0;
       burst_index   <= '0;
+      walk_hopped   <= '0;
+      walk_keep     <= '0;
+      walk_clean    <= '0;
+      walk_side     <= 1'b0;
+      recentring    <= 1'b0;
+      kept_slip     <= '0;
       for (int b = 0; b < 2; b++) begin
+        walk[b]         <= W_END;
+        walk_code[b]    <= '0;
+        walk_low[b]     <= '0;
+        walk_high[b]    <= '0;
+        kept_delay[b]   <= '0;
+        kept_vref[b]    <= '0;
         gate_try[b]     <= '0;
         gate_full[b]    <= '0;
         gate_stop[b]    <= '0;
@@ -360,7 +412,7 @@ module dq_train #(
 
       // STEP TIME-OUT
       if (busy && step != S_ABORT && step != S_DONE && timer >= budget) begin
-        timeout_flags[group] <= 1'b1;
+        timeout_flags[flag_index] <= 1'b1;
         zq_abort    <= (group == 3'(ZQ));
         abort_phase <= '0;
         wait_count  <= '0;
@@ -375,6 +427,7 @@ module dq_train #(
             timeout_flags <= '0;
             dfe_edge      <= 1'b0;
             slip_missing  <= 1'b0;
+            recentring    <= 1'b0;
             slc_trim      <= {64{6'd32}};
             vref_base     <= {2{VREF_RESET}};
             vref_trial    <= 2'd1;
@@ -833,7 +886,8 @@ module dq_train #(
                       slip_missing     <= 1'b1;
                       fail_flags[SCAN] <= 1'b1;
                     end
-                  step <= S_ENTER_DFE;
+                  if (recentring) step <= S_DONE;
+                  else            step <= S_ENTER_DFE;
                 end
               end
             endcase
@@ -911,7 +965,155 @@ module dq_train #(
               if (!tap_choice[l][4]) fail_flags[DFE] <= 1'b1;
               if (tap_choice[l][3])  dfe_edge <= 1'b1;
             end
-            step <= S_DONE;
+            step <= S_ENTER_RECENTRE;
+          end
+
+          // DELAY RE-CENTRING
+          // The fine delay scan ran with the tap at 2, which centres on the eye without the DFE. With the
+          // chosen taps each byte walks down and then up from its code until a read fails at VREF moved
+          // RECENTRE_VREF codes either way, which stands in for the noise at 1e-12, and takes the centre.
+          S_ENTER_RECENTRE: begin
+            group       <= 3'(RECENTRE);
+            timer       <= '0;
+            walk_hopped <= '0;
+            walk_clean  <= '0;
+            walk_side   <= 1'b0;
+            kept_slip   <= slip;
+            for (int b = 0; b < 2; b++) begin
+              kept_delay[b] <= dly_code[8*b +: 8];
+              kept_vref[b]  <= vref_base[6*b +: 6];
+              walk_code[b]  <= dly_code[8*b +: 8];
+              walk_low[b]   <= dly_code[8*b +: 8];
+              walk_high[b]  <= dly_code[8*b +: 8];
+              if (byte_good[b]) walk[b] <= W_START;
+              else              walk[b] <= W_END;
+              walk_keep[b]  <= !byte_good[b];
+            end
+            sub  <= SETUP;
+            step <= S_RECENTRE;
+          end
+
+          S_RECENTRE: begin
+            case (sub)
+              SETUP: begin
+                if (walk[0] == W_END && walk[1] == W_END) begin
+                  step <= S_RECENTRE_END;
+                end else begin
+                  for (int b = 0; b < 2; b++)
+                    if (walk[b] != W_END) begin
+                      dly_code[8*b +: 8]  <= walk_code[b];
+                      vref_base[6*b +: 6] <= walk_vref[b];
+                    end
+                  wait_count <= '0;
+                  sub        <= SETTLE;
+                end
+              end
+              SETTLE: begin
+                wait_count <= wait_count + 4'd1;
+                if (wait_count == 4'(VREF_SETTLE_CYCLES - 1)) sub <= LAUNCH;
+              end
+              LAUNCH: begin
+                burst_kind    <= 2'd0;
+                burst_pattern <= 1'b1;
+                burst_open0   <= gate_offset[9:0];
+                burst_close0  <= gate_offset[9:0] + 10'(READ_GATE_UI);
+                burst_open1   <= gate_offset[19:10];
+                burst_close1  <= gate_offset[19:10] + 10'(READ_GATE_UI);
+                burst_expect  <= FULL_READ;
+                burst_order15 <= 1'b1;
+                burst_seeded  <= 1'b0;
+                burst_start0  <= SCAN_START;
+                burst_start1  <= SCAN_START;
+                burst_length  <= SCAN_LENGTH;
+                burst_start   <= 1'b1;
+                sub           <= WAIT;
+              end
+              default: if (burst_done) begin
+                sub <= SETUP;
+                // The second VREF side is skipped when every walking byte already failed.
+                if (!walk_side && (scan_pass & walk_active) != 2'b00) begin
+                  walk_side  <= 1'b1;
+                  walk_clean <= scan_pass;
+                end else begin
+                  walk_side <= 1'b0;
+                  for (int b = 0; b < 2; b++) begin
+                    case (walk[b])
+                      // A code that fails with the chosen taps leaves the byte as it was.
+                      W_START: if (!walk_pass[b]) begin
+                        walk_keep[b] <= 1'b1;
+                        walk[b]      <= W_END;
+                      end else if (walk_code[b] > delay_min) begin
+                        walk[b]      <= W_DOWN;
+                        walk_code[b] <= walk_code[b] - 8'd1;
+                      end else if (walk_code[b] == LAST_CODE) begin
+                        walk[b] <= W_END;
+                      end else begin
+                        walk[b]      <= W_UP;
+                        walk_code[b] <= walk_code[b] + 8'd1;
+                      end
+                      W_DOWN: if (walk_pass[b] && walk_code[b] > delay_min) begin
+                        walk_low[b]  <= walk_code[b];
+                        walk_code[b] <= walk_code[b] - 8'd1;
+                      end else begin
+                        if (walk_pass[b]) walk_low[b] <= walk_code[b];
+                        if (walk_high[b] == LAST_CODE) begin
+                          walk[b] <= W_END;
+                        end else begin
+                          walk[b]      <= W_UP;
+                          walk_code[b] <= walk_high[b] + 8'd1;
+                        end
+                      end
+                      W_UP: if (walk_pass[b]) begin
+                        walk_high[b] <= walk_code[b];
+                        if (walk_code[b] == LAST_CODE) walk[b] <= W_END;
+                        else walk_code[b] <= walk_code[b] + 8'd1;
+                      end else if (walk_code[b] != LAST_CODE &&
+                                   ((!walk_hopped[b] && walk_low[b] <= delay_min) ||
+                                    (walk_hopped[b] &&
+                                     {1'b0, walk_high[b]} < {1'b0, walk_low[b]} + 9'(RECENTRE_MIN_RUN - 1)))) begin
+                        // The run reaches the lowest code, so its lower edge is unseen: move on to the
+                        // next eye up, skipping runs too short to be more than the fringe of an edge.
+                        walk_hopped[b] <= 1'b1;
+                        walk[b]        <= W_SEEK;
+                        walk_code[b]   <= walk_code[b] + 8'd1;
+                      end else begin
+                        walk[b] <= W_END;
+                      end
+                      W_SEEK: if (walk_pass[b]) begin
+                        walk_low[b]  <= walk_code[b];
+                        walk_high[b] <= walk_code[b];
+                        if (walk_code[b] == LAST_CODE) walk[b] <= W_END;
+                        else begin
+                          walk[b]      <= W_UP;
+                          walk_code[b] <= walk_code[b] + 8'd1;
+                        end
+                      end else if (walk_code[b] == LAST_CODE) begin
+                        walk_keep[b] <= 1'b1;
+                        walk[b]      <= W_END;
+                      end else begin
+                        walk_code[b] <= walk_code[b] + 8'd1;
+                      end
+                      default: ;
+                    endcase
+                  end
+                end
+              end
+            endcase
+          end
+
+          // A run that touches either end of the range is incomplete and leaves the byte as it was. A
+          // moved code may have moved the bit slip by a UI, so the slip search runs again.
+          S_RECENTRE_END: begin
+            for (int b = 0; b < 2; b++) begin
+              vref_base[6*b +: 6] <= kept_vref[b];
+              dly_code[8*b +: 8]  <= walk_result[b];
+            end
+            candidate  <= '0;
+            byte_done  <= '0;
+            recentring <= 1'b1;
+            sub        <= SETUP;
+            if (walk_result[0] == kept_delay[0] && walk_result[1] == kept_delay[1]) step <= S_DONE;
+            else                                                                    step <= S_SLIP;
           end
 
           S_DONE: begin
@@ -967,6 +1169,12 @@ module dq_train #(
                     vref_base <= {2{VREF_RESET}};
                     slip      <= {2{SLIP_RESET}};
                     step      <= S_ENTER_DFE;
+                  end
+                  3'(RECENTRE): begin
+                    dly_code  <= {kept_delay[1], kept_delay[0]};
+                    vref_base <= {kept_vref[1], kept_vref[0]};
+                    slip      <= kept_slip;
+                    step      <= S_DONE;
                   end
                   default: begin
                     taps       <= {16{3'd2}};

@@ -195,3 +195,51 @@ def test_one_ui_late_moves_byte_one_only():
     late = bench.one_ui_late(skew)
     assert np.allclose(late[:8], skew[:8])
     assert np.allclose(late[8:] - skew[8:], 156.25e-12)
+
+
+def test_all_late_moves_every_lane_by_the_same_time():
+    import numpy as np
+    from model import phy
+    from tb.logic import bench
+
+    skew = np.linspace(-8e-12, 8e-12, 16)
+    late = bench.all_late(27e-12, skew)
+    assert np.allclose(late - skew, 27e-12)
+    assert np.allclose(skew, np.linspace(-8e-12, 8e-12, 16))
+    assert np.allclose(bench.all_late(-5e-12) - phy.default_skews(), -5e-12)
+
+
+# CENTRING CHECK
+
+def triangle_result(byte0, byte1):
+    return {"dly_code": [byte0, byte1], "vref_hi": [16] * 16, "vref_lo": [16] * 16}
+
+
+def test_centring_check_on_the_triangle():
+    from model import tables as model_tables
+    from tb.logic import bench
+
+    # 64 codes a UI, the best code is 0, and each code off costs about 0.03 UI
+    tables = model_tables.load(ROOT / "tests" / "cases" / "model_triangle_tables.json")
+    failures, figures = bench.centring_failures(tables, triangle_result(0, 0), phase_step=2e-12)
+    assert failures == [] and figures["centring_ui"] == pytest.approx(0.0, abs=1e-6)
+    failures, figures = bench.centring_failures(tables, triangle_result(2, 2), phase_step=2e-12)
+    assert failures == [] and 0.03 < figures["centring_ui"] < 0.06
+    for codes in ((0, 4), (4, 0)):
+        failures, figures = bench.centring_failures(tables, triangle_result(*codes), phase_step=2e-12)
+        assert len(failures) == 1 and "to centring" in failures[0]
+        assert figures["centring_ui"] == pytest.approx(0.109, abs=0.01)
+
+
+def test_centring_check_without_codes_fails():
+    from model import margin
+    from model import tables as model_tables
+    from tb.logic import bench
+
+    tables = model_tables.load(ROOT / "tests" / "cases" / "model_triangle_tables.json")
+    result = triangle_result(0, 0)
+    del result["vref_lo"]
+    with pytest.raises(margin.MarginError):
+        bench.centring_failures(tables, result, phase_step=2e-12)
+    with pytest.raises(margin.MarginError):
+        bench.centring_failures(tables, {**triangle_result(0, 0), "dly_code": [0, None]}, phase_step=2e-12)

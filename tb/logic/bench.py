@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
+from model import margin as model_margin  # noqa: E402
 from model import phy as model_phy  # noqa: E402
 from model import tables as model_tables  # noqa: E402
 from tb.logic import phy_adapter as pa  # noqa: E402
@@ -24,6 +25,7 @@ CHECK_BURSTS = 4
 SLICER_TRIM_CODES = 64
 RX_TRIM_CODES = 32
 STEP = {"zq": 0, "trim": 1, "gate": 2, "scan": 3, "dfe": 4}
+CENTRING_LIMIT_UI = 0.06       # a little under two delay codes at tt, one and a half at ss
 SUMMARY = {"unknown_outputs": 0, "cases": {}}
 SHARED = {}
 
@@ -83,6 +85,12 @@ def one_ui_late(skew=None):
     skew = skew.copy()
     skew[pa.LANES_PER_BYTE:] += pa.UI_PS * 1e-12
     return skew
+
+
+def all_late(delay, skew=None):
+    """Every lane of both bytes launched delay seconds later than its own skew."""
+    skew = model_phy.default_skews() if skew is None else np.array(skew, dtype=float)
+    return skew + delay
 
 
 # BENCH
@@ -287,6 +295,19 @@ def training_failures(bench, result, tables):
         if result["taps"][lane] not in ((low + high) // 2, (low + high + 1) // 2):
             failures.append(f"lane {lane}: tap {result['taps'][lane]}, passing range {low}..{high}")
     return failures
+
+
+def centring_failures(tables, result, skew=None, phase_step=model_margin.PHASE_STEP):
+    """The trained delay codes against the codes that centre the model's 1e-12 windows, as margin lost."""
+    codes = {name: result[name] for name in ("dly_code", "vref_hi", "vref_lo") if name in result}
+    found = model_margin.margin(tables, codes, skews=skew, phase_step=phase_step)
+    failures = []
+    if not found["centring_ui"] <= CENTRING_LIMIT_UI:
+        failures.append(f"delay codes {codes['dly_code']} lose {found['centring_ui']:.3f} UI to centring "
+                        f"(best codes {found['best_code']}, limit {CENTRING_LIMIT_UI} UI)")
+    figures = {"centring_ui": round(found["centring_ui"], 4), "margin_ui": round(found["margin_ui"], 4),
+               "best_code": found["best_code"]}
+    return failures, figures
 
 
 async def zq_only(dut, tables, **bench_args):

@@ -3,9 +3,13 @@ import time
 import cocotb
 
 from tb.logic import phy_adapter as pa
-from tb.logic.bench import (SHARED, TRAIN_LIMIT_US, Bench, adapter_failures, check_reads, closed_eye, corner_tables,
-                            flagged, largest_zq_offset, leg_codes, one_ui_late, report, training_failures, typical,
-                            zq_only)
+from tb.logic.bench import (SHARED, TRAIN_LIMIT_US, Bench, adapter_failures, all_late, centring_failures,
+                            check_reads, closed_eye, corner_tables, flagged, largest_zq_offset, leg_codes, one_ui_late,
+                            report, training_failures, typical, zq_only)
+
+# Data 27 ps late at ss (eight delay codes) puts the first eye's DFE clean run across code 0 while the scan's
+# region starts above it, so the re-centring must move on to the next eye.
+FLOOR_SHIFT_S = 27e-12
 
 
 async def whole_training(dut, tables, **bench_args):
@@ -35,10 +39,11 @@ async def training_tt(dut):
     SHARED["training"] = (bench, result)
     failures += training_failures(bench, result, tables)
     bits = read_check(bench, result, failures)
-    report(dut, "training_tt", failures, {
+    centring, figures = centring_failures(tables, result)
+    report(dut, "training_tt", failures + centring, {
         "train_us": bench.train_us(), "status": f"0x{result['status']:04x}", "drv_pu": result["drv_pu"],
         "drv_pd": result["drv_pd"], "taps": result["taps"], "slip": result["slip"], "dly_code": result["dly_code"],
-        "bits_checked": bits, "reads": bench.adapter.commands[pa.CMD_READ], "cpu_s": cpu_s})
+        **figures, "bits_checked": bits, "reads": bench.adapter.commands[pa.CMD_READ], "cpu_s": cpu_s})
 
 
 @cocotb.test()
@@ -176,3 +181,33 @@ async def bit_slip_one_ui(dut):
     report(dut, "bit_slip_one_ui", failures, {"slip": result["slip"], "dly_code": result["dly_code"],
                                               "bits_checked": bits, "status": f"0x{result['status']:04x}",
                                               "cpu_s": cpu_s})
+
+
+async def centring_case(dut, name, corner, skew=None):
+    """Whole training at a corner: clean reads and a delay code centred on the model's 1e-12 windows."""
+    tables = corner_tables()
+    if corner not in tables:
+        report(dut, name, [f"no {corner} tables"], {})
+    tables = tables[corner]
+    bench, result, failures, cpu_s = await whole_training(dut, tables, skew=skew)
+    failures += training_failures(bench, result, tables)
+    bits = read_check(bench, result, failures)
+    centring, figures = centring_failures(tables, result, skew)
+    report(dut, name, failures + centring, {"dly_code": result["dly_code"], "slip": result["slip"], **figures,
+                                            "train_us": bench.train_us(), "bits_checked": bits, "cpu_s": cpu_s})
+
+
+@cocotb.test()
+async def delay_centring_ss(dut):
+    await centring_case(dut, "delay_centring_ss", "ss")
+
+
+@cocotb.test()
+async def delay_centring_ff(dut):
+    await centring_case(dut, "delay_centring_ff", "ff")
+
+
+@cocotb.test()
+async def delay_floor_ss(dut):
+    """The eye that the scan finds reaches below code 0 with the chosen taps: the next eye up is centred."""
+    await centring_case(dut, "delay_floor_ss", "ss", skew=all_late(FLOOR_SHIFT_S))
