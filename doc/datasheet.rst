@@ -335,6 +335,11 @@ falling edge of that byte's ``rck``. The sequencer runs from reset, or from a wr
      - all eight tap settings, each also at VREF moved 2 codes either way, errors recorded per setting, centre of
        the passing range kept, a range touching 0 or 7 flagged
      - 20 us
+   * - Delay re-centring
+     - with the chosen taps, each byte's delay walked down and up from its code until a self-seeded PRBS-15 read
+       fails at VREF 3 codes below or above, the centre of the clean run kept (the next eye up when the run
+       reaches code 0), and the bit slip searched again when the code moved
+     - 40 us
 
 A step that fails or times out sets its flag in the status register and leaves that step's reset codes, and the
 sequence goes on.

@@ -76,9 +76,21 @@ Strobe receiver and delay line
   taps, coupled into the shared interpolator node. The enable devices now sit next to the output.
 - Rising and falling delays first differed by 21 ps at tt, from a weak PMOS after the slow blend node. One more
   PMOS fin fixed it at tt and ff.
-- Open: at ss the delay line still has negative steps across coarse boundaries (down to -6.2 ps), 24 ps between
-  rising and falling delay and 8 ps of ck/ckb skew. Slowing the interpolator ramps further made the rise-fall
-  difference worse (45 ps). The cause is not found yet.
+- At ss the delay line had 24 ps between rising and falling delay, steps down to -6.2 ps across coarse
+  boundaries in its block bench and 8 ps of ck/ckb skew. We measured the rising and falling crossings at every
+  stage boundary (taps, mux outputs, ramps, blend node, output stages) with the channel-shaped strobe at code 4.
+  The output stage made most of the error: a 2/3-fin inverter drove the transmission gate, the ckb inverter and,
+  through the gate, 54 fins of output driver, so its node and ck had 50 to 65 ps edges at ss and ck never reached
+  the rails. The output now tapers by about three a stage to 48/60-fin drivers, and the ramp buffers are 2/2 fins
+  on 32/32-fin loads. Equal ramp fins leave the ramp's rise a little slow, which offsets the blend stage's low
+  threshold on the slow ramp; a 2/3-fin ramp buffer gave -10 to -17 ps instead. The line alone now keeps its
+  duty-cycle error within 1.5 ps at tt, ss and ff at code 4, and steps across the coarse and group boundaries,
+  each code held two periods and its last edge measured, are 0.7 to 4.0 ps at ss.
+- The receiver's duty-cycle error follows its input offset at about 2 ps per mV at ss, 4.2 ps a trim code.
+  Where its static offset is nulled it is still about -8 ps at ss and -2 ps at tt, because the second stage's
+  output falls in 90 to 100 ps at ss, where the first stage's common mode drops from 0.21 to 0.155 V. Scaling
+  the second stage two and three times did not change it, and powering the first inverter from the second
+  stage's sources cut its swing. This stays open (signoff/pending).
 
 Lane bench
 ----------
@@ -275,6 +287,13 @@ Logic and training
   (see ZQ comparator above). With a 1 mV band of random decisions the SAR rejected a good 240 ohm at tt and the
   driver stayed at the reset codes (37.3 ohm), and the lane's eye then sat 15 % below the model's, which had
   taken its pulse response at the codes nearest 240 ohm.
+
+- The trained delay code cost 0.10 to 0.135 UI of timing margin at every corner (0.086 UI left at ss). The fine
+  delay scan ran with the DFE tap at its reset value, which is no feedback, and its clean run sat about three
+  codes later than the window that the chosen tap opens. Nothing moved the delay after the tap sweep. The logic
+  now walks the delay again with the chosen taps and takes the centre of the run that stays clean with VREF 3
+  codes (about 9.5 mV) either side, which stands in for the noise at 1e-12. On the same tables the model's margin
+  went to 0.293, 0.216 and 0.299 UI at tt, ss and ff.
 
 Model and lane tables
 ---------------------
