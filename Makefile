@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/dq.toml
 BUILD := build
 
-.PHONY: all channel generated test model lane logic lint signoff plots eye clean
+.PHONY: all channel generated test model lane logic lint signoff crossed wires2x plots clean
 
 all: channel
 
@@ -15,7 +15,6 @@ $(BUILD)/tb/channel_10db.sp: tb/channel.py
 # GENERATED CIRCUITS (committed; remade by hand)
 generated:
 	$(PYTHON) circuits/vref_dac.py > circuits/vref_dac.sp
-	$(PYTHON) circuits/dly_line.py > circuits/dly_line.sp
 	$(PYTHON) tb/blocks/dly_line.py > tb/blocks/dly_line.sp
 
 # TESTS
@@ -38,14 +37,25 @@ lint:
 signoff: all
 	signoff run $(CONFIG)
 
-# PLOTS (committed PNGs, remade by hand)
+# SWEEPS (outside CI, recorded in the datasheet)
+# make wires2x WIRE1="build/signoff/dq.sim.model_ss" takes wire = 1 runs from earlier signoff sim folders
+WORKERS ?= 2
+
+crossed:
+	$(PYTHON) tb/sweep.py crossed --workers $(WORKERS)
+
+wires2x: all
+	$(PYTHON) tb/sweep.py wires2x --workers $(WORKERS) $(if $(WIRE1),--wire1 $(WIRE1))
+
+# PLOTS (committed PNGs, remade by hand from a signoff run folder)
+RUN ?= build/signoff/dq
 plots: all
 	$(PYTHON) tb/plot_channel.py --out doc/plots/channel_loss.png
-
-# the tt read eye from a lane run folder: make eye RUN=build/signoff/dq/spec/lane/tt FIRST=<first_data it printed>
-eye:
-	$(PYTHON) tb/plot_eye.py $(RUN) --first-data $(FIRST) --out doc/plots/read_eye_tt.png \
-	  --title "Read eye at the slicer input, tt, lane bench of signoff run (schematic)"
+	$(PYTHON) tb/plot_eye.py $(RUN)/spec/lane/ss --out doc/plots/read_eye_ss.png
+	$(PYTHON) tb/plot_margin.py $(RUN)/spec/model/ss --out doc/plots/read_bathtub_ss.png
+	$(PYTHON) tb/plot_training.py $(RUN)/spec/model/ss --out doc/plots/read_training_ss.png
+	$(PYTHON) tb/plot_delay.py $(RUN)/spec/delay/tt $(RUN)/spec/delay/ss $(RUN)/spec/delay/ff \
+	  --out doc/plots/strobe_delay.png
 
 clean:
 	rm -rf $(BUILD)

@@ -1,13 +1,81 @@
 import json
 import os
+import re
 from pathlib import Path
 
 import cocotb
+from cocotb.triggers import ReadOnly, RisingEdge
 
 from model import tables as model_tables
 from tb.logic import phy_adapter as pa
-from tb.logic.bench import TRAIN_LIMIT_US, Bench, status_flags
+from tb.logic.bench import ROOT, TRAIN_LIMIT_US, Bench, status_flags
 
+SEQUENCER = ROOT / "rtl" / "dq_train.sv"
+STEP_TYPE = re.compile(r"typedef\s+enum\s+logic\s*\[\s*\d+\s*:\s*0\s*\]\s*\{([^}]*)\}\s*step_t\s*;")
+
+
+# TRAINING TRACE
+
+def step_names(source=SEQUENCER):
+    """Sequencer steps in the order of their encoding, taken from the RTL's own type."""
+    match = STEP_TYPE.search(Path(source).read_text())
+    if match is None:
+        raise pa.AdapterError(f"{source}: no step_t type")
+    names = [name.strip() for name in match.group(1).split(",")]
+    if not all(re.fullmatch(r"S_\w+", name) for name in names):
+        raise pa.AdapterError(f"{source}: step_t has an entry with an explicit value")
+    return [name[2:].lower() for name in names]
+
+
+def fields(value, count, width):
+    return [(value >> (index * width)) & ((1 << width) - 1) for index in range(count)]
+
+
+class Trace:
+    """Every read the sequencer judged, with the codes it ran at and what the checker returned."""
+
+    def __init__(self, dut):
+        self.dut = dut
+        self.top = dut.dut
+        self.sequencer = dut.dut.u_train
+        self.steps = step_names()
+        self.reads = []
+
+    def value(self, signal):
+        value = signal.value
+        if not value.is_resolvable:
+            raise pa.AdapterError(f"{signal._name} is unknown at the end of a read")
+        return int(value)
+
+    async def follow(self):
+        while True:
+            await RisingEdge(self.top.burst_done)
+            await ReadOnly()
+            self.reads.append(self.record())
+
+    def record(self):
+        top, sequencer = self.top, self.sequencer
+        step = self.value(sequencer.step)
+        if step >= len(self.steps):
+            raise pa.AdapterError(f"sequencer step {step} is outside step_t")
+        return {
+            "step": self.steps[step],
+            "us": round(pa.Adapter.now_ps() / 1e6, 4),
+            "dly_code": fields(self.value(self.dut.dly_code), pa.BYTES, 8),
+            "vref_base": fields(self.value(top.vref_base), pa.BYTES, 6),
+            "vref_trial": self.value(top.vref_trial),
+            "vref_hi": fields(self.value(self.dut.vref_hi), pa.LANES, 6),
+            "vref_lo": fields(self.value(self.dut.vref_lo), pa.LANES, 6),
+            "taps": fields(self.value(top.taps), pa.LANES, 3),
+            "nibbles": fields(self.value(top.nibbles), pa.BYTES, 5),
+            "checked": fields(self.value(top.checked), pa.BYTES, 7),
+            "errors": fields(self.value(top.errors), pa.LANES, 8),
+            "scan_pass": fields(self.value(sequencer.scan_pass), pa.BYTES, 1),
+            "slip_pass": fields(self.value(sequencer.slip_pass), pa.BYTES, 1),
+        }
+
+
+# CODES
 
 def codes(bench, result, finished, zq_only):
     state = bench.adapter.state()
@@ -65,11 +133,18 @@ async def train_once(dut):
     settings = json.loads(os.environ["LOGIC_TRAIN"])
     tables = model_tables.load(settings["tables"])
     bench = Bench(dut, tables, zq_extra_offset=settings["zq_extra_offset"], raw_sigma=settings["raw_sigma"])
+    trace = Trace(dut)
+    follower = cocotb.start_soon(trace.follow())
     await bench.reset()
     if settings["zq_only"]:
         finished = await bench.until(bench.zq_finished, 10)
     else:
         finished = await bench.train(TRAIN_LIMIT_US)
     result = await bench.results()
-    Path(settings["out"]).write_text(json.dumps(codes(bench, result, finished, settings["zq_only"]), indent=1))
+    if follower.done():
+        follower.result()
+    follower.cancel()
+    written = codes(bench, result, finished, settings["zq_only"])
+    written["trace"] = trace.reads
+    Path(settings["out"]).write_text(json.dumps(written, indent=1))
     assert finished, "the training did not finish"
