@@ -301,6 +301,151 @@ rest from the latch), so the largest offset the design allows is 5 mV (four sigm
      - not measured (its 0.05 mV run stopped with a time step too small)
      - a fraction of a code step
 
+Crossed corners
+---------------
+
+The locked corners pair slow transistors with the high temperature, the low supplies and high passives, and fast
+ones with the opposite. We also ran every block bench once at four crossings that the specification's ranges
+allow, with ``make crossed`` (tb/sweep.py, which adds them as corners of a generated configuration and checks each
+run's header against its corner). These runs are *schematic*, made on 2026-12-20 on the blocks of commit e52b165,
+and are not part of CI.
+
+.. list-table:: Block benches at the crossings (schematic, make crossed)
+   :header-rows: 1
+
+   * - Block, figures
+     - ss at 0 C
+     - ff at 100 C, 0.665 / 0.475 V
+     - ff, passives +15 %
+     - ss, passives -15 %
+   * - ser4 bits / window error, ps
+     - right / 0.83
+     - right / 0.85
+     - right / 0.85
+     - right / 0.68
+   * - txleg pull-up / pull-down step, % (codes)
+     - 0.66 / 0.72 (46 / 46)
+     - 1.18 / 1.17 (11 / 12)
+     - 1.06 / 1.02 (28 / 30)
+     - 0.72 / 0.83 (25 / 24)
+   * - odt, ohm
+     - 39.9
+     - 40.0
+     - 39.9
+     - 40.0
+   * - wckdrv duty cycle, %
+     - 50
+     - 50
+     - 50
+     - 50
+   * - vref_dac settling, ns
+     - 10.4
+     - 5.9
+     - 8.3
+     - 7.4
+   * - slicer clock to q, ps / cal / trim range, mV
+     - 49.7 / right / -60.9 to 89.6
+     - 35.0 / right / -68.3 to 100
+     - 29.4 / right / -68.3 to 95.7
+     - 48.0 / right / -65.8 to 91.2
+   * - retimer nibbles of two bursts
+     - all
+     - all
+     - all
+     - all
+   * - R2 setup / hold, ps
+     - 59.1 / 115.3
+     - 90.0 / 81.6
+     - 98.4 / 73.1
+     - 64.7 / 109.7
+   * - rdqs_rx duty-cycle error at trim code 16, ps
+     - 12.6
+     - 3.2
+     - 1.5
+     - **88.7**
+   * - dly_line largest step / range / rise minus fall, ps
+     - 3.76 / 800 / **3.12**
+     - 2.45 / 561 / 1.68
+     - 2.29 / 496 / 1.31
+     - 3.67 / 780 / **4.05**
+   * - zq_cal comparator offset / resolution, mV
+     - 0.004 / 0.1
+     - 0.031 / 0.1
+     - 0.017 / 0.1
+     - 0.070 / 0.1
+
+Every project row (slicer clock to q and cal, leg steps, R2 setup and hold, burst nibbles) holds at every
+crossing. Three figures miss a block budget, and all stay in signoff/pending:
+
+- rdqs_rx with passives 15 % low at ss has 88.7 ps of duty-cycle error at its reset trim (rise 69 ps, fall
+  158 ps). The 5.6 kohm loads at 0.85 lower the first stage's common mode, so the second stage's NMOS pair loses
+  its overdrive. Trim code 31 brings it to -14.1 ps, and code 0 stops the output. The receiver works there only
+  near the top of its trim range.
+- The delay line's rising and falling delay differ by 3.12 ps (ss at 0 C) and 4.05 ps (ss with passives low)
+  against 3 ps, where its interpolator's input edge shrinks to 1.28 and 1.49 tap spacings.
+- The txdrv bench takes its codes from the locked corner's VDDQ, not the codes that blk_txleg finds at the
+  crossing, so its impedance (28 to 52 ohm) is not judged there. blk_txleg puts the leg within 1 % of 240 ohm at
+  its own code at every crossing.
+
+Doubled wire loads
+------------------
+
+``make wires2x`` runs the model bench and the block benches with every wire load doubled (``wire`` = 2). The
+stretch row timing_margin_wire2x is also judged by signoff at ss. Figures marked *model* come from the model
+bench at ss (``dq.wires2x.model.ss``), *schematic* from the block benches at ss, all on 2026-12-20 on the blocks
+of commit e52b165. The model's eye is the superposition of all 16 lanes at their trained codes and phases
+without noise, which tb/sweep.py recomputes from the run's tables.
+
+.. list-table:: How the margins move from wire = 1 to wire = 2, ss
+   :header-rows: 1
+
+   * - Figure
+     - wire = 1
+     - wire = 2
+     - Source
+   * - read eye height, mV
+     - 58.2
+     - 48.7
+     - model
+   * - read eye width, UI
+     - 0.691
+     - 0.570
+     - model
+   * - timing margin at 1e-12, UI
+     - 0.284
+     - 0.242
+     - model
+   * - slicer clock to q, ps
+     - 50.9
+     - **62.0**
+     - schematic (blk_slicer)
+   * - R2 setup / hold, ps
+     - 56.3 / 123.8
+     - 28.1 / 163.1
+     - schematic (r2_capture)
+   * - slicer clock to q plus mux, ps
+     - 82.5
+     - 102.9
+     - schematic (r2_capture)
+   * - delay line largest step / range, ps
+     - 4.10 / 867
+     - **36.8** / 1195
+     - schematic (blk_dly_line)
+   * - write driver energy, pJ/bit
+     - 0.2363
+     - 0.2367
+     - schematic (blk_txdrv)
+   * - dfe_mux and retimer energy, fJ/bit
+     - 3.15
+     - 4.24
+     - schematic (blk_retimer)
+
+At tt and ff (schematic) the slicer's clock to q goes from 37.2 to 43.5 ps and from 28.1 to 31.8 ps, R2 setup from
+84.4 to 67.5 ps and from 101.2 to 92.8 ps, and the delay line's largest step from 2.61 to 3.64 ps and from 2.11 to
+2.46 ps. Two figures miss with doubled wires at ss: the slicer's clock to q (62.0 ps against its 60 ps row) and
+the delay line, whose interpolator edge falls to 1.14 tap spacings, so the interpolation breaks down (36.8 ps
+step in its block bench). The lane bench was not run with doubled wires, so the energies are block stand-ins.
+
 Logic
 -----
 
@@ -416,10 +561,21 @@ Lane results
 ------------
 
 The lane's figures are *schematic* and are listed, with the runs that made them, in the results table of the
-README. The eye below is the slicer input folded on the strobe edges that reach the slicers, each trace coloured by
-the previous bit, which selects the threshold drawn in the same colour.
+README. The eye below is the slicer input at ss folded on the strobe edges that reach the slicers, after a 0 against
+``ref_lo`` and after a 1 against ``ref_hi``, with each opening marked. It comes from the lane bench at ss
+(``signoff sim signoff/dq.toml lane --corner ss`` on 2026-12-20, commit 82b06e5's blocks and logic: 0 errors in
+256 read and 256 write bits, eye 67.5 mV and 0.661 UI, model within 5.3 %).
 
-.. image:: plots/read_eye_tt.png
+.. image:: plots/read_eye_ss.png
 
-The eye plot is made by ``make eye`` from a lane run folder.
+The bathtub is the model's estimated error rate against sampling phase for the worst bit of each byte on each
+strobe edge, with the trained phases, and the training trace shows the reads that the logic made at ss (both
+from the model bench at ss on 2026-12-20, margin 0.284 UI; the trace from a training on that run's tables that
+chose the same codes).
+
+.. image:: plots/read_bathtub_ss.png
+
+.. image:: plots/read_training_ss.png
+
+``make plots RUN=<signoff run folder>`` remakes them.
 
