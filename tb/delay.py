@@ -1,0 +1,455 @@
+#!/usr/bin/env python3
+import argparse
+import json
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from tb import dram  # noqa: E402
+from tb import lane  # noqa: E402
+from tb import measure  # noqa: E402
+from tb.measure import MeasureError  # noqa: E402
+
+# DEVICE UNDER TEST
+# The receiver's output rx_clk is the line's input. Both interpolator inputs are probed: they place the code
+# changes and give the edge figure.
+RECEIVER = "Xrx near_t near_c 0 {trim} gate rx_clk vdd_strobe 0 rdqs_rx"
+LINE = "Xdly rx_clk {code} ck ckb vdd_strobe 0 dly_line"
+RECEIVER_OUTPUTS = ["rx_clk"]  # the line's inputs, for their wire load
+INTERPOLATOR = ("v(xdly.ramp_a)", "v(xdly.ramp_b)")
+
+UI = dram.UI
+PERIOD = lane.PERIOD
+CODES = 256
+TAP_CODES = 8
+DECK_CODES = 64
+DECKS = CODES // DECK_CODES
+OUTPUTS = ("v(ck)", "v(ckb)")
+
+# TIMING
+# Each code is measured on one rising DRAM edge and the falling edge before it, as they reach ck and ckb, and the
+# next code follows CHANGE_AFTER after that rising edge has crossed the interpolator. At ss an edge that crosses
+# 60 ps before a code change still moves by 3 ps at ck, and one that crosses 150 ps before it does not move.
+# After a step within a tap the measured edges cross at least 320 ps after the change and are within 0.2 ps of
+# their settled delay at every corner. After a step to the next tap (a code that is a multiple of 8) the first
+# edges are out by up to 45 ps, and they settle within 0.1 ps after about 650 ps, or 950 ps when the step
+# crosses into the next group of eight taps (a multiple of 64), so those codes are held longer.
+HOLD = 2  # strobe periods a code
+TAP_HOLD = 3
+GROUP_HOLD = 4
+GROUP_CODES = 64
+LEAD = 7  # DRAM rising edges before the first measured one, while the channel and receiver settle
+START = 0.2e-9
+CHANGE_AFTER = 150e-12
+CODE_EDGE = 20e-12
+CODE_OHM = 1000
+SETTLED = 0.5e-12  # the lead-in still leaves up to 0.2 ps at tt
+QUARTER = PERIOD / 4  # how far an edge may lie from where it is expected
+# Against a 1 ps run of the same deck, a 3 ps step moved each step between codes by at most 0.12 ps and the
+# duty-cycle error by at most 0.6 ps (at ff, where it reads high). A 4 ps step doubled both.
+MAX_STEP = 3e-12
+
+# CALIBRATION
+# Two short decks hold code 0 and code 255 to find where the edges cross the interpolator and reach the outputs,
+# which the measurement decks use to place their code changes and to find each edge. The first pulses after the
+# strobe starts can be narrow enough to vanish in the line (at ss they do), so the edges are counted back from
+# the strobe's last one, once the line has emptied. The strobe keeps toggling for FOLLOW periods after the
+# measured edge, because the last edges through the line arrive up to 1 ps late at tt.
+CALIBRATION_CODES = (0, CODES - 1)
+FOLLOW = 5
+DRAIN = 7 * PERIOD
+
+ODT_TARGET_OHM = 40.0
+EDGE_LEVELS = (0.2, 0.8)
+
+
+class DelayError(RuntimeError):
+    pass
+
+
+# EDGES
+
+def launch(edge, falling=False):
+    """Time of the DRAM's rising strobe edge number edge, or of the falling edge half a period after it."""
+    return START + edge * PERIOD + (UI if falling else 0.0)
+
+
+class Train:
+    """Mid-level crossings of one node after the strobe starts. The node must sit still before it."""
+
+    def __init__(self, name, t, v, level):
+        self.name = name
+        early = measure.crossings(t[t <= START], v[t <= START], level)
+        if early.size:
+            raise DelayError(f"{name} moves before the strobe starts")
+        rises = measure.crossings(t, v, level, "rise")
+        falls = measure.crossings(t, v, level, "fall")
+        self.times = np.concatenate((rises, falls))
+        self.signs = np.concatenate((np.ones(rises.size, int), -np.ones(falls.size, int)))
+        order = np.argsort(self.times)
+        self.times, self.signs = self.times[order], self.signs[order]
+        if self.times.size == 0:
+            raise DelayError(f"{name} never crosses mid-level")
+        self.answer_sign = int(self.signs[0])  # the sign of the crossing that answers a rising DRAM edge
+
+    def sign(self, falling):
+        return -self.answer_sign if falling else self.answer_sign
+
+    def counted_back(self, edge, falling, last_edge, stop):
+        """The crossing that answers DRAM edge number edge, counted back from the strobe's last falling edge (number
+        last_edge). The node must have settled at its idle level at least a period before the end of the run."""
+        if self.times[-1] > stop - PERIOD or self.signs[-1] != self.sign(True):
+            raise DelayError(f"{self.name} has not settled at its idle level by the end of the run")
+        back = 2 * (last_edge - edge) + (0 if falling else 1)
+        if not 0 <= back < self.times.size:
+            raise DelayError(f"{self.name}: no crossing answers DRAM edge {edge}")
+        spacing = np.diff(self.times[-1 - back:])
+        if np.any(spacing < QUARTER) or np.any(spacing > PERIOD - QUARTER):
+            raise DelayError(f"{self.name}: its last crossings are not evenly spaced")
+        return float(self.times[-1 - back])
+
+    def near(self, expected, falling, where, tolerance=QUARTER):
+        """The only crossing of the answering sign within half a period of the expected time."""
+        chosen = self.times[(self.signs == self.sign(falling)) & (np.abs(self.times - expected) < PERIOD / 2)]
+        if chosen.size != 1:
+            raise DelayError(f"{where}: {chosen.size} {self.name} edges within half a period of the expected one")
+        if abs(chosen[0] - expected) > tolerance:
+            raise DelayError(f"{where}: the {self.name} edge lies {(chosen[0] - expected) * 1e12:.0f} ps from the "
+                             "expected one")
+        return float(chosen[0])
+
+
+def transition_time(t, v, at, sign, low, high):
+    """Time of the edge that crosses mid-level at `at` to go from low to high (sign +1) or back (-1)."""
+    start, end = (low, high) if sign > 0 else (high, low)
+    direction = "rise" if sign > 0 else "fall"
+    before = measure.crossings(t, v, start, direction)
+    after = measure.crossings(t, v, end, direction)
+    before = before[(before <= at) & (before > at - QUARTER)]
+    after = after[(after >= at) & (after < at + QUARTER)]
+    if before.size == 0 or after.size == 0:
+        raise DelayError(f"an interpolator edge at {at * 1e12:.1f} ps does not cross both 20 % and 80 %")
+    return float(after[0] - before[-1])
+
+
+# EXPECTED EDGES
+
+class Expected:
+    """Delays from a DRAM strobe edge to each probed node's answering crossing, against code, from the calibration
+    decks. The interpolator inputs follow the coarse taps, so they are interpolated over the tap index."""
+
+    def __init__(self, codes, delays):
+        self.codes = np.asarray(codes)
+        self.delays = {key: np.asarray(values) for key, values in delays.items()}
+
+    def at(self, node, falling, code):
+        values = self.delays[(node, falling)]
+        if node in INTERPOLATOR:
+            return float(np.interp(code // TAP_CODES, self.codes // TAP_CODES, values))
+        return float(np.interp(code, self.codes, values))
+
+    def crossing(self, code):
+        """Where a rising DRAM edge passes the interpolator: the mean of its two inputs' crossings."""
+        return float(np.mean([self.at(node, False, code) for node in INTERPOLATOR]))
+
+    def settled(self):
+        """The output delays at each calibration code, as rows of the measurement decks."""
+        return {code: {(node, falling): float(self.delays[(node, falling)][index])
+                       for node in OUTPUTS for falling in (False, True)}
+                for index, code in enumerate(self.codes.tolist())}
+
+    def latest(self, code):
+        return max(self.at(node, falling, code) for node in OUTPUTS for falling in (False, True))
+
+
+# DECKS
+
+def code_sources(corner, codes, changes):
+    """Eight code bits, each a PWL behind a resistor, with codes[k] set at changes[k - 1]."""
+    lines = []
+    for bit in range(8):
+        levels = [corner.vdd * ((code >> bit) & 1) for code in codes]
+        points = [(0.0, levels[0])]
+        for level, t in zip(levels[1:], changes):
+            if level != points[-1][1]:
+                points += [(t, points[-1][1]), (t + CODE_EDGE, level)]
+        if len(points) == 1:
+            points.append((START, levels[0]))
+        lines += [dram.pwl_text(points, f"Vcode{bit}", f"code{bit}_src"),
+                  f"Rcode{bit} code{bit}_src code{bit} {CODE_OHM}"]
+    return lines
+
+
+def front(corner, odt):
+    """The DRAM's RDQS pair through its channel pair into our pads and ODT, as the lane's strobe table has them,
+    with the receiver at its reset trim."""
+    lines = lane.strobe_front(corner, {"pd": odt})
+    kept = [line for line in lines if not line.startswith("Xrx ")]
+    if len(kept) != len(lines) - 1:
+        raise DelayError("the lane's strobe front no longer holds exactly one receiver Xrx")
+    return kept + [RECEIVER.format(trim=lane.tie(lane.RX_TRIM_ZERO, 5, "vdd_strobe"))]
+
+
+def loads(corner, kind):
+    """The byte's clock pins on ck and ckb. The victim lane is either the capacitance of one lane's pins, or its
+    four slicers and retimer as transistors with their data held."""
+    if kind == "capacitance":
+        pins = f"{{{lane.lane_clock_load():.4g}*cspread}}"
+        return [f"Clane_ck ck 0 {pins}", f"Clane_ckb ckb 0 {pins}", *lane.other_lanes_load()]
+    middle = corner.vddq / 4
+    return [
+        f"Vhold_pad pad_src 0 {middle:.6g}", "Rhold_pad pad_src pad 1k",
+        f"Vhold_hi ref_hi_src 0 {middle + 0.03:.6g}", "Rhold_hi ref_hi_src ref_hi 1k",
+        f"Vhold_lo ref_lo_src 0 {middle - 0.03:.6g}", "Rhold_lo ref_lo_src ref_lo 1k",
+        *lane.slicers("pad", "ck", "ckb"),
+        # both pairs forced to their high slicers, so that de and do hold still
+        "Xmux e_hi e_lo o_hi o_lo vdd_lane vdd_lane de do vdd_lane 0 dfe_mux",
+        "Xret de do ck ckb gate q3 q2 q1 q0 rck vdd_lane 0 retimer",
+        *[f"Cq{n} q{n} 0 {{2f*cspread}}" for n in range(4)],
+        "Crck rck 0 {5f*cspread}",
+        lane.wires(["pad", "ref_hi", "ref_lo", "e_hi", "e_lo", "o_hi", "o_lo", "de", "do", "gate", "q0", "q1", "q2",
+                    "q3", "rck"]),
+        *lane.other_lanes_load(),
+    ]
+
+
+def deck(corner, name, channel, codes, changes, stop, odt, load, cycles=None):
+    """A transient of the strobe path with the given code sequence; the strobe toggles for the given number of
+    cycles, or to the end."""
+    cycles = cycles or int(np.ceil((stop - START) / PERIOD)) + 1
+    body = [
+        *lane.supplies(corner, ["tie", "strobe", "lane"], ["io"]),
+        dram.driver_text("dram_t", dram.strobe_pwl([(START, cycles)], corner.vddq), "far_t"),
+        dram.driver_text("dram_c", dram.strobe_pwl([(START, cycles)], corner.vddq, invert=True), "far_c"),
+        *front(corner, odt),
+        f"Vgate gate 0 {corner.vdd:.6g}",
+        *code_sources(corner, codes, changes),
+        LINE.format(code=" ".join(f"code{bit}" for bit in reversed(range(8)))),
+        *loads(corner, load),
+        lane.wires(["near_t", "near_c", *RECEIVER_OUTPUTS, "ck", "ckb", *[f"code{bit}" for bit in range(8)]]),
+    ]
+    step = f"{MAX_STEP * 1e12:g}p"
+    return "\n".join([
+        "strobe delay against code",
+        f".include {corner.header}",
+        f".include {corner.netlist}",
+        f".include {channel}",
+        ".option rshunt=1e9 klu",
+        *body,
+        f".tran {step} {stop:.6g} 0 {step}",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=9",
+        "run",
+        f"wrdata {name}.dat {' '.join(OUTPUTS + INTERPOLATOR)}",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def trains(corner, path):
+    data = measure.read_wrdata(path, OUTPUTS + INTERPOLATOR)
+    t = data["time"]
+    found = {node: Train(node, t, data[node], corner.vdd / 2) for node in OUTPUTS + INTERPOLATOR}
+    if found["v(ck)"].answer_sign != 1 or found["v(ckb)"].answer_sign != -1:
+        raise DelayError(f"{path.name}: ck must rise and ckb fall on a rising DRAM strobe edge")
+    return data, found
+
+
+# ODT CODE
+
+def odt_code(corner):
+    """The ODT code nearest 40 ohm with the pad at VDDQ/2, which is what ZQ's pull-down code gives it."""
+    steps = []
+    for code in range(64):
+        steps += [f"alter vcode{bit} dc = {corner.vdd * ((code >> bit) & 1):.6g}" for bit in range(6)]
+        steps += ["op", "let current = i(vpad)", f"echo ODT {code} $&current"]
+    body = "\n".join([
+        lane.supply("odt", "vdd_odt", corner.vdd), lane.supply("tie", "vtie", corner.vdd),
+        *[f"Vcode{bit} code{bit} 0 0" for bit in range(6)],
+        f"Vpad pad 0 {corner.vddq / 2:.6g}",
+        "Xodt pad vtie " + " ".join(f"code{bit}" for bit in reversed(range(6))) + " vdd_odt 0 odt",
+    ])
+    lane.run(corner, "odt_sweep", lane.control_deck(corner, "odt sweep", body, steps))
+    rows = lane.echoed_rows(corner, "odt_sweep", "ODT", 1, range(64))
+    ohms = np.array([corner.vddq / 2 / abs(rows[code][0]) for code in range(64)])
+    return int(np.argmin(np.abs(ohms - ODT_TARGET_OHM))), ohms
+
+
+# CALIBRATION
+
+def calibration(corner, channel, odt, load, workers):
+    last = LEAD + FOLLOW
+    stop = launch(last, True) + DRAIN
+
+    def settled(code):
+        name = f"delay_code{code}"
+        text = deck(corner, name, channel, [code], [], stop, odt, load, cycles=last + 1)
+        _, found = trains(corner, lane.run(corner, name, text))
+        return {(node, falling): train.counted_back(LEAD, falling, last, stop) - launch(LEAD, falling)
+                for node, train in found.items() for falling in (False, True)}
+
+    with ThreadPoolExecutor(min(workers, len(CALIBRATION_CODES))) as pool:
+        rows = list(pool.map(settled, CALIBRATION_CODES))
+    return Expected(CALIBRATION_CODES, {key: [row[key] for row in rows] for key in rows[0]})
+
+
+# MEASUREMENT DECKS
+
+def hold(code):
+    if code % GROUP_CODES == 0:
+        return GROUP_HOLD
+    return TAP_HOLD if code % TAP_CODES == 0 else HOLD
+
+
+class Plan:
+    """Codes of one deck, the rising DRAM edge on which each is measured (with the falling edge before it), the
+    code changes and the end of the run."""
+
+    def __init__(self, codes, expected):
+        self.codes = list(codes)
+        self.edges = [LEAD]
+        for code in self.codes[1:]:
+            self.edges.append(self.edges[-1] + hold(code))
+        self.changes = [launch(edge) + expected.crossing(code) + CHANGE_AFTER
+                        for code, edge in zip(self.codes[:-1], self.edges[:-1])]
+        self.stop = launch(self.edges[-1]) + expected.latest(self.codes[-1]) + QUARTER
+
+
+def deck_codes(part):
+    """The deck's own codes and the first code of the next deck, measured after its step."""
+    return list(range(part * DECK_CODES, min((part + 1) * DECK_CODES + 1, CODES)))
+
+
+def measure_deck(corner, path, plan, expected):
+    """Per code: the four output delays (ck and ckb answering a rising and a falling DRAM edge) and the
+    interpolator inputs' 20-80 % edge times."""
+    data, found = trains(corner, path)
+    t = data["time"]
+    low, high = (corner.vdd * level for level in EDGE_LEVELS)
+    rows = {}
+    for code, edge in zip(plan.codes, plan.edges):
+        where = f"{path.stem} code {code}"
+        row = {}
+        for falling, measured in ((False, edge), (True, edge - 1)):
+            start = launch(measured, falling)
+            for node in OUTPUTS:
+                expected_at = start + expected.at(node, falling, code)
+                row[(node, falling)] = found[node].near(expected_at, falling, where) - start
+            for node in INTERPOLATOR:
+                at = found[node].near(start + expected.at(node, falling, code), falling, where)
+                row[(node, falling)] = transition_time(t, data[node], at, found[node].sign(falling), low, high)
+        rows[code] = row
+    return rows
+
+
+def combine(parts, settled):
+    """One row a code, from the first deck that measured it. The first code of each deck is also measured at the
+    end of the deck before, after its step, and the calibration decks hold their codes from the start. Every such
+    pair must agree within SETTLED, which checks that the measured edges had settled after their step."""
+    rows, worst = {}, 0.0
+
+    def compare(code, row, other):
+        nonlocal worst
+        difference = max(abs(row[key] - other[key]) for key in other if key[0] in OUTPUTS)
+        worst = max(worst, difference)
+        if difference > SETTLED:
+            raise DelayError(f"code {code}: two measurements disagree by {difference * 1e12:.2f} ps")
+
+    for part in parts:
+        for code, row in part.items():
+            if code in rows:
+                compare(code, rows[code], row)
+            else:
+                rows[code] = row
+    if sorted(rows) != list(range(CODES)):
+        raise DelayError(f"{len(rows)} of {CODES} codes measured")
+    for code, row in settled.items():
+        compare(code, rows[code], row)
+    return rows, worst
+
+
+# FIGURES
+
+def figures(rows):
+    """Step, range, duty-cycle error, skew and interpolator edge over every code.
+
+    dcd: at each code, the time from a ck rising edge to the next ckb rising edge, less half a strobe period. At a
+    settled code that is the ckb delay from a falling DRAM edge less the ck delay from a rising one.
+    skew: ck rising against ckb falling (both answering a rising DRAM edge), and ck falling against ckb rising.
+    """
+    codes = sorted(rows)
+    if codes != list(range(len(codes))) or len(codes) < 2:
+        raise DelayError("the figures need every code from 0 up")
+
+    def column(node, falling):
+        return np.array([rows[code][(node, falling)] for code in codes])
+
+    rising, falling = column("v(ck)", False), column("v(ck)", True)
+    steps = np.concatenate((np.diff(rising), np.diff(falling)))
+    span = min(rising[-1] - rising[0], falling[-1] - falling[0])
+    dcd = np.abs(column("v(ckb)", True) - rising)
+    skew = np.maximum(np.abs(rising - column("v(ckb)", False)), np.abs(falling - column("v(ckb)", True)))
+    edge = min(column(node, polarity).min() for node in INTERPOLATOR for polarity in (False, True))
+    taps = codes[-1] / TAP_CODES
+    return {
+        "step_ps": steps.max() * 1e12,
+        "min_step_ps": steps.min() * 1e12,
+        "range_ps": span * 1e12,
+        "dcd_ps": dcd.max() * 1e12,
+        "skew_ps": skew.max() * 1e12,
+        "edge_ps": edge * 1e12,
+        "edge_taps": edge / (span / taps),
+    }, rising, falling
+
+
+# MAIN
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Strobe delay of every code at the corner that signoff sets.")
+    parser.add_argument("--workers", type=int, default=8, help="decks run at once")
+    parser.add_argument("--loads", choices=("capacitance", "transistor"), default="capacitance",
+                        help="the victim lane's clock pins")
+    options = parser.parse_args(argv)
+    if options.workers < 1:
+        parser.error("--workers must be at least 1")
+    corner = lane.Corner()
+    subprocess.run([sys.executable, str(ROOT / "tb" / "channel.py"), "--out-dir", str(corner.folder)],
+                   check=True, stdout=subprocess.DEVNULL)
+    channel = corner.folder / "channel_10db.sp"
+    if not channel.is_file():
+        raise DelayError("the channel generator wrote no netlist")
+
+    odt, _ = odt_code(corner)
+    expected = calibration(corner, channel, odt, options.loads, options.workers)
+
+    plans = [Plan(deck_codes(part), expected) for part in range(DECKS)]
+    texts = [deck(corner, f"delay{part}", channel, plan.codes, plan.changes, plan.stop, odt, options.loads)
+             for part, plan in enumerate(plans)]
+    with ThreadPoolExecutor(options.workers) as pool:
+        paths = list(pool.map(lambda part: lane.run(corner, f"delay{part}", texts[part]), range(DECKS)))
+    parts = [measure_deck(corner, path, plan, expected) for path, plan in zip(paths, plans)]
+    rows, settle = combine(parts, expected.settled())
+    result, rising, falling = figures(rows)
+
+    (corner.folder / "delay.json").write_text(json.dumps({
+        "corner": corner.name, "codes": list(range(CODES)), "rising": rising.tolist(), "falling": falling.tolist(),
+        "unit": "s", "from": "DRAM strobe edge", "to": "ck at the slicers"}, allow_nan=False))
+    lane.show({**result, "settle_ps": settle * 1e12, "odt_code": odt, "cpu_s": lane.cpu_seconds()})
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (DelayError, lane.LaneError, MeasureError, subprocess.SubprocessError, OSError) as error:
+        print(f"delay: {error}", file=sys.stderr)
+        sys.exit(1)
