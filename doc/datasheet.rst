@@ -195,7 +195,7 @@ All figures in this section are *schematic*: signoff sim of the named block benc
      - 5.2
      - at most 20
 
-.. list-table:: Strobe path and retimer (blk_rdqs_rx, blk_dly_line, blk_retimer, r2_capture)
+.. list-table:: Strobe path and retimer (blk_rdqs_rx, delay, blk_retimer, r2_capture)
    :header-rows: 1
 
    * - Figure
@@ -213,21 +213,31 @@ All figures in this section are *schematic*: signoff sim of the named block benc
      - 2.51
      - 1.00
      - 3 with the delay line
-   * - delay line range, ps
-     - 605
-     - 867
-     - 456
-     - at least 380 at ff
-   * - delay line largest / smallest step, ps
-     - 2.62 / 1.64
-     - 12.2 / -6.2
-     - 2.08 / 0.95
-     - at most 4, monotonic
-   * - delay line rise minus fall, ps
-     - 2.6
-     - 24.4
-     - 5.0
+   * - strobe path range, codes 0 to 255, ps
+     - 607
+     - 868
+     - 458
+     - at least 320 (rdqs_range)
+   * - strobe path largest / smallest step, ps
+     - 3.15 / 1.58
+     - 4.56 / 0.81
+     - 2.33 / 0.66
+     - at most 6 (rdqs_step), at least 0 (rdqs_monotonic)
+   * - strobe path duty-cycle error at the slicer clocks, ps
+     - 5.20
+     - 5.02
+     - 3.11
+     - 3 (stretch rdqs_dcd)
+   * - ck / ckb skew, ps
+     - 1.90
+     - 1.87
+     - 1.81
      -
+   * - interpolator input edge, ps (tap spacings)
+     - 28.0 (1.47)
+     - 37.5 (1.38)
+     - 23.7 (1.65)
+     - at least 1.5 tap spacings
    * - late reset asserted after the gate falls, ns
      - 2.00
      - 2.70
@@ -239,8 +249,14 @@ All figures in this section are *schematic*: signoff sim of the named block benc
      - 101.3 / 64.7
      - at least 20
 
-The delay line misses its step and duty-cycle budgets at ss, and the strobe path misses its duty-cycle budget at
-every corner. Both stand in signoff/pending.
+The strobe path rows come from the delay bench (``signoff sim signoff/dq.toml delay`` at each corner on
+2026-12-20, commit d71eee9), which steps all 256 codes with the channel-shaped strobe. The receiver rows come from
+blk_rdqs_rx at its reset trim. The steps meet the specification at every corner, but the largest step at ss
+(4.56 ps) misses the architecture's 4 ps, the interpolator's edge is under 1.5 tap spacings at tt and ss, and the
+duty-cycle error misses 3 ps at every corner. The delay line alone holds its duty-cycle error within 1.5 ps, and
+the rest is the receiver (design notes). These stand in signoff/pending.
+
+.. image:: plots/strobe_delay.png
 
 ZQ calibration
 --------------

@@ -69,18 +69,23 @@ First review
        0.09 to 0.15 UI.
      - high
      - Budget on the contour with vertical and horizontal terms, 3.1 mV threshold steps, DCD held to 3 ps, and
-       the residual offsets of 64 slicers from the mismatch run in the model.
-     - Not yet covered: the statistical model and the mismatch bench are not built.
+       the residual offsets of 64 slicers in the model from a stated spread bounded by the mismatch run.
+     - model: ``margin_ui`` and each term at every corner; mismatch: ``offset_mv`` on transistors after the
+       RTL's trim (row offset_residual).
    * - R8
      - 16 coarse stages interpolated with fast edges give 15 to 27 ps steps.
      - high
      - 32 coarse stages and an 8-step interpolator whose input edges are slowed to at least 1.5 tap spacings.
-     - blk_dly_line: prints range, largest and smallest step over the codes it steps, and the interpolator edge in tap spacings at every corner. It meets the step at tt and ff and misses at ss (listed in signoff/pending). The full delay bench is not built.
+     - delay: every code at tt, ss and ff, with the interpolator edge in tap spacings (``edge_taps``). The edge is
+       1.38 tap spacings at ss, under the 1.5 aimed at, and the steps still meet the specification's 6 ps
+       there; it stands in signoff/pending.
    * - R9
      - 14 mV of receiver offset turns into about 15 ps of strobe duty-cycle error.
      - medium
      - A 5-bit offset trim in ``rdqs_rx``, run with its inputs shorted.
-     - Partly. rdqs_rx has the 5-bit trim, and blk_rdqs_rx prints its step and the duty-cycle error at trim code 16. Duty-cycle error after trim over mismatch is not yet covered, because the mismatch bench is not built.
+     - Partly. mismatch: the receivers' duty-cycle error after the RTL's trim over 40 samples a corner. Their raw
+       offset reaches past the trim's range on some samples, and the error after trim stays tens of ps there
+       (signoff/pending).
    * - R10
      - By the plan's own figures CI takes 36 minutes or more on 8 cores.
      - medium
@@ -118,7 +123,9 @@ Second review
        the comparator's worst offset, and zq_cal in the mismatch run.
      - Partly. The logic's bracket check runs in each swap state at that state's own code before the codes are
        averaged. logic: ``zq_largest_offset_tt``, ``_ss`` and ``_ff``; model: ``zq_offset_ok`` at every corner.
-       The half-step check is not built (signoff/pending), and zq_cal is not yet in a mismatch run.
+       mismatch: 8 zq_cal samples a corner, each comparator's offset measured on its own transistors and the
+       logic's ZQ run on it, accepted and inside 40 ohm +-10 %. The half-step check is not built
+       (signoff/pending).
    * - S3
      - Closing the gate resets the divider while the last strobe edges are still in the delay line, so the last
        nibble of a burst is never written.
@@ -160,9 +167,12 @@ Review of the first lane
      - blk_dly_line at ss steps by up to 12.2 ps and by -6.2 ps at coarse boundaries, with 24.4 ps between rising
        and falling delay.
      - high
-     - Not fixed yet: the stage where rising and falling delay part is still to be found.
-     - Not yet covered. The model's delay table shows it at every corner (``dcd_ps`` and the step figures of the
-       model bench); the delay bench is not built. Listed in signoff/pending.
+     - Stage-by-stage crossings at ss found the output stage: one 2/3-fin inverter drove the transmission gate,
+       the ckb inverter and 54 fins of driver, so ck had 50 to 65 ps edges. The output now tapers by about three a
+       stage and the ramp buffers are 2/2 fins on 32/32-fin loads (design notes). The receiver's own duty-cycle
+       error at ss is still open.
+     - delay: every code at tt, ss and ff with the channel-shaped strobe, printing step_ps, min_step_ps,
+       range_ps, dcd_ps, skew_ps and edge_taps (rows rdqs_step, rdqs_range, rdqs_monotonic, stretch rdqs_dcd).
    * - L3
      - The ss and ff lane figures were not recorded.
      - medium
@@ -183,8 +193,11 @@ Review of the first lane
    * - L6
      - The delay-line generator reads like a sizing sweep, and the eye plot overlays both conditioned eyes.
      - low
-     - Not fixed yet.
-     - Not yet covered; listed in signoff/pending.
+     - The generator is gone and circuits/dly_line.sp is kept by hand with its sizes and reasons. The eye plot
+       reads a lane run folder and shows the eyes after a 0 and after a 1 side by side, each with its threshold
+       and opening.
+     - tests/test_plots.py (known eyes, swapped conditioning, missing folders); datasheet: read eye at ss from
+       the lane bench.
 
 Review of the plan for the next work
 ------------------------------------
@@ -201,16 +214,19 @@ Review of the plan for the next work
    * - N1
      - The full delay table in three benches would cost about 7250 CPU s a corner.
      - high
-     - Only the delay bench is to run all 256 codes. The model and lane take 40 codes (every eighth, code 255 and
-       the code below seven coarse boundaries) and interpolate. The model takes the slicers' residual offsets
-       from a stated spread (3 mV sigma, 64 slicers drawn with a fixed seed, worst sample within 12 mV).
-     - model and lane print ``delay_codes`` and ``offset_worst_mv``; the delay bench is not built.
+     - Only the delay bench runs all 256 codes, in decks side by side. The model and lane take 40 codes (every
+       eighth, code 255 and the code below seven coarse boundaries) and interpolate. The model takes the slicers'
+       residual offsets from a stated spread (3 mV sigma, 64 slicers drawn with a fixed seed, worst sample within
+       12 mV), which the mismatch bench's offset_residual row bounds on transistors.
+     - delay and mismatch print ``cpu_s``; model and lane print ``delay_codes`` and ``offset_worst_mv``.
    * - N2
      - With 24.4 ps between rising and falling delay at ss, the timing margin at ss had no owner.
      - high
-     - The model judges ``timing_margin`` at every corner with its duty-cycle term printed; the delay-line repair
-       is still to come.
-     - model: ``margin_ui`` and ``dcd_ui`` at tt, ss and ff.
+     - The delay line's output stage was repaired (L2), and the logic re-centres the delay with the chosen DFE
+       taps, which removed a centring loss of 0.10 to 0.135 UI at every corner. The receiver trim is still set on
+       its static offset, not on the even and odd eyes.
+     - model: ``margin_ui``, ``dcd_ui`` and ``centring_ui`` at tt, ss and ff (row timing_margin); logic:
+       ``delay_centring_ss``, ``delay_centring_ff`` and ``delay_floor_ss``.
    * - N3
      - A 14 mV comparator offset moves each swap state's ZQ code past the end of the range.
      - medium
@@ -221,8 +237,9 @@ Review of the plan for the next work
    * - N4
      - 40 slicers, 40 receivers and zq_cal samples need more than 10 CPU minutes.
      - medium
-     - The mismatch bench gets 25 CPU minutes a corner.
-     - Not yet covered: the mismatch bench is not built.
+     - The mismatch bench gets 25 CPU minutes a corner, with the receivers measured alone and the nominal line's
+       duty-cycle error added.
+     - mismatch: ``offset_mv``, ``samples``, ``dcd_ps``, the ZQ samples accepted, and ``cpu_s`` at tt, ss and ff.
    * - N5
      - One whole training in Icarus takes at least 30 s, so six whole-sequence cases cannot fit in 2 minutes.
      - low
