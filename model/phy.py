@@ -39,14 +39,27 @@ def read15_seed(lane):
     return seed or 1
 
 
+def own_curves(curves, shape, name):
+    if curves is None:
+        return None
+    curves = np.array(curves, dtype=float)
+    if curves.shape != shape or not np.all(np.isfinite(curves)):
+        raise ValueError(f"{name} needs finite values in the shape {shape}, not {curves.shape}")
+    return curves
+
+
 # Every time is taken from the strobe's first rising edge at the DRAM pins. Pulse responses start at a bit's launch
 # at the DRAM pins and the delay table runs from a DRAM strobe edge to ck at the slicers, so both share it.
 class Phy:
     def __init__(self, tables, seed=1, residual_sigma=0.0, skew=None, slicer_sigma=SLICER_OFFSET_SIGMA,
-                 rx_sigma=RX_OFFSET_SIGMA, noise=NOISE_RMS, jitter=JITTER_RMS):
+                 rx_sigma=RX_OFFSET_SIGMA, noise=NOISE_RMS, jitter=JITTER_RMS, slicer_shift=None, rx_shift=None):
         """residual_sigma is a per-slicer offset that the calibration cannot see (volts rms), added to the
-        offset in normal operation only."""
+        offset in normal operation only. slicer_shift (lane, slicer, trim code) and rx_shift (byte, trim code)
+        give each slicer and receiver its own trim curve in place of the tables' one."""
         self.tables = tables
+        self.slicer_shift = own_curves(slicer_shift, (LANES, len(SLICERS), len(tables.slicer.trim_shift)),
+                                       "slicer_shift")
+        self.rx_shift = own_curves(rx_shift, (BYTES, len(tables.rx.trim_shift)), "rx_shift")
         self.seed = seed
         draw = np.random.default_rng(seed)
         self.slicer_offset = draw.normal(0.0, slicer_sigma, (LANES, len(SLICERS)))
@@ -87,7 +100,8 @@ class Phy:
     # STROBE RECEIVER
 
     def rx_residual(self, byte, trim):
-        return self.rx_offset[byte] - self.tables.rx.trim_shift[trim]
+        shift = self.tables.rx.trim_shift[trim] if self.rx_shift is None else self.rx_shift[byte, trim]
+        return self.rx_offset[byte] - shift
 
     def rx_static(self, byte, trim):
         return int(self.rx_residual(byte, trim) > 0)
@@ -98,7 +112,9 @@ class Phy:
     # SLICERS
 
     def slicer_residual(self, lane, slicer, trim):
-        return self.slicer_offset[lane, slicer] - self.tables.slicer.trim_shift[trim]
+        if self.slicer_shift is None:
+            return self.slicer_offset[lane, slicer] - self.tables.slicer.trim_shift[trim]
+        return self.slicer_offset[lane, slicer] - self.slicer_shift[lane, slicer, trim]
 
     # DRAM
 

@@ -1,0 +1,779 @@
+#!/usr/bin/env python3
+import argparse
+import copy
+import dataclasses
+import json
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import nominal  # noqa: E402
+from model import tables as model_tables  # noqa: E402
+from model.tables import TableError  # noqa: E402
+from tb import dram, lane, measure, zq  # noqa: E402
+from tb.measure import MeasureError  # noqa: E402
+from tb.lane import Corner, LaneError, control_deck, echoed_rows, run, supply, tie, wires  # noqa: E402
+from tb.logic import run as logic  # noqa: E402
+
+SIGMA = 10e-3  # threshold offset of every device, one sigma
+SEEDS = {"slicer": 1000, "rdqs_rx": 2000, "zq_cal": 3000}
+SLICER_SAMPLES = 48  # lanes 0 to 11 of the logic's 16
+RX_SAMPLES = 40
+ZQ_SAMPLES = 6
+
+
+class MismatchError(RuntimeError):
+    pass
+
+
+# SAMPLES
+
+def device_offsets(seed, count, sigma=SIGMA):
+    """Threshold offsets in volts for count devices, drawn from a normal distribution for one fixed seed."""
+    if count < 1:
+        raise MismatchError(f"no devices to draw offsets for (seed {seed})")
+    return np.random.default_rng(seed).normal(0.0, sigma, count)
+
+
+def cell_lines(netlist, cell):
+    """Lines of one subcircuit, from its .subckt line to its .ends line."""
+    lines = netlist.splitlines()
+    starts = [index for index, line in enumerate(lines)
+              if line.split()[:2] == [".subckt", cell]]
+    if len(starts) != 1:
+        raise MismatchError(f"{len(starts)} definitions of {cell} in the netlist")
+    for index in range(starts[0] + 1, len(lines)):
+        words = lines[index].split()
+        if words[:1] == [".subckt"]:
+            break
+        if words[:1] == [".ends"]:
+            return lines[starts[0]:index + 1]
+    raise MismatchError(f"{cell} has no .ends line")
+
+
+def sampled_cell(netlist, cell, name, seed):
+    """A copy of the cell named name whose every device carries its own delvtrand; returns the text and offsets."""
+    lines = cell_lines(netlist, cell)
+    if any(line.startswith("+") for line in lines):
+        raise MismatchError(f"{cell}: continuation lines are not read")
+    devices = [index for index, line in enumerate(lines) if line[:1] in "Nn"]
+    offsets = device_offsets(seed, len(devices))
+    out = list(lines)
+    header = lines[0].split()
+    out[0] = " ".join([".subckt", name, *header[2:]])
+    out[-1] = f".ends {name}"
+    for index, offset in zip(devices, offsets):
+        if "delvtrand" in lines[index].lower():
+            raise MismatchError(f"{cell}: {lines[index].split()[0]} already has a delvtrand")
+        out[index] = f"{lines[index]} delvtrand={offset:.6g}"
+    return "\n".join(out), offsets
+
+
+def sample_name(cell, index):
+    return f"{cell}_s{index}"
+
+
+def write_samples(corner, cells):
+    """Per-sample copies of each cell beside the corner's netlist; a corner whose netlist has them as well."""
+    netlist = corner.netlist.read_text()
+    texts = [f".include {corner.netlist}"]
+    offsets = {}
+    for cell, count in cells.items():
+        for index in range(count):
+            text, drawn = sampled_cell(netlist, cell, sample_name(cell, index), SEEDS[cell] + index)
+            texts.append(text)
+            offsets[sample_name(cell, index)] = drawn
+    sampled = copy.copy(corner)
+    sampled.netlist = corner.folder / "samples.spice"
+    sampled.netlist.write_text("\n".join(texts) + "\n")
+    return sampled, offsets
+
+
+# SLICER THRESHOLD
+
+# Each slicer's model is measured at three codes. The residual's window is centred on the sample's model at the
+# trim found.
+SLICER_TABLE_CODES = (0, 32, 63)
+SLICER_TABLE_WINDOW = 0.2
+SLICER_TABLE_STEPS = 9
+RESIDUAL_WINDOW = 0.02
+RESIDUAL_STEPS = 7
+SLICER_EDGE = 20e-12
+
+
+def slicer_trips(corner, name, instances, window, steps, widened=False, clamp=False):
+    """Input-referred threshold of each (cell, trim code, centre) slicer, found together by bisection on the pad
+    level within centre +- window, one decision a step. Each slicer has its own pad and reference sources and
+    the gates of a dfe_mux input on each output."""
+    reference = corner.vddq / 4
+    body = [supply("lane", "vdd_lane", corner.vdd), ".option klu",
+            f"Vck ck_src 0 pulse(0 {corner.vdd:.6g} {SLICER_EDGE:.6g} 17p 17p 139p {lane.PERIOD:.6g})"]
+    control = []
+    nets = []
+    for index, (cell, code, centre) in enumerate(instances):
+        body += [
+            f".param dv{index}=0",
+            f"Vpad{index} pad{index}_src 0 {{{reference:.6g}+dv{index}}}",
+            f"Rpad{index} pad{index}_src inp{index} 20",
+            f"Cpad{index} inp{index} 0 {{150f*cspread}}",
+            f"Vref{index} ref{index}_src 0 {reference:.6g}",
+            f"Rref{index} ref{index}_src inn{index} {{20k*rspread}}",
+            f"Cref{index} inn{index} 0 {{300f*cspread}}",
+            f"Rck{index} ck_src ck{index} 100",
+            f"X{index} inp{index} inn{index} ck{index} {tie(code, 6, 'vdd_lane')} 0 q{index} qb{index} vdd_lane 0 "
+            f"{cell}",
+            f"Nload{index}qn load_q{index} q{index} 0 0 nmos_rvt nfin=2 l=20n",
+            f"Nload{index}qp load_q{index} q{index} vdd_lane vdd_lane pmos_rvt nfin=2 l=20n",
+            f"Nload{index}qbn load_qb{index} qb{index} 0 0 nmos_rvt nfin=2 l=20n",
+            f"Nload{index}qbp load_qb{index} qb{index} vdd_lane vdd_lane pmos_rvt nfin=2 l=20n",
+        ]
+        nets += [f"inp{index}", f"inn{index}", f"ck{index}", f"q{index}", f"qb{index}", f"load_q{index}",
+                 f"load_qb{index}"]
+        control += [f"set low{index} = {centre - window:.6g}", f"set high{index} = {centre + window:.6g}"]
+    body.append(wires(nets))
+
+    # one decision on the clock edge, read 140 ps later, each from its own operating point
+    for _ in range(steps):
+        for index in range(len(instances)):
+            control += [f"let mid{index} = ($low{index} + $high{index})/2", f"alterparam dv{index} = $&mid{index}"]
+        control += ["reset", f"tran 1p {SLICER_EDGE * 1e12 + 140:g}p", "strcmp unsolved $curplot const",
+                    "if $unsolved = 0", "echo Error: no transient at this step", "quit", "end"]
+        for index in range(len(instances)):
+            control += [
+                f"let decision = v(q{index})[length(v(q{index}))-1] - v(qb{index})[length(v(qb{index}))-1]",
+                "if decision gt 0", f"set high{index} = \"$&mid{index}\"", "else",
+                f"set low{index} = \"$&mid{index}\"", "end"]
+        control.append("destroy all")
+    control += [f"echo TRIP {index} $low{index} $high{index}" for index in range(len(instances))]
+    run(corner, name, control_deck(corner, "sampled slicer thresholds", "\n".join(body), control))
+    rows = echoed_rows(corner, name, "TRIP", 2, range(len(instances)))
+    trips = [(rows[index][0] + rows[index][1]) / 2 if inside(rows[index], centre, window) else None
+             for index, (_, _, centre) in enumerate(instances)]
+
+    # A slicer outside its window is measured again in a window three times as wide. One sample at ff tripped
+    # above 0.3 V at trim code 63, three times its nominal threshold there, and above 0.7 V in the wider window:
+    # the trim alone decides that slicer. With clamp, such a point stands at the end of the wider window, which
+    # keeps the sign that the search needs.
+    again = [index for index, trip in enumerate(trips) if trip is None]
+    if again and not widened:
+        wider = slicer_trips(corner, f"{name}w", [instances[index] for index in again], 3 * window, steps + 2,
+                             widened=True, clamp=clamp)
+        for index, trip in zip(again, wider):
+            trips[index] = trip
+    elif again and clamp:
+        for index in again:
+            centre = instances[index][2]
+            trips[index] = centre + window if rows[index][1] > centre else centre - window
+    elif again:
+        raise MismatchError(f"{name}: slicer {again[0]} lies outside {instances[again[0]][2] * 1e3:.2f} +- "
+                            f"{window * 1e3:g} mV")
+    return trips
+
+
+def in_halves(measurement, corner, name, instances, *args):
+    """A measurement on many instances in one deck, run again in two halves, recursively, if the deck fails.
+
+    A deck of many slicers can fail to find its operating point at a step (at tt, gmin and source stepping both
+    gave up on 26 slicers that each solved alone). The instances do not interact, so the halves give the same
+    values. A single instance that fails fails the bench."""
+    try:
+        return measurement(corner, name, instances, *args)
+    except LaneError:
+        if len(instances) < 2:
+            raise
+    half = len(instances) // 2
+    return (in_halves(measurement, corner, f"{name}a", instances[:half], *args)
+            + in_halves(measurement, corner, f"{name}b", instances[half:], *args))
+
+
+def inside(bounds, centre, window):
+    """Whether a bisection's final bounds lie within centre +- window; one that stayed at an end has no answer.
+
+    The ends are compared with a margin of a millionth of the window, because a bound that never moved comes back
+    as printed text and the window's ends are sums in floating point."""
+    low, high = bounds
+    margin = window * 1e-6
+    return centre - window + margin < low < high < centre + window - margin
+
+
+# ZQ COMPARATOR OFFSET
+
+ZQ_WINDOW = 0.016
+ZQ_STEPS = 6
+
+# The bisection moves the 240 ohm's far end with alter, not alterparam, because after a reset the operating point
+# of the 851-device block needs gmin stepping and took up to 90 s at ss, against a few seconds from the last
+# solution.
+ZQ_CONTROL = """
+.control
+set num_threads=1
+option klu
+
+* NOMINAL PULL-DOWN CODE
+dc Vpd_code 0 63 1
+let difference = v(zq) - v(xzq.ref)
+set sweep = $curplot
+setplot const
+let pd_sweep = {$sweep}.difference
+destroy all
+let pd_nominal = -1
+let index = 0
+while index lt 64
+  if pd_sweep[index] gt 0
+    let pd_nominal = index
+  end
+  let index = index + 1
+end
+set pd_nominal = "$&pd_nominal"
+let start_level = pd_sweep[pd_nominal]
+set start_level = "$&start_level"
+alter vpd_code dc = $pd_nominal
+
+* OFFSET IN SWAP 0
+let low_shift = -2*$start_level - WINDOW
+let high_shift = -2*$start_level + WINDOW
+set first_low = "$&low_shift"
+set first_high = "$&high_shift"
+set low = "$&low_shift"
+set high = "$&high_shift"
+foreach step STEPS
+  let middle = ($low + $high)/2
+  set middle = "$&middle"
+  let top = VDDQ + $middle
+  alter @vzq_top[pwl] = [ 0 $&top 1n $&top ]
+  tran 2p 450p
+  let last = length(v(cmp)) - 1
+  let cmp_high = v(cmp)[last] gt v(vdd)[0]/2
+  set cmp_high = "$&cmp_high"
+  if $cmp_high = 1
+    set high = "$middle"
+  else
+    set low = "$middle"
+  end
+  destroy all
+end
+let middle = ($low + $high)/2
+let top = VDDQ + middle
+alter @vzq_top[pwl] = [ 0 $&top 1n $&top ]
+op
+let trip = v(zq) - v(xzq.ref)
+echo ZQ 0 $&trip $low $high $first_low $first_high
+.endc
+.end
+"""
+
+DUT_LINE = re.compile(r"^(Xzq\s.*\s)zq_cal\s*$", re.M)
+
+
+def zq_deck(corner, bench_text, cell):
+    """The zq_cal block bench's circuit around the given cell, with an offset search in swap 0 only."""
+    lines = bench_text.splitlines()
+    if ".control" not in lines:
+        raise MismatchError("the zq_cal bench has no .control section")
+    circuit = "\n".join(lines[1:lines.index(".control")])
+    circuit, found = DUT_LINE.subn(rf"\g<1>{cell}", circuit)
+    if found != 1:
+        raise MismatchError(f"{found} zq_cal instances in the zq_cal bench")
+    if not re.search(r"^Vzq_top\s", circuit, re.M) or not re.search(r"^Vpd_code\s", circuit, re.M):
+        raise MismatchError("the zq_cal bench has no Vzq_top or Vpd_code source")
+    control = (ZQ_CONTROL.replace("WINDOW", f"{ZQ_WINDOW:g}").replace("VDDQ", f"{corner.vddq:.6g}")
+               .replace("STEPS", " ".join(str(step + 1) for step in range(ZQ_STEPS))))
+    return "\n".join(["sampled zq comparator offset", f".include {corner.header}", f".include {corner.netlist}",
+                      circuit, control])
+
+
+def zq_offset(corner, cell, name):
+    """Input-referred offset of one comparator (v(zq) - ref at its trip in swap 0), in volts."""
+    run(corner, name, zq_deck(corner, zq.BENCH.read_text(), cell))
+    return zq_trip(echoed_rows(corner, name, "ZQ", 5, [0])[0], name)
+
+
+def zq_trip(row, where):
+    """The trip of an echoed 'trip low high first_low first_high' row; a search that ended at an end of its window
+    has no answer."""
+    trip, low, high, first_low, first_high = row
+    if not first_low < low < high < first_high:
+        raise MismatchError(f"{where}: the comparator trips outside its search window")
+    return trip
+
+
+# RECEIVER THRESHOLD
+
+RX_TABLE_CODES = (0, 31)
+RX_RAMP_VOLTS = 0.15
+RX_RAMP_START = 1e-9
+RX_RAMP_TIME = 3e-9
+RX_RAMP_TAIL = 0.2e-9
+
+
+def ramp_threshold(t, v, level, start=RX_RAMP_START, span=RX_RAMP_TIME, volts=RX_RAMP_VOLTS):
+    """Mean differential input at the output's crossings of level on the rising and the falling ramp.
+
+    The input runs from -volts to +volts over span from start and back over the next span, so the receiver's
+    delay moves the two crossings by opposite amounts and cancels in the mean.
+    """
+    found = measure.crossings(np.asarray(t), np.asarray(v), level, "both")
+    up = found[(found > start) & (found < start + span)]
+    down = found[(found > start + span) & (found < start + 2 * span)]
+    if up.size != 1 or down.size != 1:
+        raise MismatchError(f"{up.size} crossings on the rising ramp and {down.size} on the falling one")
+    rising = -volts + 2 * volts * (up[0] - start) / span
+    falling = volts - 2 * volts * (down[0] - start - span) / span
+    return (rising + falling) / 2
+
+
+def rx_thresholds(corner, name, instances, kind):
+    """Input-referred threshold of each (cell, trim code) pair: rdqs_t - rdqs_c where the receiver's output
+    crosses vdd/2, with both inputs ramped about a fixed common mode of vddq/4."""
+    common = corner.vddq / 4
+    start, stop = RX_RAMP_START, RX_RAMP_START + 2 * RX_RAMP_TIME
+    corners = [(0.0, -RX_RAMP_VOLTS), (start, -RX_RAMP_VOLTS), (start + RX_RAMP_TIME, RX_RAMP_VOLTS),
+               (stop, -RX_RAMP_VOLTS)]
+    body = [supply("strobe", "vdd_strobe", corner.vdd),
+            dram.pwl_text([(t, common + x / 2) for t, x in corners], "Vt", "t_src"),
+            dram.pwl_text([(t, common - x / 2) for t, x in corners], "Vc", "c_src"),
+            f"Vgate gate_src 0 {corner.vdd:.6g}"]
+    nets = []
+    for index, (cell, code) in enumerate(instances):
+        trim = [f"trim{bit}_{index}" for bit in reversed(range(5))]
+        body += [f"Rt{index} t_src rdqs_t{index} 40", f"Rc{index} c_src rdqs_c{index} 40",
+                 f"Rgate{index} gate_src gate{index} 1k",
+                 *[f"Rtrim{bit}_{index} {'vdd_strobe' if (code >> bit) & 1 else '0'} trim{bit}_{index} 1k"
+                   for bit in range(5)],
+                 f"Xrx{index} rdqs_t{index} rdqs_c{index} 0 {' '.join(trim)} gate{index} clk{index} vdd_strobe 0 "
+                 f"{cell}",
+                 *line_gates(f"clk{index}", f"load{index}", "vdd_strobe")]
+        nets += [f"rdqs_t{index}", f"rdqs_c{index}", f"clk{index}", f"load{index}"]
+    body.append(wires(nets))
+    vectors = [f"v(xrx{index}.rx)" for index in range(len(instances))]
+    text = lane.deck(corner, name, "sampled receiver thresholds", "\n".join(body), stop + RX_RAMP_TAIL, vectors,
+                     kind=kind, uic=True)
+    data = measure.read_wrdata(run(corner, name, text), vectors)
+    thresholds = []
+    for index, vector in enumerate(vectors):
+        try:
+            thresholds.append(ramp_threshold(data["time"], data[vector], corner.vdd / 2))
+        except MismatchError as error:
+            raise MismatchError(f"{name} receiver {index}: {error}") from None
+    return thresholds
+
+
+def rx_table_deck(corner, name, instances):
+    """Receiver thresholds at a 5 ps step, or at 3 ps when that deck fails.
+
+    At ff, decks of receivers at 5 ps stopped with a time step too small at a trim input, and ran at 3 ps. On six
+    samples at ss the two steps agreed within 0.02 mV."""
+    try:
+        return rx_thresholds(corner, name, instances, "slow")
+    except LaneError:
+        return rx_thresholds(corner, f"{name}f", instances, "delay")
+
+
+def line_gates(clock, prefix, supply_net):
+    """The gates of the delay line's input inverter, which is what a receiver's clock output drives."""
+    return [f"N{prefix}n {prefix} {clock} 0 0 nmos_rvt nfin=1 l=20n",
+            f"N{prefix}p {prefix} {clock} {supply_net} {supply_net} pmos_rvt nfin=1 l=20n"]
+
+
+def line_input(clock, prefix, supply_net):
+    """The delay line's first two stages as the load of a receiver's clock output."""
+    return [f"X{prefix}a {clock} {prefix}_tap0 {supply_net} 0 dly_line_stage",
+            f"X{prefix}b {prefix}_tap0 {prefix}_tap1 {supply_net} 0 dly_line_stage"]
+
+
+# RECEIVER DUTY-CYCLE ERROR
+
+DCD_CYCLES = 9
+DCD_SKIP_CYCLES = 4
+DCD_KIND = "delay"
+STROBE_START = 0.3e-9
+
+
+def duty_error(t, v, level, start, stop, least=4):
+    """Half the difference of mean high and mean low time of a clock between start and stop, which is its falling
+    delay less its rising delay for a square input. Whole high and low phases only."""
+    t, v = np.asarray(t), np.asarray(v)
+    rises = measure.crossings(t, v, level, "rise")
+    falls = measure.crossings(t, v, level, "fall")
+    rises = rises[(rises >= start) & (rises <= stop)]
+    falls = falls[(falls >= start) & (falls <= stop)]
+    highs = [falls[falls > rise][0] - rise for rise in rises if np.any(falls > rise)]
+    lows = [rises[rises > fall][0] - fall for fall in falls if np.any(rises > fall)]
+    if len(highs) < least or len(lows) < least:
+        raise MismatchError(f"{len(highs)} high and {len(lows)} low phases between {start:.3g} s and {stop:.3g} s")
+    return (np.mean(highs) - np.mean(lows)) / 2
+
+
+def strobe_fronts(corner, instances, pull_down):
+    """Per (cell, trim) pair its own RDQS pair of lines, pads and ODT, as lane.strobe_front builds them, the
+    receiver and the delay line's first two stages as its load. The DRAM's two PWL sources are shared."""
+    body = [dram.pwl_text(dram.strobe_pwl([(STROBE_START, DCD_CYCLES)], corner.vddq), "Vdram_t", "dram_t_src"),
+            dram.pwl_text(dram.strobe_pwl([(STROBE_START, DCD_CYCLES)], corner.vddq, invert=True), "Vdram_c",
+                          "dram_c_src"),
+            f"Vgate gate_src 0 {corner.vdd:.6g}"]
+    nets = []
+    for index, (cell, code) in enumerate(instances):
+        body += [
+            f"Rdram_t{index} dram_t_src far_t{index} {dram.DRIVER_OHM:g}",
+            f"Rdram_c{index} dram_c_src far_c{index} {dram.DRIVER_OHM:g}",
+            f"Cdram_t{index} far_t{index} 0 {dram.PAD_F:.4g}",
+            f"Cdram_c{index} far_c{index} 0 {dram.PAD_F:.4g}",
+            f"Xchan_t{index} near_t{index} far_t{index} chan10_1",
+            f"Xchan_c{index} near_c{index} far_c{index} chan10_1",
+            f"Xrt_pad{index} near_t{index} vddq_io 0 pad",
+            f"Xrc_pad{index} near_c{index} vddq_io 0 pad",
+            f"Xrt_odt{index} near_t{index} vtie {tie(pull_down, 6)} vdd_strobe 0 odt",
+            f"Xrc_odt{index} near_c{index} vtie {tie(pull_down, 6)} vdd_strobe 0 odt",
+            f"Rgate{index} gate_src gate{index} 1k",
+            f"Xrx{index} near_t{index} near_c{index} 0 {tie(code, 5, 'vdd_strobe')} gate{index} clk{index} "
+            f"vdd_strobe 0 {cell}",
+            *line_input(f"clk{index}", f"line{index}", "vdd_strobe"),
+        ]
+        nets += [f"near_t{index}", f"near_c{index}", f"gate{index}", f"clk{index}", f"line{index}_tap0",
+                 f"line{index}_tap1"]
+    body.append(wires(nets))
+    return body
+
+
+def rx_duty_errors(corner, name, instances, pull_down, channel):
+    """Duty-cycle error at each receiver's clock output with the channel-shaped strobe."""
+    body = [*lane.supplies(corner, ["tie", "strobe"], ["io"]), *strobe_fronts(corner, instances, pull_down)]
+    stop = STROBE_START + (DCD_CYCLES + 1) * lane.PERIOD
+    vectors = [f"v(clk{index})" for index in range(len(instances))]
+    text = lane.deck(corner, name, "sampled receiver duty cycle", "\n".join(body), stop, vectors, channel, DCD_KIND)
+    data = measure.read_wrdata(run(corner, name, text), vectors)
+    start = STROBE_START + DCD_SKIP_CYCLES * lane.PERIOD
+    errors = []
+    for index, vector in enumerate(vectors):
+        try:
+            errors.append(duty_error(data["time"], data[vector], corner.vdd / 2, start, stop))
+        except MismatchError as error:
+            raise MismatchError(f"{name} receiver {index}: {error}") from None
+    return errors
+
+
+# MODELS AND FIGURES
+
+def own_curve(count, nominal_codes, nominal_values, codes, values):
+    """A sample's curve over every code: the nominal curve's shape, moved at each measured code to pass through the
+    sample's own value, with the move interpolated between them."""
+    nominal_codes, codes = np.asarray(nominal_codes), np.asarray(codes)
+    if len(codes) < 2 or np.any(np.diff(codes) <= 0) or np.any(np.diff(nominal_codes) <= 0):
+        raise MismatchError("curve codes must rise and number at least two")
+    if codes[0] != 0 or codes[-1] != count - 1 or nominal_codes[0] != 0 or nominal_codes[-1] != count - 1:
+        raise MismatchError(f"curve codes must span 0 to {count - 1}")
+    nominal = np.interp(np.arange(count), nominal_codes, nominal_values)
+    moves = np.asarray(values, dtype=float) - nominal[codes]
+    return nominal + np.interp(np.arange(count), codes, moves)
+
+
+def worst(values):
+    """Index and value of the entry of largest magnitude."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise MismatchError("no finite values to pick the worst from")
+    index = int(np.argmax(np.abs(values)))
+    return index, float(values[index])
+
+
+def path_errors(receivers, line):
+    """Strobe path duty-cycle error of each receiver with each of the line's own errors added."""
+    return np.add.outer(np.asarray(receivers, dtype=float), np.asarray(line, dtype=float))
+
+
+def beyond_trim(curve):
+    """Whether a sample's own curve fails to cross zero between the second and the second-last trim code. The logic
+    rejects a search that ends on an end code and keeps the reset code."""
+    low, high = curve[1], curve[-2]
+    return not low <= 0.0 <= high
+
+
+def leg_window(ohms, code, legs=6, target=40.0, tolerance=0.1):
+    """Driver impedance of legs in parallel at a code, and whether it lies in target +- tolerance."""
+    if not 0 <= code < len(ohms):
+        raise MismatchError(f"leg code {code} outside the table")
+    value = float(ohms[code]) / legs
+    return value, bool(target * (1 - tolerance) <= value <= target * (1 + tolerance))
+
+
+# DELAY LINE
+
+LINE_CODES = (0, 64, 128, 192, 255)
+LINE_RX_CODE = lane.RX_TRIM_ZERO
+
+
+def line_path(corner, pull_down, channel):
+    """Falling less rising delay of the nominal strobe path (receiver and line) at each of LINE_CODES."""
+    rising, falling, _ = lane.strobe_table(corner, {"pd": pull_down, "rx": LINE_RX_CODE}, channel, list(LINE_CODES),
+                                           "line_table", "delay")
+    return np.asarray(falling) - np.asarray(rising)
+
+
+# LOGIC
+
+def tables_for(corner, pull_up, pull_down, slicer_curve, rx_curve, zq_offset_volts):
+    """The corner's analytic tables with this bench's own measurements in place: the legs, the nominal trim curves
+    and a comparator offset. The trim steps answer only through the slicers' and receivers' own curves and the
+    comparator, so the analytic pulse, delay and timing tables do not enter them."""
+    tables = nominal.build(corner.name)
+    return dataclasses.replace(
+        tables, vdd=corner.vdd, vddq=corner.vddq,
+        legs=dataclasses.replace(tables.legs, pu_ohm=np.asarray(pull_up), pd_ohm=np.asarray(pull_down)),
+        zq=dataclasses.replace(tables.zq, offset=zq_offset_volts),
+        slicer=dataclasses.replace(tables.slicer, trim_shift=np.asarray(slicer_curve)),
+        rx=dataclasses.replace(tables.rx, trim_shift=np.asarray(rx_curve)),
+        generated_by=f"tb/mismatch.py at {corner.name}: analytic tables with the bench's legs and trim curves")
+
+
+def run_logic(corner, tables, slicer_shift, rx_pairs, zq_offsets):
+    """The RTL's offset trim on the sampled slicers, its receiver trim on the sampled receivers and ZQ on each
+    sampled comparator, in Icarus through cocotb; returns the three result records."""
+    try:
+        from cocotb_tools.runner import get_runner
+    except ImportError as error:
+        raise MismatchError(f"cocotb runner missing: {error}") from None
+    build_dir = corner.folder / "logic"
+    build_dir.mkdir(parents=True, exist_ok=True)
+    model_tables.save(tables, build_dir / "tables.json")
+    outs = {part: build_dir / f"{part}.json" for part in ("slicers", "receivers", "zq")}
+    for path in outs.values():
+        path.unlink(missing_ok=True)
+    case = {"tables": str(build_dir / "tables.json"), "slicer_shift": np.asarray(slicer_shift).tolist(),
+            "rx_shift": np.asarray(rx_pairs).tolist(), "zq_offsets": list(zq_offsets),
+            **{f"out_{part}": str(path) for part, path in outs.items()}}
+    (build_dir / "case.json").write_text(json.dumps(case))
+    try:
+        runner = get_runner("icarus")
+        logic.build(runner, logic.rtl_sources() + [logic.HERE / "tb_top.sv"], "tb_top", build_dir,
+                    build_dir / "build.log")
+        outcome = logic.run_module(runner, "mismatch_case", "tb_top", build_dir, build_dir / "results.xml",
+                                   {"MISMATCH_CASE": str(build_dir / "case.json")}, build_dir / "run.log")
+    except logic.BenchError as error:
+        raise MismatchError(f"logic: {error}") from None
+    failed = [name for name, passed in outcome.items() if not passed]
+    if failed or len(outcome) != len(outs):
+        raise MismatchError(f"logic: {', '.join(failed) or 'a case'} did not pass; see {build_dir / 'run.log'}")
+    results = {}
+    for part, path in outs.items():
+        try:
+            results[part] = json.loads(path.read_text())
+        except (OSError, ValueError) as error:
+            raise MismatchError(f"logic: no readable {part} result ({error})") from None
+    return results
+
+
+# MAIN
+
+# Decks are kept small. Receivers on a ramp switch at their own times, and every switching instance shortens the
+# time step of the whole deck, so a deck of 46 receivers took twice the CPU a receiver of one of 9. A slicer deck's
+# operating point at every step needs gmin stepping, which took 0.42 s a slicer on 26 slicers at tt and 0.27 s on
+# 8, so a slicer deck holds about 8.
+SLICER_TABLE_DECKS = 20
+RX_TABLE_DECKS = 8
+RESIDUAL_DECKS = 6
+DCD_DECKS = 6
+SLICERS_PER_LANE = 4
+LANES = 16
+
+
+def in_decks(pool, measurement, corner, prefix, keyed, decks, *args):
+    """Split (key, instance) pairs over decks, submit one measurement a deck, and return a function that waits for
+    them and gives the value of each key."""
+    parts = [keyed[part::decks] for part in range(decks) if keyed[part::decks]]
+    jobs = [(part, pool.submit(in_halves, measurement, corner, f"{prefix}{index}", [instance for _, instance in part],
+                               *args))
+            for index, part in enumerate(parts)]
+
+    def collect():
+        values = {}
+        for part, job in jobs:
+            found = job.result()
+            if len(found) != len(part):
+                raise MismatchError(f"{prefix}: {len(found)} values for {len(part)} instances")
+            values.update((key, value) for (key, _), value in zip(part, found))
+        return values
+    return collect
+
+
+def cpu_seconds():
+    return lane.cpu_seconds()
+
+
+def measure_all(pool, corner, sampled, channel):
+    """Every deck and the logic, in the order that their results allow; returns what the figures need."""
+    slicers = [sample_name("slicer", index) for index in range(SLICER_SAMPLES)]
+    receivers = [sample_name("rdqs_rx", index) for index in range(RX_SAMPLES)]
+    comparators = [sample_name("zq_cal", index) for index in range(ZQ_SAMPLES)]
+
+    # OWN MODELS, LEGS AND COMPARATOR OFFSETS
+    # each code's window is centred on the analytic tables' curve, so a steep sample still lands inside it
+    centre = nominal.build(corner.name).slicer.trim_shift
+    slicer_table = [(("slicer", code), ("slicer", code, float(centre[code]))) for code in lane.SLICER_TABLE_CODES]
+    slicer_table += [((cell, code), (cell, code, float(centre[code]))) for cell in slicers
+                     for code in SLICER_TABLE_CODES]
+    slicer_values = in_decks(pool, slicer_trips, sampled, "slicer_table", slicer_table, SLICER_TABLE_DECKS,
+                             SLICER_TABLE_WINDOW, SLICER_TABLE_STEPS, False, True)
+    rx_table = [(("rdqs_rx", code), ("rdqs_rx", code)) for code in lane.RX_TABLE_CODES]
+    rx_table += [((cell, code), (cell, code)) for cell in receivers for code in RX_TABLE_CODES]
+    rx_values = in_decks(pool, rx_table_deck, sampled, "rx_table", rx_table, RX_TABLE_DECKS)
+    zq_jobs = [pool.submit(zq_offset, sampled, cell, f"zq_offset{index}") for index, cell in enumerate(comparators)]
+    leg_jobs = [pool.submit(lane.leg_side, corner, side) for side in ("up", "down")]
+    pull_up, pull_down = (job.result() for job in leg_jobs)
+    pd_code = lane.nearest_code(pull_down)
+    line_job = pool.submit(line_path, corner, pd_code, channel)
+
+    trips = slicer_values()
+    nominal_slicer = [trips[("slicer", code)] for code in lane.SLICER_TABLE_CODES]
+    slicer_curves = np.array([own_curve(64, lane.SLICER_TABLE_CODES, nominal_slicer, SLICER_TABLE_CODES,
+                                        [trips[(cell, code)] for code in SLICER_TABLE_CODES]) for cell in slicers])
+    thresholds = rx_values()
+    nominal_rx = [thresholds[("rdqs_rx", code)] for code in lane.RX_TABLE_CODES]
+    rx_curves = np.array([own_curve(32, lane.RX_TABLE_CODES, nominal_rx, RX_TABLE_CODES,
+                                    [thresholds[(cell, code)] for code in RX_TABLE_CODES]) for cell in receivers])
+    zq_offsets = [job.result() for job in zq_jobs]
+    stages = {"models": cpu_seconds()}
+
+    # TRIMS BY THE RTL
+    tables = tables_for(corner, pull_up, pull_down, np.interp(np.arange(64), lane.SLICER_TABLE_CODES, nominal_slicer),
+                        np.interp(np.arange(32), lane.RX_TABLE_CODES, nominal_rx), zq_offsets[0])
+    spare = LANES * SLICERS_PER_LANE - SLICER_SAMPLES
+    shifts = np.concatenate([slicer_curves, np.tile(tables.slicer.trim_shift, (spare, 1))])
+    found = pool.submit(run_logic, corner, tables, shifts.reshape(LANES, SLICERS_PER_LANE, 64),
+                        rx_curves.reshape(RX_SAMPLES // 2, 2, 32), zq_offsets).result()
+    stages["logic"] = cpu_seconds() - stages["models"]
+    slicer_codes = [found["slicers"]["slc_trim"][index // SLICERS_PER_LANE][index % SLICERS_PER_LANE]
+                    for index in range(SLICER_SAMPLES)]
+    rx_codes = list(found["slicers"]["rx_trim"]) + [code for run in found["receivers"]["runs"]
+                                                    for code in run["rx_trim"]]
+    if len(rx_codes) != RX_SAMPLES or len(found["zq"]["runs"]) != ZQ_SAMPLES:
+        raise MismatchError("the logic returned too few receiver trims or ZQ runs")
+
+    # RESIDUALS AND DUTY CYCLE ON TRANSISTORS
+    residual_table = [(cell, (cell, code, float(curve[code])))
+                      for cell, code, curve in zip(slicers, slicer_codes, slicer_curves)]
+    residual_values = in_decks(pool, slicer_trips, sampled, "residual", residual_table, RESIDUAL_DECKS,
+                               RESIDUAL_WINDOW, RESIDUAL_STEPS)
+    duty_table = [("rdqs_rx", ("rdqs_rx", LINE_RX_CODE))]
+    duty_table += [(cell, (cell, code)) for cell, code in zip(receivers, rx_codes)]
+    duty_values = in_decks(pool, rx_duty_errors, sampled, "rx_duty", duty_table, DCD_DECKS, pd_code, channel)
+    residuals = residual_values()
+    duties = duty_values()
+    path = line_job.result()
+    stages["measure"] = cpu_seconds() - stages["models"] - stages["logic"]
+    return {"slicers": slicers, "receivers": receivers, "comparators": comparators, "trips": trips, "centres": centre,
+            "nominal_slicer": nominal_slicer, "slicer_curves": slicer_curves, "thresholds": thresholds,
+            "nominal_rx": nominal_rx, "rx_curves": rx_curves, "zq_offsets": zq_offsets, "pull_up": pull_up,
+            "pull_down": pull_down, "pd_code": pd_code, "found": found, "slicer_codes": slicer_codes,
+            "rx_codes": rx_codes, "residuals": residuals, "duties": duties, "path": path, "stages": stages}
+
+
+def summary(corner, measured):
+    """The printed figures and the per-sample record."""
+    m = measured
+    slicers, receivers, trips, thresholds = m["slicers"], m["receivers"], m["trips"], m["thresholds"]
+    residual = np.array([m["residuals"][cell] for cell in slicers])
+    receiver_errors = np.array([m["duties"][cell] for cell in receivers])
+    line = m["path"] - m["duties"]["rdqs_rx"]
+    totals = path_errors(receiver_errors, line)
+    worst_slicer, worst_residual = worst(residual)
+    worst_path, worst_total = worst(totals.ravel())
+    zq_runs = m["found"]["zq"]["runs"]
+    drivers = [(leg_window(m["pull_up"], run["drv_pu"]), leg_window(m["pull_down"], run["drv_pd"]))
+               for run in zq_runs]
+    in_window = [run["accepted"] and up[1] and down[1] for run, (up, down) in zip(zq_runs, drivers)]
+
+    record = {
+        "corner": corner.name, "sigma_v": SIGMA, "seeds": SEEDS, "cpu_s": m["stages"],
+        "slicers": [{"name": cell, "lane": index // SLICERS_PER_LANE,
+                     "slicer": lane.SLICERS[index % SLICERS_PER_LANE], "seed": SEEDS["slicer"] + index,
+                     "table_mv": {code: trips[(cell, code)] * 1e3 for code in SLICER_TABLE_CODES},
+                     "trim": m["slicer_codes"][index],
+                     "model_mv": float(m["slicer_curves"][index][m["slicer_codes"][index]]) * 1e3,
+                     "residual_mv": float(residual[index]) * 1e3}
+                    for index, cell in enumerate(slicers)],
+        "slicer_nominal_mv": {code: value * 1e3 for code, value in zip(lane.SLICER_TABLE_CODES, m["nominal_slicer"])},
+        "slicer_run_status": m["found"]["slicers"]["status"],
+        "receiver_run_status": [run["status"] for run in m["found"]["receivers"]["runs"]],
+        "receivers": [{"name": cell, "seed": SEEDS["rdqs_rx"] + index,
+                       "table_mv": {code: thresholds[(cell, code)] * 1e3 for code in RX_TABLE_CODES},
+                       "trim": m["rx_codes"][index],
+                       "model_mv": float(m["rx_curves"][index][m["rx_codes"][index]]) * 1e3,
+                       "dcd_ps": float(receiver_errors[index]) * 1e12,
+                       "path_dcd_ps": (totals[index] * 1e12).tolist()}
+                      for index, cell in enumerate(receivers)],
+        "receiver_nominal_mv": {code: value * 1e3 for code, value in zip(lane.RX_TABLE_CODES, m["nominal_rx"])},
+        "line": {"codes": list(LINE_CODES), "rx_code": LINE_RX_CODE, "path_dcd_ps": (m["path"] * 1e12).tolist(),
+                 "receiver_dcd_ps": m["duties"]["rdqs_rx"] * 1e12, "line_dcd_ps": (line * 1e12).tolist()},
+        "zq": [{"name": cell, "seed": SEEDS["zq_cal"] + index, "offset_mv": m["zq_offsets"][index] * 1e3,
+                "accepted": run["accepted"], "drv_pu": run["drv_pu"], "drv_pd": run["drv_pd"], "pu_ohm": up[0],
+                "pd_ohm": down[0], "in_window": in_window[index]}
+               for index, (cell, run, (up, down)) in enumerate(zip(m["comparators"], zq_runs, drivers))],
+    }
+    figures = {
+        "offset_mv": abs(worst_residual) * 1e3,
+        "samples": len(residual),
+        "worst_slicer": worst_slicer,
+        "model_error_mv": abs(worst([entry["residual_mv"] - entry["model_mv"]
+                                     for entry in record["slicers"]])[1]),
+        "raw_offset_mv": abs(worst([trips[(cell, 32)] for cell in slicers])[1]) * 1e3,
+        "slicers_beyond_trim": sum(beyond_trim(curve) for curve in m["slicer_curves"]),
+        "table_bounds": sum(1 for (cell, code), value in trips.items()
+                            if abs(abs(value - m["centres"][code]) - 3 * SLICER_TABLE_WINDOW) < 1e-9),
+        "dcd_ps": abs(worst_total) * 1e12,
+        "worst_receiver": worst_path // len(LINE_CODES),
+        "rx_dcd_ps": abs(worst(receiver_errors)[1]) * 1e12,
+        "line_dcd_ps": abs(worst(line)[1]) * 1e12,
+        "rx_samples": len(receiver_errors),
+        "rx_beyond_trim": sum(beyond_trim(curve) for curve in m["rx_curves"]),
+        "zq_samples": len(zq_runs),
+        "zq_accepted": sum(1 for run in zq_runs if run["accepted"]),
+        "zq_in_window": sum(in_window),
+        "zq_offset_mv": abs(worst(m["zq_offsets"])[1]) * 1e3,
+    }
+    return figures, record
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="The mismatch bench at the corner that signoff sets.")
+    parser.add_argument("--workers", type=int, default=2, help="decks that run at once")
+    options = parser.parse_args(argv)
+    if options.workers < 1:
+        raise MismatchError("--workers must be at least 1")
+    corner = Corner()
+    subprocess.run([sys.executable, str(ROOT / "tb" / "channel.py"), "--out-dir", str(corner.folder)], check=True,
+                   stdout=subprocess.DEVNULL)
+    channel = corner.folder / "channel_10db.sp"
+    if not channel.is_file():
+        raise MismatchError("the channel generator wrote no netlist")
+    netlist = corner.netlist.read_text()
+    missing = [cell for cell in ("odt", "pad", "dly_line", "dly_line_stage", "txleg")
+               if not re.search(rf"^\.subckt {cell}\s", netlist, re.M)]
+    if missing:
+        raise MismatchError(f"the netlist has no {', '.join(missing)}: list them among the bench's cells")
+    sampled, _ = write_samples(corner, {"slicer": SLICER_SAMPLES, "rdqs_rx": RX_SAMPLES, "zq_cal": ZQ_SAMPLES})
+
+    pool = ThreadPoolExecutor(options.workers)
+    try:
+        measured = measure_all(pool, corner, sampled, channel)
+    finally:
+        # queued decks are dropped when one fails, and running ones end by themselves
+        pool.shutdown(wait=True, cancel_futures=True)
+    figures, record = summary(corner, measured)
+    (corner.folder / "mismatch.json").write_text(json.dumps(record, indent=1))
+    lane.show({**figures, "cpu_s": cpu_seconds()})
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MismatchError, LaneError, MeasureError, TableError, OSError, subprocess.SubprocessError,
+            ValueError) as error:
+        print(f"mismatch: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,317 @@
+import types
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from tb import mismatch
+from tb.lane import LaneError
+
+CELLS = (Path(__file__).parent / "cases" / "mismatch_cells.spice").read_text()
+
+
+# OFFSET DRAW
+
+def test_offsets_have_the_stated_sigma_and_repeat_for_a_seed():
+    drawn = mismatch.device_offsets(7, 40000)
+    assert abs(np.std(drawn) - 10e-3) < 0.2e-3
+    assert abs(np.mean(drawn)) < 0.2e-3
+    assert np.array_equal(drawn, mismatch.device_offsets(7, 40000))
+    assert not np.array_equal(drawn[:10], mismatch.device_offsets(8, 10))
+
+
+def test_offsets_need_a_device():
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.device_offsets(1, 0)
+
+
+# SAMPLED CELLS
+
+def test_every_device_gets_its_own_draw_in_order():
+    text, offsets = mismatch.sampled_cell(CELLS, "buffer", "buffer_s3", 1003)
+    lines = text.splitlines()
+    assert lines[0] == ".subckt buffer_s3 in out vdd vss"
+    assert lines[-1] == ".ends buffer_s3"
+    assert np.array_equal(offsets, mismatch.device_offsets(1003, 2))
+    devices = [line for line in lines if line.startswith("N")]
+    assert devices[0] == f"Nsecond_n out mid vss vss nmos_rvt nfin=4 l=20n delvtrand={offsets[0]:.6g}"
+    assert devices[1].endswith(f"delvtrand={offsets[1]:.6g}")
+    assert "Xfirst in mid vdd vss inverter" in lines
+    assert "Rseries mid vss {10k*rspread}" in lines
+
+
+@pytest.mark.parametrize("netlist, cell", [
+    (CELLS, "slicer"),
+    (CELLS + CELLS, "inverter"),
+    (CELLS.replace(".ends buffer", ""), "buffer"),
+    (CELLS.replace("nfin=3 l=20n", "nfin=3\n+ l=20n"), "inverter"),
+    (CELLS.replace("nfin=2 l=20n", "nfin=2 l=20n delvtrand=0.01"), "inverter"),
+])
+def test_unreadable_cells_fail(netlist, cell):
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.sampled_cell(netlist, cell, "copy", 1)
+
+
+def test_sample_file_holds_each_copy(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(CELLS)
+    monkeypatch.setitem(mismatch.SEEDS, "inverter", 500)
+    corner = types.SimpleNamespace(netlist=netlist, folder=tmp_path)
+    sampled, offsets = mismatch.write_samples(corner, {"inverter": 3})
+    text = sampled.netlist.read_text()
+    assert corner.netlist == netlist
+    assert text.startswith(f".include {netlist}")
+    assert [line.split()[1] for line in text.splitlines() if line.startswith(".subckt")] == [
+        "inverter_s0", "inverter_s1", "inverter_s2"]
+    assert np.array_equal(offsets["inverter_s2"], mismatch.device_offsets(502, 2))
+
+
+# BISECTION RESULTS
+
+@pytest.mark.parametrize("bounds, centre, window", [((0.0123, 0.0125), 0.01, 0.02), ((-0.0301, -0.0299), 0.0, 0.2)])
+def test_bisection_inside_its_window(bounds, centre, window):
+    assert mismatch.inside(bounds, centre, window)
+
+
+@pytest.mark.parametrize("bounds", [(0.0298, 0.03), (-0.01, -0.0098), (0.02, 0.01)])
+def test_bisection_at_its_window_end_has_no_answer(bounds):
+    assert not mismatch.inside(bounds, 0.01, 0.02)
+
+
+def echoed(tmp_path, name, lines):
+    (tmp_path / f"{name}.log").write_text("\n".join(["Note: Simulation executed", *lines, ""]))
+
+
+def fake_run(tmp_path, lines):
+    def run(corner, name, text):
+        echoed(tmp_path, name, lines)
+    return run
+
+
+def test_slicer_trips_read_each_instance(tmp_path, monkeypatch):
+    corner = types.SimpleNamespace(folder=tmp_path, vdd=0.7, vddq=0.5, header=Path("h"), netlist=Path("n"))
+    monkeypatch.setattr(mismatch, "run", fake_run(tmp_path, ["TRIP 0 0.011 0.0112", "TRIP 1 -0.0402 -0.04"]))
+    trips = mismatch.slicer_trips(corner, "deck", [("slicer_s0", 40, 0.01), ("slicer_s1", 12, -0.03)], 0.02, 8)
+    assert trips == pytest.approx([0.0111, -0.0401])
+
+
+def test_slicer_outside_its_window_is_measured_again_wider(tmp_path, monkeypatch):
+    corner = types.SimpleNamespace(folder=tmp_path, vdd=0.7, vddq=0.5, header=Path("h"), netlist=Path("n"))
+    answers = {"deck": ["TRIP 0 0.011 0.0112", "TRIP 1 -0.0102 -0.01"], "deckw": ["TRIP 0 -0.0702 -0.07"]}
+    windows = {}
+
+    def run(corner, name, text):
+        windows[name] = [line for line in text.splitlines() if line.startswith("set high0")]
+        echoed(tmp_path, name, answers[name])
+    monkeypatch.setattr(mismatch, "run", run)
+    trips = mismatch.slicer_trips(corner, "deck", [("slicer_s0", 40, 0.01), ("slicer_s1", 12, -0.03)], 0.02, 8)
+    assert trips == pytest.approx([0.0111, -0.0701])
+    assert windows["deckw"][0] == "set high0 = 0.03"
+    answers["deckw"] = ["TRIP 0 -0.09 -0.0898"]
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.slicer_trips(corner, "deck", [("slicer_s0", 40, 0.01), ("slicer_s1", 12, -0.03)], 0.02, 8)
+    trips = mismatch.slicer_trips(corner, "deck", [("slicer_s0", 40, 0.01), ("slicer_s1", 12, -0.03)], 0.02, 8,
+                                  clamp=True)
+    assert trips == pytest.approx([0.0111, -0.09])
+    answers["deck"][1] = "TRIP 1 -0.05 -0.0498"
+    answers["deckw"] = ["TRIP 0 0.0298 0.03"]
+    trips = mismatch.slicer_trips(corner, "deck", [("slicer_s0", 40, 0.01), ("slicer_s1", 12, -0.03)], 0.02, 8,
+                                  clamp=True)
+    assert trips == pytest.approx([0.0111, 0.03])
+
+
+@pytest.mark.parametrize("lines", [["TRIP 0 0.011 0.0112"], ["TRIP 0 0.011 0.0112", "TRIP 1 -0.04 garbled"],
+                                   ["TRIP 0 0.011 0.0112", "TRIP 0 0.011 0.0112", "TRIP 1 -0.0402 -0.04"]])
+def test_slicer_trips_refuse_missing_or_garbled_lines(tmp_path, monkeypatch, lines):
+    corner = types.SimpleNamespace(folder=tmp_path, vdd=0.7, vddq=0.5, header=Path("h"), netlist=Path("n"))
+    monkeypatch.setattr(mismatch, "run", fake_run(tmp_path, lines))
+    with pytest.raises(LaneError):
+        mismatch.slicer_trips(corner, "deck", [("slicer_s0", 40, 0.01), ("slicer_s1", 12, -0.03)], 0.02, 8)
+
+
+def test_zq_trip_inside_and_at_the_window_end():
+    assert mismatch.zq_trip((0.0012, -0.003, -0.0028, -0.0169, 0.0151), "x") == 0.0012
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.zq_trip((0.0082, 0.0149, 0.0151, -0.0169, 0.0151), "x")
+
+
+# ZQ DECK
+
+BENCH = """title
+Vpd_code pd_level 0 {pd_trial}
+Vzq_top zq_top 0 pwl(0 {vddq+shift})
+Xzq zq pu5 pu4 pu3 pu2 pu1 pu0 pd5 pd4 pd3 pd2 pd1 pd0 phase swap ck cmp vdd vddq 0 zq_cal
+.control
+.endc
+"""
+
+
+def test_zq_deck_takes_the_sample_and_the_corner_supply():
+    corner = types.SimpleNamespace(header="h.spice", netlist="n.spice", vddq=0.475)
+    text = mismatch.zq_deck(corner, BENCH, "zq_cal_s4")
+    assert "vddq 0 zq_cal_s4\n" in text
+    assert "let top = 0.475 + $middle" in text
+    assert f"foreach step {' '.join(str(n + 1) for n in range(mismatch.ZQ_STEPS))}" in text
+    assert "WINDOW" not in text and "VDDQ" not in text
+
+
+@pytest.mark.parametrize("bench", [BENCH.replace(".control\n", ""), BENCH.replace("zq_cal\n", "zq_cal_x\n"),
+                                   BENCH.replace(".control", BENCH.splitlines()[3] + "\n.control"),
+                                   BENCH.replace("Vzq_top", "Vtop")])
+def test_zq_deck_refuses_an_odd_bench(bench):
+    corner = types.SimpleNamespace(header="h.spice", netlist="n.spice", vddq=0.475)
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.zq_deck(corner, bench, "zq_cal_s0")
+
+
+# RECEIVER THRESHOLD
+
+def ramp_response(threshold, delay, inverted=False, vdd=0.7):
+    """A receiver whose output follows the sign of its input less threshold, delay later, with 20 ps edges."""
+    t = np.arange(0, mismatch.RX_RAMP_START + 2 * mismatch.RX_RAMP_TIME, 1e-12)
+    start, span, volts = mismatch.RX_RAMP_START, mismatch.RX_RAMP_TIME, mismatch.RX_RAMP_VOLTS
+    x = np.interp(t - delay, [0, start, start + span, start + 2 * span], [-volts, -volts, volts, -volts])
+    high = (x > threshold) != inverted
+    smooth = np.convolve(high.astype(float), np.ones(20) / 20, mode="same")
+    return t, vdd * smooth
+
+
+@pytest.mark.parametrize("threshold, delay, inverted", [(0.02, 100e-12, False), (-0.035, 60e-12, True),
+                                                        (0.0, 150e-12, False)])
+def test_ramp_threshold_known_answer(threshold, delay, inverted):
+    t, v = ramp_response(threshold, delay, inverted)
+    assert mismatch.ramp_threshold(t, v, 0.35) == pytest.approx(threshold, abs=0.1e-3)
+
+
+def test_ramp_threshold_needs_both_crossings():
+    t, v = ramp_response(0.2, 100e-12)
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.ramp_threshold(t, v, 0.35)
+
+
+# DUTY CYCLE
+
+def clock(high, low, cycles=12, start=0.2e-9, edge=10e-12, vdd=0.7):
+    points = [(0.0, 0.0)]
+    t = start
+    for _ in range(cycles):
+        points += [(t, 0.0), (t + edge, vdd), (t + high, vdd), (t + high + edge, 0.0)]
+        t += high + low
+    times, levels = zip(*points)
+    grid = np.arange(0, t + 0.1e-9, 0.5e-12)
+    return grid, np.interp(grid, times, levels)
+
+
+def test_duty_error_known_answer_and_sign():
+    t, v = clock(171.875e-12, 140.625e-12)
+    assert mismatch.duty_error(t, v, 0.35, 0.5e-9, t[-1]) == pytest.approx(15.625e-12, abs=0.05e-12)
+    assert mismatch.duty_error(t, 0.7 - v, 0.35, 0.5e-9, t[-1]) == pytest.approx(-15.625e-12, abs=0.05e-12)
+
+
+def test_duty_error_needs_whole_cycles():
+    t, v = clock(160e-12, 152.5e-12, cycles=3)
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.duty_error(t, v, 0.35, 0.0, t[-1])
+
+
+# MODELS AND WORST CASES
+
+@pytest.mark.parametrize("gain, shift", [(1.1, 0.015), (0.9, -0.02)])
+def test_own_curve_keeps_the_nominal_shape_through_the_sample(gain, shift):
+    codes = np.arange(64)
+    nominal = -0.064 + 0.002 * codes + 1e-5 * codes ** 2
+    table = (0, 8, 16, 24, 32, 40, 48, 56, 63)
+    sample = nominal * gain + shift
+    curve = mismatch.own_curve(64, table, nominal[list(table)], (0, 32, 63), sample[[0, 32, 63]])
+    assert curve[[0, 32, 63]] == pytest.approx(sample[[0, 32, 63]])
+    assert np.max(np.abs(curve - sample)) < 0.5e-3
+    # the nominal curve moved by the sample's middle point alone misses the gain by several mV at the ends
+    assert np.max(np.abs(nominal + sample[32] - nominal[32] - sample)) > 5e-3
+
+
+@pytest.mark.parametrize("codes", [(0, 32), (5, 32, 63), (0, 40, 32, 63), (0,)])
+def test_own_curve_needs_codes_across_the_range(codes):
+    table = (0, 32, 63)
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.own_curve(64, table, [0.0, 0.0, 0.0], codes, [0.0] * len(codes))
+
+
+@pytest.mark.parametrize("values, index, value", [([1.0, -3.0, 2.0], 1, -3.0), ([2.0, -3.0, 1.0], 1, -3.0),
+                                                  ([-1.0, 4.0, -3.9], 1, 4.0), ([-3.9, 4.0, -1.0], 1, 4.0)])
+def test_worst_takes_the_largest_magnitude(values, index, value):
+    assert mismatch.worst(values) == (index, value)
+
+
+@pytest.mark.parametrize("values", [[], [1.0, float("nan")]])
+def test_worst_needs_finite_values(values):
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.worst(values)
+
+
+def test_path_errors_add_each_line_error_to_each_receiver():
+    totals = mismatch.path_errors([1e-12, -2e-12], [0.5e-12, -1.5e-12])
+    assert totals == pytest.approx(np.array([[1.5e-12, -0.5e-12], [-1.5e-12, -3.5e-12]]))
+    assert mismatch.worst(totals.ravel()) == (3, pytest.approx(-3.5e-12))
+
+
+@pytest.mark.parametrize("ends, beyond", [((-0.04, 0.03), False), ((0.003, 0.07), True), ((-0.086, -0.009), True),
+                                         ((0.0, 0.05), False)])
+def test_beyond_trim_needs_zero_inside_the_codes_the_logic_keeps(ends, beyond):
+    curve = np.linspace(ends[0] - 0.002, ends[1] + 0.002, 32)
+    curve[1], curve[-2] = ends
+    assert mismatch.beyond_trim(curve) == beyond
+    # a crossing between the end code and its neighbour is beyond the trim as well
+    assert mismatch.beyond_trim(np.linspace(-0.001, 0.06, 32))
+
+
+def test_leg_window_takes_six_legs():
+    ohms = np.full(64, 300.0)
+    ohms[40], ohms[41] = 240.0, 270.0
+    assert mismatch.leg_window(ohms, 40) == (40.0, True)
+    assert mismatch.leg_window(ohms, 41) == (45.0, False)
+    assert mismatch.leg_window(ohms, 0) == (50.0, False)
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.leg_window(ohms, 64)
+
+
+# DECK SPLIT
+
+def test_decks_return_each_key_its_value():
+    from concurrent.futures import ThreadPoolExecutor
+    keyed = [(f"k{index}", index) for index in range(7)]
+
+    def measure(corner, name, instances):
+        return [10 * value for value in instances]
+    with ThreadPoolExecutor(2) as pool:
+        values = mismatch.in_decks(pool, measure, None, "deck", keyed, 3)()
+    assert values == {f"k{index}": 10 * index for index in range(7)}
+
+
+def test_a_failed_deck_runs_again_in_halves():
+    calls = []
+
+    def measure(corner, name, instances):
+        calls.append((name, len(instances)))
+        if len(instances) > 2:
+            raise LaneError(f"{name}: ngspice failed")
+        return [value + 1 for value in instances]
+    assert mismatch.in_halves(measure, None, "deck", [1, 2, 3, 4, 5]) == [2, 3, 4, 5, 6]
+    assert calls == [("deck", 5), ("decka", 2), ("deckb", 3), ("deckba", 1), ("deckbb", 2)]
+
+
+def test_a_failed_single_instance_fails():
+    def measure(corner, name, instances):
+        if 7 in instances:
+            raise LaneError(f"{name}: ngspice failed")
+        return instances
+    with pytest.raises(LaneError):
+        mismatch.in_halves(measure, None, "deck", [1, 7, 3])
+
+
+def test_decks_refuse_a_short_answer():
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(1) as pool:
+        collect = mismatch.in_decks(pool, lambda corner, name, instances: instances[1:], None, "deck",
+                                    [("a", 1), ("b", 2)], 1)
+        with pytest.raises(mismatch.MismatchError):
+            collect()
