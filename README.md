@@ -104,6 +104,22 @@ source, switch, delay or amplifier stands between the blocks. A short transient 
 count is printed with every error figure, and the 1e-12 figures are estimates of the model with the noise and
 jitter stated above.
 
+The `delay` bench (tb/delay.py) runs the strobe path of the model's table deck over all 256 delay codes, in four
+decks side by side, each code held two strobe periods (three across a tap change) and measured twice across the
+deck overlaps. It prints the largest and smallest step, the range, the duty-cycle error at the slicer clocks, the
+ck/ckb skew and the interpolator's input edge.
+
+The `mismatch` bench (tb/mismatch.py) gives every device of each sample its own threshold offset (`delvtrand`,
+10 mV sigma, fixed seeds). It measures each sample slicer's threshold against trim on its own transistors, lets
+the RTL's offset-trim step trim 48 of them on a model built from those curves, and measures the residual offset on
+the transistors at the codes found. 40 strobe receivers are trimmed the same way and their duty-cycle error is
+measured alone, with the nominal delay line's added, and zq_cal samples go through the RTL's ZQ run on their
+measured comparator offsets.
+
+Outside CI, `make crossed` runs every block bench at four crossed corners (ss at 0 C, ff at 100 C with both
+supplies 5 % low, passives high against ff and low against ss), and `make wires2x` runs the model and block
+benches with every wire load doubled. Their results are in the datasheet.
+
 The `logic` bench runs the cocotb cases around the model on its analytic tables of tt, ss and ff (a whole
 training, a missing 240 ohm, a dead strobe, a channel on which no tap passes, an eye a whole UI off the word
 boundary, the largest ZQ comparator offset at each corner, the gap between gated reads) and the Icarus reset
