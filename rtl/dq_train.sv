@@ -235,6 +235,24 @@ module dq_train #(
     return sum[8] ? 8'hff : sum[7:0];
   endfunction
 
+  // A full read of both bytes at the trained gate offsets.
+  task automatic launch_read(input logic pattern, input logic order15, input logic seeded, input logic [6:0] start0,
+                             input logic [6:0] start1, input logic [6:0] length);
+    burst_kind    <= 2'd0;
+    burst_pattern <= pattern;
+    burst_open0   <= gate_offset[9:0];
+    burst_close0  <= gate_offset[9:0] + 10'(READ_GATE_UI);
+    burst_open1   <= gate_offset[19:10];
+    burst_close1  <= gate_offset[19:10] + 10'(READ_GATE_UI);
+    burst_expect  <= FULL_READ;
+    burst_order15 <= order15;
+    burst_seeded  <= seeded;
+    burst_start0  <= start0;
+    burst_start1  <= start1;
+    burst_length  <= length;
+    burst_start   <= 1'b1;
+  endtask
+
   always_comb begin
     case (group)
       3'(ZQ):   budget = 15'(ZQ_TIMEOUT);
@@ -689,20 +707,8 @@ module dq_train #(
                 if (!settle_needed || wait_count == 4'(VREF_SETTLE_CYCLES - 1)) sub <= LAUNCH;
               end
               LAUNCH: begin
-                burst_kind    <= 2'd0;
-                burst_pattern <= 1'b1;
-                burst_open0   <= gate_offset[9:0];
-                burst_close0  <= gate_offset[9:0] + 10'(READ_GATE_UI);
-                burst_open1   <= gate_offset[19:10];
-                burst_close1  <= gate_offset[19:10] + 10'(READ_GATE_UI);
-                burst_expect  <= FULL_READ;
-                burst_order15 <= 1'b1;
-                burst_seeded  <= 1'b0;
-                burst_start0  <= SCAN_START;
-                burst_start1  <= SCAN_START;
-                burst_length  <= SCAN_LENGTH;
-                burst_start   <= 1'b1;
-                sub           <= WAIT;
+                launch_read(1'b1, 1'b1, 1'b0, SCAN_START, SCAN_START, SCAN_LENGTH);
+                sub <= WAIT;
               end
               default: if (burst_done) begin
                 sub <= SETUP;
@@ -857,20 +863,8 @@ module dq_train #(
                 if (wait_count == 4'(VREF_SETTLE_CYCLES - 1)) sub <= LAUNCH;
               end
               LAUNCH: begin
-                burst_kind    <= 2'd0;
-                burst_open0   <= gate_offset[9:0];
-                burst_close0  <= gate_offset[9:0] + 10'(READ_GATE_UI);
-                burst_open1   <= gate_offset[19:10];
-                burst_close1  <= gate_offset[19:10] + 10'(READ_GATE_UI);
-                burst_expect  <= FULL_READ;
-                burst_pattern <= 1'b0;
-                burst_order15 <= 1'b0;
-                burst_seeded  <= 1'b1;
-                burst_start0  <= {3'd0, candidate};
-                burst_start1  <= {3'd0, candidate};
-                burst_length  <= 7'd64;
-                burst_start   <= 1'b1;
-                sub           <= WAIT;
+                launch_read(1'b0, 1'b0, 1'b1, {3'd0, candidate}, {3'd0, candidate}, 7'd64);
+                sub <= WAIT;
               end
               default: if (burst_done) begin
                 for (int b = 0; b < 2; b++)
@@ -918,20 +912,8 @@ module dq_train #(
                 if (wait_count == 4'(VREF_SETTLE_CYCLES - 1)) sub <= LAUNCH;
               end
               LAUNCH: begin
-                burst_kind    <= 2'd0;
-                burst_open0   <= gate_offset[9:0];
-                burst_close0  <= gate_offset[9:0] + 10'(READ_GATE_UI);
-                burst_open1   <= gate_offset[19:10];
-                burst_close1  <= gate_offset[19:10] + 10'(READ_GATE_UI);
-                burst_expect  <= FULL_READ;
-                burst_pattern <= 1'b1;
-                burst_order15 <= 1'b1;
-                burst_seeded  <= 1'b0;
-                burst_start0  <= {3'd0, slip[3:0]};
-                burst_start1  <= {3'd0, slip[7:4]};
-                burst_length  <= 7'd64;
-                burst_start   <= 1'b1;
-                sub           <= WAIT;
+                launch_read(1'b1, 1'b1, 1'b0, {3'd0, slip[3:0]}, {3'd0, slip[7:4]}, 7'd64);
+                sub <= WAIT;
               end
               default: if (burst_done) begin
                 for (int l = 0; l < 16; l++)
@@ -1013,20 +995,8 @@ module dq_train #(
                 if (wait_count == 4'(VREF_SETTLE_CYCLES - 1)) sub <= LAUNCH;
               end
               LAUNCH: begin
-                burst_kind    <= 2'd0;
-                burst_pattern <= 1'b1;
-                burst_open0   <= gate_offset[9:0];
-                burst_close0  <= gate_offset[9:0] + 10'(READ_GATE_UI);
-                burst_open1   <= gate_offset[19:10];
-                burst_close1  <= gate_offset[19:10] + 10'(READ_GATE_UI);
-                burst_expect  <= FULL_READ;
-                burst_order15 <= 1'b1;
-                burst_seeded  <= 1'b0;
-                burst_start0  <= SCAN_START;
-                burst_start1  <= SCAN_START;
-                burst_length  <= SCAN_LENGTH;
-                burst_start   <= 1'b1;
-                sub           <= WAIT;
+                launch_read(1'b1, 1'b1, 1'b0, SCAN_START, SCAN_START, SCAN_LENGTH);
+                sub <= WAIT;
               end
               default: if (burst_done) begin
                 sub <= SETUP;
