@@ -789,6 +789,27 @@ def vref_sweep(corner):
     return np.array([(rows[code][0] + rows[code][1]) / 2 for code in range(VREF_CODES)])
 
 
+def slicer_fixture(index, reference, code, instance, cell):
+    """One slicer at a trim code for a threshold search: its pad at reference + dv<index>, its reference through
+    the string's 20 kohm, its own clock resistor from ck_src, and the gates of a dfe_mux input on each output."""
+    return [
+        f".param dv{index}=0",
+        f"Vpad{index} pad{index}_src 0 {{{reference:.6g}+dv{index}}}",
+        f"Rpad{index} pad{index}_src inp{index} 20",
+        f"Cpad{index} inp{index} 0 {{150f*cspread}}",
+        f"Vref{index} ref{index}_src 0 {reference:.6g}",
+        f"Rref{index} ref{index}_src inn{index} {{20k*rspread}}",
+        f"Cref{index} inn{index} 0 {{300f*cspread}}",
+        f"Rck{index} ck_src ck{index} 100",
+        f"{instance} inp{index} inn{index} ck{index} {tie(code, 6, 'vdd_lane')} 0 q{index} qb{index} vdd_lane 0 {cell}",
+        # each output sees the 4 fins of a dfe_mux input
+        f"Nload{index}qn load_q{index} q{index} 0 0 nmos_rvt nfin=2 l=20n",
+        f"Nload{index}qp load_q{index} q{index} vdd_lane vdd_lane pmos_rvt nfin=2 l=20n",
+        f"Nload{index}qbn load_qb{index} qb{index} 0 0 nmos_rvt nfin=2 l=20n",
+        f"Nload{index}qbp load_qb{index} qb{index} vdd_lane vdd_lane pmos_rvt nfin=2 l=20n",
+    ]
+
+
 def slicer_trim(corner):
     """Input-referred threshold of the slicer at SLICER_TABLE_CODES, one slicer a code, found together by
     bisection on the pad level with one decision a step (as the slicer block bench does for its trip points)."""
@@ -799,23 +820,7 @@ def slicer_trim(corner):
     steps += [f"set high{index} = {SLICER_SEARCH_VOLTS}" for index in range(len(SLICER_TABLE_CODES))]
     nets = []
     for index, code in enumerate(SLICER_TABLE_CODES):
-        body += [
-            f".param dv{index}=0",
-            f"Vpad{index} pad{index}_src 0 {{{reference:.6g}+dv{index}}}",
-            f"Rpad{index} pad{index}_src inp{index} 20",
-            f"Cpad{index} inp{index} 0 {{150f*cspread}}",
-            f"Vref{index} ref{index}_src 0 {reference:.6g}",
-            f"Rref{index} ref{index}_src inn{index} {{20k*rspread}}",
-            f"Cref{index} inn{index} 0 {{300f*cspread}}",
-            f"Rck{index} ck_src ck{index} 100",
-            f"Xslicer{index} inp{index} inn{index} ck{index} {tie(code, 6, 'vdd_lane')} 0 q{index} qb{index} "
-            "vdd_lane 0 slicer",
-            # each output sees the 4 fins of a dfe_mux input
-            f"Nload{index}qn load_q{index} q{index} 0 0 nmos_rvt nfin=2 l=20n",
-            f"Nload{index}qp load_q{index} q{index} vdd_lane vdd_lane pmos_rvt nfin=2 l=20n",
-            f"Nload{index}qbn load_qb{index} qb{index} 0 0 nmos_rvt nfin=2 l=20n",
-            f"Nload{index}qbp load_qb{index} qb{index} vdd_lane vdd_lane pmos_rvt nfin=2 l=20n",
-        ]
+        body += slicer_fixture(index, reference, code, f"Xslicer{index}", "slicer")
         nets += [f"inp{index}", f"inn{index}", f"ck{index}", f"q{index}", f"qb{index}"]
     body.append(wires(nets))
 

@@ -118,22 +118,7 @@ def slicer_trips(corner, name, instances, window, steps, widened=False, clamp=Fa
     control = []
     nets = []
     for index, (cell, code, centre) in enumerate(instances):
-        body += [
-            f".param dv{index}=0",
-            f"Vpad{index} pad{index}_src 0 {{{reference:.6g}+dv{index}}}",
-            f"Rpad{index} pad{index}_src inp{index} 20",
-            f"Cpad{index} inp{index} 0 {{150f*cspread}}",
-            f"Vref{index} ref{index}_src 0 {reference:.6g}",
-            f"Rref{index} ref{index}_src inn{index} {{20k*rspread}}",
-            f"Cref{index} inn{index} 0 {{300f*cspread}}",
-            f"Rck{index} ck_src ck{index} 100",
-            f"X{index} inp{index} inn{index} ck{index} {tie(code, 6, 'vdd_lane')} 0 q{index} qb{index} vdd_lane 0 "
-            f"{cell}",
-            f"Nload{index}qn load_q{index} q{index} 0 0 nmos_rvt nfin=2 l=20n",
-            f"Nload{index}qp load_q{index} q{index} vdd_lane vdd_lane pmos_rvt nfin=2 l=20n",
-            f"Nload{index}qbn load_qb{index} qb{index} 0 0 nmos_rvt nfin=2 l=20n",
-            f"Nload{index}qbp load_qb{index} qb{index} vdd_lane vdd_lane pmos_rvt nfin=2 l=20n",
-        ]
+        body += lane.slicer_fixture(index, reference, code, f"X{index}", cell)
         nets += [f"inp{index}", f"inn{index}", f"ck{index}", f"q{index}", f"qb{index}", f"load_q{index}",
                  f"load_qb{index}"]
         control += [f"set low{index} = {centre - window:.6g}", f"set high{index} = {centre + window:.6g}"]
@@ -211,29 +196,7 @@ ZQ_STEPS = 6
 # The bisection moves the 240 ohm's far end with alter, not alterparam, because after a reset the operating point
 # of the 851-device block needs gmin stepping and took up to 90 s at ss, against a few seconds from the last
 # solution.
-ZQ_CONTROL = """
-.control
-set num_threads=1
-option klu
-
-* NOMINAL PULL-DOWN CODE
-dc Vpd_code 0 63 1
-let difference = v(zq) - v(xzq.ref)
-set sweep = $curplot
-setplot const
-let pd_sweep = {$sweep}.difference
-destroy all
-let pd_nominal = -1
-let index = 0
-while index lt 64
-  if pd_sweep[index] gt 0
-    let pd_nominal = index
-  end
-  let index = index + 1
-end
-set pd_nominal = "$&pd_nominal"
-let start_level = pd_sweep[pd_nominal]
-set start_level = "$&start_level"
+ZQ_CONTROL = zq.NOMINAL_PD_CODE + """\
 alter vpd_code dc = $pd_nominal
 
 * OFFSET IN SWAP 0

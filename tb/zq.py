@@ -23,12 +23,9 @@ FIELDS = ("offset", "resolution")
 CLOCK = re.compile(r"^Vck\s+\S+\s+\S+\s+pulse\(([^)]*)\)", re.M | re.I)
 SPACING = 25e-9
 
-# The table deck keeps the block bench's circuit, with its clock at the SAR's spacing, and runs only the offset
-# search in swap 0 and the resolution steps, with the bench's windows and step sizes. The steps run upwards from
-# 0.1 mV and stop at the first dv decided right, so a comparator without memory costs one 52.6 ns run. The
-# bench's 0.05 mV step is left out: the offset search places the trip only to about 0.024 mV, and at ff that run
-# stopped with a time step too small at the third clock edge.
-CONTROL = r"""
+# The highest pull-down code whose zq node still sits above the reference, and that node's distance from it,
+# which centres the offset search. The mismatch bench's ZQ deck starts the same way.
+NOMINAL_PD_CODE = r"""
 .control
 set num_threads=1
 option klu
@@ -51,7 +48,14 @@ end
 set pd_nominal = "$&pd_nominal"
 let start_level = pd_sweep[pd_nominal]
 set start_level = "$&start_level"
+"""
 
+# The table deck keeps the block bench's circuit, with its clock at the SAR's spacing, and runs only the offset
+# search in swap 0 and the resolution steps, with the bench's windows and step sizes. The steps run upwards from
+# 0.1 mV and stop at the first dv decided right, so a comparator without memory costs one 52.6 ns run. The
+# bench's 0.05 mV step is left out: the offset search places the trip only to about 0.024 mV, and at ff that run
+# stopped with a time step too small at the third clock edge.
+CONTROL = NOMINAL_PD_CODE + r"""
 * OFFSET IN SWAP 0
 alterparam pd_trial = $pd_nominal
 alterparam swap_on = 0
