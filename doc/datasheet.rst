@@ -101,6 +101,11 @@ All figures in this section are *schematic*: signoff sim of the named block benc
      - 50.9
      - 28.1
      - at most 60
+   * - aperture, narrowest +10 mV pulse between -10 mV neighbours decided high, ps (blk_slicer_aperture)
+     - 4.84
+     - 5.63
+     - 4.53
+     - at most the model's 8 / 10 / 6
    * - trip point at trim code 32, mV
      - 0.21
      - 0.02
@@ -512,6 +517,17 @@ Read timing rules:
   is low for longer than the retimer's slowest late reset (2.7 ns at ss) before it opens again. A read issued
   sooner would leave the divider running into the next burst.
 - After a VREF or tap change the logic waits 20 ns before the next read, the reference's settling time.
+
+Write timing rules:
+
+- ``clk_tx`` runs at four times ``clk_core`` from the same source, with a rising edge on every rising core edge.
+  The logic finds the position of each transmit cycle from a toggle of the core clock, so the two clocks must
+  stay related. A change of their phase is taken up within one core cycle.
+- Each lane's 16-bit word must be stable for the whole core cycle. It is taken on the transmit edge that
+  coincides with a core edge, which puts bits [3:0] on ``tx_nib`` for the transmit cycle that follows and bits
+  [15:12] three cycles later.
+- ``ser4`` sends each nibble's bit 0 first, one UI a bit, so a word takes exactly one core cycle on the pin and
+  consecutive words follow without a gap.
 
 .. list-table:: Registers (8-bit address, 16-bit data, read data one core cycle after the address)
    :header-rows: 1

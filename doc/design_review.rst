@@ -71,7 +71,8 @@ First review
      - Budget on the contour with vertical and horizontal terms, 3.1 mV threshold steps, DCD held to 3 ps, and
        the residual offsets of 64 slicers in the model from a stated spread bounded by the mismatch run.
      - model: ``margin_ui`` and each term at every corner; mismatch: ``offset_mv`` on transistors after the
-       RTL's trim (row offset_residual).
+       RTL's trim (row offset_residual); blk_slicer_aperture: the narrowest pulse that the slicer decides, held
+       under the model's stated aperture at each corner (rows slicer_aperture_tt, _ss and _ff).
    * - R8
      - 16 coarse stages interpolated with fast edges give 15 to 27 ps steps.
      - high
@@ -123,7 +124,7 @@ Second review
        the comparator's worst offset, and zq_cal in the mismatch run.
      - Partly. The logic's bracket check runs in each swap state at that state's own code before the codes are
        averaged. logic: ``zq_largest_offset_tt``, ``_ss`` and ``_ff``; model: ``zq_offset_ok`` at every corner.
-       mismatch: 8 zq_cal samples a corner, each comparator's offset measured on its own transistors and the
+       mismatch: 6 zq_cal samples a corner, each comparator's offset measured on its own transistors and the
        logic's ZQ run on it, accepted and inside 40 ohm +-10 %. The half-step check is not built
        (signoff/pending).
    * - S3
