@@ -329,7 +329,9 @@ The locked corners pair slow transistors with the high temperature, the low supp
 ones with the opposite. We also ran every block bench once at four crossings that the specification's ranges
 allow, with ``make crossed`` (tb/sweep.py, which adds them as corners of a generated configuration and checks each
 run's header against its corner). These runs are *schematic*, made on 2026-12-20 on the blocks of commit e52b165,
-and are not part of CI.
+and are not part of CI. The txdrv row comes from a later run of blk_txdrv and blk_txleg alone
+(``python3 tb/sweep.py crossed --benches blk_txdrv blk_txleg --no-zq --out build/signoff/dq.crossed.txdrv``),
+made on 2026-12-20 on the blocks of commit f1d88ff. blk_txleg gave the same figures there as in the full sweep.
 
 .. list-table:: Block benches at the crossings (schematic, make crossed)
    :header-rows: 1
@@ -349,6 +351,11 @@ and are not part of CI.
      - 1.18 / 1.17 (11 / 12)
      - 1.06 / 1.02 (28 / 30)
      - 0.72 / 0.83 (25 / 24)
+   * - txdrv pull-up / pull-down, ohm (codes)
+     - 40.08 / 39.91 (46 / 46)
+     - 39.91 / 39.97 (11 / 12)
+     - 40.16 / 39.93 (28 / 30)
+     - 40.08 / 40.02 (25 / 24)
    * - odt, ohm
      - 39.9
      - 40.0
@@ -396,7 +403,7 @@ and are not part of CI.
      - 0.070 / 0.1
 
 Every project row (slicer clock to q and cal, leg steps, R2 setup and hold, burst nibbles) holds at every
-crossing. Three figures miss a block budget, and all stay in signoff/pending:
+crossing. Two figures miss a block budget, and both stay in signoff/pending:
 
 - rdqs_rx with passives 15 % low at ss has 88.7 ps of duty-cycle error at its reset trim (rise 69 ps, fall
   158 ps). The 5.6 kohm loads at 0.85 lower the first stage's common mode, so the second stage's NMOS pair loses
@@ -404,9 +411,10 @@ crossing. Three figures miss a block budget, and all stay in signoff/pending:
   near the top of its trim range.
 - The delay line's rising and falling delay differ by 3.12 ps (ss at 0 C) and 4.05 ps (ss with passives low)
   against 3 ps, where its interpolator's input edge shrinks to 1.28 and 1.49 tap spacings.
-- The txdrv bench takes its codes from the locked corner's VDDQ, not the codes that blk_txleg finds at the
-  crossing, so its impedance (28 to 52 ohm) is not judged there. blk_txleg puts the leg within 1 % of 240 ohm at
-  its own code at every crossing.
+
+The txdrv bench sweeps a pull-up and a pull-down leg over every code at the corner's own supplies and
+temperature, and sets the driver to the codes nearest 240 ohm. It picks the same codes as blk_txleg at every
+crossing, and the driver stays within 0.4 % of 40 ohm on both sides.
 
 Doubled wire loads
 ------------------

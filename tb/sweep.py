@@ -277,16 +277,6 @@ NOTES = {
 }
 
 
-def txdrv_codes_differ(run, legs):
-    """blk_txdrv picks its codes by vddq from the locked corners, so at a crossing they need not be the codes
-    that blk_txleg finds there. Its impedance is judged only where they agree."""
-    try:
-        return [single(run.figures, f"{side}_code") for side in ("pu", "pd")] != \
-            [single(legs.figures, f"{side}_code") for side in ("pu", "pd")]
-    except SweepError:
-        return False
-
-
 def outside(name, value, low, high, label):
     if low is not None and value < low:
         return f"{name} {value:.4g} below {low:g} ({label})"
@@ -295,13 +285,10 @@ def outside(name, value, low, high, label):
     return None
 
 
-def judge(run, unjudged=()):
-    """Figures of the run's budget, every reason it fails or misses, and notes on bounds it cannot judge.
-    Unjudged figures are shown only."""
+def judge(run):
+    """Figures of the run's budget, every reason it fails or misses, and notes on bounds it cannot judge."""
     shown, misses, notes = [], list(run.problems), []
     for name, low, high, label in BUDGETS[run.bench]:
-        if name in unjudged:
-            low = high = None
         try:
             value = single(run.figures, name)
         except SweepError as error:
@@ -423,7 +410,7 @@ def crossed(options):
     cpu = 0.0
     runs = []
     for corner in crossings:
-        out = f"{OUT}/dq.crossed.{corner.name}"
+        out = f"{options.out}.{corner.name}"
         given = {bench: find_run(options.given, bench, corner) for bench in benches}
         missing = [bench for bench in benches if given[bench] is None]
         if missing and not options.report_only:
@@ -432,14 +419,9 @@ def crossed(options):
 
     rows, failed = [], 0
     broken = [run for run in runs if run.problems or any(name not in run.figures for name, *_ in BUDGETS[run.bench])]
-    legs = {run.corner.name: run for run in runs if run.bench == "blk_txleg"}
     for run in runs:
         note = " (line under redesign)" if run.bench == "blk_dly_line" else ""
-        unjudged = ()
-        if run.bench == "blk_txdrv" and run.corner.name in legs and txdrv_codes_differ(run, legs[run.corner.name]):
-            unjudged = ("drv_pu_ohm", "drv_pd_ohm")
-            note = " (codes of blk_txdrv, not those of blk_txleg here: impedance not judged)"
-        shown, misses, notes = judge(run, unjudged)
+        shown, misses, notes = judge(run)
         failed += bool(misses)
         result = "miss: " + "; ".join(misses) if misses else "pass"
         if notes:
@@ -580,6 +562,10 @@ def main(argv=None):
     crossed_parser.add_argument("--no-zq", dest="zq", action="store_false", help="leave out the ZQ table bench")
     crossed_parser.add_argument("--given", nargs="*", default=[],
                                 help="signoff sim folders whose runs are taken in place of new ones")
+    # signoff sim empties its folder before it runs, so a run of a few benches needs its own folders to keep
+    # the earlier runs of the others
+    crossed_parser.add_argument("--out", default=f"{OUT}/dq.crossed",
+                                help="run folders are OUT.CROSSING, relative to the project's root")
 
     wire_parser = commands.add_parser("wires2x", help="margins at wire = 1 and wire = 2")
     wire_parser.add_argument("--corners", nargs="+", default=list(LOCKED), choices=list(LOCKED))

@@ -254,17 +254,33 @@ def test_list_table_layout():
                                  "   * - 1", "     - x"]
 
 
-def test_txdrv_impedance_is_judged_only_at_the_legs_codes(tmp_path):
-    drive = "pu_code = 53\npd_code = 52\ndrv_pu_ohm = 28.3\ndrv_pd_ohm = 28.4\nedge_rise_ps = 9\n" \
-            "edge_fall_ps = 9\nenergy_pj = 0.28\n"
-    write_run(tmp_path, "blk_txdrv", "ss_cold", log=drive)
-    write_run(tmp_path, "blk_txleg", "ss_cold", log="pu_code = 11\npd_code = 12\n")
-    write_run(tmp_path / "same", "blk_txleg", "ss_cold", log="pu_code = 53\npd_code = 52\n")
-    run = sweep.read_run(tmp_path, "blk_txdrv", CROSSING)
-    assert sweep.txdrv_codes_differ(run, sweep.read_run(tmp_path, "blk_txleg", CROSSING))
-    assert not sweep.txdrv_codes_differ(run, sweep.read_run(tmp_path / "same", "blk_txleg", CROSSING))
-    assert sweep.judge(run, ("drv_pu_ohm", "drv_pd_ohm"))[1] == []
-    assert len(sweep.judge(run)[1]) == 2
+DRIVE = "pu_code = {pu}\npd_code = {pd}\ndrv_pu_ohm = {up}\ndrv_pd_ohm = {down}\nedge_rise_ps = 9\n" \
+        "edge_fall_ps = 9\nenergy_pj = 0.28\n"
+
+
+@pytest.mark.parametrize("up, down, missed", [(40.1, 39.9, []), (28.3, 52.0, ["drv_pu_ohm", "drv_pd_ohm"]),
+                                              (52.0, 28.3, ["drv_pu_ohm", "drv_pd_ohm"]),
+                                              (44.2, 40.0, ["drv_pu_ohm"]), (40.0, 35.9, ["drv_pd_ohm"])])
+def test_txdrv_impedance_is_judged_at_every_crossing(tmp_path, up, down, missed):
+    write_run(tmp_path, "blk_txdrv", "ss_cold", log=DRIVE.format(pu=46, pd=46, up=up, down=down))
+    _, misses, _ = sweep.judge(sweep.read_run(tmp_path, "blk_txdrv", CROSSING))
+    assert [miss.split()[0] for miss in misses] == missed
+
+
+def test_crossed_reads_its_runs_from_the_given_out_folders(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(sweep, "sweep_config", lambda: "unused.toml")
+    write_run(tmp_path / "drive.ss_cold", "blk_txdrv", "ss_cold",
+              log=DRIVE.format(pu=46, pd=46, up=40.1, down=39.9))
+    write_run(tmp_path / "drive.ss_passives_low", "blk_txdrv", "ss_passives_low",
+              log=DRIVE.format(pu=25, pd=24, up=28.3, down=39.9),
+              header=HEADER.replace(".temp 0", ".temp 100").replace("=1.15", "=0.85"))
+    options = ["crossed", "--crossings", "ss_cold", "ss_passives_low", "--benches", "blk_txdrv", "--no-zq",
+               "--report-only", "--out", str(tmp_path / "drive")]
+    assert sweep.main(options) == 0
+    printed = capsys.readouterr().out
+    assert "runs = 2" in printed and "runs_missed = 1" in printed and "runs_failed = 0" in printed
+    assert "drv_pu_ohm 28.3 below 36" in printed
+    assert sweep.main([*options[:-1], str(tmp_path / "elsewhere")]) == 1
 
 
 @pytest.mark.parametrize("dcd, noted", [(88.7, True), (-4.0, True), (2.5, False)])

@@ -14,12 +14,9 @@ Vvddq_drive vddq_drive 0 {vddq}
 Vvss_drive vss_drive 0 0
 
 * CODES
-* Pull-up and pull-down codes that blk_txleg finds at tt, ss and ff, picked here by vddq. They must be
-* updated whenever the leg changes, because a full sweep of six legs would take minutes a corner.
-.param pu_code = {vddq < 0.49 ? 53 : (vddq > 0.51 ? 7 : 24)}
-.param pd_code = {vddq < 0.49 ? 52 : (vddq > 0.51 ? 8 : 25)}
-Vpu_code pu_code_level 0 {pu_code} $ carries the codes into .control
-Vpd_code pd_code_level 0 {pd_code}
+* The driver starts at the reset codes, and .control moves it to the codes that the leg search finds.
+.param pu_code = 32
+.param pd_code = 32
 Vpu5 pu5 0 {vdd*(floor(pu_code/32) - 2*floor(pu_code/64))}
 Vpu4 pu4 0 {vdd*(floor(pu_code/16) - 2*floor(pu_code/32))}
 Vpu3 pu3 0 {vdd*(floor(pu_code/8) - 2*floor(pu_code/16))}
@@ -35,6 +32,7 @@ Vpd0 pd0 0 {vdd*(pd_code - 2*floor(pd_code/2))}
 
 * STATIC CONTROLS
 Rhigh vdd high 1k
+Rlow low 0 1k
 
 * DATA
 * din is 1 while the pad is held for the pull-up, 0 for the pull-down, then 1010 at 6.4 Gb/s from 550 ps.
@@ -49,8 +47,31 @@ Ndata_n din data_n 0 0 nmos_rvt nfin=3 l=20n
 Xdrive din pu5 pu4 pu3 pu2 pu1 pu0 pd5 pd4 pd3 pd2 pd1 pd0 high high high high high high high pad vdd_drive
 + vddq_drive vss_drive txdrv
 
+* CODE SEARCH
+* A pull-up and a pull-down leg with their pads at vddq/2 are swept over every code in DC. The code source is
+* read rounded, so that a sweep step that lands just under an integer still sets the right bits.
+Vcode code 0 63 $ rests at 63 through the transient, since the operating point at code 0 needs source stepping
+Bsearch5 search5_source 0 v=v(vdd)*(floor((v(code) + 0.5)/32) - 2*floor((v(code) + 0.5)/64))
+Bsearch4 search4_source 0 v=v(vdd)*(floor((v(code) + 0.5)/16) - 2*floor((v(code) + 0.5)/32))
+Bsearch3 search3_source 0 v=v(vdd)*(floor((v(code) + 0.5)/8) - 2*floor((v(code) + 0.5)/16))
+Bsearch2 search2_source 0 v=v(vdd)*(floor((v(code) + 0.5)/4) - 2*floor((v(code) + 0.5)/8))
+Bsearch1 search1_source 0 v=v(vdd)*(floor((v(code) + 0.5)/2) - 2*floor((v(code) + 0.5)/4))
+Bsearch0 search0_source 0 v=v(vdd)*(floor(v(code) + 0.5) - 2*floor((v(code) + 0.5)/2))
+Rsearch5 search5_source search5 1k
+Rsearch4 search4_source search4 1k
+Rsearch3 search3_source search3 1k
+Rsearch2 search2_source search2 1k
+Rsearch1 search1_source search1 1k
+Rsearch0 search0_source search0 1k
+Xsearch_up high low search5 search4 search3 search2 search1 search0 search5 search4 search3 search2 search1
++ search0 high search_up_pad vdd vddq 0 txleg
+Xsearch_down low high search5 search4 search3 search2 search1 search0 search5 search4 search3 search2 search1
++ search0 high search_down_pad vdd vddq 0 txleg
+Vsearch_up search_up_pad 0 {vddq/2}
+Vsearch_down search_down_pad 0 {vddq/2}
+
 * SINGLE LEG
-* One leg at the same codes, its pad held at vddq/2, shows whether the code table above is still right.
+* One leg at the driver's codes, its pad held at vddq/2, for comparison with the driver's impedance.
 Nleg_data_p leg_din data_n vdd vdd pmos_rvt nfin=3 l=20n
 Nleg_data_n leg_din data_n 0 0 nmos_rvt nfin=3 l=20n
 Xleg leg_din data_n pu5 pu4 pu3 pu2 pu1 pu0 pd5 pd4 pd3 pd2 pd1 pd0 high leg_pad vdd vddq 0 txleg
@@ -73,6 +94,39 @@ Rterm far 0 40
 .control
 set num_threads=1
 option klu
+
+* CODE SEARCH
+* The sweep runs down from code 63, because a first operating point at code 0 converges only by source
+* stepping.
+dc Vcode 63 0 -1
+let half = v(vddq)[0]/2
+let pu_r = half/abs(i(Vsearch_up))
+let pd_r = half/abs(i(Vsearch_down))
+let pu_best = 0
+let pd_best = 0
+let index = 0
+while index < 64
+  if abs(pu_r[index] - 240) < abs(pu_r[pu_best] - 240)
+    let pu_best = index
+  end
+  if abs(pd_r[index] - 240) < abs(pd_r[pd_best] - 240)
+    let pd_best = index
+  end
+  let index = index + 1
+end
+let pu_code = floor(v(code)[pu_best] + 0.5)
+let pd_code = floor(v(code)[pd_best] + 0.5)
+set pu_found = $&pu_code
+set pd_found = $&pd_code
+
+* DRIVER CODES
+* reset rebuilds the circuit with the new codes, and it drops the solver choice, which is set again.
+alterparam pu_code = $pu_found
+alterparam pd_code = $pd_found
+reset
+option klu
+
+* DRIVE
 tran 1p 1800p 0 2p
 
 * IMPEDANCE
@@ -104,8 +158,8 @@ let energy_vddq_pj = -charge_vddq*v(vddq)[0]/6*1e12
 let energy_vdd_pj = -charge_vdd*v(vdd)[0]/6*1e12
 let energy_pj = energy_vddq_pj + energy_vdd_pj
 
-let pu_code = v(pu_code_level)[0]
-let pd_code = v(pd_code_level)[0]
+let pu_code = $pu_found
+let pd_code = $pd_found
 print pu_code pd_code leg_pu_ohm leg_pd_ohm drv_pu_ohm drv_pd_ohm edge_rise_ps edge_fall_ps energy_pj energy_vddq_pj energy_vdd_pj
 .endc
 .end
