@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/dq.toml
 BUILD := build
 
-.PHONY: all channel generated test model lane logic lint signoff crossed wires2x plots clean
+.PHONY: all channel generated test model lane logic lint flow signoff crossed wires2x plots clean
 
 all: channel
 
@@ -36,6 +36,14 @@ lint:
 
 signoff: all
 	signoff run $(CONFIG)
+
+# LAYOUT OF THE LOGIC (outside CI: ORFS took 76 CPU minutes before detailed routing on the 60.8k cells)
+FLOW_CORES ?= 4
+PYTHON_EXE ?= python3
+
+flow:
+	$(PYTHON) flow/flow.py --out $(BUILD)/flow --cores $(FLOW_CORES)
+	$(PYTHON_EXE) flow/plot_layout.py --run $(BUILD)/flow --out doc/plots/flow_layout.png
 
 # SWEEPS (outside CI, recorded in the datasheet)
 # make wires2x WIRE1="build/signoff/dq.sim.model_ss" takes wire = 1 runs from earlier signoff sim folders

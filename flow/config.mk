@@ -1,0 +1,40 @@
+export PLATFORM    = asap7
+export DESIGN_NAME = dq_ctrl
+
+FLOW_DIR    := $(abspath $(dir $(DESIGN_CONFIG)))
+PROJECT_DIR := $(abspath $(FLOW_DIR)/..)
+
+export VERILOG_FILES      = $(addprefix $(PROJECT_DIR)/,$(shell cat $(PROJECT_DIR)/rtl/files.f))
+export SDC_FILE           = $(FLOW_DIR)/constraint.sdc
+export SYNTH_HDL_FRONTEND = slang
+export ABC_AREA           = 1
+
+# LIBRARIES
+# LVT cells are swapped in on the PRBS checker paths, which miss the core period at the slow corner with
+# RVT alone.
+export ASAP7_USE_VT = RVT LVT
+
+# CORNERS
+# Synthesis maps against the slow library, and repair sees both corners.
+export CORNER         = WC
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
+export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
+
+# FLOORPLAN AND PLACEMENT
+export CORE_UTILIZATION  = 45
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN       = 2
+export PLACE_DENSITY     = 0.60
+
+# REPAIR
+# Repair after the tree runs from post_cts.tcl, because the port budgets are measured on the tree.
+export HOLD_SLACK_MARGIN      = 20
+export SETUP_SLACK_MARGIN     = 0
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL           = $(FLOW_DIR)/post_cts.tcl
+export DQ_SDC_FILE            = $(FLOW_DIR)/constraint.sdc
+
+# RUN TIME
+export SKIP_REPORT_METRICS = 1
+export NUM_CORES ?= 2

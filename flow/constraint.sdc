@@ -1,0 +1,88 @@
+# CLOCKS (ps)
+# clk_core and clk_tx come from one source, and every fourth clk_tx edge meets a clk_core edge.
+create_clock -name clk_core -period 2500 [get_ports clk_core]
+create_clock -name clk_tx -period 625 [get_ports clk_tx]
+create_clock -name rck0 -period 625 [get_ports {rck[0]}]
+create_clock -name rck1 -period 625 [get_ports {rck[1]}]
+
+set_clock_uncertainty -setup 20 [all_clocks]
+set_clock_uncertainty -hold 10 [all_clocks]
+
+# DERATES
+set_timing_derate -early -cell_delay -net_delay 0.95
+set_timing_derate -late -cell_delay -net_delay 1.05
+
+# PORT LOADS (fF)
+set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y [all_inputs]
+set_load 2 [all_outputs]
+
+# PORT GROUPS
+set receive_ports {}
+for {set byte 0} {$byte < 2} {incr byte} {
+  set names {}
+  for {set bit [expr {32 * $byte}]} {$bit < 32 * ($byte + 1)} {incr bit} {
+    lappend names "rx_nib\[$bit\]"
+  }
+  lappend receive_ports [get_ports $names]
+}
+set transmit_ports [get_ports {tx_nib[*] gate[*]}]
+set clock_ports [get_ports {clk_core clk_tx rck[*]}]
+set core_inputs [delete_from_list [all_inputs] [concat $clock_ports [get_ports {rx_nib[*] rst_n}]]]
+set core_outputs [delete_from_list [all_outputs] $transmit_ports]
+
+# PORT REFERENCE
+# Core and transmit port budgets count from the mean clock arrival at the registers, so the tree's own
+# insertion delay is not charged to the ports. Before the tree is built this is the clock itself.
+source /opt/signoff/sdc.tcl
+set core_clock [at_mean_arrival clk_core]
+set transmit_clock [at_mean_arrival clk_tx]
+
+# CORE PORTS
+# The register bus, the comparators, the DRAM command and the static codes to the analog blocks are all
+# core registers or are sampled by them, so they are timed like any core port.
+set_input_delay {*}$core_clock -max 500 $core_inputs
+set_input_delay {*}$core_clock -min 20 $core_inputs
+set_output_delay {*}$core_clock -max 500 $core_outputs
+set_output_delay {*}$core_clock -min 0 $core_outputs
+
+# The reset is released by a core flop outside, and the release must also meet recovery at the clk_tx
+# registers on the next clk_tx edge, 625 ps later. Its budget is that flop's clock to output and wire.
+set_input_delay {*}$core_clock -max 150 [get_ports rst_n]
+set_input_delay {*}$core_clock -min 20 [get_ports rst_n]
+
+# WRITE NIBBLES AND READ GATE
+# ser4 takes d0 and d1 on ck180 and d2 and d3 on ck270, so every bit is held to the falling clk_tx edge.
+set_output_delay {*}$transmit_clock -clock_fall -max 50 $transmit_ports
+set_output_delay {*}$transmit_clock -clock_fall -min -20 $transmit_ports
+
+# CORE TO TRANSMIT WORDS
+# The gearbox and the gate pattern load core registers only on the clk_tx edge that meets a clk_core edge
+# (phase 0), so those paths get four clk_tx cycles, with the hold check kept on the shared edge. The phase
+# tracker samples the core toggle on every clk_tx edge and stays single cycle.
+set transmit_sources [get_cells {g_write*.u_prbs.word* u_burst.gate_go* u_burst.gate_open* u_burst.gate_close*}]
+set_multicycle_path -setup -end 4 -from $transmit_sources -to [get_clocks clk_tx]
+set_multicycle_path -hold -end 3 -from $transmit_sources -to [get_clocks clk_tx]
+
+# RECEIVE NIBBLES
+# The retimer launches each nibble on the rising rck edge at the port and the FIFO takes it on the falling
+# one behind this block's tree, so these delays stay against the clock at the port.
+foreach clock {rck0 rck1} ports $receive_ports {
+  set_input_delay -clock $clock -max 150 $ports
+  set_input_delay -clock $clock -min 20 $ports
+}
+
+# FIFO CROSSINGS
+# The Gray write pointer and the FIFO entries cross from each rck into clk_core. The read side uses an entry
+# only after its pointer has passed two core flops, so a bound of one rck period on both keeps the Gray code
+# to one step of skew and the entry ahead of its pointer.
+foreach clock {rck0 rck1} {
+  set_max_delay -ignore_clock_latency -from [get_clocks $clock] -to [get_clocks clk_core] 625
+  set_false_path -hold -from [get_clocks $clock] -to [get_clocks clk_core]
+}
+
+# The write side leaves reset on a core flop while rck is stopped with the gate closed, and rck restarts only
+# with the next read, many core cycles later. The release is bounded by one core period.
+foreach clock {rck0 rck1} {
+  set_max_delay -ignore_clock_latency -from [get_clocks clk_core] -to [get_clocks $clock] 2500
+  set_false_path -hold -from [get_clocks clk_core] -to [get_clocks $clock]
+}

@@ -1,0 +1,262 @@
+#!/usr/bin/env python3
+import argparse
+import math
+import os
+import re
+import resource
+import shutil
+import signal
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+FLOW_DIR = ROOT / "flow"
+DESIGN_CONFIG = FLOW_DIR / "config.mk"
+SDC = FLOW_DIR / "constraint.sdc"
+DESIGN = "dq_ctrl"
+STAGES = ("synth", "floorplan", "place", "cts", "route", "finish")
+CORNERS = ("slow", "fast")
+DERATE_EARLY = 0.95
+DERATE_LATE = 1.05
+FLOW_MINUTES = 150  # a guard against a hung tool, beside the bench's own time-out
+STA_MINUTES = 5
+
+
+class FlowError(Exception):
+    pass
+
+
+# REPORT PARSING
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+UNIT_LINE = re.compile(rf"^unit ({NUMBER}) s$")
+SLACK_LINE = re.compile(rf"^slack (max|min) (\S+) ({NUMBER})$")
+COUNT_LINE = re.compile(rf"^cells (\d+) area ({NUMBER})$")
+VIOLATION_LINE = re.compile(r"Number of violations = (\d+)")
+
+
+def parse_timing(text):
+    """Worst setup and hold slack in ns, cell count and area from the output of timing.tcl."""
+    unit = None
+    slacks = {"max": [], "min": []}
+    cells = area = None
+    for line in text.splitlines():
+        line = line.strip()
+        if line.startswith("unit "):
+            match = UNIT_LINE.match(line)
+            if not match:
+                raise FlowError(f"unparsed unit line: {line!r}")
+            unit = float(match.group(1))
+        elif line.startswith("slack "):
+            match = SLACK_LINE.match(line)
+            if not match:
+                raise FlowError(f"unparsed slack line: {line!r}")
+            value = float(match.group(3))
+            if not math.isfinite(value) or abs(value) > 1e6:
+                raise FlowError(f"slack out of range: {line!r}")
+            slacks[match.group(1)].append(value)
+        elif line.startswith("cells "):
+            match = COUNT_LINE.match(line)
+            if not match:
+                raise FlowError(f"unparsed cell line: {line!r}")
+            cells, area = int(match.group(1)), float(match.group(2))
+    if unit is None:
+        raise FlowError("no time unit in the timing report")
+    if not 1e-13 < unit < 1e-8:
+        raise FlowError(f"implausible time unit {unit} s")
+    for delay in ("max", "min"):
+        if not slacks[delay]:
+            raise FlowError(f"no {delay} path in the timing report")
+    if cells is None or cells == 0:
+        raise FlowError("no cell count in the timing report")
+    scale = unit / 1e-9
+    return {
+        "setup_slack_ns": min(slacks["max"]) * scale,
+        "hold_slack_ns": min(slacks["min"]) * scale,
+        "cells": cells,
+        "area_um2": area,
+    }
+
+
+def parse_violations(text):
+    """Violations after the detailed router's last iteration, from its log."""
+    counts = VIOLATION_LINE.findall(text)
+    if not counts:
+        raise FlowError("no violation count in the route log")
+    return int(counts[-1])
+
+
+# ORFS RUN
+
+def make_command(flow_home, work_home, cores, *targets):
+    return ["make", "-C", str(flow_home), f"DESIGN_CONFIG={DESIGN_CONFIG}", f"WORK_HOME={work_home}",
+            f"NUM_CORES={cores}", *targets]
+
+
+running = []
+
+
+def stop_running(signal_number, frame):
+    for process in running:
+        os.killpg(process.pid, signal.SIGKILL)
+    sys.exit(f"flow stopped by signal {signal_number}")
+
+
+def run(command, log_path, env, deadline):
+    remaining = deadline - time.monotonic()
+    if remaining <= 0:
+        raise FlowError(f"no time left for {' '.join(command[:4])}")
+
+    # Each tool runs in its own process group, so a time-out or a signal stops the whole tree below make.
+    with open(log_path, "w") as log:
+        process = subprocess.Popen(command, stdout=log, stderr=subprocess.STDOUT, env=env, cwd=ROOT,
+                                   start_new_session=True)
+        running.append(process)
+        try:
+            code = process.wait(timeout=remaining)
+        except subprocess.TimeoutExpired:
+            os.killpg(process.pid, signal.SIGKILL)
+            process.wait()
+            raise FlowError(f"time-out, see {log_path}")
+        finally:
+            running.remove(process)
+    if code != 0:
+        raise FlowError(f"exit {code}, see {log_path}")
+
+
+def library_files(flow_home, work_home, cores, env, corner):
+    name = f"{corner.upper()}_LIB_FILES"
+    output = subprocess.run(make_command(flow_home, work_home, cores, f"print-{name}"), env=env, cwd=ROOT,
+                            capture_output=True, text=True, timeout=120)
+    for line in output.stdout.splitlines():
+        if line.startswith(f"{name}:"):
+            files = line.split(":", 1)[1].split()
+            if files and all(Path(f).is_file() for f in files):
+                return files
+    raise FlowError(f"cannot read {name} from the flow")
+
+
+# TIMING
+
+def timing_script(libraries, netlist, spef, sdc=SDC, top=DESIGN):
+    reads = "\n".join(f"read_liberty {path}" for path in libraries)
+    parasitics = f"read_spef {spef}" if spef else ""
+    return f"""{reads}
+read_verilog {netlist}
+link_design {top}
+{parasitics}
+set ::clock_tree_built 1
+read_sdc {sdc}
+# A load set after the parasitics is timed wrongly until they are read again.
+{parasitics}
+set_propagated_clock [all_clocks]
+set_timing_derate -early -cell_delay -net_delay {DERATE_EARLY}
+set_timing_derate -late -cell_delay -net_delay {DERATE_LATE}
+
+puts "unit [sta::unit_scale time] s"
+foreach delay {{max min}} {{
+  foreach path_end [find_timing_paths -path_delay $delay -group_path_count 1 -sort_by_slack] {{
+    set clock [get_property $path_end endpoint_clock]
+    set clock_name [expr {{$clock eq "" ? "none" : [get_property $clock name]}}]
+    puts "slack $delay $clock_name [get_property $path_end slack]"
+  }}
+}}
+
+set area 0.0
+set count 0
+foreach cell [get_cells *] {{
+  set area [expr {{$area + [get_property [get_property $cell liberty_cell] area]}}]
+  incr count
+}}
+puts "cells $count area $area"
+
+report_checks -path_delay max -group_path_count 5 -fields {{slew cap fanout}} -digits 1
+report_checks -path_delay min -group_path_count 5 -digits 1
+check_setup -verbose
+"""
+
+
+def time_corner(corner, libraries, results, out, env):
+    netlist, spef = results / "6_final.v", results / "6_final.spef"
+    for path in (netlist, spef):
+        if not path.is_file():
+            raise FlowError(f"missing {path}")
+    script = out / f"timing_{corner}.tcl"
+    script.write_text(timing_script(libraries, netlist, spef))
+    report = out / f"timing_{corner}.rpt"
+    run(["sta", "-no_init", "-no_splash", "-exit", str(script)], report, env,
+        time.monotonic() + 60 * STA_MINUTES)
+    return parse_timing(report.read_text())
+
+
+# MAIN
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--out", default="build/flow")
+    parser.add_argument("--cores", type=int, default=2)
+    args = parser.parse_args()
+
+    for signal_number in (signal.SIGTERM, signal.SIGINT, signal.SIGHUP):
+        signal.signal(signal_number, stop_running)
+
+    out = Path(os.environ.get("SIGNOFF_DIR") or args.out).resolve()
+    out.mkdir(parents=True, exist_ok=True)
+    work_home = out / "orfs"
+    if work_home.exists():
+        shutil.rmtree(work_home)
+    flow_home = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
+    env = dict(os.environ, TMPDIR="/tmp", FLOW_HOME=str(flow_home))
+    results = work_home / "results" / "asap7" / DESIGN / "base"
+    logs = work_home / "logs" / "asap7" / DESIGN / "base"
+    start = time.monotonic()
+
+    try:
+        for tool in ("make", "sta", "yosys", "openroad"):
+            if shutil.which(tool) is None:
+                raise FlowError(f"{tool} not found")
+        if not (flow_home / "Makefile").is_file():
+            raise FlowError(f"no ORFS at {flow_home}")
+
+        # PLACE AND ROUTE
+        deadline = start + 60 * FLOW_MINUTES
+        for stage in STAGES:
+            stage_start = time.monotonic()
+            run(make_command(flow_home, work_home, args.cores, stage), out / f"{stage}.log", env, deadline)
+            print(f"# {stage} done in {time.monotonic() - stage_start:.0f} s", file=sys.stderr)
+
+        route_log = logs / "5_2_route.log"
+        if not route_log.is_file():
+            raise FlowError(f"missing {route_log}")
+        violations = parse_violations(route_log.read_text())
+
+        # SIGN-OFF TIMING
+        figures = {}
+        for corner in CORNERS:
+            libraries = library_files(flow_home, work_home, args.cores, env, corner)
+            figures[corner] = time_corner(corner, libraries, results, out, env)
+        if figures["slow"]["cells"] != figures["fast"]["cells"]:
+            raise FlowError("the two corners read different netlists")
+    except FlowError as error:
+        print(f"flow failed: {error}", file=sys.stderr)
+        return 1
+
+    usage_self = resource.getrusage(resource.RUSAGE_SELF)
+    usage_children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = sum(u.ru_utime + u.ru_stime for u in (usage_self, usage_children))
+
+    for corner in CORNERS:
+        print(f"setup_slack_{corner}_ns = {figures[corner]['setup_slack_ns']:.4f}")
+        print(f"hold_slack_{corner}_ns = {figures[corner]['hold_slack_ns']:.4f}")
+    print(f"violations = {violations}")
+    print(f"cells = {figures['slow']['cells']}")
+    print(f"area_um2 = {figures['slow']['area_um2']:.1f}")
+    print(f"cpu_s = {cpu:.0f}")
+    print(f"wall_s = {time.monotonic() - start:.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,111 @@
+import importlib.util
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+SPEC = importlib.util.spec_from_file_location("flow_script", ROOT / "flow" / "flow.py")
+flow = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(flow)
+
+LIBRARY_DIR = Path("/opt/orfs/flow/platforms/asap7/lib/NLDM")
+TYPICAL_LIBRARIES = [LIBRARY_DIR / "asap7sc7p5t_INVBUF_RVT_TT_nldm_220122.lib.gz",
+                     LIBRARY_DIR / "asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib"]
+
+
+def report(setup, hold, unit="1e-12", cells="cells 120 area 45.5"):
+    lines = [f"unit {unit} s"]
+    lines += [f"slack max clk_{i} {value}" for i, value in enumerate(setup)]
+    lines += [f"slack min clk_{i} {value}" for i, value in enumerate(hold)]
+    lines.append(cells)
+    return "\n".join(lines)
+
+
+# TIMING REPORT
+
+def test_known_slacks_in_ns():
+    figures = flow.parse_timing(report([125.0], [-12.5]))
+    assert figures["setup_slack_ns"] == pytest.approx(0.125)
+    assert figures["hold_slack_ns"] == pytest.approx(-0.0125)
+    assert figures["cells"] == 120
+    assert figures["area_um2"] == pytest.approx(45.5)
+
+
+def test_unit_is_applied():
+    figures = flow.parse_timing(report([0.25], [0.01], unit="1e-09"))
+    assert figures["setup_slack_ns"] == pytest.approx(0.25)
+    assert figures["hold_slack_ns"] == pytest.approx(0.01)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_group_is_picked(order):
+    figures = flow.parse_timing(report([310.0, -4.0, 52.0][::order], [8.0, 3.0][::order]))
+    assert figures["setup_slack_ns"] == pytest.approx(-0.004)
+    assert figures["hold_slack_ns"] == pytest.approx(0.003)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    report([10.0], [5.0]).replace("unit 1e-12 s\n", ""),
+    report([10.0], []),
+    report([], [5.0]),
+    report([10.0], [5.0], cells=""),
+    report([10.0], [5.0], cells="cells 0 area 0"),
+    report([10.0], [5.0]) + "\nslack max clk_core INF",
+    report([10.0], [5.0]) + "\nslack min clk_core",
+    report([10.0], [5.0], unit="ps"),
+    report([10.0], [5.0], unit="1"),
+])
+def test_missing_or_garbled_report_fails(text):
+    with pytest.raises(flow.FlowError):
+        flow.parse_timing(text)
+
+
+# ROUTE LOG
+
+@pytest.mark.parametrize("counts, last", [((57, 3, 0), 0), ((0, 3), 3)])
+def test_last_violation_count(counts, last):
+    log = "\n".join(f"[INFO DRT-0199]   Number of violations = {n}." for n in counts)
+    assert flow.parse_violations("[INFO DRT-0195] Start detail routing.\n" + log) == last
+
+
+def test_route_log_without_count_fails():
+    with pytest.raises(flow.FlowError):
+        flow.parse_violations("[INFO DRT-0195] Start detail routing.\n[INFO DRT-0267] cpu time = 00:00:01")
+
+
+# TIMER SESSION
+
+TINY_NETLIST = """module tiny (clk, d, q);
+  input clk, d;
+  output q;
+  wire a, b;
+  DFFHQNx1_ASAP7_75t_R first (.CLK(clk), .D(d), .QN(a));
+  INVx1_ASAP7_75t_R middle (.A(a), .Y(b));
+  DFFHQNx1_ASAP7_75t_R second (.CLK(clk), .D(b), .QN(q));
+endmodule
+"""
+
+
+def tiny_slacks(tmp_path, period):
+    netlist = tmp_path / "tiny.v"
+    netlist.write_text(TINY_NETLIST)
+    sdc = tmp_path / f"tiny_{period}.sdc"
+    sdc.write_text(f"create_clock -name clk -period {period} [get_ports clk]\n"
+                   "set_input_delay -clock clk 20 [get_ports d]\n"
+                   "set_output_delay -clock clk 20 [get_ports q]\n")
+    script = tmp_path / f"tiny_{period}.tcl"
+    script.write_text(flow.timing_script(TYPICAL_LIBRARIES, netlist, None, sdc=sdc, top="tiny"))
+    result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True,
+                            text=True, timeout=120)
+    assert result.returncode == 0, result.stderr
+    return flow.parse_timing(result.stdout)
+
+
+def test_timer_session_moves_with_the_period(tmp_path):
+    short = tiny_slacks(tmp_path, 300)
+    long = tiny_slacks(tmp_path, 500)
+    assert long["setup_slack_ns"] - short["setup_slack_ns"] == pytest.approx(0.2, abs=1e-4)
+    assert long["hold_slack_ns"] == pytest.approx(short["hold_slack_ns"], abs=1e-4)
+    assert short["cells"] == 3
