@@ -597,6 +597,51 @@ Write timing rules:
 Yosys (read_slang) reads every file of ``rtl/`` with no warning (``tb/logic/lint.sh``: 10661 cells after proc and
 opt).
 
+Layout of the logic
+-------------------
+
+``make flow`` places and routes the logic with the kit's stock ORFS flow and times the routed design with OpenSTA
+at the slow and the fast corner, each alone, with a 5 % derate. It is not part of the sign-off yet, because of
+its run time (signoff/pending). We synthesise against the slow library, place at 45 % core utilisation and 0.60
+placement density, and repair at both corners with a 20 ps hold margin, after the clock tree and after global
+routing. Repair may swap in LVT cells, which the PRBS checkers' compare chains need at the slow corner.
+
+The constraints (``flow/constraint.sdc``, ps and fF) are:
+
+- ``clk_core`` at 2500 ps and ``clk_tx`` at 625 ps from one source, so every fourth transmit edge meets a core
+  edge. The gearbox and the gate generator load core words only on that shared edge, so those paths get four
+  transmit cycles, with the hold check kept on the shared edge. The phase tracker stays single cycle.
+- ``rck[0]`` and ``rck[1]`` at 625 ps. Each read FIFO is written on the falling ``rck`` edge and read on
+  ``clk_core`` through Gray pointers. Every path from ``rck`` to the core is bounded to one ``rck`` period, and the
+  write side's reset release to one core period, with no hold check on either.
+- Receive nibbles are timed from the rising ``rck`` edge at the port, where the retimer launches them, to the
+  falling edge. Write nibbles and the read gate are held to the falling ``clk_tx`` edge, because ``ser4`` takes
+  d0 and d1 on ck180. Core and write ports are timed against the mean clock arrival at the registers.
+
+A run of the flow bench through ``signoff sim`` on 2026-12-20, at two threads, on the logic of commit 77c1535
+(unchanged since) with the configuration, constraints and repair script as committed in 46b35b9, gave:
+
+.. list-table:: Flow run
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - cells after synthesis (5,278 flops, 5,279 tie cells)
+     - 60.8k
+   * - synthesis area, um2
+     - 7,205
+   * - wall time of synthesis / floorplan / placement / clock tree / global route, min
+     - 3.3 / 0.8 / 5.3 / 10.7 / 18.4
+   * - CPU time to the end of global routing, s
+     - 4,582
+   * - setup / hold slack in the flow's own timing after global routing, both corners, ps
+     - +0.003 / about +20
+
+That run stopped at the bench's 40-minute limit in detailed routing, so no sign-off timing or violation count
+comes from it. The compare chain of each lane's PRBS checker (16 conditional steps a core cycle) and the
+1024-flop read FIFO entries and DFE error counts make the logic six times the size that the flow's budget
+assumed.
+
 Lane results
 ------------
 

@@ -303,3 +303,29 @@ Model and lane tables
   keeps its last edge, which leaves every window that held one edge with the same edge.
 - At ff with every wire load doubled the gate serialiser's latency deck stopped with "timestep too small" at ck0
   at a 5 ps step. It runs at 3 ps, as the read and write decks do.
+- blk_txdrv took its codes from a lookup by VDDQ of the codes that blk_txleg finds at tt, ss and ff. At the
+  crossed corners those codes were wrong, and the driver read 28 to 52 ohm. The bench now sweeps one pull-up and
+  one pull-down leg over every code at its own corner and sets the driver to the codes nearest 240 ohm, which
+  puts it within 0.4 % of 40 ohm at all four crossings.
+- A swapped input pair in zq_cal cannot move a row of the model. The ZQ table deck measures the comparator's
+  offset and resolution in swap 0 only, and the SAR runs on legs measured on a single txleg. A slip that reaches
+  swap 1 alone leaves the tables unchanged, and one in swap 0 pins the offset search at the edge of its window, so
+  the resolution search ends without a figure and the bench stops. The model's planted fault is therefore a
+  swapped predriver pair in one write-driver leg, which only the driver at the trained codes shows.
+
+Layout of the logic
+-------------------
+
+- With RVT cells alone the PRBS checkers missed the 2500 ps core period at the slow corner by about 280 ps after
+  repair. Each checker walks 16 conditional steps a core cycle (take a received bit, or compare and shift in the
+  predicted one), and its error count follows that chain. Repair may now swap in LVT cells, which closed it.
+  Counting the compare results with a population count instead of the chained increment did not shorten the
+  path in the synthesised netlist (slow corner, no wires: -1069 ps against -949 ps before buffering), because the
+  chain of conditional shifts is the longer part, so the RTL keeps the increment.
+- Timed against the clock at the port, the write nibbles and the read gate lost the clk_tx tree's 240 ps at the
+  slow corner and missed the half cycle to ser4 by 154 ps. Core and write ports are now timed against the mean
+  clock arrival at the registers, with the port budgets taken after the tree is built.
+- The flow took 76 CPU minutes to the end of global routing on 60.8k cells, against 15 minutes in the plan, and
+  its detailed routing ran past the bench's 40 minutes. The read FIFO entries and the DFE error counts are 1024
+  flops each, and 5,279 tie cells hold constant register bits. This is not fixed. The flow stays outside the
+  sign-off (signoff/pending).

@@ -92,7 +92,12 @@ First review
      - medium
      - Delay table in one transient, faults on short benches, read and write lanes side by side, CPU time
        printed by every bench.
-     - README: CI wall time and each bench's CPU seconds. The lane runs its read and write decks side by side and prints cpu_s.
+     - README: CI wall time and each bench's CPU seconds. The lane runs its read and write decks side by side and
+       prints cpu_s. The faults aim at short benches where they can: slicer keepers drawn too wide at blk_slicer
+       (about 22 CPU s a corner), a DFE pick slip at the logic bench (once), and a swapped predriver pair in one
+       write-driver leg at the model bench's driver impedance, which reruns the model at tt, ss and ff. Not
+       covered in full: with the faults the sign-off runs past 60 minutes, and the ORFS flow (76 CPU minutes
+       before detailed routing on 60.8k cells) is outside it (both in signoff/pending).
 
 Second review
 -------------

@@ -131,12 +131,26 @@ benches with every wire load doubled. Their results are in the datasheet.
 The `logic` bench runs the cocotb cases around the model on its analytic tables of tt, ss and ff (a whole
 training, a missing 240 ohm, a dead strobe, a channel on which no tap passes, an eye a whole UI off the word
 boundary, the largest ZQ comparator offset at each corner, the gap between gated reads) and the Icarus reset
-test, which fails on any unknown output. Block benches judge the project's own rows on the blocks.
+test, which fails on any unknown output. Block benches judge the project's own rows on the blocks, among them
+the slicer's aperture (`blk_slicer_aperture`, the narrowest pulse that it decides between opposite neighbours),
+which must stay under the aperture that the model states at each corner.
+
+Three planted faults run at the end of every sign-off, each a patch under tests/faults that signoff applies to a
+copy of the project: slicer keepers drawn at the input pair's size (caught by the slicer's clock to q at ss), one
+write-driver leg with its predriver pair swapped (caught by the driver impedance after ZQ in the model bench) and
+a DFE pick that keeps the edge of the passing range instead of its centre (caught by the logic bench).
+
+`make flow` runs the kit's stock ORFS flow on the logic (flow/flow.py, with flow/config.mk and the constraints in
+flow/constraint.sdc, in ps and fF), then OpenSTA on the routed design at the slow and the fast corner, each alone,
+with a 5 % derate, and reads the detailed router's violations. It is not part of the sign-off yet, because on
+the logic's 60.8k cells it takes far longer than CI allows (signoff/pending).
 
 ## Set-up and use
 
 The project needs these tools on PATH: ngspice 45 (with the ASAP7 BSIM-CMG model through OSDI), Icarus Verilog,
-Yosys with read_slang, GNU make, Python 3.11, and `signoff`, the sign-off command of this machine. `signoff` judges
+Yosys with read_slang, GNU make, Python 3.11, and `signoff`, the sign-off command of this machine. `make flow`
+also needs OpenROAD and OpenSTA, the ORFS flow at $FLOW_HOME, and KLayout's Python module for its plot
+($PYTHON_EXE). `signoff` judges
 every figure against the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off;
 SIGNOFF OPEN means that every failure is on the pending list (signoff/pending), and it is not a sign-off.
 
@@ -160,6 +174,7 @@ make logic
 | rtl/ | the SystemVerilog, one module a file (top `dq_ctrl`) |
 | model/ | the Python model: tables, pulse superposition, statistical eye and margin, and the hardware as the logic sees it |
 | tb/ | the channel and DRAM bench models, block benches (tb/blocks), the model and lane script, the cocotb bench (tb/logic) and their measurement code |
+| flow/ | the ORFS flow script, its design configuration and the constraints of the logic |
 | signoff/ | the sign-off configuration, the locked limits copy and the pending list |
-| tests/ | pytest tests of the measurement code, the model, the channel and the generators (tests/cases holds own inputs) |
+| tests/ | pytest tests of the measurement code, the model, the channel, the flow's report parsing and the generators (tests/cases holds own inputs, tests/faults the planted faults) |
 | doc/ | datasheet, design review, design notes and plots |
