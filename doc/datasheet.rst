@@ -638,7 +638,8 @@ A run of the flow bench through ``signoff sim`` on 2026-12-20, at two threads, o
      - +0.003 / about +20
 
 That run stopped at the bench's 40-minute limit in detailed routing, so no sign-off timing or violation count
-comes from it. The compare chain of each lane's PRBS checker (16 conditional steps a core cycle) and the
+comes from it. Its detailed routing, carried on by hand, was stopped at 30 % of the first pass, where the router
+held 12.5 GB of memory. The compare chain of each lane's PRBS checker (16 conditional steps a core cycle) and the
 1024-flop read FIFO entries and DFE error counts make the logic six times the size that the flow's budget
 assumed.
 
