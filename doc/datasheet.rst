@@ -103,7 +103,7 @@ All figures in this section are *schematic*: signoff sim of the named block benc
      - at most 60
    * - aperture, narrowest +10 mV pulse between -10 mV neighbours decided high, ps (blk_slicer_aperture)
      - 4.84
-     - 5.63
+     - 5.62
      - 4.53
      - at most the model's 8 / 10 / 6
    * - trip point at trim code 32, mV

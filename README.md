@@ -19,19 +19,18 @@ and the logic that calibrates and trains 16 lanes in two bytes is synthesisable 
 ## Results
 
 Every figure below is *schematic* (a transistor run of the blocks named, pre-layout) or *model* (the Python
-model on tables measured on the corner's transistors), as marked. They come from `signoff sim signoff/dq.toml
-BENCH --corner C` runs on 2026-12-20 on the blocks and logic of commit b8b1155: the model bench at tt, ss and ff
-(its ss run also with wire = 2), the lane bench at ss, and the delay and mismatch benches at tt, ss and ff (the
-mismatch runs with its cell list as b8b1155 has it). The lane at tt and ff was not run on the repaired delay line
-outside CI. Limits are the specification's.
+model on tables measured on the corner's transistors), as marked. All of them come from one run: `.ci/run` on a
+fresh clone of commit 46b35b9 with an empty HOME, on 2026-12-20, whose `signoff run signoff/dq.toml` took
+5523 s on 8 cores and ended SIGNOFF OPEN. Later commits change documents and the reasons in signoff/pending
+only. Limits are the specification's.
 
 | Figure | Source | tt | ss | ff | Limit | Row |
 |---|---|---|---|---|---|---|
-| read errors / bits compared, trained codes of DQ0 | schematic | not run on this line | 0 / 256 | not run on this line | 0 errors, at least 254 bits | read_prbs_tt, read_prbs, read_prbs_bits |
-| eye height at the slicer input, mV | schematic | not run on this line | 67.5 | not run on this line | at least 40 at ss | eye_height |
-| eye width at the slicer input, UI | schematic | not run on this line | 0.661 | not run on this line | at least 0.40 at ss | eye_width |
-| model eye height for the same pattern and instants, mV | model | not run on this line | 71.0 | not run on this line |  |  |
-| model against lane, % | model | not run on this line | 5.3 | not run on this line | at most 20 | model_agreement |
+| read errors / bits compared, trained codes of DQ0 | schematic | 0 / 256 | 0 / 256 | 0 / 256 | 0 errors, at least 254 bits | read_prbs_tt, read_prbs, read_prbs_bits |
+| eye height at the slicer input, mV | schematic | 72.0 | 67.5 | 78.3 | at least 40 at ss | eye_height |
+| eye width at the slicer input, UI | schematic | 0.675 | 0.661 | 0.689 | at least 0.40 at ss | eye_width |
+| model eye height for the same pattern and instants, mV | model | 71.9 | 71.0 | 78.3 |  |  |
+| model against lane, % | model | 0.2 | 5.3 | 0.1 | at most 20 | model_agreement |
 | driver pull-up / pull-down after ZQ, ohm | schematic | 40.37 / 40.04 | 40.28 / 40.13 | 40.08 / 40.02 | 36 to 44 | driver_pu_impedance, driver_pd_impedance |
 | ZQ codes pull-up / pull-down | model | 23 / 25 | 52 / 51 | 7 / 8 |  |  |
 | ZQ accepted with -5 mV and +5 mV of comparator offset | model | yes | yes | yes | both | zq_largest_offset (own) |
@@ -42,42 +41,51 @@ outside CI. Limits are the specification's.
 | strobe delay range, ps | schematic | 607 | 868 | 458 | at least 320 | rdqs_range |
 | strobe duty-cycle error at the slicer clocks, ps | schematic | 5.20 | 5.02 | 3.11 | at most 3 (stretch) | rdqs_dcd |
 | slicer offset after the RTL trim, worst, mV / slicers | schematic | 2.88 / 48 | 3.66 / 48 | 4.00 / 48 | at most 12 / at least 40 | offset_residual, offset_samples |
+| slicer aperture, narrowest pulse decided, ps | schematic | 4.84 | 5.62 | 4.53 | at most the model's 8 / 10 / 6 | slicer_aperture_tt, _ss, _ff (own) |
 | strobe duty-cycle error after trim over 40 receivers, ps | schematic | 56.5 | 82.7 | 47.7 | at most 5 (stretch) | rdqs_dcd_mismatch |
 | zq_cal samples accepted within 40 ohm +-10 % | model on schematic offsets | 6 of 6 | 6 of 6 | 6 of 6 |  |  |
-| read energy with the strobe share, pJ/bit | schematic | not run on this line | 0.021 | not run on this line | at most 1.5 at tt | read_energy |
-| DRAM driver energy in our ODT (not counted), pJ/bit | schematic | not run on this line | 0.220 | not run on this line |  |  |
-| write errors / bits compared | schematic | not run on this line | 0 / 256 | not run on this line | 0 errors, at least 254 bits | write_prbs, write_prbs_bits |
-| write eye at the DRAM pad, mV | schematic | not run on this line | 31.2 | not run on this line |  |  |
-| write energy with the WCK share, pJ/bit | schematic | not run on this line | 0.249 | not run on this line | at most 1.5 at tt | write_energy |
+| read energy with the strobe share, pJ/bit | schematic | 0.026 | 0.021 | 0.031 | at most 1.5 at tt | read_energy |
+| DRAM driver energy in our ODT (not counted), pJ/bit | schematic | 0.242 | 0.220 | 0.265 |  |  |
+| write errors / bits compared | schematic | 0 / 256 | 0 / 256 | 0 / 256 | 0 errors, at least 254 bits | write_prbs, write_prbs_bits |
+| write eye at the DRAM pad, mV | schematic | 34.3 | 31.2 | 37.4 |  |  |
+| write energy with the WCK share, pJ/bit | schematic | 0.286 | 0.249 | 0.329 | at most 1.5 at tt | write_energy |
 | reads over 13 dB, errors in 32768 bits | model | 9855 | 15300 | 12245 | 0 (stretch) | read_13db |
 | timing margin with every wire load doubled, UI | model |  | 0.242 |  | at least 0.15 (stretch) | timing_margin_wire2x |
-| lane / model CPU, s |  | not run / 736 | 3011 / 702 | not run / 969 | 3000 / 600 (project budgets) |  |
-| delay / mismatch CPU, s |  | 1828 / 1116 | 1543 / 1184 | 1797 / 1260 | 1200 / 1500 (project budgets) |  |
+| lane / model CPU, s |  | 2606 / 810 | 2544 / 777 | 2650 / 834 | 3000 / 600 (project budgets) |  |
+| delay / mismatch CPU, s |  | 1713 / 1125 | 1620 / 1017 | 1806 / 1297 | 1200 / 1500 (project budgets) |  |
 
-The logic bench (13 cases: a whole training with its centring checked against the model, a missing 240 ohm, a
-dead strobe, a channel on which no tap passes, an eye a whole UI late, the largest ZQ offset at tt, ss and ff, the
-gap between gated reads, the delay centring at ss and ff, an eye below the lowest delay code, and the reset test)
-gave 0 failures and 0 unknown outputs after reset in its own run. Block figures, the crossed corners and the
-doubled-wire table are in doc/datasheet.rst.
+The logic bench in the same run: 0 failures in 13 cases (a whole training with its centring
+checked against the model, a missing 240 ohm, a dead strobe, a channel on which no tap passes, an eye a whole UI
+late, the largest ZQ offset at tt, ss and ff, the gap between gated reads, the delay centring at ss and ff, an eye
+below the lowest delay code, and the reset test), 0 unknown outputs after reset, 209.7 CPU s.
+The project's own rows on the block benches (slicer clock to q, aperture and cal, leg trim steps, burst nibbles,
+R2 capture margins) passed at every corner in the same run, and the faults check caught 3 of 3 planted faults
+(tests/faults). Only the five flow rows were open, because the flow is not a bench of the sign-off. Block figures, the crossed corners, the doubled-wire table and the flow run
+are in doc/datasheet.rst.
 
 ### Run time
 
-The last complete `.ci/run` (commit d64f7a5, before this work) took 1854 s. A `.ci/run` on a fresh clone of
-b8b1155, with the delay and mismatch benches, was started at 17:26 on 2026-12-20 and had not finished when this
-table was written; its verdict and wall time are not recorded here. The CPU of each bench is in the table above.
+The whole `.ci/run` (installs, tests and `signoff run`) took 5545 s, of which `signoff run` took 5523 s on 8
+cores: 2849 s for the benches and 2674 s for the three faults. That misses the 60-minute bound (signoff/pending).
+The faults' time is longer than CI alone would take, because the release run below was started beside them on the
+same 8 cores when the benches had ended. The fault on the write driver reruns the model bench at tt, ss and ff,
+and it set the faults' time. The run before the faults were added (commit 77c1535) took 2945 s for the whole
+`.ci/run`. The CPU of each bench is in the table above.
 
 ### Status
 
 - Built: the twelve data-path blocks and zq_cal on transistors, the channel and DRAM bench models, the logic
   (registers, PRBS-7/15, 16:4 and 4:16, read FIFOs with Gray pointers, bit slip, gate, ZQ SAR and the training
   sequencer with delay re-centring after the DFE sweep), the model, the model, lane, delay, mismatch and logic
-  benches, block benches, the crossed-corner and doubled-wire sweeps, the review table and the datasheet.
+  benches, block benches, three planted faults, the ORFS flow script for the logic, the crossed-corner and
+  doubled-wire sweeps, the review table and the datasheet.
 - Every lane figure at every corner comes from codes that the RTL found by training on the model of that corner.
-- Open (signoff/pending, each with its reason): the ORFS flow and the four planted faults; the strobe path's
-  duty-cycle error (stretch rows rdqs_dcd and rdqs_dcd_mismatch, from the receiver); the 13 dB stretch case; the
-  receiver at ss with passives 15 % low; the delay line's 4 ps step budget at ss and its interpolator edge; the
-  misses with doubled wires; the ZQ half-step comparison, the slicer aperture (stated, not measured) and the ZQ
-  resolution; and the CPU budgets of the model and delay benches.
+- Open (signoff/pending, each with its reason): the five flow rows, because the flow on the logic's 60.8k cells
+  runs far longer than CI allows and stays outside the sign-off; the fault in the layout of the logic; the
+  sign-off's 60-minute budget; the strobe path's duty-cycle error (stretch rows rdqs_dcd and rdqs_dcd_mismatch,
+  from the receiver); the 13 dB stretch case; the receiver at ss with passives 15 % low; the delay line's 4 ps
+  step budget at ss and its interpolator edge; the misses with doubled wires; the ZQ half-step comparison and the
+  ZQ resolution; and the CPU budgets of the model and delay benches.
 
 ## How the design is judged
 
