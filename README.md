@@ -68,9 +68,18 @@ are in doc/datasheet.rst.
 The whole `.ci/run` (installs, tests and `signoff run`) took 5545 s, of which `signoff run` took 5523 s on 8
 cores: 2849 s for the benches and 2674 s for the three faults. That misses the 60-minute bound (signoff/pending).
 The faults' time is longer than CI alone would take, because the release run below was started beside them on the
-same 8 cores when the benches had ended. The fault on the write driver reruns the model bench at tt, ss and ff,
+same 8 cores when the benches had ended; in the release run, alone, the same faults took 815 s, which puts a
+whole sign-off at about 3660 s. The fault on the write driver reruns the model bench at tt, ss and ff,
 and it set the faults' time. The run before the faults were added (commit 77c1535) took 2945 s for the whole
 `.ci/run`. The CPU of each bench is in the table above.
+
+### Release
+
+`signoff run signoff/dq.toml --release`, run once on a fresh clone of commit 8236eee (the same circuits, logic,
+benches and configuration as 46b35b9) on 2026-12-20, took 4458 s and ended SIGNOFF FAIL. It lists five failed
+items, the flow rows setup_slack_slow, hold_slack_slow, setup_slack_fast, hold_slack_fast and route_violations,
+because the flow is not a bench of the sign-off. Every other item of spec passed (35 of 40), lock passed, and
+the faults check caught 3 of 3 planted faults in 815 s, with the machine to itself. The IP is not signed off.
 
 ### Status
 
