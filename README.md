@@ -68,8 +68,8 @@ are in doc/datasheet.rst.
 The whole `.ci/run` (installs, tests and `signoff run`) took 5545 s, of which `signoff run` took 5523 s on 8
 cores: 2849 s for the benches and 2674 s for the three faults. That misses the 60-minute bound (signoff/pending).
 The faults' time is longer than CI alone would take, because the release run below was started beside them on the
-same 8 cores when the benches had ended; in the release run, alone, the same faults took 815 s, which puts a
-whole sign-off at about 3660 s. The fault on the write driver reruns the model bench at tt, ss and ff,
+same 8 cores when the benches had ended; in the release run, alone, the same faults took 815 s, so a whole sign-off would take about 3660 s (a
+sum of the two runs' parts, not a measured run). The fault on the write driver reruns the model bench at tt, ss and ff,
 and it set the faults' time. The run before the faults were added (commit 77c1535) took 2945 s for the whole
 `.ci/run`. The CPU of each bench is in the table above.
 
