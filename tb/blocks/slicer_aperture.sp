@@ -57,8 +57,9 @@ set clock = "$&clock_ps"
 destroy all
 
 * PULSE WIDTH
-* For each pulse position (its first edge's midpoint, 1 ps apart from the clock crossing to 12 ps after it), bisection on the width between 0 and 80 ps, 9 steps, so the resolution is 0.16 ps. The narrowest
-* width decided high over all positions is the aperture. Each run reads the latch at 240 ps. From 36 ps before
+* For each pulse position (its first edge's midpoint, 1 ps apart from the clock crossing to 12 ps after it),
+* bisection on the width between 0 and 80 ps, 9 steps, so the resolution is 0.16 ps. The narrowest width decided
+* high over all positions is the aperture. Each run reads the latch at 240 ps. From 36 ps before
 * the clock crossing on, the pulse must reach 8 to 11 ps past it wherever it starts, and one starting 10 ps after
 * it never wins at any corner, so earlier positions cannot give a narrower pulse. At tt 30 mV gave the same
 * 4.84 ps as 10 mV.
