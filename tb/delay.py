@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from tb import dram  # noqa: E402
-from tb import lane  # noqa: E402
+from tb import spice, tables  # noqa: E402
 from tb import measure  # noqa: E402
 from tb.measure import MeasureError  # noqa: E402
 
@@ -25,7 +25,7 @@ RECEIVER_OUTPUTS = ["rx_clk"]  # the line's inputs, for their wire load
 INTERPOLATOR = ("v(xdly.ramp_a)", "v(xdly.ramp_b)")
 
 UI = dram.UI
-PERIOD = lane.PERIOD
+PERIOD = spice.PERIOD
 CODES = 256
 TAP_CODES = 8
 DECK_CODES = 64
@@ -189,33 +189,33 @@ def code_sources(corner, codes, changes):
 def front(corner, odt):
     """The DRAM's RDQS pair through its channel pair into our pads and ODT, as the lane's strobe table has them,
     with the receiver at its reset trim."""
-    lines = lane.strobe_front(corner, {"pd": odt})
+    lines = tables.strobe_front(corner, {"pd": odt})
     kept = [line for line in lines if not line.startswith("Xrx ")]
     if len(kept) != len(lines) - 1:
         raise DelayError("the lane's strobe front no longer holds exactly one receiver Xrx")
-    return kept + [RECEIVER.format(trim=lane.tie(lane.RX_TRIM_ZERO, 5, "vdd_strobe"))]
+    return kept + [RECEIVER.format(trim=spice.tie(tables.RX_TRIM_ZERO, 5, "vdd_strobe"))]
 
 
 def loads(corner, kind):
     """The byte's clock pins on ck and ckb. The victim lane is either the capacitance of one lane's pins, or its
     four slicers and retimer as transistors with their data held."""
     if kind == "capacitance":
-        pins = f"{{{lane.lane_clock_load():.4g}*cspread}}"
-        return [f"Clane_ck ck 0 {pins}", f"Clane_ckb ckb 0 {pins}", *lane.other_lanes_load()]
+        pins = f"{{{tables.lane_clock_load():.4g}*cspread}}"
+        return [f"Clane_ck ck 0 {pins}", f"Clane_ckb ckb 0 {pins}", *tables.other_lanes_load()]
     middle = corner.vddq / 4
     return [
         f"Vhold_pad pad_src 0 {middle:.6g}", "Rhold_pad pad_src pad 1k",
         f"Vhold_hi ref_hi_src 0 {middle + 0.03:.6g}", "Rhold_hi ref_hi_src ref_hi 1k",
         f"Vhold_lo ref_lo_src 0 {middle - 0.03:.6g}", "Rhold_lo ref_lo_src ref_lo 1k",
-        *lane.slicers("pad", "ck", "ckb"),
+        *tables.slicers("pad", "ck", "ckb"),
         # both pairs forced to their high slicers, so that de and do hold still
         "Xmux e_hi e_lo o_hi o_lo vdd_lane vdd_lane de do vdd_lane 0 dfe_mux",
         "Xret de do ck ckb gate q3 q2 q1 q0 rck vdd_lane 0 retimer",
         *[f"Cq{n} q{n} 0 {{2f*cspread}}" for n in range(4)],
         "Crck rck 0 {5f*cspread}",
-        lane.wires(["pad", "ref_hi", "ref_lo", "e_hi", "e_lo", "o_hi", "o_lo", "de", "do", "gate", "q0", "q1", "q2",
+        spice.wires(["pad", "ref_hi", "ref_lo", "e_hi", "e_lo", "o_hi", "o_lo", "de", "do", "gate", "q0", "q1", "q2",
                     "q3", "rck"]),
-        *lane.other_lanes_load(),
+        *tables.other_lanes_load(),
     ]
 
 
@@ -224,7 +224,7 @@ def deck(corner, name, channel, codes, changes, stop, odt, load, cycles=None):
     cycles, or to the end."""
     cycles = cycles or int(np.ceil((stop - START) / PERIOD)) + 1
     body = [
-        *lane.supplies(corner, ["tie", "strobe", "lane"], ["io"]),
+        *spice.supplies(corner, ["tie", "strobe", "lane"], ["io"]),
         dram.driver_text("dram_t", dram.strobe_pwl([(START, cycles)], corner.vddq), "far_t"),
         dram.driver_text("dram_c", dram.strobe_pwl([(START, cycles)], corner.vddq, invert=True), "far_c"),
         *front(corner, odt),
@@ -232,7 +232,7 @@ def deck(corner, name, channel, codes, changes, stop, odt, load, cycles=None):
         *code_sources(corner, codes, changes),
         LINE.format(code=" ".join(f"code{bit}" for bit in reversed(range(8)))),
         *loads(corner, load),
-        lane.wires(["near_t", "near_c", *RECEIVER_OUTPUTS, "ck", "ckb", *[f"code{bit}" for bit in range(8)]]),
+        spice.wires(["near_t", "near_c", *RECEIVER_OUTPUTS, "ck", "ckb", *[f"code{bit}" for bit in range(8)]]),
     ]
     step = f"{MAX_STEP * 1e12:g}p"
     return "\n".join([
@@ -274,13 +274,13 @@ def odt_code(corner):
         steps += [f"alter vcode{bit} dc = {corner.vdd * ((code >> bit) & 1):.6g}" for bit in range(6)]
         steps += ["op", "let current = i(vpad)", f"echo ODT {code} $&current"]
     body = "\n".join([
-        lane.supply("odt", "vdd_odt", corner.vdd), lane.supply("tie", "vtie", corner.vdd),
+        spice.supply("odt", "vdd_odt", corner.vdd), spice.supply("tie", "vtie", corner.vdd),
         *[f"Vcode{bit} code{bit} 0 0" for bit in range(6)],
         f"Vpad pad 0 {corner.vddq / 2:.6g}",
         "Xodt pad vtie " + " ".join(f"code{bit}" for bit in reversed(range(6))) + " vdd_odt 0 odt",
     ])
-    lane.run(corner, "odt_sweep", lane.control_deck(corner, "odt sweep", body, steps))
-    rows = lane.echoed_rows(corner, "odt_sweep", "ODT", 1, range(64))
+    spice.run(corner, "odt_sweep", spice.control_deck(corner, "odt sweep", body, steps))
+    rows = spice.echoed_rows(corner, "odt_sweep", "ODT", 1, range(64))
     ohms = np.array([corner.vddq / 2 / abs(rows[code][0]) for code in range(64)])
     return int(np.argmin(np.abs(ohms - ODT_TARGET_OHM))), ohms
 
@@ -294,7 +294,7 @@ def calibration(corner, channel, odt, load, workers):
     def settled(code):
         name = f"delay_code{code}"
         text = deck(corner, name, channel, [code], [], stop, odt, load, cycles=last + 1)
-        _, found = trains(corner, lane.run(corner, name, text))
+        _, found = trains(corner, spice.run(corner, name, text))
         return {(node, falling): train.counted_back(LEAD, falling, last, stop) - launch(LEAD, falling)
                 for node, train in found.items() for falling in (False, True)}
 
@@ -422,7 +422,7 @@ def main(argv=None):
     options = parser.parse_args(argv)
     if options.workers < 1:
         parser.error("--workers must be at least 1")
-    corner = lane.Corner()
+    corner = spice.Corner()
     subprocess.run([sys.executable, str(ROOT / "tb" / "channel.py"), "--out-dir", str(corner.folder)],
                    check=True, stdout=subprocess.DEVNULL)
     channel = corner.folder / "channel_10db.sp"
@@ -436,7 +436,7 @@ def main(argv=None):
     texts = [deck(corner, f"delay{part}", channel, plan.codes, plan.changes, plan.stop, odt, options.loads)
              for part, plan in enumerate(plans)]
     with ThreadPoolExecutor(options.workers) as pool:
-        paths = list(pool.map(lambda part: lane.run(corner, f"delay{part}", texts[part]), range(DECKS)))
+        paths = list(pool.map(lambda part: spice.run(corner, f"delay{part}", texts[part]), range(DECKS)))
     parts = [measure_deck(corner, path, plan, expected) for path, plan in zip(paths, plans)]
     rows, settle = combine(parts, expected.settled())
     result, rising, falling = figures(rows)
@@ -444,12 +444,12 @@ def main(argv=None):
     (corner.folder / "delay.json").write_text(json.dumps({
         "corner": corner.name, "codes": list(range(CODES)), "rising": rising.tolist(), "falling": falling.tolist(),
         "unit": "s", "from": "DRAM strobe edge", "to": "ck at the slicers"}, allow_nan=False))
-    lane.show({**result, "settle_ps": settle * 1e12, "odt_code": odt, "cpu_s": lane.cpu_seconds()})
+    spice.show({**result, "settle_ps": settle * 1e12, "odt_code": odt, "cpu_s": spice.cpu_seconds()})
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (DelayError, lane.LaneError, MeasureError, subprocess.SubprocessError, OSError) as error:
+    except (DelayError, spice.DeckError, MeasureError, subprocess.SubprocessError, OSError) as error:
         print(f"delay: {error}", file=sys.stderr)
         sys.exit(1)

@@ -17,9 +17,10 @@ sys.path.insert(0, str(ROOT))
 from model import nominal  # noqa: E402
 from model import tables as model_tables  # noqa: E402
 from model.tables import TableError  # noqa: E402
-from tb import dram, lane, measure, zq  # noqa: E402
+from tb import dram, measure, spice, zq  # noqa: E402
+from tb import tables as table_decks  # noqa: E402
 from tb.measure import MeasureError  # noqa: E402
-from tb.lane import Corner, LaneError, control_deck, echoed_rows, run, supply, tie, wires  # noqa: E402
+from tb.spice import Corner, DeckError, control_deck, echoed_rows, run, supply, tie, wires  # noqa: E402
 from tb.logic import run as logic  # noqa: E402
 
 SIGMA = 10e-3  # threshold offset of every device, one sigma
@@ -114,11 +115,11 @@ def slicer_trips(corner, name, instances, window, steps, widened=False, clamp=Fa
     the gates of a dfe_mux input on each output."""
     reference = corner.vddq / 4
     body = [supply("lane", "vdd_lane", corner.vdd), ".option klu",
-            f"Vck ck_src 0 pulse(0 {corner.vdd:.6g} {SLICER_EDGE:.6g} 17p 17p 139p {lane.PERIOD:.6g})"]
+            f"Vck ck_src 0 pulse(0 {corner.vdd:.6g} {SLICER_EDGE:.6g} 17p 17p 139p {spice.PERIOD:.6g})"]
     control = []
     nets = []
     for index, (cell, code, centre) in enumerate(instances):
-        body += lane.slicer_fixture(index, reference, code, f"X{index}", cell)
+        body += table_decks.slicer_fixture(index, reference, code, f"X{index}", cell)
         nets += [f"inp{index}", f"inn{index}", f"ck{index}", f"q{index}", f"qb{index}", f"load_q{index}",
                  f"load_qb{index}"]
         control += [f"set low{index} = {centre - window:.6g}", f"set high{index} = {centre + window:.6g}"]
@@ -170,7 +171,7 @@ def in_halves(measurement, corner, name, instances, *args):
     values. A single instance that fails fails the bench."""
     try:
         return measurement(corner, name, instances, *args)
-    except LaneError:
+    except DeckError:
         if len(instances) < 2:
             raise
     half = len(instances) // 2
@@ -316,7 +317,7 @@ def rx_thresholds(corner, name, instances, kind):
         nets += [f"rdqs_t{index}", f"rdqs_c{index}", f"clk{index}", f"load{index}"]
     body.append(wires(nets))
     vectors = [f"v(xrx{index}.rx)" for index in range(len(instances))]
-    text = lane.deck(corner, name, "sampled receiver thresholds", "\n".join(body), stop + RX_RAMP_TAIL, vectors,
+    text = spice.deck(corner, name, "sampled receiver thresholds", "\n".join(body), stop + RX_RAMP_TAIL, vectors,
                      kind=kind, uic=True)
     data = measure.read_wrdata(run(corner, name, text), vectors)
     thresholds = []
@@ -335,7 +336,7 @@ def rx_table_deck(corner, name, instances):
     samples at ss the two steps agreed within 0.02 mV."""
     try:
         return rx_thresholds(corner, name, instances, "slow")
-    except LaneError:
+    except DeckError:
         return rx_thresholds(corner, f"{name}f", instances, "delay")
 
 
@@ -375,7 +376,7 @@ def duty_error(t, v, level, start, stop, least=4):
 
 
 def strobe_fronts(corner, instances, pull_down):
-    """Per (cell, trim) pair its own RDQS pair of lines, pads and ODT, as lane.strobe_front builds them, the
+    """Per (cell, trim) pair its own RDQS pair of lines, pads and ODT, as table_decks.strobe_front builds them, the
     receiver and the delay line's first two stages as its load. The DRAM's two PWL sources are shared."""
     body = [dram.pwl_text(dram.strobe_pwl([(STROBE_START, DCD_CYCLES)], corner.vddq), "Vdram_t", "dram_t_src"),
             dram.pwl_text(dram.strobe_pwl([(STROBE_START, DCD_CYCLES)], corner.vddq, invert=True), "Vdram_c",
@@ -407,12 +408,12 @@ def strobe_fronts(corner, instances, pull_down):
 
 def rx_duty_errors(corner, name, instances, pull_down, channel):
     """Duty-cycle error at each receiver's clock output with the channel-shaped strobe."""
-    body = [*lane.supplies(corner, ["tie", "strobe"], ["io"]), *strobe_fronts(corner, instances, pull_down)]
-    stop = STROBE_START + (DCD_CYCLES + 1) * lane.PERIOD
+    body = [*spice.supplies(corner, ["tie", "strobe"], ["io"]), *strobe_fronts(corner, instances, pull_down)]
+    stop = STROBE_START + (DCD_CYCLES + 1) * spice.PERIOD
     vectors = [f"v(clk{index})" for index in range(len(instances))]
-    text = lane.deck(corner, name, "sampled receiver duty cycle", "\n".join(body), stop, vectors, channel, DCD_KIND)
+    text = spice.deck(corner, name, "sampled receiver duty cycle", "\n".join(body), stop, vectors, channel, DCD_KIND)
     data = measure.read_wrdata(run(corner, name, text), vectors)
-    start = STROBE_START + DCD_SKIP_CYCLES * lane.PERIOD
+    start = STROBE_START + DCD_SKIP_CYCLES * spice.PERIOD
     errors = []
     for index, vector in enumerate(vectors):
         try:
@@ -469,13 +470,13 @@ def leg_window(ohms, code, legs=6, target=40.0, tolerance=0.1):
 # DELAY LINE
 
 LINE_CODES = (0, 64, 128, 192, 255)
-LINE_RX_CODE = lane.RX_TRIM_ZERO
+LINE_RX_CODE = table_decks.RX_TRIM_ZERO
 
 
 def line_path(corner, pull_down, channel):
     """Falling less rising delay of the nominal strobe path (receiver and line) at each of LINE_CODES."""
-    rising, falling, _ = lane.strobe_table(corner, {"pd": pull_down, "rx": LINE_RX_CODE}, channel, list(LINE_CODES),
-                                           "line_table", "delay")
+    codes = {"pd": pull_down, "rx": LINE_RX_CODE}
+    rising, falling, _ = table_decks.strobe_table(corner, codes, channel, list(LINE_CODES), "line_table", "delay")
     return np.asarray(falling) - np.asarray(rising)
 
 
@@ -566,7 +567,7 @@ def in_decks(pool, measurement, corner, prefix, keyed, decks, *args):
 
 
 def cpu_seconds():
-    return lane.cpu_seconds()
+    return spice.cpu_seconds()
 
 
 def measure_all(pool, corner, sampled, channel):
@@ -578,34 +579,36 @@ def measure_all(pool, corner, sampled, channel):
     # OWN MODELS, LEGS AND COMPARATOR OFFSETS
     # each code's window is centred on the analytic tables' curve, so a steep sample still lands inside it
     centre = nominal.build(corner.name).slicer.trim_shift
-    slicer_table = [(("slicer", code), ("slicer", code, float(centre[code]))) for code in lane.SLICER_TABLE_CODES]
+    slicer_table = [(("slicer", code), ("slicer", code, float(centre[code])))
+                    for code in table_decks.SLICER_TABLE_CODES]
     slicer_table += [((cell, code), (cell, code, float(centre[code]))) for cell in slicers
                      for code in SLICER_TABLE_CODES]
     slicer_values = in_decks(pool, slicer_trips, sampled, "slicer_table", slicer_table, SLICER_TABLE_DECKS,
                              SLICER_TABLE_WINDOW, SLICER_TABLE_STEPS, False, True)
-    rx_table = [(("rdqs_rx", code), ("rdqs_rx", code)) for code in lane.RX_TABLE_CODES]
+    rx_table = [(("rdqs_rx", code), ("rdqs_rx", code)) for code in table_decks.RX_TABLE_CODES]
     rx_table += [((cell, code), (cell, code)) for cell in receivers for code in RX_TABLE_CODES]
     rx_values = in_decks(pool, rx_table_deck, sampled, "rx_table", rx_table, RX_TABLE_DECKS)
     zq_jobs = [pool.submit(zq_offset, sampled, cell, f"zq_offset{index}") for index, cell in enumerate(comparators)]
-    leg_jobs = [pool.submit(lane.leg_side, corner, side) for side in ("up", "down")]
+    leg_jobs = [pool.submit(table_decks.leg_side, corner, side) for side in ("up", "down")]
     pull_up, pull_down = (job.result() for job in leg_jobs)
-    pd_code = lane.nearest_code(pull_down)
+    pd_code = table_decks.nearest_code(pull_down)
     line_job = pool.submit(line_path, corner, pd_code, channel)
 
     trips = slicer_values()
-    nominal_slicer = [trips[("slicer", code)] for code in lane.SLICER_TABLE_CODES]
-    slicer_curves = np.array([own_curve(64, lane.SLICER_TABLE_CODES, nominal_slicer, SLICER_TABLE_CODES,
+    nominal_slicer = [trips[("slicer", code)] for code in table_decks.SLICER_TABLE_CODES]
+    slicer_curves = np.array([own_curve(64, table_decks.SLICER_TABLE_CODES, nominal_slicer, SLICER_TABLE_CODES,
                                         [trips[(cell, code)] for code in SLICER_TABLE_CODES]) for cell in slicers])
     thresholds = rx_values()
-    nominal_rx = [thresholds[("rdqs_rx", code)] for code in lane.RX_TABLE_CODES]
-    rx_curves = np.array([own_curve(32, lane.RX_TABLE_CODES, nominal_rx, RX_TABLE_CODES,
+    nominal_rx = [thresholds[("rdqs_rx", code)] for code in table_decks.RX_TABLE_CODES]
+    rx_curves = np.array([own_curve(32, table_decks.RX_TABLE_CODES, nominal_rx, RX_TABLE_CODES,
                                     [thresholds[(cell, code)] for code in RX_TABLE_CODES]) for cell in receivers])
     zq_offsets = [job.result() for job in zq_jobs]
     stages = {"models": cpu_seconds()}
 
     # TRIMS BY THE RTL
-    tables = tables_for(corner, pull_up, pull_down, np.interp(np.arange(64), lane.SLICER_TABLE_CODES, nominal_slicer),
-                        np.interp(np.arange(32), lane.RX_TABLE_CODES, nominal_rx), zq_offsets[0])
+    tables = tables_for(corner, pull_up, pull_down,
+                        np.interp(np.arange(64), table_decks.SLICER_TABLE_CODES, nominal_slicer),
+                        np.interp(np.arange(32), table_decks.RX_TABLE_CODES, nominal_rx), zq_offsets[0])
     spare = LANES * SLICERS_PER_LANE - SLICER_SAMPLES
     shifts = np.concatenate([slicer_curves, np.tile(tables.slicer.trim_shift, (spare, 1))])
     found = pool.submit(run_logic, corner, tables, shifts.reshape(LANES, SLICERS_PER_LANE, 64),
@@ -655,13 +658,14 @@ def summary(corner, measured):
     record = {
         "corner": corner.name, "sigma_v": SIGMA, "seeds": SEEDS, "cpu_s": m["stages"],
         "slicers": [{"name": cell, "lane": index // SLICERS_PER_LANE,
-                     "slicer": lane.SLICERS[index % SLICERS_PER_LANE], "seed": SEEDS["slicer"] + index,
+                     "slicer": table_decks.SLICERS[index % SLICERS_PER_LANE], "seed": SEEDS["slicer"] + index,
                      "table_mv": {code: trips[(cell, code)] * 1e3 for code in SLICER_TABLE_CODES},
                      "trim": m["slicer_codes"][index],
                      "model_mv": float(m["slicer_curves"][index][m["slicer_codes"][index]]) * 1e3,
                      "residual_mv": float(residual[index]) * 1e3}
                     for index, cell in enumerate(slicers)],
-        "slicer_nominal_mv": {code: value * 1e3 for code, value in zip(lane.SLICER_TABLE_CODES, m["nominal_slicer"])},
+        "slicer_nominal_mv": {code: value * 1e3
+                              for code, value in zip(table_decks.SLICER_TABLE_CODES, m["nominal_slicer"])},
         "slicer_run_status": m["found"]["slicers"]["status"],
         "receiver_run_status": [run["status"] for run in m["found"]["receivers"]["runs"]],
         "receivers": [{"name": cell, "seed": SEEDS["rdqs_rx"] + index,
@@ -671,7 +675,7 @@ def summary(corner, measured):
                        "dcd_ps": float(receiver_errors[index]) * 1e12,
                        "path_dcd_ps": (totals[index] * 1e12).tolist()}
                       for index, cell in enumerate(receivers)],
-        "receiver_nominal_mv": {code: value * 1e3 for code, value in zip(lane.RX_TABLE_CODES, m["nominal_rx"])},
+        "receiver_nominal_mv": {code: value * 1e3 for code, value in zip(table_decks.RX_TABLE_CODES, m["nominal_rx"])},
         "line": {"codes": list(LINE_CODES), "rx_code": LINE_RX_CODE, "path_dcd_ps": (m["path"] * 1e12).tolist(),
                  "receiver_dcd_ps": m["duties"]["rdqs_rx"] * 1e12, "line_dcd_ps": (line * 1e12).tolist()},
         "zq": [{"name": cell, "seed": SEEDS["zq_cal"] + index, "offset_mv": m["zq_offsets"][index] * 1e3,
@@ -730,13 +734,13 @@ def main(argv=None):
         pool.shutdown(wait=True, cancel_futures=True)
     figures, record = summary(corner, measured)
     (corner.folder / "mismatch.json").write_text(json.dumps(record, indent=1))
-    lane.show({**figures, "cpu_s": cpu_seconds()})
+    spice.show({**figures, "cpu_s": cpu_seconds()})
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (MismatchError, LaneError, MeasureError, TableError, OSError, subprocess.SubprocessError,
+    except (MismatchError, DeckError, MeasureError, TableError, OSError, subprocess.SubprocessError,
             ValueError) as error:
         print(f"mismatch: {error}", file=sys.stderr)
         sys.exit(1)

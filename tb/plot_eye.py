@@ -14,7 +14,7 @@ from PIL import Image  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model import superposition  # noqa: E402
-from tb import lane, measure  # noqa: E402
+from tb import lane, measure, spice  # noqa: E402
 
 SPAN_POINTS = 313  # samples each side of the strobe edge, about 0.5 ps apart
 HEIGHT_AGREEMENT = 0.1e-3  # the worst panel against the eye_mv that the run printed
@@ -60,7 +60,7 @@ def run_corner(path):
 # SAMPLES
 
 def offsets():
-    return np.arange(-SPAN_POINTS, SPAN_POINTS + 1) * (lane.UI / SPAN_POINTS)
+    return np.arange(-SPAN_POINTS, SPAN_POINTS + 1) * (spice.UI / SPAN_POINTS)
 
 
 def deck_samples(path, vdd, first_data, deck, span):
@@ -196,7 +196,7 @@ def draw(eye, out):
                       arrowprops={"arrowstyle": "<->", "color": "darkgreen", "linewidth": 1.2})
         axis.set_title(f"after a {int(condition)}, against {name} = {level:.1f} mV\n"
                        f"height {item['height'] * 1e3:.1f} mV, width "
-                       f"{(item['right'] - item['left']) / lane.UI:.3f} UI", fontsize=9)
+                       f"{(item['right'] - item['left']) / spice.UI:.3f} UI", fontsize=9)
         axis.set_xlabel("time from the strobe edge at the slicer (ps)")
         axis.grid(alpha=0.3)
     axes[0].set_ylabel("slicer input (mV)")
@@ -223,7 +223,7 @@ def main(argv=None):
         return 1
     for name, item in zip(("after_0", "after_1"), openings):
         print(f"{name}_height_mv = {item['height'] * 1e3:.3f}")
-        print(f"{name}_width_ui = {(item['right'] - item['left']) / lane.UI:.4f}")
+        print(f"{name}_width_ui = {(item['right'] - item['left']) / spice.UI:.4f}")
     return 0
 
 

@@ -544,8 +544,8 @@ def wires2x(options):
 def zq_table_figures():
     """The model bench's ZQ table deck at signoff's corner, printed as figures."""
     from tb import zq
-    from tb.lane import Corner as LaneCorner
-    entry = zq.zq_table(LaneCorner())
+    from tb.spice import Corner as BenchCorner
+    entry = zq.zq_table(BenchCorner())
     print(f"zq_offset_mv = {entry['offset'] * 1e3:.6g}")
     print(f"zq_resolution_mv = {entry['resolution'] * 1e3:.6g}")
     return 0

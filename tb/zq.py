@@ -7,7 +7,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from tb.lane import Corner, LaneError, run  # noqa: E402,F401
+from tb.spice import Corner, DeckError, run  # noqa: E402
 
 BENCH = ROOT / "tb" / "blocks" / "zq_cal.sp"
 
@@ -189,7 +189,7 @@ def zq_table(corner):
     """Comparator raw offset and resolution at the corner, with the sigma and the largest offset of the design."""
     try:
         run(corner, "zq_table", table_deck(corner, BENCH.read_text()))
-    except LaneError as failure:
+    except DeckError as failure:
         raise ZqError(str(failure)) from None
     values = parse_zq((corner.folder / "zq_table.log").read_text(errors="replace"))
     return {"offset": values["offset"], "resolution": values["resolution"], "sigma": SIGMA, "largest": LARGEST}

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from tb import delay, lane
+from tb import delay, tables
 from tb.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -257,7 +257,7 @@ def test_front_needs_exactly_one_receiver(monkeypatch):
 
     lines = delay.front(Strobe(), 32)
     assert sum(line.startswith("Xrx ") for line in lines) == 1
-    monkeypatch.setattr(lane, "strobe_front", lambda corner, codes: ["Xrt_pad near_t vddq_io 0 pad"])
+    monkeypatch.setattr(tables, "strobe_front", lambda corner, codes: ["Xrt_pad near_t vddq_io 0 pad"])
     with pytest.raises(delay.DelayError):
         delay.front(Strobe(), 32)
 

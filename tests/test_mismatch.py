@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from tb import mismatch
-from tb.lane import LaneError
+from tb.spice import DeckError
 
 CELLS = (Path(__file__).parent / "cases" / "mismatch_cells.spice").read_text()
 
@@ -125,7 +125,7 @@ def test_slicer_outside_its_window_is_measured_again_wider(tmp_path, monkeypatch
 def test_slicer_trips_refuse_missing_or_garbled_lines(tmp_path, monkeypatch, lines):
     corner = types.SimpleNamespace(folder=tmp_path, vdd=0.7, vddq=0.5, header=Path("h"), netlist=Path("n"))
     monkeypatch.setattr(mismatch, "run", fake_run(tmp_path, lines))
-    with pytest.raises(LaneError):
+    with pytest.raises(DeckError):
         mismatch.slicer_trips(corner, "deck", [("slicer_s0", 40, 0.01), ("slicer_s1", 12, -0.03)], 0.02, 8)
 
 
@@ -293,7 +293,7 @@ def test_a_failed_deck_runs_again_in_halves():
     def measure(corner, name, instances):
         calls.append((name, len(instances)))
         if len(instances) > 2:
-            raise LaneError(f"{name}: ngspice failed")
+            raise DeckError(f"{name}: ngspice failed")
         return [value + 1 for value in instances]
     assert mismatch.in_halves(measure, None, "deck", [1, 2, 3, 4, 5]) == [2, 3, 4, 5, 6]
     assert calls == [("deck", 5), ("decka", 2), ("deckb", 3), ("deckba", 1), ("deckbb", 2)]
@@ -302,9 +302,9 @@ def test_a_failed_deck_runs_again_in_halves():
 def test_a_failed_single_instance_fails():
     def measure(corner, name, instances):
         if 7 in instances:
-            raise LaneError(f"{name}: ngspice failed")
+            raise DeckError(f"{name}: ngspice failed")
         return instances
-    with pytest.raises(LaneError):
+    with pytest.raises(DeckError):
         mismatch.in_halves(measure, None, "deck", [1, 7, 3])
 
 
