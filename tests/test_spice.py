@@ -1,0 +1,58 @@
+import pytest
+
+from tb import spice
+
+
+def echo_log(tmp_path, text):
+    folder = tmp_path
+    (folder / "deck.log").write_text(text)
+    return type("Folder", (), {"folder": folder})()
+
+
+def test_echoed_rows_known_answer(tmp_path):
+    corner = echo_log(tmp_path, "Note: Starting dynamic gmin stepping\nTRIP 0 -6.6e-02 -6.5e-02\nTRIP 8 0.012 0.0125\n")
+    rows = spice.echoed_rows(corner, "deck", "TRIP", 2, [0, 8])
+    assert rows == {0: [-0.066, -0.065], 8: [0.012, 0.0125]}
+
+
+@pytest.mark.parametrize("text", ["TRIP 0 -0.066 -0.065\n", "TRIP 0 -0.066 -0.065\nTRIP 8 0.012\n",
+                                  "TRIP 0 -0.066 -0.065\nTRIP 8 0.012 nan\n",
+                                  "TRIP 0 -0.066 -0.065\nTRIP 8 0.012 0.013\nTRIP 8 0.012 0.013\n", ""])
+def test_echoed_rows_refuse_a_missing_or_garbled_row(tmp_path, text):
+    with pytest.raises(spice.DeckError):
+        spice.echoed_rows(echo_log(tmp_path, text), "deck", "TRIP", 2, [0, 8])
+
+
+# TABLE FIGURES
+
+@pytest.mark.parametrize("text, ok", [(" time v(a)\n 0 0.1\n 1.0e-09 0.2\n 2.0e-09 0.3\n", True),
+                                      (" time v(a)\n 0 0.1\n 1.0e-09 0.2\n", False),
+                                      (" time v(a)\n 0 0.1\n 1.0e-09 garbage\n 2.0e-09\n", True),
+                                      (" time v(a)\n 0 0.1\n x 0.2\n", False), ("", False)])
+def test_a_record_must_reach_the_end_of_the_run(tmp_path, text, ok):
+    record = tmp_path / "deck.dat"
+    record.write_text(text)
+    if ok:
+        spice.ends_at(record, 2e-9)
+    else:
+        with pytest.raises(spice.DeckError):
+            spice.ends_at(record, 2e-9)
+
+
+def test_a_missing_record_fails(tmp_path):
+    with pytest.raises(spice.DeckError):
+        spice.ends_at(tmp_path / "absent.dat", 1e-9)
+
+
+@pytest.mark.parametrize("bounds, answer", [((-0.0664, -0.0658), -0.0661), ((0.0923, 0.0929), 0.0926)])
+def test_bisection_known_answer(bounds, answer):
+    assert spice.bisected(bounds, 0.16, "test") == pytest.approx(answer)
+
+
+@pytest.mark.parametrize("bounds", [(-0.16, -0.1597), (0.1597, 0.16), (0.02, 0.01)])
+def test_bisection_that_never_left_its_range_fails(bounds):
+    with pytest.raises(spice.DeckError):
+        spice.bisected(bounds, 0.16, "test")
+
+
+# RECEIVER TRIM RAMP

@@ -1,0 +1,139 @@
+import numpy as np
+import pytest
+
+from tb import spice, tables
+
+UI = spice.UI
+
+
+@pytest.mark.parametrize("line, ok", [("LEG 12 -1.0418e-03", True), ("LEG 5Note: Starting dynamic gmin", False),
+                                      ("LEG 7 0.0013903 extra", False)])
+def test_leg_lines_parse_strictly(line, ok):
+    assert bool(tables.LEG_LINE.fullmatch(line)) == ok
+
+
+# STROBE DELAY TABLE
+
+def table_edges(delays, hold, shift=0.0, selection=150e-12):
+    """ck edges of the table deck, launched every period from STROBE_START + shift. An edge that passed the
+    selected tap (selection ahead of ck) before a code change keeps the old delay, and a later one takes the new."""
+    changes = [tables.code_change(k, hold) for k in range(len(delays))]
+    edges = []
+    launch = tables.STROBE_START + shift
+    while launch < changes[-1] + 4 * spice.PERIOD:
+        index = 0
+        while index + 1 < len(delays) and launch + delays[index] - selection >= changes[index + 1]:
+            index += 1
+        edges.append(launch + delays[index])
+        launch += spice.PERIOD
+    return np.sort(np.array(edges))
+
+
+@pytest.mark.parametrize("hold, step", [(2, 40e-12), (2, -40e-12), (3, 110e-12)])
+def test_delay_table_known_answer_across_a_period(hold, step):
+    # the delays cross three periods (937.5 ps), so the table must unwrap them
+    rising = 900e-12 + step * np.arange(5) + (200e-12 if step < 0 else 0)
+    falling = rising - 7e-12
+    got_rising, got_falling = tables.strobe_delays(table_edges(rising, hold), table_edges(falling, hold, UI), 5, hold)
+    assert np.allclose(got_rising, rising, atol=1e-15)
+    assert np.allclose(got_falling, falling, atol=1e-15)
+
+
+def test_delay_table_fails_on_a_missing_edge():
+    rising = 900e-12 + 3e-12 * np.arange(5)
+    rises = table_edges(rising, 2)
+    window = tables.code_change(3, 2) - 0.8 * spice.PERIOD
+    rises = rises[(rises < window) | (rises >= window + spice.PERIOD)]
+    with pytest.raises(spice.DeckError):
+        tables.strobe_delays(rises, table_edges(rising, 2, UI), 5, 2)
+
+
+def test_delay_table_fails_on_a_glitch():
+    rising = 900e-12 + 3e-12 * np.arange(5)
+    window = tables.code_change(2, 2) - 0.8 * spice.PERIOD
+    rises = np.sort(np.append(table_edges(rising, 2), window + 0.5e-12))
+    with pytest.raises(spice.DeckError):
+        tables.strobe_delays(rises, table_edges(rising, 2, UI), 5, 2)
+
+
+def test_delay_table_fails_without_edges():
+    with pytest.raises(spice.DeckError):
+        tables.strobe_delays(np.array([]), np.array([]), 3, 2)
+
+
+@pytest.mark.parametrize("flight", [250e-12, 420e-12])
+def test_flight_known_answer(flight):
+    rises = tables.STROBE_START + flight + spice.PERIOD * np.arange(12)
+    assert abs(tables.strobe_flight(rises) - flight) < 1e-15
+
+
+def test_flight_fails_when_the_receiver_is_still():
+    with pytest.raises(spice.DeckError):
+        tables.strobe_flight(np.array([tables.STROBE_START + 300e-12]))
+
+
+def test_delay_table_codes_catch_the_coarse_boundaries():
+    codes = tables.DELAY_TABLE_CODES
+    assert len(codes) == 40 and codes[0] == 0 and codes[-1] == 255
+    assert all(code in codes for code in (127, 128, 63, 64))
+
+
+# ECHOED ROWS
+
+def table_stub(middle):
+    codes = tables.DELAY_TABLE_CODES[:len(middle)]
+    return {
+        "pulse": {"victim": [0.0, 0.1], "high": 0.2, "base": 0.05}, "pulse13": {"victim": [0.0, 0.08]},
+        "legs": {"pu_ohm": [300.0, 200.0], "pd_ohm": [310.0, 190.0]}, "vref": {"volts": [0.05, 0.25]},
+        "delay": {"codes": codes, "rising": list(np.array(middle) + 2e-12), "falling": list(np.array(middle) - 2e-12)},
+        "slicer": {"trim_shift": list(np.linspace(-0.066, 0.093, 64))},
+        "rx": {"trim_shift": list(np.linspace(-0.035, 0.033, 32)), "dcd": 0.0},
+        "timing": {"late_reset_max": 2.0e-9, "gate_latency": 500e-12, "flight": 300e-12},
+        "zq": {"offset": 0.2e-3, "resolution": 0.5e-3},
+    }
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_table_figures_pick_the_extreme_steps_in_either_order(order):
+    steps = [3e-12, -1e-12, 5e-12][::order]
+    middle = np.concatenate(([800e-12], 800e-12 + 8 * np.cumsum(steps)))
+    figures = tables.table_figures(table_stub(middle))
+    assert abs(figures["delay_least_step_ps"] + 1) < 1e-9
+    assert abs(figures["delay_largest_step_ps"] - 5) < 1e-9
+    # rising 2 ps late and falling 2 ps early of the middle: 4 ps of duty-cycle error
+    assert abs(figures["dcd_ps"] - 4) < 1e-9
+    assert abs(figures["zq_offset_mv"] - 0.2) < 1e-9 and abs(figures["zq_resolution_mv"] - 0.5) < 1e-9
+
+
+def test_pulse_table_takes_every_picosecond():
+    grid = np.arange(0, 4e-9, 0.5e-12)
+    responses = [np.sin(grid * 1e9), grid * 1e6, -grid * 1e6]
+    table = tables.pulse_table((grid, responses, 0.2, 0.05))
+    assert table["dt"] == 1e-12 and len(table["victim"]) == len(grid[::2])
+    assert table["aggressor1"][3] == pytest.approx(3e-6) and table["aggressor2"][3] == pytest.approx(-3e-6)
+
+
+# RECORDS AND SEARCHES
+
+def ramp_output(threshold, delay, polarity=1):
+    """Receiver output against time for the trim ramp: it switches delay after the input crosses threshold."""
+    t = np.arange(0, tables.RX_RAMP_START + 2 * tables.RX_RAMP_TIME + tables.RX_RAMP_TAIL, 1e-12)
+    up = -tables.RX_RAMP_VOLTS + 2 * tables.RX_RAMP_VOLTS * (t - delay - tables.RX_RAMP_START) / tables.RX_RAMP_TIME
+    late = t - delay - tables.RX_RAMP_START - tables.RX_RAMP_TIME
+    down = tables.RX_RAMP_VOLTS - 2 * tables.RX_RAMP_VOLTS * late / tables.RX_RAMP_TIME
+    level = np.where(t - delay < tables.RX_RAMP_START + tables.RX_RAMP_TIME, up, down)
+    high = (level > threshold) & (t - delay > tables.RX_RAMP_START)
+    return t, 0.7 * (high if polarity > 0 else ~high)
+
+
+@pytest.mark.parametrize("threshold", [-0.0335, 0.0303])
+@pytest.mark.parametrize("polarity", [1, -1])
+def test_ramp_threshold_cancels_the_delay(threshold, polarity):
+    t, v = ramp_output(threshold, 40e-12, polarity)
+    assert tables.ramp_threshold(t, v, 0.35) == pytest.approx(threshold, abs=0.1e-3)
+
+
+def test_ramp_threshold_fails_when_the_receiver_never_switches():
+    t, v = ramp_output(0.09, 40e-12)
+    with pytest.raises(spice.DeckError):
+        tables.ramp_threshold(t, v, 0.35)
