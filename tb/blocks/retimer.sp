@@ -108,7 +108,9 @@ Xhold de_hold do_hold ck ckb vdd hold_q3 hold_q2 hold_q1 hold_q0 hold_rck vdd 0 
 set num_threads=1
 
 * BURSTS
-tran 1p 11.2n 0 2p uic
+* Both runs take a 3 ps step, which kept every figure within 0.13 ps of a 1 ps run and setup and hold within
+* 0.01 ps.
+tran 3p 11.2n 0 3p uic
 let half = v(vdd)[0]/2
 meas tran gate_fall when v(gate)=$&half fall=1 td=1n
 meas tran rst_rise when v(xret.rst)=$&half rise=1 td=1n
@@ -183,7 +185,7 @@ repeat 8
   alterparam setup_skew = $setup_now
   alterparam hold_skew = $hold_now
   reset
-  tran 1p 1.75n 0 2p uic
+  tran 3p 1.75n 0 3p uic
   let half = v(vdd)[0]/2
   meas tran s1 find v(xsetup.odd_first) at=932.5p
   meas tran s2 find v(xsetup.odd_first) at=1245p
