@@ -67,5 +67,9 @@ let odt_ohm = odt_r[odt_code]
 let leak_ua = mean(current[6550,6600])*1e6
 
 print odt_code odt_ohm leak_ua
+
+* CPU
+* ngspice prints no CPU time in batch mode, so a script reads it from /proc.
+shell python3 $ROOT/tb/blocks/cpu_seconds.py
 .endc
 .end

@@ -163,5 +163,9 @@ end
 let setup_ps = $early_pass*1e12
 let hold_ps = $late_pass*1e12
 print setup_ps hold_ps
+
+* CPU
+* ngspice prints no CPU time in batch mode, so a script reads it from /proc.
+shell python3 $ROOT/tb/blocks/cpu_seconds.py
 .endc
 .end

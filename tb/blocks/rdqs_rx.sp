@@ -118,6 +118,10 @@ end
 let shortest_ps = 1e12*shortest
 let runt = (rises10 gt pulses) | (shortest_ps lt 100)
 print pulses shortest_ps runt
+
+* CPU
+* ngspice prints no CPU time in batch mode, so a script reads it from /proc.
+shell python3 $ROOT/tb/blocks/cpu_seconds.py
 .endc
 
 .end

@@ -217,5 +217,9 @@ end
 let setup_ps = $setup_found
 let hold_ps = $hold_found
 print setup_ps hold_ps
+
+* CPU
+* ngspice prints no CPU time in batch mode, so a script reads it from /proc.
+shell python3 $ROOT/tb/blocks/cpu_seconds.py
 .endc
 .end

@@ -134,5 +134,9 @@ print latency_ps
 print window_err_ps
 print rise_fall_ps
 print energy_pj
+
+* CPU
+* ngspice prints no CPU time in batch mode, so a script reads it from /proc.
+shell python3 $ROOT/tb/blocks/cpu_seconds.py
 .endc
 .end

@@ -150,5 +150,8 @@ let low_pad = v(q)[length(v(q))-1] - v(qb)[length(v(qb))-1]
 let cal_ok = ($cal_high lt 0)*(low_pad gt 0)
 print cal_ok
 
+* CPU
+* ngspice prints no CPU time in batch mode, so a script reads it from /proc.
+shell python3 $ROOT/tb/blocks/cpu_seconds.py
 .endc
 .end

@@ -93,5 +93,8 @@ let aperture_ps = $best
 let aperture_offset_ps = $best_offset
 print aperture_ps aperture_offset_ps
 
+* CPU
+* ngspice prints no CPU time in batch mode, so a script reads it from /proc.
+shell python3 $ROOT/tb/blocks/cpu_seconds.py
 .endc
 .end

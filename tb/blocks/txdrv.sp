@@ -161,5 +161,9 @@ let energy_pj = energy_vddq_pj + energy_vdd_pj
 let pu_code = $pu_found
 let pd_code = $pd_found
 print pu_code pd_code leg_pu_ohm leg_pd_ohm drv_pu_ohm drv_pd_ohm edge_rise_ps edge_fall_ps energy_pj energy_vddq_pj energy_vdd_pj
+
+* CPU
+* ngspice prints no CPU time in batch mode, so a script reads it from /proc.
+shell python3 $ROOT/tb/blocks/cpu_seconds.py
 .endc
 .end

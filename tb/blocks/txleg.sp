@@ -104,5 +104,9 @@ let pd_ohm_code63 = pd_r[63]
 
 print pu_code pd_code pu_ohm pd_ohm pu_step_pct pd_step_pct
 print pu_ohm_code0 pu_ohm_code63 pd_ohm_code0 pd_ohm_code63
+
+* CPU
+* ngspice prints no CPU time in batch mode, so a script reads it from /proc.
+shell python3 $ROOT/tb/blocks/cpu_seconds.py
 .endc
 .end

@@ -114,5 +114,9 @@ print hi_lo_mv
 print settle_ns
 print kick_mv
 print string_ua
+
+* CPU
+* ngspice prints no CPU time in batch mode, so a script reads it from /proc.
+shell python3 $ROOT/tb/blocks/cpu_seconds.py
 .endc
 .end

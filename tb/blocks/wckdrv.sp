@@ -70,5 +70,9 @@ print swing_mv
 print energy_pj
 print vdd_pj
 print period_ps
+
+* CPU
+* ngspice prints no CPU time in batch mode, so a script reads it from /proc.
+shell python3 $ROOT/tb/blocks/cpu_seconds.py
 .endc
 .end
