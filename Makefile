@@ -15,6 +15,7 @@ $(BUILD)/tb/channel_10db.sp: tb/channel.py
 # GENERATED CIRCUITS (committed; remade by hand)
 generated:
 	$(PYTHON) circuits/vref_dac.py > circuits/vref_dac.sp
+	$(PYTHON) circuits/zq_cal.py > circuits/zq_cal.sp
 	$(PYTHON) tb/blocks/dly_line.py > tb/blocks/dly_line.sp
 
 # TESTS

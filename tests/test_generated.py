@@ -9,6 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 
 @pytest.mark.parametrize("generator, netlist", [
     ("circuits/vref_dac.py", "circuits/vref_dac.sp"),
+    ("circuits/zq_cal.py", "circuits/zq_cal.sp"),
     ("tb/blocks/dly_line.py", "tb/blocks/dly_line.sp"),
 ])
 def test_committed_netlist_is_its_generator_output(generator, netlist):
