@@ -124,7 +124,7 @@ def build(corner="tt"):
         "legs": {"pu_ohm": leg_ohms(figures["pu_code"], figures["pu_step"]),
                  "pd_ohm": leg_ohms(figures["pd_code"], figures["pd_step"])},
         "zq": {"offset": figures["zq_offset"], "resolution": figures["zq_resolution"], "sigma": ZQ_SIGMA,
-               "largest": 4 * ZQ_SIGMA},
+               "largest": 4 * ZQ_SIGMA, "polarity": 1},
         "vref": {"volts": vddq * (0.1 + 0.4 * np.arange(tables.VREF_CODES) / (tables.VREF_CODES - 1))},
         "delay": {"codes": codes, "rising": rising, "falling": falling},
         "slicer": {"trim_shift": trim_curve(tables.SLICER_TRIM_CODES, figures["slicer_zero"], figures["slicer_step"],

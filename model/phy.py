@@ -95,7 +95,7 @@ class Phy:
         difference = difference - offset if not swap else -difference - offset
         if abs(difference) < self.tables.zq.resolution:
             return int(self.noise_rng.integers(2))
-        return int(difference > 0)
+        return int(difference > 0) if self.tables.zq.polarity > 0 else int(difference < 0)
 
     # STROBE RECEIVER
 

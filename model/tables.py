@@ -55,6 +55,7 @@ class Zq(Record):
     resolution: float
     sigma: float        # raw offset sigma from the comparator's sizing
     largest: float      # largest offset the design allows, four sigma
+    polarity: int       # 1 when cmp is high with the sense input above the reference in swap 0, -1 when low
 
 
 @dataclasses.dataclass(frozen=True, eq=False)
@@ -136,6 +137,12 @@ def array(value, where, length=None, minimum=1, low=-math.inf, high=math.inf, lo
     return np.array([number(item, f"{where}[{index}]", low, high, low_open) for index, item in enumerate(value)])
 
 
+def polarity(value, where):
+    if number(value, where) not in (1.0, -1.0):
+        raise TableError(f"{where}: {value!r} is not 1 or -1")
+    return int(value)
+
+
 def text(value, where):
     if not isinstance(value, str) or not value.strip():
         raise TableError(f"{where}: not a non-empty text")
@@ -202,7 +209,8 @@ def from_dict(data):
         legs=Legs(array(legs["pu_ohm"], "legs.pu_ohm", LEG_CODES, low=0.0, low_open=True),
                   array(legs["pd_ohm"], "legs.pd_ohm", LEG_CODES, low=0.0, low_open=True)),
         zq=Zq(number(zq["offset"], "zq.offset"), number(zq["resolution"], "zq.resolution", 0.0),
-              number(zq["sigma"], "zq.sigma", 0.0), number(zq["largest"], "zq.largest", 0.0)),
+              number(zq["sigma"], "zq.sigma", 0.0), number(zq["largest"], "zq.largest", 0.0),
+              polarity(zq["polarity"], "zq.polarity")),
         vref=Vref(array(vref["volts"], "vref.volts", VREF_CODES, low=0.0, high=vddq)),
         delay=parse_delay(data["delay"], "delay"),
         slicer=Slicer(array(slicer["trim_shift"], "slicer.trim_shift", SLICER_TRIM_CODES),

@@ -1,3 +1,4 @@
+import dataclasses
 from pathlib import Path
 
 import numpy as np
@@ -68,6 +69,20 @@ def test_swap_reverses_the_sign_of_the_offset(triangle, offset):
     swapped = sar(lambda code: 1 - part.zq_cmp(0, 0, code, 1))
     assert abs((plain + swapped) / 2 - 25.3) < 1.0
     assert abs(plain - swapped) >= 2
+
+
+@pytest.mark.parametrize("swap", [0, 1])
+def test_inverted_comparator_answers_the_other_way_and_runs_the_search_to_the_end(triangle, swap):
+    inverted = dataclasses.replace(triangle, zq=dataclasses.replace(triangle.zq, polarity=-1))
+    plain, crossed = phy.Phy(triangle), phy.Phy(inverted)
+    for code in range(64):
+        assert crossed.zq_cmp(0, 0, code, swap) == 1 - plain.zq_cmp(0, 0, code, swap)
+        assert crossed.zq_cmp(1, code, 25, swap) == 1 - plain.zq_cmp(1, code, 25, swap)
+    assert crossed.zq_cmp(0, 0, 10, 0) == 0 and crossed.zq_cmp(0, 0, 40, 0) == 1
+    if swap == 0:
+        assert sar(lambda code: crossed.zq_cmp(0, 0, code, 0)) == 63
+    else:
+        assert sar(lambda code: 1 - crossed.zq_cmp(0, 0, code, 1)) == 63
 
 
 def test_missing_240_ohm_gives_the_end_code(triangle):

@@ -47,7 +47,7 @@ def test_text_that_is_not_json_fails(tmp_path):
 
 @pytest.mark.parametrize("section, field", [
     (None, "generated_by"), (None, "pulse13"), ("pulse", "high"), ("legs", "pd_ohm"), ("delay", "falling"),
-    ("timing", "flight"), ("slicer", "aperture"),
+    ("timing", "flight"), ("slicer", "aperture"), ("zq", "polarity"),
 ])
 def test_missing_field_fails(tmp_path, section, field):
     data = case_data()
@@ -58,6 +58,10 @@ def test_missing_field_fails(tmp_path, section, field):
 
 @pytest.mark.parametrize("change", [
     lambda d: d["zq"].update(offset="1 mV"),                       # garbled number
+    lambda d: d["zq"].update(polarity=0),                          # neither polarity
+    lambda d: d["zq"].update(polarity=0.5),
+    lambda d: d["zq"].update(polarity="-1"),
+    lambda d: d["zq"].update(polarity=True),
     lambda d: d["pulse"].update(dt=True),                          # a flag for a number
     lambda d: d["legs"]["pu_ohm"].pop(),                           # 63 codes
     lambda d: d["rx"]["trim_shift"].append(0.0),                   # 33 codes
@@ -111,6 +115,18 @@ def test_nominal_tables_are_marked_analytic_and_hold_the_datasheet_codes():
     assert pulse.aggressor1.max() < 0.1 * pulse.victim.max()
     with pytest.raises(TableError):
         nominal.build("sf")
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_zq_polarity_reads_either_sign(tmp_path, sign):
+    data = case_data()
+    data["zq"]["polarity"] = float(sign)
+    loaded = tables.load(write(tmp_path / "t.json", data))
+    assert loaded.zq.polarity == sign and isinstance(loaded.zq.polarity, int)
+
+
+def test_nominal_comparator_is_high_with_the_sense_input_above_the_reference():
+    assert all(nominal.build(corner).zq.polarity == 1 for corner in ("tt", "ss", "ff"))
 
 
 def test_nominal_strobe_path_keeps_the_datasheet_range_and_duty_cycle_error():
