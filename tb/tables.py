@@ -500,12 +500,15 @@ def pulse_table(pulse):
 
 
 def zq_entry(corner):
-    """The ZQ comparator's offset and resolution from its own deck, with its stated sigma and largest offset."""
+    """The ZQ comparator's offset, resolution and polarity from its own deck, with its stated sigma and largest
+    offset."""
     try:
         figures = zq.zq_table(corner)
     except zq.ZqError as error:
         raise DeckError(f"zq: {error}") from None
-    return {name: float(figures[name]) for name in ("offset", "resolution", "sigma", "largest")}
+    entry = {name: float(figures[name]) for name in ("offset", "resolution", "sigma", "largest")}
+    entry["polarity"] = int(figures["polarity"])
+    return entry
 
 
 def measure_tables(corner, channel):

@@ -16,8 +16,8 @@ SIGMA = 1.25e-3
 LARGEST = 4 * SIGMA
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-LINE = re.compile(rf"ZQ (offset|resolution) ({NUMBER})")
-FIELDS = ("offset", "resolution")
+LINE = re.compile(rf"ZQ (offset|resolution|polarity) ({NUMBER})")
+FIELDS = ("offset", "resolution", "polarity")
 
 # The resolution runs read cmp at fixed times, so the bench's clock must keep the SAR's spacing of 10 core cycles.
 CLOCK = re.compile(r"^Vck\s+\S+\s+\S+\s+pulse\(([^)]*)\)", re.M | re.I)
@@ -56,9 +56,32 @@ set start_level = "$&start_level"
 # bench's 0.05 mV step is left out: the offset search places the trip only to about 0.024 mV, and at ff that run
 # stopped with a time step too small at the third clock edge.
 CONTROL = NOMINAL_PD_CODE + r"""
-* OFFSET IN SWAP 0
+* POLARITY IN SWAP 0
+* One decision each with zq about 25 mV above and below ref, five times the largest offset. The search below
+* follows the answer, so an inverted comparator is measured as such rather than pushed to a window end.
 alterparam pd_trial = $pd_nominal
 alterparam swap_on = 0
+foreach side 1 -1
+  let level = -2*$start_level + $side*0.05
+  set level = "$&level"
+  alterparam shift = $level
+  reset
+  tran 2p 450p
+  let last = length(v(cmp)) - 1
+  let cmp_high = v(cmp)[last] gt v(vdd)[0]/2
+  set cmp_high = "$&cmp_high"
+  if $side = 1
+    set above_high = "$cmp_high"
+  else
+    set below_high = "$cmp_high"
+  end
+  destroy all
+end
+let polarity = ($above_high - $below_high)
+set polarity = "$&polarity"
+echo ZQ polarity $polarity
+
+* OFFSET IN SWAP 0
 let low_shift = -2*$start_level - 0.012
 let high_shift = -2*$start_level + 0.012
 set low = "$&low_shift"
@@ -72,7 +95,7 @@ foreach step 1 2 3 4 5 6 7 8
   let last = length(v(cmp)) - 1
   let cmp_high = v(cmp)[last] gt v(vdd)[0]/2
   set cmp_high = "$&cmp_high"
-  if $cmp_high = 1
+  if $cmp_high = $above_high
     set high = "$middle"
   else
     set low = "$middle"
@@ -114,7 +137,7 @@ foreach dv 0.0001 0.0002 0.0005 0.001
     meas tran first find v(cmp) at=2.5n
     meas tran second find v(cmp) at=27.5n
     meas tran third find v(cmp) at=52.55n
-    let right = (first gt half)*(second lt half)*(third gt half)
+    let right = ((first gt half) eq $above_high)*((second gt half) eq $below_high)*((third gt half) eq $above_high)
     set right = "$&right"
     destroy all
     if $right = 1
@@ -166,7 +189,8 @@ def table_deck(corner, bench_text):
 
 
 def parse_zq(text):
-    """Offset and resolution in volts from the deck's ZQ lines; any other ZQ line, a repeat or a gap raises."""
+    """Offset and resolution in volts and the polarity from the deck's ZQ lines; any other ZQ line, a repeat or a
+    gap raises."""
     values = {}
     for line in text.splitlines():
         if not line.startswith("ZQ"):
@@ -182,17 +206,22 @@ def parse_zq(text):
         raise ZqError(f"missing {', '.join(missing)}")
     if values["resolution"] <= 0:
         raise ZqError(f"resolution {values['resolution']} is not positive")
+    if values["polarity"] not in (1.0, -1.0):
+        raise ZqError("cmp decided the same with the sense input above and below the reference")
+    values["polarity"] = int(values["polarity"])
     return values
 
 
 def zq_table(corner):
-    """Comparator raw offset and resolution at the corner, with the sigma and the largest offset of the design."""
+    """Comparator raw offset, resolution and polarity at the corner, with the sigma and the largest offset of the
+    design."""
     try:
         run(corner, "zq_table", table_deck(corner, BENCH.read_text()))
     except DeckError as failure:
         raise ZqError(str(failure)) from None
     values = parse_zq((corner.folder / "zq_table.log").read_text(errors="replace"))
-    return {"offset": values["offset"], "resolution": values["resolution"], "sigma": SIGMA, "largest": LARGEST}
+    return {"offset": values["offset"], "resolution": values["resolution"], "sigma": SIGMA, "largest": LARGEST,
+            "polarity": values["polarity"]}
 
 
 if __name__ == "__main__":

@@ -6,6 +6,7 @@ CLOCK = "Vck ck_source 0 pulse(0 {vdd} 100p 20p 20p 2480p 25n)"
 
 LOG = """Circuit: zq table
 Doing analysis at TEMP = 25.000000 and TNOM = 27.000000
+ZQ polarity 1
 ZQ offset -3.125e-04
 No. of Data Rows : 310
 ZQ resolution 5e-05
@@ -16,11 +17,18 @@ def test_parse_known_answer():
     values = zq.parse_zq(LOG)
     assert values["offset"] == pytest.approx(-312.5e-6, rel=1e-9)
     assert values["resolution"] == pytest.approx(50e-6, rel=1e-9)
+    assert values["polarity"] == 1
 
 
 def test_parse_keeps_the_offset_sign_and_order_free():
-    swapped = "ZQ resolution 0.0002\nZQ offset 0.0021\n"
-    assert zq.parse_zq(swapped) == {"offset": 2.1e-3, "resolution": 2e-4}
+    swapped = "ZQ resolution 0.0002\nZQ offset 0.0021\nZQ polarity 1\n"
+    assert zq.parse_zq(swapped) == {"offset": 2.1e-3, "resolution": 2e-4, "polarity": 1}
+
+
+def test_parse_reads_an_inverted_comparator():
+    values = zq.parse_zq(LOG.replace("ZQ polarity 1", "ZQ polarity -1"))
+    assert values["polarity"] == -1 and isinstance(values["polarity"], int)
+    assert values["offset"] == pytest.approx(-312.5e-6, rel=1e-9)
 
 
 @pytest.mark.parametrize("text", [
@@ -31,6 +39,11 @@ def test_parse_keeps_the_offset_sign_and_order_free():
     LOG.replace("ZQ offset", "ZQ ofset"),
     LOG + "ZQ offset 1e-3\n",
     LOG.replace("5e-05", "0"),
+    LOG.replace("ZQ polarity 1\n", ""),
+    LOG.replace("ZQ polarity 1", "ZQ polarity 0"),
+    LOG.replace("ZQ polarity 1", "ZQ polarity 0.5"),
+    LOG.replace("ZQ polarity 1", "ZQ polarity +"),
+    LOG + "ZQ polarity -1\n",
     "",
 ])
 def test_parse_refuses_missing_or_garbled_lines(text):
