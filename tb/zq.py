@@ -19,6 +19,8 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 LINE = re.compile(rf"ZQ (offset|resolution|polarity) ({NUMBER})")
 FIELDS = ("offset", "resolution", "polarity")
 
+UNIT = re.compile(r"(N\w*?_[a-z]+)(\d+)\s+(\S+\s+\S+\s+\S+\s+\S+\s+\S+.*)")
+
 # The resolution runs read cmp at fixed times, so the bench's clock must keep the SAR's spacing of 10 core cycles.
 CLOCK = re.compile(r"^Vck\s+\S+\s+\S+\s+pulse\(([^)]*)\)", re.M | re.I)
 SPACING = 25e-9
@@ -177,7 +179,41 @@ def clock_period(bench_text):
     return seconds(fields[6])
 
 
-def table_deck(corner, bench_text):
+def merged_units(netlist_text):
+    """The cells with each run of zq_cal's identical single-fin units written as one device of m units.
+
+    The units are single fins so that the mismatch bench can give each its own threshold. Without mismatch a run
+    of identical devices on the same nets is one device with a multiplier, and the table deck then solves about 50
+    devices instead of 830. Only lines equal in everything but the unit number merge, so a unit wired apart from
+    its group stays on its own.
+    """
+    lines = netlist_text.splitlines()
+    starts = [index for index, line in enumerate(lines) if re.match(r"\.subckt\s+zq_cal\s", line, re.I)]
+    if len(starts) != 1:
+        raise ZqError(f"{len(starts)} zq_cal subcircuits in the cells")
+    start = starts[0]
+    end = next((index for index in range(start, len(lines)) if lines[index].lower().startswith(".ends")), None)
+    if end is None:
+        raise ZqError("zq_cal has no .ends")
+
+    groups = {}
+    for line in lines[start + 1:end]:
+        match = UNIT.fullmatch(line.strip())
+        if match and not re.search(r"\b(m|delvto|delvtrand)\s*=", match[3], re.I):
+            groups.setdefault((match[1], match[3]), []).append(line)
+    merged, written = [], set()
+    for line in lines[start + 1:end]:
+        match = UNIT.fullmatch(line.strip())
+        key = (match[1], match[3]) if match else None
+        if key not in groups or len(groups[key]) < 2:
+            merged.append(line)
+        elif key not in written:
+            written.add(key)
+            merged.append(f"{line.strip()} m={len(groups[key])}")
+    return "\n".join(lines[:start + 1] + merged + lines[end:]) + "\n"
+
+
+def table_deck(corner, bench_text, cells):
     lines = bench_text.splitlines()
     if ".control" not in lines:
         raise ZqError(f"{BENCH}: no .control section")
@@ -185,7 +221,7 @@ def table_deck(corner, bench_text):
     if abs(period - SPACING) > 1e-12:
         raise ZqError(f"comparator clock every {period * 1e9:g} ns, the resolution runs expect {SPACING * 1e9:g} ns")
     circuit = "\n".join(lines[1:lines.index(".control")])
-    return "\n".join(["zq table", f".include {corner.header}", f".include {corner.netlist}", circuit, CONTROL])
+    return "\n".join(["zq table", f".include {corner.header}", f".include {cells}", circuit, CONTROL])
 
 
 def parse_zq(text):
@@ -215,8 +251,10 @@ def parse_zq(text):
 def zq_table(corner):
     """Comparator raw offset, resolution and polarity at the corner, with the sigma and the largest offset of the
     design."""
+    cells = corner.folder / "zq_table_cells.spice"
+    cells.write_text(merged_units(corner.netlist.read_text()))
     try:
-        run(corner, "zq_table", table_deck(corner, BENCH.read_text()))
+        run(corner, "zq_table", table_deck(corner, BENCH.read_text(), cells))
     except DeckError as failure:
         raise ZqError(str(failure)) from None
     values = parse_zq((corner.folder / "zq_table.log").read_text(errors="replace"))

@@ -61,12 +61,64 @@ def test_table_deck_keeps_the_bench_circuit_and_replaces_its_control(tmp_path):
         header = tmp_path / "header.spice"
         netlist = tmp_path / "cells.spice"
     bench = f"title\nVvdd vdd 0 {{vdd}}\n{CLOCK}\n.control\nprint bench_only\n.endc\n.end\n"
-    deck = zq.table_deck(Corner, bench)
-    assert deck.splitlines()[:3] == ["zq table", f".include {Corner.header}", f".include {Corner.netlist}"]
+    cells = tmp_path / "zq_table_cells.spice"
+    deck = zq.table_deck(Corner, bench, cells)
+    assert deck.splitlines()[:3] == ["zq table", f".include {Corner.header}", f".include {cells}"]
     assert "Vvdd vdd 0 {vdd}" in deck
-    assert "bench_only" not in deck and "echo ZQ offset $trip" in deck
+    assert "bench_only" not in deck and "echo ZQ offset $trip" in deck and "echo ZQ polarity $polarity" in deck
     with pytest.raises(zq.ZqError):
-        zq.table_deck(Corner, f"title\nVvdd vdd 0 {{vdd}}\n{CLOCK}\n.end\n")
+        zq.table_deck(Corner, f"title\nVvdd vdd 0 {{vdd}}\n{CLOCK}\n.end\n", cells)
+
+
+CELLS = """.subckt other a b
+Ninput_p001 a b b b pmos_rvt nfin=1 l=20n
+Ninput_p002 a b b b pmos_rvt nfin=1 l=20n
+.ends
+.subckt zq_cal zq cmp vdd vss
+Ntail tail ckb vdd vdd pmos_rvt nfin=12 l=20n
+Ninput_p001 sense_p gate_p tail vdd pmos_rvt nfin=1 l=20n
+Ninput_p002 sense_p gate_p tail vdd pmos_rvt nfin=1 l=20n
+Ninput_p003 sense_p gate_p tail vdd pmos_rvt nfin=1 l=20n
+Ninput_n001 sense_n gate_n tail vdd pmos_rvt nfin=1 l=20n
+Ninput_n002 sense_n gate_n tail vdd pmos_rvt nfin=1 l=20n
+Nlatch_np01 out_p out_n vss vss nmos_rvt nfin=1 l=20n
+.ends
+"""
+
+
+def test_merged_units_join_each_run_of_equal_units_inside_zq_cal_only():
+    merged = zq.merged_units(CELLS).splitlines()
+    assert merged == [
+        ".subckt other a b",
+        "Ninput_p001 a b b b pmos_rvt nfin=1 l=20n",
+        "Ninput_p002 a b b b pmos_rvt nfin=1 l=20n",
+        ".ends",
+        ".subckt zq_cal zq cmp vdd vss",
+        "Ntail tail ckb vdd vdd pmos_rvt nfin=12 l=20n",
+        "Ninput_p001 sense_p gate_p tail vdd pmos_rvt nfin=1 l=20n m=3",
+        "Ninput_n001 sense_n gate_n tail vdd pmos_rvt nfin=1 l=20n m=2",
+        "Nlatch_np01 out_p out_n vss vss nmos_rvt nfin=1 l=20n",
+        ".ends",
+    ]
+
+
+def test_merged_units_keep_a_unit_wired_apart_on_its_own():
+    crossed = CELLS.replace("Ninput_p002 sense_p gate_p", "Ninput_p002 sense_n gate_p")
+    merged = zq.merged_units(crossed)
+    assert "Ninput_p001 sense_p gate_p tail vdd pmos_rvt nfin=1 l=20n m=2" in merged
+    assert "Ninput_p002 sense_n gate_p tail vdd pmos_rvt nfin=1 l=20n\n" in merged
+    sampled = CELLS.replace("nfin=1 l=20n\nNinput_p002", "nfin=1 l=20n delvtrand=0.01\nNinput_p002")
+    assert "m=3" not in zq.merged_units(sampled)
+
+
+@pytest.mark.parametrize("cells", [
+    CELLS.replace(".subckt zq_cal", ".subckt zq_cal_s0"),
+    CELLS + CELLS.split(".ends\n", 1)[1],
+    CELLS.rsplit(".ends", 1)[0],
+])
+def test_merged_units_refuse_cells_without_one_whole_zq_cal(cells):
+    with pytest.raises(zq.ZqError):
+        zq.merged_units(cells)
 
 
 def test_clock_period_reads_the_pulse_period():
@@ -88,7 +140,7 @@ def test_table_deck_refuses_a_clock_off_the_logic_spacing(tmp_path, bench):
         header = tmp_path / "header.spice"
         netlist = tmp_path / "cells.spice"
     with pytest.raises(zq.ZqError):
-        zq.table_deck(Corner, bench)
+        zq.table_deck(Corner, bench, tmp_path / "cells.spice")
 
 
 def test_bench_clock_keeps_the_logic_spacing():
