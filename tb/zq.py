@@ -7,7 +7,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from tb.spice import Corner, DeckError, run  # noqa: E402
+from tb.spice import Corner, DeckError, cpu_seconds, run  # noqa: E402
 
 BENCH = ROOT / "tb" / "blocks" / "zq_cal.sp"
 
@@ -262,5 +262,53 @@ def zq_table(corner):
             "polarity": values["polarity"]}
 
 
+# BLOCK BENCH ON MERGED UNITS
+BLOCK_FIGURES = ("offset_mv", "offset_swapped_mv", "residual_offset_mv", "pd_code", "pd_code_swap0", "pd_code_swap1",
+                 "pd_margin_swap0", "pd_margin_swap1", "largest_mv", "pd_code_offset_low", "pd_code_offset_high",
+                 "pu_code", "pu_code_swap0", "pu_code_swap1", "pu_margin_swap0", "pu_margin_swap1",
+                 "pu_code_offset_low", "pu_code_offset_high", "offset_codes_inside", "bracket_ok", "first", "second",
+                 "third", "fall_delay", "rise_delay", "resolution_mv", "resolution_ok", "delay_ps")
+PRINTED = re.compile(rf"(\w+)\s*=\s*({NUMBER})(?:\s.*)?")
+
+
+def block_deck(corner, bench_text, cells):
+    lines = bench_text.splitlines()
+    if not lines or ".control" not in lines:
+        raise ZqError(f"{BENCH}: no .control section")
+    return "\n".join([lines[0], f".include {corner.header}", f".include {cells}", *lines[1:]]) + "\n"
+
+
+def block_figures(text):
+    """The block bench's printed figures in order, as (name, value); a figure never printed raises."""
+    figures = []
+    for line in text.splitlines():
+        match = PRINTED.fullmatch(line.strip())
+        if match and match[1] in BLOCK_FIGURES:
+            figures.append((match[1], float(match[2])))
+    missing = [name for name in BLOCK_FIGURES if name not in {name for name, _ in figures}]
+    if missing:
+        raise ZqError(f"the block bench printed no {', '.join(missing)}")
+    return figures
+
+
+def block_bench(corner):
+    """The block bench's deck whole on zq_cal with merged units, with every figure the deck prints."""
+    cells = corner.folder / "blk_zq_cal_cells.spice"
+    cells.write_text(merged_units(corner.netlist.read_text()))
+    try:
+        run(corner, "blk_zq_cal", block_deck(corner, BENCH.read_text(), cells))
+    except DeckError as failure:
+        raise ZqError(str(failure)) from None
+    return block_figures((corner.folder / "blk_zq_cal.log").read_text(errors="replace"))
+
+
 if __name__ == "__main__":
-    print(zq_table(Corner()))
+    if sys.argv[1:] == ["--block"]:
+        try:
+            for name, value in block_bench(Corner()):
+                print(f"{name} = {value:.6g}")
+            print(f"cpu_s = {cpu_seconds():.1f}")
+        except (ZqError, DeckError) as error:
+            sys.exit(f"blk_zq_cal: {error}")
+    else:
+        print(zq_table(Corner()))

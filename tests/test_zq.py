@@ -1,3 +1,5 @@
+import re
+
 import pytest
 
 from tb import zq
@@ -145,3 +147,50 @@ def test_table_deck_refuses_a_clock_off_the_logic_spacing(tmp_path, bench):
 
 def test_bench_clock_keeps_the_logic_spacing():
     assert zq.clock_period(zq.BENCH.read_text()) == pytest.approx(zq.SPACING, rel=1e-9)
+
+
+# BLOCK BENCH ON MERGED UNITS
+
+BLOCK_LOG = "\n".join(f"{name} = {index + 1}.5e+00" for index, name in enumerate(zq.BLOCK_FIGURES)) + """
+Reset re-loads circuit
+fall_delay          =  9.121585e-11 targ=  2.520127e-08 trig=  2.511005e-08
+second              =  1.087440e-07
+vvdd#branch = -7.0e-06
+"""
+
+
+def test_block_figures_keep_every_printed_value_in_order():
+    figures = zq.block_figures(BLOCK_LOG)
+    assert [name for name, _ in figures[:len(zq.BLOCK_FIGURES)]] == list(zq.BLOCK_FIGURES)
+    assert figures[0] == ("offset_mv", 1.5)
+    assert figures[-2:] == [("fall_delay", pytest.approx(9.121585e-11)), ("second", pytest.approx(1.08744e-07))]
+    assert all(name != "vvdd#branch" for name, _ in figures)
+
+
+@pytest.mark.parametrize("text", [
+    BLOCK_LOG.replace("bracket_ok = ", "bracket_ok : "),
+    BLOCK_LOG.replace("delay_ps = ", "delay_ps = none "),
+    "",
+])
+def test_block_figures_refuse_a_figure_missing_or_garbled(text):
+    with pytest.raises(zq.ZqError):
+        zq.block_figures(text)
+
+
+def test_block_deck_keeps_the_whole_bench_on_the_given_cells(tmp_path):
+    class Corner:
+        header = tmp_path / "header.spice"
+    cells = tmp_path / "blk_zq_cal_cells.spice"
+    bench = f"blk title\nVvdd vdd 0 {{vdd}}\n{CLOCK}\n.control\nprint bench_only\n.endc\n.end\n"
+    deck = zq.block_deck(Corner, bench, cells).splitlines()
+    assert deck[:3] == ["blk title", f".include {Corner.header}", f".include {cells}"]
+    assert deck[3:] == bench.splitlines()[1:]
+    with pytest.raises(zq.ZqError):
+        zq.block_deck(Corner, "blk title\n.end\n", cells)
+
+
+def test_block_figures_are_what_the_bench_prints():
+    text = zq.BENCH.read_text()
+    printed = {word for line in re.findall(r"^\s*print (.+)$", text, re.M) for word in line.split()}
+    measured = set(re.findall(r"^\s*meas tran (\w+)", text, re.M))
+    assert printed | measured == set(zq.BLOCK_FIGURES)
