@@ -1,4 +1,4 @@
-"""ZQ comparator figures for the model's tables, measured on zq_cal at one corner."""
+"""ZQ comparator figures for the model's tables, and the zq_cal block bench, measured on zq_cal at one corner."""
 
 import re
 import sys
