@@ -1,4 +1,4 @@
-"""ZQ comparator figures for the model's tables, measured on zq_cal at one corner."""
+"""ZQ comparator figures for the model's tables, and the zq_cal block bench, measured on zq_cal at one corner."""
 
 import re
 import sys
@@ -7,7 +7,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from tb.spice import Corner, DeckError, run  # noqa: E402
+from tb.spice import Corner, DeckError, cpu_seconds, run  # noqa: E402
 
 BENCH = ROOT / "tb" / "blocks" / "zq_cal.sp"
 
@@ -16,8 +16,10 @@ SIGMA = 1.25e-3
 LARGEST = 4 * SIGMA
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-LINE = re.compile(rf"ZQ (offset|resolution) ({NUMBER})")
-FIELDS = ("offset", "resolution")
+LINE = re.compile(rf"ZQ (offset|resolution|polarity) ({NUMBER})")
+FIELDS = ("offset", "resolution", "polarity")
+
+UNIT = re.compile(r"(N\w*?_[a-z]+)(\d+)\s+(\S+\s+\S+\s+\S+\s+\S+\s+\S+.*)")
 
 # The resolution runs read cmp at fixed times, so the bench's clock must keep the SAR's spacing of 10 core cycles.
 CLOCK = re.compile(r"^Vck\s+\S+\s+\S+\s+pulse\(([^)]*)\)", re.M | re.I)
@@ -56,9 +58,32 @@ set start_level = "$&start_level"
 # bench's 0.05 mV step is left out: the offset search places the trip only to about 0.024 mV, and at ff that run
 # stopped with a time step too small at the third clock edge.
 CONTROL = NOMINAL_PD_CODE + r"""
-* OFFSET IN SWAP 0
+* POLARITY IN SWAP 0
+* One decision each with zq about 25 mV above and below ref, five times the largest offset. The search below
+* follows the answer, so an inverted comparator is measured as such rather than pushed to a window end.
 alterparam pd_trial = $pd_nominal
 alterparam swap_on = 0
+foreach side 1 -1
+  let level = -2*$start_level + $side*0.05
+  set level = "$&level"
+  alterparam shift = $level
+  reset
+  tran 2p 450p
+  let last = length(v(cmp)) - 1
+  let cmp_high = v(cmp)[last] gt v(vdd)[0]/2
+  set cmp_high = "$&cmp_high"
+  if $side = 1
+    set above_high = "$cmp_high"
+  else
+    set below_high = "$cmp_high"
+  end
+  destroy all
+end
+let polarity = ($above_high - $below_high)
+set polarity = "$&polarity"
+echo ZQ polarity $polarity
+
+* OFFSET IN SWAP 0
 let low_shift = -2*$start_level - 0.012
 let high_shift = -2*$start_level + 0.012
 set low = "$&low_shift"
@@ -72,7 +97,7 @@ foreach step 1 2 3 4 5 6 7 8
   let last = length(v(cmp)) - 1
   let cmp_high = v(cmp)[last] gt v(vdd)[0]/2
   set cmp_high = "$&cmp_high"
-  if $cmp_high = 1
+  if $cmp_high = $above_high
     set high = "$middle"
   else
     set low = "$middle"
@@ -114,7 +139,7 @@ foreach dv 0.0001 0.0002 0.0005 0.001
     meas tran first find v(cmp) at=2.5n
     meas tran second find v(cmp) at=27.5n
     meas tran third find v(cmp) at=52.55n
-    let right = (first gt half)*(second lt half)*(third gt half)
+    let right = ((first gt half) eq $above_high)*((second gt half) eq $below_high)*((third gt half) eq $above_high)
     set right = "$&right"
     destroy all
     if $right = 1
@@ -154,7 +179,41 @@ def clock_period(bench_text):
     return seconds(fields[6])
 
 
-def table_deck(corner, bench_text):
+def merged_units(netlist_text):
+    """The cells with each run of zq_cal's identical single-fin units written as one device of m units.
+
+    The units are single fins so that the mismatch bench can give each its own threshold. Without mismatch a run
+    of identical devices on the same nets is one device with a multiplier, and the table deck then solves about 50
+    devices instead of 830. Only lines equal in everything but the unit number merge, so a unit wired apart from
+    its group stays on its own.
+    """
+    lines = netlist_text.splitlines()
+    starts = [index for index, line in enumerate(lines) if re.match(r"\.subckt\s+zq_cal\s", line, re.I)]
+    if len(starts) != 1:
+        raise ZqError(f"{len(starts)} zq_cal subcircuits in the cells")
+    start = starts[0]
+    end = next((index for index in range(start, len(lines)) if lines[index].lower().startswith(".ends")), None)
+    if end is None:
+        raise ZqError("zq_cal has no .ends")
+
+    groups = {}
+    for line in lines[start + 1:end]:
+        match = UNIT.fullmatch(line.strip())
+        if match and not re.search(r"\b(m|delvto|delvtrand)\s*=", match[3], re.I):
+            groups.setdefault((match[1], match[3]), []).append(line)
+    merged, written = [], set()
+    for line in lines[start + 1:end]:
+        match = UNIT.fullmatch(line.strip())
+        key = (match[1], match[3]) if match else None
+        if key not in groups or len(groups[key]) < 2:
+            merged.append(line)
+        elif key not in written:
+            written.add(key)
+            merged.append(f"{line.strip()} m={len(groups[key])}")
+    return "\n".join(lines[:start + 1] + merged + lines[end:]) + "\n"
+
+
+def table_deck(corner, bench_text, cells):
     lines = bench_text.splitlines()
     if ".control" not in lines:
         raise ZqError(f"{BENCH}: no .control section")
@@ -162,11 +221,12 @@ def table_deck(corner, bench_text):
     if abs(period - SPACING) > 1e-12:
         raise ZqError(f"comparator clock every {period * 1e9:g} ns, the resolution runs expect {SPACING * 1e9:g} ns")
     circuit = "\n".join(lines[1:lines.index(".control")])
-    return "\n".join(["zq table", f".include {corner.header}", f".include {corner.netlist}", circuit, CONTROL])
+    return "\n".join(["zq table", f".include {corner.header}", f".include {cells}", circuit, CONTROL])
 
 
 def parse_zq(text):
-    """Offset and resolution in volts from the deck's ZQ lines; any other ZQ line, a repeat or a gap raises."""
+    """Offset and resolution in volts and the polarity from the deck's ZQ lines; any other ZQ line, a repeat or a
+    gap raises."""
     values = {}
     for line in text.splitlines():
         if not line.startswith("ZQ"):
@@ -182,18 +242,73 @@ def parse_zq(text):
         raise ZqError(f"missing {', '.join(missing)}")
     if values["resolution"] <= 0:
         raise ZqError(f"resolution {values['resolution']} is not positive")
+    if values["polarity"] not in (1.0, -1.0):
+        raise ZqError("cmp decided the same with the sense input above and below the reference")
+    values["polarity"] = int(values["polarity"])
     return values
 
 
 def zq_table(corner):
-    """Comparator raw offset and resolution at the corner, with the sigma and the largest offset of the design."""
+    """Comparator raw offset, resolution and polarity at the corner, with the sigma and the largest offset of the
+    design."""
+    cells = corner.folder / "zq_table_cells.spice"
+    cells.write_text(merged_units(corner.netlist.read_text()))
     try:
-        run(corner, "zq_table", table_deck(corner, BENCH.read_text()))
+        run(corner, "zq_table", table_deck(corner, BENCH.read_text(), cells))
     except DeckError as failure:
         raise ZqError(str(failure)) from None
     values = parse_zq((corner.folder / "zq_table.log").read_text(errors="replace"))
-    return {"offset": values["offset"], "resolution": values["resolution"], "sigma": SIGMA, "largest": LARGEST}
+    return {"offset": values["offset"], "resolution": values["resolution"], "sigma": SIGMA, "largest": LARGEST,
+            "polarity": values["polarity"]}
+
+
+# BLOCK BENCH ON MERGED UNITS
+BLOCK_FIGURES = ("offset_mv", "offset_swapped_mv", "residual_offset_mv", "pd_code", "pd_code_swap0", "pd_code_swap1",
+                 "pd_margin_swap0", "pd_margin_swap1", "largest_mv", "pd_code_offset_low", "pd_code_offset_high",
+                 "pu_code", "pu_code_swap0", "pu_code_swap1", "pu_margin_swap0", "pu_margin_swap1",
+                 "pu_code_offset_low", "pu_code_offset_high", "offset_codes_inside", "bracket_ok", "first", "second",
+                 "third", "fall_delay", "rise_delay", "resolution_mv", "resolution_ok", "delay_ps")
+PRINTED = re.compile(rf"(\w+)\s*=\s*({NUMBER})(?:\s.*)?")
+
+
+def block_deck(corner, bench_text, cells):
+    lines = bench_text.splitlines()
+    if not lines or ".control" not in lines:
+        raise ZqError(f"{BENCH}: no .control section")
+    return "\n".join([lines[0], f".include {corner.header}", f".include {cells}", *lines[1:]]) + "\n"
+
+
+def block_figures(text):
+    """The block bench's printed figures in order, as (name, value); a figure never printed raises."""
+    figures = []
+    for line in text.splitlines():
+        match = PRINTED.fullmatch(line.strip())
+        if match and match[1] in BLOCK_FIGURES:
+            figures.append((match[1], float(match[2])))
+    missing = [name for name in BLOCK_FIGURES if name not in {name for name, _ in figures}]
+    if missing:
+        raise ZqError(f"the block bench printed no {', '.join(missing)}")
+    return figures
+
+
+def block_bench(corner):
+    """The block bench's deck whole on zq_cal with merged units, with every figure the deck prints."""
+    cells = corner.folder / "blk_zq_cal_cells.spice"
+    cells.write_text(merged_units(corner.netlist.read_text()))
+    try:
+        run(corner, "blk_zq_cal", block_deck(corner, BENCH.read_text(), cells))
+    except DeckError as failure:
+        raise ZqError(str(failure)) from None
+    return block_figures((corner.folder / "blk_zq_cal.log").read_text(errors="replace"))
 
 
 if __name__ == "__main__":
-    print(zq_table(Corner()))
+    if sys.argv[1:] == ["--block"]:
+        try:
+            for name, value in block_bench(Corner()):
+                print(f"{name} = {value:.6g}")
+            print(f"cpu_s = {cpu_seconds():.1f}")
+        except (ZqError, DeckError) as error:
+            sys.exit(f"blk_zq_cal: {error}")
+    else:
+        print(zq_table(Corner()))
