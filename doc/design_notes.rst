@@ -307,11 +307,18 @@ Model and lane tables
   crossed corners those codes were wrong, and the driver read 28 to 52 ohm. The bench now sweeps one pull-up and
   one pull-down leg over every code at its own corner and sets the driver to the codes nearest 240 ohm, which
   puts it within 0.4 % of 40 ohm at all four crossings.
-- A swapped input pair in zq_cal cannot move a row of the model. The ZQ table deck measures the comparator's
-  offset and resolution in swap 0 only, and the SAR runs on legs measured on a single txleg. A slip that reaches
-  swap 1 alone leaves the tables unchanged, and one in swap 0 pins the offset search at the edge of its window, so
-  the resolution search ends without a figure and the bench stops. The model's planted fault is therefore a
-  swapped predriver pair in one write-driver leg, which only the driver at the trained codes shows.
+- A swapped input pair in zq_cal could not move a row of the model. The ZQ table deck measured the comparator's
+  offset and resolution in swap 0 only, assuming its polarity, so an inverted comparator pinned the offset
+  search at the edge of its window and the resolution search ended without a figure, which stops the bench. The
+  first planted model fault was therefore a swapped predriver pair in one write-driver leg, which only the driver
+  at the trained codes showed, and no figure of the model moved.
+- The ZQ table now holds the comparator's polarity, measured in swap 0 from one decision with zq about 25 mV
+  above ref and one about 25 mV below. The offset search and the resolution steps follow it, and the model's
+  comparator answers with it. With zq_cal's output latch crossed (tests/faults/zq_latch_crossed.patch) the table
+  reads polarity -1, the RTL's pull-down search runs to code 63 in both swap states, ZQ is flagged and the
+  drivers keep 32/32. In a faulted model run at tt training_clean read 1 flag and zq_largest_offset 0, where the
+  clean run read 0 and 1. A fault in the reference divider still does not reach the table, because the trip is
+  measured against the divider's own output.
 
 Layout of the logic
 -------------------
