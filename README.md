@@ -99,8 +99,9 @@ the faults check caught 3 of 3 planted faults in 815 s, with the machine to itse
 ## How the design is judged
 
 `signoff run signoff/dq.toml` runs every bench at the typical, slow and fast corners of the locked limits
-(tt 0.7 V 25 C, ss 0.665 V 100 C, ff 0.735 V 0 C, VDDQ 0.5, 0.475 and 0.525 V). One script, tb/lane.py, serves
-the `model` and `lane` benches at the corner that signoff gives it:
+(tt 0.7 V 25 C, ss 0.665 V 100 C, ff 0.735 V 0 C, VDDQ 0.5, 0.475 and 0.525 V). The transistor benches share
+tb/spice.py (the corner, the deck writer and the runner), and the model's table decks are in tb/tables.py. One
+script, tb/lane.py, serves the `model` and `lane` benches at the corner that signoff gives it:
 
 1. Tables for the model from short decks on the corner's transistors: a leg sweep of txleg (both sides, all 64
    codes, pad at VDDQ/2), the victim and aggressor pulse responses over the 10 dB and 13 dB channels, a strobe
@@ -153,9 +154,10 @@ the slicer's aperture (`blk_slicer_aperture`, the narrowest pulse that it decide
 which must stay under the aperture that the model states at each corner.
 
 Three planted faults run at the end of every sign-off, each a patch under tests/faults that signoff applies to a
-copy of the project: slicer keepers drawn at the input pair's size (caught by the slicer's clock to q at ss), one
-write-driver leg with its predriver pair swapped (caught by the driver impedance after ZQ in the model bench) and
-a DFE pick that keeps the edge of the passing range instead of its centre (caught by the logic bench).
+copy of the project: slicer keepers drawn at the input pair's size (caught by the slicer's clock to q at ss),
+zq_cal's output latch crossed, so that the comparator decides inverted (the model's ZQ table measures the inverted
+polarity, the RTL's ZQ is flagged and the row training_clean fails in the model bench), and a DFE pick that keeps
+the edge of the passing range instead of its centre (caught by the logic bench).
 
 `make flow` runs the kit's stock ORFS flow on the logic (flow/flow.py, with flow/config.mk and the constraints in
 flow/constraint.sdc, in ps and fF), then OpenSTA on the routed design at the slow and the fast corner, each alone,
