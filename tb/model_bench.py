@@ -4,6 +4,7 @@ import json
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -88,12 +89,27 @@ def impedances(corner, run, pu, pd):
 
 # TRAINING BY THE RTL
 
-def train(corner, tables_path, name, *options):
-    """One run of the RTL's training in Icarus through cocotb on this corner's tables."""
+TRAINER = ROOT / "tb" / "logic" / "train.py"
+
+
+def compile_logic(corner):
+    """One Icarus build of the RTL and its testbench in the corner's folder, for every training of the run."""
+    folder = corner.folder / "logic_build"
+    log = corner.folder / "logic_build.log"
+    with open(log, "w") as stream:
+        result = subprocess.run([sys.executable, str(TRAINER), "--compile", str(folder)], cwd=ROOT, stdout=stream,
+                                stderr=subprocess.STDOUT)
+    if result.returncode != 0 or not (folder / "sim.vvp").is_file():
+        raise ModelBenchError(f"the logic did not build ({result.returncode}); see {log}")
+    return folder
+
+
+def train(corner, built, tables_path, name, *options):
+    """One run of the RTL's training in Icarus through cocotb on this corner's tables, in its own folder."""
     out = corner.folder / f"{name}.json"
     log = corner.folder / f"{name}.log"
-    command = [sys.executable, str(ROOT / "tb" / "logic" / "train.py"), "--tables", str(tables_path),
-               "--out", str(out), *options]
+    command = [sys.executable, str(TRAINER), "--tables", str(tables_path), "--out", str(out), "--built", str(built),
+               *options]
     with open(log, "w") as stream:
         result = subprocess.run(command, cwd=ROOT, stdout=stream, stderr=subprocess.STDOUT)
     if result.returncode != 0 or not out.is_file():
@@ -124,7 +140,23 @@ def model_figures(corner, run, tables_path):
     from model import tables as model_tables
 
     tables = model_tables.load(tables_path)
-    trained = train(corner, tables_path, "train")
+    stretch_path = corner.folder / "tables_13db.json"
+    model_tables.save(model_margin.on_13db(tables), stretch_path)
+    built = compile_logic(corner)
+
+    # the whole training, ZQ again with the comparator's largest allowed offset of either sign, and the stretch
+    # case's training over the 13 dB channel, side by side
+    zq_runs = {label: ("--zq-only", "--zq-extra-offset", f"{sign * tables.zq.largest - tables.zq.offset:.6g}")
+               for sign, label in ((1, "plus"), (-1, "minus"))}
+    with ThreadPoolExecutor(4) as pool:
+        whole_job = pool.submit(train, corner, built, tables_path, "train")
+        zq_jobs = {label: pool.submit(train, corner, built, tables_path, f"zq_{label}", *options)
+                   for label, options in zq_runs.items()}
+        stretch_job = pool.submit(train, corner, built, stretch_path, "train_13db")
+        trained = whole_job.result()
+        zq_results = {label: job.result() for label, job in zq_jobs.items()}
+        trained_13db = stretch_job.result()
+
     if not trained.get("finished"):
         raise ModelBenchError("the training did not finish")
     figures = {"train_us": trained["train_us"], "train_status": trained["status"],
@@ -132,25 +164,16 @@ def model_figures(corner, run, tables_path):
                "drv_pd_code": trained["drv_pd"]}
     figures.update(impedances(corner, run, trained["drv_pu"], trained["drv_pd"]))
 
-    # ZQ again with the comparator's largest allowed offset of either sign
-    accepted = []
-    for sign, label in ((1, "plus"), (-1, "minus")):
-        extra = sign * tables.zq.largest - tables.zq.offset
-        result = train(corner, tables_path, f"zq_{label}", "--zq-only", "--zq-extra-offset", f"{extra:.6g}")
-        accepted.append(bool(result["zq_accepted"]))
+    for label, result in zq_results.items():
         figures[f"zq_{label}_codes"] = f"{result['drv_pu']}/{result['drv_pd']}"
     figures["zq_largest_mv"] = tables.zq.largest * 1e3
-    figures["zq_offset_ok"] = int(all(accepted))
+    figures["zq_offset_ok"] = int(all(bool(result["zq_accepted"]) for result in zq_results.values()))
 
     margin = model_margin.margin(tables, trained)
     figures["margin_ui"] = margin["margin_ui"]
     figures.update({name: margin[name] for name in MARGIN_TERMS})
     figures["offset_worst_mv"] = margin["offset_worst_mv"]
 
-    # the stretch case: training and reads over the 13 dB channel
-    stretch_path = corner.folder / "tables_13db.json"
-    model_tables.save(model_margin.on_13db(tables), stretch_path)
-    trained_13db = train(corner, stretch_path, "train_13db")
     if not trained_13db.get("finished"):
         raise ModelBenchError("the training over 13 dB did not finish")
     stretch = model_margin.errors_13db(model_margin.on_13db(tables), trained_13db)

@@ -35,3 +35,50 @@ def test_codes_outside_six_bits_fail():
     with pytest.raises(ModelBenchError):
         model_bench.tie(64)
     assert model_bench.tie(5) == "0 0 0 vtie 0 vtie"
+
+
+# TRAINING BY THE RTL
+
+def nominal_tables(tmp_path):
+    from model import nominal
+    from model import tables as model_tables
+    path = tmp_path / "tables.json"
+    model_tables.save(nominal.build("tt"), path)
+    return path
+
+
+def test_training_on_a_folder_without_a_build_fails(tmp_path):
+    from tb.logic import train
+    out = tmp_path / "train.json"
+    code = train.main(["--tables", str(nominal_tables(tmp_path)), "--out", str(out), "--built", str(tmp_path),
+                       "--build-dir", str(tmp_path / "runs")])
+    assert code == 1 and not out.exists()
+
+
+class Folder:
+    def __init__(self, path):
+        self.folder = path
+
+
+def test_a_training_that_writes_nothing_fails(tmp_path, monkeypatch):
+    script = tmp_path / "train.py"
+    script.write_text("import sys\nsys.exit(0)\n")
+    monkeypatch.setattr(model_bench, "TRAINER", script)
+    with pytest.raises(ModelBenchError):
+        model_bench.train(Folder(tmp_path), tmp_path, nominal_tables(tmp_path), "train")
+
+
+def test_a_training_that_writes_garbage_fails(tmp_path, monkeypatch):
+    script = tmp_path / "train.py"
+    script.write_text("import sys\nout = sys.argv[sys.argv.index('--out') + 1]\nopen(out, 'w').write('{\"drv_pu\"')\n")
+    monkeypatch.setattr(model_bench, "TRAINER", script)
+    with pytest.raises(ModelBenchError):
+        model_bench.train(Folder(tmp_path), tmp_path, nominal_tables(tmp_path), "train")
+
+
+def test_a_failed_build_stops_the_bench(tmp_path, monkeypatch):
+    script = tmp_path / "train.py"
+    script.write_text("import sys\nsys.exit(1)\n")
+    monkeypatch.setattr(model_bench, "TRAINER", script)
+    with pytest.raises(ModelBenchError):
+        model_bench.compile_logic(Folder(tmp_path))

@@ -70,12 +70,14 @@ def build(runner, sources, toplevel, build_dir, log):
         raise BenchError(f"{toplevel} did not build ({error}); see {log}") from None
 
 
-def run_module(runner, module, toplevel, build_dir, results, env, log, testcase=None):
+def run_module(runner, module, toplevel, build_dir, results, env, log, testcase=None, test_dir=None):
+    """Run a cocotb module on the build in build_dir, in test_dir when given. A runner that did not make the
+    build itself knows no sources to take the toplevel's language from, so it is stated."""
     if results.exists():
         results.unlink()
     try:
-        runner.test(test_module=module, hdl_toplevel=toplevel, build_dir=build_dir, test_dir=build_dir,
-                    results_xml=str(results), extra_env=env, log_file=log,
+        runner.test(test_module=module, hdl_toplevel=toplevel, hdl_toplevel_lang="verilog", build_dir=build_dir,
+                    test_dir=test_dir or build_dir, results_xml=str(results), extra_env=env, log_file=log,
                     testcase=testcase)
     except Exception as error:
         raise BenchError(f"{module} did not run ({error}); see {log}") from None
