@@ -102,7 +102,8 @@ def slicers(inp, ck, ckb, cal="0", trims=None):
 
 # PULSE RESPONSE
 
-PULSE_WINDOW = 4e-9
+# every response is below 0.02 mV from 3 ns after its pulse (tt, 10 and 13 dB)
+PULSE_WINDOW = 3e-9
 
 
 def pulse_response(corner, codes, channel, subckt="chan10_3", name="pulse"):
@@ -145,7 +146,7 @@ def pulse_response(corner, codes, channel, subckt="chan10_3", name="pulse"):
 # STROBE PATH
 
 STROBE_LEAD_CYCLES = 4
-STROBE_HOLD_CYCLES = 3
+STROBE_HOLD_CYCLES = 2
 STROBE_WINDOW_LAG = 0.2
 STROBE_WINDOW_EARLY = 0.1
 STROBE_START = 1e-9
