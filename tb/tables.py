@@ -573,4 +573,5 @@ def table_figures(tables):
         "late_reset_ns": tables["timing"]["late_reset_max"] * 1e9,
         "gate_latency_ps": tables["timing"]["gate_latency"] * 1e12, "flight_ps": tables["timing"]["flight"] * 1e12,
         "zq_offset_mv": tables["zq"]["offset"] * 1e3, "zq_resolution_mv": tables["zq"]["resolution"] * 1e3,
+        "zq_polarity": tables["zq"]["polarity"],
     }

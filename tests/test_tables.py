@@ -89,7 +89,7 @@ def table_stub(middle):
         "slicer": {"trim_shift": list(np.linspace(-0.066, 0.093, 64))},
         "rx": {"trim_shift": list(np.linspace(-0.035, 0.033, 32)), "dcd": 0.0},
         "timing": {"late_reset_max": 2.0e-9, "gate_latency": 500e-12, "flight": 300e-12},
-        "zq": {"offset": 0.2e-3, "resolution": 0.5e-3},
+        "zq": {"offset": 0.2e-3, "resolution": 0.5e-3, "polarity": -1},
     }
 
 
@@ -103,6 +103,7 @@ def test_table_figures_pick_the_extreme_steps_in_either_order(order):
     # rising 2 ps late and falling 2 ps early of the middle: 4 ps of duty-cycle error
     assert abs(figures["dcd_ps"] - 4) < 1e-9
     assert abs(figures["zq_offset_mv"] - 0.2) < 1e-9 and abs(figures["zq_resolution_mv"] - 0.5) < 1e-9
+    assert figures["zq_polarity"] == -1
 
 
 def test_pulse_table_takes_every_picosecond():
