@@ -320,6 +320,111 @@ Model and lane tables
   clean run read 0 and 1. A fault in the reference divider still does not reach the table, because the trip is
   measured against the divider's own output.
 
+Sign-off cost
+-------------
+
+The second review's CI took about 90 minutes, and on a machine 1.5 times slower the lane bench hit its guard. Every
+bench now has a CPU budget a corner (model 500 s, lane 1,800 s, delay 800 s, mismatch 600 s, block benches 200 s
+together), and each change below was checked against a run of the same bench or deck before it. The machine was
+shared while these runs were made (load 7 to 25 on 8 cores), which inflates CPU seconds by up to half, so each
+comparison pairs runs made side by side or under similar load, and the CI figures are in the README.
+
+Model bench
+~~~~~~~~~~~
+
+- The delay table holds each code for two strobe periods instead of three, which shortens its transient from
+  40.1 ns to 27.6 ns (10441 time points instead of 15081 at tt). Neighbouring table codes are at most eight codes
+  apart, about one tap, so the delay has settled before the measured period. At ss the two-period table lies
+  within 1.5 ps of the three-period one at every code (0.29 ps rms), and both sit about 1 ps late of a 2 ps run.
+  A 4 ps step doubled that error and was not taken.
+- The pulse windows are 3 ns instead of 4 ns, because every response is below 0.02 mV from 3 ns after its pulse.
+  On the tt tables one error count of one training read moved by one, and no trained code moved.
+- The RTL is built once a run and the four trainings run side by side on that build, each in its own folder. A
+  build takes 0.8 s, so this mainly saves wall time (43 s instead of about 100 s at tt).
+- A slicer table with its clock edge at 30 ps and a 170 ps transient found the same trips but saved only 8 % of
+  that deck, because each bisection step is dominated by its operating point. It was not taken.
+- The ZQ table deck solves zq_cal with each run of identical single-fin units written as one device of m units.
+  This deck has no mismatch, so the circuit is the same, and only lines equal in everything but the unit number
+  merge, so a miswired unit stays on its own. At ss the deck went from 276.5 to 35.8 CPU s with the offset moving
+  from 0.0804079 to 0.080414 mV. At tt it takes 37.5 s and at ff 22.6 s, with a resolution of 0.1 mV at each. The
+  mismatch bench keeps the single units, whose own thresholds set the comparator's offset spread.
+
+.. list-table:: Delay table at ss against a 3-period, 2 ps run
+   :header-rows: 1
+
+   * - Table
+     - Error, mean / rms / max
+     - Trained delay codes
+     - Margin
+   * - 3 periods, 2 ps
+     - reference
+     - 18, 17
+     - 0.2780 UI
+   * - 3 periods, 3 ps (before)
+     - +1.03 / 1.10 / 1.71 ps
+     - 18, 17
+     - 0.2841 UI
+   * - 2 periods, 3 ps (now)
+     - +1.05 / 1.16 / 2.10 ps
+     - 18, 17
+     - 0.2842 UI
+   * - 2 periods, 4 ps
+     - +2.35 / 2.55 / 3.95 ps
+     - 18, 17
+     - 0.2908 UI
+
+Without the ZQ change, the model bench at tt went from 1093 to 721 CPU s and from 684 s to 372 s of wall time in
+runs one after the other under similar load, with the margin from 0.3194 to 0.3212 UI and every trained code at
+tt and ss unchanged.
+
+Block benches
+~~~~~~~~~~~~~
+
+The block benches took about 1,770 CPU s together at tt in the baseline (blk_zq_cal 754, r2_capture 414,
+blk_retimer 278, blk_dly_line 146), run one after another beside the other baselines. Each deck was rerun by hand
+from its written copy, old and new side by side:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Change
+     - CPU s, old / new (side by side)
+     - Against the finer run
+   * - r2_capture
+     - 3 ps step (was 1 ps) and KLU
+     - 500 (2 ps) / 376
+     - same bits, setup and hold (84.4 / 87.2 ps); decide_ps within 0.12 ps
+   * - r2_capture
+     - 4 ps step
+     - 288 (3 ps) / 246
+     - same bits, setup and hold; decide_ps 0.77 ps off, not taken
+   * - r2_capture
+     - 5 ps step
+     - 288 (3 ps) / 152
+     - nominal run aborted, margins read 110 ps, not taken
+   * - blk_retimer
+     - 3 ps step in both runs (was 1 ps)
+     - 442 / 244
+     - every figure within 0.13 ps, setup and hold within 0.01 ps
+   * - blk_rdqs_rx
+     - 1 ps step (was 0.5 ps)
+     - 52.5 / 26.3
+     - every figure within 0.05 ps
+   * - blk_dly_line
+     - 3 ps step (was 2 ps)
+     - 169 / 124
+     - steps and rise and fall delay within 0.09 ps, range 607.0 against 605.0 ps
+   * - blk_zq_cal
+     - the deck whole on merged units (tb/zq.py --block)
+     - 736 / 70
+     - every figure the same (offset 0.014813 against 0.014809 mV, every code, delay 91.08 against 91.22 ps)
+
+KLU alone did not change blk_retimer's cost, and a 2 ps cap on its burst run saved nothing, because its eight
+bisection runs set the cost. A larger step in the ZQ resolution runs (8 ps and 20 ps) stopped with a time step too
+small. The block decks now print their CPU seconds (ngspice prints none in batch mode, so tb/blocks/cpu_seconds.py
+reads them from /proc).
+
 Layout of the logic
 -------------------
 
