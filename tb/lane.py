@@ -33,7 +33,9 @@ BURSTS = 2
 READ_DECKS = 2
 BURST_GAP_UI = 28
 LEAD_IN_UI = 26
-TAIL = 2.5e-9
+# The last rck edge of a burst comes about 0.25 ns after its gate closes, so a read deck ends 1 ns after its last
+# burst's slot, and each burst is decoded and its energy summed up to 1 ns after its gate closes.
+TAIL = 1.0e-9
 WRITE_MARKER = [0] * 8 + [1] * 4 + [0] * 4
 WRITE_BITS = 128
 WRITE_DECKS = 2
