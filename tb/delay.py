@@ -23,28 +23,32 @@ RECEIVER = "Xrx near_t near_c 0 {trim} gate rx_clk vdd_strobe 0 rdqs_rx"
 LINE = "Xdly rx_clk {code} ck ckb vdd_strobe 0 dly_line"
 RECEIVER_OUTPUTS = ["rx_clk"]  # the line's inputs, for their wire load
 INTERPOLATOR = ("v(xdly.ramp_a)", "v(xdly.ramp_b)")
+PADS = ("v(near_t)", "v(near_c)")
 
 UI = dram.UI
 PERIOD = spice.PERIOD
 CODES = 256
 TAP_CODES = 8
+TAPS = tuple(f"v(xdly.tap{index})" for index in range(CODES // TAP_CODES + 1))
 DECK_CODES = 64
 DECKS = CODES // DECK_CODES
 OUTPUTS = ("v(ck)", "v(ckb)")
 
 # TIMING
-# Each code is measured on one rising DRAM edge and the falling edge before it, as they reach ck and ckb, and the
-# next code follows CHANGE_AFTER after that rising edge has crossed the interpolator. At ss an edge that crosses
-# 60 ps before a code change still moves by 3 ps at ck, and one that crosses 150 ps before it does not move.
-# After a step within a tap the measured edges cross at least 320 ps after the change and are within 0.2 ps of
-# their settled delay at every corner. After a step to the next tap (a code that is a multiple of 8) the first
-# edges are out by up to 45 ps, and they settle within 0.1 ps after about 650 ps, or 950 ps when the step
-# crosses into the next group of eight taps (a multiple of 64), so those codes are held longer.
-HOLD = 2  # strobe periods a code
-TAP_HOLD = 3
-GROUP_HOLD = 4
+# Each code is measured on two neighbouring DRAM edges, one rising and one falling, as they reach ck and ckb. The
+# next code follows CHANGE_AFTER after the second of them has crossed the interpolator, and the next code's first
+# edge comes GAP strobe half-periods after that edge, so the codes take the two edge orders in turn. At ss an
+# edge that crosses 60 ps before a code change still moves by 3 ps at ck, and one that crosses 150 ps before it
+# does not move. After a step within a tap the next code's edges cross at least 160 ps after the change. After
+# a step to the next tap (a code that is a multiple of 8) the first edges are out by up to 45 ps, and they settle
+# within 0.1 ps after about 650 ps, or 950 ps when the step crosses into the next group of eight taps (a
+# multiple of 64), so those codes wait longer.
+GAP = 2  # strobe half-periods from a code's last measured edge to the next code's first
+TAP_GAP = 5
+GROUP_GAP = 7
 GROUP_CODES = 64
-LEAD = 7  # DRAM rising edges before the first measured one, while the channel and receiver settle
+LEAD = 7  # DRAM rising edges before the measured one in the path deck, while the channel and receiver settle
+STEP_LEAD = 3  # the same in the measurement decks, whose strobe is steady from the start
 START = 0.2e-9
 CHANGE_AFTER = 150e-12
 CODE_EDGE = 20e-12
@@ -55,15 +59,28 @@ QUARTER = PERIOD / 4  # how far an edge may lie from where it is expected
 # duty-cycle error by at most 0.6 ps (at ff, where it reads high). A 4 ps step doubled both.
 MAX_STEP = 3e-12
 
-# CALIBRATION
-# Two short decks hold code 0 and code 255 to find where the edges cross the interpolator and reach the outputs,
-# which the measurement decks use to place their code changes and to find each edge. The first pulses after the
-# strobe starts can be narrow enough to vanish in the line (at ss they do), so the edges are counted back from
-# the strobe's last one, once the line has emptied. The strobe keeps toggling for FOLLOW periods after the
-# measured edge, because the last edges through the line arrive up to 1 ps late at tt.
-CALIBRATION_CODES = (0, CODES - 1)
+# PATH DECK
+# One deck holds code 0 on the whole strobe path: the DRAM's RDQS pair through the channel pair into our pads and
+# ODT. It finds where the edges cross the interpolator and reach the outputs at code 0, the delay of each stage
+# of the coarse chain, and the strobe at the pads, from which the measurement decks are placed and driven. The
+# first pulses after the strobe starts can be narrow enough to vanish in the line (at ss they do), so the edges
+# are counted back from the strobe's last one, once the line has emptied. The strobe keeps toggling for FOLLOW
+# periods after the measured edge, because the last edges through the line arrive up to 1 ps late at tt. Code 0
+# has the line's shortest delay (0.72 ns at ss with doubled wires), and DRAIN is three times that. Every later
+# deck is sized from what this deck measures.
+PATH_CODE = 0
 FOLLOW = 5
 DRAIN = 7 * PERIOD
+
+# STROBE AT THE PADS
+# The measurement decks drive the receiver with the strobe that the path deck found at the pads, one steady
+# period of it as a sum of its harmonics (no breakpoints), behind the pad's source impedance: the DRAM's
+# 40 ohm driver through the channel against our 40 ohm ODT. Each leg must stay within REPLICA_ERROR of the path
+# deck's waveform over two periods.
+HARMONICS = 12
+SAMPLES = 512
+REPLICA_OHM = 20.0
+REPLICA_ERROR = 2e-3
 
 ODT_TARGET_OHM = 40.0
 EDGE_LEVELS = (0.2, 0.8)
@@ -80,14 +97,20 @@ def launch(edge, falling=False):
     return START + edge * PERIOD + (UI if falling else 0.0)
 
 
-class Train:
-    """Mid-level crossings of one node after the strobe starts. The node must sit still before it."""
+def half_launch(half):
+    """Time of DRAM edge number half, counted in half-periods: even numbers are rising edges."""
+    return launch(half // 2, bool(half % 2))
 
-    def __init__(self, name, t, v, level):
+
+class Train:
+    """Mid-level crossings of one node. In the path deck the node must sit still before the strobe starts."""
+
+    def __init__(self, name, t, v, level, still_until=START):
         self.name = name
-        early = measure.crossings(t[t <= START], v[t <= START], level)
-        if early.size:
-            raise DelayError(f"{name} moves before the strobe starts")
+        if still_until is not None:
+            early = measure.crossings(t[t <= still_until], v[t <= still_until], level)
+            if early.size:
+                raise DelayError(f"{name} moves before the strobe starts")
         rises = measure.crossings(t, v, level, "rise")
         falls = measure.crossings(t, v, level, "fall")
         self.times = np.concatenate((rises, falls))
@@ -124,6 +147,20 @@ class Train:
                              "expected one")
         return float(chosen[0])
 
+    def next_after(self, at, where):
+        """The first crossing after at, which must come within a quarter period."""
+        later = self.times[self.times > at]
+        if later.size == 0 or later[0] - at > QUARTER:
+            raise DelayError(f"{where}: {self.name} does not cross within {QUARTER * 1e12:.0f} ps")
+        return float(later[0]), int(self.signs[self.times > at][0])
+
+    def last_before(self, at, where):
+        """The last crossing before at, which must lie within half a period of it."""
+        earlier = self.times[self.times < at]
+        if earlier.size == 0 or at - earlier[-1] > UI:
+            raise DelayError(f"{where}: {self.name} does not cross within {UI * 1e12:.0f} ps before")
+        return float(earlier[-1]), int(self.signs[self.times < at][-1])
+
 
 def transition_time(t, v, at, sign, low, high):
     """Time of the edge that crosses mid-level at `at` to go from low to high (sign +1) or back (-1)."""
@@ -141,31 +178,74 @@ def transition_time(t, v, at, sign, low, high):
 # EXPECTED EDGES
 
 class Expected:
-    """Delays from a DRAM strobe edge to each probed node's answering crossing, against code, from the calibration
-    decks. The interpolator inputs follow the coarse taps, so they are interpolated over the tap index."""
+    """Delays from a DRAM strobe edge to each probed node's answering crossing, against code, from the path deck:
+    the delays at code 0 moved along the coarse chain. chain[falling][n] is the delay from tap 0 to tap n. Mux A
+    takes tap n and mux B tap n + 1, and the outputs are placed on the line between them by the code's weight."""
 
-    def __init__(self, codes, delays):
-        self.codes = np.asarray(codes)
-        self.delays = {key: np.asarray(values) for key, values in delays.items()}
+    def __init__(self, delays, chain):
+        self.delays = dict(delays)
+        self.chain = {falling: np.asarray(values, float) for falling, values in chain.items()}
+        for values in self.chain.values():
+            if values.size != len(TAPS):
+                raise DelayError(f"the coarse chain has {values.size} taps, not {len(TAPS)}")
 
     def at(self, node, falling, code):
-        values = self.delays[(node, falling)]
-        if node in INTERPOLATOR:
-            return float(np.interp(code // TAP_CODES, self.codes // TAP_CODES, values))
-        return float(np.interp(code, self.codes, values))
+        tap, weight = divmod(code, TAP_CODES)
+        shift = self.chain[falling]
+        base = self.delays[(node, falling)]
+        if node == INTERPOLATOR[0]:
+            return float(base + shift[tap])
+        if node == INTERPOLATOR[1]:
+            return float(base + shift[tap + 1] - shift[1])
+        return float(base + shift[tap] + weight / TAP_CODES * (shift[tap + 1] - shift[tap]))
 
-    def crossing(self, code):
-        """Where a rising DRAM edge passes the interpolator: the mean of its two inputs' crossings."""
-        return float(np.mean([self.at(node, False, code) for node in INTERPOLATOR]))
+    def crossing(self, code, falling=False):
+        """Where a DRAM edge passes the interpolator: the mean of its two inputs' crossings."""
+        return float(np.mean([self.at(node, falling, code) for node in INTERPOLATOR]))
 
     def settled(self):
-        """The output delays at each calibration code, as rows of the measurement decks."""
-        return {code: {(node, falling): float(self.delays[(node, falling)][index])
-                       for node in OUTPUTS for falling in (False, True)}
-                for index, code in enumerate(self.codes.tolist())}
+        """The output delays at the path deck's code, as a row of the measurement decks."""
+        return {PATH_CODE: {(node, falling): float(self.delays[(node, falling)])
+                            for node in OUTPUTS for falling in (False, True)}}
 
     def latest(self, code):
         return max(self.at(node, falling, code) for node in OUTPUTS for falling in (False, True))
+
+
+# STROBE AT THE PADS
+
+class Replica:
+    """One period of a pad's waveform from start, as its mean and harmonics of the strobe frequency."""
+
+    def __init__(self, t, v, start, harmonics=HARMONICS):
+        if start < t[0] or start + 2 * PERIOD > t[-1]:
+            raise DelayError("the path deck does not hold two strobe periods from the replica's start")
+        grid = start + np.arange(SAMPLES) * PERIOD / SAMPLES
+        spectrum = np.fft.rfft(np.interp(grid, t, v)) / SAMPLES
+        order = np.arange(1, harmonics + 1)
+        self.mean = float(spectrum[0].real)
+        self.amplitudes = 2 * np.abs(spectrum[1:harmonics + 1])
+        # a cosine from start is a sine from zero with a quarter turn more
+        self.phases = np.degrees(np.angle(spectrum[1:harmonics + 1]) - 2 * np.pi * order * start / PERIOD
+                                 + np.pi / 2) % 360
+        window = (t >= start) & (t <= start + 2 * PERIOD)
+        self.error = float(np.max(np.abs(self.value(t[window]) - v[window])))
+
+    def value(self, t):
+        t = np.asarray(t, float)
+        order = np.arange(1, self.amplitudes.size + 1)
+        angles = 2 * np.pi * np.outer(t, order) / PERIOD + np.radians(self.phases)
+        return self.mean + np.sin(angles) @ self.amplitudes
+
+    def text(self, leg, node):
+        """Sine sources in series, one a harmonic, behind the pad's source impedance."""
+        lines, previous = [], "0"
+        for order, (amplitude, phase) in enumerate(zip(self.amplitudes, self.phases), start=1):
+            mean = self.mean if order == 1 else 0.0
+            lines.append(f"Vpad_{leg}{order} pad_{leg}{order} {previous} "
+                         f"sin({mean:.9g} {amplitude:.9g} {order / PERIOD:.9g} 0 0 {phase:.9g})")
+            previous = f"pad_{leg}{order}"
+        return lines + [f"Rpad_{leg} {previous} {node} {REPLICA_OHM:g}"]
 
 
 # DECKS
@@ -193,7 +273,11 @@ def front(corner, odt):
     kept = [line for line in lines if not line.startswith("Xrx ")]
     if len(kept) != len(lines) - 1:
         raise DelayError("the lane's strobe front no longer holds exactly one receiver Xrx")
-    return kept + [RECEIVER.format(trim=spice.tie(tables.RX_TRIM_ZERO, 5, "vdd_strobe"))]
+    return kept + [receiver()]
+
+
+def receiver():
+    return RECEIVER.format(trim=spice.tie(tables.RX_TRIM_ZERO, 5, "vdd_strobe"))
 
 
 def loads(corner, kind):
@@ -219,27 +303,23 @@ def loads(corner, kind):
     ]
 
 
-def deck(corner, name, channel, codes, changes, stop, odt, load, cycles=None):
-    """A transient of the strobe path with the given code sequence; the strobe toggles for the given number of
-    cycles, or to the end."""
-    cycles = cycles or int(np.ceil((stop - START) / PERIOD)) + 1
-    body = [
-        *spice.supplies(corner, ["tie", "strobe", "lane"], ["io"]),
-        dram.driver_text("dram_t", dram.strobe_pwl([(START, cycles)], corner.vddq), "far_t"),
-        dram.driver_text("dram_c", dram.strobe_pwl([(START, cycles)], corner.vddq, invert=True), "far_c"),
-        *front(corner, odt),
+def line_and_loads(corner, codes, changes, load):
+    return [
         f"Vgate gate 0 {corner.vdd:.6g}",
         *code_sources(corner, codes, changes),
         LINE.format(code=" ".join(f"code{bit}" for bit in reversed(range(8)))),
         *loads(corner, load),
         spice.wires(["near_t", "near_c", *RECEIVER_OUTPUTS, "ck", "ckb", *[f"code{bit}" for bit in range(8)]]),
     ]
+
+
+def transient(corner, name, title, body, stop, vectors, includes=()):
     step = f"{MAX_STEP * 1e12:g}p"
     return "\n".join([
-        "strobe delay against code",
+        title,
         f".include {corner.header}",
         f".include {corner.netlist}",
-        f".include {channel}",
+        *[f".include {path}" for path in includes],
         ".option rshunt=1e9 klu",
         *body,
         f".tran {step} {stop:.6g} 0 {step}",
@@ -249,17 +329,42 @@ def deck(corner, name, channel, codes, changes, stop, odt, load, cycles=None):
         "set wr_vecnames",
         "option numdgt=9",
         "run",
-        f"wrdata {name}.dat {' '.join(OUTPUTS + INTERPOLATOR)}",
+        f"wrdata {name}.dat {' '.join(vectors)}",
         ".endc",
         ".end",
         "",
     ])
 
 
-def trains(corner, path):
-    data = measure.read_wrdata(path, OUTPUTS + INTERPOLATOR)
+def path_deck(corner, name, channel, code, stop, odt, load, cycles):
+    """The whole strobe path holding one code, with the strobe toggling for the given number of cycles."""
+    body = [
+        *spice.supplies(corner, ["tie", "strobe", "lane"], ["io"]),
+        dram.driver_text("dram_t", dram.strobe_pwl([(START, cycles)], corner.vddq), "far_t"),
+        dram.driver_text("dram_c", dram.strobe_pwl([(START, cycles)], corner.vddq, invert=True), "far_c"),
+        *front(corner, odt),
+        *line_and_loads(corner, [code], [], load),
+    ]
+    return transient(corner, name, "strobe path at one delay code", body, stop,
+                     OUTPUTS + INTERPOLATOR + PADS + TAPS, [channel])
+
+
+def step_deck(corner, name, replicas, codes, changes, stop, load):
+    """Receiver and line driven with the strobe at the pads, stepping through the given codes."""
+    body = [
+        *spice.supplies(corner, ["strobe", "lane"], []),
+        *replicas[0].text("t", "near_t"),
+        *replicas[1].text("c", "near_c"),
+        receiver(),
+        *line_and_loads(corner, codes, changes, load),
+    ]
+    return transient(corner, name, "strobe delay against code", body, stop, OUTPUTS + INTERPOLATOR)
+
+
+def trains(corner, path, nodes=OUTPUTS + INTERPOLATOR, still_until=START):
+    data = measure.read_wrdata(path, nodes)
     t = data["time"]
-    found = {node: Train(node, t, data[node], corner.vdd / 2) for node in OUTPUTS + INTERPOLATOR}
+    found = {node: Train(node, t, data[node], corner.vdd / 2, still_until) for node in nodes}
     if found["v(ck)"].answer_sign != 1 or found["v(ckb)"].answer_sign != -1:
         raise DelayError(f"{path.name}: ck must rise and ckb fall on a rising DRAM strobe edge")
     return data, found
@@ -285,44 +390,62 @@ def odt_code(corner):
     return int(np.argmin(np.abs(ohms - ODT_TARGET_OHM))), ohms
 
 
-# CALIBRATION
+# PATH DECK
 
-def calibration(corner, channel, odt, load, workers):
+def chain_delays(data, level, ramp):
+    """Delay from tap 0 to every tap of the coarse chain, for the edge that crosses mux A's ramp at `ramp` (code 0
+    selects tap 0). Every stage is non-inverting and shorter than a quarter period."""
+    t = data["time"]
+    taps = [Train(node, t, data[node], level, None) for node in TAPS]
+    at, sign = taps[0].last_before(ramp, "tap 0 before the interpolator")
+    times = [at]
+    for index, train in enumerate(taps[1:], start=1):
+        at, next_sign = train.next_after(at, f"tap {index}")
+        if next_sign != sign:
+            raise DelayError(f"tap {index} moves the other way from tap 0")
+        times.append(at)
+    return np.array(times) - times[0]
+
+
+def calibration(corner, channel, odt, load):
+    """Delays at code 0 on the whole strobe path, the coarse chain and the strobe at both pads."""
     last = LEAD + FOLLOW
     stop = launch(last, True) + DRAIN
-
-    def settled(code):
-        name = f"delay_code{code}"
-        text = deck(corner, name, channel, [code], [], stop, odt, load, cycles=last + 1)
-        _, found = trains(corner, spice.run(corner, name, text))
-        return {(node, falling): train.counted_back(LEAD, falling, last, stop) - launch(LEAD, falling)
-                for node, train in found.items() for falling in (False, True)}
-
-    with ThreadPoolExecutor(min(workers, len(CALIBRATION_CODES))) as pool:
-        rows = list(pool.map(settled, CALIBRATION_CODES))
-    return Expected(CALIBRATION_CODES, {key: [row[key] for row in rows] for key in rows[0]})
+    name = f"delay_code{PATH_CODE}"
+    path = spice.run(corner, name, path_deck(corner, name, channel, PATH_CODE, stop, odt, load, last + 1))
+    data, found = trains(corner, path)
+    delays = {(node, falling): train.counted_back(LEAD, falling, last, stop) - launch(LEAD, falling)
+              for node, train in found.items() for falling in (False, True)}
+    chain = {}
+    for falling in (False, True):
+        ramp = launch(LEAD, falling) + delays[(INTERPOLATOR[0], falling)]
+        chain[falling] = chain_delays(data, corner.vdd / 2, ramp)
+    replicas = [Replica(data["time"], data[node], launch(LEAD)) for node in PADS]
+    return Expected(delays, chain), replicas
 
 
 # MEASUREMENT DECKS
 
-def hold(code):
+def gap(code):
     if code % GROUP_CODES == 0:
-        return GROUP_HOLD
-    return TAP_HOLD if code % TAP_CODES == 0 else HOLD
+        return GROUP_GAP
+    return TAP_GAP if code % TAP_CODES == 0 else GAP
 
 
 class Plan:
-    """Codes of one deck, the rising DRAM edge on which each is measured (with the falling edge before it), the
-    code changes and the end of the run."""
+    """Codes of one deck, the first of the two DRAM edges (in half-periods) on which each is measured, the code
+    changes and the end of the run."""
 
-    def __init__(self, codes, expected):
+    def __init__(self, codes, expected, first=2 * STEP_LEAD):
         self.codes = list(codes)
-        self.edges = [LEAD]
+        self.halves = [first]
         for code in self.codes[1:]:
-            self.edges.append(self.edges[-1] + hold(code))
-        self.changes = [launch(edge) + expected.crossing(code) + CHANGE_AFTER
-                        for code, edge in zip(self.codes[:-1], self.edges[:-1])]
-        self.stop = launch(self.edges[-1]) + expected.latest(self.codes[-1]) + QUARTER
+            self.halves.append(self.halves[-1] + 1 + gap(code))
+        self.changes = []
+        for code, half in zip(self.codes[:-1], self.halves[:-1]):
+            second = half + 1
+            self.changes.append(half_launch(second) + expected.crossing(code, bool(second % 2)) + CHANGE_AFTER)
+        self.stop = half_launch(self.halves[-1] + 1) + expected.latest(self.codes[-1]) + QUARTER
 
 
 def deck_codes(part):
@@ -333,15 +456,16 @@ def deck_codes(part):
 def measure_deck(corner, path, plan, expected):
     """Per code: the four output delays (ck and ckb answering a rising and a falling DRAM edge) and the
     interpolator inputs' 20-80 % edge times."""
-    data, found = trains(corner, path)
+    data, found = trains(corner, path, still_until=None)
     t = data["time"]
     low, high = (corner.vdd * level for level in EDGE_LEVELS)
     rows = {}
-    for code, edge in zip(plan.codes, plan.edges):
+    for code, first in zip(plan.codes, plan.halves):
         where = f"{path.stem} code {code}"
         row = {}
-        for falling, measured in ((False, edge), (True, edge - 1)):
-            start = launch(measured, falling)
+        for half in (first, first + 1):
+            falling = bool(half % 2)
+            start = half_launch(half)
             for node in OUTPUTS:
                 expected_at = start + expected.at(node, falling, code)
                 row[(node, falling)] = found[node].near(expected_at, falling, where) - start
@@ -354,8 +478,9 @@ def measure_deck(corner, path, plan, expected):
 
 def combine(parts, settled):
     """One row a code, from the first deck that measured it. The first code of each deck is also measured at the
-    end of the deck before, after its step, and the calibration decks hold their codes from the start. Every such
-    pair must agree within SETTLED, which checks that the measured edges had settled after their step."""
+    end of the deck before, after its step, and the path deck holds its code from the start. Every such pair must
+    agree within SETTLED, which checks that the measured edges had settled after their step, and that the strobe
+    at the pads drives the receiver as the whole path does."""
     rows, worst = {}, 0.0
 
     def compare(code, row, other):
@@ -430,10 +555,13 @@ def main(argv=None):
         raise DelayError("the channel generator wrote no netlist")
 
     odt, _ = odt_code(corner)
-    expected = calibration(corner, channel, odt, options.loads, options.workers)
+    expected, replicas = calibration(corner, channel, odt, options.loads)
+    worst_replica = max(replica.error for replica in replicas)
+    if worst_replica > REPLICA_ERROR:
+        raise DelayError(f"the strobe's harmonics miss the pads' waveform by {worst_replica * 1e3:.2f} mV")
 
     plans = [Plan(deck_codes(part), expected) for part in range(DECKS)]
-    texts = [deck(corner, f"delay{part}", channel, plan.codes, plan.changes, plan.stop, odt, options.loads)
+    texts = [step_deck(corner, f"delay{part}", replicas, plan.codes, plan.changes, plan.stop, options.loads)
              for part, plan in enumerate(plans)]
     with ThreadPoolExecutor(options.workers) as pool:
         paths = list(pool.map(lambda part: spice.run(corner, f"delay{part}", texts[part]), range(DECKS)))
@@ -444,7 +572,8 @@ def main(argv=None):
     (corner.folder / "delay.json").write_text(json.dumps({
         "corner": corner.name, "codes": list(range(CODES)), "rising": rising.tolist(), "falling": falling.tolist(),
         "unit": "s", "from": "DRAM strobe edge", "to": "ck at the slicers"}, allow_nan=False))
-    spice.show({**result, "settle_ps": settle * 1e12, "odt_code": odt, "cpu_s": spice.cpu_seconds()})
+    spice.show({**result, "settle_ps": settle * 1e12, "replica_mv": worst_replica * 1e3, "odt_code": odt,
+                "cpu_s": spice.cpu_seconds()})
 
 
 if __name__ == "__main__":

@@ -77,12 +77,19 @@ def read_delay(run):
     return {"corner": corner, "codes": codes, "rising": rising, "falling": falling, "source": source}
 
 
+def steps(curve):
+    """Step per code against the upper code of each interval, rising and falling, in seconds."""
+    codes = curve["codes"]
+    return codes[1:], [np.diff(curve[edge]) / np.diff(codes) for edge in ("rising", "falling")]
+
+
 def summary(curve):
     """Least delay, range and largest step per code over both edges, in seconds."""
-    steps = [np.diff(curve[edge]) / np.diff(curve["codes"]) for edge in ("rising", "falling")]
+    _, per_code = steps(curve)
     least = min(curve["rising"][0], curve["falling"][0])
     span = min(curve["rising"][-1] - curve["rising"][0], curve["falling"][-1] - curve["falling"][0])
-    return {"least": least, "range": span, "step": max(step.max() for step in steps)}
+    return {"least": least, "range": span, "step": max(step.max() for step in per_code),
+            "least_step": min(step.min() for step in per_code)}
 
 
 def caption(curves):
@@ -106,7 +113,8 @@ def save(figure, path):
 
 
 def draw(curves, out):
-    figure, axis = plt.subplots(figsize=(7.0, 4.4), dpi=100)
+    figure, (axis, step_axis) = plt.subplots(2, 1, figsize=(7.0, 6.6), dpi=100, sharex=True,
+                                             gridspec_kw={"height_ratios": [3, 2]})
     for curve in curves:
         colour = COLOURS.get(curve["corner"])
         figures = summary(curve)
@@ -117,13 +125,24 @@ def draw(curves, out):
                         f"{figures['step'] * 1e12:.2f} ps a code")
         axis.plot(curve["codes"], curve["falling"] * 1e12, color=colour, linestyle="--", marker=marker,
                   markersize=3, label=f"{curve['corner']} falling")
+        upper, (rising, falling) = steps(curve)
+        step_axis.plot(upper, rising * 1e12, color=colour, marker=marker, markersize=3, linewidth=0.8,
+                       label=f"{curve['corner']}: {figures['least_step'] * 1e12:.2f} to "
+                             f"{figures['step'] * 1e12:.2f} ps")
+        step_axis.plot(upper, falling * 1e12, color=colour, linestyle="--", marker=marker, markersize=3,
+                       linewidth=0.8)
     axis.set_xlim(0, CODES - 1)
-    axis.set_xlabel("delay code")
     axis.set_ylabel("DRAM strobe edge to ck at the slicers (ps)")
     corners = " ".join(curve["corner"] for curve in curves)
     axis.set_title(f"Strobe delay against code, {corners}, schematic\n{caption(curves)}", fontsize=9)
     axis.legend(fontsize=7, loc="upper left")
     axis.grid(alpha=0.3)
+    step_axis.axhline(0.0, color="black", linewidth=0.6)
+    step_axis.set_xlabel("delay code")
+    step_axis.set_ylabel("step from the code below (ps)")
+    step_axis.legend(fontsize=7, loc="upper left", ncol=3, title="step, rising solid, falling dashed",
+                     title_fontsize=7)
+    step_axis.grid(alpha=0.3)
     figure.tight_layout()
     save(figure, out)
 

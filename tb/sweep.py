@@ -451,6 +451,11 @@ WIRE_FIGURES = [
     ("r2_capture", "decide_ps", "clock to q plus mux", "ps"),
     ("blk_dly_line", "step_max_ps", "delay step, largest", "ps"),
     ("blk_dly_line", "range_ps", "delay range", "ps"),
+    ("delay", "step_ps", "strobe path delay step, largest, every code", "ps"),
+    ("delay", "min_step_ps", "strobe path delay step, smallest, every code", "ps"),
+    ("delay", "range_ps", "strobe path delay range", "ps"),
+    ("delay", "dcd_ps", "strobe path duty-cycle error at the slicer clocks", "ps"),
+    ("delay", "edge_ps", "interpolator input edge, 20-80 %", "ps"),
     ("blk_txdrv", "energy_pj", "write driver energy, 1010 (stands in for write energy)", "pJ/bit"),
     ("blk_ser4", "energy_pj", "ser4 energy", "pJ/bit"),
     ("blk_retimer", "energy_fj_bit", "dfe_mux and retimer energy (stands in for read logic energy)", "fJ/bit"),
@@ -495,6 +500,15 @@ def wire_runs(options):
             found = (given if wire == 1 else None) or find_run([out], "model", corner)
             runs[("model", name, wire)] = found or Run("model", corner, ROOT / out / "spec" / "model", {},
                                                        [f"no model run at {name} wire={wire}"], {})
+    for name in options.delay_corners:
+        out = f"{OUT}/dq.wires2x.delay.{name}"
+        given = find_run(options.wire1, "delay", LOCKED[name])
+        if not options.report_only:
+            cpu += simulate(CONFIG, ["delay"], name, out, options.workers, ["wire=2" if given else "wire=1,2"])[1]
+        for wire, corner in ((1, LOCKED[name]), (2, WIRE2[name])):
+            found = (given if wire == 1 else None) or find_run([out], "delay", corner)
+            runs[("delay", name, wire)] = found or Run("delay", corner, ROOT / out / "spec" / "delay", {},
+                                                       [f"no delay run at {name} wire={wire}"], {})
     return runs, cpu
 
 
@@ -512,7 +526,7 @@ def wires2x(options):
 
     rows = []
     for bench, name, label, unit in WIRE_FIGURES:
-        for corner in options.corners:
+        for corner in options.delay_corners if bench == "delay" else options.corners:
             if bench == "model" and corner not in options.model_corners:
                 continue
             cells = []
@@ -570,6 +584,8 @@ def main(argv=None):
     wire_parser = commands.add_parser("wires2x", help="margins at wire = 1 and wire = 2")
     wire_parser.add_argument("--corners", nargs="+", default=list(LOCKED), choices=list(LOCKED))
     wire_parser.add_argument("--model-corners", nargs="+", default=list(LOCKED), choices=list(LOCKED))
+    # the delay bench runs every code, so only the slow corner takes it
+    wire_parser.add_argument("--delay-corners", nargs="*", default=["ss"], choices=list(LOCKED))
     wire_parser.add_argument("--wire1", nargs="*", default=[],
                              help="signoff sim folders whose wire = 1 runs are taken in place of new ones")
 

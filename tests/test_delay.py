@@ -31,20 +31,19 @@ def wave(t, transitions, start_high, ramp):
     return v
 
 
-def answers(delays, edges):
-    """Crossing times of a node whose crossings answer DRAM edges 0..edges-1, delays[k] = (rising, falling)."""
-    return [delay.launch(k, falling) + delays[k][falling] for k in range(edges) for falling in (False, True)]
+def answers(per_half):
+    """Crossing times of a node whose crossings answer DRAM edges 0, 1, ... counted in half-periods."""
+    return [delay.half_launch(half) + value for half, value in enumerate(per_half)]
 
 
 def truth(plan, code_delay):
-    """The delay that each DRAM edge sees in the plan: rising edge k belongs to the code measured on the first
-    plan edge at or after k, falling edge k to the code measured on the first plan edge after k."""
-    per_edge = []
-    for k in range(plan.edges[-1] + 6):
-        rising = next((code for code, edge in zip(plan.codes, plan.edges) if edge >= k), plan.codes[-1])
-        falling = next((code for code, edge in zip(plan.codes, plan.edges) if edge > k), plan.codes[-1])
-        per_edge.append((code_delay(rising, False), code_delay(falling, True)))
-    return per_edge
+    """The delay that each DRAM edge (in half-periods) sees in the plan: an edge belongs to the first code whose
+    second measured edge is at or after it."""
+    per_half = []
+    for half in range(plan.halves[-1] + 12):
+        code = next((code for code, first in zip(plan.codes, plan.halves) if first + 1 >= half), plan.codes[-1])
+        per_half.append(code_delay(code, bool(half % 2)))
+    return per_half
 
 
 def record(path, t, columns):
@@ -58,13 +57,13 @@ def record(path, t, columns):
 def linear_expected(outputs=650e-12, interpolator=520e-12, per_code=3.4e-12):
     delays = {}
     for node in delay.OUTPUTS:
-        delays[(node, False)] = [outputs, outputs + 255 * per_code]
-        delays[(node, True)] = [outputs + 10e-12, outputs + 10e-12 + 255 * per_code]
+        delays[(node, False)] = outputs
+        delays[(node, True)] = outputs + 10e-12
     for index, node in enumerate(delay.INTERPOLATOR):
-        first = interpolator + index * 8 * per_code
-        delays[(node, False)] = [first, first + 31 * 8 * per_code]
-        delays[(node, True)] = [first + 8e-12, first + 8e-12 + 31 * 8 * per_code]
-    return delay.Expected(delay.CALIBRATION_CODES, delays)
+        delays[(node, False)] = interpolator + index * 8 * per_code
+        delays[(node, True)] = interpolator + index * 8 * per_code + 8e-12
+    chain = {falling: 8 * per_code * np.arange(len(delay.TAPS)) for falling in (False, True)}
+    return delay.Expected(delays, chain)
 
 
 def code_delay(code, falling):
@@ -73,13 +72,12 @@ def code_delay(code, falling):
 
 
 def deck_record(tmp_path, plan, name="deck", drop=None, extra=None, ck_inverted=False):
-    per_edge = truth(plan, code_delay)
-    edges = len(per_edge)
-    t = np.arange(0.0, delay.launch(edges) + 2e-9, 0.5e-12)
-    ck = answers(per_edge, edges)
-    ckb = answers([(rising + 1e-12, falling - 2e-12) for rising, falling in per_edge], edges)
-    ramp_a = answers([(rising - 130e-12, falling - 130e-12) for rising, falling in per_edge], edges)
-    ramp_b = answers([(rising - 105e-12, falling - 105e-12) for rising, falling in per_edge], edges)
+    per_half = truth(plan, code_delay)
+    t = np.arange(0.0, delay.half_launch(len(per_half)) + 2e-9, 0.5e-12)
+    ck = answers(per_half)
+    ckb = answers([value - 2e-12 if half % 2 else value + 1e-12 for half, value in enumerate(per_half)])
+    ramp_a = answers([value - 130e-12 for value in per_half])
+    ramp_b = answers([value - 105e-12 for value in per_half])
     if drop is not None:
         ck = [at for index, at in enumerate(ck) if index not in drop]
     if extra is not None:
@@ -111,24 +109,35 @@ def test_deck_known_answer(tmp_path):
 
 def test_a_step_to_another_tap_is_held_longer():
     plan = delay.Plan([62, 63, 64, 65, 71, 72, 73], linear_expected())
-    assert np.diff(plan.edges).tolist() == [2, 4, 2, 2, 3, 2]
+    assert np.diff(plan.halves).tolist() == [3, 8, 3, 3, 6, 3]
     expected = linear_expected()
-    for change, code, edge in zip(plan.changes, plan.codes, plan.edges):
-        assert change == pytest.approx(delay.launch(edge) + expected.crossing(code) + delay.CHANGE_AFTER)
-    assert plan.stop > delay.launch(plan.edges[-1]) + expected.latest(plan.codes[-1])
+    for change, code, first in zip(plan.changes, plan.codes, plan.halves):
+        second = first + 1
+        assert change == pytest.approx(delay.half_launch(second) + expected.crossing(code, bool(second % 2))
+                                       + delay.CHANGE_AFTER)
+    assert plan.stop > delay.half_launch(plan.halves[-1] + 1) + expected.latest(plan.codes[-1])
+
+
+def test_codes_within_a_tap_take_the_two_edge_orders_in_turn():
+    expected = linear_expected()
+    plan = delay.Plan(range(1, 7), expected)
+    assert [first % 2 for first in plan.halves] == [0, 1, 0, 1, 0, 1]
+    # code 1 ends on a falling edge, and code 2 starts on the falling edge a period later
+    crossing = delay.half_launch(plan.halves[1]) + expected.crossing(2, True)
+    assert crossing - plan.changes[0] == pytest.approx(delay.PERIOD - delay.CHANGE_AFTER)
 
 
 def test_deck_fails_on_a_missing_edge(tmp_path):
     plan = delay.Plan(range(5, 12), linear_expected())
-    # the rising ck crossing of the measured edge of the fourth code
-    path = deck_record(tmp_path, plan, drop={2 * plan.edges[3], 2 * plan.edges[3] + 1})
+    # both ck crossings of the fourth code
+    path = deck_record(tmp_path, plan, drop={plan.halves[3], plan.halves[3] + 1})
     with pytest.raises(delay.DelayError):
         delay.measure_deck(Corner(), path, plan, linear_expected())
 
 
 def test_deck_fails_on_a_runt_near_a_measured_edge(tmp_path):
     plan = delay.Plan(range(5, 12), linear_expected())
-    near = delay.launch(plan.edges[2]) + code_delay(7, False) + 90e-12
+    near = delay.half_launch(plan.halves[2]) + code_delay(7, bool(plan.halves[2] % 2)) + 90e-12
     path = deck_record(tmp_path, plan, extra=[near, near + 20e-12])
     with pytest.raises(delay.DelayError):
         delay.measure_deck(Corner(), path, plan, linear_expected())
@@ -159,8 +168,9 @@ def test_deck_fails_on_a_garbled_or_missing_record(tmp_path):
 
 
 def test_fixture_record_known_answer():
-    # two codes: 680 ps rising and 694 ps falling, then 684 and 698 ps
-    plan = delay.Plan([3, 4], linear_expected())
+    # two codes: 680 ps rising and 694 ps falling, then 684 and 698 ps, each measured on a falling edge and the
+    # rising edge after it
+    plan = delay.Plan([3, 4], linear_expected(), first=13)
     rows = delay.measure_deck(Corner(), CASES / "delay_two_codes.dat", plan, linear_expected())
     assert rows[3][("v(ck)", False)] == pytest.approx(680e-12, abs=0.01e-12)
     assert rows[3][("v(ck)", True)] == pytest.approx(694e-12, abs=0.01e-12)
@@ -177,10 +187,14 @@ def test_train_refuses_a_node_that_moves_before_the_strobe():
         delay.Train("v(ck)", t, v, VDD / 2)
 
 
+def edge_answers(delays, edges):
+    return answers([delays[half // 2][half % 2] for half in range(2 * edges)])
+
+
 def test_counted_back_known_answer_even_when_the_first_pulse_is_lost():
     t = np.arange(0.0, 6e-9, 0.5e-12)
     delays = [(700e-12, 712e-12)] * 8
-    crossings = answers(delays, 8)[2:]  # the line swallowed the first pulse
+    crossings = edge_answers(delays, 8)[2:]  # the line swallowed the first pulse
     train = delay.Train("v(ck)", t, wave(t, crossings, False, 10e-12), VDD / 2)
     stop = t[-1]
     assert train.counted_back(7, False, 7, stop) == pytest.approx(delay.launch(7) + 700e-12, abs=1e-15)
@@ -190,10 +204,16 @@ def test_counted_back_known_answer_even_when_the_first_pulse_is_lost():
 
 def test_counted_back_fails_before_the_line_has_emptied():
     t = np.arange(0.0, 3.2e-9, 0.5e-12)
-    crossings = answers([(700e-12, 712e-12)] * 8, 8)
+    crossings = edge_answers([(700e-12, 712e-12)] * 8, 8)
     train = delay.Train("v(ck)", t, wave(t, crossings, False, 10e-12), VDD / 2)
     with pytest.raises(delay.DelayError):
         train.counted_back(7, False, 7, t[-1])
+
+
+def test_a_measurement_deck_may_move_from_the_start():
+    t = np.arange(0.0, 2e-9, 1e-12)
+    v = wave(t, [0.1e-9, delay.launch(0) + 0.5e-9], False, 10e-12)
+    assert delay.Train("v(ck)", t, v, VDD / 2, still_until=None).times.size == 2
 
 
 @pytest.mark.parametrize("sign, ramp", [(1, 40e-12), (-1, 40e-12), (1, 80e-12)])
@@ -218,6 +238,94 @@ def test_expected_follows_the_taps_at_the_interpolator():
     assert expected.at(node, False, 8) == pytest.approx(500e-12 + 24e-12)
     assert expected.at(node, False, 15) == pytest.approx(500e-12 + 24e-12)
     assert expected.at("v(ck)", False, 15) == pytest.approx(650e-12 + 45e-12)
+
+
+# PATH DECK
+
+def pad_wave(t, mean=0.12, first=0.05, third=0.007, shift=40e-12):
+    angle = 2 * np.pi * (t - shift) / PERIOD
+    return mean + first * np.sin(angle) + third * np.sin(3 * angle + 0.4)
+
+
+def test_replica_known_answer():
+    t = np.arange(0.0, 4e-9, 1e-12)
+    replica = delay.Replica(t, pad_wave(t), delay.launch(3))
+    assert replica.mean == pytest.approx(0.12, abs=1e-6)
+    assert replica.amplitudes[0] == pytest.approx(0.05, abs=1e-5)
+    assert replica.amplitudes[1] == pytest.approx(0.0, abs=1e-5)
+    assert replica.amplitudes[2] == pytest.approx(0.007, abs=1e-5)
+    # ngspice's sin(VO VA FREQ 0 0 PHASE) is VO + VA sin(2 pi FREQ t + PHASE), PHASE in degrees
+    assert replica.phases[0] == pytest.approx(np.degrees(-2 * np.pi * 40e-12 / PERIOD) % 360, abs=1e-3)
+    assert replica.error < 1e-5
+    assert np.allclose(replica.value(t[:500]), pad_wave(t[:500]), atol=1e-5)
+
+
+def test_replica_text_is_a_series_of_harmonics_behind_the_pad_impedance():
+    t = np.arange(0.0, 4e-9, 1e-12)
+    lines = delay.Replica(t, pad_wave(t), delay.launch(3)).text("t", "near_t")
+    assert len(lines) == delay.HARMONICS + 1
+    assert lines[0].startswith("Vpad_t1 pad_t1 0 sin(0.12")
+    assert f" {2 / PERIOD:.9g} " in lines[1] and lines[1].split()[1:3] == ["pad_t2", "pad_t1"]
+    assert lines[-1] == f"Rpad_t pad_t{delay.HARMONICS} near_t 20"
+
+
+def test_replica_of_a_waveform_that_is_not_steady_misses():
+    t = np.arange(0.0, 4e-9, 1e-12)
+    drifting = pad_wave(t) + 0.01 * t / 1e-9
+    assert delay.Replica(t, drifting, delay.launch(3)).error > delay.REPLICA_ERROR
+
+
+def test_replica_needs_two_periods_of_record():
+    t = np.arange(0.0, delay.launch(3) + 1.5 * PERIOD, 1e-12)
+    with pytest.raises(delay.DelayError):
+        delay.Replica(t, pad_wave(t), delay.launch(3))
+
+
+def chain_record(stage=(20e-12, 21e-12), flip=None, lose=None):
+    """Taps of a chain whose stages alternate between two delays, each tap a square wave from rx_clk at 0.5 ns."""
+    t = np.arange(0.0, 3e-9, 0.5e-12)
+    data = {"time": t}
+    at = 0.0
+    for index, node in enumerate(delay.TAPS):
+        at += stage[index % 2] if index else 0.0
+        edges = [0.5e-9 + at + half * delay.UI for half in range(10)]
+        if index == lose:
+            edges = edges[:3]
+        data[node] = wave(t, edges, index == flip, 8e-12)
+    return data
+
+
+def test_chain_delays_known_answer():
+    data = chain_record()
+    # mux A's ramp answers tap 0's fourth edge 60 ps later
+    shift = delay.chain_delays(data, VDD / 2, 0.5e-9 + 3 * delay.UI + 60e-12)
+    assert shift[0] == 0.0
+    assert shift[1] == pytest.approx(21e-12, abs=1e-14)
+    assert shift[2] == pytest.approx(41e-12, abs=1e-14)
+    assert shift[-1] == pytest.approx(16 * 41e-12, abs=1e-14)
+
+
+@pytest.mark.parametrize("damage", ["flip", "lose"])
+def test_chain_delays_fail_on_an_inverted_or_silent_tap(damage):
+    data = chain_record(flip=5 if damage == "flip" else None, lose=7 if damage == "lose" else None)
+    with pytest.raises(delay.DelayError):
+        delay.chain_delays(data, VDD / 2, 0.5e-9 + 3 * delay.UI + 60e-12)
+
+
+def test_expected_moves_the_path_deck_delays_along_the_chain():
+    delays = {(node, falling): 600e-12 + (5e-12 if falling else 0.0)
+              for node in delay.OUTPUTS + delay.INTERPOLATOR for falling in (False, True)}
+    stages = np.full(len(delay.TAPS) - 1, 20e-12)
+    stages[9] = 30e-12  # tap 9 to tap 10
+    chain = {falling: np.concatenate(([0.0], np.cumsum(stages))) for falling in (False, True)}
+    expected = delay.Expected(delays, chain)
+    assert expected.at("v(ck)", True, 0) == pytest.approx(605e-12)
+    assert expected.at("v(ck)", False, 76) == pytest.approx(600e-12 + 180e-12 + 0.5 * 30e-12)
+    assert expected.at(delay.INTERPOLATOR[0], False, 79) == pytest.approx(600e-12 + 180e-12)
+    assert expected.at(delay.INTERPOLATOR[1], False, 79) == pytest.approx(600e-12 + 190e-12)
+    assert list(expected.settled()) == [delay.PATH_CODE]
+    with pytest.raises(delay.DelayError):
+        delay.Expected(delays, {False: chain[False][:-1], True: chain[True]})
 
 
 # DECK TEXT
@@ -249,6 +357,23 @@ def test_code_sources_set_each_bit():
 def test_line_takes_its_code_most_significant_bit_first():
     line = delay.LINE.format(code=" ".join(f"code{bit}" for bit in reversed(range(8))))
     assert line.split()[2:10] == [f"code{bit}" for bit in reversed(range(8))]
+
+
+def test_measurement_deck_drives_the_receiver_from_the_pads_replica():
+    class Strobe:
+        vdd, vddq = VDD, 0.5
+        header, netlist = Path("header.spice"), Path("cells.spice")
+
+    t = np.arange(0.0, 4e-9, 1e-12)
+    replicas = [delay.Replica(t, pad_wave(t), delay.launch(3)), delay.Replica(t, pad_wave(t, shift=196e-12),
+                                                                               delay.launch(3))]
+    text = delay.step_deck(Strobe(), "delay0", replicas, [0, 1], [1e-9], 2e-9, "capacitance")
+    lines = text.splitlines()
+    assert sum(line.startswith("Xrx near_t near_c ") for line in lines) == 1
+    assert sum(line.startswith("Xdly rx_clk ") for line in lines) == 1
+    assert "Rpad_t pad_t12 near_t 20" in lines and "Rpad_c pad_c12 near_c 20" in lines
+    assert not any(line.split()[-1] in ("pad", "odt") or "chan10" in line for line in lines)
+    assert ".tran 3p 2e-09 0 3p" in lines
 
 
 def test_front_needs_exactly_one_receiver(monkeypatch):

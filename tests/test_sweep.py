@@ -289,3 +289,53 @@ def test_an_untrimmed_duty_cycle_error_is_a_note_not_a_miss(tmp_path, dcd, noted
     write_run(tmp_path, "blk_rdqs_rx", "ss_cold", log=log)
     _, misses, notes = sweep.judge(sweep.read_run(tmp_path, "blk_rdqs_rx", CROSSING))
     assert misses == [] and bool(notes) == noted
+
+
+# DOUBLED WIRES
+
+DELAY_LOG = "step_ps = {step}\nmin_step_ps = 0.41\nrange_ps = 612.5\ndcd_ps = 1.2\nedge_ps = 31.5\ncpu_s = 900\n"
+
+
+def write_delay_run(root, corner, header, step):
+    folder = root / "spec" / "delay" / corner
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text(DELAY_LOG.format(step=step))
+    (folder / "header.spice").write_text(header)
+
+
+def wire_options(**changes):
+    options = dict(corners=[], model_corners=[], delay_corners=["ss"], wire1=[], report_only=False, workers=2)
+    options.update(changes)
+    return types.SimpleNamespace(**options)
+
+
+def test_wires2x_runs_the_delay_bench_at_ss_with_both_wire_loads(tmp_path, monkeypatch, capsys):
+    calls = []
+    ss = HEADER.replace(".temp 0", ".temp 100")
+
+    def simulate(config, benches, corner, out, workers, at=()):
+        calls.append((config, benches, corner, at))
+        write_delay_run(tmp_path / out, "ss", ss, 3.1)
+        write_delay_run(tmp_path / out, "ss_wire_2.0", ss.replace("wire=1", "wire=2.0"), 4.7)
+        return 0, 1800.0
+
+    monkeypatch.setattr(sweep, "ROOT", tmp_path)
+    monkeypatch.setattr(sweep, "SWEEP_FOLDER", tmp_path / "sweep")
+    monkeypatch.setattr(sweep, "simulate", simulate)
+    runs, cpu = sweep.wire_runs(wire_options())
+    assert calls == [(sweep.CONFIG, ["delay"], "ss", ["wire=1,2"])] and cpu == 1800.0
+    assert sweep.single(runs[("delay", "ss", 1)].figures, "step_ps") == 3.1
+    assert sweep.single(runs[("delay", "ss", 2)].figures, "step_ps") == 4.7
+    assert sweep.wires2x(wire_options(report_only=True)) == 0
+    table = capsys.readouterr().out
+    assert "strobe path delay step, largest, every code (delay.step_ps)" in table
+    assert "     - 3.1\n     - 4.7\n     - 1.6\n" in table
+
+
+def test_wires2x_fails_without_the_delay_run_at_wire_2(tmp_path, monkeypatch, capsys):
+    ss = HEADER.replace(".temp 0", ".temp 100")
+    write_delay_run(tmp_path / "build/signoff/dq.wires2x.delay.ss", "ss", ss, 3.1)
+    monkeypatch.setattr(sweep, "ROOT", tmp_path)
+    monkeypatch.setattr(sweep, "SWEEP_FOLDER", tmp_path / "sweep")
+    assert sweep.wires2x(wire_options(report_only=True)) == 1
+    assert "failed: delay ss wire=2: no delay run at ss wire=2" in capsys.readouterr().out
