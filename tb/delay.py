@@ -36,15 +36,15 @@ OUTPUTS = ("v(ck)", "v(ckb)")
 
 # TIMING
 # Each code is measured on two neighbouring DRAM edges, one rising and one falling, as they reach ck and ckb. The
-# next code follows CHANGE_AFTER after the second of them has crossed the interpolator, and the next code's first
-# edge comes GAP strobe half-periods after that edge, so the codes take the two edge orders in turn. At ss an
-# edge that crosses 60 ps before a code change still moves by 3 ps at ck, and one that crosses 150 ps before it
-# does not move. After a step within a tap the next code's edges cross at least 160 ps after the change. After
-# a step to the next tap (a code that is a multiple of 8) the first edges are out by up to 45 ps, and they settle
-# within 0.1 ps after about 650 ps, or 950 ps when the step crosses into the next group of eight taps (a
-# multiple of 64), so those codes wait longer.
+# next code follows CHANGE_AFTER after the second of them has crossed the interpolator, and its first edge comes
+# GAP strobe half-periods after that edge, so the codes take the two edge orders in turn. At ss an edge that
+# crosses 60 ps before a code change still moves by 3 ps at ck, and one that crosses 150 ps before it does not
+# move. At ss with doubled wires, where the line is slowest, the first edge after a step within a tap crosses
+# 160 ps after the change and is within 0.11 ps of its settled delay. After a step to the next tap (a code that
+# is a multiple of 8) the edges are out by 2.5 ps at 200 ps and by 1 ps at 340 ps, and within 0.05 ps from
+# 510 ps. A step into the next group of eight taps (a multiple of 64) settles within 0.1 ps after about 950 ps.
 GAP = 2  # strobe half-periods from a code's last measured edge to the next code's first
-TAP_GAP = 5
+TAP_GAP = 4
 GROUP_GAP = 7
 GROUP_CODES = 64
 LEAD = 7  # DRAM rising edges before the measured one in the path deck, while the channel and receiver settle

@@ -109,7 +109,7 @@ def test_deck_known_answer(tmp_path):
 
 def test_a_step_to_another_tap_is_held_longer():
     plan = delay.Plan([62, 63, 64, 65, 71, 72, 73], linear_expected())
-    assert np.diff(plan.halves).tolist() == [3, 8, 3, 3, 6, 3]
+    assert np.diff(plan.halves).tolist() == [3, 8, 3, 3, 5, 3]
     expected = linear_expected()
     for change, code, first in zip(plan.changes, plan.codes, plan.halves):
         second = first + 1
