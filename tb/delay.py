@@ -103,9 +103,11 @@ def half_launch(half):
 
 
 class Train:
-    """Mid-level crossings of one node. In the path deck the node must sit still before the strobe starts."""
+    """Mid-level crossings of one node. In the path deck the node must sit still before the strobe starts, and its
+    first crossing answers the strobe's first, rising edge. The measurement decks' strobe runs from the start, so
+    they take that sign from the path deck."""
 
-    def __init__(self, name, t, v, level, still_until=START):
+    def __init__(self, name, t, v, level, still_until=START, answer_sign=None):
         self.name = name
         if still_until is not None:
             early = measure.crossings(t[t <= still_until], v[t <= still_until], level)
@@ -119,7 +121,8 @@ class Train:
         self.times, self.signs = self.times[order], self.signs[order]
         if self.times.size == 0:
             raise DelayError(f"{name} never crosses mid-level")
-        self.answer_sign = int(self.signs[0])  # the sign of the crossing that answers a rising DRAM edge
+        # the sign of the crossing that answers a rising DRAM edge
+        self.answer_sign = int(self.signs[0]) if answer_sign is None else answer_sign
 
     def sign(self, falling):
         return -self.answer_sign if falling else self.answer_sign
@@ -182,8 +185,9 @@ class Expected:
     the delays at code 0 moved along the coarse chain. chain[falling][n] is the delay from tap 0 to tap n. Mux A
     takes tap n and mux B tap n + 1, and the outputs are placed on the line between them by the code's weight."""
 
-    def __init__(self, delays, chain):
+    def __init__(self, delays, chain, signs):
         self.delays = dict(delays)
+        self.signs = dict(signs)  # the sign of each node's crossing that answers a rising DRAM edge
         self.chain = {falling: np.asarray(values, float) for falling, values in chain.items()}
         for values in self.chain.values():
             if values.size != len(TAPS):
@@ -361,10 +365,14 @@ def step_deck(corner, name, replicas, codes, changes, stop, load):
     return transient(corner, name, "strobe delay against code", body, stop, OUTPUTS + INTERPOLATOR)
 
 
-def trains(corner, path, nodes=OUTPUTS + INTERPOLATOR, still_until=START):
+def trains(corner, path, nodes=OUTPUTS + INTERPOLATOR, signs=None):
+    """Each node's crossings; with the answering signs given, the node may move from the start."""
     data = measure.read_wrdata(path, nodes)
     t = data["time"]
-    found = {node: Train(node, t, data[node], corner.vdd / 2, still_until) for node in nodes}
+    if signs is None:
+        found = {node: Train(node, t, data[node], corner.vdd / 2) for node in nodes}
+    else:
+        found = {node: Train(node, t, data[node], corner.vdd / 2, None, signs[node]) for node in nodes}
     if found["v(ck)"].answer_sign != 1 or found["v(ckb)"].answer_sign != -1:
         raise DelayError(f"{path.name}: ck must rise and ckb fall on a rising DRAM strobe edge")
     return data, found
@@ -421,7 +429,7 @@ def calibration(corner, channel, odt, load):
         ramp = launch(LEAD, falling) + delays[(INTERPOLATOR[0], falling)]
         chain[falling] = chain_delays(data, corner.vdd / 2, ramp)
     replicas = [Replica(data["time"], data[node], launch(LEAD)) for node in PADS]
-    return Expected(delays, chain), replicas
+    return Expected(delays, chain, {node: train.answer_sign for node, train in found.items()}), replicas
 
 
 # MEASUREMENT DECKS
@@ -456,7 +464,7 @@ def deck_codes(part):
 def measure_deck(corner, path, plan, expected):
     """Per code: the four output delays (ck and ckb answering a rising and a falling DRAM edge) and the
     interpolator inputs' 20-80 % edge times."""
-    data, found = trains(corner, path, still_until=None)
+    data, found = trains(corner, path, signs=expected.signs)
     t = data["time"]
     low, high = (corner.vdd * level for level in EDGE_LEVELS)
     rows = {}

@@ -18,6 +18,10 @@ class Corner:
     vdd = VDD
 
 
+# ck rises on a rising DRAM edge, and ckb and both ramps fall
+SIGNS = {"v(ck)": 1, "v(ckb)": -1, "v(xdly.ramp_a)": -1, "v(xdly.ramp_b)": -1}
+
+
 # SYNTHETIC WAVEFORMS
 
 def wave(t, transitions, start_high, ramp):
@@ -63,7 +67,7 @@ def linear_expected(outputs=650e-12, interpolator=520e-12, per_code=3.4e-12):
         delays[(node, False)] = interpolator + index * 8 * per_code
         delays[(node, True)] = interpolator + index * 8 * per_code + 8e-12
     chain = {falling: 8 * per_code * np.arange(len(delay.TAPS)) for falling in (False, True)}
-    return delay.Expected(delays, chain)
+    return delay.Expected(delays, chain, SIGNS)
 
 
 def code_delay(code, falling):
@@ -147,6 +151,14 @@ def test_deck_fails_when_ck_is_inverted(tmp_path):
     plan = delay.Plan(range(5, 9), linear_expected())
     with pytest.raises(delay.DelayError):
         delay.measure_deck(Corner(), deck_record(tmp_path, plan, ck_inverted=True), plan, linear_expected())
+
+
+def test_deck_takes_the_answering_signs_from_the_path_deck(tmp_path):
+    # the strobe runs from the start, so ck's first crossing may answer a falling edge
+    plan = delay.Plan(range(5, 9), linear_expected())
+    rows = delay.measure_deck(Corner(), deck_record(tmp_path, plan, drop={0}, ck_inverted=True), plan,
+                              linear_expected())
+    assert rows[8][("v(ck)", True)] == pytest.approx(code_delay(8, True), abs=1e-15)
 
 
 def test_deck_fails_on_a_garbled_or_missing_record(tmp_path):
@@ -318,14 +330,14 @@ def test_expected_moves_the_path_deck_delays_along_the_chain():
     stages = np.full(len(delay.TAPS) - 1, 20e-12)
     stages[9] = 30e-12  # tap 9 to tap 10
     chain = {falling: np.concatenate(([0.0], np.cumsum(stages))) for falling in (False, True)}
-    expected = delay.Expected(delays, chain)
+    expected = delay.Expected(delays, chain, SIGNS)
     assert expected.at("v(ck)", True, 0) == pytest.approx(605e-12)
     assert expected.at("v(ck)", False, 76) == pytest.approx(600e-12 + 180e-12 + 0.5 * 30e-12)
     assert expected.at(delay.INTERPOLATOR[0], False, 79) == pytest.approx(600e-12 + 180e-12)
     assert expected.at(delay.INTERPOLATOR[1], False, 79) == pytest.approx(600e-12 + 190e-12)
     assert list(expected.settled()) == [delay.PATH_CODE]
     with pytest.raises(delay.DelayError):
-        delay.Expected(delays, {False: chain[False][:-1], True: chain[True]})
+        delay.Expected(delays, {False: chain[False][:-1], True: chain[True]}, SIGNS)
 
 
 # DECK TEXT
