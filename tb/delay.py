@@ -35,17 +35,18 @@ DECKS = CODES // DECK_CODES
 OUTPUTS = ("v(ck)", "v(ckb)")
 
 # TIMING
-# Each code is measured on two neighbouring DRAM edges, one rising and one falling, as they reach ck and ckb. The
-# next code follows CHANGE_AFTER after the second of them has crossed the interpolator, and its first edge comes
-# GAP strobe half-periods after that edge, so the codes take the two edge orders in turn. At ss an edge that
-# crosses 60 ps before a code change still moves by 3 ps at ck, and one that crosses 150 ps before it does not
-# move. At ss with doubled wires, where the line is slowest, the first edge after a step within a tap crosses
-# 160 ps after the change and is within 0.11 ps of its settled delay. After a step to the next tap (a code that
-# is a multiple of 8) the edges are out by 2.5 ps at 200 ps and by 1 ps at 340 ps, and within 0.05 ps from
-# 510 ps. A step into the next group of eight taps (a multiple of 64) settles within 0.1 ps after about 950 ps.
-GAP = 2  # strobe half-periods from a code's last measured edge to the next code's first
-TAP_GAP = 4
-GROUP_GAP = 7
+# Each code is measured on one rising DRAM edge and the falling edge before it, as they reach ck and ckb, and the
+# next code follows CHANGE_AFTER after that rising edge has crossed the interpolator. At ss an edge that crosses
+# 60 ps before a code change still moves by 3 ps at ck, and one that crosses 150 ps before it does not move.
+# After a step within a tap the measured edges cross at least 320 ps after the change and are within 0.2 ps of
+# their settled delay at every corner. After a step to the next tap (a code that is a multiple of 8) the first
+# edges are out by up to 45 ps, and they settle within 0.1 ps after about 650 ps, or 950 ps when the step
+# crosses into the next group of eight taps (a multiple of 64), so those codes are held longer. Codes held one
+# and a half periods, on a falling and rising edge in turn, moved by up to 0.5 ps at tt (against two periods),
+# whatever the change's place between the edges, so the hold is not shorter.
+HOLD = 2  # strobe periods a code
+TAP_HOLD = 3
+GROUP_HOLD = 4
 GROUP_CODES = 64
 LEAD = 7  # DRAM rising edges before the measured one in the path deck, while the channel and receiver settle
 STEP_LEAD = 3  # the same in the measurement decks, whose strobe is steady from the start
@@ -80,7 +81,7 @@ DRAIN = 7 * PERIOD
 HARMONICS = 12
 SAMPLES = 512
 REPLICA_OHM = 20.0
-REPLICA_ERROR = 2e-3
+REPLICA_ERROR = 0.25e-3  # 0.2 ps at the receiver's crossing at most (2.6 mV/ps at tt); 12 harmonics leave 0.06 mV
 
 ODT_TARGET_OHM = 40.0
 EDGE_LEVELS = (0.2, 0.8)
@@ -95,11 +96,6 @@ class DelayError(RuntimeError):
 def launch(edge, falling=False):
     """Time of the DRAM's rising strobe edge number edge, or of the falling edge half a period after it."""
     return START + edge * PERIOD + (UI if falling else 0.0)
-
-
-def half_launch(half):
-    """Time of DRAM edge number half, counted in half-periods: even numbers are rising edges."""
-    return launch(half // 2, bool(half % 2))
 
 
 class Train:
@@ -434,26 +430,24 @@ def calibration(corner, channel, odt, load):
 
 # MEASUREMENT DECKS
 
-def gap(code):
+def hold(code):
     if code % GROUP_CODES == 0:
-        return GROUP_GAP
-    return TAP_GAP if code % TAP_CODES == 0 else GAP
+        return GROUP_HOLD
+    return TAP_HOLD if code % TAP_CODES == 0 else HOLD
 
 
 class Plan:
-    """Codes of one deck, the first of the two DRAM edges (in half-periods) on which each is measured, the code
-    changes and the end of the run."""
+    """Codes of one deck, the rising DRAM edge on which each is measured (with the falling edge before it), the
+    code changes and the end of the run."""
 
-    def __init__(self, codes, expected, first=2 * STEP_LEAD):
+    def __init__(self, codes, expected, first=STEP_LEAD):
         self.codes = list(codes)
-        self.halves = [first]
+        self.edges = [first]
         for code in self.codes[1:]:
-            self.halves.append(self.halves[-1] + 1 + gap(code))
-        self.changes = []
-        for code, half in zip(self.codes[:-1], self.halves[:-1]):
-            second = half + 1
-            self.changes.append(half_launch(second) + expected.crossing(code, bool(second % 2)) + CHANGE_AFTER)
-        self.stop = half_launch(self.halves[-1] + 1) + expected.latest(self.codes[-1]) + QUARTER
+            self.edges.append(self.edges[-1] + hold(code))
+        self.changes = [launch(edge) + expected.crossing(code) + CHANGE_AFTER
+                        for code, edge in zip(self.codes[:-1], self.edges[:-1])]
+        self.stop = launch(self.edges[-1]) + expected.latest(self.codes[-1]) + QUARTER
 
 
 def deck_codes(part):
@@ -468,12 +462,11 @@ def measure_deck(corner, path, plan, expected):
     t = data["time"]
     low, high = (corner.vdd * level for level in EDGE_LEVELS)
     rows = {}
-    for code, first in zip(plan.codes, plan.halves):
+    for code, edge in zip(plan.codes, plan.edges):
         where = f"{path.stem} code {code}"
         row = {}
-        for half in (first, first + 1):
-            falling = bool(half % 2)
-            start = half_launch(half)
+        for falling, measured in ((False, edge), (True, edge - 1)):
+            start = launch(measured, falling)
             for node in OUTPUTS:
                 expected_at = start + expected.at(node, falling, code)
                 row[(node, falling)] = found[node].near(expected_at, falling, where) - start

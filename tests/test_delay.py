@@ -35,19 +35,20 @@ def wave(t, transitions, start_high, ramp):
     return v
 
 
-def answers(per_half):
-    """Crossing times of a node whose crossings answer DRAM edges 0, 1, ... counted in half-periods."""
-    return [delay.half_launch(half) + value for half, value in enumerate(per_half)]
+def answers(delays, edges):
+    """Crossing times of a node whose crossings answer DRAM edges 0..edges-1, delays[k] = (rising, falling)."""
+    return [delay.launch(k, falling) + delays[k][falling] for k in range(edges) for falling in (False, True)]
 
 
 def truth(plan, code_delay):
-    """The delay that each DRAM edge (in half-periods) sees in the plan: an edge belongs to the first code whose
-    second measured edge is at or after it."""
-    per_half = []
-    for half in range(plan.halves[-1] + 12):
-        code = next((code for code, first in zip(plan.codes, plan.halves) if first + 1 >= half), plan.codes[-1])
-        per_half.append(code_delay(code, bool(half % 2)))
-    return per_half
+    """The delay that each DRAM edge sees in the plan: rising edge k belongs to the code measured on the first
+    plan edge at or after k, falling edge k to the code measured on the first plan edge after k."""
+    per_edge = []
+    for k in range(plan.edges[-1] + 6):
+        rising = next((code for code, edge in zip(plan.codes, plan.edges) if edge >= k), plan.codes[-1])
+        falling = next((code for code, edge in zip(plan.codes, plan.edges) if edge > k), plan.codes[-1])
+        per_edge.append((code_delay(rising, False), code_delay(falling, True)))
+    return per_edge
 
 
 def record(path, t, columns):
@@ -76,12 +77,13 @@ def code_delay(code, falling):
 
 
 def deck_record(tmp_path, plan, name="deck", drop=None, extra=None, ck_inverted=False):
-    per_half = truth(plan, code_delay)
-    t = np.arange(0.0, delay.half_launch(len(per_half)) + 2e-9, 0.5e-12)
-    ck = answers(per_half)
-    ckb = answers([value - 2e-12 if half % 2 else value + 1e-12 for half, value in enumerate(per_half)])
-    ramp_a = answers([value - 130e-12 for value in per_half])
-    ramp_b = answers([value - 105e-12 for value in per_half])
+    per_edge = truth(plan, code_delay)
+    edges = len(per_edge)
+    t = np.arange(0.0, delay.launch(edges) + 2e-9, 0.5e-12)
+    ck = answers(per_edge, edges)
+    ckb = answers([(rising + 1e-12, falling - 2e-12) for rising, falling in per_edge], edges)
+    ramp_a = answers([(rising - 130e-12, falling - 130e-12) for rising, falling in per_edge], edges)
+    ramp_b = answers([(rising - 105e-12, falling - 105e-12) for rising, falling in per_edge], edges)
     if drop is not None:
         ck = [at for index, at in enumerate(ck) if index not in drop]
     if extra is not None:
@@ -113,35 +115,24 @@ def test_deck_known_answer(tmp_path):
 
 def test_a_step_to_another_tap_is_held_longer():
     plan = delay.Plan([62, 63, 64, 65, 71, 72, 73], linear_expected())
-    assert np.diff(plan.halves).tolist() == [3, 8, 3, 3, 5, 3]
+    assert np.diff(plan.edges).tolist() == [2, 4, 2, 2, 3, 2]
     expected = linear_expected()
-    for change, code, first in zip(plan.changes, plan.codes, plan.halves):
-        second = first + 1
-        assert change == pytest.approx(delay.half_launch(second) + expected.crossing(code, bool(second % 2))
-                                       + delay.CHANGE_AFTER)
-    assert plan.stop > delay.half_launch(plan.halves[-1] + 1) + expected.latest(plan.codes[-1])
-
-
-def test_codes_within_a_tap_take_the_two_edge_orders_in_turn():
-    expected = linear_expected()
-    plan = delay.Plan(range(1, 7), expected)
-    assert [first % 2 for first in plan.halves] == [0, 1, 0, 1, 0, 1]
-    # code 1 ends on a falling edge, and code 2 starts on the falling edge a period later
-    crossing = delay.half_launch(plan.halves[1]) + expected.crossing(2, True)
-    assert crossing - plan.changes[0] == pytest.approx(delay.PERIOD - delay.CHANGE_AFTER)
+    for change, code, edge in zip(plan.changes, plan.codes, plan.edges):
+        assert change == pytest.approx(delay.launch(edge) + expected.crossing(code) + delay.CHANGE_AFTER)
+    assert plan.stop > delay.launch(plan.edges[-1]) + expected.latest(plan.codes[-1])
 
 
 def test_deck_fails_on_a_missing_edge(tmp_path):
     plan = delay.Plan(range(5, 12), linear_expected())
-    # both ck crossings of the fourth code
-    path = deck_record(tmp_path, plan, drop={plan.halves[3], plan.halves[3] + 1})
+    # the rising ck crossing of the measured edge of the fourth code
+    path = deck_record(tmp_path, plan, drop={2 * plan.edges[3], 2 * plan.edges[3] + 1})
     with pytest.raises(delay.DelayError):
         delay.measure_deck(Corner(), path, plan, linear_expected())
 
 
 def test_deck_fails_on_a_runt_near_a_measured_edge(tmp_path):
     plan = delay.Plan(range(5, 12), linear_expected())
-    near = delay.half_launch(plan.halves[2]) + code_delay(7, bool(plan.halves[2] % 2)) + 90e-12
+    near = delay.launch(plan.edges[2]) + code_delay(7, False) + 90e-12
     path = deck_record(tmp_path, plan, extra=[near, near + 20e-12])
     with pytest.raises(delay.DelayError):
         delay.measure_deck(Corner(), path, plan, linear_expected())
@@ -180,9 +171,8 @@ def test_deck_fails_on_a_garbled_or_missing_record(tmp_path):
 
 
 def test_fixture_record_known_answer():
-    # two codes: 680 ps rising and 694 ps falling, then 684 and 698 ps, each measured on a falling edge and the
-    # rising edge after it
-    plan = delay.Plan([3, 4], linear_expected(), first=13)
+    # two codes: 680 ps rising and 694 ps falling, then 684 and 698 ps, the first on rising edge 7
+    plan = delay.Plan([3, 4], linear_expected(), first=7)
     rows = delay.measure_deck(Corner(), CASES / "delay_two_codes.dat", plan, linear_expected())
     assert rows[3][("v(ck)", False)] == pytest.approx(680e-12, abs=0.01e-12)
     assert rows[3][("v(ck)", True)] == pytest.approx(694e-12, abs=0.01e-12)
@@ -199,14 +189,10 @@ def test_train_refuses_a_node_that_moves_before_the_strobe():
         delay.Train("v(ck)", t, v, VDD / 2)
 
 
-def edge_answers(delays, edges):
-    return answers([delays[half // 2][half % 2] for half in range(2 * edges)])
-
-
 def test_counted_back_known_answer_even_when_the_first_pulse_is_lost():
     t = np.arange(0.0, 6e-9, 0.5e-12)
     delays = [(700e-12, 712e-12)] * 8
-    crossings = edge_answers(delays, 8)[2:]  # the line swallowed the first pulse
+    crossings = answers(delays, 8)[2:]  # the line swallowed the first pulse
     train = delay.Train("v(ck)", t, wave(t, crossings, False, 10e-12), VDD / 2)
     stop = t[-1]
     assert train.counted_back(7, False, 7, stop) == pytest.approx(delay.launch(7) + 700e-12, abs=1e-15)
@@ -216,7 +202,7 @@ def test_counted_back_known_answer_even_when_the_first_pulse_is_lost():
 
 def test_counted_back_fails_before_the_line_has_emptied():
     t = np.arange(0.0, 3.2e-9, 0.5e-12)
-    crossings = edge_answers([(700e-12, 712e-12)] * 8, 8)
+    crossings = answers([(700e-12, 712e-12)] * 8, 8)
     train = delay.Train("v(ck)", t, wave(t, crossings, False, 10e-12), VDD / 2)
     with pytest.raises(delay.DelayError):
         train.counted_back(7, False, 7, t[-1])
