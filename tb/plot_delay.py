@@ -108,7 +108,7 @@ def save(figure, path):
     figure.canvas.draw()
     image = Image.fromarray(np.asarray(figure.canvas.buffer_rgba())).convert("RGB")
     Path(path).parent.mkdir(parents=True, exist_ok=True)
-    image.quantize(colors=256).save(path, optimize=True)
+    image.quantize(colors=64).save(path, optimize=True)
     plt.close(figure)
 
 
@@ -140,7 +140,7 @@ def draw(curves, out):
     step_axis.axhline(0.0, color="black", linewidth=0.6)
     step_axis.set_xlabel("delay code")
     step_axis.set_ylabel("step from the code below (ps)")
-    step_axis.legend(fontsize=7, loc="upper left", ncol=3, title="step, rising solid, falling dashed",
+    step_axis.legend(fontsize=7, loc="lower right", ncol=3, title="step, rising solid, falling dashed",
                      title_fontsize=7)
     step_axis.grid(alpha=0.3)
     figure.tight_layout()

@@ -266,6 +266,33 @@ def test_largest_step_is_found_on_either_edge(swap):
     assert figures["range"] == pytest.approx(6e-12)
 
 
+def test_steps_are_per_code_against_the_upper_code():
+    # a table every 8th code: 16 ps over 8 codes is 2 ps a code
+    curve = {"codes": np.array([0, 8, 16]), "rising": np.array([0.0, 16.0, 40.0]) * 1e-12,
+             "falling": np.array([1.0, 17.0, 33.0]) * 1e-12}
+    upper, (rising, falling) = plot_delay.steps(curve)
+    assert upper.tolist() == [8, 16]
+    assert np.allclose(rising, [2e-12, 3e-12]) and np.allclose(falling, [2e-12, 2e-12])
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_least_step_is_found_on_either_edge(swap):
+    codes = np.array([0, 1, 2, 3])
+    smooth, dip = np.array([0.0, 2.0, 4.0, 6.0]) * 1e-12, np.array([0.0, 2.0, 1.5, 3.5]) * 1e-12
+    rising, falling = (dip, smooth) if swap else (smooth, dip)
+    figures = plot_delay.summary({"codes": codes, "rising": rising, "falling": falling})
+    assert figures["least_step"] == pytest.approx(-0.5e-12)
+    assert figures["step"] == pytest.approx(2e-12)
+
+
+def test_delay_plot_draws_both_panels(tmp_path):
+    write_delay(tmp_path / "tt", "tt", 2e-12)
+    out = tmp_path / "delay.png"
+    assert plot_delay.main([str(tmp_path / "tt"), "--out", str(out)]) == 0
+    from PIL import Image
+    assert Image.open(out).size == (700, 660)
+
+
 @pytest.mark.parametrize("damage", ["no_folder", "empty_folder", "garbled_json", "wrong_unit", "short_falling",
                                     "codes_backwards"])
 def test_broken_delay_folder_fails(tmp_path, damage):
