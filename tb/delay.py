@@ -351,10 +351,16 @@ def path_deck(corner, name, channel, code, stop, odt, load, cycles):
 
 def step_deck(corner, name, replicas, codes, changes, stop, load):
     """Receiver and line driven with the strobe at the pads, stepping through the given codes."""
+    cycles = int(np.ceil((stop - START) / PERIOD)) + 1
     body = [
         *spice.supplies(corner, ["strobe", "lane"], []),
         *replicas[0].text("t", "near_t"),
         *replicas[1].text("c", "near_c"),
+        # The DRAM's strobe corners on a node of their own, so that ngspice's steps fall on the DRAM edges as in
+        # the path deck. On a free-running 3 ps grid the steps at the tap boundaries moved by up to 0.28 ps
+        # against a 1 ps run, and the duty-cycle error by 0.3 ps.
+        dram.pwl_text(dram.strobe_pwl([(START, cycles)], corner.vddq), "Vgrid", "grid"),
+        "Rgrid grid 0 1k",
         receiver(),
         *line_and_loads(corner, codes, changes, load),
     ]

@@ -372,6 +372,10 @@ def test_measurement_deck_drives_the_receiver_from_the_pads_replica():
     assert "Rpad_t pad_t12 near_t 20" in lines and "Rpad_c pad_c12 near_c 20" in lines
     assert not any(line.split()[-1] in ("pad", "odt") or "chan10" in line for line in lines)
     assert ".tran 3p 2e-09 0 3p" in lines
+    # the DRAM's strobe corners set ngspice's steps, on a node that nothing else touches
+    grid = pwl_points(text, "Vgrid")
+    assert grid[1] == (pytest.approx(delay.START), 0.0) and grid[2][0] == pytest.approx(delay.START + 25e-12)
+    assert [line for line in lines if " grid " in f" {line} "] == ["Vgrid grid 0 pwl(", "Rgrid grid 0 1k"]
 
 
 def test_front_needs_exactly_one_receiver(monkeypatch):
