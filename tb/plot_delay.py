@@ -137,10 +137,14 @@ def draw(curves, out):
     axis.set_title(f"Strobe delay against code, {corners}, schematic\n{caption(curves)}", fontsize=9)
     axis.legend(fontsize=7, loc="upper left")
     axis.grid(alpha=0.3)
+    # room above the steps for the legend
+    highest = max(summary(curve)["step"] for curve in curves) * 1e12
+    lowest = min(summary(curve)["least_step"] for curve in curves) * 1e12
+    step_axis.set_ylim(min(lowest, 0.0) - 0.5, highest * 1.45)
     step_axis.axhline(0.0, color="black", linewidth=0.6)
     step_axis.set_xlabel("delay code")
     step_axis.set_ylabel("step from the code below (ps)")
-    step_axis.legend(fontsize=7, loc="lower right", ncol=3, title="step, rising solid, falling dashed",
+    step_axis.legend(fontsize=7, loc="upper center", ncol=3, title="step, rising solid, falling dashed",
                      title_fontsize=7)
     step_axis.grid(alpha=0.3)
     figure.tight_layout()
