@@ -18,6 +18,10 @@ class Corner:
     vdd = VDD
 
 
+# ck rises on a rising DRAM edge, and ckb and both ramps fall
+SIGNS = {"v(ck)": 1, "v(ckb)": -1, "v(xdly.ramp_a)": -1, "v(xdly.ramp_b)": -1}
+
+
 # SYNTHETIC WAVEFORMS
 
 def wave(t, transitions, start_high, ramp):
@@ -58,13 +62,13 @@ def record(path, t, columns):
 def linear_expected(outputs=650e-12, interpolator=520e-12, per_code=3.4e-12):
     delays = {}
     for node in delay.OUTPUTS:
-        delays[(node, False)] = [outputs, outputs + 255 * per_code]
-        delays[(node, True)] = [outputs + 10e-12, outputs + 10e-12 + 255 * per_code]
+        delays[(node, False)] = outputs
+        delays[(node, True)] = outputs + 10e-12
     for index, node in enumerate(delay.INTERPOLATOR):
-        first = interpolator + index * 8 * per_code
-        delays[(node, False)] = [first, first + 31 * 8 * per_code]
-        delays[(node, True)] = [first + 8e-12, first + 8e-12 + 31 * 8 * per_code]
-    return delay.Expected(delay.CALIBRATION_CODES, delays)
+        delays[(node, False)] = interpolator + index * 8 * per_code
+        delays[(node, True)] = interpolator + index * 8 * per_code + 8e-12
+    chain = {falling: 8 * per_code * np.arange(len(delay.TAPS)) for falling in (False, True)}
+    return delay.Expected(delays, chain, SIGNS)
 
 
 def code_delay(code, falling):
@@ -140,6 +144,14 @@ def test_deck_fails_when_ck_is_inverted(tmp_path):
         delay.measure_deck(Corner(), deck_record(tmp_path, plan, ck_inverted=True), plan, linear_expected())
 
 
+def test_deck_takes_the_answering_signs_from_the_path_deck(tmp_path):
+    # the strobe runs from the start, so ck's first crossing may answer a falling edge
+    plan = delay.Plan(range(5, 9), linear_expected())
+    rows = delay.measure_deck(Corner(), deck_record(tmp_path, plan, drop={0}, ck_inverted=True), plan,
+                              linear_expected())
+    assert rows[8][("v(ck)", True)] == pytest.approx(code_delay(8, True), abs=1e-15)
+
+
 def test_deck_fails_on_a_garbled_or_missing_record(tmp_path):
     plan = delay.Plan(range(5, 9), linear_expected())
     path = deck_record(tmp_path, plan)
@@ -159,8 +171,8 @@ def test_deck_fails_on_a_garbled_or_missing_record(tmp_path):
 
 
 def test_fixture_record_known_answer():
-    # two codes: 680 ps rising and 694 ps falling, then 684 and 698 ps
-    plan = delay.Plan([3, 4], linear_expected())
+    # two codes: 680 ps rising and 694 ps falling, then 684 and 698 ps, the first on rising edge 7
+    plan = delay.Plan([3, 4], linear_expected(), first=7)
     rows = delay.measure_deck(Corner(), CASES / "delay_two_codes.dat", plan, linear_expected())
     assert rows[3][("v(ck)", False)] == pytest.approx(680e-12, abs=0.01e-12)
     assert rows[3][("v(ck)", True)] == pytest.approx(694e-12, abs=0.01e-12)
@@ -196,6 +208,12 @@ def test_counted_back_fails_before_the_line_has_emptied():
         train.counted_back(7, False, 7, t[-1])
 
 
+def test_a_measurement_deck_may_move_from_the_start():
+    t = np.arange(0.0, 2e-9, 1e-12)
+    v = wave(t, [0.1e-9, delay.launch(0) + 0.5e-9], False, 10e-12)
+    assert delay.Train("v(ck)", t, v, VDD / 2, still_until=None).times.size == 2
+
+
 @pytest.mark.parametrize("sign, ramp", [(1, 40e-12), (-1, 40e-12), (1, 80e-12)])
 def test_transition_time_known_answer(sign, ramp):
     t = np.arange(0.0, 1e-9, 0.25e-12)
@@ -218,6 +236,94 @@ def test_expected_follows_the_taps_at_the_interpolator():
     assert expected.at(node, False, 8) == pytest.approx(500e-12 + 24e-12)
     assert expected.at(node, False, 15) == pytest.approx(500e-12 + 24e-12)
     assert expected.at("v(ck)", False, 15) == pytest.approx(650e-12 + 45e-12)
+
+
+# PATH DECK
+
+def pad_wave(t, mean=0.12, first=0.05, third=0.007, shift=40e-12):
+    angle = 2 * np.pi * (t - shift) / PERIOD
+    return mean + first * np.sin(angle) + third * np.sin(3 * angle + 0.4)
+
+
+def test_replica_known_answer():
+    t = np.arange(0.0, 4e-9, 1e-12)
+    replica = delay.Replica(t, pad_wave(t), delay.launch(3))
+    assert replica.mean == pytest.approx(0.12, abs=1e-6)
+    assert replica.amplitudes[0] == pytest.approx(0.05, abs=1e-5)
+    assert replica.amplitudes[1] == pytest.approx(0.0, abs=1e-5)
+    assert replica.amplitudes[2] == pytest.approx(0.007, abs=1e-5)
+    # ngspice's sin(VO VA FREQ 0 0 PHASE) is VO + VA sin(2 pi FREQ t + PHASE), PHASE in degrees
+    assert replica.phases[0] == pytest.approx(np.degrees(-2 * np.pi * 40e-12 / PERIOD) % 360, abs=1e-3)
+    assert replica.error < 1e-5
+    assert np.allclose(replica.value(t[:500]), pad_wave(t[:500]), atol=1e-5)
+
+
+def test_replica_text_is_a_series_of_harmonics_behind_the_pad_impedance():
+    t = np.arange(0.0, 4e-9, 1e-12)
+    lines = delay.Replica(t, pad_wave(t), delay.launch(3)).text("t", "near_t")
+    assert len(lines) == delay.HARMONICS + 1
+    assert lines[0].startswith("Vpad_t1 pad_t1 0 sin(0.12")
+    assert f" {2 / PERIOD:.9g} " in lines[1] and lines[1].split()[1:3] == ["pad_t2", "pad_t1"]
+    assert lines[-1] == f"Rpad_t pad_t{delay.HARMONICS} near_t 20"
+
+
+def test_replica_of_a_waveform_that_is_not_steady_misses():
+    t = np.arange(0.0, 4e-9, 1e-12)
+    drifting = pad_wave(t) + 0.01 * t / 1e-9
+    assert delay.Replica(t, drifting, delay.launch(3)).error > delay.REPLICA_ERROR
+
+
+def test_replica_needs_two_periods_of_record():
+    t = np.arange(0.0, delay.launch(3) + 1.5 * PERIOD, 1e-12)
+    with pytest.raises(delay.DelayError):
+        delay.Replica(t, pad_wave(t), delay.launch(3))
+
+
+def chain_record(stage=(20e-12, 21e-12), flip=None, lose=None):
+    """Taps of a chain whose stages alternate between two delays, each tap a square wave from rx_clk at 0.5 ns."""
+    t = np.arange(0.0, 3e-9, 0.5e-12)
+    data = {"time": t}
+    at = 0.0
+    for index, node in enumerate(delay.TAPS):
+        at += stage[index % 2] if index else 0.0
+        edges = [0.5e-9 + at + half * delay.UI for half in range(10)]
+        if index == lose:
+            edges = edges[:3]
+        data[node] = wave(t, edges, index == flip, 8e-12)
+    return data
+
+
+def test_chain_delays_known_answer():
+    data = chain_record()
+    # mux A's ramp answers tap 0's fourth edge 60 ps later
+    shift = delay.chain_delays(data, VDD / 2, 0.5e-9 + 3 * delay.UI + 60e-12)
+    assert shift[0] == 0.0
+    assert shift[1] == pytest.approx(21e-12, abs=1e-14)
+    assert shift[2] == pytest.approx(41e-12, abs=1e-14)
+    assert shift[-1] == pytest.approx(16 * 41e-12, abs=1e-14)
+
+
+@pytest.mark.parametrize("damage", ["flip", "lose"])
+def test_chain_delays_fail_on_an_inverted_or_silent_tap(damage):
+    data = chain_record(flip=5 if damage == "flip" else None, lose=7 if damage == "lose" else None)
+    with pytest.raises(delay.DelayError):
+        delay.chain_delays(data, VDD / 2, 0.5e-9 + 3 * delay.UI + 60e-12)
+
+
+def test_expected_moves_the_path_deck_delays_along_the_chain():
+    delays = {(node, falling): 600e-12 + (5e-12 if falling else 0.0)
+              for node in delay.OUTPUTS + delay.INTERPOLATOR for falling in (False, True)}
+    stages = np.full(len(delay.TAPS) - 1, 20e-12)
+    stages[9] = 30e-12  # tap 9 to tap 10
+    chain = {falling: np.concatenate(([0.0], np.cumsum(stages))) for falling in (False, True)}
+    expected = delay.Expected(delays, chain, SIGNS)
+    assert expected.at("v(ck)", True, 0) == pytest.approx(605e-12)
+    assert expected.at("v(ck)", False, 76) == pytest.approx(600e-12 + 180e-12 + 0.5 * 30e-12)
+    assert expected.at(delay.INTERPOLATOR[0], False, 79) == pytest.approx(600e-12 + 180e-12)
+    assert expected.at(delay.INTERPOLATOR[1], False, 79) == pytest.approx(600e-12 + 190e-12)
+    assert list(expected.settled()) == [delay.PATH_CODE]
+    with pytest.raises(delay.DelayError):
+        delay.Expected(delays, {False: chain[False][:-1], True: chain[True]}, SIGNS)
 
 
 # DECK TEXT
@@ -249,6 +355,27 @@ def test_code_sources_set_each_bit():
 def test_line_takes_its_code_most_significant_bit_first():
     line = delay.LINE.format(code=" ".join(f"code{bit}" for bit in reversed(range(8))))
     assert line.split()[2:10] == [f"code{bit}" for bit in reversed(range(8))]
+
+
+def test_measurement_deck_drives_the_receiver_from_the_pads_replica():
+    class Strobe:
+        vdd, vddq = VDD, 0.5
+        header, netlist = Path("header.spice"), Path("cells.spice")
+
+    t = np.arange(0.0, 4e-9, 1e-12)
+    replicas = [delay.Replica(t, pad_wave(t), delay.launch(3)), delay.Replica(t, pad_wave(t, shift=196e-12),
+                                                                               delay.launch(3))]
+    text = delay.step_deck(Strobe(), "delay0", replicas, [0, 1], [1e-9], 2e-9, "capacitance")
+    lines = text.splitlines()
+    assert sum(line.startswith("Xrx near_t near_c ") for line in lines) == 1
+    assert sum(line.startswith("Xdly rx_clk ") for line in lines) == 1
+    assert "Rpad_t pad_t12 near_t 20" in lines and "Rpad_c pad_c12 near_c 20" in lines
+    assert not any(line.split()[-1] in ("pad", "odt") or "chan10" in line for line in lines)
+    assert ".tran 3p 2e-09 0 3p" in lines
+    # the DRAM's strobe corners set ngspice's steps, on a node that nothing else touches
+    grid = pwl_points(text, "Vgrid")
+    assert grid[1] == (pytest.approx(delay.START), 0.0) and grid[2][0] == pytest.approx(delay.START + 25e-12)
+    assert [line for line in lines if " grid " in f" {line} "] == ["Vgrid grid 0 pwl(", "Rgrid grid 0 1k"]
 
 
 def test_front_needs_exactly_one_receiver(monkeypatch):
