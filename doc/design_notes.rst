@@ -400,6 +400,74 @@ write deck about 77), with 0 errors in 256 read and 256 write bits, a 72.19 mV a
 0.47 %. The unchanged decks, run by hand, gave 72.02 mV, 0.675 UI and 0.22 %. The unchanged bench at load 20 did
 not finish within its 60-minute guard.
 
+Delay bench
+~~~~~~~~~~~
+
+Nearly all of the delay bench's cost is device evaluation in the line and the receiver, about 800 BSIM-CMG instances
+at about four Newton iterations a 3 ps step, so the cost follows the simulated time. The channel, pads and ODT cost
+little per step.
+
+- One path deck now holds code 0 on the whole strobe path. It gives the delays at code 0, the delay of each coarse
+  stage from the 33 taps, and one steady period of the strobe at both pads. The other codes are placed from code 0
+  moved along the measured chain, within 1 ps of the measured delay at code 255 at tt and at ss with doubled wires.
+  Every deck's length follows what the bench measures, so it now runs at ss with wire = 2, where the calibration
+  decks used to stop because their length was set for wire = 1.
+- The measurement decks drive the receiver with that period as 12 harmonics behind 20 ohm and hold no channel,
+  pads or ODT. The harmonics stay within 0.06 mV of the pads. The strobe is steady from the start, so the lead-in
+  is 3 periods instead of 7, and code 0 agrees with the path deck within 0.08 ps at tt and 0.10 ps at ss with
+  doubled wires.
+- Without breakpoints ngspice's 3 ps grid ran free of the strobe's edges. Against a 1 ps run of codes 0 to 17 at
+  tt, the steps at the tap boundaries moved by up to 0.28 ps and the duty-cycle error by 0.3 ps, where the old deck
+  stayed within 0.09 ps and 0.10 ps. The decks now carry the DRAM strobe's PWL corners on a node of their own and
+  stay within 0.10 ps and 0.12 ps.
+- Holding a code 1.5 periods, on a falling and a rising edge in turn, cut the simulated time by a quarter but moved
+  the delays by up to 0.5 ps at tt in a pattern that alternated from code to code. Moving the code change to 78,
+  110 or 150 ps after the last measured edge did not help. A tap step held 2.5 periods moved its rising edge by
+  0.16 ps. The holds stay at 2, 3 and 4 periods.
+
+.. list-table:: Delay bench before (CI run of 2026-12-20) and after (this machine, shared load)
+   :header-rows: 1
+
+   * - Corner
+     - Step, ps
+     - Min step, ps
+     - Range, ps
+     - DCD, ps
+     - Edge, ps
+     - CPU s
+   * - tt before / after
+     - 3.15 / 3.147
+     - 1.58 / 1.582
+     - 607 / 606.7
+     - 5.20 / 5.219
+     - 28.0 / 27.96
+     - 1,713 / 1,787
+   * - ss before / after
+     - 4.56 / 4.561
+     - 0.81 / 0.807
+     - 868 / 867.8
+     - 5.02 / 4.927
+     - 37.5 / 37.49
+     - 1,620 / 1,669
+   * - ff before / after
+     - 2.33 / 2.330
+     - 0.66 / 0.692
+     - 458 / 458.0
+     - 3.11 / 3.084
+     - 23.7 / 23.67
+     - 1,806 / 1,543
+   * - ss, wire = 2
+     - 5.818
+     - 1.638
+     - 1194.5
+     - 9.228
+     - 42.65
+     - 1,294
+
+The bench now simulates 185 ns a corner instead of 196 ns, with the same iterations per strobe period, so it costs
+about 6 % less, and the 800 s budget is not met (signoff/pending). A shorter hold or a 4 ps step would move the
+steps by more than the finer runs allow.
+
 Block benches
 ~~~~~~~~~~~~~
 

@@ -130,10 +130,14 @@ source, switch, delay or amplifier stands between the blocks. A short transient 
 count is printed with every error figure, and the 1e-12 figures are estimates of the model with the noise and
 jitter stated above.
 
-The `delay` bench (tb/delay.py) runs the strobe path of the model's table deck over all 256 delay codes, in four
-decks side by side, each code held two strobe periods (three across a tap change) and measured twice across the
-deck overlaps. It prints the largest and smallest step, the range, the duty-cycle error at the slicer clocks, the
-ck/ckb skew and the interpolator's input edge.
+The `delay` bench (tb/delay.py) runs every one of the 256 delay codes. One path deck holds code 0 on the whole
+strobe path of the model's table deck (the DRAM's RDQS pair through the channel pair, pads, ODT, rdqs_rx and
+dly_line with the byte's clock loads), and gives the delays at code 0, the delay of each coarse stage and one steady
+period of the strobe at the pads. Four measurement decks side by side then drive rdqs_rx with that period behind
+20 ohm and step the line through its codes, each held two strobe periods (three across a tap change, four across
+a group of eight taps), with the length of every deck set from the delays measured. It prints the largest and
+smallest step, the range, the duty-cycle error at the slicer clocks, the ck/ckb skew and the interpolator's input
+edge, and it runs with every wire load doubled as well.
 
 The `mismatch` bench (tb/mismatch.py) gives every device of each sample its own threshold offset (`delvtrand`,
 10 mV sigma, fixed seeds). It measures each sample slicer's threshold against trim on its own transistors, lets
