@@ -460,6 +460,22 @@ without noise, which tb/sweep.py recomputes from the run's tables.
      - 4.10 / 867
      - **36.8** / 1195
      - schematic (blk_dly_line)
+   * - strobe path largest / smallest step, every code, ps
+     - 4.56 / 0.81
+     - 5.82 / 1.64
+     - schematic (delay)
+   * - strobe path range, ps
+     - 867.8
+     - 1194.5
+     - schematic (delay)
+   * - interpolator input edge, tap spacings
+     - 1.38
+     - 1.14
+     - schematic (delay)
+   * - strobe duty-cycle error at the slicer clocks, ps
+     - 4.93
+     - 9.23
+     - schematic (delay)
    * - write driver energy, pJ/bit
      - 0.2363
      - 0.2367
@@ -474,6 +490,12 @@ At tt and ff (schematic) the slicer's clock to q goes from 37.2 to 43.5 ps and f
 2.46 ps. Two figures miss with doubled wires at ss: the slicer's clock to q (62.0 ps against its 60 ps row) and
 the delay line, whose interpolator edge falls to 1.14 tap spacings, so the interpolation breaks down (36.8 ps
 step in its block bench). The lane bench was not run with doubled wires, so the energies are block stand-ins.
+
+The delay bench rows come from ``signoff sim signoff/dq.toml delay --corner ss`` with ``--at wire=2`` and without,
+run on 2026-12-21 on the delay bench of commit 169084e. blk_dly_line measures the first edge after each code change,
+where the interpolator's slow edge has not settled, and the delay bench measures the settled edges of every code. On
+those the whole strobe path stays monotonic with doubled wires, and its largest step of 5.82 ps still meets the
+specification's 6 ps, but with little room. Its duty-cycle error doubles, to 9.23 ps.
 
 Logic
 -----
