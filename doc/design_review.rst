@@ -251,3 +251,106 @@ Review of the plan for the next work
      - low
      - The logic bench runs one whole training and short sequences for the other cases, in 10 CPU minutes.
      - logic prints ``cpu_s`` (about 70 s for ten cases).
+
+Review of the training, corners and flow work
+---------------------------------------------
+
+The second review read the landed design, ran its CI on a clean clone, traced the logic's synthesised cells to the
+flops they feed, and ran the delay bench at ss with every wire load doubled.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The flow's synthesis gives 61,866 cells and 5,278 flops, six times what the stock flow routes in a bench's
+       time. Detailed routing stopped at 30 % of its first pass holding 12.5 GB.
+     - high
+     - The logic is resized to 25k cells with the same functions and training decisions (aligned-word checkers,
+       whole-word FIFO reads, one DFE record and pick unit, no reset on storage flops), then the flow enters the
+       sign-off with a project row on its cell count.
+     - Not yet covered (signoff/pending: ``flow`` and the five flow rows).
+   * - M2
+     - The sign-off took about 90 minutes before the flow was in it, and on a machine 1.5 times slower the lane
+       bench hit its 60-minute guard at every corner, so CI failed there.
+     - high
+     - Every bench has a CPU budget a corner (model 500 s, lane 1,800 s, delay 800 s, mismatch 600 s, block
+       benches 200 s together), and each bench's ``minutes`` guard is at least twice its wall time in the last
+       full run.
+     - Every bench prints ``cpu_s`` at every corner (the block decks through tb/blocks/cpu_seconds.py), and the
+       README records each bench's CPU and the CI's wall time. The budgets still missed stand in signoff/pending
+       (``model_cpu``, ``lane_cpu``, ``delay_cpu``, ``block_cpu``, ``ci_time``) with their attempts in the design
+       notes.
+   * - M3
+     - The strobe receivers' raw offsets reach 56.6 mV over 40 samples against a trim range of about +-32 mV, so
+       2 or 3 receivers a corner keep the reset code and the strobe path's duty-cycle error after trim reaches 47.7
+       to 82.7 ps. The margin takes the nominal receiver's error and does not see it.
+     - high for yield
+     - Later work: a receiver trim that covers its raw offset at 4.5 sigma with two codes spare, trained on the
+       even and odd eyes, and a margin that takes the duty-cycle error after trim from the mismatch spread.
+     - Not yet covered (signoff/pending: ``rx_trim_range``; the stretch row rdqs_dcd_mismatch is printed).
+   * - M4
+     - The planted write-driver fault moves no figure of the model, because the leg table and ZQ are measured on
+       one txleg.
+     - medium
+     - The write-driver fault is replaced by zq_cal's output latch crossed. The ZQ table now measures the
+       comparator's polarity, so the model's comparator decides inverted, the RTL's ZQ is flagged and the reset
+       codes stay.
+     - Fault tests/faults/zq_latch_crossed.patch, caught by training_clean in the model bench at every corner of
+       the sign-off; a faulted model run at tt read train_flags 1 and zq_offset_ok 0 (design notes).
+   * - M5
+     - circuits/zq_cal.sp lists 768 input units and 48 latch units one a line with no generator committed.
+     - low
+     - circuits/zq_cal.py writes circuits/zq_cal.sp, which says that it is generated, and ``make generated``
+       remakes it.
+     - tests/test_generated.py compares the committed netlist with the generator's output.
+   * - M6
+     - The delay, mismatch, ZQ, sweep and plot scripts import the lane script for the corner, the deck writer and
+       the runner, and the lane and ZQ scripts import each other.
+     - low
+     - tb/spice.py holds the corner, the deck writer and the runner, tb/tables.py the model's table decks, and
+       tb/lane.py only the lane. The ZQ script imports tb/spice.py.
+     - tests/test_spice.py, tests/test_tables.py and tests/test_lane.py; every bench runs in CI.
+   * - M7
+     - flow.py times the fast corner whatever CORNERS says, so a layout fault that only drops the fast corner from
+       repair keeps +0.5 to +1.8 ps of hold slack at today's 20 ps margin and is not caught.
+     - high
+     - The layout fault is chosen from a clean run's reports so that it misses its row by tens of picoseconds or
+       whole violations, and the hold margin is set from the difference between the flow's own hold slack and
+       the sign-off timing.
+     - Not yet covered (signoff/pending: ``faults``, ``flow``).
+   * - M8
+     - The ZQ table measures the comparator's trip against the divider's own output, so a reference-divider fault
+       does not reach the model, and near 15 % the table deck crashes, which is no catch.
+     - medium
+     - The model fault is one that its table shows: the ZQ table measures the comparator's polarity in swap 0,
+       and the crossed output latch reaches the RTL through it. A fault in the divider itself still does not.
+     - tests/test_zq.py and tests/test_model_*.py (the polarity read, checked and answered with both signs), and
+       the zq_latch_crossed fault. The divider stands in signoff/pending (``zq_divider``).
+   * - M9
+     - The next work as first drafted (the logic resize, flow tuning and a CI of about 79 minutes) did not fit
+       one piece of work, and the logic resize would stop the DFE fault's patch from applying.
+     - medium
+     - The work is ordered: the sign-off's cost first, then the logic resize with its DFE fault rewritten, then
+       the flow in the sign-off with its fault.
+     - The cost work is done first, with its CI run in the README (Run time). The logic resize and the flow are
+       not yet done (signoff/pending: ``flow``, ``faults``).
+   * - M10
+     - With every wire load doubled the delay bench stops in its calibration decks, because their length is set
+       for the line's delay at wire = 1, so the line's steps with doubled wires were not known.
+     - medium
+     - The delay bench sizes every deck from the delays that its path deck measures, and ``make wires2x``
+       runs it at ss.
+     - ``signoff sim signoff/dq.toml delay --corner ss --at wire=2``: monotonic, largest step 5.82 ps, range
+       1194.5 ps; the datasheet's wire-load table.
+   * - M11
+     - The write eye at the DRAM pad (34.3, 31.2 and 37.4 mV) is judged by an ideal sampler at the best phase.
+     - medium
+     - Later work: the write eye and its phase window stated against a stated receiver (threshold error and
+       aperture), with a post-cursor tap on the driver's segmented legs as the first lever.
+     - Not yet covered (signoff/pending: ``write_eye_receiver``).
