@@ -107,6 +107,7 @@ SLICER_TABLE_STEPS = 9
 RESIDUAL_WINDOW = 0.02
 RESIDUAL_STEPS = 7
 SLICER_EDGE = 20e-12
+SLICER_READ = 100e-12  # near the trip the outputs settle about 70 ps after the edge
 
 
 def slicer_trips(corner, name, instances, window, steps, widened=False, clamp=False):
@@ -124,12 +125,13 @@ def slicer_trips(corner, name, instances, window, steps, widened=False, clamp=Fa
                  f"load_qb{index}"]
         control += [f"set low{index} = {centre - window:.6g}", f"set high{index} = {centre + window:.6g}"]
     body.append(wires(nets))
+    body.append(nodesets(corner, name, body, [centre for _, _, centre in instances]))
 
-    # one decision on the clock edge, read 140 ps later, each from its own operating point
+    # one decision on the clock edge, read 100 ps later, each from its own operating point
     for _ in range(steps):
         for index in range(len(instances)):
             control += [f"let mid{index} = ($low{index} + $high{index})/2", f"alterparam dv{index} = $&mid{index}"]
-        control += ["reset", f"tran 1p {SLICER_EDGE * 1e12 + 140:g}p", "strcmp unsolved $curplot const",
+        control += ["reset", f"tran 1p {(SLICER_EDGE + SLICER_READ) * 1e12:g}p", "strcmp unsolved $curplot const",
                     "if $unsolved = 0", "echo Error: no transient at this step", "quit", "end"]
         for index in range(len(instances)):
             control += [
@@ -161,6 +163,36 @@ def slicer_trips(corner, name, instances, window, steps, widened=False, clamp=Fa
         raise MismatchError(f"{name}: slicer {again[0]} lies outside {instances[again[0]][2] * 1e3:.2f} +- "
                             f"{window * 1e3:g} mV")
     return trips
+
+
+def nodesets(corner, name, body, levels):
+    """A .nodeset line holding every node of the deck at its operating point with each pad at reference + level.
+
+    Without it, every step's operating point took gmin stepping, about half of the CPU of a slicer search. The
+    operating point is found once here, and each step's Newton iteration then starts from it and converges
+    directly. Device-internal nodes are left to the solver."""
+    control = [f"alterparam dv{index} = {level:.6g}" for index, level in enumerate(levels)]
+    control += ["reset", "op", "print all"]
+    run(corner, f"{name}_op", control_deck(corner, "slicer operating point", "\n".join(body), control))
+    values = operating_point((corner.folder / f"{name}_op.log").read_text(errors="replace"))
+    missing = [f"q{index}" for index in range(len(levels)) if f"q{index}" not in values]
+    if missing:
+        raise DeckError(f"{name}_op: no operating point for {', '.join(missing)}")
+    return ".nodeset " + " ".join(f"v({node})={value:.9g}" for node, value in values.items())
+
+
+OP_LINE = re.compile(rf"^([A-Za-z_][\w.]*) = ({spice.NUMBER})$")
+
+
+def operating_point(log):
+    """Node voltages printed by 'print all', by node. Branch currents and device-internal nodes, whose names hold a
+    '#', are left out."""
+    values = {}
+    for line in log.splitlines():
+        match = OP_LINE.fullmatch(line.strip())
+        if match:
+            values[match[1]] = float(match[2])
+    return values
 
 
 def in_halves(measurement, corner, name, instances, *args):
@@ -196,7 +228,8 @@ ZQ_STEPS = 6
 
 # The bisection moves the 240 ohm's far end with alter, not alterparam, because after a reset the operating point
 # of the 851-device block needs gmin stepping and took up to 90 s at ss, against a few seconds from the last
-# solution.
+# solution. Each decision runs 360 ps at a 4 ps cap. At tt the output settled 120 ps after the clock edge for
+# 0.25 mV, and two samples gave the same trips as at 2 ps over 450 ps.
 ZQ_CONTROL = zq.NOMINAL_PD_CODE + """\
 alter vpd_code dc = $pd_nominal
 
@@ -212,7 +245,7 @@ foreach step STEPS
   set middle = "$&middle"
   let top = VDDQ + $middle
   alter @vzq_top[pwl] = [ 0 $&top 1n $&top ]
-  tran 2p 450p
+  tran 4p 360p
   let last = length(v(cmp)) - 1
   let cmp_high = v(cmp)[last] gt v(vdd)[0]/2
   set cmp_high = "$&cmp_high"

@@ -78,7 +78,14 @@ def test_bisection_at_its_window_end_has_no_answer(bounds):
     assert not mismatch.inside(bounds, 0.01, 0.02)
 
 
+OPERATING_POINT = ["inp0 = 1.350000000e-01", "q0 = 3.474917260e-01", "qb0 = 3.474917286e-01",
+                   "x0.tail = 2.321861729e-02", "n.x0.nck_n#di = 2.052350414e-10", "vlane#branch = -1.433e-05",
+                   "q1 = 3.48e-01", "x1.tail = 3.7e-02"]
+
+
 def echoed(tmp_path, name, lines):
+    if name.endswith("_op"):
+        lines = OPERATING_POINT
     (tmp_path / f"{name}.log").write_text("\n".join(["Note: Simulation executed", *lines, ""]))
 
 
@@ -102,7 +109,7 @@ def test_slicer_outside_its_window_is_measured_again_wider(tmp_path, monkeypatch
 
     def run(corner, name, text):
         windows[name] = [line for line in text.splitlines() if line.startswith("set high0")]
-        echoed(tmp_path, name, answers[name])
+        echoed(tmp_path, name, answers.get(name, []))
     monkeypatch.setattr(mismatch, "run", run)
     trips = mismatch.slicer_trips(corner, "deck", [("slicer_s0", 40, 0.01), ("slicer_s1", 12, -0.03)], 0.02, 8)
     assert trips == pytest.approx([0.0111, -0.0701])
@@ -125,6 +132,43 @@ def test_slicer_outside_its_window_is_measured_again_wider(tmp_path, monkeypatch
 def test_slicer_trips_refuse_missing_or_garbled_lines(tmp_path, monkeypatch, lines):
     corner = types.SimpleNamespace(folder=tmp_path, vdd=0.7, vddq=0.5, header=Path("h"), netlist=Path("n"))
     monkeypatch.setattr(mismatch, "run", fake_run(tmp_path, lines))
+    with pytest.raises(DeckError):
+        mismatch.slicer_trips(corner, "deck", [("slicer_s0", 40, 0.01), ("slicer_s1", 12, -0.03)], 0.02, 8)
+
+
+def test_operating_point_keeps_node_voltages_only():
+    values = mismatch.operating_point("\n".join(["Circuit: sampled slicer thresholds", *OPERATING_POINT,
+                                                 "Total analysis time (seconds) = 0.93"]))
+    assert values == {"inp0": 0.135, "q0": 0.347491726, "qb0": 0.3474917286, "x0.tail": 0.02321861729,
+                      "q1": 0.348, "x1.tail": 0.037}
+
+
+def test_each_search_starts_from_its_own_operating_point(tmp_path, monkeypatch):
+    corner = types.SimpleNamespace(folder=tmp_path, vdd=0.7, vddq=0.5, header=Path("h"), netlist=Path("n"))
+    texts = {}
+
+    def run(corner, name, text):
+        texts[name] = text
+        echoed(tmp_path, name, ["TRIP 0 0.011 0.0112", "TRIP 1 -0.0402 -0.04"])
+    monkeypatch.setattr(mismatch, "run", run)
+    mismatch.slicer_trips(corner, "deck", [("slicer_s0", 40, 0.01), ("slicer_s1", 12, -0.03)], 0.02, 8)
+    assert "alterparam dv0 = 0.01" in texts["deck_op"] and "alterparam dv1 = -0.03" in texts["deck_op"]
+    assert "\nop\n" in texts["deck_op"] and ".nodeset" not in texts["deck_op"]
+    nodeset = [line for line in texts["deck"].splitlines() if line.startswith(".nodeset")]
+    assert len(nodeset) == 1
+    assert "v(q0)=0.347491726" in nodeset[0] and "v(x1.tail)=0.037" in nodeset[0]
+    assert "#" not in nodeset[0]
+    assert "tran 1p 120p" in texts["deck"]
+
+
+@pytest.mark.parametrize("log", [[], ["q0 = 0.35", "x0.tail = 0.02"], ["q0 = 0.35", "q1 = garbled"]])
+def test_a_missing_operating_point_fails(tmp_path, monkeypatch, log):
+    corner = types.SimpleNamespace(folder=tmp_path, vdd=0.7, vddq=0.5, header=Path("h"), netlist=Path("n"))
+
+    def run(corner, name, text):
+        (tmp_path / f"{name}.log").write_text("\n".join(log if name.endswith("_op") else
+                                                        ["TRIP 0 0.011 0.0112", "TRIP 1 -0.0402 -0.04"]))
+    monkeypatch.setattr(mismatch, "run", run)
     with pytest.raises(DeckError):
         mismatch.slicer_trips(corner, "deck", [("slicer_s0", 40, 0.01), ("slicer_s1", 12, -0.03)], 0.02, 8)
 
