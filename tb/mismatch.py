@@ -166,7 +166,7 @@ def slicer_trips(corner, name, instances, window, steps, widened=False, clamp=Fa
 
 
 def nodesets(corner, name, body, levels):
-    """A .nodeset line holding every node of the deck at its operating point with each pad at reference + level.
+    """.nodeset lines that hold every node of the deck at its operating point with each pad at reference + level.
 
     Without it, every step's operating point took gmin stepping, about half of the CPU of a slicer search. The
     operating point is found once here, and each step's Newton iteration then starts from it and converges
@@ -178,7 +178,13 @@ def nodesets(corner, name, body, levels):
     missing = [f"q{index}" for index in range(len(levels)) if f"q{index}" not in values]
     if missing:
         raise DeckError(f"{name}_op: no operating point for {', '.join(missing)}")
-    return ".nodeset " + " ".join(f"v({node})={value:.9g}" for node, value in values.items())
+    return "\n".join(nodeset_lines(values))
+
+
+def nodeset_lines(values, per_line=40):
+    nodes = list(values.items())
+    return [".nodeset " + " ".join(f"v({node})={value:.9g}" for node, value in nodes[start:start + per_line])
+            for start in range(0, len(nodes), per_line)]
 
 
 OP_LINE = re.compile(rf"^([A-Za-z_][\w.]*) = ({spice.NUMBER})$")
@@ -227,11 +233,28 @@ ZQ_WINDOW = 0.016
 ZQ_STEPS = 6
 
 # The bisection moves the 240 ohm's far end with alter, not alterparam, because after a reset the operating point
-# of the 851-device block needs gmin stepping and took up to 90 s at ss, against a few seconds from the last
-# solution. Each decision runs 360 ps at a 4 ps cap. At tt the output settled 120 ps after the clock edge for
-# 0.25 mV, and two samples gave the same trips as at 2 ps over 450 ps.
-ZQ_CONTROL = zq.NOMINAL_PD_CODE + """\
+# of the 851-device block needs gmin stepping and took up to 90 s at ss. A first deck finds the nominal pull-down
+# code and the operating point at the window's centre, and the search deck holds every node there with .nodeset,
+# so each step's operating point converges without gmin stepping. Each decision runs 360 ps at a 4 ps cap. At tt
+# the output settled 120 ps after the clock edge for 0.25 mV, and two samples gave the same trips as at 2 ps over
+# 450 ps.
+ZQ_START = zq.NOMINAL_PD_CODE + """\
 alter vpd_code dc = $pd_nominal
+let top = VDDQ - 2*$start_level
+alter @vzq_top[pwl] = [ 0 $&top 1n $&top ]
+op
+echo ZQSTART 0 $pd_nominal $start_level
+print all
+.endc
+.end
+"""
+
+ZQ_CONTROL = """\
+.control
+set num_threads=1
+option klu
+alter vpd_code dc = PD_CODE
+set start_level = START_LEVEL
 
 * OFFSET IN SWAP 0
 let low_shift = -2*$start_level - WINDOW
@@ -269,8 +292,8 @@ echo ZQ 0 $&trip $low $high $first_low $first_high
 DUT_LINE = re.compile(r"^(Xzq\s.*\s)zq_cal\s*$", re.M)
 
 
-def zq_deck(corner, bench_text, cell):
-    """The zq_cal block bench's circuit around the given cell, with an offset search in swap 0 only."""
+def zq_circuit(corner, bench_text, cell):
+    """The zq_cal block bench's circuit around the given cell."""
     lines = bench_text.splitlines()
     if ".control" not in lines:
         raise MismatchError("the zq_cal bench has no .control section")
@@ -280,15 +303,38 @@ def zq_deck(corner, bench_text, cell):
         raise MismatchError(f"{found} zq_cal instances in the zq_cal bench")
     if not re.search(r"^Vzq_top\s", circuit, re.M) or not re.search(r"^Vpd_code\s", circuit, re.M):
         raise MismatchError("the zq_cal bench has no Vzq_top or Vpd_code source")
-    control = (ZQ_CONTROL.replace("WINDOW", f"{ZQ_WINDOW:g}").replace("VDDQ", f"{corner.vddq:.6g}")
+    return "\n".join([f".include {corner.header}", f".include {corner.netlist}", circuit])
+
+
+def zq_start_deck(corner, bench_text, cell):
+    """The nominal pull-down code, its level and the operating point at the centre of the offset search."""
+    return "\n".join(["zq comparator operating point", zq_circuit(corner, bench_text, cell),
+                      ZQ_START.replace("VDDQ", f"{corner.vddq:.6g}")])
+
+
+def zq_deck(corner, bench_text, cell, start, values):
+    """The circuit held at the operating point values, with an offset search in swap 0 only from the start
+    (pull-down code, level) that zq_start_deck found."""
+    code, level = start
+    control = (ZQ_CONTROL.replace("PD_CODE", f"{code:d}").replace("START_LEVEL", f"{level!r}")
+               .replace("WINDOW", f"{ZQ_WINDOW:g}").replace("VDDQ", f"{corner.vddq:.6g}")
                .replace("STEPS", " ".join(str(step + 1) for step in range(ZQ_STEPS))))
-    return "\n".join(["sampled zq comparator offset", f".include {corner.header}", f".include {corner.netlist}",
-                      circuit, control])
+    return "\n".join(["sampled zq comparator offset", zq_circuit(corner, bench_text, cell),
+                      *nodeset_lines(values), control])
 
 
 def zq_offset(corner, cell, name):
     """Input-referred offset of one comparator (v(zq) - ref at its trip in swap 0), in volts."""
-    run(corner, name, zq_deck(corner, zq.BENCH.read_text(), cell))
+    bench = zq.BENCH.read_text()
+    run(corner, f"{name}_op", zq_start_deck(corner, bench, cell))
+    code, level = echoed_rows(corner, f"{name}_op", "ZQSTART", 2, [0])[0]
+    if code != int(code) or not 0 <= code < 64:
+        raise MismatchError(f"{name}_op: no nominal pull-down code ({code:g})")
+    values = operating_point((corner.folder / f"{name}_op.log").read_text(errors="replace"))
+    missing = [node for node in ("zq", "cmp", "xzq.ref") if node not in values]
+    if missing:
+        raise DeckError(f"{name}_op: no operating point for {', '.join(missing)}")
+    run(corner, name, zq_deck(corner, bench, cell, (int(code), level), values))
     return zq_trip(echoed_rows(corner, name, "ZQ", 5, [0])[0], name)
 
 

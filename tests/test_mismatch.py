@@ -192,11 +192,51 @@ Xzq zq pu5 pu4 pu3 pu2 pu1 pu0 pd5 pd4 pd3 pd2 pd1 pd0 phase swap ck cmp vdd vdd
 
 def test_zq_deck_takes_the_sample_and_the_corner_supply():
     corner = types.SimpleNamespace(header="h.spice", netlist="n.spice", vddq=0.475)
-    text = mismatch.zq_deck(corner, BENCH, "zq_cal_s4")
+    text = mismatch.zq_deck(corner, BENCH, "zq_cal_s4", (25, 0.000142069), {"zq": 0.2375, "xzq.ref": 0.2374})
     assert "vddq 0 zq_cal_s4\n" in text
     assert "let top = 0.475 + $middle" in text
     assert f"foreach step {' '.join(str(n + 1) for n in range(mismatch.ZQ_STEPS))}" in text
-    assert "WINDOW" not in text and "VDDQ" not in text
+    assert "alter vpd_code dc = 25\n" in text and "set start_level = 0.000142069\n" in text
+    assert ".nodeset v(zq)=0.2375 v(xzq.ref)=0.2374\n" in text
+    assert not any(key in text for key in ("WINDOW", "VDDQ", "PD_CODE", "START_LEVEL"))
+    start = mismatch.zq_start_deck(corner, BENCH, "zq_cal_s4")
+    assert "vddq 0 zq_cal_s4\n" in start
+    assert "let top = 0.475 - 2*$start_level" in start and "print all" in start and ".nodeset" not in start
+
+
+def zq_logs(tmp_path, start, search):
+    def run(corner, name, text):
+        (tmp_path / f"{name}.log").write_text("\n".join(start if name.endswith("_op") else search) + "\n")
+    return run
+
+
+def test_zq_offset_searches_from_the_start_deck(tmp_path, monkeypatch):
+    corner = types.SimpleNamespace(folder=tmp_path, header="h.spice", netlist="n.spice", vddq=0.5)
+    monkeypatch.setattr(mismatch.zq, "BENCH", types.SimpleNamespace(read_text=lambda: BENCH))
+    texts = {}
+    run = zq_logs(tmp_path, ["ZQSTART 0 31 -0.0004", "zq = 0.25", "cmp = 0", "xzq.ref = 0.2504"],
+                  ["ZQ 0 0.0012 0.0005 0.001 -0.0152 0.0168"])
+
+    def kept(corner, name, text):
+        texts[name] = text
+        run(corner, name, text)
+    monkeypatch.setattr(mismatch, "run", kept)
+    assert mismatch.zq_offset(corner, "zq_cal_s1", "zq_offset1") == pytest.approx(0.0012)
+    assert "alter vpd_code dc = 31\n" in texts["zq_offset1"]
+    assert "v(xzq.ref)=0.2504" in texts["zq_offset1"]
+
+
+@pytest.mark.parametrize("start, error", [
+    (["zq = 0.25", "cmp = 0", "xzq.ref = 0.2504"], DeckError),
+    (["ZQSTART 0 64 -0.0004", "zq = 0.25", "cmp = 0", "xzq.ref = 0.2504"], mismatch.MismatchError),
+    (["ZQSTART 0 31 -0.0004", "zq = 0.25", "xzq.ref = 0.2504"], DeckError),
+])
+def test_zq_offset_refuses_a_bad_start(tmp_path, monkeypatch, start, error):
+    corner = types.SimpleNamespace(folder=tmp_path, header="h.spice", netlist="n.spice", vddq=0.5)
+    monkeypatch.setattr(mismatch.zq, "BENCH", types.SimpleNamespace(read_text=lambda: BENCH))
+    monkeypatch.setattr(mismatch, "run", zq_logs(tmp_path, start, ["ZQ 0 0.0012 0.0005 0.001 -0.0152 0.0168"]))
+    with pytest.raises(error):
+        mismatch.zq_offset(corner, "zq_cal_s1", "zq_offset1")
 
 
 @pytest.mark.parametrize("bench", [BENCH.replace(".control\n", ""), BENCH.replace("zq_cal\n", "zq_cal_x\n"),
@@ -205,7 +245,9 @@ def test_zq_deck_takes_the_sample_and_the_corner_supply():
 def test_zq_deck_refuses_an_odd_bench(bench):
     corner = types.SimpleNamespace(header="h.spice", netlist="n.spice", vddq=0.475)
     with pytest.raises(mismatch.MismatchError):
-        mismatch.zq_deck(corner, bench, "zq_cal_s0")
+        mismatch.zq_deck(corner, bench, "zq_cal_s0", (25, 0.0), {"zq": 0.25})
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.zq_start_deck(corner, bench, "zq_cal_s0")
 
 
 # RECEIVER THRESHOLD
