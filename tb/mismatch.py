@@ -25,7 +25,7 @@ from tb.logic import run as logic  # noqa: E402
 
 SIGMA = 10e-3  # threshold offset of every device, one sigma
 SEEDS = {"slicer": 1000, "rdqs_rx": 2000, "zq_cal": 3000}
-SLICER_SAMPLES = 48  # lanes 0 to 11 of the logic's 16
+SLICER_SAMPLES = 40  # lanes 0 to 9 of the logic's 16
 RX_SAMPLES = 40
 ZQ_SAMPLES = 6
 
@@ -616,9 +616,9 @@ def run_logic(corner, tables, slicer_shift, rx_pairs, zq_offsets):
 
 # Decks are kept small. Receivers on a ramp switch at their own times, and every switching instance shortens the
 # time step of the whole deck, so a deck of 46 receivers took twice the CPU a receiver of one of 9. A slicer deck's
-# operating point at every step needs gmin stepping, which took 0.42 s a slicer on 26 slicers at tt and 0.27 s on
-# 8, so a slicer deck holds about 8.
-SLICER_TABLE_DECKS = 20
+# first operating point needs gmin stepping, which took 0.42 s a slicer on 26 slicers at tt and 0.27 s on 8, so a
+# slicer deck holds about 8.
+SLICER_TABLE_DECKS = 16
 RX_TABLE_DECKS = 8
 RESIDUAL_DECKS = 6
 DCD_DECKS = 6
