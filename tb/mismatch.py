@@ -170,7 +170,9 @@ def nodesets(corner, name, body, levels):
 
     Without it, every step's operating point took gmin stepping, about half of the CPU of a slicer search. The
     operating point is found once here, and each step's Newton iteration then starts from it and converges
-    directly. Device-internal nodes are left to the solver."""
+    directly. Device-internal nodes are left to the solver. Note that a search repeats only to about one step of
+    its bisection: at tt the trips of 3 of 8 slicers moved by 0.5 to 0.8 mV against searches that found every
+    step's operating point by gmin stepping, although both operating points agreed within 2 uV on every node."""
     control = [f"alterparam dv{index} = {level:.6g}" for index, level in enumerate(levels)]
     control += ["reset", "op", "print all"]
     run(corner, f"{name}_op", control_deck(corner, "slicer operating point", "\n".join(body), control))
@@ -236,8 +238,8 @@ ZQ_STEPS = 6
 # of the 851-device block needs gmin stepping and took up to 90 s at ss. A first deck finds the nominal pull-down
 # code and the operating point at the window's centre, and the search deck holds every node there with .nodeset,
 # so each step's operating point converges without gmin stepping. Each decision runs 360 ps at a 4 ps cap. At tt
-# the output settled 120 ps after the clock edge for 0.25 mV, and two samples gave the same trips as at 2 ps over
-# 450 ps.
+# the output settled 120 ps after the clock edge for 0.25 mV, and five of six samples ended their search in the
+# same step as at 2 ps over 450 ps. The sixth ended one step (0.5 mV) lower.
 ZQ_START = zq.NOMINAL_PD_CODE + """\
 alter vpd_code dc = $pd_nominal
 let top = VDDQ - 2*$start_level
