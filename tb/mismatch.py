@@ -107,7 +107,7 @@ SLICER_TABLE_STEPS = 9
 RESIDUAL_WINDOW = 0.02
 RESIDUAL_STEPS = 7
 SLICER_EDGE = 20e-12
-SLICER_READ = 100e-12  # near the trip the outputs settle about 70 ps after the edge
+SLICER_READ = 140e-12  # within 0.16 mV of the trip q and qb settled up to 103 ps after the edge at ss
 
 
 def slicer_trips(corner, name, instances, window, steps, widened=False, clamp=False):
@@ -127,7 +127,7 @@ def slicer_trips(corner, name, instances, window, steps, widened=False, clamp=Fa
     body.append(wires(nets))
     body.append(nodesets(corner, name, body, [centre for _, _, centre in instances]))
 
-    # one decision on the clock edge, read 100 ps later, each from its own operating point
+    # one decision on the clock edge, read 140 ps later, each from its own operating point
     for _ in range(steps):
         for index in range(len(instances)):
             control += [f"let mid{index} = ($low{index} + $high{index})/2", f"alterparam dv{index} = $&mid{index}"]

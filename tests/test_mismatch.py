@@ -158,7 +158,7 @@ def test_each_search_starts_from_its_own_operating_point(tmp_path, monkeypatch):
     assert len(nodeset) == 1
     assert "v(q0)=0.347491726" in nodeset[0] and "v(x1.tail)=0.037" in nodeset[0]
     assert "#" not in nodeset[0]
-    assert "tran 1p 120p" in texts["deck"]
+    assert "tran 1p 160p" in texts["deck"]
 
 
 @pytest.mark.parametrize("log", [[], ["q0 = 0.35", "x0.tail = 0.02"], ["q0 = 0.35", "q1 = garbled"]])
