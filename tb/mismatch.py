@@ -25,7 +25,7 @@ from tb.logic import run as logic  # noqa: E402
 
 SIGMA = 10e-3  # threshold offset of every device, one sigma
 SEEDS = {"slicer": 1000, "rdqs_rx": 2000, "zq_cal": 3000}
-SLICER_SAMPLES = 48  # lanes 0 to 11 of the logic's 16
+SLICER_SAMPLES = 40  # lanes 0 to 9 of the logic's 16
 RX_SAMPLES = 40
 ZQ_SAMPLES = 6
 
@@ -107,6 +107,7 @@ SLICER_TABLE_STEPS = 9
 RESIDUAL_WINDOW = 0.02
 RESIDUAL_STEPS = 7
 SLICER_EDGE = 20e-12
+SLICER_READ = 140e-12  # within 0.16 mV of the trip q and qb settled up to 103 ps after the edge at ss
 
 
 def slicer_trips(corner, name, instances, window, steps, widened=False, clamp=False):
@@ -124,12 +125,13 @@ def slicer_trips(corner, name, instances, window, steps, widened=False, clamp=Fa
                  f"load_qb{index}"]
         control += [f"set low{index} = {centre - window:.6g}", f"set high{index} = {centre + window:.6g}"]
     body.append(wires(nets))
+    body.append(nodesets(corner, name, body, [centre for _, _, centre in instances]))
 
     # one decision on the clock edge, read 140 ps later, each from its own operating point
     for _ in range(steps):
         for index in range(len(instances)):
             control += [f"let mid{index} = ($low{index} + $high{index})/2", f"alterparam dv{index} = $&mid{index}"]
-        control += ["reset", f"tran 1p {SLICER_EDGE * 1e12 + 140:g}p", "strcmp unsolved $curplot const",
+        control += ["reset", f"tran 1p {(SLICER_EDGE + SLICER_READ) * 1e12:g}p", "strcmp unsolved $curplot const",
                     "if $unsolved = 0", "echo Error: no transient at this step", "quit", "end"]
         for index in range(len(instances)):
             control += [
@@ -161,6 +163,44 @@ def slicer_trips(corner, name, instances, window, steps, widened=False, clamp=Fa
         raise MismatchError(f"{name}: slicer {again[0]} lies outside {instances[again[0]][2] * 1e3:.2f} +- "
                             f"{window * 1e3:g} mV")
     return trips
+
+
+def nodesets(corner, name, body, levels):
+    """.nodeset lines that hold every node of the deck at its operating point with each pad at reference + level.
+
+    Without it, every step's operating point took gmin stepping, about half of the CPU of a slicer search. The
+    operating point is found once here, and each step's Newton iteration then starts from it and converges
+    directly. Device-internal nodes are left to the solver. Note that a search repeats only to about one step of
+    its bisection: at tt the trips of 3 of 8 slicers moved by 0.5 to 0.8 mV against searches that found every
+    step's operating point by gmin stepping, although both operating points agreed within 2 uV on every node."""
+    control = [f"alterparam dv{index} = {level:.6g}" for index, level in enumerate(levels)]
+    control += ["reset", "op", "print all"]
+    run(corner, f"{name}_op", control_deck(corner, "slicer operating point", "\n".join(body), control))
+    values = operating_point((corner.folder / f"{name}_op.log").read_text(errors="replace"))
+    missing = [f"q{index}" for index in range(len(levels)) if f"q{index}" not in values]
+    if missing:
+        raise DeckError(f"{name}_op: no operating point for {', '.join(missing)}")
+    return "\n".join(nodeset_lines(values))
+
+
+def nodeset_lines(values, per_line=40):
+    nodes = list(values.items())
+    return [".nodeset " + " ".join(f"v({node})={value:.9g}" for node, value in nodes[start:start + per_line])
+            for start in range(0, len(nodes), per_line)]
+
+
+OP_LINE = re.compile(rf"^([A-Za-z_][\w.]*) = ({spice.NUMBER})$")
+
+
+def operating_point(log):
+    """Node voltages printed by 'print all', by node. Branch currents and device-internal nodes, whose names hold a
+    '#', are left out."""
+    values = {}
+    for line in log.splitlines():
+        match = OP_LINE.fullmatch(line.strip())
+        if match:
+            values[match[1]] = float(match[2])
+    return values
 
 
 def in_halves(measurement, corner, name, instances, *args):
@@ -195,10 +235,28 @@ ZQ_WINDOW = 0.016
 ZQ_STEPS = 6
 
 # The bisection moves the 240 ohm's far end with alter, not alterparam, because after a reset the operating point
-# of the 851-device block needs gmin stepping and took up to 90 s at ss, against a few seconds from the last
-# solution.
-ZQ_CONTROL = zq.NOMINAL_PD_CODE + """\
+# of the 851-device block needs gmin stepping and took up to 90 s at ss. A first deck finds the nominal pull-down
+# code and the operating point at the window's centre, and the search deck holds every node there with .nodeset,
+# so each step's operating point converges without gmin stepping. Each decision runs 360 ps at a 4 ps cap. At tt
+# the output settled 120 ps after the clock edge for 0.25 mV, and five of six samples ended their search in the
+# same step as at 2 ps over 450 ps. The sixth ended one step (0.5 mV) lower.
+ZQ_START = zq.NOMINAL_PD_CODE + """\
 alter vpd_code dc = $pd_nominal
+let top = VDDQ - 2*$start_level
+alter @vzq_top[pwl] = [ 0 $&top 1n $&top ]
+op
+echo ZQSTART 0 $pd_nominal $start_level
+print all
+.endc
+.end
+"""
+
+ZQ_CONTROL = """\
+.control
+set num_threads=1
+option klu
+alter vpd_code dc = PD_CODE
+set start_level = START_LEVEL
 
 * OFFSET IN SWAP 0
 let low_shift = -2*$start_level - WINDOW
@@ -212,7 +270,7 @@ foreach step STEPS
   set middle = "$&middle"
   let top = VDDQ + $middle
   alter @vzq_top[pwl] = [ 0 $&top 1n $&top ]
-  tran 2p 450p
+  tran 4p 360p
   let last = length(v(cmp)) - 1
   let cmp_high = v(cmp)[last] gt v(vdd)[0]/2
   set cmp_high = "$&cmp_high"
@@ -236,8 +294,8 @@ echo ZQ 0 $&trip $low $high $first_low $first_high
 DUT_LINE = re.compile(r"^(Xzq\s.*\s)zq_cal\s*$", re.M)
 
 
-def zq_deck(corner, bench_text, cell):
-    """The zq_cal block bench's circuit around the given cell, with an offset search in swap 0 only."""
+def zq_circuit(corner, bench_text, cell):
+    """The zq_cal block bench's circuit around the given cell."""
     lines = bench_text.splitlines()
     if ".control" not in lines:
         raise MismatchError("the zq_cal bench has no .control section")
@@ -247,15 +305,38 @@ def zq_deck(corner, bench_text, cell):
         raise MismatchError(f"{found} zq_cal instances in the zq_cal bench")
     if not re.search(r"^Vzq_top\s", circuit, re.M) or not re.search(r"^Vpd_code\s", circuit, re.M):
         raise MismatchError("the zq_cal bench has no Vzq_top or Vpd_code source")
-    control = (ZQ_CONTROL.replace("WINDOW", f"{ZQ_WINDOW:g}").replace("VDDQ", f"{corner.vddq:.6g}")
+    return "\n".join([f".include {corner.header}", f".include {corner.netlist}", circuit])
+
+
+def zq_start_deck(corner, bench_text, cell):
+    """The nominal pull-down code, its level and the operating point at the centre of the offset search."""
+    return "\n".join(["zq comparator operating point", zq_circuit(corner, bench_text, cell),
+                      ZQ_START.replace("VDDQ", f"{corner.vddq:.6g}")])
+
+
+def zq_deck(corner, bench_text, cell, start, values):
+    """The circuit held at the operating point values, with an offset search in swap 0 only from the start
+    (pull-down code, level) that zq_start_deck found."""
+    code, level = start
+    control = (ZQ_CONTROL.replace("PD_CODE", f"{code:d}").replace("START_LEVEL", f"{level!r}")
+               .replace("WINDOW", f"{ZQ_WINDOW:g}").replace("VDDQ", f"{corner.vddq:.6g}")
                .replace("STEPS", " ".join(str(step + 1) for step in range(ZQ_STEPS))))
-    return "\n".join(["sampled zq comparator offset", f".include {corner.header}", f".include {corner.netlist}",
-                      circuit, control])
+    return "\n".join(["sampled zq comparator offset", zq_circuit(corner, bench_text, cell),
+                      *nodeset_lines(values), control])
 
 
 def zq_offset(corner, cell, name):
     """Input-referred offset of one comparator (v(zq) - ref at its trip in swap 0), in volts."""
-    run(corner, name, zq_deck(corner, zq.BENCH.read_text(), cell))
+    bench = zq.BENCH.read_text()
+    run(corner, f"{name}_op", zq_start_deck(corner, bench, cell))
+    code, level = echoed_rows(corner, f"{name}_op", "ZQSTART", 2, [0])[0]
+    if code != int(code) or not 0 <= code < 64:
+        raise MismatchError(f"{name}_op: no nominal pull-down code ({code:g})")
+    values = operating_point((corner.folder / f"{name}_op.log").read_text(errors="replace"))
+    missing = [node for node in ("zq", "cmp", "xzq.ref") if node not in values]
+    if missing:
+        raise DeckError(f"{name}_op: no operating point for {', '.join(missing)}")
+    run(corner, name, zq_deck(corner, bench, cell, (int(code), level), values))
     return zq_trip(echoed_rows(corner, name, "ZQ", 5, [0])[0], name)
 
 
@@ -537,9 +618,9 @@ def run_logic(corner, tables, slicer_shift, rx_pairs, zq_offsets):
 
 # Decks are kept small. Receivers on a ramp switch at their own times, and every switching instance shortens the
 # time step of the whole deck, so a deck of 46 receivers took twice the CPU a receiver of one of 9. A slicer deck's
-# operating point at every step needs gmin stepping, which took 0.42 s a slicer on 26 slicers at tt and 0.27 s on
-# 8, so a slicer deck holds about 8.
-SLICER_TABLE_DECKS = 20
+# first operating point needs gmin stepping, which took 0.42 s a slicer on 26 slicers at tt and 0.27 s on 8, so a
+# slicer deck holds about 8.
+SLICER_TABLE_DECKS = 16
 RX_TABLE_DECKS = 8
 RESIDUAL_DECKS = 6
 DCD_DECKS = 6

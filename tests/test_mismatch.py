@@ -78,7 +78,14 @@ def test_bisection_at_its_window_end_has_no_answer(bounds):
     assert not mismatch.inside(bounds, 0.01, 0.02)
 
 
+OPERATING_POINT = ["inp0 = 1.350000000e-01", "q0 = 3.474917260e-01", "qb0 = 3.474917286e-01",
+                   "x0.tail = 2.321861729e-02", "n.x0.nck_n#di = 2.052350414e-10", "vlane#branch = -1.433e-05",
+                   "q1 = 3.48e-01", "x1.tail = 3.7e-02"]
+
+
 def echoed(tmp_path, name, lines):
+    if name.endswith("_op"):
+        lines = OPERATING_POINT
     (tmp_path / f"{name}.log").write_text("\n".join(["Note: Simulation executed", *lines, ""]))
 
 
@@ -102,7 +109,7 @@ def test_slicer_outside_its_window_is_measured_again_wider(tmp_path, monkeypatch
 
     def run(corner, name, text):
         windows[name] = [line for line in text.splitlines() if line.startswith("set high0")]
-        echoed(tmp_path, name, answers[name])
+        echoed(tmp_path, name, answers.get(name, []))
     monkeypatch.setattr(mismatch, "run", run)
     trips = mismatch.slicer_trips(corner, "deck", [("slicer_s0", 40, 0.01), ("slicer_s1", 12, -0.03)], 0.02, 8)
     assert trips == pytest.approx([0.0111, -0.0701])
@@ -129,6 +136,43 @@ def test_slicer_trips_refuse_missing_or_garbled_lines(tmp_path, monkeypatch, lin
         mismatch.slicer_trips(corner, "deck", [("slicer_s0", 40, 0.01), ("slicer_s1", 12, -0.03)], 0.02, 8)
 
 
+def test_operating_point_keeps_node_voltages_only():
+    values = mismatch.operating_point("\n".join(["Circuit: sampled slicer thresholds", *OPERATING_POINT,
+                                                 "Total analysis time (seconds) = 0.93"]))
+    assert values == {"inp0": 0.135, "q0": 0.347491726, "qb0": 0.3474917286, "x0.tail": 0.02321861729,
+                      "q1": 0.348, "x1.tail": 0.037}
+
+
+def test_each_search_starts_from_its_own_operating_point(tmp_path, monkeypatch):
+    corner = types.SimpleNamespace(folder=tmp_path, vdd=0.7, vddq=0.5, header=Path("h"), netlist=Path("n"))
+    texts = {}
+
+    def run(corner, name, text):
+        texts[name] = text
+        echoed(tmp_path, name, ["TRIP 0 0.011 0.0112", "TRIP 1 -0.0402 -0.04"])
+    monkeypatch.setattr(mismatch, "run", run)
+    mismatch.slicer_trips(corner, "deck", [("slicer_s0", 40, 0.01), ("slicer_s1", 12, -0.03)], 0.02, 8)
+    assert "alterparam dv0 = 0.01" in texts["deck_op"] and "alterparam dv1 = -0.03" in texts["deck_op"]
+    assert "\nop\n" in texts["deck_op"] and ".nodeset" not in texts["deck_op"]
+    nodeset = [line for line in texts["deck"].splitlines() if line.startswith(".nodeset")]
+    assert len(nodeset) == 1
+    assert "v(q0)=0.347491726" in nodeset[0] and "v(x1.tail)=0.037" in nodeset[0]
+    assert "#" not in nodeset[0]
+    assert "tran 1p 160p" in texts["deck"]
+
+
+@pytest.mark.parametrize("log", [[], ["q0 = 0.35", "x0.tail = 0.02"], ["q0 = 0.35", "q1 = garbled"]])
+def test_a_missing_operating_point_fails(tmp_path, monkeypatch, log):
+    corner = types.SimpleNamespace(folder=tmp_path, vdd=0.7, vddq=0.5, header=Path("h"), netlist=Path("n"))
+
+    def run(corner, name, text):
+        (tmp_path / f"{name}.log").write_text("\n".join(log if name.endswith("_op") else
+                                                        ["TRIP 0 0.011 0.0112", "TRIP 1 -0.0402 -0.04"]))
+    monkeypatch.setattr(mismatch, "run", run)
+    with pytest.raises(DeckError):
+        mismatch.slicer_trips(corner, "deck", [("slicer_s0", 40, 0.01), ("slicer_s1", 12, -0.03)], 0.02, 8)
+
+
 def test_zq_trip_inside_and_at_the_window_end():
     assert mismatch.zq_trip((0.0012, -0.003, -0.0028, -0.0169, 0.0151), "x") == 0.0012
     with pytest.raises(mismatch.MismatchError):
@@ -148,11 +192,51 @@ Xzq zq pu5 pu4 pu3 pu2 pu1 pu0 pd5 pd4 pd3 pd2 pd1 pd0 phase swap ck cmp vdd vdd
 
 def test_zq_deck_takes_the_sample_and_the_corner_supply():
     corner = types.SimpleNamespace(header="h.spice", netlist="n.spice", vddq=0.475)
-    text = mismatch.zq_deck(corner, BENCH, "zq_cal_s4")
+    text = mismatch.zq_deck(corner, BENCH, "zq_cal_s4", (25, 0.000142069), {"zq": 0.2375, "xzq.ref": 0.2374})
     assert "vddq 0 zq_cal_s4\n" in text
     assert "let top = 0.475 + $middle" in text
     assert f"foreach step {' '.join(str(n + 1) for n in range(mismatch.ZQ_STEPS))}" in text
-    assert "WINDOW" not in text and "VDDQ" not in text
+    assert "alter vpd_code dc = 25\n" in text and "set start_level = 0.000142069\n" in text
+    assert ".nodeset v(zq)=0.2375 v(xzq.ref)=0.2374\n" in text
+    assert not any(key in text for key in ("WINDOW", "VDDQ", "PD_CODE", "START_LEVEL"))
+    start = mismatch.zq_start_deck(corner, BENCH, "zq_cal_s4")
+    assert "vddq 0 zq_cal_s4\n" in start
+    assert "let top = 0.475 - 2*$start_level" in start and "print all" in start and ".nodeset" not in start
+
+
+def zq_logs(tmp_path, start, search):
+    def run(corner, name, text):
+        (tmp_path / f"{name}.log").write_text("\n".join(start if name.endswith("_op") else search) + "\n")
+    return run
+
+
+def test_zq_offset_searches_from_the_start_deck(tmp_path, monkeypatch):
+    corner = types.SimpleNamespace(folder=tmp_path, header="h.spice", netlist="n.spice", vddq=0.5)
+    monkeypatch.setattr(mismatch.zq, "BENCH", types.SimpleNamespace(read_text=lambda: BENCH))
+    texts = {}
+    run = zq_logs(tmp_path, ["ZQSTART 0 31 -0.0004", "zq = 0.25", "cmp = 0", "xzq.ref = 0.2504"],
+                  ["ZQ 0 0.0012 0.0005 0.001 -0.0152 0.0168"])
+
+    def kept(corner, name, text):
+        texts[name] = text
+        run(corner, name, text)
+    monkeypatch.setattr(mismatch, "run", kept)
+    assert mismatch.zq_offset(corner, "zq_cal_s1", "zq_offset1") == pytest.approx(0.0012)
+    assert "alter vpd_code dc = 31\n" in texts["zq_offset1"]
+    assert "v(xzq.ref)=0.2504" in texts["zq_offset1"]
+
+
+@pytest.mark.parametrize("start, error", [
+    (["zq = 0.25", "cmp = 0", "xzq.ref = 0.2504"], DeckError),
+    (["ZQSTART 0 64 -0.0004", "zq = 0.25", "cmp = 0", "xzq.ref = 0.2504"], mismatch.MismatchError),
+    (["ZQSTART 0 31 -0.0004", "zq = 0.25", "xzq.ref = 0.2504"], DeckError),
+])
+def test_zq_offset_refuses_a_bad_start(tmp_path, monkeypatch, start, error):
+    corner = types.SimpleNamespace(folder=tmp_path, header="h.spice", netlist="n.spice", vddq=0.5)
+    monkeypatch.setattr(mismatch.zq, "BENCH", types.SimpleNamespace(read_text=lambda: BENCH))
+    monkeypatch.setattr(mismatch, "run", zq_logs(tmp_path, start, ["ZQ 0 0.0012 0.0005 0.001 -0.0152 0.0168"]))
+    with pytest.raises(error):
+        mismatch.zq_offset(corner, "zq_cal_s1", "zq_offset1")
 
 
 @pytest.mark.parametrize("bench", [BENCH.replace(".control\n", ""), BENCH.replace("zq_cal\n", "zq_cal_x\n"),
@@ -161,7 +245,9 @@ def test_zq_deck_takes_the_sample_and_the_corner_supply():
 def test_zq_deck_refuses_an_odd_bench(bench):
     corner = types.SimpleNamespace(header="h.spice", netlist="n.spice", vddq=0.475)
     with pytest.raises(mismatch.MismatchError):
-        mismatch.zq_deck(corner, bench, "zq_cal_s0")
+        mismatch.zq_deck(corner, bench, "zq_cal_s0", (25, 0.0), {"zq": 0.25})
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.zq_start_deck(corner, bench, "zq_cal_s0")
 
 
 # RECEIVER THRESHOLD
