@@ -141,7 +141,7 @@ edge, and it runs with every wire load doubled as well.
 
 The `mismatch` bench (tb/mismatch.py) gives every device of each sample its own threshold offset (`delvtrand`,
 10 mV sigma, fixed seeds). It measures each sample slicer's threshold against trim on its own transistors, lets
-the RTL's offset-trim step trim 48 of them on a model built from those curves, and measures the residual offset on
+the RTL's offset-trim step trim 40 of them on a model built from those curves, and measures the residual offset on
 the transistors at the codes found. 40 strobe receivers are trimmed the same way and their duty-cycle error is
 measured alone, with the nominal delay line's added, and zq_cal samples go through the RTL's ZQ run on their
 measured comparator offsets.
