@@ -468,6 +468,78 @@ The bench now simulates 185 ns a corner instead of 196 ns, with the same iterati
 about 6 % less, and the 800 s budget is not met (signoff/pending). A shorter hold or a 4 ps step would move the
 steps by more than the finer runs allow.
 
+Mismatch bench
+~~~~~~~~~~~~~~
+
+Most of the mismatch bench's time went into operating points. Every step of a slicer search reset the deck and
+found its operating point again by gmin stepping, and every decision of the ZQ search did the same from the end
+of the previous transient. Each took about as long as the transient after it.
+
+- Each slicer deck now finds its operating point once in a short deck of its own, and the search deck holds every
+  node there with ``.nodeset``, so Newton converges directly at every step. A deck of 8 slicers took 13.5 CPU s
+  instead of 24.2 s in a paired run at tt.
+- The ZQ search works the same way. A first deck finds the nominal pull-down code and the operating point, and
+  each decision runs 360 ps at a 4 ps cap instead of 450 ps at 2 ps. The cap and the shorter run cut a ZQ deck
+  from 52.5 to 39.7 CPU s, and the start deck halved the rest (37.9 against 19.6 CPU s).
+- The bench trims 40 slicers (lanes 0 to 9), the count that the offset_samples row asks for, instead of 48.
+  Lanes 10 and 11 had no worse slicer (-2.61 mV at most).
+
+At tt every slicer of lanes 0 to 9 kept its trim code and 23 of the 40 kept their residual. The other 17 moved by
+up to 0.63 mV, and the worst is now slicer 37 at -3.07 mV (-2.45 mV before), with slicer 21 at -2.66 mV (-2.88 mV).
+The operating points with and without ``.nodeset`` agree within 2 uV on every node, but a search repeats only to
+about one step of its bisection, so these moves are the search's own spread. One ZQ sample ended its search one
+step (0.5 mV) lower. The receivers' figures did not move.
+
+.. list-table:: Mismatch bench, this machine, shared load
+   :header-rows: 1
+
+   * - Run
+     - CPU s
+     - Wall
+     - offset_mv / samples
+     - dcd_ps
+     - zq_offset_mv
+   * - tt, before
+     - 1436
+     - 12.1 min
+     - 2.88 / 48
+     - 56.51
+     - 2.003
+   * - tt, after
+     - 883
+     - 7.6 min
+     - 3.07 / 40
+     - 56.51
+     - 2.001
+   * - ss, after
+     - 941
+     - 8.1 min
+     - 3.48 / 40
+     - 82.67
+     - 2.584
+   * - ff, after
+     - 941
+     - 7.9 min
+     - 3.43 / 40
+     - 47.73
+     - 1.959
+
+At tt the receivers' duty-cycle decks still take about 280 CPU s, the slicer table 230 s, the receiver threshold
+ramps 150 s, the ZQ decks 90 s, the nominal strobe line 42 s and the residual searches 36 s. These were tried and
+not taken:
+
+- A 2 ps cap on the slicer decks moved 5 of 8 trips by one to four steps (0.8 to 3.1 mV).
+- Reading the slicer 100 ps after the clock edge instead of 140 ps saved a quarter of each transient and changed
+  nothing at tt, but at ss q and qb settled up to 103 ps after the edge near the trip, and 10 of 40 residuals and
+  2 trim codes moved.
+- Source stepping instead of gmin stepping (``gminsteps=0``) saved 20 % of a slicer deck, less than ``.nodeset``.
+- The duty-cycle decks at 4 ps and 5 ps caps saved 20 % and 28 % but moved a receiver's error by up to 0.76 ps and
+  0.69 ps from a 1 ps run, against 0.45 ps at 3 ps.
+- A ramp twice as fast in the receiver threshold decks saved 30 % but moved the thresholds by 0.3 to 0.65 mV,
+  because the mean of the two crossings cancels the receiver's delay only when its rising and falling delays are
+  equal.
+- Receiver threshold decks of 6 instead of 12 receivers saved 5 %.
+
 Block benches
 ~~~~~~~~~~~~~
 
