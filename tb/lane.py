@@ -2,7 +2,6 @@
 """The model and lane benches: the model's tables and the RTL's training at the corner, then the lanes on transistors."""
 
 import argparse
-import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -39,80 +38,6 @@ TAIL = 1.0e-9
 WRITE_MARKER = [0] * 8 + [1] * 4 + [0] * 4
 WRITE_BITS = 128
 WRITE_DECKS = 2
-
-
-# SOURCES
-# Every corner of a PWL or PULSE source is a breakpoint, after which ngspice cuts its step to a tenth and drops
-# to first order. The lane's decks hold several corners a UI, so their waveform sources are written as B-sources
-# of time, which set no breakpoints, and the maximum step alone paces the run.
-
-SOURCE_LINE = re.compile(r"(V\w+) (\S+) (\S+) (pwl|pulse)\((.*)", re.I)
-SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-
-
-def spice_number(text):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg]?)s?", text.strip().lower())
-    if not match:
-        raise DeckError(f"unreadable number {text!r} in a source")
-    return float(match[1]) * SCALE[match[2]]
-
-
-def pulse_points(values, stop):
-    """Corners of PULSE(v1 v2 delay rise fall width period) up to stop."""
-    if len(values) != 7:
-        raise DeckError(f"a PULSE source needs 7 values, not {len(values)}")
-    low, high, delay, rise, fall, width, period = values
-    if min(rise, fall, width) <= 0 or period < rise + width + fall:
-        raise DeckError("a PULSE source with no room for its edges")
-    points = [(0.0, low)]
-    start = delay
-    while start < stop:
-        points += [(start, low), (start + rise, high), (start + rise + width, high),
-                   (start + rise + width + fall, low)]
-        start += period
-    return points
-
-
-def without_breakpoints(body, stop):
-    """The deck body with each PWL and PULSE voltage source rewritten as a B-source of the same waveform.
-
-    A B-source's pwl() runs on past its last corner with the last slope, so each waveform is held flat to beyond
-    stop. The source Vname becomes Bname.
-    """
-    lines = body.split("\n")
-    out = []
-    index = 0
-    while index < len(lines):
-        match = SOURCE_LINE.fullmatch(lines[index])
-        index += 1
-        if not match:
-            out.append(lines[index - 1])
-            continue
-        text = match[5]
-        while ")" not in text:
-            if index == len(lines) or not lines[index].startswith("+"):
-                raise DeckError(f"{match[1]}: the source's list is not closed")
-            text += " " + lines[index][1:]
-            index += 1
-        text, rest = text.split(")", 1)
-        if rest.strip():
-            raise DeckError(f"{match[1]}: unread text after the source's list")
-        values = [spice_number(value) for value in text.split()]
-        if match[4].lower() == "pulse":
-            points = pulse_points(values, stop)
-        else:
-            if not values or len(values) % 2:
-                raise DeckError(f"{match[1]}: a PWL list needs time and value pairs")
-            points = list(zip(values[0::2], values[1::2]))
-        times = [t for t, _ in points]
-        if any(later < earlier for earlier, later in zip(times, times[1:])):
-            raise DeckError(f"{match[1]}: PWL times go backwards")
-        points.append((max(stop, times[-1]) + 1e-9, points[-1][1]))
-        corners = [f"{t:.12g},{v:.6g}" for t, v in points]
-        out.append(f"B{match[1][1:]} {match[2]} {match[3]} V = pwl(time,")
-        out += ["+ " + ", ".join(corners[first:first + 6]) + ("," if first + 6 < len(corners) else ")")
-                for first in range(0, len(corners), 6)]
-    return "\n".join(out)
 
 
 # READ LANE
@@ -201,9 +126,8 @@ def read_lane(corner, codes, read, channel, flight, latency, part):
     ])
     vectors = ["v(near_v)", "v(ck)", "v(ckb)", "v(ref_hi)", "v(ref_lo)", "v(gate)", "v(rck)", "v(q0)", "v(q1)",
                "v(q2)", "v(q3)", "i(vlane)", "i(vref)", "i(vqref)", "i(vodt)", "i(vtx)", "i(vqtx)", "i(vstrobe)",
-               "i(bdram_v)"]
-    text = deck(corner, f"read{part}", "read lane", without_breakpoints(body, stop), stop, vectors, channel, "read")
-    return text, starts
+               "i(vdram_v)"]
+    return deck(corner, f"read{part}", "read lane", body, stop, vectors, channel, "read"), starts
 
 
 def read_results(corner, path, starts, read, first_data, pulse, part):
@@ -267,7 +191,7 @@ def read_results(corner, path, starts, read, first_data, pulse, part):
     result["own_j"] = (joules("vlane", corner.vdd) + joules("vref", corner.vdd) + joules("vqref", corner.vddq)
                        + joules("vodt", corner.vdd) + joules("vtx", corner.vdd) + joules("vqtx", corner.vddq)
                        + joules("vstrobe", corner.vdd, 1.0 / LANES_PER_BYTE))
-    result["dram_j"] = joules("bdram_v", corner.vddq)
+    result["dram_j"] = joules("vdram_v", corner.vddq)
     return result
 
 
@@ -328,10 +252,9 @@ def write_lane(corner, codes, channel, part):
                "wck_c"]),
     ])
     vectors = ["v(far_v)", "v(far_wt)", "v(far_wc)", "i(vser)", "i(vtx)", "i(vqtx)", "i(vwck)", "i(vqwck)",
-               "i(bck0)", "i(bck90)", "i(bck180)", "i(bck270)"]
+               "i(vck0)", "i(vck90)", "i(vck180)", "i(vck270)"]
     timing = {"first_edge": first_edge, "bits": bits, "part": part}
-    text = deck(corner, f"write{part}", "write lane", without_breakpoints(body, stop), stop, vectors, channel, "write")
-    return text, timing
+    return deck(corner, f"write{part}", "write lane", body, stop, vectors, channel, "write"), timing
 
 
 def write_results(corner, path, timing):
@@ -372,7 +295,7 @@ def write_results(corner, path, timing):
     def joules(source, volts, share=1.0):
         return share * measure.energy(t, volts, -data[f"i({source})"], start, stop)
 
-    clocks = sum(joules(f"b{name}", corner.vdd) for name in ("ck0", "ck90", "ck180", "ck270"))
+    clocks = sum(joules(f"v{name}", corner.vdd) for name in ("ck0", "ck90", "ck180", "ck270"))
     own = (joules("vser", corner.vdd) + joules("vtx", corner.vdd) + joules("vqtx", corner.vddq) + clocks
            + joules("vwck", corner.vdd, 1 / LANES_PER_BYTE) + joules("vqwck", corner.vddq, 1 / LANES_PER_BYTE))
     return {"errors": errors + (len(payload) - count), "bits": len(payload), "own_j": own, "height": best[0]}
