@@ -381,11 +381,15 @@ Lane bench
 ~~~~~~~~~~
 
 - Every corner of a PWL or PULSE source is a breakpoint, and ngspice restarts after each one at a tenth of the
-  step and at first order. A read deck held 1097 corners (about five a UI, 216 of them less than 1 ps from the
-  next), and its record had 17646 time points where the 3 ps cap alone gives 11563. The lane now writes its
-  waveform sources as B-sources of time with the same corners, which set no breakpoints. Run side by side at tt,
-  read1 fell from 1099 to 820 CPU s. On the first burst of read0 the B-sources at 3 ps stayed within 0.12 mV,
-  0.0054 UI and 0.35 % of the original sources at 1 ps, with the same bits decided.
+  step and at first order. A read deck holds 1097 corners (about five a UI, most of them on the bench's four
+  phase clocks, and 216 less than 1 ps from the next), and its record had 17646 time points where the 3 ps cap alone
+  gives 11563. Written as B-sources of time with the same corners, which set no breakpoints, read1 fell from 1099
+  to 820 CPU s at tt, side by side, and the first burst of read0 stayed within 0.12 mV, 0.0054 UI and 0.35 % of
+  the original sources at 1 ps, with the same bits decided. In the CI run of commit f2a11aa the lane passed at tt
+  and ss with them, but at ff both read decks stopped at 4.667 ns with a time step too small at the phase clock
+  ck180, which the B-sources had left without a breakpoint near its edge. The decks keep their PWL and PULSE
+  sources, which pass at every corner. The phase clocks hold most of the corners, so keeping only them as PULSE
+  sources would give back most of the saving.
 - The last rck edge of a burst comes 0.23 ns after its gate closes at tt, so the read decks end 1 ns after the last
   burst's slot instead of 2.5 ns (4.3 % of the read deck's time points). Each burst's decoding and energy window
   ends 1 ns after its gate closes, which lowers read_pj by 4.8 %, the idle tail's static current.
@@ -394,11 +398,8 @@ Lane bench
 - A write deck at a 4 ps step saved about 40 CPU s with 0 errors and an eye 0.58 mV below 3 ps. It was not
   checked against a 1 ps run and was not taken.
 
-At tt, with the machine's load at about 10, the whole lane took 2476 CPU s and 26 minutes of wall time before the
-model bench's changes were in it, of which the four lane decks took about 1509 CPU s (read0 683, read1 671, each
-write deck about 77), with 0 errors in 256 read and 256 write bits, a 72.19 mV and 0.677 UI eye and the model within
-0.47 %. The unchanged decks, run by hand, gave 72.02 mV, 0.675 UI and 0.22 %. The unchanged bench at load 20 did
-not finish within its 60-minute guard.
+So the lane's read and write decks cost about what they did, less the tail, and the lane's budget is not met
+(signoff/pending).
 
 Delay bench
 ~~~~~~~~~~~
