@@ -20,8 +20,8 @@ and the logic that calibrates and trains 16 lanes in two bytes is synthesisable 
 
 Every figure below is *schematic* (a transistor run of the blocks named, pre-layout) or *model* (the Python
 model on tables measured on the corner's transistors), as marked. All of them come from one run: `.ci/run` on a
-fresh clone of commit 46b35b9 with an empty HOME, on 2026-12-20, whose `signoff run signoff/dq.toml` took
-5523 s on 8 cores and ended SIGNOFF OPEN. Later commits change documents and the reasons in signoff/pending
+fresh clone of commit 2452fb5 with an empty HOME, on 2026-12-21, whose `signoff run signoff/dq.toml` ended
+SIGNOFF OPEN. Later commits change documents, the benches' `minutes` guards and the reasons in signoff/pending
 only. Limits are the specification's.
 
 | Figure | Source | tt | ss | ff | Limit | Row |
@@ -29,57 +29,72 @@ only. Limits are the specification's.
 | read errors / bits compared, trained codes of DQ0 | schematic | 0 / 256 | 0 / 256 | 0 / 256 | 0 errors, at least 254 bits | read_prbs_tt, read_prbs, read_prbs_bits |
 | eye height at the slicer input, mV | schematic | 72.0 | 67.5 | 78.3 | at least 40 at ss | eye_height |
 | eye width at the slicer input, UI | schematic | 0.675 | 0.661 | 0.689 | at least 0.40 at ss | eye_width |
-| model eye height for the same pattern and instants, mV | model | 71.9 | 71.0 | 78.3 |  |  |
+| model eye height for the same pattern and instants, mV | model | 71.9 | 71.0 | 78.4 |  |  |
 | model against lane, % | model | 0.2 | 5.3 | 0.1 | at most 20 | model_agreement |
 | driver pull-up / pull-down after ZQ, ohm | schematic | 40.37 / 40.04 | 40.28 / 40.13 | 40.08 / 40.02 | 36 to 44 | driver_pu_impedance, driver_pd_impedance |
 | ZQ codes pull-up / pull-down | model | 23 / 25 | 52 / 51 | 7 / 8 |  |  |
 | ZQ accepted with -5 mV and +5 mV of comparator offset | model | yes | yes | yes | both | zq_largest_offset (own) |
-| timing margin at 1e-12, 16 bits, UI | model | 0.319 | 0.284 | 0.374 | at least 0.15 | timing_margin |
-| duty-cycle and centring terms of that margin, UI | model | 0.012 / 0.022 | 0.013 / 0.052 | 0.008 / 0.000 |  |  |
-| training flags / training time, us | model | 0 / 29.1 | 0 / 21.9 | 0 / 31.1 | 0, stretch at most 100 | training_clean (own), training_time |
-| strobe delay largest / smallest step, ps | schematic | 3.15 / 1.58 | 4.56 / 0.81 | 2.33 / 0.66 | at most 6 / at least 0 | rdqs_step, rdqs_monotonic |
+| timing margin at 1e-12, 16 bits, UI | model | 0.321 | 0.284 | 0.374 | at least 0.15 | timing_margin |
+| duty-cycle and centring terms of that margin, UI | model | 0.013 / 0.019 | 0.012 / 0.052 | 0.008 / 0.000 |  |  |
+| training flags / training time, us | model | 0 / 29.139 | 0 / 21.934 | 0 / 31.136 | 0, stretch at most 100 | training_clean (own), training_time |
+| strobe delay largest / smallest step, ps | schematic | 3.15 / 1.58 | 4.56 / 0.81 | 2.33 / 0.69 | at most 6 / at least 0 | rdqs_step, rdqs_monotonic |
 | strobe delay range, ps | schematic | 607 | 868 | 458 | at least 320 | rdqs_range |
-| strobe duty-cycle error at the slicer clocks, ps | schematic | 5.20 | 5.02 | 3.11 | at most 3 (stretch) | rdqs_dcd |
-| slicer offset after the RTL trim, worst, mV / slicers | schematic | 2.88 / 48 | 3.66 / 48 | 4.00 / 48 | at most 12 / at least 40 | offset_residual, offset_samples |
+| strobe duty-cycle error at the slicer clocks, ps | schematic | 5.22 | 4.93 | 3.08 | at most 3 (stretch) | rdqs_dcd |
+| slicer offset after the RTL trim, worst, mV / slicers | schematic | 3.07 / 40 | 3.48 / 40 | 3.43 / 40 | at most 12 / at least 40 | offset_residual, offset_samples |
 | slicer aperture, narrowest pulse decided, ps | schematic | 4.84 | 5.62 | 4.53 | at most the model's 8 / 10 / 6 | slicer_aperture_tt, _ss, _ff (own) |
-| strobe duty-cycle error after trim over 40 receivers, ps | schematic | 56.5 | 82.7 | 47.7 | at most 5 (stretch) | rdqs_dcd_mismatch |
+| strobe duty-cycle error after trim over 40 receivers, ps | schematic | 56.9 | 83.0 | 48.0 | at most 5 (stretch) | rdqs_dcd_mismatch |
 | zq_cal samples accepted within 40 ohm +-10 % | model on schematic offsets | 6 of 6 | 6 of 6 | 6 of 6 |  |  |
-| read energy with the strobe share, pJ/bit | schematic | 0.026 | 0.021 | 0.031 | at most 1.5 at tt | read_energy |
+| read energy with the strobe share, pJ/bit | schematic | 0.025 | 0.020 | 0.030 | at most 1.5 at tt | read_energy |
 | DRAM driver energy in our ODT (not counted), pJ/bit | schematic | 0.242 | 0.220 | 0.265 |  |  |
 | write errors / bits compared | schematic | 0 / 256 | 0 / 256 | 0 / 256 | 0 errors, at least 254 bits | write_prbs, write_prbs_bits |
 | write eye at the DRAM pad, mV | schematic | 34.3 | 31.2 | 37.4 |  |  |
 | write energy with the WCK share, pJ/bit | schematic | 0.286 | 0.249 | 0.329 | at most 1.5 at tt | write_energy |
-| reads over 13 dB, errors in 32768 bits | model | 9855 | 15300 | 12245 | 0 (stretch) | read_13db |
-| timing margin with every wire load doubled, UI | model |  | 0.242 |  | at least 0.15 (stretch) | timing_margin_wire2x |
-| lane / model CPU, s |  | 2606 / 810 | 2544 / 777 | 2650 / 834 | 3000 / 600 (project budgets) |  |
-| delay / mismatch CPU, s |  | 1713 / 1125 | 1620 / 1017 | 1806 / 1297 | 1200 / 1500 (project budgets) |  |
+| reads over 13 dB, errors in 32768 bits | model | 9827 | 15283 | 12219 | 0 (stretch) | read_13db |
+| timing margin with every wire load doubled, UI | model |  | 0.224 |  | at least 0.15 (stretch) | timing_margin_wire2x |
+| model CPU, s |  | 638 | 587 | 631 | 500 (budget) |  |
+| lane CPU, s |  | 3035 | 2995 | 3035 | 1800 (budget) |  |
+| delay CPU, s |  | 1773 | 1638 | 2053 | 800 (budget) |  |
+| mismatch CPU, s |  | 1194 | 1166 | 1372 | 600 (budget) |  |
+| block benches CPU, s (blk_retimer, r2_capture, blk_slicer, blk_slicer_aperture, blk_txleg) |  | 562 | 519 | 549 | 200 (budget) |  |
+
+The CPU figures are each bench's own count in that run, in which signoff started every corner of every bench at
+once (a load of about 20 on 8 cores), so they are up to half again what the same bench takes alone; the design
+notes (Sign-off cost) compare each change with a run made before it under similar load. No bench but the logic
+meets its budget yet (signoff/pending).
 
 The logic bench in the same run: 0 failures in 13 cases (a whole training with its centring
 checked against the model, a missing 240 ohm, a dead strobe, a channel on which no tap passes, an eye a whole UI
 late, the largest ZQ offset at tt, ss and ff, the gap between gated reads, the delay centring at ss and ff, an eye
-below the lowest delay code, and the reset test), 0 unknown outputs after reset, 209.7 CPU s.
+below the lowest delay code, and the reset test), 0 unknown outputs after reset, 263.8 CPU s.
 The project's own rows on the block benches (slicer clock to q, aperture and cal, leg trim steps, burst nibbles,
 R2 capture margins) passed at every corner in the same run, and the faults check caught 3 of 3 planted faults
-(tests/faults). Only the five flow rows were open, because the flow is not a bench of the sign-off. Block figures, the crossed corners, the doubled-wire table and the flow run
-are in doc/datasheet.rst.
+(tests/faults). Only the five flow rows were open, because the flow is not a bench of the sign-off. Block
+figures, the crossed corners, the doubled-wire table and the flow run are in doc/datasheet.rst.
 
 ### Run time
 
-The whole `.ci/run` (installs, tests and `signoff run`) took 5545 s, of which `signoff run` took 5523 s on 8
-cores: 2849 s for the benches and 2674 s for the three faults. That misses the 60-minute bound (signoff/pending).
-The faults' time is longer than CI alone would take, because the release run below was started beside them on the
-same 8 cores when the benches had ended; in the release run, alone, the same faults took 815 s, so a whole sign-off would take about 3660 s (a
-sum of the two runs' parts, not a measured run). The fault on the write driver reruns the model bench at tt, ss and ff,
-and it set the faults' time. The run before the faults were added (commit 77c1535) took 2945 s for the whole
-`.ci/run`. The CPU of each bench is in the table above.
+The whole `.ci/run` of 2452fb5 (installs, tests and `signoff run`) took 3487 s on 8 cores, of which `signoff run`
+took 3436 s: 2871 s for the benches and 564 s for the three faults. That is within the architecture's 60 minutes
+but misses the 40 minutes that the cost work aims at (signoff/pending, ci_time). The lane bench sets the time: its
+three corners ran for 48 minutes each, from the start, beside everything else. The first run of this work, on
+commit f2a11aa, took 2757 s (spec 2130 s, faults 590 s) with breakpoint-free sources in the lane's decks, which
+stopped at ff (design notes), so those sources were taken out again. The run before the cost work (commit 46b35b9)
+took 5545 s, with the faults slowed by a release run beside them.
+
+| Bench | Wall time in that run, minutes | Guard, minutes |
+|---|---|---|
+| lane | 47.9 | 100 |
+| model (ss with wire = 2) | 13.9 (10.3) | 40 |
+| delay | 23.4 | 50 |
+| mismatch | 23.6 | 50 |
+| logic | 9.3 | 20 |
 
 ### Release
 
-`signoff run signoff/dq.toml --release`, run once on a fresh clone of commit 8236eee (the same circuits, logic,
-benches and configuration as 46b35b9) on 2026-12-20, took 4458 s and ended SIGNOFF FAIL. It lists five failed
-items, the flow rows setup_slack_slow, hold_slack_slow, setup_slack_fast, hold_slack_fast and route_violations,
-because the flow is not a bench of the sign-off. Every other item of spec passed (35 of 40), lock passed, and
-the faults check caught 3 of 3 planted faults in 815 s, with the machine to itself. The IP is not signed off.
+`signoff run signoff/dq.toml --release` was last run once on a fresh clone of commit 8236eee, before the cost work,
+on 2026-12-20. It took 4458 s and ended SIGNOFF FAIL, with the five flow rows failed because the flow is not a bench
+of the sign-off, every other item of spec passed (35 of 40), lock passed, and 3 of 3 planted faults caught (the
+write-driver fault of that time among them). It has not been run since. The IP is not signed off.
 
 ### Status
 
@@ -89,12 +104,18 @@ the faults check caught 3 of 3 planted faults in 815 s, with the machine to itse
   benches, block benches, three planted faults, the ORFS flow script for the logic, the crossed-corner and
   doubled-wire sweeps, the review table and the datasheet.
 - Every lane figure at every corner comes from codes that the RTL found by training on the model of that corner.
+- The sign-off's cost was cut bench by bench, each change against a run before it (design notes, Sign-off cost):
+  the model bench by a third at tt (1093 to 721 CPU s in runs under similar load, before the ZQ table's cut of
+  276 to 36 s at ss), the mismatch bench by 38 % (1436 to 883 CPU s, paired at tt) and the slowest block decks by a
+  quarter to a half. The delay bench's and the lane decks' cost barely moved, and no bench but the logic meets its
+  CPU budget in the CI run.
 - Open (signoff/pending, each with its reason): the five flow rows, because the flow on the logic's 60.8k cells
   runs far longer than CI allows and stays outside the sign-off; the fault in the layout of the logic; the
-  sign-off's 60-minute budget; the strobe path's duty-cycle error (stretch rows rdqs_dcd and rdqs_dcd_mismatch,
-  from the receiver); the 13 dB stretch case; the receiver at ss with passives 15 % low; the delay line's 4 ps
-  step budget at ss and its interpolator edge; the misses with doubled wires; the ZQ half-step comparison and the
-  ZQ resolution; and the CPU budgets of the model and delay benches.
+  sign-off's time and the CPU budgets of the model, lane, delay, mismatch and block benches; the strobe path's
+  duty-cycle error (stretch rows rdqs_dcd and rdqs_dcd_mismatch, from the receiver) and the receiver's trim range
+  over mismatch; the 13 dB stretch case; the receiver at ss with passives 15 % low; the delay line's 4 ps step
+  budget at ss and its interpolator edge; the misses with doubled wires; the ZQ half-step comparison, the ZQ
+  resolution and the ZQ reference divider; and the write eye against a stated receiver.
 
 ## How the design is judged
 
