@@ -60,17 +60,13 @@ class Folder:
         self.folder = path
 
 
-def test_a_training_that_writes_nothing_fails(tmp_path, monkeypatch):
+@pytest.mark.parametrize("trainer", [
+    "import sys\nsys.exit(0)\n",
+    "import sys\nout = sys.argv[sys.argv.index('--out') + 1]\nopen(out, 'w').write('{\"drv_pu\"')\n",
+], ids=["writes nothing", "writes garbage"])
+def test_a_training_without_a_readable_result_fails(tmp_path, monkeypatch, trainer):
     script = tmp_path / "train.py"
-    script.write_text("import sys\nsys.exit(0)\n")
-    monkeypatch.setattr(model_bench, "TRAINER", script)
-    with pytest.raises(ModelBenchError):
-        model_bench.train(Folder(tmp_path), tmp_path, nominal_tables(tmp_path), "train")
-
-
-def test_a_training_that_writes_garbage_fails(tmp_path, monkeypatch):
-    script = tmp_path / "train.py"
-    script.write_text("import sys\nout = sys.argv[sys.argv.index('--out') + 1]\nopen(out, 'w').write('{\"drv_pu\"')\n")
+    script.write_text(trainer)
     monkeypatch.setattr(model_bench, "TRAINER", script)
     with pytest.raises(ModelBenchError):
         model_bench.train(Folder(tmp_path), tmp_path, nominal_tables(tmp_path), "train")
