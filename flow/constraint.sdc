@@ -56,10 +56,11 @@ set_output_delay {*}$transmit_clock -clock_fall -max 50 $transmit_ports
 set_output_delay {*}$transmit_clock -clock_fall -min -20 $transmit_ports
 
 # CORE TO TRANSMIT WORDS
-# The gearbox and the gate pattern load core registers only on the clk_tx edge that meets a clk_core edge
-# (phase 0), so those paths get four clk_tx cycles, with the hold check kept on the shared edge. The phase
-# tracker samples the core toggle on every clk_tx edge and stays single cycle.
-set transmit_sources [get_cells {g_write*.u_prbs.word* u_burst.gate_go* u_burst.gate_open* u_burst.gate_close*}]
+# The gate pattern loads core registers only on the clk_tx edge that meets a clk_core edge (phase 0), so
+# those paths get four clk_tx cycles, with the hold check kept on the shared edge. The gearbox reads the core
+# word on every clk_tx edge and the phase tracker samples the core toggle on every edge, so both stay single
+# cycle.
+set transmit_sources [get_cells {u_burst.gate_go* u_burst.gate_open* u_burst.gate_close*}]
 set_multicycle_path -setup -end 4 -from $transmit_sources -to [get_clocks clk_tx]
 set_multicycle_path -hold -end 3 -from $transmit_sources -to [get_clocks clk_tx]
 

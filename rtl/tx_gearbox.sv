@@ -11,22 +11,19 @@ module tx_gearbox #(
     output logic [LANES*4-1:0]  tx_nib
 );
 
-  logic [LANES*12-1:0] rest;
+  // The word is read straight from the core register, so its four nibbles go out on the transmit edges
+  // after the core edge that loads it (phases 1, 2 and 3) and on the next shared edge (phase 0), before that
+  // edge replaces it. A holding register would cost 12 flops a lane.
+  logic [1:0] nibble;
+
+  assign nibble = phase - 2'd1;
 
   always_ff @(posedge clk_tx or negedge rst_n) begin
     if (!rst_n) begin
-      rest   <= '0;
       tx_nib <= '0;
     end else begin
-      for (int l = 0; l < LANES; l++) begin
-        if (phase == 2'd0) begin
-          tx_nib[l*4 +: 4] <= word[l*16 +: 4];
-          rest[l*12 +: 12] <= word[l*16 + 4 +: 12];
-        end else begin
-          tx_nib[l*4 +: 4] <= rest[l*12 +: 4];
-          rest[l*12 +: 12] <= {4'd0, rest[l*12 + 4 +: 8]};
-        end
-      end
+      for (int l = 0; l < LANES; l++)
+        tx_nib[l*4 +: 4] <= word[l*16 + 4*nibble +: 4];
     end
   end
 

@@ -302,9 +302,11 @@ module rtl_units_tb;
     expect_equal("ZQ code 2", drv_pd, 2);
     expect_equal("ZQ code 61", drv_pu, 61);
 
-    // 16:4: word bit 0 leaves first; gate: UI 130 to 211 after the command's core edge
-    @(negedge clk) tx_word = 16'hA5C3;
-    @(negedge clk) tx_word = 16'h0000;
+    // 16:4: word bit 0 leaves first, from a word that a core register loads; gate: UI 130 to 211 after the
+    // command's core edge
+    @(posedge clk) tx_word <= 16'hA5C3;
+    @(posedge clk) tx_word <= 16'h0000;
+    @(negedge clk);
     @(negedge clk);
     begin
       int at;
