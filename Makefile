@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/dq.toml
 BUILD := build
 
-.PHONY: all channel generated test model lane logic lint flow signoff crossed wires2x plots clean
+.PHONY: all channel generated test model lane logic lint synth flow signoff crossed wires2x plots clean
 
 all: channel
 
@@ -41,6 +41,9 @@ signoff: all
 # LAYOUT OF THE LOGIC (outside CI: ORFS took 76 CPU minutes before detailed routing on the 60.8k cells)
 FLOW_CORES ?= 4
 PYTHON_EXE ?= python3
+
+synth:
+	$(PYTHON) flow/flow.py --synth-only --out $(BUILD)/synth --cores 1
 
 flow:
 	$(PYTHON) flow/flow.py --out $(BUILD)/flow --cores $(FLOW_CORES)

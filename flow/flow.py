@@ -35,6 +35,9 @@ UNIT_LINE = re.compile(rf"^unit ({NUMBER}) s$")
 SLACK_LINE = re.compile(rf"^slack (max|min) (\S+) ({NUMBER})$")
 COUNT_LINE = re.compile(rf"^cells (\d+) area ({NUMBER})$")
 VIOLATION_LINE = re.compile(r"Number of violations = (\d+)")
+STAT_TOTAL = re.compile(rf"^\s*(\d+)\s+({NUMBER})\s+cells$")
+STAT_CELL = re.compile(rf"^\s*(\d+)\s+({NUMBER})\s+(\S+_ASAP7_\S+)$")
+SEQUENTIAL = re.compile(r"^(DFF|DHL|DLL|SDF|ICG)")
 
 
 def parse_timing(text):
@@ -86,6 +89,36 @@ def parse_violations(text):
     if not counts:
         raise FlowError("no violation count in the route log")
     return int(counts[-1])
+
+
+def parse_synth_stat(text, top=DESIGN):
+    """Cells and flops of the top module from the synthesis statistics (synth_stat.txt)."""
+    lines = text.splitlines()
+    try:
+        start = lines.index(f"=== {top} ===")
+    except ValueError:
+        raise FlowError(f"no statistics of {top} in the synthesis report") from None
+    total = None
+    counts = {}
+    for line in lines[start + 1:]:
+        if line.startswith("==="):
+            break
+        if line.strip().endswith(" cells"):
+            match = STAT_TOTAL.match(line)
+            if not match:
+                raise FlowError(f"unparsed cell total: {line!r}")
+            total = int(match.group(1))
+        elif "_ASAP7_" in line:
+            match = STAT_CELL.match(line)
+            if not match:
+                raise FlowError(f"unparsed cell line: {line!r}")
+            counts[match.group(3)] = counts.get(match.group(3), 0) + int(match.group(1))
+    if total is None or not counts:
+        raise FlowError("no cell count in the synthesis report")
+    if sum(counts.values()) != total:
+        raise FlowError(f"cell lines add up to {sum(counts.values())}, the total says {total}")
+    flops = sum(count for name, count in counts.items() if SEQUENTIAL.match(name))
+    return {"cells": total, "flops": flops}
 
 
 # ORFS RUN
@@ -193,10 +226,16 @@ def time_corner(corner, libraries, results, out, env):
 
 # MAIN
 
+def cpu_seconds():
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    return sum(u.ru_utime + u.ru_stime for u in usage)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--out", default="build/flow")
     parser.add_argument("--cores", type=int, default=2)
+    parser.add_argument("--synth-only", action="store_true", help="stop after synthesis and count its cells")
     args = parser.parse_args()
 
     for signal_number in (signal.SIGTERM, signal.SIGINT, signal.SIGHUP):
@@ -222,10 +261,20 @@ def main():
 
         # PLACE AND ROUTE
         deadline = start + 60 * FLOW_MINUTES
-        for stage in STAGES:
+        for stage in STAGES[:1] if args.synth_only else STAGES:
             stage_start = time.monotonic()
             run(make_command(flow_home, work_home, args.cores, stage), out / f"{stage}.log", env, deadline)
             print(f"# {stage} done in {time.monotonic() - stage_start:.0f} s", file=sys.stderr)
+            if stage == "synth":
+                stat = work_home / "reports" / "asap7" / DESIGN / "base" / "synth_stat.txt"
+                if not stat.is_file():
+                    raise FlowError(f"missing {stat}")
+                synthesis = parse_synth_stat(stat.read_text())
+        if args.synth_only:
+            print(f"cells_synth = {synthesis['cells']}")
+            print(f"flops_synth = {synthesis['flops']}")
+            print(f"cpu_s = {cpu_seconds():.0f}")
+            return 0
 
         route_log = logs / "5_2_route.log"
         if not route_log.is_file():
@@ -243,17 +292,15 @@ def main():
         print(f"flow failed: {error}", file=sys.stderr)
         return 1
 
-    usage_self = resource.getrusage(resource.RUSAGE_SELF)
-    usage_children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = sum(u.ru_utime + u.ru_stime for u in (usage_self, usage_children))
-
     for corner in CORNERS:
         print(f"setup_slack_{corner}_ns = {figures[corner]['setup_slack_ns']:.4f}")
         print(f"hold_slack_{corner}_ns = {figures[corner]['hold_slack_ns']:.4f}")
     print(f"violations = {violations}")
+    print(f"cells_synth = {synthesis['cells']}")
+    print(f"flops_synth = {synthesis['flops']}")
     print(f"cells = {figures['slow']['cells']}")
     print(f"area_um2 = {figures['slow']['area_um2']:.1f}")
-    print(f"cpu_s = {cpu:.0f}")
+    print(f"cpu_s = {cpu_seconds():.0f}")
     print(f"wall_s = {time.monotonic() - start:.0f}")
     return 0
 

@@ -75,6 +75,41 @@ def test_route_log_without_count_fails():
         flow.parse_violations("[INFO DRT-0195] Start detail routing.\n[INFO DRT-0267] cpu time = 00:00:01")
 
 
+# SYNTHESIS STATISTICS
+
+def synth_stat(lines, total=None, top="dq_ctrl"):
+    body = [f"     {count}  {area}   {name}" for count, area, name in lines]
+    total = sum(count for count, _, _ in lines) if total is None else total
+    return "\n".join(["20. Printing statistics.", "", f"=== {top} ===", "",
+                      "    1234        - wires", f"    {total}  99.5 cells", *body, "",
+                      "   Chip area for module '\\dq_ctrl': 99.5"])
+
+
+def test_synth_cells_and_flops():
+    text = synth_stat([(7, "0.7", "INVx1_ASAP7_75t_R"), (3, "2E+03", "DFFASRHQNx1_ASAP7_75t_R"),
+                       (2, "0.5", "DFFHQNx1_ASAP7_75t_R"), (11, "1.1", "NAND2x1_ASAP7_75t_L")])
+    assert flow.parse_synth_stat(text) == {"cells": 23, "flops": 5}
+
+
+def test_synth_stat_of_another_module_is_not_read():
+    text = synth_stat([(5, "1.0", "INVx1_ASAP7_75t_R")], top="other") + "\n" + \
+        synth_stat([(9, "1.0", "INVx1_ASAP7_75t_R"), (4, "1.0", "DFFHQNx1_ASAP7_75t_R")])
+    assert flow.parse_synth_stat(text) == {"cells": 13, "flops": 4}
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    synth_stat([(5, "1.0", "INVx1_ASAP7_75t_R")], top="other"),
+    synth_stat([(5, "1.0", "INVx1_ASAP7_75t_R")], total=6),
+    synth_stat([(5, "1.0", "INVx1_ASAP7_75t_R")]).replace("5  1.0", "five  1.0"),
+    synth_stat([(5, "1.0", "INVx1_ASAP7_75t_R")]).replace("99.5 cells", "many cells"),
+    synth_stat([]),
+])
+def test_missing_or_garbled_synth_stat_fails(text):
+    with pytest.raises(flow.FlowError):
+        flow.parse_synth_stat(text)
+
+
 # TIMER SESSION
 
 TINY_NETLIST = """module tiny (clk, d, q);
