@@ -23,11 +23,17 @@ module burst_engine #(
     input  logic [6:0]    window_start1,
     input  logic [6:0]    window_length,
 
-    // FIFO words
+    // FIFOs
     input  logic [127:0]  word0,
     input  logic [2:0]    count0,
+    input  logic [4:0]    written0,
+    input  logic          drained0,
     input  logic [127:0]  word1,
     input  logic [2:0]    count1,
+    input  logic [4:0]    written1,
+    input  logic          drained1,
+    output logic          fifo_restart,
+    output logic          fifo_flush,
 
     output logic          busy,
     output logic          done,          // one-cycle pulse, results valid with it
@@ -45,24 +51,29 @@ module burst_engine #(
     output logic [111:0]  ones_odd
 );
 
-  typedef enum logic [2:0] {IDLE, WAIT_GAP, ISSUE, RUN, COMMAND} state_t;
+  typedef enum logic [2:0] {IDLE, WAIT_GAP, RESTART, SETTLE, LAUNCH, ISSUE, RUN, FLUSH} state_t;
 
   state_t      state;
   logic [1:0]  request_kind;
   logic        request_seeded;
   logic        request_order15;
-  logic [6:0]  request_start [2];
-  logic [6:0]  request_length;
+  logic [3:0]  request_offset [2];  // table index of the anchor word
+  logic [7:0]  syndrome_begin [2];
+  logic [7:0]  check_begin [2];
+  logic [7:0]  window_end [2];
+  logic [1:0]  request_watch;
+  logic [1:0]  request_anchor;
   logic [4:0]  request_expect;
   logic [6:0]  close_cycle;
   logic [7:0]  cycle;
   logic [4:0]  gap;
   logic        clear;
-  logic [4:0]  nibble_count [2];
+  logic        active;
+  logic [2:0]  position [2];        // word index within the burst
   logic [6:0]  checked_count [2];
-  logic [31:0] seed_mask;    // byte b in [16b +: 16]
+  logic [31:0] lane_mask;           // byte b in [16b +: 16]
   logic [31:0] check_mask;
-  logic [31:0] ones_mask;
+  logic [1:0]  anchor;
   logic [9:0]  close_max;
   logic        complete;
 
@@ -74,125 +85,157 @@ module burst_engine #(
     return total;
   endfunction
 
+  // Bits of word `index` at or after a decision.
+  function automatic logic [15:0] from_decision(input logic [7:0] decision, input logic [2:0] index);
+    logic [15:0] bits;
+    for (int i = 0; i < 16; i++)
+      bits[i] = (4'(i) >= decision[3:0]);
+    if (decision[7:4] < {1'b0, index})
+      return '1;
+    if (decision[7:4] > {1'b0, index})
+      return '0;
+    return bits;
+  endfunction
+
+  // Decision windows of each byte: seed and check bits from the window start, syndromes from the
+  // first bit whose taps are both inside the window.
+  function automatic logic [23:0] request_bounds(input logic [6:0] first, input logic [6:0] length,
+                                                 input logic prbs15, input logic use_seed);
+    logic [7:0] syndrome_first, check_first, last;
+    syndrome_first = {1'b0, first} + (prbs15 ? 8'd15 : 8'd7);
+    check_first    = use_seed ? {1'b0, first} : syndrome_first;
+    last           = {1'b0, first} + {1'b0, length};
+    return {last, check_first, syndrome_first};
+  endfunction
+
+  function automatic logic reaches_anchor(input logic [6:0] first, input logic [6:0] length);
+    return (first < 7'd16) && ({1'b0, first} + {1'b0, length} >= 8'd31);
+  endfunction
+
   // BIT MASKS OF EACH BYTE'S WORD
+  assign active = (state == RUN) || (state == FLUSH);
+
   always_comb begin
-    logic [7:0] decision;
-    logic [7:0] seed_end;
-    logic [7:0] check_begin;
-    logic [7:0] check_end;
+    logic [15:0] valid, syndrome_span, check_span, ones_span;
+    logic [2:0]  count;
     for (int b = 0; b < 2; b++) begin
-      seed_end    = {1'b0, request_start[b]} + (request_order15 ? 8'd15 : 8'd7);
-      check_begin = request_seeded ? {1'b0, request_start[b]} : seed_end;
-      check_end   = {1'b0, request_start[b]} + {1'b0, request_length};
-      for (int i = 0; i < 16; i++) begin
-        decision = {1'b0, nibble_count[b], 2'b00} + 8'(i);
-        seed_mask[16*b + i]  = (i < 4 * (b == 0 ? count0 : count1)) && !request_seeded &&
-                           (decision >= {1'b0, request_start[b]}) && (decision < seed_end);
-        check_mask[16*b + i] = (i < 4 * (b == 0 ? count0 : count1)) &&
-                           (decision >= check_begin) && (decision < check_end);
-        ones_mask[16*b + i]  = (i < 4 * (b == 0 ? count0 : count1)) && (decision < 8'd64);
-      end
+      count = (b == 0) ? count0 : count1;
+      for (int k = 0; k < 4; k++)
+        valid[4*k +: 4] = {4{active && (3'(k) < count)}};
+      syndrome_span = from_decision(syndrome_begin[b], position[b]) & ~from_decision(window_end[b], position[b]);
+      check_span    = from_decision(check_begin[b], position[b]) & ~from_decision(window_end[b], position[b]);
+      ones_span     = (position[b] < 3'd4) ? 16'hffff : 16'h0000;
+      lane_mask[16*b +: 16]  = valid & ((request_kind == 2'd1) ? ones_span : syndrome_span);
+      check_mask[16*b +: 16] = valid & check_span;
+      anchor[b] = active && request_anchor[b] && (position[b] == 3'd1) && (count == 3'd4);
     end
   end
 
   assign close_max = (gate_close0 > gate_close1) ? gate_close0 : gate_close1;
-  assign complete  = (nibble_count[0] >= request_expect) && (nibble_count[1] >= request_expect);
+  assign complete  = (written0 >= request_expect) && (written1 >= request_expect);
 
   // LANE CHECKERS
   for (genvar lane = 0; lane < 16; lane++) begin : g_lane
     localparam logic [15:0] PRBS15_SEED = 16'h1D2B + 16'h0101 * lane;
     localparam logic [14:0] PRBS7_SEED  = 15'(lane + 1);
-
-    logic [7:0]  lane_errors;
-    logic [15:0] lane_word;
-    logic [15:0] lane_seed_mask, lane_check_mask, lane_ones_mask;
-    logic [6:0]  lane_even, lane_odd;
-
-    assign lane_word       = (lane < 8) ? word0[(lane % 8)*16 +: 16] : word1[(lane % 8)*16 +: 16];
-    assign lane_seed_mask  = (lane < 8) ? seed_mask[15:0] : seed_mask[31:16];
-    assign lane_check_mask = (lane < 8) ? check_mask[15:0] : check_mask[31:16];
-    assign lane_ones_mask  = (lane < 8) ? ones_mask[15:0] : ones_mask[31:16];
-    assign errors[lane*8 +: 8]    = lane_errors;
-    assign ones_even[lane*7 +: 7] = lane_even;
-    assign ones_odd[lane*7 +: 7]  = lane_odd;
+    localparam int          BYTE        = lane / 8;
 
     prbs_check u_check (
-      .clk        (clk),
-      .rst_n      (rst_n),
-      .clear      (clear),
-      .order15    (request_order15),
-      .seeded     (request_seeded),
-      .seed       (request_order15 ? PRBS15_SEED[14:0] : PRBS7_SEED),
-      .data       (lane_word),
-      .seed_mask  (lane_seed_mask),
-      .check_mask (lane_check_mask),
-      .errors     (lane_errors)
+      .clk       (clk),
+      .clear     (clear),
+      .order15   (request_order15),
+      .seeded    (request_seeded),
+      .ones      (request_kind == 2'd1),
+      .watch     (request_watch[BYTE]),
+      .anchor    (anchor[BYTE]),
+      .start     (request_offset[BYTE]),
+      .seed      (request_order15 ? PRBS15_SEED[14:0] : PRBS7_SEED),
+      .data      ((BYTE == 0) ? word0[(lane % 8)*16 +: 16] : word1[(lane % 8)*16 +: 16]),
+      .mask      (lane_mask[16*BYTE +: 16]),
+      .errors    (errors[lane*8 +: 8]),
+      .ones_even (ones_even[lane*7 +: 7]),
+      .ones_odd  (ones_odd[lane*7 +: 7])
     );
-
-    always_ff @(posedge clk or negedge rst_n) begin
-      if (!rst_n) begin
-        lane_even <= '0;
-        lane_odd  <= '0;
-      end else if (clear) begin
-        lane_even <= '0;
-        lane_odd  <= '0;
-      end else begin
-        lane_even <= lane_even + {2'd0, popcount16(lane_word & lane_ones_mask & 16'h5555)};
-        lane_odd  <= lane_odd + {2'd0, popcount16(lane_word & lane_ones_mask & 16'hAAAA)};
-      end
-    end
   end
 
-  // NIBBLE AND BIT COUNTS
+  // WORD POSITIONS AND CHECKED BITS
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      nibble_count[0]  <= '0;
-      nibble_count[1]  <= '0;
+      position[0]      <= '0;
+      position[1]      <= '0;
       checked_count[0] <= '0;
       checked_count[1] <= '0;
     end else if (clear) begin
-      nibble_count[0]  <= '0;
-      nibble_count[1]  <= '0;
+      position[0]      <= '0;
+      position[1]      <= '0;
       checked_count[0] <= '0;
       checked_count[1] <= '0;
-    end else if (state == RUN) begin
-      nibble_count[0]  <= nibble_count[0] + {2'd0, count0};
-      nibble_count[1]  <= nibble_count[1] + {2'd0, count1};
+    end else if (active) begin
+      if (count0 != 3'd0) position[0] <= position[0] + 3'd1;
+      if (count1 != 3'd0) position[1] <= position[1] + 3'd1;
       checked_count[0] <= checked_count[0] + {2'd0, popcount16(check_mask[15:0])};
       checked_count[1] <= checked_count[1] + {2'd0, popcount16(check_mask[31:16])};
     end
   end
 
-  assign nibbles = {nibble_count[1], nibble_count[0]};
+  assign nibbles = {written1, written0};
   assign checked = {checked_count[1], checked_count[0]};
+
+  // REQUEST
+  // The anchor word (decisions 16 to 31) must lie inside the window. A seeded window that does not
+  // reach it fails, and a self-seeded one is then checked by its syndromes alone.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      request_kind    <= '0;
+      request_seeded  <= 1'b0;
+      request_order15 <= 1'b0;
+      request_expect  <= '0;
+      request_anchor  <= '0;
+      request_watch   <= '0;
+    end else if (state == IDLE && start) begin
+      request_kind    <= kind;
+      request_seeded  <= seeded;
+      request_order15 <= order15;
+      request_expect  <= expect_nibbles;
+      for (int b = 0; b < 2; b++) begin
+        request_anchor[b] <= reaches_anchor(b == 0 ? window_start0 : window_start1, window_length);
+        request_watch[b]  <= (kind == 2'd0) && (window_length != 7'd0) &&
+                             (seeded || reaches_anchor(b == 0 ? window_start0 : window_start1, window_length));
+      end
+    end
+  end
+
+  always_ff @(posedge clk)
+    if (state == IDLE && start)
+      for (int b = 0; b < 2; b++) begin
+        {window_end[b], check_begin[b], syndrome_begin[b]} <=
+            request_bounds(b == 0 ? window_start0 : window_start1, window_length, order15, seeded);
+        request_offset[b] <= (b == 0) ? window_start0[3:0] : window_start1[3:0];
+      end
 
   // SEQUENCE
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      state           <= IDLE;
-      request_kind    <= '0;
-      request_seeded  <= 1'b0;
-      request_order15 <= 1'b0;
-      request_start[0] <= '0;
-      request_start[1] <= '0;
-      request_length  <= '0;
-      request_expect  <= '0;
-      close_cycle     <= '0;
-      cycle           <= '0;
-      gap             <= 5'(GAP_CYCLES);
-      clear           <= 1'b0;
-      busy            <= 1'b0;
-      done            <= 1'b0;
-      dram_cmd        <= 2'd0;
-      dram_pat        <= 1'b0;
-      gate_go         <= 1'b0;
-      gate_open0      <= '0;
-      gate_close0     <= '0;
-      gate_open1      <= '0;
-      gate_close1     <= '0;
+      state        <= IDLE;
+      close_cycle  <= '0;
+      cycle        <= '0;
+      gap          <= 5'(GAP_CYCLES);
+      clear        <= 1'b0;
+      busy         <= 1'b0;
+      done         <= 1'b0;
+      fifo_restart <= 1'b0;
+      fifo_flush   <= 1'b0;
+      dram_cmd     <= 2'd0;
+      dram_pat     <= 1'b0;
+      gate_go      <= 1'b0;
+      gate_open0   <= '0;
+      gate_close0  <= '0;
+      gate_open1   <= '0;
+      gate_close1  <= '0;
     end else begin
-      done  <= 1'b0;
-      clear <= 1'b0;
+      done         <= 1'b0;
+      clear        <= 1'b0;
+      fifo_restart <= 1'b0;
       if (state == RUN && cycle < {1'b0, close_cycle})
         gap <= '0;
       else if (gap != 5'h1f)
@@ -200,18 +243,11 @@ module burst_engine #(
 
       case (state)
         IDLE: if (start) begin
-          busy            <= 1'b1;
-          request_kind    <= kind;
-          request_seeded  <= seeded;
-          request_order15 <= order15;
-          request_start[0] <= window_start0;
-          request_start[1] <= window_start1;
-          request_length  <= window_length;
-          request_expect  <= expect_nibbles;
-          dram_pat        <= pattern;
+          busy     <= 1'b1;
+          dram_pat <= pattern;
           if (kind[1]) begin
             dram_cmd <= kind;
-            state    <= COMMAND;
+            state    <= ISSUE;
           end else begin
             gate_open0  <= open_ui0;
             gate_close0 <= close_ui0;
@@ -221,15 +257,18 @@ module burst_engine #(
           end
         end
 
-        COMMAND: begin
-          dram_cmd <= 2'd0;
-          busy     <= 1'b0;
-          done     <= 1'b1;
-          state    <= IDLE;
-        end
-
         // The next gate must not open within the retimer's late reset after the last close.
         WAIT_GAP: if (gap >= 5'(GAP_CYCLES)) begin
+          fifo_restart <= 1'b1;
+          state        <= RESTART;
+        end
+
+        // The write side is in reset for the next cycle, and the command waits one more, so that
+        // the release lies well clear of the first rck edge.
+        RESTART: state <= SETTLE;
+        SETTLE:  state <= LAUNCH;
+
+        LAUNCH: begin
           dram_cmd    <= (request_kind == 2'd0) ? 2'd1 : 2'd0;
           gate_go     <= 1'b1;
           clear       <= 1'b1;
@@ -241,16 +280,32 @@ module burst_engine #(
           dram_cmd <= 2'd0;
           gate_go  <= 1'b0;
           cycle    <= '0;
-          state    <= RUN;
+          if (request_kind[1]) begin
+            busy  <= 1'b0;
+            done  <= 1'b1;
+            state <= IDLE;
+          end else begin
+            state <= RUN;
+          end
         end
 
         RUN: begin
           cycle <= cycle + 8'd1;
           if ((cycle > {1'b0, close_cycle} && complete) ||
               cycle >= {1'b0, close_cycle} + 8'(DRAIN_CYCLES)) begin
-            busy  <= 1'b0;
-            done  <= 1'b1;
-            state <= IDLE;
+            fifo_flush <= 1'b1;
+            state      <= FLUSH;
+          end
+        end
+
+        // The last partial word is read with the flush and counted a cycle later.
+        FLUSH: begin
+          cycle <= cycle + 8'd1;
+          if ((drained0 && drained1) || cycle >= {1'b0, close_cycle} + 8'(DRAIN_CYCLES + 4)) begin
+            fifo_flush <= 1'b0;
+            busy       <= 1'b0;
+            done       <= 1'b1;
+            state      <= IDLE;
           end
         end
 

@@ -68,6 +68,9 @@ module dq_ctrl (
 
   logic [127:0]  fifo_word [2];
   logic [2:0]    fifo_count [2];
+  logic [4:0]    fifo_written [2];
+  logic [1:0]    fifo_drained;
+  logic          fifo_restart, fifo_flush;
 
   logic [11:0]   vref_base;
   logic [1:0]    vref_trial;
@@ -213,8 +216,14 @@ module dq_ctrl (
     .window_length  (burst_length),
     .word0          (fifo_word[0]),
     .count0         (fifo_count[0]),
+    .written0       (fifo_written[0]),
+    .drained0       (fifo_drained[0]),
     .word1          (fifo_word[1]),
     .count1         (fifo_count[1]),
+    .written1       (fifo_written[1]),
+    .drained1       (fifo_drained[1]),
+    .fifo_restart   (fifo_restart),
+    .fifo_flush     (fifo_flush),
     .busy           (burst_busy),
     .done           (burst_done),
     .dram_cmd       (dram_cmd),
@@ -239,8 +248,12 @@ module dq_ctrl (
       .rx_nib   (rx_nib[32*b +: 32]),
       .clk_core (clk_core),
       .rst_n    (rst_n),
+      .restart  (fifo_restart),
+      .flush    (fifo_flush),
       .word     (fifo_word[b]),
-      .count    (fifo_count[b])
+      .count    (fifo_count[b]),
+      .written  (fifo_written[b]),
+      .drained  (fifo_drained[b])
     );
   end
 

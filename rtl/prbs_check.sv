@@ -1,74 +1,105 @@
-// PRBS-7 or PRBS-15 checker for one lane, self-seeded or seeded from a known state.
+// PRBS-7 or PRBS-15 checker of one lane on aligned words, by syndrome ones or by data ones.
 `timescale 1ps/1ps
 
 module prbs_check (
     input  logic        clk,
-    input  logic        rst_n,
     input  logic        clear,       // start of a burst
     input  logic        order15,
-    input  logic        seeded,      // 1: start from seed, 0: take the first bits as the state
+    input  logic        seeded,      // anchor word compared with the sequence from seed
+    input  logic        ones,        // count data ones, even bits in errors and odd bits in ones_odd
+    input  logic        watch,       // the window fails unless its anchor word passes
+    input  logic        anchor,      // data holds decisions 16 to 31
+    input  logic [3:0]  start,       // first decision of the window
     input  logic [14:0] seed,
     input  logic [15:0] data,        // bit 0 earliest
-    input  logic [15:0] seed_mask,   // bits shifted into the state as received
-    input  logic [15:0] check_mask,  // bits compared with the prediction
-    output logic [7:0]  errors       // saturating count since clear
+    input  logic [15:0] mask,        // bits counted
+    output logic [7:0]  errors,      // saturating count since clear
+    output logic [6:0]  ones_even,
+    output logic [6:0]  ones_odd
 );
 
-  logic [14:0] history;
-  logic [14:0] start_history;
-  logic [14:0] next_history;
-  logic [4:0]  burst_errors;
+  logic [14:0] previous;       // bits 15 to 1 of the last word
+  logic [30:0] stream;
+  logic [15:0] syndrome;
+  logic [15:0] counted;
+  logic [3:0]  even_total, odd_total;
+  logic [7:0]  count;
   logic [8:0]  sum;
+  logic [14:0] expected;
+  logic [14:0] compared;
+  logic        anchor_good;
+  logic        passed;
 
-  // The history holds the last received or predicted bits, newest in bit 0. To start from a
-  // seed, the history is set one step before the seed so that its first prediction is seed[0].
-  function automatic logic [14:0] history_before(input logic [14:0] start_state, input logic prbs15,
-                                                 input logic use_seed);
-    if (!use_seed)
-      return '0;
-    if (prbs15)
-      return {start_state[0] ^ start_state[14], start_state[14:1]};
-    return {8'd0, start_state[0] ^ start_state[6], start_state[6:1]};
+  function automatic logic [3:0] popcount8(input logic [7:0] value);
+    logic [3:0] total;
+    total = '0;
+    for (int i = 0; i < 8; i++)
+      total = total + {3'd0, value[i]};
+    return total;
   endfunction
 
-  function automatic logic [19:0] consume(input logic [14:0] current, input logic prbs15,
-                                          input logic [15:0] bits, input logic [15:0] take,
-                                          input logic [15:0] compare);
+  // Decisions 16 to 30 of a window that starts at the seed at decision `offset`.
+  function automatic logic [14:0] anchor_bits(input logic [14:0] start_state, input logic prbs15,
+                                              input logic [3:0] offset);
     logic [14:0] value;
-    logic [4:0]  count;
-    logic        expected;
-    value = current;
-    count = '0;
-    for (int i = 0; i < 16; i++) begin
-      expected = prbs15 ? (value[14] ^ value[13]) : (value[6] ^ value[5]);
-      if (take[i]) begin
-        value = {value[13:0], bits[i]};
-      end else if (compare[i]) begin
-        // an all-zero state is no PRBS state, so a stuck-low stream counts as errors
-        if (bits[i] != expected || (prbs15 ? value == 15'd0 : value[6:0] == 7'd0))
-          count = count + 5'd1;
-        value = {value[13:0], expected};
-      end
+    logic [30:0] run;
+    value = prbs15 ? start_state : {8'd0, start_state[6:0]};
+    for (int k = 0; k < 31; k++) begin
+      run[k] = value[0];
+      value = {value[13:0], prbs15 ? (value[14] ^ value[13]) : (value[6] ^ value[5])};
     end
-    return {value, count};
+    return run[5'd16 - {1'b0, offset} +: 15];
   endfunction
 
-  assign start_history = history_before(seed, order15, seeded);
-  assign {next_history, burst_errors} = consume(history, order15, data, seed_mask, check_mask);
+  // SYNDROME
+  // Each bit against the bits 14 and 15 back, or 6 and 7 back, the earliest ones from the last word.
+  assign stream = {data, previous};
 
-  assign sum = {1'b0, errors} + {4'd0, burst_errors};
+  always_comb
+    for (int i = 0; i < 16; i++)
+      syndrome[i] = stream[i + 15] ^ (order15 ? stream[i + 1] ^ stream[i] : stream[i + 9] ^ stream[i + 8]);
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      history <= '0;
-      errors  <= '0;
-    end else if (clear) begin
-      history <= start_history;
-      errors  <= '0;
+  // COUNT
+  assign counted = (ones ? data : syndrome) & mask;
+
+  always_comb begin
+    logic [7:0] even_bits, odd_bits;
+    for (int i = 0; i < 8; i++) begin
+      even_bits[i] = counted[2*i];
+      odd_bits[i]  = counted[2*i + 1];
+    end
+    even_total = popcount8(even_bits);
+    odd_total  = popcount8(odd_bits);
+  end
+
+  assign sum = {1'b0, count} + {5'd0, even_total} + (ones ? 9'd0 : {5'd0, odd_total});
+
+  // ANCHOR WORD
+  // A zero syndrome leaves the window a PRBS run or all zeros. Self-seeded, one set bit among decisions
+  // 16 to 30 rules out the zeros. Seeded, the state there must equal the seed's own sequence.
+  assign expected    = anchor_bits(seed, order15, start);
+  assign compared    = (data[14:0] ^ expected) & (order15 ? 15'h7fff : 15'h007f);
+  assign anchor_good = seeded ? (compared == 15'd0) : (data[14:0] != 15'd0);
+
+  // COUNTERS
+  // The counters are cleared with every burst and read only at its end, so they need no reset.
+  always_ff @(posedge clk)
+    previous <= data[15:1];
+
+  always_ff @(posedge clk) begin
+    if (clear) begin
+      count    <= '0;
+      ones_odd <= '0;
+      passed   <= 1'b0;
     end else begin
-      history <= next_history;
-      errors  <= sum[8] ? 8'hff : sum[7:0];
+      count    <= sum[8] ? 8'hff : sum[7:0];
+      ones_odd <= ones_odd + {3'd0, odd_total};
+      if (anchor && anchor_good)
+        passed <= 1'b1;
     end
   end
+
+  assign errors    = count | {8{watch && !passed}};
+  assign ones_even = count[6:0];
 
 endmodule

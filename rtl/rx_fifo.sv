@@ -1,4 +1,4 @@
-// Read FIFO of one byte, written on the falling rck edge and drained into core words four nibbles at a time.
+// Read FIFO of one byte, written on the falling rck edge and read into core words of four aligned nibbles.
 `timescale 1ps/1ps
 
 module rx_fifo #(
@@ -8,14 +8,17 @@ module rx_fifo #(
     input  logic [LANES*4-1:0] rx_nib,
     input  logic              clk_core,
     input  logic              rst_n,
-    output logic [LANES*16-1:0] word,   // lane l in [l*16 +: 16], nibble k in [4k +: 4]
-    output logic [2:0]        count     // nibbles valid in word, from nibble 0
+    input  logic              restart,   // empty both sides, only while rck is stopped
+    input  logic              flush,     // take a last partial word
+    output logic [LANES*16-1:0] word,    // lane l in [l*16 +: 16], nibble k in [4k +: 4]
+    output logic [2:0]        count,     // nibbles valid in word, from nibble 0
+    output logic [4:0]        written,   // nibbles since the restart, as synchronised
+    output logic              drained    // every synchronised nibble has been read
 );
 
   logic [LANES*4-1:0] entry [16];
   logic [4:0] write_bin, write_gray;
   logic [4:0] sync_gray_1, sync_gray_2;
-  logic [4:0] sync_bin;
   logic [4:0] read_bin;
   logic [4:0] available;
   logic [2:0] take;
@@ -33,26 +36,27 @@ module rx_fifo #(
   endfunction
 
   // WRITE RESET
-  // rck stops while the gate is closed, so the write side takes its reset from a core flop. The
-  // flop falls on the first core edge in reset, which also resets a write side that saw no edge.
+  // rck stops while the gate is closed, so the write side takes its reset from a core flop. The flop
+  // also falls on a restart, which the burst engine gives only with the gate closed, and it is released
+  // at least one core cycle before the next command, so its release never meets an rck edge.
   logic write_rst_n;
 
   always_ff @(posedge clk_core or negedge rst_n) begin
     if (!rst_n)
       write_rst_n <= 1'b0;
     else
-      write_rst_n <= 1'b1;
+      write_rst_n <= !restart;
   end
 
   // WRITE SIDE (rck falling edge)
+  always_ff @(negedge rck)
+    entry[write_bin[3:0]] <= rx_nib;
+
   always_ff @(negedge rck or negedge write_rst_n) begin
     if (!write_rst_n) begin
-      for (int i = 0; i < 16; i++)
-        entry[i] <= '0;
       write_bin  <= '0;
       write_gray <= '0;
     end else begin
-      entry[write_bin[3:0]] <= rx_nib;
       write_bin  <= write_bin + 5'd1;
       write_gray <= to_gray(write_bin + 5'd1);
     end
@@ -63,30 +67,40 @@ module rx_fifo #(
     if (!rst_n) begin
       sync_gray_1 <= '0;
       sync_gray_2 <= '0;
+    end else if (restart) begin
+      sync_gray_1 <= '0;
+      sync_gray_2 <= '0;
     end else begin
       sync_gray_1 <= write_gray;
       sync_gray_2 <= sync_gray_1;
     end
   end
 
-  assign sync_bin  = from_gray(sync_gray_2);
-  assign available = sync_bin - read_bin;
-  assign take      = (available > 5'd4) ? 3'd4 : available[2:0];
+  assign written   = from_gray(sync_gray_2);
+  assign available = written - read_bin;
+  assign drained   = (available == 5'd0);
+  assign take      = (available >= 5'd4) ? 3'd4 : flush ? available[2:0] : 3'd0;
 
-  // READ SIDE AND 4:16 PACKING
-  // Every entry that has crossed is taken at once, so the FIFO never backs up.
+  // READ SIDE
+  // A burst starts at entry 0, so a word is always entries 4w to 4w + 3. Whole words are read as
+  // soon as they have crossed, which keeps a 19-nibble read inside the 16 entries.
   always_ff @(posedge clk_core or negedge rst_n) begin
     if (!rst_n) begin
       read_bin <= '0;
-      word     <= '0;
+      count    <= '0;
+    end else if (restart) begin
+      read_bin <= '0;
       count    <= '0;
     end else begin
-      for (int l = 0; l < LANES; l++)
-        for (int k = 0; k < 4; k++)
-          word[l*16 + 4*k +: 4] <= (k < take) ? entry[read_bin[3:0] + k[3:0]][l*4 +: 4] : 4'd0;
-      count    <= take;
       read_bin <= read_bin + {2'd0, take};
+      count    <= take;
     end
   end
+
+  always_ff @(posedge clk_core)
+    if (take != 3'd0)
+      for (int l = 0; l < LANES; l++)
+        for (int k = 0; k < 4; k++)
+          word[l*16 + 4*k +: 4] <= entry[{read_bin[3:2], 2'(k)}][l*4 +: 4];
 
 endmodule
