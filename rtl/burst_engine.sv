@@ -51,7 +51,7 @@ module burst_engine #(
     output logic [111:0]  ones_odd
 );
 
-  typedef enum logic [2:0] {IDLE, WAIT_GAP, RESTART, SETTLE, LAUNCH, ISSUE, RUN, FLUSH} state_t;
+  typedef enum logic [2:0] {IDLE, WAIT_GAP, ISSUE, RUN} state_t;
 
   state_t      state;
   logic [1:0]  request_kind;
@@ -68,6 +68,7 @@ module burst_engine #(
   logic [7:0]  cycle;
   logic [4:0]  gap;
   logic        clear;
+  logic        write_live;          // the FIFOs' write side out of reset
   logic        active;
   logic [2:0]  position [2];        // word index within the burst
   logic [6:0]  checked_count [2];
@@ -113,7 +114,7 @@ module burst_engine #(
   endfunction
 
   // BIT MASKS OF EACH BYTE'S WORD
-  assign active = (state == RUN) || (state == FLUSH);
+  assign active = (state == RUN);
 
   always_comb begin
     logic [15:0] valid, syndrome_span, check_span, ones_span;
@@ -214,6 +215,9 @@ module burst_engine #(
       end
 
   // SEQUENCE
+  // The FIFOs are held in restart from the end of each window until its gate has been closed for
+  // GAP_CYCLES, and a command waits until the write side has been out of reset for a whole cycle.
+  // The release then never meets an rck edge, and every burst starts at entry 0.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state        <= IDLE;
@@ -223,7 +227,8 @@ module burst_engine #(
       clear        <= 1'b0;
       busy         <= 1'b0;
       done         <= 1'b0;
-      fifo_restart <= 1'b0;
+      fifo_restart <= 1'b1;
+      write_live   <= 1'b0;
       fifo_flush   <= 1'b0;
       dram_cmd     <= 2'd0;
       dram_pat     <= 1'b0;
@@ -233,9 +238,11 @@ module burst_engine #(
       gate_open1   <= '0;
       gate_close1  <= '0;
     end else begin
-      done         <= 1'b0;
-      clear        <= 1'b0;
-      fifo_restart <= 1'b0;
+      done       <= 1'b0;
+      clear      <= 1'b0;
+      write_live <= !fifo_restart;
+      if (state != RUN && gap >= 5'(GAP_CYCLES))
+        fifo_restart <= 1'b0;
       if (state == RUN && cycle < {1'b0, close_cycle})
         gap <= '0;
       else if (gap != 5'h1f)
@@ -258,17 +265,7 @@ module burst_engine #(
         end
 
         // The next gate must not open within the retimer's late reset after the last close.
-        WAIT_GAP: if (gap >= 5'(GAP_CYCLES)) begin
-          fifo_restart <= 1'b1;
-          state        <= RESTART;
-        end
-
-        // The write side is in reset for the next cycle, and the command waits one more, so that
-        // the release lies well clear of the first rck edge.
-        RESTART: state <= SETTLE;
-        SETTLE:  state <= LAUNCH;
-
-        LAUNCH: begin
+        WAIT_GAP: if (gap >= 5'(GAP_CYCLES) && write_live && !fifo_restart) begin
           dram_cmd    <= (request_kind == 2'd0) ? 2'd1 : 2'd0;
           gate_go     <= 1'b1;
           clear       <= 1'b1;
@@ -289,23 +286,20 @@ module burst_engine #(
           end
         end
 
+        // Once every expected nibble has crossed, or the drain time is up, the FIFOs also hand over
+        // a last partial word. The window ends when they are empty, as the checkers take the last
+        // word on the same edge.
         RUN: begin
           cycle <= cycle + 8'd1;
-          if ((cycle > {1'b0, close_cycle} && complete) ||
-              cycle >= {1'b0, close_cycle} + 8'(DRAIN_CYCLES)) begin
+          if (complete || cycle >= {1'b0, close_cycle} + 8'(DRAIN_CYCLES))
             fifo_flush <= 1'b1;
-            state      <= FLUSH;
-          end
-        end
-
-        // The last partial word is read with the flush and counted a cycle later.
-        FLUSH: begin
-          cycle <= cycle + 8'd1;
-          if ((drained0 && drained1) || cycle >= {1'b0, close_cycle} + 8'(DRAIN_CYCLES + 4)) begin
-            fifo_flush <= 1'b0;
-            busy       <= 1'b0;
-            done       <= 1'b1;
-            state      <= IDLE;
+          if (((cycle > {1'b0, close_cycle} && complete) || cycle >= {1'b0, close_cycle} + 8'(DRAIN_CYCLES)) &&
+              ((drained0 && drained1) || cycle >= {1'b0, close_cycle} + 8'(DRAIN_CYCLES + 4))) begin
+            fifo_restart <= 1'b1;
+            fifo_flush   <= 1'b0;
+            busy         <= 1'b0;
+            done         <= 1'b1;
+            state        <= IDLE;
           end
         end
 

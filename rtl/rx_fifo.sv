@@ -8,7 +8,7 @@ module rx_fifo #(
     input  logic [LANES*4-1:0] rx_nib,
     input  logic              clk_core,
     input  logic              rst_n,
-    input  logic              restart,   // empty both sides, only while rck is stopped
+    input  logic              restart,   // hold both sides empty, released only while rck is stopped
     input  logic              flush,     // take a last partial word
     output logic [LANES*16-1:0] word,    // lane l in [l*16 +: 16], nibble k in [4k +: 4]
     output logic [2:0]        count,     // nibbles valid in word, from nibble 0
@@ -37,8 +37,8 @@ module rx_fifo #(
 
   // WRITE RESET
   // rck stops while the gate is closed, so the write side takes its reset from a core flop. The flop
-  // also falls on a restart, which the burst engine gives only with the gate closed, and it is released
-  // at least one core cycle before the next command, so its release never meets an rck edge.
+  // also holds it through a restart, which the burst engine releases with the gate closed and at least
+  // one core cycle before the next command, so the release never meets an rck edge.
   logic write_rst_n;
 
   always_ff @(posedge clk_core or negedge rst_n) begin

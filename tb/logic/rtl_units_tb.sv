@@ -54,54 +54,82 @@ module rtl_units_tb;
   endtask
 
   // CHECKER
-  logic        check_clear, check_order15, check_seeded;
+  logic        check_clear, check_order15, check_seeded, check_ones, check_watch, check_anchor;
+  logic [3:0]  check_start;
   logic [14:0] check_seed;
-  logic [15:0] check_data, check_seed_mask, check_mask;
+  logic [15:0] check_data, check_mask;
   logic [7:0]  check_errors;
+  logic [6:0]  check_even, check_odd;
 
   prbs_check u_check (
-    .clk (clk), .rst_n (rst_n), .clear (check_clear), .order15 (check_order15), .seeded (check_seeded),
-    .seed (check_seed), .data (check_data), .seed_mask (check_seed_mask), .check_mask (check_mask),
-    .errors (check_errors)
+    .clk (clk), .clear (check_clear), .order15 (check_order15), .seeded (check_seeded), .ones (check_ones),
+    .watch (check_watch), .anchor (check_anchor), .start (check_start), .seed (check_seed),
+    .data (check_data), .mask (check_mask), .errors (check_errors), .ones_even (check_even),
+    .ones_odd (check_odd)
   );
 
-  // Feeds 64 bits a word at a time, the first `seed_bits` taken as the state.
-  task automatic run_checker(input int index, input logic [63:0] bits, input logic seeded,
-                             input int seed_bits, output int errors);
+  // Feeds 64 decisions a word at a time as the burst engine does, for a window from `first` to 63.
+  // Syndromes count from the first bit whose taps lie in the window; in ones mode every bit counts.
+  task automatic run_checker(input int index, input logic [63:0] bits, input logic seeded, input int first,
+                             input logic ones, output int errors);
+    int order;
+    order = reference_order[index];
     @(negedge clk);
-    check_order15 = (reference_order[index] == 15);
+    check_order15 = (order == 15);
     check_seeded  = seeded;
-    check_seed    = seed_of(reference_order[index], reference_lane[index]);
+    check_ones    = ones;
+    check_watch   = !ones;
+    check_start   = 4'(first);
+    check_seed    = seed_of(order, reference_lane[index]);
     check_clear   = 1'b1;
     @(negedge clk);
     check_clear = 1'b0;
     for (int w = 0; w < 4; w++) begin
-      check_data = bits[16*w +: 16];
-      for (int i = 0; i < 16; i++) begin
-        check_seed_mask[i] = (16*w + i < seed_bits);
-        check_mask[i]      = (16*w + i >= seed_bits);
-      end
+      check_data   = bits[16*w +: 16];
+      check_anchor = !ones && (w == 1);
+      for (int i = 0; i < 16; i++)
+        check_mask[i] = ones || (16*w + i >= first + order);
       @(negedge clk);
     end
-    check_seed_mask = '0;
-    check_mask      = '0;
+    check_anchor = 1'b0;
+    check_mask   = '0;
     @(negedge clk);
     errors = check_errors;
   endtask
 
+  function automatic int ones_in(input logic [63:0] bits, input int parity);
+    int total;
+    total = 0;
+    for (int i = parity; i < 64; i += 2)
+      total += bits[i];
+    return total;
+  endfunction
+
   // READ FIFO ACROSS CLOCKS
   logic        rck = 1'b0;
   logic [31:0] fifo_nib = '0;
+  logic        fifo_restart = 1'b0;
+  logic        fifo_flush = 1'b0;
   logic [127:0] fifo_word;
   logic [2:0]  fifo_count;
+  logic [4:0]  fifo_written;
+  logic        fifo_drained;
   logic [31:0] written [$];
   logic [31:0] read_back [$];
+  int          partial_reads = 0;
+  int          whole_reads = 0;
 
   rx_fifo #(.LANES (8)) u_fifo (
-    .rck (rck), .rx_nib (fifo_nib), .clk_core (clk), .rst_n (rst_n), .word (fifo_word), .count (fifo_count)
+    .rck (rck), .rx_nib (fifo_nib), .clk_core (clk), .rst_n (rst_n), .restart (fifo_restart),
+    .flush (fifo_flush), .word (fifo_word), .count (fifo_count), .written (fifo_written),
+    .drained (fifo_drained)
   );
 
-  always @(posedge clk)
+  always @(posedge clk) begin
+    if (fifo_count == 3'd4)
+      whole_reads++;
+    else if (fifo_count != 3'd0)
+      partial_reads++;
     for (int k = 0; k < 4; k++)
       if (k < fifo_count) begin
         logic [31:0] entry;
@@ -109,6 +137,7 @@ module rtl_units_tb;
           entry[4*l +: 4] = fifo_word[16*l + 4*k +: 4];
         read_back.push_back(entry);
       end
+  end
 
   // A burst of nibbles at 1.6 GHz from a given phase, each stable at its falling rck edge.
   task automatic write_burst(input int nibbles, input real phase_ps);
@@ -120,6 +149,20 @@ module rtl_units_tb;
       #312.5 rck = 1'b0;
       #312.5;
     end
+  endtask
+
+  // One burst as the burst engine runs it: restart with rck stopped, the nibbles, then the flush.
+  task automatic fifo_burst(input int nibbles, input real phase_ps);
+    @(negedge clk) fifo_restart = 1'b1;
+    @(negedge clk) fifo_restart = 1'b0;
+    repeat (2) @(negedge clk);
+    write_burst(nibbles, phase_ps);
+    repeat (4) @(negedge clk);
+    expect_equal("FIFO nibbles synchronised", fifo_written, nibbles);
+    fifo_flush = 1'b1;
+    repeat (3) @(negedge clk);
+    expect_equal("FIFO drained", fifo_drained, 1);
+    fifo_flush = 1'b0;
   endtask
 
   // ZQ SAR WITH A COMPARATOR MODEL
@@ -204,8 +247,8 @@ module rtl_units_tb;
     int file;
 
     gen_load = 0; gen_enable = 0; gen_order15 = 0; gen_seed = 1;
-    check_clear = 0; check_order15 = 0; check_seeded = 0; check_seed = 1;
-    check_data = 0; check_seed_mask = 0; check_mask = 0;
+    check_clear = 0; check_order15 = 0; check_seeded = 0; check_seed = 1; check_ones = 0;
+    check_watch = 0; check_anchor = 0; check_start = 0; check_data = 0; check_mask = 0;
     zq_start = 0; zq_abort = 0; zq_cmp = 0; zq_missing = 0; zq_stuck = 0;
     open_ui = 0; close_ui = 0;
 
@@ -232,36 +275,53 @@ module rtl_units_tb;
     rst_n = 1'b1;
 
     // generator and checker
+    // A single bit error gives three syndrome ones where both of its taps fall inside the window.
     for (int i = 0; i < 6; i++) begin
+      logic [63:0] late;
       run_generator(i, bits);
       expect_equal($sformatf("PRBS-%0d lane %0d first 64 bits", reference_order[i], reference_lane[i]),
                    bits, reference[i]);
-      run_checker(i, reference[i], 1'b1, 0, errors);
+      run_checker(i, reference[i], 1'b1, 0, 1'b0, errors);
       expect_equal("seeded checker, clean", errors, 0);
-      run_checker(i, reference[i], 1'b0, reference_order[i], errors);
+      run_checker(i, reference[i], 1'b0, 0, 1'b0, errors);
       expect_equal("self-seeded checker, clean", errors, 0);
       broken = reference[i];
       broken[40] = ~broken[40];
-      run_checker(i, broken, 1'b1, 0, errors);
-      expect_equal("seeded checker, one error", errors, 1);
-      run_checker(i, broken, 1'b0, reference_order[i], errors);
-      expect_equal("self-seeded checker, one error", errors, 1);
-      run_checker(i, {reference[i][62:0], 1'b0}, 1'b1, 0, errors);
+      run_checker(i, broken, 1'b1, 0, 1'b0, errors);
+      expect_equal("seeded checker, one error", errors, 3);
+      run_checker(i, broken, 1'b0, 0, 1'b0, errors);
+      expect_equal("self-seeded checker, one error", errors, 3);
+      run_checker(i, {reference[i][62:0], 1'b0}, 1'b1, 0, 1'b0, errors);
       checks++;
       if (errors < 16) begin
         failures++;
         $display("FAIL seeded checker sees a one-bit slip as %0d errors", errors);
       end
+      late = {reference[i][58:0], 5'b10110};
+      run_checker(i, late, 1'b1, 5, 1'b0, errors);
+      expect_equal("seeded checker from decision 5, clean", errors, 0);
+      run_checker(i, late, 1'b1, 4, 1'b0, errors);
+      checks++;
+      if (errors < 16) begin
+        failures++;
+        $display("FAIL seeded checker one decision early sees %0d errors", errors);
+      end
+      run_checker(i, 64'd0, 1'b0, 0, 1'b0, errors);
+      expect_equal("self-seeded checker, stuck low", errors, 255);
+      run_checker(i, 64'd0, 1'b1, 0, 1'b0, errors);
+      expect_equal("seeded checker, stuck low", errors, 255);
+      run_checker(i, '1, 1'b0, 0, 1'b0, errors);
+      expect_equal("self-seeded checker, stuck high", errors, 64 - reference_order[i]);
+      run_checker(i, reference[i], 1'b0, 0, 1'b1, errors);
+      expect_equal("ones of even decisions", check_even, ones_in(reference[i], 0));
+      expect_equal("ones of odd decisions", check_odd, ones_in(reference[i], 1));
     end
 
-    // FIFO: bursts of 19 nibbles at several rck phases, with gaps
+    // FIFO: bursts of 19 nibbles at several rck phases, each from entry 0, and one of 16
     $display("fifo start %t", $time);
-    for (int p = 0; p < 8; p++) begin
-      write_burst(19, 37.0 + 311.0 * p);
-      #4000;
-    end
-    write_burst(16, 5.0);
-    repeat (6) @(posedge clk);
+    for (int p = 0; p < 8; p++)
+      fifo_burst(19, 37.0 + 311.0 * p);
+    fifo_burst(16, 5.0);
     expect_equal("FIFO nibbles read", read_back.size(), written.size());
     for (int i = 0; i < written.size() && i < read_back.size(); i++)
       if (read_back[i] !== written[i]) begin
@@ -270,6 +330,8 @@ module rtl_units_tb;
         break;
       end
     checks++;
+    expect_equal("FIFO whole words", whole_reads, 8 * 4 + 4);
+    expect_equal("FIFO partial words", partial_reads, 8);
 
     // ZQ: offsets either side, codes averaged and rounded
     run_zq(40.4, 42.6, 30.3, 28.2, 1'b0, 1'b0);
