@@ -86,6 +86,18 @@ module burst_engine #(
     return total;
   endfunction
 
+  // Decisions 16 to 22 of a PRBS-7 window that starts at the given state at decision `offset`.
+  function automatic logic [6:0] prbs7_anchor(input logic [6:0] start_state, input logic [3:0] offset);
+    logic [6:0]  value;
+    logic [22:0] run;
+    value = start_state;
+    for (int k = 0; k < 23; k++) begin
+      run[k] = value[0];
+      value  = {value[5:0], value[6] ^ value[5]};
+    end
+    return run[5'd16 - {1'b0, offset} +: 7];
+  endfunction
+
   // Bits of word `index` at or after a decision.
   function automatic logic [15:0] from_decision(input logic [7:0] decision, input logic [2:0] index);
     logic [15:0] bits;
@@ -135,11 +147,29 @@ module burst_engine #(
   assign close_max = (gate_close0 > gate_close1) ? gate_close0 : gate_close1;
   assign complete  = (written0 >= request_expect) && (written1 >= request_expect);
 
+  // SEEDED REFERENCES
+  // The PRBS-7 run is linear in its seed, so each byte forms the anchor bits of the five single-bit
+  // seeds once, and each lane adds those of its own seed's bits (seeds 1 to 16).
+  logic [6:0] unit_anchor [2][5];
+
+  always_comb
+    for (int b = 0; b < 2; b++)
+      for (int k = 0; k < 5; k++)
+        unit_anchor[b][k] = prbs7_anchor(7'(1 << k), request_offset[b]);
+
   // LANE CHECKERS
   for (genvar lane = 0; lane < 16; lane++) begin : g_lane
-    localparam logic [15:0] PRBS15_SEED = 16'h1D2B + 16'h0101 * lane;
-    localparam logic [14:0] PRBS7_SEED  = 15'(lane + 1);
-    localparam int          BYTE        = lane / 8;
+    localparam logic [6:0] PRBS7_SEED = 7'(lane + 1);
+    localparam int         BYTE       = lane / 8;
+
+    logic [6:0] reference;
+
+    always_comb begin
+      reference = '0;
+      for (int k = 0; k < 5; k++)
+        if (PRBS7_SEED[k])
+          reference = reference ^ unit_anchor[BYTE][k];
+    end
 
     prbs_check u_check (
       .clk       (clk),
@@ -149,8 +179,7 @@ module burst_engine #(
       .ones      (request_kind == 2'd1),
       .watch     (request_watch[BYTE]),
       .anchor    (anchor[BYTE]),
-      .start     (request_offset[BYTE]),
-      .seed      (request_order15 ? PRBS15_SEED[14:0] : PRBS7_SEED),
+      .reference (reference),
       .data      ((BYTE == 0) ? word0[(lane % 8)*16 +: 16] : word1[(lane % 8)*16 +: 16]),
       .mask      (lane_mask[16*BYTE +: 16]),
       .errors    (errors[lane*8 +: 8]),

@@ -5,12 +5,11 @@ module prbs_check (
     input  logic        clk,
     input  logic        clear,       // start of a burst
     input  logic        order15,
-    input  logic        seeded,      // anchor word compared with the sequence from seed
+    input  logic        seeded,      // anchor word compared with the reference, PRBS-7 only
     input  logic        ones,        // count data ones, even bits in errors and odd bits in ones_odd
     input  logic        watch,       // the window fails unless its anchor word passes
     input  logic        anchor,      // data holds decisions 16 to 31
-    input  logic [3:0]  start,       // first decision of the window
-    input  logic [14:0] seed,
+    input  logic [6:0]  reference,   // decisions 16 to 22 of the sequence from the lane's seed
     input  logic [15:0] data,        // bit 0 earliest
     input  logic [15:0] mask,        // bits counted
     output logic [7:0]  errors,      // saturating count since clear
@@ -25,8 +24,6 @@ module prbs_check (
   logic [3:0]  even_total, odd_total;
   logic [7:0]  count;
   logic [8:0]  sum;
-  logic [14:0] expected;
-  logic [14:0] compared;
   logic        anchor_good;
   logic        passed;
 
@@ -36,19 +33,6 @@ module prbs_check (
     for (int i = 0; i < 8; i++)
       total = total + {3'd0, value[i]};
     return total;
-  endfunction
-
-  // Decisions 16 to 30 of a window that starts at the seed at decision `offset`.
-  function automatic logic [14:0] anchor_bits(input logic [14:0] start_state, input logic prbs15,
-                                              input logic [3:0] offset);
-    logic [14:0] value;
-    logic [30:0] run;
-    value = prbs15 ? start_state : {8'd0, start_state[6:0]};
-    for (int k = 0; k < 31; k++) begin
-      run[k] = value[0];
-      value = {value[13:0], prbs15 ? (value[14] ^ value[13]) : (value[6] ^ value[5])};
-    end
-    return run[5'd16 - {1'b0, offset} +: 15];
   endfunction
 
   // SYNDROME
@@ -76,10 +60,9 @@ module prbs_check (
 
   // ANCHOR WORD
   // A zero syndrome leaves the window a PRBS run or all zeros. Self-seeded, one set bit among decisions
-  // 16 to 30 rules out the zeros. Seeded, the state there must equal the seed's own sequence.
-  assign expected    = anchor_bits(seed, order15, start);
-  assign compared    = (data[14:0] ^ expected) & (order15 ? 15'h7fff : 15'h007f);
-  assign anchor_good = seeded ? (compared == 15'd0) : (data[14:0] != 15'd0);
+  // 16 to 30 rules out the zeros. Seeded, the state there must equal the seed's own sequence, which
+  // the burst engine gives for PRBS-7 only, so a seeded PRBS-15 window always fails.
+  assign anchor_good = seeded ? (!order15 && data[6:0] == reference) : (data[14:0] != 15'd0);
 
   // COUNTERS
   // The counters are cleared with every burst and read only at its end, so they need no reset.

@@ -55,21 +55,20 @@ module rtl_units_tb;
 
   // CHECKER
   logic        check_clear, check_order15, check_seeded, check_ones, check_watch, check_anchor;
-  logic [3:0]  check_start;
-  logic [14:0] check_seed;
+  logic [6:0]  check_reference;
   logic [15:0] check_data, check_mask;
   logic [7:0]  check_errors;
   logic [6:0]  check_even, check_odd;
 
   prbs_check u_check (
     .clk (clk), .clear (check_clear), .order15 (check_order15), .seeded (check_seeded), .ones (check_ones),
-    .watch (check_watch), .anchor (check_anchor), .start (check_start), .seed (check_seed),
-    .data (check_data), .mask (check_mask), .errors (check_errors), .ones_even (check_even),
+    .watch (check_watch), .anchor (check_anchor), .reference (check_reference), .data (check_data), .mask (check_mask), .errors (check_errors), .ones_even (check_even),
     .ones_odd (check_odd)
   );
 
   // Feeds 64 decisions a word at a time as the burst engine does, for a window from `first` to 63.
   // Syndromes count from the first bit whose taps lie in the window; in ones mode every bit counts.
+  // A seeded window's reference is the lane's sequence from its seed at decisions 16 to 22.
   task automatic run_checker(input int index, input logic [63:0] bits, input logic seeded, input int first,
                              input logic ones, output int errors);
     int order;
@@ -79,8 +78,7 @@ module rtl_units_tb;
     check_seeded  = seeded;
     check_ones    = ones;
     check_watch   = !ones;
-    check_start   = 4'(first);
-    check_seed    = seed_of(order, reference_lane[index]);
+    check_reference = reference[index][16 - first +: 7];
     check_clear   = 1'b1;
     @(negedge clk);
     check_clear = 1'b0;
@@ -247,8 +245,8 @@ module rtl_units_tb;
     int file;
 
     gen_load = 0; gen_enable = 0; gen_order15 = 0; gen_seed = 1;
-    check_clear = 0; check_order15 = 0; check_seeded = 0; check_seed = 1; check_ones = 0;
-    check_watch = 0; check_anchor = 0; check_start = 0; check_data = 0; check_mask = 0;
+    check_clear = 0; check_order15 = 0; check_seeded = 0; check_ones = 0;
+    check_watch = 0; check_anchor = 0; check_reference = 0; check_data = 0; check_mask = 0;
     zq_start = 0; zq_abort = 0; zq_cmp = 0; zq_missing = 0; zq_stuck = 0;
     open_ui = 0; close_ui = 0;
 
@@ -281,30 +279,35 @@ module rtl_units_tb;
       run_generator(i, bits);
       expect_equal($sformatf("PRBS-%0d lane %0d first 64 bits", reference_order[i], reference_lane[i]),
                    bits, reference[i]);
-      run_checker(i, reference[i], 1'b1, 0, 1'b0, errors);
-      expect_equal("seeded checker, clean", errors, 0);
       run_checker(i, reference[i], 1'b0, 0, 1'b0, errors);
       expect_equal("self-seeded checker, clean", errors, 0);
       broken = reference[i];
       broken[40] = ~broken[40];
-      run_checker(i, broken, 1'b1, 0, 1'b0, errors);
-      expect_equal("seeded checker, one error", errors, 3);
       run_checker(i, broken, 1'b0, 0, 1'b0, errors);
       expect_equal("self-seeded checker, one error", errors, 3);
-      run_checker(i, {reference[i][62:0], 1'b0}, 1'b1, 0, 1'b0, errors);
-      checks++;
-      if (errors < 16) begin
-        failures++;
-        $display("FAIL seeded checker sees a one-bit slip as %0d errors", errors);
-      end
-      late = {reference[i][58:0], 5'b10110};
-      run_checker(i, late, 1'b1, 5, 1'b0, errors);
-      expect_equal("seeded checker from decision 5, clean", errors, 0);
-      run_checker(i, late, 1'b1, 4, 1'b0, errors);
-      checks++;
-      if (errors < 16) begin
-        failures++;
-        $display("FAIL seeded checker one decision early sees %0d errors", errors);
+      if (reference_order[i] == 15) begin
+        run_checker(i, reference[i], 1'b1, 0, 1'b0, errors);
+        expect_equal("seeded PRBS-15 window fails", errors, 255);
+      end else begin
+        run_checker(i, reference[i], 1'b1, 0, 1'b0, errors);
+        expect_equal("seeded checker, clean", errors, 0);
+        run_checker(i, broken, 1'b1, 0, 1'b0, errors);
+        expect_equal("seeded checker, one error", errors, 3);
+        run_checker(i, {reference[i][62:0], 1'b0}, 1'b1, 0, 1'b0, errors);
+        checks++;
+        if (errors < 16) begin
+          failures++;
+          $display("FAIL seeded checker sees a one-bit slip as %0d errors", errors);
+        end
+        late = {reference[i][58:0], 5'b10110};
+        run_checker(i, late, 1'b1, 5, 1'b0, errors);
+        expect_equal("seeded checker from decision 5, clean", errors, 0);
+        run_checker(i, late, 1'b1, 4, 1'b0, errors);
+        checks++;
+        if (errors < 16) begin
+          failures++;
+          $display("FAIL seeded checker one decision early sees %0d errors", errors);
+        end
       end
       run_checker(i, 64'd0, 1'b0, 0, 1'b0, errors);
       expect_equal("self-seeded checker, stuck low", errors, 255);

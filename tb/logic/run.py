@@ -148,6 +148,37 @@ def reset_test():
     return unknown == 0, unknown
 
 
+# CHECKER CASES
+
+def checker_cases():
+    """Outcome of every PRBS checker case of the Icarus read-path bench; a case without a result fails."""
+    script = HERE / "checker_cases.py"
+    if not script.exists():
+        return {}
+    from checker_cases import CASE_NAMES
+    try:
+        done = subprocess.run([sys.executable, str(script)], capture_output=True, text=True, timeout=SIM_TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        raise BenchError("the checker cases timed out") from None
+    if done.returncode not in (0, 1):
+        raise BenchError(f"the checker cases did not run (exit {done.returncode}): "
+                         f"{(done.stdout + done.stderr).strip()[-400:]}")
+    outcome = {}
+    for line in done.stdout.splitlines():
+        found = re.fullmatch(r"case (checker_\w+): (pass|FAIL)", line)
+        if found and found.group(1) in CASE_NAMES:
+            outcome[found.group(1)] = found.group(2) == "pass"
+        elif not re.fullmatch(r"failures = \d+", line):
+            raise BenchError(f"the checker cases printed a line that is not a result: {line!r}")
+    for name in CASE_NAMES:
+        outcome.setdefault(name, False)
+    if (done.returncode == 0) != all(outcome.values()):
+        raise BenchError(f"the checker cases exited {done.returncode} against their own results")
+    for line in done.stderr.splitlines():
+        print(line, file=sys.stderr)
+    return outcome
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Build the logic with Icarus and run every bench case.")
     parser.add_argument("--tables", action="append", default=[], help="tables JSON, once a corner")
@@ -186,6 +217,7 @@ def main(argv=None):
             if reset is not None:
                 outcome["reset_test"], reset_unknown = reset
                 unknown += reset_unknown
+            outcome.update(checker_cases())
     except (BenchError, model_tables.TableError) as error:
         print(f"logic bench cannot run: {error}", file=sys.stderr)
         print(f"cpu_s = {cpu_seconds():.1f}")
