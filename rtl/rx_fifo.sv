@@ -22,6 +22,8 @@ module rx_fifo #(
   logic [4:0] read_bin;
   logic [4:0] available;
   logic [2:0] take;
+  logic [3:0] read_word;                 // one-hot word at the read pointer
+  logic [LANES*4-1:0] picked [4];        // its four nibbles
 
   function automatic logic [4:0] to_gray(input logic [4:0] value);
     return value ^ (value >> 1);
@@ -97,10 +99,20 @@ module rx_fifo #(
     end
   end
 
+  // The choice is written as an AND-OR of a decoded pointer, which maps to fewer cells than an
+  // indexed read.
+  always_comb begin
+    for (int w = 0; w < 4; w++)
+      read_word[w] = (read_bin[3:2] == 2'(w));
+    for (int k = 0; k < 4; k++)
+      picked[k] = ({LANES*4{read_word[0]}} & entry[k]) | ({LANES*4{read_word[1]}} & entry[4 + k]) |
+                  ({LANES*4{read_word[2]}} & entry[8 + k]) | ({LANES*4{read_word[3]}} & entry[12 + k]);
+  end
+
   always_ff @(posedge clk_core)
     if (take != 3'd0)
       for (int l = 0; l < LANES; l++)
         for (int k = 0; k < 4; k++)
-          word[l*16 + 4*k +: 4] <= entry[{read_bin[3:2], 2'(k)}][l*4 +: 4];
+          word[l*16 + 4*k +: 4] <= picked[k][l*4 +: 4];
 
 endmodule
