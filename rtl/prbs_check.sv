@@ -12,7 +12,7 @@ module prbs_check (
     input  logic [6:0]  reference,   // decisions 16 to 22 of the sequence from the lane's seed
     input  logic [15:0] data,        // bit 0 earliest
     input  logic [15:0] mask,        // bits counted
-    output logic [7:0]  errors,      // saturating count since clear
+    output logic [7:0]  errors,      // count since clear, 255 for a window that fails its anchor word
     output logic [6:0]  ones_even,
     output logic [6:0]  ones_odd
 );
@@ -22,8 +22,7 @@ module prbs_check (
   logic [15:0] syndrome;
   logic [15:0] counted;
   logic [3:0]  even_total, odd_total;
-  logic [7:0]  count;
-  logic [8:0]  sum;
+  logic [6:0]  count;
   logic        anchor_good;
   logic        passed;
 
@@ -56,8 +55,6 @@ module prbs_check (
     odd_total  = popcount8(odd_bits);
   end
 
-  assign sum = {1'b0, count} + {5'd0, even_total} + (ones ? 9'd0 : {5'd0, odd_total});
-
   // ANCHOR WORD
   // A zero syndrome leaves the window a PRBS run or all zeros. Self-seeded, one set bit among decisions
   // 16 to 30 rules out the zeros. Seeded, the state there must equal the seed's own sequence, which
@@ -65,7 +62,8 @@ module prbs_check (
   assign anchor_good = seeded ? (!order15 && data[6:0] == reference) : (data[14:0] != 15'd0);
 
   // COUNTERS
-  // The counters are cleared with every burst and read only at its end, so they need no reset.
+  // The counters are cleared with every burst and read only at its end, so they need no reset. A
+  // window holds at most 127 decisions, so the count cannot pass 127 and needs no saturation.
   always_ff @(posedge clk)
     previous <= data[15:1];
 
@@ -75,14 +73,14 @@ module prbs_check (
       ones_odd <= '0;
       passed   <= 1'b0;
     end else begin
-      count    <= sum[8] ? 8'hff : sum[7:0];
+      count    <= count + {3'd0, even_total} + (ones ? 7'd0 : {3'd0, odd_total});
       ones_odd <= ones_odd + {3'd0, odd_total};
       if (anchor && anchor_good)
         passed <= 1'b1;
     end
   end
 
-  assign errors    = count | {8{watch && !passed}};
-  assign ones_even = count[6:0];
+  assign errors    = (watch && !passed) ? 8'hff : {1'b0, count};
+  assign ones_even = count;
 
 endmodule
