@@ -71,20 +71,10 @@ module burst_engine #(
   logic        write_live;          // the FIFOs' write side out of reset
   logic        active;
   logic [2:0]  position [2];        // word index within the burst
-  logic [6:0]  checked_count [2];
   logic [31:0] lane_mask;           // byte b in [16b +: 16]
-  logic [31:0] check_mask;
   logic [1:0]  anchor;
   logic [9:0]  close_max;
   logic        complete;
-
-  function automatic logic [4:0] popcount16(input logic [15:0] value);
-    logic [4:0] total;
-    total = '0;
-    for (int i = 0; i < 16; i++)
-      total = total + {4'd0, value[i]};
-    return total;
-  endfunction
 
   // Decisions 16 to 22 of a PRBS-7 window that starts at the given state at decision `offset`.
   function automatic logic [6:0] prbs7_anchor(input logic [6:0] start_state, input logic [3:0] offset);
@@ -129,17 +119,15 @@ module burst_engine #(
   assign active = (state == RUN);
 
   always_comb begin
-    logic [15:0] valid, syndrome_span, check_span, ones_span;
+    logic [15:0] valid, syndrome_span, ones_span;
     logic [2:0]  count;
     for (int b = 0; b < 2; b++) begin
       count = (b == 0) ? count0 : count1;
       for (int k = 0; k < 4; k++)
         valid[4*k +: 4] = {4{active && (3'(k) < count)}};
       syndrome_span = from_decision(syndrome_begin[b], position[b]) & ~from_decision(window_end[b], position[b]);
-      check_span    = from_decision(check_begin[b], position[b]) & ~from_decision(window_end[b], position[b]);
       ones_span     = (position[b] < 3'd4) ? 16'hffff : 16'h0000;
       lane_mask[16*b +: 16]  = valid & ((request_kind == 2'd1) ? ones_span : syndrome_span);
-      check_mask[16*b +: 16] = valid & check_span;
       anchor[b] = active && request_anchor[b] && (position[b] == 3'd1) && (count == 3'd4);
     end
   end
@@ -188,28 +176,32 @@ module burst_engine #(
     );
   end
 
-  // WORD POSITIONS AND CHECKED BITS
+  // WORD POSITIONS
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      position[0]      <= '0;
-      position[1]      <= '0;
-      checked_count[0] <= '0;
-      checked_count[1] <= '0;
+      position[0] <= '0;
+      position[1] <= '0;
     end else if (clear) begin
-      position[0]      <= '0;
-      position[1]      <= '0;
-      checked_count[0] <= '0;
-      checked_count[1] <= '0;
+      position[0] <= '0;
+      position[1] <= '0;
     end else if (active) begin
       if (count0 != 3'd0) position[0] <= position[0] + 3'd1;
       if (count1 != 3'd0) position[1] <= position[1] + 3'd1;
-      checked_count[0] <= checked_count[0] + {2'd0, popcount16(check_mask[15:0])};
-      checked_count[1] <= checked_count[1] + {2'd0, popcount16(check_mask[31:16])};
     end
   end
 
+  // NIBBLE AND CHECKED BIT COUNTS
+  // Every nibble that has crossed is read before the window ends, so the checked bits follow from
+  // the write count: the window's check range up to the last decision received.
+  always_comb
+    for (int b = 0; b < 2; b++) begin
+      logic [7:0] received, last;
+      received = {1'b0, (b == 0) ? written0 : written1, 2'b00};
+      last     = (received < window_end[b]) ? received : window_end[b];
+      checked[7*b +: 7] = (last > check_begin[b]) ? 7'(last - check_begin[b]) : 7'd0;
+    end
+
   assign nibbles = {written1, written0};
-  assign checked = {checked_count[1], checked_count[0]};
 
   // REQUEST
   // The anchor word (decisions 16 to 31) must lie inside the window. A seeded window that does not
