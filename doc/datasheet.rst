@@ -612,9 +612,10 @@ Write timing rules:
    * - 0x20 + 2l, 0x21 + 2l
      - ro
      - slicer trims of lane l: [5:0] e_hi, [11:6] e_lo; [5:0] o_hi, [11:6] o_lo
-   * - 0x40 + 4l + m
+   * - 0x40 + 2l + m
      - ro
-     - DFE errors of lane l: [7:0] tap 2m, [15:8] tap 2m+1 (saturating, three VREF trials of four reads each)
+     - DFE errors of lane l: [3:0] tap 4m, [7:4] tap 4m+1, [11:8] tap 4m+2, [15:12] tap 4m+3 (three VREF trials of
+       four reads each, saturating at 15; a tap the sweep has not reached since the start reads 0)
 
 Yosys (read_slang) reads every file of ``rtl/`` with no warning (``tb/logic/lint.sh``: 10661 cells after proc and
 opt).

@@ -74,7 +74,8 @@ module dq_ctrl (
   logic [47:0]   taps;
   logic [19:0]   gate_offset;
   logic [7:0]    slip;
-  logic [1023:0] dfe_errors;
+  logic [511:0]  dfe_errors;
+  logic [7:0]    dfe_recorded;
   logic [15:0]   status;
   logic [15:0]   train_cycles;
   logic [255:0]  write_word;
@@ -117,7 +118,8 @@ module dq_ctrl (
     .slip           (slip),
     .taps           (taps),
     .slc_trim       (slc_trim),
-    .dfe_errors     (dfe_errors)
+    .dfe_errors     (dfe_errors),
+    .dfe_recorded   (dfe_recorded)
   );
 
   // ZQ
@@ -186,6 +188,7 @@ module dq_ctrl (
     .gate_offset   (gate_offset),
     .slip          (slip),
     .dfe_errors    (dfe_errors),
+    .dfe_recorded  (dfe_recorded),
     .status        (status),
     .train_cycles  (train_cycles),
     .busy          (train_busy),
@@ -245,25 +248,24 @@ module dq_ctrl (
   end
 
   // THRESHOLDS
-  // Each lane's pair sits k steps a tap either side of the byte's VREF, signed about tap 2.
-  logic [95:0] vref_hi_next, vref_lo_next;
+  // Each lane's pair sits k steps a tap either side of its byte's VREF, signed about tap 2.
+  logic signed [8:0] tap_offset [8];
+  logic signed [8:0] byte_centre [2];
+  logic signed [8:0] high [16];
+  logic signed [8:0] low [16];
+  logic [95:0]       vref_hi_next, vref_lo_next;
 
-  function automatic logic [11:0] thresholds(input logic [5:0] base, input logic [1:0] trial,
-                                             input logic [3:0] scale, input logic [2:0] tap);
-    logic signed [10:0] centre, offset, high, low;
-    logic [5:0] high_code, low_code;
-    centre    = 11'(base) + (11'(trial) - 11'sd1) * 11'(DFE_VREF_STEP);
-    offset    = 11'(scale) * (11'(tap) - 11'sd2);
-    high      = centre + offset;
-    low       = centre - offset;
-    high_code = (high < 0) ? 6'd0 : (high > 63) ? 6'd63 : 6'(high);
-    low_code  = (low < 0) ? 6'd0 : (low > 63) ? 6'd63 : 6'(low);
-    return {low_code, high_code};
-  endfunction
-
-  for (genvar l = 0; l < 16; l++) begin : g_threshold
-    assign {vref_lo_next[6*l +: 6], vref_hi_next[6*l +: 6]} =
-        thresholds(vref_base[6*(l/8) +: 6], vref_trial, tap_scale, taps[3*l +: 3]);
+  always_comb begin
+    for (int t = 0; t < 8; t++)
+      tap_offset[t] = $signed({5'd0, tap_scale}) * 9'(t - 2);
+    for (int b = 0; b < 2; b++)
+      byte_centre[b] = $signed({3'd0, vref_base[6*b +: 6]}) + ($signed({7'd0, vref_trial}) - 9'sd1) * 9'(DFE_VREF_STEP);
+    for (int l = 0; l < 16; l++) begin
+      high[l] = byte_centre[l / 8] + tap_offset[taps[3*l +: 3]];
+      low[l]  = byte_centre[l / 8] - tap_offset[taps[3*l +: 3]];
+      vref_hi_next[6*l +: 6] = (high[l] < 0) ? 6'd0 : (high[l] > 63) ? 6'd63 : 6'(high[l]);
+      vref_lo_next[6*l +: 6] = (low[l] < 0) ? 6'd0 : (low[l] > 63) ? 6'd63 : 6'(low[l]);
+    end
   end
 
   always_ff @(posedge clk_core or negedge rst_n) begin

@@ -31,8 +31,15 @@ module dq_regs (
     input  logic [7:0]    slip,
     input  logic [47:0]   taps,
     input  logic [383:0]  slc_trim,
-    input  logic [1023:0] dfe_errors
+    input  logic [511:0]  dfe_errors,
+    input  logic [7:0]    dfe_recorded
 );
+
+  logic [15:0] record_mask;  // a tap not yet recorded reads 0
+
+  always_comb
+    for (int t = 0; t < 4; t++)
+      record_mask[4*t +: 4] = {4{dfe_recorded[4*addr[0] + t]}};
 
   // WRITES
   always_ff @(posedge clk or negedge rst_n) begin
@@ -67,8 +74,8 @@ module dq_regs (
     if (!rst_n) begin
       rdata <= '0;
     end else begin
-      if (addr[7:6] == 2'b01)
-        rdata <= dfe_errors[64*addr[5:2] + 16*addr[1:0] +: 16];
+      if (addr[7:5] == 3'b010)
+        rdata <= dfe_errors[16*addr[4:0] +: 16] & record_mask;
       else if (addr[7:5] == 3'b001)
         rdata <= {4'd0, slc_trim[24*addr[4:1] + 12*addr[0] +: 12]};
       else if (addr[7:4] == 4'h1)

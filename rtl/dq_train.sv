@@ -70,7 +70,8 @@ module dq_train #(
     output logic [1:0]    rx_cal,
     output logic [19:0]   gate_offset,    // byte b in [10b +: 10]
     output logic [7:0]    slip,           // byte b in [4b +: 4]
-    output logic [1023:0] dfe_errors,     // lane l tap t in [64l + 8t +: 8]
+    output logic [511:0]  dfe_errors,     // lane l tap t in [32l + 4t +: 4]
+    output logic [7:0]    dfe_recorded,   // tap t recorded since the start
     output logic [15:0]   status,
     output logic [15:0]   train_cycles,
     output logic          busy,
@@ -116,6 +117,7 @@ module dq_train #(
   logic [1:0]  abort_phase;
   logic        toggle_on;
   logic        settle_needed;
+  logic        step_timeout;
 
   // sweep state
   logic [2:0]  bit_index;
@@ -149,6 +151,10 @@ module dq_train #(
   logic [3:0]  candidate;
   logic [2:0]  tap_trial;
   logic [2:0]  burst_index;
+  logic [3:0]  tap_errors [16];  // this tap's errors so far, saturating
+  logic [31:0] dfe_record [16];
+  logic [3:0]  pick_lane;
+  logic [5:0]  trim_pointer;     // one-hot bit of the slicer trim search
 
   // column outcome of the coarse scan
   logic [1:0]  scan_pass;
@@ -162,7 +168,13 @@ module dq_train #(
   logic [5:0]  coarse_vref [2];
   logic [1:0]  slip_found;
   logic [1:0]  fine_active;
-  logic [4:0]  tap_choice [16];
+  logic [8:0]  fine_code [2];
+  logic [7:0]  run_next [2];
+  logic [7:0]  best_centre [2];
+  logic [3:0]  tap_sum [16];
+  logic        tap_last;
+  logic [7:0]  tap_clean [16];
+  logic [4:0]  tap_choice;
 
   // re-centring walk
   walk_t       walk [2];
@@ -201,8 +213,8 @@ module dq_train #(
     return index;
   endfunction
 
-  // Longest run of clean taps: {found, touches 0 or 7, centre}.
-  function automatic logic [4:0] pick_tap(input logic [63:0] lane_errors);
+  // Longest run of clean taps, the first on a tie: {found, touches 0 or 7, centre}.
+  function automatic logic [4:0] pick_tap(input logic [7:0] clean);
     logic [2:0] start_at, best_at, centre;
     logic [3:0] run_len, best_run;
     logic       at_end;
@@ -211,7 +223,7 @@ module dq_train #(
     start_at = '0;
     best_at  = '0;
     for (int t = 0; t < 8; t++) begin
-      if (lane_errors[8*t +: 8] == 8'd0) begin
+      if (clean[t]) begin
         if (run_len == 4'd0) start_at = 3'(t);
         run_len = run_len + 4'd1;
         if (run_len > best_run) begin
@@ -229,10 +241,11 @@ module dq_train #(
     return {1'b1, at_end, centre};
   endfunction
 
-  function automatic logic [7:0] saturate_add(input logic [7:0] total, input logic [7:0] more);
-    logic [8:0] sum;
-    sum = {1'b0, total} + {1'b0, more};
-    return sum[8] ? 8'hff : sum[7:0];
+  // An incomplete read counts as 15 errors.
+  function automatic logic [3:0] saturate_add(input logic [3:0] total, input logic [7:0] more);
+    logic [4:0] sum;
+    sum = {1'b0, total} + {1'b0, more[3:0]};
+    return (sum[4] || more[7:4] != 4'd0) ? 4'hf : sum[3:0];
   endfunction
 
   // A full read of both bytes at the trained gate offsets.
@@ -308,10 +321,29 @@ module dq_train #(
       coarse_vref[b]   = 6'(({2'b00, row_low[b]} + {2'b00, row_high[b]}) << 1);
     end
     slip_found = byte_done | slip_pass;
-    for (int b = 0; b < 2; b++)
-      fine_active[b] = byte_good[b] && ({1'b0, fine_first[b]} + fine_index <= {1'b0, fine_last[b]});
-    for (int l = 0; l < 16; l++)
-      tap_choice[l] = pick_tap(dfe_errors[64*l +: 64]);
+    for (int b = 0; b < 2; b++) begin
+      fine_code[b]   = {1'b0, fine_first[b]} + fine_index;
+      fine_active[b] = byte_good[b] && (fine_code[b] <= {1'b0, fine_last[b]});
+      run_next[b]    = run_length[b] + 8'd1;
+      best_centre[b] = best_start[b] + ((best_length[b] - 8'd1) >> 1);
+    end
+  end
+
+  // DFE RECORD AND PICK
+  always_comb begin
+    tap_last = (burst_index == 3'(DFE_BURSTS - 1)) && (vref_trial == 2'd2);
+    for (int l = 0; l < 16; l++) begin
+      tap_sum[l] = saturate_add(tap_errors[l],
+                                (nibbles[5*(l/8) +: 5] == FULL_READ && checked[7*(l/8) +: 7] == DFE_CHECKED)
+                                    ? errors[8*l +: 8] : 8'hff);
+      for (int t = 0; t < 8; t++)
+        tap_clean[l][t] = (dfe_record[l][4*t +: 4] == 4'd0);
+      dfe_errors[32*l +: 32] = dfe_record[l];
+    end
+    tap_choice = pick_tap(tap_clean[pick_lane]);
+  end
+
+  always_comb begin
     for (int b = 0; b < 2; b++) begin
       walk_pass[b]   = scan_pass[b] && (walk_clean[b] || !walk_side);
       walk_active[b] = (walk[b] != W_END);
@@ -328,6 +360,7 @@ module dq_train #(
   end
 
   assign status = {done, busy, 2'd0, slip_missing, dfe_edge, timeout_flags, fail_flags};
+  assign step_timeout = busy && step != S_ABORT && step != S_DONE && timer >= budget;
 
   // SEQUENCER
   always_ff @(posedge clk or negedge rst_n) begin
@@ -373,8 +406,9 @@ module dq_train #(
       rx_cal        <= '0;
       gate_offset   <= {2{GATE_RESET}};
       slip          <= {2{SLIP_RESET}};
-      dfe_errors    <= '0;
+      dfe_recorded  <= '0;
       bit_index     <= '0;
+      trim_pointer  <= '0;
       low_pass      <= 1'b0;
       trim_blind    <= '0;
       byte_done     <= '0;
@@ -392,32 +426,15 @@ module dq_train #(
       walk_clean    <= '0;
       walk_side     <= 1'b0;
       recentring    <= 1'b0;
-      kept_slip     <= '0;
       for (int b = 0; b < 2; b++) begin
-        walk[b]         <= W_END;
-        walk_code[b]    <= '0;
-        walk_low[b]     <= '0;
-        walk_high[b]    <= '0;
-        kept_delay[b]   <= '0;
-        kept_vref[b]    <= '0;
-        gate_try[b]     <= '0;
-        gate_full[b]    <= '0;
-        gate_stop[b]    <= '0;
-        column_mask[b]  <= '0;
-        last_mask[b]    <= '0;
-        region[b]       <= SEEK;
-        region_low[b]   <= '0;
-        region_high[b]  <= '0;
-        row_low[b]      <= '0;
-        row_high[b]     <= '0;
-        centre_delay[b] <= '0;
-        centre_vref[b]  <= '0;
-        fine_first[b]   <= '0;
-        fine_last[b]    <= '0;
-        run_start[b]    <= '0;
-        run_length[b]   <= '0;
-        best_start[b]   <= '0;
-        best_length[b]  <= '0;
+        walk[b]      <= W_END;
+        walk_code[b] <= '0;
+        walk_low[b]  <= '0;
+        walk_high[b] <= '0;
+        region[b]    <= SEEK;
+        gate_try[b]  <= '0;
+        gate_full[b] <= '0;
+        gate_stop[b] <= '0;
       end
     end else begin
       zq_start    <= 1'b0;
@@ -429,7 +446,7 @@ module dq_train #(
         train_cycles <= train_cycles + 16'd1;
 
       // STEP TIME-OUT
-      if (busy && step != S_ABORT && step != S_DONE && timer >= budget) begin
+      if (step_timeout) begin
         timeout_flags[flag_index] <= 1'b1;
         zq_abort    <= (group == 3'(ZQ));
         abort_phase <= '0;
@@ -454,7 +471,7 @@ module dq_train #(
             rx_trim       <= {2{5'd16}};
             gate_offset   <= {2{GATE_RESET}};
             slip          <= {2{SLIP_RESET}};
-            dfe_errors    <= '0;
+            dfe_recorded  <= '0;
             group         <= 3'(ZQ);
             timer         <= '0;
             zq_start      <= 1'b1;
@@ -526,9 +543,9 @@ module dq_train #(
             if (wait_count == 4'(TOGGLE_WAIT_CYCLES - 1)) begin
               slc_cal    <= 16'hffff;
               cal_sel    <= 4'b1111;
-              low_pass   <= 1'b0;
-              bit_index  <= 3'd5;
-              trim_blind <= '0;
+              low_pass     <= 1'b0;
+              trim_pointer <= 6'b100000;
+              trim_blind   <= '0;
               for (int l = 0; l < 16; l++) begin
                 slc_trim[24*l +: 6]      <= 6'b100000;
                 slc_trim[24*l + 12 +: 6] <= 6'b100000;
@@ -539,8 +556,8 @@ module dq_train #(
           end
 
           // SLICER TRIM
-          // A higher code raises the threshold, so more ones than half keeps the bit. The even
-          // slicer of a pass sits at bit 0 (high) or 6 (low) of the lane, the odd one at 12 or 18.
+          // A higher code raises the threshold, so more ones than half keeps the bit. Slicer s of a lane
+          // sits at bit 6s (e_hi, e_lo, o_hi, o_lo), and a pass trims the high or the low pair.
           S_SLICER: begin
             if (sub == SETUP) begin
               burst_kind   <= 2'd1;
@@ -555,26 +572,25 @@ module dq_train #(
             end else if (burst_done) begin
               for (int b = 0; b < 2; b++)
                 if (nibbles[5*b +: 5] < TRIM_NIBBLES) trim_blind[b] <= 1'b1;
-              for (int l = 0; l < 16; l++) begin
-                if (ones_even[7*l +: 7] <= TRIM_HALF)
-                  slc_trim[24*l + (low_pass ? 6 : 0) + bit_index] <= 1'b0;
-                if (ones_odd[7*l +: 7] <= TRIM_HALF)
-                  slc_trim[24*l + (low_pass ? 18 : 12) + bit_index] <= 1'b0;
-                if (bit_index != 3'd0) begin
-                  slc_trim[24*l + (low_pass ? 6 : 0) + bit_index - 1]   <= 1'b1;
-                  slc_trim[24*l + (low_pass ? 18 : 12) + bit_index - 1] <= 1'b1;
-                end else if (!low_pass) begin
-                  slc_trim[24*l + 6 +: 6]  <= 6'b100000;
-                  slc_trim[24*l + 18 +: 6] <= 6'b100000;
-                end
-              end
+              for (int l = 0; l < 16; l++)
+                for (int s = 0; s < 4; s++)
+                  if (low_pass == s[0]) begin
+                    for (int k = 0; k < 6; k++) begin
+                      if (trim_pointer[k] && ((s < 2) ? ones_even[7*l +: 7] : ones_odd[7*l +: 7]) <= TRIM_HALF)
+                        slc_trim[24*l + 6*s + k] <= 1'b0;
+                      if (k < 5 && trim_pointer[(k + 1) % 6])
+                        slc_trim[24*l + 6*s + k] <= 1'b1;
+                    end
+                  end else if (trim_pointer[0] && !low_pass) begin
+                    slc_trim[24*l + 6*s +: 6] <= 6'b100000;
+                  end
               sub <= SETUP;
-              if (bit_index != 3'd0) begin
-                bit_index <= bit_index - 3'd1;
+              if (!trim_pointer[0]) begin
+                trim_pointer <= trim_pointer >> 1;
               end else if (!low_pass) begin
-                low_pass  <= 1'b1;
-                cal_sel   <= 4'b1010;
-                bit_index <= 3'd5;
+                low_pass     <= 1'b1;
+                cal_sel      <= 4'b1010;
+                trim_pointer <= 6'b100000;
               end else begin
                 step <= S_TOGGLE_OFF;
               end
@@ -682,11 +698,8 @@ module dq_train #(
             timer      <= '0;
             column     <= '0;
             row        <= '0;
-            for (int b = 0; b < 2; b++) begin
-              region[b]      <= SEEK;
-              column_mask[b] <= '0;
-              last_mask[b]   <= '0;
-            end
+            region[0]  <= SEEK;
+            region[1]  <= SEEK;
             sub        <= SETUP;
             step       <= S_COARSE;
           end
@@ -713,25 +726,9 @@ module dq_train #(
               default: if (burst_done) begin
                 sub <= SETUP;
                 row <= row + 4'd1;
-                for (int b = 0; b < 2; b++) begin
-                  column_mask[b] <= (row == 4'd15) ? 16'd0 : full_mask[b];
-                  if (row == 4'd15) begin
-                    region[b] <= region_next[b];
-                    if (region[b] == SEEK && region_next[b] == INSIDE) begin
-                      region_low[b]  <= column;
-                      region_high[b] <= column;
-                      row_low[b]     <= lowest(full_mask[b]);
-                      row_high[b]    <= highest(full_mask[b]);
-                      last_mask[b]   <= full_mask[b];
-                    end else if (region[b] == INSIDE && region_next[b] == INSIDE) begin
-                      region_high[b] <= column;
-                      if (lowest(full_mask[b]) < row_low[b]) row_low[b] <= lowest(full_mask[b]);
-                      if (highest(full_mask[b]) > row_high[b]) row_high[b] <= highest(full_mask[b]);
-                      last_mask[b] <= full_mask[b];
-                    end
-                  end
-                end
                 if (row == 4'd15) begin
+                  region[0] <= region_next[0];
+                  region[1] <= region_next[1];
                   column <= column + 5'd1;
                   if (last_column || (region_next[0] == FOUND && region_next[1] == FOUND))
                     step <= S_COARSE_END;
@@ -745,19 +742,13 @@ module dq_train #(
             for (int b = 0; b < 2; b++) begin
               byte_good[b] <= (region[b] == FOUND);
               if (region[b] == FOUND) begin
-                centre_delay[b]     <= coarse_centre[b];
-                centre_vref[b]      <= coarse_vref[b];
                 dly_code[8*b +: 8]  <= coarse_centre[b];
                 vref_base[6*b +: 6] <= coarse_vref[b];
-                fine_first[b]       <= (low_code[b] > 9'd7) ? 8'(low_code[b] - 9'd7) : 8'd0;
-                fine_last[b]        <= (high_code[b] + 9'd7 > 9'd255) ? 8'd255 : 8'(high_code[b] + 9'd7);
               end else begin
                 fail_flags[SCAN]    <= 1'b1;
                 dly_code[8*b +: 8]  <= '0;
                 vref_base[6*b +: 6] <= VREF_RESET;
               end
-              run_length[b]  <= '0;
-              best_length[b] <= '0;
             end
             fine_index <= '0;
             sub        <= SETUP;
@@ -778,9 +769,9 @@ module dq_train #(
                   for (int b = 0; b < 2; b++)
                     if (fine_active[b]) begin
                       if (step == S_FINE_DELAY) begin
-                        dly_code[8*b +: 8] <= fine_first[b] + fine_index[7:0];
+                        dly_code[8*b +: 8] <= fine_code[b][7:0];
                       end else begin
-                        vref_base[6*b +: 6] <= 6'(fine_first[b] + fine_index[7:0]);
+                        vref_base[6*b +: 6] <= fine_code[b][5:0];
                         settle_needed       <= 1'b1;
                       end
                     end
@@ -797,21 +788,6 @@ module dq_train #(
                 sub         <= WAIT;
               end
               default: if (burst_done) begin
-                for (int b = 0; b < 2; b++)
-                  if (fine_active[b]) begin
-                    if (scan_pass[b]) begin
-                      run_length[b] <= run_length[b] + 8'd1;
-                      if (run_length[b] == 8'd0)
-                        run_start[b] <= fine_first[b] + fine_index[7:0];
-                      if (run_length[b] + 8'd1 > best_length[b]) begin
-                        best_length[b] <= run_length[b] + 8'd1;
-                        best_start[b]  <= (run_length[b] == 8'd0) ? fine_first[b] + fine_index[7:0]
-                                                                  : run_start[b];
-                      end
-                    end else begin
-                      run_length[b] <= '0;
-                    end
-                  end
                 fine_index <= fine_index + 9'd1;
                 sub        <= SETUP;
               end
@@ -822,16 +798,9 @@ module dq_train #(
           S_FINE_DELAY_END: begin
             for (int b = 0; b < 2; b++) begin
               if (byte_good[b]) begin
-                if (best_length[b] != 8'd0)
-                  dly_code[8*b +: 8] <= best_start[b] + ((best_length[b] - 8'd1) >> 1);
-                else
-                  dly_code[8*b +: 8] <= centre_delay[b];
+                dly_code[8*b +: 8]  <= (best_length[b] != 8'd0) ? best_centre[b] : centre_delay[b];
                 vref_base[6*b +: 6] <= centre_vref[b];
-                fine_first[b] <= ({row_low[b], 2'b00} > 6'd3) ? {2'b00, {row_low[b], 2'b00} - 6'd3} : 8'd0;
-                fine_last[b]  <= ({row_high[b], 2'b00} > 6'd60) ? 8'd63 : {2'b00, {row_high[b], 2'b00} + 6'd3};
               end
-              run_length[b]  <= '0;
-              best_length[b] <= '0;
             end
             fine_index <= '0;
             sub        <= SETUP;
@@ -841,9 +810,7 @@ module dq_train #(
           S_FINE_VREF_END: begin
             for (int b = 0; b < 2; b++)
               if (byte_good[b])
-                vref_base[6*b +: 6] <= (best_length[b] != 8'd0)
-                                       ? 6'(best_start[b] + ((best_length[b] - 8'd1) >> 1))
-                                       : centre_vref[b];
+                vref_base[6*b +: 6] <= (best_length[b] != 8'd0) ? best_centre[b][5:0] : centre_vref[b];
             candidate <= '0;
             byte_done <= '0;
             sub       <= SETUP;
@@ -898,7 +865,7 @@ module dq_train #(
             step        <= S_DFE;
           end
 
-          // Every tap at VREF - 2, VREF and VREF + 2, with errors summed per lane and tap.
+          // Every tap at VREF - 2, VREF and VREF + 2, with each lane's errors summed over the tap's reads.
           S_DFE: begin
             case (sub)
               SETUP: begin
@@ -916,11 +883,7 @@ module dq_train #(
                 sub <= WAIT;
               end
               default: if (burst_done) begin
-                for (int l = 0; l < 16; l++)
-                  dfe_errors[64*l + 8*tap_trial +: 8] <= saturate_add(
-                      dfe_errors[64*l + 8*tap_trial +: 8],
-                      (nibbles[5*(l/8) +: 5] == FULL_READ && checked[7*(l/8) +: 7] == DFE_CHECKED)
-                          ? errors[8*l +: 8] : 8'hff);
+                if (tap_last) dfe_recorded[tap_trial] <= 1'b1;
                 sub <= SETUP;
                 if (burst_index != 3'(DFE_BURSTS - 1)) begin
                   burst_index <= burst_index + 3'd1;
@@ -941,13 +904,12 @@ module dq_train #(
             endcase
           end
 
+          // One lane a cycle.
           S_DFE_PICK: begin
-            for (int l = 0; l < 16; l++) begin
-              taps[3*l +: 3] <= tap_choice[l][2:0];
-              if (!tap_choice[l][4]) fail_flags[DFE] <= 1'b1;
-              if (tap_choice[l][3])  dfe_edge <= 1'b1;
-            end
-            step <= S_ENTER_RECENTRE;
+            taps[3*pick_lane +: 3] <= tap_choice[2:0];
+            if (!tap_choice[4]) fail_flags[DFE] <= 1'b1;
+            if (tap_choice[3])  dfe_edge <= 1'b1;
+            if (pick_lane == 4'd15) step <= S_ENTER_RECENTRE;
           end
 
           // DELAY RE-CENTRING
@@ -960,10 +922,7 @@ module dq_train #(
             walk_hopped <= '0;
             walk_clean  <= '0;
             walk_side   <= 1'b0;
-            kept_slip   <= slip;
             for (int b = 0; b < 2; b++) begin
-              kept_delay[b] <= dly_code[8*b +: 8];
-              kept_vref[b]  <= vref_base[6*b +: 6];
               walk_code[b]  <= dly_code[8*b +: 8];
               walk_low[b]   <= dly_code[8*b +: 8];
               walk_high[b]  <= dly_code[8*b +: 8];
@@ -1159,6 +1118,108 @@ module dq_train #(
           default: step <= S_IDLE;
         endcase
       end
+    end
+  end
+
+  // RESULTS OF THE SEARCHES
+  // These flops have no reset: every step writes them before it reads them.
+  always_ff @(posedge clk) begin
+    if (!step_timeout) begin
+      case (step)
+        S_COARSE: if (sub == WAIT && burst_done) begin
+          for (int b = 0; b < 2; b++) begin
+            column_mask[b] <= (row == 4'd15) ? 16'd0 : full_mask[b];
+            if (row == 4'd15) begin
+              if (region[b] == SEEK && region_next[b] == INSIDE) begin
+                region_low[b]  <= column;
+                region_high[b] <= column;
+                row_low[b]     <= lowest(full_mask[b]);
+                row_high[b]    <= highest(full_mask[b]);
+                last_mask[b]   <= full_mask[b];
+              end else if (region[b] == INSIDE && region_next[b] == INSIDE) begin
+                region_high[b] <= column;
+                if (lowest(full_mask[b]) < row_low[b]) row_low[b] <= lowest(full_mask[b]);
+                if (highest(full_mask[b]) > row_high[b]) row_high[b] <= highest(full_mask[b]);
+                last_mask[b] <= full_mask[b];
+              end
+            end
+          end
+        end
+
+        S_ENTER_SCAN: begin
+          for (int b = 0; b < 2; b++) begin
+            column_mask[b] <= '0;
+            last_mask[b]   <= '0;
+          end
+        end
+
+        S_COARSE_END: begin
+          for (int b = 0; b < 2; b++) begin
+            if (region[b] == FOUND) begin
+              centre_delay[b] <= coarse_centre[b];
+              centre_vref[b]  <= coarse_vref[b];
+              fine_first[b]   <= (low_code[b] > 9'd7) ? 8'(low_code[b] - 9'd7) : 8'd0;
+              fine_last[b]    <= (high_code[b] + 9'd7 > 9'd255) ? 8'd255 : 8'(high_code[b] + 9'd7);
+            end
+            run_length[b]  <= '0;
+            best_length[b] <= '0;
+          end
+        end
+
+        S_FINE_DELAY, S_FINE_VREF: if (sub == WAIT && burst_done) begin
+          for (int b = 0; b < 2; b++)
+            if (fine_active[b]) begin
+              if (scan_pass[b]) begin
+                run_length[b] <= run_next[b];
+                if (run_length[b] == 8'd0)
+                  run_start[b] <= fine_code[b][7:0];
+                if (run_next[b] > best_length[b]) begin
+                  best_length[b] <= run_next[b];
+                  best_start[b]  <= (run_length[b] == 8'd0) ? fine_code[b][7:0] : run_start[b];
+                end
+              end else begin
+                run_length[b] <= '0;
+              end
+            end
+        end
+
+        S_FINE_DELAY_END: begin
+          for (int b = 0; b < 2; b++) begin
+            if (byte_good[b]) begin
+              fine_first[b] <= ({row_low[b], 2'b00} > 6'd3) ? {2'b00, {row_low[b], 2'b00} - 6'd3} : 8'd0;
+              fine_last[b]  <= ({row_high[b], 2'b00} > 6'd60) ? 8'd63 : {2'b00, {row_high[b], 2'b00} + 6'd3};
+            end
+            run_length[b]  <= '0;
+            best_length[b] <= '0;
+          end
+        end
+
+        S_ENTER_DFE: begin
+          for (int l = 0; l < 16; l++)
+            tap_errors[l] <= '0;
+          pick_lane <= '0;
+        end
+
+        // Each lane's count of a tap goes to the record after the tap's last read.
+        S_DFE: if (sub == WAIT && burst_done) begin
+          for (int l = 0; l < 16; l++) begin
+            tap_errors[l] <= tap_last ? 4'd0 : tap_sum[l];
+            if (tap_last) dfe_record[l][4*tap_trial +: 4] <= tap_sum[l];
+          end
+        end
+
+        S_DFE_PICK: pick_lane <= pick_lane + 4'd1;
+
+        S_ENTER_RECENTRE: begin
+          kept_slip <= slip;
+          for (int b = 0; b < 2; b++) begin
+            kept_delay[b] <= dly_code[8*b +: 8];
+            kept_vref[b]  <= vref_base[6*b +: 6];
+          end
+        end
+
+        default: ;
+      endcase
     end
   end
 

@@ -3,6 +3,8 @@ from cocotb.triggers import FallingEdge, RisingEdge
 LANES = 16
 BYTES = 2
 TAPS = 8
+TAPS_PER_REGISTER = 4
+DFE_SATURATED = 15
 
 STATUS = 0x04
 TRAIN_CYCLES = 0x05
@@ -75,8 +77,8 @@ async def results(dut):
     errors = []
     for lane in range(LANES):
         counts = []
-        for quarter in range(TAPS // 2):
-            counts += fields(await read(dut, DFE_ERRORS + 4 * lane + quarter), 8, 2)
+        for half in range(TAPS // TAPS_PER_REGISTER):
+            counts += fields(await read(dut, DFE_ERRORS + 2 * lane + half), 4, TAPS_PER_REGISTER)
         errors.append(counts)
     result["dfe_errors"] = errors
     return result
