@@ -107,13 +107,13 @@ def make_phy(tables, skew=None, raw_sigma=None):
 
 class Bench:
     def __init__(self, dut, tables, strobe_dead=False, zq_reference_ohm=240.0, zq_extra_offset=0.0, skew=None,
-                 raw_sigma=None):
+                 raw_sigma=None, tap_faults=None):
         self.dut = dut
         self.tables = tables
         self.phy = make_phy(tables, skew, raw_sigma)
         self.phy.zq_reference_ohm = zq_reference_ohm
         self.phy.zq_extra_offset = zq_extra_offset
-        self.adapter = pa.Adapter(dut, self.phy, tables, strobe_dead=strobe_dead)
+        self.adapter = pa.Adapter(dut, self.phy, tables, strobe_dead=strobe_dead, tap_faults=tap_faults)
         self.release_ps = None
         self.done_ps = None
 
@@ -266,6 +266,28 @@ def trim_failures(phy, result):
         best = best_code(lambda code: phy.rx_residual(byte, code), RX_TRIM_CODES)
         if abs(result["rx_trim"][byte] - best) > 1:
             failures.append(f"byte {byte} receiver: trim {result['rx_trim'][byte]}, best {best}")
+    return failures
+
+
+def expected_pick(counts):
+    """Tap and edge flag that the sequencer picks from a lane's record: the centre of the first longest clean run,
+    rounded down, and tap 2 when no tap is clean."""
+    found = pa.passing_range(counts)
+    if found is None:
+        return 2, False
+    low, high = found
+    return (low + high) // 2, low == 0 or high == registers.TAPS - 1
+
+
+def record_failures(result):
+    """Every count within its 4-bit field and every tap where the record puts it."""
+    failures = []
+    for lane, counts in enumerate(result["dfe_errors"]):
+        if any(not 0 <= count <= registers.DFE_SATURATED for count in counts):
+            failures.append(f"lane {lane}: record {counts} outside 0..{registers.DFE_SATURATED}")
+        tap, _ = expected_pick(counts)
+        if result["taps"][lane] != tap:
+            failures.append(f"lane {lane}: tap {result['taps'][lane]}, record {counts} gives {tap}")
     return failures
 
 

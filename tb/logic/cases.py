@@ -3,9 +3,11 @@ import time
 import cocotb
 
 from tb.logic import phy_adapter as pa
-from tb.logic.bench import (SHARED, TRAIN_LIMIT_US, Bench, adapter_failures, all_late, centring_failures,
-                            check_reads, closed_eye, corner_tables, flagged, largest_zq_offset, leg_codes, one_ui_late,
-                            report, training_failures, typical, zq_only)
+from tb.logic import registers
+from tb.logic.bench import (SHARED, STEP, TRAIN_LIMIT_US, Bench, adapter_failures, all_late, centring_failures,
+                            check_reads, closed_eye, corner_tables, expected_pick, flagged, largest_zq_offset,
+                            leg_codes, one_ui_late, record_failures, report, status_flags, training_failures, typical,
+                            zq_only)
 
 # Data 27 ps late at ss (eight delay codes) puts the first eye's DFE clean run across code 0 while the scan's
 # region starts above it, so the re-centring must move on to the next eye.
@@ -211,3 +213,89 @@ async def delay_centring_ff(dut):
 async def delay_floor_ss(dut):
     """The eye that the scan finds reaches below code 0 with the chosen taps: the next eye up is centred."""
     await centring_case(dut, "delay_floor_ss", "ss", skew=all_late(FLOOR_SHIFT_S))
+
+
+# DFE RECORD
+# The fixture acts on the DFE sweep's reads only. A tap it answers as tap 4 reads with tap 4's thresholds, which
+# pass on every lane at tt, and an inverted read fails every checked decision.
+
+def inverted(*taps):
+    return {tap: "invert" for tap in taps}
+
+
+def borrowed(*taps):
+    return {tap: 4 for tap in taps}
+
+
+async def record_case(dut, name, tap_faults, expected):
+    """Whole training at tt with the fixture, then the record, pick and flags of each faulted lane.
+
+    expected maps a lane to its record (None where only the pick is checked), tap and edge flag.
+    """
+    tables = typical(corner_tables())
+    bench, result, failures, cpu_s = await whole_training(dut, tables, tap_faults=tap_faults)
+    failures += adapter_failures(bench.adapter) + record_failures(result)
+    flags = status_flags(result["status"])
+    for step in STEP:
+        if flags["fail"][step] or flags["timeout"][step]:
+            failures.append(f"{step} step flagged (status 0x{result['status']:04x})")
+    edge = False
+    for lane, (record, tap, at_end) in expected.items():
+        counts = result["dfe_errors"][lane]
+        if record is not None and counts != record:
+            failures.append(f"lane {lane}: record {counts}, {record} expected")
+        if result["taps"][lane] != tap:
+            failures.append(f"lane {lane}: tap {result['taps'][lane]}, {tap} expected")
+        edge = edge or at_end
+    for lane, counts in enumerate(result["dfe_errors"]):
+        if lane not in expected:
+            edge = edge or expected_pick(counts)[1]
+    if flags["dfe_edge"] != edge:
+        failures.append(f"DFE edge flag {flags['dfe_edge']}, {edge} expected from the record")
+    report(dut, name, failures, {"status": f"0x{result['status']:04x}", "taps": result["taps"],
+                                 **{f"record_{lane}": result["dfe_errors"][lane] for lane in expected},
+                                 "train_us": bench.train_us(), "cpu_s": cpu_s})
+
+
+@cocotb.test()
+async def dfe_counts_saturate(dut):
+    """An inverted tap keeps 15 however many errors its reads make, and one flipped decision keeps a small count."""
+    tap_faults = {5: inverted(6), 9: {4: "flip_once"}}
+    tables = typical(corner_tables())
+    bench, result, failures, cpu_s = await whole_training(dut, tables, tap_faults=tap_faults)
+    failures += training_failures(bench, result, tables) + record_failures(result)
+    saturated = result["dfe_errors"][5][6]
+    small = result["dfe_errors"][9][4]
+    if saturated != registers.DFE_SATURATED:
+        failures.append(f"lane 5 tap 6: count {saturated} after 12 inverted reads, "
+                        f"{registers.DFE_SATURATED} expected")
+    # the checker counts one to three errors for one flipped decision, as it predicts or takes the next bits
+    if not 1 <= small <= 3:
+        failures.append(f"lane 9 tap 4: count {small} after one flipped decision, 1 to 3 expected")
+    report(dut, "dfe_counts_saturate", failures, {"status": f"0x{result['status']:04x}", "taps": result["taps"],
+                                                  "record_5": result["dfe_errors"][5],
+                                                  "record_9": result["dfe_errors"][9], "cpu_s": cpu_s})
+
+
+@cocotb.test()
+async def dfe_range_at_tap0(dut):
+    """Lane 3 clean at taps 0 to 3 is flagged and takes tap 1; lane 11 clean at 1..2 and 5..6 takes the first run."""
+    await record_case(dut, "dfe_range_at_tap0", {
+        3: {**borrowed(0, 1, 2, 3), **inverted(4, 5, 6, 7)},
+        11: {**inverted(0, 3, 4, 7), **borrowed(1, 2, 5, 6)},
+    }, {
+        3: ([0, 0, 0, 0, 15, 15, 15, 15], 1, True),
+        11: ([15, 0, 0, 15, 15, 0, 0, 15], 1, False),
+    })
+
+
+@cocotb.test()
+async def dfe_range_at_tap7(dut):
+    """Lane 12 clean at taps 5 to 7 is flagged and takes tap 6; lane 2 clean at tap 7 alone takes tap 7."""
+    await record_case(dut, "dfe_range_at_tap7", {
+        12: {**inverted(0, 1, 2, 3, 4), **borrowed(5, 6, 7)},
+        2: {**inverted(0, 1, 2, 3, 4, 5, 6), **borrowed(7)},
+    }, {
+        12: ([15, 15, 15, 15, 15, 0, 0, 0], 6, True),
+        2: ([15, 15, 15, 15, 15, 15, 15, 0], 7, True),
+    })

@@ -22,6 +22,8 @@ RX_STATIC_SETTLE_PS = 3.5 * CORE_PS
 SEQUENCE_GAP_PS = 4000.0    # the logic's own rule between a gate close and the next open
 
 CMD_NONE, CMD_READ, CMD_TOGGLE_ON, CMD_TOGGLE_OFF = range(4)
+DFE_GROUP = 4               # the sequencer's step group from the DFE sweep to the end of its pick
+FLIPPED_DECISION = 40       # checked at every bit slip from 0 to 12
 PRBS_TAPS = {7: (7, 6), 15: (15, 14)}
 
 
@@ -206,10 +208,15 @@ class Window:
 class Adapter:
     """The analog slice and the DRAM bench around dq_ctrl, answered from model.phy.Phy."""
 
-    def __init__(self, dut, phy, tables, strobe_dead=False):
+    def __init__(self, dut, phy, tables, strobe_dead=False, tap_faults=None):
         self.dut = dut
         self.phy = phy
         self.strobe_dead = strobe_dead
+        # Test fixture for the DFE sweep only: {lane: {tap: action}}, where the action is "invert" (every decision of
+        # the read inverted), "flip_once" (one checked decision of the tap's first read inverted) or another tap,
+        # whose thresholds answer the read in its place.
+        self.tap_faults = tap_faults or {}
+        self.flipped = set()
         self.latency_ps = tables.timing.gate_latency * 1e12
         self.flight_ps = tables.timing.flight * 1e12
         self.late_reset_ps = tables.timing.late_reset_max * 1e12
@@ -529,9 +536,45 @@ class Adapter:
 
     def decisions(self, byte, burst, state, gate_open, gate_close):
         lanes = range(byte * LANES_PER_BYTE, (byte + 1) * LANES_PER_BYTE)
+        faults = {}
+        if self.tap_faults and burst.kind == "read15" and self.in_dfe_sweep():
+            faults, state = self.tap_fixture(byte, state)
         answer = self.phy.gated_decisions(byte, state, gate_open - burst.start_ps, gate_close - burst.start_ps,
                                           burst.stream())
-        return check_decisions({lane: list(answer[lane]) for lane in answer}, lanes)
+        decided = check_decisions({lane: list(answer[lane]) for lane in answer}, lanes)
+        for lane, (tap, action) in faults.items():
+            if action == "invert":
+                decided[lane] = [1 - bit for bit in decided[lane]]
+            elif action == "flip_once" and (lane, tap) not in self.flipped and len(decided[lane]) > FLIPPED_DECISION:
+                self.flipped.add((lane, tap))
+                decided[lane][FLIPPED_DECISION] ^= 1
+        return decided
+
+    # DFE TAP FIXTURE
+
+    def in_dfe_sweep(self):
+        return self.read_int(self.dut.dut.u_train.group) == DFE_GROUP
+
+    def tap_fixture(self, byte, state):
+        """The fixture's actions on one byte at the current taps, and the state with any borrowed thresholds."""
+        taps = self.read_int(self.dut.dut.taps)
+        scale = self.read_int(self.dut.dut.tap_scale)
+        faults = {}
+        moved = dict(state, vref_hi=list(state["vref_hi"]), vref_lo=list(state["vref_lo"]))
+        for lane, actions in self.tap_faults.items():
+            if lane // LANES_PER_BYTE != byte:
+                continue
+            tap = self.field(taps, lane, 3)
+            action = actions.get(tap)
+            if action in ("invert", "flip_once"):
+                faults[lane] = (tap, action)
+            elif isinstance(action, int) and 0 <= action < 8:
+                shift = scale * (action - tap)
+                moved["vref_hi"][lane] = min(63, max(0, state["vref_hi"][lane] + shift))
+                moved["vref_lo"][lane] = min(63, max(0, state["vref_lo"][lane] - shift))
+            elif action is not None:
+                raise AdapterError(f"lane {lane} tap {tap}: unknown fixture action {action!r}")
+        return faults, moved
 
     async def write_nibbles(self, window, pending, burst, state):
         """Write every whole nibble whose edges pass the gate; returns the decisions used."""
