@@ -35,11 +35,30 @@ module dq_regs (
     input  logic [7:0]    dfe_recorded
 );
 
-  logic [15:0] record_mask;  // a tap not yet recorded reads 0
+  logic [31:0] record_lane;
+  logic [23:0] trim_lane;
+  logic [2:0]  tap_lane;
+  logic [15:0] record_word;
 
-  always_comb
+  // LANE SELECT
+  // Lane fields are picked by comparing the address with each lane, which synthesises to far fewer cells
+  // than a variable part-select. A tap the sweep has not recorded since the start reads 0.
+  always_comb begin
+    record_lane = '0;
+    trim_lane   = '0;
+    tap_lane    = '0;
+    for (int l = 0; l < 16; l++) begin
+      if (addr[4:1] == 4'(l)) begin
+        record_lane = dfe_errors[32*l +: 32];
+        trim_lane   = slc_trim[24*l +: 24];
+      end
+      if (addr[3:0] == 4'(l))
+        tap_lane = taps[3*l +: 3];
+    end
+    record_word = addr[0] ? record_lane[31:16] : record_lane[15:0];
     for (int t = 0; t < 4; t++)
-      record_mask[4*t +: 4] = {4{dfe_recorded[4*addr[0] + t]}};
+      if (!dfe_recorded[4*addr[0] + t]) record_word[4*t +: 4] = 4'd0;
+  end
 
   // WRITES
   always_ff @(posedge clk or negedge rst_n) begin
@@ -75,11 +94,11 @@ module dq_regs (
       rdata <= '0;
     end else begin
       if (addr[7:5] == 3'b010)
-        rdata <= dfe_errors[16*addr[4:0] +: 16] & record_mask;
+        rdata <= record_word;
       else if (addr[7:5] == 3'b001)
-        rdata <= {4'd0, slc_trim[24*addr[4:1] + 12*addr[0] +: 12]};
+        rdata <= {4'd0, addr[0] ? trim_lane[23:12] : trim_lane[11:0]};
       else if (addr[7:4] == 4'h1)
-        rdata <= {13'd0, taps[3*addr[3:0] +: 3]};
+        rdata <= {13'd0, tap_lane};
       else
         case (addr)
           8'h00:   rdata <= {13'd0, write_order15, write_enable, 1'b0};

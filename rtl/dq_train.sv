@@ -174,6 +174,7 @@ module dq_train #(
   logic [3:0]  tap_sum [16];
   logic        tap_last;
   logic [7:0]  tap_clean [16];
+  logic [7:0]  lane_clean;
   logic [4:0]  tap_choice;
 
   // re-centring walk
@@ -340,7 +341,10 @@ module dq_train #(
         tap_clean[l][t] = (dfe_record[l][4*t +: 4] == 4'd0);
       dfe_errors[32*l +: 32] = dfe_record[l];
     end
-    tap_choice = pick_tap(tap_clean[pick_lane]);
+    lane_clean = '0;
+    for (int l = 0; l < 16; l++)
+      if (pick_lane == 4'(l)) lane_clean = tap_clean[l];
+    tap_choice = pick_tap(lane_clean);
   end
 
   always_comb begin
@@ -883,7 +887,8 @@ module dq_train #(
                 sub <= WAIT;
               end
               default: if (burst_done) begin
-                if (tap_last) dfe_recorded[tap_trial] <= 1'b1;
+                for (int t = 0; t < 8; t++)
+                  if (tap_last && tap_trial == 3'(t)) dfe_recorded[t] <= 1'b1;
                 sub <= SETUP;
                 if (burst_index != 3'(DFE_BURSTS - 1)) begin
                   burst_index <= burst_index + 3'd1;
@@ -906,7 +911,8 @@ module dq_train #(
 
           // One lane a cycle.
           S_DFE_PICK: begin
-            taps[3*pick_lane +: 3] <= tap_choice[2:0];
+            for (int l = 0; l < 16; l++)
+              if (pick_lane == 4'(l)) taps[3*l +: 3] <= tap_choice[2:0];
             if (!tap_choice[4]) fail_flags[DFE] <= 1'b1;
             if (tap_choice[3])  dfe_edge <= 1'b1;
             if (pick_lane == 4'd15) step <= S_ENTER_RECENTRE;
@@ -1204,7 +1210,8 @@ module dq_train #(
         S_DFE: if (sub == WAIT && burst_done) begin
           for (int l = 0; l < 16; l++) begin
             tap_errors[l] <= tap_last ? 4'd0 : tap_sum[l];
-            if (tap_last) dfe_record[l][4*tap_trial +: 4] <= tap_sum[l];
+            for (int t = 0; t < 8; t++)
+              if (tap_last && tap_trial == 3'(t)) dfe_record[l][4*t +: 4] <= tap_sum[l];
           end
         end
 
