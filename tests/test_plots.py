@@ -354,11 +354,11 @@ def test_dfe_sums_follow_the_sequencer():
              read("dfe", (9, 9), (20, 20), (0, 0), taps=6, errors=0, checked=48),
              read("coarse", (9, 9), (20, 20), (0, 0), taps=1, errors=100)]
     sums = plot_training.dfe_sums(trace)
-    assert sums[:, 1].tolist() == [2 * lane for lane in range(16)]
-    assert sums[:, 6].tolist() == [255] * 16
+    assert sums[:, 1].tolist() == [min(2 * lane, 15) for lane in range(16)]
+    assert sums[:, 6].tolist() == [15] * 16
     assert sums[:, [0, 2, 3, 4, 5, 7]].sum() == 0
     many = [read("dfe", (9, 9), (20, 20), (0, 0), taps=0, errors=100, checked=49)] * 3
-    assert plot_training.dfe_sums(many)[:, 0].tolist() == [255] * 16
+    assert plot_training.dfe_sums(many)[:, 0].tolist() == [15] * 16
 
 
 def test_training_plot_checks_the_trace_against_the_records(tmp_path):
