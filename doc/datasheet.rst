@@ -540,6 +540,22 @@ falling edge of that byte's ``rck``. The sequencer runs from reset, or from a wr
 A step that fails or times out sets its flag in the status register and leaves that step's reset codes, and the
 sequence goes on.
 
+Each byte's read FIFO holds 16 nibbles a lane and is read as whole words of four nibbles, so a read's decisions
+0 to 15 sit in its first word. The FIFOs are emptied and held between windows, with the gate closed and ``rck``
+stopped, and the read command waits until they have been out of that reset for a whole core cycle. The nibble
+count of a read comes from the synchronised write pointer, and the last partial word (a READ is 19 nibbles) is
+read once every expected nibble has crossed or the drain time is up.
+
+The PRBS checkers work on these aligned words. Each bit's syndrome is the bit against the bits 14 and 15 back
+(6 and 7 for PRBS-7), counted where both taps lie inside the checked window. A single wrong bit therefore
+counts 3, or 1 or 2 when it lies at either end of the window, and a lane stuck high counts every syndrome
+position (41 in a scan read, 49 in a DFE read). A zero syndrome leaves either a PRBS run or all zeros, so a
+self-seeded read also needs a one among its decisions 16 to 30. A seeded read (the bit-slip search, PRBS-7 from
+each lane's seed) needs decisions 16 to 22 to equal the seed's own sequence. A read that fails either test reads
+255, which covers a lane stuck low and a seeded read at the wrong start. Seeded reads are PRBS-7 only, because
+the sequencer seeds no other, and a seeded PRBS-15 read always reads 255. The trim windows count ones of the
+even and odd decisions on the same counters.
+
 Read timing rules:
 
 - The gate opens a trained number of UI after the read command and stays open 82 UI, for 19 nibbles.
