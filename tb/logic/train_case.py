@@ -27,6 +27,9 @@ def step_names(source=SEQUENCER):
     return [name[2:].lower() for name in names]
 
 
+COMMAND_KIND = 2
+
+
 def fields(value, count, width):
     return [(value >> (index * width)) & ((1 << width) - 1) for index in range(count)]
 
@@ -51,7 +54,9 @@ class Trace:
         while True:
             await RisingEdge(self.top.burst_done)
             await ReadOnly()
-            self.reads.append(self.record())
+            # TOGGLE_ON and TOGGLE_OFF are commands without a window, so the checkers hold nothing for them
+            if self.value(self.top.u_burst.request_kind) < COMMAND_KIND:
+                self.reads.append(self.record())
 
     def record(self):
         top, sequencer = self.top, self.sequencer
