@@ -227,31 +227,48 @@ def borrowed(*taps):
     return {tap: 4 for tap in taps}
 
 
-async def record_case(dut, name, tap_faults, expected):
-    """Whole training at tt with the fixture, then the record, pick and flags of each faulted lane.
+# Each case's fixture sits on lanes of its own, so one training at tt serves the three cases.
+RECORD_FAULTS = {
+    5: inverted(6), 9: {4: "flip_once"},
+    3: {**borrowed(0, 1, 2, 3), **inverted(4, 5, 6, 7)},
+    11: {**inverted(0, 3, 4, 7), **borrowed(1, 2, 5, 6)},
+    12: {**inverted(0, 1, 2, 3, 4), **borrowed(5, 6, 7)},
+    2: {**inverted(0, 1, 2, 3, 4, 5, 6), **borrowed(7)},
+}
 
-    expected maps a lane to its record (None where only the pick is checked), tap and edge flag.
-    """
-    tables = typical(corner_tables())
-    bench, result, failures, cpu_s = await whole_training(dut, tables, tap_faults=tap_faults)
+
+async def record_training(dut):
+    """The whole training with every record fixture, run by the first record case and kept for the others."""
+    if "record" in SHARED:
+        bench, result, failures, _ = SHARED["record"]
+        return bench, result, list(failures), "shared"
+    bench, result, failures, cpu_s = await whole_training(dut, typical(corner_tables()), tap_faults=RECORD_FAULTS)
     failures += adapter_failures(bench.adapter) + record_failures(result)
     flags = status_flags(result["status"])
     for step in STEP:
         if flags["fail"][step] or flags["timeout"][step]:
             failures.append(f"{step} step flagged (status 0x{result['status']:04x})")
-    edge = False
+    edge = any(expected_pick(counts)[1] for counts in result["dfe_errors"])
+    if flags["dfe_edge"] != edge:
+        failures.append(f"DFE edge flag {flags['dfe_edge']}, {edge} expected from the record")
+    SHARED["record"] = (bench, result, list(failures), cpu_s)
+    return bench, result, failures, cpu_s
+
+
+async def record_case(dut, name, expected):
+    """The record, pick and edge of each lane of one case, from the shared training.
+
+    expected maps a lane to its record, tap and edge flag.
+    """
+    bench, result, failures, cpu_s = await record_training(dut)
     for lane, (record, tap, at_end) in expected.items():
         counts = result["dfe_errors"][lane]
-        if record is not None and counts != record:
+        if counts != record:
             failures.append(f"lane {lane}: record {counts}, {record} expected")
         if result["taps"][lane] != tap:
             failures.append(f"lane {lane}: tap {result['taps'][lane]}, {tap} expected")
-        edge = edge or at_end
-    for lane, counts in enumerate(result["dfe_errors"]):
-        if lane not in expected:
-            edge = edge or expected_pick(counts)[1]
-    if flags["dfe_edge"] != edge:
-        failures.append(f"DFE edge flag {flags['dfe_edge']}, {edge} expected from the record")
+        if expected_pick(counts)[1] != at_end:
+            failures.append(f"lane {lane}: edge {not at_end} from the record, {at_end} expected")
     report(dut, name, failures, {"status": f"0x{result['status']:04x}", "taps": result["taps"],
                                  **{f"record_{lane}": result["dfe_errors"][lane] for lane in expected},
                                  "train_us": bench.train_us(), "cpu_s": cpu_s})
@@ -260,16 +277,13 @@ async def record_case(dut, name, tap_faults, expected):
 @cocotb.test()
 async def dfe_counts_saturate(dut):
     """An inverted tap keeps 15 however many errors its reads make, and one flipped decision keeps a small count."""
-    tap_faults = {5: inverted(6), 9: {4: "flip_once"}}
-    tables = typical(corner_tables())
-    bench, result, failures, cpu_s = await whole_training(dut, tables, tap_faults=tap_faults)
-    failures += training_failures(bench, result, tables) + record_failures(result)
+    bench, result, failures, cpu_s = await record_training(dut)
     saturated = result["dfe_errors"][5][6]
     small = result["dfe_errors"][9][4]
     if saturated != registers.DFE_SATURATED:
         failures.append(f"lane 5 tap 6: count {saturated} after 12 inverted reads, "
                         f"{registers.DFE_SATURATED} expected")
-    # the checker counts one to three errors for one flipped decision, as it predicts or takes the next bits
+    # the checker counts one to three syndrome ones for one flipped decision, fewer near the window's ends
     if not 1 <= small <= 3:
         failures.append(f"lane 9 tap 4: count {small} after one flipped decision, 1 to 3 expected")
     report(dut, "dfe_counts_saturate", failures, {"status": f"0x{result['status']:04x}", "taps": result["taps"],
@@ -281,9 +295,6 @@ async def dfe_counts_saturate(dut):
 async def dfe_range_at_tap0(dut):
     """Lane 3 clean at taps 0 to 3 is flagged and takes tap 1; lane 11 clean at 1..2 and 5..6 takes the first run."""
     await record_case(dut, "dfe_range_at_tap0", {
-        3: {**borrowed(0, 1, 2, 3), **inverted(4, 5, 6, 7)},
-        11: {**inverted(0, 3, 4, 7), **borrowed(1, 2, 5, 6)},
-    }, {
         3: ([0, 0, 0, 0, 15, 15, 15, 15], 1, True),
         11: ([15, 0, 0, 15, 15, 0, 0, 15], 1, False),
     })
@@ -293,9 +304,6 @@ async def dfe_range_at_tap0(dut):
 async def dfe_range_at_tap7(dut):
     """Lane 12 clean at taps 5 to 7 is flagged and takes tap 6; lane 2 clean at tap 7 alone takes tap 7."""
     await record_case(dut, "dfe_range_at_tap7", {
-        12: {**inverted(0, 1, 2, 3, 4), **borrowed(5, 6, 7)},
-        2: {**inverted(0, 1, 2, 3, 4, 5, 6), **borrowed(7)},
-    }, {
         12: ([15, 15, 15, 15, 15, 0, 0, 0], 6, True),
         2: ([15, 15, 15, 15, 15, 15, 15, 0], 7, True),
     })
