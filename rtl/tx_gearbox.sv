@@ -11,9 +11,9 @@ module tx_gearbox #(
     output logic [LANES*4-1:0]  tx_nib
 );
 
-  // The word is read straight from the core register, so its four nibbles go out on the transmit edges
-  // after the core edge that loads it (phases 1, 2 and 3) and on the next shared edge (phase 0), before that
-  // edge replaces it. A holding register would cost 12 flops a lane.
+  // The word is read from the core domain on every transmit edge, so its four nibbles go out on the transmit
+  // edges after the core edge that loads it (phases 1, 2 and 3) and on the next shared edge (phase 0), before
+  // that edge replaces it. A holding register would cost 12 flops a lane.
   logic [1:0] nibble;
 
   assign nibble = phase - 2'd1;
