@@ -51,16 +51,27 @@ module rx_fifo #(
   end
 
   // WRITE SIDE (rck falling edge)
-  always_ff @(negedge rck)
-    entry[write_bin[3:0]] <= rx_nib;
+  // The entry written next and the entries held are kept in two one-hot rings rather than decoded from
+  // the pointer. Synthesis then sees two independent selects and maps each entry bit to one AND-OR
+  // cell, where a mux would take two cells in a library without an enable flop.
+  logic [15:0] load, keep;
+
+  for (genvar e = 0; e < 16; e++) begin : g_entry
+    always_ff @(negedge rck)
+      entry[e] <= ({LANES*4{load[e]}} & rx_nib) | ({LANES*4{keep[e]}} & entry[e]);
+  end
 
   always_ff @(negedge rck or negedge write_rst_n) begin
     if (!write_rst_n) begin
       write_bin  <= '0;
       write_gray <= '0;
+      load       <= 16'h0001;
+      keep       <= 16'hfffe;
     end else begin
       write_bin  <= write_bin + 5'd1;
       write_gray <= to_gray(write_bin + 5'd1);
+      load       <= {load[14:0], load[15]};
+      keep       <= {keep[14:0], keep[15]};
     end
   end
 
