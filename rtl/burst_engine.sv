@@ -57,6 +57,7 @@ module burst_engine #(
   logic [1:0]  request_kind;
   logic        request_seeded;
   logic        request_order15;
+  logic        request_order7;
   logic [3:0]  request_offset [2];  // table index of the anchor word
   logic [7:0]  syndrome_begin [2];
   logic [7:0]  check_begin [2];
@@ -71,7 +72,8 @@ module burst_engine #(
   logic        write_live;          // the FIFOs' write side out of reset
   logic        active;
   logic [2:0]  position [2];        // word index within the burst
-  logic [31:0] lane_mask;           // byte b in [16b +: 16]
+  logic [31:0] ones_mask;           // byte b in [16b +: 16]
+  logic [31:0] syndrome_mask;
   logic [1:0]  anchor;
   logic [9:0]  close_max;
   logic        complete;
@@ -127,7 +129,8 @@ module burst_engine #(
         valid[4*k +: 4] = {4{active && (3'(k) < count)}};
       syndrome_span = from_decision(syndrome_begin[b], position[b]) & ~from_decision(window_end[b], position[b]);
       ones_span     = (position[b] < 3'd4) ? 16'hffff : 16'h0000;
-      lane_mask[16*b +: 16]  = valid & ((request_kind == 2'd1) ? ones_span : syndrome_span);
+      ones_mask[16*b +: 16]     = (request_kind == 2'd1) ? valid & ones_span : 16'h0000;
+      syndrome_mask[16*b +: 16] = (request_kind == 2'd1) ? 16'h0000 : valid & syndrome_span;
       anchor[b] = active && request_anchor[b] && (position[b] == 3'd1) && (count == 3'd4);
     end
   end
@@ -160,19 +163,21 @@ module burst_engine #(
     end
 
     prbs_check u_check (
-      .clk       (clk),
-      .clear     (clear),
-      .order15   (request_order15),
-      .seeded    (request_seeded),
-      .ones      (request_kind == 2'd1),
-      .watch     (request_watch[BYTE]),
-      .anchor    (anchor[BYTE]),
-      .reference (reference),
-      .data      ((BYTE == 0) ? word0[(lane % 8)*16 +: 16] : word1[(lane % 8)*16 +: 16]),
-      .mask      (lane_mask[16*BYTE +: 16]),
-      .errors    (errors[lane*8 +: 8]),
-      .ones_even (ones_even[lane*7 +: 7]),
-      .ones_odd  (ones_odd[lane*7 +: 7])
+      .clk           (clk),
+      .clear         (clear),
+      .order15       (request_order15),
+      .order7        (request_order7),
+      .seeded        (request_seeded),
+      .ones          (request_kind == 2'd1),
+      .watch         (request_watch[BYTE]),
+      .anchor        (anchor[BYTE]),
+      .reference     (reference),
+      .data          ((BYTE == 0) ? word0[(lane % 8)*16 +: 16] : word1[(lane % 8)*16 +: 16]),
+      .ones_mask     (ones_mask[16*BYTE +: 16]),
+      .syndrome_mask (syndrome_mask[16*BYTE +: 16]),
+      .errors        (errors[lane*8 +: 8]),
+      .ones_even     (ones_even[lane*7 +: 7]),
+      .ones_odd      (ones_odd[lane*7 +: 7])
     );
   end
 
@@ -211,6 +216,7 @@ module burst_engine #(
       request_kind    <= '0;
       request_seeded  <= 1'b0;
       request_order15 <= 1'b0;
+      request_order7  <= 1'b1;
       request_expect  <= '0;
       request_anchor  <= '0;
       request_watch   <= '0;
@@ -218,6 +224,7 @@ module burst_engine #(
       request_kind    <= kind;
       request_seeded  <= seeded;
       request_order15 <= order15;
+      request_order7  <= !order15;
       request_expect  <= expect_nibbles;
       for (int b = 0; b < 2; b++) begin
         request_anchor[b] <= reaches_anchor(b == 0 ? window_start0 : window_start1, window_length);

@@ -5,20 +5,23 @@ module prbs_check (
     input  logic        clk,
     input  logic        clear,       // start of a burst
     input  logic        order15,
+    input  logic        order7,      // the complement of order15, from its own flop
     input  logic        seeded,      // anchor word compared with the reference, PRBS-7 only
     input  logic        ones,        // count data ones, even bits in errors and odd bits in ones_odd
     input  logic        watch,       // the window fails unless its anchor word passes
     input  logic        anchor,      // data holds decisions 16 to 31
     input  logic [6:0]  reference,   // decisions 16 to 22 of the sequence from the lane's seed
     input  logic [15:0] data,        // bit 0 earliest
-    input  logic [15:0] mask,        // bits counted
+    input  logic [15:0] ones_mask,   // data bits counted
+    input  logic [15:0] syndrome_mask,
     output logic [7:0]  errors,      // count since clear, 255 for a window that fails its anchor word
     output logic [6:0]  ones_even,
     output logic [6:0]  ones_odd
 );
 
-  logic [14:0] previous;       // bits 15 to 1 of the last word
-  logic [30:0] stream;
+  logic        previous;       // bit 15 of the last word
+  logic [13:0] previous_pairs; // its pairs 16 to 29
+  logic [29:0] pairs;          // bit j against bit j + 1 of the last and this word
   logic [15:0] syndrome;
   logic [15:0] counted;
   logic [3:0]  even_total, odd_total;
@@ -35,15 +38,20 @@ module prbs_check (
   endfunction
 
   // SYNDROME
-  // Each bit against the bits 14 and 15 back, or 6 and 7 back, the earliest ones from the last word.
-  assign stream = {data, previous};
-
-  always_comb
+  // Each bit against the bits 14 and 15 back, or 6 and 7 back, the earliest ones from the last word. Both
+  // tap pairs are adjacent, so one stream of pair XORs serves both orders, and the pairs that lie wholly
+  // in the last word are kept from it in place of its bits.
+  always_comb begin
+    pairs[13:0] = previous_pairs;
+    pairs[14]   = previous ^ data[0];
+    for (int j = 15; j < 30; j++)
+      pairs[j] = data[j - 15] ^ data[j - 14];
     for (int i = 0; i < 16; i++)
-      syndrome[i] = stream[i + 15] ^ (order15 ? stream[i + 1] ^ stream[i] : stream[i + 9] ^ stream[i + 8]);
+      syndrome[i] = data[i] ^ ((order15 & pairs[i]) | (order7 & pairs[i + 8]));
+  end
 
   // COUNT
-  assign counted = (ones ? data : syndrome) & mask;
+  assign counted = (data & ones_mask) | (syndrome & syndrome_mask);
 
   always_comb begin
     logic [7:0] even_bits, odd_bits;
@@ -64,8 +72,10 @@ module prbs_check (
   // COUNTERS
   // The counters are cleared with every burst and read only at its end, so they need no reset. A
   // window holds at most 127 decisions, so the count cannot pass 127 and needs no saturation.
-  always_ff @(posedge clk)
-    previous <= data[15:1];
+  always_ff @(posedge clk) begin
+    previous       <= data[15];
+    previous_pairs <= pairs[29:16];
+  end
 
   always_ff @(posedge clk) begin
     if (clear) begin

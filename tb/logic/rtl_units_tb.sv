@@ -57,12 +57,15 @@ module rtl_units_tb;
   logic        check_clear, check_order15, check_seeded, check_ones, check_watch, check_anchor;
   logic [6:0]  check_reference;
   logic [15:0] check_data, check_mask;
+  logic        check_order7;
   logic [7:0]  check_errors;
   logic [6:0]  check_even, check_odd;
 
   prbs_check u_check (
-    .clk (clk), .clear (check_clear), .order15 (check_order15), .seeded (check_seeded), .ones (check_ones),
-    .watch (check_watch), .anchor (check_anchor), .reference (check_reference), .data (check_data), .mask (check_mask), .errors (check_errors), .ones_even (check_even),
+    .clk (clk), .clear (check_clear), .order15 (check_order15), .order7 (check_order7),
+    .seeded (check_seeded), .ones (check_ones), .watch (check_watch), .anchor (check_anchor),
+    .reference (check_reference), .data (check_data), .ones_mask (check_ones ? check_mask : 16'h0000),
+    .syndrome_mask (check_ones ? 16'h0000 : check_mask), .errors (check_errors), .ones_even (check_even),
     .ones_odd (check_odd)
   );
 
@@ -75,6 +78,7 @@ module rtl_units_tb;
     order = reference_order[index];
     @(negedge clk);
     check_order15 = (order == 15);
+    check_order7  = (order == 7);
     check_seeded  = seeded;
     check_ones    = ones;
     check_watch   = !ones;
