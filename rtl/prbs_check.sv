@@ -29,12 +29,16 @@ module prbs_check (
   logic        anchor_good;
   logic        passed;
 
+  // Three-bit groups first, then their low and high bits, which maps to fewer adders than a chain.
   function automatic logic [3:0] popcount8(input logic [7:0] value);
-    logic [3:0] total;
-    total = '0;
-    for (int i = 0; i < 8; i++)
-      total = total + {3'd0, value[i]};
-    return total;
+    logic [1:0] first [3];
+    logic [1:0] low, high;
+    first[0] = 2'(value[0]) + 2'(value[1]) + 2'(value[2]);
+    first[1] = 2'(value[3]) + 2'(value[4]) + 2'(value[5]);
+    first[2] = 2'(value[6]) + 2'(value[7]);
+    low      = 2'(first[0][0]) + 2'(first[1][0]) + 2'(first[2][0]);
+    high     = 2'(first[0][1]) + 2'(first[1][1]) + 2'(first[2][1]);
+    return {1'b0, high, 1'b0} + {2'b00, low};
   endfunction
 
   // SYNDROME
