@@ -72,8 +72,7 @@ module burst_engine #(
   logic        write_live;          // the FIFOs' write side out of reset
   logic        active;
   logic [2:0]  position [2];        // word index within the burst
-  logic [31:0] ones_mask;           // byte b in [16b +: 16]
-  logic [31:0] syndrome_mask;
+  logic [31:0] lane_mask;           // byte b in [16b +: 16]
   logic [1:0]  anchor;
   logic [9:0]  close_max;
   logic        complete;
@@ -129,8 +128,7 @@ module burst_engine #(
         valid[4*k +: 4] = {4{active && (3'(k) < count)}};
       syndrome_span = from_decision(syndrome_begin[b], position[b]) & ~from_decision(window_end[b], position[b]);
       ones_span     = (position[b] < 3'd4) ? 16'hffff : 16'h0000;
-      ones_mask[16*b +: 16]     = (request_kind == 2'd1) ? valid & ones_span : 16'h0000;
-      syndrome_mask[16*b +: 16] = (request_kind == 2'd1) ? 16'h0000 : valid & syndrome_span;
+      lane_mask[16*b +: 16]  = valid & ((request_kind == 2'd1) ? ones_span : syndrome_span);
       anchor[b] = active && request_anchor[b] && (position[b] == 3'd1) && (count == 3'd4);
     end
   end
@@ -173,8 +171,7 @@ module burst_engine #(
       .anchor        (anchor[BYTE]),
       .reference     (reference),
       .data          ((BYTE == 0) ? word0[(lane % 8)*16 +: 16] : word1[(lane % 8)*16 +: 16]),
-      .ones_mask     (ones_mask[16*BYTE +: 16]),
-      .syndrome_mask (syndrome_mask[16*BYTE +: 16]),
+      .mask          (lane_mask[16*BYTE +: 16]),
       .errors        (errors[lane*8 +: 8]),
       .ones_even     (ones_even[lane*7 +: 7]),
       .ones_odd      (ones_odd[lane*7 +: 7])
@@ -223,8 +220,8 @@ module burst_engine #(
     end else if (state == IDLE && start) begin
       request_kind    <= kind;
       request_seeded  <= seeded;
-      request_order15 <= order15;
-      request_order7  <= !order15;
+      request_order15 <= order15 && kind != 2'd1;
+      request_order7  <= !order15 && kind != 2'd1;
       request_expect  <= expect_nibbles;
       for (int b = 0; b < 2; b++) begin
         request_anchor[b] <= reaches_anchor(b == 0 ? window_start0 : window_start1, window_length);

@@ -5,15 +5,14 @@ module prbs_check (
     input  logic        clk,
     input  logic        clear,       // start of a burst
     input  logic        order15,
-    input  logic        order7,      // the complement of order15, from its own flop
+    input  logic        order7,      // from its own flop, and both orders low when counting ones
     input  logic        seeded,      // anchor word compared with the reference, PRBS-7 only
     input  logic        ones,        // count data ones, even bits in errors and odd bits in ones_odd
     input  logic        watch,       // the window fails unless its anchor word passes
     input  logic        anchor,      // data holds decisions 16 to 31
     input  logic [6:0]  reference,   // decisions 16 to 22 of the sequence from the lane's seed
     input  logic [15:0] data,        // bit 0 earliest
-    input  logic [15:0] ones_mask,   // data bits counted
-    input  logic [15:0] syndrome_mask,
+    input  logic [15:0] mask,        // bits counted
     output logic [7:0]  errors,      // count since clear, 255 for a window that fails its anchor word
     output logic [6:0]  ones_even,
     output logic [6:0]  ones_odd
@@ -55,7 +54,8 @@ module prbs_check (
   end
 
   // COUNT
-  assign counted = (data & ones_mask) | (syndrome & syndrome_mask);
+  // With both orders low the syndrome is the data itself, which the ones counts take.
+  assign counted = syndrome & mask;
 
   always_comb begin
     logic [7:0] even_bits, odd_bits;

@@ -64,9 +64,8 @@ module rtl_units_tb;
   prbs_check u_check (
     .clk (clk), .clear (check_clear), .order15 (check_order15), .order7 (check_order7),
     .seeded (check_seeded), .ones (check_ones), .watch (check_watch), .anchor (check_anchor),
-    .reference (check_reference), .data (check_data), .ones_mask (check_ones ? check_mask : 16'h0000),
-    .syndrome_mask (check_ones ? 16'h0000 : check_mask), .errors (check_errors), .ones_even (check_even),
-    .ones_odd (check_odd)
+    .reference (check_reference), .data (check_data), .mask (check_mask), .errors (check_errors),
+    .ones_even (check_even), .ones_odd (check_odd)
   );
 
   // Feeds 64 decisions a word at a time as the burst engine does, for a window from `first` to 63.
@@ -77,8 +76,8 @@ module rtl_units_tb;
     int order;
     order = reference_order[index];
     @(negedge clk);
-    check_order15 = (order == 15);
-    check_order7  = (order == 7);
+    check_order15 = !ones && (order == 15);
+    check_order7  = !ones && (order == 7);
     check_seeded  = seeded;
     check_ones    = ones;
     check_watch   = !ones;
