@@ -22,7 +22,7 @@ module rx_fifo #(
   logic [4:0] read_bin;
   logic [4:0] available;
   logic [2:0] take;
-  logic [3:0] read_word;                 // one-hot word at the read pointer
+  logic [3:0] read_word;                 // one-hot word at the read pointer, from read_bin[3:2]
   logic [LANES*4-1:0] picked [4];        // its four nibbles
 
   function automatic logic [4:0] to_gray(input logic [4:0] value);
@@ -97,24 +97,30 @@ module rx_fifo #(
   // READ SIDE
   // A burst starts at entry 0, so a word is always entries 4w to 4w + 3. Whole words are read as
   // soon as they have crossed, which keeps a 19-nibble read inside the 16 entries.
+  // The word pointer is also kept decoded in its own flops, so that the choice below is an AND-OR of
+  // flop outputs that synthesis cannot fold into every bit.
+  logic [4:0] read_next;
+
+  assign read_next = read_bin + {2'd0, take};
+
   always_ff @(posedge clk_core or negedge rst_n) begin
     if (!rst_n) begin
-      read_bin <= '0;
-      count    <= '0;
+      read_bin  <= '0;
+      read_word <= 4'b0001;
+      count     <= '0;
     end else if (restart) begin
-      read_bin <= '0;
-      count    <= '0;
+      read_bin  <= '0;
+      read_word <= 4'b0001;
+      count     <= '0;
     end else begin
-      read_bin <= read_bin + {2'd0, take};
+      read_bin <= read_next;
+      for (int w = 0; w < 4; w++)
+        read_word[w] <= (read_next[3:2] == 2'(w));
       count    <= take;
     end
   end
 
-  // The choice is written as an AND-OR of a decoded pointer, which maps to fewer cells than an
-  // indexed read.
   always_comb begin
-    for (int w = 0; w < 4; w++)
-      read_word[w] = (read_bin[3:2] == 2'(w));
     for (int k = 0; k < 4; k++)
       picked[k] = ({LANES*4{read_word[0]}} & entry[k]) | ({LANES*4{read_word[1]}} & entry[4 + k]) |
                   ({LANES*4{read_word[2]}} & entry[8 + k]) | ({LANES*4{read_word[3]}} & entry[12 + k]);
