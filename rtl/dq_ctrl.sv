@@ -70,6 +70,7 @@ module dq_ctrl (
   logic [2:0]    fifo_count [2];
   logic [4:0]    fifo_written [2];
   logic [1:0]    fifo_drained;
+  logic [1:0]    fifo_fresh, fifo_stale;
   logic          fifo_restart, fifo_flush;
 
   logic [11:0]   vref_base;
@@ -219,10 +220,14 @@ module dq_ctrl (
     .window_length  (burst_length),
     .word0          (fifo_word[0]),
     .count0         (fifo_count[0]),
+    .fresh0         (fifo_fresh[0]),
+    .stale0         (fifo_stale[0]),
     .written0       (fifo_written[0]),
     .drained0       (fifo_drained[0]),
     .word1          (fifo_word[1]),
     .count1         (fifo_count[1]),
+    .fresh1         (fifo_fresh[1]),
+    .stale1         (fifo_stale[1]),
     .written1       (fifo_written[1]),
     .drained1       (fifo_drained[1]),
     .fifo_restart   (fifo_restart),
@@ -255,6 +260,8 @@ module dq_ctrl (
       .flush    (fifo_flush),
       .word     (fifo_word[b]),
       .count    (fifo_count[b]),
+      .fresh    (fifo_fresh[b]),
+      .stale    (fifo_stale[b]),
       .written  (fifo_written[b]),
       .drained  (fifo_drained[b])
     );

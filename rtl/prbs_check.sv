@@ -12,6 +12,8 @@ module prbs_check (
     input  logic        anchor,      // data holds decisions 16 to 31
     input  logic [6:0]  reference,   // decisions 16 to 22 of the sequence from the lane's seed
     input  logic [15:0] data,        // bit 0 earliest
+    input  logic        fresh,       // data holds a new word
+    input  logic        stale,       // the complement of fresh, from its own flop
     input  logic [15:0] mask,        // bits counted
     output logic [7:0]  errors,      // count since clear, 255 for a window that fails its anchor word
     output logic [6:0]  ones_even,
@@ -76,9 +78,10 @@ module prbs_check (
   // COUNTERS
   // The counters are cleared with every burst and read only at its end, so they need no reset. A
   // window holds at most 127 decisions, so the count cannot pass 127 and needs no saturation.
+  // The hold is written as an AND-OR of two flop outputs, which maps to one cell a bit.
   always_ff @(posedge clk) begin
-    previous       <= data[15];
-    previous_pairs <= pairs[29:16];
+    previous       <= (fresh & data[15]) | (stale & previous);
+    previous_pairs <= ({14{fresh}} & pairs[29:16]) | ({14{stale}} & previous_pairs);
   end
 
   always_ff @(posedge clk) begin

@@ -12,6 +12,8 @@ module rx_fifo #(
     input  logic              flush,     // take a last partial word
     output logic [LANES*16-1:0] word,    // lane l in [l*16 +: 16], nibble k in [4k +: 4]
     output logic [2:0]        count,     // nibbles valid in word, from nibble 0
+    output logic              fresh,     // word was read on this edge, count is not zero
+    output logic              stale,     // the complement of fresh, from its own flop
     output logic [4:0]        written,   // nibbles since the restart, as synchronised
     output logic              drained    // every synchronised nibble has been read
 );
@@ -108,15 +110,21 @@ module rx_fifo #(
       read_bin  <= '0;
       read_word <= 4'b0001;
       count     <= '0;
+      fresh     <= 1'b0;
+      stale     <= 1'b1;
     end else if (restart) begin
       read_bin  <= '0;
       read_word <= 4'b0001;
       count     <= '0;
+      fresh     <= 1'b0;
+      stale     <= 1'b1;
     end else begin
       read_bin <= read_next;
       for (int w = 0; w < 4; w++)
         read_word[w] <= (read_next[3:2] == 2'(w));
       count    <= take;
+      fresh    <= (take != 3'd0);
+      stale    <= (take == 3'd0);
     end
   end
 
@@ -126,9 +134,10 @@ module rx_fifo #(
                   ({LANES*4{read_word[2]}} & entry[8 + k]) | ({LANES*4{read_word[3]}} & entry[12 + k]);
   end
 
+  // The word takes the choice on every edge, also while no word is due, so it has no hold. Its users
+  // ignore it unless fresh, and the checkers keep what they need of the last word themselves.
   always_ff @(posedge clk_core)
-    if (take != 3'd0)
-      for (int l = 0; l < LANES; l++)
+    for (int l = 0; l < LANES; l++)
         for (int k = 0; k < 4; k++)
           word[l*16 + 4*k +: 4] <= picked[k][l*4 +: 4];
 

@@ -23,6 +23,7 @@ module checker_tb;
   logic [2:0]   fifo_count [2];
   logic [4:0]   fifo_written [2];
   logic [1:0]   fifo_drained;
+  logic [1:0]   fifo_fresh, fifo_stale;
   logic         fifo_restart, fifo_flush;
 
   logic         busy, done, dram_pat, gate_go;
@@ -36,7 +37,8 @@ module checker_tb;
   for (genvar b = 0; b < 2; b++) begin : g_byte
     rx_fifo #(.LANES (8)) u_fifo (
       .rck (rck[b]), .rx_nib (rx_nib[32*b +: 32]), .clk_core (clk), .rst_n (rst_n), .restart (fifo_restart),
-      .flush (fifo_flush), .word (fifo_word[b]), .count (fifo_count[b]), .written (fifo_written[b]),
+      .flush (fifo_flush), .word (fifo_word[b]), .count (fifo_count[b]), .fresh (fifo_fresh[b]),
+      .stale (fifo_stale[b]), .written (fifo_written[b]),
       .drained (fifo_drained[b])
     );
   end
@@ -46,8 +48,10 @@ module checker_tb;
     .open_ui0 (10'd0), .close_ui0 (10'd160), .open_ui1 (10'd0), .close_ui1 (10'd160),
     .expect_nibbles (expect_nibbles), .order15 (order15), .seeded (seeded),
     .window_start0 (window_start0), .window_start1 (window_start1), .window_length (window_length),
-    .word0 (fifo_word[0]), .count0 (fifo_count[0]), .written0 (fifo_written[0]), .drained0 (fifo_drained[0]),
-    .word1 (fifo_word[1]), .count1 (fifo_count[1]), .written1 (fifo_written[1]), .drained1 (fifo_drained[1]),
+    .word0 (fifo_word[0]), .count0 (fifo_count[0]), .fresh0 (fifo_fresh[0]), .stale0 (fifo_stale[0]),
+    .written0 (fifo_written[0]), .drained0 (fifo_drained[0]),
+    .word1 (fifo_word[1]), .count1 (fifo_count[1]), .fresh1 (fifo_fresh[1]), .stale1 (fifo_stale[1]),
+    .written1 (fifo_written[1]), .drained1 (fifo_drained[1]),
     .fifo_restart (fifo_restart), .fifo_flush (fifo_flush), .busy (busy), .done (done),
     .dram_cmd (dram_cmd), .dram_pat (dram_pat), .gate_go (gate_go), .gate_open0 (gate_open0),
     .gate_close0 (gate_close0), .gate_open1 (gate_open1), .gate_close1 (gate_close1),

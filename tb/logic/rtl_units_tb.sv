@@ -64,8 +64,8 @@ module rtl_units_tb;
   prbs_check u_check (
     .clk (clk), .clear (check_clear), .order15 (check_order15), .order7 (check_order7),
     .seeded (check_seeded), .ones (check_ones), .watch (check_watch), .anchor (check_anchor),
-    .reference (check_reference), .data (check_data), .mask (check_mask), .errors (check_errors),
-    .ones_even (check_even), .ones_odd (check_odd)
+    .reference (check_reference), .data (check_data), .fresh (1'b1), .stale (1'b0), .mask (check_mask),
+    .errors (check_errors), .ones_even (check_even), .ones_odd (check_odd)
   );
 
   // Feeds 64 decisions a word at a time as the burst engine does, for a window from `first` to 63.
@@ -115,15 +115,17 @@ module rtl_units_tb;
   logic [2:0]  fifo_count;
   logic [4:0]  fifo_written;
   logic        fifo_drained;
+  logic        fifo_fresh, fifo_stale;
   logic [31:0] written [$];
   logic [31:0] read_back [$];
   int          partial_reads = 0;
   int          whole_reads = 0;
+  int          flag_misses = 0;
 
   rx_fifo #(.LANES (8)) u_fifo (
     .rck (rck), .rx_nib (fifo_nib), .clk_core (clk), .rst_n (rst_n), .restart (fifo_restart),
-    .flush (fifo_flush), .word (fifo_word), .count (fifo_count), .written (fifo_written),
-    .drained (fifo_drained)
+    .flush (fifo_flush), .word (fifo_word), .count (fifo_count), .fresh (fifo_fresh), .stale (fifo_stale),
+    .written (fifo_written), .drained (fifo_drained)
   );
 
   always @(posedge clk) begin
@@ -131,6 +133,8 @@ module rtl_units_tb;
       whole_reads++;
     else if (fifo_count != 3'd0)
       partial_reads++;
+    if (fifo_fresh !== (fifo_count != 3'd0) || fifo_stale !== (fifo_count == 3'd0))
+      flag_misses++;
     for (int k = 0; k < 4; k++)
       if (k < fifo_count) begin
         logic [31:0] entry;
@@ -338,6 +342,7 @@ module rtl_units_tb;
     checks++;
     expect_equal("FIFO whole words", whole_reads, 8 * 4 + 4);
     expect_equal("FIFO partial words", partial_reads, 8);
+    expect_equal("FIFO fresh and stale against the count", flag_misses, 0);
 
     // ZQ: offsets either side, codes averaged and rounded
     run_zq(40.4, 42.6, 30.3, 28.2, 1'b0, 1'b0);
