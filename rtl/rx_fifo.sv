@@ -55,12 +55,13 @@ module rx_fifo #(
   // WRITE SIDE (rck falling edge)
   // The entry written next and the entries held are kept in two one-hot rings rather than decoded from
   // the pointer. Synthesis then sees two independent selects and maps each entry bit to one AND-OR
-  // cell, where a mux would take two cells in a library without an enable flop.
+  // cell, where a mux would take two cells in a library without an enable flop. Each ring is read as
+  // the complement of the other, which the reset flops give at their QN output without an inverter.
   logic [15:0] load, keep;
 
   for (genvar e = 0; e < 16; e++) begin : g_entry
     always_ff @(negedge rck)
-      entry[e] <= ({LANES*4{load[e]}} & rx_nib) | ({LANES*4{keep[e]}} & entry[e]);
+      entry[e] <= ({LANES*4{!keep[e]}} & rx_nib) | ({LANES*4{!load[e]}} & entry[e]);
   end
 
   always_ff @(negedge rck or negedge write_rst_n) begin
@@ -72,8 +73,8 @@ module rx_fifo #(
     end else begin
       write_bin  <= write_bin + 5'd1;
       write_gray <= to_gray(write_bin + 5'd1);
-      load       <= {load[14:0], load[15]};
-      keep       <= {keep[14:0], keep[15]};
+      load       <= ~{keep[14:0], keep[15]};
+      keep       <= ~{load[14:0], load[15]};
     end
   end
 
