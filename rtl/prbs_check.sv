@@ -43,9 +43,9 @@ module prbs_check (
   endfunction
 
   // SYNDROME
-  // Each bit against the bits 14 and 15 back, or 6 and 7 back, the earliest ones from the last word. Both
-  // tap pairs are adjacent, so one stream of pair XORs serves both orders, and the pairs that lie wholly
-  // in the last word are kept from it in place of its bits.
+  // Each bit against the bits 14 and 15 back, or 6 and 7 back, the earliest ones from the last word.
+  // Both tap pairs are adjacent, so one stream of pair XORs serves both orders, and the pairs that lie
+  // wholly in the last word are kept from it in place of its bits.
   always_comb begin
     pairs[13:0] = previous_pairs;
     pairs[14]   = previous ^ data[0];
@@ -72,18 +72,20 @@ module prbs_check (
   // ANCHOR WORD
   // A zero syndrome leaves the window a PRBS run or all zeros. Self-seeded, one set bit among decisions
   // 16 to 30 rules out the zeros. Seeded, the state there must equal the seed's own sequence, which
-  // the burst engine gives for PRBS-7 only, so a seeded PRBS-15 window always fails.
+  // the burst engine gives for PRBS-7 only, so a seeded PRBS-15 window always fails. The sequencer
+  // seeds only PRBS-7 reads, and PRBS-15 references would cost about 1.1k cells.
   assign anchor_good = seeded ? (!order15 && data[6:0] == reference) : (data[14:0] != 15'd0);
 
-  // COUNTERS
-  // The counters are cleared with every burst and read only at its end, so they need no reset. A
-  // window holds at most 127 decisions, so the count cannot pass 127 and needs no saturation.
-  // The hold is written as an AND-OR of two flop outputs, which maps to one cell a bit.
+  // LAST WORD
+  // The hold is written as an AND-OR of two flop outputs rather than a mux, which maps to fewer cells.
   always_ff @(posedge clk) begin
     previous       <= (fresh & data[15]) | (stale & previous);
     previous_pairs <= ({14{fresh}} & pairs[29:16]) | ({14{stale}} & previous_pairs);
   end
 
+  // COUNTERS
+  // The counters are cleared with every burst and read only at its end, so they need no reset. A
+  // window holds at most 127 decisions, so the count cannot pass 127 and needs no saturation.
   always_ff @(posedge clk) begin
     if (clear) begin
       count    <= '0;

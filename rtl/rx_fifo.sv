@@ -135,11 +135,12 @@ module rx_fifo #(
                   ({LANES*4{read_word[2]}} & entry[8 + k]) | ({LANES*4{read_word[3]}} & entry[12 + k]);
   end
 
-  // The word takes the choice on every edge, also while no word is due, so it has no hold. Its users
-  // ignore it unless fresh, and the checkers keep what they need of the last word themselves.
+  // The word takes the choice on every edge, also while no word is due, so it has no hold. A word
+  // taken while its entries are still being written is never used, because its users ignore the
+  // word unless fresh and the checkers keep what they need of the last word themselves.
   always_ff @(posedge clk_core)
     for (int l = 0; l < LANES; l++)
-        for (int k = 0; k < 4; k++)
-          word[l*16 + 4*k +: 4] <= picked[k][l*4 +: 4];
+      for (int k = 0; k < 4; k++)
+        word[l*16 + 4*k +: 4] <= picked[k][l*4 +: 4];
 
 endmodule
