@@ -26,10 +26,14 @@ module burst_engine #(
     // FIFOs
     input  logic [127:0]  word0,
     input  logic [2:0]    count0,
+    input  logic          fresh0,
+    input  logic          stale0,
     input  logic [4:0]    written0,
     input  logic          drained0,
     input  logic [127:0]  word1,
     input  logic [2:0]    count1,
+    input  logic          fresh1,
+    input  logic          stale1,
     input  logic [4:0]    written1,
     input  logic          drained1,
     output logic          fifo_restart,
@@ -57,6 +61,7 @@ module burst_engine #(
   logic [1:0]  request_kind;
   logic        request_seeded;
   logic        request_order15;
+  logic        request_order7;
   logic [3:0]  request_offset [2];  // table index of the anchor word
   logic [7:0]  syndrome_begin [2];
   logic [7:0]  check_begin [2];
@@ -160,19 +165,22 @@ module burst_engine #(
     end
 
     prbs_check u_check (
-      .clk       (clk),
-      .clear     (clear),
-      .order15   (request_order15),
-      .seeded    (request_seeded),
-      .ones      (request_kind == 2'd1),
-      .watch     (request_watch[BYTE]),
-      .anchor    (anchor[BYTE]),
-      .reference (reference),
-      .data      ((BYTE == 0) ? word0[(lane % 8)*16 +: 16] : word1[(lane % 8)*16 +: 16]),
-      .mask      (lane_mask[16*BYTE +: 16]),
-      .errors    (errors[lane*8 +: 8]),
-      .ones_even (ones_even[lane*7 +: 7]),
-      .ones_odd  (ones_odd[lane*7 +: 7])
+      .clk           (clk),
+      .clear         (clear),
+      .order15       (request_order15),
+      .order7        (request_order7),
+      .seeded        (request_seeded),
+      .ones          (request_kind == 2'd1),
+      .watch         (request_watch[BYTE]),
+      .anchor        (anchor[BYTE]),
+      .reference     (reference),
+      .data          ((BYTE == 0) ? word0[(lane % 8)*16 +: 16] : word1[(lane % 8)*16 +: 16]),
+      .fresh         ((BYTE == 0) ? fresh0 : fresh1),
+      .stale         ((BYTE == 0) ? stale0 : stale1),
+      .mask          (lane_mask[16*BYTE +: 16]),
+      .errors        (errors[lane*8 +: 8]),
+      .ones_even     (ones_even[lane*7 +: 7]),
+      .ones_odd      (ones_odd[lane*7 +: 7])
     );
   end
 
@@ -211,13 +219,15 @@ module burst_engine #(
       request_kind    <= '0;
       request_seeded  <= 1'b0;
       request_order15 <= 1'b0;
+      request_order7  <= 1'b1;
       request_expect  <= '0;
       request_anchor  <= '0;
       request_watch   <= '0;
     end else if (state == IDLE && start) begin
       request_kind    <= kind;
       request_seeded  <= seeded;
-      request_order15 <= order15;
+      request_order15 <= order15 && kind != 2'd1;
+      request_order7  <= !order15 && kind != 2'd1;
       request_expect  <= expect_nibbles;
       for (int b = 0; b < 2; b++) begin
         request_anchor[b] <= reaches_anchor(b == 0 ? window_start0 : window_start1, window_length);

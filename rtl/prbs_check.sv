@@ -5,20 +5,24 @@ module prbs_check (
     input  logic        clk,
     input  logic        clear,       // start of a burst
     input  logic        order15,
+    input  logic        order7,      // from its own flop, and both orders low when counting ones
     input  logic        seeded,      // anchor word compared with the reference, PRBS-7 only
     input  logic        ones,        // count data ones, even bits in errors and odd bits in ones_odd
     input  logic        watch,       // the window fails unless its anchor word passes
     input  logic        anchor,      // data holds decisions 16 to 31
     input  logic [6:0]  reference,   // decisions 16 to 22 of the sequence from the lane's seed
     input  logic [15:0] data,        // bit 0 earliest
+    input  logic        fresh,       // data holds a new word
+    input  logic        stale,       // the complement of fresh, from its own flop
     input  logic [15:0] mask,        // bits counted
     output logic [7:0]  errors,      // count since clear, 255 for a window that fails its anchor word
     output logic [6:0]  ones_even,
     output logic [6:0]  ones_odd
 );
 
-  logic [14:0] previous;       // bits 15 to 1 of the last word
-  logic [30:0] stream;
+  logic        previous;       // bit 15 of the last word
+  logic [13:0] previous_pairs; // its pairs 16 to 29
+  logic [29:0] pairs;          // bit j against bit j + 1 of the last and this word
   logic [15:0] syndrome;
   logic [15:0] counted;
   logic [3:0]  even_total, odd_total;
@@ -26,24 +30,34 @@ module prbs_check (
   logic        anchor_good;
   logic        passed;
 
+  // Three-bit groups first, then their low and high bits, which maps to fewer adders than a chain.
   function automatic logic [3:0] popcount8(input logic [7:0] value);
-    logic [3:0] total;
-    total = '0;
-    for (int i = 0; i < 8; i++)
-      total = total + {3'd0, value[i]};
-    return total;
+    logic [1:0] first [3];
+    logic [1:0] low, high;
+    first[0] = 2'(value[0]) + 2'(value[1]) + 2'(value[2]);
+    first[1] = 2'(value[3]) + 2'(value[4]) + 2'(value[5]);
+    first[2] = 2'(value[6]) + 2'(value[7]);
+    low      = 2'(first[0][0]) + 2'(first[1][0]) + 2'(first[2][0]);
+    high     = 2'(first[0][1]) + 2'(first[1][1]) + 2'(first[2][1]);
+    return {1'b0, high, 1'b0} + {2'b00, low};
   endfunction
 
   // SYNDROME
   // Each bit against the bits 14 and 15 back, or 6 and 7 back, the earliest ones from the last word.
-  assign stream = {data, previous};
-
-  always_comb
+  // Both tap pairs are adjacent, so one stream of pair XORs serves both orders, and the pairs that lie
+  // wholly in the last word are kept from it in place of its bits.
+  always_comb begin
+    pairs[13:0] = previous_pairs;
+    pairs[14]   = previous ^ data[0];
+    for (int j = 15; j < 30; j++)
+      pairs[j] = data[j - 15] ^ data[j - 14];
     for (int i = 0; i < 16; i++)
-      syndrome[i] = stream[i + 15] ^ (order15 ? stream[i + 1] ^ stream[i] : stream[i + 9] ^ stream[i + 8]);
+      syndrome[i] = data[i] ^ ((order15 & pairs[i]) | (order7 & pairs[i + 8]));
+  end
 
   // COUNT
-  assign counted = (ones ? data : syndrome) & mask;
+  // With both orders low the syndrome is the data itself, which the ones counts take.
+  assign counted = syndrome & mask;
 
   always_comb begin
     logic [7:0] even_bits, odd_bits;
@@ -58,15 +72,20 @@ module prbs_check (
   // ANCHOR WORD
   // A zero syndrome leaves the window a PRBS run or all zeros. Self-seeded, one set bit among decisions
   // 16 to 30 rules out the zeros. Seeded, the state there must equal the seed's own sequence, which
-  // the burst engine gives for PRBS-7 only, so a seeded PRBS-15 window always fails.
+  // the burst engine gives for PRBS-7 only, so a seeded PRBS-15 window always fails. The sequencer
+  // seeds only PRBS-7 reads, and PRBS-15 references would cost about 1.1k cells.
   assign anchor_good = seeded ? (!order15 && data[6:0] == reference) : (data[14:0] != 15'd0);
+
+  // LAST WORD
+  // The hold is written as an AND-OR of two flop outputs rather than a mux, which maps to fewer cells.
+  always_ff @(posedge clk) begin
+    previous       <= (fresh & data[15]) | (stale & previous);
+    previous_pairs <= ({14{fresh}} & pairs[29:16]) | ({14{stale}} & previous_pairs);
+  end
 
   // COUNTERS
   // The counters are cleared with every burst and read only at its end, so they need no reset. A
   // window holds at most 127 decisions, so the count cannot pass 127 and needs no saturation.
-  always_ff @(posedge clk)
-    previous <= data[15:1];
-
   always_ff @(posedge clk) begin
     if (clear) begin
       count    <= '0;

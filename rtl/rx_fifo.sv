@@ -12,6 +12,8 @@ module rx_fifo #(
     input  logic              flush,     // take a last partial word
     output logic [LANES*16-1:0] word,    // lane l in [l*16 +: 16], nibble k in [4k +: 4]
     output logic [2:0]        count,     // nibbles valid in word, from nibble 0
+    output logic              fresh,     // word was read on this edge, count is not zero
+    output logic              stale,     // the complement of fresh, from its own flop
     output logic [4:0]        written,   // nibbles since the restart, as synchronised
     output logic              drained    // every synchronised nibble has been read
 );
@@ -22,7 +24,7 @@ module rx_fifo #(
   logic [4:0] read_bin;
   logic [4:0] available;
   logic [2:0] take;
-  logic [3:0] read_word;                 // one-hot word at the read pointer
+  logic [3:0] read_word;                 // one-hot word at the read pointer, from read_bin[3:2]
   logic [LANES*4-1:0] picked [4];        // its four nibbles
 
   function automatic logic [4:0] to_gray(input logic [4:0] value);
@@ -51,16 +53,28 @@ module rx_fifo #(
   end
 
   // WRITE SIDE (rck falling edge)
-  always_ff @(negedge rck)
-    entry[write_bin[3:0]] <= rx_nib;
+  // The entry written next and the entries held are kept in two one-hot rings rather than decoded from
+  // the pointer. Synthesis then sees two independent selects and maps each entry bit to one AND-OR
+  // cell, where a mux would take two cells in a library without an enable flop. Each ring is read as
+  // the complement of the other, which the reset flops give at their QN output without an inverter.
+  logic [15:0] load, keep;
+
+  for (genvar e = 0; e < 16; e++) begin : g_entry
+    always_ff @(negedge rck)
+      entry[e] <= ({LANES*4{!keep[e]}} & rx_nib) | ({LANES*4{!load[e]}} & entry[e]);
+  end
 
   always_ff @(negedge rck or negedge write_rst_n) begin
     if (!write_rst_n) begin
       write_bin  <= '0;
       write_gray <= '0;
+      load       <= 16'h0001;
+      keep       <= 16'hfffe;
     end else begin
       write_bin  <= write_bin + 5'd1;
       write_gray <= to_gray(write_bin + 5'd1);
+      load       <= ~{keep[14:0], keep[15]};
+      keep       <= ~{load[14:0], load[15]};
     end
   end
 
@@ -86,33 +100,47 @@ module rx_fifo #(
   // READ SIDE
   // A burst starts at entry 0, so a word is always entries 4w to 4w + 3. Whole words are read as
   // soon as they have crossed, which keeps a 19-nibble read inside the 16 entries.
+  // The word pointer is also kept decoded in its own flops, so that the choice below is an AND-OR of
+  // flop outputs that synthesis cannot fold into every bit.
+  logic [4:0] read_next;
+
+  assign read_next = read_bin + {2'd0, take};
+
   always_ff @(posedge clk_core or negedge rst_n) begin
     if (!rst_n) begin
-      read_bin <= '0;
-      count    <= '0;
+      read_bin  <= '0;
+      read_word <= 4'b0001;
+      count     <= '0;
+      fresh     <= 1'b0;
+      stale     <= 1'b1;
     end else if (restart) begin
-      read_bin <= '0;
-      count    <= '0;
+      read_bin  <= '0;
+      read_word <= 4'b0001;
+      count     <= '0;
+      fresh     <= 1'b0;
+      stale     <= 1'b1;
     end else begin
-      read_bin <= read_bin + {2'd0, take};
+      read_bin <= read_next;
+      for (int w = 0; w < 4; w++)
+        read_word[w] <= (read_next[3:2] == 2'(w));
       count    <= take;
+      fresh    <= (take != 3'd0);
+      stale    <= (take == 3'd0);
     end
   end
 
-  // The choice is written as an AND-OR of a decoded pointer, which maps to fewer cells than an
-  // indexed read.
   always_comb begin
-    for (int w = 0; w < 4; w++)
-      read_word[w] = (read_bin[3:2] == 2'(w));
     for (int k = 0; k < 4; k++)
       picked[k] = ({LANES*4{read_word[0]}} & entry[k]) | ({LANES*4{read_word[1]}} & entry[4 + k]) |
                   ({LANES*4{read_word[2]}} & entry[8 + k]) | ({LANES*4{read_word[3]}} & entry[12 + k]);
   end
 
+  // The word takes the choice on every edge, also while no word is due, so it has no hold. A word
+  // taken while its entries are still being written is never used, because its users ignore the
+  // word unless fresh and the checkers keep what they need of the last word themselves.
   always_ff @(posedge clk_core)
-    if (take != 3'd0)
-      for (int l = 0; l < LANES; l++)
-        for (int k = 0; k < 4; k++)
-          word[l*16 + 4*k +: 4] <= picked[k][l*4 +: 4];
+    for (int l = 0; l < LANES; l++)
+      for (int k = 0; k < 4; k++)
+        word[l*16 + 4*k +: 4] <= picked[k][l*4 +: 4];
 
 endmodule
