@@ -12,38 +12,47 @@ module prbs_gen (
 );
 
   logic [14:0] state;
-  logic [14:0] next_state;
-  logic [15:0] next_word;
+  logic [1:0]  oldest;  // first two bits of the word, already shifted out of the state
+  logic        valid;
+  logic [16:0] next7, next15;
 
-  // Output is the state's bit 0, then the state shifts up with the tap sum in bit 0.
-  function automatic logic [30:0] advance(input logic [14:0] current, input logic prbs15);
+  // Output is the state's bit 0, then the state shifts up with the tap sum in bit 0. After sixteen steps
+  // the state holds the last fifteen bits of the word in reverse order, so only the first two are stored.
+  // The PRBS-7 taps never read bits 14 to 7, which are left to fill with history.
+  function automatic logic [16:0] advance(input logic [14:0] current, input logic prbs15);
     logic [14:0] value;
-    logic [15:0] bits;
+    logic [1:0]  first;
     value = current;
     for (int i = 0; i < 16; i++) begin
-      bits[i] = value[0];
+      if (i < 2) first[i] = value[0];
       value = {value[13:0], prbs15 ? (value[14] ^ value[13]) : (value[6] ^ value[5])};
     end
-    if (!prbs15)
-      value[14:7] = '0;
-    return {value, bits};
+    return {value, first};
   endfunction
 
-  assign {next_state, next_word} = advance(state, order15);
+  assign next7  = advance(state, 1'b0);
+  assign next15 = advance(state, 1'b1);
+
+  always_comb
+    for (int i = 0; i < 16; i++)
+      word[i] = valid && ((i < 2) ? oldest[i] : state[16 - i]);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state <= 15'd1;
-      word  <= '0;
-    end else if (load) begin
-      state <= order15 ? seed : {8'd0, seed[6:0]};
-      word  <= '0;
-    end else if (enable) begin
-      state <= next_state;
-      word  <= next_word;
+      valid <= 1'b0;
     end else begin
-      word  <= '0;
+      valid <= enable && !load;
+      if (load)
+        state <= order15 ? seed : {8'd0, seed[6:0]};
+      else if (enable)
+        state <= order15 ? next15[16:2] : next7[16:2];
     end
   end
+
+  // Storage only: read while valid, which is set by the same write.
+  always_ff @(posedge clk)
+    if (enable && !load)
+      oldest <= order15 ? next15[1:0] : next7[1:0];
 
 endmodule
