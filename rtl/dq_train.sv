@@ -139,11 +139,7 @@ module dq_train #(
   logic [4:0]  region_high [2];
   logic [3:0]  row_low [2];
   logic [3:0]  row_high [2];
-  logic [7:0]  centre_delay [2];
-  logic [5:0]  centre_vref [2];
   logic [8:0]  fine_index;
-  logic [7:0]  fine_first [2];
-  logic [7:0]  fine_last [2];
   logic [7:0]  run_start [2];
   logic [7:0]  run_length [2];
   logic [7:0]  best_start [2];
@@ -167,6 +163,8 @@ module dq_train #(
   logic [7:0]  coarse_centre [2];
   logic [5:0]  coarse_vref [2];
   logic [1:0]  slip_found;
+  logic [7:0]  fine_first [2];
+  logic [7:0]  fine_last [2];
   logic [1:0]  fine_active;
   logic [8:0]  fine_code [2];
   logic [7:0]  run_next [2];
@@ -323,6 +321,13 @@ module dq_train #(
     end
     slip_found = byte_done | slip_pass;
     for (int b = 0; b < 2; b++) begin
+      if (step == S_FINE_DELAY) begin
+        fine_first[b] = (low_code[b] > 9'd7) ? 8'(low_code[b] - 9'd7) : 8'd0;
+        fine_last[b]  = (high_code[b] + 9'd7 > 9'd255) ? 8'd255 : 8'(high_code[b] + 9'd7);
+      end else begin
+        fine_first[b] = ({row_low[b], 2'b00} > 6'd3) ? {2'b00, {row_low[b], 2'b00} - 6'd3} : 8'd0;
+        fine_last[b]  = ({row_high[b], 2'b00} > 6'd60) ? 8'd63 : {2'b00, {row_high[b], 2'b00} + 6'd3};
+      end
       fine_code[b]   = {1'b0, fine_first[b]} + fine_index;
       fine_active[b] = byte_good[b] && (fine_code[b] <= {1'b0, fine_last[b]});
       run_next[b]    = run_length[b] + 8'd1;
@@ -802,8 +807,8 @@ module dq_train #(
           S_FINE_DELAY_END: begin
             for (int b = 0; b < 2; b++) begin
               if (byte_good[b]) begin
-                dly_code[8*b +: 8]  <= (best_length[b] != 8'd0) ? best_centre[b] : centre_delay[b];
-                vref_base[6*b +: 6] <= centre_vref[b];
+                dly_code[8*b +: 8]  <= (best_length[b] != 8'd0) ? best_centre[b] : coarse_centre[b];
+                vref_base[6*b +: 6] <= coarse_vref[b];
               end
             end
             fine_index <= '0;
@@ -814,7 +819,7 @@ module dq_train #(
           S_FINE_VREF_END: begin
             for (int b = 0; b < 2; b++)
               if (byte_good[b])
-                vref_base[6*b +: 6] <= (best_length[b] != 8'd0) ? best_centre[b][5:0] : centre_vref[b];
+                vref_base[6*b +: 6] <= (best_length[b] != 8'd0) ? best_centre[b][5:0] : coarse_vref[b];
             candidate <= '0;
             byte_done <= '0;
             sub       <= SETUP;
@@ -1161,12 +1166,6 @@ module dq_train #(
 
         S_COARSE_END: begin
           for (int b = 0; b < 2; b++) begin
-            if (region[b] == FOUND) begin
-              centre_delay[b] <= coarse_centre[b];
-              centre_vref[b]  <= coarse_vref[b];
-              fine_first[b]   <= (low_code[b] > 9'd7) ? 8'(low_code[b] - 9'd7) : 8'd0;
-              fine_last[b]    <= (high_code[b] + 9'd7 > 9'd255) ? 8'd255 : 8'(high_code[b] + 9'd7);
-            end
             run_length[b]  <= '0;
             best_length[b] <= '0;
           end
@@ -1191,10 +1190,6 @@ module dq_train #(
 
         S_FINE_DELAY_END: begin
           for (int b = 0; b < 2; b++) begin
-            if (byte_good[b]) begin
-              fine_first[b] <= ({row_low[b], 2'b00} > 6'd3) ? {2'b00, {row_low[b], 2'b00} - 6'd3} : 8'd0;
-              fine_last[b]  <= ({row_high[b], 2'b00} > 6'd60) ? 8'd63 : {2'b00, {row_high[b], 2'b00} + 6'd3};
-            end
             run_length[b]  <= '0;
             best_length[b] <= '0;
           end
