@@ -261,21 +261,27 @@ module dq_ctrl (
   end
 
   // THRESHOLDS
-  // Each lane's pair sits k steps a tap either side of its byte's VREF, signed about tap 2.
-  logic signed [8:0] tap_offset [8];
-  logic signed [8:0] byte_centre [2];
-  logic signed [8:0] high [16];
-  logic signed [8:0] low [16];
+  // Each lane's pair sits k steps a tap either side of its byte's VREF, signed about tap 2. The tap count is
+  // multiplied in each lane and added to the byte's level at tap 0, which is cheaper than selecting a
+  // product for every lane.
+  logic signed [9:0] tap_zero_high [2];  // byte centre at tap 0, high and low slicer
+  logic signed [9:0] tap_zero_low [2];
+  logic [6:0]        tap_product [16];
+  logic signed [9:0] high [16];
+  logic signed [9:0] low [16];
   logic [95:0]       vref_hi_next, vref_lo_next;
 
   always_comb begin
-    for (int t = 0; t < 8; t++)
-      tap_offset[t] = $signed({5'd0, tap_scale}) * 9'(t - 2);
-    for (int b = 0; b < 2; b++)
-      byte_centre[b] = $signed({3'd0, vref_base[6*b +: 6]}) + ($signed({7'd0, vref_trial}) - 9'sd1) * 9'(DFE_VREF_STEP);
+    for (int b = 0; b < 2; b++) begin
+      tap_zero_high[b] = $signed({4'd0, vref_base[6*b +: 6]}) + ($signed({8'd0, vref_trial}) - 10'sd1) * 10'(DFE_VREF_STEP) -
+                         $signed({5'd0, tap_scale, 1'b0});
+      tap_zero_low[b]  = $signed({4'd0, vref_base[6*b +: 6]}) + ($signed({8'd0, vref_trial}) - 10'sd1) * 10'(DFE_VREF_STEP) +
+                         $signed({5'd0, tap_scale, 1'b0});
+    end
     for (int l = 0; l < 16; l++) begin
-      high[l] = byte_centre[l / 8] + tap_offset[taps[3*l +: 3]];
-      low[l]  = byte_centre[l / 8] - tap_offset[taps[3*l +: 3]];
+      tap_product[l] = 7'(tap_scale) * 7'(taps[3*l +: 3]);
+      high[l] = tap_zero_high[l / 8] + $signed({3'd0, tap_product[l]});
+      low[l]  = tap_zero_low[l / 8] - $signed({3'd0, tap_product[l]});
       vref_hi_next[6*l +: 6] = (high[l] < 0) ? 6'd0 : (high[l] > 63) ? 6'd63 : 6'(high[l]);
       vref_lo_next[6*l +: 6] = (low[l] < 0) ? 6'd0 : (low[l] > 63) ? 6'd63 : 6'(low[l]);
     end
