@@ -13,45 +13,60 @@ module gate_gen (
     output logic [7:0] gate         // byte b in [4b +: 4], bit 0 the earliest UI
 );
 
-  logic [7:0] cycle;
-  logic       active;
-  logic [9:0] open0_q, close0_q, open1_q, close1_q;  // held for the whole window
+  logic [7:0]  cycle;
+  logic        active;
+  logic        start;
+  logic [39:0] bound;    // open0, close0, open1, close1
+  logic [39:0] bound_q;  // held for the whole window
+  logic [3:0]  passed;   // an earlier cycle held the bound's UI
+  logic [3:0]  match;
+  logic [15:0] reached;  // bound n, UI i of this cycle at or above it in [4n + i]
+  logic [7:0]  window;
 
-  function automatic logic [3:0] window(input logic [7:0] cycle_index, input logic [9:0] open_ui,
-                                        input logic [9:0] close_ui);
-    logic [9:0] ui;
-    logic [3:0] bits;
-    for (int i = 0; i < 4; i++) begin
-      ui = {cycle_index, 2'(i)};
-      bits[i] = (ui >= open_ui) && (ui < close_ui);
+  // The counter only rises, so a bound lies below the whole cycle once an earlier cycle has held it, and
+  // only the bound's own cycle needs its low bits.
+  always_comb begin
+    start = (phase == 2'd0) && go;
+    bound = {close1, open1, close0, open0};
+    for (int n = 0; n < 4; n++) begin
+      if (start) begin
+        match[n] = (bound[10*n + 2 +: 8] == 8'd0);
+        for (int i = 0; i < 4; i++)
+          reached[4*n + i] = match[n] && 2'(i) >= bound[10*n +: 2];
+      end else begin
+        match[n] = (cycle == bound_q[10*n + 2 +: 8]);
+        for (int i = 0; i < 4; i++)
+          reached[4*n + i] = passed[n] || (match[n] && 2'(i) >= bound_q[10*n +: 2]);
+      end
     end
-    return bits;
-  endfunction
+  end
+
+  assign window = {reached[11:8] & ~reached[15:12], reached[3:0] & ~reached[7:4]};
 
   always_ff @(posedge clk_tx or negedge rst_n) begin
     if (!rst_n) begin
-      cycle    <= '0;
-      active   <= 1'b0;
-      gate     <= '0;
-      open0_q  <= '0;
-      close0_q <= '0;
-      open1_q  <= '0;
-      close1_q <= '0;
-    end else if (phase == 2'd0 && go) begin
-      cycle    <= 8'd1;
-      active   <= 1'b1;
-      gate     <= {window(8'd0, open1, close1), window(8'd0, open0, close0)};
-      open0_q  <= open0;
-      close0_q <= close0;
-      open1_q  <= open1;
-      close1_q <= close1;
+      cycle  <= '0;
+      active <= 1'b0;
+      gate   <= '0;
+      passed <= '0;
+    end else if (start) begin
+      cycle  <= 8'd1;
+      active <= 1'b1;
+      gate   <= window;
+      passed <= match;
     end else if (active) begin
       cycle  <= cycle + 8'd1;
       active <= (cycle != 8'hff);
-      gate   <= {window(cycle, open1_q, close1_q), window(cycle, open0_q, close0_q)};
+      gate   <= window;
+      passed <= passed | match;
     end else begin
       gate   <= '0;
     end
   end
+
+  // Storage only: read while active, which is set on the same edge.
+  always_ff @(posedge clk_tx)
+    if (start)
+      bound_q <= bound;
 
 endmodule
