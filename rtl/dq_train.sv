@@ -248,20 +248,9 @@ module dq_train #(
   endfunction
 
   // A full read of both bytes at the trained gate offsets.
-  task automatic launch_read(input logic pattern, input logic order15, input logic seeded, input logic [6:0] start0,
-                             input logic [6:0] start1, input logic [6:0] length);
+  task automatic launch_read(input logic pattern);
     burst_kind    <= 2'd0;
     burst_pattern <= pattern;
-    burst_open0   <= gate_offset[9:0];
-    burst_close0  <= gate_offset[9:0] + 10'(READ_GATE_UI);
-    burst_open1   <= gate_offset[19:10];
-    burst_close1  <= gate_offset[19:10] + 10'(READ_GATE_UI);
-    burst_expect  <= FULL_READ;
-    burst_order15 <= order15;
-    burst_seeded  <= seeded;
-    burst_start0  <= start0;
-    burst_start1  <= start1;
-    burst_length  <= length;
     burst_start   <= 1'b1;
   endtask
 
@@ -368,6 +357,53 @@ module dq_train #(
     end
   end
 
+  // READ REQUEST
+  // The burst engine takes these on the cycle after burst_start, while the step that asked for the read is
+  // still current, so they follow the step in place of being held. A fine scan repeats the coarse scan's
+  // read, and the toggles and the gate window of the slicer trim leave the window fields unused.
+  always_comb begin
+    burst_open0   = gate_offset[9:0];
+    burst_close0  = gate_offset[9:0] + 10'(READ_GATE_UI);
+    burst_open1   = gate_offset[19:10];
+    burst_close1  = gate_offset[19:10] + 10'(READ_GATE_UI);
+    burst_expect  = FULL_READ;
+    burst_order15 = 1'b1;
+    burst_seeded  = 1'b0;
+    burst_start0  = SCAN_START;
+    burst_start1  = SCAN_START;
+    burst_length  = SCAN_LENGTH;
+    case (step)
+      S_SLICER: begin
+        burst_open0  = 10'(TRIM_OPEN_UI);
+        burst_close0 = 10'(TRIM_CLOSE_UI);
+        burst_open1  = 10'(TRIM_OPEN_UI);
+        burst_close1 = 10'(TRIM_CLOSE_UI);
+        burst_expect = TRIM_NIBBLES;
+        burst_length = '0;
+      end
+      S_GATE: begin
+        burst_open0  = gate_try[0];
+        burst_close0 = gate_min + 10'(GATE_CLOSE_UI);
+        burst_open1  = gate_try[1];
+        burst_close1 = gate_min + 10'(GATE_CLOSE_UI);
+        burst_length = '0;
+      end
+      S_DFE: begin
+        burst_start0 = {3'd0, slip[3:0]};
+        burst_start1 = {3'd0, slip[7:4]};
+        burst_length = 7'd64;
+      end
+      S_SLIP: begin
+        burst_order15 = 1'b0;
+        burst_seeded  = 1'b1;
+        burst_start0  = {3'd0, candidate};
+        burst_start1  = {3'd0, candidate};
+        burst_length  = 7'd64;
+      end
+      default: ;
+    endcase
+  end
+
   assign status = {done, busy, 2'd0, slip_missing, dfe_edge, timeout_flags, fail_flags};
   assign step_timeout = busy && step != S_ABORT && step != S_DONE && timer >= budget;
 
@@ -394,16 +430,6 @@ module dq_train #(
       burst_start   <= 1'b0;
       burst_kind    <= '0;
       burst_pattern <= 1'b0;
-      burst_open0   <= '0;
-      burst_close0  <= '0;
-      burst_open1   <= '0;
-      burst_close1  <= '0;
-      burst_expect  <= '0;
-      burst_order15 <= 1'b0;
-      burst_seeded  <= 1'b0;
-      burst_start0  <= '0;
-      burst_start1  <= '0;
-      burst_length  <= '0;
       slc_trim      <= {64{6'd32}};
       slc_cal       <= '0;
       cal_sel       <= '0;
@@ -570,12 +596,6 @@ module dq_train #(
           S_SLICER: begin
             if (sub == SETUP) begin
               burst_kind   <= 2'd1;
-              burst_open0  <= 10'(TRIM_OPEN_UI);
-              burst_close0 <= 10'(TRIM_CLOSE_UI);
-              burst_open1  <= 10'(TRIM_OPEN_UI);
-              burst_close1 <= 10'(TRIM_CLOSE_UI);
-              burst_expect <= TRIM_NIBBLES;
-              burst_length <= '0;
               burst_start  <= 1'b1;
               sub          <= WAIT;
             end else if (burst_done) begin
@@ -648,12 +668,6 @@ module dq_train #(
               end else begin
                 burst_kind    <= 2'd0;
                 burst_pattern <= 1'b0;
-                burst_open0   <= gate_try[0];
-                burst_open1   <= gate_try[1];
-                burst_close0  <= gate_min + 10'(GATE_CLOSE_UI);
-                burst_close1  <= gate_min + 10'(GATE_CLOSE_UI);
-                burst_expect  <= FULL_READ;
-                burst_length  <= '0;
                 burst_start   <= 1'b1;
                 sub           <= WAIT;
               end
@@ -729,7 +743,7 @@ module dq_train #(
                 if (!settle_needed || wait_count == 4'(VREF_SETTLE_CYCLES - 1)) sub <= LAUNCH;
               end
               LAUNCH: begin
-                launch_read(1'b1, 1'b1, 1'b0, SCAN_START, SCAN_START, SCAN_LENGTH);
+                launch_read(1'b1);
                 sub <= WAIT;
               end
               default: if (burst_done) begin
@@ -839,7 +853,7 @@ module dq_train #(
                 if (wait_count == 4'(VREF_SETTLE_CYCLES - 1)) sub <= LAUNCH;
               end
               LAUNCH: begin
-                launch_read(1'b0, 1'b0, 1'b1, {3'd0, candidate}, {3'd0, candidate}, 7'd64);
+                launch_read(1'b0);
                 sub <= WAIT;
               end
               default: if (burst_done) begin
@@ -888,7 +902,7 @@ module dq_train #(
                 if (wait_count == 4'(VREF_SETTLE_CYCLES - 1)) sub <= LAUNCH;
               end
               LAUNCH: begin
-                launch_read(1'b1, 1'b1, 1'b0, {3'd0, slip[3:0]}, {3'd0, slip[7:4]}, 7'd64);
+                launch_read(1'b1);
                 sub <= WAIT;
               end
               default: if (burst_done) begin
@@ -965,7 +979,7 @@ module dq_train #(
                 if (wait_count == 4'(VREF_SETTLE_CYCLES - 1)) sub <= LAUNCH;
               end
               LAUNCH: begin
-                launch_read(1'b1, 1'b1, 1'b0, SCAN_START, SCAN_START, SCAN_LENGTH);
+                launch_read(1'b1);
                 sub <= WAIT;
               end
               default: if (burst_done) begin
