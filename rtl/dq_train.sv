@@ -132,8 +132,11 @@ module dq_train #(
   logic [9:0]  gate_stop [2];
   logic [4:0]  column;
   logic [3:0]  row;
-  logic [15:0] column_mask [2];
-  logic [15:0] last_mask [2];
+  logic [15:0] row_pass [2];    // this column's rows up to the current one, the last column's above it
+  logic [1:0]  column_pass;     // a row of this column passed
+  logic [1:0]  column_overlap;  // a row passed in this column and the last one
+  logic [3:0]  column_low [2];  // first and last passing row of this column
+  logic [3:0]  column_high [2];
   region_t     region [2];
   logic [4:0]  region_low [2];
   logic [4:0]  region_high [2];
@@ -155,7 +158,10 @@ module dq_train #(
   // column outcome of the coarse scan
   logic [1:0]  scan_pass;
   logic [1:0]  slip_pass;
-  logic [15:0] full_mask [2];
+  logic [1:0]  pass_seen;
+  logic [1:0]  overlap_seen;
+  logic [3:0]  first_row [2];
+  logic [3:0]  last_row [2];
   region_t     region_next [2];
   logic        last_column;
   logic [8:0]  low_code [2];
@@ -196,22 +202,6 @@ module dq_train #(
   logic [2:0]  flag_index;
 
   // HELPERS
-  function automatic logic [3:0] lowest(input logic [15:0] mask);
-    logic [3:0] index;
-    index = '0;
-    for (int i = 15; i >= 0; i--)
-      if (mask[i]) index = 4'(i);
-    return index;
-  endfunction
-
-  function automatic logic [3:0] highest(input logic [15:0] mask);
-    logic [3:0] index;
-    index = '0;
-    for (int i = 0; i < 16; i++)
-      if (mask[i]) index = 4'(i);
-    return index;
-  endfunction
-
   // Longest run of clean taps, the first on a tie: {found, touches 0 or 7, centre}.
   function automatic logic [4:0] pick_tap(input logic [7:0] clean);
     logic [2:0] start_at, best_at, centre;
@@ -281,20 +271,23 @@ module dq_train #(
 
   // REGION OF THE COARSE SCAN
   // A region starting in the lowest column is incomplete and skipped. A region ends at a column
-  // with no passing point that touches its last column.
+  // with no passing point that touches its last column. Rows are read in rising order, so a column's
+  // lowest and highest passing rows are its first and last.
   always_comb begin
     last_column = (column == 5'd31) || ({1'b0, delay_min} + {1'b0, column, 3'b000} + 9'd8 > 9'd255);
     for (int b = 0; b < 2; b++) begin
-      full_mask[b] = column_mask[b];
-      full_mask[b][row] = scan_pass[b];
-      region_next[b] = region[b];
+      pass_seen[b]    = column_pass[b] || scan_pass[b];
+      overlap_seen[b] = column_overlap[b] || (scan_pass[b] && row_pass[b][row]);
+      first_row[b]    = column_pass[b] ? column_low[b] : row;
+      last_row[b]     = scan_pass[b] ? row : column_high[b];
+      region_next[b]  = region[b];
       case (region[b])
-        SEEK:    if (full_mask[b] != 16'd0) begin
+        SEEK:    if (pass_seen[b]) begin
                    if (column == 5'd0) region_next[b] = SKIP;
                    else                region_next[b] = INSIDE;
                  end
-        SKIP:    if (full_mask[b] == 16'd0) region_next[b] = SEEK;
-        INSIDE:  if ((full_mask[b] & last_mask[b]) == 16'd0) region_next[b] = FOUND;
+        SKIP:    if (!pass_seen[b]) region_next[b] = SEEK;
+        INSIDE:  if (!overlap_seen[b]) region_next[b] = FOUND;
         default: ;
       endcase
     end
@@ -1152,30 +1145,33 @@ module dq_train #(
     if (!step_timeout) begin
       case (step)
         S_COARSE: if (sub == WAIT && burst_done) begin
+          // The last column's row is only read inside a region, which a whole column opens.
           for (int b = 0; b < 2; b++) begin
-            column_mask[b] <= (row == 4'd15) ? 16'd0 : full_mask[b];
+            row_pass[b][row]  <= scan_pass[b];
+            column_pass[b]    <= (row != 4'd15) && pass_seen[b];
+            column_overlap[b] <= (row != 4'd15) && overlap_seen[b];
+            if (scan_pass[b]) begin
+              column_high[b] <= row;
+              if (!column_pass[b]) column_low[b] <= row;
+            end
             if (row == 4'd15) begin
               if (region[b] == SEEK && region_next[b] == INSIDE) begin
                 region_low[b]  <= column;
                 region_high[b] <= column;
-                row_low[b]     <= lowest(full_mask[b]);
-                row_high[b]    <= highest(full_mask[b]);
-                last_mask[b]   <= full_mask[b];
+                row_low[b]     <= first_row[b];
+                row_high[b]    <= last_row[b];
               end else if (region[b] == INSIDE && region_next[b] == INSIDE) begin
                 region_high[b] <= column;
-                if (lowest(full_mask[b]) < row_low[b]) row_low[b] <= lowest(full_mask[b]);
-                if (highest(full_mask[b]) > row_high[b]) row_high[b] <= highest(full_mask[b]);
-                last_mask[b] <= full_mask[b];
+                if (first_row[b] < row_low[b]) row_low[b] <= first_row[b];
+                if (last_row[b] > row_high[b]) row_high[b] <= last_row[b];
               end
             end
           end
         end
 
         S_ENTER_SCAN: begin
-          for (int b = 0; b < 2; b++) begin
-            column_mask[b] <= '0;
-            last_mask[b]   <= '0;
-          end
+          column_pass    <= '0;
+          column_overlap <= '0;
         end
 
         S_COARSE_END: begin
