@@ -107,7 +107,7 @@ module dq_train #(
   step_t       step;
   sub_t        sub;
   logic [2:0]  group;
-  logic [14:0] timer;
+  logic [14:0] timer;          // cycles left of the step's budget
   logic [14:0] budget;
   logic [4:0]  fail_flags;
   logic [4:0]  timeout_flags;
@@ -237,6 +237,17 @@ module dq_train #(
     return (sum[4] || more[7:4] != 4'd0) ? 4'hf : sum[3:0];
   endfunction
 
+  function automatic logic [14:0] limit(input logic [2:0] step_group);
+    case (step_group)
+      3'(ZQ):       return 15'(ZQ_TIMEOUT);
+      3'(TRIM):     return 15'(TRIM_TIMEOUT);
+      3'(GATE):     return 15'(GATE_TIMEOUT);
+      3'(SCAN):     return 15'(SCAN_TIMEOUT);
+      3'(RECENTRE): return 15'(RECENTRE_TIMEOUT);
+      default:      return 15'(DFE_TIMEOUT);
+    endcase
+  endfunction
+
   // A full read of both bytes at the trained gate offsets.
   task automatic launch_read(input logic pattern);
     burst_kind    <= 2'd0;
@@ -245,14 +256,7 @@ module dq_train #(
   endtask
 
   always_comb begin
-    case (group)
-      3'(ZQ):   budget = 15'(ZQ_TIMEOUT);
-      3'(TRIM): budget = 15'(TRIM_TIMEOUT);
-      3'(GATE): budget = 15'(GATE_TIMEOUT);
-      3'(SCAN): budget = 15'(SCAN_TIMEOUT);
-      3'(RECENTRE): budget = 15'(RECENTRE_TIMEOUT);
-      default:  budget = 15'(DFE_TIMEOUT);
-    endcase
+    budget = limit(group);
     flag_index = (group == 3'(RECENTRE)) ? 3'(DFE) : group;
   end
 
@@ -398,7 +402,7 @@ module dq_train #(
   end
 
   assign status = {done, busy, 2'd0, slip_missing, dfe_edge, timeout_flags, fail_flags};
-  assign step_timeout = busy && step != S_ABORT && step != S_DONE && timer >= budget;
+  assign step_timeout = busy && step != S_ABORT && step != S_DONE && timer == 15'd0;
 
   // SEQUENCER
   always_ff @(posedge clk or negedge rst_n) begin
@@ -468,8 +472,8 @@ module dq_train #(
       zq_start    <= 1'b0;
       zq_abort    <= 1'b0;
       burst_start <= 1'b0;
-      if (timer != 15'h7fff)
-        timer <= timer + 15'd1;
+      if (timer != 15'd0)
+        timer <= timer - 15'd1;
       if (busy && train_cycles != 16'hffff)
         train_cycles <= train_cycles + 16'd1;
 
@@ -501,7 +505,7 @@ module dq_train #(
             slip          <= {2{SLIP_RESET}};
             dfe_recorded  <= '0;
             group         <= 3'(ZQ);
-            timer         <= '0;
+            timer         <= limit(3'(ZQ));
             zq_start      <= 1'b1;
             wait_count    <= '0;
             step          <= S_ZQ;
@@ -520,7 +524,7 @@ module dq_train #(
           // RECEIVER TRIM
           S_ENTER_TRIM: begin
             group      <= 3'(TRIM);
-            timer      <= '0;
+            timer      <= limit(3'(TRIM));
             rx_cal     <= 2'b11;
             rx_trim    <= {2{5'b10000}};
             bit_index  <= 3'd4;
@@ -643,7 +647,7 @@ module dq_train #(
           // READ GATE
           S_ENTER_GATE: begin
             group        <= 3'(GATE);
-            timer        <= '0;
+            timer        <= limit(3'(GATE));
             gate_try[0]  <= gate_min;
             gate_try[1]  <= gate_min;
             gate_seen    <= '0;
@@ -711,7 +715,7 @@ module dq_train #(
           // RX DELAY AND VREF SCAN
           S_ENTER_SCAN: begin
             group      <= 3'(SCAN);
-            timer      <= '0;
+            timer      <= limit(3'(SCAN));
             column     <= '0;
             row        <= '0;
             region[0]  <= SEEK;
@@ -873,7 +877,7 @@ module dq_train #(
           // DFE SWEEP
           S_ENTER_DFE: begin
             group       <= 3'(DFE);
-            timer       <= '0;
+            timer       <= limit(3'(DFE));
             tap_trial   <= '0;
             vref_trial  <= '0;
             burst_index <= '0;
@@ -936,7 +940,7 @@ module dq_train #(
           // RECENTRE_VREF codes either way, which stands in for the noise at 1e-12, and takes the centre.
           S_ENTER_RECENTRE: begin
             group       <= 3'(RECENTRE);
-            timer       <= '0;
+            timer       <= limit(3'(RECENTRE));
             walk_hopped <= '0;
             walk_clean  <= '0;
             walk_side   <= 1'b0;
@@ -1096,7 +1100,7 @@ module dq_train #(
               end
               default: begin
                 sub   <= SETUP;
-                timer <= '0;
+                timer <= budget;
                 case (group)
                   3'(ZQ): step <= S_ENTER_TRIM;
                   3'(TRIM): begin
