@@ -45,14 +45,22 @@ module zq_sar #(
   assign up    = zq_phase ? ~above : above;
   assign sum   = {1'b0, found[0]} + {1'b0, found[1]} + 7'd1;
 
+  // Averaged codes for the ports, from the recorded pairs. The driver's pull-down code is taken from the
+  // replica, which holds it through the pull-up phase.
+  always_comb begin
+    logic [6:0] pd_sum, pu_sum;
+    pd_sum  = {1'b0, state_codes[5:0]} + {1'b0, state_codes[11:6]} + 7'd1;
+    pu_sum  = {1'b0, state_codes[17:12]} + {1'b0, state_codes[23:18]} + 7'd1;
+    pd_code = pd_sum[6:1];
+    pu_code = pu_sum[6:1];
+  end
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state       <= IDLE;
       step        <= SEARCH;
       bit_index   <= '0;
       code        <= 6'd32;
-      found[0]    <= '0;
-      found[1]    <= '0;
       settle      <= '0;
       low_up      <= 1'b0;
       zq_pu       <= 6'd32;
@@ -63,8 +71,6 @@ module zq_sar #(
       busy        <= 1'b0;
       done        <= 1'b0;
       fail        <= 1'b0;
-      pd_code     <= 6'd32;
-      pu_code     <= 6'd32;
       state_codes <= {4{6'd32}};
       drv_pu      <= 6'd32;
       drv_pd      <= 6'd32;
@@ -135,7 +141,6 @@ module zq_sar #(
               // either side of the true step, and that code's own compare is random. Those two compares are
               // clear of it. At the top of the range the upper compare is made at code 63.
               BRACKET_START: begin
-                found[zq_swap] <= code;
                 if (code == 6'd0 || code == 6'd63) begin
                   fail  <= 1'b1;
                   state <= FINISH;
@@ -172,21 +177,19 @@ module zq_sar #(
               zq_swap  <= 1'b0;
               zq_phase <= 1'b1;
               zq_pd    <= sum[6:1];
-              pd_code  <= sum[6:1];
               state_codes[11:0] <= {found[1], found[0]};
             end else begin
               zq_swap  <= 1'b0;
               zq_phase <= 1'b0;
               zq_pu    <= 6'd32;
               zq_pd    <= 6'd32;
-              pu_code  <= sum[6:1];
               state_codes[23:12] <= {found[1], found[0]};
               busy     <= 1'b0;
               done     <= 1'b1;
               state    <= IDLE;
               if (!fail) begin
                 drv_pu <= sum[6:1];
-                drv_pd <= pd_code;
+                drv_pd <= zq_pd;
               end
             end
           end
@@ -196,5 +199,10 @@ module zq_sar #(
       end
     end
   end
+
+  // Storage only: both are written in each phase before FINISH reads them.
+  always_ff @(posedge clk)
+    if (state == DECIDE && step == BRACKET_START && !abort)
+      found[zq_swap] <= code;
 
 endmodule
