@@ -37,6 +37,7 @@ module zq_sar #(
   logic       above;
   logic       up;
   logic [6:0] sum;
+  logic [6:0] pd_sum, pu_sum;
 
   // A comparison says "up" when the code must rise to reach VDDQ/2 at the zq node. A higher code
   // means a stronger leg, so the pull-down (phase 0) pulls the node down and the pull-up (phase 1)
@@ -45,15 +46,11 @@ module zq_sar #(
   assign up    = zq_phase ? ~above : above;
   assign sum   = {1'b0, found[0]} + {1'b0, found[1]} + 7'd1;
 
-  // Averaged codes for the ports, from the recorded pairs. The driver's pull-down code is taken from the
-  // replica, which holds it through the pull-up phase.
-  always_comb begin
-    logic [6:0] pd_sum, pu_sum;
-    pd_sum  = {1'b0, state_codes[5:0]} + {1'b0, state_codes[11:6]} + 7'd1;
-    pu_sum  = {1'b0, state_codes[17:12]} + {1'b0, state_codes[23:18]} + 7'd1;
-    pd_code = pd_sum[6:1];
-    pu_code = pu_sum[6:1];
-  end
+  // Averaged codes from the recorded pairs
+  assign pd_sum  = {1'b0, state_codes[5:0]} + {1'b0, state_codes[11:6]} + 7'd1;
+  assign pu_sum  = {1'b0, state_codes[17:12]} + {1'b0, state_codes[23:18]} + 7'd1;
+  assign pd_code = pd_sum[6:1];
+  assign pu_code = pu_sum[6:1];
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -187,6 +184,7 @@ module zq_sar #(
               busy     <= 1'b0;
               done     <= 1'b1;
               state    <= IDLE;
+              // The pull-down replica still holds its average from the first phase.
               if (!fail) begin
                 drv_pu <= sum[6:1];
                 drv_pd <= zq_pd;
