@@ -18,7 +18,8 @@ module prbs_gen (
 
   // Output is the state's bit 0, then the state shifts up with the tap sum in bit 0. After sixteen steps
   // the state holds the last fifteen bits of the word in reverse order, so only the first two are stored.
-  // The PRBS-7 taps never read bits 14 to 7, which are left to fill with history.
+  // The PRBS-7 taps never read bits 14 to 7, which are left to fill with history, so a change of order
+  // must come with a restart.
   function automatic logic [16:0] advance(input logic [14:0] current, input logic prbs15);
     logic [14:0] value;
     logic [1:0]  first;
