@@ -107,7 +107,7 @@ module dq_train #(
   step_t       step;
   sub_t        sub;
   logic [2:0]  group;
-  logic [14:0] timer;
+  logic [14:0] timer;          // cycles left of the step's budget
   logic [14:0] budget;
   logic [4:0]  fail_flags;
   logic [4:0]  timeout_flags;
@@ -132,18 +132,17 @@ module dq_train #(
   logic [9:0]  gate_stop [2];
   logic [4:0]  column;
   logic [3:0]  row;
-  logic [15:0] column_mask [2];
-  logic [15:0] last_mask [2];
+  logic [15:0] row_pass [2];    // this column's rows up to the current one, the last column's above it
+  logic [1:0]  column_pass;     // a row of this column passed
+  logic [1:0]  column_overlap;  // a row passed in this column and the last one
+  logic [3:0]  column_low [2];  // first and last passing row of this column
+  logic [3:0]  column_high [2];
   region_t     region [2];
   logic [4:0]  region_low [2];
   logic [4:0]  region_high [2];
   logic [3:0]  row_low [2];
   logic [3:0]  row_high [2];
-  logic [7:0]  centre_delay [2];
-  logic [5:0]  centre_vref [2];
   logic [8:0]  fine_index;
-  logic [7:0]  fine_first [2];
-  logic [7:0]  fine_last [2];
   logic [7:0]  run_start [2];
   logic [7:0]  run_length [2];
   logic [7:0]  best_start [2];
@@ -159,7 +158,10 @@ module dq_train #(
   // column outcome of the coarse scan
   logic [1:0]  scan_pass;
   logic [1:0]  slip_pass;
-  logic [15:0] full_mask [2];
+  logic [1:0]  pass_seen;
+  logic [1:0]  overlap_seen;
+  logic [3:0]  first_row [2];
+  logic [3:0]  last_row [2];
   region_t     region_next [2];
   logic        last_column;
   logic [8:0]  low_code [2];
@@ -167,6 +169,8 @@ module dq_train #(
   logic [7:0]  coarse_centre [2];
   logic [5:0]  coarse_vref [2];
   logic [1:0]  slip_found;
+  logic [7:0]  fine_first [2];
+  logic [7:0]  fine_last [2];
   logic [1:0]  fine_active;
   logic [8:0]  fine_code [2];
   logic [7:0]  run_next [2];
@@ -198,22 +202,6 @@ module dq_train #(
   logic [2:0]  flag_index;
 
   // HELPERS
-  function automatic logic [3:0] lowest(input logic [15:0] mask);
-    logic [3:0] index;
-    index = '0;
-    for (int i = 15; i >= 0; i--)
-      if (mask[i]) index = 4'(i);
-    return index;
-  endfunction
-
-  function automatic logic [3:0] highest(input logic [15:0] mask);
-    logic [3:0] index;
-    index = '0;
-    for (int i = 0; i < 16; i++)
-      if (mask[i]) index = 4'(i);
-    return index;
-  endfunction
-
   // Longest run of clean taps, the first on a tie: {found, touches 0 or 7, centre}.
   function automatic logic [4:0] pick_tap(input logic [7:0] clean);
     logic [2:0] start_at, best_at, centre;
@@ -249,33 +237,26 @@ module dq_train #(
     return (sum[4] || more[7:4] != 4'd0) ? 4'hf : sum[3:0];
   endfunction
 
+  function automatic logic [14:0] limit(input logic [2:0] step_group);
+    case (step_group)
+      3'(ZQ):       return 15'(ZQ_TIMEOUT);
+      3'(TRIM):     return 15'(TRIM_TIMEOUT);
+      3'(GATE):     return 15'(GATE_TIMEOUT);
+      3'(SCAN):     return 15'(SCAN_TIMEOUT);
+      3'(RECENTRE): return 15'(RECENTRE_TIMEOUT);
+      default:      return 15'(DFE_TIMEOUT);
+    endcase
+  endfunction
+
   // A full read of both bytes at the trained gate offsets.
-  task automatic launch_read(input logic pattern, input logic order15, input logic seeded, input logic [6:0] start0,
-                             input logic [6:0] start1, input logic [6:0] length);
+  task automatic launch_read(input logic pattern);
     burst_kind    <= 2'd0;
     burst_pattern <= pattern;
-    burst_open0   <= gate_offset[9:0];
-    burst_close0  <= gate_offset[9:0] + 10'(READ_GATE_UI);
-    burst_open1   <= gate_offset[19:10];
-    burst_close1  <= gate_offset[19:10] + 10'(READ_GATE_UI);
-    burst_expect  <= FULL_READ;
-    burst_order15 <= order15;
-    burst_seeded  <= seeded;
-    burst_start0  <= start0;
-    burst_start1  <= start1;
-    burst_length  <= length;
     burst_start   <= 1'b1;
   endtask
 
   always_comb begin
-    case (group)
-      3'(ZQ):   budget = 15'(ZQ_TIMEOUT);
-      3'(TRIM): budget = 15'(TRIM_TIMEOUT);
-      3'(GATE): budget = 15'(GATE_TIMEOUT);
-      3'(SCAN): budget = 15'(SCAN_TIMEOUT);
-      3'(RECENTRE): budget = 15'(RECENTRE_TIMEOUT);
-      default:  budget = 15'(DFE_TIMEOUT);
-    endcase
+    budget = limit(group);
     flag_index = (group == 3'(RECENTRE)) ? 3'(DFE) : group;
   end
 
@@ -294,20 +275,23 @@ module dq_train #(
 
   // REGION OF THE COARSE SCAN
   // A region starting in the lowest column is incomplete and skipped. A region ends at a column
-  // with no passing point that touches its last column.
+  // with no passing point that touches its last column. Rows are read in rising order, so a column's
+  // lowest and highest passing rows are its first and last.
   always_comb begin
     last_column = (column == 5'd31) || ({1'b0, delay_min} + {1'b0, column, 3'b000} + 9'd8 > 9'd255);
     for (int b = 0; b < 2; b++) begin
-      full_mask[b] = column_mask[b];
-      full_mask[b][row] = scan_pass[b];
-      region_next[b] = region[b];
+      pass_seen[b]    = column_pass[b] || scan_pass[b];
+      overlap_seen[b] = column_overlap[b] || (scan_pass[b] && row_pass[b][row]);
+      first_row[b]    = column_pass[b] ? column_low[b] : row;
+      last_row[b]     = scan_pass[b] ? row : column_high[b];
+      region_next[b]  = region[b];
       case (region[b])
-        SEEK:    if (full_mask[b] != 16'd0) begin
+        SEEK:    if (pass_seen[b]) begin
                    if (column == 5'd0) region_next[b] = SKIP;
                    else                region_next[b] = INSIDE;
                  end
-        SKIP:    if (full_mask[b] == 16'd0) region_next[b] = SEEK;
-        INSIDE:  if ((full_mask[b] & last_mask[b]) == 16'd0) region_next[b] = FOUND;
+        SKIP:    if (!pass_seen[b]) region_next[b] = SEEK;
+        INSIDE:  if (!overlap_seen[b]) region_next[b] = FOUND;
         default: ;
       endcase
     end
@@ -323,6 +307,13 @@ module dq_train #(
     end
     slip_found = byte_done | slip_pass;
     for (int b = 0; b < 2; b++) begin
+      if (step == S_FINE_DELAY) begin
+        fine_first[b] = (low_code[b] > 9'd7) ? 8'(low_code[b] - 9'd7) : 8'd0;
+        fine_last[b]  = (high_code[b] + 9'd7 > 9'd255) ? 8'd255 : 8'(high_code[b] + 9'd7);
+      end else begin
+        fine_first[b] = ({row_low[b], 2'b00} > 6'd3) ? {2'b00, {row_low[b], 2'b00} - 6'd3} : 8'd0;
+        fine_last[b]  = ({row_high[b], 2'b00} > 6'd60) ? 8'd63 : {2'b00, {row_high[b], 2'b00} + 6'd3};
+      end
       fine_code[b]   = {1'b0, fine_first[b]} + fine_index;
       fine_active[b] = byte_good[b] && (fine_code[b] <= {1'b0, fine_last[b]});
       run_next[b]    = run_length[b] + 8'd1;
@@ -363,8 +354,55 @@ module dq_train #(
     end
   end
 
+  // READ REQUEST
+  // The burst engine takes these on the cycle after burst_start, while the step that asked for the read is
+  // still current, so they follow the step in place of being held. A fine scan repeats the coarse scan's
+  // read, and the toggles and the gate window of the slicer trim leave the window fields unused.
+  always_comb begin
+    burst_open0   = gate_offset[9:0];
+    burst_close0  = gate_offset[9:0] + 10'(READ_GATE_UI);
+    burst_open1   = gate_offset[19:10];
+    burst_close1  = gate_offset[19:10] + 10'(READ_GATE_UI);
+    burst_expect  = FULL_READ;
+    burst_order15 = 1'b1;
+    burst_seeded  = 1'b0;
+    burst_start0  = SCAN_START;
+    burst_start1  = SCAN_START;
+    burst_length  = SCAN_LENGTH;
+    case (step)
+      S_SLICER: begin
+        burst_open0  = 10'(TRIM_OPEN_UI);
+        burst_close0 = 10'(TRIM_CLOSE_UI);
+        burst_open1  = 10'(TRIM_OPEN_UI);
+        burst_close1 = 10'(TRIM_CLOSE_UI);
+        burst_expect = TRIM_NIBBLES;
+        burst_length = '0;
+      end
+      S_GATE: begin
+        burst_open0  = gate_try[0];
+        burst_close0 = gate_min + 10'(GATE_CLOSE_UI);
+        burst_open1  = gate_try[1];
+        burst_close1 = gate_min + 10'(GATE_CLOSE_UI);
+        burst_length = '0;
+      end
+      S_DFE: begin
+        burst_start0 = {3'd0, slip[3:0]};
+        burst_start1 = {3'd0, slip[7:4]};
+        burst_length = 7'd64;
+      end
+      S_SLIP: begin
+        burst_order15 = 1'b0;
+        burst_seeded  = 1'b1;
+        burst_start0  = {3'd0, candidate};
+        burst_start1  = {3'd0, candidate};
+        burst_length  = 7'd64;
+      end
+      default: ;
+    endcase
+  end
+
   assign status = {done, busy, 2'd0, slip_missing, dfe_edge, timeout_flags, fail_flags};
-  assign step_timeout = busy && step != S_ABORT && step != S_DONE && timer >= budget;
+  assign step_timeout = busy && step != S_ABORT && step != S_DONE && timer == 15'd0;
 
   // SEQUENCER
   always_ff @(posedge clk or negedge rst_n) begin
@@ -389,16 +427,6 @@ module dq_train #(
       burst_start   <= 1'b0;
       burst_kind    <= '0;
       burst_pattern <= 1'b0;
-      burst_open0   <= '0;
-      burst_close0  <= '0;
-      burst_open1   <= '0;
-      burst_close1  <= '0;
-      burst_expect  <= '0;
-      burst_order15 <= 1'b0;
-      burst_seeded  <= 1'b0;
-      burst_start0  <= '0;
-      burst_start1  <= '0;
-      burst_length  <= '0;
       slc_trim      <= {64{6'd32}};
       slc_cal       <= '0;
       cal_sel       <= '0;
@@ -444,8 +472,8 @@ module dq_train #(
       zq_start    <= 1'b0;
       zq_abort    <= 1'b0;
       burst_start <= 1'b0;
-      if (timer != 15'h7fff)
-        timer <= timer + 15'd1;
+      if (timer != 15'd0)
+        timer <= timer - 15'd1;
       if (busy && train_cycles != 16'hffff)
         train_cycles <= train_cycles + 16'd1;
 
@@ -477,7 +505,7 @@ module dq_train #(
             slip          <= {2{SLIP_RESET}};
             dfe_recorded  <= '0;
             group         <= 3'(ZQ);
-            timer         <= '0;
+            timer         <= limit(3'(ZQ));
             zq_start      <= 1'b1;
             wait_count    <= '0;
             step          <= S_ZQ;
@@ -496,7 +524,7 @@ module dq_train #(
           // RECEIVER TRIM
           S_ENTER_TRIM: begin
             group      <= 3'(TRIM);
-            timer      <= '0;
+            timer      <= limit(3'(TRIM));
             rx_cal     <= 2'b11;
             rx_trim    <= {2{5'b10000}};
             bit_index  <= 3'd4;
@@ -565,12 +593,6 @@ module dq_train #(
           S_SLICER: begin
             if (sub == SETUP) begin
               burst_kind   <= 2'd1;
-              burst_open0  <= 10'(TRIM_OPEN_UI);
-              burst_close0 <= 10'(TRIM_CLOSE_UI);
-              burst_open1  <= 10'(TRIM_OPEN_UI);
-              burst_close1 <= 10'(TRIM_CLOSE_UI);
-              burst_expect <= TRIM_NIBBLES;
-              burst_length <= '0;
               burst_start  <= 1'b1;
               sub          <= WAIT;
             end else if (burst_done) begin
@@ -625,7 +647,7 @@ module dq_train #(
           // READ GATE
           S_ENTER_GATE: begin
             group        <= 3'(GATE);
-            timer        <= '0;
+            timer        <= limit(3'(GATE));
             gate_try[0]  <= gate_min;
             gate_try[1]  <= gate_min;
             gate_seen    <= '0;
@@ -643,12 +665,6 @@ module dq_train #(
               end else begin
                 burst_kind    <= 2'd0;
                 burst_pattern <= 1'b0;
-                burst_open0   <= gate_try[0];
-                burst_open1   <= gate_try[1];
-                burst_close0  <= gate_min + 10'(GATE_CLOSE_UI);
-                burst_close1  <= gate_min + 10'(GATE_CLOSE_UI);
-                burst_expect  <= FULL_READ;
-                burst_length  <= '0;
                 burst_start   <= 1'b1;
                 sub           <= WAIT;
               end
@@ -699,7 +715,7 @@ module dq_train #(
           // RX DELAY AND VREF SCAN
           S_ENTER_SCAN: begin
             group      <= 3'(SCAN);
-            timer      <= '0;
+            timer      <= limit(3'(SCAN));
             column     <= '0;
             row        <= '0;
             region[0]  <= SEEK;
@@ -724,7 +740,7 @@ module dq_train #(
                 if (!settle_needed || wait_count == 4'(VREF_SETTLE_CYCLES - 1)) sub <= LAUNCH;
               end
               LAUNCH: begin
-                launch_read(1'b1, 1'b1, 1'b0, SCAN_START, SCAN_START, SCAN_LENGTH);
+                launch_read(1'b1);
                 sub <= WAIT;
               end
               default: if (burst_done) begin
@@ -802,8 +818,8 @@ module dq_train #(
           S_FINE_DELAY_END: begin
             for (int b = 0; b < 2; b++) begin
               if (byte_good[b]) begin
-                dly_code[8*b +: 8]  <= (best_length[b] != 8'd0) ? best_centre[b] : centre_delay[b];
-                vref_base[6*b +: 6] <= centre_vref[b];
+                dly_code[8*b +: 8]  <= (best_length[b] != 8'd0) ? best_centre[b] : coarse_centre[b];
+                vref_base[6*b +: 6] <= coarse_vref[b];
               end
             end
             fine_index <= '0;
@@ -814,7 +830,7 @@ module dq_train #(
           S_FINE_VREF_END: begin
             for (int b = 0; b < 2; b++)
               if (byte_good[b])
-                vref_base[6*b +: 6] <= (best_length[b] != 8'd0) ? best_centre[b][5:0] : centre_vref[b];
+                vref_base[6*b +: 6] <= (best_length[b] != 8'd0) ? best_centre[b][5:0] : coarse_vref[b];
             candidate <= '0;
             byte_done <= '0;
             sub       <= SETUP;
@@ -834,7 +850,7 @@ module dq_train #(
                 if (wait_count == 4'(VREF_SETTLE_CYCLES - 1)) sub <= LAUNCH;
               end
               LAUNCH: begin
-                launch_read(1'b0, 1'b0, 1'b1, {3'd0, candidate}, {3'd0, candidate}, 7'd64);
+                launch_read(1'b0);
                 sub <= WAIT;
               end
               default: if (burst_done) begin
@@ -861,7 +877,7 @@ module dq_train #(
           // DFE SWEEP
           S_ENTER_DFE: begin
             group       <= 3'(DFE);
-            timer       <= '0;
+            timer       <= limit(3'(DFE));
             tap_trial   <= '0;
             vref_trial  <= '0;
             burst_index <= '0;
@@ -883,7 +899,7 @@ module dq_train #(
                 if (wait_count == 4'(VREF_SETTLE_CYCLES - 1)) sub <= LAUNCH;
               end
               LAUNCH: begin
-                launch_read(1'b1, 1'b1, 1'b0, {3'd0, slip[3:0]}, {3'd0, slip[7:4]}, 7'd64);
+                launch_read(1'b1);
                 sub <= WAIT;
               end
               default: if (burst_done) begin
@@ -924,7 +940,7 @@ module dq_train #(
           // RECENTRE_VREF codes either way, which stands in for the noise at 1e-12, and takes the centre.
           S_ENTER_RECENTRE: begin
             group       <= 3'(RECENTRE);
-            timer       <= '0;
+            timer       <= limit(3'(RECENTRE));
             walk_hopped <= '0;
             walk_clean  <= '0;
             walk_side   <= 1'b0;
@@ -960,7 +976,7 @@ module dq_train #(
                 if (wait_count == 4'(VREF_SETTLE_CYCLES - 1)) sub <= LAUNCH;
               end
               LAUNCH: begin
-                launch_read(1'b1, 1'b1, 1'b0, SCAN_START, SCAN_START, SCAN_LENGTH);
+                launch_read(1'b1);
                 sub <= WAIT;
               end
               default: if (burst_done) begin
@@ -1084,7 +1100,7 @@ module dq_train #(
               end
               default: begin
                 sub   <= SETUP;
-                timer <= '0;
+                timer <= budget;
                 case (group)
                   3'(ZQ): step <= S_ENTER_TRIM;
                   3'(TRIM): begin
@@ -1133,40 +1149,37 @@ module dq_train #(
     if (!step_timeout) begin
       case (step)
         S_COARSE: if (sub == WAIT && burst_done) begin
+          // The last column's row is only read inside a region, which a whole column opens.
           for (int b = 0; b < 2; b++) begin
-            column_mask[b] <= (row == 4'd15) ? 16'd0 : full_mask[b];
+            row_pass[b][row]  <= scan_pass[b];
+            column_pass[b]    <= (row != 4'd15) && pass_seen[b];
+            column_overlap[b] <= (row != 4'd15) && overlap_seen[b];
+            if (scan_pass[b]) begin
+              column_high[b] <= row;
+              if (!column_pass[b]) column_low[b] <= row;
+            end
             if (row == 4'd15) begin
               if (region[b] == SEEK && region_next[b] == INSIDE) begin
                 region_low[b]  <= column;
                 region_high[b] <= column;
-                row_low[b]     <= lowest(full_mask[b]);
-                row_high[b]    <= highest(full_mask[b]);
-                last_mask[b]   <= full_mask[b];
+                row_low[b]     <= first_row[b];
+                row_high[b]    <= last_row[b];
               end else if (region[b] == INSIDE && region_next[b] == INSIDE) begin
                 region_high[b] <= column;
-                if (lowest(full_mask[b]) < row_low[b]) row_low[b] <= lowest(full_mask[b]);
-                if (highest(full_mask[b]) > row_high[b]) row_high[b] <= highest(full_mask[b]);
-                last_mask[b] <= full_mask[b];
+                if (first_row[b] < row_low[b]) row_low[b] <= first_row[b];
+                if (last_row[b] > row_high[b]) row_high[b] <= last_row[b];
               end
             end
           end
         end
 
         S_ENTER_SCAN: begin
-          for (int b = 0; b < 2; b++) begin
-            column_mask[b] <= '0;
-            last_mask[b]   <= '0;
-          end
+          column_pass    <= '0;
+          column_overlap <= '0;
         end
 
         S_COARSE_END: begin
           for (int b = 0; b < 2; b++) begin
-            if (region[b] == FOUND) begin
-              centre_delay[b] <= coarse_centre[b];
-              centre_vref[b]  <= coarse_vref[b];
-              fine_first[b]   <= (low_code[b] > 9'd7) ? 8'(low_code[b] - 9'd7) : 8'd0;
-              fine_last[b]    <= (high_code[b] + 9'd7 > 9'd255) ? 8'd255 : 8'(high_code[b] + 9'd7);
-            end
             run_length[b]  <= '0;
             best_length[b] <= '0;
           end
@@ -1191,10 +1204,6 @@ module dq_train #(
 
         S_FINE_DELAY_END: begin
           for (int b = 0; b < 2; b++) begin
-            if (byte_good[b]) begin
-              fine_first[b] <= ({row_low[b], 2'b00} > 6'd3) ? {2'b00, {row_low[b], 2'b00} - 6'd3} : 8'd0;
-              fine_last[b]  <= ({row_high[b], 2'b00} > 6'd60) ? 8'd63 : {2'b00, {row_high[b], 2'b00} + 6'd3};
-            end
             run_length[b]  <= '0;
             best_length[b] <= '0;
           end

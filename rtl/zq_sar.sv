@@ -37,6 +37,7 @@ module zq_sar #(
   logic       above;
   logic       up;
   logic [6:0] sum;
+  logic [6:0] pd_sum, pu_sum;
 
   // A comparison says "up" when the code must rise to reach VDDQ/2 at the zq node. A higher code
   // means a stronger leg, so the pull-down (phase 0) pulls the node down and the pull-up (phase 1)
@@ -45,14 +46,18 @@ module zq_sar #(
   assign up    = zq_phase ? ~above : above;
   assign sum   = {1'b0, found[0]} + {1'b0, found[1]} + 7'd1;
 
+  // Averaged codes from the recorded pairs
+  assign pd_sum  = {1'b0, state_codes[5:0]} + {1'b0, state_codes[11:6]} + 7'd1;
+  assign pu_sum  = {1'b0, state_codes[17:12]} + {1'b0, state_codes[23:18]} + 7'd1;
+  assign pd_code = pd_sum[6:1];
+  assign pu_code = pu_sum[6:1];
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state       <= IDLE;
       step        <= SEARCH;
       bit_index   <= '0;
       code        <= 6'd32;
-      found[0]    <= '0;
-      found[1]    <= '0;
       settle      <= '0;
       low_up      <= 1'b0;
       zq_pu       <= 6'd32;
@@ -63,8 +68,6 @@ module zq_sar #(
       busy        <= 1'b0;
       done        <= 1'b0;
       fail        <= 1'b0;
-      pd_code     <= 6'd32;
-      pu_code     <= 6'd32;
       state_codes <= {4{6'd32}};
       drv_pu      <= 6'd32;
       drv_pd      <= 6'd32;
@@ -135,7 +138,6 @@ module zq_sar #(
               // either side of the true step, and that code's own compare is random. Those two compares are
               // clear of it. At the top of the range the upper compare is made at code 63.
               BRACKET_START: begin
-                found[zq_swap] <= code;
                 if (code == 6'd0 || code == 6'd63) begin
                   fail  <= 1'b1;
                   state <= FINISH;
@@ -172,21 +174,20 @@ module zq_sar #(
               zq_swap  <= 1'b0;
               zq_phase <= 1'b1;
               zq_pd    <= sum[6:1];
-              pd_code  <= sum[6:1];
               state_codes[11:0] <= {found[1], found[0]};
             end else begin
               zq_swap  <= 1'b0;
               zq_phase <= 1'b0;
               zq_pu    <= 6'd32;
               zq_pd    <= 6'd32;
-              pu_code  <= sum[6:1];
               state_codes[23:12] <= {found[1], found[0]};
               busy     <= 1'b0;
               done     <= 1'b1;
               state    <= IDLE;
+              // The pull-down replica still holds its average from the first phase.
               if (!fail) begin
                 drv_pu <= sum[6:1];
-                drv_pd <= pd_code;
+                drv_pd <= zq_pd;
               end
             end
           end
@@ -196,5 +197,10 @@ module zq_sar #(
       end
     end
   end
+
+  // Storage only: both are written in each phase before FINISH reads them.
+  always_ff @(posedge clk)
+    if (state == DECIDE && step == BRACKET_START && !abort)
+      found[zq_swap] <= code;
 
 endmodule
