@@ -640,10 +640,10 @@ Layout of the logic
 -------------------
 
 ``make flow`` places and routes the logic with the kit's stock ORFS flow and times the routed design with OpenSTA
-at the slow and the fast corner, each alone, with a 5 % derate. It is not part of the sign-off yet, because of
-its run time (signoff/pending). We synthesise against the slow library, place at 45 % core utilisation and 0.60
+at the slow and the fast corner, each alone, with a 5 % derate. It is not part of the sign-off yet
+(signoff/pending), and the resized logic (Logic, above) has not been through it. We synthesise against the slow library, place at 45 % core utilisation and 0.60
 placement density, and repair at both corners with a 20 ps hold margin, after the clock tree and after global
-routing. Repair may swap in LVT cells, which the PRBS checkers' compare chains need at the slow corner.
+routing. Repair may swap in LVT cells, which the first build's PRBS checkers needed at the slow corner.
 
 The constraints (``flow/constraint.sdc``, ps and fF) are:
 
@@ -676,11 +676,9 @@ A run of the flow bench through ``signoff sim`` on 2026-12-20, at two threads, o
    * - setup / hold slack in the flow's own timing after global routing, both corners, ps
      - +0.003 / about +20
 
-That run stopped at the bench's 40-minute limit in detailed routing, so no sign-off timing or violation count
-comes from it. Its detailed routing, carried on by hand, was stopped at 30 % of the first pass, where the router
-held 12.5 GB of memory. The compare chain of each lane's PRBS checker (16 conditional steps a core cycle) and the
-1024-flop read FIFO entries and DFE error counts make the logic six times the size that the flow's budget
-assumed.
+That run, on the first build of the logic, stopped at the bench's 40-minute limit in detailed routing, so no
+sign-off timing or violation count comes from it. Its detailed routing, carried on by hand, was stopped at 30 % of
+the first pass, where the router held 12.5 GB of memory. The logic was then resized for this flow.
 
 Lane results
 ------------
