@@ -150,8 +150,8 @@ module dq_train #(
   logic [3:0]  candidate;
   logic [2:0]  tap_trial;
   logic [2:0]  burst_index;
-  logic [3:0]  tap_errors [16];  // this tap's errors so far, saturating
-  logic [31:0] dfe_record [16];
+  logic [31:0] dfe_record [16];  // recorded taps below the current tap's count in [31:28]
+  logic        record_align;
   logic [3:0]  pick_lane;
   logic [5:0]  trim_pointer;     // one-hot bit of the slicer trim search
 
@@ -325,7 +325,7 @@ module dq_train #(
   always_comb begin
     tap_last = (burst_index == 3'(DFE_BURSTS - 1)) && (vref_trial == 2'd2);
     for (int l = 0; l < 16; l++) begin
-      tap_sum[l] = saturate_add(tap_errors[l],
+      tap_sum[l] = saturate_add(dfe_record[l][31:28],
                                 (nibbles[5*(l/8) +: 5] == FULL_READ && checked[7*(l/8) +: 7] == DFE_CHECKED)
                                     ? errors[8*l +: 8] : 8'hff);
       for (int t = 0; t < 8; t++)
@@ -404,6 +404,11 @@ module dq_train #(
   assign status = {done, busy, 2'd0, slip_missing, dfe_edge, timeout_flags, fail_flags};
   assign step_timeout = busy && step != S_ABORT && step != S_DONE && timer == 15'd0;
 
+  // A DFE time-out leaves the recorded taps high in the record. They are shifted down to their own places
+  // while the abort and done steps run, which last at least the six cycles that one recorded tap needs.
+  assign record_align = (group == 3'(DFE)) && (step_timeout || step == S_ABORT || step == S_DONE) &&
+                        tap_trial != 3'd0 && tap_trial != 3'd7;
+
   // SEQUENCER
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -476,6 +481,8 @@ module dq_train #(
         timer <= timer - 15'd1;
       if (busy && train_cycles != 16'hffff)
         train_cycles <= train_cycles + 16'd1;
+      if (record_align)
+        tap_trial <= tap_trial + 3'd1;
 
       // STEP TIME-OUT
       if (step_timeout) begin
@@ -1211,17 +1218,16 @@ module dq_train #(
 
         S_ENTER_DFE: begin
           for (int l = 0; l < 16; l++)
-            tap_errors[l] <= '0;
+            dfe_record[l][31:28] <= '0;
           pick_lane <= '0;
         end
 
-        // Each lane's count of a tap goes to the record after the tap's last read.
+        // Each lane's count of a tap is summed in the top field and shifted down after the tap's last
+        // read. Tap 7 stays where it was summed, so a whole sweep leaves tap t in [4t +: 4].
         S_DFE: if (sub == WAIT && burst_done) begin
-          for (int l = 0; l < 16; l++) begin
-            tap_errors[l] <= tap_last ? 4'd0 : tap_sum[l];
-            for (int t = 0; t < 8; t++)
-              if (tap_last && tap_trial == 3'(t)) dfe_record[l][4*t +: 4] <= tap_sum[l];
-          end
+          for (int l = 0; l < 16; l++)
+            if (tap_last && tap_trial != 3'd7) dfe_record[l] <= {4'd0, tap_sum[l], dfe_record[l][27:4]};
+            else                               dfe_record[l][31:28] <= tap_sum[l];
         end
 
         S_DFE_PICK: pick_lane <= pick_lane + 4'd1;
@@ -1237,6 +1243,11 @@ module dq_train #(
         default: ;
       endcase
     end
+
+    // Fields above the recorded taps are left as they fall, because the read-back masks them.
+    if (record_align)
+      for (int l = 0; l < 16; l++)
+        dfe_record[l] <= {4'd0, tap_sum[l], dfe_record[l][27:4]};
   end
 
 endmodule
