@@ -307,3 +307,46 @@ async def dfe_range_at_tap7(dut):
         12: ([15, 15, 15, 15, 15, 0, 0, 0], 6, True),
         2: ([15, 15, 15, 15, 15, 15, 15, 0], 7, True),
     })
+
+
+@cocotb.test()
+async def dfe_timeout(dut):
+    """The DFE step runs out of time after three taps: flagged, every tap back at 2, the three recorded taps in
+    their own fields with the counts of the whole training, and the taps not reached reading 0."""
+    tables = typical(corner_tables())
+    bench = Bench(dut, tables)
+    await bench.reset()
+    started = time.process_time()
+    sequencer = dut.dut.u_train
+    failures = []
+    reached = await bench.until(lambda: bench.adapter.read_int(sequencer.dfe_recorded) == 0b111, TRAIN_LIMIT_US,
+                                poll_cycles=1)
+    if reached:
+        # the step's timer runs out here, as a shorter DFE budget would make it do in a longer sweep
+        sequencer.timer.value = 0
+    else:
+        failures.append("the DFE sweep never recorded its third tap")
+    finished = await bench.train()
+    result = await bench.results()
+    failures += adapter_failures(bench.adapter)
+    if not finished:
+        failures.append(f"train_done not seen within {TRAIN_LIMIT_US} us")
+    flags = status_flags(result["status"])
+    if not flags["timeout"]["dfe"]:
+        failures.append(f"DFE time-out not flagged (status 0x{result['status']:04x})")
+    for step in STEP:
+        if flags["fail"][step] or (step != "dfe" and flags["timeout"][step]):
+            failures.append(f"{step} step flagged (status 0x{result['status']:04x})")
+    if result["taps"] != [2] * pa.LANES:
+        failures.append(f"taps {result['taps']} after the time-out, 2 expected on every lane")
+    if "training" in SHARED:
+        whole = SHARED["training"][1]["dfe_errors"]
+        for lane, counts in enumerate(result["dfe_errors"]):
+            expected = whole[lane][:3] + [0] * 5
+            if counts != expected:
+                failures.append(f"lane {lane}: record {counts}, {expected} expected")
+    else:
+        failures.append("no whole training on the same tables to compare the record with")
+    report(dut, "dfe_timeout", failures, {"status": f"0x{result['status']:04x}", "record_0": result["dfe_errors"][0],
+                                          "train_us": bench.train_us(),
+                                          "cpu_s": round(time.process_time() - started, 1)})
