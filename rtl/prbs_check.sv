@@ -21,14 +21,14 @@ module prbs_check (
 );
 
   logic        previous;       // bit 15 of the last word
-  logic [13:0] previous_pairs; // its pairs 16 to 29
+  logic [13:0] previous_pairs; // its pairs 16 to 29, the first six chosen by the order
   logic [29:0] pairs;          // bit j against bit j + 1 of the last and this word
   logic [15:0] syndrome;
   logic [15:0] counted;
   logic [3:0]  even_total, odd_total;
   logic [6:0]  count;
   logic        anchor_good;
-  logic        passed;
+  logic        failed;         // watched and its anchor word not yet passed
 
   // Three-bit groups first, then their low and high bits, which maps to fewer adders than a chain.
   function automatic logic [3:0] popcount8(input logic [7:0] value);
@@ -45,13 +45,16 @@ module prbs_check (
   // SYNDROME
   // Each bit against the bits 14 and 15 back, or 6 and 7 back, the earliest ones from the last word.
   // Both tap pairs are adjacent, so one stream of pair XORs serves both orders, and the pairs that lie
-  // wholly in the last word are kept from it in place of its bits.
+  // wholly in the last word are kept from it in place of its bits. Bits 0 to 5 take their pair from
+  // the last word under either order, so that pair is chosen when it is stored.
   always_comb begin
     pairs[13:0] = previous_pairs;
     pairs[14]   = previous ^ data[0];
     for (int j = 15; j < 30; j++)
       pairs[j] = data[j - 15] ^ data[j - 14];
-    for (int i = 0; i < 16; i++)
+    for (int i = 0; i < 6; i++)
+      syndrome[i] = data[i] ^ pairs[i];
+    for (int i = 6; i < 16; i++)
       syndrome[i] = data[i] ^ ((order15 & pairs[i]) | (order7 & pairs[i + 8]));
   end
 
@@ -74,13 +77,21 @@ module prbs_check (
   // 16 to 30 rules out the zeros. Seeded, the state there must equal the seed's own sequence, which
   // the burst engine gives for PRBS-7 only, so a seeded PRBS-15 window always fails. The sequencer
   // seeds only PRBS-7 reads, and PRBS-15 references would cost about 1.1k cells.
-  assign anchor_good = seeded ? (!order15 && data[6:0] == reference) : (data[14:0] != 15'd0);
+  assign anchor_good = seeded ? (data[6:0] == reference) : (data[14:0] != 15'd0);
 
   // LAST WORD
   // The hold is written as an AND-OR of two flop outputs rather than a mux, which maps to fewer cells.
+  // The chosen pairs are cleared with the burst and, with both orders low, stay clear, so the ones
+  // counts see the data alone.
+  logic hold_chosen;
+
+  assign hold_chosen = stale & !clear;
+
   always_ff @(posedge clk) begin
-    previous       <= (fresh & data[15]) | (stale & previous);
-    previous_pairs <= ({14{fresh}} & pairs[29:16]) | ({14{stale}} & previous_pairs);
+    previous             <= (fresh & data[15]) | (stale & previous);
+    previous_pairs[5:0]  <= ({6{fresh & order15}} & pairs[21:16]) | ({6{fresh & order7}} & pairs[29:24]) |
+                            ({6{hold_chosen}} & previous_pairs[5:0]);
+    previous_pairs[13:6] <= ({8{fresh}} & pairs[29:22]) | ({8{stale}} & previous_pairs[13:6]);
   end
 
   // COUNTERS
@@ -90,16 +101,16 @@ module prbs_check (
     if (clear) begin
       count    <= '0;
       ones_odd <= '0;
-      passed   <= 1'b0;
+      failed   <= watch;
     end else begin
       count    <= count + {3'd0, even_total} + (ones ? 7'd0 : {3'd0, odd_total});
       ones_odd <= ones_odd + {3'd0, odd_total};
       if (anchor && anchor_good)
-        passed <= 1'b1;
+        failed <= 1'b0;
     end
   end
 
-  assign errors    = (watch && !passed) ? 8'hff : {1'b0, count};
+  assign errors    = failed ? 8'hff : {1'b0, count};
   assign ones_even = count;
 
 endmodule
