@@ -96,7 +96,9 @@ module prbs_check (
 
   // COUNTERS
   // The counters are cleared with every burst and read only at its end, so they need no reset. A
-  // window holds at most 127 decisions, so the count cannot pass 127 and needs no saturation.
+  // window holds at most 127 decisions, so the count cannot pass 127 and needs no saturation. The odd
+  // ones count is read only after a ones window of 64 decisions, so it cannot pass 32 and takes six
+  // bits. After a check window it holds the odd syndromes modulo 64, which nothing reads.
   always_ff @(posedge clk) begin
     if (clear) begin
       count    <= '0;
@@ -104,7 +106,7 @@ module prbs_check (
       failed   <= watch;
     end else begin
       count    <= count + {3'd0, even_total} + (ones ? 7'd0 : {3'd0, odd_total});
-      ones_odd <= ones_odd + {3'd0, odd_total};
+      ones_odd <= {1'b0, ones_odd[5:0] + {2'd0, odd_total}};
       if (anchor && anchor_good)
         failed <= 1'b0;
     end
