@@ -230,8 +230,7 @@ module burst_engine #(
       request_order7  <= !order15 && kind != 2'd1;
       request_expect  <= expect_nibbles;
       for (int b = 0; b < 2; b++) begin
-        request_anchor[b] <= reaches_anchor(b == 0 ? window_start0 : window_start1, window_length) &&
-                             !(seeded && order15);
+        request_anchor[b] <= reaches_anchor(b == 0 ? window_start0 : window_start1, window_length);
         request_watch[b]  <= (kind == 2'd0) && (window_length != 7'd0) &&
                              (seeded || reaches_anchor(b == 0 ? window_start0 : window_start1, window_length));
       end

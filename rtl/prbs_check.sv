@@ -8,7 +8,7 @@ module prbs_check (
     input  logic        order7,      // from its own flop, and both orders low when counting ones
     input  logic        seeded,      // anchor word compared with the reference, PRBS-7 only
     input  logic        ones,        // count data ones, even bits in errors and odd bits in ones_odd
-    input  logic        watch,       // the window fails unless its anchor word passes
+    input  logic        watch,       // taken at clear, the window fails unless its anchor word passes
     input  logic        anchor,      // data holds decisions 16 to 31
     input  logic [6:0]  reference,   // decisions 16 to 22 of the sequence from the lane's seed
     input  logic [15:0] data,        // bit 0 earliest
@@ -77,7 +77,7 @@ module prbs_check (
   // 16 to 30 rules out the zeros. Seeded, the state there must equal the seed's own sequence, which
   // the burst engine gives for PRBS-7 only, so a seeded PRBS-15 window always fails. The sequencer
   // seeds only PRBS-7 reads, and PRBS-15 references would cost about 1.1k cells.
-  assign anchor_good = seeded ? (data[6:0] == reference) : (data[14:0] != 15'd0);
+  assign anchor_good = seeded ? (!order15 && data[6:0] == reference) : (data[14:0] != 15'd0);
 
   // LAST WORD
   // The hold is written as an AND-OR of two flop outputs rather than a mux, which maps to fewer cells.
