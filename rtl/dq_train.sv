@@ -1185,7 +1185,7 @@ module dq_train #(
           column_overlap <= '0;
         end
 
-        S_COARSE_END, S_FINE_DELAY_END: begin
+        S_COARSE_END: begin
           for (int b = 0; b < 2; b++) begin
             run_length[b]  <= '0;
             best_length[b] <= '0;
@@ -1207,6 +1207,13 @@ module dq_train #(
                 run_length[b] <= '0;
               end
             end
+        end
+
+        S_FINE_DELAY_END: begin
+          for (int b = 0; b < 2; b++) begin
+            run_length[b]  <= '0;
+            best_length[b] <= '0;
+          end
         end
 
         S_ENTER_DFE: begin
