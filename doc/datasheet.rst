@@ -633,8 +633,16 @@ Write timing rules:
      - DFE errors of lane l: [3:0] tap 4m, [7:4] tap 4m+1, [11:8] tap 4m+2, [15:12] tap 4m+3 (three VREF trials of
        four reads each, saturating at 15; a tap the sweep has not reached since the start reads 0)
 
-Yosys (read_slang) reads every file of ``rtl/`` with no warning (``tb/logic/lint.sh``: 10661 cells after proc and
-opt).
+Yosys (read_slang) reads every file of ``rtl/`` with no warning (``tb/logic/lint.sh`` on a78a142: 8304 cells after
+proc and opt).
+
+The flow's own synthesis (``make synth``: slang, adder extraction, the ABC area script against the slow
+library) of commit a78a142 gives 24,869 cells and 4,199 flops, within the 25,000 that the flow is sized for. A
+hierarchical run of the same steps on 169cc69, before the last round of the resize, put the sequencer at 10.5k
+cells, the burst engine with the 16 checkers at 5.7k, the top level (thresholds, PRBS sources, 16:4 stage) at
+4.8k, the register read-back at 1.9k, each read FIFO at 1.8k and the ZQ SAR at 0.6k. Storage written before it
+is read (FIFO entries and words, the DFE record, the searches' results) has no reset, and every output and
+control flop keeps its asynchronous reset.
 
 Layout of the logic
 -------------------

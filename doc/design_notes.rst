@@ -589,6 +589,66 @@ bisection runs set the cost. A larger step in the ZQ resolution runs (8 ps and 2
 small. The block decks now print their CPU seconds (ngspice prints none in batch mode, so tb/blocks/cpu_seconds.py
 reads them from /proc).
 
+Logic size
+----------
+
+The first build came to 60,847 cells and 5,278 flops in the flow's own synthesis (``make synth`` at 6142048), six
+times what the stock flow routes in a bench's time. We resized it in three rounds, each step counted with the
+same synthesis of the whole logic, flat:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Cells
+     - Flops
+   * - before (6142048)
+     - 60,847
+     - 5,278
+   * - 16:4 stage without its holding register (4149907)
+     - 58,893
+     - 5,086
+   * - aligned-word checkers, whole-word FIFO reads, a 4-bit record a tap with one pick unit, one offset table,
+       a one-hot trim pointer, no reset on storage (aa075ae)
+     - 29,026
+     - 4,556
+   * - FIFO entries selected from one-hot rings, one pair-XOR stream for both PRBS orders, ones counted in
+       groups, the PRBS word taken from the generator's state, read fields decoded from the step, the coarse
+       scan on one row mask a byte, a count-down step timer (169cc69)
+     - 25,529
+     - 4,279
+   * - the DFE record summed in its top field and shifted down a field a tap, with the taps realigned after a
+       time-out; the checker's odd-ones count in six bits and its first six syndromes from the stored pairs
+       (a78a142)
+     - 24,869
+     - 4,199
+
+The training decisions did not move. On every round the logic bench's twelve earlier cases gave the same codes,
+slips, taps and flags as at 6142048. The model bench's trainings were rerun on the tables of tt, ss and ff saved
+from ``signoff sim`` runs of 6142048 on 2026-12-21, after the first round and on the final logic. The whole
+trainings over the 10 dB and 13 dB channels give the same codes and flags at every corner, with the training 12
+to 47 ns longer (the pick now steps through the lanes, and each read waits for the FIFOs' restart). The two
+ZQ-only runs give the same driver and ZQ codes. Their slicer trims differ, because those runs stop in the middle
+of the trim step and read it as it stands.
+
+- A seeded PRBS-15 check would need a 15-bit reference a lane for the window's anchor, about 1.1k cells. The
+  sequencer seeds only PRBS-7 reads (the bit-slip search), so seeded reads are PRBS-7 only and a seeded PRBS-15
+  read always fails.
+- Restarting the FIFOs at each read request added one to three core cycles a read, and the scan step of the
+  no-strobe training then timed out. The FIFOs are now held in restart from the end of each window until the
+  gate has been closed for two core cycles.
+- The model bench's training trace stopped at the first TOGGLE_ON, because the checkers' counts have no reset
+  and a command has no window. Commands are no longer recorded as reads.
+- The mapper's result moves by 150 to 250 cells for edits of the same function. Merging two case items of the
+  sequencer that clear the same registers gave 25,036 cells against 24,869, so they stay apart, and every figure
+  above is of one committed source.
+- A DFE time-out leaves the record's recorded taps in the top fields, so the sequencer shifts them down to their
+  own fields during the time-out, abort and done cycles. The logic bench's dfe_timeout case runs the step's timer
+  out after three taps and checks the fields (a copy without the realignment fails it).
+- Synthesis with RVT cells alone gave 29,192 cells against 29,026 with RVT and LVT, so the library choice does
+  not move the count. Threshold tables with a lane select (900 to 1,400 cells more), a rewritten trim update (170
+  to 200 more) and the gate sweep's registers without reset (65 more) were measured and not taken.
+
 Layout of the logic
 -------------------
 

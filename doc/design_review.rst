@@ -274,7 +274,9 @@ flops they feed, and ran the delay bench at ss with every wire load doubled.
      - The logic is resized to 25k cells with the same functions and training decisions (aligned-word checkers,
        whole-word FIFO reads, one DFE record and pick unit, no reset on storage flops), then the flow enters the
        sign-off with a project row on its cell count.
-     - Not yet covered (signoff/pending: ``flow`` and the five flow rows).
+     - The flow's own synthesis (``make synth``) of a78a142 gives 24,869 cells and 4,199 flops (design notes,
+       Logic size), with the training's codes unchanged. The flow has not yet been run on the resized logic, so
+       its rows stay open (signoff/pending: ``flow`` and the five flow rows).
    * - M2
      - The sign-off took about 90 minutes before the flow was in it, and on a machine 1.5 times slower the lane
        bench hit its 60-minute guard at every corner, so CI failed there.
@@ -338,8 +340,10 @@ flops they feed, and ran the delay bench at ss with every wire load doubled.
      - medium
      - The work is ordered: the sign-off's cost first, then the logic resize with its DFE fault rewritten, then
        the flow in the sign-off with its fault.
-     - The cost work is done first, with its CI run in the README (Run time). The logic resize and the flow are
-       not yet done (signoff/pending: ``flow``, ``faults``).
+     - The cost work was done first, with its CI run in the README (Run time), then the logic resize.
+       tests/faults/dfe_edge_pick.patch was rewritten for the single pick unit with the same slip, and the logic
+       bench on a patched copy failed 8 of its 16 cases of that time (the whole trainings and the three record
+       cases). The flow in the sign-off is not yet done (signoff/pending: ``flow``, ``faults``).
    * - M10
      - With every wire load doubled the delay bench stops in its calibration decks, because their length is set
        for the line's delay at wire = 1, so the line's steps with doubled wires were not known.
