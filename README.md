@@ -109,13 +109,17 @@ write-driver fault of that time among them). It has not been run since. The IP i
   276 to 36 s at ss), the mismatch bench by 38 % (1436 to 883 CPU s, paired at tt) and the slowest block decks by a
   quarter to a half. The delay bench's and the lane decks' cost barely moved, and no bench but the logic meets its
   CPU budget in the CI run.
-- Open (signoff/pending, each with its reason): the five flow rows, because the flow on the logic's 60.8k cells
-  runs far longer than CI allows and stays outside the sign-off; the fault in the layout of the logic; the
+- The logic was resized for its flow, from 60,847 to 24,869 cells in the flow's synthesis (design notes, Logic
+  size), with the same training decisions: aligned-word PRBS checkers, whole-word FIFO reads, a 4-bit DFE
+  record a tap with one pick unit, and no reset on storage.
+- Open (signoff/pending, each with its reason): the five flow rows, because the flow is not yet a bench of the
+  sign-off and has not been run on the resized logic; the fault in the layout of the logic; the
   sign-off's time and the CPU budgets of the model, lane, delay, mismatch and block benches; the strobe path's
   duty-cycle error (stretch rows rdqs_dcd and rdqs_dcd_mismatch, from the receiver) and the receiver's trim range
   over mismatch; the 13 dB stretch case; the receiver at ss with passives 15 % low; the delay line's 4 ps step
   budget at ss and its interpolator edge; the misses with doubled wires; the ZQ half-step comparison, the ZQ
-  resolution and the ZQ reference divider; and the write eye against a stated receiver.
+  resolution and the ZQ reference divider; the write eye against a stated receiver; seeded PRBS-15 checks,
+  which the checkers leave out; and the thresholds' shape against the plan.
 
 ## How the design is judged
 
@@ -186,8 +190,8 @@ the edge of the passing range instead of its centre (caught by the logic bench).
 
 `make flow` runs the kit's stock ORFS flow on the logic (flow/flow.py, with flow/config.mk and the constraints in
 flow/constraint.sdc, in ps and fF), then OpenSTA on the routed design at the slow and the fast corner, each alone,
-with a 5 % derate, and reads the detailed router's violations. It is not part of the sign-off yet, because on
-the logic's 60.8k cells it takes far longer than CI allows (signoff/pending).
+with a 5 % derate, and reads the detailed router's violations. It is not part of the sign-off yet
+(signoff/pending). `make synth` runs only the flow's synthesis and prints its cell and flop counts.
 
 ## Set-up and use
 
