@@ -62,10 +62,13 @@ once (a load of about 20 on 8 cores), so they are up to half again what the same
 notes (Sign-off cost) compare each change with a run made before it under similar load. No bench but the logic
 meets its budget yet (signoff/pending).
 
-The logic bench in the same run: 0 failures in 13 cases (a whole training with its centring
-checked against the model, a missing 240 ohm, a dead strobe, a channel on which no tap passes, an eye a whole UI
-late, the largest ZQ offset at tt, ss and ff, the gap between gated reads, the delay centring at ss and ff, an eye
-below the lowest delay code, and the reset test), 0 unknown outputs after reset, 263.8 CPU s.
+The logic bench in the same run: 0 failures in 13 cases, 0 unknown outputs after reset, 263.8 CPU s. On the
+resized logic, in the CI run of 4d8a3a6 on 2026-12-21 (Run time, below), it passed 38 cases with 0 unknown
+outputs in 489.7 CPU s: a whole training with its centring checked against the model, a missing 240 ohm, a dead
+strobe, a channel on which no tap passes, an eye a whole UI late, the largest ZQ offset at tt, ss and ff, the gap
+between gated reads, the delay centring at ss and ff, an eye below the lowest delay code, the DFE record's
+saturating counts and passing ranges at tap 0 and tap 7, a DFE time-out, 22 checker cases and the reset test.
+The trained codes are the same as before the resize (design notes, Logic size).
 The project's own rows on the block benches (slicer clock to q, aperture and cal, leg trim steps, burst nibbles,
 R2 capture margins) passed at every corner in the same run, and the faults check caught 3 of 3 planted faults
 (tests/faults). Only the five flow rows were open, because the flow is not a bench of the sign-off. Block
