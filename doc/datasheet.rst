@@ -636,7 +636,7 @@ Write timing rules:
 Yosys (read_slang) reads every file of ``rtl/`` with no warning (``tb/logic/lint.sh`` on a78a142: 8304 cells after
 proc and opt).
 
-The flow's own synthesis (``make synth``: slang, adder extraction, the ABC area script against the slow
+The flow's own synthesis (``make synth`` on 2026-12-21: slang, adder extraction, the ABC area script against the slow
 library) of commit a78a142 gives 24,869 cells and 4,199 flops, within the 25,000 that the flow is sized for. A
 hierarchical run of the same steps on 169cc69, before the last round of the resize, put the sequencer at 10.5k
 cells, the burst engine with the 16 checkers at 5.7k, the top level (thresholds, PRBS sources, 16:4 stage) at

@@ -20,8 +20,9 @@ and the logic that calibrates and trains 16 lanes in two bytes is synthesisable 
 
 Every figure below is *schematic* (a transistor run of the blocks named, pre-layout) or *model* (the Python
 model on tables measured on the corner's transistors), as marked. All of them come from one run: `.ci/run` on a
-fresh clone of commit 2452fb5 with an empty HOME, on 2026-12-21, whose `signoff run signoff/dq.toml` ended
-SIGNOFF OPEN. Later commits change documents, the benches' `minutes` guards and the reasons in signoff/pending
+fresh clone of commit 4d8a3a6 with an empty HOME, on 2026-12-21, whose `signoff run signoff/dq.toml` ended
+SIGNOFF OPEN. The analog figures are the same as in the run of 2452fb5 before the logic was resized, because the RTL
+trains to the same codes. Later commits change documents, the benches' `minutes` guards and signoff/pending
 only. Limits are the specification's.
 
 | Figure | Source | tt | ss | ff | Limit | Row |
@@ -36,7 +37,7 @@ only. Limits are the specification's.
 | ZQ accepted with -5 mV and +5 mV of comparator offset | model | yes | yes | yes | both | zq_largest_offset (own) |
 | timing margin at 1e-12, 16 bits, UI | model | 0.321 | 0.284 | 0.374 | at least 0.15 | timing_margin |
 | duty-cycle and centring terms of that margin, UI | model | 0.013 / 0.019 | 0.012 / 0.052 | 0.008 / 0.000 |  |  |
-| training flags / training time, us | model | 0 / 29.139 | 0 / 21.934 | 0 / 31.136 | 0, stretch at most 100 | training_clean (own), training_time |
+| training flags / training time, us | model | 0 / 29.186 | 0 / 21.946 | 0 / 31.184 | 0, stretch at most 100 | training_clean (own), training_time |
 | strobe delay largest / smallest step, ps | schematic | 3.15 / 1.58 | 4.56 / 0.81 | 2.33 / 0.69 | at most 6 / at least 0 | rdqs_step, rdqs_monotonic |
 | strobe delay range, ps | schematic | 607 | 868 | 458 | at least 320 | rdqs_range |
 | strobe duty-cycle error at the slicer clocks, ps | schematic | 5.22 | 4.93 | 3.08 | at most 3 (stretch) | rdqs_dcd |
@@ -51,20 +52,20 @@ only. Limits are the specification's.
 | write energy with the WCK share, pJ/bit | schematic | 0.286 | 0.249 | 0.329 | at most 1.5 at tt | write_energy |
 | reads over 13 dB, errors in 32768 bits | model | 9827 | 15283 | 12219 | 0 (stretch) | read_13db |
 | timing margin with every wire load doubled, UI | model |  | 0.224 |  | at least 0.15 (stretch) | timing_margin_wire2x |
-| model CPU, s |  | 638 | 587 | 631 | 500 (budget) |  |
-| lane CPU, s |  | 3035 | 2995 | 3035 | 1800 (budget) |  |
-| delay CPU, s |  | 1773 | 1638 | 2053 | 800 (budget) |  |
-| mismatch CPU, s |  | 1194 | 1166 | 1372 | 600 (budget) |  |
-| block benches CPU, s (blk_retimer, r2_capture, blk_slicer, blk_slicer_aperture, blk_txleg) |  | 562 | 519 | 549 | 200 (budget) |  |
+| model CPU, s |  | 977 | 945 | 1019 | 500 (budget) |  |
+| lane CPU, s |  | 3824 | 3878 | 3851 | 1800 (budget) |  |
+| delay CPU, s |  | 2786 | 2627 | 2694 | 800 (budget) |  |
+| mismatch CPU, s |  | 1586 | 1525 | 1725 | 600 (budget) |  |
+| block benches CPU, s (blk_retimer, r2_capture, blk_slicer, blk_slicer_aperture, blk_txleg) |  | 623 | 586 | 600 | 200 (budget) |  |
 
-The CPU figures are each bench's own count in that run, in which signoff started every corner of every bench at
-once (a load of about 20 on 8 cores), so they are up to half again what the same bench takes alone; the design
-notes (Sign-off cost) compare each change with a run made before it under similar load. No bench but the logic
-meets its budget yet (signoff/pending).
+The CPU figures are each bench's own count in that run, in which signoff ran the benches side by side at a load
+of about 20 on 8 cores, so they are up to half again what the same bench takes alone, and each is about 1.3 times
+its figure in the run of 2452fb5 on another machine (model 638 / 587 / 631, lane 3035 / 2995 / 3035, delay 1773 /
+1638 / 2053, mismatch 1194 / 1166 / 1372, block benches 562 / 519 / 549); the design notes (Sign-off cost) compare
+each change with a run made before it under similar load. No bench meets its CPU budget in this run, the logic's 489.7 s included (signoff/pending).
 
-The logic bench in the same run: 0 failures in 13 cases, 0 unknown outputs after reset, 263.8 CPU s. On the
-resized logic, in the CI run of 4d8a3a6 on 2026-12-21 (Run time, below), it passed 38 cases with 0 unknown
-outputs in 489.7 CPU s: a whole training with its centring checked against the model, a missing 240 ohm, a dead
+The logic bench in the same run passed 38 cases with 0 unknown outputs in 489.7 CPU s (263.8 s for its 13 cases
+before the resize): a whole training with its centring checked against the model, a missing 240 ohm, a dead
 strobe, a channel on which no tap passes, an eye a whole UI late, the largest ZQ offset at tt, ss and ff, the gap
 between gated reads, the delay centring at ss and ff, an eye below the lowest delay code, the DFE record's
 saturating counts and passing ranges at tap 0 and tap 7, a DFE time-out, 22 checker cases and the reset test.
@@ -76,21 +77,20 @@ figures, the crossed corners, the doubled-wire table and the flow run are in doc
 
 ### Run time
 
-The whole `.ci/run` of 2452fb5 (installs, tests and `signoff run`) took 3487 s on 8 cores, of which `signoff run`
-took 3436 s: 2871 s for the benches and 564 s for the three faults. That is within the architecture's 60 minutes
-but misses the 40 minutes that the cost work aims at (signoff/pending, ci_time). The lane bench sets the time: its
-three corners ran for 48 minutes each, from the start, beside everything else. The first run of this work, on
-commit f2a11aa, took 2757 s (spec 2130 s, faults 590 s) with breakpoint-free sources in the lane's decks, which
-stopped at ff (design notes), so those sources were taken out again. The run before the cost work (commit 46b35b9)
-took 5545 s, with the faults slowed by a release run beside them.
+The whole `.ci/run` of 4d8a3a6 (installs, tests and `signoff run`) took 5101 s on 8 cores, of which `signoff
+run` took 5029 s: 4073 s for the benches and 928 s for the three faults. That misses the
+architecture's 60 minutes and the 40 minutes that the cost work aims at (signoff/pending, ci_time). The lane bench
+sets the time: its three corners ran for 68 minutes each, from the start, beside everything else. The same
+benches on 2452fb5, before the resize and on another machine, took 3487 s in all (spec 2871 s, faults 564 s); every
+bench took about 1.3 times its CPU of that run here. The guards below are at least twice this run's wall times.
 
 | Bench | Wall time in that run, minutes | Guard, minutes |
 |---|---|---|
-| lane | 47.9 | 100 |
-| model (ss with wire = 2) | 13.9 (10.3) | 40 |
-| delay | 23.4 | 50 |
-| mismatch | 23.6 | 50 |
-| logic | 9.3 | 20 |
+| lane | 68.3 | 140 |
+| model (ss with wire = 2) | 24.4 (11.8) | 50 |
+| delay | 33.1 | 70 |
+| mismatch | 34.0 | 70 |
+| logic | 18.6 | 40 |
 
 ### Release
 
