@@ -1185,6 +1185,8 @@ module dq_train #(
           column_overlap <= '0;
         end
 
+        // The same clear as at S_FINE_DELAY_END. As one case item with it, the flow's synthesis mapped the
+        // logic 167 cells larger (25,036 against 24,869), so the two items stay apart.
         S_COARSE_END: begin
           for (int b = 0; b < 2; b++) begin
             run_length[b]  <= '0;
