@@ -633,7 +633,7 @@ Write timing rules:
      - DFE errors of lane l: [3:0] tap 4m, [7:4] tap 4m+1, [11:8] tap 4m+2, [15:12] tap 4m+3 (three VREF trials of
        four reads each, saturating at 15; a tap the sweep has not reached since the start reads 0)
 
-Yosys (read_slang) reads every file of ``rtl/`` with no warning (``tb/logic/lint.sh`` on a78a142: 8304 cells after
+Yosys (read_slang) reads every file of ``rtl/`` with no warning (``tb/logic/lint.sh`` on a78a142: 8310 cells after
 proc and opt).
 
 The flow's own synthesis (``make synth`` on 2026-12-21: slang, adder extraction, the ABC area script against the slow
