@@ -39,14 +39,13 @@ signoff: all
 	signoff run $(CONFIG)
 
 # LAYOUT OF THE LOGIC (outside CI: ORFS took 76 CPU minutes before detailed routing on the 60.8k cells)
-FLOW_CORES ?= 4
 PYTHON_EXE ?= python3
 
 synth:
 	$(PYTHON) flow/flow.py --synth-only --out $(BUILD)/synth --cores 1
 
 flow:
-	$(PYTHON) flow/flow.py --out $(BUILD)/flow --cores $(FLOW_CORES)
+	$(PYTHON) flow/flow.py --out $(BUILD)/flow
 	$(PYTHON_EXE) flow/plot_layout.py --run $(BUILD)/flow --out doc/plots/flow_layout.png
 
 # SWEEPS (outside CI, recorded in the datasheet)

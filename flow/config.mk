@@ -37,4 +37,4 @@ export DQ_SDC_FILE            = $(FLOW_DIR)/constraint.sdc
 
 # RUN TIME
 export SKIP_REPORT_METRICS = 1
-export NUM_CORES ?= 2
+export NUM_CORES ?= $(shell nproc)
