@@ -12,7 +12,7 @@ export ABC_AREA           = 1
 # LIBRARIES
 # LVT cells are swapped in on the PRBS checker paths, which miss the core period at the slow corner with
 # RVT alone.
-export ASAP7_USE_VT = RVT LVT
+export ASAP7_USE_VT = RVT
 
 # CORNERS
 # Synthesis maps against the slow library, and repair sees both corners.
