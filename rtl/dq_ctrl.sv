@@ -294,15 +294,21 @@ module dq_ctrl (
     end
   end
 
+  // The flops hold the complement, which the library's reset flop gives at its output without an inverter.
+  logic [95:0] vref_hi_n, vref_lo_n;
+
   always_ff @(posedge clk_core or negedge rst_n) begin
     if (!rst_n) begin
-      vref_hi <= {16{6'd24}};
-      vref_lo <= {16{6'd24}};
+      vref_hi_n <= ~{16{6'd24}};
+      vref_lo_n <= ~{16{6'd24}};
     end else begin
-      vref_hi <= vref_hi_next;
-      vref_lo <= vref_lo_next;
+      vref_hi_n <= ~vref_hi_next;
+      vref_lo_n <= ~vref_lo_next;
     end
   end
+
+  assign vref_hi = ~vref_hi_n;
+  assign vref_lo = ~vref_lo_n;
 
   // WRITE PATTERN AND 16:4 STAGE
   for (genvar l = 0; l < 16; l++) begin : g_write
