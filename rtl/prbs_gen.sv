@@ -38,16 +38,22 @@ module prbs_gen (
     for (int i = 0; i < 16; i++)
       word[i] = valid && ((i < 2) ? oldest[i] : state[16 - i]);
 
+  // The state flops hold the complement, which the library's reset flop gives at its output without an
+  // inverter.
+  logic [14:0] state_n;
+
+  assign state = ~state_n;
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      state <= 15'd1;
-      valid <= 1'b0;
+      state_n <= ~15'd1;
+      valid   <= 1'b0;
     end else begin
       valid <= enable && !load;
       if (load)
-        state <= order15 ? seed : {8'd0, seed[6:0]};
+        state_n <= ~(order15 ? seed : {8'd0, seed[6:0]});
       else if (enable)
-        state <= order15 ? next15[16:2] : next7[16:2];
+        state_n <= ~(order15 ? next15[16:2] : next7[16:2]);
     end
   end
 
