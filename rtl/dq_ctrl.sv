@@ -83,6 +83,7 @@ module dq_ctrl (
   logic [15:0]   status;
   logic [15:0]   train_cycles;
   logic [255:0]  write_word;
+  logic          write_valid;     // the sources' words are sent, else zeros
 
   // CORE TIMING REFERENCE AND START FROM RESET
   always_ff @(posedge clk_core or negedge rst_n) begin
@@ -326,6 +327,14 @@ module dq_ctrl (
     );
   end
 
+  // One flop for every source: a word is sent after a cycle that advanced it and did not restart it.
+  always_ff @(posedge clk_core or negedge rst_n) begin
+    if (!rst_n)
+      write_valid <= 1'b0;
+    else
+      write_valid <= write_enable && !write_restart;
+  end
+
   tx_phase u_phase (
     .clk_tx      (clk_tx),
     .rst_n       (rst_n),
@@ -340,6 +349,7 @@ module dq_ctrl (
     .rst_n  (rst_n),
     .phase  (phase),
     .word   (write_word),
+    .valid  (write_valid),
     .tx_nib (tx_nib)
   );
 

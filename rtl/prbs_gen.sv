@@ -5,15 +5,15 @@ module prbs_gen (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        load,        // restart at seed
-    input  logic        enable,      // advance sixteen bits, else send zeros
+    input  logic        enable,      // advance sixteen bits
     input  logic        order15,     // 0: PRBS-7, 1: PRBS-15
     input  logic [14:0] seed,
-    output logic [15:0] word
+    output logic [15:0] word         // the last sixteen bits; the write stage sends zeros in their place
+                                     // unless the last edge advanced the state and did not load it
 );
 
   logic [14:0] state;
   logic [1:0]  oldest;  // first two bits of the word, already shifted out of the state
-  logic        valid;
   logic [16:0] next7, next15;
 
   // Output is the state's bit 0, then the state shifts up with the tap sum in bit 0. After sixteen steps
@@ -36,7 +36,7 @@ module prbs_gen (
 
   always_comb
     for (int i = 0; i < 16; i++)
-      word[i] = valid && ((i < 2) ? oldest[i] : state[16 - i]);
+      word[i] = (i < 2) ? oldest[i] : state[16 - i];
 
   // The state flops hold the complement, which the library's reset flop gives at its output without an
   // inverter.
@@ -47,9 +47,7 @@ module prbs_gen (
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state_n <= ~15'd1;
-      valid   <= 1'b0;
     end else begin
-      valid <= enable && !load;
       if (load)
         state_n <= ~(order15 ? seed : {8'd0, seed[6:0]});
       else if (enable)
@@ -57,7 +55,7 @@ module prbs_gen (
     end
   end
 
-  // Storage only: read while valid, which is set by the same write.
+  // Storage only: sent only after the same write.
   always_ff @(posedge clk)
     if (enable && !load)
       oldest <= order15 ? next15[1:0] : next7[1:0];

@@ -8,6 +8,7 @@ module tx_gearbox #(
     input  logic                rst_n,
     input  logic [1:0]          phase,
     input  logic [LANES*16-1:0] word,     // core domain, stable for a whole core cycle
+    input  logic                valid,    // core domain, the words are sent, else zeros
     output logic [LANES*4-1:0]  tx_nib
 );
 
@@ -15,9 +16,15 @@ module tx_gearbox #(
   // edges after the core edge that loads it (phases 1, 2 and 3) and on the next shared edge (phase 0), before
   // that edge replaces it. A holding register would cost 12 flops a lane.
   logic [1:0] nibble;
+  logic [3:0] take;   // one-hot nibble of the word, none while zeros are sent
   logic [LANES*4-1:0] tx_nib_n;
 
   assign nibble = phase - 2'd1;
+
+  // The sources' valid gates the four selects here, in place of every bit of every word.
+  always_comb
+    for (int k = 0; k < 4; k++)
+      take[k] = valid && nibble == 2'(k);
 
   // The flops hold the complement: the library's reset flop gives only an inverted output, so this way
   // the output needs no inverter and the inversion folds into the select.
@@ -26,7 +33,8 @@ module tx_gearbox #(
       tx_nib_n <= '1;
     end else begin
       for (int l = 0; l < LANES; l++)
-        tx_nib_n[l*4 +: 4] <= ~word[l*16 + 4*nibble +: 4];
+        tx_nib_n[l*4 +: 4] <= ~(({4{take[0]}} & word[l*16 +: 4]) | ({4{take[1]}} & word[l*16 + 4 +: 4]) |
+                                ({4{take[2]}} & word[l*16 + 8 +: 4]) | ({4{take[3]}} & word[l*16 + 12 +: 4]));
     end
   end
 

@@ -238,7 +238,7 @@ module rtl_units_tb;
 
   tx_phase u_phase (.clk_tx (clk_tx), .rst_n (rst_n), .core_toggle (core_toggle), .phase (phase));
   tx_gearbox #(.LANES (1)) u_gearbox (
-    .clk_tx (clk_tx), .rst_n (rst_n), .phase (phase), .word (tx_word), .tx_nib (tx_nib)
+    .clk_tx (clk_tx), .rst_n (rst_n), .phase (phase), .word (tx_word), .valid (1'b1), .tx_nib (tx_nib)
   );
   gate_gen u_gate (
     .clk_tx (clk_tx), .rst_n (rst_n), .phase (phase), .go (gate_go), .open0 (open_ui),
