@@ -633,16 +633,18 @@ Write timing rules:
      - DFE errors of lane l: [3:0] tap 4m, [7:4] tap 4m+1, [11:8] tap 4m+2, [15:12] tap 4m+3 (three VREF trials of
        four reads each, saturating at 15; a tap the sweep has not reached since the start reads 0)
 
-Yosys (read_slang) reads every file of ``rtl/`` with no warning (``tb/logic/lint.sh`` on a78a142: 8310 cells after
+Yosys (read_slang) reads every file of ``rtl/`` with no warning (``tb/logic/lint.sh`` on 21140ae: 8213 cells after
 proc and opt).
 
 The flow's own synthesis (``make synth`` on 2026-12-21: slang, adder extraction, the ABC area script against the slow
-library) of commit a78a142 gives 24,869 cells and 4,199 flops, within the 25,000 that the flow is sized for. A
-hierarchical run of the same steps on 169cc69, before the last round of the resize, put the sequencer at 10.5k
-cells, the burst engine with the 16 checkers at 5.7k, the top level (thresholds, PRBS sources, 16:4 stage) at
-4.8k, the register read-back at 1.9k, each read FIFO at 1.8k and the ZQ SAR at 0.6k. Storage written before it
-is read (FIFO entries and words, the DFE record, the searches' results) has no reset, and every output and
-control flop keeps its asynchronous reset.
+library, RVT cells only) of commit 21140ae gives 24,402 cells and 4,199 flops, within the 25,000 that the flow is
+sized for (a78a142 gave 24,869 with RVT and LVT cells and 25,089 with RVT alone). A hierarchical run of the same
+steps on 169cc69, before the third round of the resize, put the sequencer at 10.5k cells, the burst engine with
+the 16 checkers at 5.7k, the top level (thresholds, PRBS sources, 16:4 stage) at 4.8k, the register read-back at
+1.9k, each read FIFO at 1.8k and the ZQ SAR at 0.6k. Storage written before it is read (FIFO entries and words,
+the DFE record, the searches' results) has no reset, and every output and control flop keeps its asynchronous
+reset. The write nibbles, the thresholds and the PRBS states are held as their complement, because the
+library's reset flop has only an inverted output.
 
 Layout of the logic
 -------------------
@@ -651,7 +653,8 @@ Layout of the logic
 at the slow and the fast corner, each alone, with a 5 % derate. It is not part of the sign-off yet
 (signoff/pending), and the resized logic (Logic, above) has not been through it. We synthesise against the slow library, place at 45 % core utilisation and 0.60
 placement density, and repair at both corners with a 20 ps hold margin, after the clock tree and after global
-routing. Repair may swap in LVT cells, which the first build's PRBS checkers needed at the slow corner.
+routing. Synthesis and repair use RVT cells only (from 6589683). The first build's PRBS checkers needed LVT cells at
+the slow corner, and the resized logic has not been timed with RVT cells alone.
 
 The constraints (``flow/constraint.sdc``, ps and fF) are:
 

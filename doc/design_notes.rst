@@ -593,8 +593,9 @@ Logic size
 ----------
 
 The first build came to 60,847 cells and 5,278 flops in the flow's own synthesis (``make synth`` at 6142048), six
-times what the stock flow routes in a bench's time. We resized it in three rounds, each step counted with the
-same synthesis of the whole logic, flat:
+times what the stock flow routes in a bench's time. We resized it in four rounds, each step counted with the
+same synthesis of the whole logic, flat. From the fourth round on the synthesis maps to RVT cells only
+(``ASAP7_USE_VT = RVT`` in flow/config.mk, 6589683), where the logic of a78a142 gives 25,089 cells:
 
 .. list-table::
    :header-rows: 1
@@ -622,10 +623,18 @@ same synthesis of the whole logic, flat:
        (a78a142)
      - 24,869
      - 4,199
+   * - RVT cells only from here on: the write nibbles, the thresholds and the PRBS sources' states held as their
+       complement, and the sources' valid applied to the write stage's four nibble selects in place of every
+       bit of the sixteen words (21140ae)
+     - 24,402
+     - 4,199
 
 The training decisions did not move. On every round the logic bench's twelve earlier cases gave the same codes,
-slips, taps and flags as at 6142048. The model bench's trainings were rerun on the tables of tt, ss and ff saved
-from ``signoff sim`` runs of 6142048 on 2026-12-21, after the first round and on the final logic. The whole
+slips, taps and flags as at 6142048. On the fourth round all 38 cases of the logic bench passed on 21140ae with
+every figure they print (codes, slips, taps, flags, read counts and training times) the same as on 4aa97b1,
+whose logic is a78a142's with one more comment, and ``tb/logic/rtl_units.py`` printed the same 111 checks and
+training figures. The model bench's trainings were rerun on the tables of tt, ss and ff saved from ``signoff
+sim`` runs of 6142048 on 2026-12-21, after the first round and on a78a142 (not on the fourth round). The whole
 trainings over the 10 dB and 13 dB channels give the same codes and flags at every corner, with the training 12
 to 47 ns longer (the pick now steps through the lanes, and each read waits for the FIFOs' restart). The two
 ZQ-only runs give the same driver and ZQ codes. Their slicer trims differ, because those runs stop in the middle
@@ -645,6 +654,31 @@ of the trim step and read it as it stands.
 - A DFE time-out leaves the record's recorded taps in the top fields, so the sequencer shifts them down to their
   own fields during the time-out, abort and done cycles. The logic bench's dfe_timeout case runs the step's timer
   out after three taps and checks the fields (a copy without the realignment fails it).
+- The fourth round's steps, RVT cells only: 25,089 cells with the library change alone (6589683); 24,642 with
+  the write nibbles and the thresholds held as their complement (ca56941); 24,582 with the PRBS states too
+  (c8d83c4); 24,402 with the write stage gating its selects (21140ae). The library's one reset flop
+  (DFFASRHQNx1) has only an inverted output, so a reset flop that feeds a port costs an inverter a bit unless
+  it holds the complement; that pays where the flop takes new logic every cycle, as the write nibbles and the
+  thresholds do. With RVT cells only the flow's repair has no LVT cells either, which the first build's PRBS
+  checkers needed at the slow corner (Layout of the logic); the flow has not been run on the resized logic.
+- Measured in the flow's synthesis and not taken (against the tree they were tried on): the slicer trims held as
+  their complement (24,743 against 24,582, and 24,610 against 24,402); the taps held as their complement (24,881
+  against 24,582); the read-back register held as its complement (24,719 against 24,402), with the configuration
+  registers too (24,595); the read-back's lane selects as a tree of two-way choices (24,844 against 24,582 and
+  24,615 against 24,402, though proven equivalent and 87 cells smaller in dq_regs alone); the FIFOs' core side
+  without its own reset, cleared by the restart that the burst engine's reset holds (24,772 against 24,582), and
+  the burst request flops without reset as well (24,967); the sequencer taking each checker's count and a
+  missed-anchor flag in place of its saturated errors (24,498 against 24,402). Each removed inverters or gates,
+  and the mapper came out 96 to 385 cells larger elsewhere, so 24,402 may sit at the low end of the scatter.
+- Tried on single modules only, all larger: the slicer trims without their redundant writes of code 32, or with
+  their next codes written apart from the sequencer, held true or as the complement (10,294 to 10,451 cells in
+  dq_train alone against 10,173); AND-OR lane selects in the read-back (2,640 against 1,908); the checker's
+  counts as sums of single bits (291 and 298 a checker against 273); the thresholds in nine bits or with the
+  partial products added in (1,668 and 2,100 against 1,655).
+- Where the cells of 21140ae go: 3,566 inverters, about 1,000 after reset flops (384 on the slicer trims) and
+  about 1,270 after adder cells, because the platform's adder map puts an inverter on both outputs of every
+  HAxp5 and FAx1 (745 and 619, 542 of them in the checkers and 336 in the thresholds); and 1,546 BUFx2 from the
+  mapper's buffering of wide fan-outs.
 - Synthesis with RVT cells alone gave 29,192 cells against 29,026 with RVT and LVT, so the library choice does
   not move the count. Threshold tables with a lane select (900 to 1,400 cells more), a rewritten trim update (170
   to 200 more) and the gate sweep's registers without reset (65 more) were measured and not taken.

@@ -10,8 +10,8 @@ export SYNTH_HDL_FRONTEND = slang
 export ABC_AREA           = 1
 
 # LIBRARIES
-# LVT cells are swapped in on the PRBS checker paths, which miss the core period at the slow corner with
-# RVT alone.
+# RVT cells only, for synthesis and repair. The first build's PRBS checker paths needed LVT cells at the slow
+# corner; the resized logic has not been timed with RVT alone.
 export ASAP7_USE_VT = RVT
 
 # CORNERS
