@@ -10,9 +10,9 @@ export SYNTH_HDL_FRONTEND = slang
 export ABC_AREA           = 1
 
 # LIBRARIES
-# LVT cells are swapped in on the PRBS checker paths, which miss the core period at the slow corner with
-# RVT alone.
-export ASAP7_USE_VT = RVT LVT
+# RVT cells only, for synthesis and repair. The first build's PRBS checker paths needed LVT cells at the slow
+# corner; the resized logic has not been timed with RVT alone.
+export ASAP7_USE_VT = RVT
 
 # CORNERS
 # Synthesis maps against the slow library, and repair sees both corners.

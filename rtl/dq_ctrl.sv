@@ -83,6 +83,7 @@ module dq_ctrl (
   logic [15:0]   status;
   logic [15:0]   train_cycles;
   logic [255:0]  write_word;
+  logic          write_valid;     // the sources' words are sent, else zeros
 
   // CORE TIMING REFERENCE AND START FROM RESET
   always_ff @(posedge clk_core or negedge rst_n) begin
@@ -294,15 +295,21 @@ module dq_ctrl (
     end
   end
 
+  // The flops hold the complement, which the library's reset flop gives at its output without an inverter.
+  logic [95:0] vref_hi_n, vref_lo_n;
+
   always_ff @(posedge clk_core or negedge rst_n) begin
     if (!rst_n) begin
-      vref_hi <= {16{6'd24}};
-      vref_lo <= {16{6'd24}};
+      vref_hi_n <= ~{16{6'd24}};
+      vref_lo_n <= ~{16{6'd24}};
     end else begin
-      vref_hi <= vref_hi_next;
-      vref_lo <= vref_lo_next;
+      vref_hi_n <= ~vref_hi_next;
+      vref_lo_n <= ~vref_lo_next;
     end
   end
+
+  assign vref_hi = ~vref_hi_n;
+  assign vref_lo = ~vref_lo_n;
 
   // WRITE PATTERN AND 16:4 STAGE
   for (genvar l = 0; l < 16; l++) begin : g_write
@@ -320,6 +327,14 @@ module dq_ctrl (
     );
   end
 
+  // One flop for every source: a word is sent after a cycle that advanced it and did not restart it.
+  always_ff @(posedge clk_core or negedge rst_n) begin
+    if (!rst_n)
+      write_valid <= 1'b0;
+    else
+      write_valid <= write_enable && !write_restart;
+  end
+
   tx_phase u_phase (
     .clk_tx      (clk_tx),
     .rst_n       (rst_n),
@@ -334,6 +349,7 @@ module dq_ctrl (
     .rst_n  (rst_n),
     .phase  (phase),
     .word   (write_word),
+    .valid  (write_valid),
     .tx_nib (tx_nib)
   );
 
