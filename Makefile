@@ -38,7 +38,7 @@ lint:
 signoff: all
 	signoff run $(CONFIG)
 
-# LAYOUT OF THE LOGIC (outside CI: ORFS took 76 CPU minutes before detailed routing on the 60.8k cells)
+# LAYOUT OF THE LOGIC (the flow bench of the sign-off runs the same script)
 PYTHON_EXE ?= python3
 
 synth:

@@ -22,10 +22,13 @@ export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 
 # FLOORPLAN AND PLACEMENT
-export CORE_UTILIZATION  = 45
-export CORE_ASPECT_RATIO = 1
-export CORE_MARGIN       = 2
-export PLACE_DENSITY     = 0.60
+# A 100 um square holds the cells at about 39 % and gives the 841 pins a fifth of the 4,104 pin slots.
+# One free site each side of every cell cut pin access from 5 minutes to seconds in both routers.
+export DIE_AREA                           = 0 0 100 100
+export CORE_AREA                          = 2.16 2.16 97.84 97.84
+export PLACE_DENSITY                      = 0.55
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 # REPAIR
 # Repair after the tree runs from post_cts.tcl, because the port budgets are measured on the tree.

@@ -10,6 +10,7 @@ import klayout.lay as lay
 ROOT = Path(__file__).resolve().parent.parent
 RESULTS = Path("orfs/results/asap7/dq_ctrl/base")
 LAYER_PROPERTIES = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms/asap7/KLayout/asap7.lyp"
+WIRING = {20: 0x4f81bd, 30: 0xc0504d, 40: 0x9bbb59, 50: 0x8064a2, 60: 0xf79646, 70: 0x4bacc6}  # M2 to M7
 
 
 def main():
@@ -33,6 +34,15 @@ def main():
     view.load_layer_props(str(LAYER_PROPERTIES))
     view.max_hier()
     view.zoom_fit()
+
+    # ROUTING LAYERS ONLY, SOLID
+    # The kit's hatched fills wash out at this size, so only the wiring layers are drawn, each in one flat colour.
+    for node in view.each_layer():
+        shown = node.source_layer in WIRING and node.source_datatype == 0
+        node.visible = shown
+        if shown:
+            node.dither_pattern = 0
+            node.fill_color = node.frame_color = WIRING[node.source_layer]
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
