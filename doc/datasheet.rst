@@ -649,12 +649,36 @@ library's reset flop has only an inverted output.
 Layout of the logic
 -------------------
 
-``make flow`` places and routes the logic with the kit's stock ORFS flow and times the routed design with OpenSTA
-at the slow and the fast corner, each alone, with a 5 % derate. It is not part of the sign-off yet
-(signoff/pending), and the resized logic (Logic, above) has not been through it. We synthesise against the slow library, place at 45 % core utilisation and 0.60
-placement density, and repair at both corners with a 20 ps hold margin, after the clock tree and after global
-routing. Synthesis and repair use RVT cells only (from 6589683). The first build's PRBS checkers needed LVT cells at
-the slow corner, and the resized logic has not been timed with RVT cells alone.
+The flow bench (``flow/flow.py``, also ``make flow``) places and routes the logic with the kit's stock ORFS flow
+and times the routed netlist with OpenSTA at the slow and the fast corner, each alone, with a 5 % derate and the
+extracted parasitics. It prints the five flow rows of the specification, the cell count after synthesis (held to
+25,000 by a goal in signoff/dq.toml), the cells and area after routing and its CPU seconds.
+
+.. list-table:: Flow settings (``flow/config.mk``)
+   :header-rows: 1
+
+   * - Setting
+     - Value
+   * - cells
+     - RVT only, for synthesis and repair
+   * - synthesis
+     - the slow library (``CORNER = WC``), ABC's area script
+   * - corners repaired
+     - slow and fast
+   * - die, core, um
+     - 100 x 100, 2.16 to 97.84 on each side
+   * - placement density, cell padding
+     - 0.55, one site on each side of every cell
+   * - hold and setup repair margin, ps
+     - 20 and 0, after the clock tree and after global routing
+   * - threads
+     - the machine's, at most four
+
+The hold margin was set from a clean run (6589683, the flow's settings before the floorplan above): the flow's own
+hold slack after its last repair, at each corner, was compared with the sign-off timing of the routed design,
+endpoint by endpoint. The flow's view was up to 8.3 ps more optimistic at the fast corner and 5.2 ps at the slow
+one, among endpoints with less than 60 ps of hold slack. A 20 ps margin covers that difference with 11 ps to
+spare, and it adds only 21 to 48 hold buffers a run.
 
 The constraints (``flow/constraint.sdc``, ps and fF) are:
 
@@ -668,28 +692,13 @@ The constraints (``flow/constraint.sdc``, ps and fF) are:
   falling edge. Write nibbles and the read gate are held to the falling ``clk_tx`` edge, because ``ser4`` takes
   d0 and d1 on ck180. Core and write ports are timed against the mean clock arrival at the registers.
 
-A run of the flow bench through ``signoff sim`` on 2026-12-20, at two threads, on the logic of commit 77c1535
-(unchanged since) with the configuration, constraints and repair script as committed in 46b35b9, gave:
+@@FLOWRUNS@@
 
-.. list-table:: Flow run
-   :header-rows: 1
+.. image:: plots/flow_layout.png
+   :width: 60%
 
-   * - Figure
-     - Value
-   * - cells after synthesis (5,278 flops, 5,279 tie cells)
-     - 60.8k
-   * - synthesis area, um2
-     - 7,205
-   * - wall time of synthesis / floorplan / placement / clock tree / global route, min
-     - 3.3 / 0.8 / 5.3 / 10.7 / 18.4
-   * - CPU time to the end of global routing, s
-     - 4,582
-   * - setup / hold slack in the flow's own timing after global routing, both corners, ps
-     - +0.003 / about +20
-
-That run, on the first build of the logic, stopped at the bench's 40-minute limit in detailed routing, so no
-sign-off timing or violation count comes from it. Its detailed routing, carried on by hand, was stopped at 30 % of
-the first pass, where the router held 12.5 GB of memory. The logic was then resized for this flow.
+The plot shows the routing layers M2 to M7 of the routed logic (@@PLOTRUN@@). Pins sit on M4 and M5 at the edges,
+and the wide horizontal stripes are the power grid.
 
 Lane results
 ------------
