@@ -674,11 +674,12 @@ extracted parasitics. It prints the five flow rows of the specification, the cel
    * - threads
      - the machine's, at most four
 
-The hold margin was set from a clean run (6589683, the flow's settings before the floorplan above): the flow's own
-hold slack after its last repair, at each corner, was compared with the sign-off timing of the routed design,
-endpoint by endpoint. The flow's view was up to 8.3 ps more optimistic at the fast corner and 5.2 ps at the slow
-one, among endpoints with less than 60 ps of hold slack. A 20 ps margin covers that difference with 11 ps to
-spare, and it adds only 21 to 48 hold buffers a run.
+The hold margin was set from two clean runs (the first two in the table below). The flow's own hold slack after
+its last repair, after global routing, was compared with the sign-off timing of the routed design at each
+corner, endpoint by endpoint. Among the 530 to 589 endpoints that the flow saw within 40 ps of a hold miss at the
+fast corner, its view was at most 8.3 ps more optimistic than the sign-off's. A 20 ps margin covers that with
+about 12 ps to spare, and it costs 23 to 48 hold buffers a run. The transmit clock's paths (the 16:4 stage and the
+reset release at its flops) differ by up to 28.7 ps, but they keep 82 ps or more of hold slack.
 
 The constraints (``flow/constraint.sdc``, ps and fF) are:
 
@@ -692,12 +693,59 @@ The constraints (``flow/constraint.sdc``, ps and fF) are:
   falling edge. Write nibbles and the read gate are held to the falling ``clk_tx`` edge, because ``ser4`` takes
   d0 and d1 on ck180. Core and write ports are timed against the mean clock arrival at the registers.
 
-@@FLOWRUNS@@
+.. list-table:: Flow runs, each alone on four threads (flow/flow.py, 2026-12-21)
+   :header-rows: 1
+
+   * - Run
+     - 6589683
+     - bce5c10 with the settings of c4b833c
+     - bce5c10 with tests/faults/route_first_pass.patch
+   * - floorplan
+     - 45 % utilisation, density 0.60
+     - 100 um die, density 0.55, padding 1
+     - 45 % utilisation, density 0.60
+   * - cells after synthesis / flops
+     - 25,089 / 4,199
+     - 24,402 / 4,199
+     - 24,402 / 4,199
+   * - cells / area after routing, um2
+     - 27,159 / 3,786
+     - 26,520 / 3,754
+     - 26,445 / 3,742
+   * - setup slack, slow / fast, ps
+     - +31.8 / +146.2
+     - +23.1 / +144.9
+     - +32.2 / +150.8
+   * - hold slack, slow / fast, ps
+     - +55.7 / +19.4
+     - +58.2 / +19.4
+     - +57.9 / +20.8
+   * - detailed router's violations
+     - 0
+     - 0
+     - 873
+   * - wall time, min (detailed routing)
+     - 68.6 (45.1)
+     - 52.4 (37.1)
+     - 51.1
+   * - CPU, s
+     - 13,761
+     - 9,853
+     - 9,855
+   * - largest process, GB
+     - 9.2
+     - 9.8
+     - 9.3
+
+The second run is the flow as it stands, so the bench misses the architecture's 30 minutes (signoff/pending,
+``flow_time``). Detailed routing is most of it: its first pass takes about 12.5 minutes and 8 GB on four threads
+whatever the floorplan, and three or four more passes bring the violations from about 6,300 to 0. The third run
+is the layout fault, which stops the router after two passes.
 
 .. image:: plots/flow_layout.png
    :width: 60%
 
-The plot shows the routing layers M2 to M7 of the routed logic (@@PLOTRUN@@). Pins sit on M4 and M5 at the edges,
+The plot shows the routing layers M2 to M7 of the routed logic (the second run above). Pins sit on M4 and M5 at the edges,
 and the wide horizontal stripes are the power grid.
 
 Lane results
