@@ -696,6 +696,31 @@ Layout of the logic
   slow corner and missed the half cycle to ser4 by 154 ps. Core and write ports are now timed against the mean
   clock arrival at the registers, with the port budgets taken after the tree is built.
 - The flow took 76 CPU minutes to the end of global routing on 60.8k cells, against 15 minutes in the plan, and
-  its detailed routing ran past the bench's 40 minutes. The read FIFO entries and the DFE error counts are 1024
-  flops each, and 5,279 tie cells hold constant register bits. This is not fixed. The flow stays outside the
-  sign-off (signoff/pending).
+  its detailed routing ran past the bench's 40 minutes. The logic was resized (Logic size), and on 25,089 cells
+  (6589683, RVT cells only, 45 % utilisation, density 0.60) the flow routed to 0 violations and met all five
+  flow rows: setup +31.8 / +146.2 ps and hold +55.7 / +19.4 ps at slow / fast. It took 68.6 minutes on four
+  threads, 13,761 CPU s and 9.2 GB, of which 45 minutes were detailed routing (violations after each pass: 6,477,
+  877, 564, 34, 1, 1, 0) and 6.5 minutes global routing, most of that pin access.
+- Repair with RVT cells alone closes the slow corner on the resized logic, so LVT cells are not used. The write
+  stage's complement flops, with the valid signal folded into the nibble select, missed setup by 24 to 60 ps on
+  the transmit clock after the tree, and repair closed them with a few resized gates and buffers. The read gate's
+  flops still missed by 1.7 ps in the flow's own timing after global routing in the second run, where sign-off
+  measures +23.1 ps at the slow corner. The flow's own timing (both corners in one session, parasitics estimated
+  from global routing) is that much more pessimistic on this path, and the cause was not traced.
+- The hold margin was checked against sign-off endpoint by endpoint. In the flow's own timing after global
+  routing, the 589 endpoints within 40 ps of a hold miss at the fast corner were at most 8.0 ps more optimistic
+  than the sign-off's timing of the routed design (8.3 ps over 530 endpoints in the second run). The 20 ps margin
+  stays, and it buffers 23 to 48 paths, not every short path. Note that paths on the transmit clock differ by up
+  to 28.7 ps (the 16:4 stage's flops and their reset release, 82 ps or more of slack), so a margin below 29 ps
+  relies on those paths keeping their slack.
+- A 100 um die at 0.50 density (38.5 %) gave the same first pass of detailed routing as the 45 % floorplan (2,581
+  violations at 70 % of the pass against 2,578 at 60 %), and that run was stopped. One free site each side of
+  every cell (CELL_PAD_IN_SITES) cut pin access from about 300 s to 14 s in global routing and from 291 s to 15 s
+  in detailed routing, and the flow to 52.4 minutes and 9,853 CPU s. The first pass still takes 12.5 minutes and
+  leaves about 6,300 violations, and the next three passes take another 24 minutes, so the flow misses its 30
+  minutes (signoff/pending, ``flow_time``).
+- The layout fault was chosen from those reports. Hold misses were no candidate: before repair the worst hold
+  slack was -2.7 ps, and the flow's view is within 8.3 ps of sign-off near the margin, so a fault in hold repair
+  would miss its row by a few ps at most. The detailed router capped at iteration 1 (two passes) left 873
+  violations in a run of flow.py on bce5c10 with the patch, against 0 in the clean runs, while all four slacks
+  still passed.
