@@ -274,9 +274,11 @@ flops they feed, and ran the delay bench at ss with every wire load doubled.
      - The logic is resized to 25k cells with the same functions and training decisions (aligned-word checkers,
        whole-word FIFO reads, one DFE record and pick unit, no reset on storage flops), then the flow enters the
        sign-off with a project row on its cell count.
-     - The flow's own synthesis (``make synth``) of a78a142 gives 24,869 cells and 4,199 flops (design notes,
-       Logic size), with the training's codes unchanged. The flow has not yet been run on the resized logic, so
-       its rows stay open (signoff/pending: ``flow`` and the five flow rows).
+     - The flow's own synthesis (``make synth``, RVT cells only) of 21140ae gives 24,402 cells and 4,199 flops
+       (design notes, Logic size), with the training's codes unchanged, and a goal in signoff/dq.toml holds the
+       count to 25,000 in every sign-off run. The flow bench routes it to 0 violations and meets the five flow
+       rows (datasheet, Layout of the logic: 52.4 minutes alone on four threads, against the 30 that
+       ``flow_time`` in signoff/pending still records as missed).
    * - M2
      - The sign-off took about 90 minutes before the flow was in it, and on a machine 1.5 times slower the lane
        bench hit its 60-minute guard at every corner, so CI failed there.
@@ -325,7 +327,12 @@ flops they feed, and ran the delay bench at ss with every wire load doubled.
      - The layout fault is chosen from a clean run's reports so that it misses its row by tens of picoseconds or
        whole violations, and the hold margin is set from the difference between the flow's own hold slack and
        the sign-off timing.
-     - Not yet covered (signoff/pending: ``faults``, ``flow``).
+     - The hold margin stays at 20 ps: in two clean runs the flow's own hold slack after global routing was at
+       most 8.3 ps more optimistic than sign-off on the endpoints within 40 ps of a miss (design notes, Layout of
+       the logic). Hold repair had no fault to offer (the worst hold slack before repair was -2.7 ps), so the
+       layout fault is tests/faults/route_first_pass.patch, the detailed router capped at iteration 1, which
+       fails route_violations by whole violations: a faulted run of flow.py on bce5c10 left 873 against 0. It
+       runs with the release only (``release = true``), and no release run has judged it yet.
    * - M8
      - The ZQ table measures the comparator's trip against the divider's own output, so a reference-divider fault
        does not reach the model, and near 15 % the table deck crashes, which is no catch.
