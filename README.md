@@ -191,17 +191,21 @@ zq_cal's output latch crossed, so that the comparator decides inverted (the mode
 polarity, the RTL's ZQ is flagged and the row training_clean fails in the model bench), and a DFE pick that keeps
 the edge of the passing range instead of its centre (caught by the logic bench).
 
-`make flow` runs the kit's stock ORFS flow on the logic (flow/flow.py, with flow/config.mk and the constraints in
-flow/constraint.sdc, in ps and fF), then OpenSTA on the routed design at the slow and the fast corner, each alone,
-with a 5 % derate, and reads the detailed router's violations. It is not part of the sign-off yet
-(signoff/pending). `make synth` runs only the flow's synthesis and prints its cell and flop counts.
+The `flow` bench (flow/flow.py, also `make flow`) runs the kit's stock ORFS flow on the logic with
+flow/config.mk and the constraints in flow/constraint.sdc (ps and fF), on at most four threads, then OpenSTA on
+the routed design at the slow and the fast corner, each alone, with a 5 % derate and the extracted parasitics. It
+prints the four slacks and the detailed router's violations for the five flow rows, the cells after synthesis,
+which a goal in signoff/dq.toml holds to 25,000, and the cells, area and CPU seconds after routing. A fourth
+planted fault, the detailed router capped at iteration 1 (tests/faults/route_first_pass.patch, caught by
+route_violations), reruns the whole flow, so it runs with `--release` only. `make synth` runs only the flow's
+synthesis and prints its cell and flop counts.
 
 ## Set-up and use
 
 The project needs these tools on PATH: ngspice 45 (with the ASAP7 BSIM-CMG model through OSDI), Icarus Verilog,
-Yosys with read_slang, GNU make, Python 3.11, and `signoff`, the sign-off command of this machine. `make flow`
-also needs OpenROAD and OpenSTA, the ORFS flow at $FLOW_HOME, and KLayout's Python module for its plot
-($PYTHON_EXE). `signoff` judges
+Yosys with read_slang, OpenROAD and OpenSTA with the ORFS flow at $FLOW_HOME, GNU make, Python 3.11, and
+`signoff`, the sign-off command of this machine. `make flow` also needs KLayout's Python module for its plot
+($PYTHON_EXE). The flow bench takes about 10 GB of memory. `signoff` judges
 every figure against the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off;
 SIGNOFF OPEN means that every failure is on the pending list (signoff/pending), and it is not a sign-off.
 
