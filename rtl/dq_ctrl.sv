@@ -327,7 +327,7 @@ module dq_ctrl (
     );
   end
 
-  // One flop for every source: a word is sent after a cycle that advanced it and did not restart it.
+  // One flop for all sources. A word is sent after a cycle that advanced it and did not restart it.
   always_ff @(posedge clk_core or negedge rst_n) begin
     if (!rst_n)
       write_valid <= 1'b0;

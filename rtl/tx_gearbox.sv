@@ -21,13 +21,13 @@ module tx_gearbox #(
 
   assign nibble = phase - 2'd1;
 
-  // The sources' valid gates the four selects here, in place of every bit of every word.
+  // Valid gates the four selects here rather than every bit of every word.
   always_comb
     for (int k = 0; k < 4; k++)
       take[k] = valid && nibble == 2'(k);
 
-  // The flops hold the complement: the library's reset flop gives only an inverted output, so this way
-  // the output needs no inverter and the inversion folds into the select.
+  // The flops hold the complement, because the library's reset flop has only an inverted output. The port
+  // then needs no inverter, and the inversion folds into the select.
   always_ff @(posedge clk_tx or negedge rst_n) begin
     if (!rst_n) begin
       tx_nib_n <= '1;
