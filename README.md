@@ -104,19 +104,21 @@ write-driver fault of that time among them). It has not been run since. The IP i
 - Built: the twelve data-path blocks and zq_cal on transistors, the channel and DRAM bench models, the logic
   (registers, PRBS-7/15, 16:4 and 4:16, read FIFOs with Gray pointers, bit slip, gate, ZQ SAR and the training
   sequencer with delay re-centring after the DFE sweep), the model, the model, lane, delay, mismatch and logic
-  benches, block benches, three planted faults, the ORFS flow script for the logic, the crossed-corner and
-  doubled-wire sweeps, the review table and the datasheet.
+  benches, block benches, the flow bench that places, routes and times the logic, four planted faults (the one
+  in the layout with the release only), the crossed-corner and doubled-wire sweeps, the review table and the
+  datasheet.
 - Every lane figure at every corner comes from codes that the RTL found by training on the model of that corner.
 - The sign-off's cost was cut bench by bench, each change against a run before it (design notes, Sign-off cost):
   the model bench by a third at tt (1093 to 721 CPU s in runs under similar load, before the ZQ table's cut of
   276 to 36 s at ss), the mismatch bench by 38 % (1436 to 883 CPU s, paired at tt) and the slowest block decks by a
   quarter to a half. The delay bench's and the lane decks' cost barely moved, and no bench but the logic meets its
   CPU budget in the CI run.
-- The logic was resized for its flow, from 60,847 to 24,869 cells in the flow's synthesis (design notes, Logic
-  size), with the same training decisions: aligned-word PRBS checkers, whole-word FIFO reads, a 4-bit DFE
-  record a tap with one pick unit, and no reset on storage.
-- Open (signoff/pending, each with its reason): the five flow rows, because the flow is not yet a bench of the
-  sign-off and has not been run on the resized logic; the fault in the layout of the logic; the
+- The logic was resized for its flow, from 60,847 to 24,402 cells in the flow's synthesis with RVT cells only
+  (design notes, Logic size), with the same training decisions: aligned-word PRBS checkers, whole-word FIFO
+  reads, a 4-bit DFE record a tap with one pick unit, no reset on storage, and reset flops that feed ports
+  holding their complement. The stock flow routes it to 0 violations and meets the five flow rows, in 52
+  minutes on four threads alone (datasheet, Layout of the logic).
+- Open (signoff/pending, each with its reason): the flow's run time against its 30 minutes; the
   sign-off's time and the CPU budgets of the model, lane, delay, mismatch and block benches; the strobe path's
   duty-cycle error (stretch rows rdqs_dcd and rdqs_dcd_mismatch, from the receiver) and the receiver's trim range
   over mismatch; the 13 dB stretch case; the receiver at ss with passives 15 % low; the delay line's 4 ps step
