@@ -22,7 +22,6 @@ DERATE_EARLY = 0.95
 DERATE_LATE = 1.05
 FLOW_MINUTES = 150  # a guard against a hung tool, beside the bench's own time-out
 STA_MINUTES = 5
-BENCH_THREADS = 4  # the flow's share of the sign-off machine's cores
 
 
 class FlowError(Exception):
@@ -235,7 +234,9 @@ def cpu_seconds():
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--out", default="build/flow")
-    parser.add_argument("--cores", type=int, default=min(BENCH_THREADS, len(os.sched_getaffinity(0))))
+    # Every core of the machine: in the sign-off the flow starts after the corner benches have taken the first
+    # slots, and it runs alone once the lane bench ends.
+    parser.add_argument("--cores", type=int, default=len(os.sched_getaffinity(0)))
     parser.add_argument("--synth-only", action="store_true", help="stop after synthesis and count its cells")
     args = parser.parse_args()
 
