@@ -740,7 +740,9 @@ The constraints (``flow/constraint.sdc``, ps and fF) are:
 The second run is the flow as it stands, so the bench misses the architecture's 30 minutes (signoff/pending,
 ``flow_time``). Detailed routing is most of it: its first pass takes about 12.5 minutes and 8 GB on four threads
 whatever the floorplan, and three or four more passes bring the violations from about 6,300 to 0. The third run
-is the layout fault, which stops the router after two passes.
+is the layout fault, which stops the router after two passes. The flow bench in the ``.ci/run`` of aad8492 (same
+logic and settings) printed the second run's figures exactly, in 68.6 minutes and 12,475 CPU s, starting 40
+minutes into the sign-off beside the corner benches.
 
 .. image:: plots/flow_layout.png
    :width: 60%

@@ -75,6 +75,20 @@ R2 capture margins) passed at every corner in the same run, and the faults check
 (tests/faults). Only the five flow rows were open, because the flow is not a bench of the sign-off. Block
 figures, the crossed corners, the doubled-wire table and the flow run are in doc/datasheet.rst.
 
+### Layout of the logic
+
+The flow bench's figures come from the `.ci/run` of aad8492 on 2026-12-21 (fresh clone, empty HOME), whose spec
+check passed 40 of 40 items; the same figures came from a run of flow/flow.py alone on the same settings.
+
+| Figure | Value | Limit | Row |
+|---|---|---|---|
+| setup slack, slow / fast corner, ps | +23.1 / +144.9 | at least 0 | setup_slack_slow, setup_slack_fast |
+| hold slack, slow / fast corner, ps | +58.2 / +19.4 | at least 0 | hold_slack_slow, hold_slack_fast |
+| detailed router's violations | 0 | 0 | route_violations |
+| cells after synthesis / flops | 24,402 / 4,199 | at most 25,000 cells | logic_cells (own) |
+| cells / area after routing, um2 | 26,520 / 3,754 |  |  |
+| wall time / CPU in CI, started 40 minutes in beside the other benches | 68.6 min / 12,475 s | 30 min alone on four threads (budget) |  |
+
 ### Run time
 
 The whole `.ci/run` of 4d8a3a6 (installs, tests and `signoff run`) took 5101 s on 8 cores, of which `signoff
