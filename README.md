@@ -91,20 +91,24 @@ check passed 40 of 40 items; the same figures came from a run of flow/flow.py al
 
 ### Run time
 
-The whole `.ci/run` of 4d8a3a6 (installs, tests and `signoff run`) took 5101 s on 8 cores, of which `signoff
-run` took 5029 s: 4073 s for the benches and 928 s for the three faults. That misses the
-architecture's 60 minutes and the 40 minutes that the cost work aims at (signoff/pending, ci_time). The lane bench
-sets the time: its three corners ran for 68 minutes each, from the start, beside everything else. The same
-benches on 2452fb5, before the resize and on another machine, took 3487 s in all (spec 2871 s, faults 564 s); every
-bench took about 1.3 times its CPU of that run here. The guards below are at least twice this run's wall times.
+The `.ci/run` of aad8492 on 2026-12-21 (fresh clone, empty HOME, 8 cores) took 7895 s in `signoff run`: 6466 s
+for the benches, whose spec check passed 40 of 40 items, and 1427 s for the three faults, all caught (a flow run
+beside them slowed them; they took 928 s in the run of 4d8a3a6). It ended SIGNOFF FAIL on one item: the goal on
+the synthesis cell count read no figure, because goals read only the rows' figures. That count is now the
+project row logic_cells (8b1cdec), which no full run has judged yet. The run is over the architecture's 60
+minutes and over CI's 120 (signoff/pending, ci_time). signoff starts the benches in the order of the
+specification's rows, so the flow started about 40 minutes in and ran alone on four threads after the lane had
+ended. The flow now takes every core (8b1cdec), which no CI run has timed. The guards below are at least twice
+that run's wall times.
 
 | Bench | Wall time in that run, minutes | Guard, minutes |
 |---|---|---|
-| lane | 68.3 | 140 |
-| model (ss with wire = 2) | 24.4 (11.8) | 50 |
-| delay | 33.1 | 70 |
-| mismatch | 34.0 | 70 |
-| logic | 18.6 | 40 |
+| lane | 75.1 | 150 |
+| flow | 68.6 | 150 |
+| model (ss with wire = 2) | 19.8 (22.5) | 50 |
+| delay | 26.4 | 70 |
+| mismatch | 34.1 | 70 |
+| logic | 15.3 | 40 |
 
 ### Release
 
