@@ -103,7 +103,7 @@ that run's wall times.
 
 | Bench | Wall time in that run, minutes | Guard, minutes |
 |---|---|---|
-| lane | 75.1 | 150 |
+| lane | 75.1 | 155 |
 | flow | 68.6 | 150 |
 | model (ss with wire = 2) | 19.8 (22.5) | 50 |
 | delay | 26.4 | 70 |
