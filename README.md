@@ -115,7 +115,7 @@ that run's wall times.
 `signoff run signoff/dq.toml --release` was last run once on a fresh clone of commit 8236eee, before the cost work,
 on 2026-12-20. It took 4458 s and ended SIGNOFF FAIL, with the five flow rows failed because the flow is not a bench
 of the sign-off, every other item of spec passed (35 of 40), lock passed, and 3 of 3 planted faults caught (the
-write-driver fault of that time among them). It has not been run since. The IP is not signed off.
+write-driver fault of that time among them). It has not been run since, so the layout fault (tests/faults/route_first_pass.patch) has been judged only by a faulted run of flow/flow.py (873 violations). The IP is not signed off.
 
 ### Status
 
