@@ -672,7 +672,7 @@ extracted parasitics. It prints the five flow rows of the specification, the cel
    * - hold and setup repair margin, ps
      - 20 and 0, after the clock tree and after global routing
    * - threads
-     - the machine's, at most four
+     - every core of the machine (four in the runs below and in the CI run of aad8492)
 
 The hold margin was set from two clean runs (the first two in the table below). The flow's own hold slack after
 its last repair, after global routing, was compared with the sign-off timing of the routed design at each

@@ -212,7 +212,7 @@ polarity, the RTL's ZQ is flagged and the row training_clean fails in the model 
 the edge of the passing range instead of its centre (caught by the logic bench).
 
 The `flow` bench (flow/flow.py, also `make flow`) runs the kit's stock ORFS flow on the logic with
-flow/config.mk and the constraints in flow/constraint.sdc (ps and fF), on at most four threads, then OpenSTA on
+flow/config.mk and the constraints in flow/constraint.sdc (ps and fF), on every core of the machine, then OpenSTA on
 the routed design at the slow and the fast corner, each alone, with a 5 % derate and the extracted parasitics. It
 prints the four slacks and the detailed router's violations for the five flow rows, the cells after synthesis,
 which a goal in signoff/dq.toml holds to 25,000, and the cells, area and CPU seconds after routing. A fourth
