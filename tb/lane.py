@@ -20,7 +20,8 @@ from tb import dram  # noqa: E402
 from tb import measure  # noqa: E402
 from tb import model_bench  # noqa: E402
 from tb.measure import MeasureError  # noqa: E402
-from tb.spice import Corner, DeckError, UI, cpu_seconds, deck, run, show, supplies, tie, wires  # noqa: E402
+from tb.spice import (Corner, DeckError, UI, cpu_seconds, deck, merged_netlist, run, show, supplies, tie,  # noqa: E402
+                      wires)
 from tb.tables import (LANES_PER_BYTE, SERIALISER_FIRST_EDGE, SLICERS, dq_front, measure_tables,  # noqa: E402
                        other_lanes_load, phase_clocks, slicers, strobe_front, table_figures, word_sources)
 
@@ -28,10 +29,12 @@ PREAMBLE_CYCLES = 4
 GATED_PREAMBLE_CYCLES = 4
 POSTAMBLE_CYCLES = 2
 BURST_BITS = 64
-BURSTS = 2
-READ_DECKS = 2
+BURSTS = 1
+READ_DECKS = 4
 BURST_GAP_UI = 28
-LEAD_IN_UI = 26
+# The deck starts with the gate low and the retimer's divider held reset (gate_at_rest), so the lead-in only has
+# to let the gate serialiser run one whole word of zeros before the gate opens.
+LEAD_IN_UI = 10
 # The last rck edge of a burst comes about 0.25 ns after its gate closes, so a read deck ends 1 ns after its last
 # burst's slot, and each burst is decoded and its energy summed up to 1 ns after its gate closes.
 TAIL = 1.0e-9
@@ -65,10 +68,24 @@ def gate_slots(starts, flight, latency):
     while origin < SERIALISER_FIRST_EDGE:
         origin += 4 * UI
     slot_of = [int(round((t - origin - latency) / UI)) for t in opens + closes]
+    if slot_of[0] < 4:
+        raise DeckError(f"the lead-in leaves the gate serialiser {slot_of[0]} slots before the gate opens, not 4")
     slots = [0] * (max(slot_of) + 8)
     for first, last in zip(slot_of[:BURSTS], slot_of[BURSTS:]):
         slots[first:last] = [1] * (last - first)
     return origin, slots
+
+
+def gate_at_rest(corner):
+    """Initial conditions of the state that a long lead-in reaches: the gate serialiser holding zeros, so the gate
+    is low from the start, and the retimer's late reset charged, so its divider and start count are held reset.
+
+    The operating point is solved with these nodes held and then released. The gate serialiser otherwise powers up
+    with its output high, and the late reset then needs 2 to 2.7 ns of closed gate before the first burst.
+    """
+    zeros = [f"v(xgate.x_flop{n}.master)=0 v(xgate.bit{n})=0" for n in range(4)]
+    zeros += [f"v(xgate.x_latch{n}.hold)=0" for n in (2, 3)]
+    return f".ic {' '.join(zeros)} v(xret.hold)={corner.vdd:.6g}"
 
 
 def burst_bits(bits, part, burst):
@@ -76,7 +93,7 @@ def burst_bits(bits, part, burst):
     return bits[first:first + BURST_BITS]
 
 
-def read_lane(corner, codes, read, channel, flight, latency, part):
+def read_lane(corner, codes, read, channel, flight, latency, part, netlist=None):
     starts, stop = read_timeline()
     origin, slots = gate_slots(starts, flight, latency)
     victim, aggressors = read["victim"], read["aggressors"]
@@ -115,9 +132,7 @@ def read_lane(corner, codes, read, channel, flight, latency, part):
         *slicers("near_v", "ck", "ckb", trims=read["trims"]),
         "Xmux e_hi e_lo o_hi o_lo 0 0 de do vdd_lane 0 dfe_mux",
         "Xret de do ck ckb gate q3 q2 q1 q0 rck vdd_lane 0 retimer",
-        # The retimer's operating point can fail to converge with the gate low, so its late-reset node is
-        # started at its DC value.
-        f".ic v(xret.hold)={corner.vdd:.6g}",
+        gate_at_rest(corner),
         *[f"Cq{n} q{n} 0 {{2f*cspread}}" for n in range(4)],
         "Crck rck 0 {5f*cspread}",
         wires(["near_v", "near_a1", "near_a2", "near_t", "near_c", "rx_clk", "ck", "ckb", "ref_hi", "ref_lo",
@@ -127,7 +142,7 @@ def read_lane(corner, codes, read, channel, flight, latency, part):
     vectors = ["v(near_v)", "v(ck)", "v(ckb)", "v(ref_hi)", "v(ref_lo)", "v(gate)", "v(rck)", "v(q0)", "v(q1)",
                "v(q2)", "v(q3)", "i(vlane)", "i(vref)", "i(vqref)", "i(vodt)", "i(vtx)", "i(vqtx)", "i(vstrobe)",
                "i(vdram_v)"]
-    return deck(corner, f"read{part}", "read lane", body, stop, vectors, channel, "read"), starts
+    return deck(corner, f"read{part}", "read lane", body, stop, vectors, channel, "read", netlist=netlist), starts
 
 
 def read_results(corner, path, starts, read, first_data, pulse, part):
@@ -216,7 +231,7 @@ def combine_reads(parts):
 
 # WRITE LANE
 
-def write_lane(corner, codes, channel, part):
+def write_lane(corner, codes, channel, part, netlist=None):
     payload = dram.prbs(7, WRITE_DECKS * WRITE_BITS, seed=0x2B)[part * WRITE_BITS:(part + 1) * WRITE_BITS]
     bits = np.concatenate((WRITE_MARKER, payload)).astype(int)
     cycles = len(bits) // 4
@@ -252,9 +267,9 @@ def write_lane(corner, codes, channel, part):
                "wck_c"]),
     ])
     vectors = ["v(far_v)", "v(far_wt)", "v(far_wc)", "i(vser)", "i(vtx)", "i(vqtx)", "i(vwck)", "i(vqwck)",
-               "i(vck0)", "i(vck90)", "i(vck180)", "i(vck270)"]
+               "i(bck0)", "i(bck90)", "i(bck180)", "i(bck270)"]
     timing = {"first_edge": first_edge, "bits": bits, "part": part}
-    return deck(corner, f"write{part}", "write lane", body, stop, vectors, channel, "write"), timing
+    return deck(corner, f"write{part}", "write lane", body, stop, vectors, channel, "write", netlist=netlist), timing
 
 
 def write_results(corner, path, timing):
@@ -295,7 +310,7 @@ def write_results(corner, path, timing):
     def joules(source, volts, share=1.0):
         return share * measure.energy(t, volts, -data[f"i({source})"], start, stop)
 
-    clocks = sum(joules(f"v{name}", corner.vdd) for name in ("ck0", "ck90", "ck180", "ck270"))
+    clocks = sum(joules(f"b{name}", corner.vdd) for name in ("ck0", "ck90", "ck180", "ck270"))
     own = (joules("vser", corner.vdd) + joules("vtx", corner.vdd) + joules("vqtx", corner.vddq) + clocks
            + joules("vwck", corner.vdd, 1 / LANES_PER_BYTE) + joules("vqwck", corner.vddq, 1 / LANES_PER_BYTE))
     return {"errors": errors + (len(payload) - count), "bits": len(payload), "own_j": own, "height": best[0]}
@@ -331,22 +346,26 @@ def main(argv=None):
     if not channel.is_file():
         raise DeckError("the channel generator wrote no netlist")
 
-    # tables, training by the RTL, and the model
+    # tables, and training by the RTL (the model's own figures only as the model bench)
     tables, extras = measure_tables(corner, channel)
     figures = table_figures(tables)
-    model, trained = model_bench.model_figures(corner, run, corner.folder / "tables.json")
-    figures.update(model)
     if options.model:
-        show({**figures, "cpu_s": cpu_seconds()})
+        model, _ = model_bench.model_figures(corner, run, corner.folder / "tables.json")
+        show({**figures, **model, "cpu_s": cpu_seconds()})
         return
+    trained = model_bench.trained_codes(corner, corner.folder / "tables.json")
+    figures.update({"train_us": trained["train_us"], "train_flags": model_bench.flagged_steps(trained),
+                    "drv_pu_code": trained["drv_pu"], "drv_pd_code": trained["drv_pd"]})
 
     # read and write lanes side by side, on the named lane's trained codes
     read = trained_read(trained, NAMED_LANE)
     codes = {"pu": trained["drv_pu"], "pd": trained["drv_pd"], "dly": read["dly"], "rx": read["rx"]}
     pulse = extras["pulse"]
     flight = channel_flight(pulse[0], pulse[1][0])
-    reads = [read_lane(corner, codes, read, channel, flight, extras["latency"], part) for part in range(READ_DECKS)]
-    writes = [write_lane(corner, codes, channel, part) for part in range(WRITE_DECKS)]
+    netlist = merged_netlist(corner)
+    reads = [read_lane(corner, codes, read, channel, flight, extras["latency"], part, netlist)
+             for part in range(READ_DECKS)]
+    writes = [write_lane(corner, codes, channel, part, netlist) for part in range(WRITE_DECKS)]
     with ThreadPoolExecutor(READ_DECKS + WRITE_DECKS) as pool:
         read_jobs = [pool.submit(run, corner, f"read{part}", text) for part, (text, _) in enumerate(reads)]
         write_jobs = [pool.submit(run, corner, f"write{part}", text) for part, (text, _) in enumerate(writes)]

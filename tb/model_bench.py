@@ -120,6 +120,15 @@ def train(corner, built, tables_path, name, *options):
         raise ModelBenchError(f"{name}: {out} is not JSON: {error}") from None
 
 
+def trained_codes(corner, tables_path):
+    """The whole training alone, for the lane bench, which needs only its codes. The stretch and ZQ offset
+    trainings and the margin are the model bench's figures."""
+    trained = train(corner, compile_logic(corner), tables_path, "train")
+    if not trained.get("finished"):
+        raise ModelBenchError("the training did not finish")
+    return trained
+
+
 # THE MODEL AT THE CORNER
 
 MARGIN_TERMS = ("one_bit_ui", "skew_ui", "aperture_ui", "threshold_offset_ui", "dcd_ui", "centring_ui")

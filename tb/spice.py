@@ -65,8 +65,8 @@ def wires(nets):
 
 # DECKS
 
-def deck(corner, name, title, body, stop, vectors, channel=None, kind=None, uic=False):
-    includes = [f".include {corner.header}", f".include {corner.netlist}"]
+def deck(corner, name, title, body, stop, vectors, channel=None, kind=None, uic=False, netlist=None):
+    includes = [f".include {corner.header}", f".include {netlist or corner.netlist}"]
     if channel:
         includes.append(f".include {channel}")
     step = f"{MAX_STEP[kind or name] * 1e12:g}"
@@ -87,6 +87,132 @@ def deck(corner, name, title, body, stop, vectors, channel=None, kind=None, uic=
         ".end",
         "",
     ])
+
+
+# MERGED UNITS
+# Without mismatch a run of identical devices on the same nets is one device with a multiplier, and a run of
+# identical subcircuit instances is one instance of a copy of that subcircuit with every element multiplied. Only
+# lines equal in everything but the unit number merge, so a unit wired apart from its group stays on its own, and a
+# sampled device never merges. The copies scale each element themselves, because ngspice 45 does not pass an
+# instance's own m on to the kit's OSDI devices (the ODT as one leg of m = 6 drew half its current).
+UNIT = re.compile(r"([NX]\w*?)(\d+)\s+(\S.*)")
+SAMPLED = re.compile(r"\b(delvto|delvtrand)\s*=", re.I)
+MULTIPLIER = re.compile(r"\bm=(\d+)$")
+COPY = "__x"
+
+
+def subcircuits(lines):
+    """Name, header index and .ends index of every subcircuit, in order."""
+    spans = []
+    for index, line in enumerate(lines):
+        opened = re.match(r"\.subckt\s+(\S+)", line, re.I)
+        if opened:
+            end = next((later for later in range(index + 1, len(lines))
+                        if lines[later].lower().startswith(".ends")), None)
+            if end is None:
+                raise DeckError(f"subcircuit {opened[1]} has no .ends")
+            spans.append((opened[1].lower(), index, end))
+    return spans
+
+
+def instance_cell(line):
+    """The subcircuit that an X line names: its last field that is not a parameter."""
+    return [field for field in line.split() if "=" not in field][-1].lower()
+
+
+def multiplied(line, factor):
+    match = MULTIPLIER.search(line)
+    if match:
+        return f"{line[:match.start()]}m={int(match[1]) * factor}"
+    return f"{line} m={factor}"
+
+
+def merged_units(netlist_text, cells=None):
+    """The netlist with each run of identical units inside the named subcircuits (every one if None) merged."""
+    lines = netlist_text.splitlines()
+    spans = subcircuits(lines)
+    names = [name for name, _, _ in spans]
+    if cells is not None:
+        for cell in cells:
+            if names.count(cell.lower()) != 1:
+                raise DeckError(f"{names.count(cell.lower())} {cell} subcircuits in the cells")
+    bodies = {name: [line.strip() for line in lines[start + 1:end]] for name, start, end in spans}
+    headers = {name: lines[start] for name, start, _ in spans}
+
+    def sampled(name):
+        return any(SAMPLED.search(line) or (line[:1].upper() == "X" and instance_cell(line) in bodies
+                                            and sampled(instance_cell(line))) for line in bodies[name])
+
+    def merged(body):
+        groups = {}
+        for index, line in enumerate(body):
+            match = UNIT.fullmatch(line)
+            if (not match or "$" in match[3] or MULTIPLIER.search(match[3]) or SAMPLED.search(match[3])
+                    or (match[1][:1].upper() == "X" and (instance_cell(line) not in bodies
+                                                         or sampled(instance_cell(line))))):
+                continue
+            groups.setdefault((match[1], match[3]), []).append(index)
+        result = list(body)
+        for members in groups.values():
+            if len(members) < 2:
+                continue
+            first = body[members[0]]
+            if first[:1].upper() == "X":
+                cell = instance_cell(first)
+                fields = first.split()
+                fields[fields.index(next(f for f in reversed(fields) if f.lower() == cell))] = copy(cell, len(members))
+                result[members[0]] = " ".join(fields)
+            else:
+                result[members[0]] = f"{first} m={len(members)}"
+            for index in members[1:]:
+                result[index] = None
+        return [line for line in result if line is not None]
+
+    copies = {}
+
+    def copy(cell, factor):
+        """A copy of cell with every element multiplied by factor, added once to the netlist."""
+        name = f"{cell}{COPY}{factor}"
+        if name in bodies:
+            raise DeckError(f"the cells already hold a subcircuit {name}")
+        if name not in copies:
+            copies[name] = None
+            scaled = []
+            for line in merged(bodies[cell]):
+                kind = line[:1].upper()
+                if not line or kind == "*":
+                    scaled.append(line)
+                elif kind in "NRC":
+                    scaled.append(multiplied(line, factor))
+                elif kind == "X":
+                    child = instance_cell(line)
+                    base, _, times = child.partition(COPY)
+                    fields = line.split()
+                    fields[fields.index(next(f for f in reversed(fields) if f.lower() == child))] = copy(
+                        base, factor * (int(times) if times else 1))
+                    scaled.append(" ".join(fields))
+                else:
+                    raise DeckError(f"{cell}: cannot multiply {line!r}")
+            header = headers[cell].split()
+            header[1] = name
+            copies[name] = [" ".join(header), *scaled, ".ends"]
+        return name
+
+    chosen = set(names) if cells is None else {cell.lower() for cell in cells}
+    output = list(lines)
+    for name, start, end in reversed(spans):
+        if name in chosen:
+            output[start + 1:end] = merged(bodies[name])
+    for text in copies.values():
+        output += text
+    return "\n".join(output) + "\n"
+
+
+def merged_netlist(corner):
+    """The corner's cells with identical units merged, for decks without mismatch."""
+    path = corner.folder / "cells_merged.spice"
+    path.write_text(merged_units(corner.netlist.read_text()))
+    return path
 
 
 def run(corner, name, text):

@@ -1,6 +1,7 @@
 """The model's tables at one corner, each from a short deck on the corner's transistors."""
 
 import json
+import math
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -265,13 +266,23 @@ def strobe_flight(rises):
 
 # FOUR PHASES AND THE GATE SERIALISER
 
+# Each phase is a free-running sine pulled square through tanh, with 16 ps 10-90 % edges that cross mid-rail where
+# the earlier 20 ps PULSE edges did. A PULSE or PWL corner is a breakpoint after which ngspice restarts at a short
+# step and first order, and the four phases held most of a read deck's corners. A B-source with the same linear
+# corners sets no breakpoint and stopped a read deck at ff with a time step too small at ck180, so the edge here
+# has no corner at all.
+CLOCK_SHARPNESS = 13.66  # tanh argument at the top of the sine, for 16 ps 10-90 % edges
+
+
 def phase_clocks(corner, first_edge):
-    """The bench's four 1.6 GHz phases, each behind 200 ohm with 20 ps edges."""
+    """The bench's four 1.6 GHz phases, each behind 200 ohm, ck0 rising through mid-rail 10 ps after first_edge."""
     lines = []
+    radians = 2 * math.pi / (4 * UI)
     for index, name in enumerate(("ck0", "ck90", "ck180", "ck270")):
-        delay = first_edge + index * UI
+        middle = first_edge + index * UI + 10e-12
         lines += [
-            f"V{name} {name}_src 0 pulse(0 {corner.vdd:.6g} {delay:.6g} 20p 20p {2 * UI - 20e-12:.6g} {4 * UI:.6g})",
+            f"B{name} {name}_src 0 v = {corner.vdd / 2:.6g} * (1 + tanh({CLOCK_SHARPNESS:g} * "
+            f"sin({radians:.9g} * (time - {middle:.6g}))))",
             f"R{name} {name}_src {name} 200"]
     return lines
 

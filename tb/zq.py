@@ -7,6 +7,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from tb import spice  # noqa: E402
 from tb.spice import Corner, DeckError, cpu_seconds, run  # noqa: E402
 
 BENCH = ROOT / "tb" / "blocks" / "zq_cal.sp"
@@ -19,7 +20,6 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 LINE = re.compile(rf"ZQ (offset|resolution|polarity) ({NUMBER})")
 FIELDS = ("offset", "resolution", "polarity")
 
-UNIT = re.compile(r"(N\w*?_[a-z]+)(\d+)\s+(\S+\s+\S+\s+\S+\s+\S+\s+\S+.*)")
 
 # The resolution runs read cmp at fixed times, so the bench's clock must keep the SAR's spacing of 10 core cycles.
 CLOCK = re.compile(r"^Vck\s+\S+\s+\S+\s+pulse\(([^)]*)\)", re.M | re.I)
@@ -182,35 +182,13 @@ def clock_period(bench_text):
 def merged_units(netlist_text):
     """The cells with each run of zq_cal's identical single-fin units written as one device of m units.
 
-    The units are single fins so that the mismatch bench can give each its own threshold. Without mismatch a run
-    of identical devices on the same nets is one device with a multiplier, and the table deck then solves about 50
-    devices instead of 830. Only lines equal in everything but the unit number merge, so a unit wired apart from
-    its group stays on its own.
+    The units are single fins so that the mismatch bench can give each its own threshold. Merged, the table deck
+    solves about 50 devices instead of 830.
     """
-    lines = netlist_text.splitlines()
-    starts = [index for index, line in enumerate(lines) if re.match(r"\.subckt\s+zq_cal\s", line, re.I)]
-    if len(starts) != 1:
-        raise ZqError(f"{len(starts)} zq_cal subcircuits in the cells")
-    start = starts[0]
-    end = next((index for index in range(start, len(lines)) if lines[index].lower().startswith(".ends")), None)
-    if end is None:
-        raise ZqError("zq_cal has no .ends")
-
-    groups = {}
-    for line in lines[start + 1:end]:
-        match = UNIT.fullmatch(line.strip())
-        if match and not re.search(r"\b(m|delvto|delvtrand)\s*=", match[3], re.I):
-            groups.setdefault((match[1], match[3]), []).append(line)
-    merged, written = [], set()
-    for line in lines[start + 1:end]:
-        match = UNIT.fullmatch(line.strip())
-        key = (match[1], match[3]) if match else None
-        if key not in groups or len(groups[key]) < 2:
-            merged.append(line)
-        elif key not in written:
-            written.add(key)
-            merged.append(f"{line.strip()} m={len(groups[key])}")
-    return "\n".join(lines[:start + 1] + merged + lines[end:]) + "\n"
+    try:
+        return spice.merged_units(netlist_text, ["zq_cal"])
+    except DeckError as error:
+        raise ZqError(str(error)) from None
 
 
 def table_deck(corner, bench_text, cells):

@@ -56,3 +56,69 @@ def test_bisection_that_never_left_its_range_fails(bounds):
 
 
 # RECEIVER TRIM RAMP
+
+
+# MERGED UNITS
+
+CELLS = """.subckt odt_leg pad gate vss
+Nswitch1 pad gate common vss nmos_lvt nfin=36 l=20n
+Nswitch2 pad gate common vss nmos_lvt nfin=36 l=20n
+Nswitch3 pad gate common vss nmos_lvt nfin=36 l=20n
+Rbase common vss {270*rspread}
+.ends
+.subckt odt pad gate vss
+Xleg1 pad gate vss odt_leg
+Xleg2 pad gate vss odt_leg
+Xleg3 pad other vss odt_leg
+.ends
+"""
+
+
+def test_merged_units_join_equal_devices_and_instances():
+    merged = spice.merged_units(CELLS).splitlines()
+    assert "Nswitch1 pad gate common vss nmos_lvt nfin=36 l=20n m=3" in merged
+    assert not any(line.startswith(("Nswitch2", "Nswitch3", "Xleg2")) for line in merged)
+    # two equal legs become one instance of a copy with every element doubled; the leg wired apart stays
+    assert "Xleg1 pad gate vss odt_leg__x2" in merged
+    assert "Xleg3 pad other vss odt_leg" in merged
+    copy = merged[merged.index(".subckt odt_leg__x2 pad gate vss"):]
+    assert copy == [".subckt odt_leg__x2 pad gate vss", "Nswitch1 pad gate common vss nmos_lvt nfin=36 l=20n m=6",
+                    "Rbase common vss {270*rspread} m=2", ".ends"]
+
+
+def test_merged_units_keep_a_device_wired_apart():
+    crossed = CELLS.replace("Nswitch2 pad gate", "Nswitch2 pad other")
+    merged = spice.merged_units(crossed)
+    assert "Nswitch1 pad gate common vss nmos_lvt nfin=36 l=20n m=2" in merged
+    assert "Nswitch2 pad other common vss nmos_lvt nfin=36 l=20n\n" in merged
+
+
+def test_merged_units_keep_sampled_and_commented_units():
+    sampled = CELLS.replace("nfin=36 l=20n\nNswitch2", "nfin=36 l=20n delvtrand=0.01\nNswitch2")
+    assert "m=3" not in spice.merged_units(sampled)
+    commented = CELLS.replace("l=20n\n", "l=20n $ switch\n")
+    assert "m=3" not in spice.merged_units(commented)
+
+
+def test_merged_units_only_in_the_named_cells():
+    merged = spice.merged_units(CELLS, ["odt"])
+    assert "Xleg1 pad gate vss odt_leg__x2" in merged
+    assert "nfin=36 l=20n\nNswitch2" in merged
+    assert "__x" not in spice.merged_units(CELLS, ["odt_leg"])
+
+
+def test_merged_units_leave_instances_of_sampled_cells():
+    sampled = CELLS.replace("nfin=36 l=20n\nNswitch2", "nfin=36 l=20n delvtrand=0.01\nNswitch2")
+    assert "__x" not in spice.merged_units(sampled)
+
+
+def test_merged_units_refuse_a_source_in_a_copy():
+    with pytest.raises(spice.DeckError):
+        spice.merged_units(CELLS.replace("Rbase common vss", "Vbase common vss"))
+
+
+@pytest.mark.parametrize("cells, names", [(CELLS, ["slicer"]), (CELLS + CELLS, ["odt"]),
+                                          (CELLS.rsplit(".ends", 1)[0], None)])
+def test_merged_units_refuse_missing_or_repeated_cells(cells, names):
+    with pytest.raises(spice.DeckError):
+        spice.merged_units(cells, names)
