@@ -401,6 +401,68 @@ Lane bench
 So the lane's read and write decks cost about what they did, less the tail, and the lane's budget is not met
 (signoff/pending).
 
+Lane bench, one burst a deck
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each 128-bit read deck ran about 28 minutes as one ngspice process in the release run of 846a036, so the lane was
+the sign-off's longest chain. About 40 % of a read deck was lead-in, gap and tail, so splitting the decks as they
+were would have raised the CPU. The lead-in was cut first, and the decks were split after it.
+
+- The 26 UI lead-in waited for two things: the gate serialiser's power-up high output to clear, and the retimer's
+  late reset to charge again once the gate fell. The strobe idles through it, so nothing else moves. Each read deck
+  now solves its operating point with the gate serialiser's flops and latches held at zero and the late reset held
+  charged (``gate_at_rest`` in tb/lane.py), so the gate is low and the divider held reset from the start. The lead-in
+  is 10 UI, which lets the serialiser run one whole word of zeros before the gate opens, and the deck refuses a
+  timeline that gives it less.
+- Four read decks of one gated burst each run side by side, with the same 256 bits in the same order, so no gap
+  between gated reads is simulated. blk_retimer still checks every nibble of two gated bursts in order, and the
+  logic bench the sequencer's gap between gated reads.
+- The four phase clocks held most of a read deck's PWL and PULSE corners (four a UI), and every corner is a
+  breakpoint after which ngspice restarts at a short step. They are now free-running sines pulled square through
+  tanh, with 16 ps 10-90 % edges that cross mid-rail where the PULSE edges did, so they have real edges and no
+  corner. The earlier B-sources with linear corners had stopped the ff decks with a time step too small at ck180.
+  The DRAM's data and strobe keep their PWL sources.
+- The lane's decks solve the cells with each run of identical units merged (``merged_units`` in tb/spice.py, as the
+  ZQ table deck does): the legs' four switch devices and the ODT's six legs. ngspice 45 does not pass an
+  instance's own ``m`` on to the kit's OSDI devices (the ODT as one leg of m = 6 drew 2.738 mA at VDDQ/2 against
+  5.508 mA), so a run of equal instances becomes one instance of a copy of the leg with every element multiplied,
+  which draws 5.508 mA as the six legs do. The mismatch bench keeps every unit.
+- The lane trains once. The trainings over 13 dB and with the ZQ comparator's largest offsets, and the margin,
+  are the model bench's figures, and no row of the lane reads them.
+
+Each step was checked at tt on the same tables and trained codes, with the decks run by hand side by side under a
+load of about 10 on 8 cores.
+
+.. list-table:: Read decks at tt, bursts 0 and 1
+   :header-rows: 1
+
+   * - Deck
+     - CPU s
+     - Time points
+     - Against the two-burst deck
+   * - two bursts, 26 UI lead-in, PULSE clocks (before)
+     - 710
+     - 16,944
+     - reference
+   * - one burst each, 10 UI from rest, PULSE clocks (burst 0)
+     - 332
+     - 7,398
+     - every decision instant within 0.0002 ps and every pad sample within 0.0001 mV, so the deck starts from the
+       state that the lead-in reached
+   * - one burst each, smooth clocks (bursts 0 and 1)
+     - 281 and 290
+     - 5,509 and 5,536
+     - decision instants within 0.21 ps and pad at every decision within 0.08 mV (the time-step grid moves
+       without the clocks' breakpoints), eye 74.34 mV against 74.26 mV, energy 0.27 % lower
+   * - the same on merged units (burst 0)
+     - 262
+     - 5,511
+     - within 0.001 mV and 0.02 ps of the unmerged deck
+
+The write deck with the smooth clocks gave 0 errors in 128 bits and an eye of 34.35 mV against 34.32 mV, and
+34.42 mV on merged units. The serialiser latency in the model's table moved from 518.39 to 517.82 ps at tt. The
+lane at tt trained exactly as the model bench had before the change (every field of the training record equal).
+
 Delay bench
 ~~~~~~~~~~~
 

@@ -158,17 +158,19 @@ script, tb/lane.py, serves the `model` and `lane` benches at the corner that sig
    latency and the ZQ comparator's offset and resolution (`tables.json` in the run folder).
 2. The RTL's whole training in Icarus through cocotb, with the model (`model/phy.py`) answering every ZQ compare,
    receiver and slicer decision and read from those tables, only through the ports that the hardware has. The
-   training is run again with the ZQ comparator's largest allowed offset of either sign, and once more over the
-   13 dB channel.
-3. The driver and ODT on transistors at the codes that the RTL's ZQ found, and the model's timing margin at
-   1e-12 over all 16 bits with its terms (per-bit skew of +-8 ps, crosstalk, 1 ps rms jitter, 1 mV rms noise,
-   the slicer aperture, the residual offsets of 64 slicers and the strobe path's duty-cycle error).
-4. The lane only: two read decks and two write decks side by side on transistors. The victim (DQ0) takes the
-   codes that the RTL trained for DQ0 (its thresholds and slicer trims, its byte's delay and receiver trim, and
-   the index of the first data decision), with DQ0's model skew on its DRAM source. Each read deck sends two gated
-   64-bit PRBS-7 bursts with two PRBS-15 aggressors and compares every bit of both bursts in order from the
-   retimer's nibbles. Each write deck sends 128 bits through ser4, txdrv and the channel to the DRAM's 40 ohm ODT,
-   with WCK running.
+   model bench runs the training again with the ZQ comparator's largest allowed offset of either sign, and once
+   more over the 13 dB channel.
+3. The model bench only: the driver and ODT on transistors at the codes that the RTL's ZQ found, and the model's
+   timing margin at 1e-12 over all 16 bits with its terms (per-bit skew of +-8 ps, crosstalk, 1 ps rms jitter,
+   1 mV rms noise, the slicer aperture, the residual offsets of 64 slicers and the strobe path's duty-cycle
+   error).
+4. The lane bench only, after the one training: four read decks and two write decks side by side on transistors.
+   The victim (DQ0) takes the codes that the RTL trained for DQ0 (its thresholds and slicer trims, its byte's
+   delay and receiver trim, and the index of the first data decision), with DQ0's model skew on its DRAM source.
+   Each read deck starts with the gate low and the retimer's divider held reset, sends one gated 64-bit PRBS-7
+   burst with two PRBS-15 aggressors and compares every bit in order from the retimer's nibbles. Each write deck
+   sends 128 bits through ser4, txdrv and the channel to the DRAM's 40 ohm ODT, with WCK running. The lane's
+   decks solve the cells with identical parallel units merged (design notes, Lane bench, one burst a deck).
 
 The eye at the slicer input is taken at the strobe edges that reach the slicers, each bit against the threshold
 of the slicer that its previous bit selects, and the model's eye is computed for the same pattern and instants.
