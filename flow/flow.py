@@ -38,10 +38,29 @@ VIOLATION_LINE = re.compile(r"Number of violations = (\d+)")
 STAT_TOTAL = re.compile(rf"^\s*(\d+)\s+({NUMBER})\s+cells$")
 STAT_CELL = re.compile(rf"^\s*(\d+)\s+({NUMBER})\s+(\S+_ASAP7_\S+)$")
 SEQUENTIAL = re.compile(r"^(DFF|DHL|DLL|SDF|ICG)")
+CHECK_START = "check_setup start"
+CHECK_END = "check_setup end"
+
+
+def parse_setup_check(text):
+    """Fails on a missing or cut check_setup section, or on any line inside it."""
+    lines = [line.strip() for line in text.splitlines()]
+    starts = lines.count(CHECK_START)
+    if starts != 1:
+        raise FlowError(f"{starts} check_setup sections in the timing report, expected one")
+    start = lines.index(CHECK_START)
+    if CHECK_END not in lines[start + 1:]:
+        raise FlowError("the check_setup section of the timing report is cut short")
+    end = lines.index(CHECK_END, start + 1)
+    items = [line for line in lines[start + 1:end] if line]
+    if items:
+        shown = "; ".join(items[:6]) + ("; ..." if len(items) > 6 else "")
+        raise FlowError(f"check_setup reports {len(items)} lines: {shown}")
 
 
 def parse_timing(text):
     """Worst setup and hold slack in ns, cell count and area from the output of timing.tcl."""
+    parse_setup_check(text)
     unit = None
     slacks = {"max": [], "min": []}
     cells = area = None
@@ -207,7 +226,11 @@ puts "cells $count area $area"
 
 report_checks -path_delay max -group_path_count 5 -fields {{slew cap fanout}} -digits 1
 report_checks -path_delay min -group_path_count 5 -digits 1
+
+# Anything between the markers fails the bench, and a missing end marker shows a cut report.
+puts "{CHECK_START}"
 check_setup -verbose
+puts "{CHECK_END}"
 """
 
 

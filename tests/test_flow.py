@@ -14,11 +14,12 @@ TYPICAL_LIBRARIES = [LIBRARY_DIR / "asap7sc7p5t_INVBUF_RVT_TT_nldm_220122.lib.gz
                      LIBRARY_DIR / "asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib"]
 
 
-def report(setup, hold, unit="1e-12", cells="cells 120 area 45.5"):
+def report(setup, hold, unit="1e-12", cells="cells 120 area 45.5", check=()):
     lines = [f"unit {unit} s"]
     lines += [f"slack max clk_{i} {value}" for i, value in enumerate(setup)]
     lines += [f"slack min clk_{i} {value}" for i, value in enumerate(hold)]
     lines.append(cells)
+    lines += [flow.CHECK_START, *check, flow.CHECK_END]
     return "\n".join(lines)
 
 
@@ -60,6 +61,34 @@ def test_worst_group_is_picked(order):
 def test_missing_or_garbled_report_fails(text):
     with pytest.raises(flow.FlowError):
         flow.parse_timing(text)
+
+
+# CONSTRAINT CHECK
+# Items as OpenSTA 3.1.0 prints them for a register on an undefined clock and an output without a delay.
+
+UNCLOCKED = ["Warning: There is 1 unclocked register/latch pin.", "  third/CLK"]
+UNCONSTRAINED = ["Warning: There is 1 unconstrained endpoint.", "  q2"]
+
+
+def test_clean_check_passes():
+    assert flow.parse_timing(report([10.0], [5.0]))["cells"] == 120
+
+
+@pytest.mark.parametrize("check, named", [(UNCONSTRAINED, "q2"), (UNCLOCKED, "third/CLK"),
+                                          (UNCLOCKED + UNCONSTRAINED, "unclocked register")])
+def test_check_item_fails(check, named):
+    with pytest.raises(flow.FlowError, match=named):
+        flow.parse_timing(report([10.0], [5.0], check=check))
+
+
+@pytest.mark.parametrize("cut", [
+    lambda text: text.replace(flow.CHECK_START, "").replace(flow.CHECK_END, ""),
+    lambda text: text.split(flow.CHECK_END)[0],
+    lambda text: text + "\n" + flow.CHECK_START + "\n" + flow.CHECK_END,
+])
+def test_missing_or_cut_check_fails(cut):
+    with pytest.raises(flow.FlowError):
+        flow.parse_timing(cut(report([10.0], [5.0])))
 
 
 # ROUTE LOG
@@ -123,19 +152,23 @@ endmodule
 """
 
 
-def tiny_slacks(tmp_path, period):
+def tiny_report(tmp_path, period, output_delay=True):
     netlist = tmp_path / "tiny.v"
     netlist.write_text(TINY_NETLIST)
     sdc = tmp_path / f"tiny_{period}.sdc"
     sdc.write_text(f"create_clock -name clk -period {period} [get_ports clk]\n"
-                   "set_input_delay -clock clk 20 [get_ports d]\n"
-                   "set_output_delay -clock clk 20 [get_ports q]\n")
+                   "set_input_delay -clock clk 20 [get_ports d]\n" +
+                   ("set_output_delay -clock clk 20 [get_ports q]\n" if output_delay else ""))
     script = tmp_path / f"tiny_{period}.tcl"
     script.write_text(flow.timing_script(TYPICAL_LIBRARIES, netlist, None, sdc=sdc, top="tiny"))
     result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True,
                             text=True, timeout=120)
     assert result.returncode == 0, result.stderr
-    return flow.parse_timing(result.stdout)
+    return result.stdout
+
+
+def tiny_slacks(tmp_path, period):
+    return flow.parse_timing(tiny_report(tmp_path, period))
 
 
 def test_timer_session_moves_with_the_period(tmp_path):
@@ -144,3 +177,8 @@ def test_timer_session_moves_with_the_period(tmp_path):
     assert long["setup_slack_ns"] - short["setup_slack_ns"] == pytest.approx(0.2, abs=1e-4)
     assert long["hold_slack_ns"] == pytest.approx(short["hold_slack_ns"], abs=1e-4)
     assert short["cells"] == 3
+
+
+def test_timer_session_fails_on_an_unconstrained_output(tmp_path):
+    with pytest.raises(flow.FlowError, match="unconstrained endpoint"):
+        flow.parse_timing(tiny_report(tmp_path, 500, output_delay=False))
