@@ -29,6 +29,10 @@ export PLACE_DENSITY                      = 0.55
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
+# ROUTING
+# Global routing reserves more of M2 and M3 than the platform does, see fastroute.tcl.
+export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
+
 # REPAIR
 # Repair after the tree runs from post_cts.tcl, because the port budgets are measured on the tree. Near the
 # margin the flow's hold slack after global routing reads up to 8.3 ps above sign-off's, so 20 ps is kept.
