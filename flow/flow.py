@@ -38,29 +38,30 @@ VIOLATION_LINE = re.compile(r"Number of violations = (\d+)")
 STAT_TOTAL = re.compile(rf"^\s*(\d+)\s+({NUMBER})\s+cells$")
 STAT_CELL = re.compile(rf"^\s*(\d+)\s+({NUMBER})\s+(\S+_ASAP7_\S+)$")
 SEQUENTIAL = re.compile(r"^(DFF|DHL|DLL|SDF|ICG)")
-CHECK_START = "check_setup start"
-CHECK_END = "check_setup end"
+QUIET_SECTIONS = ("read_sdc", "check_setup")
 
 
-def parse_setup_check(text):
-    """Fails on a missing or cut check_setup section, or on any line inside it."""
+def parse_quiet_section(text, name):
+    """Fails on a missing or cut section of the timing report, or on any line inside it."""
     lines = [line.strip() for line in text.splitlines()]
-    starts = lines.count(CHECK_START)
+    start_marker, end_marker = f"{name} start", f"{name} end"
+    starts = lines.count(start_marker)
     if starts != 1:
-        raise FlowError(f"{starts} check_setup sections in the timing report, expected one")
-    start = lines.index(CHECK_START)
-    if CHECK_END not in lines[start + 1:]:
-        raise FlowError("the check_setup section of the timing report is cut short")
-    end = lines.index(CHECK_END, start + 1)
+        raise FlowError(f"{starts} {name} sections in the timing report, expected one")
+    start = lines.index(start_marker)
+    if end_marker not in lines[start + 1:]:
+        raise FlowError(f"the {name} section of the timing report is cut short")
+    end = lines.index(end_marker, start + 1)
     items = [line for line in lines[start + 1:end] if line]
     if items:
         shown = "; ".join(items[:6]) + ("; ..." if len(items) > 6 else "")
-        raise FlowError(f"check_setup reports {len(items)} lines: {shown}")
+        raise FlowError(f"{name} reports {len(items)} lines: {shown}")
 
 
 def parse_timing(text):
     """Worst setup and hold slack in ns, cell count and area from the output of timing.tcl."""
-    parse_setup_check(text)
+    for name in QUIET_SECTIONS:
+        parse_quiet_section(text, name)
     unit = None
     slacks = {"max": [], "min": []}
     cells = area = None
@@ -200,7 +201,12 @@ read_verilog {netlist}
 link_design {top}
 {parasitics}
 set ::clock_tree_built 1
+
+# An exception that matches nothing is only a warning of read_sdc, and check_setup does not list it.
+puts "read_sdc start"
 read_sdc {sdc}
+puts "read_sdc end"
+
 # A load set after the parasitics is timed wrongly until they are read again.
 {parasitics}
 set_propagated_clock [all_clocks]
@@ -227,10 +233,10 @@ puts "cells $count area $area"
 report_checks -path_delay max -group_path_count 5 -fields {{slew cap fanout}} -digits 1
 report_checks -path_delay min -group_path_count 5 -digits 1
 
-# Anything between the markers fails the bench, and a missing end marker shows a cut report.
-puts "{CHECK_START}"
+# Any line between the markers fails the bench, and a missing end marker shows a cut report.
+puts "check_setup start"
 check_setup -verbose
-puts "{CHECK_END}"
+puts "check_setup end"
 """
 
 

@@ -14,12 +14,12 @@ TYPICAL_LIBRARIES = [LIBRARY_DIR / "asap7sc7p5t_INVBUF_RVT_TT_nldm_220122.lib.gz
                      LIBRARY_DIR / "asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib"]
 
 
-def report(setup, hold, unit="1e-12", cells="cells 120 area 45.5", check=()):
-    lines = [f"unit {unit} s"]
+def report(setup, hold, unit="1e-12", cells="cells 120 area 45.5", check=(), sdc=()):
+    lines = ["read_sdc start", *sdc, "read_sdc end", f"unit {unit} s"]
     lines += [f"slack max clk_{i} {value}" for i, value in enumerate(setup)]
     lines += [f"slack min clk_{i} {value}" for i, value in enumerate(hold)]
     lines.append(cells)
-    lines += [flow.CHECK_START, *check, flow.CHECK_END]
+    lines += ["check_setup start", *check, "check_setup end"]
     return "\n".join(lines)
 
 
@@ -64,10 +64,13 @@ def test_missing_or_garbled_report_fails(text):
 
 
 # CONSTRAINT CHECK
-# Items as OpenSTA 3.1.0 prints them for a register on an undefined clock and an output without a delay.
+# Lines as OpenSTA 3.1.0 prints them for a register on an undefined clock, an output without a delay and an
+# exception on a missing instance.
 
 UNCLOCKED = ["Warning: There is 1 unclocked register/latch pin.", "  third/CLK"]
 UNCONSTRAINED = ["Warning: There is 1 unconstrained endpoint.", "  q2"]
+EMPTY_EXCEPTION = ["Warning 349: constraint.sdc line 1, instance 'nothing*' not found.",
+                   "Warning 471: constraint.sdc line 1, no valid objects specified for -from."]
 
 
 def test_clean_check_passes():
@@ -81,10 +84,16 @@ def test_check_item_fails(check, named):
         flow.parse_timing(report([10.0], [5.0], check=check))
 
 
+def test_exception_on_nothing_fails():
+    with pytest.raises(flow.FlowError, match="read_sdc reports 2 lines: Warning 349"):
+        flow.parse_timing(report([10.0], [5.0], sdc=EMPTY_EXCEPTION))
+
+
 @pytest.mark.parametrize("cut", [
-    lambda text: text.replace(flow.CHECK_START, "").replace(flow.CHECK_END, ""),
-    lambda text: text.split(flow.CHECK_END)[0],
-    lambda text: text + "\n" + flow.CHECK_START + "\n" + flow.CHECK_END,
+    lambda text: text.replace("check_setup start", "").replace("check_setup end", ""),
+    lambda text: text.replace("read_sdc start", "").replace("read_sdc end", ""),
+    lambda text: text.split("check_setup end")[0],
+    lambda text: text + "\ncheck_setup start\ncheck_setup end",
 ])
 def test_missing_or_cut_check_fails(cut):
     with pytest.raises(flow.FlowError):
@@ -152,13 +161,13 @@ endmodule
 """
 
 
-def tiny_report(tmp_path, period, output_delay=True):
+def tiny_report(tmp_path, period, output_delay=True, extra=""):
     netlist = tmp_path / "tiny.v"
     netlist.write_text(TINY_NETLIST)
     sdc = tmp_path / f"tiny_{period}.sdc"
     sdc.write_text(f"create_clock -name clk -period {period} [get_ports clk]\n"
                    "set_input_delay -clock clk 20 [get_ports d]\n" +
-                   ("set_output_delay -clock clk 20 [get_ports q]\n" if output_delay else ""))
+                   ("set_output_delay -clock clk 20 [get_ports q]\n" if output_delay else "") + extra)
     script = tmp_path / f"tiny_{period}.tcl"
     script.write_text(flow.timing_script(TYPICAL_LIBRARIES, netlist, None, sdc=sdc, top="tiny"))
     result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True,
@@ -182,3 +191,8 @@ def test_timer_session_moves_with_the_period(tmp_path):
 def test_timer_session_fails_on_an_unconstrained_output(tmp_path):
     with pytest.raises(flow.FlowError, match="unconstrained endpoint"):
         flow.parse_timing(tiny_report(tmp_path, 500, output_delay=False))
+
+
+def test_timer_session_fails_on_an_exception_that_matches_nothing(tmp_path):
+    with pytest.raises(flow.FlowError, match="read_sdc reports"):
+        flow.parse_timing(tiny_report(tmp_path, 500, extra="set_false_path -to [get_cells nothing*]\n"))
