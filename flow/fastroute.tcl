@@ -3,8 +3,8 @@
 # wire and the detailed router's first pass left about 6,300 violations, three quarters of them on M2.
 # Moving wire up to M4 and M5 in global routing cuts those violations and the passes that clear them.
 set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.2
-set_global_routing_layer_adjustment M2 0.8
-set_global_routing_layer_adjustment M3 0.55
+set_global_routing_layer_adjustment M2 0.9
+set_global_routing_layer_adjustment M3 0.7
 
 # ROUTING LAYERS
 set_routing_layers -clock $::env(MIN_CLK_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)
