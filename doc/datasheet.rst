@@ -669,6 +669,8 @@ extracted parasitics. It prints the five flow rows of the specification, the cel
      - 100 x 100, 2.16 to 97.84 on each side
    * - placement density, cell padding
      - 0.55, one site on each side of every cell
+   * - global-routing adjustment (``flow/fastroute.tcl``)
+     - M2 0.9, M3 0.7, M4 to M7 0.2 (the platform sets 0.25 on every layer)
    * - hold and setup repair margin, ps
      - 20 and 0, after the clock tree and after global routing
    * - threads
@@ -693,62 +695,150 @@ The constraints (``flow/constraint.sdc``, ps and fF) are:
   falling edge. Write nibbles and the read gate are held to the falling ``clk_tx`` edge, because ``ser4`` takes
   d0 and d1 on ck180. Core and write ports are timed against the mean clock arrival at the registers.
 
-.. list-table:: Flow runs, each alone on four threads (flow/flow.py, 2026-12-21)
+The bench fails if ``check_setup -verbose`` reports any item (an unconstrained endpoint, an unclocked register, a
+port without a delay, a combinational loop or a clock conflict) or if ``read_sdc`` prints any line, because an
+exception or a port list that matches nothing is only a warning of ``read_sdc`` (OpenSTA's warning 349, object not
+found). It also fails if either section is missing from the timing report or cut short. Both sections were empty on
+the synthesis netlist (``1_2_yosys.v`` of ``flow.py --synth-only`` at 6b8b77c, timed without wires at the slow and
+the fast corner with the timing script of 09b2558) and on the routed netlists of the fourth and fifth runs below,
+so the constraints did not change.
+
+.. list-table:: Flow runs on four threads (flow/flow.py)
    :header-rows: 1
 
    * - Run
      - 6589683
      - bce5c10 with the settings of c4b833c
      - bce5c10 with tests/faults/route_first_pass.patch
+     - 09b2558
+     - 70510af
+   * - date
+     - 2026-12-21
+     - 2026-12-21
+     - 2026-12-21
+     - 2026-12-22
+     - 2026-12-22
    * - floorplan
      - 45 % utilisation, density 0.60
      - 100 um die, density 0.55, padding 1
      - 45 % utilisation, density 0.60
+     - 100 um die, density 0.55, padding 1
+     - 100 um die, density 0.55, padding 1
+   * - global-routing adjustment, M2 / M3 / above
+     - 0.25 / 0.25 / 0.25
+     - 0.25 / 0.25 / 0.25
+     - 0.25 / 0.25 / 0.25
+     - 0.8 / 0.55 / 0.2
+     - 0.9 / 0.7 / 0.2
    * - cells after synthesis / flops
      - 25,089 / 4,199
+     - 24,402 / 4,199
+     - 24,402 / 4,199
      - 24,402 / 4,199
      - 24,402 / 4,199
    * - cells / area after routing, um2
      - 27,159 / 3,786
      - 26,520 / 3,754
      - 26,445 / 3,742
+     - 26,520 / 3,754
+     - 26,520 / 3,754
    * - setup slack, slow / fast, ps
      - +31.8 / +146.2
      - +23.1 / +144.9
      - +32.2 / +150.8
+     - +26.6 / +146.8
+     - +27.3 / +148.2
    * - hold slack, slow / fast, ps
      - +55.7 / +19.4
      - +58.2 / +19.4
      - +57.9 / +20.8
+     - +62.0 / +20.3
+     - +61.2 / +20.2
+   * - violations after the first pass of detailed routing
+     - 6,477
+     - 6,303
+     - not read
+     - 4,729
+     - 4,593
    * - detailed router's violations
      - 0
      - 0
      - 873
+     - 0
+     - 0
    * - wall time, min (detailed routing)
      - 68.6 (45.1)
      - 52.4 (37.1)
      - 51.1
+     - 21.9 (14.5)
+     - 21.7 (14.3)
    * - CPU, s
      - 13,761
      - 9,853
      - 9,855
+     - 3,930
+     - 3,820
    * - largest process, GB
      - 9.2
      - 9.8
      - 9.3
+     - 9.5
+     - 9.7
 
-The second run is the flow as it stands, so the bench misses the architecture's 30 minutes (signoff/pending,
-``flow_time``). Detailed routing is most of it: its first pass takes about 12.5 minutes and 8 GB on four threads
-whatever the floorplan, and three or four more passes bring the violations from about 6,300 to 0. The third run
-is the layout fault, which stops the router after two passes. The flow bench in the ``.ci/run`` of aad8492 (same
-logic and settings) printed the second run's figures exactly, in 68.6 minutes and 12,475 CPU s, starting 40
-minutes into the sign-off beside the corner benches.
+The second run is the flow before the global-routing adjustment, and detailed routing took most of its time. The
+first pass took about 12.5 minutes and 8 GB on four threads whatever the floorplan, and three or four more passes
+brought the violations from about 6,300 to 0. The third run is the layout fault, which stops the router after two
+passes. The flow bench in the ``.ci/run`` of aad8492 (same logic and settings) printed the second run's figures
+exactly, in 68.6 minutes and 12,475 CPU s, starting 40 minutes into the sign-off beside the corner benches.
+
+The fifth run is the flow as it stands. It meets every flow row and took 21.7 minutes on four threads, inside the
+architecture's 30 minutes. Global routing now leaves most of M2 and M3 free, so the routed wire moves up to M4 and
+M5 (M2 and M3 carry 52 of its 122 mm, against 106 of 125 mm with the platform's adjustment in the design review,
+P10), and the router's first pass leaves 4,593 violations. The fourth and fifth runs were made with ``python3
+flow/flow.py --out /work/runs/flow_a --cores 4`` (``flow_b`` for the fifth), each the only flow on the machine,
+while other work used some of the other four cores.
+
+.. list-table:: CPU by stage from the tools' logs, s
+   :header-rows: 1
+
+   * - Run
+     - synthesis
+     - floorplan
+     - placement
+     - clock tree and repair
+     - global routing
+     - detailed routing
+     - finishing
+   * - 09b2558
+     - 48
+     - 28
+     - 227
+     - 86
+     - 118
+     - 3,257
+     - 87
+   * - 70510af
+     - 59
+     - 36
+     - 200
+     - 74
+     - 123
+     - 3,159
+     - 92
+
+The second run was not repeated on the same day, so the part of the drop from 9,853 to 3,820 CPU s that comes from
+the machine rather than from the settings is not known. The Kit and tool notes (Routing the logic on asap7) record
+3,540 CPU s for the fourth run's adjustment on another machine, against 4,985 for the platform's in a sign-off run
+there, and the same 4,729 violations after the first pass. The fifth run took 110 CPU s (3 %) less than the fourth,
+most of it in detailed routing. The stages that the adjustment does not touch moved by up to 27 s between the two
+runs, so a difference this small may be the machine's load. The layout fault and a sign-off run (``signoff run``)
+have not been run with the new adjustment. In the fifth run the router's first two passes left 321 violations.
 
 .. image:: plots/flow_layout.png
    :width: 60%
 
-The plot shows the routing layers M2 to M7 of the routed logic (the second run above). Pins sit on M4 and M5 at the edges,
-and the wide horizontal stripes are the power grid.
+The plot shows the routing layers M2 to M7 of the routed logic (the fifth run above, 70510af). Pins sit on M4 and
+M5 at the edges, and the wide horizontal stripes are the power grid.
 
 Lane results
 ------------

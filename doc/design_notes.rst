@@ -724,3 +724,18 @@ Layout of the logic
   would miss its row by a few ps at most. The detailed router capped at iteration 1 (two passes) left 873
   violations in a run of flow.py on bce5c10 with the patch, against 0 in the clean runs, while all four slacks
   still passed.
+- The router's first pass with the platform's flat 0.25 adjustment left most of its violations on M2, 2,604 of them
+  end-of-line keep-outs (design review, P10), because global routing had put most of the wire on M2 and M3. A
+  design fastroute.tcl now keeps the platform's routing and clock layers and gives global routing less of the lower
+  layers. We started from the best row of the Kit and tool notes (M2 0.8, M3 0.55, 0.2 above, at 09b2558), which
+  left 4,729 violations after the first pass and then 305, 151 and 0, and tried one step further (M2 0.9, M3 0.7,
+  at 70510af), which left 4,593, then 321, 135, 1, 1 and 0. Both met every flow row with the same cells. The second
+  is kept because it took 110 CPU s less, although that is close to the spread between runs (datasheet, Layout of
+  the logic). Its first pass still leaves 1,530 end-of-line keep-outs on M2 and 494 spacing violations on M1, and
+  its first two passes take 11.3 of the 14.3 minutes of detailed routing.
+- check_setup had been printed and never read. The bench now fails on any item in its section of the timing report
+  and on any line printed by read_sdc, where OpenSTA reports an exception whose objects are not found (check_setup
+  does not list those). The wording in the parser's tests is what OpenSTA 3.1.0 printed for small netlists with an
+  undefined clock, an output without a delay and a false path to a missing cell. On the logic both sections were
+  empty, on the synthesis netlist at the slow and the fast corner and on both routed netlists, so no constraint was
+  added.
