@@ -795,8 +795,7 @@ The fifth run is the flow as it stands. It meets every flow row and took 21.7 mi
 architecture's 30 minutes. Global routing now leaves most of M2 and M3 free, so the routed wire moves up to M4 and
 M5 (M2 and M3 carry 52 of its 122 mm, against 106 of 125 mm with the platform's adjustment in the design review,
 P10), and the router's first pass leaves 4,593 violations. The fourth and fifth runs were made with ``python3
-flow/flow.py --out /work/runs/flow_a --cores 4`` (``flow_b`` for the fifth), each the only flow on the machine,
-while other work used some of the other four cores.
+flow/flow.py --cores 4``, each the only flow on the machine, while other work used some of the other four cores.
 
 .. list-table:: CPU by stage from the tools' logs, s
    :header-rows: 1
