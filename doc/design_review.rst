@@ -365,3 +365,96 @@ flops they feed, and ran the delay bench at ss with every wire load doubled.
      - Later work: the write eye and its phase window stated against a stated receiver (threshold error and
        aperture), with a post-cursor tap on the driver's segmented legs as the first lever.
      - Not yet covered (signoff/pending: ``write_eye_receiver``).
+
+Review of the resized logic, the flow bench and the sign-off's cost
+-------------------------------------------------------------------
+
+The third review read the resized logic, the flow bench and the sign-off's cost, with a few short runs at one
+corner, among them blk_dly_line at ss on the flattened line with every device given its own offset.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - With every one of the line's 730 devices given its own 10 mV offset, blk_dly_line at ss stepped by up to
+       9.49 ps at a coarse boundary, fell by 0.86 ps at another, and parted rising from falling delay by 14.7 ps.
+       No bench samples the line, because the mismatch bench offsets only a cell's own device lines.
+     - high
+     - Later work: even and odd taps on separate muxes with the weight reversed at each coarse step, single-fin
+       units where offsets set a step, and the flattened line sampled by the mismatch bench.
+     - Not yet covered (signoff/pending: ``dly_line_mismatch``, ``dly_line_budget``).
+   * - P2
+     - The strobe receiver's tail follows the resistor spread, so at ss with passives 15 % low it has 88.7 ps of
+       duty-cycle error and no output at code 0, and its raw offset reaches past its trim.
+     - high
+     - Later work: single-fin input pairs, a sixth trim bit, a tail that follows 1/R of the loads, and the trim set
+       on the even and odd eyes.
+     - Not yet covered (signoff/pending: ``rdqs_rx_crossing``, ``rx_trim_range``, ``rdqs_dcd``,
+       ``rdqs_dcd_mismatch``).
+   * - P3
+     - The flow times the write nibble and the gate against the mean ``clk_tx`` arrival at the logic, while ser4
+       takes d0 and d1 on ck180 and the lane drives ser4's data 30 ps after ck0.
+     - high
+     - Later work: one written interface between the logic and ser4, timed by the flow against the clock at
+       ser4's pins, and the lane's sources at the launch times that the flow reports.
+     - Not yet covered (signoff/pending: ``write_interface_timing``).
+   * - P4
+     - No sign-off case reads ``tx_nib``, and tb/logic/rtl_units.py, which checks the 16:4 order, runs in no bench,
+       so a rotated nibble order passes.
+     - high
+     - Later work: the logic bench runs the unit checks and a write case against the PRBS.
+     - Not yet covered (signoff/pending: ``write_path_cases``).
+   * - P5
+     - The model compares the ZQ pad with an ideal VDDQ/2, so a divider error reaches silicon and not the codes.
+     - medium
+     - Later work: the divider's level as a field of the ZQ table, and one closed-loop ZQ search on transistors.
+     - Not yet covered (signoff/pending: ``zq_divider``).
+   * - P6
+     - The write eye at the DRAM pad is 31.2 mV at ss against an ideal sampler, and the legs share one predriver,
+       so no tap is possible.
+     - medium
+     - Later work: a post-cursor tap leg with its own predriver, and the eye against a stated DRAM receiver.
+     - Not yet covered (signoff/pending: ``write_eye_receiver``).
+   * - P7
+     - flow.py prints ``check_setup -verbose`` and never reads it, so an unconstrained endpoint or an unclocked
+       register passes every flow row.
+     - medium
+     - The flow bench fails on any line that ``check_setup`` or ``read_sdc`` prints (``read_sdc`` reports an
+       exception that matches nothing), and on either section missing or cut short.
+     - tests/test_flow.py (a clean report, an unconstrained endpoint, an unclocked register, a missing instance
+       in an exception, missing, cut and repeated sections, and two cases run through OpenSTA). Both sections
+       were empty on the synthesis netlist and the routed netlists of the flow runs of 2026-12-22.
+   * - P8
+     - A 19-nibble read wraps the FIFO about 8,125 ps after nibble 3 is written, and at the SDC's 625 ps crossing
+       bound the margin to word 0's read can reach zero.
+     - low
+     - Later work: the depth condition stated beside the bound, or the bound tightened to about 400 ps.
+     - Not yet covered (signoff/pending: ``fifo_depth_bound``).
+   * - P9
+     - Every deck sets ``rshunt=1e9``, which hides a floating node from the runner's singular-matrix check.
+     - low
+     - Later work: each block bench takes one operating point without rshunt.
+     - Not yet covered (signoff/pending: ``rshunt_floating_nodes``).
+   * - P10
+     - The CI run of 846a036 took 6,950 s of CI's 7,200 s. The lane and the flow were 56 % of the CPU, the lane's
+       28-minute read decks set the critical path, and the flow started about 40 minutes in.
+     - high
+     - The locked rows list the flow first. Global routing keeps most of M2 and M3 free (``flow/fastroute.tcl``).
+       The lane's reads are four one-burst decks started from rest, with smooth phase clocks and merged units.
+     - The flow runs of 2026-12-22 in the datasheet (Layout of the logic) and the lane's paired runs in the design
+       notes (Lane bench, one burst a deck). The CPU of every bench in units of blk_slicer is in the README (Run
+       time). The other benches' budgets are later work (signoff/pending: ``model_cpu``, ``delay_cpu``,
+       ``mismatch_cpu``, ``block_cpu``, ``logic_cpu``).
+   * - P11
+     - The retimer's divider is held reset while the gate is closed, so reads closer than about 4 ns apart cannot
+       be received.
+     - medium
+     - Later work, with the modes beyond the specification: a late reset within one strobe cycle or a gate held
+       open across short gaps, and a lane deck with reads one and two cycles apart.
+     - Not yet covered (signoff/pending: ``read_gap_short``).
