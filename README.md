@@ -20,18 +20,17 @@ and the logic that calibrates and trains 16 lanes in two bytes is synthesisable 
 
 Every figure below is *schematic* (a transistor run of the blocks named, pre-layout) or *model* (the Python
 model on tables measured on the corner's transistors), as marked. All of them come from one run: `.ci/run` on a
-fresh clone of commit 4d8a3a6 with an empty HOME, on 2026-12-21, whose `signoff run signoff/dq.toml` ended
-SIGNOFF OPEN. The analog figures are the same as in the run of 2452fb5 before the logic was resized, because the RTL
-trains to the same codes. Later commits change documents, the benches' `minutes` guards and signoff/pending
-only. Limits are the specification's.
+fresh clone of commit 04dab43 beside a copy of shared, with an empty HOME, on 2026-12-22, whose `signoff run
+signoff/dq.toml` ended SIGNOFF PASS (spec 41 of 41, faults 3 of 3, lock passed). Later commits change documents,
+the benches' `minutes` guards and signoff/pending only. Limits are the specification's.
 
 | Figure | Source | tt | ss | ff | Limit | Row |
 |---|---|---|---|---|---|---|
 | read errors / bits compared, trained codes of DQ0 | schematic | 0 / 256 | 0 / 256 | 0 / 256 | 0 errors, at least 254 bits | read_prbs_tt, read_prbs, read_prbs_bits |
 | eye height at the slicer input, mV | schematic | 72.0 | 67.5 | 78.3 | at least 40 at ss | eye_height |
-| eye width at the slicer input, UI | schematic | 0.675 | 0.661 | 0.689 | at least 0.40 at ss | eye_width |
-| model eye height for the same pattern and instants, mV | model | 71.9 | 71.0 | 78.4 |  |  |
-| model against lane, % | model | 0.2 | 5.3 | 0.1 | at most 20 | model_agreement |
+| eye width at the slicer input, UI | schematic | 0.675 | 0.662 | 0.689 | at least 0.40 at ss | eye_width |
+| model eye height for the same pattern and instants, mV | model | 71.9 | 71.1 | 78.4 |  |  |
+| model against lane, % | model | 0.3 | 5.3 | 0.2 | at most 20 | model_agreement |
 | driver pull-up / pull-down after ZQ, ohm | schematic | 40.37 / 40.04 | 40.28 / 40.13 | 40.08 / 40.02 | 36 to 44 | driver_pu_impedance, driver_pd_impedance |
 | ZQ codes pull-up / pull-down | model | 23 / 25 | 52 / 51 | 7 / 8 |  |  |
 | ZQ accepted with -5 mV and +5 mV of comparator offset | model | yes | yes | yes | both | zq_largest_offset (own) |
@@ -44,105 +43,113 @@ only. Limits are the specification's.
 | slicer offset after the RTL trim, worst, mV / slicers | schematic | 3.07 / 40 | 3.48 / 40 | 3.43 / 40 | at most 12 / at least 40 | offset_residual, offset_samples |
 | slicer aperture, narrowest pulse decided, ps | schematic | 4.84 | 5.62 | 4.53 | at most the model's 8 / 10 / 6 | slicer_aperture_tt, _ss, _ff (own) |
 | strobe duty-cycle error after trim over 40 receivers, ps | schematic | 56.9 | 83.0 | 48.0 | at most 5 (stretch) | rdqs_dcd_mismatch |
-| zq_cal samples accepted within 40 ohm +-10 % | model on schematic offsets | 6 of 6 | 6 of 6 | 6 of 6 |  |  |
 | read energy with the strobe share, pJ/bit | schematic | 0.025 | 0.020 | 0.030 | at most 1.5 at tt | read_energy |
 | DRAM driver energy in our ODT (not counted), pJ/bit | schematic | 0.242 | 0.220 | 0.265 |  |  |
 | write errors / bits compared | schematic | 0 / 256 | 0 / 256 | 0 / 256 | 0 errors, at least 254 bits | write_prbs, write_prbs_bits |
-| write eye at the DRAM pad, mV | schematic | 34.3 | 31.2 | 37.4 |  |  |
+| write eye at the DRAM pad, mV | schematic | 34.3 | 31.2 | 37.6 |  |  |
 | write energy with the WCK share, pJ/bit | schematic | 0.286 | 0.249 | 0.329 | at most 1.5 at tt | write_energy |
 | reads over 13 dB, errors in 32768 bits | model | 9827 | 15283 | 12219 | 0 (stretch) | read_13db |
 | timing margin with every wire load doubled, UI | model |  | 0.224 |  | at least 0.15 (stretch) | timing_margin_wire2x |
-| model CPU, s |  | 977 | 945 | 1019 | 500 (budget) |  |
-| lane CPU, s |  | 3824 | 3878 | 3851 | 1800 (budget) |  |
-| delay CPU, s |  | 2786 | 2627 | 2694 | 800 (budget) |  |
-| mismatch CPU, s |  | 1586 | 1525 | 1725 | 600 (budget) |  |
-| block benches CPU, s (blk_retimer, r2_capture, blk_slicer, blk_slicer_aperture, blk_txleg) |  | 623 | 586 | 600 | 200 (budget) |  |
 
-The CPU figures are each bench's own count in that run, in which signoff ran the benches side by side at a load
-of about 20 on 8 cores, so they are up to half again what the same bench takes alone, and each is about 1.3 times
-its figure in the run of 2452fb5 on another machine (model 638 / 587 / 631, lane 3035 / 2995 / 3035, delay 1773 /
-1638 / 2053, mismatch 1194 / 1166 / 1372, block benches 562 / 519 / 549); the design notes (Sign-off cost) compare
-each change with a run made before it under similar load. No bench meets its CPU budget in this run, the logic's 489.7 s included (signoff/pending).
+The model, delay and mismatch benches' figures equal those of the CI run of 4d8a3a6 to the table's digits, and
+the training times and driver codes are unchanged at every corner (at tt the lane's whole training record equals
+the model bench's from before the change). The lane's
+read decks are new (one gated burst each, started from rest, smooth phase clocks, merged units). Its figures round
+to the values of the run of 4d8a3a6 except the eye width at ss (0.661 to 0.662 UI), the model's eye at ss (71.0 to
+71.1 mV), the model agreement at tt and ff (0.2 to 0.3 % and 0.1 to 0.2 %) and the write eye at ff (37.4 to
+37.6 mV). The design notes (Lane bench, one burst a deck) give the paired runs.
 
-The logic bench in the same run passed 38 cases with 0 unknown outputs in 489.7 CPU s (263.8 s for its 13 cases
-before the resize): a whole training with its centring checked against the model, a missing 240 ohm, a dead
-strobe, a channel on which no tap passes, an eye a whole UI late, the largest ZQ offset at tt, ss and ff, the gap
-between gated reads, the delay centring at ss and ff, an eye below the lowest delay code, the DFE record's
-saturating counts and passing ranges at tap 0 and tap 7, a DFE time-out, 22 checker cases and the reset test.
-The trained codes are the same as before the resize (design notes, Logic size).
-The project's own rows on the block benches (slicer clock to q, aperture and cal, leg trim steps, burst nibbles,
-R2 capture margins) passed at every corner in the same run, and the faults check caught 3 of 3 planted faults
-(tests/faults). Only the five flow rows were open, because the flow is not a bench of the sign-off. Block
-figures, the crossed corners, the doubled-wire table and the flow run are in doc/datasheet.rst.
+The logic bench in the same run passed 38 cases with 0 unknown outputs in 170.3 CPU s: a whole training with its
+centring checked against the model, a missing 240 ohm, a dead strobe, a channel on which no tap passes, an eye a
+whole UI late, the largest ZQ offset at tt, ss and ff, the gap between gated reads, the delay centring at ss and
+ff, an eye below the lowest delay code, the DFE record's saturating counts and passing ranges at tap 0 and tap 7, a
+DFE time-out, 22 checker cases and the reset test. The project's own rows on the block benches (slicer clock to q,
+aperture and cal, leg trim steps, burst nibbles, R2 capture margins) passed at every corner, and the faults check
+caught 3 of 3 planted faults (tests/faults). Block figures, the crossed corners, the doubled-wire table and the
+flow runs are in doc/datasheet.rst.
 
 ### Layout of the logic
 
-The flow bench's figures come from the `.ci/run` of aad8492 on 2026-12-21 (fresh clone, empty HOME), whose spec
-check passed 40 of 40 items; the same figures came from a run of flow/flow.py alone on the same settings.
+The flow bench's figures come from the same `.ci/run` of 04dab43, where the flow started first, on every core
+beside the corner benches. Its constraint check (`check_setup` and `read_sdc`) reported nothing.
 
 | Figure | Value | Limit | Row |
 |---|---|---|---|
-| setup slack, slow / fast corner, ps | +23.1 / +144.9 | at least 0 | setup_slack_slow, setup_slack_fast |
-| hold slack, slow / fast corner, ps | +58.2 / +19.4 | at least 0 | hold_slack_slow, hold_slack_fast |
+| setup slack, slow / fast corner, ps | +27.3 / +148.2 | at least 0 | setup_slack_slow, setup_slack_fast |
+| hold slack, slow / fast corner, ps | +61.2 / +20.2 | at least 0 | hold_slack_slow, hold_slack_fast |
 | detailed router's violations | 0 | 0 | route_violations |
 | cells after synthesis / flops | 24,402 / 4,199 | at most 25,000 cells | logic_cells (own) |
 | cells / area after routing, um2 | 26,520 / 3,754 |  |  |
-| wall time / CPU in CI, started 40 minutes in beside the other benches | 68.6 min / 12,475 s | 30 min alone on four threads (budget) |  |
+| wall time / CPU | 22.6 min / 4,138 s | 30 min alone on four threads, 200 units (budgets) |  |
+
+Alone on four threads the same settings took 21.7 minutes and 3,820 CPU s (datasheet, Layout of the logic).
 
 ### Run time
 
-The `.ci/run` of aad8492 on 2026-12-21 (fresh clone, empty HOME, 8 cores) took 7895 s in `signoff run`: 6466 s
-for the benches, whose spec check passed 40 of 40 items, and 1427 s for the three faults, all caught (a flow run
-beside them slowed them; they took 928 s in the run of 4d8a3a6). It ended SIGNOFF FAIL on one item: the goal on
-the synthesis cell count read no figure, because goals read only the rows' figures. That count is now the
-project row logic_cells (8b1cdec), which no full run has judged yet. The run is over the architecture's 60
-minutes and over CI's 120 (signoff/pending, ci_time). signoff starts the benches in the order of the
-specification's rows, so the flow started about 40 minutes in and ran alone on four threads after the lane had
-ended. The flow now takes every core (8b1cdec), which no CI run has timed. The guards below are at least twice
-that run's wall times.
+The `.ci/run` of 04dab43 on 2026-12-22 (fresh clone, empty HOME, 8 cores) took 44.9 minutes in all and 2671 s in
+`signoff run`: 2185 s for the benches (spec 41 of 41) and 486 s for the three faults, all caught. The run of
+aad8492 on 2026-12-21 took 7895 s in `signoff run`. signoff ran the benches side by side at a load of about 30 on
+8 cores, so the spec was CPU-bound: its 36.4 minutes are about its 17,097 CPU s over 8 cores. The CPU of each bench
+is given below in CPU seconds and in units of blk_slicer's CPU at tt in the same run (16.08 s), against the
+architecture's budgets. blk_slicer ran near the end at a low load, so the units of the benches that ran at the
+start under the full load read high.
+
+| Bench | CPU s, tt / ss / ff | Units, tt / ss / ff | Budget, units | Release run of 846a036, units |
+|---|---|---|---|---|
+| lane | 1487 / 1347 / 1464 | 92.5 / 83.8 / 91.0 | 80 | 108 to 110 |
+| delay | 1206 / 1072 / 1169 | 75.0 / 66.7 / 72.7 | 41 | 59 to 66 |
+| mismatch | 716 / 699 / 851 | 44.5 / 43.5 / 52.9 | 30 | 39 to 46 |
+| model (ss with wire = 2) | 419 / 397 / 429 (376) | 26.1 / 24.7 / 26.7 (23.4) | 15 | about 22 |
+| block benches (r2_capture, blk_retimer, blk_slicer_aperture, blk_slicer, blk_txleg) | 394 / 372 / 392 | 24.5 / 23.1 / 24.4 | 15 | 22 |
+| logic (once) | 170 | 10.6 | 16 | 10 |
+| flow (once, every core) | 4138 | 257 | 200 | 283 |
+| the whole spec | 17,097 | 1,063 | 850 | 1,087 |
+
+Only the logic meets its budget; the others stand in signoff/pending. The lane's chain of tables (8.5 minutes,
+most of it the delay table deck), training (1.5 minutes) and its longest read deck (18.2 minutes) took 28.2
+minutes, against 20 minutes where blk_slicer takes 17.6 s (18.3 minutes in proportion here). The guards below are
+at least twice this run's wall times.
 
 | Bench | Wall time in that run, minutes | Guard, minutes |
 |---|---|---|
-| lane | 75.1 | 155 |
-| flow | 68.6 | 150 |
-| model (ss with wire = 2) | 19.8 (22.5) | 50 |
-| delay | 26.4 | 70 |
-| mismatch | 34.1 | 70 |
-| logic | 15.3 | 40 |
+| lane | 28.2 | 90 |
+| flow | 22.6 | 75 |
+| delay | 20.4 | 70 |
+| mismatch | 19.1 | 70 |
+| model (ss with wire = 2) | 13.6 (6.2) | 50 |
+| logic | 6.4 | 40 |
 
 ### Release
 
-`signoff run signoff/dq.toml --release` was last run once on a fresh clone of commit 8236eee, before the cost work,
-on 2026-12-20. It took 4458 s and ended SIGNOFF FAIL, with the five flow rows failed because the flow is not a bench
-of the sign-off, every other item of spec passed (35 of 40), lock passed, and 3 of 3 planted faults caught (the
-write-driver fault of that time among them). It has not been run since, so the layout fault (tests/faults/route_first_pass.patch) has been judged only by a faulted run of flow/flow.py (873 violations). The IP is not signed off.
+`signoff run signoff/dq.toml --release` was last run on a fresh clone of commit 8236eee, before
+the cost work, on 2026-12-20, and ended SIGNOFF FAIL with the five flow rows failed, because the flow was not yet a
+bench of the sign-off. A release run of 846a036 elsewhere ended SIGNOFF PASS (design review, P10). It has not been
+run since, so the layout fault (tests/faults/route_first_pass.patch) has not been judged with the new global-routing
+adjustment; in the flow run alone on four threads the router's first two passes still left 321 violations. The
+plain run above ended SIGNOFF PASS, and the release run, which adds the layout fault and its own bars, has not been
+run on this design.
 
 ### Status
 
 - Built: the twelve data-path blocks and zq_cal on transistors, the channel and DRAM bench models, the logic
   (registers, PRBS-7/15, 16:4 and 4:16, read FIFOs with Gray pointers, bit slip, gate, ZQ SAR and the training
   sequencer with delay re-centring after the DFE sweep), the model, the model, lane, delay, mismatch and logic
-  benches, block benches, the flow bench that places, routes and times the logic, four planted faults (the one
-  in the layout with the release only), the crossed-corner and doubled-wire sweeps, the review table and the
-  datasheet.
+  benches, block benches, the flow bench that places, routes and times the logic and fails on any item of its
+  constraint check, four planted faults (the one in the layout with the release only), the crossed-corner and
+  doubled-wire sweeps, the review table and the datasheet.
 - Every lane figure at every corner comes from codes that the RTL found by training on the model of that corner.
-- The sign-off's cost was cut bench by bench, each change against a run before it (design notes, Sign-off cost):
-  the model bench by a third at tt (1093 to 721 CPU s in runs under similar load, before the ZQ table's cut of
-  276 to 36 s at ss), the mismatch bench by 38 % (1436 to 883 CPU s, paired at tt) and the slowest block decks by a
-  quarter to a half. The delay bench's and the lane decks' cost barely moved, and no bench but the logic meets its
-  CPU budget in the CI run.
-- The logic was resized for its flow, from 60,847 to 24,402 cells in the flow's synthesis with RVT cells only
-  (design notes, Logic size), with the same training decisions: aligned-word PRBS checkers, whole-word FIFO
-  reads, a 4-bit DFE record a tap with one pick unit, no reset on storage, and reset flops that feed ports
-  holding their complement. The stock flow routes it to 0 violations and meets the five flow rows, in 52
-  minutes on four threads alone (datasheet, Layout of the logic).
-- Open (signoff/pending, each with its reason): the flow's run time against its 30 minutes; the
-  sign-off's time and the CPU budgets of the model, lane, delay, mismatch and block benches; the strobe path's
-  duty-cycle error (stretch rows rdqs_dcd and rdqs_dcd_mismatch, from the receiver) and the receiver's trim range
-  over mismatch; the 13 dB stretch case; the receiver at ss with passives 15 % low; the delay line's 4 ps step
-  budget at ss and its interpolator edge; the misses with doubled wires; the ZQ half-step comparison, the ZQ
-  resolution and the ZQ reference divider; the write eye against a stated receiver; seeded PRBS-15 checks,
-  which the checkers leave out; and the thresholds' shape against the plan.
+- The sign-off's two largest benches were cut: the lane from 108 to 110 units to 84 to 93, as four one-burst read
+  decks started from rest with smooth phase clocks and merged units, and the flow from 283 to 257 units with
+  global routing that keeps most of M2 and M3 free (21.7 minutes alone on four threads). The whole `.ci/run` took
+  44.9 minutes, against 116 minutes for the CI run of 846a036.
+- Open (signoff/pending, each with its reason): the CPU budgets of the lane, flow, model, delay, mismatch and block
+  benches and the lane's chain; the strobe path's duty-cycle error (stretch rows rdqs_dcd and rdqs_dcd_mismatch,
+  from the receiver) and the receiver's trim range over mismatch; the delay line over mismatch; the 13 dB stretch
+  case; the receiver at ss with passives 15 % low; the delay line's 4 ps step budget at ss and its interpolator
+  edge; the misses with doubled wires; the write interface's timing and the write path in the logic bench; the ZQ
+  half-step comparison, the ZQ resolution and the ZQ reference divider; the write eye against a stated receiver;
+  the FIFO depth against its crossing bound; floating nodes hidden by rshunt; reads closer than 4 ns; seeded
+  PRBS-15 checks, which the checkers leave out; and the thresholds' shape against the plan.
 
 ## How the design is judged
 
