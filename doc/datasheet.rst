@@ -652,7 +652,7 @@ Layout of the logic
 The flow bench (``flow/flow.py``, also ``make flow``) places and routes the logic with the kit's stock ORFS flow
 and times the routed netlist with OpenSTA at the slow and the fast corner, each alone, with a 5 % derate and the
 extracted parasitics. It prints the five flow rows of the specification, the cell count after synthesis (held to
-25,000 by a goal in signoff/dq.toml), the cells and area after routing and its CPU seconds.
+25,000 by the project row logic_cells), the cells and area after routing and its CPU seconds.
 
 .. list-table:: Flow settings (``flow/config.mk``)
    :header-rows: 1
@@ -674,7 +674,7 @@ extracted parasitics. It prints the five flow rows of the specification, the cel
    * - hold and setup repair margin, ps
      - 20 and 0, after the clock tree and after global routing
    * - threads
-     - every core of the machine (four in the runs below and in the CI run of aad8492)
+     - every core of the machine (four in the runs below and in the CI run of aad8492, eight in the CI run of 04dab43)
 
 The hold margin was set from two clean runs (the first two in the table below). The flow's own hold slack after
 its last repair, after global routing, was compared with the sign-off timing of the routed design at each
@@ -796,6 +796,11 @@ architecture's 30 minutes. Global routing now leaves most of M2 and M3 free, so 
 M5 (M2 and M3 carry 52 of its 122 mm, against 106 of 125 mm with the platform's adjustment in the design review,
 P10), and the router's first pass leaves 4,593 violations. The fourth and fifth runs were made with ``python3
 flow/flow.py --cores 4``, each the only flow on the machine, while other work used some of the other four cores.
+
+In the ``.ci/run`` of 04dab43 on 2026-12-22 the flow bench started with the first runs, on every core beside the
+corner benches at a load of about 30, and printed the fifth run's figures exactly in 22.6 minutes and 4,138 CPU s
+(257 units of blk_slicer's CPU at tt in that run, against the architecture's 200). Its ``check_setup`` and
+``read_sdc`` sections were empty.
 
 .. list-table:: CPU by stage from the tools' logs, s
    :header-rows: 1
