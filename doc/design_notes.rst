@@ -463,6 +463,12 @@ The write deck with the smooth clocks gave 0 errors in 128 bits and an eye of 34
 34.42 mV on merged units. The serialiser latency in the model's table moved from 518.39 to 517.82 ps at tt. The
 lane at tt trained exactly as the model bench had before the change (every field of the training record equal).
 
+In the ``.ci/run`` of 04dab43 the lane took 1487, 1347 and 1464 CPU s at tt, ss and ff, which is 92.5, 83.8 and
+91.0 units of blk_slicer's CPU at tt in that run, against 108 to 110 units in the release run of 846a036, so the
+lane's 80 units are not met (signoff/pending). About 360 s a corner is its own tables and training, half of it the
+delay table deck, and each read deck takes about 255 s. The run was CPU-bound at a load of about 30 on 8 cores, so
+the lane's chain took 28.2 minutes, of which 18.2 for a read deck that takes about 4.5 minutes alone.
+
 Delay bench
 ~~~~~~~~~~~
 
