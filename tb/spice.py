@@ -120,6 +120,13 @@ def instance_cell(line):
     return [field for field in line.split() if "=" not in field][-1].lower()
 
 
+def with_cell(line, cell, other):
+    """The X line with the subcircuit it names, cell, replaced by other."""
+    fields = line.split()
+    fields[len(fields) - 1 - [field.lower() for field in reversed(fields)].index(cell)] = other
+    return " ".join(fields)
+
+
 def multiplied(line, factor):
     match = MULTIPLIER.search(line)
     if match:
@@ -159,9 +166,7 @@ def merged_units(netlist_text, cells=None):
             first = body[members[0]]
             if first[:1].upper() == "X":
                 cell = instance_cell(first)
-                fields = first.split()
-                fields[fields.index(next(f for f in reversed(fields) if f.lower() == cell))] = copy(cell, len(members))
-                result[members[0]] = " ".join(fields)
+                result[members[0]] = with_cell(first, cell, copy(cell, len(members)))
             else:
                 result[members[0]] = f"{first} m={len(members)}"
             for index in members[1:]:
@@ -187,10 +192,9 @@ def merged_units(netlist_text, cells=None):
                 elif kind == "X":
                     child = instance_cell(line)
                     base, _, times = child.partition(COPY)
-                    fields = line.split()
-                    fields[fields.index(next(f for f in reversed(fields) if f.lower() == child))] = copy(
-                        base, factor * (int(times) if times else 1))
-                    scaled.append(" ".join(fields))
+                    if base not in bodies:
+                        raise DeckError(f"{cell}: no subcircuit {base} in the cells")
+                    scaled.append(with_cell(line, child, copy(base, factor * (int(times) if times else 1))))
                 else:
                     raise DeckError(f"{cell}: cannot multiply {line!r}")
             header = headers[cell].split()

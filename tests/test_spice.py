@@ -122,3 +122,28 @@ def test_merged_units_refuse_a_source_in_a_copy():
 def test_merged_units_refuse_missing_or_repeated_cells(cells, names):
     with pytest.raises(spice.DeckError):
         spice.merged_units(cells, names)
+
+
+def test_merged_units_multiply_nested_instances_once():
+    cells = """.subckt leaf a vss size=1
+Nleaf a a vss vss nmos_rvt nfin={size} l=20n
+.ends
+.subckt mid a vss
+Xinner1 a vss leaf size=2
+Ckeep a vss 1f
+.ends
+.subckt top a vss
+Xmid1 a vss mid
+Xmid2 a vss mid
+Xmid3 a vss mid
+.ends
+"""
+    merged = spice.merged_units(cells).splitlines()
+    assert "Xmid1 a vss mid__x3" in merged
+    start = merged.index(".subckt mid__x3 a vss")
+    assert merged[start:start + 4] == [".subckt mid__x3 a vss", "Xinner1 a vss leaf__x3 size=2", "Ckeep a vss 1f m=3",
+                                       ".ends"]
+    start = merged.index(".subckt leaf__x3 a vss size=1")
+    assert merged[start + 1] == "Nleaf a a vss vss nmos_rvt nfin={size} l=20n m=3"
+    with pytest.raises(spice.DeckError):
+        spice.merged_units(cells.replace("Xinner1 a vss leaf", "Xinner1 a vss nowhere"))
