@@ -121,13 +121,13 @@ at least twice this run's wall times.
 
 ### Release
 
-`signoff run signoff/dq.toml --release` was last run on a fresh clone of commit 8236eee, before
-the cost work, on 2026-12-20, and ended SIGNOFF FAIL with the five flow rows failed, because the flow was not yet a
-bench of the sign-off. A release run of 846a036 elsewhere ended SIGNOFF PASS (design review, P10). It has not been
-run since, so the layout fault (tests/faults/route_first_pass.patch) has not been judged with the new global-routing
-adjustment; in the flow run alone on four threads the router's first two passes still left 321 violations. The
-plain run above ended SIGNOFF PASS, and the release run, which adds the layout fault and its own bars, has not been
-run on this design.
+`signoff run signoff/dq.toml --release` ran on a fresh clone of 774e710 (the tree of the CI run above with its
+documents, pending list and guards) beside a copy of shared, with an empty HOME and the other steps of `.ci/run`,
+on 2026-12-22. It ended SIGNOFF PASS in 3676 s: spec 41 of 41 in 2579 s, faults 4 of 4 in 1096 s, lock passed.
+The layout fault (tests/faults/route_first_pass.patch, the detailed router capped at iteration 1) was caught by
+route_violations with 321 violations left. Every figure equalled the CI run's. The machine ran slower that hour:
+blk_slicer took 18.15 s at tt, the lane 1754 / 1588 / 1713 CPU s (96.6 / 87.5 / 94.4 units) with a chain of 33.3
+minutes, and the flow 4743 CPU s (261 units) and 26.1 minutes.
 
 ### Status
 
