@@ -835,8 +835,9 @@ the machine rather than from the settings is not known. The Kit and tool notes (
 3,540 CPU s for the fourth run's adjustment on another machine, against 4,985 for the platform's in a sign-off run
 there, and the same 4,729 violations after the first pass. The fifth run took 110 CPU s (3 %) less than the fourth,
 most of it in detailed routing. The stages that the adjustment does not touch moved by up to 27 s between the two
-runs, so a difference this small may be the machine's load. The layout fault and a sign-off run (``signoff run``)
-have not been run with the new adjustment. In the fifth run the router's first two passes left 321 violations.
+runs, so a difference this small may be the machine's load. The layout fault was judged in the release run of
+774e710 on 2026-12-22 with this adjustment: the router capped at iteration 1 left 321 violations, the same count
+as the fifth run's first two passes.
 
 .. image:: plots/flow_layout.png
    :width: 60%

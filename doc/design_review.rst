@@ -332,7 +332,8 @@ flops they feed, and ran the delay bench at ss with every wire load doubled.
        the logic). Hold repair had no fault to offer (the worst hold slack before repair was -2.7 ps), so the
        layout fault is tests/faults/route_first_pass.patch, the detailed router capped at iteration 1, which
        fails route_violations by whole violations: a faulted run of flow.py on bce5c10 left 873 against 0. It
-       runs with the release only (``release = true``), and no release run has judged it yet.
+       runs with the release only (``release = true``). The release run of 774e710 on 2026-12-22, with the
+       global-routing adjustment of flow/fastroute.tcl, caught it with 321 violations.
    * - M8
      - The ZQ table measures the comparator's trip against the divider's own output, so a reference-divider fault
        does not reach the model, and near 15 % the table deck crashes, which is no catch.
