@@ -22,7 +22,9 @@ Every figure below is *schematic* (a transistor run of the blocks named, pre-lay
 model on tables measured on the corner's transistors), as marked. All of them come from one run: `.ci/run` on a
 fresh clone of commit 04dab43 beside a copy of shared, with an empty HOME, on 2026-12-22, whose `signoff run
 signoff/dq.toml` ended SIGNOFF PASS (spec 41 of 41, faults 3 of 3, lock passed). Later commits change documents,
-the benches' `minutes` guards and signoff/pending only. Limits are the specification's.
+the benches' `minutes` guards, signoff/pending and, in 0923fae, the merged-units helper, which writes the same
+cells. The `.ci/run` of 0923fae on the same day, on a fresh clone with an empty HOME, also ended SIGNOFF PASS with
+every figure equal (51.3 minutes in all, 3052 s in `signoff run`). Limits are the specification's.
 
 | Figure | Source | tt | ss | ff | Limit | Row |
 |---|---|---|---|---|---|---|
@@ -107,8 +109,10 @@ start under the full load read high.
 
 Only the logic meets its budget; the others stand in signoff/pending. The lane's chain of tables (8.5 minutes,
 most of it the delay table deck), training (1.5 minutes) and its longest read deck (18.2 minutes) took 28.2
-minutes, against 20 minutes where blk_slicer takes 17.6 s (18.3 minutes in proportion here). The guards below are
-at least twice this run's wall times.
+minutes, against 20 minutes where blk_slicer takes 17.6 s (18.3 minutes in proportion here). In the `.ci/run` of
+0923fae the machine ran slower (blk_slicer 17.65 s at tt): the lane took 1654 / 1510 / 1656 CPU s (93.7 / 85.6 /
+93.8 units) and up to 31.8 minutes, the flow 4664 CPU s (264 units) and 25.2 minutes, the delay bench up to 23.9
+minutes and the mismatch bench up to 23.1. The guards below are at least twice the wall times of both runs.
 
 | Bench | Wall time in that run, minutes | Guard, minutes |
 |---|---|---|
