@@ -97,7 +97,7 @@ def deck(corner, name, title, body, stop, vectors, channel=None, kind=None, uic=
 # instance's own m on to the kit's OSDI devices (the ODT as one leg of m = 6 drew half its current).
 UNIT = re.compile(r"([NX]\w*?)(\d+)\s+(\S.*)")
 SAMPLED = re.compile(r"\b(delvto|delvtrand)\s*=", re.I)
-MULTIPLIER = re.compile(r"\bm=(\d+)$")
+MULTIPLIER = re.compile(r"\bm\s*=\s*(\d+)\b", re.I)
 COPY = "__x"
 
 
@@ -130,7 +130,7 @@ def with_cell(line, cell, other):
 def multiplied(line, factor):
     match = MULTIPLIER.search(line)
     if match:
-        return f"{line[:match.start()]}m={int(match[1]) * factor}"
+        return f"{line[:match.start()]}m={int(match[1]) * factor}{line[match.end():]}"
     return f"{line} m={factor}"
 
 

@@ -147,3 +147,12 @@ Xmid3 a vss mid
     assert merged[start + 1] == "Nleaf a a vss vss nmos_rvt nfin={size} l=20n m=3"
     with pytest.raises(spice.DeckError):
         spice.merged_units(cells.replace("Xinner1 a vss leaf", "Xinner1 a vss nowhere"))
+
+
+def test_merged_units_keep_devices_with_their_own_multiplier():
+    cells = CELLS.replace("nfin=36 l=20n\n", "m=2 nfin=36 l=20n\n")
+    merged = spice.merged_units(cells)
+    assert merged.count("m=2 nfin=36 l=20n\n") == 3
+    # the copy of a leg multiplies a multiplier in the middle of a line in place
+    legs = cells.replace("Xleg3 pad other", "Xleg3 pad gate")
+    assert "Nswitch1 pad gate common vss nmos_lvt m=6 nfin=36 l=20n" in spice.merged_units(legs)
