@@ -22,9 +22,10 @@ Every figure below is *schematic* (a transistor run of the blocks named, pre-lay
 model on tables measured on the corner's transistors), as marked. All of them come from one run: `.ci/run` on a
 fresh clone of commit 04dab43 beside a copy of shared, with an empty HOME, on 2026-12-22, whose `signoff run
 signoff/dq.toml` ended SIGNOFF PASS (spec 41 of 41, faults 3 of 3, lock passed). Later commits change documents,
-the benches' `minutes` guards, signoff/pending and, in 0923fae, the merged-units helper, which writes the same
-cells. The `.ci/run` of 0923fae on the same day, on a fresh clone with an empty HOME, also ended SIGNOFF PASS with
-every figure equal (51.3 minutes in all, 3052 s in `signoff run`). Limits are the specification's.
+the benches' `minutes` guards, signoff/pending and, in 0923fae and 9c5afe2, the merged-units helper, which writes
+the same cells. The `.ci/run` of 0923fae and that of 9c5afe2 on the same day, each on a fresh clone with an empty
+HOME, also ended SIGNOFF PASS with every figure equal (51.3 and 50.9 minutes in all, 3052 s and 3013 s in `signoff
+run`). Limits are the specification's.
 
 | Figure | Source | tt | ss | ff | Limit | Row |
 |---|---|---|---|---|---|---|
@@ -112,7 +113,10 @@ most of it the delay table deck), training (1.5 minutes) and its longest read de
 minutes, against 20 minutes where blk_slicer takes 17.6 s (18.3 minutes in proportion here). In the `.ci/run` of
 0923fae the machine ran slower (blk_slicer 17.65 s at tt): the lane took 1654 / 1510 / 1656 CPU s (93.7 / 85.6 /
 93.8 units) and up to 31.8 minutes, the flow 4664 CPU s (264 units) and 25.2 minutes, the delay bench up to 23.9
-minutes and the mismatch bench up to 23.1. The guards below are at least twice the wall times of both runs.
+minutes and the mismatch bench up to 23.1. In that of 9c5afe2 (blk_slicer 16.61 s) the lane took 1770 / 1613 /
+1731 CPU s (106.6 / 97.1 / 104.2 units) and up to 33.0 minutes, and the flow 4581 CPU s (276 units) and 25.3
+minutes, so the units move by about a tenth between runs on this machine. The guards below are at least twice the
+wall times of all three runs.
 
 | Bench | Wall time in that run, minutes | Guard, minutes |
 |---|---|---|
