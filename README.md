@@ -24,7 +24,7 @@ fresh clone of commit 04dab43 beside a copy of shared, with an empty HOME, on 20
 signoff/dq.toml` ended SIGNOFF PASS (spec 41 of 41, faults 3 of 3, lock passed). Later commits change documents,
 the benches' `minutes` guards, signoff/pending and, in 0923fae and 9c5afe2, the merged-units helper, which writes
 the same cells. The `.ci/run` of 0923fae and that of 9c5afe2 on the same day, each on a fresh clone with an empty
-HOME, also ended SIGNOFF PASS with every figure equal (51.3 and 50.9 minutes in all, 3052 s and 3013 s in `signoff
+HOME, also ended SIGNOFF PASS with every figure equal (51.3 and 50.7 minutes in all, 3052 s and 3013 s in `signoff
 run`). Limits are the specification's.
 
 | Figure | Source | tt | ss | ff | Limit | Row |
