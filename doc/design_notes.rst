@@ -801,6 +801,11 @@ Layout of the logic
   is kept because it took 110 CPU s less, although that is close to the spread between runs (datasheet, Layout of
   the logic). Its first pass still leaves 1,530 end-of-line keep-outs on M2 and 494 spacing violations on M1, and
   its first two passes take 11.3 of the 14.3 minutes of detailed routing.
+- OpenROAD's detailed router runs its workers on libgomp, whose idle threads spin for a while before they sleep,
+  so we tried the router with the passive wait policy (OMP_WAIT_POLICY=PASSIVE) on 2026-12-22. Two runs of the
+  first pass alone (DETAILED_ROUTE_END_ITERATION=0, two threads, from the global route of the CI run of 9c5afe2)
+  ran side by side under the same load: 1,328 user and 77 system CPU s with the default policy, 1,342 and 83 with
+  the passive one. The spin is not where the CPU goes, so the flow keeps the default.
 - check_setup had been printed and never read. The bench now fails on any item in its section of the timing report
   and on any line printed by read_sdc, where OpenSTA reports an exception whose objects are not found (check_setup
   does not list those). The wording in the parser's tests is what OpenSTA 3.1.0 printed for small netlists with an
