@@ -100,12 +100,15 @@ compose expected values 15 12 1 7 6
 * NOMINAL
 tran 3p 4.3n 0 3p uic
 let half = v(vdd)[0]/2
+* A run that stops with a time step too small leaves the nibbles of the run before it in the measures, so
+* only a run that reached its end can pass.
+let whole = time[length(time) - 1] gt 4.29n
 meas tran star_a trig v(ck) val=$&half rise=3 td=100p targ v(de) val=$&half fall=1 td=1.2n
 meas tran star_b trig v(ck) val=$&half fall=5 td=100p targ v(do) val=$&half fall=1 td=2n
 meas tran star_c trig v(ck) val=$&half rise=7 td=100p targ v(de) val=$&half rise=1 td=2.5n
 meas tran star_d trig v(ck) val=$&half fall=9 td=100p targ v(do) val=$&half rise=1 td=3.2n
 let decide_ps = max(max(star_a, star_b), max(star_c, star_d))*1e12
-let bits_ok = 1
+let bits_ok = whole
 let k = 0
 while k < length(write_at)
   let t = write_at[k] + 352.5p
@@ -134,8 +137,9 @@ repeat 6
   alterparam late = $late_now
   reset
   tran 3p 4.3n 0 3p uic
-  let early_ok = 1
-  let late_ok = 1
+  let whole = time[length(time) - 1] gt 4.29n
+  let early_ok = whole
+  let late_ok = whole
   let k = 0
   while k < length(write_at)
     let t = write_at[k] + 352.5p

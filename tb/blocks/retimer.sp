@@ -13,20 +13,20 @@ Vck_src ck_src 0 pwl(
 + 0p 0 500p 0 518p 1 656.25p 1 674.25p 0 812.5p 0 830.5p 1 968.75p 1 986.75p 0 1125p 0 1143p 1 1281.25p 1
 + 1299.25p 0 1437.5p 0 1455.5p 1 1593.75p 1 1611.75p 0 1750p 0 1768p 1 1906.25p 1 1924.25p 0 2062.5p 0
 + 2080.5p 1 2218.75p 1 2236.75p 0 2375p 0 2393p 1 2531.25p 1 2549.25p 0 2687.5p 0 2705.5p 1 2843.75p 1
-+ 2861.75p 0 3000p 0 3018p 1 3156.25p 1 3174.25p 0 3312.5p 0 3330.5p 1 3468.75p 1 3486.75p 0 7968.75p 0
-+ 7986.75p 1 8125p 1 8143p 0 8281.25p 0 8299.25p 1 8437.5p 1 8455.5p 0 8593.75p 0 8611.75p 1 8750p 1 8768p 0
-+ 8906.25p 0 8924.25p 1 9062.5p 1 9080.5p 0 9218.75p 0 9236.75p 1 9375p 1 9393p 0 9531.25p 0 9549.25p 1
-+ 9687.5p 1 9705.5p 0 9843.75p 0 9861.75p 1 10000p 1 10018p 0 10156.25p 0 10174.25p 1 10312.5p 1 10330.5p 0
-+ 10468.75p 0 10486.75p 1 10625p 1 10643p 0 10781.25p 0 10799.25p 1 10937.5p 1 10955.5p 0)
++ 2861.75p 0 3000p 0 3018p 1 3156.25p 1 3174.25p 0 3312.5p 0 3330.5p 1 3468.75p 1 3486.75p 0 6906.25p 0
++ 6924.25p 1 7062.5p 1 7080.5p 0 7218.75p 0 7236.75p 1 7375p 1 7393p 0 7531.25p 0 7549.25p 1 7687.5p 1 7705.5p 0
++ 7843.75p 0 7861.75p 1 8000p 1 8018p 0 8156.25p 0 8174.25p 1 8312.5p 1 8330.5p 0 8468.75p 0 8486.75p 1
++ 8625p 1 8643p 0 8781.25p 0 8799.25p 1 8937.5p 1 8955.5p 0 9093.75p 0 9111.75p 1 9250p 1 9268p 0
++ 9406.25p 0 9424.25p 1 9562.5p 1 9580.5p 0 9718.75p 0 9736.75p 1 9875p 1 9893p 0)
 Vckb_src ckb_src 0 pwl(
 + 0p 1 500p 1 518p 0 656.25p 0 674.25p 1 812.5p 1 830.5p 0 968.75p 0 986.75p 1 1125p 1 1143p 0 1281.25p 0
 + 1299.25p 1 1437.5p 1 1455.5p 0 1593.75p 0 1611.75p 1 1750p 1 1768p 0 1906.25p 0 1924.25p 1 2062.5p 1
 + 2080.5p 0 2218.75p 0 2236.75p 1 2375p 1 2393p 0 2531.25p 0 2549.25p 1 2687.5p 1 2705.5p 0 2843.75p 0
-+ 2861.75p 1 3000p 1 3018p 0 3156.25p 0 3174.25p 1 3312.5p 1 3330.5p 0 3468.75p 0 3486.75p 1 7968.75p 1
-+ 7986.75p 0 8125p 0 8143p 1 8281.25p 1 8299.25p 0 8437.5p 0 8455.5p 1 8593.75p 1 8611.75p 0 8750p 0 8768p 1
-+ 8906.25p 1 8924.25p 0 9062.5p 0 9080.5p 1 9218.75p 1 9236.75p 0 9375p 0 9393p 1 9531.25p 1 9549.25p 0
-+ 9687.5p 0 9705.5p 1 9843.75p 1 9861.75p 0 10000p 0 10018p 1 10156.25p 1 10174.25p 0 10312.5p 0 10330.5p 1
-+ 10468.75p 1 10486.75p 0 10625p 0 10643p 1 10781.25p 1 10799.25p 0 10937.5p 0 10955.5p 1)
++ 2861.75p 1 3000p 1 3018p 0 3156.25p 0 3174.25p 1 3312.5p 1 3330.5p 0 3468.75p 0 3486.75p 1 6906.25p 1
++ 6924.25p 0 7062.5p 0 7080.5p 1 7218.75p 1 7236.75p 0 7375p 0 7393p 1 7531.25p 1 7549.25p 0 7687.5p 0 7705.5p 1
++ 7843.75p 1 7861.75p 0 8000p 0 8018p 1 8156.25p 1 8174.25p 0 8312.5p 0 8330.5p 1 8468.75p 1 8486.75p 0
++ 8625p 0 8643p 1 8781.25p 1 8799.25p 0 8937.5p 0 8955.5p 1 9093.75p 1 9111.75p 0 9250p 0 9268p 1
++ 9406.25p 1 9424.25p 0 9562.5p 0 9580.5p 1 9718.75p 1 9736.75p 0 9875p 0 9893p 1)
 Eck ck_drive 0 ck_src 0 {vdd}
 Eckb ckb_drive 0 ckb_src 0 {vdd}
 Rck ck_drive ck 300
@@ -35,7 +35,7 @@ Rckb ckb_drive ckb 300
 * READ GATE
 * gate falls 0.8 ns before the last strobe edge reaches the retimer, as with the longest delay line setting.
 Vgate_src gate_src 0 pwl(
-+ 0p 0 300p 0 318p 1 2668.75p 1 2686.75p 0 7768.75p 0 7786.75p 1 10137.5p 1 10155.5p 0)
++ 0p 0 300p 0 318p 1 2668.75p 1 2686.75p 0 6706.25p 0 6724.25p 1 9075p 1 9093p 0)
 Egate gate_drive 0 gate_src 0 {vdd}
 Rgate gate_drive gate 1k
 
@@ -44,18 +44,18 @@ Rgate gate_drive gate 1k
 * Some bits lie between the thresholds (e_hi low, e_lo high), so that their decision follows the previous bit.
 Ve_hi_src e_hi_src 0 pwl(
 + 0p 1 560p 1 578p 0 872.5p 0 890.5p 1 1810p 1 1828p 0 2122.5p 0 2140.5p 1 2747.5p 1 2765.5p 0 3060p 0 3078p 1
-+ 8653.75p 1 8671.75p 0 8966.25p 0 8984.25p 1 10216.25p 1 10234.25p 0 10528.75p 0 10546.75p 1)
++ 7591.25p 1 7609.25p 0 7903.75p 0 7921.75p 1 9153.75p 1 9171.75p 0 9466.25p 0 9484.25p 1)
 Ve_lo_src e_lo_src 0 pwl(
 + 0p 1 560p 1 578p 0 872.5p 0 890.5p 1 1185p 1 1203p 0 2435p 0 2453p 1 2747.5p 1 2765.5p 0 3060p 0 3078p 1
-+ 8028.75p 1 8046.75p 0 8341.25p 0 8359.25p 1 8653.75p 1 8671.75p 0 8966.25p 0 8984.25p 1 9278.75p 1
-+ 9296.75p 0 9903.75p 0 9921.75p 1 10216.25p 1 10234.25p 0 10528.75p 0 10546.75p 1)
++ 6966.25p 1 6984.25p 0 7278.75p 0 7296.75p 1 7591.25p 1 7609.25p 0 7903.75p 0 7921.75p 1 8216.25p 1
++ 8234.25p 0 8841.25p 0 8859.25p 1 9153.75p 1 9171.75p 0 9466.25p 0 9484.25p 1)
 Vo_hi_src o_hi_src 0 pwl(
 + 0p 1 716.25p 1 734.25p 0 1028.75p 0 1046.75p 1 1653.75p 1 1671.75p 0 1966.25p 0 1984.25p 1 2903.75p 1
-+ 2921.75p 0 3216.25p 0 3234.25p 1 9122.5p 1 9140.5p 0 9747.5p 0 9765.5p 1 10060p 1 10078p 0 10372.5p 0
-+ 10390.5p 1)
++ 2921.75p 0 3216.25p 0 3234.25p 1 8060p 1 8078p 0 8685p 0 8703p 1 8997.5p 1 9015.5p 0 9310p 0
++ 9328p 1)
 Vo_lo_src o_lo_src 0 pwl(
 + 0p 1 716.25p 1 734.25p 0 1028.75p 0 1046.75p 1 1653.75p 1 1671.75p 0 1966.25p 0 1984.25p 1 2278.75p 1
-+ 2296.75p 0 3216.25p 0 3234.25p 1 8185p 1 8203p 0 9747.5p 0 9765.5p 1 10060p 1 10078p 0 10372.5p 0 10390.5p 1)
++ 2296.75p 0 3216.25p 0 3234.25p 1 7122.5p 1 7140.5p 0 8685p 0 8703p 1 8997.5p 1 9015.5p 0 9310p 0 9328p 1)
 Ee_hi e_hi_in 0 e_hi_src 0 {vdd}
 Ee_lo e_lo_in 0 e_lo_src 0 {vdd}
 Eo_hi o_hi_in 0 o_hi_src 0 {vdd}
@@ -82,8 +82,9 @@ Bnibble nibble 0 v = (v(q3) > v(vdd)/2 ? 8 : 0) + (v(q2) > v(vdd)/2 ? 4 : 0)
 
 * FIRST RANK WITH IDEAL EDGES
 * Two more retimers on the same strobe, with 8 ps data edges placed about the second and third cycles of the
-* first burst. setup_skew puts the data ahead of the capturing edge and hold_skew after it.
-.param setup_skew=40p hold_skew=0
+* first burst. setup_skew puts the data ahead of the capturing edge and hold_skew after it. The burst run
+* carries the first step of their search, the middle of each range.
+.param setup_skew=20p hold_skew=0
 Vdo_setup_src do_setup_src 0 pwl(0 0 {812.5p+5p-setup_skew} 0 {812.5p+13p-setup_skew} 1
 + {1125p+5p-setup_skew} 1 {1125p+13p-setup_skew} 0)
 Vde_setup_src de_setup_src 0 pwl(0 0 {968.75p+5p-setup_skew} 0 {968.75p+13p-setup_skew} 1
@@ -108,10 +109,13 @@ Xhold de_hold do_hold ck ckb vdd hold_q3 hold_q2 hold_q1 hold_q0 hold_rck vdd 0 
 set num_threads=1
 
 * BURSTS
-* Both runs take a 3 ps step, which kept every figure within 0.13 ps of a 1 ps run and setup and hold within
-* 0.01 ps.
-tran 3p 11.2n 0 3p uic
+* The burst run takes a 3 ps step, which kept every figure within 0.18 ps of a 1 ps run. The setup and hold
+* runs take 4 ps, which finds the same bisection steps as 3 ps, and 3 ps kept them within 0.01 ps of 1 ps.
+tran 3p 10.1375n 0 3p uic
 let half = v(vdd)[0]/2
+* A run that stops with a time step too small leaves the values of the run before it in the measures, so
+* only a run that reached its end can pass.
+let whole = time[length(time) - 1] gt 10.1n
 meas tran gate_fall when v(gate)=$&half fall=1 td=1n
 meas tran rst_rise when v(xret.rst)=$&half rise=1 td=1n
 meas tran release1 trig v(gate) val=$&half rise=1 td=100p targ v(xret.rst) val=$&half fall=1 td=100p
@@ -121,8 +125,8 @@ meas tran mux1 trig v(e_lo) val=$&half rise=1 td=100p targ v(de) val=$&half rise
 meas tran mux2 trig v(e_lo) val=$&half fall=1 td=100p targ v(de) val=$&half fall=1 td=100p
 meas tran mux3 trig v(o_lo) val=$&half rise=1 td=100p targ v(do) val=$&half rise=1 td=100p
 meas tran mux4 trig v(o_lo) val=$&half fall=1 td=100p targ v(do) val=$&half fall=1 td=100p
-meas tran mux5 trig v(e_lo) val=$&half rise=1 td=7.9n targ v(de) val=$&half rise=1 td=7.9n
-meas tran mux6 trig v(e_lo) val=$&half fall=1 td=7.9n targ v(de) val=$&half fall=1 td=7.9n
+meas tran mux5 trig v(e_lo) val=$&half rise=1 td=6.8n targ v(de) val=$&half rise=1 td=6.8n
+meas tran mux6 trig v(e_lo) val=$&half fall=1 td=6.8n targ v(de) val=$&half fall=1 td=6.8n
 let reset_assert_ns = (rst_rise - gate_fall)*1e9
 let reset_release_ps = max(release1, release2)*1e12
 let latency_ps = latency*1e12
@@ -136,10 +140,10 @@ let energy_fj_bit = -charge*v(vdd)[0]/20*1e15
 * NIBBLES
 * Each nibble is read at the falling rck edge after the rising edge that writes it. rck must be high one UI
 * after each writing ck edge, low one UI after the next, and low before the first write of a burst.
-compose write_at values 1281.25p 1906.25p 2531.25p 3156.25p 8750p 9375p 10000p 10625p
+compose write_at values 1281.25p 1906.25p 2531.25p 3156.25p 7687.5p 8312.5p 8937.5p 9562.5p
 compose expected values 3 13 5 14 9 9 2 6
-compose idle_at values 812.5p 1125p 3700p 8281.25p 8593.75p 11.1n
-let nibbles_ok = 1
+compose idle_at values 812.5p 1125p 3700p 7218.75p 7531.25p 10.0375n
+let nibbles_ok = whole
 let k = 0
 while k < length(write_at)
   let t = write_at[k] + 352.5p
@@ -170,29 +174,35 @@ print nibbles_ok reset_assert_ns reset_release_ps mux_delay_ps latency_ps energy
 
 * FIRST-RANK SETUP AND HOLD
 * Bisection on the skews, to 0.5 ps. Both flip-flops and both data edges must be captured right. The
-* bounds are kept as control variables because every run opens a new plot.
+* bounds are kept as control variables because every run opens a new plot. The first step reads the burst
+* run, whose skews are the middle of both ranges, and the other seven run 1.75 ns each.
 set setup_fail = -40e-12
 set setup_pass = 80e-12
 set hold_fail = -60e-12
 set hold_pass = 60e-12
 set setup_found = 0
 set hold_found = 0
+set from_burst = 1
 repeat 8
   let setup_try = ($setup_fail + $setup_pass)/2
   let hold_try = ($hold_fail + $hold_pass)/2
   set setup_now = $&setup_try
   set hold_now = $&hold_try
-  alterparam setup_skew = $setup_now
-  alterparam hold_skew = $hold_now
-  reset
-  tran 3p 1.75n 0 3p uic
+  if $from_burst = 0
+    alterparam setup_skew = $setup_now
+    alterparam hold_skew = $hold_now
+    reset
+    tran 4p 1.75n 0 4p uic
+  end
+  set from_burst = 0
+  let whole = time[length(time) - 1] gt 1.74n
   let half = v(vdd)[0]/2
   meas tran s1 find v(xsetup.odd_first) at=932.5p
   meas tran s2 find v(xsetup.odd_first) at=1245p
   meas tran s3 find v(xsetup.even_first) at=1088.75p
   meas tran s4 find v(xsetup.even_first) at=1401.25p
   meas tran s_edge trig v(do_setup) val=$&half rise=1 targ v(ck) val=$&half rise=2
-  if s1 > half and s2 < half and s3 > half and s4 < half
+  if whole and s1 > half and s2 < half and s3 > half and s4 < half
     set setup_pass = $setup_now
     let found = s_edge*1e12
     set setup_found = $&found
@@ -206,7 +216,7 @@ repeat 8
   meas tran h5 find v(xhold.even_first) at=1401.25p
   meas tran h6 find v(xhold.even_first) at=1713.75p
   meas tran h_edge trig v(ck) val=$&half rise=2 targ v(do_hold) val=$&half rise=1
-  if h1 < half and h2 > half and h3 < half and h4 < half and h5 > half and h6 < half
+  if whole and h1 < half and h2 > half and h3 < half and h4 < half and h5 > half and h6 < half
     set hold_pass = $hold_now
     let found = h_edge*1e12
     set hold_found = $&found
