@@ -657,6 +657,99 @@ bisection runs set the cost. A larger step in the ZQ resolution runs (8 ps and 2
 small. The block decks now print their CPU seconds (ngspice prints none in batch mode, so tb/blocks/cpu_seconds.py
 reads them from /proc).
 
+In the ``.ci/run`` of 04dab43 the block benches that the sign-off runs took 394, 372 and 392 CPU s at tt, ss
+and ff, about 24 units of blk_slicer's CPU at tt against the architecture's 15, and r2_capture (about 200 s a
+corner) and blk_retimer (about 145 s) were most of it. We profiled both decks at tt with ``rusage`` after every
+transient, on hand-run copies of their sign-off runs (2026-12-22, load 13 to 19 on 8 cores):
+
+- r2_capture runs seven transients of 4.3 ns at its 3 ps cap, the nominal run and six margin steps. The cap alone
+  gives 1,433 time points. The nominal run took 1,664 points and 5,721 Newton iterations, and each margin run
+  1,932 to 2,103 points and 6,984 to 7,325 iterations, because the early and late strobes' PULSE corners no
+  longer fall on the slicers' and every corner is a breakpoint.
+- blk_retimer's burst run took 4,232 points and 12,440 iterations over 11.2 ns (3,733 from the cap alone), and
+  each of its eight setup and hold runs 737 to 753 points over 1.75 ns, so the search was 55 % of the deck. The
+  gate was low for 5.08 ns between the bursts, about 1,700 points in which only the late reset moves.
+- Neither deck rejected a time point. Both hold about 800 BSIM-CMG devices, each with two internal nodes (1,998
+  equations in blk_retimer), and device evaluation took 88 % of the transient time. Each run also solves parts
+  that do not change from run to run. In r2_capture the slicers and mux drive the retimers and carry their
+  load, and in blk_retimer's search the retimer under test and the mux load the probes' strobe node, so they
+  stay.
+
+We took these changes, all in blk_retimer:
+
+- The gate is low for 4.02 ns between the bursts instead of 5.08 ns, which keeps the logic's read_gap of 4 ns,
+  and the burst run is 10.14 ns long. The late reset still asserts before the second burst (2.70 ns after the
+  gate falls at ss).
+- The burst run carries the first step of the setup and hold search. Its probe skews are 20 and 0 ps, the middle
+  of both ranges, instead of 40 and 0 ps, so seven search runs of 1.75 ns remain.
+- The search runs take a 4 ps step (572 to 611 points and about 2,010 iterations each), which found the same
+  setup and hold as 3 ps at tt, ss and ff. The burst run keeps 3 ps.
+
+Every run of both decks now passes only if it reached its end. A run that stops with a time step too small keeps
+the measures of the run before it, which is how the 4 ps trials of r2_capture below read margins that were never
+simulated (and the 5 ps run above read 110 ps). These were tried and not taken:
+
+- All of r2_capture's sources as B-sources of time, with the PULSE and PWL corners rounded over 2 ps or 0.5 ps
+  so that they set no breakpoints. The 3 ps grid then runs free of the slicers' decisions, and decide_ps read
+  61.19 and 60.57 ps against 59.76 ps (59.69 ps at 1 ps). The rounded sources give 59.93 ps at 1 ps.
+- Only the early and late strobes as rounded B-sources, which left the slicers' breakpoints in place. Every run
+  took 1,664 points and a margin run about 6,180 iterations. At tt decide_ps stayed within 0.002 ps and both
+  margins were the same, and so were they at ss with the margin runs at 4 ps. At ff the hold margin read
+  67.5 ps against 64.69 ps (194 against 210 CPU s side by side). At 1 ps the rounded strobes pass at 67.5 ps
+  where the PULSE strobes fail, and they pass at 70.31 ps where their own 3 ps run fails, so the rounding moves
+  the margin and a free 3 ps grid does not reproduce its own finer run.
+- r2_capture's margin runs at 4 ps with the nominal run at 3 ps. The margins were the same at tt and ss, but
+  at ff two margin runs stopped at 0.80 ns with a time step too small at node ck, and the search read 115.3 and
+  70.3 ps against 101.25 and 64.69 ps. With the rounded strobes it had taken 158 against 195 CPU s at tt.
+- blk_retimer's burst run with a larger cap. At 10 ps it stopped with a time step too small at node ck within
+  1.2 ns, with the default trtol, with trtol = 1 and with Gear integration. At 5 ps it took 2,785 points, but
+  the reset release read 25.43 ps and the latency 830.44 ps against 25.18 and 830.04 ps at 1 ps (25.36 and
+  830.17 ps at 3 ps). trtol = 1 at 5 ps took 2,579 points and read 25.84 and 830.44 ps.
+
+.. list-table:: blk_retimer, the deck before and after run side by side at each corner (this machine, shared load)
+   :header-rows: 1
+
+   * - Corner
+     - CPU s
+     - Setup / hold, ps
+     - Reset assert, ns / release, ps
+     - Mux delay / latency, ps
+     - Energy, fJ/bit
+   * - tt before / after
+     - 148.5 / 116.6
+     - 11.227 / -9.040, the same
+     - 1.9959 / 25.360, the same
+     - 20.892 / 830.172, 20.891 / 830.173
+     - 3.4705 / 3.4704
+   * - ss before / after
+     - 148.7 / 123.6
+     - 14.396 / -10.809, 14.392 / -10.809
+     - 2.7000 / 35.162, 2.7000 / 35.129
+     - 28.838 / 848.523, 28.837 / 848.524
+     - 3.1543 / 3.1545
+   * - ff before / after
+     - 157.2 / 137.5
+     - 9.024 / -7.774, 9.022 / -7.772
+     - 1.4334 / 19.186, the same
+     - 16.480 / 818.862, 16.479 / 818.862
+     - 3.9257 / 3.9257
+
+Every nibble was right in both bursts at every corner. Setup and hold stay on the same bisection step, and the
+values move only by the 4 ps search's edge measure. The after runs were made before the end-of-run check, and the
+committed decks gave the same figures at all three corners (r2_capture's exactly as before). At 1 ps the burst run of the new deck gives every figure
+within 0.002 ps and 0.0003 % of the old deck's 1 ps run, so the shorter gap itself moves nothing at tt. At ss the
+release after the second burst's shorter gap is 0.03 ps earlier, against the 0.18 ps that the 3 ps step itself
+moves it at tt.
+
+blk_retimer is 12 to 22 % cheaper, and r2_capture costs what it did. blk_slicer took 15.96 CPU s at tt in this
+session, so the block benches stay at about 22 to 23 units against 15 (signoff/pending). What is left is mostly
+structural. blk_retimer's burst run solves its two probe retimers (61 % of its devices) for one search step, and
+each search run solves the retimer under test and the mux, because all three share one strobe node. Probes on a
+strobe driver of their own would save about half of the deck's device evaluations, but the load on that node
+would have to be matched to keep setup and hold on their bisection steps. blk_retimer's 4.02 ns gap and each
+search run's 500 ps lead-in run at the 3 or 4 ps cap with nothing to measure. r2_capture's seven runs need
+their breakpoints and their 3 ps step, as the trials above show.
+
 Logic size
 ----------
 
