@@ -675,7 +675,7 @@ transient, on hand-run copies of their sign-off runs (2026-12-22, load 13 to 19 
   load, and in blk_retimer's search the retimer under test and the mux load the probes' strobe node, so they
   stay.
 
-We took these changes, all in blk_retimer:
+We took these changes:
 
 - The gate is low for 4.02 ns between the bursts instead of 5.08 ns, which keeps the logic's read_gap of 4 ns,
   and the burst run is 10.14 ns long. The late reset still asserts before the second burst (2.70 ns after the
@@ -684,6 +684,9 @@ We took these changes, all in blk_retimer:
   of both ranges, instead of 40 and 0 ps, so seven search runs of 1.75 ns remain.
 - The search runs take a 4 ps step (572 to 611 points and about 2,010 iterations each), which found the same
   setup and hold as 3 ps at tt, ss and ff. The burst run keeps 3 ps.
+- r2_capture's margin runs take a 3.5 ps step and its nominal run keeps 3 ps for decide_ps. A margin run took
+  1,747 to 1,932 points and 6,430 to 6,770 iterations at tt against 1,932 to 2,066 and 6,984 to 7,325 at 3 ps,
+  7.4 % fewer iterations over the deck. The margins were the same as at 3 ps at tt, ss and ff.
 
 Every run of both decks now passes only if it reached its end. A run that stops with a time step too small keeps
 the measures of the run before it, which is how the 4 ps trials of r2_capture below read margins that were never
@@ -741,7 +744,11 @@ within 0.002 ps and 0.0003 % of the old deck's 1 ps run, so the shorter gap itse
 release after the second burst's shorter gap is 0.03 ps earlier, against the 0.18 ps that the 3 ps step itself
 moves it at tt.
 
-blk_retimer is 12 to 22 % cheaper, and r2_capture costs what it did. blk_slicer took 15.96 CPU s at tt in this
+r2_capture, its old and new deck run side by side through the sign-off at each corner, took 251.7 / 252.3,
+265.9 / 227.5 and 253.2 / 226.0 CPU s at tt, ss and ff with every figure the same, and 281.5 / 227.8 CPU s in a
+second pair at tt run by hand, so the paired CPU varies by more than the 7 % that the iteration count gives.
+
+blk_retimer is 12 to 22 % cheaper, and r2_capture about 7 %. blk_slicer took 15.96 CPU s at tt in this
 session, so the block benches stay at about 22 to 23 units against 15 (signoff/pending). What is left is mostly
 structural. blk_retimer's burst run solves its two probe retimers (61 % of its devices) for one search step, and
 each search run solves the retimer under test and the mux, because all three share one strobe node. Probes on a

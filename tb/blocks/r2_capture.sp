@@ -89,7 +89,9 @@ Blate late_nibble 0 v = (v(late_q3) > v(vdd)/2 ? 8 : 0) + (v(late_q2) > v(vdd)/2
 * always converge. The references start settled.
 .ic v(xearly.hold)={vdd} v(xlate.hold)={vdd} v(ref_hi)={ref_hi} v(ref_lo)={ref_lo}
 
-* A 3 ps step gave the same bits and margins as 1 ps and 2 ps, and decide_ps within 0.12 ps.
+* The nominal run takes a 3 ps step, which gave the same bits and margins as 1 ps and 2 ps and decide_ps
+* within 0.12 ps. The margin runs read only nibbles and take 3.5 ps, which finds the same margins as 3 ps at
+* every corner, where 4 ps stopped with a time step too small at ff.
 .option klu
 
 .control
@@ -136,7 +138,7 @@ repeat 6
   alterparam early = $early_now
   alterparam late = $late_now
   reset
-  tran 3p 4.3n 0 3p uic
+  tran 3.5p 4.3n 0 3.5p uic
   let whole = time[length(time) - 1] gt 4.29n
   let early_ok = whole
   let late_ok = whole
