@@ -81,10 +81,11 @@ def sample_name(cell, index):
     return f"{cell}_s{index}"
 
 
-def write_samples(corner, cells):
-    """Per-sample copies of each cell beside the corner's netlist; a corner whose netlist has them as well."""
+def write_samples(corner, cells, beside=None, name="samples.spice"):
+    """Per-sample copies of each cell beside the corner's netlist (or the netlist beside); a corner whose netlist
+    has them as well."""
     netlist = corner.netlist.read_text()
-    texts = [f".include {corner.netlist}"]
+    texts = [f".include {beside or corner.netlist}"]
     offsets = {}
     for cell, count in cells.items():
         for index in range(count):
@@ -92,9 +93,17 @@ def write_samples(corner, cells):
             texts.append(text)
             offsets[sample_name(cell, index)] = drawn
     sampled = copy.copy(corner)
-    sampled.netlist = corner.folder / "samples.spice"
+    sampled.netlist = corner.folder / name
     sampled.netlist.write_text("\n".join(texts) + "\n")
     return sampled, offsets
+
+
+def merged_odt(corner):
+    """A corner whose netlist is the corner's own with the ODT's six legs solved as one."""
+    merged = copy.copy(corner)
+    merged.netlist = corner.folder / "cells_odt.spice"
+    merged.netlist.write_text(spice.merged_units(corner.netlist.read_text(), ["odt"]))
+    return merged
 
 
 # SLICER THRESHOLD
@@ -351,10 +360,12 @@ def zq_trip(row, where):
 
 # RECEIVER THRESHOLD
 
+# The ramp runs at 0.1 mV/ps and turns 48 mV beyond the largest threshold of the samples (72.5 mV). Turning at
+# 0.15 V, as before, or at 0.10 V gave the same thresholds within 0.00002 mV at tt.
 RX_TABLE_CODES = (0, 31)
-RX_RAMP_VOLTS = 0.15
+RX_RAMP_VOLTS = 0.12
 RX_RAMP_START = 1e-9
-RX_RAMP_TIME = 3e-9
+RX_RAMP_TIME = 2.4e-9
 RX_RAMP_TAIL = 0.2e-9
 
 
@@ -376,7 +387,10 @@ def ramp_threshold(t, v, level, start=RX_RAMP_START, span=RX_RAMP_TIME, volts=RX
 
 def rx_thresholds(corner, name, instances, kind):
     """Input-referred threshold of each (cell, trim code) pair: rdqs_t - rdqs_c where the receiver's output
-    crosses vdd/2, with both inputs ramped about a fixed common mode of vddq/4."""
+    crosses vdd/2, with both inputs ramped about a fixed common mode of vddq/4.
+
+    The trim and enable inputs are tied to their rails. Through 1 kohm to a gate alone they were nodes of a few
+    femtoseconds, at which decks at ff stopped with a time step too small."""
     common = corner.vddq / 4
     start, stop = RX_RAMP_START, RX_RAMP_START + 2 * RX_RAMP_TIME
     corners = [(0.0, -RX_RAMP_VOLTS), (start, -RX_RAMP_VOLTS), (start + RX_RAMP_TIME, RX_RAMP_VOLTS),
@@ -387,13 +401,9 @@ def rx_thresholds(corner, name, instances, kind):
             f"Vgate gate_src 0 {corner.vdd:.6g}"]
     nets = []
     for index, (cell, code) in enumerate(instances):
-        trim = [f"trim{bit}_{index}" for bit in reversed(range(5))]
         body += [f"Rt{index} t_src rdqs_t{index} 40", f"Rc{index} c_src rdqs_c{index} 40",
-                 f"Rgate{index} gate_src gate{index} 1k",
-                 *[f"Rtrim{bit}_{index} {'vdd_strobe' if (code >> bit) & 1 else '0'} trim{bit}_{index} 1k"
-                   for bit in range(5)],
-                 f"Xrx{index} rdqs_t{index} rdqs_c{index} 0 {' '.join(trim)} gate{index} clk{index} vdd_strobe 0 "
-                 f"{cell}",
+                 f"Xrx{index} rdqs_t{index} rdqs_c{index} 0 {tie(code, 5, 'vdd_strobe')} gate_src clk{index} "
+                 f"vdd_strobe 0 {cell}",
                  *line_gates(f"clk{index}", f"load{index}", "vdd_strobe")]
         nets += [f"rdqs_t{index}", f"rdqs_c{index}", f"clk{index}", f"load{index}"]
     body.append(wires(nets))
@@ -651,8 +661,9 @@ def cpu_seconds():
     return spice.cpu_seconds()
 
 
-def measure_all(pool, corner, sampled, channel):
-    """Every deck and the logic, in the order that their results allow; returns what the figures need."""
+def measure_all(pool, corner, sampled, channel, fronts):
+    """Every deck and the logic, in the order that their results allow; returns what the figures need. The strobe
+    decks take fronts, the nominal and the sampled corner on the merged ODT."""
     slicers = [sample_name("slicer", index) for index in range(SLICER_SAMPLES)]
     receivers = [sample_name("rdqs_rx", index) for index in range(RX_SAMPLES)]
     comparators = [sample_name("zq_cal", index) for index in range(ZQ_SAMPLES)]
@@ -673,7 +684,7 @@ def measure_all(pool, corner, sampled, channel):
     leg_jobs = [pool.submit(table_decks.leg_side, corner, side) for side in ("up", "down")]
     pull_up, pull_down = (job.result() for job in leg_jobs)
     pd_code = table_decks.nearest_code(pull_down)
-    line_job = pool.submit(line_path, corner, pd_code, channel)
+    line_job = pool.submit(line_path, fronts[0], pd_code, channel)
 
     trips = slicer_values()
     nominal_slicer = [trips[("slicer", code)] for code in table_decks.SLICER_TABLE_CODES]
@@ -709,7 +720,7 @@ def measure_all(pool, corner, sampled, channel):
                                RESIDUAL_WINDOW, RESIDUAL_STEPS)
     duty_table = [("rdqs_rx", ("rdqs_rx", LINE_RX_CODE))]
     duty_table += [(cell, (cell, code)) for cell, code in zip(receivers, rx_codes)]
-    duty_values = in_decks(pool, rx_duty_errors, sampled, "rx_duty", duty_table, DCD_DECKS, pd_code, channel)
+    duty_values = in_decks(pool, rx_duty_errors, fronts[1], "rx_duty", duty_table, DCD_DECKS, pd_code, channel)
     residuals = residual_values()
     duties = duty_values()
     path = line_job.result()
@@ -807,9 +818,14 @@ def main(argv=None):
         raise MismatchError(f"the netlist has no {', '.join(missing)}: list them among the bench's cells")
     sampled, _ = write_samples(corner, {"slicer": SLICER_SAMPLES, "rdqs_rx": RX_SAMPLES, "zq_cal": ZQ_SAMPLES})
 
+    # The ODT has no sampled device, so the strobe decks solve its six legs as one copy of the leg with every
+    # element multiplied (merged_units in tb/spice.py). Its 128 devices a receiver were half of a duty-cycle deck.
+    merged = merged_odt(corner)
+    fronts = (merged, write_samples(corner, {"rdqs_rx": RX_SAMPLES}, merged.netlist, "samples_odt.spice")[0])
+
     pool = ThreadPoolExecutor(options.workers)
     try:
-        measured = measure_all(pool, corner, sampled, channel)
+        measured = measure_all(pool, corner, sampled, channel, fronts)
     finally:
         # queued decks are dropped when one fails, and running ones end by themselves
         pool.shutdown(wait=True, cancel_futures=True)

@@ -66,6 +66,56 @@ def test_sample_file_holds_each_copy(tmp_path, monkeypatch):
     assert np.array_equal(offsets["inverter_s2"], mismatch.device_offsets(502, 2))
 
 
+def test_samples_beside_another_netlist(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(CELLS)
+    beside = tmp_path / "merged.spice"
+    monkeypatch.setitem(mismatch.SEEDS, "inverter", 500)
+    corner = types.SimpleNamespace(netlist=netlist, folder=tmp_path)
+    sampled, offsets = mismatch.write_samples(corner, {"inverter": 2}, beside, "other.spice")
+    assert sampled.netlist == tmp_path / "other.spice"
+    assert sampled.netlist.read_text().startswith(f".include {beside}\n.subckt inverter_s0 ")
+    assert np.array_equal(offsets["inverter_s1"], mismatch.device_offsets(501, 2))
+
+
+ODT_CELLS = """\
+.subckt leg pad gate vss
+Nswitch pad gate vss vss nmos_lvt nfin=36 l=20n
+Rbase pad vss {270*rspread}
+.ends leg
+.subckt odt pad gate vss
+Xleg1 pad gate vss leg
+Xleg2 pad gate vss leg
+Xleg3 pad gate vss leg
+.ends odt
+.subckt pair a b vss
+Nfirst1 a b vss vss nmos_rvt nfin=2 l=20n
+Nfirst2 a b vss vss nmos_rvt nfin=2 l=20n
+.ends pair
+"""
+
+
+def test_merged_odt_solves_the_legs_as_one_and_nothing_else(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(ODT_CELLS)
+    corner = types.SimpleNamespace(netlist=netlist, folder=tmp_path)
+    merged = mismatch.merged_odt(corner)
+    lines = merged.netlist.read_text().splitlines()
+    assert corner.netlist == netlist
+    assert "Xleg1 pad gate vss leg__x3" in lines
+    assert not any(line.startswith(("Xleg2", "Xleg3")) for line in lines)
+    assert "Nswitch pad gate vss vss nmos_lvt nfin=36 l=20n m=3" in lines
+    assert "Rbase pad vss {270*rspread} m=3" in lines
+    assert "Nfirst2 a b vss vss nmos_rvt nfin=2 l=20n" in lines
+
+
+def test_merged_odt_needs_an_odt(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(CELLS)
+    with pytest.raises(DeckError):
+        mismatch.merged_odt(types.SimpleNamespace(netlist=netlist, folder=tmp_path))
+
+
 # BISECTION RESULTS
 
 @pytest.mark.parametrize("bounds, centre, window", [((0.0123, 0.0125), 0.01, 0.02), ((-0.0301, -0.0299), 0.0, 0.2)])
