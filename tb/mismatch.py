@@ -116,7 +116,11 @@ SLICER_TABLE_STEPS = 9
 RESIDUAL_WINDOW = 0.02
 RESIDUAL_STEPS = 7
 SLICER_EDGE = 20e-12
-SLICER_READ = 140e-12  # within 0.16 mV of the trip q and qb settled up to 103 ps after the edge at ss
+
+# Each corner reads the decision about 36 ps after q and qb settled within 0.16 mV of the trip (103 ps after the
+# edge at ss, 95 ps at tt and 74 ps at ff). A corner not listed reads as ss does.
+SLICER_READ = {"tt": 130e-12, "ff": 110e-12}
+SLICER_READ_SLOWEST = 140e-12
 
 
 def slicer_trips(corner, name, instances, window, steps, widened=False, clamp=False):
@@ -124,6 +128,7 @@ def slicer_trips(corner, name, instances, window, steps, widened=False, clamp=Fa
     level within centre +- window, one decision a step. Each slicer has its own pad and reference sources and
     the gates of a dfe_mux input on each output."""
     reference = corner.vddq / 4
+    read = SLICER_READ.get(corner.name, SLICER_READ_SLOWEST)
     body = [supply("lane", "vdd_lane", corner.vdd), ".option klu",
             f"Vck ck_src 0 pulse(0 {corner.vdd:.6g} {SLICER_EDGE:.6g} 17p 17p 139p {spice.PERIOD:.6g})"]
     control = []
@@ -136,11 +141,11 @@ def slicer_trips(corner, name, instances, window, steps, widened=False, clamp=Fa
     body.append(wires(nets))
     body.append(nodesets(corner, name, body, [centre for _, _, centre in instances]))
 
-    # one decision on the clock edge, read 140 ps later, each from its own operating point
+    # one decision on the clock edge, read a corner's own time later, each from its own operating point
     for _ in range(steps):
         for index in range(len(instances)):
             control += [f"let mid{index} = ($low{index} + $high{index})/2", f"alterparam dv{index} = $&mid{index}"]
-        control += ["reset", f"tran 1p {(SLICER_EDGE + SLICER_READ) * 1e12:g}p", "strcmp unsolved $curplot const",
+        control += ["reset", f"tran 1p {(SLICER_EDGE + read) * 1e12:g}p", "strcmp unsolved $curplot const",
                     "if $unsolved = 0", "echo Error: no transient at this step", "quit", "end"]
         for index in range(len(instances)):
             control += [
@@ -246,9 +251,11 @@ ZQ_STEPS = 6
 # The bisection moves the 240 ohm's far end with alter, not alterparam, because after a reset the operating point
 # of the 851-device block needs gmin stepping and took up to 90 s at ss. A first deck finds the nominal pull-down
 # code and the operating point at the window's centre, and the search deck holds every node there with .nodeset,
-# so each step's operating point converges without gmin stepping. Each decision runs 360 ps at a 4 ps cap. At tt
-# the output settled 120 ps after the clock edge for 0.25 mV, and five of six samples ended their search in the
-# same step as at 2 ps over 450 ps. The sixth ended one step (0.5 mV) lower.
+# so each step's operating point converges without gmin stepping. Each decision reads cmp 260 ps after the clock
+# edge at a 4 ps cap. At tt the output settled 120 ps after the edge for 0.25 mV, and five of six samples ended
+# their search in the same step as at 2 ps over 450 ps. The sixth ended one step (0.5 mV) lower. The search deck
+# moves the bench's edge from 100 ps to 20 ps, because each decision starts from an operating point and the
+# quiet lead-in only cost time steps.
 ZQ_START = zq.NOMINAL_PD_CODE + """\
 alter vpd_code dc = $pd_nominal
 let top = VDDQ - 2*$start_level
@@ -279,7 +286,7 @@ foreach step STEPS
   set middle = "$&middle"
   let top = VDDQ + $middle
   alter @vzq_top[pwl] = [ 0 $&top 1n $&top ]
-  tran 4p 360p
+  tran 4p 280p
   let last = length(v(cmp)) - 1
   let cmp_high = v(cmp)[last] gt v(vdd)[0]/2
   set cmp_high = "$&cmp_high"
@@ -301,6 +308,7 @@ echo ZQ 0 $&trip $low $high $first_low $first_high
 """
 
 DUT_LINE = re.compile(r"^(Xzq\s.*\s)zq_cal\s*$", re.M)
+CLOCK_EDGE = re.compile(r"^(Vck\s+ck_source\s+0\s+pulse\(0\s+\{vdd\}\s+)100p\s", re.M)
 
 
 def zq_circuit(corner, bench_text, cell):
@@ -330,8 +338,10 @@ def zq_deck(corner, bench_text, cell, start, values):
     control = (ZQ_CONTROL.replace("PD_CODE", f"{code:d}").replace("START_LEVEL", f"{level!r}")
                .replace("WINDOW", f"{ZQ_WINDOW:g}").replace("VDDQ", f"{corner.vddq:.6g}")
                .replace("STEPS", " ".join(str(step + 1) for step in range(ZQ_STEPS))))
-    return "\n".join(["sampled zq comparator offset", zq_circuit(corner, bench_text, cell),
-                      *nodeset_lines(values), control])
+    circuit, found = CLOCK_EDGE.subn(r"\g<1>20p ", zq_circuit(corner, bench_text, cell))
+    if found != 1:
+        raise MismatchError("the zq_cal bench has no clock edge at 100 ps")
+    return "\n".join(["sampled zq comparator offset", circuit, *nodeset_lines(values), control])
 
 
 def zq_offset(corner, cell, name):
@@ -420,13 +430,16 @@ def rx_thresholds(corner, name, instances, kind):
     return thresholds
 
 
-def rx_table_deck(corner, name, instances):
-    """Receiver thresholds at a 5 ps step, or at 3 ps when that deck fails.
+# At ff, five of eight receiver decks stopped at 5 ps with a time step too small (at an input, a trim input or an
+# internal node, with a singular matrix at a device's thermal node), and one of eight at 4 ps, so ff starts at
+# 4 ps. Every step from 3 to 5 ps gave the same thresholds within 0.03 mV.
+RX_TABLE_KINDS = {"ff": "ramp"}
 
-    At ff, decks of receivers at 5 ps stopped with a time step too small at a trim input, and ran at 3 ps. On six
-    samples at ss the two steps agreed within 0.02 mV."""
+
+def rx_table_deck(corner, name, instances):
+    """Receiver thresholds at the corner's step (5 ps, 4 ps at ff), or at 3 ps when that deck fails."""
     try:
-        return rx_thresholds(corner, name, instances, "slow")
+        return rx_thresholds(corner, name, instances, RX_TABLE_KINDS.get(corner.name, "slow"))
     except DeckError:
         return rx_thresholds(corner, f"{name}f", instances, "delay")
 

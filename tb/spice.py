@@ -22,7 +22,7 @@ PERIOD = 2 * UI
 # own timepoints, because with "interp" and an output step finer than the internal one ngspice 45 wrote a
 # truncated record.
 MAX_STEP = {"pulse": 3e-12, "strobe": 2e-12, "delay": 3e-12, "serialiser": 3e-12, "read": 3e-12, "write": 3e-12,
-            "slow": 5e-12}
+            "slow": 5e-12, "ramp": 4e-12}
 
 
 class DeckError(RuntimeError):

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from tb import mismatch
+from tb import mismatch, spice
 from tb.spice import DeckError
 
 CELLS = (Path(__file__).parent / "cases" / "mismatch_cells.spice").read_text()
@@ -146,14 +146,14 @@ def fake_run(tmp_path, lines):
 
 
 def test_slicer_trips_read_each_instance(tmp_path, monkeypatch):
-    corner = types.SimpleNamespace(folder=tmp_path, vdd=0.7, vddq=0.5, header=Path("h"), netlist=Path("n"))
+    corner = types.SimpleNamespace(name="ss", folder=tmp_path, vdd=0.7, vddq=0.5, header=Path("h"), netlist=Path("n"))
     monkeypatch.setattr(mismatch, "run", fake_run(tmp_path, ["TRIP 0 0.011 0.0112", "TRIP 1 -0.0402 -0.04"]))
     trips = mismatch.slicer_trips(corner, "deck", [("slicer_s0", 40, 0.01), ("slicer_s1", 12, -0.03)], 0.02, 8)
     assert trips == pytest.approx([0.0111, -0.0401])
 
 
 def test_slicer_outside_its_window_is_measured_again_wider(tmp_path, monkeypatch):
-    corner = types.SimpleNamespace(folder=tmp_path, vdd=0.7, vddq=0.5, header=Path("h"), netlist=Path("n"))
+    corner = types.SimpleNamespace(name="ss", folder=tmp_path, vdd=0.7, vddq=0.5, header=Path("h"), netlist=Path("n"))
     answers = {"deck": ["TRIP 0 0.011 0.0112", "TRIP 1 -0.0102 -0.01"], "deckw": ["TRIP 0 -0.0702 -0.07"]}
     windows = {}
 
@@ -180,7 +180,7 @@ def test_slicer_outside_its_window_is_measured_again_wider(tmp_path, monkeypatch
 @pytest.mark.parametrize("lines", [["TRIP 0 0.011 0.0112"], ["TRIP 0 0.011 0.0112", "TRIP 1 -0.04 garbled"],
                                    ["TRIP 0 0.011 0.0112", "TRIP 0 0.011 0.0112", "TRIP 1 -0.0402 -0.04"]])
 def test_slicer_trips_refuse_missing_or_garbled_lines(tmp_path, monkeypatch, lines):
-    corner = types.SimpleNamespace(folder=tmp_path, vdd=0.7, vddq=0.5, header=Path("h"), netlist=Path("n"))
+    corner = types.SimpleNamespace(name="ss", folder=tmp_path, vdd=0.7, vddq=0.5, header=Path("h"), netlist=Path("n"))
     monkeypatch.setattr(mismatch, "run", fake_run(tmp_path, lines))
     with pytest.raises(DeckError):
         mismatch.slicer_trips(corner, "deck", [("slicer_s0", 40, 0.01), ("slicer_s1", 12, -0.03)], 0.02, 8)
@@ -194,7 +194,7 @@ def test_operating_point_keeps_node_voltages_only():
 
 
 def test_each_search_starts_from_its_own_operating_point(tmp_path, monkeypatch):
-    corner = types.SimpleNamespace(folder=tmp_path, vdd=0.7, vddq=0.5, header=Path("h"), netlist=Path("n"))
+    corner = types.SimpleNamespace(name="ss", folder=tmp_path, vdd=0.7, vddq=0.5, header=Path("h"), netlist=Path("n"))
     texts = {}
 
     def run(corner, name, text):
@@ -211,9 +211,22 @@ def test_each_search_starts_from_its_own_operating_point(tmp_path, monkeypatch):
     assert "tran 1p 160p" in texts["deck"]
 
 
+@pytest.mark.parametrize("name, stop", [("ss", "160p"), ("tt", "150p"), ("ff", "130p"), ("ss_cold", "160p")])
+def test_each_corner_reads_the_decision_at_its_own_time(tmp_path, monkeypatch, name, stop):
+    corner = types.SimpleNamespace(name=name, folder=tmp_path, vdd=0.7, vddq=0.5, header=Path("h"), netlist=Path("n"))
+    texts = {}
+
+    def run(corner, deck, text):
+        texts[deck] = text
+        echoed(tmp_path, deck, ["TRIP 0 0.011 0.0112"])
+    monkeypatch.setattr(mismatch, "run", run)
+    mismatch.slicer_trips(corner, "deck", [("slicer_s0", 40, 0.01)], 0.02, 3)
+    assert [line for line in texts["deck"].splitlines() if line.startswith("tran")] == [f"tran 1p {stop}"] * 3
+
+
 @pytest.mark.parametrize("log", [[], ["q0 = 0.35", "x0.tail = 0.02"], ["q0 = 0.35", "q1 = garbled"]])
 def test_a_missing_operating_point_fails(tmp_path, monkeypatch, log):
-    corner = types.SimpleNamespace(folder=tmp_path, vdd=0.7, vddq=0.5, header=Path("h"), netlist=Path("n"))
+    corner = types.SimpleNamespace(name="ss", folder=tmp_path, vdd=0.7, vddq=0.5, header=Path("h"), netlist=Path("n"))
 
     def run(corner, name, text):
         (tmp_path / f"{name}.log").write_text("\n".join(log if name.endswith("_op") else
@@ -235,6 +248,7 @@ BENCH = """title
 Vpd_code pd_level 0 {pd_trial}
 Vzq_top zq_top 0 pwl(0 {vddq+shift})
 Xzq zq pu5 pu4 pu3 pu2 pu1 pu0 pd5 pd4 pd3 pd2 pd1 pd0 phase swap ck cmp vdd vddq 0 zq_cal
+Vck ck_source 0 pulse(0 {vdd} 100p 20p 20p 2480p 25n)
 .control
 .endc
 """
@@ -249,9 +263,17 @@ def test_zq_deck_takes_the_sample_and_the_corner_supply():
     assert "alter vpd_code dc = 25\n" in text and "set start_level = 0.000142069\n" in text
     assert ".nodeset v(zq)=0.2375 v(xzq.ref)=0.2374\n" in text
     assert not any(key in text for key in ("WINDOW", "VDDQ", "PD_CODE", "START_LEVEL"))
+    assert "Vck ck_source 0 pulse(0 {vdd} 20p 20p 20p 2480p 25n)\n" in text and "tran 4p 280p\n" in text
     start = mismatch.zq_start_deck(corner, BENCH, "zq_cal_s4")
     assert "vddq 0 zq_cal_s4\n" in start
     assert "let top = 0.475 - 2*$start_level" in start and "print all" in start and ".nodeset" not in start
+
+
+@pytest.mark.parametrize("bench", [BENCH.replace(" 100p ", " 50p "), BENCH.replace("Vck ", "Vclock ")])
+def test_zq_deck_needs_the_bench_clock_edge(bench):
+    corner = types.SimpleNamespace(header="h.spice", netlist="n.spice", vddq=0.475)
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.zq_deck(corner, bench, "zq_cal_s0", (25, 0.0), {"zq": 0.25})
 
 
 def zq_logs(tmp_path, start, search):
@@ -323,6 +345,21 @@ def test_ramp_threshold_needs_both_crossings():
     t, v = ramp_response(0.2, 100e-12)
     with pytest.raises(mismatch.MismatchError):
         mismatch.ramp_threshold(t, v, 0.35)
+
+
+@pytest.mark.parametrize("name, first", [("tt", "slow"), ("ss", "slow"), ("ff", "ramp")])
+def test_receiver_decks_take_the_corner_step_then_3_ps(monkeypatch, name, first):
+    tried = []
+
+    def thresholds(corner, deck, instances, kind):
+        tried.append((deck, kind))
+        if len(tried) == 1:
+            raise DeckError("time step too small")
+        return [0.01]
+    monkeypatch.setattr(mismatch, "rx_thresholds", thresholds)
+    assert mismatch.rx_table_deck(types.SimpleNamespace(name=name), "rx", [("rdqs_rx", 0)]) == [0.01]
+    assert tried == [("rx", first), ("rxf", "delay")]
+    assert spice.MAX_STEP[first] > spice.MAX_STEP["delay"]
 
 
 # DUTY CYCLE
