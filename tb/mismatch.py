@@ -371,10 +371,10 @@ def zq_trip(row, where):
 # RECEIVER THRESHOLD
 
 # The ramp runs at 0.1 mV/ps and turns 48 mV beyond the largest threshold of the samples (72.5 mV). Turning at
-# 0.15 V, as before, or at 0.10 V gave the same thresholds within 0.00002 mV at tt.
+# 0.15 V, as before, or at 0.10 V gave the same thresholds within 0.00002 mV at tt, and so did a start at 1 ns.
 RX_TABLE_CODES = (0, 31)
 RX_RAMP_VOLTS = 0.12
-RX_RAMP_START = 1e-9
+RX_RAMP_START = 0.5e-9
 RX_RAMP_TIME = 2.4e-9
 RX_RAMP_TAIL = 0.2e-9
 
