@@ -81,10 +81,11 @@ def sample_name(cell, index):
     return f"{cell}_s{index}"
 
 
-def write_samples(corner, cells):
-    """Per-sample copies of each cell beside the corner's netlist; a corner whose netlist has them as well."""
+def write_samples(corner, cells, beside=None, name="samples.spice"):
+    """Per-sample copies of each cell beside the corner's netlist (or the netlist beside); a corner whose netlist
+    has them as well."""
     netlist = corner.netlist.read_text()
-    texts = [f".include {corner.netlist}"]
+    texts = [f".include {beside or corner.netlist}"]
     offsets = {}
     for cell, count in cells.items():
         for index in range(count):
@@ -92,9 +93,17 @@ def write_samples(corner, cells):
             texts.append(text)
             offsets[sample_name(cell, index)] = drawn
     sampled = copy.copy(corner)
-    sampled.netlist = corner.folder / "samples.spice"
+    sampled.netlist = corner.folder / name
     sampled.netlist.write_text("\n".join(texts) + "\n")
     return sampled, offsets
+
+
+def merged_odt(corner):
+    """A corner whose netlist is the corner's own with the ODT's six legs solved as one."""
+    merged = copy.copy(corner)
+    merged.netlist = corner.folder / "cells_odt.spice"
+    merged.netlist.write_text(spice.merged_units(corner.netlist.read_text(), ["odt"]))
+    return merged
 
 
 # SLICER THRESHOLD
@@ -107,7 +116,11 @@ SLICER_TABLE_STEPS = 9
 RESIDUAL_WINDOW = 0.02
 RESIDUAL_STEPS = 7
 SLICER_EDGE = 20e-12
-SLICER_READ = 140e-12  # within 0.16 mV of the trip q and qb settled up to 103 ps after the edge at ss
+
+# Each corner reads the decision about 36 ps after q and qb settled within 0.16 mV of the trip (103 ps after the
+# edge at ss, 95 ps at tt and 74 ps at ff). A corner not listed reads as ss does.
+SLICER_READ = {"tt": 130e-12, "ff": 110e-12}
+SLICER_READ_SLOWEST = 140e-12
 
 
 def slicer_trips(corner, name, instances, window, steps, widened=False, clamp=False):
@@ -115,6 +128,7 @@ def slicer_trips(corner, name, instances, window, steps, widened=False, clamp=Fa
     level within centre +- window, one decision a step. Each slicer has its own pad and reference sources and
     the gates of a dfe_mux input on each output."""
     reference = corner.vddq / 4
+    read = SLICER_READ.get(corner.name, SLICER_READ_SLOWEST)
     body = [supply("lane", "vdd_lane", corner.vdd), ".option klu",
             f"Vck ck_src 0 pulse(0 {corner.vdd:.6g} {SLICER_EDGE:.6g} 17p 17p 139p {spice.PERIOD:.6g})"]
     control = []
@@ -127,11 +141,11 @@ def slicer_trips(corner, name, instances, window, steps, widened=False, clamp=Fa
     body.append(wires(nets))
     body.append(nodesets(corner, name, body, [centre for _, _, centre in instances]))
 
-    # one decision on the clock edge, read 140 ps later, each from its own operating point
+    # one decision on the clock edge, read a corner's own time later, each from its own operating point
     for _ in range(steps):
         for index in range(len(instances)):
             control += [f"let mid{index} = ($low{index} + $high{index})/2", f"alterparam dv{index} = $&mid{index}"]
-        control += ["reset", f"tran 1p {(SLICER_EDGE + SLICER_READ) * 1e12:g}p", "strcmp unsolved $curplot const",
+        control += ["reset", f"tran 1p {(SLICER_EDGE + read) * 1e12:g}p", "strcmp unsolved $curplot const",
                     "if $unsolved = 0", "echo Error: no transient at this step", "quit", "end"]
         for index in range(len(instances)):
             control += [
@@ -237,9 +251,11 @@ ZQ_STEPS = 6
 # The bisection moves the 240 ohm's far end with alter, not alterparam, because after a reset the operating point
 # of the 851-device block needs gmin stepping and took up to 90 s at ss. A first deck finds the nominal pull-down
 # code and the operating point at the window's centre, and the search deck holds every node there with .nodeset,
-# so each step's operating point converges without gmin stepping. Each decision runs 360 ps at a 4 ps cap. At tt
-# the output settled 120 ps after the clock edge for 0.25 mV, and five of six samples ended their search in the
-# same step as at 2 ps over 450 ps. The sixth ended one step (0.5 mV) lower.
+# so each step's operating point converges without gmin stepping. Each decision reads cmp 260 ps after the clock
+# edge at a 4 ps cap. At tt the output settled 120 ps after the edge for 0.25 mV, and five of six samples ended
+# their search in the same step as at 2 ps over 450 ps. The sixth ended one step (0.5 mV) lower. The search deck
+# moves the bench's edge from 100 ps to 20 ps, because each decision starts from an operating point and the
+# quiet lead-in only cost time steps.
 ZQ_START = zq.NOMINAL_PD_CODE + """\
 alter vpd_code dc = $pd_nominal
 let top = VDDQ - 2*$start_level
@@ -270,7 +286,7 @@ foreach step STEPS
   set middle = "$&middle"
   let top = VDDQ + $middle
   alter @vzq_top[pwl] = [ 0 $&top 1n $&top ]
-  tran 4p 360p
+  tran 4p 280p
   let last = length(v(cmp)) - 1
   let cmp_high = v(cmp)[last] gt v(vdd)[0]/2
   set cmp_high = "$&cmp_high"
@@ -292,6 +308,7 @@ echo ZQ 0 $&trip $low $high $first_low $first_high
 """
 
 DUT_LINE = re.compile(r"^(Xzq\s.*\s)zq_cal\s*$", re.M)
+CLOCK_EDGE = re.compile(r"^(Vck\s+ck_source\s+0\s+pulse\(0\s+\{vdd\}\s+)100p\s", re.M)
 
 
 def zq_circuit(corner, bench_text, cell):
@@ -321,8 +338,10 @@ def zq_deck(corner, bench_text, cell, start, values):
     control = (ZQ_CONTROL.replace("PD_CODE", f"{code:d}").replace("START_LEVEL", f"{level!r}")
                .replace("WINDOW", f"{ZQ_WINDOW:g}").replace("VDDQ", f"{corner.vddq:.6g}")
                .replace("STEPS", " ".join(str(step + 1) for step in range(ZQ_STEPS))))
-    return "\n".join(["sampled zq comparator offset", zq_circuit(corner, bench_text, cell),
-                      *nodeset_lines(values), control])
+    circuit, found = CLOCK_EDGE.subn(r"\g<1>20p ", zq_circuit(corner, bench_text, cell))
+    if found != 1:
+        raise MismatchError("the zq_cal bench has no clock edge at 100 ps")
+    return "\n".join(["sampled zq comparator offset", circuit, *nodeset_lines(values), control])
 
 
 def zq_offset(corner, cell, name):
@@ -351,10 +370,12 @@ def zq_trip(row, where):
 
 # RECEIVER THRESHOLD
 
+# The ramp runs at 0.1 mV/ps and turns 48 mV beyond the largest threshold of the samples (72.5 mV). Turning at
+# 0.15 V, as before, or at 0.10 V gave the same thresholds within 0.00002 mV at tt, and so did a start at 1 ns.
 RX_TABLE_CODES = (0, 31)
-RX_RAMP_VOLTS = 0.15
-RX_RAMP_START = 1e-9
-RX_RAMP_TIME = 3e-9
+RX_RAMP_VOLTS = 0.12
+RX_RAMP_START = 0.5e-9
+RX_RAMP_TIME = 2.4e-9
 RX_RAMP_TAIL = 0.2e-9
 
 
@@ -376,7 +397,10 @@ def ramp_threshold(t, v, level, start=RX_RAMP_START, span=RX_RAMP_TIME, volts=RX
 
 def rx_thresholds(corner, name, instances, kind):
     """Input-referred threshold of each (cell, trim code) pair: rdqs_t - rdqs_c where the receiver's output
-    crosses vdd/2, with both inputs ramped about a fixed common mode of vddq/4."""
+    crosses vdd/2, with both inputs ramped about a fixed common mode of vddq/4.
+
+    The trim and enable inputs are tied to their rails. Through 1 kohm to a gate alone they were nodes of a few
+    femtoseconds, at which decks at ff stopped with a time step too small."""
     common = corner.vddq / 4
     start, stop = RX_RAMP_START, RX_RAMP_START + 2 * RX_RAMP_TIME
     corners = [(0.0, -RX_RAMP_VOLTS), (start, -RX_RAMP_VOLTS), (start + RX_RAMP_TIME, RX_RAMP_VOLTS),
@@ -387,13 +411,9 @@ def rx_thresholds(corner, name, instances, kind):
             f"Vgate gate_src 0 {corner.vdd:.6g}"]
     nets = []
     for index, (cell, code) in enumerate(instances):
-        trim = [f"trim{bit}_{index}" for bit in reversed(range(5))]
         body += [f"Rt{index} t_src rdqs_t{index} 40", f"Rc{index} c_src rdqs_c{index} 40",
-                 f"Rgate{index} gate_src gate{index} 1k",
-                 *[f"Rtrim{bit}_{index} {'vdd_strobe' if (code >> bit) & 1 else '0'} trim{bit}_{index} 1k"
-                   for bit in range(5)],
-                 f"Xrx{index} rdqs_t{index} rdqs_c{index} 0 {' '.join(trim)} gate{index} clk{index} vdd_strobe 0 "
-                 f"{cell}",
+                 f"Xrx{index} rdqs_t{index} rdqs_c{index} 0 {tie(code, 5, 'vdd_strobe')} gate_src clk{index} "
+                 f"vdd_strobe 0 {cell}",
                  *line_gates(f"clk{index}", f"load{index}", "vdd_strobe")]
         nets += [f"rdqs_t{index}", f"rdqs_c{index}", f"clk{index}", f"load{index}"]
     body.append(wires(nets))
@@ -410,13 +430,16 @@ def rx_thresholds(corner, name, instances, kind):
     return thresholds
 
 
-def rx_table_deck(corner, name, instances):
-    """Receiver thresholds at a 5 ps step, or at 3 ps when that deck fails.
+# At ff, five of eight receiver decks stopped at 5 ps with a time step too small (at an input, a trim input or an
+# internal node, with a singular matrix at a device's thermal node), and one of eight at 4 ps, so ff starts at
+# 4 ps. Every step from 3 to 5 ps gave the same thresholds within 0.03 mV.
+RX_TABLE_KINDS = {"ff": "ramp"}
 
-    At ff, decks of receivers at 5 ps stopped with a time step too small at a trim input, and ran at 3 ps. On six
-    samples at ss the two steps agreed within 0.02 mV."""
+
+def rx_table_deck(corner, name, instances):
+    """Receiver thresholds at the corner's step (5 ps, 4 ps at ff), or at 3 ps when that deck fails."""
     try:
-        return rx_thresholds(corner, name, instances, "slow")
+        return rx_thresholds(corner, name, instances, RX_TABLE_KINDS.get(corner.name, "slow"))
     except DeckError:
         return rx_thresholds(corner, f"{name}f", instances, "delay")
 
@@ -651,8 +674,9 @@ def cpu_seconds():
     return spice.cpu_seconds()
 
 
-def measure_all(pool, corner, sampled, channel):
-    """Every deck and the logic, in the order that their results allow; returns what the figures need."""
+def measure_all(pool, corner, sampled, channel, fronts):
+    """Every deck and the logic, in the order that their results allow; returns what the figures need. The strobe
+    decks take fronts, the nominal and the sampled corner on the merged ODT."""
     slicers = [sample_name("slicer", index) for index in range(SLICER_SAMPLES)]
     receivers = [sample_name("rdqs_rx", index) for index in range(RX_SAMPLES)]
     comparators = [sample_name("zq_cal", index) for index in range(ZQ_SAMPLES)]
@@ -673,7 +697,7 @@ def measure_all(pool, corner, sampled, channel):
     leg_jobs = [pool.submit(table_decks.leg_side, corner, side) for side in ("up", "down")]
     pull_up, pull_down = (job.result() for job in leg_jobs)
     pd_code = table_decks.nearest_code(pull_down)
-    line_job = pool.submit(line_path, corner, pd_code, channel)
+    line_job = pool.submit(line_path, fronts[0], pd_code, channel)
 
     trips = slicer_values()
     nominal_slicer = [trips[("slicer", code)] for code in table_decks.SLICER_TABLE_CODES]
@@ -709,7 +733,7 @@ def measure_all(pool, corner, sampled, channel):
                                RESIDUAL_WINDOW, RESIDUAL_STEPS)
     duty_table = [("rdqs_rx", ("rdqs_rx", LINE_RX_CODE))]
     duty_table += [(cell, (cell, code)) for cell, code in zip(receivers, rx_codes)]
-    duty_values = in_decks(pool, rx_duty_errors, sampled, "rx_duty", duty_table, DCD_DECKS, pd_code, channel)
+    duty_values = in_decks(pool, rx_duty_errors, fronts[1], "rx_duty", duty_table, DCD_DECKS, pd_code, channel)
     residuals = residual_values()
     duties = duty_values()
     path = line_job.result()
@@ -807,9 +831,14 @@ def main(argv=None):
         raise MismatchError(f"the netlist has no {', '.join(missing)}: list them among the bench's cells")
     sampled, _ = write_samples(corner, {"slicer": SLICER_SAMPLES, "rdqs_rx": RX_SAMPLES, "zq_cal": ZQ_SAMPLES})
 
+    # The ODT has no sampled device, so the strobe decks solve its six legs as one copy of the leg with every
+    # element multiplied (merged_units in tb/spice.py). Its 128 devices a receiver were half of a duty-cycle deck.
+    merged = merged_odt(corner)
+    fronts = (merged, write_samples(corner, {"rdqs_rx": RX_SAMPLES}, merged.netlist, "samples_odt.spice")[0])
+
     pool = ThreadPoolExecutor(options.workers)
     try:
-        measured = measure_all(pool, corner, sampled, channel)
+        measured = measure_all(pool, corner, sampled, channel, fronts)
     finally:
         # queued decks are dropped when one fails, and running ones end by themselves
         pool.shutdown(wait=True, cancel_futures=True)
