@@ -1,5 +1,6 @@
 """The model's tables at one corner, each from a short deck on the corner's transistors."""
 
+import copy
 import json
 import math
 import re
@@ -15,8 +16,8 @@ sys.path.insert(0, str(ROOT))
 from tb import dram  # noqa: E402
 from tb import measure  # noqa: E402
 from tb import zq  # noqa: E402
-from tb.spice import (DeckError, PERIOD, UI, bisected, control_deck, deck, echoed_rows, run, supplies,  # noqa: E402
-                      supply, tie, wires)
+from tb.spice import (NUMBER, DeckError, PERIOD, UI, bisected, control_deck, deck, echoed_rows,  # noqa: E402
+                      merged_netlist, run, supplies, supply, tie, wires)
 
 LEG_TARGET_OHM = 240.0
 SLICER_TRIM_ZERO = 32
@@ -393,6 +394,37 @@ def slicer_fixture(index, reference, code, instance, cell):
     ]
 
 
+OPERATING_POINT_LINE = re.compile(rf"([A-Za-z_][\w.]*) = ({NUMBER})")
+
+
+def operating_point(text):
+    """Node voltages that 'print all' wrote after an operating point, by node. Branch currents and the devices'
+    internal nodes, whose names hold a '#', are left out."""
+    values = {}
+    for line in text.splitlines():
+        match = OPERATING_POINT_LINE.fullmatch(line.strip())
+        if match:
+            values[match[1]] = float(match[2])
+    return values
+
+
+def slicer_nodesets(corner, body, outputs, per_line=40):
+    """.nodeset lines that hold every node of the slicer table deck at its operating point, each pad at its
+    reference.
+
+    Every bisection step resets the deck, and its operating point otherwise took gmin stepping each time. It is
+    found once here, and each step's Newton iteration starts from it.
+    """
+    run(corner, "slicer_table_op", control_deck(corner, "slicer operating point", body, ["op", "print all"]))
+    values = operating_point((corner.folder / "slicer_table_op.log").read_text(errors="replace"))
+    missing = [node for node in outputs if node not in values]
+    if missing:
+        raise DeckError(f"slicer_table_op: no operating point for {', '.join(missing)}")
+    nodes = list(values.items())
+    return [".nodeset " + " ".join(f"v({node})={value:.9g}" for node, value in nodes[start:start + per_line])
+            for start in range(0, len(nodes), per_line)]
+
+
 def slicer_trim(corner):
     """Input-referred threshold of the slicer at SLICER_TABLE_CODES, one slicer a code, found together by
     bisection on the pad level with one decision a step (as the slicer block bench does for its trip points)."""
@@ -406,6 +438,7 @@ def slicer_trim(corner):
         body += slicer_fixture(index, reference, code, f"Xslicer{index}", "slicer")
         nets += [f"inp{index}", f"inn{index}", f"ck{index}", f"q{index}", f"qb{index}"]
     body.append(wires(nets))
+    body += slicer_nodesets(corner, "\n".join(body), [f"q{index}" for index in range(len(SLICER_TABLE_CODES))])
 
     # one decision on the edge at 100 ps, read at 240 ps
     for _ in range(SLICER_SEARCH_STEPS):
@@ -531,12 +564,16 @@ def measure_tables(corner, channel):
         raise DeckError(f"{channel13}: missing")
     pull_up, pull_down = leg_sweep(corner)
     codes = {"pu": nearest_code(pull_up), "pd": nearest_code(pull_down)}
+    # The strobe and pulse decks solve each run of identical units as one, as the lane's read decks do (the ODT's
+    # legs, the driver's switches). The delay table moved by less than 1e-5 ps and the pulse responses by 0.5 uV.
+    merged = copy.copy(corner)
+    merged.netlist = merged_netlist(corner)
     with ThreadPoolExecutor(4) as pool:
         # longest first
-        delay_job = pool.submit(strobe_table, corner, codes, channel, DELAY_TABLE_CODES, "delay_table", "delay")
+        delay_job = pool.submit(strobe_table, merged, codes, channel, DELAY_TABLE_CODES, "delay_table", "delay")
         zq_job = pool.submit(zq_entry, corner)
-        pulse_job = pool.submit(pulse_response, corner, codes, channel)
-        pulse13_job = pool.submit(pulse_response, corner, codes, channel13, "chan13_3", "pulse13")
+        pulse_job = pool.submit(pulse_response, merged, codes, channel)
+        pulse13_job = pool.submit(pulse_response, merged, codes, channel13, "chan13_3", "pulse13")
         slicer_job = pool.submit(slicer_trim, corner)
         rx_job = pool.submit(rx_trim, corner)
         vref_job = pool.submit(vref_sweep, corner)

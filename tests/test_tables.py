@@ -138,3 +138,39 @@ def test_ramp_threshold_fails_when_the_receiver_never_switches():
     t, v = ramp_output(0.09, 40e-12)
     with pytest.raises(spice.DeckError):
         tables.ramp_threshold(t, v, 0.35)
+
+
+# SLICER OPERATING POINT
+
+OPERATING_POINT_LOG = """\
+Note: Starting dynamic gmin stepping
+ck_src = 0.000000e+00
+q0 = 7.000000e-01
+xslicer0.tail = 1.234500e-01
+vlane#branch = -2.500000e-05
+n.xslicer0.n5#di = 3.300000e-01
+q1 = 6.999990e-01
+"""
+
+
+def test_operating_point_keeps_nodes_only():
+    values = tables.operating_point(OPERATING_POINT_LOG)
+    assert values == {"ck_src": 0.0, "q0": 0.7, "xslicer0.tail": 0.12345, "q1": 0.699999}
+
+
+class FakeCorner:
+    def __init__(self, folder):
+        self.folder, self.header, self.netlist = folder, folder / "header.spice", folder / "cells.spice"
+
+
+@pytest.mark.parametrize("log, ok", [(OPERATING_POINT_LOG, True), (OPERATING_POINT_LOG.replace("q1 =", "q1 :"), False),
+                                     ("", False)])
+def test_slicer_nodesets_hold_every_node_or_fail(tmp_path, monkeypatch, log, ok):
+    monkeypatch.setattr(tables, "run", lambda corner, name, text: (tmp_path / f"{name}.log").write_text(log))
+    corner = FakeCorner(tmp_path)
+    if not ok:
+        with pytest.raises(spice.DeckError):
+            tables.slicer_nodesets(corner, "body", ["q0", "q1"])
+        return
+    lines = tables.slicer_nodesets(corner, "body", ["q0", "q1"], per_line=3)
+    assert lines == [".nodeset v(ck_src)=0 v(q0)=0.7 v(xslicer0.tail)=0.12345", ".nodeset v(q1)=0.699999"]
