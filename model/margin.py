@@ -247,6 +247,29 @@ def superposed_errors(tables, pulse, codes, offsets, skews, phases_by_byte, coun
     return int(wrong)
 
 
+def trained_rates(tables, pulse, codes, offsets, skews, phases, byte, at):
+    """Worst error rate of a byte's bits with their own slicers at its even and odd sampling phase, as stat_eyes
+    and the aperture give it.
+
+    A rate after jitter and aperture depends only on the phases within the jitter kernel and half the aperture
+    of it, so only those are evaluated, and the others are set to 1. The rates at the given phases come out
+    exactly as from the whole eye.
+    """
+    reach = eye.JITTER_SPAN * eye.JITTER_RMS + tables.slicer.aperture / 2 + 4 * (phases[1] - phases[0])
+    near = np.zeros(len(phases), dtype=bool)
+    for phase in at:
+        near |= np.abs(phases - phase) <= reach
+    worst = None
+    for lane in range(byte * LANES_PER_BYTE, (byte + 1) * LANES_PER_BYTE):
+        rates = np.ones((len(EDGES), len(phases)))
+        rates[:, near] = eye.lane_rates(pulse, tables.ui, phases[near], slicer_thresholds(tables, codes, offsets, lane),
+                                        skews[lane], neighbour_skews(skews, lane))
+        fine, smeared = zip(*(eye.jittered(phases, row) for row in rates))
+        worst = np.array(smeared) if worst is None else np.maximum(worst, smeared)
+    return [float(np.interp(at[edge], fine[edge], eye.with_aperture(fine[edge], worst[edge], tables.slicer.aperture)))
+            for edge in range(len(EDGES))]
+
+
 def errors_13db(tables, codes, seed=OFFSET_SEED, sigma=RESIDUAL_SIGMA, skews=None, count=READ_13DB_BITS,
                 phase_step=PHASE_STEP):
     """Estimated errors of a PRBS read over the 13 dB channel with codes trained on it.
@@ -259,16 +282,17 @@ def errors_13db(tables, codes, seed=OFFSET_SEED, sigma=RESIDUAL_SIGMA, skews=Non
     pulse = tables.pulse13
     skews = phy.default_skews() if skews is None else np.asarray(skews, dtype=float)
     offsets = slicer_offsets(seed, sigma)
-    eyes = stat_eyes(tables, pulse, codes, offsets, skews, phase_step)
-    one_bit = eye.window_at(eyes.phases, eyes.one_bit)
+    ui = tables.ui
+    peak = peak_phase(pulse)
+    phases = np.arange(peak - ui, peak + ui, phase_step)
+    single = eye.lane_rates(pulse, ui, phases, [ideal_thresholds(pulse, ui, peak)])[0]
+    one_bit = eye.window_at(*eye.jittered(phases, single))
     if one_bit is None:
         raise MarginError("the one-bit eye over 13 dB is shut at 1e-12")
     centre = (one_bit[0] + one_bit[1]) / 2
     trained_phases = [strobe_phases(tables, int(codes["dly_code"][byte]), centre) for byte in range(BYTES)]
-
-    rates = np.array([[np.interp(trained_phases[byte][edge], eyes.phases,
-                                 eye.with_aperture(eyes.phases, eyes.trained[byte, edge], tables.slicer.aperture))
-                       for edge in range(len(EDGES))] for byte in range(BYTES)])
+    rates = np.array([trained_rates(tables, pulse, codes, offsets, skews, phases, byte, trained_phases[byte])
+                      for byte in range(BYTES)])
     worst = float(rates.max())
     bits = count * LANES
     expected = float(rates.mean() * bits)

@@ -170,3 +170,21 @@ def test_errors_over_13db_on_an_open_and_a_shut_eye(triangle):
     bad = margin.errors_13db(triangle, codes(hi=60, lo=60), count=256, phase_step=2e-12)
     assert bad["superposition_errors"] > 0.3 * bad["bits"]
     assert bad["errors_13db"] >= bad["superposition_errors"]
+
+
+@pytest.mark.parametrize("offset", [0.0, 20e-12, 60e-12])
+def test_trained_rates_are_those_of_the_whole_eye(triangle, offset):
+    step = 2e-12
+    pulse = triangle.pulse13
+    chosen = codes(hi=40, lo=24)
+    skews = margin.phy.default_skews()
+    offsets = margin.slicer_offsets()
+    eyes = margin.stat_eyes(triangle, pulse, chosen, offsets, skews, step)
+    peak = margin.peak_phase(pulse)
+    phases = np.arange(peak - UI, peak + UI, step)
+    at = (peak + offset - 30e-12, peak + offset + 10e-12)
+    got = margin.trained_rates(triangle, pulse, chosen, offsets, skews, phases, 1, at)
+    whole = [np.interp(at[edge], eyes.phases, eye.with_aperture(eyes.phases, eyes.trained[1, edge],
+                                                                triangle.slicer.aperture)) for edge in range(2)]
+    assert got == whole
+    assert max(got) > 0
