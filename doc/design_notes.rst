@@ -537,6 +537,71 @@ The bench now simulates 185 ns a corner instead of 196 ns, with the same iterati
 about 6 % less, and the 800 s budget is not met (signoff/pending). A shorter hold or a 4 ps step would move the
 steps by more than the finer runs allow.
 
+A second round (2026-12-22, this machine under a load of 10 to 20 on 8 cores, every run on two or fewer cores)
+started from ngspice's own statistics (``rusage all``) on a measurement deck of codes 0 to 17 at tt: 4,980 time
+points for 13.0 ns, 119.5 a strobe period where the 3 ps cap alone gives 104, 3.9 Newton iterations a point and
+91 % of the analysis time in the matrix load. The extra points are the restarts after the strobe grid's four PWL
+corners a period and the two corners of every code change, and the rest of the cost is the hold.
+
+- Each code is measured on two DRAM edges in a row, and the next code follows 100 ps after the later edge has
+  crossed the interpolator, so codes alternate between ending on a rising and a falling edge. The first edge after
+  a change is never measured. Within a tap the second edge (about 210 ps after the change) agreed within 0.01 ps
+  with an edge held two periods at tt, so a code takes 1.5 periods instead of 2. A tap step waits for an edge
+  500 ps after its change and a group step 950 ps, because at ss with doubled wires the third edge after a tap step
+  is still out by up to 1.9 ps. The decks simulate about 78 % of the time they did.
+- The code bits that change are B-sources with tanh edges as steep as the 20 ps ramps, so they set no breakpoints
+  (2.5 % fewer points a period, the same delays within 0.004 ps on codes 0 to 17 at tt).
+- At a 1 ps step, codes 72 to 80 at tt gave the same delays within 0.006 ps with both plans. At 3 ps the falling
+  edges of some taps moved by up to 0.13 ps against the bench before, because its PWL code corners restart the
+  step while those edges are in flight, and against the 1 ps run the steps of the new deck are out by 0.058 ps at
+  most where the old deck's are out by 0.147 ps.
+
+.. list-table:: Delay bench before (HEAD e32d374) and after (3e6bbf9), 3 ps, 2026-12-22
+   :header-rows: 1
+
+   * - Corner
+     - Step, ps
+     - Min step, ps
+     - Range, ps
+     - DCD, ps
+     - Largest move of a delay
+   * - tt (after with group settle 700 ps)
+     - 3.147 / 3.034
+     - 1.582 / 1.633
+     - 606.70 / 606.81
+     - 5.219 / 5.208
+     - 0.20 ps (rising, tap steps 200, 208, 248)
+   * - ss
+     - 4.561 / 4.534
+     - 0.807 / 0.792
+     - 867.85 / 867.90
+     - 4.927 / 4.724
+     - 0.35 ps (rising, tap step 184)
+   * - ss, wire = 2
+     - 5.818 / 5.834
+     - 1.638 / 1.547
+     - 1194.47 / 1194.48
+     - 9.228 / 9.228
+     - 0.17 ps (code 192, where the bench before disagrees with its own lead-in by 0.26 ps)
+
+Deck 1 (codes 64 to 128) at tt, before and after side by side on one core, took 392.5 and 318.0 CPU s (0.81). So
+the bench would come to about 61 units against 41, and it still moves the step at tt, the DCD at ss and single
+delays at tap steps by more than 0.1 ps at 3 ps. The ss moves have not been run at 1 ps, so this change is not
+ready to be taken. These were tried and not taken:
+
+- A step of a whole fraction of the period (105 or 106 points a period) with no grid and no breakpoints took
+  12 % fewer points than the grid, and its steps and duty-cycle error were as close to a 1 ps run as the grid's,
+  but every delay moved by 0.18 to 0.29 ps against the bench before.
+- One period a code needs the change to miss both neighbouring edges. At tt an edge that crossed 60 ps before the
+  change moved by 0.1 ps, and at ss the edge 78 to 94 ps after it is out by up to 0.33 ps, so it is not possible.
+- ``reltol=3e-3`` saved 2 % of the iterations.
+- Copies of the line in one deck were not run: the load is 91 % of the time and follows the number of devices,
+  so K copies cost K times a point for 1/K of the time. Fewer decks save 3 to 5 % but drop the overlap checks at
+  the group steps. Driving the line from a replica of rx_clk would remove the receiver, 8 % of the devices, and was
+  not tried.
+
+Even at 1.5 periods a code and without the grid the bench would take about 0.6 of its cost, about 45 units.
+
 Mismatch bench
 ~~~~~~~~~~~~~~
 
