@@ -541,15 +541,16 @@ A second round (2026-12-22, this machine under a load of 10 to 20 on 8 cores, ev
 started from ngspice's own statistics (``rusage all``) on a measurement deck of codes 0 to 17 at tt: 4,980 time
 points for 13.0 ns, 119.5 a strobe period where the 3 ps cap alone gives 104, 3.9 Newton iterations a point and
 91 % of the analysis time in the matrix load. The extra points are the restarts after the strobe grid's four PWL
-corners a period and the two corners of every code change, and the rest of the cost is the hold.
+corners a period and the two corners of every code change, and the rest of the cost is the hold. A new plan was
+tried on that, and the bench keeps its plan of before, for the reasons below the table.
 
 - Each code is measured on two DRAM edges in a row, and the next code follows 100 ps after the later edge has
   crossed the interpolator, so codes alternate between ending on a rising and a falling edge. The first edge after
   a change is never measured. Within a tap the second edge (about 210 ps after the change) agreed within 0.01 ps
-  with an edge held two periods at tt, so a code takes 1.5 periods instead of 2. A tap step waits for an edge
+  with an edge held two periods at tt, so the plan gave a code 1.5 periods instead of 2. A tap step waits for an edge
   500 ps after its change and a group step 950 ps, because at ss with doubled wires the third edge after a tap step
-  is still out by up to 1.9 ps. The decks simulate about 78 % of the time they did.
-- The code bits that change are B-sources with tanh edges as steep as the 20 ps ramps, so they set no breakpoints
+  is still out by up to 1.9 ps. Its decks simulated about 78 % of the time.
+- The code bits that change were B-sources with tanh edges as steep as the 20 ps ramps, so they set no breakpoints
   (2.5 % fewer points a period, the same delays within 0.004 ps on codes 0 to 17 at tt).
 - At a 1 ps step, codes 72 to 80 at tt gave the same delays within 0.006 ps with both plans. At 3 ps the falling
   edges of some taps moved by up to 0.13 ps against the bench before, because its PWL code corners restart the
