@@ -377,6 +377,21 @@ Without the ZQ change, the model bench at tt went from 1093 to 721 CPU s and fro
 runs one after the other under similar load, with the margin from 0.3194 to 0.3212 UI and every trained code at
 tt and ss unchanged.
 
+A further round on 2026-12-22 took these, each compared with the deck before it side by side at tt:
+
+- The delay table and pulse decks solve the cells on merged units (the ODT's and the legs' identical units as one
+  multiplied copy). The delay table deck took 175 instead of 212 CPU s, with the table within 1e-5 ps, and the
+  pulse responses moved by 0.5 uV.
+- The slicer table holds every node at an operating point that a deck of its own finds once, so no bisection
+  step needs gmin stepping: 30.2 + 1.9 s instead of 42.2 s, with every trip the same.
+- The error count over 13 dB evaluates the trained eyes only at the phases within reach of the trained ones (the
+  jitter kernel and half the aperture), and sets the others to 1. Every field of its result was the same to the
+  last bit on the tables of tt, ss, both with doubled wires, and two others, in 1 s instead of about 10 s.
+
+The bench at tt took 443 against 516 CPU s (runs made one after the other), with timing_margin 0.321221 against
+0.321218 UI and timing_margin_wire2x 0.327021 against 0.327023 UI, and at ss 0.284203 against 0.2842 UI, with the
+same training time, impedances and 13 dB error counts. About 26 units before, so about 22 after, against 15.
+
 Lane bench
 ~~~~~~~~~~
 
@@ -674,6 +689,24 @@ not taken:
   because the mean of the two crossings cancels the receiver's delay only when its rising and falling delays are
   equal.
 - Receiver threshold decks of 6 instead of 12 receivers saved 5 %.
+
+A second round on 2026-12-22 (load 10 to 20 on 8 cores, each run on two cores at most) took these:
+
+- The ODT has no sampled device, so the duty-cycle and line decks solve its six legs as one multiplied copy
+  (merged units). The threshold ramps keep their 0.1 mV/ps slope, turn at 0.12 V and start at 0.5 ns, and the
+  receivers' trim and enable inputs are tied to their rails instead of through 1 kohm.
+- The slicer decks read the decision 36 ps after q and qb settle near the trip, which is 130 ps after the edge at
+  tt, 110 ps at ff and 140 ps at ss.
+- At ff the receiver threshold decks start at a 4 ps cap (they started at 5 ps and five of eight ran again at
+  3 ps). Their thresholds stay within 0.03 mV of 3 ps runs.
+- The ZQ search deck's clock edge comes at 20 ps instead of 100 ps, and cmp is read 260 ps after it as before.
+
+The bench took 598 instead of 857 CPU s at tt and 699 instead of 911 s at ff, in runs of the bench before and
+after made one after the other (the before runs under the lighter load, so the saving reads low). Every trim code,
+slicer trip and ZQ decision was the same, the receivers' thresholds moved by 0.0003 mV at most, and the figures
+were offset_residual 3.07365 and 3.42665 mV at tt and ff in both, and rdqs_dcd_mismatch 56.9351 against 56.935 ps
+at tt and 48.01 against 48.0099 ps at ff. Ramps of 85 mV each side of the analytic trim curve, which would halve
+each threshold deck, were written and not run through the bench, so they were not taken.
 
 Block benches
 ~~~~~~~~~~~~~
