@@ -377,20 +377,145 @@ Without the ZQ change, the model bench at tt went from 1093 to 721 CPU s and fro
 runs one after the other under similar load, with the margin from 0.3194 to 0.3212 UI and every trained code at
 tt and ss unchanged.
 
-A further round on 2026-12-22 took these, each compared with the deck before it side by side at tt:
+The bench's ``cpu_s`` is the CPU of tb/lane.py itself (its threads, the margin and the Python around the decks)
+and of every child that it waited for: each ngspice deck, the channel generator and each training, whose
+tb/logic/train.py waits for Icarus and so brings the simulator's CPU with it. Nothing it starts is left out. On
+2026-12-22 the decks were rerun by hand at tt from a ``signoff sim`` run of e32d374, two at a time side by side,
+each pinned to a core of its own under a load of 8 to 19 on 8 cores. The delay table took 212 CPU s, of which 90 %
+was device evaluation (10,441 time points, 3.8 Newton iterations each, about 930 BSIM-CMG instances), the slicer
+table 42 to 58 s, each pulse deck 28 to 35 s, the receiver trim table 18 s, the VREF sweep 10 to 13 s and the late
+reset, leg sweeps, serialiser and impedance decks 11 s together. The four trainings took 22, 34, 4 and 4 s, about
+three fifths of it in Icarus and the rest in cocotb's Python, and the margin and the errors over 13 dB 7 s and 10 s.
 
-- The delay table and pulse decks solve the cells on merged units (the ODT's and the legs' identical units as one
-  multiplied copy). The delay table deck took 175 instead of 212 CPU s, with the table within 1e-5 ps, and the
-  pulse responses moved by 0.5 uV.
-- The slicer table holds every node at an operating point that a deck of its own finds once, so no bisection
-  step needs gmin stepping: 30.2 + 1.9 s instead of 42.2 s, with every trip the same.
-- The error count over 13 dB evaluates the trained eyes only at the phases within reach of the trained ones (the
-  jitter kernel and half the aperture), and sets the others to 1. Every field of its result was the same to the
-  last bit on the tables of tt, ss, both with doubled wires, and two others, in 1 s instead of about 10 s.
+- The delay table and both pulse decks now run on merged units, as the lane's read decks do. The ODT's legs merge
+  from 64 to 11 devices and the driver's from 206 to 170. The delay table deck took 175.2 instead of 212.1 CPU s
+  side by side, with every delay within 0.001 ps, and a pulse deck 24.5 to 24.8 instead of 28.1 to 35.5 s with its
+  responses within 0.5 uV. The receiver, late-reset, serialiser, slicer and VREF decks have nothing to merge. The
+  leg sweeps and the impedance deck would move by 2e-6 of their currents for about 1 s each, so they keep every
+  unit.
+- The slicer table finds its operating point once in a deck of its own, and its search deck holds every node
+  there with ``.nodeset``, as the mismatch bench does. Each bisection step then converges without gmin stepping.
+  It took 30.2 + 1.9 CPU s instead of 42.2 s, with every trip the same at tt and ss.
+- The errors over 13 dB need the trained eyes at four phases only, and a rate after jitter and aperture depends
+  only on the phases within the jitter kernel and half the aperture of it. Only those are evaluated
+  (``trained_rates`` in model/margin.py), in about 1 s instead of 10 s, with every field of the result the same
+  to the last bit on the tables of tt, ss, both with wire = 2, and two others.
 
-The bench at tt took 443 against 516 CPU s (runs made one after the other), with timing_margin 0.321221 against
-0.321218 UI and timing_margin_wire2x 0.327021 against 0.327023 UI, and at ss 0.284203 against 0.2842 UI, with the
-same training time, impedances and 13 dB error counts. About 26 units before, so about 22 after, against 15.
+Each figure of the bench at tt and ss, with and without doubled wires, came out as before, with these
+exceptions in the sixth digit: at tt the margin went from 0.321218 to 0.321221 UI, at ss from 0.2842 to
+0.284203 UI and at ss with wire = 2 from 0.223587 to 0.223586 UI, through the pulse responses, and its terms, the
+pulse figures and dcd_ps moved in their last digit, and delay_least_step_ps at ss from 1.57266 to 1.57202 ps. Every trained code, slip, trim, threshold and flag, every training time and the
+errors over 13 dB are the same. In the training over 13 dB at tt, one error count of one coarse-scan read moved
+from 17 to 16, at a point that fails either way.
+
+These were tried and not taken:
+
+- Without breakpoints: the DRAM strobe, or the strobe and the eight code bits, written as B-sources of the same
+  corners. The delay table deck took 161.1 and 158.8 CPU s against 175.2 s, with 9,455 and 9,195 time points
+  against 10,441, but its delays came 0.15 and 0.25 ps later, further from the finer run. Trained on it, the
+  margin at tt was 0.3349 UI, outside the span between the table now and the finer table.
+- Fewer table codes. Every sixteenth code, with the seven boundary codes and code 255 (24 codes), cut the deck's
+  time points by 36 %. Linear interpolation between them misses the alternation of the even and odd taps by up to
+  0.38 ps at tt and 0.86 ps at tt with wire = 2. At tt the training and margin stayed within the span, but at ss
+  the trained delay codes became 18 and 18 and VREF 29, with a margin of 0.2976 UI. Every 32nd code (16 codes)
+  gave a margin of 0.3373 UI at tt.
+- A hold of 1.5 periods a code cut the time points by 22 %. At tt it trained as now (margin 0.3200 UI), but at ss
+  edges fell into the wrong code's window (errors up to 89 ps), and at ss with wire = 2 a window held no falling
+  edge.
+- With the slicer's operating point held, a clock edge at 30 ps and a 170 ps transient saved only 4 % more
+  (27.1 against 28.3 CPU s). The VREF sweep with ``.nodeset`` still took gmin stepping at every code and saved
+  nothing.
+- In the margin, skipping the normal distribution's arguments below -38, where it is exactly zero, saved 5 %.
+- The trainings were left as they are. Their Python is mostly the phy model's gated decisions and cocotb's
+  conversions of logic values, and tb/logic is the logic bench's too.
+
+.. list-table:: Delay table against a 3-period, 2 ps run, and the model trained on it
+   :header-rows: 1
+
+   * - Corner and table
+     - Error, mean / rms / max
+     - Trained delay codes
+     - Margin
+     - Errors over 13 dB
+   * - tt, 3 periods, 2 ps
+     - reference
+     - 73, 72
+     - 0.3078 UI
+     - 9935
+   * - tt, 40 codes, 2 periods, 3 ps (now)
+     - +1.36 / 1.47 / 2.32 ps
+     - 72, 72
+     - 0.3212 UI
+     - 9827
+   * - tt, without breakpoints
+     - +1.61 / 1.73 / 2.76 ps
+     - 72, 73
+     - 0.3349 UI
+     - 9832
+   * - tt, 24 codes
+     - +1.41 / 1.52 / 2.43 ps
+     - 72, 72
+     - 0.3200 UI
+     - 9827
+   * - tt, 16 codes
+     - +1.45 / 1.55 / 2.44 ps
+     - 72, 73
+     - 0.3373 UI
+     - 9827
+   * - tt, 1.5 periods
+     - +1.26 / 1.43 / 2.52 ps
+     - 72, 72
+     - 0.3200 UI
+     - 9846
+   * - ss, 3 periods, 2 ps
+     - reference
+     - 19, 17
+     - 0.2769 UI
+     - 15248
+   * - ss, now
+     - +1.05 / 1.16 / 2.09 ps
+     - 18, 17
+     - 0.2842 UI
+     - 15283
+   * - ss, 24 codes
+     - +1.28 / 1.41 / 2.55 ps
+     - 18, 18
+     - 0.2976 UI
+     - 15310
+   * - ss with wire = 2, 3 periods, 2 ps
+     - reference
+     - 27, 26
+     - 0.2878 UI
+     - 4194
+   * - ss with wire = 2, now
+     - +0.27 / 2.17 / 10.01 ps
+     - 26, 27
+     - 0.2236 UI
+     - 4174
+   * - ss with wire = 2, 24 codes
+     - +0.48 / 1.97 / 9.99 ps
+     - 27, 26
+     - 0.2836 UI
+     - 4099
+
+Note that at ss with wire = 2 the two-period table sits up to 10 ps early at codes 16, 80, 160 and 224, on the
+first edges after a code change, where the line's slow interpolator edge has not settled. Trained on the finer
+table the margin there is 0.2878 UI instead of 0.2236 UI, so the stretch row timing_margin_wire2x reads low by
+about 0.06 UI. The model's margin moves by 0.01 to 0.02 UI for a table change of a few tenths of a picosecond,
+because the trained code moves by one.
+
+The whole bench at tt (with its run at wire = 2) was run on 2026-12-22 from a copy of e32d374 and from the
+first of these changes, side by side, each pinned to one core under a load of about 15 on 8 cores. It took 443.3
+instead of 516.7 CPU s at tt (14 % less) and 431.2 instead of 484.2 s with wire = 2. The errors over 13 dB save
+about 9 s more a corner. Scaled to the CI run of 04dab43, that is about 350 CPU s or 22 units at tt against the
+15 units of the budget, which are not met. At ff the bench gave the figures of the CI run of 9c5afe2 (margin
+0.374 UI, codes 7 / 8, training 31.184 us, 12219 errors over 13 dB). The lane bench measures its tables with the
+same code, so its tables and training move exactly as the model bench's do.
+
+What is left is mostly the delay table (about 170 CPU s at tt on merged units) and the trainings (about 60 s).
+The delay table's own numerical error already moves the margin by 0.01 to 0.06 UI, so a cheaper table first needs
+a margin that is steadier against it (margin_peak_phase) or a table that settles better, and the model's budget
+needs a table measured a different way, for example from the line's tap delays, checked against the finer run.
 
 Lane bench
 ~~~~~~~~~~

@@ -565,7 +565,7 @@ def measure_tables(corner, channel):
     pull_up, pull_down = leg_sweep(corner)
     codes = {"pu": nearest_code(pull_up), "pd": nearest_code(pull_down)}
     # The strobe and pulse decks solve each run of identical units as one, as the lane's read decks do (the ODT's
-    # legs, the driver's switches). The delay table moved by less than 1e-5 ps and the pulse responses by 0.5 uV.
+    # legs, the driver's switches). The delay table moved by at most 0.001 ps and the pulse responses by 0.5 uV.
     merged = copy.copy(corner)
     merged.netlist = merged_netlist(corner)
     with ThreadPoolExecutor(4) as pool:
