@@ -253,9 +253,8 @@ ZQ_STEPS = 6
 # code and the operating point at the window's centre, and the search deck holds every node there with .nodeset,
 # so each step's operating point converges without gmin stepping. Each decision reads cmp 260 ps after the clock
 # edge at a 4 ps cap. At tt the output settled 120 ps after the edge for 0.25 mV, and five of six samples ended
-# their search in the same step as at 2 ps over 450 ps. The sixth ended one step (0.5 mV) lower. The search deck
-# moves the bench's edge from 100 ps to 20 ps, because each decision starts from an operating point and the
-# quiet lead-in only cost time steps.
+# their search in the same step as at 2 ps over 450 ps. The sixth ended one step (0.5 mV) lower. The bench's edge
+# stays at 100 ps: moved to 20 ps it saved about 9 CPU s, but at ff two samples ended one search step apart.
 ZQ_START = zq.NOMINAL_PD_CODE + """\
 alter vpd_code dc = $pd_nominal
 let top = VDDQ - 2*$start_level
@@ -286,7 +285,7 @@ foreach step STEPS
   set middle = "$&middle"
   let top = VDDQ + $middle
   alter @vzq_top[pwl] = [ 0 $&top 1n $&top ]
-  tran 4p 280p
+  tran 4p 360p
   let last = length(v(cmp)) - 1
   let cmp_high = v(cmp)[last] gt v(vdd)[0]/2
   set cmp_high = "$&cmp_high"
@@ -308,7 +307,6 @@ echo ZQ 0 $&trip $low $high $first_low $first_high
 """
 
 DUT_LINE = re.compile(r"^(Xzq\s.*\s)zq_cal\s*$", re.M)
-CLOCK_EDGE = re.compile(r"^(Vck\s+ck_source\s+0\s+pulse\(0\s+\{vdd\}\s+)100p\s", re.M)
 
 
 def zq_circuit(corner, bench_text, cell):
@@ -338,10 +336,8 @@ def zq_deck(corner, bench_text, cell, start, values):
     control = (ZQ_CONTROL.replace("PD_CODE", f"{code:d}").replace("START_LEVEL", f"{level!r}")
                .replace("WINDOW", f"{ZQ_WINDOW:g}").replace("VDDQ", f"{corner.vddq:.6g}")
                .replace("STEPS", " ".join(str(step + 1) for step in range(ZQ_STEPS))))
-    circuit, found = CLOCK_EDGE.subn(r"\g<1>20p ", zq_circuit(corner, bench_text, cell))
-    if found != 1:
-        raise MismatchError("the zq_cal bench has no clock edge at 100 ps")
-    return "\n".join(["sampled zq comparator offset", circuit, *nodeset_lines(values), control])
+    return "\n".join(["sampled zq comparator offset", zq_circuit(corner, bench_text, cell),
+                      *nodeset_lines(values), control])
 
 
 def zq_offset(corner, cell, name):

@@ -263,17 +263,10 @@ def test_zq_deck_takes_the_sample_and_the_corner_supply():
     assert "alter vpd_code dc = 25\n" in text and "set start_level = 0.000142069\n" in text
     assert ".nodeset v(zq)=0.2375 v(xzq.ref)=0.2374\n" in text
     assert not any(key in text for key in ("WINDOW", "VDDQ", "PD_CODE", "START_LEVEL"))
-    assert "Vck ck_source 0 pulse(0 {vdd} 20p 20p 20p 2480p 25n)\n" in text and "tran 4p 280p\n" in text
+    assert "Vck ck_source 0 pulse(0 {vdd} 100p 20p 20p 2480p 25n)\n" in text and "tran 4p 360p\n" in text
     start = mismatch.zq_start_deck(corner, BENCH, "zq_cal_s4")
     assert "vddq 0 zq_cal_s4\n" in start
     assert "let top = 0.475 - 2*$start_level" in start and "print all" in start and ".nodeset" not in start
-
-
-@pytest.mark.parametrize("bench", [BENCH.replace(" 100p ", " 50p "), BENCH.replace("Vck ", "Vclock ")])
-def test_zq_deck_needs_the_bench_clock_edge(bench):
-    corner = types.SimpleNamespace(header="h.spice", netlist="n.spice", vddq=0.475)
-    with pytest.raises(mismatch.MismatchError):
-        mismatch.zq_deck(corner, bench, "zq_cal_s0", (25, 0.0), {"zq": 0.25})
 
 
 def zq_logs(tmp_path, start, search):
