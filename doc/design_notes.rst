@@ -824,14 +824,17 @@ A second round on 2026-12-22 (load 10 to 20 on 8 cores, each run on two cores at
   tt, 110 ps at ff and 140 ps at ss.
 - At ff the receiver threshold decks start at a 4 ps cap (they started at 5 ps and five of eight ran again at
   3 ps). Their thresholds stay within 0.03 mV of 3 ps runs.
-- The ZQ search deck's clock edge comes at 20 ps instead of 100 ps, and cmp is read 260 ps after it as before.
 
 The bench took 598 instead of 857 CPU s at tt and 699 instead of 911 s at ff, in runs of the bench before and
 after made one after the other (the before runs under the lighter load, so the saving reads low). Every trim code,
 slicer trip and ZQ decision was the same, the receivers' thresholds moved by 0.0003 mV at most, and the figures
 were offset_residual 3.07365 and 3.42665 mV at tt and ff in both, and rdqs_dcd_mismatch 56.9351 against 56.935 ps
 at tt and 48.01 against 48.0099 ps at ff. Ramps of 85 mV each side of the analytic trim curve, which would halve
-each threshold deck, were written and not run through the bench, so they were not taken.
+each threshold deck, were written and not run through the bench, so they were not taken. The ZQ search deck's
+clock edge at 20 ps instead of 100 ps gave the same decisions at tt, but at ff two samples ended one search step
+apart (one of them -0.134 against -0.396 mV) for about 9 CPU s, so the edge stays at 100 ps. In a paired run on
+one core each, at tt with blk_slicer at about 19.3 s, the bench took 619 against 830 CPU s (about 32 against 43
+units), and at ff 806 against 1105 s. These changes were first run at ss in the release run.
 
 Block benches
 ~~~~~~~~~~~~~
