@@ -89,53 +89,35 @@ Alone on four threads the same settings took 21.7 minutes and 3,820 CPU s (datas
 
 ### Run time
 
-The `.ci/run` of 04dab43 on 2026-12-22 (fresh clone, empty HOME, 8 cores) took 44.9 minutes in all and 2671 s in
-`signoff run`: 2185 s for the benches (spec 41 of 41) and 486 s for the three faults, all caught. The run of
-aad8492 on 2026-12-21 took 7895 s in `signoff run`. signoff ran the benches side by side at a load of about 30 on
-8 cores, so the spec was CPU-bound: its 36.4 minutes are about its 17,097 CPU s over 8 cores. The CPU of each bench
-is given below in CPU seconds and in units of blk_slicer's CPU at tt in the same run (16.08 s), against the
-architecture's budgets. blk_slicer ran near the end at a low load, so the units of the benches that ran at the
-start under the full load read high.
+The release run of 8d6e9e2 on 2026-12-22 (below) took 2,078 s for the spec (41 of 41) and 785 s for the three CI
+faults and the layout fault, 47.7 minutes for the spec and CI faults together. The CPU of each bench is given in
+CPU seconds and in units of blk_slicer's CPU at tt in the same run (15.41 s), against the architecture's budgets.
 
-| Bench | CPU s, tt / ss / ff | Units, tt / ss / ff | Budget, units | Release run of 846a036, units |
+| Bench | CPU s, tt / ss / ff | Units, tt / ss / ff | Budget, units | .ci/run of 04dab43, units |
 |---|---|---|---|---|
-| lane | 1487 / 1347 / 1464 | 92.5 / 83.8 / 91.0 | 80 | 108 to 110 |
-| delay | 1206 / 1072 / 1169 | 75.0 / 66.7 / 72.7 | 41 | 59 to 66 |
-| mismatch | 716 / 699 / 851 | 44.5 / 43.5 / 52.9 | 30 | 39 to 46 |
-| model (ss with wire = 2) | 419 / 397 / 429 (376) | 26.1 / 24.7 / 26.7 (23.4) | 15 | about 22 |
-| block benches (r2_capture, blk_retimer, blk_slicer_aperture, blk_slicer, blk_txleg) | 394 / 372 / 392 | 24.5 / 23.1 / 24.4 | 15 | 22 |
-| logic (once) | 170 | 10.6 | 16 | 10 |
-| flow (once, every core) | 4138 | 257 | 200 | 283 |
-| the whole spec | 17,097 | 1,063 | 850 | 1,087 |
+| lane | 1495 / 1364 / 1487 | 97.0 / 88.5 / 96.5 | 80 | 92.5 / 83.8 / 91.0 |
+| delay | 1191 / 1112 / 1195 | 77.3 / 72.2 / 77.5 | 41 | 75.0 / 66.7 / 72.7 |
+| mismatch | 578 / 526 / 593 | 37.5 / 34.1 / 38.5 | 30 | 44.5 / 43.5 / 52.9 |
+| model (ss with wire = 2) | 373 / 353 / 380 (314) | 24.2 / 22.9 / 24.7 (20.4) | 15 | 26.1 / 24.7 / 26.7 (23.4) |
+| block benches (r2_capture, blk_retimer, blk_slicer_aperture, blk_slicer, blk_txleg) | 309 / 296 / 312 | 20.1 / 19.2 / 20.3 | 15 | 24.5 / 23.1 / 24.4 |
+| logic (once) | 162 | 10.5 | 16 | 10.6 |
+| flow (once, every core) | 4321 | 280 | 200 | 257 |
+| the whole spec | 16,362 | 1,062 | 850 | 1,063 |
 
-Only the logic meets its budget; the others stand in signoff/pending. The lane's chain of tables (8.5 minutes,
-most of it the delay table deck), training (1.5 minutes) and its longest read deck (18.2 minutes) took 28.2
-minutes, against 20 minutes where blk_slicer takes 17.6 s (18.3 minutes in proportion here). In the `.ci/run` of
-0923fae the machine ran slower (blk_slicer 17.65 s at tt): the lane took 1654 / 1510 / 1656 CPU s (93.7 / 85.6 /
-93.8 units) and up to 31.8 minutes, the flow 4664 CPU s (264 units) and 25.2 minutes, the delay bench up to 23.9
-minutes and the mismatch bench up to 23.1. In that of 9c5afe2 (blk_slicer 16.61 s) the lane took 1770 / 1613 /
-1731 CPU s (106.6 / 97.1 / 104.2 units) and up to 33.0 minutes, and the flow 4581 CPU s (276 units) and 25.3
-minutes, so the units move by about a tenth between runs on this machine. The guards below are at least twice the
-wall times of all three runs.
-
-| Bench | Wall time in that run, minutes | Guard, minutes |
-|---|---|---|
-| lane | 28.2 | 90 |
-| flow | 22.6 | 75 |
-| delay | 20.4 | 70 |
-| mismatch | 19.1 | 70 |
-| model (ss with wire = 2) | 13.6 (6.2) | 50 |
-| logic | 6.4 | 40 |
+The mismatch, model and block benches moved down (design notes, Sign-off cost), and the delay bench's second round
+was not taken because it moved single delays by more than 0.1 ps. Only the logic meets its budget, and the whole
+spec stays at about 1,060 units against 800; the others stand in signoff/pending. The guards in signoff/dq.toml
+are at least twice the wall times of the .ci/runs of 04dab43, 0923fae and 9c5afe2, whose benches took longer than
+in this run.
 
 ### Release
 
-`signoff run signoff/dq.toml --release` ran on a fresh clone of 774e710 (the tree of the CI run above with its
-documents, pending list and guards) beside a copy of shared, with an empty HOME and the other steps of `.ci/run`,
-on 2026-12-22. It ended SIGNOFF PASS in 3676 s: spec 41 of 41 in 2579 s, faults 4 of 4 in 1096 s, lock passed.
-The layout fault (tests/faults/route_first_pass.patch, the detailed router capped at iteration 1) was caught by
-route_violations with 321 violations left. Every figure equalled the CI run's. The machine ran slower that hour:
-blk_slicer took 18.15 s at tt, the lane 1754 / 1588 / 1713 CPU s (96.6 / 87.5 / 94.4 units) with a chain of 33.3
-minutes, and the flow 4743 CPU s (261 units) and 26.1 minutes.
+`signoff run signoff/dq.toml --release` ran on a fresh clone of 8d6e9e2 beside a copy of shared, with an empty HOME
+and the other steps of `.ci/run`, on 2026-12-22. It ended SIGNOFF PASS in 2,876 s: spec 41 of 41 in 2,078 s,
+faults 4 of 4 in 785 s, lock passed. The layout fault (tests/faults/route_first_pass.patch, the detailed router
+capped at iteration 1) was caught by route_violations with 321 violations left. After that run, main changed only
+in documents and in the mismatch bench's ZQ search deck, whose clock edge went back to 100 ps as before 8d6e9e2;
+that bench has not been rerun on the revert.
 
 ### Status
 
