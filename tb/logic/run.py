@@ -122,6 +122,16 @@ def unknown_count(path):
         raise BenchError(f"{path}: no unknown-output count ({error})") from None
 
 
+def case_figures(path):
+    """Each cocotb case's figures as printed text, from the summary that the cases write."""
+    try:
+        cases = json.loads(Path(path).read_text())["cases"]
+    except (OSError, ValueError, KeyError, TypeError):
+        return {}
+    return {name: "".join(f" {key}={value}" for key, value in entry.items() if key not in ("passed", "failures"))
+            for name, entry in cases.items() if isinstance(entry, dict)}
+
+
 def cpu_seconds():
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -131,10 +141,10 @@ def cpu_seconds():
 # RESET TEST
 
 def reset_test():
-    """The Icarus reset test beside this bench, when it is there: (passed, unknown outputs, its output)."""
+    """The Icarus reset test beside this bench: (passed, unknown outputs)."""
     script = HERE / "reset_test.py"
     if not script.exists():
-        return None
+        raise BenchError("tb/logic/reset_test.py is missing")
     try:
         done = subprocess.run([sys.executable, str(script)], capture_output=True, text=True,
                               timeout=SIM_TIMEOUT_S)
@@ -154,7 +164,7 @@ def checker_cases():
     """Outcome of every PRBS checker case of the Icarus read-path bench; a case without a result fails."""
     script = HERE / "checker_cases.py"
     if not script.exists():
-        return {}
+        raise BenchError("tb/logic/checker_cases.py is missing")
     from checker_cases import CASE_NAMES
     try:
         done = subprocess.run([sys.executable, str(script)], capture_output=True, text=True, timeout=SIM_TIMEOUT_S)
@@ -176,6 +186,46 @@ def checker_cases():
         raise BenchError(f"the checker cases exited {done.returncode} against their own results")
     for line in done.stderr.splitlines():
         print(line, file=sys.stderr)
+    return outcome
+
+
+# RTL UNIT CHECKS AND TRAININGS
+
+def rtl_units():
+    """Outcome of the unit checks and of every training that rtl_units.py runs."""
+    script = HERE / "rtl_units.py"
+    if not script.exists():
+        raise BenchError("tb/logic/rtl_units.py is missing")
+    from rtl_units import TRIALS
+    try:
+        done = subprocess.run([sys.executable, str(script)], capture_output=True, text=True, timeout=SIM_TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        raise BenchError("the RTL unit checks timed out") from None
+    outcome = rtl_unit_outcome(done.returncode, done.stdout, [trial for trial, _ in TRIALS])
+    for line in (done.stdout + done.stderr).splitlines():
+        if not re.fullmatch(r"(\w+: )?failures = \d+", line):
+            print(f"rtl_units: {line}", file=sys.stderr)
+    return outcome
+
+
+def rtl_unit_outcome(returncode, stdout, trials):
+    """Pass or fail of the unit bench and of each training from rtl_units.py's output; one that did not report
+    fails, and so does a unit bench that checked nothing."""
+    if returncode not in (0, 1, 2):
+        raise BenchError(f"the RTL unit checks did not run (exit {returncode}): {stdout.strip()[-400:]}")
+    names = ["units"] + [f"train_{trial}" for trial in trials]
+    outcome = {}
+    for line in stdout.splitlines():
+        found = re.fullmatch(r"(\w+): failures = (\d+)", line)
+        if found and found.group(1) in names:
+            outcome[f"rtl_{found.group(1)}"] = int(found.group(2)) == 0
+    checks = re.search(r"^units: checks = (\d+)$", stdout, re.M)
+    if checks is None or int(checks.group(1)) == 0:
+        outcome["rtl_units"] = False
+    for name in names:
+        outcome.setdefault(f"rtl_{name}", False)
+    if (returncode == 0) != all(outcome.values()):
+        raise BenchError(f"the RTL unit checks exited {returncode} against their own results")
     return outcome
 
 
@@ -211,20 +261,20 @@ def main(argv=None):
         if missing:
             raise BenchError(f"no result for {', '.join(sorted(missing))}; see {build_dir / 'run.log'}")
         unknown += unknown_count(summary)
+        figures = case_figures(summary)
 
         if args.case is None:
-            reset = reset_test()
-            if reset is not None:
-                outcome["reset_test"], reset_unknown = reset
-                unknown += reset_unknown
+            outcome["reset_test"], reset_unknown = reset_test()
+            unknown += reset_unknown
             outcome.update(checker_cases())
+            outcome.update(rtl_units())
     except (BenchError, model_tables.TableError) as error:
         print(f"logic bench cannot run: {error}", file=sys.stderr)
         print(f"cpu_s = {cpu_seconds():.1f}")
         return 1
 
     for name, passed in outcome.items():
-        print(f"case {name}: {'pass' if passed else 'FAIL'}", file=sys.stderr)
+        print(f"case {name}: {'pass' if passed else 'FAIL'}{figures.get(name, '')}", file=sys.stderr)
     print(f"failures = {sum(not passed for passed in outcome.values())}")
     print(f"cases = {len(outcome)}")
     print(f"unknown_outputs = {unknown}")
