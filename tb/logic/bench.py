@@ -4,6 +4,7 @@ import os
 import sys
 from pathlib import Path
 
+import cocotb
 import numpy as np
 from cocotb.triggers import FallingEdge, First, ReadOnly, RisingEdge, Timer
 
@@ -176,6 +177,86 @@ class Bench:
         if self.done_ps is None or self.release_ps is None:
             return None
         return round((self.done_ps - self.release_ps) / 1e6, 3)
+
+
+# PORT RECORDERS
+
+class PortRecorder:
+    """Values of some ports after every rising clk_tx edge, as (time in ps, printed value)."""
+
+    def __init__(self, dut, names):
+        self.dut = dut
+        self.samples = {name: [] for name in names}
+        self.running = False
+
+    def start(self):
+        self.running = True
+        cocotb.start_soon(self._sample())
+
+    def stop(self):
+        self.running = False
+
+    async def _sample(self):
+        while self.running:
+            await RisingEdge(self.dut.clk_tx)
+            await ReadOnly()
+            if not self.running:
+                return
+            now = pa.Adapter.now_ps()
+            for name, samples in self.samples.items():
+                samples.append((now, str(getattr(self.dut, name).value)))
+
+
+class GateRecorder:
+    """Every change of the gate port, and every window that the burst engine asks of the gate stage.
+
+    A request's T0 is the core edge after gate_go rises, the edge on which the stage takes the bounds. Times are
+    clk_tx edge numbers.
+    """
+
+    def __init__(self, dut):
+        self.dut = dut
+        self.engine = dut.dut.u_burst
+        self.changes = []
+        self.requests = []
+        self.off_edge = 0
+        self.running = False
+
+    def start(self):
+        self.running = True
+        self.first_edge = edge_number(pa.Adapter.now_ps())
+        cocotb.start_soon(self._changes())
+        cocotb.start_soon(self._requests())
+
+    def stop(self):
+        self.running = False
+        self.last_edge = edge_number(pa.Adapter.now_ps())
+
+    async def _changes(self):
+        while self.running:
+            await self.dut.gate.value_change
+            if not self.running:
+                return
+            now = pa.Adapter.now_ps()
+            if abs(now - round(now / pa.TX_PS) * pa.TX_PS) > 1.0:
+                self.off_edge += 1
+            self.changes.append((edge_number(now), str(self.dut.gate.value)))
+
+    async def _requests(self):
+        engine = self.engine
+        while self.running:
+            await RisingEdge(engine.gate_go)
+            await ReadOnly()
+            if not self.running:
+                return
+            bounds = tuple(int(signal.value) if signal.value.is_resolvable else -1
+                           for signal in (engine.gate_open0, engine.gate_close0, engine.gate_open1,
+                                          engine.gate_close1))
+            self.requests.append((edge_number(pa.Adapter.now_ps() + pa.CORE_PS), bounds))
+
+
+def edge_number(time_ps):
+    return round(time_ps / pa.TX_PS)
 
 
 def status_flags(status):

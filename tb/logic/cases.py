@@ -1,24 +1,30 @@
 import time
 
 import cocotb
+from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
 from tb.logic import phy_adapter as pa
 from tb.logic import registers
-from tb.logic.bench import (SHARED, STEP, TRAIN_LIMIT_US, Bench, adapter_failures, all_late, centring_failures,
-                            check_reads, closed_eye, corner_tables, expected_pick, flagged, largest_zq_offset,
-                            leg_codes, one_ui_late, record_failures, report, status_flags, training_failures, typical,
-                            zq_only)
+from tb.logic import tx_streams as ts
+from tb.logic.bench import (SHARED, STEP, SUMMARY, TRAIN_LIMIT_US, Bench, GateRecorder, PortRecorder,
+                            adapter_failures, all_late, centring_failures, check_reads, closed_eye, corner_tables,
+                            expected_pick, flagged, largest_zq_offset, leg_codes, one_ui_late, record_failures, report,
+                            status_flags, training_failures, typical, write_summary, zq_only)
 
 # Data 27 ps late at ss (eight delay codes) puts the first eye's DFE clean run across code 0 while the scan's
 # region starts above it, so the re-centring must move on to the next eye.
 FLOOR_SHIFT_S = 27e-12
 
 
-async def whole_training(dut, tables, **bench_args):
+async def whole_training(dut, tables, recorder=None, **bench_args):
     bench = Bench(dut, tables, **bench_args)
     await bench.reset()
     started = time.process_time()
+    if recorder is not None:
+        recorder.start()
     finished = await bench.train()
+    if recorder is not None:
+        recorder.stop()
     result = await bench.results()
     failures = [] if finished else [f"train_done not seen within {TRAIN_LIMIT_US} us"]
     return bench, result, failures, round(time.process_time() - started, 1)
@@ -37,8 +43,10 @@ def read_check(bench, result, failures):
 async def training_tt(dut):
     """Whole training from reset on the typical tables."""
     tables = typical(corner_tables())
-    bench, result, failures, cpu_s = await whole_training(dut, tables)
+    gate = GateRecorder(dut)
+    bench, result, failures, cpu_s = await whole_training(dut, tables, recorder=gate)
     SHARED["training"] = (bench, result)
+    SHARED["gate"] = gate
     failures += training_failures(bench, result, tables)
     bits = read_check(bench, result, failures)
     centring, figures = centring_failures(tables, result)
@@ -68,6 +76,35 @@ async def read_gap(dut):
         failures.append(f"smallest gap {smallest:.0f} ps")
     report(dut, "read_gap", failures, {"windows": sum(len(windows) for windows in closed),
                                        "smallest_gap_ns": round(smallest / 1000, 2)})
+
+
+@cocotb.test()
+async def gate_words(dut):
+    """The gate port on every clk_tx edge of the typical training against the windows that the burst engine asked
+    for, both bytes."""
+    if "gate" not in SHARED:
+        report(dut, "gate_words", ["the whole training did not run"], {})
+    recorder = SHARED["gate"]
+    failures = []
+    if recorder.off_edge:
+        failures.append(f"{recorder.off_edge} gate changes off the clk_tx edges")
+    unknown = sum(1 for _, bounds in recorder.requests if min(bounds) < 0)
+    if unknown:
+        failures.append(f"{unknown} requests with unknown bounds")
+    expected = ts.gate_reference(recorder.requests, recorder.first_edge, recorder.last_edge)
+    observed = ts.held_words(recorder.changes, recorder.first_edge, recorder.last_edge)
+    result = ts.compare_gate(expected, observed)
+    if not recorder.requests or not result["open_ui"]:
+        failures.append("no gate window to compare")
+    if result["mismatches"]:
+        edge, want, got = result["first"]
+        failures.append(f"{result['mismatches']} gate words differ, the first {edge} clk_tx cycles after the "
+                        f"release: 0x{want:02x} expected, {got if got is None else hex(got)} seen")
+    opens = {bounds[2 * byte] % 4 for _, bounds in recorder.requests for byte in range(2)}
+    closes = {bounds[2 * byte + 1] % 4 for _, bounds in recorder.requests for byte in range(2)}
+    report(dut, "gate_words", failures, {"windows": len(recorder.requests), "words": result["words"],
+                                         "open_ui": result["open_ui"], "open_phases": len(opens),
+                                         "close_phases": len(closes), "mismatches": result["mismatches"]})
 
 
 @cocotb.test()
@@ -350,3 +387,79 @@ async def dfe_timeout(dut):
     report(dut, "dfe_timeout", failures, {"status": f"0x{result['status']:04x}", "record_0": result["dfe_errors"][0],
                                           "train_us": bench.train_us(),
                                           "cpu_s": round(time.process_time() - started, 1)})
+
+
+# WRITE PATH
+# Control register values, each held for some core cycles.
+WRITE_STEPS = (
+    (0, 3),
+    (ts.ENABLE | ts.RESTART, 12),
+    (0, 3),
+    (ts.ENABLE, 8),
+    (ts.ENABLE | ts.RESTART, 4),
+    (ts.ENABLE | ts.ORDER15 | ts.RESTART, 10),
+    (ts.ORDER15, 3),
+)
+WRITE_PORTS = ("tx_nib",)
+
+
+async def quiet_reset(dut):
+    """Reset with the inputs held low and no adapter; the training that starts from reset runs unanswered."""
+    dut.rst_n.value = 0
+    for name in ("reg_addr", "reg_wdata", "reg_wr", "zq_cmp", "rx_static", "rck", "rx_nib"):
+        getattr(dut, name).value = 0
+    await Timer(4 * pa.CORE_PS, "ps")
+    await FallingEdge(dut.clk_core)
+    dut.rst_n.value = 1
+    await RisingEdge(dut.clk_core)
+
+
+def port_streams(samples, start_ps, cycles):
+    """Each lane's bits from the samples of the 4 * cycles clk_tx edges after the core edge at start_ps."""
+    by_edge = {round((when - start_ps) / pa.TX_PS): text for when, text in samples}
+    missing = [edge for edge in range(1, 4 * cycles + 1) if edge not in by_edge]
+    if missing:
+        raise ts.StreamError(f"{len(missing)} clk_tx edges not sampled, the first {missing[0]}")
+    return ts.lane_streams([by_edge[edge] for edge in range(1, 4 * cycles + 1)])
+
+
+@cocotb.test()
+async def write_prbs(dut):
+    """Every lane of tx_nib bit by bit against its PRBS, from reset, over restarts, both orders and a pause of
+    write_enable, during which it sends zeros."""
+    await quiet_reset(dut)
+    await RisingEdge(dut.clk_core)
+    start_ps = pa.Adapter.now_ps()
+    recorder = PortRecorder(dut, WRITE_PORTS)
+    recorder.start()
+    writes = []
+    for value, hold in WRITE_STEPS:
+        taken = await registers.write(dut, registers.CONTROL, value)
+        writes.append((round((taken - start_ps) / pa.CORE_PS), value))
+        for _ in range(hold):
+            await RisingEdge(dut.clk_core)
+    await RisingEdge(dut.clk_core)
+    cycles = round((pa.Adapter.now_ps() - start_ps) / pa.CORE_PS)
+    await FallingEdge(dut.clk_core)
+    recorder.stop()
+
+    schedule = ts.source_cycles(writes, cycles)
+    expected, from_prbs, counts = ts.write_reference(schedule)
+    failures = []
+    figures = {"cycles": cycles, "restarts": counts["restarts"], "prbs7_bits": counts[7] * ts.LANES,
+               "prbs15_bits": counts[15] * ts.LANES, "zero_bits": counts["zeros"] * ts.LANES}
+    if not counts[7] or not counts[15] or not counts["zeros"]:
+        failures.append("the steps send no PRBS-7, no PRBS-15 or no zeros")
+    for name in WRITE_PORTS:
+        result = ts.compare_streams(expected, port_streams(recorder.samples[name], start_ps, cycles), from_prbs)
+        SUMMARY["unknown_outputs"] += result["unknown"]
+        if not result["prbs_bits"] or not result["zero_bits"]:
+            failures.append(f"{name}: nothing compared")
+        if result["mismatches"]:
+            lane, ui, want, got = result["first"]
+            failures.append(f"{name}: {result['mismatches']} bits differ, the first on lane {lane} at UI {ui % 16} "
+                            f"of core cycle {ui // 16}: {want} expected, {got} seen")
+        figures[f"{name}_bits"] = result["bits"]
+        figures[f"{name}_mismatches"] = result["mismatches"]
+    write_summary()
+    report(dut, "write_prbs", failures, figures)

@@ -1,4 +1,5 @@
 from cocotb.triggers import FallingEdge, RisingEdge
+from cocotb.utils import get_sim_time
 
 LANES = 16
 BYTES = 2
@@ -6,6 +7,7 @@ TAPS = 8
 TAPS_PER_REGISTER = 4
 DFE_SATURATED = 15
 
+CONTROL = 0x00
 STATUS = 0x04
 TRAIN_CYCLES = 0x05
 DRIVER = 0x06
@@ -43,6 +45,19 @@ async def read(dut, address):
         UNKNOWN["bits"] += unknown
         UNKNOWN["registers"].append(address)
     return int("".join(char if char in "01" else "1" for char in text), 2)
+
+
+async def write(dut, address, value):
+    """One register write, taken on the next rising clk_core edge; returns that edge's time in ps."""
+    await FallingEdge(dut.clk_core)
+    dut.reg_addr.value = address
+    dut.reg_wdata.value = value
+    dut.reg_wr.value = 1
+    await RisingEdge(dut.clk_core)
+    taken = get_sim_time("fs") / 1000.0
+    await FallingEdge(dut.clk_core)
+    dut.reg_wr.value = 0
+    return taken
 
 
 def fields(value, width, count):
