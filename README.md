@@ -136,7 +136,7 @@ that bench has not been rerun on the revert.
   benches and the lane's chain; the strobe path's duty-cycle error (stretch rows rdqs_dcd and rdqs_dcd_mismatch,
   from the receiver) and the receiver's trim range over mismatch; the delay line over mismatch; the 13 dB stretch
   case; the receiver at ss with passives 15 % low; the delay line's 4 ps step budget at ss and its interpolator
-  edge; the misses with doubled wires; the write interface's timing and the write path in the logic bench; the ZQ
+  edge; the misses with doubled wires; the write interface's timing; the ZQ
   half-step comparison, the ZQ resolution and the ZQ reference divider; the write eye against a stated receiver;
   the FIFO depth against its crossing bound; floating nodes hidden by rshunt; reads closer than 4 ns; seeded
   PRBS-15 checks, which the checkers leave out; and the thresholds' shape against the plan.
