@@ -211,7 +211,7 @@ class GateRecorder:
     """Every change of the gate port, and every window that the burst engine asks of the gate stage.
 
     A request's T0 is the core edge after gate_go rises, the edge on which the stage takes the bounds. Times are
-    clk_tx edge numbers.
+    clk_tx edge numbers, and the first change is the port's value at the start.
     """
 
     def __init__(self, dut):
@@ -225,6 +225,7 @@ class GateRecorder:
     def start(self):
         self.running = True
         self.first_edge = edge_number(pa.Adapter.now_ps())
+        self.changes.append((self.first_edge, str(self.dut.gate.value)))
         cocotb.start_soon(self._changes())
         cocotb.start_soon(self._requests())
 
