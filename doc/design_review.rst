@@ -414,11 +414,12 @@ corner, among them blk_dly_line at ss on the flattened line with every device gi
        compares every lane of ``tx_nib`` bit by bit with its PRBS from reset, over three restarts, both orders
        and a pause of write_enable, during which zeros must go out, and gate_words compares the gate word on every
        clk_tx edge of the typical training with the windows that the burst engine asked for.
-     - ``signoff sim signoff/dq.toml logic`` on d1a0afd on 2026-12-22: 45 cases passed, write_prbs compared
+     - ``signoff sim signoff/dq.toml logic`` on b5d75e5 on 2026-12-22: 45 cases passed, write_prbs compared
        13,056 bits (6,400 of PRBS-7, 2,560 of PRBS-15 and 4,096 zeros) and gate_words 40,941 words over 344
-       windows, in 259.4 CPU s, which is 14.1 units against blk_slicer's 18.4 CPU s at tt (the median of five runs
-       that afternoon, 17.4 to 24.8 s on a loaded machine). The same bench on a copy of d1a0afd with ``assign
-       nibble = phase;`` in tx_gearbox.sv, which was not committed, failed 3 of 45 cases: rtl_units (16:4 order),
+       windows. The bench took 313.8 CPU s on a loaded machine, between blk_slicer runs at tt of 27.5 and
+       21.2 CPU s, which is 11.4 to 14.8 units against its 16 (the run of d1a0afd took 259.4 CPU s, 14.1 units
+       against the median of five blk_slicer runs that afternoon). The same bench on a copy of d1a0afd with ``assign nibble =
+       phase;`` in tx_gearbox.sv, which was not committed, failed 3 of 45 cases: rtl_units (16:4 order),
        rtl_train_normal (its write check on lane 3) and write_prbs (4,564 of 13,056 bits differ from the first
        word sent).
    * - P5
