@@ -31,11 +31,10 @@ set core_inputs [delete_from_list [all_inputs] [concat $clock_ports [get_ports {
 set core_outputs [delete_from_list [all_outputs] $transmit_ports]
 
 # PORT REFERENCE
-# Core and transmit port budgets count from the mean clock arrival at the registers, so the tree's own
-# insertion delay is not charged to the ports. Before the tree is built this is the clock itself.
+# Core port budgets count from the mean clock arrival at the registers, so the tree's own insertion delay is
+# not charged to them. Before the tree is built this is the clock itself.
 source /opt/signoff/sdc.tcl
 set core_clock [at_mean_arrival clk_core]
-set transmit_clock [at_mean_arrival clk_tx]
 
 # CORE PORTS
 # The register bus, the comparators, the DRAM command and the static codes to the analog blocks are all
@@ -51,9 +50,13 @@ set_input_delay {*}$core_clock -max 150 [get_ports rst_n]
 set_input_delay {*}$core_clock -min 20 [get_ports rst_n]
 
 # WRITE NIBBLES AND READ GATE
-# ser4 takes d0 and d1 on ck180 and d2 and d3 on ck270, so every bit is held to the falling clk_tx edge.
-set_output_delay {*}$transmit_clock -clock_fall -max 50 $transmit_ports
-set_output_delay {*}$transmit_clock -clock_fall -min -20 $transmit_ports
+# clk_tx is ck0 of the byte's phase generator, routed to this port and to ser4's phase pins with matched delay.
+# ser4's first rank takes every bit on the next rising ck0, so these ports are timed against the clock at the
+# port and the tree's insertion delay is charged to the path.
+# -max 55: the rank's setup 25, wire to ser4 20, mismatch of the two clock routes 10, no credit for ser4's
+# clock inverter. -min -45: the rank's hold 10, ser4's clock inverter 25 at most, the mismatch 10, no wire.
+set_output_delay -clock clk_tx -max 55 $transmit_ports
+set_output_delay -clock clk_tx -min -45 $transmit_ports
 
 # CORE TO TRANSMIT WORDS
 # The gate pattern loads core registers only on the clk_tx edge that meets a clk_core edge (phase 0), so
@@ -73,11 +76,14 @@ foreach clock {rck0 rck1} ports $receive_ports {
 }
 
 # FIFO CROSSINGS
-# The Gray write pointer and the FIFO entries cross from each rck into clk_core. The read side uses an entry
-# only after its pointer has passed two core flops, so a bound of one rck period on both keeps the Gray code
-# to one step of skew and the entry ahead of its pointer.
+# The Gray write pointer and the FIFO entries cross from each rck into clk_core, bounded to 400 ps. The read side
+# uses an entry only after its pointer has passed two core flops, so the bound keeps the Gray code to one step of
+# skew and the entry ahead of its pointer.
+# The bound also sets the FIFO's depth. Word 0 is read at most 400 + 3 x 2500 = 7,900 ps after nibble 3's rck
+# edge, and nibble 16 overwrites entry 0 13 rck periods (8,125 ps) after that edge, so 16 entries hold while
+# the bound stays below 625 ps less the read flop's hold and the clocks' skew.
 foreach clock {rck0 rck1} {
-  set_max_delay -ignore_clock_latency -from [get_clocks $clock] -to [get_clocks clk_core] 625
+  set_max_delay -ignore_clock_latency -from [get_clocks $clock] -to [get_clocks clk_core] 400
   set_false_path -hold -from [get_clocks $clock] -to [get_clocks clk_core]
 }
 

@@ -18,6 +18,7 @@ SDC = FLOW_DIR / "constraint.sdc"
 DESIGN = "dq_ctrl"
 STAGES = ("synth", "floorplan", "place", "cts", "route", "finish")
 CORNERS = ("slow", "fast")
+TRANSMIT_CLOCK = "clk_tx"  # every output timed on it feeds a ser4
 DERATE_EARLY = 0.95
 DERATE_LATE = 1.05
 FLOW_MINUTES = 150  # a guard against a hung tool, beside the bench's own time-out
@@ -34,6 +35,7 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 UNIT_LINE = re.compile(rf"^unit ({NUMBER}) s$")
 SLACK_LINE = re.compile(rf"^slack (max|min) (\S+) ({NUMBER})$")
 COUNT_LINE = re.compile(rf"^cells (\d+) area ({NUMBER})$")
+PORT_LINE = re.compile(rf"^port (max|min) (\S+) (\S+) ({NUMBER}) ({NUMBER})$")
 VIOLATION_LINE = re.compile(r"Number of violations = (\d+)")
 STAT_TOTAL = re.compile(rf"^\s*(\d+)\s+({NUMBER})\s+cells$")
 STAT_CELL = re.compile(rf"^\s*(\d+)\s+({NUMBER})\s+(\S+_ASAP7_\S+)$")
@@ -58,12 +60,14 @@ def parse_quiet_section(text, name):
         raise FlowError(f"{name} reports {len(items)} lines: {shown}")
 
 
-def parse_timing(text):
-    """Worst setup and hold slack in ns, cell count and area from the output of timing.tcl."""
+def parse_timing(text, transmit_clock=TRANSMIT_CLOCK):
+    """Worst setup and hold slack in ns, cell count and area from the output of timing.tcl, and the transmit
+    ports' worst slacks with their latest and earliest data arrival in ns."""
     for name in QUIET_SECTIONS:
         parse_quiet_section(text, name)
     unit = None
     slacks = {"max": [], "min": []}
+    ports = {"max": [], "min": []}
     cells = area = None
     for line in text.splitlines():
         line = line.strip()
@@ -76,10 +80,13 @@ def parse_timing(text):
             match = SLACK_LINE.match(line)
             if not match:
                 raise FlowError(f"unparsed slack line: {line!r}")
-            value = float(match.group(3))
-            if not math.isfinite(value) or abs(value) > 1e6:
-                raise FlowError(f"slack out of range: {line!r}")
-            slacks[match.group(1)].append(value)
+            slacks[match.group(1)].append(finite(match.group(3), line))
+        elif line.startswith("port "):
+            match = PORT_LINE.match(line)
+            if not match:
+                raise FlowError(f"unparsed port line: {line!r}")
+            if match.group(3) == transmit_clock:
+                ports[match.group(1)].append((finite(match.group(4), line), finite(match.group(5), line)))
         elif line.startswith("cells "):
             match = COUNT_LINE.match(line)
             if not match:
@@ -92,15 +99,28 @@ def parse_timing(text):
     for delay in ("max", "min"):
         if not slacks[delay]:
             raise FlowError(f"no {delay} path in the timing report")
+        if not ports[delay]:
+            raise FlowError(f"no {delay} path to a port on {transmit_clock} in the timing report")
     if cells is None or cells == 0:
         raise FlowError("no cell count in the timing report")
     scale = unit / 1e-9
     return {
         "setup_slack_ns": min(slacks["max"]) * scale,
         "hold_slack_ns": min(slacks["min"]) * scale,
+        "transmit_setup_slack_ns": min(slack for slack, _ in ports["max"]) * scale,
+        "transmit_hold_slack_ns": min(slack for slack, _ in ports["min"]) * scale,
+        "transmit_latest_ns": max(arrival for _, arrival in ports["max"]) * scale,
+        "transmit_earliest_ns": min(arrival for _, arrival in ports["min"]) * scale,
         "cells": cells,
         "area_um2": area,
     }
+
+
+def finite(text, line):
+    value = float(text)
+    if not math.isfinite(value) or abs(value) > 1e6:
+        raise FlowError(f"value out of range: {line!r}")
+    return value
 
 
 def parse_violations(text):
@@ -222,6 +242,18 @@ foreach delay {{max min}} {{
   }}
 }}
 
+# OUTPUT PORTS
+# The worst path to every output, with its data arrival, so that the transmit ports' launch times can be read.
+foreach delay {{max min}} {{
+  foreach path_end [find_timing_paths -path_delay $delay -to [all_outputs] -group_path_count 100000] {{
+    set clock [get_property $path_end endpoint_clock]
+    set clock_name [expr {{$clock eq "" ? "none" : [get_property $clock name]}}]
+    set arrival [get_property [lindex [get_property $path_end points] end] arrival]
+    set port [get_full_name [get_property $path_end endpoint]]
+    puts "port $delay $port $clock_name [get_property $path_end slack] $arrival"
+  }}
+}}
+
 set area 0.0
 set count 0
 foreach cell [get_cells *] {{
@@ -326,6 +358,9 @@ def main():
     for corner in CORNERS:
         print(f"setup_slack_{corner}_ns = {figures[corner]['setup_slack_ns']:.4f}")
         print(f"hold_slack_{corner}_ns = {figures[corner]['hold_slack_ns']:.4f}")
+    for corner in CORNERS:
+        for name in ("transmit_setup_slack", "transmit_hold_slack", "transmit_latest", "transmit_earliest"):
+            print(f"{name}_{corner}_ns = {figures[corner][name + '_ns']:.4f}")
     print(f"violations = {violations}")
     print(f"cells_synth = {synthesis['cells']}")
     print(f"flops_synth = {synthesis['flops']}")

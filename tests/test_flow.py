@@ -14,10 +14,14 @@ TYPICAL_LIBRARIES = [LIBRARY_DIR / "asap7sc7p5t_INVBUF_RVT_TT_nldm_220122.lib.gz
                      LIBRARY_DIR / "asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib"]
 
 
-def report(setup, hold, unit="1e-12", cells="cells 120 area 45.5", check=(), sdc=()):
+TRANSMIT_PORTS = ["port max tx_nib[3] clk_tx 210.5 339.5", "port min tx_nib[3] clk_tx 48.0 103.0"]
+
+
+def report(setup, hold, unit="1e-12", cells="cells 120 area 45.5", check=(), sdc=(), ports=TRANSMIT_PORTS):
     lines = ["read_sdc start", *sdc, "read_sdc end", f"unit {unit} s"]
     lines += [f"slack max clk_{i} {value}" for i, value in enumerate(setup)]
     lines += [f"slack min clk_{i} {value}" for i, value in enumerate(hold)]
+    lines += ports
     lines.append(cells)
     lines += ["check_setup start", *check, "check_setup end"]
     return "\n".join(lines)
@@ -61,6 +65,43 @@ def test_worst_group_is_picked(order):
 def test_missing_or_garbled_report_fails(text):
     with pytest.raises(flow.FlowError):
         flow.parse_timing(text)
+
+
+# TRANSMIT PORTS
+
+def test_transmit_port_slacks_and_arrivals():
+    figures = flow.parse_timing(report([125.0], [12.5]))
+    assert figures["transmit_setup_slack_ns"] == pytest.approx(0.2105)
+    assert figures["transmit_hold_slack_ns"] == pytest.approx(0.048)
+    assert figures["transmit_latest_ns"] == pytest.approx(0.3395)
+    assert figures["transmit_earliest_ns"] == pytest.approx(0.103)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_transmit_port_is_picked(order):
+    # a core output and the worst gate bit each beat tx_nib on one figure, the core output must not count
+    ports = ["port max tx_nib[0] clk_tx 150.0 400.0", "port max gate[1] clk_tx 90.0 380.0",
+             "port min tx_nib[0] clk_tx 30.0 85.0", "port min gate[1] clk_tx 45.0 70.0",
+             "port max dram_cmd[0] clk_core -5.0 900.0", "port min dram_cmd[0] clk_core 1.0 20.0"][::order]
+    figures = flow.parse_timing(report([125.0], [12.5], ports=ports))
+    assert figures["transmit_setup_slack_ns"] == pytest.approx(0.090)
+    assert figures["transmit_hold_slack_ns"] == pytest.approx(0.030)
+    assert figures["transmit_latest_ns"] == pytest.approx(0.400)
+    assert figures["transmit_earliest_ns"] == pytest.approx(0.070)
+
+
+@pytest.mark.parametrize("ports", [
+    [],
+    TRANSMIT_PORTS[:1],
+    TRANSMIT_PORTS[1:],
+    [line.replace("clk_tx", "clk_core") for line in TRANSMIT_PORTS],
+    TRANSMIT_PORTS + ["port max tx_nib[1] clk_tx 210.5"],
+    TRANSMIT_PORTS + ["port max tx_nib[1] clk_tx INF 339.5"],
+    TRANSMIT_PORTS + ["port setup tx_nib[1] clk_tx 10.0 339.5"],
+])
+def test_missing_or_garbled_port_lines_fail(ports):
+    with pytest.raises(flow.FlowError):
+        flow.parse_timing(report([125.0], [12.5], ports=ports))
 
 
 # CONSTRAINT CHECK
@@ -177,7 +218,7 @@ def tiny_report(tmp_path, period, output_delay=True, extra=""):
 
 
 def tiny_slacks(tmp_path, period):
-    return flow.parse_timing(tiny_report(tmp_path, period))
+    return flow.parse_timing(tiny_report(tmp_path, period), transmit_clock="clk")
 
 
 def test_timer_session_moves_with_the_period(tmp_path):
@@ -186,6 +227,12 @@ def test_timer_session_moves_with_the_period(tmp_path):
     assert long["setup_slack_ns"] - short["setup_slack_ns"] == pytest.approx(0.2, abs=1e-4)
     assert long["hold_slack_ns"] == pytest.approx(short["hold_slack_ns"], abs=1e-4)
     assert short["cells"] == 3
+
+    # q is launched by the second flop, so its arrival is that flop's clock to output, whatever the period
+    assert long["transmit_setup_slack_ns"] - short["transmit_setup_slack_ns"] == pytest.approx(0.2, abs=1e-4)
+    assert long["transmit_latest_ns"] == pytest.approx(short["transmit_latest_ns"], abs=1e-6)
+    assert 0.01 < short["transmit_earliest_ns"] <= short["transmit_latest_ns"] < 0.1
+    assert short["transmit_setup_slack_ns"] == pytest.approx(0.3 - 0.02 - short["transmit_latest_ns"], abs=1e-4)
 
 
 def test_timer_session_fails_on_an_unconstrained_output(tmp_path):
