@@ -1,8 +1,8 @@
 * RETIMING FLOP
 * Captures on the rising edge of clk.
 .subckt ser4_flop d clk clkb q vdd vss
-N_mtg_n d clkb master vss nmos_rvt nfin=2 l=20n $ minimum pass gate, over 150 ps of setup and hold to spare
-N_mtg_p d clk master vdd pmos_rvt nfin=2 l=20n $ minimum pass gate, over 150 ps of setup and hold to spare
+N_mtg_n d clkb master vss nmos_rvt nfin=2 l=20n $ minimum pass gate, over 90 ps of setup and hold to spare
+N_mtg_p d clk master vdd pmos_rvt nfin=2 l=20n $ minimum pass gate, over 90 ps of setup and hold to spare
 N_m_p master_b master vdd vdd pmos_rvt nfin=2 l=20n $ minimum
 N_m_n master_b master vss vss nmos_rvt nfin=2 l=20n $ minimum
 N_mf_p master_f master_b vdd vdd pmos_rvt nfin=1 l=20n $ weak keeper
@@ -63,13 +63,22 @@ N_rc0_n ret_clk0 ck180 vss vss nmos_rvt nfin=4 l=20n $ same as the mux clock inv
 N_rc90_p ret_clk90 ck270 vdd vdd pmos_rvt nfin=6 l=20n $ same as the mux clock inverter
 N_rc90_n ret_clk90 ck270 vss vss nmos_rvt nfin=4 l=20n $ same as the mux clock inverter
 
+* FIRST RANK
+* The logic launches each nibble on ck0 and the rank takes all four bits on the next ck0, a whole cycle later,
+* so the logic's clock tree and clock to output stay inside that cycle at either corner.
+X_rank0 d0 ret_clk0 ret_clk180 rank0 vdd vss ser4_flop
+X_rank1 d1 ret_clk0 ret_clk180 rank1 vdd vss ser4_flop
+X_rank2 d2 ret_clk0 ret_clk180 rank2 vdd vss ser4_flop
+X_rank3 d3 ret_clk0 ret_clk180 rank3 vdd vss ser4_flop
+
 * RETIMING
-* d0 and d1 are taken on ck180 and d2 and d3 on ck270, halfway through the data's 625 ps.
-* d2 and d3 then pass a latch that is open while ck0 is high, so that they hold through their late windows.
-X_flop0 d0 ret_clk180 ret_clk0 bit0 vdd vss ser4_flop
-X_flop1 d1 ret_clk180 ret_clk0 bit1 vdd vss ser4_flop
-X_flop2 d2 ret_clk270 ret_clk90 bit2 vdd vss ser4_flop
-X_flop3 d3 ret_clk270 ret_clk90 bit3 vdd vss ser4_flop
+* The rank changes just after ck0, as the logic once did, so the retiming keeps its windows.
+* bit0 and bit1 are taken on ck180 and bit2 and bit3 on ck270, halfway through the rank's 625 ps.
+* bit2 and bit3 then pass a latch that is open while ck0 is high, so that they hold through their late windows.
+X_flop0 rank0 ret_clk180 ret_clk0 bit0 vdd vss ser4_flop
+X_flop1 rank1 ret_clk180 ret_clk0 bit1 vdd vss ser4_flop
+X_flop2 rank2 ret_clk270 ret_clk90 bit2 vdd vss ser4_flop
+X_flop3 rank3 ret_clk270 ret_clk90 bit3 vdd vss ser4_flop
 N_drive0_p drive0 bit0 vdd vdd pmos_rvt nfin=6 l=20n $ through two pass gates, 6 P against 3 N matches rise and fall at the mux node
 N_drive0_n drive0 bit0 vss vss nmos_rvt nfin=3 l=20n $ through two pass gates, 6 P against 3 N matches rise and fall at the mux node
 N_drive1_p drive1 bit1 vdd vdd pmos_rvt nfin=6 l=20n $ through two pass gates, 6 P against 3 N matches rise and fall at the mux node
@@ -111,6 +120,10 @@ Cw_ret_clk0 ret_clk0 vss {0.15f*wire*cspread}
 Cw_ret_clk90 ret_clk90 vss {0.15f*wire*cspread}
 Cw_ret_clk180 ret_clk180 vss {0.15f*wire*cspread}
 Cw_ret_clk270 ret_clk270 vss {0.15f*wire*cspread}
+Cw_rank0 rank0 vss {0.15f*wire*cspread}
+Cw_rank1 rank1 vss {0.15f*wire*cspread}
+Cw_rank2 rank2 vss {0.15f*wire*cspread}
+Cw_rank3 rank3 vss {0.15f*wire*cspread}
 Cw_bit0 bit0 vss {0.15f*wire*cspread}
 Cw_bit1 bit1 vss {0.15f*wire*cspread}
 Cw_bit2 bit2 vss {0.15f*wire*cspread}

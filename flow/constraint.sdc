@@ -53,8 +53,9 @@ set_input_delay {*}$core_clock -min 20 [get_ports rst_n]
 # clk_tx is ck0 of the byte's phase generator, routed to this port and to ser4's phase pins with matched delay.
 # ser4's first rank takes every bit on the next rising ck0, so these ports are timed against the clock at the
 # port and the tree's insertion delay is charged to the path.
-# -max 55: the rank's setup 25, wire to ser4 20, mismatch of the two clock routes 10, no credit for ser4's
-# clock inverter. -min -45: the rank's hold 10, ser4's clock inverter 25 at most, the mismatch 10, no wire.
+# -max 55: the rank needs its data 5 ps before ck0 at its pins at ss, the wire to ser4 takes 20 and the two
+# clock routes may differ by 10, with 20 kept. -min -45: the rank holds to 1 ps after ck0 at ff, behind its own
+# clock inverter, with the 10 for the clock routes, 34 kept and no wire.
 set_output_delay -clock clk_tx -max 55 $transmit_ports
 set_output_delay -clock clk_tx -min -45 $transmit_ports
 

@@ -33,8 +33,8 @@ BURSTS = 1
 READ_DECKS = 4
 BURST_GAP_UI = 28
 # The deck starts with the gate low and the retimer's divider held reset (gate_at_rest), so the lead-in only has
-# to let the gate serialiser run one whole word of zeros before the gate opens.
-LEAD_IN_UI = 10
+# to let the gate serialiser run one whole word of zeros before the gate opens, behind its cycle of latency.
+LEAD_IN_UI = 14
 # The last rck edge of a burst comes about 0.25 ns after its gate closes, so a read deck ends 1 ns after its last
 # burst's slot, and each burst is decoded and its energy summed up to 1 ns after its gate closes.
 TAIL = 1.0e-9
@@ -83,7 +83,8 @@ def gate_at_rest(corner):
     The operating point is solved with these nodes held and then released. The gate serialiser otherwise powers up
     with its output high, and the late reset then needs 2 to 2.7 ns of closed gate before the first burst.
     """
-    zeros = [f"v(xgate.x_flop{n}.master)=0 v(xgate.bit{n})=0" for n in range(4)]
+    zeros = [f"v(xgate.x_{rank}{n}.master)=0 v(xgate.{output}{n})=0"
+             for rank, output in (("rank", "rank"), ("flop", "bit")) for n in range(4)]
     zeros += [f"v(xgate.x_latch{n}.hold)=0" for n in (2, 3)]
     return f".ic {' '.join(zeros)} v(xret.hold)={corner.vdd:.6g}"
 
@@ -236,7 +237,8 @@ def write_lane(corner, codes, channel, part, netlist=None):
     bits = np.concatenate((WRITE_MARKER, payload)).astype(int)
     cycles = len(bits) // 4
     first_edge = 0.3e-9
-    stop = first_edge + (cycles + 3) * 4 * UI
+    # the last word starts at ser4's output about 1.8 cycles after its launch edge, then crosses the channel
+    stop = first_edge + (cycles + 4) * 4 * UI
     phase_sources = phase_clocks(corner, first_edge)
     data_sources = word_sources(corner, "d", list(bits), first_edge)
     wck = [f"Vwck_t wck_src 0 pulse(0 {corner.vdd:.6g} {first_edge:.6g} 20p 20p {UI - 20e-12:.6g} {2 * UI:.6g})",

@@ -288,19 +288,35 @@ def phase_clocks(corner, first_edge):
     return lines
 
 
+# Data arrival at ser4 after the ck0 edge at the logic's port, which reaches ser4 with matched delay: the latest
+# transmit port at the slow corner and the earliest at the fast corner, from the flow's sign-off timing. tt takes
+# the slow corner's figure, because the flow has no typical library. The corner is told by its supply, as in
+# blk_ser4.
+TRANSMIT_LAUNCH_SLOW = 340e-12
+TRANSMIT_LAUNCH_FAST = 100e-12
+FAST_SUPPLY = 0.72
+
+
+def transmit_launch(corner):
+    return TRANSMIT_LAUNCH_FAST if corner.vdd > FAST_SUPPLY else TRANSMIT_LAUNCH_SLOW
+
+
 def word_sources(corner, prefix, slots, first_edge):
-    """Four PWL bits of a serialiser, cycle c carrying slots 4c..4c+3, changing 30 ps after ck0 rises.
+    """Four PWL bits of a serialiser, cycle c carrying slots 4c..4c+3, each crossing mid-rail at the corner's
+    launch time after ck0.
 
     A bit that keeps its level adds no corner, because every corner is a breakpoint that shortens the steps.
     """
     lines = []
     cycles = (len(slots) + 3) // 4
+    launch = transmit_launch(corner)
     for bit in range(4):
         points = [(0.0, 0.0)]
         for cycle in range(cycles):
             index = 4 * cycle + bit
             level = corner.vdd * (slots[index] if index < len(slots) else 0)
-            t = first_edge + cycle * 4 * UI + 30e-12
+            # ck0 crosses 10 ps after first_edge and the 20 ps ramp is half way 10 ps after it starts
+            t = first_edge + cycle * 4 * UI + launch
             if level != points[-1][1]:
                 points += [(t, points[-1][1]), (t + 20e-12, level)]
         if len(points) == 1:
@@ -314,7 +330,8 @@ SERIALISER_FIRST_EDGE = 0.2e-9
 
 
 def serialiser_latency(corner):
-    """Time from the ck0 edge that launches a word to the start of its first bit at ser4's output."""
+    """Time from the ck0 edge that launches a word to the start of its first bit at ser4's output, a cycle and a
+    half plus ser4's own delay."""
     slots = [0] * 8 + [1, 0, 0, 0] + [0] * 8
     body = "\n".join([
         *supplies(corner, ["ser"], []),

@@ -7,7 +7,7 @@ UI = spice.UI
 
 def test_gate_transitions_fall_mid_way_in_the_low_phase():
     starts, _ = lane.read_timeline()
-    flight, latency = 290e-12, 505e-12
+    flight, latency = 290e-12, 1130e-12
     origin, slots = lane.gate_slots(starts, flight, latency)
     edges = [origin + latency + index * UI for index in range(1, len(slots)) if slots[index] != slots[index - 1]]
     assert len(edges) == 2 * lane.BURSTS
@@ -18,7 +18,7 @@ def test_gate_transitions_fall_mid_way_in_the_low_phase():
 
 def test_short_lead_in_is_refused():
     starts, _ = lane.read_timeline()
-    flight, latency = 290e-12, 505e-12
+    flight, latency = 290e-12, 1130e-12
     # the same bursts three UI earlier leave the serialiser less than a word of zeros before the gate opens
     early = [start - (lane.LEAD_IN_UI - 3) * UI for start in starts]
     with pytest.raises(spice.DeckError):
@@ -35,5 +35,6 @@ def test_deck_starts_with_the_gate_low_and_the_divider_reset():
     for bit in range(4):
         assert held[f"v(xgate.bit{bit})"] == "0"
         assert held[f"v(xgate.x_flop{bit}.master)"] == "0"
+        assert held[f"v(xgate.rank{bit})"] == held[f"v(xgate.x_rank{bit}.master)"] == "0"
     assert held["v(xgate.x_latch2.hold)"] == held["v(xgate.x_latch3.hold)"] == "0"
     assert held["v(xret.hold)"] == "0.665"

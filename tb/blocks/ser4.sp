@@ -23,12 +23,18 @@ Np270 ck270 ck270_src vdd_bench vdd_bench pmos_rvt nfin=8 l=20n
 Nn270 ck270 ck270_src 0 0 nmos_rvt nfin=6 l=20n
 
 * DATA
-* The RTL register changes d0 to d3 together 35 ps after each ck0 source edge.
+* Each nibble leaves the routed logic at the launch time that the flow reports after the ck0 edge at its port,
+* which reaches ser4 with matched delay: the latest at the slow corner and the earliest at the fast corner. tt
+* takes the slow corner's figure. The corner is told by its supply, so the crossed corners take the figure
+* of their supply.
+.param launch_slow = 340p
+.param launch_fast = 100p
+.param launch = {vdd > 0.72 ? launch_fast : launch_slow}
 * Over cycles 1 to 16 every bit position sees both values with every pair of neighbours.
-Vd0 d0_src 0 pwl(0 {vdd} 860p {vdd} 880p 0 2110p 0 2130p {vdd} 2735p {vdd} 2755p 0 3360p 0 3380p {vdd} 3985p {vdd} 4005p 0 4610p 0 4630p {vdd} 6485p {vdd} 6505p 0 7110p 0 7130p {vdd} 7735p {vdd} 7755p 0 8985p 0 9005p {vdd})
-Vd1 d1_src 0 pwl(0 {vdd} 860p {vdd} 880p 0 3985p 0 4005p {vdd} 5860p {vdd} 5880p 0 6485p 0 6505p {vdd} 9610p {vdd} 9630p 0 10235p 0 10255p {vdd})
-Vd2 d2_src 0 pwl(0 0 1485p 0 1505p {vdd} 2110p {vdd} 2130p 0 2735p 0 2755p {vdd} 4610p {vdd} 4630p 0 5860p 0 5880p {vdd} 7735p {vdd} 7755p 0 8985p 0 9005p {vdd} 9610p {vdd} 9630p 0 10235p 0 10255p {vdd})
-Vd3 d3_src 0 pwl(0 0 2110p 0 2130p {vdd} 5860p {vdd} 5880p 0 6485p 0 6505p {vdd} 7735p {vdd} 7755p 0)
+Vd0 d0_src 0 pwl(0 {vdd} 825p {vdd} 845p 0 2075p 0 2095p {vdd} 2700p {vdd} 2720p 0 3325p 0 3345p {vdd} 3950p {vdd} 3970p 0 4575p 0 4595p {vdd} 6450p {vdd} 6470p 0 7075p 0 7095p {vdd} 7700p {vdd} 7720p 0 8950p 0 8970p {vdd}) td={launch}
+Vd1 d1_src 0 pwl(0 {vdd} 825p {vdd} 845p 0 3950p 0 3970p {vdd} 5825p {vdd} 5845p 0 6450p 0 6470p {vdd} 9575p {vdd} 9595p 0 10200p 0 10220p {vdd}) td={launch}
+Vd2 d2_src 0 pwl(0 0 1450p 0 1470p {vdd} 2075p {vdd} 2095p 0 2700p 0 2720p {vdd} 4575p {vdd} 4595p 0 5825p 0 5845p {vdd} 7700p {vdd} 7720p 0 8950p 0 8970p {vdd} 9575p {vdd} 9595p 0 10200p 0 10220p {vdd}) td={launch}
+Vd3 d3_src 0 pwl(0 0 2075p 0 2095p {vdd} 5825p {vdd} 5845p 0 6450p 0 6470p {vdd} 7700p {vdd} 7720p 0) td={launch}
 Rd0 d0_src d0 500
 Rd1 d1_src d1 500
 Rd2 d2_src d2 500
@@ -43,7 +49,7 @@ Cload out 0 3f
 
 * Output on an even 1 ps grid, so that the checks below can index v(out) by time
 .option interp
-.tran 1p 11.625n
+.tran 1p 12.25n
 .control
 set num_threads=1
 run
@@ -52,9 +58,25 @@ let step = 1e-12
 let ui = 156.25e-12
 let vth = v(vdd)[0]/2
 
-* ideal grid, from the pin crossing of ck0 in cycle 1: d0 of cycle c starts 468.75 ps after its ck0 edge
+* ideal grid, from the pin crossing of ck0 in cycle 1: d0 of cycle c starts a cycle and 468.75 ps after its
+* ck0 edge
 meas tran tck0 when v(ck0)=$&vth rise=2
-let t0 = tck0 - 625e-12 + 468.75e-12
+let t0 = tck0 + 468.75e-12
+
+* CAPTURE
+* The first rank takes cycle 1's nibble on the ck0 edge of cycle 2 at its own clock (ret_clk0), d0 falling, and
+* cycle 3's on that of cycle 4, d0 rising. Setup is from the data at the pin to that edge, hold from the edge
+* before to the data.
+meas tran tfall when v(d0)=$&vth fall=1
+meas tran trise when v(d0)=$&vth rise=1
+meas tran tcap1 when v(xser.ret_clk0)=$&vth rise=1
+meas tran tcap2 when v(xser.ret_clk0)=$&vth rise=2
+meas tran tcap3 when v(xser.ret_clk0)=$&vth rise=3
+meas tran tcap4 when v(xser.ret_clk0)=$&vth rise=4
+let setup_fall = tcap2 - tfall
+let setup_rise = tcap4 - trise
+let hold_fall = tfall - tcap1
+let hold_rise = trise - tcap3
 
 * out crossings at every change of bit from cycle 1 to the start of cycle 17
 let first = 4
@@ -122,7 +144,10 @@ let e_bit = -q_vdd*v(vdd)[0]/64
 
 let bits_ok = (nerr eq 0) and (nbad eq 0)
 let bit_errors = nerr + nbad
-let latency_ps = (468.75e-12 + dmean)*1e12
+let latency_ps = (625e-12 + 468.75e-12 + dmean)*1e12
+let launch_ps = (tfall - tck0)*1e12
+let setup_ps = (setup_fall + setup_rise - abs(setup_fall - setup_rise))/2*1e12
+let hold_ps = (hold_fall + hold_rise - abs(hold_fall - hold_rise))/2*1e12
 let window_err_ps = (dmax - dmin + abs(dmax + dmin - 2*dmean))/2*1e12
 let rise_fall_ps = (rise_mean - fall_mean)*1e12
 let crossings = ncross
@@ -131,6 +156,9 @@ print bits_ok
 print bit_errors
 print crossings
 print latency_ps
+print launch_ps
+print setup_ps
+print hold_ps
 print window_err_ps
 print rise_fall_ps
 print energy_pj
