@@ -40,6 +40,7 @@ LEAD_IN_UI = 14
 TAIL = 1.0e-9
 WRITE_MARKER = [0] * 8 + [1] * 4 + [0] * 4
 WRITE_BITS = 128
+WRITE_LEVELS_FROM = 2.625e-9  # the marker's first zero reaches the DRAM pad about 1.5 ns after first_edge
 WRITE_DECKS = 2
 
 
@@ -278,8 +279,9 @@ def write_results(corner, path, timing):
     data = measure.read_wrdata(path, ["v(far_v)"])
     t, v = data["time"], data["v(far_v)"]
     bits = timing["bits"]
-    # levels from an even grid, because ngspice's own timepoints crowd at the edges
-    even = np.arange(timing["first_edge"] + 2e-9, t[-1], 1e-12)
+    # Levels from an even grid, because ngspice's own timepoints crowd at the edges. The grid starts near the end
+    # of the marker's zeros, whose settled low would otherwise be the 2 % level and move the threshold.
+    even = np.arange(timing["first_edge"] + WRITE_LEVELS_FROM, t[-1], 1e-12)
     low, high = np.percentile(measure.sample(t, v, even), [2, 98])
     threshold = (low + high) / 2
 

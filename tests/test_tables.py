@@ -174,3 +174,36 @@ def test_slicer_nodesets_hold_every_node_or_fail(tmp_path, monkeypatch, log, ok)
         return
     lines = tables.slicer_nodesets(corner, "body", ["q0", "q1"], per_line=3)
     assert lines == [".nodeset v(ck_src)=0 v(q0)=0.7 v(xslicer0.tail)=0.12345", ".nodeset v(q1)=0.699999"]
+
+
+# WORD SOURCES
+
+def pwl_points(text):
+    values = [float(item[:-1]) * 1e-12 if item.endswith("p") else float(item)
+              for line in text.splitlines() if line.startswith("+ ") for item in line[2:].split() if item != ")"]
+    return list(zip(values[0::2], values[1::2]))
+
+
+@pytest.mark.parametrize("vdd, launch", [(0.735, tables.TRANSMIT_LAUNCH_FAST), (0.7, tables.TRANSMIT_LAUNCH_SLOW),
+                                         (0.665, tables.TRANSMIT_LAUNCH_SLOW)])
+def test_word_bits_change_at_the_corners_launch(vdd, launch):
+    class Corner:
+        pass
+
+    corner = Corner()
+    corner.vdd = vdd
+    first_edge = 0.3e-9
+    # bit 1 rises in cycle 1 and falls in cycle 3, bit 0 never changes
+    slots = [0, 0, 0, 0, 0, 1, 0, 0, 0, 1, 0, 0, 0, 0, 0, 0]
+    lines = tables.word_sources(corner, "d", slots, first_edge)
+    sources = [line for line in lines if line.startswith("Vd")]
+    assert len(sources) == 4
+    assert pwl_points(sources[0])[1:] == [(pytest.approx(first_edge), 0.0)]
+    changes = pwl_points(sources[1])[1:]
+    starts = [t for (t, v), (_, after) in zip(changes[0::2], changes[1::2]) if v != after]
+    assert starts == [pytest.approx(first_edge + 4 * UI + launch), pytest.approx(first_edge + 12 * UI + launch)]
+    assert changes[1] == (pytest.approx(first_edge + 4 * UI + launch + 20e-12), pytest.approx(vdd))
+
+
+def test_fast_launch_is_earlier():
+    assert 0 < tables.TRANSMIT_LAUNCH_FAST < tables.TRANSMIT_LAUNCH_SLOW < 4 * UI
