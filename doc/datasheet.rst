@@ -33,6 +33,94 @@ Write path
 each with 6-bit pull-up and pull-down trims. The pull-up NMOS gate is driven to the core rail. The WCK driver is a
 fixed differential N-over-N pair.
 
+Write interface
+---------------
+
+Each byte has one four-phase generator, and its ck0 is the logic's ``clk_tx``. ck0 is routed to the logic's clock
+port and to the phase pins of the byte's ``ser4`` cells (one a lane for the write data, one for the read gate)
+with matched delay, so the clock edge at the logic's port and at ``ser4``'s pins is the same edge. The logic
+launches each nibble (``tx_nib``, ``gate``) through its own clock tree, and ``ser4``'s first rank of four flops
+takes all four bits on the next rising ck0, 625 ps after the launch edge. The retiming behind the rank sees its
+data change just after ck0 and holds every bit through its output window with at least 156 ps less a clock to
+output on either side. The rank adds one cycle of latency.
+
+.. list-table:: Stages of ser4, from the ck0 edge that launches a nibble at the logic's port, ps
+   :header-rows: 1
+
+   * - Stage
+     - Takes on
+     - Output held
+     - Serves
+   * - first rank, four flops
+     - ck0 at 625
+     - 625 to 1250
+     - the retiming flops
+   * - bit 0 and bit 1 flops
+     - ck180 at 937.5
+     - 937.5 to 1562.5
+     - windows 1093.75 to 1250 and 1250 to 1406.25
+   * - bit 2 and bit 3 flops
+     - ck270 at 1093.75
+     - 1093.75 to 1718.75
+     - the latches
+   * - bit 2 and bit 3 latches
+     - open while ck0 is high, from 1250
+     - 1250 to 1875
+     - windows 1406.25 to 1562.5 and 1562.5 to 1718.75
+
+Each output is held from its stage's edge plus a clock to output. The flow times ``tx_nib`` and ``gate`` against
+``clk_tx`` at the port with the tree's insertion delay in the path (``flow/constraint.sdc``), to the next rising
+edge. The output delays are 55 ps for setup and -45 ps for hold, built from the rank's own needs and 20 ps of
+wire and 10 ps of mismatch between the two clock routes. The rank needs its data 5 ps before ck0 at its pins at ss
+and holds to 1 ps after ck0 at ff. These two figures come from sweeps of blk_ser4's launch time (the deck of
+signoff sim blk_ser4 at ss and ff on 2026-12-22, run alone in ngspice with the launch moved by bisection to 2 ps).
+
+The block bench drives ``ser4``'s data at the flow's launch times: the latest transmit port at the slow corner
+at ss and tt (the flow has no typical library), and the earliest at the fast corner at ff. The deck tells the
+corner by its supply. The lane's write and gate sources (``word_sources`` in ``tb/tables.py``) use the same
+figures. At ``ser4``'s pins the data cross 5 to 7 ps before the flow's figure after ck0, because the bench's ck0
+passes an inverter that its data sources do not. The figures below are from the sixth flow run (d7386bb, Layout
+of the logic) and from signoff sim blk_ser4 at each corner on 2026-12-22. The swept margins are the launch that
+still passes every bit, less the launch that the bench drives.
+
+.. list-table:: Write interface timing
+   :header-rows: 1
+
+   * - Figure
+     - slow / ss
+     - tt
+     - fast / ff
+   * - latest / earliest transmit port arrival after the edge at the port, flow, ps
+     - 305.4 / 216.3
+     -
+     - 152.9 / 111.3
+   * - transmit ports' setup / hold slack, flow, ps
+     - +244.6 / +161.3
+     -
+     - +397.1 / +56.3
+   * - launch at ser4's pins in blk_ser4, ps
+     - 298.4
+     - 299.1
+     - 105.8
+   * - data to the rank's clock, setup / hold, blk_ser4, ps
+     - 334.1 / 290.4
+     - 331.4 / 293.1
+     - 523.5 / 101.0
+   * - setup margin at ss, hold margin at ff, blk_ser4 swept, ps
+     - 321.6
+     -
+     - 104.9
+
+The lane bench drives its write and gate serialisers at the same launch times. In signoff sim lane at tt, ss
+and ff on 2026-12-22 (the blocks and logic of d7386bb) it read and wrote 256 bits each with 0 errors at every
+corner, with training flags 0, and every lane row held. The gate latency of its tables was 1142.9, 1160.3 and
+1132.3 ps, and the write energy 0.291, 0.254 and 0.334 pJ/bit (0.286, 0.249 and 0.329 before the first rank, in
+the release run of 8d6e9e2). Those runs printed a write eye 1.8 to 4.2 mV lower than before, because the extra
+cycle put more of the marker's settled zeros into the window that sets the threshold. The window now starts a
+cycle later, and the same records then give 34.4, 31.2 and 37.5 mV at tt, ss and ff, as before the rank.
+A second run at tt with the later window (signoff sim lane at tt on 2026-12-22, the logic and blocks of
+d7386bb and the lane bench of the commit after it) printed the same read figures and 34.4 mV.
+
 Blocks
 ------
 
@@ -175,14 +263,14 @@ All figures in this section are *schematic*: signoff sim of the named block benc
      - ff
      - Budget
    * - ser4 window error, ps
-     - 0.85
-     - 0.61
-     - 0.85
+     - 0.89
+     - 0.67
+     - 0.86
      - at most 5
-   * - ser4 latency from ck0, ps
-     - 500.9
-     - 513.8
-     - 492.9
+   * - ser4 latency from the launching ck0, ps
+     - 1125.8
+     - 1138.8
+     - 1117.9
      -
    * - WCK duty cycle at the DRAM (differential), %
      - 50.0
@@ -199,6 +287,9 @@ All figures in this section are *schematic*: signoff sim of the named block benc
      - 11.2
      - 5.2
      - at most 20
+
+The ser4 rows are from signoff sim blk_ser4 at tt, ss and ff on 2026-12-22, with the first rank and the data at
+the flow's launch times (Write interface).
 
 .. list-table:: Strobe path and retimer (blk_rdqs_rx, delay, blk_retimer, r2_capture)
    :header-rows: 1
@@ -332,6 +423,7 @@ run's header against its corner). These runs are *schematic*, made on 2026-12-20
 and are not part of CI. The txdrv row comes from a later run of blk_txdrv and blk_txleg alone
 (``python3 tb/sweep.py crossed --benches blk_txdrv blk_txleg --no-zq --out build/signoff/dq.crossed.txdrv``),
 made on 2026-12-20 on the blocks of commit f1d88ff. blk_txleg gave the same figures there as in the full sweep.
+The ser4 row predates ser4's first rank and has not been run again.
 
 .. list-table:: Block benches at the crossings (schematic, make crossed)
    :header-rows: 1
@@ -573,7 +665,8 @@ Write timing rules:
   transmit edges after the core edge that loads it and on the next shared edge, which puts bits [3:0] on
   ``tx_nib`` for the transmit cycle after the first of them and bits [15:12] for the cycle after the shared edge.
 - ``ser4`` sends each nibble's bit 0 first, one UI a bit, so a word takes exactly one core cycle on the pin and
-  consecutive words follow without a gap.
+  consecutive words follow without a gap. Bit 0 leaves ``ser4`` 1,126 ps (tt) after the ``clk_tx`` edge that
+  launches its nibble, a cycle for the first rank and then the retiming (Write interface).
 
 .. list-table:: Registers (8-bit address, 16-bit data, read data one core cycle after the address)
    :header-rows: 1
@@ -674,7 +767,7 @@ extracted parasitics. It prints the five flow rows of the specification, the cel
    * - hold and setup repair margin, ps
      - 20 and 0, after the clock tree and after global routing
    * - threads
-     - every core of the machine (four in the runs below and in the CI run of aad8492, eight in the CI run of 04dab43)
+     - every core that the flow may run on, by its CPU affinity (four in the runs below and in the CI run of aad8492, eight in the CI run of 04dab43)
 
 The hold margin was set from two clean runs (the first two in the table below). The flow's own hold slack after
 its last repair, after global routing, was compared with the sign-off timing of the routed design at each
@@ -689,11 +782,15 @@ The constraints (``flow/constraint.sdc``, ps and fF) are:
   edge. The gate generator loads core words only on that shared edge, so those paths get four transmit cycles,
   with the hold check kept on the shared edge. The 16:4 stage and the phase tracker stay single cycle.
 - ``rck[0]`` and ``rck[1]`` at 625 ps. Each read FIFO is written on the falling ``rck`` edge and read on
-  ``clk_core`` through Gray pointers. Every path from ``rck`` to the core is bounded to one ``rck`` period, and the
-  write side's reset release to one core period, with no hold check on either.
+  ``clk_core`` through Gray pointers. Every path from ``rck`` to the core is bounded to 400 ps, and the write
+  side's reset release to one core period, with no hold check on either. The bound also sets the FIFO's depth.
+  Word 0 is read at most 400 ps plus three core periods (7,900 ps) after nibble 3's ``rck`` edge, and a
+  19-nibble read overwrites entry 0 with nibble 16 thirteen ``rck`` periods (8,125 ps) after that edge, so the
+  16 entries hold for any bound under 625 ps less the read flop's hold and the clocks' skew.
 - Receive nibbles are timed from the rising ``rck`` edge at the port, where the retimer launches them, to the
-  falling edge. Write nibbles and the read gate are held to the falling ``clk_tx`` edge, because ``ser4`` takes
-  d0 and d1 on ck180. Core and write ports are timed against the mean clock arrival at the registers.
+  falling edge. Write nibbles and the read gate are timed against ``clk_tx`` at the port, with the tree's
+  insertion delay in the path, to the next rising edge, where ``ser4`` takes them (Write interface). Core ports
+  are timed against the mean clock arrival at the registers.
 
 The bench fails if ``check_setup -verbose`` reports any item (an unconstrained endpoint, an unclocked register, a
 port without a delay, a combinational loop or a clock conflict) or if ``read_sdc`` prints any line, because an
@@ -712,10 +809,12 @@ so the constraints did not change.
      - bce5c10 with tests/faults/route_first_pass.patch
      - 09b2558
      - 70510af
+     - d7386bb
    * - date
      - 2026-12-21
      - 2026-12-21
      - 2026-12-21
+     - 2026-12-22
      - 2026-12-22
      - 2026-12-22
    * - floorplan
@@ -724,14 +823,17 @@ so the constraints did not change.
      - 45 % utilisation, density 0.60
      - 100 um die, density 0.55, padding 1
      - 100 um die, density 0.55, padding 1
+     - 100 um die, density 0.55, padding 1
    * - global-routing adjustment, M2 / M3 / above
      - 0.25 / 0.25 / 0.25
      - 0.25 / 0.25 / 0.25
      - 0.25 / 0.25 / 0.25
      - 0.8 / 0.55 / 0.2
      - 0.9 / 0.7 / 0.2
+     - 0.9 / 0.7 / 0.2
    * - cells after synthesis / flops
      - 25,089 / 4,199
+     - 24,402 / 4,199
      - 24,402 / 4,199
      - 24,402 / 4,199
      - 24,402 / 4,199
@@ -742,28 +844,33 @@ so the constraints did not change.
      - 26,445 / 3,742
      - 26,520 / 3,754
      - 26,520 / 3,754
+     - 26,535 / 3,754
    * - setup slack, slow / fast, ps
      - +31.8 / +146.2
      - +23.1 / +144.9
      - +32.2 / +150.8
      - +26.6 / +146.8
      - +27.3 / +148.2
+     - +44.0 / +147.6
    * - hold slack, slow / fast, ps
      - +55.7 / +19.4
      - +58.2 / +19.4
      - +57.9 / +20.8
      - +62.0 / +20.3
      - +61.2 / +20.2
+     - +57.5 / +22.0
    * - violations after the first pass of detailed routing
      - 6,477
      - 6,303
      - not read
      - 4,729
      - 4,593
+     - 4,440
    * - detailed router's violations
      - 0
      - 0
      - 873
+     - 0
      - 0
      - 0
    * - wall time, min (detailed routing)
@@ -772,18 +879,21 @@ so the constraints did not change.
      - 51.1
      - 21.9 (14.5)
      - 21.7 (14.3)
+     - 27.3 (18.1)
    * - CPU, s
      - 13,761
      - 9,853
      - 9,855
      - 3,930
      - 3,820
+     - 4,135
    * - largest process, GB
      - 9.2
      - 9.8
      - 9.3
      - 9.5
      - 9.7
+     - 10.5
 
 The second run is the flow before the global-routing adjustment, and detailed routing took most of its time. The
 first pass took about 12.5 minutes and 8 GB on four threads whatever the floorplan, and three or four more passes
@@ -791,11 +901,18 @@ brought the violations from about 6,300 to 0. The third run is the layout fault,
 passes. The flow bench in the ``.ci/run`` of aad8492 (same logic and settings) printed the second run's figures
 exactly, in 68.6 minutes and 12,475 CPU s, starting 40 minutes into the sign-off beside the corner benches.
 
-The fifth run is the flow as it stands. It meets every flow row and took 21.7 minutes on four threads, inside the
-architecture's 30 minutes. Global routing now leaves most of M2 and M3 free, so the routed wire moves up to M4 and
+The fifth run was the flow before ``ser4``'s first rank. It met every flow row and took 21.7 minutes on four
+threads, inside the architecture's 30 minutes. Global routing now leaves most of M2 and M3 free, so the routed wire moves up to M4 and
 M5 (M2 and M3 carry 52 of its 122 mm, against 106 of 125 mm with the platform's adjustment in the design review,
 P10), and the router's first pass leaves 4,593 violations. The fourth and fifth runs were made with ``python3
 flow/flow.py --cores 4``, each the only flow on the machine, while other work used some of the other four cores.
+
+The sixth run is the flow as it stands, with the write ports timed against ``clk_tx`` at the port and the
+400 ps crossing bound (``signoff sim signoff/dq.toml flow`` under ``taskset`` on four cores, which sets the flow's
+four threads through its CPU affinity). It meets every flow row. Its transmit ports keep +244.6 ps of setup slack
+at slow and +56.3 ps of hold slack at fast (Write interface), and the worst crossing into the core keeps +166.1 ps
+against the 400 ps bound at slow (+291.2 ps at fast). For the first 13 minutes two of its four cores also ran
+another bench's decks, so its wall time reads high, while its CPU stays within 315 s of the fifth run's.
 
 In the ``.ci/run`` of 04dab43 on 2026-12-22 the flow bench started with the first runs, on every core beside the
 corner benches at a load of about 30, and printed the fifth run's figures exactly in 22.6 minutes and 4,138 CPU s

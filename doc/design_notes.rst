@@ -33,6 +33,20 @@ Serialiser and references
 - ser4's output rose up to 7 ps earlier than it fell at ss. The driver is now 6 PMOS fins against 3 NMOS fins with
   a 4-fin output NMOS, within 1.3 ps.
 - Latching d2 and d3 from ck180 flops raced the latch closing on ck180. Their flops take ck270.
+- ser4 took d0 and d1 on ck180, about 312 ps after ck0, straight from the logic. The logic launches on its own
+  clk_tx tree, 164 to 240 ps behind ck0 at the slow corner, and its latest write and gate bits left it 300 to
+  340 ps after the clock edge at its port, so bits 0 and 1 went out a cycle late. We now take clk_tx from the
+  byte's phase generator as ck0, routed to the logic's port and to ser4's phase pins with matched delay, and ser4
+  takes all four bits into a first rank on the next ck0, a whole cycle after the launch edge. The retiming behind
+  the rank is unchanged, and its data still change just after ck0, now from the rank. The rank costs four flops
+  and one cycle of latency (1126 ps at tt against 501 ps), which the gate training absorbs. The lane's read
+  decks start 4 UI later, so that the gate serialiser still runs a word of zeros before the gate opens.
+- With the rank in place the lane's write eye read 1.8, 0.3 and 4.2 mV lower at tt, ss and ff. ser4 was not the
+  cause: with its phases driven through 200 ohm, as in the lane, blk_ser4's window error at ff was 0.88 ps
+  before the rank and 0.87 ps after. The write decks set their threshold midway between the 2 % and 98 % levels
+  of the record from 2 ns on, and the cycle of latency put about 0.6 ns more of the marker's settled zeros into
+  it, so the 2 % level fell from about 8 mV to 0.5 mV and the threshold moved by about 4 mV. The level window
+  now starts 2.625 ns after the first edge, and the same records give the eyes of before within 0.2 mV.
 - blk_vref_dac stopped with "timestep too small" at a code change at ff. Changing gmin, rshunt or the model's
   gate-current switches made no difference, so the bench sets ``chgtol=1e-17`` and Gear integration. The lane
   holds its codes static and does not need them.
@@ -1088,8 +1102,11 @@ Layout of the logic
   path in the synthesised netlist (slow corner, no wires: -1069 ps against -949 ps before buffering), because the
   chain of conditional shifts is the longer part, so the RTL keeps the increment.
 - Timed against the clock at the port, the write nibbles and the read gate lost the clk_tx tree's 240 ps at the
-  slow corner and missed the half cycle to ser4 by 154 ps. Core and write ports are now timed against the mean
-  clock arrival at the registers, with the port budgets taken after the tree is built.
+  slow corner and missed the half cycle to ser4 by 154 ps. Core and write ports were then timed against the mean
+  clock arrival at the registers, with the port budgets taken after the tree is built. That hid the tree from
+  ser4, whose phases carry none, so ser4 now captures a whole cycle after the launch (Serialiser and references)
+  and the write ports are timed against the clock at the port again, with the tree charged to the path. Core
+  ports stay on the mean arrival.
 - The flow took 76 CPU minutes to the end of global routing on 60.8k cells, against 15 minutes in the plan, and
   its detailed routing ran past the bench's 40 minutes. The logic was resized (Logic size), and on 25,089 cells
   (6589683, RVT cells only, 45 % utilisation, density 0.60) the flow routed to 0 violations and met all five

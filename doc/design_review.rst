@@ -402,9 +402,15 @@ corner, among them blk_dly_line at ss on the flattened line with every device gi
      - The flow times the write nibble and the gate against the mean ``clk_tx`` arrival at the logic, while ser4
        takes d0 and d1 on ck180 and the lane drives ser4's data 30 ps after ck0.
      - high
-     - Later work: one written interface between the logic and ser4, timed by the flow against the clock at
-       ser4's pins, and the lane's sources at the launch times that the flow reports.
-     - Not yet covered (signoff/pending: ``write_interface_timing``).
+     - clk_tx is ck0 of the byte's phase generator, routed to the logic and to ser4 with matched delay. ser4 takes
+       every bit into a first rank on the next ck0, a whole cycle after the launch, and the flow times the
+       transmit ports against the clock at the port with the tree charged. blk_ser4 and the lane drive ser4's data
+       at the flow's latest launch at slow and earliest at fast (datasheet, Write interface).
+     - The flow bench on d7386bb (signoff sim flow on 2026-12-22): transmit ports' setup slack +244.6 ps at slow
+       and hold slack +56.3 ps at fast, latest launch 305.4 ps at slow and earliest 111.3 ps at fast. signoff sim
+       blk_ser4 at tt, ss and ff on 2026-12-22, with sweeps of its launch at ss and ff (321.6 ps of setup margin
+       at ss, 104.9 ps of hold margin at ff). signoff sim lane at tt, ss and ff on 2026-12-22: 0 read and 0 write
+       errors in 256 bits each.
    * - P4
      - No sign-off case reads ``tx_nib``, and tb/logic/rtl_units.py, which checks the 16:4 order, runs in no bench,
        so a rotated nibble order passes.
@@ -435,8 +441,10 @@ corner, among them blk_dly_line at ss on the flattened line with every device gi
      - A 19-nibble read wraps the FIFO about 8,125 ps after nibble 3 is written, and at the SDC's 625 ps crossing
        bound the margin to word 0's read can reach zero.
      - low
-     - Later work: the depth condition stated beside the bound, or the bound tightened to about 400 ps.
-     - Not yet covered (signoff/pending: ``fifo_depth_bound``).
+     - The crossing bound is 400 ps, and the depth condition is stated beside it in the SDC and the datasheet
+       (Layout of the logic).
+     - The flow bench on d7386bb (signoff sim flow on 2026-12-22) meets every flow row with the 400 ps bound,
+       and the worst crossing keeps +166.1 ps of slack at slow.
    * - P9
      - Every deck sets ``rshunt=1e9``, which hides a floating node from the runner's singular-matrix check.
      - low
