@@ -111,15 +111,15 @@ still passes every bit, less the launch that the bench drives.
      -
      - 104.9
 
-The lane bench drives its write and gate serialisers at the same launch times. In signoff sim lane at tt, ss
-and ff on 2026-12-22 (the blocks and logic of d7386bb) it read and wrote 256 bits each with 0 errors at every
-corner, with training flags 0, and every lane row held. The gate latency of its tables was 1142.9, 1160.3 and
-1132.3 ps, and the write energy 0.291, 0.254 and 0.334 pJ/bit (0.286, 0.249 and 0.329 before the first rank, in
-the release run of 8d6e9e2). Those runs printed a write eye 1.8 to 4.2 mV lower than before, because the extra
-cycle put more of the marker's settled zeros into the window that sets the threshold. The window now starts a
-cycle later, and the same records then give 34.4, 31.2 and 37.5 mV at tt, ss and ff, as before the rank.
-A second run at tt with the later window (signoff sim lane at tt on 2026-12-22, the logic and blocks of
-d7386bb and the lane bench of the commit after it) printed the same read figures and 34.4 mV.
+The lane bench drives its write and gate serialisers at the same launch times. In signoff sim lane at tt, ss and ff
+on 2026-12-22 (the blocks and logic of d7386bb, with the launch times above) it read and wrote 256 bits each with 0
+errors at every corner, with training flags 0, and every lane row held. The gate latency of its tables was 1142.9,
+1160.3 and 1132.3 ps, and the write energy 0.291, 0.254 and 0.334 pJ/bit (0.286, 0.249 and 0.329 before the first
+rank, in the ``.ci/run`` of 04dab43). Those runs printed a write eye 0.3 to 4.2 mV lower than before, because the
+extra cycle put more of the marker's settled zeros into the window that sets the threshold. The window now starts a
+cycle later, and the same records then give 34.4, 31.2 and 37.5 mV at tt, ss and ff, as before the rank. A second
+run at tt with the later window (signoff sim lane at tt on 2026-12-22, the lane bench of 0f2a8dc with the launch
+times above) printed the same read figures and 34.4 mV.
 
 Blocks
 ------
@@ -767,7 +767,8 @@ extracted parasitics. It prints the five flow rows of the specification, the cel
    * - hold and setup repair margin, ps
      - 20 and 0, after the clock tree and after global routing
    * - threads
-     - every core that the flow may run on, by its CPU affinity (four in the runs below and in the CI run of aad8492, eight in the CI run of 04dab43)
+     - every core that the flow may run on, by its CPU affinity (four in the runs below and in the CI run of
+       aad8492, eight in the CI run of 04dab43)
 
 The hold margin was set from two clean runs (the first two in the table below). The flow's own hold slack after
 its last repair, after global routing, was compared with the sign-off timing of the routed design at each
@@ -902,10 +903,11 @@ passes. The flow bench in the ``.ci/run`` of aad8492 (same logic and settings) p
 exactly, in 68.6 minutes and 12,475 CPU s, starting 40 minutes into the sign-off beside the corner benches.
 
 The fifth run was the flow before ``ser4``'s first rank. It met every flow row and took 21.7 minutes on four
-threads, inside the architecture's 30 minutes. Global routing now leaves most of M2 and M3 free, so the routed wire moves up to M4 and
-M5 (M2 and M3 carry 52 of its 122 mm, against 106 of 125 mm with the platform's adjustment in the design review,
-P10), and the router's first pass leaves 4,593 violations. The fourth and fifth runs were made with ``python3
-flow/flow.py --cores 4``, each the only flow on the machine, while other work used some of the other four cores.
+threads, inside the architecture's 30 minutes. Global routing now leaves most of M2 and M3 free, so the routed wire
+moves up to M4 and M5 (M2 and M3 carry 52 of its 122 mm, against 106 of 125 mm with the platform's adjustment in the
+design review, P10), and the router's first pass leaves 4,593 violations. The fourth and fifth runs were made with
+``python3 flow/flow.py --cores 4``, each the only flow on the machine, while other work used some of the other four
+cores.
 
 The sixth run is the flow as it stands, with the write ports timed against ``clk_tx`` at the port and the
 400 ps crossing bound (``signoff sim signoff/dq.toml flow`` under ``taskset`` on four cores, which sets the flow's
