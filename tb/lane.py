@@ -41,6 +41,15 @@ TAIL = 1.0e-9
 WRITE_MARKER = [0] * 8 + [1] * 4 + [0] * 4
 WRITE_BITS = 128
 WRITE_DECKS = 2
+# Register 0x0f holds the tap on for both bytes from reset, which is the setting for the 10 dB channel.
+WRITE_TAP = True
+
+# DRAM RECEIVER
+# The write eye is judged by a stated receiver rather than an ideal sampler: its threshold may sit this far either
+# side of the eye's middle, and it needs the eye open over this aperture around its sampling phase.
+RECEIVER_THRESHOLD_ERROR = 5e-3
+RECEIVER_APERTURE = 15e-12
+RECEIVER_PHASE_STEP = 0.5e-12
 
 
 # READ LANE
@@ -231,22 +240,33 @@ def combine_reads(parts):
 
 # WRITE LANE
 
-def write_lane(corner, codes, channel, part, netlist=None):
+def post_bits(bits, tap):
+    """The tap leg's stream as tx_post carries it: with the tap on, each bit the one before it inverted, zeros
+    before the first; with it off, the bits themselves."""
+    bits = np.asarray(bits).astype(int)
+    if not tap:
+        return bits.copy()
+    return 1 - np.concatenate(([0], bits[:-1]))
+
+
+def write_lane(corner, codes, channel, part, netlist=None, tap=WRITE_TAP):
     payload = dram.prbs(7, WRITE_DECKS * WRITE_BITS, seed=0x2B)[part * WRITE_BITS:(part + 1) * WRITE_BITS]
     bits = np.concatenate((WRITE_MARKER, payload)).astype(int)
     cycles = len(bits) // 4
     first_edge = 0.3e-9
     stop = first_edge + (cycles + 3) * 4 * UI
     phase_sources = phase_clocks(corner, first_edge)
-    data_sources = word_sources(corner, "d", list(bits), first_edge)
+    data_sources = (word_sources(corner, "d", list(bits), first_edge)
+                    + word_sources(corner, "p", list(post_bits(bits, tap)), first_edge))
     wck = [f"Vwck_t wck_src 0 pulse(0 {corner.vdd:.6g} {first_edge:.6g} 20p 20p {UI - 20e-12:.6g} {2 * UI:.6g})",
            f"Vwck_c wckb_src 0 pulse({corner.vdd:.6g} 0 {first_edge:.6g} 20p 20p {UI - 20e-12:.6g} {2 * UI:.6g})",
            "Rwck_t wck_src wck 200", "Rwck_c wckb_src wckb 200"]
     body = "\n".join([
-        *supplies(corner, ["tie", "ser", "tx", "wck", "odt"], ["io", "tx", "wck"]),
+        *supplies(corner, ["tie", "ser", "post", "tx", "wck", "odt"], ["io", "tx", "wck"]),
         *phase_sources, *data_sources, *wck,
         "Xser d0 d1 d2 d3 ck0 ck90 ck180 ck270 din vdd_ser 0 ser4",
-        f"Xtx din {tie(codes['pu'], 6)} {tie(codes['pd'], 6)} {tie(63, 6)} vtie near_v vdd_tx vddq_tx 0 txdrv",
+        "Xser_post p0 p1 p2 p3 ck0 ck90 ck180 ck270 din_post vdd_post 0 ser4",
+        f"Xtx din din_post {tie(codes['pu'], 6)} {tie(codes['pd'], 6)} {tie(63, 6)} vtie near_v vdd_tx vddq_tx 0 txdrv",
         "Xpad near_v vddq_io 0 pad",
         f"Xodt near_v 0 {tie(codes['pd'], 6)} vdd_odt 0 odt",
         "Xchan near_a1 near_v near_a2 far_a1 far_v far_a2 chan10_3",
@@ -263,13 +283,57 @@ def write_lane(corner, codes, channel, part, netlist=None):
         "Xwck_tpad wck_t vddq_io 0 pad", "Xwck_cpad wck_c vddq_io 0 pad",
         "Xchan_wt wck_t far_wt chan10_1", "Xchan_wc wck_c far_wc chan10_1",
         dram.receiver_text("dram_wt", "far_wt"), dram.receiver_text("dram_wc", "far_wc"),
-        wires(["din", "near_v", "d0", "d1", "d2", "d3", "ck0", "ck90", "ck180", "ck270", "wck", "wckb", "wck_t",
-               "wck_c"]),
+        wires(["din", "din_post", "near_v", "d0", "d1", "d2", "d3", "p0", "p1", "p2", "p3", "ck0", "ck90", "ck180",
+               "ck270", "wck", "wckb", "wck_t", "wck_c"]),
     ])
-    vectors = ["v(far_v)", "v(far_wt)", "v(far_wc)", "i(vser)", "i(vtx)", "i(vqtx)", "i(vwck)", "i(vqwck)",
+    vectors = ["v(far_v)", "v(far_wt)", "v(far_wc)", "i(vser)", "i(vpost)", "i(vtx)", "i(vqtx)", "i(vwck)", "i(vqwck)",
                "i(bck0)", "i(bck90)", "i(bck180)", "i(bck270)"]
-    timing = {"first_edge": first_edge, "bits": bits, "part": part}
+    timing = {"first_edge": first_edge, "bits": bits, "part": part, "tap": tap}
     return deck(corner, f"write{part}", "write lane", body, stop, vectors, channel, "write", netlist=netlist), timing
+
+
+def receiver_eye(offsets, heights, aperture, threshold_error):
+    """Eye at a receiver from the inner height at each sampling phase on an even grid.
+
+    The height is the least over the aperture, at the phase where that is largest. The width is the span of
+    phases around that phase over which the height exceeds twice the threshold error, less the aperture, in the
+    unit of offsets.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    heights = np.asarray(heights, dtype=float)
+    if offsets.ndim != 1 or offsets.shape != heights.shape or offsets.size < 3:
+        raise MeasureError("phases and heights differ in shape or are too few")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(heights))):
+        raise MeasureError("a phase or height is not a number")
+    step = np.diff(offsets)
+    if step[0] <= 0 or np.any(np.abs(step - step[0]) > 1e-6 * step[0]):
+        raise MeasureError("the phases are not on an even rising grid")
+    if not (aperture > 0 and threshold_error >= 0):
+        raise MeasureError("the aperture must be positive and the threshold error not negative")
+    span = int(round(aperture / step[0]))
+    if span < 1 or span >= offsets.size:
+        raise MeasureError("the aperture does not fit the grid of phases")
+    windows = np.array([heights[start:start + span + 1].min() for start in range(offsets.size - span)])
+    first = int(np.argmax(windows))
+    centre = first + span // 2
+    height = float(windows[first])
+
+    # edges where the height crosses twice the threshold error, either side of the centre
+    level = 2 * threshold_error
+    if heights[centre] <= level:
+        return {"height": height, "width": 0.0, "phase": float(offsets[centre] + (span % 2) * step[0] / 2)}
+    edges = []
+    for direction in (-1, 1):
+        index = centre
+        while heights[index + direction] > level:
+            index += direction
+            if not 0 < index < offsets.size - 1:
+                raise MeasureError("the eye stays open to the end of the phases measured")
+        outer = index + direction
+        fraction = (heights[index] - level) / (heights[index] - heights[outer])
+        edges.append(offsets[index] + direction * fraction * step[0])
+    return {"height": height, "width": max(0.0, float(edges[1] - edges[0] - aperture)),
+            "phase": float(offsets[centre] + (span % 2) * step[0] / 2)}
 
 
 def write_results(corner, path, timing):
@@ -302,6 +366,16 @@ def write_results(corner, path, timing):
             best = (height, offset)
     if best is None:
         raise DeckError(f"write{timing['part']}: the record ends before the last bit")
+
+    # the stated DRAM receiver, on a finer grid of phases over the whole UI
+    offsets = np.arange(0.0, UI, RECEIVER_PHASE_STEP)
+    if origin + payload[-1] * UI + offsets[-1] > t[-1]:
+        raise DeckError(f"write{timing['part']}: the record ends before the last bit")
+    heights = [measure.conditioned_height(measure.sample(t, v, origin + payload * UI + offset), bits[payload],
+                                          bits[payload - 1], (threshold, threshold), np.zeros(len(payload)))
+               for offset in offsets]
+    receiver = receiver_eye(offsets, heights, RECEIVER_APERTURE, RECEIVER_THRESHOLD_ERROR)
+
     times = origin + payload * UI + best[1]
     received = (measure.sample(t, v, times) > threshold).astype(np.int8)
     errors, count = measure.compare_bits(bits[payload], received, 0)
@@ -311,9 +385,10 @@ def write_results(corner, path, timing):
         return share * measure.energy(t, volts, -data[f"i({source})"], start, stop)
 
     clocks = sum(joules(f"b{name}", corner.vdd) for name in ("ck0", "ck90", "ck180", "ck270"))
-    own = (joules("vser", corner.vdd) + joules("vtx", corner.vdd) + joules("vqtx", corner.vddq) + clocks
+    own = (joules("vser", corner.vdd) + joules("vpost", corner.vdd) + joules("vtx", corner.vdd) + joules("vqtx", corner.vddq) + clocks
            + joules("vwck", corner.vdd, 1 / LANES_PER_BYTE) + joules("vqwck", corner.vddq, 1 / LANES_PER_BYTE))
-    return {"errors": errors + (len(payload) - count), "bits": len(payload), "own_j": own, "height": best[0]}
+    return {"errors": errors + (len(payload) - count), "bits": len(payload), "own_j": own, "height": best[0],
+            "receiver_height": receiver["height"], "receiver_width": receiver["width"] / UI}
 NAMED_LANE = 0
 
 
@@ -388,6 +463,8 @@ def main(argv=None):
         "write_pj": sum(part["own_j"] for part in written) / write_bits * 1e12,
         "write_errors": sum(part["errors"] for part in written), "write_bits": write_bits,
         "write_eye_mv": min(part["height"] for part in written) * 1e3,
+        "write_rx_eye_mv": min(part["receiver_height"] for part in written) * 1e3,
+        "write_rx_eye_ui": min(part["receiver_width"] for part in written),
         "cpu_s": cpu_seconds(),
     })
     show(figures)

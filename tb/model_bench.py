@@ -38,7 +38,7 @@ def impedance_deck(corner, pu, pd):
         # din through 1 kohm, as a predriver would hold it at DC
         f"Vdin din_src 0 {corner.vdd:.6g}",
         "Rdin din_src din 1k",
-        f"Xtx din {tie(pu)} {tie(pd)} {tie(63)} vtie tx_pad vdd vddq 0 txdrv",
+        f"Xtx din din {tie(pu)} {tie(pd)} {tie(63)} vtie tx_pad vdd vddq 0 txdrv",
         f"Vtx_pad tx_pad 0 {half:.6g}",
         f"Xodt odt_pad vtie {tie(pd)} vdd 0 odt",
         f"Vodt_pad odt_pad 0 {half:.6g}",

@@ -86,7 +86,7 @@ def dq_front(corner, codes, pad, prefix, victim):
     return [
         f"X{prefix}pad {pad} vddq_io 0 pad",
         f"X{prefix}odt {pad} vtie {tie(codes['pd'], 6)} vdd_odt 0 odt",
-        f"X{prefix}tx 0 {tie(codes['pu'], 6)} {tie(codes['pd'], 6)} {tie(63, 6)} 0 {pad} vdd_tx vddq_tx 0 txdrv",
+        f"X{prefix}tx 0 0 {tie(codes['pu'], 6)} {tie(codes['pd'], 6)} {tie(63, 6)} 0 {pad} vdd_tx vddq_tx 0 txdrv",
     ]
 
 

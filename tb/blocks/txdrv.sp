@@ -44,7 +44,7 @@ Ndata_p din data_n vdd vdd pmos_rvt nfin=3 l=20n
 Ndata_n din data_n 0 0 nmos_rvt nfin=3 l=20n
 
 * DRIVER
-Xdrive din pu5 pu4 pu3 pu2 pu1 pu0 pd5 pd4 pd3 pd2 pd1 pd0 high high high high high high high pad vdd_drive
+Xdrive din din pu5 pu4 pu3 pu2 pu1 pu0 pd5 pd4 pd3 pd2 pd1 pd0 high high high high high high high pad vdd_drive
 + vddq_drive vss_drive txdrv
 
 * CODE SEARCH
