@@ -25,7 +25,7 @@ for {set byte 0} {$byte < 2} {incr byte} {
   }
   lappend receive_ports [get_ports $names]
 }
-set transmit_ports [get_ports {tx_nib[*] gate[*]}]
+set transmit_ports [get_ports {tx_nib[*] tx_post[*] gate[*]}]
 set clock_ports [get_ports {clk_core clk_tx rck[*]}]
 set core_inputs [delete_from_list [all_inputs] [concat $clock_ports [get_ports {rx_nib[*] rst_n}]]]
 set core_outputs [delete_from_list [all_outputs] $transmit_ports]

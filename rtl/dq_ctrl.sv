@@ -32,6 +32,7 @@ module dq_ctrl (
     input  logic [1:0]     rck,
     input  logic [16*4-1:0] rx_nib,
     output logic [16*4-1:0] tx_nib,
+    output logic [16*4-1:0] tx_post,
     output logic [1:0]     dram_cmd,
     output logic           dram_pat
 );
@@ -49,6 +50,7 @@ module dq_ctrl (
   logic [3:0]    tap_scale;
   logic [9:0]    gate_min;
   logic [7:0]    delay_min;
+  logic [1:0]    write_post;
 
   logic          zq_start, zq_abort, zq_busy, zq_done, zq_fail;
   logic [5:0]    zq_pd_code, zq_pu_code;
@@ -111,6 +113,7 @@ module dq_ctrl (
     .tap_scale      (tap_scale),
     .gate_min       (gate_min),
     .delay_min      (delay_min),
+    .write_post     (write_post),
     .status         (status),
     .train_cycles   (train_cycles),
     .drv_pu         (drv_pu),
@@ -345,12 +348,14 @@ module dq_ctrl (
   tx_gearbox #(
     .LANES (16)
   ) u_gearbox (
-    .clk_tx (clk_tx),
-    .rst_n  (rst_n),
-    .phase  (phase),
-    .word   (write_word),
-    .valid  (write_valid),
-    .tx_nib (tx_nib)
+    .clk_tx  (clk_tx),
+    .rst_n   (rst_n),
+    .phase   (phase),
+    .word    (write_word),
+    .valid   (write_valid),
+    .post_en ({{8{write_post[1]}}, {8{write_post[0]}}}),
+    .tx_nib  (tx_nib),
+    .tx_post (tx_post)
   );
 
   // READ GATE

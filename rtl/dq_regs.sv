@@ -17,6 +17,7 @@ module dq_regs (
     output logic [3:0]    tap_scale,
     output logic [9:0]    gate_min,
     output logic [7:0]    delay_min,
+    output logic [1:0]    write_post,    // post-cursor tap of each byte's write driver
 
     // readback
     input  logic [15:0]   status,
@@ -70,6 +71,7 @@ module dq_regs (
       tap_scale     <= 4'd4;
       gate_min      <= 10'd96;
       delay_min     <= 8'd0;
+      write_post    <= 2'b11;
     end else begin
       train_start   <= wr && addr == 8'h00 && wdata[0];
       write_restart <= wr && addr == 8'h00 && wdata[3];
@@ -82,6 +84,7 @@ module dq_regs (
           8'h01: tap_scale <= wdata[3:0];
           8'h02: gate_min  <= wdata[9:0];
           8'h03: delay_min <= wdata[7:0];
+          8'h0f: write_post <= wdata[1:0];
           default: ;
         endcase
       end
@@ -116,6 +119,7 @@ module dq_regs (
           8'h0c:   rdata <= dly_code;
           8'h0d:   rdata <= {4'd0, vref_base};
           8'h0e:   rdata <= {8'd0, slip};
+          8'h0f:   rdata <= {14'd0, write_post};
           default: rdata <= '0;
         endcase
     end

@@ -9,7 +9,9 @@ module tx_gearbox #(
     input  logic [1:0]          phase,
     input  logic [LANES*16-1:0] word,     // core domain, stable for a whole core cycle
     input  logic                valid,    // core domain, the words are sent, else zeros
-    output logic [LANES*4-1:0]  tx_nib
+    input  logic [LANES-1:0]    post_en,  // core domain, static
+    output logic [LANES*4-1:0]  tx_nib,
+    output logic [LANES*4-1:0]  tx_post   // post-cursor stream for the tap leg
 );
 
   // The word is read from the core domain on every transmit edge, so its four nibbles go out on the transmit
@@ -39,5 +41,28 @@ module tx_gearbox #(
   end
 
   assign tx_nib = ~tx_nib_n;
+
+  // POST-CURSOR STREAM
+  // Bit k carries bit k-1 of the next nibble inverted, and bit 0 carries bit 3 of the nibble now at the port.
+  // With the tap off the stream repeats the nibble, so the tap leg drives main data and the driver stays at
+  // 40 ohm. The select is written out again rather than shared, so that the lines above stay as they are.
+  logic [LANES*4-1:0] nib_next;
+  logic [LANES*4-1:0] tx_post_n;
+
+  always_comb
+    for (int l = 0; l < LANES; l++)
+      nib_next[l*4 +: 4] = ({4{take[0]}} & word[l*16 +: 4]) | ({4{take[1]}} & word[l*16 + 4 +: 4]) |
+                           ({4{take[2]}} & word[l*16 + 8 +: 4]) | ({4{take[3]}} & word[l*16 + 12 +: 4]);
+
+  always_ff @(posedge clk_tx or negedge rst_n) begin
+    if (!rst_n) begin
+      tx_post_n <= '1;
+    end else begin
+      for (int l = 0; l < LANES; l++)
+        tx_post_n[l*4 +: 4] <= post_en[l] ? {nib_next[l*4 +: 3], tx_nib[l*4 + 3]} : ~nib_next[l*4 +: 4];
+    end
+  end
+
+  assign tx_post = ~tx_post_n;
 
 endmodule

@@ -385,8 +385,9 @@ def write_results(corner, path, timing):
         return share * measure.energy(t, volts, -data[f"i({source})"], start, stop)
 
     clocks = sum(joules(f"b{name}", corner.vdd) for name in ("ck0", "ck90", "ck180", "ck270"))
-    own = (joules("vser", corner.vdd) + joules("vpost", corner.vdd) + joules("vtx", corner.vdd) + joules("vqtx", corner.vddq) + clocks
-           + joules("vwck", corner.vdd, 1 / LANES_PER_BYTE) + joules("vqwck", corner.vddq, 1 / LANES_PER_BYTE))
+    own = (joules("vser", corner.vdd) + joules("vpost", corner.vdd) + joules("vtx", corner.vdd)
+           + joules("vqtx", corner.vddq) + clocks + joules("vwck", corner.vdd, 1 / LANES_PER_BYTE)
+           + joules("vqwck", corner.vddq, 1 / LANES_PER_BYTE))
     return {"errors": errors + (len(payload) - count), "bits": len(payload), "own_j": own, "height": best[0],
             "receiver_height": receiver["height"], "receiver_width": receiver["width"] / UI}
 NAMED_LANE = 0

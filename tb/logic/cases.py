@@ -8,6 +8,7 @@ from tb.logic.bench import (SHARED, STEP, TRAIN_LIMIT_US, Bench, adapter_failure
                             check_reads, closed_eye, corner_tables, expected_pick, flagged, largest_zq_offset,
                             leg_codes, one_ui_late, record_failures, report, status_flags, training_failures, typical,
                             zq_only)
+from tb.logic.write_tap import write_post_stream  # noqa: F401  (collected with the cases here)
 
 # Data 27 ps late at ss (eight delay codes) puts the first eye's DFE clean run across code 0 while the scan's
 # region starts above it, so the re-centring must move on to the next eye.

@@ -22,7 +22,7 @@ DFE_ERRORS = 0x40
 
 OUTPUTS = ("reg_rdata", "train_busy", "train_done", "zq_pu", "zq_pd", "zq_phase", "zq_swap", "zq_clk", "drv_pu",
            "drv_pd", "slc_trim", "slc_cal", "cal_sel", "vref_hi", "vref_lo", "dly_code", "rx_trim", "rx_cal",
-           "gate", "tx_nib", "dram_cmd", "dram_pat")
+           "gate", "tx_nib", "tx_post", "dram_cmd", "dram_pat")
 
 
 UNKNOWN = {"bits": 0, "registers": []}

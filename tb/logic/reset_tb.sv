@@ -39,6 +39,7 @@ module reset_tb;
   logic [1:0]      rx_cal;
   logic [2*4-1:0]  gate;
   logic [16*4-1:0] tx_nib;
+  logic [16*4-1:0] tx_post;
   logic [1:0]      dram_cmd;
   logic            dram_pat;
 
@@ -50,16 +51,16 @@ module reset_tb;
     .drv_pu, .drv_pd,
     .slc_trim, .slc_cal, .cal_sel, .vref_hi, .vref_lo,
     .dly_code, .rx_trim, .rx_cal, .rx_static,
-    .gate, .rck, .rx_nib, .tx_nib,
+    .gate, .rck, .rx_nib, .tx_nib, .tx_post,
     .dram_cmd, .dram_pat
   );
 
   // Every output of dq_ctrl in one vector.
-  wire [743:0] outputs = {reg_rdata, train_busy, train_done, zq_pu, zq_pd, zq_phase, zq_swap, zq_clk,
+  wire [807:0] outputs = {reg_rdata, train_busy, train_done, zq_pu, zq_pd, zq_phase, zq_swap, zq_clk,
                            drv_pu, drv_pd, slc_trim, slc_cal, cal_sel, vref_hi, vref_lo, dly_code,
-                           rx_trim, rx_cal, gate, tx_nib, dram_cmd, dram_pat};
+                           rx_trim, rx_cal, gate, tx_nib, tx_post, dram_cmd, dram_pat};
 
-  logic [743:0] unknown = '0;
+  logic [807:0] unknown = '0;
   int samples = 0;
 
   // Sample on both clocks' falling edges from the first edge in reset to the end.
@@ -74,7 +75,7 @@ module reset_tb;
 
   initial begin
     int count;
-    if ($bits(outputs) != 16 + 2 + 12 + 3 + 12 + 384 + 16 + 4 + 192 + 16 + 10 + 2 + 8 + 64 + 2 + 1) begin
+    if ($bits(outputs) != 16 + 2 + 12 + 3 + 12 + 384 + 16 + 4 + 192 + 16 + 10 + 2 + 8 + 64 + 64 + 2 + 1) begin
       $display("output vector width %0d does not match the port list", $bits(outputs));
       $finish;
     end

@@ -43,6 +43,7 @@ module rtl_train_tb;
   logic [1:0]      rx_cal;
   logic [7:0]      gate;
   logic [16*4-1:0] tx_nib;
+  logic [16*4-1:0] tx_post;
   logic [1:0]      dram_cmd;
   logic            dram_pat;
 
@@ -54,7 +55,7 @@ module rtl_train_tb;
     .drv_pu, .drv_pd,
     .slc_trim, .slc_cal, .cal_sel, .vref_hi, .vref_lo,
     .dly_code, .rx_trim, .rx_cal, .rx_static,
-    .gate, .rck, .rx_nib, .tx_nib,
+    .gate, .rck, .rx_nib, .tx_nib, .tx_post,
     .dram_cmd, .dram_pat
   );
 

@@ -40,6 +40,7 @@ module tb_top;
   logic [1:0]     rx_cal;
   logic [2*4-1:0] gate;
   logic [16*4-1:0] tx_nib;
+  logic [16*4-1:0] tx_post;
   logic [1:0]     dram_cmd;
   logic           dram_pat;
 
@@ -51,7 +52,7 @@ module tb_top;
     .drv_pu, .drv_pd,
     .slc_trim, .slc_cal, .cal_sel, .vref_hi, .vref_lo,
     .dly_code, .rx_trim, .rx_cal, .rx_static,
-    .gate, .rck, .rx_nib, .tx_nib,
+    .gate, .rck, .rx_nib, .tx_nib, .tx_post,
     .dram_cmd, .dram_pat
   );
 
