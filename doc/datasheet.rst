@@ -33,6 +33,14 @@ Write path
 each with 6-bit pull-up and pull-down trims. The pull-up NMOS gate is driven to the core rail. The WCK driver is a
 fixed differential N-over-N pair.
 
+Leg 5 of the driver has a predriver of its own, fed from ``din_post`` by a second ``ser4`` on the same phases.
+The 16:4 stage gives that ``ser4`` the ``tx_post`` stream beside each lane's ``tx_nib``. With the tap on, each bit
+of ``tx_post`` is the bit before it in time, inverted, so leg 5 is a post-cursor tap of one sixth (about 3.5 dB of
+de-emphasis). With the tap off, ``tx_post`` equals ``tx_nib`` and all six legs carry the data. The ZQ codes set
+every leg, so the driver is 40 ohm either way. The tap is switched per byte by register 0x0F, whose reset value
+turns it on for both bytes. That is the setting for the 10 dB channel at every corner (see Write eye below), and
+the training does not change it.
+
 Blocks
 ------
 
@@ -49,8 +57,8 @@ Blocks
      - din_pu din_pd, pu[5:0] pd[5:0], en, pad
      - 240 ohm N-over-N leg with 6-bit trims
    * - txdrv
-     - din, pu[5:0] pd[5:0], seg_en[5:0], oe, pad
-     - six legs and predriver, 40 ohm
+     - din, din_post, pu[5:0] pd[5:0], seg_en[5:0], oe, pad
+     - six legs, leg 5 on its own predriver from din_post, 40 ohm
    * - wckdrv
      - ck ckb, pad_t pad_c
      - differential WCK driver
@@ -156,15 +164,20 @@ All figures in this section are *schematic*: signoff sim of the named block benc
      - 40.08 / 40.02
      - 40
    * - 20-80 % edge rise / fall, ps
-     - 10.0 / 11.8
-     - 13.1 / 13.0
-     - 8.3 / 11.1
+     - 10.0 / 11.7
+     - 13.1 / 13.2
+     - 8.1 / 11.0
      - at most 35
    * - ODT at the pull-down code, ohm
      - 40.04
      - 39.88
      - 40.02
      - 40 +-10 %
+
+The driver's rows come from blk_txdrv at tt, ss and ff on 2026-12-22, with the tap leg's input tied to ``din``. Its
+codes and its leg and driver impedances equal those of the same bench on the driver before the tap leg, its
+energy is 0.3 to 0.7 % lower and its edges moved by 0.2 ps or less (before: 10.0 / 11.8, 13.1 / 13.0 and 8.3 /
+11.1 ps).
 
 .. list-table:: Serialiser, WCK driver and references (blk_ser4, blk_wckdrv, blk_vref_dac)
    :header-rows: 1
@@ -574,6 +587,10 @@ Write timing rules:
   ``tx_nib`` for the transmit cycle after the first of them and bits [15:12] for the cycle after the shared edge.
 - ``ser4`` sends each nibble's bit 0 first, one UI a bit, so a word takes exactly one core cycle on the pin and
   consecutive words follow without a gap.
+- ``tx_post`` changes on the same transmit edge as ``tx_nib``, from flops of its own, and goes to the tap leg's
+  ``ser4`` under the same timing. With a byte's tap on, bit k of ``tx_post`` is bit k-1 of that cycle's ``tx_nib``
+  inverted, and bit 0 is bit 3 of the previous cycle's ``tx_nib`` inverted. With it off, ``tx_post`` equals
+  ``tx_nib``.
 
 .. list-table:: Registers (8-bit address, 16-bit data, read data one core cycle after the address)
    :header-rows: 1
@@ -622,6 +639,9 @@ Write timing rules:
    * - 0x0E
      - ro
      - index of the first data decision after the gate opens (8 when none was found): [3:0] byte 0, [7:4] byte 1
+   * - 0x0F
+     - rw
+     - write post-cursor tap on: [0] byte 0, [1] byte 1, reset 0x3
    * - 0x10 + l
      - ro
      - [2:0] tap of lane l
@@ -644,7 +664,8 @@ the 16 checkers at 5.7k, the top level (thresholds, PRBS sources, 16:4 stage) at
 1.9k, each read FIFO at 1.8k and the ZQ SAR at 0.6k. Storage written before it is read (FIFO entries and words,
 the DFE record, the searches' results) has no reset, and every output and control flop keeps its asynchronous
 reset. The write nibbles, the thresholds and the PRBS states are held as their complement, because the
-library's reset flop has only an inverted output.
+library's reset flop has only an inverted output. With the write tap's ``tx_post`` stream and register 0x0F the same
+synthesis gives 24,901 cells and 4,265 flops (``make synth`` on 2026-12-22).
 
 Layout of the logic
 -------------------
@@ -844,6 +865,63 @@ as the fifth run's first two passes.
 
 The plot shows the routing layers M2 to M7 of the routed logic (the fifth run above, 70510af). Pins sit on M4 and
 M5 at the edges, and the wide horizontal stripes are the power grid.
+
+Write eye
+---------
+
+We judge the write eye at the DRAM pad against a stated receiver rather than an ideal sampler. Its threshold may
+sit up to 5 mV either side of the eye's middle, and it needs the eye open over a 15 ps aperture (0.096 UI) around
+its sampling phase. That is about three times the aperture of our own slicer (4.5 to 5.6 ps in
+blk_slicer_aperture) and a little above our slicer's worst offset after trim (3.5 mV), because the DRAM's receiver
+is built in a slower process and is trained only by its own VREF steps. No compliance with a DRAM standard is
+claimed.
+
+- The height is the least inner height over the aperture, at the sampling phase where that least is largest. The
+  project row write_eye_receiver holds it at 40 mV or more at every corner.
+- The width is the span of sampling phases over which the inner height exceeds twice the threshold error
+  (10 mV), less the aperture.
+- The inner height at a phase is twice the smaller distance of the ones and the zeros from the mid-level of the
+  pad's 2nd and 98th percentiles, over the 256 PRBS-7 payload bits of the two write decks.
+
+.. list-table:: Write eye at the DRAM pad over the 10 dB channel
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - height over the aperture, tap on / off, mV
+     - 59.2 / 32.3
+     - 53.4 / 29.3
+     - 64.5 / 35.3
+     - at least 40 with the tap as set
+   * - width at the receiver, tap on / off, UI
+     - 0.510 / 0.274
+     - 0.483 / 0.253
+     - 0.531 / 0.291
+     -
+   * - height at the best phase with an ideal sampler, tap on / off, mV
+     - 61.1 / 34.4
+     - 55.1 / 31.3
+     - 66.4 / 37.5
+     -
+   * - errors in 256 bits, tap on / off
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+     - 0
+   * - write energy with the WCK share, tap on / off, pJ/bit
+     - 0.330 / 0.288
+     - 0.292 / 0.251
+     - 0.377 / 0.331
+     - at most 1.5 at tt
+
+All figures are *schematic*. They come from the write decks of ``tb/lane.py`` alone, run through signoff sim at
+each corner on 2026-12-22 with the tap on and off, at the ZQ codes that the lane's training reached in the release
+run of 8d6e9e2 (pull-up / pull-down 23 / 25, 52 / 51 and 7 / 8). The ideal-sampler heights with the tap off equal
+those of the driver before the tap leg (34.3, 31.2 and 37.4 mV) to within 0.1 mV. The tap costs 0.04 to
+0.05 pJ/bit, the second ``ser4`` included.
 
 Lane results
 ------------

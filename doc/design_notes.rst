@@ -1077,6 +1077,14 @@ of the trim step and read it as it stands.
 - Synthesis with RVT cells alone gave 29,192 cells against 29,026 with RVT and LVT, so the library choice does
   not move the count. Threshold tables with a lane select (900 to 1,400 cells more), a rewritten trim update (170
   to 200 more) and the gate sweep's registers without reset (65 more) were measured and not taken.
+- The write tap's ``tx_post`` stream, registered on ``clk_tx`` from the next nibble, took the logic from 24,402
+  to 24,901 cells and 4,199 to 4,265 flops (``make synth`` on 2026-12-22). Taking the stream from the nibble's
+  own flops instead (one flop a lane for the previous bit 3, a mux after the flops) was 160 cells above the 16:4
+  stage alone in a Yosys run with the flow's ABC area script, against 676 for the registered stream, yet the
+  whole logic came to 25,138 cells, over the 25,000 of logic_cells. The registered stream was kept, which also
+  gives ``tx_post`` the same clock to output as ``tx_nib``. In the stage alone the mapper builds the registered
+  stream's 4:1 select apart from the nibble's, and in the whole logic its scatter of a few hundred cells
+  outweighs that.
 
 Layout of the logic
 -------------------

@@ -363,9 +363,11 @@ flops they feed, and ran the delay bench at ss with every wire load doubled.
    * - M11
      - The write eye at the DRAM pad (34.3, 31.2 and 37.4 mV) is judged by an ideal sampler at the best phase.
      - medium
-     - Later work: the write eye and its phase window stated against a stated receiver (threshold error and
-       aperture), with a post-cursor tap on the driver's segmented legs as the first lever.
-     - Not yet covered (signoff/pending: ``write_eye_receiver``).
+     - The lane measures the write eye against a stated DRAM receiver (5 mV threshold error, 15 ps aperture):
+       its height over the aperture (``write_rx_eye_mv``) and its width at the receiver (``write_rx_eye_ui``).
+     - lane: project row write_eye_receiver (at least 40 mV at every corner). The write decks alone at tt, ss
+       and ff on 2026-12-22: 59.2, 53.4 and 64.5 mV with the tap on, 32.3, 29.3 and 35.3 mV with it off
+       (datasheet, Write eye). tests/test_write_receiver.py checks the measurement.
 
 Review of the resized logic, the flow bench and the sign-off's cost
 -------------------------------------------------------------------
@@ -420,8 +422,12 @@ corner, among them blk_dly_line at ss on the flattened line with every device gi
      - The write eye at the DRAM pad is 31.2 mV at ss against an ideal sampler, and the legs share one predriver,
        so no tap is possible.
      - medium
-     - Later work: a post-cursor tap leg with its own predriver, and the eye against a stated DRAM receiver.
-     - Not yet covered (signoff/pending: ``write_eye_receiver``).
+     - Leg 5 has its own predriver on ``din_post``, fed by a second ``ser4`` from the 16:4 stage's ``tx_post``
+       (the previous bit inverted with the tap on, the data with it off), set per byte by register 0x0F and on
+       from reset.
+     - blk_txdrv at tt, ss and ff on 2026-12-22 (codes and impedances as before the tap leg). lane: project row
+       write_eye_receiver, with the write decks alone at every corner on 2026-12-22 as above (M11). logic: case
+       ``write_post_stream`` checks ``tx_post`` against ``tx_nib`` with the tap on, off and on for one byte.
    * - P7
      - flow.py prints ``check_setup -verbose`` and never reads it, so an unconstrained endpoint or an unclocked
        register passes every flow row.

@@ -137,9 +137,9 @@ that bench has not been rerun on the revert.
   from the receiver) and the receiver's trim range over mismatch; the delay line over mismatch; the 13 dB stretch
   case; the receiver at ss with passives 15 % low; the delay line's 4 ps step budget at ss and its interpolator
   edge; the misses with doubled wires; the write interface's timing and the write path in the logic bench; the ZQ
-  half-step comparison, the ZQ resolution and the ZQ reference divider; the write eye against a stated receiver;
-  the FIFO depth against its crossing bound; floating nodes hidden by rshunt; reads closer than 4 ns; seeded
-  PRBS-15 checks, which the checkers leave out; and the thresholds' shape against the plan.
+  half-step comparison, the ZQ resolution and the ZQ reference divider; the FIFO depth against its crossing
+  bound; floating nodes hidden by rshunt; reads closer than 4 ns; seeded PRBS-15 checks, which the checkers leave
+  out; and the thresholds' shape against the plan.
 
 ## How the design is judged
 
