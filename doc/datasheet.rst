@@ -923,6 +923,10 @@ run of 8d6e9e2 (pull-up / pull-down 23 / 25, 52 / 51 and 7 / 8). The ideal-sampl
 those of the driver before the tap leg (34.3, 31.2 and 37.4 mV) to within 0.1 mV. The tap costs 0.04 to
 0.05 pJ/bit, the second ``ser4`` included.
 
+The whole lane bench at tt (``signoff sim signoff/dq.toml lane --corner tt`` on 2026-12-22) trained to the same
+codes and read the same tap-on figures: 59.2 mV over the aperture (row write_eye_receiver met), 0.510 UI, 0 errors
+in 256 bits and 0.330 pJ/bit. Its read figures stayed at 0 errors, 72.0 mV and 0.675 UI.
+
 Lane results
 ------------
 

@@ -609,6 +609,11 @@ lane's 80 units are not met (signoff/pending). About 360 s a corner is its own t
 delay table deck, and each read deck takes about 255 s. The run was CPU-bound at a load of about 30 on 8 cores, so
 the lane's chain took 28.2 minutes, of which 18.2 for a read deck that takes about 4.5 minutes alone.
 
+The write tap's second ``ser4`` and predriver took the two write decks at tt from 49.7 and 50.2 CPU s to 79.8
+and 65.2 s in paired runs on 2026-12-22, about 45 s (3 units) a corner. The whole lane at tt took 1,795 CPU s on
+2026-12-22 against 1,495 s in the release run of 8d6e9e2, with its six decks sharing two cores, so most of the
+difference is the load of that run rather than the tap.
+
 Delay bench
 ~~~~~~~~~~~
 

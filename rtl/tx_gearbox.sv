@@ -45,7 +45,7 @@ module tx_gearbox #(
   // POST-CURSOR STREAM
   // Bit k carries bit k-1 of the next nibble inverted, and bit 0 carries bit 3 of the nibble now at the port.
   // With the tap off the stream repeats the nibble, so the tap leg drives main data and the driver stays at
-  // 40 ohm. The select is written out again rather than shared, so that the lines above stay as they are.
+  // 40 ohm. The enable is a static register of the core domain.
   logic [LANES*4-1:0] nib_next;
   logic [LANES*4-1:0] tx_post_n;
 
