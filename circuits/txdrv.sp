@@ -6,27 +6,28 @@ Noe_n oe_n oe vss vss nmos_rvt nfin=1 l=20n $ static, minimum
 
 * PREDRIVER
 * The pull-down path passes din through an always-on transmission gate so that both paths have one stage
-* before the NORs and switch together. This predriver drives legs 0 to 4.
+* before the NORs and switch together. This predriver drives legs 0 to 4. The NORs keep their six-leg size,
+* because cut to 14 and 7 fins for five legs they left the read decks' operating point at ff unsolved.
 Ninvert_p din_n din vdd vdd pmos_rvt nfin=3 l=20n $ keeps din to a few fins for ser4
 Ninvert_n din_n din vss vss nmos_rvt nfin=3 l=20n $ keeps din to a few fins for ser4
 Npass_n din vdd din_pass vss nmos_rvt nfin=2 l=20n $ matches the delay of the inverter beside it
 Npass_p din vss din_pass vdd pmos_rvt nfin=2 l=20n $ matches the delay of the inverter beside it
 
-Npu_nor_pa pu_nor_stack din_n vdd vdd pmos_rvt nfin=14 l=20n $ 16 for six legs, five sixths of it rounded up for five
-Npu_nor_pb din_pu oe_n pu_nor_stack vdd pmos_rvt nfin=14 l=20n $ 16 for six legs, five sixths of it rounded up for five
-Npu_nor_na din_pu din_n vss vss nmos_rvt nfin=7 l=20n $ 8 for six legs, five sixths of it rounded up for five
-Npu_nor_nb din_pu oe_n vss vss nmos_rvt nfin=7 l=20n $ 8 for six legs, five sixths of it rounded up for five
+Npu_nor_pa pu_nor_stack din_n vdd vdd pmos_rvt nfin=16 l=20n $ series pair doubled, for 10 ps pad edges at tt
+Npu_nor_pb din_pu oe_n pu_nor_stack vdd pmos_rvt nfin=16 l=20n $ series pair doubled, for 10 ps pad edges at tt
+Npu_nor_na din_pu din_n vss vss nmos_rvt nfin=8 l=20n $ for 10 ps pad edges at tt
+Npu_nor_nb din_pu oe_n vss vss nmos_rvt nfin=8 l=20n $ for 10 ps pad edges at tt
 
-Npd_nor_pa pd_nor_stack din_pass vdd vdd pmos_rvt nfin=14 l=20n $ 16 for six legs, five sixths of it rounded up for five
-Npd_nor_pb din_pd oe_n pd_nor_stack vdd pmos_rvt nfin=14 l=20n $ 16 for six legs, five sixths of it rounded up for five
-Npd_nor_na din_pd din_pass vss vss nmos_rvt nfin=7 l=20n $ 8 for six legs, five sixths of it rounded up for five
-Npd_nor_nb din_pd oe_n vss vss nmos_rvt nfin=7 l=20n $ 8 for six legs, five sixths of it rounded up for five
+Npd_nor_pa pd_nor_stack din_pass vdd vdd pmos_rvt nfin=16 l=20n $ series pair doubled, for 10 ps pad edges at tt
+Npd_nor_pb din_pd oe_n pd_nor_stack vdd pmos_rvt nfin=16 l=20n $ series pair doubled, for 10 ps pad edges at tt
+Npd_nor_na din_pd din_pass vss vss nmos_rvt nfin=8 l=20n $ for 10 ps pad edges at tt
+Npd_nor_nb din_pd oe_n vss vss nmos_rvt nfin=8 l=20n $ for 10 ps pad edges at tt
 
 * TAP PREDRIVER
-* The same two paths for leg 5 alone, at about a sixth of the main predriver, so that both see the same fanout
-* at each stage and switch their legs together.
-Ninvert_post_p din_post_n din_post vdd vdd pmos_rvt nfin=1 l=20n $ fanout of six into the NORs, about the main inverter's
-Ninvert_post_n din_post_n din_post vss vss nmos_rvt nfin=1 l=20n $ fanout of six into the NORs, about the main inverter's
+* The same two paths for leg 5 alone, at about a sixth of the main predriver, so that leg 5 switches with the
+* other five.
+Ninvert_post_p din_post_n din_post vdd vdd pmos_rvt nfin=1 l=20n $ minimum, where a sixth of the main inverter rounds
+Ninvert_post_n din_post_n din_post vss vss nmos_rvt nfin=1 l=20n $ minimum, where a sixth of the main inverter rounds
 Npass_post_n din_post vdd din_post_pass vss nmos_rvt nfin=1 l=20n $ matches the delay of the inverter beside it
 Npass_post_p din_post vss din_post_pass vdd pmos_rvt nfin=1 l=20n $ matches the delay of the inverter beside it
 

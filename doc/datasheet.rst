@@ -164,9 +164,9 @@ All figures in this section are *schematic*: signoff sim of the named block benc
      - 40.08 / 40.02
      - 40
    * - 20-80 % edge rise / fall, ps
-     - 10.0 / 11.7
-     - 13.1 / 13.2
-     - 8.1 / 11.0
+     - 9.9 / 11.6
+     - 13.1 / 12.9
+     - 8.2 / 11.0
      - at most 35
    * - ODT at the pull-down code, ohm
      - 40.04
@@ -176,7 +176,7 @@ All figures in this section are *schematic*: signoff sim of the named block benc
 
 The driver's rows come from blk_txdrv at tt, ss and ff on 2026-12-22, with the tap leg's input tied to ``din``. Its
 codes and its leg and driver impedances equal those of the same bench on the driver before the tap leg, its
-energy is 0.3 to 0.7 % lower and its edges moved by 0.2 ps or less (before: 10.0 / 11.8, 13.1 / 13.0 and 8.3 /
+energy is 0.1 to 0.5 % lower and its edges moved by 0.2 ps or less (before: 10.0 / 11.8, 13.1 / 13.0 and 8.3 /
 11.1 ps).
 
 .. list-table:: Serialiser, WCK driver and references (blk_ser4, blk_wckdrv, blk_vref_dac)
@@ -892,19 +892,19 @@ claimed.
      - ff
      - Limit
    * - height over the aperture, tap on / off, mV
-     - 59.2 / 32.3
-     - 53.4 / 29.3
-     - 64.5 / 35.3
+     - 59.1 / 32.3
+     - 53.3 / 29.4
+     - 64.4 / 35.2
      - at least 40 with the tap as set
    * - width at the receiver, tap on / off, UI
-     - 0.510 / 0.274
-     - 0.483 / 0.253
-     - 0.531 / 0.291
+     - 0.509 / 0.273
+     - 0.482 / 0.254
+     - 0.529 / 0.290
      -
    * - height at the best phase with an ideal sampler, tap on / off, mV
-     - 61.1 / 34.4
-     - 55.1 / 31.3
-     - 66.4 / 37.5
+     - 60.9 / 34.4
+     - 55.0 / 31.2
+     - 66.2 / 37.3
      -
    * - errors in 256 bits, tap on / off
      - 0 / 0
@@ -912,7 +912,7 @@ claimed.
      - 0 / 0
      - 0
    * - write energy with the WCK share, tap on / off, pJ/bit
-     - 0.330 / 0.288
+     - 0.331 / 0.288
      - 0.292 / 0.251
      - 0.377 / 0.331
      - at most 1.5 at tt
@@ -923,9 +923,12 @@ run of 8d6e9e2 (pull-up / pull-down 23 / 25, 52 / 51 and 7 / 8). The ideal-sampl
 those of the driver before the tap leg (34.3, 31.2 and 37.4 mV) to within 0.1 mV. The tap costs 0.04 to
 0.05 pJ/bit, the second ``ser4`` included.
 
-The whole lane bench at tt (``signoff sim signoff/dq.toml lane --corner tt`` on 2026-12-22) trained to the same
-codes and read the same tap-on figures: 59.2 mV over the aperture (row write_eye_receiver met), 0.510 UI, 0 errors
-in 256 bits and 0.330 pJ/bit. Its read figures stayed at 0 errors, 72.0 mV and 0.675 UI.
+The whole lane bench at ff (``signoff sim signoff/dq.toml lane --corner ff`` on 2026-12-22) trained to the same
+codes and read the same tap-on figures: 64.4 mV over the aperture (row write_eye_receiver met), 0.529 UI, 0 errors
+in 256 bits and 0.377 pJ/bit, with every other lane row met and its read figures as before the tap (0 errors,
+78.3 mV, 0.689 UI). At tt and ss it ran on the revision whose main predriver NORs were cut to 14 and 7 fins (design
+notes, Driver, legs and termination), with every lane row met: 59.2 and 53.4 mV over the aperture, 0.510 and
+0.483 UI, 0.330 and 0.292 pJ/bit, and read figures as before the tap.
 
 Lane results
 ------------

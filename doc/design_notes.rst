@@ -63,6 +63,12 @@ Driver, legs and termination
   reached 0.17 V. The pin order is fixed.
 - Decks holding these cells need ``.option rshunt=1e9``, because the kit's devices add no gmin of their own and the
   operating point otherwise fails at ff.
+- With leg 5 on its own predriver, the main predriver's NORs cut to five sixths (14 and 7 fins) for five legs
+  kept the driver's edges, but the read decks' operating point at ff then failed through gmin and source stepping
+  (lane bench at ff on 2026-12-22, singular matrix at the delay line's stage nodes). The same deck solved by
+  dynamic gmin stepping with the driver before the tap leg, and with the tap leg and the NORs at their six-leg
+  size (16 and 8 fins), which is kept. Its edges stay within 0.2 ps of the six-leg driver's in blk_txdrv. That
+  deck's operating point converges by a narrow margin, so a change to any block in it can tip it again.
 
 Strobe receiver and delay line
 ------------------------------
