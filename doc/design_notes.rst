@@ -77,6 +77,12 @@ Driver, legs and termination
   reached 0.17 V. The pin order is fixed.
 - Decks holding these cells need ``.option rshunt=1e9``, because the kit's devices add no gmin of their own and the
   operating point otherwise fails at ff.
+- With leg 5 on its own predriver, the main predriver's NORs cut to five sixths (14 and 7 fins) for five legs
+  kept the driver's edges, but the read decks' operating point at ff then failed through gmin and source stepping
+  (lane bench at ff on 2026-12-22, singular matrix at the delay line's stage nodes). The same deck solved by
+  dynamic gmin stepping with the driver before the tap leg, and with the tap leg and the NORs at their six-leg
+  size (16 and 8 fins), which is kept. Its edges stay within 0.2 ps of the six-leg driver's in blk_txdrv. That
+  deck's operating point converges by a narrow margin, so a change to any block in it can tip it again.
 
 Strobe receiver and delay line
 ------------------------------
@@ -623,6 +629,11 @@ lane's 80 units are not met (signoff/pending). About 360 s a corner is its own t
 delay table deck, and each read deck takes about 255 s. The run was CPU-bound at a load of about 30 on 8 cores, so
 the lane's chain took 28.2 minutes, of which 18.2 for a read deck that takes about 4.5 minutes alone.
 
+The write tap's second ``ser4`` and predriver took the two write decks at tt from 49.7 and 50.2 CPU s to 79.8
+and 65.2 s in paired runs on 2026-12-22, about 45 s (3 units) a corner. The whole lane at tt took 1,795 CPU s on
+2026-12-22 against 1,495 s in the release run of 8d6e9e2, with its six decks sharing two cores, so most of the
+difference is the load of that run rather than the tap.
+
 Delay bench
 ~~~~~~~~~~~
 
@@ -1091,6 +1102,14 @@ of the trim step and read it as it stands.
 - Synthesis with RVT cells alone gave 29,192 cells against 29,026 with RVT and LVT, so the library choice does
   not move the count. Threshold tables with a lane select (900 to 1,400 cells more), a rewritten trim update (170
   to 200 more) and the gate sweep's registers without reset (65 more) were measured and not taken.
+- The write tap's ``tx_post`` stream, registered on ``clk_tx`` from the next nibble, took the logic from 24,402
+  to 24,901 cells and 4,199 to 4,265 flops (``make synth`` on 2026-12-22). Taking the stream from the nibble's
+  own flops instead (one flop a lane for the previous bit 3, a mux after the flops) was 160 cells above the 16:4
+  stage alone in a Yosys run with the flow's ABC area script, against 676 for the registered stream, yet the
+  whole logic came to 25,138 cells, over the 25,000 of logic_cells. The registered stream was kept, which also
+  gives ``tx_post`` the same clock to output as ``tx_nib``. In the stage alone the mapper builds the registered
+  stream's 4:1 select apart from the nibble's, and in the whole logic its scatter of a few hundred cells
+  outweighs that.
 
 Layout of the logic
 -------------------
