@@ -923,12 +923,13 @@ run of 8d6e9e2 (pull-up / pull-down 23 / 25, 52 / 51 and 7 / 8). The ideal-sampl
 those of the driver before the tap leg (34.3, 31.2 and 37.4 mV) to within 0.1 mV. The tap costs 0.04 to
 0.05 pJ/bit, the second ``ser4`` included.
 
-The whole lane bench at ff (``signoff sim signoff/dq.toml lane --corner ff`` on 2026-12-22) trained to the same
-codes and read the same tap-on figures: 64.4 mV over the aperture (row write_eye_receiver met), 0.529 UI, 0 errors
-in 256 bits and 0.377 pJ/bit, with every other lane row met and its read figures as before the tap (0 errors,
-78.3 mV, 0.689 UI). At tt and ss it ran on the revision whose main predriver NORs were cut to 14 and 7 fins (design
-notes, Driver, legs and termination), with every lane row met: 59.2 and 53.4 mV over the aperture, 0.510 and
-0.483 UI, 0.330 and 0.292 pJ/bit, and read figures as before the tap.
+The whole lane bench at tt and ff (``signoff sim signoff/dq.toml lane --corner tt`` and ``--corner ff`` on
+2026-12-22) trained to the same codes and read the same tap-on figures: 59.1 and 64.4 mV over the aperture (row
+write_eye_receiver met), 0.509 and 0.529 UI, 0 errors in 256 bits, and 0.331 and 0.377 pJ/bit, with every other
+lane row met and its read figures as before the tap (0 errors, 72.0 and 78.3 mV, 0.675 and 0.689 UI). At ss it
+ran on the revision whose main predriver NORs were cut to 14 and 7 fins (design notes, Driver, legs and
+termination), with every lane row met: 53.4 mV over the aperture, 0.483 UI, 0.292 pJ/bit, and read figures as
+before the tap.
 
 Lane results
 ------------

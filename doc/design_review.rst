@@ -365,9 +365,9 @@ flops they feed, and ran the delay bench at ss with every wire load doubled.
      - medium
      - The lane measures the write eye against a stated DRAM receiver (5 mV threshold error, 15 ps aperture):
        its height over the aperture (``write_rx_eye_mv``) and its width at the receiver (``write_rx_eye_ui``).
-     - lane: project row write_eye_receiver (at least 40 mV at every corner), met in the lane bench at ff on
-       2026-12-22 (64.4 mV), and at tt and ss on the revision before the predriver's NORs went back to their
-       six-leg size (59.2 and 53.4 mV). The write decks alone at tt, ss and ff on 2026-12-22: 59.1, 53.3 and
+     - lane: project row write_eye_receiver (at least 40 mV at every corner), met in the lane bench at tt and
+       ff on 2026-12-22 (59.1 and 64.4 mV), and at ss on the revision before the predriver's NORs went back to
+       their six-leg size (53.4 mV). The write decks alone at tt, ss and ff on 2026-12-22: 59.1, 53.3 and
        64.4 mV with the tap on, 32.3, 29.4 and 35.2 mV with it off (datasheet, Write eye).
        tests/test_write_receiver.py checks the measurement.
 
