@@ -227,6 +227,8 @@ module rtl_units_tb;
   logic [1:0]  phase;
   logic [15:0] tx_word = '0;
   logic [3:0]  tx_nib;
+  logic [3:0]  tx_post;
+  int          post_differs = 0;
   logic        gate_go = 1'b0;
   logic [7:0]  gate;
   logic [9:0]  open_ui, close_ui;
@@ -238,7 +240,8 @@ module rtl_units_tb;
 
   tx_phase u_phase (.clk_tx (clk_tx), .rst_n (rst_n), .core_toggle (core_toggle), .phase (phase));
   tx_gearbox #(.LANES (1)) u_gearbox (
-    .clk_tx (clk_tx), .rst_n (rst_n), .phase (phase), .word (tx_word), .valid (1'b1), .tx_nib (tx_nib)
+    .clk_tx (clk_tx), .rst_n (rst_n), .phase (phase), .word (tx_word), .valid (1'b1), .post_en (1'b0),
+    .tx_nib (tx_nib), .tx_post (tx_post)
   );
   gate_gen u_gate (
     .clk_tx (clk_tx), .rst_n (rst_n), .phase (phase), .go (gate_go), .open0 (open_ui),
@@ -393,6 +396,7 @@ module rtl_units_tb;
         $display("FAIL 16:4 order");
       end
     end
+    expect_equal("tap stream with the tap off", post_differs, 0);
     open_ui  = 10'd130;
     close_ui = 10'd212;
     gate_seen.delete();
@@ -426,6 +430,7 @@ module rtl_units_tb;
   always @(posedge clk_tx) begin
     #1;
     tx_seen.push_back(tx_nib);
+    if (tx_post !== tx_nib) post_differs++;
     if (counting) gate_seen.push_back(gate[3:0]);
   end
   always @(posedge clk_tx) if (phase == 2'd0 && gate_go) counting <= 1'b1;
