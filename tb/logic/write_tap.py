@@ -10,15 +10,6 @@ WRITE_ON_RESTART = 0b1010  # write PRBS-7 on the transmit nibbles, restarted
 NIBBLES = 64               # transmit cycles checked at each setting
 
 
-async def write_register(dut, address, value):
-    await FallingEdge(dut.clk_core)
-    dut.reg_addr.value = address
-    dut.reg_wdata.value = value
-    dut.reg_wr.value = 1
-    await FallingEdge(dut.clk_core)
-    dut.reg_wr.value = 0
-
-
 def post_failures(label, nibbles, posts, enables):
     """tx_post against tx_nib, cycle by cycle: with a byte's tap on, each bit is the one before it in time
     inverted (bit 0 follows bit 3 of the nibble before); with it off, the nibble itself."""
@@ -56,10 +47,10 @@ async def write_post_stream(dut):
     reset_value = await registers.read(dut, WRITE_POST)
     if reset_value != 0b11:
         failures.append(f"register 0x0f reads {reset_value:#x} after reset, not 0x3")
-    await write_register(dut, CONTROL, WRITE_ON_RESTART)
+    await registers.write(dut, CONTROL, WRITE_ON_RESTART)
     toggles = 0
     for enables in (0b11, 0b00, 0b01, 0b10):
-        await write_register(dut, WRITE_POST, enables)
+        await registers.write(dut, WRITE_POST, enables)
         await FallingEdge(dut.clk_core)
         nibbles, posts = await sample_streams(dut)
         toggles += sum(bin(a ^ b).count("1") for a, b in zip(nibbles, nibbles[1:]))
