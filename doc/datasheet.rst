@@ -86,10 +86,13 @@ signoff sim blk_ser4 at ss and ff on 2026-12-22, run alone in ngspice with the l
 The block bench drives ``ser4``'s data at the flow's launch times: the latest transmit port at the slow corner
 at ss and tt (the flow has no typical library), and the earliest at the fast corner at ff. The deck tells the
 corner by its supply. The lane's write and gate sources (``word_sources`` in ``tb/tables.py``) use the same
-figures. At ``ser4``'s pins the data cross 5 to 7 ps before the flow's figure after ck0, because the bench's ck0
-passes an inverter that its data sources do not. The figures below are from the sixth flow run (d7386bb, Layout
-of the logic) and from signoff sim blk_ser4 at each corner on 2026-12-22. The swept margins are the launch that
-still passes every bit, less the launch that the bench drives.
+figures. At ``ser4``'s pins the data cross 6 to 7 ps before the flow's figure after ck0, because the bench's ck0
+passes an inverter that its data sources do not. The flow figures below are from the flow bench of the ``.ci/run``
+of 9b8a6a0 on 2026-12-22, on the logic with the tap stream ``tx_post`` (cells 24,901), whose launch times the
+benches now take (333.2 ps at slow and 123.5 ps at fast). The ``ser4`` figures are from signoff sim blk_ser4 at
+each corner on 2026-12-22 with those launch times. The margins in the last row are the swept limits of the rank
+(data 5 ps before ck0 at ss, held to 1 ps after ck0 at ff, found by moving the launch by bisection to 2 ps in
+blk_ser4 run alone in ngspice) against the launch that the bench now drives.
 
 .. list-table:: Write interface timing
    :header-rows: 1
@@ -99,35 +102,33 @@ still passes every bit, less the launch that the bench drives.
      - tt
      - fast / ff
    * - latest / earliest transmit port arrival after the edge at the port, flow, ps
-     - 305.4 / 216.3
+     - 333.2 / 238.2
      -
-     - 152.9 / 111.3
+     - 166.0 / 123.5
    * - transmit ports' setup / hold slack, flow, ps
-     - +244.6 / +161.3
+     - +216.8 / +183.2
      -
-     - +397.1 / +56.3
+     - +384.0 / +68.5
    * - launch at ser4's pins in blk_ser4, ps
-     - 298.4
-     - 299.1
-     - 105.8
+     - 326.3
+     - 327.1
+     - 118.0
    * - data to the rank's clock, setup / hold, blk_ser4, ps
-     - 334.1 / 290.4
-     - 331.4 / 293.1
-     - 523.5 / 101.0
-   * - setup margin at ss, hold margin at ff, blk_ser4 swept, ps
-     - 321.6
+     - 306.1 / 318.3
+     - 303.4 / 321.1
+     - 511.3 / 113.2
+   * - setup margin at ss, hold margin at ff, against the swept limits, ps
+     - 293.7
      -
-     - 104.9
+     - 117.0
 
-The lane bench drives its write and gate serialisers at the same launch times. In signoff sim lane at tt, ss and ff
-on 2026-12-22 (the blocks and logic of d7386bb, with the launch times above) it read and wrote 256 bits each with 0
-errors at every corner, with training flags 0, and every lane row held. The gate latency of its tables was 1142.9,
-1160.3 and 1132.3 ps, and the write energy 0.291, 0.254 and 0.334 pJ/bit (0.286, 0.249 and 0.329 before the first
-rank, in the ``.ci/run`` of 04dab43). Those runs printed a write eye 0.3 to 4.2 mV lower than before, because the
-extra cycle put more of the marker's settled zeros into the window that sets the threshold. The window now starts a
-cycle later, and the same records then give 34.4, 31.2 and 37.5 mV at tt, ss and ff, as before the rank. A second
-run at tt with the later window (signoff sim lane at tt on 2026-12-22, the lane bench of 0f2a8dc with the launch
-times above) printed the same read figures and 34.4 mV.
+The lane bench drives its write and gate serialisers at the same launch times. In the ``.ci/run`` of 9b8a6a0, at
+the launch times of the flow run before the tap stream (305.4 ps at slow and 111.3 ps at fast), it read and wrote
+256 bits each with 0 errors at every corner, with training flags 0, and every lane row held. The gate latency of
+its tables was 1142.9, 1160.3 and 1132.3 ps at tt, ss and ff. The lane at tt and ss on the launch times above
+(signoff sim lane on 2026-12-22) is given in the README. The added cycle of latency put more of the write marker's
+settled zeros into the window that sets the write threshold, so the window now starts a cycle later (design
+notes).
 
 Blocks
 ------
@@ -1049,6 +1050,11 @@ lane row met and its read figures as before the tap (0 errors, 72.0 and 78.3 mV,
 ran on the revision whose main predriver NORs were cut to 14 and 7 fins (design notes, Driver, legs and
 termination), with every lane row met: 53.4 mV over the aperture, 0.483 UI, 0.292 pJ/bit, and read figures as
 before the tap.
+
+The ``.ci/run`` of 9b8a6a0 on 2026-12-22 ran the lane on the tap leg together with ``ser4``'s first rank (Write
+interface). It printed 59.1, 53.4 and 64.3 mV over the aperture, 0.509, 0.482 and 0.528 UI at the receiver, 60.9,
+55.0 and 66.2 mV with an ideal sampler and 0.336, 0.298 and 0.383 pJ/bit at tt, ss and ff, with 0 errors in 256
+bits at every corner.
 
 Lane results
 ------------

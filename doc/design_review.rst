@@ -415,6 +415,10 @@ corner, among them blk_dly_line at ss on the flattened line with every device gi
        blk_ser4 at tt, ss and ff on 2026-12-22, with sweeps of its launch at ss and ff (321.6 ps of setup margin
        at ss, 104.9 ps of hold margin at ff). signoff sim lane at tt, ss and ff on 2026-12-22: 0 read and 0 write
        errors in 256 bits each.
+       The flow bench of the ``.ci/run`` of 9b8a6a0 (SIGNOFF PASS, logic with ``tx_post``): transmit setup slack
+       +216.8 ps at slow and hold slack +68.5 ps at fast, latest launch 333.2 ps and earliest 123.5 ps, which the
+       benches then took; signoff sim blk_ser4 at tt, ss and ff with them on 2026-12-22 (every bit right, 306.1 ps
+       of setup at ss and 113.2 ps of hold at ff at the rank).
    * - P4
      - No sign-off case reads ``tx_nib``, and tb/logic/rtl_units.py, which checks the 16:4 order, runs in no bench,
        so a rotated nibble order passes.
@@ -432,6 +436,8 @@ corner, among them blk_dly_line at ss on the flattened line with every device gi
        phase;`` in tx_gearbox.sv, which was not committed, failed 3 of 45 cases: rtl_units (16:4 order),
        rtl_train_normal (its write check on lane 3) and write_prbs (4,564 of 13,056 bits differ from the first
        word sent).
+       In the ``.ci/run`` of 9b8a6a0 the logic bench passed 46 cases in 275.5 CPU s, 16.6 units of that run's
+       blk_slicer (16.61 s) against its 16 (signoff/pending: ``logic_cpu``).
    * - P5
      - The model compares the ZQ pad with an ideal VDDQ/2, so a divider error reaches silicon and not the codes.
      - medium
@@ -447,6 +453,8 @@ corner, among them blk_dly_line at ss on the flattened line with every device gi
      - blk_txdrv at tt, ss and ff on 2026-12-22 (codes and impedances as before the tap leg). lane: project row
        write_eye_receiver, with the write decks alone at every corner on 2026-12-22 as above (M11). logic: case
        ``write_post_stream`` checks ``tx_post`` against ``tx_nib`` with the tap on, off and on for one byte.
+       The ``.ci/run`` of 9b8a6a0: write_eye_receiver 59.1, 53.4 and 64.3 mV at tt, ss and ff with the tap on,
+       0 write errors in 256 bits, write energy 0.336 pJ/bit at tt.
    * - P7
      - flow.py prints ``check_setup -verbose`` and never reads it, so an unconstrained endpoint or an unclocked
        register passes every flow row.
@@ -464,6 +472,7 @@ corner, among them blk_dly_line at ss on the flattened line with every device gi
        (Layout of the logic).
      - The flow bench on d7386bb (signoff sim flow on 2026-12-22) meets every flow row with the 400 ps bound,
        and the worst crossing keeps +166.1 ps of slack at slow.
+       The flow bench of the ``.ci/run`` of 9b8a6a0 met every flow row with the 400 ps bound.
    * - P9
      - Every deck sets ``rshunt=1e9``, which hides a floating node from the runner's singular-matrix check.
      - low

@@ -292,8 +292,8 @@ def phase_clocks(corner, first_edge):
 # transmit port at the slow corner and the earliest at the fast corner, from the flow's sign-off timing. tt takes
 # the slow corner's figure, because the flow has no typical library. The corner is told by its supply, as in
 # blk_ser4.
-TRANSMIT_LAUNCH_SLOW = 305.4e-12
-TRANSMIT_LAUNCH_FAST = 111.3e-12
+TRANSMIT_LAUNCH_SLOW = 333.2e-12
+TRANSMIT_LAUNCH_FAST = 123.5e-12
 FAST_SUPPLY = 0.72
 
 

@@ -27,8 +27,8 @@ Nn270 ck270 ck270_src 0 0 nmos_rvt nfin=6 l=20n
 * which reaches ser4 with matched delay: the latest at the slow corner and the earliest at the fast corner. tt
 * takes the slow corner's figure. The corner is told by its supply, so the crossed corners take the figure
 * of their supply.
-.param launch_slow = 305.4p
-.param launch_fast = 111.3p
+.param launch_slow = 333.2p
+.param launch_fast = 123.5p
 .param launch = {vdd > 0.72 ? launch_fast : launch_slow}
 * Over cycles 1 to 16 every bit position sees both values with every pair of neighbours.
 Vd0 d0_src 0 pwl(0 {vdd} 825p {vdd} 845p 0 2075p 0 2095p {vdd} 2700p {vdd} 2720p 0 3325p 0 3345p {vdd} 3950p {vdd} 3970p 0 4575p 0 4595p {vdd} 6450p {vdd} 6470p 0 7075p 0 7095p {vdd} 7700p {vdd} 7720p 0 8950p 0 8970p {vdd}) td={launch}

@@ -20,26 +20,24 @@ and the logic that calibrates and trains 16 lanes in two bytes is synthesisable 
 
 Every figure below is *schematic* (a transistor run of the blocks named, pre-layout) or *model* (the Python
 model on tables measured on the corner's transistors), as marked. All of them come from one run: `.ci/run` on a
-fresh clone of commit 04dab43 beside a copy of shared, with an empty HOME, on 2026-12-22, whose `signoff run
-signoff/dq.toml` ended SIGNOFF PASS (spec 41 of 41, faults 3 of 3, lock passed). Later commits change documents,
-the benches' `minutes` guards, signoff/pending and, in 0923fae and 9c5afe2, the merged-units helper, which writes
-the same cells. The `.ci/run` of 0923fae and that of 9c5afe2 on the same day, each on a fresh clone with an empty
-HOME, also ended SIGNOFF PASS with every figure equal (51.3 and 50.7 minutes in all, 3052 s and 3013 s in `signoff
-run`). Limits are the specification's.
+fresh clone of commit 9b8a6a0 with an empty HOME, on 2026-12-22, whose `signoff run signoff/dq.toml` ended SIGNOFF
+PASS (spec 42 of 42 in 2,306 s, faults 3 of 3 in 445 s) in 2,751 s, 46.3 minutes for the whole `.ci/run`.
+That run drove ser4's data at the launch times of the flow run before the tap stream; the later commit that moved
+them to this run's own flow figures is described below the table. Limits are the specification's.
 
 | Figure | Source | tt | ss | ff | Limit | Row |
 |---|---|---|---|---|---|---|
 | read errors / bits compared, trained codes of DQ0 | schematic | 0 / 256 | 0 / 256 | 0 / 256 | 0 errors, at least 254 bits | read_prbs_tt, read_prbs, read_prbs_bits |
-| eye height at the slicer input, mV | schematic | 72.0 | 67.5 | 78.3 | at least 40 at ss | eye_height |
-| eye width at the slicer input, UI | schematic | 0.675 | 0.662 | 0.689 | at least 0.40 at ss | eye_width |
-| model eye height for the same pattern and instants, mV | model | 71.9 | 71.1 | 78.4 |  |  |
-| model against lane, % | model | 0.3 | 5.3 | 0.2 | at most 20 | model_agreement |
+| eye height at the slicer input, mV | schematic | 72.0 | 67.5 | 81.9 | at least 40 at ss | eye_height |
+| eye width at the slicer input, UI | schematic | 0.675 | 0.662 | 0.701 | at least 0.40 at ss | eye_width |
+| model eye height for the same pattern and instants, mV | model | 71.9 | 71.1 | 82.0 |  |  |
+| model against lane, % | model | 0.2 | 5.3 | 0.1 | at most 20 | model_agreement |
 | driver pull-up / pull-down after ZQ, ohm | schematic | 40.37 / 40.04 | 40.28 / 40.13 | 40.08 / 40.02 | 36 to 44 | driver_pu_impedance, driver_pd_impedance |
 | ZQ codes pull-up / pull-down | model | 23 / 25 | 52 / 51 | 7 / 8 |  |  |
 | ZQ accepted with -5 mV and +5 mV of comparator offset | model | yes | yes | yes | both | zq_largest_offset (own) |
-| timing margin at 1e-12, 16 bits, UI | model | 0.321 | 0.284 | 0.374 | at least 0.15 | timing_margin |
-| duty-cycle and centring terms of that margin, UI | model | 0.013 / 0.019 | 0.012 / 0.052 | 0.008 / 0.000 |  |  |
-| training flags / training time, us | model | 0 / 29.186 | 0 / 21.946 | 0 / 31.184 | 0, stretch at most 100 | training_clean (own), training_time |
+| timing margin at 1e-12, 16 bits, UI | model | 0.350 | 0.310 | 0.333 | at least 0.15 | timing_margin |
+| duty-cycle and centring terms of that margin, UI | model | 0.002 / 0.001 | 0.012 / 0.026 | 0.004 / 0.047 |  |  |
+| training flags / training time, us | model | 0 / 29.124 | 0 / 21.594 | 0 / 30.961 | 0, stretch at most 100 | training_clean (own), training_time |
 | strobe delay largest / smallest step, ps | schematic | 3.15 / 1.58 | 4.56 / 0.81 | 2.33 / 0.69 | at most 6 / at least 0 | rdqs_step, rdqs_monotonic |
 | strobe delay range, ps | schematic | 607 | 868 | 458 | at least 320 | rdqs_range |
 | strobe duty-cycle error at the slicer clocks, ps | schematic | 5.22 | 4.93 | 3.08 | at most 3 (stretch) | rdqs_dcd |
@@ -48,76 +46,85 @@ run`). Limits are the specification's.
 | strobe duty-cycle error after trim over 40 receivers, ps | schematic | 56.9 | 83.0 | 48.0 | at most 5 (stretch) | rdqs_dcd_mismatch |
 | read energy with the strobe share, pJ/bit | schematic | 0.025 | 0.020 | 0.030 | at most 1.5 at tt | read_energy |
 | DRAM driver energy in our ODT (not counted), pJ/bit | schematic | 0.242 | 0.220 | 0.265 |  |  |
-| write errors / bits compared | schematic | 0 / 256 | 0 / 256 | 0 / 256 | 0 errors, at least 254 bits | write_prbs, write_prbs_bits |
-| write eye at the DRAM pad, mV | schematic | 34.3 | 31.2 | 37.6 |  |  |
-| write energy with the WCK share, pJ/bit | schematic | 0.286 | 0.249 | 0.329 | at most 1.5 at tt | write_energy |
+| write errors / bits compared, tap on | schematic | 0 / 256 | 0 / 256 | 0 / 256 | 0 errors, at least 254 bits | write_prbs, write_prbs_bits |
+| write eye over the stated DRAM receiver (5 mV, 15 ps), tap on, mV | schematic | 59.1 | 53.4 | 64.3 | at least 40 | write_eye_receiver (own) |
+| write eye width at that receiver, tap on, UI | schematic | 0.509 | 0.482 | 0.528 |  |  |
+| write eye at the best phase with an ideal sampler, tap on, mV | schematic | 60.9 | 55.0 | 66.2 |  |  |
+| write energy with the WCK share, tap on, pJ/bit | schematic | 0.336 | 0.298 | 0.383 | at most 1.5 at tt | write_energy |
 | reads over 13 dB, errors in 32768 bits | model | 9827 | 15283 | 12219 | 0 (stretch) | read_13db |
-| timing margin with every wire load doubled, UI | model |  | 0.224 |  | at least 0.15 (stretch) | timing_margin_wire2x |
+| timing margin with every wire load doubled, UI | model |  | 0.208 |  | at least 0.15 (stretch) | timing_margin_wire2x |
 
-The model, delay and mismatch benches' figures equal those of the CI run of 4d8a3a6 to the table's digits, and
-the training times and driver codes are unchanged at every corner (at tt the lane's whole training record equals
-the model bench's from before the change). The lane's
-read decks are new (one gated burst each, started from rest, smooth phase clocks, merged units). Its figures round
-to the values of the run of 4d8a3a6 except the eye width at ss (0.661 to 0.662 UI), the model's eye at ss (71.0 to
-71.1 mV), the model agreement at tt and ff (0.2 to 0.3 % and 0.1 to 0.2 %) and the write eye at ff (37.4 to
-37.6 mV). The design notes (Lane bench, one burst a deck) give the paired runs.
+The write path changed in this run: ser4 takes every nibble into a first rank on the next ck0, a whole cycle after
+the logic launches it, and the flow times the transmit ports against the clock at the port with the tree's delay
+charged (datasheet, Write interface). Leg 5 of the driver is a post-cursor tap of one sixth, fed by a second ser4
+from the logic's `tx_post` stream and on from reset (datasheet, Write eye). With the tap off the write eye is 32.3,
+29.4 and 35.2 mV over the same receiver (the write decks alone at each corner on 2026-12-22). The added cycle moved
+the gate latency to 1142.9, 1160.3 and 1132.3 ps, and the model's margins moved with the tables measured on it.
 
-The logic bench in the same run passed 38 cases with 0 unknown outputs in 170.3 CPU s: a whole training with its
-centring checked against the model, a missing 240 ohm, a dead strobe, a channel on which no tap passes, an eye a
-whole UI late, the largest ZQ offset at tt, ss and ff, the gap between gated reads, the delay centring at ss and
-ff, an eye below the lowest delay code, the DFE record's saturating counts and passing ranges at tap 0 and tap 7, a
-DFE time-out, 22 checker cases and the reset test. The project's own rows on the block benches (slicer clock to q,
-aperture and cal, leg trim steps, burst nibbles, R2 capture margins) passed at every corner, and the faults check
-caught 3 of 3 planted faults (tests/faults). Block figures, the crossed corners, the doubled-wire table and the
-flow runs are in doc/datasheet.rst.
+After that run the benches took this run's own launch times (333.2 ps at slow and 123.5 ps at fast, against 305.4
+and 111.3 ps before). blk_ser4 at every corner with them (signoff sim on 2026-12-22) decided every bit, with 306.1
+ps of setup at ss and 113.2 ps of hold at ff at the rank; the lane at tt and ss with them is given in the datasheet
+(Write interface).
+
+The logic bench in the same run passed 46 cases with 0 unknown outputs in 275.5 CPU s. Besides the trainings and
+the checker cases, it runs the RTL unit checks and four trainings of tb/logic/rtl_units.py (the 16:4 order, and the
+tap stream with the tap off), write_prbs (every lane of `tx_nib` against its PRBS over restarts and a pause of
+write_enable), gate_words (the gate port against the burst engine's windows) and write_post_stream (`tx_post`
+with the tap on, off and on for one byte). The project's own rows on the block benches passed at every corner, and
+the faults check caught 3 of 3 planted faults (tests/faults). Block figures, the crossed corners, the doubled-wire
+table and the flow runs are in doc/datasheet.rst.
 
 ### Layout of the logic
 
-The flow bench's figures come from the same `.ci/run` of 04dab43, where the flow started first, on every core
-beside the corner benches. Its constraint check (`check_setup` and `read_sdc`) reported nothing.
+The flow bench's figures come from the same `.ci/run` of 9b8a6a0, where the flow started first, on every core
+beside the corner benches, on the logic with the tap stream. Its constraint check (`check_setup` and `read_sdc`)
+reported nothing.
 
 | Figure | Value | Limit | Row |
 |---|---|---|---|
-| setup slack, slow / fast corner, ps | +27.3 / +148.2 | at least 0 | setup_slack_slow, setup_slack_fast |
-| hold slack, slow / fast corner, ps | +61.2 / +20.2 | at least 0 | hold_slack_slow, hold_slack_fast |
+| setup slack, slow / fast corner, ps | +30.4 / +149.7 | at least 0 | setup_slack_slow, setup_slack_fast |
+| hold slack, slow / fast corner, ps | +57.3 / +20.2 | at least 0 | hold_slack_slow, hold_slack_fast |
+| transmit ports to ser4's first rank, setup slack at slow / hold slack at fast, ps | +216.8 / +68.5 | at least 0 | within the two rows above |
 | detailed router's violations | 0 | 0 | route_violations |
-| cells after synthesis / flops | 24,402 / 4,199 | at most 25,000 cells | logic_cells (own) |
-| cells / area after routing, um2 | 26,520 / 3,754 |  |  |
-| wall time / CPU | 22.6 min / 4,138 s | 30 min alone on four threads, 200 units (budgets) |  |
+| cells after synthesis / flops | 24,901 / 4,265 | at most 25,000 cells | logic_cells (own) |
+| cells / area after routing, um2 | 27,205 / 3,814 |  |  |
+| wall time / CPU | 24.2 min / 4,415 s | 30 min alone on four threads, 200 units (budgets) |  |
 
-Alone on four threads the same settings took 21.7 minutes and 3,820 CPU s (datasheet, Layout of the logic).
+The tap stream took the logic from 24,402 to 24,901 cells, 99 under the row.
 
 ### Run time
 
-The release run of 8d6e9e2 on 2026-12-22 (below) took 2,078 s for the spec (41 of 41) and 785 s for the three CI
-faults and the layout fault, 47.7 minutes for the spec and CI faults together. The CPU of each bench is given in
-CPU seconds and in units of blk_slicer's CPU at tt in the same run (15.41 s), against the architecture's budgets.
+The `.ci/run` of 9b8a6a0 took 2,306 s for the spec (42 of 42) and 445 s for the three CI faults, 45.9 minutes for
+its sign-off. The CPU of each bench is given in CPU seconds and in units of blk_slicer's CPU at tt in the same run
+(16.61 s), against the architecture's budgets, beside the release run of 8d6e9e2 (blk_slicer 15.41 s).
 
-| Bench | CPU s, tt / ss / ff | Units, tt / ss / ff | Budget, units | .ci/run of 04dab43, units |
+| Bench | CPU s, tt / ss / ff | Units, tt / ss / ff | Budget, units | Release run of 8d6e9e2, units |
 |---|---|---|---|---|
-| lane | 1495 / 1364 / 1487 | 97.0 / 88.5 / 96.5 | 80 | 92.5 / 83.8 / 91.0 |
-| delay | 1191 / 1112 / 1195 | 77.3 / 72.2 / 77.5 | 41 | 75.0 / 66.7 / 72.7 |
-| mismatch | 578 / 526 / 593 | 37.5 / 34.1 / 38.5 | 30 | 44.5 / 43.5 / 52.9 |
-| model (ss with wire = 2) | 373 / 353 / 380 (314) | 24.2 / 22.9 / 24.7 (20.4) | 15 | 26.1 / 24.7 / 26.7 (23.4) |
-| block benches (r2_capture, blk_retimer, blk_slicer_aperture, blk_slicer, blk_txleg) | 309 / 296 / 312 | 20.1 / 19.2 / 20.3 | 15 | 24.5 / 23.1 / 24.4 |
-| logic (once) | 162 | 10.5 | 16 | 10.6 |
-| flow (once, every core) | 4321 | 280 | 200 | 257 |
-| the whole spec | 16,362 | 1,062 | 850 | 1,063 |
+| lane | 1673 / 1585 / 1698 | 100.7 / 95.4 / 102.2 | 80, and 3 for the tap's ser4 | 97.0 / 88.5 / 96.5 |
+| delay | 1166 / 1246 / 1357 | 70.2 / 75.0 / 81.7 | 41 | 77.3 / 72.2 / 77.5 |
+| mismatch | 652 / 641 / 736 | 39.3 / 38.6 / 44.3 | 30 | 37.5 / 34.1 / 38.5 |
+| model (ss with wire = 2) | 349 / 335 / 363 (397) | 21.0 / 20.1 / 21.9 (23.9) | 15 | 24.2 / 22.9 / 24.7 (20.4) |
+| block benches (r2_capture, blk_retimer, blk_slicer_aperture, blk_slicer, blk_txleg) | 381 / 349 / 355 | 22.9 / 21.0 / 21.4 | 15 | 20.1 / 19.2 / 20.3 |
+| logic (once) | 276 | 16.6 | 16 | 10.5 |
+| flow (once, every core) | 4415 | 266 | 200 | 280 |
+| the whole spec | 17,973 | 1,082 | 850 | 1,062 |
 
-The mismatch, model and block benches moved down (design notes, Sign-off cost), and the delay bench's second round
-was not taken because it moved single delays by more than 0.1 ps. Only the logic meets its budget, and the whole
-spec stays at about 1,060 units against 800; the others stand in signoff/pending. The guards in signoff/dq.toml
-are at least twice the wall times of the .ci/runs of 04dab43, 0923fae and 9c5afe2, whose benches took longer than
-in this run.
+The lane grew by its second ser4 and by the longer decks that the first rank asks for, and the logic by the unit
+checks and trainings of tb/logic/rtl_units.py. The benches that did not change moved by up to 10 % between the two
+runs, which is the spread of CPU time under a load of about 25 on 8 cores. Only the logic came near its budget,
+and the whole spec stays at about 1,080 units against 800; the others stand in signoff/pending. The longest wall
+times in this run were the lane (31.0 minutes at ff), the delay bench (24.9), the flow (24.2), the mismatch bench
+(22.2), the model (11.0) and the logic (8.1), and every `minutes` guard in signoff/dq.toml is at least twice them.
 
 ### Release
 
 `signoff run signoff/dq.toml --release` ran on a fresh clone of 8d6e9e2 beside a copy of shared, with an empty HOME
 and the other steps of `.ci/run`, on 2026-12-22. It ended SIGNOFF PASS in 2,876 s: spec 41 of 41 in 2,078 s,
 faults 4 of 4 in 785 s, lock passed. The layout fault (tests/faults/route_first_pass.patch, the detailed router
-capped at iteration 1) was caught by route_violations with 321 violations left. After that run, main changed only
-in documents and in the mismatch bench's ZQ search deck, whose clock edge went back to 100 ps as before 8d6e9e2;
-that bench has not been rerun on the revert.
+capped at iteration 1) was caught by route_violations with 321 violations left. Since that run the write path has changed
+(the first rank in ser4, the tap leg and its stream, the logic bench's write cases), and no release has been run
+on it; the `.ci/run` of 9b8a6a0 above ran the spec and the CI faults on it, and the mismatch bench there ran on
+the ZQ search deck's 100 ps clock edge.
 
 ### Status
 
@@ -127,13 +134,15 @@ that bench has not been rerun on the revert.
   benches, block benches, the flow bench that places, routes and times the logic and fails on any item of its
   constraint check, four planted faults (the one in the layout with the release only), the crossed-corner and
   doubled-wire sweeps, the review table and the datasheet.
+- The write path is timed from the routed logic into ser4's first rank at both corners, equalised by a
+  post-cursor tap leg, judged against a stated DRAM receiver, and covered by the logic bench's write cases.
 - Every lane figure at every corner comes from codes that the RTL found by training on the model of that corner.
 - The sign-off's two largest benches were cut: the lane from 108 to 110 units to 84 to 93, as four one-burst read
   decks started from rest with smooth phase clocks and merged units, and the flow from 283 to 257 units with
   global routing that keeps most of M2 and M3 free (21.7 minutes alone on four threads). The whole `.ci/run` took
   44.9 minutes, against 116 minutes for the CI run of 846a036.
-- Open (signoff/pending, each with its reason): the CPU budgets of the lane, flow, model, delay, mismatch and block
-  benches and the lane's chain; the strobe path's duty-cycle error (stretch rows rdqs_dcd and rdqs_dcd_mismatch,
+- Open (signoff/pending, each with its reason): the CPU budgets of the lane, flow, model, delay, mismatch, block
+  and logic benches and the lane's chain; txdrv's post_en port, which the design does without; the strobe path's duty-cycle error (stretch rows rdqs_dcd and rdqs_dcd_mismatch,
   from the receiver) and the receiver's trim range over mismatch; the delay line over mismatch; the 13 dB stretch
   case; the receiver at ss with passives 15 % low; the delay line's 4 ps step budget at ss and its interpolator
   edge; the misses with doubled wires; the ZQ half-step comparison, the ZQ resolution and the ZQ reference
@@ -165,7 +174,7 @@ script, tb/lane.py, serves the `model` and `lane` benches at the corner that sig
    delay and receiver trim, and the index of the first data decision), with DQ0's model skew on its DRAM source.
    Each read deck starts with the gate low and the retimer's divider held reset, sends one gated 64-bit PRBS-7
    burst with two PRBS-15 aggressors and compares every bit in order from the retimer's nibbles. Each write deck
-   sends 128 bits through ser4, txdrv and the channel to the DRAM's 40 ohm ODT, with WCK running. The lane's
+   sends 128 bits through ser4 (with a second ser4 for the tap leg), txdrv and the channel to the DRAM's 40 ohm ODT, with WCK running. The lane's
    decks solve the cells with identical parallel units merged (design notes, Lane bench, one burst a deck).
 
 The eye at the slicer input is taken at the strobe edges that reach the slicers, each bit against the threshold
