@@ -125,8 +125,10 @@ blk_ser4 run alone in ngspice) against the launch that the bench now drives.
 The lane bench drives its write and gate serialisers at the same launch times. In the ``.ci/run`` of 9b8a6a0, at
 the launch times of the flow run before the tap stream (305.4 ps at slow and 111.3 ps at fast), it read and wrote
 256 bits each with 0 errors at every corner, with training flags 0, and every lane row held. The gate latency of
-its tables was 1142.9, 1160.3 and 1132.3 ps at tt, ss and ff. The lane at tt and ss on the launch times above
-(signoff sim lane on 2026-12-22) is given in the README. The added cycle of latency put more of the write marker's
+its tables was 1142.9, 1160.3 and 1132.3 ps at tt, ss and ff. On the launch times above the lane at tt and ss
+(signoff sim lane on 9cbf18e's benches, 2026-12-22) read and wrote 256 bits each with 0 errors and training flags
+0, with every lane row met: read eye 72.0 and 67.5 mV, write eye over the DRAM receiver 59.1 and 53.4 mV, gate
+latency 1142.8 and 1160.3 ps, read figures equal to the ``.ci/run`` to the digits above. ff was not rerun. The added cycle of latency put more of the write marker's
 settled zeros into the window that sets the write threshold, so the window now starts a cycle later (design
 notes).
 

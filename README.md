@@ -63,8 +63,9 @@ the gate latency to 1142.9, 1160.3 and 1132.3 ps, and the model's margins moved 
 
 After that run the benches took this run's own launch times (333.2 ps at slow and 123.5 ps at fast, against 305.4
 and 111.3 ps before). blk_ser4 at every corner with them (signoff sim on 2026-12-22) decided every bit, with 306.1
-ps of setup at ss and 113.2 ps of hold at ff at the rank; the lane at tt and ss with them is given in the datasheet
-(Write interface).
+ps of setup at ss and 113.2 ps of hold at ff at the rank; the lane at tt and ss with them (signoff sim on 2026-12-22)
+read and wrote 256 bits each with 0 errors and every lane row met, with the figures of the table above to their
+digits (write eye over the receiver 59.1 and 53.4 mV). ff was not rerun on them.
 
 The logic bench in the same run passed 46 cases with 0 unknown outputs in 275.5 CPU s. Besides the trainings and
 the checker cases, it runs the RTL unit checks and four trainings of tb/logic/rtl_units.py (the 16:4 order, and the
