@@ -20,6 +20,7 @@ module tx_gearbox #(
   logic [1:0] nibble;
   logic [3:0] take;   // one-hot nibble of the word, none while zeros are sent
   logic [LANES*4-1:0] tx_nib_n;
+  logic [LANES*4-1:0] nib_next;   // the nibble that the next edge sends
 
   assign nibble = phase - 2'd1;
 
@@ -28,15 +29,18 @@ module tx_gearbox #(
     for (int k = 0; k < 4; k++)
       take[k] = valid && nibble == 2'(k);
 
+  always_comb
+    for (int l = 0; l < LANES; l++)
+      nib_next[l*4 +: 4] = ({4{take[0]}} & word[l*16 +: 4]) | ({4{take[1]}} & word[l*16 + 4 +: 4]) |
+                           ({4{take[2]}} & word[l*16 + 8 +: 4]) | ({4{take[3]}} & word[l*16 + 12 +: 4]);
+
   // The flops hold the complement, because the library's reset flop has only an inverted output. The port
   // then needs no inverter, and the inversion folds into the select.
   always_ff @(posedge clk_tx or negedge rst_n) begin
     if (!rst_n) begin
       tx_nib_n <= '1;
     end else begin
-      for (int l = 0; l < LANES; l++)
-        tx_nib_n[l*4 +: 4] <= ~(({4{take[0]}} & word[l*16 +: 4]) | ({4{take[1]}} & word[l*16 + 4 +: 4]) |
-                                ({4{take[2]}} & word[l*16 + 8 +: 4]) | ({4{take[3]}} & word[l*16 + 12 +: 4]));
+      tx_nib_n <= ~nib_next;
     end
   end
 
@@ -46,13 +50,7 @@ module tx_gearbox #(
   // Bit k carries bit k-1 of the next nibble inverted, and bit 0 carries bit 3 of the nibble now at the port.
   // With the tap off the stream repeats the nibble, so the tap leg drives main data and the driver stays at
   // 40 ohm. The enable is a static register of the core domain.
-  logic [LANES*4-1:0] nib_next;
   logic [LANES*4-1:0] tx_post_n;
-
-  always_comb
-    for (int l = 0; l < LANES; l++)
-      nib_next[l*4 +: 4] = ({4{take[0]}} & word[l*16 +: 4]) | ({4{take[1]}} & word[l*16 + 4 +: 4]) |
-                           ({4{take[2]}} & word[l*16 + 8 +: 4]) | ({4{take[3]}} & word[l*16 + 12 +: 4]);
 
   always_ff @(posedge clk_tx or negedge rst_n) begin
     if (!rst_n) begin
