@@ -677,7 +677,9 @@ Write timing rules:
 - ``clk_tx`` runs at four times ``clk_core`` from the same source, with a rising edge on every rising core edge.
   The logic finds the position of each transmit cycle from a toggle of the core clock, so the two clocks must
   stay related. A change of their phase is taken up within one core cycle.
-- Each lane's 16-bit word must be stable for the whole core cycle. The 16:4 stage reads it on the three
+- Each lane's 16-bit word must be stable for the whole core cycle. Whether it is sent is taken from the core's
+  next-state logic on the shared edge that loads it, and held in a transmit flop for its four nibbles. The
+  16:4 stage reads the word on the three
   transmit edges after the core edge that loads it and on the next shared edge, which puts bits [3:0] on
   ``tx_nib`` for the transmit cycle after the first of them and bits [15:12] for the cycle after the shared edge.
 - ``ser4`` sends each nibble's bit 0 first, one UI a bit, so a word takes exactly one core cycle on the pin and
@@ -804,8 +806,9 @@ reset release at its flops) differ by up to 28.7 ps, but they keep 82 ps or more
 The constraints (``flow/constraint.sdc``, ps and fF) are:
 
 - ``clk_core`` at 2500 ps and ``clk_tx`` at 625 ps from one source, so every fourth transmit edge meets a core
-  edge. The gate generator loads core words only on that shared edge, so those paths get four transmit cycles,
-  with the hold check kept on the shared edge. The 16:4 stage and the phase tracker stay single cycle.
+  edge. The gate generator and the 16:4 stage's valid flop load core signals only on that shared edge, so those
+  paths get four transmit cycles, with the hold check kept on the shared edge. The 16:4 stage's word paths and the
+  phase tracker stay single cycle.
 - ``rck[0]`` and ``rck[1]`` at 625 ps. Each read FIFO is written on the falling ``rck`` edge and read on
   ``clk_core`` through Gray pointers. Every path from ``rck`` to the core is bounded to 400 ps, and the write
   side's reset release to one core period, with no hold check on either. The bound also sets the FIFO's depth.

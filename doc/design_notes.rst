@@ -1110,6 +1110,17 @@ of the trim step and read it as it stands.
   gives ``tx_post`` the same clock to output as ``tx_nib``. In the stage alone the mapper builds the registered
   stream's 4:1 select apart from the nibble's, and in the whole logic its scatter of a few hundred cells
   outweighs that.
+- With the next nibble computed once for ``tx_nib`` and ``tx_post`` (233d95b, 24,782 cells), the flow bench of
+  the ``.ci/run`` of 233d95b missed setup at the slow corner by 8.5 ps, the only failed item of that run. The
+  path ran from the core's one valid flop through the select's fan-out to every lane into a ``tx_post`` flop on
+  the next transmit edge, 625 ps later, and the core clock's tree arrived 157 ps after the transmit clock's
+  (275 against 118 ps). The word is loaded on the shared edge, so the 16:4 stage now takes the word's valid from
+  the core's next-state logic on that edge into a transmit flop, and the core path gets four transmit cycles in
+  the SDC. The selects then start from a transmit flop. The flow's synthesis counted 24,941 cells for the same
+  logic (the mapper's result moved by 159 cells across the whole design, not in the stage), and a run of
+  flow.py on four threads on 2026-12-22 met every flow row: setup +34.7 / +153.5 ps and hold +49.3 / +19.4 ps at
+  slow / fast, transmit setup +215.6 ps at slow and hold +62.2 ps at fast, 0 violations. The worst setup path is
+  now within the transmit clock (phase tracker to gate).
 
 Layout of the logic
 -------------------

@@ -61,12 +61,15 @@ set_output_delay -clock clk_tx -min -45 $transmit_ports
 
 # CORE TO TRANSMIT WORDS
 # The gate pattern loads core registers only on the clk_tx edge that meets a clk_core edge (phase 0), so
-# those paths get four clk_tx cycles, with the hold check kept on the shared edge. The gearbox reads the core
-# word on every clk_tx edge and the phase tracker samples the core toggle on every edge, so both stay single
-# cycle.
+# those paths get four clk_tx cycles, with the hold check kept on the shared edge. The gearbox's valid flop
+# loads only on that edge too, so the core's paths into it get the same. The gearbox reads the core word on
+# every clk_tx edge and the phase tracker samples the core toggle on every edge, so both stay single cycle.
 set transmit_sources [get_cells {u_burst.gate_go* u_burst.gate_open* u_burst.gate_close*}]
 set_multicycle_path -setup -end 4 -from $transmit_sources -to [get_clocks clk_tx]
 set_multicycle_path -hold -end 3 -from $transmit_sources -to [get_clocks clk_tx]
+set transmit_valid [get_cells {u_gearbox.valid_tx*}]
+set_multicycle_path -setup -end 4 -from [get_clocks clk_core] -to $transmit_valid
+set_multicycle_path -hold -end 3 -from [get_clocks clk_core] -to $transmit_valid
 
 # RECEIVE NIBBLES
 # The retimer launches each nibble on the rising rck edge at the port and the FIFO takes it on the falling

@@ -85,7 +85,7 @@ module dq_ctrl (
   logic [15:0]   status;
   logic [15:0]   train_cycles;
   logic [255:0]  write_word;
-  logic          write_valid;     // the sources' words are sent, else zeros
+  logic          write_valid_next; // the words that the next core edge loads are sent, else zeros
 
   // CORE TIMING REFERENCE AND START FROM RESET
   always_ff @(posedge clk_core or negedge rst_n) begin
@@ -330,13 +330,9 @@ module dq_ctrl (
     );
   end
 
-  // One flop for all sources. A word is sent after a cycle that advanced it and did not restart it.
-  always_ff @(posedge clk_core or negedge rst_n) begin
-    if (!rst_n)
-      write_valid <= 1'b0;
-    else
-      write_valid <= write_enable && !write_restart;
-  end
+  // A word is sent after a cycle that advanced it and did not restart it. The gearbox holds this in its own
+  // clk_tx flop from the edge that meets the core edge loading the word.
+  assign write_valid_next = write_enable && !write_restart;
 
   tx_phase u_phase (
     .clk_tx      (clk_tx),
@@ -352,7 +348,7 @@ module dq_ctrl (
     .rst_n   (rst_n),
     .phase   (phase),
     .word    (write_word),
-    .valid   (write_valid),
+    .valid_next (write_valid_next),
     .post_en ({{8{write_post[1]}}, {8{write_post[0]}}}),
     .tx_nib  (tx_nib),
     .tx_post (tx_post)

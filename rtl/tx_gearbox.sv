@@ -8,7 +8,7 @@ module tx_gearbox #(
     input  logic                rst_n,
     input  logic [1:0]          phase,
     input  logic [LANES*16-1:0] word,     // core domain, stable for a whole core cycle
-    input  logic                valid,    // core domain, the words are sent, else zeros
+    input  logic                valid_next, // core domain, the word that the next core edge loads is sent
     input  logic [LANES-1:0]    post_en,  // core domain, static
     output logic [LANES*4-1:0]  tx_nib,
     output logic [LANES*4-1:0]  tx_post   // post-cursor stream for the tap leg
@@ -24,10 +24,23 @@ module tx_gearbox #(
 
   assign nibble = phase - 2'd1;
 
+  // The core edge that loads a word meets the clk_tx edge of phase 0, so that edge takes the word's valid from
+  // the core's next-state logic and holds it for the word's four nibbles. The core path then has a whole core
+  // cycle (a multicycle path in the SDC), and the selects start from a clk_tx flop: a core flop fanned out to
+  // every lane's select had a quarter cycle less the two trees' skew (-8.5 ps at slow after routing).
+  logic valid_tx;
+
+  always_ff @(posedge clk_tx or negedge rst_n) begin
+    if (!rst_n)
+      valid_tx <= 1'b0;
+    else if (phase == 2'd0)
+      valid_tx <= valid_next;
+  end
+
   // Valid gates the four selects here rather than every bit of every word.
   always_comb
     for (int k = 0; k < 4; k++)
-      take[k] = valid && nibble == 2'(k);
+      take[k] = valid_tx && nibble == 2'(k);
 
   always_comb
     for (int l = 0; l < LANES; l++)

@@ -240,7 +240,7 @@ module rtl_units_tb;
 
   tx_phase u_phase (.clk_tx (clk_tx), .rst_n (rst_n), .core_toggle (core_toggle), .phase (phase));
   tx_gearbox #(.LANES (1)) u_gearbox (
-    .clk_tx (clk_tx), .rst_n (rst_n), .phase (phase), .word (tx_word), .valid (1'b1), .post_en (1'b0),
+    .clk_tx (clk_tx), .rst_n (rst_n), .phase (phase), .word (tx_word), .valid_next (1'b1), .post_en (1'b0),
     .tx_nib (tx_nib), .tx_post (tx_post)
   );
   gate_gen u_gate (

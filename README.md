@@ -92,8 +92,8 @@ reported nothing.
 | wall time / CPU | 24.2 min / 4,415 s | 30 min alone on four threads, 200 units (budgets) |  |
 
 The tap stream took the logic from 24,402 to 24,901 cells, 99 under the row. After that run the 16:4 stage computes the next nibble once for `tx_nib` and
-`tx_post`, and the flow's synthesis (`make synth` on 2026-12-22) counted 24,782 cells; the flow has not placed and
-routed that netlist yet.
+`tx_post` and holds the word's valid in a transmit flop (design notes, Logic size); the flow's synthesis counted
+24,941 cells, and a run of flow.py on four threads on 2026-12-22 met every flow row (setup +34.7 ps at slow).
 
 ### Run time
 
