@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/dq.toml
 BUILD := build
 
-.PHONY: all channel generated test model lane logic lint synth flow signoff crossed wires2x plots clean
+.PHONY: all channel generated test model lane logic lint synth flow signoff crossed wires2x line-samples plots clean
 
 all: channel
 
@@ -57,6 +57,10 @@ crossed:
 
 wires2x: all
 	$(PYTHON) tb/sweep.py wires2x --workers $(WORKERS) $(if $(WIRE1),--wire1 $(WIRE1))
+
+# 40 sampled delay lines at each corner over every code, written to build/sweep/line_samples.txt
+line-samples: all
+	$(PYTHON) tb/sweep.py line-samples --workers $(WORKERS)
 
 # PLOTS (committed PNGs, remade by hand from a signoff run folder)
 RUN ?= build/signoff/dq

@@ -24,7 +24,7 @@ from tb.spice import Corner, DeckError, control_deck, echoed_rows, run, supply, 
 from tb.logic import run as logic  # noqa: E402
 
 SIGMA = 10e-3  # threshold offset of every device, one sigma
-SEEDS = {"slicer": 1000, "rdqs_rx": 2000, "zq_cal": 3000}
+SEEDS = {"slicer": 1000, "rdqs_rx": 2000, "zq_cal": 3000, "dly_line": 4000}
 SLICER_SAMPLES = 40  # lanes 0 to 9 of the logic's 16
 RX_SAMPLES = 40
 ZQ_SAMPLES = 6
@@ -59,22 +59,176 @@ def cell_lines(netlist, cell):
     raise MismatchError(f"{cell} has no .ends line")
 
 
+# FLATTENING
+# A sampled cell is one subcircuit of device lines: the cell's own devices first, in their order, then each X
+# instance expanded in turn, recursively. The own devices keep the draws they had before sub-instances were
+# sampled. An expanded device is named after its instance path (Nxzq_leg.xpu_and.Nnand_pa) and its inner nets
+# likewise (xzq_leg.xpu_and.out_n), which are the names that ngspice gives the unflattened hierarchy, so a probe
+# such as v(xzq.xzq_leg.pu_common) reaches the same net.
+PARAMETER = re.compile(r"^(\w+)=(\S+)$")
+GLOBAL_NETS = {"0"}
+
+
+@dataclasses.dataclass
+class Subcircuit:
+    name: str
+    ports: list
+    defaults: dict
+    body: list
+
+
+def subcircuits(netlist):
+    """Every subcircuit of the netlist by lower-case name. A name defined twice must have the same text twice (the
+    cells file repeats a child that several cells include)."""
+    found, texts = {}, {}
+    lines = netlist.splitlines()
+    index = 0
+    while index < len(lines):
+        words = lines[index].split()
+        if not words or words[0].lower() != ".subckt":
+            index += 1
+            continue
+        if len(words) < 2:
+            raise MismatchError(f"line {index + 1}: a .subckt line without a name")
+        end = next((later for later in range(index + 1, len(lines))
+                    if lines[later].split()[:1] and lines[later].split()[0].lower() in (".ends", ".subckt")), None)
+        if end is None or lines[end].split()[0].lower() != ".ends":
+            raise MismatchError(f"{words[1]} has no .ends line")
+        name = words[1].lower()
+        ports = [word for word in words[2:] if "=" not in word]
+        defaults = {}
+        for word in words[2 + len(ports):]:
+            match = PARAMETER.fullmatch(word)
+            if not match:
+                raise MismatchError(f"{name}: unreadable header field {word!r}")
+            defaults[match[1].lower()] = unbraced(match[2])
+        body = [line.strip() for line in lines[index + 1:end]]
+        text = "\n".join([" ".join(words[2:]), *body])
+        if name in texts and texts[name] != text:
+            raise MismatchError(f"two different definitions of {name} in the netlist")
+        texts[name] = text
+        found[name] = Subcircuit(name, ports, defaults, body)
+        index = end + 1
+    return found
+
+
+def unbraced(value):
+    return value[1:-1] if value.startswith("{") and value.endswith("}") else value
+
+
+def substituted(field, values):
+    """A field with the subcircuit's parameters put in: in a braced expression each name becomes its value in
+    parentheses, and a bare parameter value (nfin=nand) becomes the value itself."""
+    def inside(match):
+        return "{" + re.sub(r"(?<![\w.])[A-Za-z_]\w*", lambda name: f"({values[name[0].lower()]})"
+                            if name[0].lower() in values else name[0], match[1]) + "}"
+    field = re.sub(r"\{([^{}]*)\}", inside, field)
+    match = PARAMETER.fullmatch(field)
+    if match and match[2].lower() in values:
+        field = f"{match[1]}={values[match[2].lower()]}"
+    return field
+
+
+def flattened_body(cells, cell, path="", nets=None, values=None, stack=()):
+    """Device lines of one subcircuit with every sub-instance expanded; returns the lines and the number of
+    instances expanded."""
+    if cell not in cells:
+        raise MismatchError(f"{stack[-1] if stack else cell}: no subcircuit {cell} in the netlist")
+    if cell in stack:
+        raise MismatchError(f"{' > '.join(stack + (cell,))}: a subcircuit holds itself")
+    definition = cells[cell]
+    nets = nets or {}
+    values = values or {}
+
+    def net(name):
+        if name in GLOBAL_NETS:
+            return name
+        return nets.get(name.lower(), f"{path}{name}")
+
+    own, expanded, instances = [], [], 0
+    for line in definition.body:
+        if not line or line[0] == "*":
+            continue
+        if line[0] == "+":
+            raise MismatchError(f"{cell}: continuation lines are not read")
+        if "$" in line or ";" in line:
+            raise MismatchError(f"{cell}: an end-of-line comment in {line.split()[0]}")
+        fields = line.split()
+        kind = fields[0][0].upper()
+        name = f"{fields[0][0]}{path}{fields[0]}" if path else fields[0]
+        if kind == "X":
+            positional = [field for field in fields[1:] if "=" not in field]
+            child = positional[-1].lower()
+            given = {}
+            for field in fields[1 + len(positional):]:
+                match = PARAMETER.fullmatch(field)
+                if not match:
+                    raise MismatchError(f"{cell}: unreadable field {field!r} in {fields[0]}")
+                if match[1].lower() == "m":
+                    raise MismatchError(f"{cell}: {fields[0]} has a multiplier, which is not flattened")
+                value = match[2]
+                given[match[1].lower()] = values.get(value.lower(), unbraced(substituted(value, values)))
+            if child not in cells:
+                raise MismatchError(f"{cell}: no subcircuit {child} in the netlist")
+            ports = cells[child].ports
+            if len(positional) - 1 != len(ports):
+                raise MismatchError(f"{cell}: {fields[0]} has {len(positional) - 1} nets for {len(ports)} ports "
+                                    f"of {child}")
+            unknown = sorted(set(given) - set(cells[child].defaults))
+            if unknown:
+                raise MismatchError(f"{cell}: {fields[0]} sets {', '.join(unknown)}, which {child} does not take")
+            inner = {port.lower(): net(outer) for port, outer in zip(ports, positional[:-1])}
+            lines, count = flattened_body(cells, child, f"{path}{fields[0].lower()}.", inner,
+                                          {**cells[child].defaults, **given}, stack + (cell,))
+            expanded += lines
+            instances += 1 + count
+        elif kind in "NM":
+            positional = [field for field in fields[1:] if "=" not in field]
+            terminals = [net(field) for field in positional[:-1]]
+            rest = [substituted(field, values) for field in fields[1 + len(positional) - 1:]]
+            own.append(" ".join([name, *terminals, *rest]))
+        elif kind in "RCL":
+            if len(fields) < 4:
+                raise MismatchError(f"{cell}: {fields[0]} has no value")
+            own.append(" ".join([name, net(fields[1]), net(fields[2]),
+                                 *[substituted(field, values) for field in fields[3:]]]))
+        else:
+            raise MismatchError(f"{cell}: cannot flatten {fields[0]}")
+    return own + expanded, instances
+
+
+def flattened_cell(netlist, cell):
+    """The cell as one subcircuit of device lines; returns its lines and the number of sub-instances expanded."""
+    cells = subcircuits(netlist)
+    name = cell.lower()
+    if name not in cells:
+        raise MismatchError(f"0 definitions of {cell} in the netlist")
+    body, instances = flattened_body(cells, name)
+    names = [line.split()[0].lower() for line in body]
+    if len(set(names)) != len(names):
+        raise MismatchError(f"{cell}: flattening gave two elements of the same name")
+    header = " ".join([".subckt", cell, *cells[name].ports,
+                       *[f"{key}={value}" for key, value in cells[name].defaults.items()]])
+    return [header, *body, f".ends {cell}"], instances
+
+
 def sampled_cell(netlist, cell, name, seed):
-    """A copy of the cell named name whose every device carries its own delvtrand; returns the text and offsets."""
-    lines = cell_lines(netlist, cell)
-    if any(line.startswith("+") for line in lines):
-        raise MismatchError(f"{cell}: continuation lines are not read")
-    devices = [index for index, line in enumerate(lines) if line[:1] in "Nn"]
+    """A flattened copy of the cell named name whose every device carries its own delvtrand; returns the text, the
+    offsets and the number of sub-instances that were expanded."""
+    lines, instances = flattened_cell(netlist, cell)
+    devices = [index for index, line in enumerate(lines[1:-1], start=1) if line[:1] in "NnMm"]
     offsets = device_offsets(seed, len(devices))
     out = list(lines)
-    header = lines[0].split()
-    out[0] = " ".join([".subckt", name, *header[2:]])
+    out[0] = " ".join([".subckt", name, *lines[0].split()[2:]])
     out[-1] = f".ends {name}"
     for index, offset in zip(devices, offsets):
-        if "delvtrand" in lines[index].lower():
+        if SAMPLED_FIELD.search(lines[index]):
             raise MismatchError(f"{cell}: {lines[index].split()[0]} already has a delvtrand")
         out[index] = f"{lines[index]} delvtrand={offset:.6g}"
-    return "\n".join(out), offsets
+    return "\n".join(out), offsets, instances
+
+
+SAMPLED_FIELD = re.compile(r"\bdelvt(o|rand)\s*=", re.I)
 
 
 def sample_name(cell, index):
@@ -89,7 +243,7 @@ def write_samples(corner, cells, beside=None, name="samples.spice"):
     offsets = {}
     for cell, count in cells.items():
         for index in range(count):
-            text, drawn = sampled_cell(netlist, cell, sample_name(cell, index), SEEDS[cell] + index)
+            text, drawn, _ = sampled_cell(netlist, cell, sample_name(cell, index), SEEDS[cell] + index)
             texts.append(text)
             offsets[sample_name(cell, index)] = drawn
     sampled = copy.copy(corner)
@@ -580,6 +734,237 @@ def line_path(corner, pull_down, channel):
     return np.asarray(falling) - np.asarray(rising)
 
 
+# SAMPLED DELAY LINE
+# The line is sampled at ss only. Each sample is the flattened line with its own draws, driven by an ideal clock
+# and stepped through its codes in one transient. A code's delays are those of the last rising and the last falling
+# ck crossing before the next code change. The first code is held from the operating point while the line fills.
+# At ss a step within a tap settled within 0.01 ps by the edges 330 ps after the change, and a step to the next tap
+# (a code that is a multiple of 8) only after about 500 ps, with the rising edge out by up to 0.7 ps before that, so
+# such a code is held three periods and one that moves to the next group of eight taps four.
+LINE_SAMPLES = 10
+LINE_CORNERS = ("ss",)
+TAP_CODES = 8
+GROUP_CODES = 64
+ALL_CODES = 256
+LINE_PERIOD = spice.PERIOD
+LINE_START = 100e-12  # first rising clock edge
+LINE_CLOCK_EDGE = 20e-12
+LINE_FIRST_HOLD = 5  # periods, the line's delay at a low code and a period more
+LINE_HOLD = 2
+LINE_TAP_HOLD = 3
+LINE_GROUP_HOLD = 4
+LINE_STEP = 3e-12
+LINE_SLOPE = 3.5e-12  # delay a code, a first guess that only places the edges
+LINE_LOAD = "{56f*cspread+10f*wire*cspread}"  # eight lanes of clock pins and their wire, as in blk_dly_line
+
+
+def line_hold(code):
+    if code % GROUP_CODES == 0:
+        return LINE_GROUP_HOLD
+    return LINE_TAP_HOLD if code % TAP_CODES == 0 else LINE_HOLD
+
+
+def mismatch_codes():
+    """Both codes of every coarse boundary (8k - 1 and 8k) and the middle step of every coarse span (8k + 3 and
+    8k + 4)."""
+    codes = {code for span in range(1, ALL_CODES // TAP_CODES) for code in (span * TAP_CODES - 1, span * TAP_CODES)}
+    codes |= {code for span in range(ALL_CODES // TAP_CODES) for code in (span * TAP_CODES + 3, span * TAP_CODES + 4)}
+    return sorted(codes)
+
+
+class LinePlan:
+    """Code changes of one line deck and the window in which each code is measured: its last period."""
+
+    def __init__(self, codes, extra=0):
+        if not codes or len(set(codes)) != len(codes) or not all(0 <= code < ALL_CODES for code in codes):
+            raise MismatchError("a line deck needs distinct codes from 0 to 255")
+        self.codes = list(codes)
+        self.changes = []
+        at = LINE_START + LINE_FIRST_HOLD * LINE_PERIOD - LINE_PERIOD / 4
+        for code in self.codes[1:]:
+            self.changes.append(at)
+            at += (line_hold(code) + extra) * LINE_PERIOD
+        self.stop = at
+        self.windows = [(end - LINE_PERIOD, end) for end in self.changes + [self.stop]]
+
+
+def line_deck(corner, name, cell, plan, netlist, step=LINE_STEP):
+    """One sampled line stepping through the plan's codes, its clock ideal and its outputs loaded as in
+    blk_dly_line."""
+    from tb import delay  # the delay bench's code sources
+    high = LINE_PERIOD / 2 - LINE_CLOCK_EDGE
+    body = [
+        supply("line", "vdd_line", corner.vdd),
+        f"Vclk clk 0 pulse(0 {corner.vdd:.6g} {LINE_START:.6g} {LINE_CLOCK_EDGE:.6g} {LINE_CLOCK_EDGE:.6g} "
+        f"{high:.6g} {LINE_PERIOD:.6g})",
+        *delay.code_sources(corner, plan.codes, plan.changes),
+        f"Xline clk {' '.join(f'code{bit}' for bit in reversed(range(8)))} ck ckb vdd_line 0 {cell}",
+        f"Cck ck 0 {LINE_LOAD}",
+        f"Cckb ckb 0 {LINE_LOAD}",
+        wires(["clk", *[f"code{bit}" for bit in range(8)]]),
+    ]
+    step_text = f"{step * 1e12:g}p"
+    return "\n".join([
+        "sampled delay line against code", f".include {corner.header}", f".include {netlist}",
+        ".option rshunt=1e9 klu", *body, ".save v(ck)", f".tran {step_text} {plan.stop:.6g} 0 {step_text}",
+        ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=9", "run",
+        f"wrdata {name}.dat v(ck)", f"shell {sys.executable} {ROOT / 'tb' / 'blocks' / 'cpu_seconds.py'}", ".endc",
+        ".end", ""])
+
+
+def line_delays(t, v, level, plan):
+    """Rising and falling delay of ck at each code of the plan, from the clock edge that each crossing answers.
+
+    The first crossing answers the first rising clock edge, which fixes the polarity. Later crossings are placed on
+    the clock edge of their polarity that puts them nearest the delay expected from the codes before."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    rises = measure.crossings(t, v, level, "rise")
+    falls = measure.crossings(t, v, level, "fall")
+    if rises.size == 0 or falls.size == 0:
+        raise MismatchError("ck never crosses mid-level both ways")
+    following = rises[0] < falls[0]  # ck rises on a rising clock edge
+    first = min(rises[0], falls[0])
+    if not LINE_START < first < plan.windows[0][1]:
+        raise MismatchError("ck moves before the clock starts or stays still under the first code")
+    delays = {}
+    for code, (start, end) in zip(plan.codes, plan.windows):
+        if not delays:
+            expected = first - LINE_START
+        else:
+            codes = list(delays)
+            slope = LINE_SLOPE if len(codes) < 2 else \
+                (delays[codes[-1]][0] - delays[codes[0]][0]) / (codes[-1] - codes[0])
+            expected = delays[codes[-1]][0] + (code - codes[-1]) * slope
+        row = []
+        for found, rising in ((rises, True), (falls, False)):
+            inside = found[(found > start) & (found <= end)]
+            if inside.size == 0:
+                raise MismatchError(f"code {code}: no {'rising' if rising else 'falling'} ck edge in its window")
+            at = inside[-1]
+            # the answering clock edges of this sense lie at LINE_START + offset + whole periods
+            offset = 0.0 if rising == following else LINE_PERIOD / 2
+            launch = LINE_START + offset + LINE_PERIOD * np.round((at - expected - LINE_START - offset) / LINE_PERIOD)
+            delay = at - launch
+            if abs(delay - expected) > LINE_PERIOD / 4:
+                raise MismatchError(f"code {code}: a ck edge {(delay - expected) * 1e12:.0f} ps from its expected "
+                                    "delay")
+            row.append(float(delay))
+        delays[code] = tuple(row)
+    return delays
+
+
+def line_steps(delays):
+    """Every step between adjacent codes that were both measured, rising and falling, in seconds, keyed by the lower
+    code; and the largest |rise - fall| over the codes."""
+    if not delays:
+        raise MismatchError("no line delays")
+    steps = {}
+    for code in sorted(delays):
+        if code + 1 in delays:
+            steps[code] = tuple(after - before for before, after in zip(delays[code], delays[code + 1]))
+    if not steps:
+        raise MismatchError("no two adjacent codes measured")
+    values = np.array([value for pair in steps.values() for value in pair] +
+                      [value for pair in delays.values() for value in pair])
+    if not np.all(np.isfinite(values)):
+        raise MismatchError("a line delay is not finite")
+    skew = max(abs(rise - fall) for rise, fall in delays.values())
+    return steps, skew
+
+
+def line_figures(samples):
+    """Largest and smallest step and largest |rise - fall| over samples, each a dict of code to (rise, fall)
+    delays; returns the figures and where the extremes lie."""
+    if not samples:
+        raise MismatchError("no line samples")
+    largest, smallest, skew = (None, None), (None, None), 0.0
+    for index, delays in enumerate(samples):
+        steps, sample_skew = line_steps(delays)
+        for code, pair in steps.items():
+            for value in pair:
+                if largest[0] is None or value > largest[0]:
+                    largest = (value, (index, code))
+                if smallest[0] is None or value < smallest[0]:
+                    smallest = (value, (index, code))
+        skew = max(skew, sample_skew)
+    return {"line_step_max_ps": largest[0] * 1e12, "line_step_min_ps": smallest[0] * 1e12,
+            "line_rise_fall_ps": skew * 1e12, "line_samples": len(samples)}, {"largest": largest[1],
+                                                                              "smallest": smallest[1]}
+
+
+def line_sample(corner, name, cell, codes, netlist, extra=0, step=LINE_STEP):
+    """Delays of one sampled line at the given codes, each held extra periods longer than the bench holds it, and
+    the deck's CPU seconds."""
+    plan = LinePlan(codes, extra)
+    path = run(corner, name, line_deck(corner, name, cell, plan, netlist, step))
+    data = measure.read_wrdata(path, ["v(ck)"])
+    try:
+        delays = line_delays(data["time"], data["v(ck)"], corner.vdd / 2, plan)
+    except MismatchError as error:
+        raise MismatchError(f"{name}: {error}") from None
+    return delays, deck_cpu(corner.folder / f"{name}.log")
+
+
+CPU_LINE = re.compile(rf"^cpu_s = ({spice.NUMBER})$", re.M)
+
+
+def deck_cpu(log):
+    found = CPU_LINE.findall(log.read_text(errors="replace"))
+    if len(found) != 1:
+        raise MismatchError(f"{log.name}: {len(found)} CPU lines")
+    return float(found[0])
+
+
+def line_samples(pool, corner, samples, codes):
+    """Submit one deck a sampled line; returns a function that waits for them and gives the delays of each sample
+    and the decks' CPU seconds."""
+    sampled, _ = write_samples(corner, {"dly_line": samples}, None, "samples_line.spice")
+    jobs = [pool.submit(line_sample, corner, f"line{index}", sample_name("dly_line", index), codes, sampled.netlist)
+            for index in range(samples)]
+
+    def collect():
+        found = [job.result() for job in jobs]
+        return [delays for delays, _ in found], sum(cpu for _, cpu in found)
+    return collect
+
+
+def line_record(samples, codes, cpu):
+    """Figures and the per-sample record of the sampled line."""
+    figures, where = line_figures(samples)
+    figures["line_cpu_s"] = cpu
+    record = {"seeds": [SEEDS["dly_line"] + index for index in range(len(samples))], "codes": list(codes),
+              "largest_step": {"sample": where["largest"][0], "code": where["largest"][1]},
+              "smallest_step": {"sample": where["smallest"][0], "code": where["smallest"][1]},
+              "delays_ps": [{str(code): [value * 1e12 for value in delays[code]] for code in codes}
+                            for delays in samples]}
+    return figures, record
+
+
+SAMPLED_CELLS = ("slicer", "rdqs_rx", "zq_cal")
+
+
+def line_wanted(corner, line_only=False):
+    """Whether the bench samples the line at this corner: at ss, or at any corner when asked for the line alone."""
+    return line_only or corner in LINE_CORNERS
+
+
+def sampled_counts(netlist, cells):
+    """Devices a sample and sub-instances flattened into it, for each sampled cell."""
+    counts = {}
+    for cell in cells:
+        lines, instances = flattened_cell(netlist, cell)
+        counts[cell] = (sum(1 for line in lines[1:-1] if line[:1] in "NnMm"), instances)
+    return counts
+
+
+def show_counts(counts):
+    for cell, (devices, instances) in counts.items():
+        inside = f"its {instances} sub-instances flattened in" if instances else "it has no sub-instances"
+        print(f"sampled {cell}: {devices} devices a sample, each its own draw; {inside}")
+        print(f"{cell}_devices = {devices}")
+        print(f"{cell}_subinstances = {instances}")
+
+
 # LOGIC
 
 def tables_for(corner, pull_up, pull_down, slicer_curve, rx_curve, zq_offset_volts):
@@ -811,16 +1196,48 @@ def summary(corner, measured):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="The mismatch bench at the corner that signoff sets.")
     parser.add_argument("--workers", type=int, default=2, help="decks that run at once")
+    parser.add_argument("--line-workers", type=int, default=2, help="sampled line decks that run at once beside them")
+    parser.add_argument("--line-only", action="store_true", help="only the sampled line, at any corner")
+    parser.add_argument("--line-samples", type=int, default=LINE_SAMPLES)
+    parser.add_argument("--line-codes", choices=("mismatch", "all"), default="mismatch",
+                        help="the codes where mismatch moves a step, or every code")
     options = parser.parse_args(argv)
-    if options.workers < 1:
-        raise MismatchError("--workers must be at least 1")
+    if options.workers < 1 or options.line_workers < 1 or options.line_samples < 1:
+        raise MismatchError("--workers, --line-workers and --line-samples must be at least 1")
     corner = Corner()
+    codes = mismatch_codes() if options.line_codes == "mismatch" else list(range(ALL_CODES))
+    netlist = corner.netlist.read_text()
+    with_line = line_wanted(corner.name, options.line_only)
+    counts = sampled_counts(netlist, [] if options.line_only else SAMPLED_CELLS)
+    if with_line:
+        counts.update(sampled_counts(netlist, ["dly_line"]))
+    show_counts(counts)
+    figures, record = {}, {"corner": corner.name, "sigma_v": SIGMA}
+    line_pool = ThreadPoolExecutor(options.line_workers)
+    try:
+        line = line_samples(line_pool, corner, options.line_samples, codes) if with_line else None
+        if not options.line_only:
+            figures, record = whole_bench(corner, netlist, options.workers)
+        if line:
+            samples, line_cpu = line()
+            found, record["sampled_line"] = line_record(samples, codes, line_cpu)
+            figures.update(found)
+    finally:
+        line_pool.shutdown(wait=True, cancel_futures=True)
+    record["sampled_devices"] = {cell: {"devices": devices, "subinstances": instances}
+                                 for cell, (devices, instances) in counts.items()}
+    name = "mismatch_line.json" if options.line_only else "mismatch.json"
+    (corner.folder / name).write_text(json.dumps(record, indent=1))
+    spice.show({**figures, "cpu_s": cpu_seconds()})
+
+
+def whole_bench(corner, netlist, workers):
+    """Slicers, receivers and comparators: their figures and record."""
     subprocess.run([sys.executable, str(ROOT / "tb" / "channel.py"), "--out-dir", str(corner.folder)], check=True,
                    stdout=subprocess.DEVNULL)
     channel = corner.folder / "channel_10db.sp"
     if not channel.is_file():
         raise MismatchError("the channel generator wrote no netlist")
-    netlist = corner.netlist.read_text()
     missing = [cell for cell in ("odt", "pad", "dly_line", "dly_line_stage", "txleg")
                if not re.search(rf"^\.subckt {cell}\s", netlist, re.M)]
     if missing:
@@ -832,15 +1249,13 @@ def main(argv=None):
     merged = merged_odt(corner)
     fronts = (merged, write_samples(corner, {"rdqs_rx": RX_SAMPLES}, merged.netlist, "samples_odt.spice")[0])
 
-    pool = ThreadPoolExecutor(options.workers)
+    pool = ThreadPoolExecutor(workers)
     try:
         measured = measure_all(pool, corner, sampled, channel, fronts)
     finally:
         # queued decks are dropped when one fails, and running ones end by themselves
         pool.shutdown(wait=True, cancel_futures=True)
-    figures, record = summary(corner, measured)
-    (corner.folder / "mismatch.json").write_text(json.dumps(record, indent=1))
-    spice.show({**figures, "cpu_s": cpu_seconds()})
+    return summary(corner, measured)
 
 
 if __name__ == "__main__":

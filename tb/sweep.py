@@ -565,6 +565,76 @@ def zq_table_figures():
     return 0
 
 
+# SAMPLED LINES
+# 40 sampled delay lines at each locked corner over every code, through the mismatch bench's own line decks, as a
+# command bench of a configuration of their own.
+LINE_BENCH = "line_samples"
+LINE_SAMPLES = 40
+LINE_RESULT = ROOT / "build" / "sweep" / "line_samples.txt"
+STEP_LIMIT_PS = 6.0
+
+
+def line_config(samples, workers):
+    text = "\n".join([f'include = "{CONFIG}"', "", "[[bench]]", f'name = "{LINE_BENCH}"',
+                      f'command = "python3 tb/mismatch.py --line-only --line-samples {samples} --line-codes all '
+                      f'--line-workers {workers}"', 'cell = ["dly_line"]', "minutes = 900", ""])
+    path = SWEEP_FOLDER / "dq.line.toml"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path.relative_to(ROOT)
+
+
+def line_result(folder):
+    """Figures and the failing samples of one line_samples run folder."""
+    path = folder / "mismatch_line.json"
+    try:
+        record = json.loads(path.read_text())["sampled_line"]
+    except (OSError, ValueError, KeyError) as error:
+        raise SweepError(f"{path}: no sampled line record ({error})") from None
+    worst_up, worst_down, failing = [], [], []
+    for seed, delays in zip(record["seeds"], record["delays_ps"]):
+        codes = sorted(int(code) for code in delays)
+        steps = [after - before for code in codes if code + 1 in codes
+                 for before, after in zip(delays[str(code)], delays[str(code + 1)])]
+        if not steps:
+            raise SweepError(f"{path}: sample {seed} has no adjacent codes")
+        worst_up.append(max(steps))
+        worst_down.append(min(steps))
+        if max(steps) > STEP_LIMIT_PS or min(steps) < 0:
+            failing.append(seed)
+    return worst_up, worst_down, failing
+
+
+def line_samples(options):
+    config = line_config(options.samples, options.workers)
+    rows, cpu, failed = [], 0.0, 0
+    for name in options.corners:
+        corner = LOCKED[name]
+        out = f"{OUT}/dq.line.{name}"
+        if not options.report_only:
+            code, spent = simulate(config, [LINE_BENCH], name, out, 1)
+            cpu += spent
+            failed += code != 0
+        run = read_run(out, LINE_BENCH, corner)
+        if run.problems:
+            rows.append([name, "", "", "", "", "; ".join(run.problems)])
+            failed += 1
+            continue
+        up, down, failing = line_result(run.folder)
+        rows.append([name, str(len(up)), f"{max(up):.2f} (median {np.median(up):.2f})",
+                     f"{min(down):.2f} (median {np.median(down):.2f})",
+                     number(run.figures.get("line_rise_fall_ps", [float("nan")])[0]),
+                     f"{len(failing)} ({', '.join(map(str, failing))})" if failing else "0"])
+    table = list_table(f"Sampled delay lines, every code, 10 mV threshold sigma on every device ({OUT}/dq.line.*)",
+                       ["Corner", "Samples", "Largest step, ps", "Smallest step, ps", "Largest rise - fall, ps",
+                        "Samples beyond 6 ps or below 0 (seeds)"], rows)
+    LINE_RESULT.parent.mkdir(parents=True, exist_ok=True)
+    LINE_RESULT.write_text(table + "\n")
+    print(table)
+    print(f"cpu_s = {cpu:.0f}")
+    return 1 if failed else 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Block and model benches at crossed corners and doubled wires.")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -593,10 +663,18 @@ def main(argv=None):
         sub.add_argument("--workers", type=int, default=2, help="cores for each signoff sim call")
         sub.add_argument("--report-only", action="store_true", help="read the run folders, run nothing")
 
+    line_parser = commands.add_parser("line-samples", help="sampled delay lines over every code at each corner")
+    line_parser.add_argument("--corners", nargs="+", default=list(LOCKED), choices=list(LOCKED))
+    line_parser.add_argument("--samples", type=int, default=LINE_SAMPLES)
+    line_parser.add_argument("--workers", type=int, default=2, help="line decks that run at once")
+    line_parser.add_argument("--report-only", action="store_true", help="read the run folders, run nothing")
+
     commands.add_parser("zq-table", help="the ZQ table deck as a signoff command bench")
     options = parser.parse_args(argv)
     if options.command == "zq-table":
         return zq_table_figures()
+    if options.command == "line-samples":
+        return line_samples(options)
     return crossed(options) if options.command == "crossed" else wires2x(options)
 
 

@@ -27,25 +27,71 @@ def test_offsets_need_a_device():
 
 # SAMPLED CELLS
 
-def test_every_device_gets_its_own_draw_in_order():
-    text, offsets = mismatch.sampled_cell(CELLS, "buffer", "buffer_s3", 1003)
+FLAT = (Path(__file__).parent / "cases" / "flatten_cells.spice").read_text()
+
+
+def test_every_device_gets_its_own_draw_own_devices_first():
+    text, offsets, instances = mismatch.sampled_cell(CELLS, "buffer", "buffer_s3", 1003)
     lines = text.splitlines()
+    assert instances == 1
     assert lines[0] == ".subckt buffer_s3 in out vdd vss"
     assert lines[-1] == ".ends buffer_s3"
-    assert np.array_equal(offsets, mismatch.device_offsets(1003, 2))
+    assert np.array_equal(offsets, mismatch.device_offsets(1003, 4))
     devices = [line for line in lines if line.startswith("N")]
     assert devices[0] == f"Nsecond_n out mid vss vss nmos_rvt nfin=4 l=20n delvtrand={offsets[0]:.6g}"
-    assert devices[1].endswith(f"delvtrand={offsets[1]:.6g}")
-    assert "Xfirst in mid vdd vss inverter" in lines
+    assert devices[2] == f"Nxfirst.Npull_down mid in vss vss nmos_rvt nfin=2 l=20n delvtrand={offsets[2]:.6g}"
+    assert devices[3].endswith(f"delvtrand={offsets[3]:.6g}")
+    assert not any(line.startswith("X") for line in lines)
     assert "Rseries mid vss {10k*rspread}" in lines
+
+
+def test_flattening_two_levels_names_nets_and_parameters():
+    lines, instances = mismatch.flattened_cell(FLAT, "chain")
+    assert instances == 6  # two buffers, four inverters
+    assert lines[0] == ".subckt chain in out vdd vss"
+    devices = [line for line in lines if line.startswith("N")]
+    assert len(devices) == 9
+    assert devices[0] == "Nkeep in out vss vss nmos_rvt nfin=1 l=20n"
+    assert "Nxone.xfirst.Npull_down xone.mid in vss vss nmos_rvt nfin={(1)} l=20n" in lines
+    assert "Cxone.xfirst.Cw_out xone.mid vss {0.15f*wire*cspread}" in lines
+    assert "Rxone.Rseries xone.mid 0 {10k*rspread}" in lines
+    assert "Nxtwo.xsecond.Npull_down out xtwo.mid vss vss nmos_rvt nfin={(2*(3))} l=20n" in lines
+    # the parameters reach the inner devices: default drive 2 in Xone, drive 3 in Xtwo
+    sizes = {line.split()[0]: eval(line.split("nfin=")[1].split()[0].strip("{}")) for line in devices}
+    assert sizes["Nxone.xsecond.Npull_down"] == 4
+    assert sizes["Nxone.xsecond.Npull_up"] == 5
+    assert sizes["Nxtwo.xsecond.Npull_up"] == 7
+    assert sizes["Nxtwo.xfirst.Npull_up"] == 2
+    names = [line.split()[0].lower() for line in lines[1:-1]]
+    assert len(names) == len(set(names))
+
+
+def test_a_cell_without_instances_keeps_its_lines_and_parameters():
+    lines, instances = mismatch.flattened_cell(FLAT, "inverter")
+    assert instances == 0
+    assert lines == [".subckt inverter in out vdd vss size=1", "Npull_down out in vss vss nmos_rvt nfin={size} l=20n",
+                     "Npull_up out in vdd vdd pmos_rvt nfin={size+1} l=20n", "Cw_out out vss {0.15f*wire*cspread}",
+                     ".ends inverter"]
+
+
+def test_a_repeated_identical_child_is_read_once():
+    lines, _ = mismatch.flattened_cell(FLAT + FLAT.split(".ends inverter")[0] + ".ends inverter\n", "chain")
+    assert len([line for line in lines if line.startswith("N")]) == 9
 
 
 @pytest.mark.parametrize("netlist, cell", [
     (CELLS, "slicer"),
-    (CELLS + CELLS, "inverter"),
+    (FLAT.replace("Xtwo link out vdd vss buffer", "Xtwo link out vdd vss bufer"), "chain"),
+    (FLAT.replace("Xtwo link out vdd vss buffer", "Xtwo link vdd vss buffer"), "chain"),
+    (FLAT.replace("drive=3", "strength=3"), "chain"),
+    (FLAT.replace("drive=3", "drive=3 m=2"), "chain"),
+    (FLAT.replace("Xsecond mid out vdd vss inverter", "Xsecond mid out vdd vss buffer"), "chain"),
+    (FLAT.replace("nfin={size} l=20n", "nfin={size}\n+ l=20n"), "chain"),
+    (FLAT.replace("nfin=1 l=20n", "nfin=1 l=20n $ keeper"), "chain"),
+    (FLAT.replace("Cw_out out", "Eout out"), "chain"),
+    (FLAT + FLAT.replace("nfin={size} l=20n", "nfin=2 l=20n"), "chain"),
     (CELLS.replace(".ends buffer", ""), "buffer"),
-    (CELLS.replace("nfin=3 l=20n", "nfin=3\n+ l=20n"), "inverter"),
-    (CELLS.replace("nfin=2 l=20n", "nfin=2 l=20n delvtrand=0.01"), "inverter"),
+    (CELLS.replace("nfin=2 l=20n", "nfin=2 l=20n delvtrand=0.01"), "buffer"),
 ])
 def test_unreadable_cells_fail(netlist, cell):
     with pytest.raises(mismatch.MismatchError):
@@ -481,3 +527,132 @@ def test_decks_refuse_a_short_answer():
                                     [("a", 1), ("b", 2)], 1)
         with pytest.raises(mismatch.MismatchError):
             collect()
+
+
+# SAMPLED LINE
+
+def line_wave(plan, delays, vdd=0.7, following=True, ramp=10e-12):
+    """ck of an ideal line: each clock edge comes out after the delay of the code in force when it passed the mux,
+    100 ps before it reaches ck."""
+    period = mismatch.LINE_PERIOD
+    passing = delays[plan.codes[0]][0] - 100e-12
+    edges = []
+    for index in range(int(plan.stop / (period / 2)) + 1):
+        launch = mismatch.LINE_START + index * period / 2
+        rising_clock = index % 2 == 0
+        active = plan.codes[sum(1 for change in plan.changes if change <= launch + passing)]
+        rising = rising_clock == following
+        edges.append((launch + delays[active][0 if rising else 1], rising))
+    t = np.arange(0.0, plan.stop, 1e-12)
+    v = np.full(t.size, 0.0 if following else vdd)
+    for at, rising in sorted(edges):
+        share = np.clip((t - at) / ramp + 0.5, 0.0, 1.0)
+        after = t >= at - ramp / 2
+        v[after] = (share * vdd if rising else (1 - share) * vdd)[after]
+    return t, v
+
+
+DELAYS = {3: (250e-12, 256e-12), 4: (254e-12, 261e-12), 7: (265e-12, 277e-12), 8: (264e-12, 276e-12)}
+
+
+@pytest.mark.parametrize("following", [True, False])
+def test_line_delays_known_answer(following):
+    plan = mismatch.LinePlan(list(DELAYS))
+    t, v = line_wave(plan, DELAYS, following=following)
+    found = mismatch.line_delays(t, v, 0.35, plan)
+    assert list(found) == list(DELAYS)
+    for code, (rise, fall) in DELAYS.items():
+        assert found[code][0] == pytest.approx(rise, abs=0.01e-12)
+        assert found[code][1] == pytest.approx(fall, abs=0.01e-12)
+
+
+def test_line_delays_longer_than_a_period():
+    delays = {200: (940e-12, 951e-12), 201: (944e-12, 954e-12), 203: (951e-12, 962e-12)}
+    plan = mismatch.LinePlan(list(delays))
+    t, v = line_wave(plan, delays)
+    found = mismatch.line_delays(t, v, 0.35, plan)
+    assert found[201][0] == pytest.approx(944e-12, abs=0.01e-12)
+    assert found[203][1] == pytest.approx(962e-12, abs=0.01e-12)
+
+
+def test_a_tap_code_is_held_longer():
+    plan = mismatch.LinePlan([7, 8, 11, 64])
+    holds = np.diff(plan.changes + [plan.stop]) / mismatch.LINE_PERIOD
+    assert holds == pytest.approx([3, 2, 4])
+    assert all(end - start == pytest.approx(mismatch.LINE_PERIOD) for start, end in plan.windows)
+
+
+def test_line_steps_across_adjacent_codes_only():
+    steps, skew = mismatch.line_steps(DELAYS)
+    assert sorted(steps) == [3, 7]
+    assert steps[3] == pytest.approx((4e-12, 5e-12))
+    assert steps[7] == pytest.approx((-1e-12, -1e-12))
+    assert skew == pytest.approx(12e-12)
+
+
+def test_line_figures_pick_the_worst_in_either_order():
+    other = {3: (250e-12, 256e-12), 4: (257e-12, 262e-12), 7: (265e-12, 270e-12), 8: (266e-12, 272e-12)}
+    for samples, worst in (([DELAYS, other], 1), ([other, DELAYS], 0)):
+        figures, where = mismatch.line_figures(samples)
+        assert figures["line_step_max_ps"] == pytest.approx(7.0)
+        assert where["largest"] == (worst, 3)
+        assert figures["line_step_min_ps"] == pytest.approx(-1.0)
+        assert where["smallest"] == (1 - worst, 7)
+        assert figures["line_rise_fall_ps"] == pytest.approx(12.0)
+        assert figures["line_samples"] == 2
+
+
+@pytest.mark.parametrize("delays", [
+    {},
+    {3: (250e-12, 256e-12), 5: (256e-12, 262e-12)},
+    {3: (250e-12, float("nan")), 4: (254e-12, 261e-12)},
+])
+def test_line_figures_refuse_garbled_delays(delays):
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.line_figures([delays])
+
+
+def test_line_delays_refuse_a_missing_or_early_edge():
+    plan = mismatch.LinePlan(list(DELAYS))
+    t, v = line_wave(plan, DELAYS)
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.line_delays(t, np.zeros_like(v), 0.35, plan)
+    cut = t < plan.windows[2][0]
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.line_delays(t, np.where(cut, v, v[cut][-1]), 0.35, plan)
+    early = v.copy()
+    early[(t > 20e-12) & (t < 40e-12)] = 0.7
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.line_delays(t, early, 0.35, plan)
+
+
+def test_line_delays_refuse_an_edge_far_from_its_code():
+    jumped = dict(DELAYS)
+    jumped[8] = (264e-12 + 120e-12, 276e-12 + 120e-12)
+    plan = mismatch.LinePlan(list(jumped))
+    t, v = line_wave(plan, jumped)
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.line_delays(t, v, 0.35, plan)
+
+
+def test_mismatch_codes_hold_each_boundary_and_span_middle():
+    codes = mismatch.mismatch_codes()
+    assert len(codes) == 126
+    assert all(8 * span - 1 in codes and 8 * span in codes for span in range(1, 32))
+    assert all(8 * span + 3 in codes and 8 * span + 4 in codes for span in range(32))
+    assert 0 not in codes and 255 not in codes
+
+
+@pytest.mark.parametrize("corner, line_only, wanted", [
+    ("ss", False, True), ("tt", False, False), ("ff", False, False), ("tt", True, True), ("ff", True, True)])
+def test_only_ss_spends_the_sampled_line(corner, line_only, wanted):
+    assert mismatch.line_wanted(corner, line_only) == wanted
+
+
+def test_sampled_counts_say_what_was_flattened(capsys):
+    counts = mismatch.sampled_counts(FLAT, ["chain", "inverter"])
+    assert counts == {"chain": (9, 6), "inverter": (2, 0)}
+    mismatch.show_counts(counts)
+    printed = capsys.readouterr().out
+    assert "chain_devices = 9" in printed and "chain_subinstances = 6" in printed
+    assert "inverter: 2 devices a sample, each its own draw; it has no sub-instances" in printed
