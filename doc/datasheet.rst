@@ -429,6 +429,107 @@ rest from the latch), so the largest offset the design allows is 5 mV (four sigm
      - not measured (its 0.05 mV run stopped with a time step too small)
      - a fraction of a code step
 
+Mismatch
+--------
+
+The mismatch bench gives every device of each sample its own threshold offset, drawn with a 10 mV sigma from fixed
+seeds (1000 for the slicers, 2000 for the strobe receivers, 3000 for zq_cal and 4000 for the delay line, plus the
+sample's number). A sampled block is flattened first. Each subcircuit instance inside it, at any depth, is
+expanded into device lines with its parameters put in, so every device of the block draws its own offset. The
+block's own devices keep the draws they had before sub-instances were sampled, and the expanded devices follow
+in instance order. The bench prints the count for each block.
+
+.. list-table:: Sampled blocks
+   :header-rows: 1
+
+   * - Block
+     - Devices a sample
+     - Sub-instances flattened in
+     - Samples
+   * - slicer
+     - 57
+     - none
+     - 40 at every corner
+   * - rdqs_rx
+     - 65
+     - none
+     - 40 at every corner
+   * - zq_cal
+     - 915
+     - 6 (two txleg replicas and their four enable gates)
+     - 6 at every corner
+   * - dly_line
+     - 730
+     - 167
+     - 10 at ss
+
+The two txleg replicas of zq_cal were not sampled before. In the ZQ offset decks alone at ss on 2026-12-22, their
+64 devices moved two of the six comparator offsets from -0.19 to -0.44 and -0.42 mV and the others by 0.03 mV at
+most, and the largest offset went from 2.584 to 2.587 mV. In the bench's run at ss named below, all six samples
+were accepted and their drivers came out in the 40 ohm window.
+
+Sampled delay line
+~~~~~~~~~~~~~~~~~~
+
+At ss the bench also samples the delay line, ten samples in CI. Each sample is the flattened line driven by an
+ideal 3.2 GHz clock with 20 ps edges, with 56 fF of lane clock pins and 10 fF of wire on ck and ckb as in
+blk_dly_line, stepped through 126 codes in one transient. These are the codes where mismatch can move a step:
+
+- both codes of every coarse boundary, 8k - 1 and 8k for k = 1 to 31, where the output moves to the next tap,
+- the middle step of every coarse span, 8k + 3 and 8k + 4 for k = 0 to 31, where the interpolator's weight
+  passes one half.
+
+A code is held two clock periods, three when it moves to the next tap (a multiple of 8) and four when it moves to
+the next group of eight taps (a multiple of 64). Its rising and falling delays are those of the last rising and
+falling ck edges before the next code change, each from the clock edge that it answers. A step is the difference
+between the delays of two adjacent codes, rising and falling apart, which gives 31 boundary steps and 32 mid-span
+steps of each polarity a sample. Rising against falling delay is recorded with no row, because the strobe
+receiver's duty-cycle trim takes it out at the trained code.
+
+On one sample at ss over the first 34 of these codes, the steps moved by 0.02 ps at most with every code held two
+periods longer, and by 0.07 ps at most at a 1.5 ps cap against the bench's 3 ps. A 4 ps cap moved them by 0.15 ps
+and saved 11 %, so it was not taken. The flattened line with no offsets gave the same delays as the line as
+written within 0.001 ps over 16 codes.
+
+.. list-table:: Sampled delay line at ss (signoff sim signoff/dq.toml mismatch --corner ss on 2026-12-22, commit 3bf7706 with five line decks at once; samples 4000 to 4009)
+   :header-rows: 1
+
+   * - Figure
+     - ss
+     - Row
+   * - largest step over the samples, ps
+     - 12.28 (seed 4002, 151 to 152)
+     - at most 6 (line_step_sampled), missed
+   * - smallest step over the samples, ps
+     - -6.41 (seed 4000, 63 to 64)
+     - at least 0 (line_monotonic_sampled), missed
+   * - boundary steps, smallest / largest of each sample, ps
+     - -6.41 to 0.80 / 5.38 to 12.28
+     -
+   * - mid-span steps, smallest / largest of each sample, ps
+     - 2.02 to 3.30 / 4.31 to 5.30
+     -
+   * - largest rising against falling delay, ps
+     - 22.21 (seed 4002)
+     - recorded
+   * - samples, and samples that miss a row
+     - 10, 10
+     -
+   * - CPU of the line decks, s
+     - 4,367 (437 a sample)
+     - 25 units of blk_slicer, about 415 s
+
+Every sample misses a row, and only at coarse boundaries. The mid-span steps stay within 2.0 to 5.3 ps. This is
+design review finding P1 on the line as it stands: at a coarse boundary the interpolator's weight moves from mux B
+to mux A while mux A moves a tap, so the offset between the two paths appears as a step. The line is being
+redesigned (signoff/pending, dly_line_mismatch). The line decks cost about nine times their budget (design notes,
+Sign-off cost, Sampled delay line).
+
+Outside CI, ``make line-samples`` runs 40 sampled lines at tt, ss and ff over all 256 codes through the same decks
+and writes a table of the largest and smallest steps, rise against fall and the failing seeds to
+``build/sweep/line_samples.txt``. It has not been run. At about 700 CPU s a sample at ss
+on this machine it would take about 84,000 CPU s for the three corners.
+
 Crossed corners
 ---------------
 

@@ -111,6 +111,14 @@ Strobe receiver and delay line
   output falls in 90 to 100 ps at ss, where the first stage's common mode drops from 0.21 to 0.155 V. Scaling
   the second stage two and three times did not change it, and powering the first inverter from the second
   stage's sources cut its swing. This stays open (signoff/pending).
+- Over mismatch the line misses its step and monotonic rows at ss. The mismatch bench's sampled line (ten
+  samples, every device its own 10 mV draw, signoff sim mismatch at ss on 2026-12-22) steps by up to 12.28 ps and
+  down to -6.41 ps, and every sample misses at a coarse boundary, while its mid-span steps stay within 2.0 to
+  5.3 ps. At a boundary the interpolator's weight moves from mux B to mux A while mux A moves a tap, so the offset
+  between the two paths (tap muxes, ramp buffer, blend units) appears as a step of the same sign at every
+  boundary of a sample. The fix is the redesign of design review finding P1: even and odd tap muxes with the
+  weight reversed at each coarse step, so that the path at full weight keeps its tap, and single-fin units in
+  the devices that set a step.
 
 Lane bench
 ----------
@@ -860,6 +868,26 @@ clock edge at 20 ps instead of 100 ps gave the same decisions at tt, but at ff t
 apart (one of them -0.134 against -0.396 mV) for about 9 CPU s, so the edge stays at 100 ps. In a paired run on
 one core each, at tt with blk_slicer at about 19.3 s, the bench took 619 against 830 CPU s (about 32 against 43
 units), and at ff 806 against 1105 s. These changes were first run at ss in the release run.
+
+Sampled delay line
+~~~~~~~~~~~~~~~~~~
+
+The sampled line costs about 3 CPU s for each code held two periods at ss, because all 730 devices of the
+flattened line are solved at every time point and the chain carries an edge at every moment. Ten samples over
+the 126 codes (holds of two, three and four periods) took 4,367 CPU s in the bench at ss on 2026-12-22, with
+seven decks sharing three cores, and one sample alone about 368 s. Where blk_slicer takes 16.6 s that is 222 to
+263 units against the 25 of the architecture's Budgets table. These were measured on one sample over its first
+34 codes:
+
+- A 4 ps cap saved 11 % and moved the steps by 0.15 ps against a 1.5 ps run (3 ps: 0.07 ps), and a 6 ps cap
+  saved half and moved them by up to 0.23 ps, so the cap stays at 3 ps.
+- A code held one period less is not settled. After a step to the next tap the first rising edge that crosses
+  ck 340 to 420 ps after the change is out by 0.14 to 0.72 ps, and the edges from about 500 ps on are within
+  0.01 ps of those four periods later. After a step within a tap, the edges from 330 ps on are settled.
+- Both codes of each boundary alone (62 codes) would take about 205 s a sample, still five times the budget.
+
+The architecture's 25 units do not hold this line over these codes, and the figure stands in signoff/pending
+(sampled_line_cpu).
 
 Block benches
 ~~~~~~~~~~~~~

@@ -1196,7 +1196,7 @@ def summary(corner, measured):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="The mismatch bench at the corner that signoff sets.")
     parser.add_argument("--workers", type=int, default=2, help="decks that run at once")
-    parser.add_argument("--line-workers", type=int, default=2, help="sampled line decks that run at once beside them")
+    parser.add_argument("--line-workers", type=int, default=5, help="sampled line decks that run at once beside them")
     parser.add_argument("--line-only", action="store_true", help="only the sampled line, at any corner")
     parser.add_argument("--line-samples", type=int, default=LINE_SAMPLES)
     parser.add_argument("--line-codes", choices=("mismatch", "all"), default="mismatch",
