@@ -43,22 +43,6 @@ def device_offsets(seed, count, sigma=SIGMA):
     return np.random.default_rng(seed).normal(0.0, sigma, count)
 
 
-def cell_lines(netlist, cell):
-    """Lines of one subcircuit, from its .subckt line to its .ends line."""
-    lines = netlist.splitlines()
-    starts = [index for index, line in enumerate(lines)
-              if line.split()[:2] == [".subckt", cell]]
-    if len(starts) != 1:
-        raise MismatchError(f"{len(starts)} definitions of {cell} in the netlist")
-    for index in range(starts[0] + 1, len(lines)):
-        words = lines[index].split()
-        if words[:1] == [".subckt"]:
-            break
-        if words[:1] == [".ends"]:
-            return lines[starts[0]:index + 1]
-    raise MismatchError(f"{cell} has no .ends line")
-
-
 # FLATTENING
 # A sampled cell is one subcircuit of device lines: the cell's own devices first, in their order, then each X
 # instance expanded in turn, recursively. The own devices keep the draws they had before sub-instances were
@@ -71,7 +55,7 @@ GLOBAL_NETS = {"0"}
 
 @dataclasses.dataclass
 class Subcircuit:
-    name: str
+    header: str
     ports: list
     defaults: dict
     body: list
@@ -107,7 +91,7 @@ def subcircuits(netlist):
         if name in texts and texts[name] != text:
             raise MismatchError(f"two different definitions of {name} in the netlist")
         texts[name] = text
-        found[name] = Subcircuit(name, ports, defaults, body)
+        found[name] = Subcircuit(" ".join(words[2:]), ports, defaults, body)
         index = end + 1
     return found
 
@@ -207,9 +191,7 @@ def flattened_cell(netlist, cell):
     names = [line.split()[0].lower() for line in body]
     if len(set(names)) != len(names):
         raise MismatchError(f"{cell}: flattening gave two elements of the same name")
-    header = " ".join([".subckt", cell, *cells[name].ports,
-                       *[f"{key}={value}" for key, value in cells[name].defaults.items()]])
-    return [header, *body, f".ends {cell}"], instances
+    return [f".subckt {cell} {cells[name].header}", *body, f".ends {cell}"], instances
 
 
 def sampled_cell(netlist, cell, name, seed):
@@ -740,7 +722,8 @@ def line_path(corner, pull_down, channel):
 # ck crossing before the next code change. The first code is held from the operating point while the line fills.
 # At ss a step within a tap settled within 0.01 ps by the edges 330 ps after the change, and a step to the next tap
 # (a code that is a multiple of 8) only after about 500 ps, with the rising edge out by up to 0.7 ps before that, so
-# such a code is held three periods and one that moves to the next group of eight taps four.
+# such a code is held three periods, and one that moves to the next group of eight taps four, as the delay bench
+# holds it.
 LINE_SAMPLES = 10
 LINE_CORNERS = ("ss",)
 TAP_CODES = 8

@@ -339,3 +339,45 @@ def test_wires2x_fails_without_the_delay_run_at_wire_2(tmp_path, monkeypatch, ca
     monkeypatch.setattr(sweep, "SWEEP_FOLDER", tmp_path / "sweep")
     assert sweep.wires2x(wire_options(report_only=True)) == 1
     assert "failed: delay ss wire=2: no delay run at ss wire=2" in capsys.readouterr().out
+
+
+# SAMPLED LINES
+
+def line_record(folder, samples):
+    folder.mkdir(parents=True, exist_ok=True)
+    record = {"seeds": [4000 + index for index in range(len(samples))],
+              "delays_ps": [{str(code): list(pair) for code, pair in sample.items()} for sample in samples]}
+    (folder / "mismatch_line.json").write_text(__import__("json").dumps({"sampled_line": record}))
+
+
+def test_line_result_known_answer_and_failing_seeds(tmp_path):
+    good = {7: (260.0, 270.0), 8: (264.0, 273.0), 9: (267.0, 277.5)}
+    steep = {7: (260.0, 270.0), 8: (267.5, 273.0), 9: (270.0, 276.0)}
+    falling = {7: (260.0, 270.0), 8: (259.5, 273.0), 9: (263.0, 276.0)}
+    line_record(tmp_path, [good, steep, falling])
+    up, down, failing = sweep.line_result(tmp_path)
+    assert up == pytest.approx([4.5, 7.5, 3.5])
+    assert down == pytest.approx([3.0, 2.5, -0.5])
+    assert failing == [4001, 4002]
+
+
+def test_line_result_refuses_a_missing_or_garbled_record(tmp_path):
+    with pytest.raises(sweep.SweepError):
+        sweep.line_result(tmp_path)
+    line_record(tmp_path, [{7: (260.0, 270.0), 9: (267.0, 277.0)}])
+    with pytest.raises(sweep.SweepError):
+        sweep.line_result(tmp_path)
+    (tmp_path / "mismatch_line.json").write_text("{")
+    with pytest.raises(sweep.SweepError):
+        sweep.line_result(tmp_path)
+
+
+def test_line_config_runs_the_mismatch_bench_for_the_line_alone(tmp_path, monkeypatch):
+    monkeypatch.setattr(sweep, "SWEEP_FOLDER", tmp_path)
+    monkeypatch.setattr(sweep, "ROOT", tmp_path.parent)
+    path = sweep.line_config(40, 3)
+    text = (tmp_path.parent / path).read_text()
+    assert 'include = "signoff/dq.toml"' in text
+    assert ('command = "python3 tb/mismatch.py --line-only --line-samples 40 --line-codes all --line-workers 3"'
+            in text)
+    assert 'cell = ["dly_line"]' in text
