@@ -885,7 +885,8 @@ seven decks sharing three cores, and one sample alone about 368 s. Where blk_sli
   ck 340 to 420 ps after the change is out by 0.14 to 0.72 ps, and the edges from about 500 ps on are within
   0.01 ps of those four periods later. After a step within a tap, the edges from 330 ps on are settled.
 - The deck spends 92 % of its time loading the devices, at 3.6 Newton iterations a time point and every step
-  at the cap. ``reltol=3e-3``, ``reltol=1e-2`` and ``vntol=1e-5`` each saved under 6 % on a 16-code deck.
+  at the cap. ``reltol=3e-3``, ``reltol=1e-2`` and ``vntol=1e-5`` took 53.6, 51.1 and 51.3 CPU s on a 16-code deck
+  against 54.3 s, under a load that was not the same, so none was taken.
 - Both codes of each boundary alone (62 codes) would take about 205 s a sample, still five times the budget.
 
 The architecture's 25 units do not hold this line over these codes, and the figure stands in signoff/pending
