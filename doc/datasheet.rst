@@ -466,7 +466,13 @@ in instance order. The bench prints the count for each block.
 The two txleg replicas of zq_cal were not sampled before. In the ZQ offset decks alone at ss on 2026-12-22, their
 64 devices moved two of the six comparator offsets from -0.19 to -0.44 and -0.42 mV and the others by 0.03 mV at
 most, and the largest offset went from 2.584 to 2.587 mV. In the bench's run at ss named below, all six samples
-were accepted and their drivers came out in the 40 ohm window.
+were accepted with their drivers in the 40 ohm window, and the slicers' worst residual offset was 3.48 mV.
+
+At tt (signoff sim mismatch on 2026-12-22, at 233d95b and with the flattening) three offsets moved (-0.413 to
+-0.176, -0.144 to -0.223 and 0.124 to 0.361 mV) and the largest stayed at 2.00 mV. Sample 0's pull-up code went
+from 24 to 23. The bench builds the tables for the slicer trim with sample 0's comparator offset, so seven slicer
+trim codes moved by one and the worst residual offset went from 3.07 to 3.29 mV, still within its 12 mV row. The
+strobe receivers' figures did not move.
 
 Sampled delay line
 ~~~~~~~~~~~~~~~~~~
