@@ -18,6 +18,7 @@ from model import nominal  # noqa: E402
 from model import tables as model_tables  # noqa: E402
 from model.tables import TableError  # noqa: E402
 from tb import dram, measure, spice, zq  # noqa: E402
+from tb import delay as delay_bench  # noqa: E402
 from tb import tables as table_decks  # noqa: E402
 from tb.measure import MeasureError  # noqa: E402
 from tb.spice import Corner, DeckError, control_deck, echoed_rows, run, supply, tie, wires  # noqa: E402
@@ -774,13 +775,12 @@ class LinePlan:
 def line_deck(corner, name, cell, plan, netlist, step=LINE_STEP):
     """One sampled line stepping through the plan's codes, its clock ideal and its outputs loaded as in
     blk_dly_line."""
-    from tb import delay  # the delay bench's code sources
     high = LINE_PERIOD / 2 - LINE_CLOCK_EDGE
     body = [
         supply("line", "vdd_line", corner.vdd),
         f"Vclk clk 0 pulse(0 {corner.vdd:.6g} {LINE_START:.6g} {LINE_CLOCK_EDGE:.6g} {LINE_CLOCK_EDGE:.6g} "
         f"{high:.6g} {LINE_PERIOD:.6g})",
-        *delay.code_sources(corner, plan.codes, plan.changes),
+        *delay_bench.code_sources(corner, plan.codes, plan.changes),
         f"Xline clk {' '.join(f'code{bit}' for bit in reversed(range(8)))} ck ckb vdd_line 0 {cell}",
         f"Cck ck 0 {LINE_LOAD}",
         f"Cckb ckb 0 {LINE_LOAD}",

@@ -656,3 +656,14 @@ def test_sampled_counts_say_what_was_flattened(capsys):
     printed = capsys.readouterr().out
     assert "chain_devices = 9" in printed and "chain_subinstances = 6" in printed
     assert "inverter: 2 devices a sample, each its own draw; it has no sub-instances" in printed
+
+
+def test_line_deck_reaches_the_line_through_its_ports_only(tmp_path):
+    corner = types.SimpleNamespace(header=tmp_path / "header.spice", vdd=0.665)
+    plan = mismatch.LinePlan([7, 8, 11])
+    text = mismatch.line_deck(corner, "line3", "dly_line_s3", plan, tmp_path / "samples_line.spice")
+    assert "Xline clk code7 code6 code5 code4 code3 code2 code1 code0 ck ckb vdd_line 0 dly_line_s3" in text
+    assert "xline." not in text.lower()
+    assert ".save v(ck)" in text and "wrdata line3.dat v(ck)" in text
+    assert f".tran 3p {plan.stop:.6g} 0 3p" in text
+    assert text.count("Vcode") == 8
