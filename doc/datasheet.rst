@@ -528,7 +528,7 @@ written within 0.001 ps over 16 codes.
 Every sample misses a row, and only at coarse boundaries. The mid-span steps stay within 2.0 to 5.3 ps. This is
 design review finding P1 on the line as it stands: at a coarse boundary the interpolator's weight moves from mux B
 to mux A while mux A moves a tap, so the offset between the two paths appears as a step. The line is being
-redesigned (signoff/pending, dly_line_mismatch). The line decks cost about nine times their budget (design notes,
+redesigned (signoff/pending, dly_line_mismatch). The line decks cost nine to eleven times their budget (design notes,
 Sign-off cost, Sampled delay line).
 
 Outside CI, ``make line-samples`` runs 40 sampled lines at tt, ss and ff over all 256 codes through the same decks
