@@ -533,8 +533,10 @@ Sign-off cost, Sampled delay line).
 
 Outside CI, ``make line-samples`` runs 40 sampled lines at tt, ss and ff over all 256 codes through the same decks
 and writes a table of the largest and smallest steps, rise against fall and the failing seeds to
-``build/sweep/line_samples.txt``. It has not been run. At about 700 CPU s a sample at ss
-on this machine it would take about 84,000 CPU s for the three corners.
+``build/sweep/line_samples.txt``. It has not been run in full. With one sample at tt (``tb/sweep.py line-samples
+--corners tt --samples 1`` on 2026-12-22) its deck took 821 CPU s, and seed 4000 gave a largest step of 3.70 ps, a
+smallest of -2.43 ps and 9.13 ps between rising and falling delay, so that sample misses monotonicity at tt as
+well. At that cost the whole target takes about 100,000 CPU s.
 
 Crossed corners
 ---------------

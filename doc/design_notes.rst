@@ -875,9 +875,9 @@ Sampled delay line
 The sampled line costs about 3 CPU s for each code held two periods at ss, because all 730 devices of the
 flattened line are solved at every time point and the chain carries an edge at every moment. Ten samples over
 the 126 codes (holds of two, three and four periods) took 4,367 CPU s in the bench at ss on 2026-12-22, with
-seven decks sharing three cores, and one sample alone about 368 s. Where blk_slicer takes 16.6 s that is 222 to
-263 units against the 25 of the architecture's Budgets table. These were measured on one sample over its first
-34 codes:
+seven decks sharing three cores, and one sample alone took 375 s with the same figures. Where blk_slicer takes
+16.6 s that is 226 to 263 units against the 25 of the architecture's Budgets table. These were measured on one
+sample over its first 16 or 34 codes:
 
 - A 4 ps cap saved 11 % and moved the steps by 0.15 ps against a 1.5 ps run (3 ps: 0.07 ps), and a 6 ps cap
   saved half and moved them by up to 0.23 ps, so the cap stays at 3 ps.
