@@ -898,11 +898,12 @@ def deck_cpu(log):
     return float(found[0])
 
 
-def line_samples(pool, corner, samples, codes):
+def line_samples(pool, corner, samples, codes, extra=0, step=LINE_STEP):
     """Submit one deck a sampled line; returns a function that waits for them and gives the delays of each sample
     and the decks' CPU seconds."""
     sampled, _ = write_samples(corner, {"dly_line": samples}, None, "samples_line.spice")
-    jobs = [pool.submit(line_sample, corner, f"line{index}", sample_name("dly_line", index), codes, sampled.netlist)
+    jobs = [pool.submit(line_sample, corner, f"line{index}", sample_name("dly_line", index), codes, sampled.netlist,
+                        extra, step)
             for index in range(samples)]
 
     def collect():
@@ -1184,9 +1185,14 @@ def main(argv=None):
     parser.add_argument("--line-samples", type=int, default=LINE_SAMPLES)
     parser.add_argument("--line-codes", choices=("mismatch", "all"), default="mismatch",
                         help="the codes where mismatch moves a step, or every code")
+    # checks of a new line: every code held longer, or a finer cap, must leave the figures within about 0.1 ps
+    parser.add_argument("--line-extra", type=int, default=0, help="periods added to every code's hold")
+    parser.add_argument("--line-step-ps", type=float, default=LINE_STEP * 1e12, help="the line decks' step cap")
     options = parser.parse_args(argv)
     if options.workers < 1 or options.line_workers < 1 or options.line_samples < 1:
         raise MismatchError("--workers, --line-workers and --line-samples must be at least 1")
+    if options.line_extra < 0 or options.line_step_ps <= 0:
+        raise MismatchError("--line-extra must not be negative and --line-step-ps must be positive")
     corner = Corner()
     codes = mismatch_codes() if options.line_codes == "mismatch" else list(range(ALL_CODES))
     netlist = corner.netlist.read_text()
@@ -1198,7 +1204,8 @@ def main(argv=None):
     figures, record = {}, {"corner": corner.name, "sigma_v": SIGMA}
     line_pool = ThreadPoolExecutor(options.line_workers)
     try:
-        line = line_samples(line_pool, corner, options.line_samples, codes) if with_line else None
+        line = line_samples(line_pool, corner, options.line_samples, codes, options.line_extra,
+                            options.line_step_ps * 1e-12) if with_line else None
         if not options.line_only:
             figures, record = whole_bench(corner, netlist, options.workers)
         if line:

@@ -574,10 +574,13 @@ LINE_RESULT = ROOT / "build" / "sweep" / "line_samples.txt"
 STEP_LIMIT_PS = 6.0
 
 
-def line_config(samples, workers):
-    text = "\n".join([f'include = "{CONFIG}"', "", "[[bench]]", f'name = "{LINE_BENCH}"',
-                      f'command = "python3 tb/mismatch.py --line-only --line-samples {samples} --line-codes all '
-                      f'--line-workers {workers}"', 'cell = ["dly_line"]', "minutes = 900", ""])
+def line_config(samples, workers, codes="all", extra=0, step_ps=3.0):
+    command = (f"python3 tb/mismatch.py --line-only --line-samples {samples} --line-codes {codes} "
+               f"--line-workers {workers}")
+    if extra or step_ps != 3.0:
+        command += f" --line-extra {extra} --line-step-ps {step_ps:g}"
+    text = "\n".join([f'include = "{CONFIG}"', "", "[[bench]]", f'name = "{LINE_BENCH}"', f'command = "{command}"',
+                      'cell = ["dly_line"]', "minutes = 900", ""])
     path = SWEEP_FOLDER / "dq.line.toml"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
@@ -606,11 +609,11 @@ def line_result(folder):
 
 
 def line_samples(options):
-    config = line_config(options.samples, options.workers)
+    config = line_config(options.samples, options.workers, options.codes, options.extra, options.step_ps)
     rows, cpu, failed = [], 0.0, 0
     for name in options.corners:
         corner = LOCKED[name]
-        out = f"{OUT}/dq.line.{name}"
+        out = f"{options.out}.{name}"
         if not options.report_only:
             code, spent = simulate(config, [LINE_BENCH], name, out, 1)
             cpu += spent
@@ -625,7 +628,8 @@ def line_samples(options):
                      f"{min(down):.2f} (median {np.median(down):.2f})",
                      number(run.figures.get("line_rise_fall_ps", [float("nan")])[0]),
                      f"{len(failing)} ({', '.join(map(str, failing))})" if failing else "0"])
-    table = list_table(f"Sampled delay lines, every code, 10 mV threshold sigma on every device ({OUT}/dq.line.*)",
+    which = "every code" if options.codes == "all" else "boundary and mid-span codes"
+    table = list_table(f"Sampled delay lines, {which}, 10 mV threshold sigma on every device ({options.out}.*)",
                        ["Corner", "Samples", "Largest step, ps", "Smallest step, ps", "Largest rise - fall, ps",
                         "Samples beyond 6 ps or below 0 (seeds)"], rows)
     LINE_RESULT.parent.mkdir(parents=True, exist_ok=True)
@@ -667,6 +671,10 @@ def main(argv=None):
     line_parser.add_argument("--corners", nargs="+", default=list(LOCKED), choices=list(LOCKED))
     line_parser.add_argument("--samples", type=int, default=LINE_SAMPLES)
     line_parser.add_argument("--workers", type=int, default=2, help="line decks that run at once")
+    line_parser.add_argument("--codes", choices=("all", "mismatch"), default="all")
+    line_parser.add_argument("--extra", type=int, default=0, help="periods added to every code's hold, for checks")
+    line_parser.add_argument("--step-ps", type=float, default=3.0, help="the decks' step cap, for checks")
+    line_parser.add_argument("--out", default=f"{OUT}/dq.line", help="run folders are OUT.CORNER")
     line_parser.add_argument("--report-only", action="store_true", help="read the run folders, run nothing")
 
     commands.add_parser("zq-table", help="the ZQ table deck as a signoff command bench")

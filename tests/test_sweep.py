@@ -381,3 +381,10 @@ def test_line_config_runs_the_mismatch_bench_for_the_line_alone(tmp_path, monkey
     assert ('command = "python3 tb/mismatch.py --line-only --line-samples 40 --line-codes all --line-workers 3"'
             in text)
     assert 'cell = ["dly_line"]' in text
+
+
+def test_line_config_passes_the_checks_on(tmp_path, monkeypatch):
+    monkeypatch.setattr(sweep, "SWEEP_FOLDER", tmp_path)
+    monkeypatch.setattr(sweep, "ROOT", tmp_path.parent)
+    text = (tmp_path.parent / sweep.line_config(1, 1, "mismatch", 2, 1.5)).read_text()
+    assert "--line-codes mismatch" in text and "--line-extra 2 --line-step-ps 1.5" in text
