@@ -890,7 +890,9 @@ sample over its first 16 or 34 codes:
 - Both codes of each boundary alone (62 codes) would take about 205 s a sample, still five times the budget.
 
 The architecture's 25 units do not hold this line over these codes, and the figure stands in signoff/pending
-(sampled_line_cpu).
+(sampled_line_cpu). The holds and the cap were chosen on the line as it stands, so a redesigned line needs the
+same two checks, which ``tb/sweep.py line-samples --corners ss --samples 1 --codes mismatch`` runs with
+``--extra 2`` and with ``--step-ps 1.5`` beside a run without them.
 
 Block benches
 ~~~~~~~~~~~~~
