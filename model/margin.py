@@ -6,6 +6,7 @@ import sys
 import numpy as np
 
 from model import eye, phy, superposition
+from model import line as model_line
 from model import tables as model_tables
 from model.tables import VREF_CODES
 
@@ -84,10 +85,11 @@ def check_codes(codes):
 
 # STROBE PHASES
 
-def strobe_phases(tables, code, centre):
-    """Sampling phase of the even (rising) and odd (falling) bits from a delay code, with a whole number of UI
-    (the bit slip) taken off so that they sit nearest centre."""
-    rising, falling = tables.delay.at(code)
+def strobe_phases(tables, code, centre, line=None, byte=0):
+    """Sampling phase of the even (rising) and odd (falling) bits from a delay code on a byte's line (the nominal
+    table when none is given), with a whole number of UI (the bit slip) taken off so that they sit nearest
+    centre."""
+    rising, falling = tables.delay.at(code) if line is None else line.at(byte, code)
     falling += tables.rx.dcd
     slip = np.rint(((rising + falling) / 2 - centre) / tables.ui)
     return rising - slip * tables.ui, falling - slip * tables.ui
@@ -133,26 +135,28 @@ def width(phases, rates, centre):
     return 0.0 if span is None else span[1] - span[0]
 
 
-def code_margin(tables, spans, code, centre):
-    phases = strobe_phases(tables, code, centre)
+def code_margin(tables, spans, code, centre, line=None, byte=0):
+    phases = strobe_phases(tables, code, centre, line, byte)
     return min(eye.centred_margin(spans[edge], phases[edge]) for edge in range(len(EDGES)))
 
 
 # MARGIN
 
 def margin(tables, codes, seed=OFFSET_SEED, sigma=RESIDUAL_SIGMA, skews=None, pulse=None,
-           phase_step=PHASE_STEP):
+           phase_step=PHASE_STEP, line=None):
     """Timing margin at 1e-12 over all 16 bits, and the terms that take it from the one-bit window.
 
     Each stage adds one effect to the one before: per-bit skew, the slicer aperture, trained thresholds with the
     slicers' residual offsets, one delay code for both strobe edges (duty-cycle error), and the trained code
     (centring). Every figure is in UI, and each term is the loss of its stage, worst over both bytes and edges.
+    Each byte's strobe takes its own line, drawn with the model's spreads unless one is given.
     """
     check_codes(codes)
     pulse = tables.pulse if pulse is None else pulse
     ui, aperture = tables.ui, tables.slicer.aperture
     skews = phy.default_skews() if skews is None else np.asarray(skews, dtype=float)
     offsets = slicer_offsets(seed, sigma)
+    line = model_line.draw(tables.delay) if line is None else line
     eyes = stat_eyes(tables, pulse, codes, offsets, skews, phase_step)
     phases = eyes.phases
 
@@ -175,12 +179,14 @@ def margin(tables, codes, seed=OFFSET_SEED, sigma=RESIDUAL_SIGMA, skews=None, pu
     # one code for both edges, then the trained code
     best_codes, best, at_trained = [], [], []
     for byte in range(BYTES):
-        scores = [code_margin(tables, spans[byte], code, centre) for code in range(DELAY_CODES)]
+        scores = [code_margin(tables, spans[byte], code, centre, line, byte) for code in range(DELAY_CODES)]
         best_codes.append(int(np.argmax(scores)))
         best.append(max(scores))
-        at_trained.append(code_margin(tables, spans[byte], int(codes["dly_code"][byte]), centre))
+        at_trained.append(code_margin(tables, spans[byte], int(codes["dly_code"][byte]), centre, line, byte))
     best_margin, trained_margin = min(best), min(at_trained)
-    trained_phases = [strobe_phases(tables, int(codes["dly_code"][byte]), centre) for byte in range(BYTES)]
+    trained_codes = [int(codes["dly_code"][byte]) for byte in range(BYTES)]
+    trained_phases = [strobe_phases(tables, trained_codes[byte], centre, line, byte) for byte in range(BYTES)]
+    steps = line.steps()
 
     return {
         "margin_ui": float(trained_margin / ui),
@@ -198,6 +204,12 @@ def margin(tables, codes, seed=OFFSET_SEED, sigma=RESIDUAL_SIGMA, skews=None, pu
                        for row in spans],
         "offset_sigma_mv": sigma * 1e3,
         "offset_worst_mv": float(np.abs(offsets).max() * 1e3),
+        "line_boundary_sigma_ps": line.boundary_sigma * 1e12,
+        "line_span_sigma_ps": line.span_sigma * 1e12,
+        "line_largest_step_ps": float(steps.max() * 1e12),
+        "line_least_step_ps": float(steps.min() * 1e12),
+        "line_delay_error_ps": [float(line.delay_error[byte, trained_codes[byte]] * 1e12) for byte in range(BYTES)],
+        "line_dcd_ps": [float(line.rise_fall[byte, trained_codes[byte]] * 1e12) for byte in range(BYTES)],
     }
 
 
@@ -271,7 +283,7 @@ def trained_rates(tables, pulse, codes, offsets, skews, phases, byte, at):
 
 
 def errors_13db(tables, codes, seed=OFFSET_SEED, sigma=RESIDUAL_SIGMA, skews=None, count=READ_13DB_BITS,
-                phase_step=PHASE_STEP):
+                phase_step=PHASE_STEP, line=None):
     """Estimated errors of a PRBS read over the 13 dB channel with codes trained on it.
 
     The estimate is the number of wrong bits in a noiseless superposition of a PRBS-15 read of count bits a lane,
@@ -282,6 +294,7 @@ def errors_13db(tables, codes, seed=OFFSET_SEED, sigma=RESIDUAL_SIGMA, skews=Non
     pulse = tables.pulse13
     skews = phy.default_skews() if skews is None else np.asarray(skews, dtype=float)
     offsets = slicer_offsets(seed, sigma)
+    line = model_line.draw(tables.delay) if line is None else line
     ui = tables.ui
     peak = peak_phase(pulse)
     phases = np.arange(peak - ui, peak + ui, phase_step)
@@ -290,7 +303,8 @@ def errors_13db(tables, codes, seed=OFFSET_SEED, sigma=RESIDUAL_SIGMA, skews=Non
     if one_bit is None:
         raise MarginError("the one-bit eye over 13 dB is shut at 1e-12")
     centre = (one_bit[0] + one_bit[1]) / 2
-    trained_phases = [strobe_phases(tables, int(codes["dly_code"][byte]), centre) for byte in range(BYTES)]
+    trained_phases = [strobe_phases(tables, int(codes["dly_code"][byte]), centre, line, byte)
+                      for byte in range(BYTES)]
     rates = np.array([trained_rates(tables, pulse, codes, offsets, skews, phases, byte, trained_phases[byte])
                       for byte in range(BYTES)])
     worst = float(rates.max())
@@ -325,7 +339,7 @@ def main(argv=None):
         result = margin(tables, codes)
         stretch = on_13db(tables)
         result.update(errors_13db(stretch, read_codes(args.codes_13db) if args.codes_13db else lane_codes(stretch)))
-    except (MarginError, model_tables.TableError, superposition.ModelError) as error:
+    except (MarginError, model_line.LineError, model_tables.TableError, superposition.ModelError) as error:
         print(f"margin: {error}", file=sys.stderr)
         return 1
     for name, value in result.items():

@@ -1,5 +1,6 @@
 import numpy as np
 
+from model import line as model_line
 from model import superposition
 
 LANES = 16
@@ -52,11 +53,14 @@ def own_curves(curves, shape, name):
 # at the DRAM pins and the delay table runs from a DRAM strobe edge to ck at the slicers, so both share it.
 class Phy:
     def __init__(self, tables, seed=1, residual_sigma=0.0, skew=None, slicer_sigma=SLICER_OFFSET_SIGMA,
-                 rx_sigma=RX_OFFSET_SIGMA, noise=NOISE_RMS, jitter=JITTER_RMS, slicer_shift=None, rx_shift=None):
+                 rx_sigma=RX_OFFSET_SIGMA, noise=NOISE_RMS, jitter=JITTER_RMS, slicer_shift=None, rx_shift=None,
+                 line=None):
         """residual_sigma is a per-slicer offset that the calibration cannot see (volts rms), added to the
         offset in normal operation only. slicer_shift (lane, slicer, trim code) and rx_shift (byte, trim code)
-        give each slicer and receiver its own trim curve in place of the tables' one."""
+        give each slicer and receiver its own trim curve in place of the tables' one. line gives each byte's
+        strobe its own delay line (model.line), the nominal table when absent."""
         self.tables = tables
+        self.line = model_line.nominal(tables.delay) if line is None else line
         self.slicer_shift = own_curves(slicer_shift, (LANES, len(SLICERS), len(tables.slicer.trim_shift)),
                                        "slicer_shift")
         self.rx_shift = own_curves(rx_shift, (BYTES, len(tables.rx.trim_shift)), "rx_shift")
@@ -106,8 +110,8 @@ class Phy:
     def rx_static(self, byte, trim):
         return int(self.rx_residual(byte, trim) > 0)
 
-    def strobe_delay(self, code):
-        return self.tables.delay.at(code)
+    def strobe_delay(self, code, byte):
+        return self.line.at(byte, code)
 
     # SLICERS
 
@@ -179,7 +183,7 @@ class Phy:
         edges = self.strobe_edges(byte, state, kind, gate_open, gate_close, stream.get("cycles"))
 
         # sampling instants of each edge at the slicers
-        rising, falling = self.strobe_delay(state["dly_code"][byte])
+        rising, falling = self.strobe_delay(state["dly_code"][byte], byte)
         falling += self.tables.rx.dcd + RX_DCD_PER_VOLT * self.rx_residual(byte, state["rx_trim"][byte])
         ui = self.tables.ui
         instants = np.array([k * ui + (rising if k % 2 == 0 else falling) for k in edges])

@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model import phy, superposition  # noqa: E402
+from model.line import LineError  # noqa: E402
 from model.margin import MarginError  # noqa: E402
 from model.superposition import ModelError  # noqa: E402
 from model.tables import TableError  # noqa: E402
@@ -478,7 +479,7 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         main()
-    except (DeckError, MeasureError, ModelError, MarginError, TableError, model_bench.ModelBenchError,
+    except (DeckError, MeasureError, ModelError, LineError, MarginError, TableError, model_bench.ModelBenchError,
             subprocess.SubprocessError, OSError) as error:
         print(f"lane: {error}", file=sys.stderr)
         sys.exit(1)

@@ -133,6 +133,7 @@ def trained_codes(corner, tables_path):
 
 MARGIN_TERMS = ("one_bit_ui", "skew_ui", "aperture_ui", "threshold_offset_ui", "dcd_ui", "centring_ui")
 STEPS = ("zq", "trim", "gate", "scan", "dfe")
+LINE_FIGURES = ("line_boundary_sigma_ps", "line_span_sigma_ps", "line_largest_step_ps", "line_least_step_ps")
 
 
 def flagged_steps(trained):
@@ -154,14 +155,15 @@ def model_figures(corner, run, tables_path):
     built = compile_logic(corner)
 
     # the whole training, ZQ again with the comparator's largest allowed offset of either sign, and the stretch
-    # case's training over the 13 dB channel, side by side
+    # case's training over the 13 dB channel, side by side; the trainings see each byte's drawn strobe line, as
+    # the margin does
     zq_runs = {label: ("--zq-only", "--zq-extra-offset", f"{sign * tables.zq.largest - tables.zq.offset:.6g}")
                for sign, label in ((1, "plus"), (-1, "minus"))}
     with ThreadPoolExecutor(4) as pool:
-        whole_job = pool.submit(train, corner, built, tables_path, "train")
+        whole_job = pool.submit(train, corner, built, tables_path, "train", "--line-errors")
         zq_jobs = {label: pool.submit(train, corner, built, tables_path, f"zq_{label}", *options)
                    for label, options in zq_runs.items()}
-        stretch_job = pool.submit(train, corner, built, stretch_path, "train_13db")
+        stretch_job = pool.submit(train, corner, built, stretch_path, "train_13db", "--line-errors")
         trained = whole_job.result()
         zq_results = {label: job.result() for label, job in zq_jobs.items()}
         trained_13db = stretch_job.result()
@@ -182,6 +184,11 @@ def model_figures(corner, run, tables_path):
     figures["margin_ui"] = margin["margin_ui"]
     figures.update({name: margin[name] for name in MARGIN_TERMS})
     figures["offset_worst_mv"] = margin["offset_worst_mv"]
+    figures.update({name: margin[name] for name in LINE_FIGURES})
+    for byte, code in enumerate(trained["dly_code"]):
+        figures[f"dly_code_byte{byte}"] = code
+        figures[f"line_dcd_ps_byte{byte}"] = margin["line_dcd_ps"][byte]
+        figures[f"line_delay_error_ps_byte{byte}"] = margin["line_delay_error_ps"][byte]
 
     if not trained_13db.get("finished"):
         raise ModelBenchError("the training over 13 dB did not finish")

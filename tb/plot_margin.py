@@ -13,6 +13,7 @@ from PIL import Image  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model import eye, margin, phy  # noqa: E402
+from model import line as model_line  # noqa: E402
 from model import tables as model_tables  # noqa: E402
 
 AGREEMENT_UI = 1e-6  # the plotted margin against model.margin's own
@@ -45,11 +46,13 @@ def read_run(run):
 
 # BATHTUBS
 
-def bathtubs(tables, codes, skews=None, phase_step=margin.PHASE_STEP):
+def bathtubs(tables, codes, skews=None, phase_step=margin.PHASE_STEP, line=None):
     """Error rate against sampling phase of the worst bit of each byte on each strobe edge, as model.margin
-    builds it (jitter, aperture, trained thresholds with residual offsets), with its window and trained phase."""
+    builds it (jitter, aperture, trained thresholds with residual offsets, each byte's own line), with its
+    window and trained phase."""
     pulse = tables.pulse
     offsets = margin.slicer_offsets()
+    line = model_line.draw(tables.delay) if line is None else line
     skews = phy.default_skews() if skews is None else np.asarray(skews, dtype=float)
     eyes = margin.stat_eyes(tables, pulse, codes, offsets, skews, phase_step)
     phases = eyes.phases
@@ -59,7 +62,7 @@ def bathtubs(tables, codes, skews=None, phase_step=margin.PHASE_STEP):
     centre = (one_bit[0] + one_bit[1]) / 2
     curves = []
     for byte in range(margin.BYTES):
-        trained_phases = margin.strobe_phases(tables, int(codes["dly_code"][byte]), centre)
+        trained_phases = margin.strobe_phases(tables, int(codes["dly_code"][byte]), centre, line, byte)
         for edge, name in enumerate(margin.EDGES):
             rates = eye.with_aperture(phases, eyes.trained[byte, edge], tables.slicer.aperture)
             window = eye.window_at(phases, rates, centre)
@@ -123,7 +126,7 @@ def main(argv=None):
             raise PlotError(f"plotted margin {worst(curves)['margin'] / tables.ui:.4f} UI against "
                             f"model.margin {figures['margin_ui']:.4f} UI")
         draw(tables, phases, curves, figures, args.out)
-    except (PlotError, margin.MarginError, model_tables.TableError) as error:
+    except (PlotError, margin.MarginError, model_line.LineError, model_tables.TableError) as error:
         print(f"plot_margin: {error}", file=sys.stderr)
         return 1
     print(f"margin_ui = {figures['margin_ui']:.6g}")

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 from scipy.special import ndtr, ndtri
 
-from model import eye, margin, tables
+from model import eye, line, margin, tables
 from model.tables import Pulse
 
 CASE = Path(__file__).resolve().parent / "cases" / "model_triangle_tables.json"
@@ -117,9 +117,10 @@ def skews_on(byte, spread):
 
 
 def test_margin_terms_add_up_and_the_worst_byte_is_picked_in_either_order(triangle):
-    # no slicer offsets, so that the two bytes differ only in their skew
-    first = margin.margin(triangle, codes(), sigma=0.0, skews=skews_on(0, 8e-12), phase_step=2e-12)
-    second = margin.margin(triangle, codes(), sigma=0.0, skews=skews_on(1, 8e-12), phase_step=2e-12)
+    # no slicer offsets and both lines nominal, so that the two bytes differ only in their skew
+    flat = line.nominal(triangle.delay)
+    first = margin.margin(triangle, codes(), sigma=0.0, skews=skews_on(0, 8e-12), phase_step=2e-12, line=flat)
+    second = margin.margin(triangle, codes(), sigma=0.0, skews=skews_on(1, 8e-12), phase_step=2e-12, line=flat)
     for result in (first, second):
         terms = sum(result[name] for name in ("skew_ui", "aperture_ui", "threshold_offset_ui", "dcd_ui",
                                               "centring_ui"))
@@ -136,14 +137,15 @@ def test_margin_terms_add_up_and_the_worst_byte_is_picked_in_either_order(triang
 def test_duty_cycle_error_costs_its_full_size_on_one_code(triangle):
     late = dataclasses.replace(triangle.delay, falling=triangle.delay.falling + 20e-12)
     result = margin.margin(dataclasses.replace(triangle, delay=late), codes(), skews=np.zeros(16),
-                           phase_step=2e-12)
+                           phase_step=2e-12, line=line.nominal(late))
     assert result["dcd_ui"] == pytest.approx(20e-12 / UI, abs=0.015)
     assert result["trained_phase_ps"][0][1] - result["trained_phase_ps"][0][0] == pytest.approx(20.0)
 
 
 def test_off_centre_code_shows_as_centring(triangle):
-    centred = margin.margin(triangle, codes(0), skews=np.zeros(16), phase_step=2e-12)
-    late = margin.margin(triangle, codes(4), skews=np.zeros(16), phase_step=2e-12)
+    flat = line.nominal(triangle.delay)
+    centred = margin.margin(triangle, codes(0), skews=np.zeros(16), phase_step=2e-12, line=flat)
+    late = margin.margin(triangle, codes(4), skews=np.zeros(16), phase_step=2e-12, line=flat)
     # four codes are 9.8 ps, which takes twice that from the margin
     assert late["centring_ui"] - centred["centring_ui"] == pytest.approx(2 * 4 * UI / 64 / UI, abs=0.02)
 

@@ -171,10 +171,10 @@ def test_the_same_seed_gives_the_same_answers(triangle):
 
 def test_strobe_delay_interpolates_the_table(triangle):
     part = phy.Phy(triangle)
-    rising, falling = part.strobe_delay(96)
+    rising, falling = part.strobe_delay(96, 1)
     assert rising == pytest.approx(250e-12 + 1.5 * 156.25e-12)
     with pytest.raises(tables.TableError):
-        part.strobe_delay(256)
+        part.strobe_delay(256, 0)
 
 
 def test_default_skews_span_8_ps_with_two_bits_of_each_byte_at_the_ends():

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import margin, nominal
+from model import line, margin, nominal
 from model import tables as model_tables
 from model.superposition import pattern_bits
 from tb import lane, plot_delay, plot_eye, plot_margin, plot_training
@@ -196,7 +196,7 @@ def test_bathtubs_agree_with_the_model_margin_and_pick_the_skewed_byte(triangle,
 def test_bathtub_falling_phase_carries_the_duty_cycle_error(triangle):
     late = dataclasses.replace(triangle.delay, falling=triangle.delay.falling + 20e-12)
     _, curves = plot_margin.bathtubs(dataclasses.replace(triangle, delay=late), triangle_codes(),
-                                     skews=np.zeros(16), phase_step=2e-12)
+                                     skews=np.zeros(16), phase_step=2e-12, line=line.nominal(late))
     phases = {(curve["byte"], curve["edge"]): curve["phase"] for curve in curves}
     assert phases[(0, "falling")] - phases[(0, "rising")] == pytest.approx(20e-12, abs=1e-15)
 

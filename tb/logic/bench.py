@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
+from model import line as model_line  # noqa: E402
 from model import margin as model_margin  # noqa: E402
 from model import phy as model_phy  # noqa: E402
 from model import tables as model_tables  # noqa: E402
@@ -96,22 +97,23 @@ def all_late(delay, skew=None):
 
 # BENCH
 
-def make_phy(tables, skew=None, raw_sigma=None):
-    """The model's PHY, with the raw slicer and receiver offset spread given or at the model's own figures."""
+def make_phy(tables, skew=None, raw_sigma=None, line=None):
+    """The model's PHY, with the raw slicer and receiver offset spread given or at the model's own figures, and
+    the strobe lines given or nominal."""
     if raw_sigma is None:
-        return model_phy.Phy(tables, seed=SEED, skew=skew)
+        return model_phy.Phy(tables, seed=SEED, skew=skew, line=line)
     try:
-        return model_phy.Phy(tables, seed=SEED, skew=skew, raw_sigma=raw_sigma)
+        return model_phy.Phy(tables, seed=SEED, skew=skew, raw_sigma=raw_sigma, line=line)
     except TypeError:
-        return model_phy.Phy(tables, seed=SEED, skew=skew, slicer_sigma=raw_sigma, rx_sigma=raw_sigma)
+        return model_phy.Phy(tables, seed=SEED, skew=skew, slicer_sigma=raw_sigma, rx_sigma=raw_sigma, line=line)
 
 
 class Bench:
     def __init__(self, dut, tables, strobe_dead=False, zq_reference_ohm=240.0, zq_extra_offset=0.0, skew=None,
-                 raw_sigma=None, tap_faults=None):
+                 raw_sigma=None, tap_faults=None, line=None):
         self.dut = dut
         self.tables = tables
-        self.phy = make_phy(tables, skew, raw_sigma)
+        self.phy = make_phy(tables, skew, raw_sigma, line)
         self.phy.zq_reference_ohm = zq_reference_ohm
         self.phy.zq_extra_offset = zq_extra_offset
         self.adapter = pa.Adapter(dut, self.phy, tables, strobe_dead=strobe_dead, tap_faults=tap_faults)
@@ -404,7 +406,8 @@ def training_failures(bench, result, tables):
 def centring_failures(tables, result, skew=None, phase_step=model_margin.PHASE_STEP):
     """The trained delay codes against the codes that centre the model's 1e-12 windows, as margin lost."""
     codes = {name: result[name] for name in ("dly_code", "vref_hi", "vref_lo") if name in result}
-    found = model_margin.margin(tables, codes, skews=skew, phase_step=phase_step)
+    found = model_margin.margin(tables, codes, skews=skew, phase_step=phase_step,
+                                line=model_line.nominal(tables.delay))
     failures = []
     if not found["centring_ui"] <= CENTRING_LIMIT_UI:
         failures.append(f"delay codes {codes['dly_code']} lose {found['centring_ui']:.3f} UI to centring "

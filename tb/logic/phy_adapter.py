@@ -509,7 +509,7 @@ class Adapter:
             count = len(decided[byte * LANES_PER_BYTE])
             if count and count != len(edges):
                 raise AdapterError(f"byte {byte}: the model decided {count} edges, the gate passes {len(edges)}")
-            rising, falling = self.strobe_delay_ps(state["dly_code"][byte])
+            rising, falling = self.strobe_delay_ps(state["dly_code"][byte], byte)
             for position, index in enumerate(edges[:count]):
                 pending.append(({lane: decided[lane][position] for lane in decided},
                                  burst.start_ps + index * UI_PS + (falling if index % 2 else rising),
@@ -530,8 +530,8 @@ class Adapter:
     def receiver_ps(self, burst, index):
         return burst.start_ps + self.flight_ps + index * UI_PS
 
-    def strobe_delay_ps(self, code):
-        rising, falling = self.phy.strobe_delay(code)
+    def strobe_delay_ps(self, code, byte):
+        rising, falling = self.phy.strobe_delay(code, byte)
         return rising * 1e12, falling * 1e12
 
     def decisions(self, byte, burst, state, gate_open, gate_close):

@@ -32,6 +32,8 @@ def main(argv=None):
     parser.add_argument("--zq-extra-offset", type=float, default=0.0, help="volts added to the comparator offset")
     parser.add_argument("--zq-only", action="store_true", help="stop after the ZQ step")
     parser.add_argument("--raw-sigma", type=float, default=0.0, help="raw slicer and receiver offset spread, V")
+    parser.add_argument("--line-errors", action="store_true",
+                        help="each byte's strobe line with the model's drawn errors, not the nominal table")
     parser.add_argument("--build-dir", type=Path, default=ROOT / "build" / "logic")
     parser.add_argument("--compile", type=Path, metavar="FOLDER", help="only build the logic into this folder")
     parser.add_argument("--built", type=Path, metavar="FOLDER", help="run on the build that --compile made there")
@@ -75,7 +77,7 @@ def main(argv=None):
         else:
             built = compile_logic(runner, run_dir)
         settings = {"tables": str(args.tables.resolve()), "out": str(out), "zq_extra_offset": args.zq_extra_offset,
-                    "zq_only": args.zq_only, "raw_sigma": args.raw_sigma}
+                    "zq_only": args.zq_only, "raw_sigma": args.raw_sigma, "line_errors": args.line_errors}
         outcome = run.run_module(runner, "train_case", "tb_top", built, run_dir / "results.xml",
                                  {"LOGIC_TRAIN": json.dumps(settings)}, run_dir / "run.log", test_dir=run_dir)
     except run.BenchError as error:

@@ -6,6 +6,7 @@ from pathlib import Path
 import cocotb
 from cocotb.triggers import ReadOnly, RisingEdge
 
+from model import line as model_line
 from model import tables as model_tables
 from tb.logic import phy_adapter as pa
 from tb.logic.bench import ROOT, TRAIN_LIMIT_US, Bench, status_flags
@@ -137,7 +138,9 @@ async def train_once(dut):
     """One training on the given tables, written out as codes."""
     settings = json.loads(os.environ["LOGIC_TRAIN"])
     tables = model_tables.load(settings["tables"])
-    bench = Bench(dut, tables, zq_extra_offset=settings["zq_extra_offset"], raw_sigma=settings["raw_sigma"])
+    line = model_line.draw(tables.delay) if settings["line_errors"] else None
+    bench = Bench(dut, tables, zq_extra_offset=settings["zq_extra_offset"], raw_sigma=settings["raw_sigma"],
+                  line=line)
     trace = Trace(dut)
     follower = cocotb.start_soon(trace.follow())
     await bench.reset()
