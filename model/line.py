@@ -12,11 +12,11 @@ LINE_SEED = 5
 # Placeholders until the mismatch bench's sampled line at ss gives its own spreads, which replace these with
 # the run that measured them. Design review P1 found about 2 ps at a boundary on the old line, whose path
 # hand-off the redesign removes, and a draw that wide breaks the rows below at every corner. The boundary figure
-# is a quarter of the smallest nominal step in the model's tables (0.77 ps on the falling edge from code 63 at
-# ss, model bench in the .ci/run of 233d95b on 2026-12-22), as the slicer residuals sit at a quarter of
-# their limit, and the span figure keeps P1's ratio of four.
-BOUNDARY_STEP_SIGMA = 0.2e-12
-SPAN_STEP_SIGMA = 0.05e-12
+# is a quarter of the least room that the rows leave around the mean step of the model's tables (1.31 ps under
+# 6 ps at ss with doubled wires, mean step 4.69 ps, model bench in the .ci/run of 04dab43), as the slicer
+# residuals sit at a quarter of their limit, and the span figure keeps P1's ratio of four.
+BOUNDARY_STEP_SIGMA = 0.3e-12
+SPAN_STEP_SIGMA = 0.075e-12
 # Rise against fall, a placeholder in the same way, after design review Q4: two single-fin inverters of about
 # 0.6 ps each a coarse stage, and the ramps, blend and output taper about 2 ps, so about 5.3 ps at code 255. The
 # strobe receiver's duty-cycle trim is to take it out at the trained code, and the model has no such trim yet.
@@ -44,6 +44,7 @@ class Line:
     falling: np.ndarray
     delay_error: np.ndarray  # (byte, code) on both edges
     rise_fall: np.ndarray  # (byte, code) on the falling edge only
+    mean_step: float  # of the nominal table
     boundary_sigma: float
     span_sigma: float
 
@@ -54,9 +55,14 @@ class Line:
             raise TableError(f"delay code {code} is not a whole code from 0 to {DELAY_CODES - 1}")
         return float(self.rising[byte, int(code)]), float(self.falling[byte, int(code)])
 
-    def steps(self):
-        """Steps of every code on both edges, (byte, edge, code)."""
-        return np.diff(np.stack([self.rising, self.falling], axis=1), axis=2)
+    def drawn_steps(self):
+        """Steps of the drawn errors on a line of the table's mean step, both edges, (byte, edge, code).
+
+        The short table's own code-to-code shape is left out, because the delay bench's rows judge the nominal
+        line at every code.
+        """
+        errors = np.stack([self.delay_error, self.delay_error + self.rise_fall], axis=1)
+        return self.mean_step + np.diff(errors, axis=2)
 
 
 def draw(delay, seed=LINE_SEED, boundary_sigma=BOUNDARY_STEP_SIGMA, span_sigma=SPAN_STEP_SIGMA,
@@ -90,18 +96,20 @@ def on_table(delay, delay_error, rise_fall, boundary_sigma=0.0, span_sigma=0.0):
     codes = np.arange(DELAY_CODES)
     rising = np.interp(codes, delay.codes, delay.rising) + delay_error
     falling = np.interp(codes, delay.codes, delay.falling) + delay_error + rise_fall
-    return Line(rising, falling, delay_error, rise_fall, float(boundary_sigma), float(span_sigma))
+    ends = (delay.rising + delay.falling) / 2
+    mean_step = (ends[-1] - ends[0]) / (delay.codes[-1] - delay.codes[0])
+    return Line(rising, falling, delay_error, rise_fall, float(mean_step), float(boundary_sigma), float(span_sigma))
 
 
 def nominal(delay):
-    """The table alone, which the delay bench's rows judge, so it is not checked here."""
+    """The table alone, with no errors to check."""
     zero = np.zeros((BYTES, DELAY_CODES))
     return on_table(delay, zero, zero)
 
 
 def check(line, largest=STEP_LARGEST, least=STEP_LEAST):
     """The drawn line stands in for the sampled one, so its worst step must stay within the rdqs rows."""
-    steps = line.steps()
+    steps = line.drawn_steps()
     byte, edge, code = np.unravel_index(np.argmax(steps), steps.shape)
     if steps.max() > largest:
         raise LineError(f"byte {byte}: drawn step of {steps.max() * 1e12:.2f} ps from code {code} exceeds "

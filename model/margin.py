@@ -186,7 +186,7 @@ def margin(tables, codes, seed=OFFSET_SEED, sigma=RESIDUAL_SIGMA, skews=None, pu
     best_margin, trained_margin = min(best), min(at_trained)
     trained_codes = [int(codes["dly_code"][byte]) for byte in range(BYTES)]
     trained_phases = [strobe_phases(tables, trained_codes[byte], centre, line, byte) for byte in range(BYTES)]
-    steps = line.steps()
+    steps = line.drawn_steps()
 
     return {
         "margin_ui": float(trained_margin / ui),

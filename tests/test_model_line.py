@@ -75,9 +75,20 @@ def test_a_falling_step_is_refused():
 
 
 def test_the_model_spreads_keep_the_triangle_within_the_rows(triangle):
-    steps = line.draw(triangle.delay).steps()
+    steps = line.draw(triangle.delay).drawn_steps()
     assert steps.shape == (2, 2, 255)
     assert 0.0 <= steps.min() and steps.max() <= 6e-12
+    assert np.median(steps) == pytest.approx(STEP, abs=0.1e-12)
+
+
+def test_the_table_shape_is_kept_but_not_judged():
+    # a short table that sits 10 ps early at code 16, as the two-period table can with doubled wires
+    codes = np.array([0, 8, 16, 24, 255])
+    delays = 100e-12 + codes * 3e-12 - np.where(codes == 16, 10e-12, 0.0)
+    delay = Delay(codes, delays, delays.copy())
+    drawn = line.draw(delay)
+    assert drawn.at(0, 16)[0] - drawn.delay_error[0, 16] == pytest.approx(138e-12, abs=1e-18)
+    assert drawn.mean_step == pytest.approx(3e-12)
 
 
 def test_codes_and_bytes_outside_the_line_fail(triangle):
