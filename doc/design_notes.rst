@@ -537,6 +537,77 @@ The delay table's own numerical error already moves the margin by 0.01 to 0.06 U
 a margin that is steadier against it (margin_peak_phase) or a table that settles better, and the model's budget
 needs a table measured a different way, for example from the line's tap delays, checked against the finer run.
 
+Strobe lines in the model
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model took both bytes' strobe delay from one nominal table, so the delay line's mismatch (design review P1
+and Q4) reached neither the training nor the margin. Each byte now has its own line (``model/line.py``), drawn
+with a fixed seed. Each step carries an error, larger across the 31 coarse boundaries than within a span, and the
+errors add up into a delay error on both edges. Rise against fall adds up over the coarse stages passed and goes
+on the falling edge beside the receiver's own duty-cycle error. The model bench's trainings run on these lines
+and the margin is taken on them at the trained codes. The lane bench's training keeps the nominal table, because
+its transistor decks have the nominal line.
+
+A draw is refused when a step of its errors on the table's mean step leaves the rdqs rows (0 to 6 ps). The short
+table's own shape is left out of that check, because at ss with doubled wires it steps from +6.2 to -8.9 ps
+between codes (model bench in the ``.ci/run`` of 04dab43), which the delay bench's settled edges do not show.
+The spreads are placeholders until the sampled line has been measured (pending row line_spread_sampled). P1's
+2 ps at a boundary is refused at every corner, for example a 6.03 ps step from code 135 at tt and -3.45 ps from
+code 63 at ff, so the boundary spread is 0.3 ps. Rise against fall follows Q4, about 5.3 ps rms at code 255.
+
+.. list-table:: Model bench at tt before and after the drawn lines (signoff sim model on 2026-12-22, a copy of
+   233d95b and 6b122d7, one core each)
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+     - Before, wire = 2
+     - After, wire = 2
+   * - margin_ui
+     - 0.3503
+     - 0.3210
+     - 0.3317
+     - 0.2887
+   * - dcd_ui
+     - 0.0020
+     - 0.0225
+     - 0.0229
+     - 0.0201
+   * - centring_ui
+     - 0.0012
+     - 0.0100
+     - 0
+     - 0.0445
+   * - threshold_offset_ui
+     - 0.0073
+     - 0.0073
+     - 0.0061
+     - 0.0073
+   * - trained delay codes
+     - 72, 73
+     - 74, 71
+     - 36, 37
+     - 37, 36
+   * - line's rise against fall at those codes, ps
+     -
+     - -4.72, +0.39
+     -
+     - -2.90, -0.50
+   * - errors over 13 dB
+     - 9827
+     - 9930
+     - 4370
+     - 4326
+
+The one-bit, skew and aperture terms did not move. Byte 0's line has -4.7 ps of rise against fall at its code at
+tt, and it shows almost whole in the duty-cycle term. The strobe receiver's duty-cycle trim is to take it out at
+the trained code (later work), and the model has no such trim yet, so that term carries the line's whole spread.
+The centring term grew because the trained codes moved by one or two codes. Byte 1 moved from 73 to 71 although
+its line differs from the table by under 1 ps there, so most of that move is the training's own scatter, which a
+table change of a few tenths of a picosecond already shows (above). At tt with doubled wires byte 1 moved by one
+code off its best, which costs 0.043 UI. We have not run the training on several lines to separate the two.
+
 Lane bench
 ~~~~~~~~~~
 
