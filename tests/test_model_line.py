@@ -74,6 +74,18 @@ def test_a_falling_step_is_refused():
         line.draw(even_table(0.5e-12), boundary_sigma=1e-12, span_sigma=0.0, stage_sigma=0.0, fixed_sigma=0.0)
 
 
+@pytest.mark.parametrize("byte, code", [(0, 40), (1, 200)])
+def test_the_refusal_names_the_worst_step_in_either_byte(byte, code):
+    errors = np.zeros((line.BYTES, tables.DELAY_CODES))
+    errors[byte, code + 1:] += 4e-12
+    errors[1 - byte, code + 1:] += 3.5e-12
+    drawn = line.on_table(even_table(2e-12), errors, np.zeros_like(errors))
+    with pytest.raises(line.LineError, match=f"byte {byte}: drawn step of 6.00 ps from code {code} "):
+        line.check(drawn, largest=5.9e-12)
+    with pytest.raises(line.LineError, match=f"byte {byte}: drawn step of -2.00 ps from code {code} "):
+        line.check(line.on_table(even_table(2e-12), -errors, np.zeros_like(errors)))
+
+
 def test_the_model_spreads_keep_the_triangle_within_the_rows(triangle):
     steps = line.draw(triangle.delay).drawn_steps()
     assert steps.shape == (2, 2, 255)
