@@ -1082,9 +1082,9 @@ chose the same codes).
 
 The model's margin takes each byte's strobe line with its own drawn step errors and rise against fall, and the
 model bench's training runs on those lines. The spreads are placeholders until the sampled line has been measured
-(design notes, Strobe lines in the model). With them the margin at tt is 0.321 UI instead of 0.350 UI, and
-0.289 UI instead of 0.332 UI with every wire load doubled (signoff sim model at tt on 2026-12-22, 6b122d7 against
-a copy of 233d95b). The duty-cycle term goes from 0.002 to 0.023 UI at tt, because byte 0's line has 4.7 ps of
-rise against fall at its trained code, and the trained delay codes go from 72, 73 to 74, 71. The bathtub above
-predates the drawn lines.
+(design notes, Strobe lines in the model). With them the margin is 0.321, 0.289 and 0.347 UI at tt, ss and ff, and
+0.289, 0.282 and 0.327 UI with every wire load doubled (signoff sim model on 2026-12-22 at 6b122d7). Without them
+it was 0.350, 0.310 and 0.333 UI (the same bench at 233d95b). Byte 0's line has 3.5 to 4.7 ps of rise against fall
+at its trained code, which the duty-cycle term carries, and the trained delay codes moved by one or two codes,
+which moved the centring term either way. The bathtub above predates the drawn lines.
 

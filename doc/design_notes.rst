@@ -555,58 +555,89 @@ The spreads are placeholders until the sampled line has been measured (pending r
 2 ps at a boundary is refused at every corner, for example a 6.03 ps step from code 135 at tt and -3.45 ps from
 code 63 at ff, so the boundary spread is 0.3 ps. Rise against fall follows Q4, about 5.3 ps rms at code 255.
 
-.. list-table:: Model bench at tt before and after the drawn lines (signoff sim model on 2026-12-22, a copy of
-   233d95b and 6b122d7, one core each)
+.. list-table:: Model bench before and after the drawn lines (signoff sim model on 2026-12-22 from a copy of 233d95b
+   and from 6b122d7, one core each; the ss and ff runs before are the model bench's in the .ci/run of 233d95b)
    :header-rows: 1
 
-   * - Figure
-     - Before
-     - After
-     - Before, wire = 2
-     - After, wire = 2
-   * - margin_ui
+   * - Run
+     - Margin, UI
+     - dcd_ui
+     - centring_ui
+     - Trained delay codes
+     - Line's rise against fall there, ps
+   * - tt, before
      - 0.3503
-     - 0.3210
-     - 0.3317
-     - 0.2887
-   * - dcd_ui
      - 0.0020
-     - 0.0225
-     - 0.0229
-     - 0.0201
-   * - centring_ui
      - 0.0012
-     - 0.0100
-     - 0
-     - 0.0445
-   * - threshold_offset_ui
-     - 0.0073
-     - 0.0073
-     - 0.0061
-     - 0.0073
-   * - trained delay codes
      - 72, 73
+     -
+   * - tt, after
+     - 0.3210
+     - 0.0225
+     - 0.0100
      - 74, 71
-     - 36, 37
-     - 37, 36
-   * - line's rise against fall at those codes, ps
-     -
      - -4.72, +0.39
+   * - tt with wire = 2, before
+     - 0.3317
+     - 0.0229
+     - 0
+     - 36, 37
      -
+   * - tt with wire = 2, after
+     - 0.2887
+     - 0.0201
+     - 0.0445
+     - 37, 36
      - -2.90, -0.50
-   * - errors over 13 dB
-     - 9827
-     - 9930
-     - 4370
-     - 4326
+   * - ss, before (.ci/run)
+     - 0.3104
+     - 0.0123
+     - 0.0260
+     - 18, 18
+     -
+   * - ss, after
+     - 0.2893
+     - 0.0094
+     - 0.0499
+     - 19, 17
+     - -3.50, +0.03
+   * - ss with wire = 2, after
+     - 0.2821
+     - 0.0178
+     - 0.0638
+     - 27, 27
+     - -2.91, -1.14
+   * - ff, before (.ci/run)
+     - 0.3326
+     - 0.0042
+     - 0.0469
+     - 43, 41
+     -
+   * - ff, after
+     - 0.3471
+     - 0.0136
+     - 0.0219
+     - 45, 43
+     - -4.24, +0.46
+   * - ff with wire = 2, after
+     - 0.3270
+     - 0.0183
+     - 0.0374
+     - 19, 18
+     - -3.50, -0.16
 
-The one-bit, skew and aperture terms did not move. Byte 0's line has -4.7 ps of rise against fall at its code at
-tt, and it shows almost whole in the duty-cycle term. The strobe receiver's duty-cycle trim is to take it out at
-the trained code (later work), and the model has no such trim yet, so that term carries the line's whole spread.
-The centring term grew because the trained codes moved by one or two codes. Byte 1 moved from 73 to 71 although
-its line differs from the table by under 1 ps there, so most of that move is the training's own scatter, which a
-table change of a few tenths of a picosecond already shows (above). At tt with doubled wires byte 1 moved by one
-code off its best, which costs 0.043 UI. We have not run the training on several lines to separate the two.
+The one-bit, skew and aperture terms did not move at any corner. Byte 0's line has 3.5 to 4.7 ps of rise against
+fall at its trained code, falling early. The duty-cycle term rose at tt and ff, and fell at ss, where the table's
+own rise against fall (about 5.7 ps, falling late) and byte 0's line partly cancel. The strobe receiver's
+duty-cycle trim is to take the line's part out at the trained code (later work), and the model has no such trim
+yet, so that term carries the line's whole spread.
+
+The centring term moved both ways, up at tt and ss and down at ff (0.047 to 0.022 UI), so the margin fell by 0.029
+and 0.021 UI at tt and ss and rose by 0.015 UI at ff. The trained codes moved by one or two codes, byte 1's too,
+although its line differs from the table by under 1 ps there, so most of the centring's move is the training's own
+scatter, which a table change of a few tenths of a picosecond already shows (above). One code off the best costs
+twice a step, 0.04 UI at tt with doubled wires. We have not run the training on several lines to separate the two.
+The bench's cost did not change (316.2 against 335.3 CPU s at tt on the same core).
 
 Lane bench
 ~~~~~~~~~~
