@@ -633,11 +633,19 @@ duty-cycle trim is to take the line's part out at the trained code (later work),
 yet, so that term carries the line's whole spread.
 
 The centring term moved both ways, up at tt and ss and down at ff (0.047 to 0.022 UI), so the margin fell by 0.029
-and 0.021 UI at tt and ss and rose by 0.015 UI at ff. The trained codes moved by one or two codes, byte 1's too,
-although its line differs from the table by under 1 ps there, so most of the centring's move is the training's own
-scatter, which a table change of a few tenths of a picosecond already shows (above). One code off the best costs
-twice a step, 0.04 UI at tt with doubled wires. We have not run the training on several lines to separate the two.
-The bench's cost did not change (316.2 against 335.3 CPU s at tt on the same core).
+and 0.021 UI at tt and ss and rose by 0.015 UI at ff. One code off the best costs twice a step, 0.04 UI at tt with
+doubled wires. To see where the codes came from, we trained on the tt tables with one byte's drawn line and the
+other byte nominal (tb/logic/train.py, about 15 CPU s each, from a scratch copy of 91d48a3):
+
+- Byte 0's line alone gave codes 74, 72. Code 74 on byte 0's line sits within 0.01 ps of code 72 on the table
+  (the line is 4.68 ps early there), so the training followed that line exactly.
+- Byte 1's line alone gave 72, 73, the codes before.
+- Both lines gave 74, 71.
+
+So byte 1 moved although its own line moved nothing. Both bytes' reads draw their noise from one generator in
+``model/phy.py``, so a changed scan on byte 0 most likely gives byte 1 other noise. That is the training's own
+scatter of a code or two, which a table change of a few tenths of a picosecond already shows (above). The bench's cost did not change
+(316.2 against 335.3 CPU s at tt on the same core).
 
 Lane bench
 ~~~~~~~~~~
