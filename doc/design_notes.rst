@@ -545,6 +545,116 @@ The delay table's own numerical error already moves the margin by 0.01 to 0.06 U
 a margin that is steadier against it (margin_peak_phase) or a table that settles better, and the model's budget
 needs a table measured a different way, for example from the line's tap delays, checked against the finer run.
 
+Strobe lines in the model
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model took both bytes' strobe delay from one nominal table, so the delay line's mismatch (design review P1
+and Q4) reached neither the training nor the margin. Each byte now has its own line (``model/line.py``), drawn
+with a fixed seed. Each step carries an error, larger across the 31 coarse boundaries than within a span, and the
+errors add up into a delay error on both edges. Rise against fall adds up over the coarse stages passed and goes
+on the falling edge beside the receiver's own duty-cycle error. The model bench's trainings run on these lines
+and the margin is taken on them at the trained codes. The lane bench's training keeps the nominal table, because
+its transistor decks have the nominal line.
+
+A draw is refused when a step of its errors on the table's mean step leaves the rdqs rows (0 to 6 ps). The short
+table's own shape is left out of that check, because at ss with doubled wires it steps from +6.2 to -8.9 ps
+between codes (model bench in the ``.ci/run`` of 04dab43), which the delay bench's settled edges do not show.
+The spreads are placeholders until the sampled line has been measured (pending row line_spread_sampled). P1's
+2 ps at a boundary is refused at every corner, for example a 6.03 ps step from code 135 at tt and -3.45 ps from
+code 63 at ff, so the boundary spread is 0.3 ps. Rise against fall follows Q4, about 5.3 ps rms at code 255.
+
+.. list-table:: Model bench before and after the drawn lines (signoff sim model on 2026-12-22 from a copy of 233d95b
+   and from 6b122d7, one core each; the ss and ff runs before are the model bench's in the .ci/run of 233d95b)
+   :header-rows: 1
+
+   * - Run
+     - Margin, UI
+     - dcd_ui
+     - centring_ui
+     - Trained delay codes
+     - Line's rise against fall there, ps
+   * - tt, before
+     - 0.3503
+     - 0.0020
+     - 0.0012
+     - 72, 73
+     -
+   * - tt, after
+     - 0.3210
+     - 0.0225
+     - 0.0100
+     - 74, 71
+     - -4.72, +0.39
+   * - tt with wire = 2, before
+     - 0.3317
+     - 0.0229
+     - 0
+     - 36, 37
+     -
+   * - tt with wire = 2, after
+     - 0.2887
+     - 0.0201
+     - 0.0445
+     - 37, 36
+     - -2.90, -0.50
+   * - ss, before (.ci/run)
+     - 0.3104
+     - 0.0123
+     - 0.0260
+     - 18, 18
+     -
+   * - ss, after
+     - 0.2893
+     - 0.0094
+     - 0.0499
+     - 19, 17
+     - -3.50, +0.03
+   * - ss with wire = 2, after
+     - 0.2821
+     - 0.0178
+     - 0.0638
+     - 27, 27
+     - -2.91, -1.14
+   * - ff, before (.ci/run)
+     - 0.3326
+     - 0.0042
+     - 0.0469
+     - 43, 41
+     -
+   * - ff, after
+     - 0.3471
+     - 0.0136
+     - 0.0219
+     - 45, 43
+     - -4.24, +0.46
+   * - ff with wire = 2, after
+     - 0.3270
+     - 0.0183
+     - 0.0374
+     - 19, 18
+     - -3.50, -0.16
+
+The one-bit, skew and aperture terms did not move at any corner. Byte 0's line has 3.5 to 4.7 ps of rise against
+fall at its trained code, falling early. The duty-cycle term rose at tt and ff, and fell at ss, where the table's
+own rise against fall (about 5.7 ps, falling late) and byte 0's line partly cancel. The strobe receiver's
+duty-cycle trim is to take the line's part out at the trained code (later work), and the model has no such trim
+yet, so that term carries the line's whole spread.
+
+The centring term moved both ways, up at tt and ss and down at ff (0.047 to 0.022 UI), so the margin fell by 0.029
+and 0.021 UI at tt and ss and rose by 0.015 UI at ff. One code off the best costs twice a step, 0.04 UI at tt with
+doubled wires. To see where the codes came from, we trained on the tt tables with one byte's drawn line and the
+other byte nominal (tb/logic/train.py, about 15 CPU s each, from a scratch copy of 91d48a3):
+
+- Byte 0's line alone gave codes 74, 72. Code 74 on byte 0's line sits within 0.01 ps of code 72 on the table
+  (the line is 4.68 ps early there), so the training followed that line exactly.
+- Byte 1's line alone gave 72, 73, the codes before.
+- Both lines gave 74, 71.
+
+So byte 1 moved although its own line moved nothing. Both bytes' reads draw their noise from one generator in
+``model/phy.py``, so a changed scan on byte 0 most likely gives byte 1 other noise. That is the training's own
+scatter of a code or two, which a table change of a few tenths of a picosecond already shows (above). The bench's cost did not change
+(316.2 against 335.3 CPU s at tt on the same core).
+
 Lane bench
 ~~~~~~~~~~
 
