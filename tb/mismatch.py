@@ -748,12 +748,26 @@ def line_hold(code):
     return LINE_TAP_HOLD if code % TAP_CODES == 0 else LINE_HOLD
 
 
-def mismatch_codes():
-    """Both codes of every coarse boundary (8k - 1 and 8k) and the middle step of every coarse span (8k + 3 and
-    8k + 4)."""
-    codes = {code for span in range(1, ALL_CODES // TAP_CODES) for code in (span * TAP_CODES - 1, span * TAP_CODES)}
-    codes |= {code for span in range(ALL_CODES // TAP_CODES) for code in (span * TAP_CODES + 3, span * TAP_CODES + 4)}
-    return sorted(codes)
+def boundary_pairs():
+    """Both codes of every coarse boundary (8k - 1 and 8k)."""
+    return [(span * TAP_CODES - 1, span * TAP_CODES) for span in range(1, ALL_CODES // TAP_CODES)]
+
+
+def span_pairs():
+    """The middle step of every coarse span (8k + 3 and 8k + 4)."""
+    return [(span * TAP_CODES + 3, span * TAP_CODES + 4) for span in range(ALL_CODES // TAP_CODES)]
+
+
+def mismatch_codes(sample=None, samples=LINE_SAMPLES):
+    """The codes where mismatch can move a step. The bench deals the 31 boundaries and the 32 span middles out over
+    its samples in turn, so each sample steps across every tenth boundary and through every tenth span middle over
+    the whole range, and the samples together hold each pair once; with no sample given, every pair."""
+    boundaries, middles = boundary_pairs(), span_pairs()
+    if sample is not None:
+        if not 0 <= sample < samples:
+            raise MismatchError(f"sample {sample} of {samples}")
+        boundaries, middles = boundaries[sample::samples], middles[sample::samples]
+    return sorted(code for pair in boundaries + middles for code in pair)
 
 
 class LinePlan:
@@ -902,8 +916,8 @@ def line_samples(pool, corner, samples, codes, extra=0, step=LINE_STEP):
     """Submit one deck a sampled line; returns a function that waits for them and gives the delays of each sample
     and the decks' CPU seconds."""
     sampled, _ = write_samples(corner, {"dly_line": samples}, None, "samples_line.spice")
-    jobs = [pool.submit(line_sample, corner, f"line{index}", sample_name("dly_line", index), codes, sampled.netlist,
-                        extra, step)
+    jobs = [pool.submit(line_sample, corner, f"line{index}", sample_name("dly_line", index), codes(index),
+                        sampled.netlist, extra, step)
             for index in range(samples)]
 
     def collect():
@@ -916,11 +930,12 @@ def line_record(samples, codes, cpu):
     """Figures and the per-sample record of the sampled line."""
     figures, where = line_figures(samples)
     figures["line_cpu_s"] = cpu
-    record = {"seeds": [SEEDS["dly_line"] + index for index in range(len(samples))], "codes": list(codes),
+    record = {"seeds": [SEEDS["dly_line"] + index for index in range(len(samples))],
+              "codes": [codes(index) for index in range(len(samples))],
               "largest_step": {"sample": where["largest"][0], "code": where["largest"][1]},
               "smallest_step": {"sample": where["smallest"][0], "code": where["smallest"][1]},
-              "delays_ps": [{str(code): [value * 1e12 for value in delays[code]] for code in codes}
-                            for delays in samples]}
+              "delays_ps": [{str(code): [value * 1e12 for value in delays[code]] for code in codes(index)}
+                            for index, delays in enumerate(samples)]}
     return figures, record
 
 
@@ -1194,7 +1209,12 @@ def main(argv=None):
     if options.line_extra < 0 or options.line_step_ps <= 0:
         raise MismatchError("--line-extra must not be negative and --line-step-ps must be positive")
     corner = Corner()
-    codes = mismatch_codes() if options.line_codes == "mismatch" else list(range(ALL_CODES))
+    if options.line_codes == "mismatch":
+        def codes(index):
+            return mismatch_codes(index, options.line_samples)
+    else:
+        def codes(index):
+            return list(range(ALL_CODES))
     netlist = corner.netlist.read_text()
     with_line = line_wanted(corner.name, options.line_only)
     counts = sampled_counts(netlist, [] if options.line_only else SAMPLED_CELLS)

@@ -643,6 +643,17 @@ def test_mismatch_codes_hold_each_boundary_and_span_middle():
     assert 0 not in codes and 255 not in codes
 
 
+def test_samples_share_out_every_pair_once():
+    dealt = [mismatch.mismatch_codes(index, 10) for index in range(10)]
+    assert sorted(code for codes in dealt for code in codes) == mismatch.mismatch_codes()
+    assert all(codes == sorted(codes) and len(codes) in (12, 14, 16) for codes in dealt)
+    # each sample steps across boundaries and within spans over the whole range
+    assert dealt[0] == [3, 4, 7, 8, 83, 84, 87, 88, 163, 164, 167, 168, 243, 244, 247, 248]
+    assert dealt[9] == [75, 76, 79, 80, 155, 156, 159, 160, 235, 236, 239, 240]
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.mismatch_codes(10, 10)
+
+
 @pytest.mark.parametrize("corner, line_only, wanted", [
     ("ss", False, True), ("tt", False, False), ("ff", False, False), ("tt", True, True), ("ff", True, True)])
 def test_only_ss_spends_the_sampled_line(corner, line_only, wanted):
