@@ -35,11 +35,9 @@ Xstage28 tap28 tap29 vdd vss dly_line_stage
 Xstage29 tap29 tap30 vdd vss dly_line_stage
 Xstage30 tap30 tap31 vdd vss dly_line_stage
 Xstage31 tap31 tap32 vdd vss dly_line_stage
-* Dummy gates give tap0 and tap32 the load of the inner taps.
-Nd1 vss tap0 vss vss nmos_rvt nfin=1 l=20n $ stands in for the missing mux B input
-Nd2 vdd tap0 vdd vdd pmos_rvt nfin=1 l=20n $ stands in for the missing mux B input
-Nd3 vss tap32 vss vss nmos_rvt nfin=2 l=20n $ stands in for the mux A input and a next stage
-Nd4 vdd tap32 vdd vdd pmos_rvt nfin=2 l=20n $ stands in for the mux A input and a next stage
+* Dummy gates give tap32 the load of a next stage, like every other tap.
+Nd1 vss tap32 vss vss nmos_rvt nfin=1 l=20n $ stands in for a next stage
+Nd2 vdd tap32 vdd vdd pmos_rvt nfin=1 l=20n $ stands in for a next stage
 
 * CODE DECODE
 Xcode_inv0 code0 code_b0 vdd vss dly_line_inv
@@ -50,21 +48,14 @@ Xcode_inv4 code4 code_b4 vdd vss dly_line_inv
 Xcode_inv5 code5 code_b5 vdd vss dly_line_inv
 Xcode_inv6 code6 code_b6 vdd vss dly_line_inv
 Xcode_inv7 code7 code_b7 vdd vss dly_line_inv
-* One of eight within a group (code5 to code3)
+* One of eight within a group of eight taps (code5 to code3), active low
 Xoct_nand0 code_b5 code_b4 code_b3 octb0 vdd vss dly_line_nand3
-Xoct_inv0 octb0 oct0 vdd vss dly_line_inv
 Xoct_nand1 code_b5 code_b4 code3 octb1 vdd vss dly_line_nand3
-Xoct_inv1 octb1 oct1 vdd vss dly_line_inv
 Xoct_nand2 code_b5 code4 code_b3 octb2 vdd vss dly_line_nand3
-Xoct_inv2 octb2 oct2 vdd vss dly_line_inv
 Xoct_nand3 code_b5 code4 code3 octb3 vdd vss dly_line_nand3
-Xoct_inv3 octb3 oct3 vdd vss dly_line_inv
 Xoct_nand4 code5 code_b4 code_b3 octb4 vdd vss dly_line_nand3
-Xoct_inv4 octb4 oct4 vdd vss dly_line_inv
 Xoct_nand5 code5 code_b4 code3 octb5 vdd vss dly_line_nand3
-Xoct_inv5 octb5 oct5 vdd vss dly_line_inv
 Xoct_nand6 code5 code4 code_b3 octb6 vdd vss dly_line_nand3
-Xoct_inv6 octb6 oct6 vdd vss dly_line_inv
 Xoct_nand7 code5 code4 code3 octb7 vdd vss dly_line_nand3
 Xoct_inv7 octb7 oct7 vdd vss dly_line_inv
 * One of four groups (code7 and code6)
@@ -76,14 +67,47 @@ Xquad_nand2 code7 code_b6 quadb2 vdd vss dly_line_nand2
 Xquad_inv2 quadb2 quad2 vdd vss dly_line_inv
 Xquad_nand3 code7 code6 quadb3 vdd vss dly_line_nand2
 Xquad_inv3 quadb3 quad3 vdd vss dly_line_inv
-* Thermometer of the fine weight (code2 to code0), therm_u high when the weight exceeds u
-Xtherm_gate0 code2 code1 code0 thermb0 vdd vss dly_line_nor3
-Xtherm_gate1 code2 code1 thermb1 vdd vss dly_line_nor2
-Xtherm_gate2 code1 code0 code2 thermb2 vdd vss dly_line_aoi21
-Xtherm_gate3 code2 thermb3 vdd vss dly_line_inv
-Xtherm_gate4 code1 code0 code2 thermb4 vdd vss dly_line_oai21
-Xtherm_gate5 code2 code1 thermb5 vdd vss dly_line_nand2
-Xtherm_gate6 code2 code1 code0 thermb6 vdd vss dly_line_nand3
+* Odd mux: coarse step c takes tap 2*floor(c/2) + 1, input i of group code7..6 for code5..4 = i
+Xodd_pick_nand0 octb0 octb1 odd_pick0 vdd vss dly_line_nand2
+Xodd_pick_inv0 odd_pick0 odd_pickb0 vdd vss dly_line_inv
+Xodd_pick_nand1 octb2 octb3 odd_pick1 vdd vss dly_line_nand2
+Xodd_pick_inv1 odd_pick1 odd_pickb1 vdd vss dly_line_inv
+Xodd_pick_nand2 octb4 octb5 odd_pick2 vdd vss dly_line_nand2
+Xodd_pick_inv2 odd_pick2 odd_pickb2 vdd vss dly_line_inv
+Xodd_pick_nand3 octb6 octb7 odd_pick3 vdd vss dly_line_nand2
+Xodd_pick_inv3 odd_pick3 odd_pickb3 vdd vss dly_line_inv
+* Even mux: coarse step c takes tap 2*ceil(c/2). Input i of a group is picked for code5..3 of 2i - 1 or 2i,
+* and code5..3 = 7 moves the pick to input 0 of the next group.
+Xeven_pick_nand0 octb7 octb0 even_pick0 vdd vss dly_line_nand2
+Xeven_pick_inv0 even_pick0 even_pickb0 vdd vss dly_line_inv
+Xeven_pick_nand1 octb1 octb2 even_pick1 vdd vss dly_line_nand2
+Xeven_pick_inv1 even_pick1 even_pickb1 vdd vss dly_line_inv
+Xeven_pick_nand2 octb3 octb4 even_pick2 vdd vss dly_line_nand2
+Xeven_pick_inv2 even_pick2 even_pickb2 vdd vss dly_line_inv
+Xeven_pick_nand3 octb5 octb6 even_pick3 vdd vss dly_line_nand2
+Xeven_pick_inv3 even_pick3 even_pickb3 vdd vss dly_line_inv
+Xeven_grp_nor0 quadb0 oct7 even_grp0 vdd vss dly_line_nor2
+Xeven_grp_inv0 even_grp0 even_grpb0 vdd vss dly_line_inv
+Xeven_grp_aoi1 quad1 octb7 quad0 oct7 even_grpb1 vdd vss dly_line_aoi22
+Xeven_grp_inv1 even_grpb1 even_grp1 vdd vss dly_line_inv
+Xeven_grp_aoi2 quad2 octb7 quad1 oct7 even_grpb2 vdd vss dly_line_aoi22
+Xeven_grp_inv2 even_grpb2 even_grp2 vdd vss dly_line_inv
+Xeven_grp_aoi3 quad3 octb7 quad2 oct7 even_grpb3 vdd vss dly_line_aoi22
+Xeven_grp_inv3 even_grpb3 even_grp3 vdd vss dly_line_inv
+Xeven_grp_nor4 quadb3 octb7 even_grp4 vdd vss dly_line_nor2
+Xeven_grp_inv4 even_grp4 even_grpb4 vdd vss dly_line_inv
+* Fine weight, inverted on odd coarse steps (code3 high), so that the weight runs the other way there
+Xfold0 code0 code_b0 code3 code_b3 fine0 vdd vss dly_line_xor
+Xfold1 code1 code_b1 code3 code_b3 fine1 vdd vss dly_line_xor
+Xfold2 code2 code_b2 code3 code_b3 fine2 vdd vss dly_line_xor
+* Thermometer of the folded weight, therm_u high when it exceeds u
+Xtherm_gate0 fine2 fine1 fine0 thermb0 vdd vss dly_line_nor3
+Xtherm_gate1 fine2 fine1 thermb1 vdd vss dly_line_nor2
+Xtherm_gate2 fine1 fine0 fine2 thermb2 vdd vss dly_line_aoi21
+Xtherm_gate3 fine2 thermb3 vdd vss dly_line_inv
+Xtherm_gate4 fine1 fine0 fine2 thermb4 vdd vss dly_line_oai21
+Xtherm_gate5 fine2 fine1 thermb5 vdd vss dly_line_nand2
+Xtherm_gate6 fine2 fine1 fine0 thermb6 vdd vss dly_line_nand3
 Xtherm_inv0 thermb0 therm0 vdd vss dly_line_inv
 Xtherm_inv1 thermb1 therm1 vdd vss dly_line_inv
 Xtherm_inv2 thermb2 therm2 vdd vss dly_line_inv
@@ -93,119 +117,138 @@ Xtherm_inv5 thermb5 therm5 vdd vss dly_line_inv
 Xtherm_inv6 thermb6 therm6 vdd vss dly_line_inv
 
 * TAP MUXES
-* Mux A takes tap n and mux B tap n+1. Both are two levels of tristate inverters with identical loads.
-Xmux_a0 tap0 a_grp0 oct0 octb0 vdd vss dly_line_tinv
-Xmux_a1 tap1 a_grp0 oct1 octb1 vdd vss dly_line_tinv
-Xmux_a2 tap2 a_grp0 oct2 octb2 vdd vss dly_line_tinv
-Xmux_a3 tap3 a_grp0 oct3 octb3 vdd vss dly_line_tinv
-Xmux_a4 tap4 a_grp0 oct4 octb4 vdd vss dly_line_tinv
-Xmux_a5 tap5 a_grp0 oct5 octb5 vdd vss dly_line_tinv
-Xmux_a6 tap6 a_grp0 oct6 octb6 vdd vss dly_line_tinv
-Xmux_a7 tap7 a_grp0 oct7 octb7 vdd vss dly_line_tinv
-Xmux_a8 tap8 a_grp1 oct0 octb0 vdd vss dly_line_tinv
-Xmux_a9 tap9 a_grp1 oct1 octb1 vdd vss dly_line_tinv
-Xmux_a10 tap10 a_grp1 oct2 octb2 vdd vss dly_line_tinv
-Xmux_a11 tap11 a_grp1 oct3 octb3 vdd vss dly_line_tinv
-Xmux_a12 tap12 a_grp1 oct4 octb4 vdd vss dly_line_tinv
-Xmux_a13 tap13 a_grp1 oct5 octb5 vdd vss dly_line_tinv
-Xmux_a14 tap14 a_grp1 oct6 octb6 vdd vss dly_line_tinv
-Xmux_a15 tap15 a_grp1 oct7 octb7 vdd vss dly_line_tinv
-Xmux_a16 tap16 a_grp2 oct0 octb0 vdd vss dly_line_tinv
-Xmux_a17 tap17 a_grp2 oct1 octb1 vdd vss dly_line_tinv
-Xmux_a18 tap18 a_grp2 oct2 octb2 vdd vss dly_line_tinv
-Xmux_a19 tap19 a_grp2 oct3 octb3 vdd vss dly_line_tinv
-Xmux_a20 tap20 a_grp2 oct4 octb4 vdd vss dly_line_tinv
-Xmux_a21 tap21 a_grp2 oct5 octb5 vdd vss dly_line_tinv
-Xmux_a22 tap22 a_grp2 oct6 octb6 vdd vss dly_line_tinv
-Xmux_a23 tap23 a_grp2 oct7 octb7 vdd vss dly_line_tinv
-Xmux_a24 tap24 a_grp3 oct0 octb0 vdd vss dly_line_tinv
-Xmux_a25 tap25 a_grp3 oct1 octb1 vdd vss dly_line_tinv
-Xmux_a26 tap26 a_grp3 oct2 octb2 vdd vss dly_line_tinv
-Xmux_a27 tap27 a_grp3 oct3 octb3 vdd vss dly_line_tinv
-Xmux_a28 tap28 a_grp3 oct4 octb4 vdd vss dly_line_tinv
-Xmux_a29 tap29 a_grp3 oct5 octb5 vdd vss dly_line_tinv
-Xmux_a30 tap30 a_grp3 oct6 octb6 vdd vss dly_line_tinv
-Xmux_a31 tap31 a_grp3 oct7 octb7 vdd vss dly_line_tinv
-Xsel_a0 a_grp0 mux_a quad0 quadb0 vdd vss dly_line_tinv
-Xsel_a1 a_grp1 mux_a quad1 quadb1 vdd vss dly_line_tinv
-Xsel_a2 a_grp2 mux_a quad2 quadb2 vdd vss dly_line_tinv
-Xsel_a3 a_grp3 mux_a quad3 quadb3 vdd vss dly_line_tinv
-Xmux_b0 tap1 b_grp0 oct0 octb0 vdd vss dly_line_tinv
-Xmux_b1 tap2 b_grp0 oct1 octb1 vdd vss dly_line_tinv
-Xmux_b2 tap3 b_grp0 oct2 octb2 vdd vss dly_line_tinv
-Xmux_b3 tap4 b_grp0 oct3 octb3 vdd vss dly_line_tinv
-Xmux_b4 tap5 b_grp0 oct4 octb4 vdd vss dly_line_tinv
-Xmux_b5 tap6 b_grp0 oct5 octb5 vdd vss dly_line_tinv
-Xmux_b6 tap7 b_grp0 oct6 octb6 vdd vss dly_line_tinv
-Xmux_b7 tap8 b_grp0 oct7 octb7 vdd vss dly_line_tinv
-Xmux_b8 tap9 b_grp1 oct0 octb0 vdd vss dly_line_tinv
-Xmux_b9 tap10 b_grp1 oct1 octb1 vdd vss dly_line_tinv
-Xmux_b10 tap11 b_grp1 oct2 octb2 vdd vss dly_line_tinv
-Xmux_b11 tap12 b_grp1 oct3 octb3 vdd vss dly_line_tinv
-Xmux_b12 tap13 b_grp1 oct4 octb4 vdd vss dly_line_tinv
-Xmux_b13 tap14 b_grp1 oct5 octb5 vdd vss dly_line_tinv
-Xmux_b14 tap15 b_grp1 oct6 octb6 vdd vss dly_line_tinv
-Xmux_b15 tap16 b_grp1 oct7 octb7 vdd vss dly_line_tinv
-Xmux_b16 tap17 b_grp2 oct0 octb0 vdd vss dly_line_tinv
-Xmux_b17 tap18 b_grp2 oct1 octb1 vdd vss dly_line_tinv
-Xmux_b18 tap19 b_grp2 oct2 octb2 vdd vss dly_line_tinv
-Xmux_b19 tap20 b_grp2 oct3 octb3 vdd vss dly_line_tinv
-Xmux_b20 tap21 b_grp2 oct4 octb4 vdd vss dly_line_tinv
-Xmux_b21 tap22 b_grp2 oct5 octb5 vdd vss dly_line_tinv
-Xmux_b22 tap23 b_grp2 oct6 octb6 vdd vss dly_line_tinv
-Xmux_b23 tap24 b_grp2 oct7 octb7 vdd vss dly_line_tinv
-Xmux_b24 tap25 b_grp3 oct0 octb0 vdd vss dly_line_tinv
-Xmux_b25 tap26 b_grp3 oct1 octb1 vdd vss dly_line_tinv
-Xmux_b26 tap27 b_grp3 oct2 octb2 vdd vss dly_line_tinv
-Xmux_b27 tap28 b_grp3 oct3 octb3 vdd vss dly_line_tinv
-Xmux_b28 tap29 b_grp3 oct4 octb4 vdd vss dly_line_tinv
-Xmux_b29 tap30 b_grp3 oct5 octb5 vdd vss dly_line_tinv
-Xmux_b30 tap31 b_grp3 oct6 octb6 vdd vss dly_line_tinv
-Xmux_b31 tap32 b_grp3 oct7 octb7 vdd vss dly_line_tinv
-Xsel_b0 b_grp0 mux_b quad0 quadb0 vdd vss dly_line_tinv
-Xsel_b1 b_grp1 mux_b quad1 quadb1 vdd vss dly_line_tinv
-Xsel_b2 b_grp2 mux_b quad2 quadb2 vdd vss dly_line_tinv
-Xsel_b3 b_grp3 mux_b quad3 quadb3 vdd vss dly_line_tinv
+* Even taps reach the interpolator through the even mux and odd taps through the odd mux, so a coarse step
+* moves only the mux whose path carries no weight. Both are two levels of tristate inverters with equal loads.
+* Each tap drives two single-fin units, which with the next stage give every tap and every mid node of the
+* chain the same load, and halve the spread of the tap's own delay through the mux.
+Xmux_even0_1 tap0 even_bus0 even_pick0 even_pickb0 vdd vss dly_line_tinv
+Xmux_even0_2 tap0 even_bus0 even_pick0 even_pickb0 vdd vss dly_line_tinv
+Xmux_even2_1 tap2 even_bus0 even_pick1 even_pickb1 vdd vss dly_line_tinv
+Xmux_even2_2 tap2 even_bus0 even_pick1 even_pickb1 vdd vss dly_line_tinv
+Xmux_even4_1 tap4 even_bus0 even_pick2 even_pickb2 vdd vss dly_line_tinv
+Xmux_even4_2 tap4 even_bus0 even_pick2 even_pickb2 vdd vss dly_line_tinv
+Xmux_even6_1 tap6 even_bus0 even_pick3 even_pickb3 vdd vss dly_line_tinv
+Xmux_even6_2 tap6 even_bus0 even_pick3 even_pickb3 vdd vss dly_line_tinv
+Xmux_even8_1 tap8 even_bus1 even_pick0 even_pickb0 vdd vss dly_line_tinv
+Xmux_even8_2 tap8 even_bus1 even_pick0 even_pickb0 vdd vss dly_line_tinv
+Xmux_even10_1 tap10 even_bus1 even_pick1 even_pickb1 vdd vss dly_line_tinv
+Xmux_even10_2 tap10 even_bus1 even_pick1 even_pickb1 vdd vss dly_line_tinv
+Xmux_even12_1 tap12 even_bus1 even_pick2 even_pickb2 vdd vss dly_line_tinv
+Xmux_even12_2 tap12 even_bus1 even_pick2 even_pickb2 vdd vss dly_line_tinv
+Xmux_even14_1 tap14 even_bus1 even_pick3 even_pickb3 vdd vss dly_line_tinv
+Xmux_even14_2 tap14 even_bus1 even_pick3 even_pickb3 vdd vss dly_line_tinv
+Xmux_even16_1 tap16 even_bus2 even_pick0 even_pickb0 vdd vss dly_line_tinv
+Xmux_even16_2 tap16 even_bus2 even_pick0 even_pickb0 vdd vss dly_line_tinv
+Xmux_even18_1 tap18 even_bus2 even_pick1 even_pickb1 vdd vss dly_line_tinv
+Xmux_even18_2 tap18 even_bus2 even_pick1 even_pickb1 vdd vss dly_line_tinv
+Xmux_even20_1 tap20 even_bus2 even_pick2 even_pickb2 vdd vss dly_line_tinv
+Xmux_even20_2 tap20 even_bus2 even_pick2 even_pickb2 vdd vss dly_line_tinv
+Xmux_even22_1 tap22 even_bus2 even_pick3 even_pickb3 vdd vss dly_line_tinv
+Xmux_even22_2 tap22 even_bus2 even_pick3 even_pickb3 vdd vss dly_line_tinv
+Xmux_even24_1 tap24 even_bus3 even_pick0 even_pickb0 vdd vss dly_line_tinv
+Xmux_even24_2 tap24 even_bus3 even_pick0 even_pickb0 vdd vss dly_line_tinv
+Xmux_even26_1 tap26 even_bus3 even_pick1 even_pickb1 vdd vss dly_line_tinv
+Xmux_even26_2 tap26 even_bus3 even_pick1 even_pickb1 vdd vss dly_line_tinv
+Xmux_even28_1 tap28 even_bus3 even_pick2 even_pickb2 vdd vss dly_line_tinv
+Xmux_even28_2 tap28 even_bus3 even_pick2 even_pickb2 vdd vss dly_line_tinv
+Xmux_even30_1 tap30 even_bus3 even_pick3 even_pickb3 vdd vss dly_line_tinv
+Xmux_even30_2 tap30 even_bus3 even_pick3 even_pickb3 vdd vss dly_line_tinv
+Xmux_even32_1 tap32 even_bus4 even_pick0 even_pickb0 vdd vss dly_line_tinv
+Xmux_even32_2 tap32 even_bus4 even_pick0 even_pickb0 vdd vss dly_line_tinv
+* Held off, these give even_bus4 the load of the other buses.
+Xmux_even_spare1 vss even_bus4 vss vdd vdd vss dly_line_tinv
+Xmux_even_spare2 vss even_bus4 vss vdd vdd vss dly_line_tinv
+Xmux_even_spare3 vss even_bus4 vss vdd vdd vss dly_line_tinv
+Xmux_even_spare4 vss even_bus4 vss vdd vdd vss dly_line_tinv
+Xmux_even_spare5 vss even_bus4 vss vdd vdd vss dly_line_tinv
+Xmux_even_spare6 vss even_bus4 vss vdd vdd vss dly_line_tinv
+Xsel_even0 even_bus0 mux_even even_grp0 even_grpb0 vdd vss dly_line_tinv
+Xsel_even1 even_bus1 mux_even even_grp1 even_grpb1 vdd vss dly_line_tinv
+Xsel_even2 even_bus2 mux_even even_grp2 even_grpb2 vdd vss dly_line_tinv
+Xsel_even3 even_bus3 mux_even even_grp3 even_grpb3 vdd vss dly_line_tinv
+Xsel_even4 even_bus4 mux_even even_grp4 even_grpb4 vdd vss dly_line_tinv
+Xmux_odd1_1 tap1 odd_bus0 odd_pick0 odd_pickb0 vdd vss dly_line_tinv
+Xmux_odd1_2 tap1 odd_bus0 odd_pick0 odd_pickb0 vdd vss dly_line_tinv
+Xmux_odd3_1 tap3 odd_bus0 odd_pick1 odd_pickb1 vdd vss dly_line_tinv
+Xmux_odd3_2 tap3 odd_bus0 odd_pick1 odd_pickb1 vdd vss dly_line_tinv
+Xmux_odd5_1 tap5 odd_bus0 odd_pick2 odd_pickb2 vdd vss dly_line_tinv
+Xmux_odd5_2 tap5 odd_bus0 odd_pick2 odd_pickb2 vdd vss dly_line_tinv
+Xmux_odd7_1 tap7 odd_bus0 odd_pick3 odd_pickb3 vdd vss dly_line_tinv
+Xmux_odd7_2 tap7 odd_bus0 odd_pick3 odd_pickb3 vdd vss dly_line_tinv
+Xmux_odd9_1 tap9 odd_bus1 odd_pick0 odd_pickb0 vdd vss dly_line_tinv
+Xmux_odd9_2 tap9 odd_bus1 odd_pick0 odd_pickb0 vdd vss dly_line_tinv
+Xmux_odd11_1 tap11 odd_bus1 odd_pick1 odd_pickb1 vdd vss dly_line_tinv
+Xmux_odd11_2 tap11 odd_bus1 odd_pick1 odd_pickb1 vdd vss dly_line_tinv
+Xmux_odd13_1 tap13 odd_bus1 odd_pick2 odd_pickb2 vdd vss dly_line_tinv
+Xmux_odd13_2 tap13 odd_bus1 odd_pick2 odd_pickb2 vdd vss dly_line_tinv
+Xmux_odd15_1 tap15 odd_bus1 odd_pick3 odd_pickb3 vdd vss dly_line_tinv
+Xmux_odd15_2 tap15 odd_bus1 odd_pick3 odd_pickb3 vdd vss dly_line_tinv
+Xmux_odd17_1 tap17 odd_bus2 odd_pick0 odd_pickb0 vdd vss dly_line_tinv
+Xmux_odd17_2 tap17 odd_bus2 odd_pick0 odd_pickb0 vdd vss dly_line_tinv
+Xmux_odd19_1 tap19 odd_bus2 odd_pick1 odd_pickb1 vdd vss dly_line_tinv
+Xmux_odd19_2 tap19 odd_bus2 odd_pick1 odd_pickb1 vdd vss dly_line_tinv
+Xmux_odd21_1 tap21 odd_bus2 odd_pick2 odd_pickb2 vdd vss dly_line_tinv
+Xmux_odd21_2 tap21 odd_bus2 odd_pick2 odd_pickb2 vdd vss dly_line_tinv
+Xmux_odd23_1 tap23 odd_bus2 odd_pick3 odd_pickb3 vdd vss dly_line_tinv
+Xmux_odd23_2 tap23 odd_bus2 odd_pick3 odd_pickb3 vdd vss dly_line_tinv
+Xmux_odd25_1 tap25 odd_bus3 odd_pick0 odd_pickb0 vdd vss dly_line_tinv
+Xmux_odd25_2 tap25 odd_bus3 odd_pick0 odd_pickb0 vdd vss dly_line_tinv
+Xmux_odd27_1 tap27 odd_bus3 odd_pick1 odd_pickb1 vdd vss dly_line_tinv
+Xmux_odd27_2 tap27 odd_bus3 odd_pick1 odd_pickb1 vdd vss dly_line_tinv
+Xmux_odd29_1 tap29 odd_bus3 odd_pick2 odd_pickb2 vdd vss dly_line_tinv
+Xmux_odd29_2 tap29 odd_bus3 odd_pick2 odd_pickb2 vdd vss dly_line_tinv
+Xmux_odd31_1 tap31 odd_bus3 odd_pick3 odd_pickb3 vdd vss dly_line_tinv
+Xmux_odd31_2 tap31 odd_bus3 odd_pick3 odd_pickb3 vdd vss dly_line_tinv
+Xsel_odd0 odd_bus0 mux_odd quad0 quadb0 vdd vss dly_line_tinv
+Xsel_odd1 odd_bus1 mux_odd quad1 quadb1 vdd vss dly_line_tinv
+Xsel_odd2 odd_bus2 mux_odd quad2 quadb2 vdd vss dly_line_tinv
+Xsel_odd3 odd_bus3 mux_odd quad3 quadb3 vdd vss dly_line_tinv
+* Held off, this gives mux_odd the load of the even mux's fifth input.
+Xsel_odd_spare vss mux_odd vss vdd vdd vss dly_line_tinv
 
 * INTERPOLATOR INPUTS
 * Each mux is buffered and its output loaded with gate capacitance, so the interpolator inputs are slow
-* ramps of at least 1.5 tap spacings. The buffer also keeps the blend node from kicking back into the mux.
-* Equal NMOS and PMOS fins leave the ramp's rise a little slower than its fall, which offsets the blend
-* stage's low threshold on the slow ramp (duty-cycle study in the design notes).
-N1 ramp_a mux_a vss vss nmos_rvt nfin=2 l=20n $ with the load below, a 40 to 45 ps ramp at ss (1.6 taps)
-N2 ramp_a mux_a vdd vdd pmos_rvt nfin=2 l=20n $ equal to the NMOS, see above
-N3 vss ramp_a vss vss nmos_rvt nfin=32 l=20n $ ramp load, scales with the buffer
-N4 vdd ramp_a vdd vdd pmos_rvt nfin=32 l=20n $ ramp load, scales with the buffer
-N5 ramp_b mux_b vss vss nmos_rvt nfin=2 l=20n $ matches N1
-N6 ramp_b mux_b vdd vdd pmos_rvt nfin=2 l=20n $ matches N2
-N7 vss ramp_b vss vss nmos_rvt nfin=32 l=20n $ matches N3
-N8 vdd ramp_b vdd vdd pmos_rvt nfin=32 l=20n $ matches N4
+* ramps of at least 1.5 tap spacings at ss with doubled wires. The buffer also keeps the blend node from kicking
+* back into the mux. Each side of a buffer is two single-fin units, identical lines that merge into one
+* device where there is no mismatch.
+Nramp_even_n1 ramp_even mux_even vss vss nmos_rvt nfin=1 l=20n
+Nramp_even_n2 ramp_even mux_even vss vss nmos_rvt nfin=1 l=20n
+Nramp_even_p1 ramp_even mux_even vdd vdd pmos_rvt nfin=1 l=20n
+Nramp_even_p2 ramp_even mux_even vdd vdd pmos_rvt nfin=1 l=20n
+Nload_even_n vss ramp_even vss vss nmos_rvt nfin=52 l=20n $ ramp load, sets the edge
+Nload_even_p vdd ramp_even vdd vdd pmos_rvt nfin=52 l=20n $ ramp load, sets the edge
+Nramp_odd_n1 ramp_odd mux_odd vss vss nmos_rvt nfin=1 l=20n
+Nramp_odd_n2 ramp_odd mux_odd vss vss nmos_rvt nfin=1 l=20n
+Nramp_odd_p1 ramp_odd mux_odd vdd vdd pmos_rvt nfin=1 l=20n
+Nramp_odd_p2 ramp_odd mux_odd vdd vdd pmos_rvt nfin=1 l=20n
+Nload_odd_n vss ramp_odd vss vss nmos_rvt nfin=52 l=20n $ ramp load, sets the edge
+Nload_odd_p vdd ramp_odd vdd vdd pmos_rvt nfin=52 l=20n $ ramp load, sets the edge
 
 * INTERPOLATOR
-* Unit u drives from mux B when the weight exceeds u. Unit 7 always drives from mux A, and its mux B half is
-* kept off so that both muxes see eight inputs.
-Xblend_a0 ramp_a blend thermb0 therm0 vdd vss dly_line_tinv
-Xblend_b0 ramp_b blend therm0 thermb0 vdd vss dly_line_tinv
-Xblend_a1 ramp_a blend thermb1 therm1 vdd vss dly_line_tinv
-Xblend_b1 ramp_b blend therm1 thermb1 vdd vss dly_line_tinv
-Xblend_a2 ramp_a blend thermb2 therm2 vdd vss dly_line_tinv
-Xblend_b2 ramp_b blend therm2 thermb2 vdd vss dly_line_tinv
-Xblend_a3 ramp_a blend thermb3 therm3 vdd vss dly_line_tinv
-Xblend_b3 ramp_b blend therm3 thermb3 vdd vss dly_line_tinv
-Xblend_a4 ramp_a blend thermb4 therm4 vdd vss dly_line_tinv
-Xblend_b4 ramp_b blend therm4 thermb4 vdd vss dly_line_tinv
-Xblend_a5 ramp_a blend thermb5 therm5 vdd vss dly_line_tinv
-Xblend_b5 ramp_b blend therm5 thermb5 vdd vss dly_line_tinv
-Xblend_a6 ramp_a blend thermb6 therm6 vdd vss dly_line_tinv
-Xblend_b6 ramp_b blend therm6 thermb6 vdd vss dly_line_tinv
-Xblend_a7 ramp_a blend vdd vss vdd vss dly_line_tinv
-Xblend_b7 ramp_b blend vss vdd vdd vss dly_line_tinv
+* Unit u drives from the odd mux when the folded weight exceeds u. Unit 7 drives from the odd mux on odd coarse
+* steps, so the odd mux has 8 - weight units there and the weight of the later tap rises with the code.
+Xblend_even0 ramp_even blend thermb0 therm0 vdd vss dly_line_tinv
+Xblend_odd0 ramp_odd blend therm0 thermb0 vdd vss dly_line_tinv
+Xblend_even1 ramp_even blend thermb1 therm1 vdd vss dly_line_tinv
+Xblend_odd1 ramp_odd blend therm1 thermb1 vdd vss dly_line_tinv
+Xblend_even2 ramp_even blend thermb2 therm2 vdd vss dly_line_tinv
+Xblend_odd2 ramp_odd blend therm2 thermb2 vdd vss dly_line_tinv
+Xblend_even3 ramp_even blend thermb3 therm3 vdd vss dly_line_tinv
+Xblend_odd3 ramp_odd blend therm3 thermb3 vdd vss dly_line_tinv
+Xblend_even4 ramp_even blend thermb4 therm4 vdd vss dly_line_tinv
+Xblend_odd4 ramp_odd blend therm4 thermb4 vdd vss dly_line_tinv
+Xblend_even5 ramp_even blend thermb5 therm5 vdd vss dly_line_tinv
+Xblend_odd5 ramp_odd blend therm5 thermb5 vdd vss dly_line_tinv
+Xblend_even6 ramp_even blend thermb6 therm6 vdd vss dly_line_tinv
+Xblend_odd6 ramp_odd blend therm6 thermb6 vdd vss dly_line_tinv
+Xblend_even7 ramp_even blend code_b3 code3 vdd vss dly_line_tinv
+Xblend_odd7 ramp_odd blend code3 code_b3 vdd vss dly_line_tinv
 
 * OUTPUT DRIVERS
 * A taper of about three a stage from the blend node to the 60 fF of lane clock pins. Every node keeps an
 * edge near 30 ps at ss or faster, so the rise and fall thresholds of the stages cost little duty cycle.
 N9 mid blend vss vss nmos_rvt nfin=3 l=20n $ first stage, light load on the blend node
-N10 mid blend vdd vdd pmos_rvt nfin=4 l=20n $ one fin more than the NMOS for a mid-rail threshold
+N10 mid blend vdd vdd pmos_rvt nfin=5 l=20n $ one fin more than the NMOS for a mid-rail threshold
 N11 mid2 mid vss vss nmos_rvt nfin=10 l=20n $ drives the splitter, fan-out of about four
 N12 mid2 mid vdd vdd pmos_rvt nfin=14 l=20n $ PMOS to NMOS as in the first stage
 N13 ck_pre mid2 vss vss nmos_rvt nfin=16 l=20n $ ck branch, drives the ck driver gates
@@ -265,19 +308,12 @@ Cw_code_b5 code_b5 vss {0.15f*wire*cspread}
 Cw_code_b6 code_b6 vss {0.15f*wire*cspread}
 Cw_code_b7 code_b7 vss {0.15f*wire*cspread}
 Cw_octb0 octb0 vss {0.15f*wire*cspread}
-Cw_oct0 oct0 vss {0.15f*wire*cspread}
 Cw_octb1 octb1 vss {0.15f*wire*cspread}
-Cw_oct1 oct1 vss {0.15f*wire*cspread}
 Cw_octb2 octb2 vss {0.15f*wire*cspread}
-Cw_oct2 oct2 vss {0.15f*wire*cspread}
 Cw_octb3 octb3 vss {0.15f*wire*cspread}
-Cw_oct3 oct3 vss {0.15f*wire*cspread}
 Cw_octb4 octb4 vss {0.15f*wire*cspread}
-Cw_oct4 oct4 vss {0.15f*wire*cspread}
 Cw_octb5 octb5 vss {0.15f*wire*cspread}
-Cw_oct5 oct5 vss {0.15f*wire*cspread}
 Cw_octb6 octb6 vss {0.15f*wire*cspread}
-Cw_oct6 oct6 vss {0.15f*wire*cspread}
 Cw_octb7 octb7 vss {0.15f*wire*cspread}
 Cw_oct7 oct7 vss {0.15f*wire*cspread}
 Cw_quadb0 quadb0 vss {0.15f*wire*cspread}
@@ -288,6 +324,35 @@ Cw_quadb2 quadb2 vss {0.15f*wire*cspread}
 Cw_quad2 quad2 vss {0.15f*wire*cspread}
 Cw_quadb3 quadb3 vss {0.15f*wire*cspread}
 Cw_quad3 quad3 vss {0.15f*wire*cspread}
+Cw_odd_pick0 odd_pick0 vss {0.15f*wire*cspread}
+Cw_odd_pickb0 odd_pickb0 vss {0.15f*wire*cspread}
+Cw_even_pick0 even_pick0 vss {0.15f*wire*cspread}
+Cw_even_pickb0 even_pickb0 vss {0.15f*wire*cspread}
+Cw_odd_pick1 odd_pick1 vss {0.15f*wire*cspread}
+Cw_odd_pickb1 odd_pickb1 vss {0.15f*wire*cspread}
+Cw_even_pick1 even_pick1 vss {0.15f*wire*cspread}
+Cw_even_pickb1 even_pickb1 vss {0.15f*wire*cspread}
+Cw_odd_pick2 odd_pick2 vss {0.15f*wire*cspread}
+Cw_odd_pickb2 odd_pickb2 vss {0.15f*wire*cspread}
+Cw_even_pick2 even_pick2 vss {0.15f*wire*cspread}
+Cw_even_pickb2 even_pickb2 vss {0.15f*wire*cspread}
+Cw_odd_pick3 odd_pick3 vss {0.15f*wire*cspread}
+Cw_odd_pickb3 odd_pickb3 vss {0.15f*wire*cspread}
+Cw_even_pick3 even_pick3 vss {0.15f*wire*cspread}
+Cw_even_pickb3 even_pickb3 vss {0.15f*wire*cspread}
+Cw_even_grp0 even_grp0 vss {0.15f*wire*cspread}
+Cw_even_grpb0 even_grpb0 vss {0.15f*wire*cspread}
+Cw_even_grp1 even_grp1 vss {0.15f*wire*cspread}
+Cw_even_grpb1 even_grpb1 vss {0.15f*wire*cspread}
+Cw_even_grp2 even_grp2 vss {0.15f*wire*cspread}
+Cw_even_grpb2 even_grpb2 vss {0.15f*wire*cspread}
+Cw_even_grp3 even_grp3 vss {0.15f*wire*cspread}
+Cw_even_grpb3 even_grpb3 vss {0.15f*wire*cspread}
+Cw_even_grp4 even_grp4 vss {0.15f*wire*cspread}
+Cw_even_grpb4 even_grpb4 vss {0.15f*wire*cspread}
+Cw_fine0 fine0 vss {0.15f*wire*cspread}
+Cw_fine1 fine1 vss {0.15f*wire*cspread}
+Cw_fine2 fine2 vss {0.15f*wire*cspread}
 Cw_thermb0 thermb0 vss {0.15f*wire*cspread}
 Cw_therm0 therm0 vss {0.15f*wire*cspread}
 Cw_thermb1 thermb1 vss {0.15f*wire*cspread}
@@ -302,18 +367,19 @@ Cw_thermb5 thermb5 vss {0.15f*wire*cspread}
 Cw_therm5 therm5 vss {0.15f*wire*cspread}
 Cw_thermb6 thermb6 vss {0.15f*wire*cspread}
 Cw_therm6 therm6 vss {0.15f*wire*cspread}
-Cw_a_grp0 a_grp0 vss {0.15f*wire*cspread}
-Cw_a_grp1 a_grp1 vss {0.15f*wire*cspread}
-Cw_a_grp2 a_grp2 vss {0.15f*wire*cspread}
-Cw_a_grp3 a_grp3 vss {0.15f*wire*cspread}
-Cw_mux_a mux_a vss {0.15f*wire*cspread}
-Cw_b_grp0 b_grp0 vss {0.15f*wire*cspread}
-Cw_b_grp1 b_grp1 vss {0.15f*wire*cspread}
-Cw_b_grp2 b_grp2 vss {0.15f*wire*cspread}
-Cw_b_grp3 b_grp3 vss {0.15f*wire*cspread}
-Cw_mux_b mux_b vss {0.15f*wire*cspread}
-Cw_ramp_a ramp_a vss {0.15f*wire*cspread}
-Cw_ramp_b ramp_b vss {0.15f*wire*cspread}
+Cw_even_bus0 even_bus0 vss {0.15f*wire*cspread}
+Cw_even_bus1 even_bus1 vss {0.15f*wire*cspread}
+Cw_even_bus2 even_bus2 vss {0.15f*wire*cspread}
+Cw_even_bus3 even_bus3 vss {0.15f*wire*cspread}
+Cw_even_bus4 even_bus4 vss {0.15f*wire*cspread}
+Cw_odd_bus0 odd_bus0 vss {0.15f*wire*cspread}
+Cw_odd_bus1 odd_bus1 vss {0.15f*wire*cspread}
+Cw_odd_bus2 odd_bus2 vss {0.15f*wire*cspread}
+Cw_odd_bus3 odd_bus3 vss {0.15f*wire*cspread}
+Cw_mux_even mux_even vss {0.15f*wire*cspread}
+Cw_mux_odd mux_odd vss {0.15f*wire*cspread}
+Cw_ramp_even ramp_even vss {0.15f*wire*cspread}
+Cw_ramp_odd ramp_odd vss {0.15f*wire*cspread}
 Cw_blend blend vss {0.15f*wire*cspread}
 Cw_mid mid vss {0.15f*wire*cspread}
 Cw_mid2 mid2 vss {0.15f*wire*cspread}
@@ -327,8 +393,8 @@ N1 mid in vss vss nmos_rvt nfin=1 l=20n $ minimum, so the chain sets about 14 ps
 N2 mid in vdd vdd pmos_rvt nfin=1 l=20n $ minimum, matches N1
 N3 out mid vss vss nmos_rvt nfin=1 l=20n $ same as the first inverter so rise and fall delays match
 N4 out mid vdd vdd pmos_rvt nfin=1 l=20n $ same as the first inverter
-N5 vss mid vss vss nmos_rvt nfin=2 l=20n $ gate load equal to the two mux inputs on out
-N6 vdd mid vdd vdd pmos_rvt nfin=2 l=20n $ gate load equal to the two mux inputs on out
+N5 vss mid vss vss nmos_rvt nfin=2 l=20n $ gate load equal to the two mux units on out
+N6 vdd mid vdd vdd pmos_rvt nfin=2 l=20n $ gate load equal to the two mux units on out
 
 Cw_mid mid vss {0.15f*wire*cspread}
 .ends dly_line_stage
@@ -415,3 +481,28 @@ N6 out a2 pull vdd pmos_rvt nfin=1 l=20n $ static decode, minimum
 Cw_stack stack vss {0.15f*wire*cspread}
 Cw_pull pull vss {0.15f*wire*cspread}
 .ends dly_line_oai21
+
+.subckt dly_line_aoi22 a1 a2 b1 b2 out vdd vss
+N1 out a1 stack_a vss nmos_rvt nfin=1 l=20n $ static decode, minimum
+N2 stack_a a2 vss vss nmos_rvt nfin=1 l=20n $ static decode, minimum
+N3 out b1 stack_b vss nmos_rvt nfin=1 l=20n $ static decode, minimum
+N4 stack_b b2 vss vss nmos_rvt nfin=1 l=20n $ static decode, minimum
+N5 pull a1 vdd vdd pmos_rvt nfin=1 l=20n $ static decode, minimum
+N6 pull a2 vdd vdd pmos_rvt nfin=1 l=20n $ static decode, minimum
+N7 out b1 pull vdd pmos_rvt nfin=1 l=20n $ static decode, minimum
+N8 out b2 pull vdd pmos_rvt nfin=1 l=20n $ static decode, minimum
+
+Cw_stack_a stack_a vss {0.15f*wire*cspread}
+Cw_stack_b stack_b vss {0.15f*wire*cspread}
+Cw_pull pull vss {0.15f*wire*cspread}
+.ends dly_line_aoi22
+
+.subckt dly_line_xor a ab s sb out vdd vss
+* Two transmission gates pass a with s low and its complement ab with s high. The code is static while the
+* line runs, so the pass gates need no restoring stage.
+N1 out sb a vss nmos_rvt nfin=1 l=20n $ static decode, minimum
+N2 out s a vdd pmos_rvt nfin=1 l=20n $ static decode, minimum
+N3 out s ab vss nmos_rvt nfin=1 l=20n $ static decode, minimum
+N4 out sb ab vdd pmos_rvt nfin=1 l=20n $ static decode, minimum
+.ends dly_line_xor
+

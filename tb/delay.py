@@ -18,11 +18,11 @@ from tb.measure import MeasureError  # noqa: E402
 
 # DEVICE UNDER TEST
 # The receiver's output rx_clk is the line's input. Both interpolator inputs are probed: they place the code
-# changes and give the edge figure.
+# changes and give the edge figure. The even mux carries the even taps and the odd mux the odd ones.
 RECEIVER = "Xrx near_t near_c 0 {trim} gate rx_clk vdd_strobe 0 rdqs_rx"
 LINE = "Xdly rx_clk {code} ck ckb vdd_strobe 0 dly_line"
 RECEIVER_OUTPUTS = ["rx_clk"]  # the line's inputs, for their wire load
-INTERPOLATOR = ("v(xdly.ramp_a)", "v(xdly.ramp_b)")
+INTERPOLATOR = ("v(xdly.ramp_even)", "v(xdly.ramp_odd)")
 PADS = ("v(near_t)", "v(near_c)")
 
 UI = dram.UI
@@ -178,8 +178,9 @@ def transition_time(t, v, at, sign, low, high):
 
 class Expected:
     """Delays from a DRAM strobe edge to each probed node's answering crossing, against code, from the path deck:
-    the delays at code 0 moved along the coarse chain. chain[falling][n] is the delay from tap 0 to tap n. Mux A
-    takes tap n and mux B tap n + 1, and the outputs are placed on the line between them by the code's weight."""
+    the delays at code 0 moved along the coarse chain. chain[falling][n] is the delay from tap 0 to tap n. Coarse
+    step n takes taps n and n + 1, the even one through the even mux and the odd one through the odd mux, and the
+    outputs are placed on the line between them by the code's weight."""
 
     def __init__(self, delays, chain, signs):
         self.delays = dict(delays)
@@ -194,9 +195,9 @@ class Expected:
         shift = self.chain[falling]
         base = self.delays[(node, falling)]
         if node == INTERPOLATOR[0]:
-            return float(base + shift[tap])
+            return float(base + shift[tap + tap % 2])
         if node == INTERPOLATOR[1]:
-            return float(base + shift[tap + 1] - shift[1])
+            return float(base + shift[tap + 1 - tap % 2] - shift[1])
         return float(base + shift[tap] + weight / TAP_CODES * (shift[tap + 1] - shift[tap]))
 
     def crossing(self, code, falling=False):
@@ -403,8 +404,8 @@ def odt_code(corner):
 # PATH DECK
 
 def chain_delays(data, level, ramp):
-    """Delay from tap 0 to every tap of the coarse chain, for the edge that crosses mux A's ramp at `ramp` (code 0
-    selects tap 0). Every stage is non-inverting and shorter than a quarter period."""
+    """Delay from tap 0 to every tap of the coarse chain, for the edge that crosses the even mux's ramp at `ramp`
+    (code 0 selects tap 0). Every stage is non-inverting and shorter than a quarter period."""
     t = data["time"]
     taps = [Train(node, t, data[node], level, None) for node in TAPS]
     at, sign = taps[0].last_before(ramp, "tap 0 before the interpolator")

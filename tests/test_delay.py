@@ -19,7 +19,7 @@ class Corner:
 
 
 # ck rises on a rising DRAM edge, and ckb and both ramps fall
-SIGNS = {"v(ck)": 1, "v(ckb)": -1, "v(xdly.ramp_a)": -1, "v(xdly.ramp_b)": -1}
+SIGNS = {"v(ck)": 1, "v(ckb)": -1, "v(xdly.ramp_even)": -1, "v(xdly.ramp_odd)": -1}
 
 
 # SYNTHETIC WAVEFORMS
@@ -82,8 +82,8 @@ def deck_record(tmp_path, plan, name="deck", drop=None, extra=None, ck_inverted=
     t = np.arange(0.0, delay.launch(edges) + 2e-9, 0.5e-12)
     ck = answers(per_edge, edges)
     ckb = answers([(rising + 1e-12, falling - 2e-12) for rising, falling in per_edge], edges)
-    ramp_a = answers([(rising - 130e-12, falling - 130e-12) for rising, falling in per_edge], edges)
-    ramp_b = answers([(rising - 105e-12, falling - 105e-12) for rising, falling in per_edge], edges)
+    ramp_even = answers([(rising - 130e-12, falling - 130e-12) for rising, falling in per_edge], edges)
+    ramp_odd = answers([(rising - 105e-12, falling - 105e-12) for rising, falling in per_edge], edges)
     if drop is not None:
         ck = [at for index, at in enumerate(ck) if index not in drop]
     if extra is not None:
@@ -91,8 +91,8 @@ def deck_record(tmp_path, plan, name="deck", drop=None, extra=None, ck_inverted=
     columns = {
         "v(ck)": wave(t, ck, ck_inverted, 12e-12),
         "v(ckb)": wave(t, ckb, True, 12e-12),
-        "v(xdly.ramp_a)": wave(t, ramp_a, True, 50e-12),
-        "v(xdly.ramp_b)": wave(t, ramp_b, True, 40e-12),
+        "v(xdly.ramp_even)": wave(t, ramp_even, True, 50e-12),
+        "v(xdly.ramp_odd)": wave(t, ramp_odd, True, 40e-12),
     }
     return record(tmp_path / f"{name}.dat", t, columns)
 
@@ -231,10 +231,14 @@ def test_transition_time_fails_on_the_wrong_direction():
 
 def test_expected_follows_the_taps_at_the_interpolator():
     expected = linear_expected(interpolator=500e-12, per_code=3e-12)
-    node = delay.INTERPOLATOR[0]
-    # codes 8 to 15 share tap 1
-    assert expected.at(node, False, 8) == pytest.approx(500e-12 + 24e-12)
-    assert expected.at(node, False, 15) == pytest.approx(500e-12 + 24e-12)
+    even, odd = delay.INTERPOLATOR
+    # codes 8 to 15 take taps 1 (odd) and 2 (even), codes 16 to 23 taps 2 and 3
+    for code in (8, 15):
+        assert expected.at(even, False, code) == pytest.approx(500e-12 + 48e-12)
+        assert expected.at(odd, False, code) == pytest.approx(524e-12)
+    assert expected.at(even, False, 16) == pytest.approx(500e-12 + 48e-12)
+    assert expected.at(odd, False, 16) == pytest.approx(524e-12 + 48e-12)
+    assert expected.at(even, False, 0) == pytest.approx(500e-12)
     assert expected.at("v(ck)", False, 15) == pytest.approx(650e-12 + 45e-12)
 
 
@@ -295,7 +299,7 @@ def chain_record(stage=(20e-12, 21e-12), flip=None, lose=None):
 
 def test_chain_delays_known_answer():
     data = chain_record()
-    # mux A's ramp answers tap 0's fourth edge 60 ps later
+    # the even mux's ramp answers tap 0's fourth edge 60 ps later
     shift = delay.chain_delays(data, VDD / 2, 0.5e-9 + 3 * delay.UI + 60e-12)
     assert shift[0] == 0.0
     assert shift[1] == pytest.approx(21e-12, abs=1e-14)
@@ -319,8 +323,9 @@ def test_expected_moves_the_path_deck_delays_along_the_chain():
     expected = delay.Expected(delays, chain, SIGNS)
     assert expected.at("v(ck)", True, 0) == pytest.approx(605e-12)
     assert expected.at("v(ck)", False, 76) == pytest.approx(600e-12 + 180e-12 + 0.5 * 30e-12)
-    assert expected.at(delay.INTERPOLATOR[0], False, 79) == pytest.approx(600e-12 + 180e-12)
-    assert expected.at(delay.INTERPOLATOR[1], False, 79) == pytest.approx(600e-12 + 190e-12)
+    # code 79 takes tap 9 through the odd mux and tap 10 through the even mux
+    assert expected.at(delay.INTERPOLATOR[0], False, 79) == pytest.approx(600e-12 + 210e-12)
+    assert expected.at(delay.INTERPOLATOR[1], False, 79) == pytest.approx(600e-12 + 160e-12)
     assert list(expected.settled()) == [delay.PATH_CODE]
     with pytest.raises(delay.DelayError):
         delay.Expected(delays, {False: chain[False][:-1], True: chain[True]}, SIGNS)
