@@ -67,15 +67,17 @@ Xquad_nand2 code7 code_b6 quadb2 vdd vss dly_line_nand2
 Xquad_inv2 quadb2 quad2 vdd vss dly_line_inv
 Xquad_nand3 code7 code6 quadb3 vdd vss dly_line_nand2
 Xquad_inv3 quadb3 quad3 vdd vss dly_line_inv
-* Odd mux: coarse step c takes tap 2*floor(c/2) + 1, input i of group code7..6 for code5..4 = i
-Xodd_pick_nand0 octb0 octb1 odd_pick0 vdd vss dly_line_nand2
-Xodd_pick_inv0 odd_pick0 odd_pickb0 vdd vss dly_line_inv
-Xodd_pick_nand1 octb2 octb3 odd_pick1 vdd vss dly_line_nand2
-Xodd_pick_inv1 odd_pick1 odd_pickb1 vdd vss dly_line_inv
-Xodd_pick_nand2 octb4 octb5 odd_pick2 vdd vss dly_line_nand2
-Xodd_pick_inv2 odd_pick2 odd_pickb2 vdd vss dly_line_inv
-Xodd_pick_nand3 octb6 octb7 odd_pick3 vdd vss dly_line_nand2
-Xodd_pick_inv3 odd_pick3 odd_pickb3 vdd vss dly_line_inv
+* Odd mux: coarse step c takes tap 2*floor(c/2) + 1, input i of group code7..6 for code5..4 = i. Decoded from
+* code5 and code4 alone, so that the step from an even to an odd coarse step, where the odd mux keeps its tap,
+* cannot glitch its enables.
+Xodd_pick_nand0 code_b5 code_b4 odd_pickb0 vdd vss dly_line_nand2
+Xodd_pick_inv0 odd_pickb0 odd_pick0 vdd vss dly_line_inv
+Xodd_pick_nand1 code_b5 code4 odd_pickb1 vdd vss dly_line_nand2
+Xodd_pick_inv1 odd_pickb1 odd_pick1 vdd vss dly_line_inv
+Xodd_pick_nand2 code5 code_b4 odd_pickb2 vdd vss dly_line_nand2
+Xodd_pick_inv2 odd_pickb2 odd_pick2 vdd vss dly_line_inv
+Xodd_pick_nand3 code5 code4 odd_pickb3 vdd vss dly_line_nand2
+Xodd_pick_inv3 odd_pickb3 odd_pick3 vdd vss dly_line_inv
 * Even mux: coarse step c takes tap 2*ceil(c/2). Input i of a group is picked for code5..3 of 2i - 1 or 2i,
 * and code5..3 = 7 moves the pick to input 0 of the next group.
 Xeven_pick_nand0 octb7 octb0 even_pick0 vdd vss dly_line_nand2
@@ -249,7 +251,7 @@ Xblend_odd7 ramp_odd blend code3 code_b3 vdd vss dly_line_tinv
 * edge near 30 ps at ss or faster, so the rise and fall thresholds of the stages cost little duty cycle.
 N9 mid blend vss vss nmos_rvt nfin=3 l=20n $ first stage, light load on the blend node
 N10 mid blend vdd vdd pmos_rvt nfin=5 l=20n $ one fin more than the NMOS for a mid-rail threshold
-N11 mid2 mid vss vss nmos_rvt nfin=10 l=20n $ drives the splitter, fan-out of about four
+N11 mid2 mid vss vss nmos_rvt nfin=11 l=20n $ drives the splitter, fan-out of about four; one fin more evens rise and fall delay at ss
 N12 mid2 mid vdd vdd pmos_rvt nfin=14 l=20n $ PMOS to NMOS as in the first stage
 N13 ck_pre mid2 vss vss nmos_rvt nfin=16 l=20n $ ck branch, drives the ck driver gates
 N14 ck_pre mid2 vdd vdd pmos_rvt nfin=20 l=20n $ ck branch, PMOS a quarter stronger

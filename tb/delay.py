@@ -563,6 +563,9 @@ def main(argv=None):
         raise DelayError("the channel generator wrote no netlist")
 
     odt, _ = odt_code(corner)
+    # Every deck below solves each run of identical units as one (merged_units in tb/spice.py), as the lane's read
+    # decks do: the line's paired mux units and ramp buffers, the receiver's input pairs and the ODT's legs.
+    corner.netlist = spice.merged_netlist(corner)
     expected, replicas = calibration(corner, channel, odt, options.loads)
     worst_replica = max(replica.error for replica in replicas)
     if worst_replica > REPLICA_ERROR:
