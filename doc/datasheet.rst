@@ -23,8 +23,8 @@ nibble. The read gate reaches the receiver and the retimer through one ``ser4`` 
 one UI (a quarter of a 1.6 GHz cycle).
 
 The strobe receiver is a PMOS-input differential amplifier with a 5-bit offset trim and a glitch-free gate. The
-delay line has 32 coarse stages and an 8-step interpolator, and drives complementary clocks to the byte's eight
-lanes.
+delay line has 32 coarse stages, an even and an odd tap mux and an 8-step interpolator, and drives complementary
+clocks to the byte's eight lanes (Strobe delay line below).
 
 Write path
 ----------
@@ -176,9 +176,86 @@ Blocks
      - strobe receiver with trim and gate
    * - dly_line
      - clk, code[7:0], ck ckb
-     - 32 coarse stages and 8-step interpolator
+     - 32 coarse stages, even and odd tap muxes, 8-step interpolator
 
 Supplies are ``vdd`` (core), ``vddq`` (I/O) and ``vss``. Buses are MSB first.
+
+Strobe delay line
+-----------------
+
+``dly_line`` is a chain of 33 identical stages of two minimum inverters (tap0 to tap32) followed by an
+interpolator between two adjacent taps. Code bits 7 to 3 choose the coarse step c, which takes taps c and c + 1,
+and bits 2 to 0 the weight of tap c + 1 in eighths, so the delay rises with the code by an eighth of a tap
+spacing a code. The even taps reach the interpolator through the even mux and the odd taps through the odd mux,
+each two levels of tristate inverters. Coarse step c takes tap 2*ceil(c/2) through the even mux and tap
+2*floor(c/2) + 1 through the odd mux, and the weight moves from the even mux to the odd one on even coarse steps
+and back on odd ones. At a coarse boundary the mux at full weight keeps its tap and only the idle mux moves, so
+the offsets of the two paths enter every step divided by eight, as they do within a coarse step.
+
+Each mux output drives a ramp buffer of two single-fin units a side into 52 fins of gate load, so the
+interpolator's inputs are slow ramps of at least 1.5 tap spacings. Eight blend units, each a pair of single-fin
+tristate inverters, sum the two ramps on the blend node. Unit u takes the odd ramp when the fine weight, inverted
+on odd coarse steps, exceeds u, and unit 7 takes it on odd coarse steps. Every tap drives two single-fin mux
+units. A taper of four stages drives ck and ckb.
+
+The line has 860 devices, each on its own line of circuits/dly_line.sp, so that a flattened line gives each its
+own mismatch draw. The decks without mismatch (delay bench, lane, model tables) merge identical parallel units
+into one device of m units (merged_units in tb/spice.py), which leaves 704 devices.
+
+.. list-table:: dly_line (blk_dly_line, schematic, signoff sim on 2026-12-22, commit a69eb97)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - ss, wire = 2
+     - Budget
+   * - range, codes 0 to 255, ps
+     - 607
+     - 869
+     - 458
+     - 1195
+     - at least 380 at ff
+   * - largest / smallest step, ps
+     - 2.69 / 1.81
+     - 3.78 / 2.64
+     - 2.03 / 1.44
+     - **22.4** / 3.65
+     - at most 4 at ss, at least 0
+   * - rising minus falling delay, largest, ps
+     - 2.78
+     - 1.70
+     - 2.70
+     - **27.2**
+     - at most 3
+   * - interpolator input edge, ps (tap spacings)
+     - 40.4 (2.12)
+     - 53.6 (1.97)
+     - 34.7 (2.41)
+     - 57.9 (1.54)
+     - at least 1.5 tap spacings
+   * - first edge after a code change, distance from the next, ps
+     - 0.74
+     - 3.20
+     - 0.44
+     - 25.4
+     -
+   * - ck / ckb skew, ps
+     - 2.03
+     - 1.94
+     - 1.88
+     - 6.45
+     -
+
+The bench holds each of its codes (0, 7, 8, 15, 16, 123 to 131, 247, 255) for three strobe periods and takes the
+delays from the second edge after the change. With doubled wires the line is 1.5 ns long at code 255, and the
+second edge is still 19 ps out after 15 to 16 (falling) and 27 ps out after the jump from 131 to 247 (rising),
+which set the ss, wire = 2 column's largest step and rise minus fall. The delay bench, which holds every code until it has settled, gives 5.57 / 3.38 ps and a
+duty-cycle error of 4.65 ps there (Doubled wire loads). The first edge after a change from an odd to an even
+coarse step can come late, because the even mux's pick for the tap that it keeps drops for about 50 ps while
+the old term lets go before the new one takes over (design notes). At the crossings the line keeps its rise
+minus fall within 2.7 ps (Crossed corners).
 
 Block results
 -------------
@@ -331,24 +408,24 @@ the flow's launch times (Write interface).
      - 458
      - at least 320 (rdqs_range)
    * - strobe path largest / smallest step, ps
-     - 3.15 / 1.58
-     - 4.56 / 0.81
-     - 2.33 / 0.66
+     - 2.80 / 1.65
+     - 3.95 / 2.50
+     - 2.17 / 1.05
      - at most 6 (rdqs_step), at least 0 (rdqs_monotonic)
    * - strobe path duty-cycle error at the slicer clocks, ps
-     - 5.20
-     - 5.02
-     - 3.11
+     - **8.63**
+     - 2.31
+     - **6.24**
      - 3 (stretch rdqs_dcd)
    * - ck / ckb skew, ps
-     - 1.90
-     - 1.87
-     - 1.81
+     - 2.08
+     - 2.13
+     - 1.93
      -
    * - interpolator input edge, ps (tap spacings)
-     - 28.0 (1.47)
-     - 37.5 (1.38)
-     - 23.7 (1.65)
+     - 39.6 (2.08)
+     - 52.6 (1.93)
+     - 33.9 (2.36)
      - at least 1.5 tap spacings
    * - late reset asserted after the gate falls, ns
      - 2.00
@@ -362,11 +439,13 @@ the flow's launch times (Write interface).
      - at least 20
 
 The strobe path rows come from the delay bench (``signoff sim signoff/dq.toml delay`` at each corner on
-2026-12-20, commit d71eee9), which steps all 256 codes with the channel-shaped strobe. The receiver rows come from
-blk_rdqs_rx at its reset trim. The steps meet the specification at every corner, but the largest step at ss
-(4.56 ps) misses the architecture's 4 ps, the interpolator's edge is under 1.5 tap spacings at tt and ss, and the
-duty-cycle error misses 3 ps at every corner. The delay line alone holds its duty-cycle error within 1.5 ps, and
-the rest is the receiver (design notes). These stand in signoff/pending.
+2026-12-22, commit a69eb97), which steps all 256 codes with the channel-shaped strobe. The range row is unchanged
+from the line before, within 0.5 ps. The receiver rows come from blk_rdqs_rx at its reset trim. The steps meet the
+specification and the architecture's 4 ps at every corner, and the interpolator's edge is above 1.5 tap
+spacings. The duty-cycle error misses 3 ps at tt and ff. The receiver at its reset trim makes it: on its own
+the line keeps rising minus falling delay within 2.8 ps, and it moved by about 3 ps at every corner from the line
+before (+1.2 ps at tt to about -2 ps), which had hidden part of the receiver's error at tt and ff (design notes).
+This stands in signoff/pending.
 
 .. image:: plots/strobe_delay.png
 
@@ -500,10 +579,10 @@ The ser4 row predates ser4's first rank and has not been run again.
      - 1.5
      - **88.7**
    * - dly_line largest step / range / rise minus fall, ps
-     - 3.76 / 800 / **3.12**
-     - 2.45 / 561 / 1.68
-     - 2.29 / 496 / 1.31
-     - 3.67 / 780 / **4.05**
+     - 3.46 / 802 / 2.42
+     - 2.43 / 564 / 2.00
+     - 2.13 / 499 / 2.70
+     - 3.35 / 782 / 1.48
    * - zq_cal comparator offset / resolution, mV
      - 0.004 / 0.1
      - 0.031 / 0.1
@@ -511,14 +590,14 @@ The ser4 row predates ser4's first rank and has not been run again.
      - 0.070 / 0.1
 
 Every project row (slicer clock to q and cal, leg steps, R2 setup and hold, burst nibbles) holds at every
-crossing. Two figures miss a block budget, and both stay in signoff/pending:
+crossing. The dly_line row comes from blk_dly_line alone at the four crossings of the sweep's configuration
+(``signoff sim build/sweep/dq.sweep.toml blk_dly_line``), on 2026-12-22 on commit a69eb97, with each code held
+three periods. One figure misses a block budget and stays in signoff/pending:
 
 - rdqs_rx with passives 15 % low at ss has 88.7 ps of duty-cycle error at its reset trim (rise 69 ps, fall
   158 ps). The 5.6 kohm loads at 0.85 lower the first stage's common mode, so the second stage's NMOS pair loses
   its overdrive. Trim code 31 brings it to -14.1 ps, and code 0 stops the output. The receiver works there only
   near the top of its trim range.
-- The delay line's rising and falling delay differ by 3.12 ps (ss at 0 C) and 4.05 ps (ss with passives low)
-  against 3 ps, where its interpolator's input edge shrinks to 1.28 and 1.49 tap spacings.
 
 The txdrv bench sweeps a pull-up and a pull-down leg over every code at the corner's own supplies and
 temperature, and sets the driver to the codes nearest 240 ohm. It picks the same codes as blk_txleg at every
@@ -565,24 +644,24 @@ without noise, which tb/sweep.py recomputes from the run's tables.
      - 102.9
      - schematic (r2_capture)
    * - delay line largest step / range, ps
-     - 4.10 / 867
-     - **36.8** / 1195
+     - 3.78 / 869
+     - **22.4** / 1195
      - schematic (blk_dly_line)
    * - strobe path largest / smallest step, every code, ps
-     - 4.56 / 0.81
-     - 5.82 / 1.64
+     - 3.95 / 2.50
+     - 5.57 / 3.38
      - schematic (delay)
    * - strobe path range, ps
-     - 867.8
-     - 1194.5
+     - 867.9
+     - 1194.7
      - schematic (delay)
    * - interpolator input edge, tap spacings
-     - 1.38
-     - 1.14
+     - 1.93
+     - 1.57
      - schematic (delay)
    * - strobe duty-cycle error at the slicer clocks, ps
-     - 4.93
-     - 9.23
+     - 2.31
+     - 4.65
      - schematic (delay)
    * - write driver energy, pJ/bit
      - 0.2363
@@ -593,11 +672,13 @@ without noise, which tb/sweep.py recomputes from the run's tables.
      - 4.24
      - schematic (blk_retimer)
 
-At tt and ff (schematic) the slicer's clock to q goes from 37.2 to 43.5 ps and from 28.1 to 31.8 ps, R2 setup from
-84.4 to 67.5 ps and from 101.2 to 92.8 ps, and the delay line's largest step from 2.61 to 3.64 ps and from 2.11 to
-2.46 ps. Two figures miss with doubled wires at ss: the slicer's clock to q (62.0 ps against its 60 ps row) and
-the delay line, whose interpolator edge falls to 1.14 tap spacings, so the interpolation breaks down (36.8 ps
-step in its block bench). The lane bench was not run with doubled wires, so the energies are block stand-ins.
+The delay line and strobe path rows come from blk_dly_line and the delay bench at ss and at ss with wire = 2
+(the sweep configuration's ss_wire2 corner), on 2026-12-22 on commit a69eb97. At tt and ff (schematic) the slicer's
+clock to q goes from 37.2 to 43.5 ps and from 28.1 to 31.8 ps, and R2 setup from 84.4 to 67.5 ps and from 101.2
+to 92.8 ps. Two figures miss with doubled wires at ss: the slicer's clock to q (62.0 ps against its 60 ps row) and
+the delay line's block bench, whose second edge after 15 to 16 and after the jump from 131 to 247 has not
+settled (22.4 ps step). The interpolator's edge stays at 1.57 tap spacings, and the delay bench, which holds each
+code until it has settled, steps by 3.38 to 5.57 ps. The lane bench was not run with doubled wires, so the energies are block stand-ins.
 
 The delay bench rows come from ``signoff sim signoff/dq.toml delay --corner ss`` with ``--at wire=2`` and without,
 run on 2026-12-21 on the delay bench of commit 169084e. blk_dly_line measures the first edge after each code change,

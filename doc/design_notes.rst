@@ -106,6 +106,34 @@ Strobe receiver and delay line
   threshold on the slow ramp; a 2/3-fin ramp buffer gave -10 to -17 ps instead. The line alone now keeps its
   duty-cycle error within 1.5 ps at tt, ss and ff at code 4, and steps across the coarse and group boundaries,
   each code held two periods and its last edge measured, are 0.7 to 4.0 ps at ss.
+- Under a 10 mV threshold offset on every device, the line flattened in blk_dly_line at ss stepped by up to
+  9.49 ps at 127 to 128 and by -0.86 ps at 15 to 16 (design review, P1). Mux A took tap n and mux B tap n + 1,
+  so at a coarse boundary the output moved from mux B at full weight to mux A on the next tap, and the whole
+  difference between the two paths' offsets landed in one step. The taps now reach the interpolator through an
+  even and an odd mux, and the weight runs from the even to the odd mux on even coarse steps and back on odd
+  ones. The fine bits pass through an XOR with code3 before the thermometer, and blend unit 7 follows code3. At a
+  boundary the mux at full weight keeps its tap and only the idle one moves, so a path's offset enters every step
+  divided by eight. The ramp buffers are two single-fin units a side, and each tap drives two single-fin mux
+  units, which also gives every tap the load of the two mux inputs it had before.
+- The new line first measured a step of -0.78 ps at 127 to 128 in blk_dly_line at ss with passives 15 % low, and
+  17 ps steps at ss with doubled wires. Probing the taps, mux nodes and ramps through six periods a code showed
+  the cause: the first edges after a code change. The even mux picks its tap from two one-of-eight terms (coarse
+  steps 2j - 1 and 2j both take tap 2j), and from an odd to an even coarse step the old term's NAND3 lets go
+  through one PMOS before the new one pulls down through three NMOS behind an inverter. The held path's enable
+  dropped for about 56 ps, and the edge that crossed then came 20 ps late at the ramp (61 ps at ck after 15 to 16
+  with doubled wires). The odd mux is now decoded from code5 and code4 alone, which do not change where it holds
+  its tap, and blk_dly_line holds each code three periods and takes its figures from the second edge, with the
+  first edge's distance from it as a figure of its own. The even side is still open (signoff/pending).
+- Edges that are inside the coarse chain when mux enables switch are moved a little by the switching, and they
+  reach ck up to a chain's length later. After the jump from 131 to 247 at ss the edges settle over about 1 ns
+  (0.8 ps on the third edge), and at ss with doubled wires the second edge after that jump was still 25 ps out.
+- The 52-fin ramp loads keep the ramps at 1.5 tap spacings at ss with doubled wires (1.14 before), and the slower
+  ramps moved the falling delay 3.9 ps behind the rising one at ss. One more PMOS fin in the first output stage
+  and one more NMOS fin in the second brought it within 1.7 ps at ss and 2.8 ps at tt and ff. The line before had
+  its falling delay about 1.2 ps behind at tt, which hid part of the receiver's error at its reset trim. With the
+  line centred the strobe path's duty-cycle error in the delay bench went from 5.20, 5.02 and 3.11 ps to 8.63,
+  2.31 and 6.24 ps at tt, ss and ff. The receiver's share has opposite signs at ss and at tt and ff, so no shift
+  of the line alone holds all three at their old figures, and the receiver's trim takes it out.
 - The receiver's duty-cycle error follows its input offset at about 2 ps per mV at ss, 4.2 ps a trim code.
   Where its static offset is nulled it is still about -8 ps at ss and -2 ps at tt, because the second stage's
   output falls in 90 to 100 ps at ss, where the first stage's common mode drops from 0.21 to 0.155 V. Scaling
@@ -658,6 +686,9 @@ little per step.
   the delays by up to 0.5 ps at tt in a pattern that alternated from code to code. Moving the code change to 78,
   110 or 150 ps after the last measured edge did not help. A tap step held 2.5 periods moved its rising edge by
   0.16 ps. The holds stay at 2, 3 and 4 periods.
+- The decks now solve each run of identical parallel units as one device (merged_units), which leaves the delay
+  line at 704 devices of its 860. With the even and odd tap muxes the bench took 1120 CPU s at tt against
+  1123 CPU s for the line before, both on 2026-12-22 on the same machine under the same load.
 
 .. list-table:: Delay bench before (CI run of 2026-12-20) and after (this machine, shared load)
    :header-rows: 1
