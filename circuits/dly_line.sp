@@ -121,8 +121,9 @@ Xtherm_inv6 thermb6 therm6 vdd vss dly_line_inv
 * TAP MUXES
 * Even taps reach the interpolator through the even mux and odd taps through the odd mux, so a coarse step
 * moves only the mux whose path carries no weight. Both are two levels of tristate inverters with equal loads.
-* Each tap drives two single-fin units, which with the next stage give every tap and every mid node of the
-* chain the same load, and halve the spread of the tap's own delay through the mux.
+* Each tap drives two single-fin units, which with the next stage give every tap the load of its stage's mid
+* node, and average the offsets of the tap's own path. A group's select is one unit, because its offset is
+* shared by every tap of the group and enters a step divided by eight.
 Xmux_even0_1 tap0 even_bus0 even_pick0 even_pickb0 vdd vss dly_line_tinv
 Xmux_even0_2 tap0 even_bus0 even_pick0 even_pickb0 vdd vss dly_line_tinv
 Xmux_even2_1 tap2 even_bus0 even_pick1 even_pickb1 vdd vss dly_line_tinv
@@ -211,8 +212,8 @@ Xsel_odd_spare vss mux_odd vss vdd vdd vss dly_line_tinv
 * INTERPOLATOR INPUTS
 * Each mux is buffered and its output loaded with gate capacitance, so the interpolator inputs are slow
 * ramps of at least 1.5 tap spacings at ss with doubled wires. The buffer also keeps the blend node from kicking
-* back into the mux. Each side of a buffer is two single-fin units, identical lines that merge into one
-* device where there is no mismatch.
+* back into the mux. Each side of a buffer is two single-fin units, so that their offsets average, on identical
+* lines that merge into one device of two units where there is no mismatch.
 Nramp_even_n1 ramp_even mux_even vss vss nmos_rvt nfin=1 l=20n
 Nramp_even_n2 ramp_even mux_even vss vss nmos_rvt nfin=1 l=20n
 Nramp_even_p1 ramp_even mux_even vdd vdd pmos_rvt nfin=1 l=20n
@@ -228,7 +229,8 @@ Nload_odd_p vdd ramp_odd vdd vdd pmos_rvt nfin=52 l=20n $ ramp load, sets the ed
 
 * INTERPOLATOR
 * Unit u drives from the odd mux when the folded weight exceeds u. Unit 7 drives from the odd mux on odd coarse
-* steps, so the odd mux has 8 - weight units there and the weight of the later tap rises with the code.
+* steps, so the odd mux has 8 - weight units there and the weight of the later tap rises with the code. Each
+* half of a unit is one single-fin tristate inverter, so a code step moves one unit and its own offset.
 Xblend_even0 ramp_even blend thermb0 therm0 vdd vss dly_line_tinv
 Xblend_odd0 ramp_odd blend therm0 thermb0 vdd vss dly_line_tinv
 Xblend_even1 ramp_even blend thermb1 therm1 vdd vss dly_line_tinv
@@ -250,9 +252,9 @@ Xblend_odd7 ramp_odd blend code3 code_b3 vdd vss dly_line_tinv
 * A taper of about three a stage from the blend node to the 60 fF of lane clock pins. Every node keeps an
 * edge near 30 ps at ss or faster, so the rise and fall thresholds of the stages cost little duty cycle.
 N9 mid blend vss vss nmos_rvt nfin=3 l=20n $ first stage, light load on the blend node
-N10 mid blend vdd vdd pmos_rvt nfin=5 l=20n $ one fin more than the NMOS for a mid-rail threshold
-N11 mid2 mid vss vss nmos_rvt nfin=11 l=20n $ drives the splitter, fan-out of about four; one fin more evens rise and fall delay at ss
-N12 mid2 mid vdd vdd pmos_rvt nfin=14 l=20n $ PMOS to NMOS as in the first stage
+N10 mid blend vdd vdd pmos_rvt nfin=5 l=20n $ two fins over the NMOS keep the falling delay level behind the slow ramps
+N11 mid2 mid vss vss nmos_rvt nfin=11 l=20n $ drives the splitter, fan-out of about four
+N12 mid2 mid vdd vdd pmos_rvt nfin=14 l=20n $ a lower PMOS share than the first stage's, which evens rise and fall
 N13 ck_pre mid2 vss vss nmos_rvt nfin=16 l=20n $ ck branch, drives the ck driver gates
 N14 ck_pre mid2 vdd vdd pmos_rvt nfin=20 l=20n $ ck branch, PMOS a quarter stronger
 * The ckb branch passes mid2 through an always-on transmission gate in place of the ck branch's inverter.
