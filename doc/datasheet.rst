@@ -678,7 +678,9 @@ clock to q goes from 37.2 to 43.5 ps and from 28.1 to 31.8 ps, and R2 setup from
 to 92.8 ps. Two figures miss with doubled wires at ss: the slicer's clock to q (62.0 ps against its 60 ps row) and
 the delay line's block bench, whose second edge after 15 to 16 and after the jump from 131 to 247 has not
 settled (22.4 ps step). The interpolator's edge stays at 1.57 tap spacings, and the delay bench, which holds each
-code until it has settled, steps by 3.38 to 5.57 ps. The lane bench was not run with doubled wires, so the energies are block stand-ins.
+code until it has settled, steps by 3.38 to 5.57 ps. At tt and ff with wire = 2 (blk_dly_line, same commit) the
+line's largest step is 3.40 and 2.47 ps and its range 800 and 573 ps, but its rising minus falling delay grows to
+-4.56 and -3.90 ps against 3. The lane bench was not run with doubled wires, so the energies are block stand-ins.
 
 The delay bench rows come from ``signoff sim signoff/dq.toml delay --corner ss`` with ``--at wire=2`` and without,
 run on 2026-12-21 on the delay bench of commit 169084e. blk_dly_line measures the first edge after each code change,
