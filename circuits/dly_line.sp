@@ -79,22 +79,32 @@ Xodd_pick_inv2 odd_pickb2 odd_pick2 vdd vss dly_line_inv
 Xodd_pick_nand3 code5 code4 odd_pickb3 vdd vss dly_line_nand2
 Xodd_pick_inv3 odd_pickb3 odd_pick3 vdd vss dly_line_inv
 * Even mux: coarse step c takes tap 2*ceil(c/2). Input i of a group is picked for code5..3 of 2i - 1 or 2i,
-* and code5..3 = 7 moves the pick to input 0 of the next group.
-Xeven_pick_nand0 octb7 octb0 even_pick0 vdd vss dly_line_nand2
+* and code5..3 = 7 moves the pick to input 0 of the next group. From an odd to an even coarse step the even mux
+* keeps its tap while its pick and group pass from one term to the other, and the old term lets go before the
+* new one takes hold. Each pick therefore pulls down through three NMOS in series into a gate load, and each
+* group's AOI through an extra PMOS, so that the dip is too short to switch the mux off.
+Xeven_pick_nand0 octb7 octb0 vdd even_pick0 vdd vss dly_line_nand3
+Nfilter_pick0 vss even_pick0 vss vss nmos_rvt nfin=64 l=20n $ holds the pick through the dip
 Xeven_pick_inv0 even_pick0 even_pickb0 vdd vss dly_line_inv
-Xeven_pick_nand1 octb1 octb2 even_pick1 vdd vss dly_line_nand2
+Xeven_pick_nand1 octb1 octb2 vdd even_pick1 vdd vss dly_line_nand3
+Nfilter_pick1 vss even_pick1 vss vss nmos_rvt nfin=64 l=20n $ holds the pick through the dip
 Xeven_pick_inv1 even_pick1 even_pickb1 vdd vss dly_line_inv
-Xeven_pick_nand2 octb3 octb4 even_pick2 vdd vss dly_line_nand2
+Xeven_pick_nand2 octb3 octb4 vdd even_pick2 vdd vss dly_line_nand3
+Nfilter_pick2 vss even_pick2 vss vss nmos_rvt nfin=64 l=20n $ holds the pick through the dip
 Xeven_pick_inv2 even_pick2 even_pickb2 vdd vss dly_line_inv
-Xeven_pick_nand3 octb5 octb6 even_pick3 vdd vss dly_line_nand2
+Xeven_pick_nand3 octb5 octb6 vdd even_pick3 vdd vss dly_line_nand3
+Nfilter_pick3 vss even_pick3 vss vss nmos_rvt nfin=64 l=20n $ holds the pick through the dip
 Xeven_pick_inv3 even_pick3 even_pickb3 vdd vss dly_line_inv
 Xeven_grp_nor0 quadb0 oct7 even_grp0 vdd vss dly_line_nor2
 Xeven_grp_inv0 even_grp0 even_grpb0 vdd vss dly_line_inv
 Xeven_grp_aoi1 quad1 octb7 quad0 oct7 even_grpb1 vdd vss dly_line_aoi22
+Nfilter_grp1 vdd even_grpb1 vdd vdd pmos_rvt nfin=64 l=20n $ holds the group through the dip
 Xeven_grp_inv1 even_grpb1 even_grp1 vdd vss dly_line_inv
 Xeven_grp_aoi2 quad2 octb7 quad1 oct7 even_grpb2 vdd vss dly_line_aoi22
+Nfilter_grp2 vdd even_grpb2 vdd vdd pmos_rvt nfin=64 l=20n $ holds the group through the dip
 Xeven_grp_inv2 even_grpb2 even_grp2 vdd vss dly_line_inv
 Xeven_grp_aoi3 quad3 octb7 quad2 oct7 even_grpb3 vdd vss dly_line_aoi22
+Nfilter_grp3 vdd even_grpb3 vdd vdd pmos_rvt nfin=64 l=20n $ holds the group through the dip
 Xeven_grp_inv3 even_grpb3 even_grp3 vdd vss dly_line_inv
 Xeven_grp_nor4 quadb3 octb7 even_grp4 vdd vss dly_line_nor2
 Xeven_grp_inv4 even_grp4 even_grpb4 vdd vss dly_line_inv
@@ -491,14 +501,16 @@ N1 out a1 stack_a vss nmos_rvt nfin=1 l=20n $ static decode, minimum
 N2 stack_a a2 vss vss nmos_rvt nfin=1 l=20n $ static decode, minimum
 N3 out b1 stack_b vss nmos_rvt nfin=1 l=20n $ static decode, minimum
 N4 stack_b b2 vss vss nmos_rvt nfin=1 l=20n $ static decode, minimum
-N5 pull a1 vdd vdd pmos_rvt nfin=1 l=20n $ static decode, minimum
-N6 pull a2 vdd vdd pmos_rvt nfin=1 l=20n $ static decode, minimum
+N5 pull a1 top vdd pmos_rvt nfin=1 l=20n $ static decode, minimum
+N6 pull a2 top vdd pmos_rvt nfin=1 l=20n $ static decode, minimum
 N7 out b1 pull vdd pmos_rvt nfin=1 l=20n $ static decode, minimum
 N8 out b2 pull vdd pmos_rvt nfin=1 l=20n $ static decode, minimum
+N9 top vss vdd vdd pmos_rvt nfin=1 l=20n $ always on, slows the rise that lets a group go
 
 Cw_stack_a stack_a vss {0.15f*wire*cspread}
 Cw_stack_b stack_b vss {0.15f*wire*cspread}
 Cw_pull pull vss {0.15f*wire*cspread}
+Cw_top top vss {0.15f*wire*cspread}
 .ends dly_line_aoi22
 
 .subckt dly_line_xor a ab s sb out vdd vss
