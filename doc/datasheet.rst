@@ -198,9 +198,9 @@ tristate inverters, sum the two ramps on the blend node. Unit u takes the odd ra
 on odd coarse steps, exceeds u, and unit 7 takes it on odd coarse steps. Every tap drives two single-fin mux
 units. A taper of four stages drives ck and ckb.
 
-The line has 860 devices, each on its own line of circuits/dly_line.sp, so that a flattened line gives each its
+The line has 878 devices, each on its own line of circuits/dly_line.sp, so that a flattened line gives each its
 own mismatch draw. The decks without mismatch (delay bench, lane, model tables) merge identical parallel units
-into one device of m units (merged_units in tb/spice.py), which leaves 704 devices.
+into one device of m units (merged_units in tb/spice.py), which leaves 722 devices.
 
 .. list-table:: dly_line (blk_dly_line, schematic, signoff sim on 2026-12-22, commit a69eb97)
    :header-rows: 1
@@ -252,10 +252,12 @@ The bench holds each of its codes (0, 7, 8, 15, 16, 123 to 131, 247, 255) for th
 delays from the second edge after the change. With doubled wires the line is 1.5 ns long at code 255, and the
 second edge is still 19 ps out after 15 to 16 (falling) and 27 ps out after the jump from 131 to 247 (rising),
 which set the ss, wire = 2 column's largest step and rise minus fall. The delay bench, which holds every code until it has settled, gives 5.57 / 3.38 ps and a
-duty-cycle error of 4.65 ps there (Doubled wire loads). The first edge after a change from an odd to an even
-coarse step can come late, because the even mux's pick for the tap that it keeps drops for about 50 ps while
-the old term lets go before the new one takes over (design notes). At the crossings the line keeps its rise
-minus fall within 2.7 ps (Crossed corners).
+duty-cycle error of 4.65 ps there (Doubled wire loads). From an odd to an even coarse step the even mux keeps its
+tap while its pick and group pass from one decode term to the other, and slow pull-downs hold them through the
+dip between the terms (design notes). The table is from commit a69eb97, before those hold devices.
+With them (commit 72ed115) the figures from the second edge moved by at most 0.3 ps at tt and ss, and the first
+edge after the jump from 247 to 255, where the even mux takes weight on a new tap, comes 62 ps late at ss. At the
+crossings the line keeps its rise minus fall within 2.7 ps (Crossed corners).
 
 Block results
 -------------
@@ -445,7 +447,9 @@ specification and the architecture's 4 ps at every corner, and the interpolator'
 spacings. The duty-cycle error misses 3 ps at tt and ff. The receiver at its reset trim makes it: on its own
 the line keeps rising minus falling delay within 2.8 ps, and it moved by about 3 ps at every corner from the line
 before (+1.2 ps at tt to about -2 ps), which had hidden part of the receiver's error at tt and ff (design notes).
-This stands in signoff/pending.
+This stands in signoff/pending. On commit 72ed115, which holds the even mux's enables through the change from one
+decode term to the other, the delay bench at ss gives 3.97 / 2.45 ps of step, 867.9 ps of range and 2.63 ps of
+duty-cycle error (tt and ff were not run again).
 
 .. image:: plots/strobe_delay.png
 
@@ -678,7 +682,8 @@ clock to q goes from 37.2 to 43.5 ps and from 28.1 to 31.8 ps, and R2 setup from
 to 92.8 ps. Two figures miss with doubled wires at ss: the slicer's clock to q (62.0 ps against its 60 ps row) and
 the delay line's block bench, whose second edge after 15 to 16 and after the jump from 131 to 247 has not
 settled (22.4 ps step). The interpolator's edge stays at 1.57 tap spacings, and the delay bench, which holds each
-code until it has settled, steps by 3.38 to 5.57 ps. At tt and ff with wire = 2 (blk_dly_line, same commit) the
+code until it has settled, steps by 3.38 to 5.57 ps (3.10 to 5.65 ps, 4.62 ps of duty-cycle error and 1.57 tap
+spacings on commit 72ed115). At tt and ff with wire = 2 (blk_dly_line, same commit) the
 line's largest step is 3.40 and 2.47 ps and its range 800 and 573 ps, but its rising minus falling delay grows to
 -4.56 and -3.90 ps against 3. The lane bench was not run with doubled wires, so the energies are block stand-ins.
 

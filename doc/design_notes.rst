@@ -123,7 +123,14 @@ Strobe receiver and delay line
   dropped for about 56 ps, and the edge that crossed then came 20 ps late at the ramp (61 ps at ck after 15 to 16
   with doubled wires). The odd mux is now decoded from code5 and code4 alone, which do not change where it holds
   its tap, and blk_dly_line holds each code three periods and takes its figures from the second edge, with the
-  first edge's distance from it as a figure of its own. The even side is still open (signoff/pending).
+  first edge's distance from it as a figure of its own. On the even side no static decode avoids the dip, because
+  every input of both terms changes. At ss with doubled wires it delayed the first edge after 191 to 192 by
+  70 ps in the model's delay table, which then found two ck edges in one window and stopped the model bench. The
+  even picks now pull down through three NMOS in series into 64 fins of gate load, and the group AOIs pull up
+  through an extra PMOS into 64 fins, so that a dip of that length leaves the mux on. The same table deck then
+  ran through with 24 or 64 fins, and the model bench at ss with doubled wires gave a margin of 0.309 UI (0.208 UI
+  with the line before). The picks now also change over slowly, so after the jump from 247 to 255, where the
+  even mux takes weight on a new tap, the first edge comes 62 ps late at ss in blk_dly_line.
 - Edges that are inside the coarse chain when mux enables switch are moved a little by the switching, and they
   reach ck up to a chain's length later. After the jump from 131 to 247 at ss the edges settle over about 1 ns
   (0.8 ps on the third edge), and at ss with doubled wires the second edge after that jump was still 25 ps out.
