@@ -562,57 +562,70 @@ Sampled delay line
 
 At ss the bench also samples the delay line, ten samples in CI. Each sample is the flattened line driven by an
 ideal 3.2 GHz clock with 20 ps edges, with 56 fF of lane clock pins and 10 fF of wire on ck and ckb as in
-blk_dly_line, stepped through 126 codes in one transient. These are the codes where mismatch can move a step:
+blk_dly_line, stepped through its codes in one transient. The codes are those where mismatch can move a step:
 
-- both codes of every coarse boundary, 8k - 1 and 8k for k = 1 to 31, where the output moves to the next tap,
+- both codes of every coarse boundary, 8k - 1 and 8k for k = 1 to 31, where the idle path moves to the next tap,
 - the middle step of every coarse span, 8k + 3 and 8k + 4 for k = 0 to 31, where the interpolator's weight
   passes one half.
 
-A code is held two clock periods, three when it moves to the next tap (a multiple of 8) and four when it moves to
-the next group of eight taps (a multiple of 64). Its rising and falling delays are those of the last rising and
-falling ck edges before the next code change, each from the clock edge that it answers. A step is the difference
-between the delays of two adjacent codes, rising and falling apart, which gives 31 boundary steps and 32 mid-span
-steps of each polarity a sample. Rising against falling delay is recorded with no row, because the strobe
-receiver's duty-cycle trim takes it out at the trained code.
+These 63 pairs are split in code order into ten runs of six or seven pairs, one run a sample, so that each pair is
+stepped through on one sample and the ten samples cover the range once (sample 0 takes codes 3 to 24, sample 9
+codes 227 to 252). A sample walks up its own run in moves of at most three codes, because after a jump across many
+taps the line passes unsettled edges for up to a chain's length: with the pairs dealt out over the whole range
+instead, sample 0 lost a falling edge in its window at code 163 after a jump from 88. A code is held two clock
+periods, three when it moves to the next tap (a multiple of 8) and four when it moves to the next group of eight
+taps (a multiple of 64), and the first code five periods from the operating point. Its rising and falling delays
+are those of the last rising and falling ck edges before the next code change, each from the clock edge that it
+answers. A step is the difference between the delays of two adjacent codes, rising and falling apart. Rising
+against falling delay is recorded with no row, because the strobe receiver's duty-cycle trim is to take it out at
+the trained code.
 
-On one sample at ss over the first 34 of these codes, the steps moved by 0.02 ps at most with every code held two
-periods longer, and by 0.07 ps at most at a 1.5 ps cap against the bench's 3 ps. A 4 ps cap moved them by 0.15 ps
-and saved 11 %, so it was not taken. The flattened line with no offsets gave the same delays as the line as
-written within 0.001 ps over 16 codes.
+On one sample of the line before its redesign, at ss over the first 34 of these codes, the steps moved by 0.02 ps
+at most with every code held two periods longer, and by 0.07 ps at most at a 1.5 ps cap against the bench's 3 ps.
+The flattened line with no offsets gave the same delays as the line as written within 0.001 ps over 16 codes.
+These checks have not been repeated on the redesigned line.
 
-.. list-table:: Sampled delay line at ss (signoff sim signoff/dq.toml mismatch --corner ss on 2026-12-22, commit 3bf7706 with five line decks at once; samples 4000 to 4009)
+.. list-table:: Sampled delay line at ss (the bench's line decks alone, tb/sweep.py line-samples --corners ss --samples 10 --codes mismatch on 2026-12-22, three decks at once; samples 4000 to 4009)
    :header-rows: 1
 
    * - Figure
-     - ss
+     - Line before (3bf7706, every pair in every sample)
+     - Even and odd tap muxes (72ed115)
      - Row
    * - largest step over the samples, ps
      - 12.28 (seed 4002, 151 to 152)
-     - at most 6 (line_step_sampled), missed
+     - 5.09 (median of the samples 4.13)
+     - at most 6 (line_step_sampled)
    * - smallest step over the samples, ps
      - -6.41 (seed 4000, 63 to 64)
-     - at least 0 (line_monotonic_sampled), missed
-   * - boundary steps, smallest / largest of each sample, ps
-     - -6.41 to 0.80 / 5.38 to 12.28
+     - 1.64 (median 2.35)
+     - at least 0 (line_monotonic_sampled)
+   * - boundary steps, mean and spread, ps
+     - -6.41 to 12.28
+     - 2.99, 0.54 rms (1.64 to 4.12, 62 steps)
      -
-   * - mid-span steps, smallest / largest of each sample, ps
-     - 2.02 to 3.30 / 4.31 to 5.30
+   * - mid-span steps, mean and spread, ps
+     - 2.02 to 5.30
+     - 3.69, 0.47 rms (2.49 to 5.09, 64 steps)
      -
-   * - largest rising against falling delay, ps
-     - 22.21 (seed 4002)
+   * - rising against falling delay, ps
+     - largest 22.21
+     - mean -3.56, 3.83 rms, largest 18.79
      - recorded
-   * - samples, and samples that miss a row
-     - 10, 10
+   * - samples that miss a row
+     - 10 of 10
+     - 0 of 10
      -
    * - CPU of the line decks, s
-     - 4,367 (437 a sample)
+     - 4,367
+     - 627
      - 25 units of blk_slicer, about 415 s
 
-Every sample misses a row, and only at coarse boundaries. The mid-span steps stay within 2.0 to 5.3 ps. This is
-design review finding P1 on the line as it stands: at a coarse boundary the interpolator's weight moves from mux B
-to mux A while mux A moves a tap, so the offset between the two paths appears as a step. The line is being
-redesigned (signoff/pending, dly_line_mismatch). The line decks cost nine to eleven times their budget (design notes,
-Sign-off cost, Sampled delay line).
+On the line before, every sample missed a row, and only at coarse boundaries (design review finding P1): at a
+coarse boundary the interpolator's weight moved from one mux to the other while that mux moved a tap, so the offset
+between the two paths appeared as a step. With even and odd tap muxes the path at full weight keeps its tap across
+a boundary, and the boundary steps now spread no more than the mid-span ones. The line decks still cost about 38
+units against their 25 (signoff/pending, ``sampled_line_cpu``).
 
 Outside CI, ``make line-samples`` runs 40 sampled lines at tt, ss and ff over all 256 codes through the same decks
 and writes a table of the largest and smallest steps, rise against fall and the failing seeds to

@@ -153,7 +153,17 @@ Strobe receiver and delay line
   between the two paths (tap muxes, ramp buffer, blend units) appears as a step of the same sign at every
   boundary of a sample. The fix is the redesign of design review finding P1: even and odd tap muxes with the
   weight reversed at each coarse step, so that the path at full weight keeps its tap, and single-fin units in
-  the devices that set a step.
+  the devices that set a step. On the redesigned line (72ed115) the same ten samples step by 1.64 to 5.09 ps,
+  with boundary steps of 2.99 ps mean and 0.54 ps rms against 3.69 and 0.47 ps in mid-span (the mismatch bench's
+  line decks alone at ss on 2026-12-22).
+- With the slower ramps the line swallowed the receiver's first short pulse (56 ps at tt), and the model's delay
+  table, which placed its delays by the first ck edge after the strobe starts, came out a period late at tt. The
+  model bench then trained the bit slip to 4 in place of 6 and the margin at tt fell from 0.350 to 0.245 UI
+  (the table at ss had been a period late with the line before too). The table deck now lets the strobe drain for
+  seven periods and places the delays by the last ck edge, which answers the DRAM's last edge under the last
+  code, and the receiver's flight the same way. The model bench at tt then trained to codes 72 and 70 with a
+  margin of 0.297 UI (0.321 UI on the line before with the same drawn line errors), and at ss to 17 and 17 with
+  0.330 UI (signoff sim model on 2026-12-22, on the merge of the line, the sampled line and the drawn lines).
 
 Lane bench
 ----------
@@ -1038,7 +1048,12 @@ sample over its first 16 or 34 codes:
 - Both codes of each boundary alone (62 codes) would take about 205 s a sample, still five times the budget.
 
 The architecture's 25 units do not hold this line over these codes, and the figure stands in signoff/pending
-(sampled_line_cpu). The holds and the cap were chosen on the line as it stands, so a redesigned line needs the
+(sampled_line_cpu). Two more arrangements were tried on 2026-12-22. Dealing the 63 pairs out in turn, so that
+each sample steps through every tenth pair over the whole range, took 452 CPU s for ten samples on the line
+before, but on the redesigned line sample 0 lost a falling edge in its window at code 163 after a jump from 88,
+because after a jump across many taps the line passes unsettled edges for up to a chain's length. Each sample now
+walks up its own run of six or seven pairs in moves of at most three codes, and the samples together hold each
+pair once: 627 CPU s for ten samples on the redesigned line (878 devices), about 38 units. The holds and the cap were chosen on the line as it stands, so a redesigned line needs the
 same two checks, which ``tb/sweep.py line-samples --corners ss --samples 1 --codes mismatch`` runs with
 ``--extra 2`` and with ``--step-ps 1.5`` beside a run without them.
 

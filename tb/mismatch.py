@@ -748,26 +748,26 @@ def line_hold(code):
     return LINE_TAP_HOLD if code % TAP_CODES == 0 else LINE_HOLD
 
 
-def boundary_pairs():
-    """Both codes of every coarse boundary (8k - 1 and 8k)."""
-    return [(span * TAP_CODES - 1, span * TAP_CODES) for span in range(1, ALL_CODES // TAP_CODES)]
-
-
-def span_pairs():
-    """The middle step of every coarse span (8k + 3 and 8k + 4)."""
-    return [(span * TAP_CODES + 3, span * TAP_CODES + 4) for span in range(ALL_CODES // TAP_CODES)]
+def mismatch_pairs():
+    """Both codes of every coarse boundary (8k - 1 and 8k) and the middle step of every coarse span (8k + 3 and
+    8k + 4), as pairs in code order."""
+    pairs = [(span * TAP_CODES - 1, span * TAP_CODES) for span in range(1, ALL_CODES // TAP_CODES)]
+    pairs += [(span * TAP_CODES + 3, span * TAP_CODES + 4) for span in range(ALL_CODES // TAP_CODES)]
+    return sorted(pairs)
 
 
 def mismatch_codes(sample=None, samples=LINE_SAMPLES):
-    """The codes where mismatch can move a step. The bench deals the 31 boundaries and the 32 span middles out over
-    its samples in turn, so each sample steps across every tenth boundary and through every tenth span middle over
-    the whole range, and the samples together hold each pair once; with no sample given, every pair."""
-    boundaries, middles = boundary_pairs(), span_pairs()
+    """The codes where mismatch can move a step. The bench splits the 63 pairs in code order into one run of six or
+    seven pairs a sample, so the samples together hold each pair once; with no sample given, every pair.
+
+    A sample walks up its own part of the range in short moves, because after a jump across many taps the line
+    passes unsettled edges for up to a chain's length, longer than a code is held."""
+    pairs = mismatch_pairs()
     if sample is not None:
         if not 0 <= sample < samples:
             raise MismatchError(f"sample {sample} of {samples}")
-        boundaries, middles = boundaries[sample::samples], middles[sample::samples]
-    return sorted(code for pair in boundaries + middles for code in pair)
+        pairs = pairs[sample * len(pairs) // samples:(sample + 1) * len(pairs) // samples]
+    return sorted(code for pair in pairs for code in pair)
 
 
 class LinePlan:

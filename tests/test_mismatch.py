@@ -646,10 +646,11 @@ def test_mismatch_codes_hold_each_boundary_and_span_middle():
 def test_samples_share_out_every_pair_once():
     dealt = [mismatch.mismatch_codes(index, 10) for index in range(10)]
     assert sorted(code for codes in dealt for code in codes) == mismatch.mismatch_codes()
-    assert all(codes == sorted(codes) and len(codes) in (12, 14, 16) for codes in dealt)
-    # each sample steps across boundaries and within spans over the whole range
-    assert dealt[0] == [3, 4, 7, 8, 83, 84, 87, 88, 163, 164, 167, 168, 243, 244, 247, 248]
-    assert dealt[9] == [75, 76, 79, 80, 155, 156, 159, 160, 235, 236, 239, 240]
+    assert all(codes == sorted(codes) and len(codes) in (12, 14) for codes in dealt)
+    # each sample walks up its own part of the range in moves of at most four codes
+    assert dealt[0] == [3, 4, 7, 8, 11, 12, 15, 16, 19, 20, 23, 24]
+    assert dealt[9][-2:] == [251, 252]
+    assert all(max(np.diff(codes)) <= 3 for codes in dealt)
     with pytest.raises(mismatch.MismatchError):
         mismatch.mismatch_codes(10, 10)
 
