@@ -391,9 +391,14 @@ corner, among them blk_dly_line at ss on the flattened line with every device gi
        9.49 ps at a coarse boundary, fell by 0.86 ps at another, and parted rising from falling delay by 14.7 ps.
        No bench samples the line, because the mismatch bench offsets only a cell's own device lines.
      - high
-     - Later work: even and odd taps on separate muxes with the weight reversed at each coarse step, single-fin
-       units where offsets set a step, and the flattened line sampled by the mismatch bench.
-     - Not yet covered (signoff/pending: ``dly_line_mismatch``, ``dly_line_budget``).
+     - Even and odd taps on separate muxes with the weight reversed at each coarse step, single-fin units in the
+       tap muxes and ramp buffers, and the flattened line (every device of every sub-instance its own draw)
+       sampled by the mismatch bench at ss, ten samples over the boundary and span-middle pairs, with rows
+       line_step_sampled and line_monotonic_sampled.
+     - The mismatch bench's line decks at ss on 2026-12-22: largest step 5.09 ps, smallest 1.64 ps over ten
+       samples (12.28 and -6.41 ps on the line before); blk_dly_line and the delay bench at tt, ss and ff and
+       with doubled wires (datasheet, Delay line). The 40-sample record over every code is not yet run
+       (signoff/pending: ``dly_line_mismatch``).
    * - P2
      - The strobe receiver's tail follows the resistor spread, so at ss with passives 15 % low it has 88.7 ps of
        duty-cycle error and no output at code 0, and its raw offset reaches past its trim.
