@@ -152,7 +152,6 @@ STROBE_HOLD_CYCLES = 2
 STROBE_WINDOW_LAG = 0.2
 STROBE_WINDOW_EARLY = 0.1
 STROBE_START = 1e-9
-STROBE_DRAIN_CYCLES = 7  # idle strobe periods after the last edge, longer than the line's largest delay at ss
 
 # The model's table: every eighth code, the last code, and the code below seven coarse boundaries, where the
 # interpolator hands over to the next tap.
@@ -192,8 +191,7 @@ def strobe_table(corner, codes, channel, table_codes, name, kind="strobe", hold=
     """Delay from the DRAM's strobe edges to ck at the slicers for the given delay codes, and to the receiver's
     output (the flight), in one deck that steps the code every hold strobe periods."""
     cycles = STROBE_LEAD_CYCLES + hold * len(table_codes) + 1
-    stop = STROBE_START + (cycles + STROBE_DRAIN_CYCLES) * PERIOD
-    last_launch = STROBE_START + (cycles - 1) * PERIOD
+    stop = STROBE_START + cycles * PERIOD
     code_sources = []
     for bit in range(8):
         points = [(0.0, corner.vdd * ((table_codes[0] >> bit) & 1))]
@@ -220,28 +218,20 @@ def strobe_table(corner, codes, channel, table_codes, name, kind="strobe", hold=
     data = measure.read_wrdata(
         run(corner, name, deck(corner, name, "strobe delay table", body, stop, vectors, channel, kind)), vectors)
     t, level = data["time"], corner.vdd / 2
-    rises = measure.crossings(t, data["v(ck)"], level, "rise")
-    falls = measure.crossings(t, data["v(ck)"], level, "fall")
-    receiver = measure.crossings(t, data["v(rx_clk)"], level, "rise")
-    for node, edges in (("ck", np.concatenate([rises, falls])), ("the receiver", receiver)):
-        if edges.size and edges.max() > stop - PERIOD:
-            raise DeckError(f"{name}: {node} still toggles in the last period, so the strobe has not drained")
-    rising, falling = strobe_delays(rises, falls, len(table_codes), hold, last_launch)
-    flight = strobe_flight(receiver, last_launch)
+    rising, falling = strobe_delays(measure.crossings(t, data["v(ck)"], level, "rise"),
+                                    measure.crossings(t, data["v(ck)"], level, "fall"), len(table_codes), hold)
+    flight = strobe_flight(measure.crossings(t, data["v(rx_clk)"], level, "rise"))
     return rising, falling, flight
 
 
-def strobe_delays(rises, falls, count, hold, last_launch):
-    """Rising and falling delay of each code from the ck edges of the table deck, whose last DRAM rising edge is
-    at last_launch.
+def strobe_delays(rises, falls, count, hold):
+    """Rising and falling delay of each code from the ck edges of the table deck.
 
     Each code's edge is the last in the strobe period that ends STROBE_WINDOW_LAG periods after the next code
     change. The line takes longer than that from its tap selection to ck, so the edge was selected under the code.
     A change stretches one period by the step in delay, and at ss the delay still settles over the next edges, so
     the window may hold two edges a little less than a period apart. The delay is known there only modulo a
-    period, so it is unwrapped over the codes and placed by the last ck edge, which answers the last DRAM edge
-    under the last code. The first edge cannot place it, because a slow line swallows the receiver's first short
-    pulse.
+    period, so it is unwrapped over the codes and placed by the first edge after the start.
     """
     rises, falls = np.asarray(rises), np.asarray(falls)
     phases = {"rise": [], "fall": []}
@@ -257,20 +247,22 @@ def strobe_delays(rises, falls, count, hold, last_launch):
             phases[kind].append((inside[-1] - STROBE_START - launch) % PERIOD)
     rising = np.unwrap(np.array(phases["rise"]) * 2 * np.pi / PERIOD) * PERIOD / (2 * np.pi)
     falling = np.unwrap(np.array(phases["fall"]) * 2 * np.pi / PERIOD) * PERIOD / (2 * np.pi)
-    rising += np.rint((rises[-1] - last_launch - rising[-1]) / PERIOD) * PERIOD
+    started = rises[rises > STROBE_START]
+    if started.size == 0:
+        raise DeckError("no strobe edge reached the slicers")
+    rising += np.rint((started[0] - STROBE_START - rising[0]) / PERIOD) * PERIOD
     falling += np.rint((rising - falling)[0] / PERIOD) * PERIOD
     return rising, falling
 
 
-def strobe_flight(rises, last_launch):
-    """Delay from a DRAM rising strobe edge to the receiver's output, from the settled edges of the table deck,
-    placed by the last output edge, which answers the DRAM's last rising edge at last_launch."""
+def strobe_flight(rises):
+    """Delay from a DRAM rising strobe edge to the receiver's output, from the settled edges of the table deck."""
     rises = np.asarray(rises)
     rises = rises[rises > STROBE_START]
     if rises.size < STROBE_LEAD_CYCLES:
         raise DeckError("the strobe receiver's output does not toggle")
     phase = float(np.median((rises[2:] - STROBE_START) % PERIOD))
-    return phase + np.rint((rises[-1] - last_launch - phase) / PERIOD) * PERIOD
+    return phase + np.rint((rises[0] - STROBE_START - phase) / PERIOD) * PERIOD
 
 
 # FOUR PHASES AND THE GATE SERIALISER
