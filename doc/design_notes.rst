@@ -156,14 +156,19 @@ Strobe receiver and delay line
   the devices that set a step. On the redesigned line (72ed115) the same ten samples step by 1.64 to 5.09 ps,
   with boundary steps of 2.99 ps mean and 0.54 ps rms against 3.69 and 0.47 ps in mid-span (the mismatch bench's
   line decks alone at ss on 2026-12-22).
-- With the slower ramps the line swallowed the receiver's first short pulse (56 ps at tt), and the model's delay
-  table, which placed its delays by the first ck edge after the strobe starts, came out a period late at tt. The
-  model bench then trained the bit slip to 4 in place of 6 and the margin at tt fell from 0.350 to 0.245 UI
-  (the table at ss had been a period late with the line before too). The table deck now lets the strobe drain for
-  seven periods and places the delays by the last ck edge, which answers the DRAM's last edge under the last
-  code, and the receiver's flight the same way. The model bench at tt then trained to codes 72 and 70 with a
-  margin of 0.297 UI (0.321 UI on the line before with the same drawn line errors), and at ss to 17 and 17 with
-  0.330 UI (signoff sim model on 2026-12-22, on the merge of the line, the sampled line and the drawn lines).
+- With the slower ramps the line swallows the receiver's first short pulse (56 ps at tt), and the model's delay
+  table, placed by the first ck edge after the strobe starts, comes out a period late at tt (at ss it did so with
+  the line before too). The model bench at tt then trains the bit slip to 4 in place of 6 and its margin falls
+  from 0.350 to 0.245 UI (signoff/pending, model_centring_tt). We placed the table by the last ck edge after the
+  strobe drained instead (49d7d3c). The model bench then gave 0.297 UI at tt and 0.330 UI at ss, but in the
+  ``.ci/run`` of 64de67c the lane read 134 errors in 256 bits at tt and at ss (0 at ff), because its transistor
+  decks swallow the first pulse of each burst as well, and the bit slip trained on the corrected table no longer
+  matched them. The model does not count strobe pulses, so the table placed by the first edge is the one that
+  matches the lane, and the change was reverted. A line that passes the first pulse, or a model that counts the
+  pulses that reach ck, is what closes it.
+- In the same run the mismatch bench stopped at ss, because its strobe-path deck steps the line through codes 0,
+  64, 128, 192 and 255 two periods each, and after the jump to 192 no falling ck edge fell in the window. Each
+  code of that deck is now held six periods, longer than the chain at ss.
 
 Lane bench
 ----------

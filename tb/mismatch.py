@@ -707,13 +707,18 @@ def leg_window(ohms, code, legs=6, target=40.0, tolerance=0.1):
 # DELAY LINE
 
 LINE_CODES = (0, 64, 128, 192, 255)
+# Each code is a jump across eight or more taps, after which the line passes unsettled edges for up to a chain's
+# length (about five periods at ss), so each is held six periods. At two, code 192 had no falling edge in its
+# window at ss.
+LINE_PATH_HOLD = 6
 LINE_RX_CODE = table_decks.RX_TRIM_ZERO
 
 
 def line_path(corner, pull_down, channel):
     """Falling less rising delay of the nominal strobe path (receiver and line) at each of LINE_CODES."""
     codes = {"pd": pull_down, "rx": LINE_RX_CODE}
-    rising, falling, _ = table_decks.strobe_table(corner, codes, channel, list(LINE_CODES), "line_table", "delay")
+    rising, falling, _ = table_decks.strobe_table(corner, codes, channel, list(LINE_CODES), "line_table", "delay",
+                                                  LINE_PATH_HOLD)
     return np.asarray(falling) - np.asarray(rising)
 
 

@@ -139,6 +139,11 @@ the ZQ search deck's 100 ps clock edge.
   doubled-wire sweeps, the review table and the datasheet.
 - The write path is timed from the routed logic into ser4's first rank at both corners, equalised by a
   post-cursor tap leg, judged against a stated DRAM receiver, and covered by the logic bench's write cases.
+- The strobe delay line takes its taps through an even and an odd mux with the weight reversed at each coarse
+  step, so a coarse boundary no longer hands the output from one path to the other (design review P1). The
+  mismatch bench samples every device of a sampled block, sub-instances included, and at ss ten flattened lines
+  over the boundary and span-middle codes (rows line_step_sampled and line_monotonic_sampled). The model draws
+  each byte's own line errors, and its trainings and margin run on them.
 - Every lane figure at every corner comes from codes that the RTL found by training on the model of that corner.
 - The sign-off's two largest benches were cut: the lane from 108 to 110 units to 84 to 93, as four one-burst read
   decks started from rest with smooth phase clocks and merged units, and the flow from 283 to 257 units with
@@ -146,9 +151,9 @@ the ZQ search deck's 100 ps clock edge.
   44.9 minutes, against 116 minutes for the CI run of 846a036.
 - Open (signoff/pending, each with its reason): the CPU budgets of the lane, flow, model, delay, mismatch, block
   and logic benches and the lane's chain; txdrv's post_en port, which the design does without; the strobe path's duty-cycle error (stretch rows rdqs_dcd and rdqs_dcd_mismatch,
-  from the receiver) and the receiver's trim range over mismatch; the delay line over mismatch; the 13 dB stretch
-  case; the receiver at ss with passives 15 % low; the delay line's 4 ps step budget at ss and its interpolator
-  edge; the misses with doubled wires; the ZQ half-step comparison, the ZQ resolution and the ZQ reference
+  from the receiver) and the receiver's trim range over mismatch; the 40-sample record of the delay line over
+  every code, the sampled line's CPU and the model's line spreads, which are still placeholders; the 13 dB stretch
+  case; the receiver at ss with passives 15 % low; the misses with doubled wires; the ZQ half-step comparison, the ZQ resolution and the ZQ reference
   divider; floating nodes hidden by rshunt; reads closer than 4 ns; seeded PRBS-15 checks, which the checkers
   leave out; and the thresholds' shape against the plan.
 
