@@ -583,7 +583,13 @@ the trained code.
 On one sample of the line before its redesign, at ss over the first 34 of these codes, the steps moved by 0.02 ps
 at most with every code held two periods longer, and by 0.07 ps at most at a 1.5 ps cap against the bench's 3 ps.
 The flattened line with no offsets gave the same delays as the line as written within 0.001 ps over 16 codes.
-These checks have not been repeated on the redesigned line.
+On the redesigned line we repeated both checks on sample 4000 over all 126 codes in one deck (the bench's line
+decks alone at ss on 2026-12-22). A 1.5 ps cap moved the steps by 0.068 ps at most. Every code held two periods
+longer moved the rising delay at the tap changes (the multiples of 8) by up to 0.49 ps (code 216) and the steps
+into them by up to 0.51 ps (215 to 216), so a code that moves to the next tap is not yet settled within 0.1 ps
+after three periods on this line, whose picks change over slowly. The largest and smallest steps of that sample
+moved by less than 0.03 ps (4.38 and 1.97 ps). Holding those codes longer is open (signoff/pending,
+``dly_line_mismatch``).
 
 .. list-table:: Sampled delay line at ss (the bench's line decks alone, tb/sweep.py line-samples --corners ss --samples 10 --codes mismatch on 2026-12-22, three decks at once; samples 4000 to 4009)
    :header-rows: 1
