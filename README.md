@@ -20,30 +20,30 @@ and the logic that calibrates and trains 16 lanes in two bytes is synthesisable 
 
 Every figure below is *schematic* (a transistor run of the blocks named, pre-layout) or *model* (the Python
 model on tables measured on the corner's transistors), as marked. All of them come from one run: `.ci/run` on a
-fresh clone of commit 9b8a6a0 with an empty HOME, on 2026-12-22, whose `signoff run signoff/dq.toml` ended SIGNOFF
-PASS (spec 42 of 42 in 2,306 s, faults 3 of 3 in 445 s) in 2,751 s, 46.3 minutes for the whole `.ci/run`.
-That run drove ser4's data at the launch times of the flow run before the tap stream; the later commit that moved
-them to this run's own flow figures is described below the table. Limits are the specification's.
+fresh clone of commit 5aa8092 with an empty HOME, on 2026-12-23, whose `signoff run signoff/dq.toml` ended SIGNOFF
+PASS (spec 44 of 44 in 2,396 s, faults 3 of 3 in 445 s), 47.9 minutes for the whole `.ci/run`. Limits are the
+specification's.
 
 | Figure | Source | tt | ss | ff | Limit | Row |
 |---|---|---|---|---|---|---|
 | read errors / bits compared, trained codes of DQ0 | schematic | 0 / 256 | 0 / 256 | 0 / 256 | 0 errors, at least 254 bits | read_prbs_tt, read_prbs, read_prbs_bits |
-| eye height at the slicer input, mV | schematic | 72.0 | 67.5 | 81.9 | at least 40 at ss | eye_height |
-| eye width at the slicer input, UI | schematic | 0.675 | 0.662 | 0.701 | at least 0.40 at ss | eye_width |
-| model eye height for the same pattern and instants, mV | model | 71.9 | 71.1 | 82.0 |  |  |
-| model against lane, % | model | 0.2 | 5.3 | 0.1 | at most 20 | model_agreement |
+| eye height at the slicer input, mV | schematic | 69.9 | 68.1 | 82.0 | at least 40 at ss | eye_height |
+| eye width at the slicer input, UI | schematic | 0.647 | 0.652 | 0.712 | at least 0.40 at ss | eye_width |
+| model eye height for the same pattern and instants, mV | model | 70.0 | 71.4 | 82.0 |  |  |
+| model against lane, % | model | 0.2 | 4.8 | 0.04 | at most 20 | model_agreement |
 | driver pull-up / pull-down after ZQ, ohm | schematic | 40.37 / 40.04 | 40.28 / 40.13 | 40.08 / 40.02 | 36 to 44 | driver_pu_impedance, driver_pd_impedance |
 | ZQ codes pull-up / pull-down | model | 23 / 25 | 52 / 51 | 7 / 8 |  |  |
 | ZQ accepted with -5 mV and +5 mV of comparator offset | model | yes | yes | yes | both | zq_largest_offset (own) |
-| timing margin at 1e-12, 16 bits, UI | model | 0.350 | 0.310 | 0.333 | at least 0.15 | timing_margin |
-| duty-cycle and centring terms of that margin, UI | model | 0.002 / 0.001 | 0.012 / 0.026 | 0.004 / 0.047 |  |  |
-| training flags / training time, us | model | 0 / 29.124 | 0 / 21.594 | 0 / 30.961 | 0, stretch at most 100 | training_clean (own), training_time |
-| strobe delay largest / smallest step, ps | schematic | 3.15 / 1.58 | 4.56 / 0.81 | 2.33 / 0.69 | at most 6 / at least 0 | rdqs_step, rdqs_monotonic |
+| timing margin at 1e-12, 16 bits, UI | model | 0.259 | 0.315 | 0.320 | at least 0.15 | timing_margin |
+| duty-cycle and centring terms of that margin, UI | model | 0.046 / 0.039 | 0.006 / 0.026 | 0.046 / 0.018 |  |  |
+| training flags / training time, us | model | 0 / 39.004 | 0 / 21.914 | 0 / 30.881 | 0, stretch at most 100 | training_clean (own), training_time |
+| strobe delay largest / smallest step, ps | schematic | 2.80 / 1.49 | 3.97 / 2.45 | 2.18 / 1.09 | at most 6 / at least 0 | rdqs_step, rdqs_monotonic |
 | strobe delay range, ps | schematic | 607 | 868 | 458 | at least 320 | rdqs_range |
-| strobe duty-cycle error at the slicer clocks, ps | schematic | 5.22 | 4.93 | 3.08 | at most 3 (stretch) | rdqs_dcd |
-| slicer offset after the RTL trim, worst, mV / slicers | schematic | 3.07 / 40 | 3.48 / 40 | 3.43 / 40 | at most 12 / at least 40 | offset_residual, offset_samples |
+| strobe duty-cycle error at the slicer clocks, ps | schematic | 8.60 | 2.63 | 5.93 | at most 3 (stretch) | rdqs_dcd |
+| slicer offset after the RTL trim, worst, mV / slicers | schematic | 3.29 / 40 | 3.48 / 40 | 3.43 / 40 | at most 12 / at least 40 | offset_residual, offset_samples |
 | slicer aperture, narrowest pulse decided, ps | schematic | 4.84 | 5.62 | 4.53 | at most the model's 8 / 10 / 6 | slicer_aperture_tt, _ss, _ff (own) |
-| strobe duty-cycle error after trim over 40 receivers, ps | schematic | 56.9 | 83.0 | 48.0 | at most 5 (stretch) | rdqs_dcd_mismatch |
+| strobe duty-cycle error after trim over 40 receivers, ps | schematic | 59.6 | 80.7 | 50.4 | at most 5 (stretch) | rdqs_dcd_mismatch |
+| sampled delay line at ss, largest / smallest step over 10 samples, ps | schematic |  | 5.09 / 1.64 |  | at most 6 / at least 0 | line_step_sampled, line_monotonic_sampled (own) |
 | read energy with the strobe share, pJ/bit | schematic | 0.025 | 0.020 | 0.030 | at most 1.5 at tt | read_energy |
 | DRAM driver energy in our ODT (not counted), pJ/bit | schematic | 0.242 | 0.220 | 0.265 |  |  |
 | write errors / bits compared, tap on | schematic | 0 / 256 | 0 / 256 | 0 / 256 | 0 errors, at least 254 bits | write_prbs, write_prbs_bits |
@@ -51,73 +51,65 @@ them to this run's own flow figures is described below the table. Limits are the
 | write eye width at that receiver, tap on, UI | schematic | 0.509 | 0.482 | 0.528 |  |  |
 | write eye at the best phase with an ideal sampler, tap on, mV | schematic | 60.9 | 55.0 | 66.2 |  |  |
 | write energy with the WCK share, tap on, pJ/bit | schematic | 0.336 | 0.298 | 0.383 | at most 1.5 at tt | write_energy |
-| reads over 13 dB, errors in 32768 bits | model | 9827 | 15283 | 12219 | 0 (stretch) | read_13db |
-| timing margin with every wire load doubled, UI | model |  | 0.208 |  | at least 0.15 (stretch) | timing_margin_wire2x |
+| reads over 13 dB, errors in 32768 bits | model | 8605 | 19613 | 13321 | 0 (stretch) | read_13db |
+| timing margin with every wire load doubled, UI | model |  | 0.305 |  | at least 0.15 (stretch) | timing_margin_wire2x |
 
-The write path changed in this run: ser4 takes every nibble into a first rank on the next ck0, a whole cycle after
-the logic launches it, and the flow times the transmit ports against the clock at the port with the tree's delay
-charged (datasheet, Write interface). Leg 5 of the driver is a post-cursor tap of one sixth, fed by a second ser4
-from the logic's `tx_post` stream and on from reset (datasheet, Write eye). With the tap off the write eye is 32.3,
-29.4 and 35.2 mV over the same receiver (the write decks alone at each corner on 2026-12-22). The added cycle moved
-the gate latency to 1142.9, 1160.3 and 1132.3 ps, and the model's margins moved with the tables measured on it.
+The strobe delay line changed in this run: its taps reach the interpolator through an even and an odd mux with the
+weight reversed at each coarse step, so a coarse boundary no longer hands the output from one path to the other
+(datasheet, Delay line; design review P1). The mismatch bench samples it at ss, ten flattened lines with every
+device its own draw, and their largest and smallest steps meet the rows (rise against fall, recorded only, reached
+18.8 ps). The new line's slower ramps swallow the strobe's first short pulse at tt, which moves the model's
+trained codes and margin at tt (0.259 against 0.350 UI before; signoff/pending, model_centring_tt), and its
+duty-cycle error at tt and ff exposes the receiver's own (stretch row rdqs_dcd). The model now draws each byte's
+own line errors from stated spreads, which are still placeholders (signoff/pending, line_spread_sampled).
 
-After that run the benches took this run's own launch times (333.2 ps at slow and 123.5 ps at fast, against 305.4
-and 111.3 ps before). blk_ser4 at every corner with them (signoff sim on 2026-12-22) decided every bit, with 306.1
-ps of setup at ss and 113.2 ps of hold at ff at the rank; the lane at tt and ss with them (signoff sim on 2026-12-22)
-read and wrote 256 bits each with 0 errors and every lane row met, with the figures of the table above to their
-digits (write eye over the receiver 59.1 and 53.4 mV). ff was not rerun on them.
-
-The logic bench in the same run passed 46 cases with 0 unknown outputs in 275.5 CPU s. Besides the trainings and
-the checker cases, it runs the RTL unit checks and four trainings of tb/logic/rtl_units.py (the 16:4 order, and the
-tap stream with the tap off), write_prbs (every lane of `tx_nib` against its PRBS over restarts and a pause of
-write_enable), gate_words (the gate port against the burst engine's windows) and write_post_stream (`tx_post`
-with the tap on, off and on for one byte). The project's own rows on the block benches passed at every corner, and
-the faults check caught 3 of 3 planted faults (tests/faults). Block figures, the crossed corners, the doubled-wire
-table and the flow runs are in doc/datasheet.rst.
+The logic bench in the same run passed 46 cases with 0 unknown outputs. The project's own rows on the block benches
+passed at every corner, and the faults check caught 3 of 3 planted faults (tests/faults). Block figures, the
+crossed corners, the doubled-wire table and the flow runs are in doc/datasheet.rst.
 
 ### Layout of the logic
 
-The flow bench's figures come from the same `.ci/run` of 9b8a6a0, where the flow started first, on every core
+The flow bench's figures come from the same `.ci/run` of 5aa8092, where the flow started first, on every core
 beside the corner benches, on the logic with the tap stream. Its constraint check (`check_setup` and `read_sdc`)
 reported nothing.
 
 | Figure | Value | Limit | Row |
 |---|---|---|---|
-| setup slack, slow / fast corner, ps | +30.4 / +149.7 | at least 0 | setup_slack_slow, setup_slack_fast |
-| hold slack, slow / fast corner, ps | +57.3 / +20.2 | at least 0 | hold_slack_slow, hold_slack_fast |
-| transmit ports to ser4's first rank, setup slack at slow / hold slack at fast, ps | +216.8 / +68.5 | at least 0 | within the two rows above |
+| setup slack, slow / fast corner, ps | +34.7 / +153.5 | at least 0 | setup_slack_slow, setup_slack_fast |
+| hold slack, slow / fast corner, ps | +49.3 / +19.4 | at least 0 | hold_slack_slow, hold_slack_fast |
+| transmit ports to ser4's first rank, setup slack at slow / hold slack at fast, ps | +215.6 / +62.2 | at least 0 | within the two rows above |
 | detailed router's violations | 0 | 0 | route_violations |
-| cells after synthesis / flops | 24,901 / 4,265 | at most 25,000 cells | logic_cells (own) |
-| cells / area after routing, um2 | 27,205 / 3,814 |  |  |
-| wall time / CPU | 24.2 min / 4,415 s | 30 min alone on four threads, 200 units (budgets) |  |
+| cells after synthesis / flops | 24,941 / 4,265 | at most 25,000 cells | logic_cells (own) |
+| cells / area after routing, um2 | 27,201 / 3,816 |  |  |
+| wall time / CPU | 23.0 min / 4,217 s | 30 min alone on four threads, 200 units (budgets) |  |
 
-The tap stream took the logic from 24,402 to 24,901 cells, 99 under the row. After that run the 16:4 stage computes the next nibble once for `tx_nib` and
-`tx_post` and holds the word's valid in a transmit flop (design notes, Logic size); the flow's synthesis counted
-24,941 cells, and a run of flow.py on four threads on 2026-12-22 met every flow row (setup +34.7 ps at slow).
+The 16:4 stage now holds the word's valid in a transmit flop loaded on the shared edge (design notes, Logic size),
+because the `.ci/run` of 233d95b missed setup at the slow corner by 8.5 ps on the core's valid flop fanned out to
+every lane. The flow's synthesis moved to 24,941 cells, 59 under the row.
 
 ### Run time
 
-The `.ci/run` of 9b8a6a0 took 2,306 s for the spec (42 of 42) and 445 s for the three CI faults, 45.9 minutes for
-its sign-off. The CPU of each bench is given in CPU seconds and in units of blk_slicer's CPU at tt in the same run
-(16.61 s), against the architecture's budgets, beside the release run of 8d6e9e2 (blk_slicer 15.41 s).
+The `.ci/run` of 5aa8092 took 2,396 s for the spec (44 of 44) and 445 s for the three CI faults. The CPU of each
+bench is given in CPU seconds and in units of blk_slicer's CPU at tt in the same run, against the architecture's
+budgets. blk_slicer took 22.20 s at tt in this run against 16.61 s in the run of 9b8a6a0, under a heavier load, so
+the units read about a quarter lower than the CPU seconds alone would say.
 
-| Bench | CPU s, tt / ss / ff | Units, tt / ss / ff | Budget, units | Release run of 8d6e9e2, units |
+| Bench | CPU s, tt / ss / ff | Units, tt / ss / ff | Budget, units | `.ci/run` of 9b8a6a0, units |
 |---|---|---|---|---|
-| lane | 1673 / 1585 / 1698 | 100.7 / 95.4 / 102.2 | 80, and 3 for the tap's ser4 | 97.0 / 88.5 / 96.5 |
-| delay | 1166 / 1246 / 1357 | 70.2 / 75.0 / 81.7 | 41 | 77.3 / 72.2 / 77.5 |
-| mismatch | 652 / 641 / 736 | 39.3 / 38.6 / 44.3 | 30 | 37.5 / 34.1 / 38.5 |
-| model (ss with wire = 2) | 349 / 335 / 363 (397) | 21.0 / 20.1 / 21.9 (23.9) | 15 | 24.2 / 22.9 / 24.7 (20.4) |
-| block benches (r2_capture, blk_retimer, blk_slicer_aperture, blk_slicer, blk_txleg) | 381 / 349 / 355 | 22.9 / 21.0 / 21.4 | 15 | 20.1 / 19.2 / 20.3 |
-| logic (once) | 276 | 16.6 | 16 | 10.5 |
-| flow (once, every core) | 4415 | 266 | 200 | 280 |
-| the whole spec | 17,973 | 1,082 | 850 | 1,062 |
+| lane | 1590 / 1551 / 1646 | 71.6 / 69.9 / 74.1 | 80, and 3 for the tap's ser4 | 100.7 / 95.4 / 102.2 |
+| delay | 1124 / 1199 / 1323 | 50.7 / 54.0 / 59.6 | 41 | 70.2 / 75.0 / 81.7 |
+| mismatch (ss with the sampled lines) | 702 / 1439 / 864 | 31.6 / 64.8 / 38.9 | 30, and 25 for the sampled lines at ss | 39.3 / 38.6 / 44.3 |
+| of which the sampled lines at ss | 688 | 31.0 | 25 |  |
+| model (ss with wire = 2) | 357 / 333 / 354 (437) | 16.1 / 15.0 / 15.9 (19.7) | 15 | 21.0 / 20.1 / 21.9 (23.9) |
+| block benches (r2_capture, blk_retimer, blk_slicer_aperture, blk_slicer, blk_txleg) | 478 / 414 / 410 | 21.5 / 18.6 / 18.5 | 15 | 22.9 / 21.0 / 21.4 |
+| logic (once) | 287 | 12.9 | 16 | 16.6 |
+| flow (once, every core) | 4217 | 190 | 200 | 266 |
+| the whole spec | 18,726 | 844 | 850 | 1,082 |
 
-The lane grew by its second ser4 and by the longer decks that the first rank asks for, and the logic by the unit
-checks and trainings of tb/logic/rtl_units.py. The benches that did not change moved by up to 10 % between the two
-runs, which is the spread of CPU time under a load of about 25 on 8 cores. Only the logic came near its budget,
-and the whole spec stays at about 1,080 units against 800; the others stand in signoff/pending. The longest wall
-times in this run were the lane (31.0 minutes at ff), the delay bench (24.9), the flow (24.2), the mismatch bench
-(22.2), the model (11.0) and the logic (8.1), and every `minutes` guard in signoff/dq.toml is at least twice them.
+The whole spec's CPU rose from 17,973 to 18,726 s with the sampled lines (about 690 s at ss). The longest wall
+times in this run were the lane (31 minutes at ff), the delay bench (25), the mismatch bench (24), the flow (23),
+and every `minutes` guard in signoff/dq.toml is at least twice them. The budgets still missed in CPU seconds stand
+in signoff/pending.
 
 ### Release
 
@@ -126,8 +118,7 @@ and the other steps of `.ci/run`, on 2026-12-22. It ended SIGNOFF PASS in 2,876 
 faults 4 of 4 in 785 s, lock passed. The layout fault (tests/faults/route_first_pass.patch, the detailed router
 capped at iteration 1) was caught by route_violations with 321 violations left. Since that run the write path has changed
 (the first rank in ser4, the tap leg and its stream, the logic bench's write cases), and no release has been run
-on it; the `.ci/run` of 9b8a6a0 above ran the spec and the CI faults on it, and the mismatch bench there ran on
-the ZQ search deck's 100 ps clock edge.
+on it; the `.ci/run` of 5aa8092 above ran the spec and the CI faults on it, with the redesigned delay line.
 
 ### Status
 
