@@ -574,14 +574,15 @@ LINE_RESULT = ROOT / "build" / "sweep" / "line_samples.txt"
 STEP_LIMIT_PS = 6.0
 
 
-def line_config(samples, workers, codes="all", extra=0, step_ps=3.0):
+def line_config(samples, workers, codes="all", extra=0, step_ps=3.0, name="dq.line"):
     command = (f"python3 tb/mismatch.py --line-only --line-samples {samples} --line-codes {codes} "
                f"--line-workers {workers}")
     if extra or step_ps != 3.0:
         command += f" --line-extra {extra} --line-step-ps {step_ps:g}"
     text = "\n".join([f'include = "{CONFIG}"', "", "[[bench]]", f'name = "{LINE_BENCH}"', f'command = "{command}"',
                       'cell = ["dly_line"]', "minutes = 900", ""])
-    path = SWEEP_FOLDER / "dq.line.toml"
+    # one configuration for each run's name, so that runs side by side keep their own options
+    path = SWEEP_FOLDER / f"{name}.toml"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
     return path.relative_to(ROOT)
@@ -609,7 +610,8 @@ def line_result(folder):
 
 
 def line_samples(options):
-    config = line_config(options.samples, options.workers, options.codes, options.extra, options.step_ps)
+    config = line_config(options.samples, options.workers, options.codes, options.extra, options.step_ps,
+                         Path(options.out).name)
     rows, cpu, failed = [], 0.0, 0
     for name in options.corners:
         corner = LOCKED[name]

@@ -388,3 +388,13 @@ def test_line_config_passes_the_checks_on(tmp_path, monkeypatch):
     monkeypatch.setattr(sweep, "ROOT", tmp_path.parent)
     text = (tmp_path.parent / sweep.line_config(1, 1, "mismatch", 2, 1.5)).read_text()
     assert "--line-codes mismatch" in text and "--line-extra 2 --line-step-ps 1.5" in text
+
+
+def test_line_configs_of_two_runs_stay_apart(tmp_path, monkeypatch):
+    monkeypatch.setattr(sweep, "SWEEP_FOLDER", tmp_path)
+    monkeypatch.setattr(sweep, "ROOT", tmp_path.parent)
+    plain = sweep.line_config(1, 1, "mismatch", name="plain")
+    longer = sweep.line_config(1, 1, "mismatch", 2, 3.0, name="longer")
+    assert plain != longer
+    assert "--line-extra" not in (tmp_path.parent / plain).read_text()
+    assert "--line-extra 2" in (tmp_path.parent / longer).read_text()
