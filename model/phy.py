@@ -31,6 +31,11 @@ def default_skews():
     return np.concatenate([byte, byte[::-1]])
 
 
+def nibbles_written(edges):
+    """FIFO writes of a gate window that passes the given number of strobe edges: a nibble each four decisions."""
+    return edges // 4
+
+
 def read7_seed(lane):
     return lane + 1
 

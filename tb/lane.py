@@ -2,6 +2,7 @@
 """The model and lane benches: the model's tables and the RTL's training at the corner, then the lanes on transistors."""
 
 import argparse
+import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -13,6 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model import phy, superposition  # noqa: E402
+from model import tables as model_tables  # noqa: E402
 from model.line import LineError  # noqa: E402
 from model.margin import MarginError  # noqa: E402
 from model.superposition import ModelError  # noqa: E402
@@ -39,6 +41,12 @@ LEAD_IN_UI = 14
 # The last rck edge of a burst comes about 0.25 ns after its gate closes, so a read deck ends 1 ns after its last
 # burst's slot, and each burst is decoded and its energy summed up to 1 ns after its gate closes.
 TAIL = 1.0e-9
+# Deck 0 runs on past the retimer's late reset, which can write one more nibble, so that it counts every FIFO
+# write of its READ.
+COUNTED_DECK = 0
+RESET_MARGIN = 0.5e-9
+READ_PULSES = PREAMBLE_CYCLES + BURST_BITS // 2 + POSTAMBLE_CYCLES
+SEQUENCER = ROOT / "rtl" / "dq_train.sv"
 WRITE_MARKER = [0] * 8 + [1] * 4 + [0] * 4
 WRITE_BITS = 128
 WRITE_LEVELS_FROM = 2.625e-9  # the marker's first zero reaches the DRAM pad about 1.5 ns after first_edge
@@ -105,8 +113,9 @@ def burst_bits(bits, part, burst):
     return bits[first:first + BURST_BITS]
 
 
-def read_lane(corner, codes, read, channel, flight, latency, part, netlist=None):
+def read_lane(corner, codes, read, channel, flight, latency, part, netlist=None, drain=0.0):
     starts, stop = read_timeline()
+    stop += drain
     origin, slots = gate_slots(starts, flight, latency)
     victim, aggressors = read["victim"], read["aggressors"]
     lines = {"v": [], "a1": [], "a2": []}
@@ -220,6 +229,53 @@ def read_results(corner, path, starts, read, first_data, pulse, part):
                        + joules("vstrobe", corner.vdd, 1.0 / LANES_PER_BYTE))
     result["dram_j"] = joules("vdram_v", corner.vddq)
     return result
+
+
+# FIFO WRITES OF A READ
+
+def logic_read_nibbles(path=SEQUENCER):
+    """The nibble count that the sequencer takes as a whole READ (FULL_READ in the training sequencer)."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise DeckError(f"{path}: {error.strerror or error}") from None
+    found = re.findall(r"^\s*localparam\s+logic\s*\[4:0\]\s*FULL_READ\s*=\s*5'd(\d+)\s*;", text, re.MULTILINE)
+    if len(found) != 1:
+        raise DeckError(f"{path}: {len(found)} FULL_READ declarations, not one")
+    return int(found[0])
+
+
+def fifo_writes(t, rck, ck, vdd, opened, stop):
+    """FIFO writes (falling rck edges) and rising ck edges at the slicers from the gate's opening to stop.
+
+    rck must be low again at stop, so that a write still held by the retimer is not missed.
+    """
+    if not t[0] <= opened < stop <= t[-1]:
+        raise MeasureError("the READ's window lies outside the record")
+    if measure.sample(t, rck, [stop])[0] > vdd / 2:
+        raise MeasureError("rck is still high at the end of the READ's window")
+    falls = measure.crossings(t, rck, vdd / 2, "fall")
+    rises = measure.crossings(t, ck, vdd / 2, "rise")
+    inside = (lambda edges: int(np.count_nonzero((edges > opened) & (edges <= stop))))
+    return inside(falls), inside(rises)
+
+
+def read_writes(corner, path, start, tables, reset_stop):
+    """FIFO writes of the counted deck's READ on transistors, and the model's for the same gate window."""
+    data = measure.read_wrdata(path, ["v(ck)", "v(rck)", "v(gate)"])
+    t = data["time"]
+    rises = measure.crossings(t, data["v(gate)"], corner.vdd / 2, "rise")
+    falls = measure.crossings(t, data["v(gate)"], corner.vdd / 2, "fall")
+    falls = falls[falls > rises[0]] if rises.size else falls
+    if rises.size != 1 or falls.size != 1:
+        raise DeckError(f"read{COUNTED_DECK}: the gate did not open and close once")
+    stop = min(falls[0] + reset_stop, t[-1])
+    writes, pulses = fifo_writes(t, data["v(rck)"], data["v(ck)"], corner.vdd, rises[0], stop)
+    model = phy.Phy(model_tables.load(tables))
+    edges = model.strobe_edges(0, {"rx_cal": [0] * phy.BYTES}, "read7", (rises[0] - start) * 1e12,
+                               (falls[0] - start) * 1e12)
+    return {"fifo_writes": writes, "fifo_writes_logic": logic_read_nibbles(),
+            "fifo_writes_model": phy.nibbles_written(len(edges)), "ck_pulses_lost": READ_PULSES - pulses}
 
 
 def combine_reads(parts):
@@ -444,7 +500,9 @@ def main(argv=None):
     pulse = extras["pulse"]
     flight = channel_flight(pulse[0], pulse[1][0])
     netlist = merged_netlist(corner)
-    reads = [read_lane(corner, codes, read, channel, flight, extras["latency"], part, netlist)
+    reset_stop = tables["timing"]["late_reset_max"] + RESET_MARGIN
+    reads = [read_lane(corner, codes, read, channel, flight, extras["latency"], part, netlist,
+                       reset_stop if part == COUNTED_DECK else 0.0)
              for part in range(READ_DECKS)]
     writes = [write_lane(corner, codes, channel, part, netlist) for part in range(WRITE_DECKS)]
     with ThreadPoolExecutor(READ_DECKS + WRITE_DECKS) as pool:
@@ -455,6 +513,10 @@ def main(argv=None):
     result = combine_reads([read_results(corner, path, starts, read, read["first_data"], pulse, part)
                             for part, (path, (_, starts)) in enumerate(zip(read_paths, reads))])
     written = [write_results(corner, path, timing) for path, (_, timing) in zip(write_paths, writes)]
+    counted = read_writes(corner, read_paths[COUNTED_DECK], reads[COUNTED_DECK][1][0], corner.folder / "tables.json",
+                          reset_stop)
+    counted.update({"fifo_writes_missing": counted["fifo_writes_logic"] - counted["fifo_writes"],
+                    "fifo_writes_model_error": counted["fifo_writes_model"] - counted["fifo_writes"]})
     write_bits = sum(part["bits"] for part in written)
     agreement = abs(result["model"] - result["height"]) / abs(result["height"]) * 100
 
@@ -471,6 +533,7 @@ def main(argv=None):
         "write_eye_mv": min(part["height"] for part in written) * 1e3,
         "write_rx_eye_mv": min(part["receiver_height"] for part in written) * 1e3,
         "write_rx_eye_ui": min(part["receiver_width"] for part in written),
+        **counted,
         "cpu_s": cpu_seconds(),
     })
     show(figures)
