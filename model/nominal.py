@@ -24,7 +24,8 @@ GENERATED_BY = ("model.nominal: analytic tables from the channel's S21 model and
 
 # Nominal block figures by corner, typed from the datasheet's block tables. The slicer aperture, the delay line's
 # insertion delay, the comparator's offset and resolution, the late-reset spread and the duty-cycle error left
-# after trim are assumed values, and the gate latency is the ser4 latency.
+# after trim are assumed values, and the gate latency is the ser4 latency. The lost pulses are the count of the
+# strobe's first pulses that the strobe path swallows, as the lane bench's first read deck gives it.
 ZQ_SIGMA = 1.25e-3  # the comparator's stated raw-offset sigma at ss
 
 CORNERS = {
@@ -33,19 +34,19 @@ CORNERS = {
                slicer_zero=0.21e-3, slicer_step=2.19e-3, slicer_ends=(-66.0e-3, 93.4e-3), aperture=8e-12,
                rx_rise=76.3e-12, rx_fall=73.9e-12, line_range=605e-12, line_rise_minus_fall=2.6e-12,
                line_insertion=60e-12, late_reset=(1.9e-9, 2.1e-9), gate_latency=1126e-12,
-               zq_offset=1.2e-3, zq_resolution=0.05e-3, rx_dcd=1.0e-12),
+               zq_offset=1.2e-3, zq_resolution=0.05e-3, rx_dcd=1.0e-12, lost_pulses=1),
     "ss": dict(vdd=0.665, vddq=0.475,
                pu_code=53, pu_step=0.0057, pd_code=52, pd_step=0.0064,
                slicer_zero=0.02e-3, slicer_step=2.03e-3, slicer_ends=(-65.1e-3, 89.3e-3), aperture=10e-12,
                rx_rise=111.3e-12, rx_fall=113.8e-12, line_range=867e-12, line_rise_minus_fall=24.4e-12,
                line_insertion=85e-12, late_reset=(2.5e-9, 2.7e-9), gate_latency=1139e-12,
-               zq_offset=1.2e-3, zq_resolution=0.1e-3, rx_dcd=1.0e-12),
+               zq_offset=1.2e-3, zq_resolution=0.1e-3, rx_dcd=1.0e-12, lost_pulses=1),
     "ff": dict(vdd=0.735, vddq=0.525,
                pu_code=7, pu_step=0.0139, pd_code=8, pd_step=0.0135,
                slicer_zero=0.37e-3, slicer_step=2.42e-3, slicer_ends=(-69.7e-3, 97.6e-3), aperture=6e-12,
                rx_rise=54.4e-12, rx_fall=53.5e-12, line_range=456e-12, line_rise_minus_fall=5.0e-12,
                line_insertion=45e-12, late_reset=(1.4e-9, 1.6e-9), gate_latency=1118e-12,
-               zq_offset=1.2e-3, zq_resolution=0.1e-3, rx_dcd=1.0e-12),
+               zq_offset=1.2e-3, zq_resolution=0.1e-3, rx_dcd=1.0e-12, lost_pulses=0),
 }
 
 
@@ -133,7 +134,8 @@ def build(corner="tt"):
         "rx": {"trim_shift": trim_curve(tables.RX_TRIM_CODES, 0.0, 2.2e-3, (-35e-3, 33e-3)),
                "dcd": figures["rx_dcd"]},
         "timing": {"late_reset_min": figures["late_reset"][0], "late_reset_max": figures["late_reset"][1],
-                   "gate_latency": figures["gate_latency"], "flight": flight + figures["rx_rise"]},
+                   "gate_latency": figures["gate_latency"], "flight": flight + figures["rx_rise"],
+                   "lost_pulses": figures["lost_pulses"]},
         "generated_by": f"{GENERATED_BY} ({corner})",
     }
     return tables.from_dict(tables.to_dict(data))

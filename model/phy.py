@@ -32,8 +32,13 @@ def default_skews():
 
 
 def nibbles_written(edges):
-    """FIFO writes of a gate window that passes the given number of strobe edges: a nibble each four decisions."""
-    return edges // 4
+    """FIFO writes of a gate window whose first edges reach ck as the given number of edges, from a rising one.
+
+    The retimer raises rck on edge 4n + 5 of the window with decisions 4n to 4n + 3 and lowers it, writing the
+    FIFO, on edge 4n + 7. The late reset lowers an rck that no edge lowered, so nibble n is written once edge
+    4n + 5 has come.
+    """
+    return max(0, (edges - 2) // 4)
 
 
 def read7_seed(lane):
@@ -153,7 +158,11 @@ class Phy:
     # GATED DECISIONS
 
     def strobe_edges(self, byte, state, kind, gate_open, gate_close, cycles=None):
-        """Indices k of the DRAM strobe edges (edge k at k UI, rising for even k) that pass the gate."""
+        """Indices k of the DRAM strobe edges (edge k at k UI, rising for even k) that pass the gate and reach ck.
+
+        The strobe path swallows the first lost_pulses pulses of a burst from rest, which are narrowed by the
+        channel, whether the gate passes them or not.
+        """
         if state["rx_cal"][byte]:
             return []
         ui = self.tables.ui
@@ -164,7 +173,7 @@ class Phy:
         else:
             total = 2 * (PREAMBLE_CYCLES + BURST_BITS // 2 + POSTAMBLE_CYCLES)
         edges = []
-        for k in range(total):
+        for k in range(2 * self.tables.timing.lost_pulses, total):
             at_receiver = k * ui + self.tables.timing.flight
             if gate_open * 1e-12 <= at_receiver < gate_close * 1e-12:
                 # the gate is glitch-free and opens only while the strobe is low

@@ -11,6 +11,7 @@ LEG_CODES = 64
 VREF_CODES = 64
 DELAY_CODES = 256
 PULSE_MIN_POINTS = 16
+PREAMBLE_PULSES = 4
 
 
 class TableError(ValueError):
@@ -94,6 +95,7 @@ class Timing(Record):
     late_reset_max: float
     gate_latency: float
     flight: float  # DRAM strobe edge to the strobe receiver's output, where the gate acts
+    lost_pulses: int  # leading pulses of a strobe burst from rest that pass the gate but never reach ck
 
 
 @dataclasses.dataclass(frozen=True, eq=False)
@@ -194,8 +196,11 @@ def from_dict(data):
     slicer = section(data["slicer"], Slicer, "slicer")
     rx = section(data["rx"], Rx, "rx")
     timing = section(data["timing"], Timing, "timing")
+    lost = number(timing["lost_pulses"], "timing.lost_pulses", 0.0, PREAMBLE_PULSES)
+    if lost != round(lost):
+        raise TableError(f"timing.lost_pulses: {lost:.6g} is not a whole count")
     parsed_timing = Timing(*(number(timing[name], f"timing.{name}", 0.0)
-                             for name in ("late_reset_min", "late_reset_max", "gate_latency", "flight")))
+                             for name in ("late_reset_min", "late_reset_max", "gate_latency", "flight")), int(lost))
     if parsed_timing.late_reset_min > parsed_timing.late_reset_max:
         raise TableError("timing: late_reset_min exceeds late_reset_max")
 

@@ -15,7 +15,7 @@ module dq_train #(
     parameter int RECENTRE_VREF      = 3,      // VREF codes either side while re-centring
     parameter int RECENTRE_MIN_RUN   = 4,      // shortest clean run accepted after a hop
     parameter int READ_GATE_UI       = 82,     // gate open time of a trained read
-    parameter int GATE_EARLY_UI      = 2,      // gate opens this far before the first edge
+    parameter int GATE_EARLY_UI      = 4,      // latest full opening, one preamble cycle late, to the trained one
     parameter int GATE_SPAN_UI       = 112,    // gate sweep range above its start
     parameter int GATE_CLOSE_UI      = 192,    // sweep close above the sweep start
     parameter int TRIM_OPEN_UI       = 4,      // calibration window
@@ -82,7 +82,7 @@ module dq_train #(
   localparam logic [9:0] GATE_RESET   = 10'd128;
   localparam logic [3:0] SLIP_RESET   = 4'd8;
   localparam logic [3:0] SLIP_LAST    = 4'd12;
-  localparam logic [4:0] FULL_READ    = 5'd19;  // 76 strobe edges of a READ
+  localparam logic [4:0] FULL_READ    = 5'd18;  // the last write of a READ's 76 edges falls on edge 72
   localparam logic [4:0] TRIM_NIBBLES = 5'd16;  // 32 decisions of each slicer
   localparam logic [6:0] TRIM_HALF    = 7'd16;
   localparam logic [6:0] SCAN_START   = 7'd8;   // first decision after the preamble

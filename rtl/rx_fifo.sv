@@ -99,7 +99,7 @@ module rx_fifo #(
 
   // READ SIDE
   // A burst starts at entry 0, so a word is always entries 4w to 4w + 3. Whole words are read as
-  // soon as they have crossed, which keeps a 19-nibble read inside the 16 entries.
+  // soon as they have crossed, which keeps an 18-nibble read inside the 16 entries.
   // The word pointer is also kept decoded in its own flops, so that the choice below is an AND-OR of
   // flop outputs that synthesis cannot fold into every bit.
   logic [4:0] read_next;

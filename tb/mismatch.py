@@ -717,8 +717,8 @@ LINE_RX_CODE = table_decks.RX_TRIM_ZERO
 def line_path(corner, pull_down, channel):
     """Falling less rising delay of the nominal strobe path (receiver and line) at each of LINE_CODES."""
     codes = {"pd": pull_down, "rx": LINE_RX_CODE}
-    rising, falling, _ = table_decks.strobe_table(corner, codes, channel, list(LINE_CODES), "line_table", "delay",
-                                                  LINE_PATH_HOLD)
+    rising, falling, _, _ = table_decks.strobe_table(corner, codes, channel, list(LINE_CODES), "line_table",
+                                                     "delay", LINE_PATH_HOLD)
     return np.asarray(falling) - np.asarray(rising)
 
 

@@ -152,6 +152,7 @@ STROBE_HOLD_CYCLES = 2
 STROBE_WINDOW_LAG = 0.2
 STROBE_WINDOW_EARLY = 0.1
 STROBE_START = 1e-9
+STROBE_DRAIN_CYCLES = 7  # idle strobe periods after the last edge, longer than the line's largest delay at ss
 
 # The model's table: every eighth code, the last code, and the code below seven coarse boundaries, where the
 # interpolator hands over to the next tap.
@@ -191,7 +192,8 @@ def strobe_table(corner, codes, channel, table_codes, name, kind="strobe", hold=
     """Delay from the DRAM's strobe edges to ck at the slicers for the given delay codes, and to the receiver's
     output (the flight), in one deck that steps the code every hold strobe periods."""
     cycles = STROBE_LEAD_CYCLES + hold * len(table_codes) + 1
-    stop = STROBE_START + cycles * PERIOD
+    stop = STROBE_START + (cycles + STROBE_DRAIN_CYCLES) * PERIOD
+    last_launch = STROBE_START + (cycles - 1) * PERIOD
     code_sources = []
     for bit in range(8):
         points = [(0.0, corner.vdd * ((table_codes[0] >> bit) & 1))]
@@ -218,20 +220,28 @@ def strobe_table(corner, codes, channel, table_codes, name, kind="strobe", hold=
     data = measure.read_wrdata(
         run(corner, name, deck(corner, name, "strobe delay table", body, stop, vectors, channel, kind)), vectors)
     t, level = data["time"], corner.vdd / 2
-    rising, falling = strobe_delays(measure.crossings(t, data["v(ck)"], level, "rise"),
-                                    measure.crossings(t, data["v(ck)"], level, "fall"), len(table_codes), hold)
-    flight = strobe_flight(measure.crossings(t, data["v(rx_clk)"], level, "rise"))
-    return rising, falling, flight
+    rises = measure.crossings(t, data["v(ck)"], level, "rise")
+    falls = measure.crossings(t, data["v(ck)"], level, "fall")
+    receiver = measure.crossings(t, data["v(rx_clk)"], level, "rise")
+    for node, edges in (("ck", np.concatenate([rises, falls])), ("the receiver", receiver)):
+        if edges.size and edges.max() > stop - PERIOD:
+            raise DeckError(f"{name}: {node} still toggles in the last period, so the strobe has not drained")
+    rising, falling = strobe_delays(rises, falls, len(table_codes), hold, last_launch)
+    flight = strobe_flight(receiver, last_launch)
+    return rising, falling, flight, lost_pulses(rises, rising[0])
 
 
-def strobe_delays(rises, falls, count, hold):
-    """Rising and falling delay of each code from the ck edges of the table deck.
+def strobe_delays(rises, falls, count, hold, last_launch):
+    """Rising and falling delay of each code from the ck edges of the table deck, whose last DRAM rising edge is
+    at last_launch.
 
     Each code's edge is the last in the strobe period that ends STROBE_WINDOW_LAG periods after the next code
     change. The line takes longer than that from its tap selection to ck, so the edge was selected under the code.
     A change stretches one period by the step in delay, and at ss the delay still settles over the next edges, so
     the window may hold two edges a little less than a period apart. The delay is known there only modulo a
-    period, so it is unwrapped over the codes and placed by the first edge after the start.
+    period, so it is unwrapped over the codes and placed by the last ck edge, which answers the last DRAM edge
+    under the last code. The first edge cannot place it, because a slow line swallows the receiver's first short
+    pulse.
     """
     rises, falls = np.asarray(rises), np.asarray(falls)
     phases = {"rise": [], "fall": []}
@@ -247,22 +257,33 @@ def strobe_delays(rises, falls, count, hold):
             phases[kind].append((inside[-1] - STROBE_START - launch) % PERIOD)
     rising = np.unwrap(np.array(phases["rise"]) * 2 * np.pi / PERIOD) * PERIOD / (2 * np.pi)
     falling = np.unwrap(np.array(phases["fall"]) * 2 * np.pi / PERIOD) * PERIOD / (2 * np.pi)
-    started = rises[rises > STROBE_START]
-    if started.size == 0:
-        raise DeckError("no strobe edge reached the slicers")
-    rising += np.rint((started[0] - STROBE_START - rising[0]) / PERIOD) * PERIOD
+    rising += np.rint((rises[-1] - last_launch - rising[-1]) / PERIOD) * PERIOD
     falling += np.rint((rising - falling)[0] / PERIOD) * PERIOD
     return rising, falling
 
 
-def strobe_flight(rises):
-    """Delay from a DRAM rising strobe edge to the receiver's output, from the settled edges of the table deck."""
+def lost_pulses(rises, first_delay):
+    """Leading pulses of the table deck's strobe that never reached ck, from its first ck rising edge and the
+    first code's rising delay."""
+    rises = np.asarray(rises)
+    started = rises[rises > STROBE_START]
+    if started.size == 0:
+        raise DeckError("no strobe edge reached the slicers")
+    lost = int(np.rint((started[0] - STROBE_START - first_delay) / PERIOD))
+    if not 0 <= lost < STROBE_LEAD_CYCLES:
+        raise DeckError(f"the first ck edge answers strobe pulse {lost}, not one of the first {STROBE_LEAD_CYCLES}")
+    return lost
+
+
+def strobe_flight(rises, last_launch):
+    """Delay from a DRAM rising strobe edge to the receiver's output, from the settled edges of the table deck,
+    placed by the last output edge, which answers the DRAM's last rising edge at last_launch."""
     rises = np.asarray(rises)
     rises = rises[rises > STROBE_START]
     if rises.size < STROBE_LEAD_CYCLES:
         raise DeckError("the strobe receiver's output does not toggle")
     phase = float(np.median((rises[2:] - STROBE_START) % PERIOD))
-    return phase + np.rint((rises[0] - STROBE_START - phase) / PERIOD) * PERIOD
+    return phase + np.rint((rises[-1] - last_launch - phase) / PERIOD) * PERIOD
 
 
 # FOUR PHASES AND THE GATE SERIALISER
@@ -596,7 +617,7 @@ def measure_tables(corner, channel):
         vref_job = pool.submit(vref_sweep, corner)
         latency_job = pool.submit(serialiser_latency, corner)
         reset_job = pool.submit(late_reset, corner)
-        rising, falling, flight = delay_job.result()
+        rising, falling, flight, lost = delay_job.result()
         late = reset_job.result()
         tables = {
             "corner": corner.name, "vdd": corner.vdd, "vddq": corner.vddq, "ui": UI,
@@ -610,7 +631,7 @@ def measure_tables(corner, channel):
             # the delay table holds the strobe path's own duty-cycle error, so none is added on top of it
             "rx": {"trim_shift": rx_job.result().tolist(), "dcd": 0.0},
             "timing": {"late_reset_min": late, "late_reset_max": late, "gate_latency": latency_job.result(),
-                       "flight": float(flight)},
+                       "flight": float(flight), "lost_pulses": lost},
             "generated_by": f"tb/lane.py --model at {corner.name}, on transistors",
         }
     (corner.folder / "tables.json").write_text(json.dumps(tables, allow_nan=False))
@@ -637,6 +658,7 @@ def table_figures(tables):
         "rx_trim_low_mv": rx[0] * 1e3, "rx_trim_reset_mv": rx[RX_TRIM_ZERO] * 1e3, "rx_trim_high_mv": rx[-1] * 1e3,
         "late_reset_ns": tables["timing"]["late_reset_max"] * 1e9,
         "gate_latency_ps": tables["timing"]["gate_latency"] * 1e12, "flight_ps": tables["timing"]["flight"] * 1e12,
+        "lost_pulses": tables["timing"]["lost_pulses"],
         "zq_offset_mv": tables["zq"]["offset"] * 1e3, "zq_resolution_mv": tables["zq"]["resolution"] * 1e3,
         "zq_polarity": tables["zq"]["polarity"],
     }

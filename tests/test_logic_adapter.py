@@ -118,6 +118,13 @@ def test_first_gated_edge():
     assert pa.first_edge(20000.0, 400.0, 20400.0 + 76 * 156.25, 76) is None
 
 
+def test_first_edge_skips_the_lost_pulses():
+    assert pa.first_edge(20000.0, 400.0, 20000.0, 76, lost_pulses=1) == 2
+    assert pa.first_edge(20000.0, 400.0, 20400.0 + 156.25, 76, lost_pulses=1) == 2
+    assert pa.first_edge(20000.0, 400.0, 20400.0 + 3 * 156.25, 76, lost_pulses=1) == 4
+    assert pa.first_edge(20000.0, 400.0, 20000.0, 4, lost_pulses=2) is None
+
+
 def test_toggle_stops_at_a_whole_cycle():
     assert pa.edge_count(0.0, 10 * 312.5 + 100.0) == 20
     assert pa.edge_count(0.0, None) is None

@@ -137,6 +137,27 @@ def test_read_decisions_follow_prbs7_and_move_one_ui_a_ui_of_delay(triangle):
             assert decided[lane][:first] == [0] * first
 
 
+@pytest.mark.parametrize("edges, written", [(76, 18), (75, 18), (74, 18), (73, 17), (72, 17), (70, 17), (69, 16),
+                                             (8, 1), (6, 1), (5, 0), (0, 0)])
+def test_nibbles_written_follow_the_retimer(edges, written):
+    # rck rises on edge 4n + 5 with nibble n, and the late reset writes a nibble whose rck has risen
+    assert phy.nibbles_written(edges) == written
+
+
+def test_lost_pulses_never_reach_ck_whatever_the_gate(triangle):
+    swallowing = dataclasses.replace(triangle, timing=dataclasses.replace(triangle.timing, lost_pulses=1))
+    flight = triangle.timing.flight * 1e12
+    whole = phy.Phy(triangle, skew=np.zeros(16))
+    part = phy.Phy(swallowing, skew=np.zeros(16))
+    read = 2 * (4 + 32 + 2)
+    assert whole.strobe_edges(0, state(), "read7", 0, 200 * UI_PS) == list(range(read))
+    assert part.strobe_edges(0, state(), "read7", 0, 200 * UI_PS) == list(range(2, read))
+    # a gate that opens after the lost pulse passes the same edges
+    assert part.strobe_edges(0, state(), "read7", flight + 1.5 * UI_PS, 200 * UI_PS) == list(range(2, read))
+    assert part.strobe_edges(0, state(), "read7", flight + 2.5 * UI_PS, 200 * UI_PS) == list(range(4, read))
+    assert part.strobe_edges(0, state(), "toggle", 0, 200 * UI_PS, 20) == list(range(2, 40))
+
+
 def test_gate_passes_only_edges_inside_it_and_starts_on_a_rising_edge(triangle):
     part = phy.Phy(triangle, skew=np.zeros(16))
     flight = triangle.timing.flight * 1e12

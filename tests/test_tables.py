@@ -29,14 +29,32 @@ def table_edges(delays, hold, shift=0.0, selection=150e-12):
     return np.sort(np.array(edges))
 
 
+def last_launch(edges, shift=0.0):
+    return tables.STROBE_START + shift + (len(edges) - 1) * spice.PERIOD
+
+
 @pytest.mark.parametrize("hold, step", [(2, 40e-12), (2, -40e-12), (3, 110e-12)])
 def test_delay_table_known_answer_across_a_period(hold, step):
     # the delays cross three periods (937.5 ps), so the table must unwrap them
     rising = 900e-12 + step * np.arange(5) + (200e-12 if step < 0 else 0)
     falling = rising - 7e-12
-    got_rising, got_falling = tables.strobe_delays(table_edges(rising, hold), table_edges(falling, hold, UI), 5, hold)
+    rises = table_edges(rising, hold)
+    got_rising, got_falling = tables.strobe_delays(rises, table_edges(falling, hold, UI), 5, hold, last_launch(rises))
     assert np.allclose(got_rising, rising, atol=1e-15)
     assert np.allclose(got_falling, falling, atol=1e-15)
+
+
+def test_delay_table_placed_when_the_first_pulse_is_swallowed():
+    # a slow line passes no edge for the receiver's first short pulse, and the table must not come out a period late
+    rising = 300e-12 + 3e-12 * np.arange(5)
+    rises, falls = table_edges(rising, 2), table_edges(rising - 5e-12, 2, UI)
+    end = last_launch(rises)
+    got_rising, got_falling = tables.strobe_delays(rises[1:], falls[1:], 5, 2, end)
+    assert np.allclose(got_rising, rising, atol=1e-15)
+    assert np.allclose(got_falling, rising - 5e-12, atol=1e-15)
+    # a last edge a period early places it a period early
+    got_rising, _ = tables.strobe_delays(rises[:-1], falls[:-1], 5, 2, end)
+    assert np.allclose(got_rising, rising - spice.PERIOD, atol=1e-15)
 
 
 def test_delay_table_fails_on_a_missing_edge():
@@ -45,7 +63,7 @@ def test_delay_table_fails_on_a_missing_edge():
     window = tables.code_change(3, 2) - 0.8 * spice.PERIOD
     rises = rises[(rises < window) | (rises >= window + spice.PERIOD)]
     with pytest.raises(spice.DeckError):
-        tables.strobe_delays(rises, table_edges(rising, 2, UI), 5, 2)
+        tables.strobe_delays(rises, table_edges(rising, 2, UI), 5, 2, last_launch(rises))
 
 
 def test_delay_table_fails_on_a_glitch():
@@ -53,23 +71,46 @@ def test_delay_table_fails_on_a_glitch():
     window = tables.code_change(2, 2) - 0.8 * spice.PERIOD
     rises = np.sort(np.append(table_edges(rising, 2), window + 0.5e-12))
     with pytest.raises(spice.DeckError):
-        tables.strobe_delays(rises, table_edges(rising, 2, UI), 5, 2)
+        tables.strobe_delays(rises, table_edges(rising, 2, UI), 5, 2, last_launch(rises))
 
 
 def test_delay_table_fails_without_edges():
     with pytest.raises(spice.DeckError):
-        tables.strobe_delays(np.array([]), np.array([]), 3, 2)
+        tables.strobe_delays(np.array([]), np.array([]), 3, 2, tables.STROBE_START)
 
 
 @pytest.mark.parametrize("flight", [250e-12, 420e-12])
 def test_flight_known_answer(flight):
     rises = tables.STROBE_START + flight + spice.PERIOD * np.arange(12)
-    assert abs(tables.strobe_flight(rises) - flight) < 1e-15
+    end = tables.STROBE_START + 11 * spice.PERIOD
+    assert abs(tables.strobe_flight(rises, end) - flight) < 1e-15
+    assert abs(tables.strobe_flight(rises[1:], end) - flight) < 1e-15
 
 
 def test_flight_fails_when_the_receiver_is_still():
     with pytest.raises(spice.DeckError):
-        tables.strobe_flight(np.array([tables.STROBE_START + 300e-12]))
+        tables.strobe_flight(np.array([tables.STROBE_START + 300e-12]), tables.STROBE_START)
+
+
+@pytest.mark.parametrize("lost", [0, 1, 2])
+def test_lost_pulses_known_answer(lost):
+    delay = 540e-12
+    rises = tables.STROBE_START + delay + spice.PERIOD * np.arange(lost, 12)
+    assert tables.lost_pulses(rises, delay) == lost
+
+
+def test_lost_pulses_takes_the_first_edge_after_the_start():
+    delay = 540e-12
+    rises = tables.STROBE_START + delay + spice.PERIOD * np.arange(1, 12)
+    early = np.concatenate([[tables.STROBE_START - 100e-12], rises])
+    assert tables.lost_pulses(early, delay) == 1
+
+
+@pytest.mark.parametrize("rises", [np.array([]), np.array([tables.STROBE_START + 100e-12]),
+                                   tables.STROBE_START + 540e-12 + spice.PERIOD * np.arange(5, 12)])
+def test_lost_pulses_refuses_no_edge_or_an_edge_out_of_place(rises):
+    with pytest.raises(spice.DeckError):
+        tables.lost_pulses(rises, 540e-12)
 
 
 def test_delay_table_codes_catch_the_coarse_boundaries():
@@ -88,7 +129,7 @@ def table_stub(middle):
         "delay": {"codes": codes, "rising": list(np.array(middle) + 2e-12), "falling": list(np.array(middle) - 2e-12)},
         "slicer": {"trim_shift": list(np.linspace(-0.066, 0.093, 64))},
         "rx": {"trim_shift": list(np.linspace(-0.035, 0.033, 32)), "dcd": 0.0},
-        "timing": {"late_reset_max": 2.0e-9, "gate_latency": 500e-12, "flight": 300e-12},
+        "timing": {"late_reset_max": 2.0e-9, "gate_latency": 500e-12, "flight": 300e-12, "lost_pulses": 1},
         "zq": {"offset": 0.2e-3, "resolution": 0.5e-3, "polarity": -1},
     }
 

@@ -17,7 +17,9 @@ BURST_BITS = 64
 POSTAMBLE_CYCLES = 2
 READ_EDGES = 2 * (PREAMBLE_CYCLES + BURST_BITS // 2 + POSTAMBLE_CYCLES)
 TOGGLE_CHUNK_EDGES = 16
-RETIMER_PS = 40.0           # strobe at the slicers to the nibble register
+RETIMER_PS = 40.0           # ck edge at the retimer to rck at the FIFO
+RCK_RISE_EDGE = 5           # edge of the window, after a nibble's first decision, that raises rck with it
+RCK_FALL_EDGE = 7           # edge that lowers rck and writes the FIFO
 RX_STATIC_SETTLE_PS = 3.5 * CORE_PS
 SEQUENCE_GAP_PS = 4000.0    # the logic's own rule between a gate close and the next open
 
@@ -164,12 +166,13 @@ def edge_count(start_ps, stop_ps):
     return 2 * cycles
 
 
-def first_edge(burst_start_ps, flight_ps, gate_open_ps, edges):
-    """Index of the first rising strobe edge that reaches the receiver at or after the gate opens.
+def first_edge(burst_start_ps, flight_ps, gate_open_ps, edges, lost_pulses=0):
+    """Index of the first rising strobe edge that reaches the receiver at or after the gate opens and goes on to
+    ck, past the burst's lost pulses.
 
     The gate opens only while the strobe is low, so a window starts on a rising edge.
     """
-    index = max(0, math.ceil((gate_open_ps - burst_start_ps - flight_ps) / UI_PS - 1e-9))
+    index = max(2 * lost_pulses, math.ceil((gate_open_ps - burst_start_ps - flight_ps) / UI_PS - 1e-9))
     index += index % 2
     if edges is not None and index >= edges:
         return None
@@ -220,6 +223,7 @@ class Adapter:
         self.latency_ps = tables.timing.gate_latency * 1e12
         self.flight_ps = tables.timing.flight * 1e12
         self.late_reset_ps = tables.timing.late_reset_max * 1e12
+        self.lost_pulses = tables.timing.lost_pulses
 
         self.bursts = []
         self.toggle = None
@@ -474,7 +478,7 @@ class Adapter:
                 if not self.running:
                     return
                 continue
-            first = first_edge(burst.start_ps, self.flight_ps, cursor, burst.edges)
+            first = first_edge(burst.start_ps, self.flight_ps, cursor, burst.edges, self.lost_pulses)
             if first is None:
                 cursor = burst.last_edge_ps(self.flight_ps) + UI_PS / 2
                 continue
@@ -522,9 +526,13 @@ class Adapter:
             self.last_read_window[byte] = (window.open_ps - last_burst.start_ps,
                                            window.close_ps - last_burst.start_ps)
 
-        # gated decisions that fill no nibble stay in the retimer until its late reset
+        # decisions that no edge wrote stay in the retimer until its late reset, which writes a nibble whose rck
+        # edge has risen
         kept = [entry for entry in pending if self.gated(window, entry[2])]
-        self.carry[byte] = kept or None
+        if len(kept) > RCK_RISE_EDGE and window.close_ps is not None:
+            await self.late_write(window, kept)
+        else:
+            self.carry[byte] = kept or None
         self.delivering[byte] = False
 
     def receiver_ps(self, burst, index):
@@ -576,32 +584,47 @@ class Adapter:
                 raise AdapterError(f"lane {lane} tap {tap}: unknown fixture action {action!r}")
         return faults, moved
 
-    async def write_nibbles(self, window, pending, burst, state):
-        """Write every whole nibble whose edges pass the gate; returns the decisions used."""
+    async def raise_rck(self, byte, nibble):
+        """The retimer's rising rck edge at the time of the nibble's raising ck edge, with the nibble on rx_nib."""
+        on_time = await self.wait_until(nibble[RCK_RISE_EDGE][1] + RETIMER_PS)
+        if not on_time:
+            self.late_nibbles += 1
+        nibbles = {lane: pack_nibble([nibble[k][0][lane] for k in range(4)]) for lane in nibble[0][0]}
+        self.nib_value = (self.nib_value & ~byte_mask(byte)) | byte_field(nibbles, byte)
+        self.dut.rx_nib.value = self.nib_value
+        self.rck_value |= 1 << byte
+        self.dut.rck.value = self.rck_value
+
+    def lower_rck(self, window):
         byte = window.byte
+        self.rck_value &= ~(1 << byte)
+        self.dut.rck.value = self.rck_value
+        self.rck_cycles[byte] += 1
+        window.nibbles += 1
+
+    async def write_nibbles(self, window, pending, burst, state):
+        """Write every nibble whose lowering ck edge has passed the gate; returns the decisions used."""
         used = 0
-        while used + 4 <= len(pending):
-            last = pending[used + 3]
-            if not self.gated(window, last[2]):
-                break
-            on_time = await self.wait_until(last[1] + RETIMER_PS)
+        while used + RCK_FALL_EDGE < len(pending):
+            await self.raise_rck(window.byte, pending[used:])
             if not self.running:
                 return used
-            if not self.gated(window, last[2]):
-                break
-            if not on_time:
-                self.late_nibbles += 1
-            nibbles = {lane: pack_nibble([pending[used + k][0][lane] for k in range(4)]) for lane in last[0]}
-            self.nib_value = (self.nib_value & ~byte_mask(byte)) | byte_field(nibbles, byte)
-            self.dut.rx_nib.value = self.nib_value
-            self.rck_value |= 1 << byte
-            self.dut.rck.value = self.rck_value
-            await Timer(round(TX_PS / 2 * 1000), "fs")
-            self.rck_value &= ~(1 << byte)
-            self.dut.rck.value = self.rck_value
-            self.rck_cycles[byte] += 1
-            window.nibbles += 1
+            await self.wait_until(pending[used + RCK_FALL_EDGE][1] + RETIMER_PS)
+            self.lower_rck(window)
             used += 4
         if burst.kind != "toggle" and self.state() != state:
             self.state_changes_in_read += 1
         return used
+
+    async def late_write(self, window, kept):
+        """The nibble whose rck edge rose after the last lowering edge, written by the late reset unless the gate
+        opens again first, which keeps the divider running and the decisions in the retimer."""
+        byte = window.byte
+        await self.raise_rck(byte, kept)
+        if not self.running:
+            return
+        await self.wait_until(window.close_ps + self.late_reset_ps)
+        if self.open_window[byte] is not None and self.open_window[byte] is not window:
+            self.carry[byte] = kept
+            return
+        self.lower_rck(window)
