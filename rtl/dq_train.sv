@@ -82,7 +82,7 @@ module dq_train #(
   localparam logic [9:0] GATE_RESET   = 10'd128;
   localparam logic [3:0] SLIP_RESET   = 4'd8;
   localparam logic [3:0] SLIP_LAST    = 4'd12;
-  localparam logic [4:0] FULL_READ    = 5'd18;  // the last write of a READ's 76 edges falls on edge 72
+  localparam logic [4:0] FULL_READ    = 5'd18;  // FIFO writes of a READ's 76 strobe edges
   localparam logic [4:0] TRIM_NIBBLES = 5'd16;  // 32 decisions of each slicer
   localparam logic [6:0] TRIM_HALF    = 7'd16;
   localparam logic [6:0] SCAN_START   = 7'd8;   // first decision after the preamble
@@ -158,6 +158,7 @@ module dq_train #(
   // column outcome of the coarse scan
   logic [1:0]  scan_pass;
   logic [1:0]  slip_pass;
+  logic [1:0]  read_whole;     // the byte's read wrote every nibble of a READ
   logic [1:0]  pass_seen;
   logic [1:0]  overlap_seen;
   logic [3:0]  first_row [2];
@@ -263,8 +264,9 @@ module dq_train #(
   // A byte passes when every lane is clean and every expected bit was seen.
   always_comb begin
     for (int b = 0; b < 2; b++) begin
-      scan_pass[b] = (nibbles[5*b +: 5] == FULL_READ) && (checked[7*b +: 7] == SCAN_CHECKED);
-      slip_pass[b] = (nibbles[5*b +: 5] == FULL_READ) && (checked[7*b +: 7] == 7'd64);
+      read_whole[b] = (nibbles[5*b +: 5] == FULL_READ);
+      scan_pass[b] = read_whole[b] && (checked[7*b +: 7] == SCAN_CHECKED);
+      slip_pass[b] = read_whole[b] && (checked[7*b +: 7] == 7'd64);
       for (int l = 0; l < 8; l++)
         if (errors[(8*b + l)*8 +: 8] != 8'd0) begin
           scan_pass[b] = 1'b0;
@@ -326,7 +328,7 @@ module dq_train #(
     tap_last = (burst_index == 3'(DFE_BURSTS - 1)) && (vref_trial == 2'd2);
     for (int l = 0; l < 16; l++) begin
       tap_sum[l] = saturate_add(dfe_record[l][31:28],
-                                (nibbles[5*(l/8) +: 5] == FULL_READ && checked[7*(l/8) +: 7] == DFE_CHECKED)
+                                (read_whole[l/8] && checked[7*(l/8) +: 7] == DFE_CHECKED)
                                     ? errors[8*l +: 8] : 8'hff);
       for (int t = 0; t < 8; t++)
         tap_clean[l][t] = (dfe_record[l][4*t +: 4] == 4'd0);
@@ -679,7 +681,7 @@ module dq_train #(
               sub <= SETUP;
               for (int b = 0; b < 2; b++) begin
                 if (!byte_done[b]) begin
-                  if (nibbles[5*b +: 5] == FULL_READ) begin
+                  if (read_whole[b]) begin
                     gate_seen[b] <= 1'b1;
                     gate_full[b] <= gate_try[b];
                     if (!byte_fine[b]) begin

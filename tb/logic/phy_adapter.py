@@ -529,7 +529,7 @@ class Adapter:
         # decisions that no edge wrote stay in the retimer until its late reset, which writes a nibble whose rck
         # edge has risen
         kept = [entry for entry in pending if self.gated(window, entry[2])]
-        if len(kept) > RCK_RISE_EDGE and window.close_ps is not None:
+        if self.rck_high(byte) and window.close_ps is not None:
             await self.late_write(window, kept)
         else:
             self.carry[byte] = kept or None
@@ -584,6 +584,9 @@ class Adapter:
                 raise AdapterError(f"lane {lane} tap {tap}: unknown fixture action {action!r}")
         return faults, moved
 
+    def rck_high(self, byte):
+        return bool(self.rck_value >> byte & 1)
+
     async def raise_rck(self, byte, nibble):
         """The retimer's rising rck edge at the time of the nibble's raising ck edge, with the nibble on rx_nib."""
         on_time = await self.wait_until(nibble[RCK_RISE_EDGE][1] + RETIMER_PS)
@@ -603,12 +606,17 @@ class Adapter:
         window.nibbles += 1
 
     async def write_nibbles(self, window, pending, burst, state):
-        """Write every nibble whose lowering ck edge has passed the gate; returns the decisions used."""
+        """Raise rck for every nibble whose raising ck edge has passed the gate and write those whose lowering
+        edge has too; returns the decisions written. rck stays high for a nibble still short of its lowering edge."""
+        byte = window.byte
         used = 0
-        while used + RCK_FALL_EDGE < len(pending):
-            await self.raise_rck(window.byte, pending[used:])
-            if not self.running:
-                return used
+        while used + RCK_RISE_EDGE < len(pending):
+            if not self.rck_high(byte):
+                await self.raise_rck(byte, pending[used:])
+                if not self.running:
+                    return used
+            if used + RCK_FALL_EDGE >= len(pending):
+                break
             await self.wait_until(pending[used + RCK_FALL_EDGE][1] + RETIMER_PS)
             self.lower_rck(window)
             used += 4
@@ -620,10 +628,9 @@ class Adapter:
         """The nibble whose rck edge rose after the last lowering edge, written by the late reset unless the gate
         opens again first, which keeps the divider running and the decisions in the retimer."""
         byte = window.byte
-        await self.raise_rck(byte, kept)
+        await self.wait_until(window.close_ps + self.late_reset_ps)
         if not self.running:
             return
-        await self.wait_until(window.close_ps + self.late_reset_ps)
         if self.open_window[byte] is not None and self.open_window[byte] is not window:
             self.carry[byte] = kept
             return

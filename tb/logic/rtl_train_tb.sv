@@ -156,36 +156,45 @@ module rtl_train_tb;
     return net > 0.0;
   endfunction
 
-  // RETIMER: four gated decisions make a nibble, written on a falling rck edge.
+  // RETIMER: nibble n holds gated decisions 4n to 4n + 3 and is written on decision 4n + 7, or by the late
+  // reset when the gate closes after decision 4n + 5.
   int   decisions [2];
-  logic [3:0] partial [2][8];
-  logic [31:0] ready_nibbles [2];
+  logic [3:0] history [2][8][32];
+  logic [31:0] ready_nibbles [2][32];
   int   ready_count [2];
+  int   written_count [2];
 
+  // Writes queue up, so a late-reset write that follows an edge's write closely is not lost.
   for (genvar b = 0; b < 2; b++) begin : g_retimer
-    always @(ready_count[b]) begin
-      logic [31:0] nibbles;
-      nibbles = ready_nibbles[b];
+    always begin
+      wait (written_count[b] != ready_count[b]);
       #100;
-      rx_nib[32*b +: 32] = nibbles;
+      rx_nib[32*b +: 32] = ready_nibbles[b][written_count[b] % 32];
       rck[b] = 1'b1;
       #250 rck[b] = 1'b0;
+      written_count[b]++;
     end
   end
 
+  task automatic write_nibble(input int b, input int n);
+    for (int j = 0; j < 8; j++) ready_nibbles[b][ready_count[b] % 32][4*j +: 4] = history[b][j][n % 32];
+    ready_count[b]++;
+  endtask
+
   always @(posedge clk_tx)
     for (int b = 0; b < 2; b++)
-      if (gate[4*b +: 4] == 4'd0 && $realtime > 1000) decisions[b] = 0;
+      if (gate[4*b +: 4] == 4'd0 && $realtime > 1000) begin
+        if (decisions[b] >= 6 && decisions[b] % 4 >= 2) write_nibble(b, decisions[b] / 4 - 1);
+        decisions[b] = 0;
+      end
 
   task automatic strobe_edge(input int b, input int k, input logic toggle);
     if (strobe_missing || !gate_at(b, $realtime)) return;
     for (int j = 0; j < 8; j++)
-      partial[b][j][decisions[b] % 4] = toggle ? cal_decision(8*b + j, k) : read_decision(8*b + j, k);
+      history[b][j][(decisions[b] / 4) % 32][decisions[b] % 4] = toggle ? cal_decision(8*b + j, k)
+                                                                         : read_decision(8*b + j, k);
     decisions[b]++;
-    if (decisions[b] % 4 == 0) begin
-      for (int j = 0; j < 8; j++) ready_nibbles[b][4*j +: 4] = partial[b][j];
-      ready_count[b]++;
-    end
+    if (decisions[b] >= 8 && decisions[b] % 4 == 0) write_nibble(b, decisions[b] / 4 - 2);
   endtask
 
   logic toggling = 1'b0;
@@ -292,6 +301,8 @@ module rtl_train_tb;
     decisions[1] = 0;
     ready_count[0] = 0;
     ready_count[1] = 0;
+    written_count[0] = 0;
+    written_count[1] = 0;
     repeat (10) @(posedge clk_core);
     #100 rst_n = 1'b1;
     fork
