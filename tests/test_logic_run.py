@@ -41,3 +41,24 @@ def test_a_unit_bench_with_no_checks_fails():
 def test_output_that_disagrees_or_is_missing_cannot_pass(returncode, text):
     with pytest.raises(run.BenchError):
         run.rtl_unit_outcome(returncode, text, TRIALS)
+
+
+# LISTED MISSES
+
+def test_a_listed_case_that_fails_is_a_miss_and_others_still_fail():
+    listed = {"floor": "known reason"}
+    lines, failures, misses = run.tally({"floor": False, "other": False, "third": True}, listed)
+    assert (failures, misses) == (1, 1)
+    assert lines[0] == "case floor: MISS, listed: known reason"
+    assert lines[1] == "case other: FAIL"
+    assert lines[2] == "case third: pass"
+
+
+def test_a_listed_case_that_passes_fails_the_bench():
+    lines, failures, misses = run.tally({"floor": True}, {"floor": "known reason"})
+    assert (failures, misses) == (1, 0)
+    assert "passed" in lines[0]
+
+
+def test_every_listed_miss_is_a_case_of_the_bench():
+    assert set(run.LISTED_MISSES) <= set(run.case_names("cases"))
