@@ -17,10 +17,15 @@ odd pair's outputs and the odd decision between the even pair's, which is the lo
 thresholds are ``vref + k*(tap - 2)`` and ``vref - k*(tap - 2)`` steps of the string (about 3.1 mV a step).
 
 The retimer captures ``de`` on the falling and ``do`` on the rising strobe edge, then demultiplexes onto a
-1.6 GHz ``rck`` as four-bit nibbles. Its divide-by-two is held reset while the read gate is closed, and the reset is
-asserted only about 2 ns after the gate falls, so that the strobe edges still in the delay line finish the last
-nibble. The read gate reaches the receiver and the retimer through one ``ser4`` a byte, so it moves in steps of
-one UI (a quarter of a 1.6 GHz cycle).
+1.6 GHz ``rck`` as four-bit nibbles. Counting the strobe edges of a gate window from 0, ``rck`` rises with
+nibble n (decisions 4n to 4n + 3) on edge 4n + 5 and falls on edge 4n + 7, where the FIFO takes the nibble. The
+divide-by-two is held reset while the read gate is closed, and the reset is asserted only about 2 ns after the gate
+falls, so that the strobe edges still in the delay line reach the retimer. A reset that finds ``rck`` high lowers
+it and so writes that nibble. A READ of 76 strobe edges therefore writes 18 nibbles (decisions 0 to 71), and its
+last four decisions, which fall in the postamble, are never written. The strobe path swallows the first preamble
+pulse of a burst from rest at tt and ss (the channel leaves it about 56 ps wide at tt). The READ then reaches ck
+with 74 edges and still writes 18 nibbles, the last one by the late reset. The read gate reaches the receiver and
+the retimer through one ``ser4`` a byte, so it moves in steps of one UI (a quarter of a 1.6 GHz cycle).
 
 The strobe receiver is a PMOS-input differential amplifier with a 5-bit offset trim and a glitch-free gate. The
 delay line has 32 coarse stages, an even and an odd tap mux and an 8-step interpolator, and drives complementary
@@ -845,7 +850,7 @@ falling edge of that byte's ``rck``. The sequencer runs from reset, or from a wr
      - 8 us
    * - Read gate
      - gate opening swept in UI steps against the nibble count of a read; the latest opening that still gives
-       every nibble, less 2 UI
+       all 18 nibbles, which loses the first preamble cycle, less 4 UI
      - 4 us
    * - RX delay and VREF
      - coarse grid of every 8th delay and 4th VREF code, one connected passing region kept, fine cross inside
@@ -867,7 +872,7 @@ sequence goes on.
 Each byte's read FIFO holds 16 nibbles a lane and is read as whole words of four nibbles, so a read's decisions
 0 to 15 sit in its first word. The FIFOs are emptied and held between windows, with the gate closed and ``rck``
 stopped, and the read command waits until they have been out of that reset for a whole core cycle. The nibble
-count of a read comes from the synchronised write pointer, and the last partial word (a READ is 19 nibbles) is
+count of a read comes from the synchronised write pointer, and the last partial word (a READ is 18 nibbles) is
 read once every expected nibble has crossed or the drain time is up.
 
 The PRBS checkers work on these aligned words. Each bit's syndrome is the bit against the bits 14 and 15 back
@@ -882,7 +887,10 @@ even and odd decisions on the same counters.
 
 Read timing rules:
 
-- The gate opens a trained number of UI after the read command and stays open 82 UI, for 19 nibbles.
+- A READ brings 76 RDQS edges: RDQS_t idles low, then 4 preamble, 32 data and 2 postamble periods, with DQ low
+  during the preamble. It writes 18 nibbles a lane into the read FIFO, the count that the training takes as a
+  whole read, so a DRAM set to another preamble or postamble length fails the read-gate step.
+- The gate opens a trained number of UI after the read command and stays open 82 UI, for the 18 nibbles.
 - The logic leaves at least 5 ns (two core cycles) between a gate closing and the next read command, so the gate
   is low for longer than the retimer's slowest late reset (2.7 ns at ss) before it opens again. A read issued
   sooner would leave the divider running into the next burst.
@@ -1028,8 +1036,8 @@ The constraints (``flow/constraint.sdc``, ps and fF) are:
 - ``rck[0]`` and ``rck[1]`` at 625 ps. Each read FIFO is written on the falling ``rck`` edge and read on
   ``clk_core`` through Gray pointers. Every path from ``rck`` to the core is bounded to 400 ps, and the write
   side's reset release to one core period, with no hold check on either. The bound also sets the FIFO's depth.
-  Word 0 is read at most 400 ps plus three core periods (7,900 ps) after nibble 3's ``rck`` edge, and a
-  19-nibble read overwrites entry 0 with nibble 16 thirteen ``rck`` periods (8,125 ps) after that edge, so the
+  Word 0 is read at most 400 ps plus three core periods (7,900 ps) after nibble 3's ``rck`` edge, and an
+  18-nibble read overwrites entry 0 with nibble 16 thirteen ``rck`` periods (8,125 ps) after that edge, so the
   16 entries hold for any bound under 625 ps less the read flop's hold and the clocks' skew.
 - Receive nibbles are timed from the rising ``rck`` edge at the port, where the retimer launches them, to the
   falling edge. Write nibbles and the read gate are timed against ``clk_tx`` at the port, with the tree's

@@ -163,9 +163,8 @@ Strobe receiver and delay line
   strobe drained instead (49d7d3c). The model bench then gave 0.297 UI at tt and 0.330 UI at ss, but in the
   ``.ci/run`` of 64de67c the lane read 134 errors in 256 bits at tt and at ss (0 at ff), because its transistor
   decks swallow the first pulse of each burst as well, and the bit slip trained on the corrected table no longer
-  matched them. The model does not count strobe pulses, so the table placed by the first edge is the one that
-  matches the lane, and the change was reverted. A line that passes the first pulse, or a model that counts the
-  pulses that reach ck, is what closes it.
+  matched them. The model did not count strobe pulses then, so the change was reverted. The model now drops the
+  pulses that never reach ck and the table is placed by the last edge again (Logic and training).
 - In the same run the mismatch bench stopped at ss, because its strobe-path deck steps the line through codes 0,
   64, 128, 192 and 255 two periods each, and after the jump to 192 no falling ck edge fell in the window. Each
   code of that deck is now held six periods, longer than the chain at ss.
@@ -372,6 +371,26 @@ Logic and training
   now walks the delay again with the chosen taps and takes the centre of the run that stays clean with VREF 3
   codes (about 9.5 mV) either side, which stands in for the noise at 1e-12. On the same tables the model's margin
   went to 0.293, 0.216 and 0.299 UI at tt, ss and ff.
+
+- A READ of 76 strobe edges wrote 18 nibbles into the FIFO on transistors, while the sequencer took 19 as a
+  whole read and the model wrote 19, so on a part every gate, scan, bit-slip and DFE read would have failed and
+  the training would have kept its reset codes. The retimer raises ``rck`` on edge 4n + 5 of a window with
+  decisions 4n to 4n + 3 and writes the FIFO when ``rck`` falls on edge 4n + 7 or at the late reset, so the
+  READ's last four decisions (postamble) are never written. The cocotb adapter wrote a nibble 40 ps after every
+  fourth decision, and no bench counted the writes of a READ on transistors. The lane bench's first read deck
+  now runs on past the late reset and counts them (rows read_fifo_writes and read_fifo_writes_model). On
+  9c0135a it read 18 writes at tt against 19 in the logic and 19 in the model, with one strobe pulse lost before
+  ck (signoff sim lane at tt). The logic now takes 18 and sets the gate 4 UI before the latest opening with a
+  whole READ, which loses the first preamble cycle, so the trained gate sits where it did. The model writes as
+  the retimer does and drops the strobe pulses that never reach ck, which the delay table deck counts from its
+  first ck edge against the first code's delay (one at tt and ss, none at ff). Placed by its first edge, that
+  table had been a period late wherever the first pulse was lost. With the fix the lane at tt wrote 18 of 18 in
+  logic and model, and read 0 errors in 256 bits (signoff sim lane at tt on a7d606a). The flow's synthesis gave
+  25,072 cells with the full-read test written out at each use and 24,876 with it shared by byte.
+- With the first pulse lost in the nominal ss tables, case delay_floor_ss no longer reaches the floor path. The
+  scan's read checks decisions two bits later in the PRBS, sees the shifted eye's lower edge at code 1, and the
+  walk centres that run at code 8, 0.062 UI off against the case's 0.06 UI limit. The case stays in as a listed
+  miss of the logic bench (signoff/pending, delay_floor_miss).
 
 Model and lane tables
 ---------------------

@@ -470,7 +470,7 @@ corner, among them blk_dly_line at ss on the flattened line with every device gi
        in an exception, missing, cut and repeated sections, and two cases run through OpenSTA). Both sections
        were empty on the synthesis netlist and the routed netlists of the flow runs of 2026-12-22.
    * - P8
-     - A 19-nibble read wraps the FIFO about 8,125 ps after nibble 3 is written, and at the SDC's 625 ps crossing
+     - An 18-nibble read wraps the FIFO about 8,125 ps after nibble 3 is written, and at the SDC's 625 ps crossing
        bound the margin to word 0's read can reach zero.
      - low
      - The crossing bound is 400 ps, and the depth condition is stated beside it in the SDC and the datasheet
@@ -500,3 +500,8 @@ corner, among them blk_dly_line at ss on the flattened line with every device gi
      - Later work, with the modes beyond the specification: a late reset within one strobe cycle or a gate held
        open across short gaps, and a lane deck with reads one and two cycles apart.
      - Not yet covered (signoff/pending: ``read_gap_short``).
+   * - P12
+     - A READ writes 18 nibbles on transistors, but the logic and the model expected 19, so training reads fail.
+     - high
+     - The logic expects 18, and the model writes as the retimer does, lost strobe pulses included.
+     - lane: rows ``read_fifo_writes`` and ``read_fifo_writes_model``.

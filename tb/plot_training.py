@@ -17,7 +17,7 @@ BYTES = 2
 LANES_PER_BYTE = 8
 TAPS = 8
 SATURATED = 15                 # 4-bit record of each lane and tap
-FULL_READ = 19     # nibbles of a whole read, as the sequencer counts them
+FULL_READ = 18     # nibbles of a whole read, as the sequencer counts them
 DFE_CHECKED = 49   # bits a DFE read checks, as the sequencer counts them
 PHASES = {         # trace step: legend, marker, colour
     "coarse": ("coarse scan", "s", "tab:grey"),
