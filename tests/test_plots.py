@@ -324,7 +324,7 @@ def test_delay_plot_needs_one_folder_a_corner(tmp_path):
 
 # TRAINING
 
-def read(step, dly, vref, passed, taps=2, errors=0, nibbles=19, checked=41):
+def read(step, dly, vref, passed, taps=2, errors=0, nibbles=18, checked=41):
     return {"step": step, "dly_code": list(dly), "vref_base": list(vref), "scan_pass": list(passed),
             "nibbles": [nibbles] * 2, "checked": [checked] * 2, "taps": [taps] * 16,
             "errors": errors if isinstance(errors, list) else [errors] * 16}
