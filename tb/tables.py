@@ -190,7 +190,8 @@ def code_change(index, hold):
 
 def strobe_table(corner, codes, channel, table_codes, name, kind="strobe", hold=STROBE_HOLD_CYCLES):
     """Delay from the DRAM's strobe edges to ck at the slicers for the given delay codes, and to the receiver's
-    output (the flight), in one deck that steps the code every hold strobe periods."""
+    output (the flight), in one deck that steps the code every hold strobe periods, with the deck's rising ck
+    edges."""
     cycles = STROBE_LEAD_CYCLES + hold * len(table_codes) + 1
     stop = STROBE_START + (cycles + STROBE_DRAIN_CYCLES) * PERIOD
     last_launch = STROBE_START + (cycles - 1) * PERIOD
@@ -228,7 +229,7 @@ def strobe_table(corner, codes, channel, table_codes, name, kind="strobe", hold=
             raise DeckError(f"{name}: {node} still toggles in the last period, so the strobe has not drained")
     rising, falling = strobe_delays(rises, falls, len(table_codes), hold, last_launch)
     flight = strobe_flight(receiver, last_launch)
-    return rising, falling, flight, lost_pulses(rises, rising[0])
+    return rising, falling, flight, rises
 
 
 def strobe_delays(rises, falls, count, hold, last_launch):
@@ -617,7 +618,10 @@ def measure_tables(corner, channel):
         vref_job = pool.submit(vref_sweep, corner)
         latency_job = pool.submit(serialiser_latency, corner)
         reset_job = pool.submit(late_reset, corner)
-        rising, falling, flight, lost = delay_job.result()
+        # The table's codes are close enough for the unwrapped delay to hold its whole periods, so its first code's
+        # delay places the first ck edge among the strobe's pulses.
+        rising, falling, flight, rises = delay_job.result()
+        lost = lost_pulses(rises, rising[0])
         late = reset_job.result()
         tables = {
             "corner": corner.name, "vdd": corner.vdd, "vddq": corner.vddq, "ui": UI,
