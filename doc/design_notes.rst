@@ -385,7 +385,8 @@ Logic and training
   the retimer does and drops the strobe pulses that never reach ck, which the delay table deck counts from its
   first ck edge against the first code's delay (one at tt and ss, none at ff). Placed by its first edge, that
   table had been a period late wherever the first pulse was lost. With the fix the lane at tt wrote 18 of 18 in
-  logic and model, and read 0 errors in 256 bits (signoff sim lane at tt on a7d606a). The flow's synthesis gave
+  logic and model, and read 0 errors in 256 bits (signoff sim lane at tt on a7d606a), and in the ``.ci/run`` of
+  58be3cc it wrote 18 at tt, ss and ff, equal to both counts, with 0 errors at each. The flow's synthesis gave
   25,072 cells with the full-read test written out at each use and 24,876 with it shared by byte.
 - With the first pulse lost in the nominal ss tables, case delay_floor_ss no longer reaches the floor path. The
   scan's read checks decisions two bits later in the PRBS, sees the shifted eye's lower edge at code 1, and the
