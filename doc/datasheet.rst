@@ -1290,16 +1290,15 @@ Lane results
 
 The lane's figures are *schematic* and are listed, with the runs that made them, in the results table of the
 README. The eye below is the slicer input at ss folded on the strobe edges that reach the slicers, after a 0 against
-``ref_lo`` and after a 1 against ``ref_hi``, with each opening marked. It comes from the lane bench at ss
-(``signoff sim signoff/dq.toml lane --corner ss`` on 2026-12-20, commit 82b06e5's blocks and logic: 0 errors in
-256 read and 256 write bits, eye 67.5 mV and 0.661 UI, model within 5.3 %).
+``ref_lo`` and after a 1 against ``ref_hi``, with each opening marked. It comes from the lane bench at ss in the
+``.ci/run`` of 58be3cc on 2026-12-23 (0 errors in 256 read and 256 write bits, eye 67.9 mV and 0.659 UI, model
+within 1.1 %).
 
 .. image:: plots/read_eye_ss.png
 
 The bathtub is the model's estimated error rate against sampling phase for the worst bit of each byte on each
 strobe edge, with the trained phases, and the training trace shows the reads that the logic made at ss (both
-from the model bench at ss on 2026-12-20, margin 0.284 UI; the trace from a training on that run's tables that
-chose the same codes).
+from the model bench at ss in the same run, margin 0.298 UI).
 
 .. image:: plots/read_bathtub_ss.png
 
@@ -1313,5 +1312,5 @@ model bench's training runs on those lines. The spreads are placeholders until t
 0.289, 0.282 and 0.327 UI with every wire load doubled (signoff sim model on 2026-12-22 at 6b122d7). Without them
 it was 0.350, 0.310 and 0.333 UI (the same bench at 233d95b). Byte 0's line has 3.5 to 4.7 ps of rise against fall
 at its trained code, which the duty-cycle term carries, and the trained delay codes moved by one or two codes,
-which moved the centring term either way. The bathtub above predates the drawn lines.
+which moved the centring term either way.
 
