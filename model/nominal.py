@@ -105,6 +105,13 @@ def trim_curve(count, zero, slope, ends):
     return zero + slope * x + square * x ** 2 + cube * x ** 3
 
 
+def static_levels(trim_shift):
+    """The receiver's port level in cal at each code, as a fraction of vdd, for a port that carries its static
+    decision: high where the code leaves the nominal receiver's threshold below zero, half of vdd where it sits
+    at zero."""
+    return 0.5 - 0.5 * np.sign(np.asarray(trim_shift, dtype=float))
+
+
 def build(corner="tt"):
     if corner not in CORNERS:
         raise tables.TableError(f"no nominal corner {corner!r} (have {', '.join(CORNERS)})")
@@ -118,6 +125,7 @@ def build(corner="tt"):
     falling = (flight + figures["rx_fall"] + figures["line_insertion"] + figures["line_range"] * codes / 255
                - figures["line_rise_minus_fall"])
 
+    rx_shift = trim_curve(tables.RX_TRIM_CODES, 0.0, 2.2e-3, (-35e-3, 33e-3))
     data = {
         "corner": corner, "vdd": figures["vdd"], "vddq": vddq, "ui": UI,
         "pulse": pulse_responses(lines["chan10"], vddq),
@@ -131,8 +139,7 @@ def build(corner="tt"):
         "slicer": {"trim_shift": trim_curve(tables.SLICER_TRIM_CODES, figures["slicer_zero"], figures["slicer_step"],
                                             figures["slicer_ends"]),
                    "aperture": figures["aperture"]},
-        "rx": {"trim_shift": trim_curve(tables.RX_TRIM_CODES, 0.0, 2.2e-3, (-35e-3, 33e-3)),
-               "dcd": figures["rx_dcd"]},
+        "rx": {"trim_shift": rx_shift, "dcd": figures["rx_dcd"], "static_levels": static_levels(rx_shift)},
         "timing": {"late_reset_min": figures["late_reset"][0], "late_reset_max": figures["late_reset"][1],
                    "gate_latency": figures["gate_latency"], "flight": flight + figures["rx_rise"],
                    "lost_pulses": figures["lost_pulses"]},

@@ -118,7 +118,8 @@ class Phy:
         return self.rx_offset[byte] - shift
 
     def rx_static(self, byte, trim):
-        return int(self.rx_residual(byte, trim) > 0)
+        """The receiver's static decision in cal, as the logic reads it: the tables' port level above half of vdd."""
+        return int(self.tables.rx.static_level(self.rx_residual(byte, trim)) > 0.5)
 
     def strobe_delay(self, code, byte):
         return self.line.at(byte, code)

@@ -87,6 +87,14 @@ class Slicer(Record):
 class Rx(Record):
     trim_shift: np.ndarray
     dcd: float  # duty-cycle error that the delay table does not hold, added to falling edges
+    static_levels: np.ndarray  # level of the port that the logic's rx_static reads, in cal, a fraction of vdd
+
+    def static_level(self, residual):
+        """The port's level in cal for a receiver whose input-referred offset less its trim is residual. The table's
+        receiver at code c has the residual -trim_shift[c] and holds static_levels[c]; between two codes the level
+        is interpolated, so a decision at half of vdd sits within half a code of the measured one."""
+        order = np.argsort(-self.trim_shift, kind="stable")
+        return float(np.interp(residual, -self.trim_shift[order], self.static_levels[order]))
 
 
 @dataclasses.dataclass(frozen=True, eq=False)
@@ -220,7 +228,8 @@ def from_dict(data):
         delay=parse_delay(data["delay"], "delay"),
         slicer=Slicer(array(slicer["trim_shift"], "slicer.trim_shift", SLICER_TRIM_CODES),
                       number(slicer["aperture"], "slicer.aperture", 0.0)),
-        rx=Rx(array(rx["trim_shift"], "rx.trim_shift", RX_TRIM_CODES), number(rx["dcd"], "rx.dcd")),
+        rx=Rx(array(rx["trim_shift"], "rx.trim_shift", RX_TRIM_CODES), number(rx["dcd"], "rx.dcd"),
+              array(rx["static_levels"], "rx.static_levels", RX_TRIM_CODES, low=-0.1, high=1.1)),
         timing=parsed_timing,
         generated_by=text(data["generated_by"], "generated_by"),
     )

@@ -141,6 +141,12 @@ def flagged_steps(trained):
     return sum(bool(flags["fail"][step]) or bool(flags["timeout"][step]) for step in STEPS)
 
 
+def trim_flagged(trained):
+    """1 where the offset-trim step (the strobe receivers' search, then the slicers') failed or timed out."""
+    flags = trained["status_flags"]
+    return int(bool(flags["fail"]["trim"]) or bool(flags["timeout"]["trim"]))
+
+
 def model_figures(corner, run, tables_path):
     """Training by the RTL on this corner's tables, the driver at its codes on transistors, and the model's margin.
 
@@ -171,7 +177,9 @@ def model_figures(corner, run, tables_path):
     if not trained.get("finished"):
         raise ModelBenchError("the training did not finish")
     figures = {"train_us": trained["train_us"], "train_status": trained["status"],
-               "train_flags": flagged_steps(trained), "drv_pu_code": trained["drv_pu"],
+               "train_flags": flagged_steps(trained), "trim_flagged": trim_flagged(trained),
+               "rx_trim_byte0": trained["rx_trim"][0], "rx_trim_byte1": trained["rx_trim"][1],
+               "drv_pu_code": trained["drv_pu"],
                "drv_pd_code": trained["drv_pd"]}
     figures.update(impedances(corner, run, trained["drv_pu"], trained["drv_pd"]))
 

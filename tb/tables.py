@@ -389,6 +389,11 @@ RX_RAMP_VOLTS = 0.06
 RX_RAMP_START = 1e-9
 RX_RAMP_TIME = 2.4e-9
 RX_RAMP_TAIL = 0.2e-9
+# The port that the logic's rx_static reads, and its level in cal: read over the last part of a run from rest.
+RX_STATIC_PORT = "clk"
+RX_STATIC_STOP = 2e-9
+RX_STATIC_WINDOW = 0.3e-9
+RX_STATIC_SETTLED = 0.05  # most the level may move within the window, a fraction of vdd
 LATE_RESET_GATE_FALL = 1.4e-9
 LATE_RESET_STOP = 5e-9
 
@@ -497,8 +502,8 @@ def slicer_trim(corner):
 
 
 def rx_trim(corner):
-    """Input-referred threshold of the strobe receiver (rdqs_t - rdqs_c where its received clock crosses vdd/2)
-    against trim code, one receiver a code of RX_TABLE_CODES, the codes between them interpolated (the trim
+    """Input-referred threshold of the strobe receiver (rdqs_t - rdqs_c where the port that the logic's rx_static
+    reads crosses vdd/2) against trim code, one receiver a code of RX_TABLE_CODES, the codes between them interpolated (the trim
     switches unit legs).
 
     rdqs_t ramps up and back down through the common mode of rdqs_c, and the threshold is the mean of the levels
@@ -522,12 +527,51 @@ def rx_trim(corner):
                  f"Cclk{code} clk{code} 0 {{1f*cspread}}"]
         nets += [f"rdqs_t{code}", f"rdqs_c{code}", f"clk{code}"]
     body.append(wires(nets))
-    vectors = [f"v(xrx{code}.rx)" for code in RX_TABLE_CODES]
+    vectors = [f"v({RX_STATIC_PORT}{code})" for code in RX_TABLE_CODES]
     text = deck(corner, "rx_table", "receiver trim", "\n".join(body), stop + RX_RAMP_TAIL, vectors, kind="slow",
                 uic=True)
     data = measure.read_wrdata(run(corner, "rx_table", text), vectors)
     trips = [ramp_threshold(data["time"], data[vector], corner.vdd / 2) for vector in vectors]
     return np.interp(np.arange(RX_TRIM_CODES), RX_TABLE_CODES, trips)
+
+
+def rx_static(corner):
+    """Level of the port that the logic's rx_static reads, in cal, at every trim code, a fraction of vdd: one
+    receiver a code, run from rest with the gate low, as the logic holds it through the receiver's search. In cal
+    the inputs are cut off, so both are held at the strobe's common mode only so that they do not float."""
+    body = [supply("strobe", "vdd_strobe", corner.vdd), f"Vcm cm_src 0 {corner.vddq / 4:.6g}"]
+    nets = []
+    for code in range(RX_TRIM_CODES):
+        body += [f"Xrx{code} cm_src cm_src vdd_strobe {tie(code, 5, 'vdd_strobe')} 0 clk{code} vdd_strobe 0 rdqs_rx",
+                 f"Cclk{code} clk{code} 0 {{1f*cspread}}"]
+        nets.append(f"clk{code}")
+    body.append(wires(nets))
+    vectors = [f"v({RX_STATIC_PORT}{code})" for code in range(RX_TRIM_CODES)]
+    text = deck(corner, "rx_static", "receiver static level in cal", "\n".join(body), RX_STATIC_STOP, vectors,
+                kind="slow", uic=True)
+    data = measure.read_wrdata(run(corner, "rx_static", text), vectors)
+    return np.array([static_level(data["time"], data[vector], corner.vdd, f"rx_static code {code}")
+                     for code, vector in enumerate(vectors)])
+
+
+def static_level(t, v, vdd, where):
+    """Mean level over the last RX_STATIC_WINDOW of a run, a fraction of vdd; a level still moving fails."""
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    if t.size == 0 or t.shape != v.shape or not np.all(np.isfinite(v)):
+        raise DeckError(f"{where}: no usable samples")
+    window = v[t >= t[-1] - RX_STATIC_WINDOW]
+    if t[-1] - t[0] < RX_STATIC_WINDOW or window.size < 2:
+        raise DeckError(f"{where}: the run is shorter than its {RX_STATIC_WINDOW * 1e12:g} ps window")
+    if np.ptp(window) > RX_STATIC_SETTLED * vdd:
+        raise DeckError(f"{where}: the level moves by {np.ptp(window) * 1e3:.3g} mV in its last "
+                        f"{RX_STATIC_WINDOW * 1e12:g} ps")
+    return float(window.mean() / vdd)
+
+
+def static_steps(levels):
+    """Times the port's level in cal crosses half of vdd from one code to the next."""
+    high = np.asarray(levels, dtype=float) > 0.5
+    return int(np.count_nonzero(high[1:] != high[:-1]))
 
 
 def ramp_threshold(t, v, level):
@@ -615,6 +659,7 @@ def measure_tables(corner, channel):
         pulse13_job = pool.submit(pulse_response, merged, codes, channel13, "chan13_3", "pulse13")
         slicer_job = pool.submit(slicer_trim, corner)
         rx_job = pool.submit(rx_trim, corner)
+        static_job = pool.submit(rx_static, corner)
         vref_job = pool.submit(vref_sweep, corner)
         latency_job = pool.submit(serialiser_latency, corner)
         reset_job = pool.submit(late_reset, corner)
@@ -633,7 +678,7 @@ def measure_tables(corner, channel):
             "delay": {"codes": list(DELAY_TABLE_CODES), "rising": rising.tolist(), "falling": falling.tolist()},
             "slicer": {"trim_shift": slicer_job.result().tolist(), "aperture": SLICER_APERTURE[corner.name]},
             # the delay table holds the strobe path's own duty-cycle error, so none is added on top of it
-            "rx": {"trim_shift": rx_job.result().tolist(), "dcd": 0.0},
+            "rx": {"trim_shift": rx_job.result().tolist(), "dcd": 0.0, "static_levels": static_job.result().tolist()},
             "timing": {"late_reset_min": late, "late_reset_max": late, "gate_latency": latency_job.result(),
                        "flight": float(flight), "lost_pulses": lost},
             "generated_by": f"tb/lane.py --model at {corner.name}, on transistors",
@@ -660,6 +705,7 @@ def table_figures(tables):
         "slicer_trim_low_mv": slicer[0] * 1e3, "slicer_trim_reset_mv": slicer[SLICER_TRIM_ZERO] * 1e3,
         "slicer_trim_high_mv": slicer[-1] * 1e3,
         "rx_trim_low_mv": rx[0] * 1e3, "rx_trim_reset_mv": rx[RX_TRIM_ZERO] * 1e3, "rx_trim_high_mv": rx[-1] * 1e3,
+        "rx_static_steps": static_steps(tables["rx"]["static_levels"]),
         "late_reset_ns": tables["timing"]["late_reset_max"] * 1e9,
         "gate_latency_ps": tables["timing"]["gate_latency"] * 1e12, "flight_ps": tables["timing"]["flight"] * 1e12,
         "lost_pulses": tables["timing"]["lost_pulses"],

@@ -78,3 +78,22 @@ def test_a_failed_build_stops_the_bench(tmp_path, monkeypatch):
     monkeypatch.setattr(model_bench, "TRAINER", script)
     with pytest.raises(ModelBenchError):
         model_bench.compile_logic(Folder(tmp_path))
+
+
+def status_record(fail=(), timeout=()):
+    steps = model_bench.STEPS
+    return {"status_flags": {"fail": {step: step in fail for step in steps},
+                             "timeout": {step: step in timeout for step in steps}}}
+
+
+@pytest.mark.parametrize("fail, timeout, flagged", [((), (), 0), (("trim",), (), 1), ((), ("trim",), 1),
+                                                    (("gate", "scan"), ("zq",), 0)])
+def test_trim_flagged_reads_the_offset_trim_step_only(fail, timeout, flagged):
+    assert model_bench.trim_flagged(status_record(fail, timeout)) == flagged
+
+
+def test_trim_flagged_fails_without_the_step():
+    record = status_record()
+    del record["status_flags"]["fail"]["trim"]
+    with pytest.raises(KeyError):
+        model_bench.trim_flagged(record)

@@ -107,6 +107,25 @@ def test_rx_static_turns_off_once_the_trim_passes_the_offset(triangle):
         assert part.rx_residual(byte, max(turn - 1, 0)) >= 0 or turn == 0
 
 
+def test_rx_static_follows_the_port_level_between_codes(triangle):
+    # codes 14 to 17 leave residuals of 4.4, 2.2, 0 and -2.2 mV at zero offset; a port that is high to code 14 and
+    # low from 15 on turns over half way between 4.4 and 2.2 mV
+    levels = np.where(np.arange(32) <= 14, 1.0, 0.0)
+    rx = dataclasses.replace(triangle.rx, static_levels=levels)
+    assert rx.static_level(4.4e-3) == pytest.approx(1.0)
+    assert rx.static_level(3.3e-3) == pytest.approx(0.5)
+    assert rx.static_level(2.2e-3) == pytest.approx(0.0)
+    assert rx.static_level(1.0) == 1.0 and rx.static_level(-1.0) == 0.0
+    part = phy.Phy(dataclasses.replace(triangle, rx=rx), rx_sigma=0.0)
+    assert [part.rx_static(0, code) for code in (13, 14, 15, 16)] == [1, 1, 0, 0]
+
+
+def test_rx_static_stays_low_when_the_port_never_rises(triangle):
+    rx = dataclasses.replace(triangle.rx, static_levels=np.zeros(32))
+    part = phy.Phy(dataclasses.replace(triangle, rx=rx), seed=3)
+    assert [part.rx_static(byte, code) for byte in range(2) for code in range(32)] == [0] * 64
+
+
 def test_calibration_reads_the_sign_of_the_forced_slicer_offset(triangle):
     part = phy.Phy(triangle, seed=5)
     lane, slicer = 3, 0  # e_hi, forced by cal_sel = 2'b11

@@ -47,7 +47,7 @@ def test_text_that_is_not_json_fails(tmp_path):
 
 @pytest.mark.parametrize("section, field", [
     (None, "generated_by"), (None, "pulse13"), ("pulse", "high"), ("legs", "pd_ohm"), ("delay", "falling"),
-    ("timing", "flight"), ("slicer", "aperture"), ("zq", "polarity"),
+    ("timing", "flight"), ("slicer", "aperture"), ("zq", "polarity"), ("rx", "static_levels"),
 ])
 def test_missing_field_fails(tmp_path, section, field):
     data = case_data()
@@ -65,6 +65,8 @@ def test_missing_field_fails(tmp_path, section, field):
     lambda d: d["pulse"].update(dt=True),                          # a flag for a number
     lambda d: d["legs"]["pu_ohm"].pop(),                           # 63 codes
     lambda d: d["rx"]["trim_shift"].append(0.0),                   # 33 codes
+    lambda d: d["rx"]["static_levels"].pop(),                      # 31 port levels
+    lambda d: d["rx"]["static_levels"].__setitem__(3, 1.4),        # past the rail
     lambda d: d["pulse"]["aggressor2"].pop(),                      # responses of unequal length
     lambda d: d["legs"]["pd_ohm"].__setitem__(3, -240.0),          # negative impedance
     lambda d: d["delay"].update(codes=[0, 128, 64, 192, 255]),     # codes out of order

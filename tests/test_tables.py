@@ -128,7 +128,8 @@ def table_stub(middle):
         "legs": {"pu_ohm": [300.0, 200.0], "pd_ohm": [310.0, 190.0]}, "vref": {"volts": [0.05, 0.25]},
         "delay": {"codes": codes, "rising": list(np.array(middle) + 2e-12), "falling": list(np.array(middle) - 2e-12)},
         "slicer": {"trim_shift": list(np.linspace(-0.066, 0.093, 64))},
-        "rx": {"trim_shift": list(np.linspace(-0.035, 0.033, 32)), "dcd": 0.0},
+        "rx": {"trim_shift": list(np.linspace(-0.035, 0.033, 32)), "dcd": 0.0,
+               "static_levels": [1.0] * 16 + [0.0] * 16},
         "timing": {"late_reset_max": 2.0e-9, "gate_latency": 500e-12, "flight": 300e-12, "lost_pulses": 1},
         "zq": {"offset": 0.2e-3, "resolution": 0.5e-3, "polarity": -1},
     }
@@ -179,6 +180,39 @@ def test_ramp_threshold_fails_when_the_receiver_never_switches():
     t, v = ramp_output(0.09, 40e-12)
     with pytest.raises(spice.DeckError):
         tables.ramp_threshold(t, v, 0.35)
+
+
+# RECEIVER STATIC LEVEL
+
+def settling(final, start=0.0, tau=50e-12, stop=tables.RX_STATIC_STOP):
+    t = np.arange(0.0, stop + 0.5e-12, 1e-12)
+    return t, final + (start - final) * np.exp(-t / tau)
+
+
+@pytest.mark.parametrize("final, start", [(0.7, 0.0), (0.0, 0.7), (0.21, 0.7)])
+def test_static_level_reads_the_settled_fraction(final, start):
+    t, v = settling(final, start)
+    assert tables.static_level(t, v, 0.7, "case") == pytest.approx(final / 0.7, abs=1e-6)
+
+
+def test_static_level_fails_while_the_level_still_moves():
+    t, v = settling(0.7, tau=2e-9)
+    with pytest.raises(spice.DeckError, match="moves"):
+        tables.static_level(t, v, 0.7, "case")
+
+
+@pytest.mark.parametrize("t, v", [([], []), ([0.0, 1e-12], [0.7, 0.7]), ([0.0, 2e-9, 3e-9], [0.7, np.nan, 0.7]),
+                                  ([0.0, 1e-9], [0.7])])
+def test_static_level_fails_on_a_short_empty_or_garbled_run(t, v):
+    with pytest.raises(spice.DeckError):
+        tables.static_level(t, v, 0.7, "case")
+
+
+@pytest.mark.parametrize("levels, steps", [([1.0] * 16 + [0.0] * 16, 1), ([0.0] * 16 + [1.0] * 16, 1),
+                                           ([0.0] * 32, 0), ([1.0, 0.0, 1.0] + [0.0] * 29, 3),
+                                           ([0.98] * 10 + [0.5] + [0.02] * 21, 1)])
+def test_static_steps_counts_crossings_either_way(levels, steps):
+    assert tables.static_steps(levels) == steps
 
 
 # SLICER OPERATING POINT
