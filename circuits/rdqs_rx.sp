@@ -1,4 +1,4 @@
-.subckt rdqs_rx rdqs_t rdqs_c cal trim4 trim3 trim2 trim1 trim0 gate clk vdd vss
+.subckt rdqs_rx rdqs_t rdqs_c cal trim4 trim3 trim2 trim1 trim0 gate clk raw vdd vss
 
 * CAL SWITCHES
 * In cal both amplifier inputs are tied to a divider at about 0.12 V so that the trim sees the common mode of a
@@ -76,6 +76,15 @@ N43 rx_mid rx vdd vdd pmos_rvt nfin=1 l=20n $ delay only
 N44 rx_late rx_mid vss vss nmos_rvt nfin=2 l=20n $ drives the output NAND
 N45 rx_late rx_mid vdd vdd pmos_rvt nfin=3 l=20n $ drives the output NAND
 
+* RAW OUTPUT
+* The received clock ahead of the gate latch, buffered to the logic, which reads it through two core flops as
+* rx_static. In cal it holds the receiver's static decision for the trim search; in a read it toggles with the
+* strobe into one flop's pin and its wire.
+N66 raw_b rx vss vss nmos_rvt nfin=1 l=20n $ minimum, so rx carries two fins more
+N67 raw_b rx vdd vdd pmos_rvt nfin=1 l=20n $ minimum, so rx carries two fins more
+N68 raw raw_b vss vss nmos_rvt nfin=1 l=20n $ one flop pin and its wire, read only once settled in cal
+N69 raw raw_b vdd vdd pmos_rvt nfin=1 l=20n $ matches N68
+
 * GATE LATCH
 * The latch is open only while both rx and rx_late are low. It closes on the early rising edge and opens after the
 * late falling edge, so the NAND that uses rx_late never sees the latch move while the clock is high.
@@ -143,5 +152,6 @@ Cw_stored_b stored_b vss {0.15f*wire*cspread}
 Cw_held held vss {0.15f*wire*cspread}
 Cw_clk_n clk_n vss {0.15f*wire*cspread}
 Cw_nand_mid nand_mid vss {0.15f*wire*cspread}
+Cw_raw_b raw_b vss {0.15f*wire*cspread}
 
 .ends rdqs_rx

@@ -27,7 +27,8 @@ pulse of a burst from rest at tt and ss (the channel leaves it about 56 ps wide 
 with 74 edges and still writes 18 nibbles, the last one by the late reset. The read gate reaches the receiver and
 the retimer through one ``ser4`` a byte, so it moves in steps of one UI (a quarter of a 1.6 GHz cycle).
 
-The strobe receiver is a PMOS-input differential amplifier with a 5-bit offset trim and a glitch-free gate. The
+The strobe receiver is a PMOS-input differential amplifier with a 5-bit offset trim and a glitch-free gate. Its
+``raw`` output, the received clock ahead of the gate, carries its static decision in ``cal`` to the logic. The
 delay line has 32 coarse stages, an even and an odd tap mux and an 8-step interpolator, and drives complementary
 clocks to the byte's eight lanes (Strobe delay line below).
 
@@ -177,8 +178,9 @@ Blocks
      - de do, ck ckb, gate, q[3:0], rck
      - first rank, gated divide-by-two, nibbles
    * - rdqs_rx
-     - rdqs_t rdqs_c, cal, trim[4:0], gate, clk
-     - strobe receiver with trim and gate
+     - rdqs_t rdqs_c, cal, trim[4:0], gate, clk, raw
+     - strobe receiver with trim and gate; ``raw`` is the received clock ahead of the gate, buffered, which the
+       logic reads as ``rx_static``
    * - dly_line
      - clk, code[7:0], ck ckb
      - 32 coarse stages, even and odd tap muxes, 8-step interpolator
@@ -539,7 +541,7 @@ in instance order. The bench prints the count for each block.
      - none
      - 40 at every corner
    * - rdqs_rx
-     - 65
+     - 69
      - none
      - 40 at every corner
    * - zq_cal
@@ -844,7 +846,8 @@ falling edge of that byte's ``rck``. The sequencer runs from reset, or from a wr
      - SAR in both phases and swap states, bracket check in each state, codes averaged
      - 3 us
    * - Offset trim
-     - receiver trim by SAR on its static output with its inputs shorted, then with a toggling strobe, the gate
+     - receiver trim by SAR on its static output, ``rdqs_rx``'s ``raw`` through two core flops as ``rx_static``,
+       with its inputs shorted, then with a toggling strobe, the gate
        forced open and ``cal`` set, a 6-bit SAR on the 32 high slicers and then the 32 low slicers, counting ones
        over 32 decisions of each through ``de`` and ``do``
      - 8 us
@@ -1043,6 +1046,10 @@ The constraints (``flow/constraint.sdc``, ps and fF) are:
   falling edge. Write nibbles and the read gate are timed against ``clk_tx`` at the port, with the tree's
   insertion delay in the path, to the next rising edge, where ``ser4`` takes them (Write interface). Core ports
   are timed against the mean clock arrival at the registers.
+- ``rx_static`` comes from ``rdqs_rx``'s ``raw`` output, which has no clock, through two core flops, so its path
+  into the first flop is not timed. The sequencer reads it seven core cycles after a trim change, which leaves the
+  receiver five (12.5 ns) to settle; the model bench's ``rx_static_settle`` row holds its settling from rest in
+  ``cal`` within them.
 
 The bench fails if ``check_setup -verbose`` reports any item (an unconstrained endpoint, an unclocked register, a
 port without a delay, a combinational loop or a clock conflict) or if ``read_sdc`` prints any line, because an

@@ -98,6 +98,19 @@ module dq_ctrl (
     end
   end
 
+  // RECEIVER STATIC OUTPUT
+  // rdqs_rx's raw output is not timed to clk_core, so two core flops take it before the sequencer reads it.
+  logic [1:0] rx_static_meta, rx_static_core;
+  always_ff @(posedge clk_core or negedge rst_n) begin
+    if (!rst_n) begin
+      rx_static_meta <= '0;
+      rx_static_core <= '0;
+    end else begin
+      rx_static_meta <= rx_static;
+      rx_static_core <= rx_static_meta;
+    end
+  end
+
   // REGISTERS
   dq_regs u_regs (
     .clk            (clk_core),
@@ -183,7 +196,7 @@ module dq_ctrl (
     .errors        (errors),
     .ones_even     (ones_even),
     .ones_odd      (ones_odd),
-    .rx_static     (rx_static),
+    .rx_static     (rx_static_core),
     .slc_trim      (slc_trim),
     .slc_cal       (slc_cal),
     .cal_sel       (cal_sel),

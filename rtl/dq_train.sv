@@ -3,7 +3,7 @@
 
 module dq_train #(
     parameter int VREF_SETTLE_CYCLES = 8,      // 20 ns after a threshold code change
-    parameter int RX_SETTLE_CYCLES   = 4,      // receiver output valid after a trim change
+    parameter int RX_SETTLE_CYCLES   = 6,      // after a trim change: RX_SETTLE_CYCLES - 1 to settle, 2 to synchronise
     parameter int TOGGLE_WAIT_CYCLES = 12,     // TOGGLE_ON until the strobe reaches the receiver
     parameter int ZQ_TIMEOUT         = 1200,   // 3 us
     parameter int TRIM_TIMEOUT       = 3200,   // 8 us

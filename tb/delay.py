@@ -19,9 +19,9 @@ from tb.measure import MeasureError  # noqa: E402
 # DEVICE UNDER TEST
 # The receiver's output rx_clk is the line's input. Both interpolator inputs are probed: they place the code
 # changes and give the edge figure. The even mux carries the even taps and the odd mux the odd ones.
-RECEIVER = "Xrx near_t near_c 0 {trim} gate rx_clk vdd_strobe 0 rdqs_rx"
+RECEIVER = "Xrx near_t near_c 0 {trim} gate rx_clk rx_raw vdd_strobe 0 rdqs_rx"
 LINE = "Xdly rx_clk {code} ck ckb vdd_strobe 0 dly_line"
-RECEIVER_OUTPUTS = ["rx_clk"]  # the line's inputs, for their wire load
+RECEIVER_OUTPUTS = ["rx_clk", "rx_raw"]  # the line's input and the raw output to the logic, for their wires
 INTERPOLATOR = ("v(xdly.ramp_even)", "v(xdly.ramp_odd)")
 PADS = ("v(near_t)", "v(near_c)")
 

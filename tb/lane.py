@@ -485,7 +485,7 @@ def main(argv=None):
 
     # tables, and training by the RTL (the model's own figures only as the model bench)
     tables, extras = measure_tables(corner, channel)
-    figures = table_figures(tables)
+    figures = {**table_figures(tables), **extras["rx_static"]}
     if options.model:
         model, _ = model_bench.model_figures(corner, run, corner.folder / "tables.json")
         show({**figures, **model, "cpu_s": cpu_seconds()})

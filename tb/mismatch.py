@@ -546,11 +546,12 @@ def rx_thresholds(corner, name, instances, kind):
     for index, (cell, code) in enumerate(instances):
         body += [f"Rt{index} t_src rdqs_t{index} 40", f"Rc{index} c_src rdqs_c{index} 40",
                  f"Xrx{index} rdqs_t{index} rdqs_c{index} 0 {tie(code, 5, 'vdd_strobe')} gate_src clk{index} "
-                 f"vdd_strobe 0 {cell}",
-                 *line_gates(f"clk{index}", f"load{index}", "vdd_strobe")]
-        nets += [f"rdqs_t{index}", f"rdqs_c{index}", f"clk{index}", f"load{index}"]
+                 f"raw{index} vdd_strobe 0 {cell}",
+                 *line_gates(f"clk{index}", f"load{index}", "vdd_strobe"),
+                 table_decks.RAW_LOAD.format(node=f"raw{index}")]
+        nets += [f"rdqs_t{index}", f"rdqs_c{index}", f"clk{index}", f"load{index}", f"raw{index}"]
     body.append(wires(nets))
-    vectors = [f"v(xrx{index}.rx)" for index in range(len(instances))]
+    vectors = [f"v(raw{index})" for index in range(len(instances))]
     text = spice.deck(corner, name, "sampled receiver thresholds", "\n".join(body), stop + RX_RAMP_TAIL, vectors,
                      kind=kind, uic=True)
     data = measure.read_wrdata(run(corner, name, text), vectors)
@@ -634,11 +635,12 @@ def strobe_fronts(corner, instances, pull_down):
             f"Xrc_odt{index} near_c{index} vtie {tie(pull_down, 6)} vdd_strobe 0 odt",
             f"Rgate{index} gate_src gate{index} 1k",
             f"Xrx{index} near_t{index} near_c{index} 0 {tie(code, 5, 'vdd_strobe')} gate{index} clk{index} "
-            f"vdd_strobe 0 {cell}",
+            f"raw{index} vdd_strobe 0 {cell}",
             *line_input(f"clk{index}", f"line{index}", "vdd_strobe"),
+            table_decks.RAW_LOAD.format(node=f"raw{index}"),
         ]
         nets += [f"near_t{index}", f"near_c{index}", f"gate{index}", f"clk{index}", f"line{index}_tap0",
-                 f"line{index}_tap1"]
+                 f"line{index}_tap1", f"raw{index}"]
     body.append(wires(nets))
     return body
 

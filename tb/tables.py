@@ -170,7 +170,9 @@ def strobe_front(corner, codes):
         "Xchan_c near_c far_c chan10_1",
         f"Cdram_t far_t 0 {dram.PAD_F:.4g}",
         f"Cdram_c far_c 0 {dram.PAD_F:.4g}",
-        f"Xrx near_t near_c 0 {tie(codes.get('rx', RX_TRIM_ZERO), 5, 'vdd_strobe')} gate rx_clk vdd_strobe 0 rdqs_rx",
+        f"Xrx near_t near_c 0 {tie(codes.get('rx', RX_TRIM_ZERO), 5, 'vdd_strobe')} gate rx_clk rx_raw vdd_strobe 0 "
+        "rdqs_rx",
+        RAW_LOAD.format(node="rx_raw"),
     ]
 
 
@@ -390,10 +392,15 @@ RX_RAMP_START = 1e-9
 RX_RAMP_TIME = 2.4e-9
 RX_RAMP_TAIL = 0.2e-9
 # The port that the logic's rx_static reads, and its level in cal: read over the last part of a run from rest.
-RX_STATIC_PORT = "clk"
+RX_STATIC_PORT = "raw"
+# rdqs_rx's raw output drives one synchroniser flop's pin (about 0.6 fF) and a short wire
+RAW_LOAD = "C{node} {node} 0 {{1f*cspread}}"
 RX_STATIC_STOP = 2e-9
 RX_STATIC_WINDOW = 0.3e-9
 RX_STATIC_SETTLED = 0.05  # most the level may move within the window, a fraction of vdd
+RX_STATIC_NEAR = 0.1  # a level within this fraction of vdd of its final one has settled
+CORE_PERIOD = 2.5e-9  # clk_core
+TRAINER = ROOT / "rtl" / "dq_train.sv"
 LATE_RESET_GATE_FALL = 1.4e-9
 LATE_RESET_STOP = 5e-9
 
@@ -502,9 +509,9 @@ def slicer_trim(corner):
 
 
 def rx_trim(corner):
-    """Input-referred threshold of the strobe receiver (rdqs_t - rdqs_c where the port that the logic's rx_static
-    reads crosses vdd/2) against trim code, one receiver a code of RX_TABLE_CODES, the codes between them interpolated (the trim
-    switches unit legs).
+    """Input-referred threshold of the strobe receiver (rdqs_t - rdqs_c where its raw output, which the logic
+    reads as rx_static, crosses vdd/2) against trim code, one receiver a code of RX_TABLE_CODES, the codes between
+    them interpolated (the trim switches unit legs).
 
     rdqs_t ramps up and back down through the common mode of rdqs_c, and the threshold is the mean of the levels
     at the two crossings, which cancels the receiver's delay. The receiver's operating point does not converge
@@ -523,9 +530,10 @@ def rx_trim(corner):
                  f"Rgate{code} gate_src gate{code} 1k",
                  *[f"Rtrim{bit}_{code} {'vdd_strobe' if (code >> bit) & 1 else '0'} trim{bit}_{code} 1k"
                    for bit in range(5)],
-                 f"Xrx{code} rdqs_t{code} rdqs_c{code} 0 {' '.join(trim)} gate{code} clk{code} vdd_strobe 0 rdqs_rx",
-                 f"Cclk{code} clk{code} 0 {{1f*cspread}}"]
-        nets += [f"rdqs_t{code}", f"rdqs_c{code}", f"clk{code}"]
+                 f"Xrx{code} rdqs_t{code} rdqs_c{code} 0 {' '.join(trim)} gate{code} clk{code} raw{code} "
+                 "vdd_strobe 0 rdqs_rx",
+                 f"Cclk{code} clk{code} 0 {{1f*cspread}}", RAW_LOAD.format(node=f"raw{code}")]
+        nets += [f"rdqs_t{code}", f"rdqs_c{code}", f"clk{code}", f"raw{code}"]
     body.append(wires(nets))
     vectors = [f"v({RX_STATIC_PORT}{code})" for code in RX_TABLE_CODES]
     text = deck(corner, "rx_table", "receiver trim", "\n".join(body), stop + RX_RAMP_TAIL, vectors, kind="slow",
@@ -536,22 +544,27 @@ def rx_trim(corner):
 
 
 def rx_static(corner):
-    """Level of the port that the logic's rx_static reads, in cal, at every trim code, a fraction of vdd: one
-    receiver a code, run from rest with the gate low, as the logic holds it through the receiver's search. In cal
-    the inputs are cut off, so both are held at the strobe's common mode only so that they do not float."""
+    """Level of rdqs_rx's raw output, which the logic reads as rx_static, in cal at every trim code (a fraction of
+    vdd), and the longest time that it takes to settle from rest. One receiver a code, run from rest with the gate
+    low, as the logic holds it through the receiver's search. In cal the inputs are cut off, so both are held at
+    the strobe's common mode only so that they do not float."""
     body = [supply("strobe", "vdd_strobe", corner.vdd), f"Vcm cm_src 0 {corner.vddq / 4:.6g}"]
     nets = []
     for code in range(RX_TRIM_CODES):
-        body += [f"Xrx{code} cm_src cm_src vdd_strobe {tie(code, 5, 'vdd_strobe')} 0 clk{code} vdd_strobe 0 rdqs_rx",
-                 f"Cclk{code} clk{code} 0 {{1f*cspread}}"]
-        nets.append(f"clk{code}")
+        body += [f"Xrx{code} cm_src cm_src vdd_strobe {tie(code, 5, 'vdd_strobe')} 0 clk{code} raw{code} "
+                 "vdd_strobe 0 rdqs_rx",
+                 f"Cclk{code} clk{code} 0 {{1f*cspread}}", RAW_LOAD.format(node=f"raw{code}")]
+        nets += [f"clk{code}", f"raw{code}"]
     body.append(wires(nets))
     vectors = [f"v({RX_STATIC_PORT}{code})" for code in range(RX_TRIM_CODES)]
     text = deck(corner, "rx_static", "receiver static level in cal", "\n".join(body), RX_STATIC_STOP, vectors,
                 kind="slow", uic=True)
     data = measure.read_wrdata(run(corner, "rx_static", text), vectors)
-    return np.array([static_level(data["time"], data[vector], corner.vdd, f"rx_static code {code}")
-                     for code, vector in enumerate(vectors)])
+    levels = np.array([static_level(data["time"], data[vector], corner.vdd, f"rx_static code {code}")
+                       for code, vector in enumerate(vectors)])
+    settle = max(static_settle(data["time"], data[vector], corner.vdd, level)
+                 for vector, level in zip(vectors, levels))
+    return levels, settle
 
 
 def static_level(t, v, vdd, where):
@@ -566,6 +579,30 @@ def static_level(t, v, vdd, where):
         raise DeckError(f"{where}: the level moves by {np.ptp(window) * 1e3:.3g} mV in its last "
                         f"{RX_STATIC_WINDOW * 1e12:g} ps")
     return float(window.mean() / vdd)
+
+
+def static_settle(t, v, vdd, level):
+    """Time from rest after which the port stays within RX_STATIC_NEAR of vdd of its final level (a fraction)."""
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    away = np.flatnonzero(np.abs(v / vdd - level) > RX_STATIC_NEAR)
+    if away.size == 0:
+        return 0.0
+    if away[-1] == t.size - 1:
+        raise DeckError("rx_static: the port has not settled by the end of the run")
+    return float(t[away[-1] + 1])
+
+
+def rx_settle_budget(path=TRAINER):
+    """Time that the logic allows rdqs_rx's raw output to settle after a trim change: RX_SETTLE_CYCLES less one
+    core cycle, because its two synchroniser flops take the other two of the RX_SETTLE_CYCLES + 1."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise DeckError(f"{path}: {error.strerror or error}") from None
+    found = re.findall(r"^\s*parameter\s+int\s+RX_SETTLE_CYCLES\s*=\s*(\d+)\s*,", text, re.MULTILINE)
+    if len(found) != 1:
+        raise DeckError(f"{path}: {len(found)} RX_SETTLE_CYCLES parameters, not one")
+    return (int(found[0]) - 1) * CORE_PERIOD
 
 
 def static_steps(levels):
@@ -678,13 +715,17 @@ def measure_tables(corner, channel):
             "delay": {"codes": list(DELAY_TABLE_CODES), "rising": rising.tolist(), "falling": falling.tolist()},
             "slicer": {"trim_shift": slicer_job.result().tolist(), "aperture": SLICER_APERTURE[corner.name]},
             # the delay table holds the strobe path's own duty-cycle error, so none is added on top of it
-            "rx": {"trim_shift": rx_job.result().tolist(), "dcd": 0.0, "static_levels": static_job.result().tolist()},
+            "rx": {"trim_shift": rx_job.result().tolist(), "dcd": 0.0,
+                   "static_levels": static_job.result()[0].tolist()},
             "timing": {"late_reset_min": late, "late_reset_max": late, "gate_latency": latency_job.result(),
                        "flight": float(flight), "lost_pulses": lost},
             "generated_by": f"tb/lane.py --model at {corner.name}, on transistors",
         }
     (corner.folder / "tables.json").write_text(json.dumps(tables, allow_nan=False))
-    extras = {"pulse": pulse_job.result(), "latency": tables["timing"]["gate_latency"]}
+    settle = static_job.result()[1]
+    extras = {"pulse": pulse_job.result(), "latency": tables["timing"]["gate_latency"],
+              "rx_static": {"rx_static_settle_ps": settle * 1e12,
+                            "rx_static_slack_ps": (rx_settle_budget() - settle) * 1e12}}
     return tables, extras
 
 

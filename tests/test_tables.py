@@ -208,6 +208,42 @@ def test_static_level_fails_on_a_short_empty_or_garbled_run(t, v):
         tables.static_level(t, v, 0.7, "case")
 
 
+@pytest.mark.parametrize("final, start", [(0.7, 0.0), (0.0, 0.7)])
+def test_static_settle_known_answer(final, start):
+    # within 10 % of vdd once exp(-t / 50 ps) < 0.1, at 115.1 ps
+    t, v = settling(final, start)
+    assert tables.static_settle(t, v, 0.7, final / 0.7) == pytest.approx(115.1e-12, abs=1.5e-12)
+
+
+def test_static_settle_is_zero_for_a_port_that_never_moves():
+    t = np.arange(0.0, 2e-9, 1e-12)
+    assert tables.static_settle(t, np.zeros_like(t), 0.7, 0.0) == 0.0
+
+
+def test_static_settle_fails_on_a_port_away_at_the_end():
+    t, v = settling(0.7)
+    with pytest.raises(spice.DeckError):
+        tables.static_settle(t, v, 0.7, 0.0)
+
+
+def test_rx_settle_budget_takes_the_sequencers_cycles_less_one(tmp_path):
+    assert tables.rx_settle_budget() == pytest.approx(5 * 2.5e-9)
+    source = tmp_path / "dq_train.sv"
+    source.write_text("module x #(\n    parameter int RX_SETTLE_CYCLES   = 9,      // note\n) ();\n")
+    assert tables.rx_settle_budget(source) == pytest.approx(8 * 2.5e-9)
+
+
+@pytest.mark.parametrize("text", ["", "parameter int RX_SETTLE_CYCLES = 4,\nparameter int RX_SETTLE_CYCLES = 4,\n",
+                                  "parameter int RX_SETTLE_CYCLES = four,\n"])
+def test_rx_settle_budget_fails_on_a_missing_or_garbled_parameter(tmp_path, text):
+    source = tmp_path / "dq_train.sv"
+    source.write_text(text)
+    with pytest.raises(spice.DeckError):
+        tables.rx_settle_budget(source)
+    with pytest.raises(spice.DeckError):
+        tables.rx_settle_budget(tmp_path / "missing.sv")
+
+
 @pytest.mark.parametrize("levels, steps", [([1.0] * 16 + [0.0] * 16, 1), ([0.0] * 16 + [1.0] * 16, 1),
                                            ([0.0] * 32, 0), ([1.0, 0.0, 1.0] + [0.0] * 29, 3),
                                            ([0.98] * 10 + [0.5] + [0.02] * 21, 1)])

@@ -49,7 +49,7 @@ Rtrim1 trim1_src trim1 1k
 Rtrim0 trim0_src trim0 1k
 
 * RECEIVER
-Xrx rdqs_t rdqs_c cal trim4 trim3 trim2 trim1 trim0 gate clk vdd vss rdqs_rx
+Xrx rdqs_t rdqs_c cal trim4 trim3 trim2 trim1 trim0 gate clk raw vdd vss rdqs_rx
 
 * OFFSET STEP
 * Two more receivers at codes 16 and 17 see rdqs_t ramp slowly through 0.12 V on rdqs_c. The trim step is the
@@ -62,14 +62,18 @@ Vcode_one code_one_src 0 {vdd}
 Vcode_zero code_zero_src 0 0
 Rcode_one code_one_src code_one 1k
 Rcode_zero code_zero_src code_zero 1k
-Xcode16 step_t step_c code_zero code_one code_zero code_zero code_zero code_zero code_zero step16 vdd vss rdqs_rx
-Xcode17 step_t step_c code_zero code_one code_zero code_zero code_zero code_one code_zero step17 vdd vss rdqs_rx
+Xcode16 step_t step_c code_zero code_one code_zero code_zero code_zero code_zero code_zero step16 raw16 vdd vss rdqs_rx
+Xcode17 step_t step_c code_zero code_one code_zero code_zero code_zero code_one code_zero step17 raw17 vdd vss rdqs_rx
 Cstep16 step16 0 {0.6f*cspread}
 Cstep17 step17 0 {0.6f*cspread}
+Craw16 raw16 0 {1f*cspread}
+Craw17 raw17 0 {1f*cspread}
 
 * LOAD
 * Delay line input inverter plus its wire.
 Cload clk 0 {0.6f*cspread}
+* One synchroniser flop's pin in the logic plus its wire.
+Craw raw 0 {1f*cspread}
 Bclk_norm clk_norm 0 V = v(clk)/{vdd}
 
 .control
