@@ -521,16 +521,13 @@ def rx_trim(corner):
     low, high = common - RX_RAMP_VOLTS, common + RX_RAMP_VOLTS
     start, stop = RX_RAMP_START, RX_RAMP_START + 2 * RX_RAMP_TIME
     ramp = dram.pwl_text([(0.0, low), (start, low), (start + RX_RAMP_TIME, high), (stop, low)], "Vt", "t_src")
-    body = [supply("strobe", "vdd_strobe", corner.vdd), ramp, f"Vc c_src 0 {common:.6g}",
-            f"Vgate gate_src 0 {corner.vdd:.6g}"]
+    body = [supply("strobe", "vdd_strobe", corner.vdd), ramp, f"Vc c_src 0 {common:.6g}"]
     nets = []
     for code in RX_TABLE_CODES:
-        trim = [f"trim{bit}_{code}" for bit in reversed(range(5))]
+        # the gate low and the trims on their rails: through 1 kohm to a gate alone the gate pin was a node of a few
+        # femtoseconds, at which the deck at ff stopped with a time step too small
         body += [f"Rt{code} t_src rdqs_t{code} 40", f"Rc{code} c_src rdqs_c{code} 40",
-                 f"Rgate{code} gate_src gate{code} 1k",
-                 *[f"Rtrim{bit}_{code} {'vdd_strobe' if (code >> bit) & 1 else '0'} trim{bit}_{code} 1k"
-                   for bit in range(5)],
-                 f"Xrx{code} rdqs_t{code} rdqs_c{code} 0 {' '.join(trim)} gate{code} clk{code} raw{code} "
+                 f"Xrx{code} rdqs_t{code} rdqs_c{code} 0 {tie(code, 5, 'vdd_strobe')} 0 clk{code} raw{code} "
                  "vdd_strobe 0 rdqs_rx",
                  f"Cclk{code} clk{code} 0 {{1f*cspread}}", RAW_LOAD.format(node=f"raw{code}")]
         nets += [f"rdqs_t{code}", f"rdqs_c{code}", f"clk{code}", f"raw{code}"]
