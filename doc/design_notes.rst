@@ -168,6 +168,19 @@ Strobe receiver and delay line
 - In the same run the mismatch bench stopped at ss, because its strobe-path deck steps the line through codes 0,
   64, 128, 192 and 255 two periods each, and after the jump to 192 no falling ck edge fell in the window. Each
   code of that deck is now held six periods, longer than the chain at ss.
+- The receiver's trim search read ``rx_static``, which no block drove. ``rdqs_rx`` had one output, ``clk``, the
+  gated clock, and the model's receiver table was read at its inner node ``rx``. With the model's static
+  decision taken from ``clk``'s level in ``cal`` against trim code, from rest with the gate low as the logic holds
+  it through the search, ``clk`` stayed low at all 32 codes at tt, ss and ff, both searches ran to code 0 and
+  were put back to 16, and the offset-trim step was flagged at every corner (signoff sim model at tt, ss and ff on
+  0334c6f). ``rdqs_rx`` now has a ``raw`` output, two minimum inverters from ``rx`` ahead of the gate latch, which
+  the logic takes through two core flops as ``rx_static``. The search waits seven core cycles a bit (five
+  before), so the receiver keeps five cycles to settle; from rest in ``cal`` it settles in 195 ps at tt and
+  565 ps at ss. The model's ramp table and its levels in ``cal`` are read at ``raw``. At tt ``raw`` reads high up
+  to code 16 in ``cal``, while the ramp puts the threshold's zero between codes 15 and 16, about a code apart, and
+  the model's decision follows the levels in ``cal``. The trim step is clear at tt, ss and ff (signoff sim model
+  on 8dc2431 at tt and ss, and at ff on e6685d5). At ff the receiver table deck then stopped with a time step too
+  small at a gate pin driven through 1 kohm, so that deck ties the gate low and the trims to their rails.
 
 Lane bench
 ----------

@@ -505,3 +505,8 @@ corner, among them blk_dly_line at ss on the flattened line with every device gi
      - high
      - The logic expects 18, and the model writes as the retimer does, lost strobe pulses included.
      - lane: rows ``read_fifo_writes`` and ``read_fifo_writes_model``.
+   * - P13
+     - The receiver trim read ``rx_static``, which no block drove, so it was flagged at every corner.
+     - high
+     - ``rdqs_rx``'s ``raw`` output reaches ``rx_static`` through two core flops; the model's tables read ``raw``.
+     - model: rows ``rx_static_port_trim`` and ``rx_static_settle``.

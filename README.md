@@ -166,7 +166,8 @@ script, tb/lane.py, serves the `model` and `lane` benches at the corner that sig
 1. Tables for the model from short decks on the corner's transistors: a leg sweep of txleg (both sides, all 64
    codes, pad at VDDQ/2), the victim and aggressor pulse responses over the 10 dB and 13 dB channels, a strobe
    delay table of 40 codes through the RDQS channel pair, pads, ODT, rdqs_rx and dly_line, the slicer's and the
-   receiver's thresholds against trim, the 64 VREF levels, the retimer's late reset, the gate serialiser's
+   receiver's thresholds against trim and the level of its `raw` output in `cal` at every code (the port that
+   the logic reads as `rx_static`), the 64 VREF levels, the retimer's late reset, the gate serialiser's
    latency and the ZQ comparator's offset and resolution (`tables.json` in the run folder).
 2. The RTL's whole training in Icarus through cocotb, with the model (`model/phy.py`) answering every ZQ compare,
    receiver and slicer decision and read from those tables, only through the ports that the hardware has. The
