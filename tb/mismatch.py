@@ -983,6 +983,8 @@ def tables_for(corner, pull_up, pull_down, slicer_curve, rx_curve, zq_offset_vol
         legs=dataclasses.replace(tables.legs, pu_ohm=np.asarray(pull_up), pd_ohm=np.asarray(pull_down)),
         zq=dataclasses.replace(tables.zq, offset=zq_offset_volts),
         slicer=dataclasses.replace(tables.slicer, trim_shift=np.asarray(slicer_curve)),
+        # this bench runs no deck in cal, so the receiver's raw levels there follow the sign of its ramp
+        # thresholds, measured at raw too
         rx=dataclasses.replace(tables.rx, trim_shift=np.asarray(rx_curve),
                                static_levels=nominal.static_levels(rx_curve)),
         generated_by=f"tb/mismatch.py at {corner.name}: analytic tables with the bench's legs and trim curves")

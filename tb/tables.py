@@ -391,10 +391,10 @@ RX_RAMP_VOLTS = 0.06
 RX_RAMP_START = 1e-9
 RX_RAMP_TIME = 2.4e-9
 RX_RAMP_TAIL = 0.2e-9
-# The port that the logic's rx_static reads, and its level in cal: read over the last part of a run from rest.
-RX_STATIC_PORT = "raw"
 # rdqs_rx's raw output drives one synchroniser flop's pin (about 0.6 fF) and a short wire
 RAW_LOAD = "C{node} {node} 0 {{1f*cspread}}"
+# The port that the logic's rx_static reads, and its level in cal: read over the last part of a run from rest.
+RX_STATIC_PORT = "raw"
 RX_STATIC_STOP = 2e-9
 RX_STATIC_WINDOW = 0.3e-9
 RX_STATIC_SETTLED = 0.05  # most the level may move within the window, a fraction of vdd
