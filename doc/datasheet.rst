@@ -402,14 +402,14 @@ the flow's launch times (Write interface).
      - ff
      - Budget
    * - receiver delay rise / fall, ps
-     - 76.3 / 73.9
-     - 111.3 / 113.8
-     - 54.4 / 53.5
+     - 77.1 / 74.8
+     - 112.4 / 115.0
+     - 55.1 / 54.3
      -
    * - receiver duty-cycle error, ps
-     - 2.37
-     - 2.51
-     - 1.00
+     - 2.22
+     - 2.63
+     - 0.84
      - 3 with the delay line
    * - strobe path range, codes 0 to 255, ps
      - 607
@@ -449,7 +449,8 @@ the flow's launch times (Write interface).
 
 The strobe path rows come from the delay bench (``signoff sim signoff/dq.toml delay`` at each corner on
 2026-12-22, commit a69eb97), which steps all 256 codes with the channel-shaped strobe. The range row is unchanged
-from the line before, within 0.5 ps. The receiver rows come from blk_rdqs_rx at its reset trim. The steps meet the
+from the line before, within 0.5 ps. The receiver rows come from blk_rdqs_rx at its reset trim, with its ``raw`` output loaded
+(``signoff sim signoff/dq.toml blk_rdqs_rx`` on 2026-12-23, at tt on 8dc2431 and at ss and ff on 18df05c). The steps meet the
 specification and the architecture's 4 ps at every corner, and the interpolator's edge is above 1.5 tap
 spacings. The duty-cycle error misses 3 ps at tt and ff. The receiver at its reset trim makes it: on its own
 the line keeps rising minus falling delay within 2.8 ps, and it moved by about 3 ps at every corner from the line
