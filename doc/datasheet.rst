@@ -1047,10 +1047,10 @@ The constraints (``flow/constraint.sdc``, ps and fF) are:
   falling edge. Write nibbles and the read gate are timed against ``clk_tx`` at the port, with the tree's
   insertion delay in the path, to the next rising edge, where ``ser4`` takes them (Write interface). Core ports
   are timed against the mean clock arrival at the registers.
-- ``rx_static`` comes from ``rdqs_rx``'s ``raw`` output, which has no clock, through two core flops, so its path
-  into the first flop is not timed. The sequencer reads it seven core cycles after a trim change, which leaves the
-  receiver five (12.5 ns) to settle; the model bench's ``rx_static_settle`` row holds its settling from rest in
-  ``cal`` within them.
+- ``rx_static`` comes from ``rdqs_rx``'s ``raw`` output, which has no clock, through two core flops; its core-port
+  delay only bounds the wire into the first flop. The sequencer reads it seven core cycles after a trim change,
+  which leaves the receiver five (12.5 ns) to settle; the model bench's ``rx_static_settle`` row holds its
+  settling from rest in ``cal`` within them.
 
 The bench fails if ``check_setup -verbose`` reports any item (an unconstrained endpoint, an unclocked register, a
 port without a delay, a combinational loop or a clock conflict) or if ``read_sdc`` prints any line, because an

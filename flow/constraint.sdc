@@ -38,15 +38,13 @@ set core_clock [at_mean_arrival clk_core]
 
 # CORE PORTS
 # The register bus, the comparators, the DRAM command and the static codes to the analog blocks are all
-# core registers or are sampled by them, so they are timed like any core port.
+# core registers or are sampled by them, so they are timed like any core port. rx_static, from rdqs_rx's raw
+# output, has no clock: it enters two synchroniser flops, and the sequencer reads it RX_SETTLE_CYCLES after a
+# trim change, so its core-port delay only bounds the wire into the first flop.
 set_input_delay {*}$core_clock -max 500 $core_inputs
 set_input_delay {*}$core_clock -min 20 $core_inputs
 set_output_delay {*}$core_clock -max 500 $core_outputs
 set_output_delay {*}$core_clock -min 0 $core_outputs
-
-# rdqs_rx's raw output has no clock. Two core flops synchronise it as rx_static, and the sequencer reads it
-# RX_SETTLE_CYCLES after a trim change, so its path into the first flop is not timed.
-set_false_path -from [get_ports {rx_static[*]}]
 
 # The reset is released by a core flop outside, and the release must also meet recovery at the clk_tx
 # registers on the next clk_tx edge, 625 ps later. Its budget is that flop's clock to output and wire.
