@@ -180,7 +180,10 @@ Strobe receiver and delay line
   to code 16 in ``cal``, while the ramp puts the threshold's zero between codes 15 and 16, about a code apart, and
   the model's decision follows the levels in ``cal``. The trim step is clear at tt, ss and ff (signoff sim model
   on 8dc2431 at tt and ss, and at ff on e6685d5). At ff the receiver table deck then stopped with a time step too
-  small at a gate pin driven through 1 kohm, so that deck ties the gate low and the trims to their rails.
+  small at a gate pin driven through 1 kohm, so that deck ties the gate low and the trims to their rails. A false
+  path on ``rx_static`` left the synchroniser's two inputs as unconstrained endpoints, and the flow bench stopped
+  in the ``.ci/run`` of 18df05c, so ``rx_static`` stays a core port, whose delay bounds the wire into the first
+  flop.
 
 Lane bench
 ----------
