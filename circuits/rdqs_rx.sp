@@ -1,8 +1,8 @@
 .subckt rdqs_rx rdqs_t rdqs_c cal trim4 trim3 trim2 trim1 trim0 gate clk raw vdd vss
 
 * CAL SWITCHES
-* In cal both amplifier inputs are tied to a divider at about 0.12 V so that the trim sees the common mode of a
-* toggling strobe and no input floats.
+* In cal both amplifier inputs are tied to a divider so that no input floats. It was meant to sit at a toggling
+* strobe's common mode of about 0.12 V; it sits at 0.18 V at tt and ss (signoff/pending, rx_cal_common_mode).
 N1 calb cal vss vss nmos_rvt nfin=1 l=20n $ static control, minimum
 N2 calb cal vdd vdd pmos_rvt nfin=1 l=20n $ static control, minimum
 N3 rdqs_t calb in_t vss nmos_rvt nfin=4 l=20n $ 1.5 kohm into 1 fF keeps the input pole above 50 GHz

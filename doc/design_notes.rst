@@ -178,8 +178,12 @@ Strobe receiver and delay line
   before), so the receiver keeps five cycles to settle; from rest in ``cal`` it settles in 195 ps at tt and
   565 ps at ss. The model's ramp table and its levels in ``cal`` are read at ``raw``. At tt ``raw`` reads high up
   to code 16 in ``cal``, while the ramp puts the threshold's zero between codes 15 and 16, about a code apart, and
-  the model's decision follows the levels in ``cal``. The trim step is clear at tt, ss and ff (signoff sim model
-  on 8dc2431 at tt and ss, and at ff on e6685d5). At ff the receiver table deck then stopped with a time step too
+  the model's decision follows the levels in ``cal``. At ss ``raw`` in ``cal`` flips between codes 22 and 23,
+  where with ``cal`` off and both inputs at the strobe's common mode it flips between 19 and 20, and in ``cal`` the
+  divider holds the inputs at 0.18 V, not at the strobe's 0.12 V (short runs at ss on 2026-12-23). The trim at ss
+  therefore stops at 22, and the lane's eye at ss is 0.528 UI in the ``.ci/run`` of 72fb26d against 0.659 UI in
+  that of 58be3cc; the receiver is kept as it is (signoff/pending, rx_cal_common_mode). The trim step is clear at
+  tt, ss and ff (signoff sim model on 8dc2431 at tt and ss, and at ff on e6685d5). At ff the receiver table deck then stopped with a time step too
   small at a gate pin driven through 1 kohm, so that deck ties the gate low and the trims to their rails. A false
   path on ``rx_static`` left the synchroniser's two inputs as unconstrained endpoints, and the flow bench stopped
   in the ``.ci/run`` of 18df05c, so ``rx_static`` stays a core port, whose delay bounds the wire into the first

@@ -20,31 +20,33 @@ and the logic that calibrates and trains 16 lanes in two bytes is synthesisable 
 
 Every figure below is *schematic* (a transistor run of the blocks named, pre-layout) or *model* (the Python
 model on tables measured on the corner's transistors), as marked. All of them come from one run: `.ci/run` on a
-fresh clone of commit 58be3cc with an empty HOME, on 2026-12-23, whose `signoff run signoff/dq.toml` ended SIGNOFF
-PASS (spec 46 of 46 in 3,063 s, faults 3 of 3 in 730 s), 64.0 minutes for the whole `.ci/run`. Limits are the
+fresh clone of commit 72fb26d with an empty HOME, on 2026-12-23, whose `signoff run signoff/dq.toml` ended SIGNOFF
+PASS (spec 48 of 48 in 2,297 s, faults 3 of 3 in 448 s), 46.2 minutes for the whole `.ci/run`. Limits are the
 specification's.
 
 | Figure | Source | tt | ss | ff | Limit | Row |
 |---|---|---|---|---|---|---|
 | read errors / bits compared, trained codes of DQ0 | schematic | 0 / 256 | 0 / 256 | 0 / 256 | 0 errors, at least 254 bits | read_prbs_tt, read_prbs, read_prbs_bits |
-| eye height at the slicer input, mV | schematic | 68.1 | 67.9 | 81.9 | at least 40 at ss | eye_height |
-| eye width at the slicer input, UI | schematic | 0.646 | 0.659 | 0.711 | at least 0.40 at ss | eye_width |
-| model eye height for the same pattern and instants, mV | model | 68.2 | 67.2 | 82.1 |  |  |
-| model against lane, % | model | 0.2 | 1.1 | 0.3 | at most 20 | model_agreement |
+| eye height at the slicer input, mV | schematic | 67.9 | 60.1 | 72.9 | at least 40 at ss | eye_height |
+| eye width at the slicer input, UI | schematic | 0.637 | 0.528 | 0.670 | at least 0.40 at ss | eye_width |
+| model eye height for the same pattern and instants, mV | model | 68.1 | 59.4 | 72.3 |  |  |
+| model against lane, % | model | 0.2 | 1.1 | 0.8 | at most 20 | model_agreement |
 | driver pull-up / pull-down after ZQ, ohm | schematic | 40.37 / 40.04 | 40.28 / 40.13 | 40.08 / 40.02 | 36 to 44 | driver_pu_impedance, driver_pd_impedance |
 | ZQ codes pull-up / pull-down | model | 23 / 25 | 52 / 51 | 7 / 8 |  |  |
 | ZQ accepted with -5 mV and +5 mV of comparator offset | model | yes | yes | yes | both | zq_largest_offset (own) |
-| timing margin at 1e-12, 16 bits, UI | model | 0.234 | 0.298 | 0.321 | at least 0.15 | timing_margin |
-| duty-cycle and centring terms of that margin, UI | model | 0.046 / 0.064 | 0.006 / 0.044 | 0.028 / 0.000 |  |  |
-| training flags / training time, us | model | 0 / 39.311 | 0 / 22.754 | 0 / 30.329 | 0, stretch at most 100 | training_clean (own), training_time |
+| timing margin at 1e-12, 16 bits, UI | model | 0.272 | 0.284 | 0.317 | at least 0.15 | timing_margin |
+| duty-cycle and centring terms of that margin, UI | model | 0.042 / 0.039 | 0.011 / 0.052 | 0.025 / 0.006 |  |  |
+| training flags / training time, us | model | 0 / 39.176 | 0 / 22.531 | 0 / 30.354 | 0, stretch at most 100 | training_clean (own), training_time |
+| strobe receiver's trim: level changes of `raw` in `cal` over 32 codes / trained code / offset-trim step flagged | model | 1 / 16 / no | 1 / 22 / no | 1 / 16 / no | not flagged | rx_static_port_trim (own) |
+| settling of `raw` from rest in `cal` / time that the logic leaves it, ps | model | 195 / 12,500 | 565 / 12,500 | 125 / 12,500 | settled within | rx_static_settle (own) |
 | FIFO writes of one READ from rest: transistors / logic's whole read / model | schematic | 18 / 18 / 18 | 18 / 18 / 18 | 18 / 18 / 18 | all equal | read_fifo_writes, read_fifo_writes_model (own) |
 | strobe pulses of that READ lost before ck, transistors / model's table | schematic | 1 / 1 | 1 / 1 | 0 / 0 |  |  |
-| strobe delay largest / smallest step, ps | schematic | 2.80 / 1.49 | 3.97 / 2.45 | 2.18 / 1.09 | at most 6 / at least 0 | rdqs_step, rdqs_monotonic |
+| strobe delay largest / smallest step, ps | schematic | 2.79 / 1.46 | 3.97 / 2.45 | 2.20 / 1.04 | at most 6 / at least 0 | rdqs_step, rdqs_monotonic |
 | strobe delay range, ps | schematic | 607 | 868 | 458 | at least 320 | rdqs_range |
-| strobe duty-cycle error at the slicer clocks, ps | schematic | 8.60 | 2.63 | 5.93 | at most 3 (stretch) | rdqs_dcd |
+| strobe duty-cycle error at the slicer clocks, ps | schematic | 8.50 | 2.85 | 5.54 | at most 3 (stretch) | rdqs_dcd |
 | slicer offset after the RTL trim, worst, mV / slicers | schematic | 3.29 / 40 | 3.48 / 40 | 3.43 / 40 | at most 12 / at least 40 | offset_residual, offset_samples |
 | slicer aperture, narrowest pulse decided, ps | schematic | 4.84 | 5.62 | 4.53 | at most the model's 8 / 10 / 6 | slicer_aperture_tt, _ss, _ff (own) |
-| strobe duty-cycle error after trim over 40 receivers, ps | schematic | 59.6 | 80.7 | 50.4 | at most 5 (stretch) | rdqs_dcd_mismatch |
+| strobe duty-cycle error after trim over 40 receivers, ps | schematic | 60.3 | 80.7 | 50.8 | at most 5 (stretch) | rdqs_dcd_mismatch |
 | sampled delay line at ss, largest / smallest step over 10 samples, ps | schematic |  | 5.09 / 1.64 |  | at most 6 / at least 0 | line_step_sampled, line_monotonic_sampled (own) |
 | read energy with the strobe share, pJ/bit | schematic | 0.025 | 0.020 | 0.030 | at most 1.5 at tt | read_energy |
 | DRAM driver energy in our ODT (not counted), pJ/bit | schematic | 0.242 | 0.220 | 0.265 |  |  |
@@ -53,8 +55,8 @@ specification's.
 | write eye width at that receiver, tap on, UI | schematic | 0.509 | 0.482 | 0.528 |  |  |
 | write eye at the best phase with an ideal sampler, tap on, mV | schematic | 60.9 | 55.0 | 66.2 |  |  |
 | write energy with the WCK share, tap on, pJ/bit | schematic | 0.336 | 0.298 | 0.383 | at most 1.5 at tt | write_energy |
-| reads over 13 dB, errors in 32768 bits | model | 8605 | 19613 | 13321 | 0 (stretch) | read_13db |
-| timing margin with every wire load doubled, UI | model |  | 0.305 |  | at least 0.15 (stretch) | timing_margin_wire2x |
+| reads over 13 dB, errors in 32768 bits | model | 8435 | 19371 | 13473 | 0 (stretch) | read_13db |
+| timing margin with every wire load doubled, UI | model |  | 0.309 |  | at least 0.15 (stretch) | timing_margin_wire2x |
 
 A READ of 76 strobe edges writes 18 nibbles into the read FIFO on transistors, and the logic now takes 18 as a
 whole read, where it took 19 before and no training read could have passed on a part (design notes, Logic and
@@ -68,6 +70,14 @@ errors from stated spreads, which are still placeholders (signoff/pending, line_
 samples the line at ss, ten flattened lines with every device its own draw, and their largest and smallest steps
 meet the rows.
 
+The strobe receiver's trim reads `rx_static` from the receiver's `raw` output, its received clock ahead of the gate,
+through two core flops, and the model's receiver table and its levels in `cal` are measured there on transistors;
+before, nothing drove `rx_static` and the trim step was flagged at every corner (design notes, Strobe receiver and
+delay line; design review P13). In `cal` the receiver's inputs sit at 0.18 V, not at the strobe's 0.12 V, so at ss
+the trim stops at code 22 where the strobe's own common mode would null the receiver between 18 and 19; the eye
+at ss is 60.1 mV and 0.528 UI against 67.9 mV and 0.659 UI in the `.ci/run` of 58be3cc, whose model took the
+receiver's decision from its ramp threshold (signoff/pending, rx_cal_common_mode).
+
 The logic bench in the same run passed 45 of 46 cases with 0 unknown outputs, and case delay_floor_ss stands as
 a listed miss, printed with its reason and left out of the failure count (signoff/pending, delay_floor_miss). The project's own rows on the block benches
 passed at every corner, and the faults check caught 3 of 3 planted faults (tests/faults). Block figures, the
@@ -75,47 +85,50 @@ crossed corners, the doubled-wire table and the flow runs are in doc/datasheet.r
 
 ### Layout of the logic
 
-The flow bench's figures come from the same `.ci/run` of 58be3cc, where the flow started first, on every core
-beside the corner benches. Its constraint check (`check_setup` and `read_sdc`)
-reported nothing.
+The flow bench's figures come from the same `.ci/run` of 72fb26d, where the flow started first, on every core
+beside the corner benches. Its constraint check (`check_setup` and `read_sdc`) reported nothing. In the `.ci/run`
+of 18df05c a false path on `rx_static` had left its synchroniser's two inputs unconstrained, which `check_setup`
+reported, and the flow bench stopped; `rx_static` is a core port again (design notes, Strobe receiver and delay
+line).
 
 | Figure | Value | Limit | Row |
 |---|---|---|---|
-| setup slack, slow / fast corner, ps | +48.2 / +148.1 | at least 0 | setup_slack_slow, setup_slack_fast |
-| hold slack, slow / fast corner, ps | +48.5 / +21.5 | at least 0 | hold_slack_slow, hold_slack_fast |
-| transmit ports to ser4's first rank, setup slack at slow / hold slack at fast, ps | +233.9 / +51.8 | at least 0 | within the two rows above |
+| setup slack, slow / fast corner, ps | +54.5 / +150.3 | at least 0 | setup_slack_slow, setup_slack_fast |
+| hold slack, slow / fast corner, ps | +51.9 / +21.3 | at least 0 | hold_slack_slow, hold_slack_fast |
+| transmit ports to ser4's first rank, setup slack at slow / hold slack at fast, ps | +224.8 / +58.5 | at least 0 | within the two rows above |
 | detailed router's violations | 0 | 0 | route_violations |
-| cells after synthesis / flops | 24,876 / 4,265 | at most 25,000 cells | logic_cells (own) |
-| cells / area after routing, um2 | 27,148 / 3,817 |  |  |
-| wall time / CPU | 28.6 min / 5,129 s | 30 min alone on four threads, 200 units (budgets) |  |
+| cells after synthesis / flops | 24,856 / 4,269 | at most 25,000 cells | logic_cells (own) |
+| cells / area after routing, um2 | 27,131 / 3,806 |  |  |
+| wall time / CPU | 24.1 min / 4,535 s | 30 min alone on four threads, 200 units (budgets) |  |
 
 The sequencer's whole-read test is shared by byte. Written out at each use with the count of 18, it synthesised to
-25,072 cells, over the row, and shared it gives 24,876 cells (design notes, Logic and training).
+25,072 cells, over the row, and shared it gives 24,876 cells (design notes, Logic and training). The receiver's
+synchroniser adds four flops; the flow's synthesis then gave 24,856 cells.
 
 ### Run time
 
-The `.ci/run` of 58be3cc took 3,063 s for the spec (46 of 46) and 730 s for the three CI faults. The CPU
+The `.ci/run` of 72fb26d took 2,297 s for the spec (48 of 48) and 448 s for the three CI faults. The CPU
 of each bench is given in CPU seconds and in units of blk_slicer's CPU at tt in the same run, against the
-architecture's budgets. blk_slicer took 23.36 s at tt in this run against 22.20 s in the run of 5aa8092, while the
-delay bench, which did not change, took 37 % more CPU seconds at tt (1,541 against 1,124), so this run's machine
-was under a heavier load and its units read high.
+architecture's budgets. blk_slicer took 12.69 s at tt in this run against 23.36 s in the run of 58be3cc, while
+the delay bench, whose decks changed only by the receiver's four new devices, took 25 % fewer CPU seconds at tt (1,159 against 1,541), so the
+unit itself moved most between these runs and the units below read high against the last run's.
 
-| Bench | CPU s, tt / ss / ff | Units, tt / ss / ff | Budget, units | `.ci/run` of 5aa8092, units |
+| Bench | CPU s, tt / ss / ff | Units, tt / ss / ff | Budget, units | `.ci/run` of 58be3cc, units |
 |---|---|---|---|---|
-| lane | 2018 / 1966 / 2065 | 86.4 / 84.2 / 88.4 | 80, and 3 for the tap's ser4 | 71.6 / 69.9 / 74.1 |
-| delay | 1541 / 1389 / 1582 | 66.0 / 59.5 / 67.7 | 41 | 50.7 / 54.0 / 59.6 |
-| mismatch (ss with the sampled lines) | 841 / 1703 / 1059 | 36.0 / 72.9 / 45.3 | 30, and 25 for the sampled lines at ss | 31.6 / 64.8 / 38.9 |
-| of which the sampled lines at ss | 782 | 33.5 | 25 | 31.0 |
-| model (ss with wire = 2) | 569 / 532 / 575 (579) | 24.4 / 22.8 / 24.6 (24.8) | 15 | 16.1 / 15.0 / 15.9 (19.7) |
-| block benches (r2_capture, blk_retimer, blk_slicer_aperture, blk_slicer, blk_txleg) | 575 / 546 / 593 | 24.6 / 23.4 / 25.4 | 15 | 21.5 / 18.6 / 18.5 |
-| logic (once) | 359 | 15.4 | 16 | 12.9 |
-| flow (once, every core) | 5129 | 220 | 200 | 190 |
-| the whole spec | 23,624 | 1,011 | 850 | 844 |
+| lane | 1616 / 1570 / 1633 | 127.3 / 123.7 / 128.7 | 80, and 3 for the tap's ser4 | 86.4 / 84.2 / 88.4 |
+| delay | 1159 / 1110 / 1177 | 91.3 / 87.5 / 92.8 | 41 | 66.0 / 59.5 / 67.7 |
+| mismatch (ss with the sampled lines) | 660 / 1310 / 686 | 52.0 / 103.2 / 54.1 | 30, and 25 for the sampled lines at ss | 36.0 / 72.9 / 45.3 |
+| of which the sampled lines at ss | 675 | 53.2 | 25 | 33.5 |
+| model (ss with wire = 2) | 371 / 351 / 373 (337) | 29.2 / 27.7 / 29.4 (26.6) | 15 | 24.4 / 22.8 / 24.6 (24.8) |
+| block benches (r2_capture, blk_retimer, blk_slicer_aperture, blk_slicer, blk_txleg) | 325 / 295 / 291 | 25.6 / 23.2 / 22.9 | 15 | 24.6 / 23.4 / 25.4 |
+| logic (once) | 211 | 16.6 | 16 | 15.4 |
+| flow (once, every core) | 4535 | 357 | 200 | 220 |
+| the whole spec | 18,009 | 1,419 | 850 | 1,011 |
 
-The lane's first read deck now runs about 3 ns longer, past the retimer's late reset, to count the READ's FIFO
-writes. The longest wall times in this run were the lane (39 minutes at each corner), the delay bench and the
-flow (28), the mismatch bench (26) and the model bench (16), and every `minutes` guard in signoff/dq.toml is at
-least twice them. The budgets still missed in CPU seconds stand in signoff/pending.
+The model and lane benches each run one more table deck, the receiver's `raw` level in `cal` at 32 codes (about
+10 CPU s a corner run alone). The longest wall times in this run were the lane (32 minutes at each corner), the
+flow and the delay bench (24), the mismatch bench (23) and the model bench (11), and every `minutes` guard in
+signoff/dq.toml is at least twice them. The budgets still missed in CPU seconds stand in signoff/pending.
 
 ### Release
 
