@@ -130,6 +130,14 @@ The model and lane benches each run one more table deck, the receiver's `raw` le
 flow and the delay bench (24), the mismatch bench (23) and the model bench (11), and every `minutes` guard in
 signoff/dq.toml is at least twice them. The budgets still missed in CPU seconds stand in signoff/pending.
 
+A further `.ci/run` on a fresh clone of 02f387a (after 72fb26d only docs, signoff/pending and a comment in
+circuits/rdqs_rx.sp changed) ended SIGNOFF PASS in 55.4 minutes (spec 48 of 48 in 2,760 s, faults 3 of 3 in
+535 s) on a more loaded machine. There blk_slicer took 16.20 s at tt, and in its units the lane took 111.5 / 109.1 /
+115.0, delay 77.9 / 82.5 / 91.4, mismatch 50.5 / 105.0 / 61.6, model 28.6 / 27.8 / 28.8 (33.5 at ss with wire = 2),
+block benches 32.6 / 27.3 / 26.3, logic 22.1, flow 302 and the whole spec 21,608 CPU s, 1,334 units. Its longest
+wall times were the lane (36 minutes), the delay bench (28), the mismatch bench and the flow (26), each within
+half of its `minutes` guard.
+
 ### Release
 
 `signoff run signoff/dq.toml --release` ran on a fresh clone of 8d6e9e2 beside a copy of shared, with an empty HOME
